@@ -1,0 +1,343 @@
+use anyhow::{Context, Result, anyhow, bail};
+use liberty_db::{DefaultCtx, Library};
+use serde::{Deserialize, Serialize};
+use std::path::{Path, PathBuf};
+
+pub const CELL_PREFIX: &str = "sky130_fd_sc_hd__";
+
+// corners this kit ships, with their Liberty and model section
+const CORNERS: &[(&str, &str, &str)] = &[("tt", "tt_025C_1v80", "tt")];
+
+pub const HEADER_KEYS: &[&str] = &[
+    "time_unit",
+    "voltage_unit",
+    "leakage_power_unit",
+    "current_unit",
+    "pulling_resistance_unit",
+    "capacitive_load_unit",
+    "nom_process",
+    "nom_temperature",
+    "nom_voltage",
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+    "default_operating_conditions",
+];
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct Thresholds {
+    pub input_rise_pct: f64,
+    pub input_fall_pct: f64,
+    pub output_rise_pct: f64,
+    pub output_fall_pct: f64,
+    pub slew_lower_rise_pct: f64,
+    pub slew_lower_fall_pct: f64,
+    pub slew_upper_rise_pct: f64,
+    pub slew_upper_fall_pct: f64,
+    pub slew_derate: f64,
+}
+
+impl Thresholds {
+    pub fn slew_span_rise(&self) -> f64 {
+        (self.slew_upper_rise_pct - self.slew_lower_rise_pct) / 100.0
+    }
+
+    pub fn slew_span_fall(&self) -> f64 {
+        (self.slew_upper_fall_pct - self.slew_lower_fall_pct) / 100.0
+    }
+
+    // full-swing time of a linear ramp whose table slew is `slew`
+    pub fn ramp_time(&self, slew: f64, rising: bool) -> f64 {
+        let span = if rising { self.slew_span_rise() } else { self.slew_span_fall() };
+        slew / span * self.slew_derate
+    }
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct Corner {
+    pub name: String,
+    pub liberty: PathBuf,
+    pub liberty_name: String,
+    pub operating_conditions: String,
+    pub voltage: f64,
+    pub temperature: f64,
+    pub process: f64,
+    pub nom_voltage: f64,
+    pub nom_temperature: f64,
+    pub nom_process: f64,
+    pub thresholds: Thresholds,
+    pub time_unit: String,
+    pub time_unit_s: f64,
+    pub capacitive_load_unit: String,
+    pub capacitive_load_unit_f: f64,
+    pub voltage_unit: String,
+    pub leakage_power_unit: String,
+    pub current_unit: String,
+    pub pulling_resistance_unit: String,
+    pub voltage_maps: Vec<(String, f64)>,
+    pub model_section: String,
+    pub model_lines: Vec<String>,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct Grid {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+}
+
+pub fn pdk_root() -> Result<PathBuf> {
+    let root = std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?;
+    let root = PathBuf::from(root);
+    if !root.join("sky130A").is_dir() {
+        bail!("sky130A not found under PDK_ROOT={}", root.display());
+    }
+    Ok(root)
+}
+
+pub fn kit_dir(root: &Path) -> PathBuf {
+    root.join("sky130A")
+}
+
+pub fn combined_lib(root: &Path) -> PathBuf {
+    kit_dir(root).join("libs.tech/combined/sky130.lib.spice")
+}
+
+pub fn cell_netlist(root: &Path) -> PathBuf {
+    kit_dir(root).join("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+}
+
+pub fn cell_lef(root: &Path) -> PathBuf {
+    kit_dir(root).join("libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")
+}
+
+pub fn corner_names() -> Vec<&'static str> {
+    CORNERS.iter().map(|c| c.0).collect()
+}
+
+fn lookup(corner: &str) -> Result<(&'static str, &'static str)> {
+    CORNERS
+        .iter()
+        .find(|c| c.0 == corner)
+        .map(|c| (c.1, c.2))
+        .ok_or_else(|| anyhow!("unknown corner '{corner}' (known: {})", corner_names().join(", ")))
+}
+
+pub fn liberty_path(root: &Path, corner: &str) -> Result<PathBuf> {
+    let (stem, _) = lookup(corner)?;
+    Ok(kit_dir(root).join(format!("libs.ref/sky130_fd_sc_hd/lib/{CELL_PREFIX}{stem}.lib")))
+}
+
+pub fn load_corner(root: &Path, corner: &str) -> Result<Corner> {
+    let (_, section) = lookup(corner)?;
+    let liberty = liberty_path(root, corner)?;
+    let text = std::fs::read_to_string(&liberty)
+        .with_context(|| format!("reading {}", liberty.display()))?;
+    let mut record = corner_from_liberty(&text, &liberty)?;
+    record.name = corner.to_string();
+    record.model_section = section.to_string();
+    record.model_lines = expand_model_section(&combined_lib(root), section)?;
+    Ok(record)
+}
+
+// liberty-db fills Liberty's own defaults for absent thresholds, so each one
+// is looked up in the header text first and a missing one is an error
+pub fn require_header_keys(text: &str, source: &Path) -> Result<()> {
+    let header = header_text(text);
+    let mut missing = Vec::new();
+    for key in HEADER_KEYS {
+        if !header_has(header, key) {
+            missing.push(*key);
+        }
+    }
+    if !missing.is_empty() {
+        bail!("{}: library header lacks {}", source.display(), missing.join(", "));
+    }
+    Ok(())
+}
+
+fn header_text(text: &str) -> &str {
+    let mut end = text.len();
+    for (pos, _) in text.match_indices("cell") {
+        let before = text[..pos].chars().last();
+        let after = text[pos + 4..].trim_start();
+        if matches!(before, Some(c) if c.is_whitespace()) && after.starts_with('(') {
+            end = pos;
+            break;
+        }
+    }
+    &text[..end]
+}
+
+fn header_has(header: &str, key: &str) -> bool {
+    header.lines().any(|line| {
+        let line = line.trim_start();
+        line.strip_prefix(key)
+            .map(|rest| {
+                let rest = rest.trim_start();
+                rest.starts_with(':') || rest.starts_with('(')
+            })
+            .unwrap_or(false)
+    })
+}
+
+pub fn corner_from_liberty(text: &str, source: &Path) -> Result<Corner> {
+    require_header_keys(text, source)?;
+    let lib = Library::<DefaultCtx>::parse_lib(text, Some(source))
+        .map_err(|e| anyhow!("{}: {e}", source.display()))?;
+    let conditions = lib
+        .default_operating_conditions
+        .clone()
+        .ok_or_else(|| anyhow!("{}: no default_operating_conditions", source.display()))?;
+    let oc = lib
+        .operating_conditions
+        .iter()
+        .find(|oc| oc.name == conditions)
+        .ok_or_else(|| anyhow!("{}: operating_conditions {conditions} not found", source.display()))?;
+    let cap = lib
+        .capacitive_load_unit
+        .ok_or_else(|| anyhow!("{}: no capacitive_load_unit", source.display()))?;
+    let (cap_text, cap_f) = match cap {
+        liberty_db::units::CapacitiveLoadUnit::FF(v) => (format!("{v}, \"ff\""), v * 1e-15),
+        liberty_db::units::CapacitiveLoadUnit::PF(v) => (format!("{v}, \"pf\""), v * 1e-12),
+    };
+    let unit = |u: Option<String>, key: &str| u.ok_or_else(|| anyhow!("{}: no {key}", source.display()));
+    Ok(Corner {
+        name: String::new(),
+        liberty: source.to_path_buf(),
+        liberty_name: lib.name.first().cloned().unwrap_or_default(),
+        operating_conditions: conditions.clone(),
+        voltage: oc.voltage,
+        temperature: oc.temperature,
+        process: oc.process,
+        nom_voltage: lib.nom_voltage.ok_or_else(|| anyhow!("{}: no nom_voltage", source.display()))?,
+        nom_temperature: lib
+            .nom_temperature
+            .ok_or_else(|| anyhow!("{}: no nom_temperature", source.display()))?,
+        nom_process: lib.nom_process.ok_or_else(|| anyhow!("{}: no nom_process", source.display()))?,
+        thresholds: Thresholds {
+            input_rise_pct: lib.input_threshold_pct_rise,
+            input_fall_pct: lib.input_threshold_pct_fall,
+            output_rise_pct: lib.output_threshold_pct_rise,
+            output_fall_pct: lib.output_threshold_pct_fall,
+            slew_lower_rise_pct: lib.slew_lower_threshold_pct_rise,
+            slew_lower_fall_pct: lib.slew_lower_threshold_pct_fall,
+            slew_upper_rise_pct: lib.slew_upper_threshold_pct_rise,
+            slew_upper_fall_pct: lib.slew_upper_threshold_pct_fall,
+            slew_derate: lib.slew_derate_from_library,
+        },
+        time_unit: lib.time_unit.to_string(),
+        time_unit_s: lib.time_unit.value(),
+        capacitive_load_unit: cap_text,
+        capacitive_load_unit_f: cap_f,
+        voltage_unit: lib.voltage_unit.to_string(),
+        leakage_power_unit: unit(lib.leakage_power_unit.map(|u| u.to_string()), "leakage_power_unit")?,
+        current_unit: unit(lib.current_unit.map(|u| u.to_string()), "current_unit")?,
+        pulling_resistance_unit: unit(
+            lib.pulling_resistance_unit.map(|u| u.to_string()),
+            "pulling_resistance_unit",
+        )?,
+        voltage_maps: lib.voltage_map.iter().map(|m| (m.name.clone(), m.voltage)).collect(),
+        model_section: String::new(),
+        model_lines: Vec::new(),
+    })
+}
+
+// the cell's own delay index; every delay and transition table of the cell must share it
+pub fn cell_grid(root: &Path, corner: &Corner, cell: &str) -> Result<Grid> {
+    let _ = root;
+    let text = std::fs::read_to_string(&corner.liberty)
+        .with_context(|| format!("reading {}", corner.liberty.display()))?;
+    grid_from_liberty(&text, &corner.liberty, cell, corner.time_unit_s, corner.capacitive_load_unit_f)
+}
+
+pub fn grid_from_liberty(text: &str, source: &Path, cell: &str, time_s: f64, cap_f: f64) -> Result<Grid> {
+    let lib = Library::<DefaultCtx>::parse_lib(text, Some(source))
+        .map_err(|e| anyhow!("{}: {e}", source.display()))?;
+    let full = format!("{CELL_PREFIX}{cell}");
+    let found = lib
+        .cell
+        .iter()
+        .find(|c| c.name == full)
+        .ok_or_else(|| anyhow!("{}: cell {full} not found", source.display()))?;
+    let mut grid: Option<(Vec<f64>, Vec<f64>)> = None;
+    for pin in found.pin.iter() {
+        for timing in pin.timing.iter() {
+            let tables = [&timing.cell_rise, &timing.cell_fall, &timing.rise_transition, &timing.fall_transition];
+            for table in tables.into_iter().flatten() {
+                let index = (table.index_1.clone(), table.index_2.clone());
+                match &grid {
+                    None => grid = Some(index),
+                    Some(seen) if *seen != index => {
+                        bail!("{}: {full} has delay tables on different index grids", source.display())
+                    }
+                    _ => {}
+                }
+            }
+        }
+    }
+    let (slews, loads) = grid.ok_or_else(|| anyhow!("{}: {full} has no delay tables", source.display()))?;
+    if slews.len() < 2 || loads.len() < 2 {
+        bail!("{}: {full} index grid is smaller than 2 by 2", source.display());
+    }
+    Ok(Grid {
+        slews: slews.iter().map(|v| v * time_s).collect(),
+        loads: loads.iter().map(|v| v * cap_f).collect(),
+    })
+}
+
+// .lib SECTION of the combined model file as plain .param and .include lines
+pub fn expand_model_section(combined: &Path, section: &str) -> Result<Vec<String>> {
+    let text = std::fs::read_to_string(combined)
+        .with_context(|| format!("reading {}", combined.display()))?;
+    let base = combined.parent().unwrap_or(Path::new("."));
+    let mut inside = false;
+    let mut lines = Vec::new();
+    for raw in text.lines() {
+        let line = raw.trim();
+        let lower = line.to_ascii_lowercase();
+        let words: Vec<&str> = lower.split_whitespace().collect();
+        if !inside {
+            if words.len() == 2 && words[0] == ".lib" && words[1] == section {
+                inside = true;
+            }
+            continue;
+        }
+        if words.first() == Some(&".endl") {
+            if lines.is_empty() {
+                bail!("{}: section {section} is empty", combined.display());
+            }
+            return Ok(lines);
+        }
+        if line.is_empty() || line.starts_with('*') {
+            continue;
+        }
+        match words[0] {
+            ".param" => lines.push(line.to_string()),
+            ".include" | ".inc" => {
+                let name = line.split_whitespace().nth(1).unwrap_or("").trim_matches('"');
+                let path = base.join(name);
+                if !path.is_file() {
+                    bail!("{}: section {section} includes missing {}", combined.display(), path.display());
+                }
+                lines.push(format!(".include {}", path.display()));
+            }
+            ".lib" => bail!("{}: nested .lib in section {section} is not expanded", combined.display()),
+            _ => bail!("{}: unexpected line in section {section}: {line}", combined.display()),
+        }
+    }
+    bail!("{}: no section '.lib {section}'", combined.display())
+}
+
+pub fn included_files(model_lines: &[String]) -> Vec<PathBuf> {
+    model_lines
+        .iter()
+        .filter_map(|l| l.strip_prefix(".include "))
+        .map(PathBuf::from)
+        .collect()
+}

@@ -1,0 +1,4 @@
+pub mod cells;
+pub mod kit;
+pub mod liberty;
+pub mod tables;
