@@ -1,4 +1,12 @@
 pub mod cells;
+pub mod decks;
+pub mod fit;
+pub mod flow;
 pub mod kit;
 pub mod liberty;
+pub mod liberty_read;
+pub mod model;
+pub mod pending;
+pub mod runs;
 pub mod tables;
+pub mod validate;

@@ -1,0 +1,268 @@
+use crate::cells::{Cell, Sense, SideState};
+use crate::kit::Corner;
+use anyhow::{Context, Result, anyhow};
+use minijinja::Environment;
+use std::path::{Path, PathBuf};
+
+pub const SUBCKT_FILE: &str = "cell.sp";
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
+pub enum Kind {
+    Arc,
+    PinCap,
+    Vm,
+}
+
+impl Kind {
+    pub fn template(self) -> &'static str {
+        match self {
+            Kind::Arc => "arc.sp",
+            Kind::PinCap => "pincap.sp",
+            Kind::Vm => "vm.sp",
+        }
+    }
+
+    pub fn measures(self, sense: Sense) -> Vec<&'static str> {
+        match self {
+            Kind::Arc => match sense {
+                Sense::Negative => vec!["cell_fall", "fall_transition", "cell_rise", "rise_transition"],
+                Sense::Positive => vec!["cell_rise", "rise_transition", "cell_fall", "fall_transition"],
+            },
+            Kind::PinCap => vec!["charge_rise", "charge_fall"],
+            Kind::Vm => vec!["vm"],
+        }
+    }
+}
+
+// one rendered deck with what it needs beside it
+#[derive(Debug, Clone)]
+pub struct Deck {
+    pub title: String,
+    pub kind: Kind,
+    pub text: String,
+    pub subckt: String,
+    pub includes: Vec<PathBuf>,
+    pub measures: Vec<&'static str>,
+}
+
+pub struct Templates {
+    env: Environment<'static>,
+}
+
+impl Templates {
+    pub fn load(dir: &Path) -> Result<Self> {
+        let mut env = Environment::new();
+        env.set_undefined_behavior(minijinja::UndefinedBehavior::Strict);
+        for kind in [Kind::Arc, Kind::PinCap, Kind::Vm] {
+            let path = dir.join(kind.template());
+            let text = std::fs::read_to_string(&path)
+                .with_context(|| format!("reading template {}", path.display()))?;
+            env.add_template_owned(kind.template().to_string(), text)
+                .map_err(|e| anyhow!("template {}: {e}", path.display()))?;
+        }
+        Ok(Templates { env })
+    }
+
+    fn render(&self, kind: Kind, ctx: minijinja::Value) -> Result<String> {
+        let template = self.env.get_template(kind.template()).map_err(|e| anyhow!("{e}"))?;
+        template.render(ctx).map_err(|e| anyhow!("rendering {}: {e:#}", kind.template()))
+    }
+}
+
+// subckt ports to deck nodes: rails by name, signals by their own lower-case name
+pub fn port_nodes(cell: &Cell) -> Vec<String> {
+    cell.ports
+        .iter()
+        .map(|p| match p.as_str() {
+            "VPWR" | "VPB" => "vpwr".to_string(),
+            "VGND" | "VNB" => "0".to_string(),
+            other => other.to_lowercase(),
+        })
+        .collect()
+}
+
+fn side_levels(side: &SideState, vdd: f64) -> Vec<(String, f64)> {
+    side.iter().map(|(p, v)| (p.clone(), if *v { vdd } else { 0.0 })).collect()
+}
+
+// input edge timing: a settled start, one edge, a window long enough for the slowest output, the other edge
+pub struct Timing {
+    pub t0: f64,
+    pub t1: f64,
+    pub t2: f64,
+    pub ramp_rise: f64,
+    pub ramp_fall: f64,
+    pub window: f64,
+    pub stop: f64,
+    pub max_step: f64,
+}
+
+pub fn timing(corner: &Corner, slew: f64, load: f64) -> Timing {
+    let ramp_rise = corner.thresholds.ramp_time(slew, true);
+    let ramp_fall = corner.thresholds.ramp_time(slew, false);
+    let ramp = ramp_rise.max(ramp_fall);
+    // the output must settle well inside each window: 50 ps/fF covers the weakest hd drive
+    let window = ramp + 200e-12 + load * 50e-12 / 1e-15;
+    let t0 = 20e-12;
+    let t1 = 50e-12;
+    let t2 = t1 + ramp_rise + window;
+    let stop = t2 + ramp_fall + window;
+    let max_step = (ramp / 50.0).max(0.5e-12).min(window / 200.0);
+    Timing { t0, t1, t2, ramp_rise, ramp_fall, window, stop, max_step }
+}
+
+fn common(cell: &Cell, corner: &Corner, pin: &str, side: &SideState) -> Vec<(&'static str, minijinja::Value)> {
+    vec![
+        ("cell", cell.name.clone().into()),
+        ("full_name", cell.full_name.clone().into()),
+        ("pin", pin.to_string().into()),
+        ("output", cell.output.clone().into()),
+        ("ports", minijinja::Value::from(port_nodes(cell))),
+        ("models", minijinja::Value::from(corner.model_lines.clone())),
+        ("subckt_file", SUBCKT_FILE.into()),
+        ("temperature", corner.temperature.into()),
+        ("vdd", corner.voltage.into()),
+        ("side", minijinja::Value::from(side_levels(side, corner.voltage).into_iter().map(minijinja::Value::from).collect::<Vec<_>>())),
+    ]
+}
+
+fn deck(kind: Kind, title: String, text: String, cell: &Cell, corner: &Corner, sense: Sense) -> Deck {
+    Deck {
+        title,
+        kind,
+        text,
+        subckt: cell.subckt.clone(),
+        includes: crate::kit::included_files(&corner.model_lines),
+        measures: kind.measures(sense),
+    }
+}
+
+pub fn arc_deck(
+    templates: &Templates,
+    cell: &Cell,
+    corner: &Corner,
+    pin: &str,
+    sense: Sense,
+    side: &SideState,
+    slew: f64,
+    load: f64,
+) -> Result<Deck> {
+    let vdd = corner.voltage;
+    let th = &corner.thresholds;
+    let t = timing(corner, slew, load);
+    // measure names follow the output edge
+    let (first_dir, second_dir) = match sense {
+        Sense::Negative => ("fall", "rise"),
+        Sense::Positive => ("rise", "fall"),
+    };
+    let out_threshold = |dir: &str| if dir == "rise" { th.output_rise_pct } else { th.output_fall_pct } / 100.0 * vdd;
+    let slew_points = |dir: &str| {
+        if dir == "rise" {
+            (th.slew_lower_rise_pct / 100.0 * vdd, th.slew_upper_rise_pct / 100.0 * vdd)
+        } else {
+            (th.slew_upper_fall_pct / 100.0 * vdd, th.slew_lower_fall_pct / 100.0 * vdd)
+        }
+    };
+    let (first_from, first_to) = slew_points(first_dir);
+    let (second_from, second_to) = slew_points(second_dir);
+    let mut values = common(cell, corner, pin, side);
+    values.extend([
+        ("sense", format!("{sense:?}").to_lowercase().into()),
+        ("slew_ps", format!("{:.4}", slew * 1e12).into()),
+        ("load_ff", format!("{:.5}", load * 1e15).into()),
+        ("load", load.into()),
+        ("t0", t.t0.into()),
+        ("t1", t.t1.into()),
+        ("t2", t.t2.into()),
+        ("t2_window", (t.t2 - 10e-12).into()),
+        ("ramp_rise", t.ramp_rise.into()),
+        ("ramp_fall", t.ramp_fall.into()),
+        ("stop", t.stop.into()),
+        ("step", (t.max_step / 10.0).into()),
+        ("max_step", t.max_step.into()),
+        ("vin_rise", (th.input_rise_pct / 100.0 * vdd).into()),
+        ("vin_fall", (th.input_fall_pct / 100.0 * vdd).into()),
+        ("first_dir", first_dir.into()),
+        ("second_dir", second_dir.into()),
+        ("vout_first", out_threshold(first_dir).into()),
+        ("vout_second", out_threshold(second_dir).into()),
+        ("first_delay", format!("cell_{first_dir}").into()),
+        ("second_delay", format!("cell_{second_dir}").into()),
+        ("first_transition", format!("{first_dir}_transition").into()),
+        ("second_transition", format!("{second_dir}_transition").into()),
+        ("first_slew_from", first_from.into()),
+        ("first_slew_to", first_to.into()),
+        ("second_slew_from", second_from.into()),
+        ("second_slew_to", second_to.into()),
+    ]);
+    let text = templates.render(Kind::Arc, minijinja::Value::from(values.into_iter().map(|(k, v)| (k.to_string(), v)).collect::<std::collections::BTreeMap<String, minijinja::Value>>()))?;
+    let title = format!(
+        "arc {} {} {} {} slew={:.4}ps load={:.5}fF",
+        cell.name,
+        pin,
+        format!("{sense:?}").to_lowercase(),
+        side_label(side),
+        slew * 1e12,
+        load * 1e15
+    );
+    Ok(deck(Kind::Arc, title, text, cell, corner, sense))
+}
+
+pub fn pincap_deck(
+    templates: &Templates,
+    cell: &Cell,
+    corner: &Corner,
+    pin: &str,
+    sense: Sense,
+    side: &SideState,
+    slew: f64,
+    load: f64,
+) -> Result<Deck> {
+    let t = timing(corner, slew, load);
+    let mut values = common(cell, corner, pin, side);
+    values.extend([
+        ("load", load.into()),
+        ("t0", t.t0.into()),
+        ("t1", t.t1.into()),
+        ("t2", t.t2.into()),
+        ("t2_window", (t.t2 - 10e-12).into()),
+        ("ramp_rise", t.ramp_rise.into()),
+        ("ramp_fall", t.ramp_fall.into()),
+        ("stop", t.stop.into()),
+        ("step", (t.max_step / 10.0).into()),
+        ("max_step", t.max_step.into()),
+    ]);
+    let text = templates.render(Kind::PinCap, minijinja::Value::from(values.into_iter().map(|(k, v)| (k.to_string(), v)).collect::<std::collections::BTreeMap<String, minijinja::Value>>()))?;
+    let title = format!("pincap {} {} {}", cell.name, pin, side_label(side));
+    Ok(deck(Kind::PinCap, title, text, cell, corner, sense))
+}
+
+pub fn vm_deck(
+    templates: &Templates,
+    cell: &Cell,
+    corner: &Corner,
+    pin: &str,
+    sense: Sense,
+    side: &SideState,
+) -> Result<Deck> {
+    let mut values = common(cell, corner, pin, side);
+    let th = &corner.thresholds;
+    if th.output_rise_pct != th.output_fall_pct {
+        anyhow::bail!("vm.sp needs equal output thresholds, the corner has {} and {}", th.output_rise_pct, th.output_fall_pct);
+    }
+    let threshold = th.output_rise_pct / 100.0 * corner.voltage;
+    values.extend([("vout_threshold", threshold.into()), ("dc_step", (corner.voltage / 1800.0).into())]);
+    let text = templates.render(Kind::Vm, minijinja::Value::from(values.into_iter().map(|(k, v)| (k.to_string(), v)).collect::<std::collections::BTreeMap<String, minijinja::Value>>()))?;
+    let title = format!("vm {} {} {}", cell.name, pin, side_label(side));
+    Ok(deck(Kind::Vm, title, text, cell, corner, sense))
+}
+
+pub fn side_label(side: &SideState) -> String {
+    if side.is_empty() {
+        return "-".into();
+    }
+    side.iter()
+        .map(|(p, v)| format!("{p}={}", u8::from(*v)))
+        .collect::<Vec<_>>()
+        .join(",")
+}

@@ -1,0 +1,260 @@
+use anyhow::{Result, bail};
+use serde::{Deserialize, Serialize};
+
+// accuracy bound at a point: the larger of 5% and 2 ps
+pub const BOUND_PCT: f64 = 5.0;
+pub const BOUND_S: f64 = 2e-12;
+
+pub fn bound(value: f64) -> f64 {
+    (BOUND_PCT / 100.0 * value.abs()).max(BOUND_S)
+}
+
+// error as a multiple of the bound at the reference value
+pub fn error_ratio(model: f64, reference: f64) -> f64 {
+    (model - reference).abs() / bound(reference)
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Sample {
+    pub slew: f64,
+    pub load: f64,
+    pub value: f64,
+}
+
+pub fn line_fit(xs: &[f64], ys: &[f64]) -> Result<(f64, f64)> {
+    if xs.len() != ys.len() || xs.len() < 2 {
+        bail!("a line needs at least two points, got {}", xs.len());
+    }
+    if xs.iter().chain(ys).any(|v| !v.is_finite()) {
+        bail!("a line fit was given a value that is not finite");
+    }
+    let n = xs.len() as f64;
+    let mx = xs.iter().sum::<f64>() / n;
+    let my = ys.iter().sum::<f64>() / n;
+    let sxx: f64 = xs.iter().map(|x| (x - mx).powi(2)).sum();
+    if sxx <= 0.0 {
+        bail!("a line fit needs two distinct abscissae");
+    }
+    let sxy: f64 = xs.iter().zip(ys).map(|(x, y)| (x - mx) * (y - my)).sum();
+    let slope = sxy / sxx;
+    Ok((slope, my - slope * mx))
+}
+
+// least squares for a few unknowns by normal equations
+pub fn linear_least_squares(rows: &[Vec<f64>], rhs: &[f64]) -> Option<Vec<f64>> {
+    let n = rows.first()?.len();
+    let mut a = vec![vec![0.0; n + 1]; n];
+    for (row, y) in rows.iter().zip(rhs) {
+        for i in 0..n {
+            for j in 0..n {
+                a[i][j] += row[i] * row[j];
+            }
+            a[i][n] += row[i] * y;
+        }
+    }
+    for col in 0..n {
+        let pivot = (col..n).max_by(|&x, &y| a[x][col].abs().total_cmp(&a[y][col].abs()))?;
+        if a[pivot][col].abs() < 1e-300 {
+            return None;
+        }
+        a.swap(col, pivot);
+        for row in 0..n {
+            if row != col {
+                let f = a[row][col] / a[col][col];
+                for k in col..=n {
+                    a[row][k] -= f * a[col][k];
+                }
+            }
+        }
+    }
+    Some((0..n).map(|i| a[i][n] / a[i][i]).collect())
+}
+
+pub fn nelder_mead(f: &dyn Fn(&[f64]) -> f64, start: &[f64], step: f64, iterations: usize) -> (Vec<f64>, f64) {
+    let n = start.len();
+    let mut simplex: Vec<Vec<f64>> = vec![start.to_vec()];
+    for i in 0..n {
+        let mut p = start.to_vec();
+        p[i] += step;
+        simplex.push(p);
+    }
+    let mut values: Vec<f64> = simplex.iter().map(|p| f(p)).collect();
+    for _ in 0..iterations {
+        let mut order: Vec<usize> = (0..=n).collect();
+        order.sort_by(|&a, &b| values[a].total_cmp(&values[b]));
+        simplex = order.iter().map(|&i| simplex[i].clone()).collect();
+        values = order.iter().map(|&i| values[i]).collect();
+        let centroid: Vec<f64> = (0..n).map(|k| simplex[..n].iter().map(|p| p[k]).sum::<f64>() / n as f64).collect();
+        let towards = |t: f64| -> Vec<f64> { (0..n).map(|k| centroid[k] + t * (simplex[n][k] - centroid[k])).collect() };
+        let reflected = towards(-1.0);
+        let fr = f(&reflected);
+        if fr < values[0] {
+            let expanded = towards(-2.0);
+            let fe = f(&expanded);
+            if fe < fr {
+                simplex[n] = expanded;
+                values[n] = fe;
+            } else {
+                simplex[n] = reflected;
+                values[n] = fr;
+            }
+        } else if fr < values[n - 1] {
+            simplex[n] = reflected;
+            values[n] = fr;
+        } else {
+            let contracted = towards(0.5);
+            let fc = f(&contracted);
+            if fc < values[n] {
+                simplex[n] = contracted;
+                values[n] = fc;
+            } else {
+                for i in 1..=n {
+                    simplex[i] = (0..n).map(|k| simplex[0][k] + 0.5 * (simplex[i][k] - simplex[0][k])).collect();
+                    values[i] = f(&simplex[i]);
+                }
+            }
+        }
+    }
+    let best = (0..=n).min_by(|&a, &b| values[a].total_cmp(&values[b])).unwrap();
+    (simplex[best].clone(), values[best])
+}
+
+// input-slew term: zero at s0 by construction, so the s0 line stays as measured
+pub trait SlewTerm {
+    fn name(&self) -> &'static str;
+    // S(s, C) − S(s0, C)
+    fn offset(&self, slew: f64, load: f64) -> f64;
+}
+
+#[derive(Debug, Clone, Copy, Serialize, Deserialize, PartialEq)]
+pub struct ClosedForm {
+    pub s0_ps: f64,
+    pub m_inf: f64,
+    pub m0: f64,
+    pub ta_ps: f64,
+    pub tb_ps_per_ff: f64,
+    pub q: f64,
+}
+
+impl ClosedForm {
+    fn raw(&self, slew: f64, load: f64) -> f64 {
+        let s = slew * 1e12;
+        let scale = self.ta_ps + self.tb_ps_per_ff * load * 1e15;
+        let s_ps = s * (self.m_inf + (self.m0 - self.m_inf) / (1.0 + (s / scale).powf(self.q)));
+        s_ps * 1e-12
+    }
+
+    // basis of the two linear unknowns (m_inf, m0) at fixed scale and exponent
+    fn basis(s0: f64, slew: f64, load: f64, ta_ps: f64, tb: f64, q: f64) -> (f64, f64) {
+        let scale = ta_ps + tb * load * 1e15;
+        let shape = |s: f64| {
+            let s_ps = s * 1e12;
+            s_ps / (1.0 + (s_ps / scale).powf(q))
+        };
+        let ds = (slew - s0) * 1e12;
+        let dshape = shape(slew) - shape(s0);
+        ((ds - dshape) * 1e-12, dshape * 1e-12)
+    }
+
+    // fit to shifts y = d(s, C) − line(C); m_inf is held where given, else fitted
+    pub fn fit(s0: f64, shifts: &[Sample], m_inf: Option<f64>, q_fixed: Option<f64>) -> Result<ClosedForm> {
+        Self::fit_held(s0, shifts, m_inf, None, q_fixed)
+    }
+
+    // m0 held: a step input gives the intrinsic output edge, so the transition's small-slew slope is zero
+    pub fn fit_held(s0: f64, shifts: &[Sample], m_inf: Option<f64>, m0_held: Option<f64>, q_fixed: Option<f64>) -> Result<ClosedForm> {
+        let free_linear = 2 - usize::from(m_inf.is_some()) - usize::from(m0_held.is_some());
+        let free_shape = if q_fixed.is_some() { 2 } else { 3 };
+        if shifts.len() < free_linear + free_shape {
+            bail!("closed-form slew term needs {} points off s0, got {}", free_linear + free_shape, shifts.len());
+        }
+        let solve = |ta: f64, tb: f64, q: f64| -> Option<(f64, f64, f64)> {
+            let mut rows = Vec::new();
+            let mut rhs = Vec::new();
+            for p in shifts {
+                let w = 1.0 / bound(p.value + 0.0);
+                let (b_inf, b0) = Self::basis(s0, p.slew, p.load, ta, tb, q);
+                match (m_inf, m0_held) {
+                    (Some(m), None) => {
+                        rows.push(vec![b0 * w]);
+                        rhs.push((p.value - m * b_inf) * w);
+                    }
+                    (None, Some(m)) => {
+                        rows.push(vec![b_inf * w]);
+                        rhs.push((p.value - m * b0) * w);
+                    }
+                    (None, None) => {
+                        rows.push(vec![b_inf * w, b0 * w]);
+                        rhs.push(p.value * w);
+                    }
+                    (Some(_), Some(_)) => return None,
+                }
+            }
+            let x = linear_least_squares(&rows, &rhs)?;
+            let (mi, m0) = match (m_inf, m0_held) {
+                (Some(m), _) => (m, x[0]),
+                (None, Some(m)) => (x[0], m),
+                (None, None) => (x[0], x[1]),
+            };
+            let sse: f64 = rows.iter().zip(&rhs).map(|(r, y)| {
+                let pred: f64 = r.iter().zip(&x).map(|(a, b)| a * b).sum();
+                (pred - y).powi(2)
+            }).sum();
+            Some((mi, m0, sse))
+        };
+        let unpack = |u: &[f64]| -> (f64, f64, f64) {
+            let ta = u[0].exp();
+            let tb = u[1].exp();
+            let q = q_fixed.unwrap_or_else(|| u[2].exp().clamp(0.2, 8.0));
+            (ta, tb, q)
+        };
+        let cost = |u: &[f64]| -> f64 {
+            let (ta, tb, q) = unpack(u);
+            if !(1e-3..=1e5).contains(&ta) || !(1e-4..=1e3).contains(&tb) {
+                return f64::INFINITY;
+            }
+            solve(ta, tb, q).map(|r| r.2).unwrap_or(f64::INFINITY)
+        };
+        let mut best: Option<(Vec<f64>, f64)> = None;
+        for ta in [1.0f64, 10.0, 100.0, 1000.0] {
+            for tb in [0.1f64, 1.0, 10.0] {
+                for q in [0.7f64, 1.5, 3.0] {
+                    let mut start = vec![ta.ln(), tb.ln()];
+                    if q_fixed.is_none() {
+                        start.push(q.ln());
+                    } else if q != 1.5 {
+                        continue;
+                    }
+                    let (u, v) = nelder_mead(&cost, &start, 0.7, 400);
+                    if best.as_ref().is_none_or(|b| v < b.1) {
+                        best = Some((u, v));
+                    }
+                }
+            }
+        }
+        let (u, v) = best.unwrap();
+        if !v.is_finite() {
+            bail!("closed-form slew term did not fit");
+        }
+        let (ta, tb, q) = unpack(&u);
+        let (mi, m0, _) = solve(ta, tb, q).unwrap();
+        Ok(ClosedForm { s0_ps: s0 * 1e12, m_inf: mi, m0, ta_ps: ta, tb_ps_per_ff: tb, q })
+    }
+}
+
+impl SlewTerm for ClosedForm {
+    fn name(&self) -> &'static str {
+        "closed form"
+    }
+
+    fn offset(&self, slew: f64, load: f64) -> f64 {
+        self.raw(slew, load) - self.raw(self.s0_ps * 1e-12, load)
+    }
+}
+
+// large-slew slope of the delay: the output switches as the input passes V_M
+pub fn slope_at_large_slew(vm: f64, vdd: f64, input_threshold_pct: f64, span: f64, derate: f64, input_rising: bool) -> f64 {
+    let from_threshold = vm / vdd - input_threshold_pct / 100.0;
+    let sign = if input_rising { 1.0 } else { -1.0 };
+    sign * from_threshold * derate / span
+}

@@ -1,0 +1,439 @@
+use crate::cells::{self, Cell, Edge, Sense, SideState};
+use crate::decks::{self, Deck, Templates};
+use crate::fit;
+use crate::kit::{self, Corner, Grid};
+use crate::model::{self, ArcModel, CellModel, PinCap, Point, Process};
+use crate::pending::Pending;
+use crate::runs::{Measures, Runner};
+use anyhow::{Context, Result, anyhow, bail};
+use std::path::PathBuf;
+
+pub const DEFAULT_CELLS: &[&str] = &["inv_8", "nand3_2"];
+pub const SAMPLE_CELLS: &[&str] = &["nand3_2"];
+pub const UNIT_INVERTER: &str = "inv_1";
+// table insertion: a count per axis, far above the kit's seven
+pub const MAX_INDEX_POINTS: usize = 64;
+
+pub struct Config {
+    pub pdk_root: PathBuf,
+    pub project: PathBuf,
+    pub build: PathBuf,
+    pub corner: String,
+    pub cells: Vec<String>,
+    pub jobs: usize,
+}
+
+impl Config {
+    pub fn model_dir(&self) -> PathBuf {
+        self.build.join("model").join(&self.corner)
+    }
+
+    pub fn late_lib(&self, cell: &str) -> PathBuf {
+        self.build.join("lib/late").join(&self.corner).join(format!("{}{cell}.lib", kit::CELL_PREFIX))
+    }
+
+    pub fn report_dir(&self) -> PathBuf {
+        self.build.join("report").join(&self.corner)
+    }
+
+    pub fn pending_path(&self) -> PathBuf {
+        self.project.join("signoff/pending")
+    }
+}
+
+pub struct Session {
+    pub corner: Corner,
+    pub templates: Templates,
+    pub runner: Runner,
+}
+
+pub fn open(cfg: &Config) -> Result<Session> {
+    let corner = kit::load_corner(&cfg.pdk_root, &cfg.corner)?;
+    let templates = Templates::load(&cfg.project.join("templates"))?;
+    let runner = Runner::new(&cfg.build, cfg.jobs)?;
+    let dir = cfg.build.join("kit");
+    std::fs::create_dir_all(&dir)?;
+    std::fs::write(dir.join(format!("{}.toml", cfg.corner)), toml::to_string(&corner)?)?;
+    Ok(Session { corner, templates, runner })
+}
+
+fn point(slew: f64, load: f64, m: &Measures) -> Point {
+    Point {
+        slew,
+        load,
+        cell_rise: m["cell_rise"],
+        cell_fall: m["cell_fall"],
+        rise_transition: m["rise_transition"],
+        fall_transition: m["fall_transition"],
+    }
+}
+
+// Liberty's transition is the threshold time over slew_derate_from_library
+fn derated(corner: &Corner, mut p: Point) -> Point {
+    p.rise_transition /= corner.thresholds.slew_derate;
+    p.fall_transition /= corner.thresholds.slew_derate;
+    p
+}
+
+fn nearest_index(values: &[f64], target: f64) -> usize {
+    let mut best = 0;
+    for (i, v) in values.iter().enumerate() {
+        if (v / target).ln().abs() < (values[best] / target).ln().abs() {
+            best = i;
+        }
+    }
+    best
+}
+
+fn pincap_of(corner: &Corner, m: &Measures) -> (f64, f64) {
+    (m["charge_rise"].abs() / corner.voltage, m["charge_fall"].abs() / corner.voltage)
+}
+
+// s0: the kit slew nearest the output transition of inv_1 driving four copies of itself
+pub fn process(cfg: &Config, ctx: &Session) -> Result<Process> {
+    let inv = cells::load_cell(&cfg.pdk_root, UNIT_INVERTER)?;
+    let grid = kit::cell_grid(&cfg.pdk_root, &ctx.corner, UNIT_INVERTER)?;
+    let arc = inv.arcs.first().ok_or_else(|| anyhow!("{UNIT_INVERTER} has no arc"))?;
+    let side = arc.side_states.first().cloned().unwrap_or_default();
+    let mid_slew = grid.slews[grid.slews.len() / 2];
+    let mid_load = grid.loads[grid.loads.len() / 2];
+    let cap_deck = decks::pincap_deck(&ctx.templates, &inv, &ctx.corner, &arc.pin, arc.sense, &side, mid_slew, mid_load)?;
+    let caps = ctx.runner.run_all(&[cap_deck], "inv_1 pincap")?;
+    let (rise_cap, fall_cap) = pincap_of(&ctx.corner, &caps[0]);
+    let cin = 0.5 * (rise_cap + fall_cap);
+
+    let mut s0_index = grid.slews.len() / 2;
+    let mut fo4 = 0.0;
+    let mut settled = false;
+    // the nearest index moves at most a few steps; a count bounds the search
+    for _ in 0..grid.slews.len() {
+        let deck = decks::arc_deck(&ctx.templates, &inv, &ctx.corner, &arc.pin, arc.sense, &side, grid.slews[s0_index], 4.0 * cin)?;
+        let m = ctx.runner.run_all(&[deck], "inv_1 fo4")?;
+        let p = derated(&ctx.corner, point(grid.slews[s0_index], 4.0 * cin, &m[0]));
+        fo4 = 0.5 * (p.rise_transition + p.fall_transition);
+        let next = nearest_index(&grid.slews, fo4);
+        if next == s0_index {
+            settled = true;
+            break;
+        }
+        s0_index = next;
+    }
+    if !settled {
+        bail!("the reference slew of inv_1 did not settle on one kit index");
+    }
+    let s0 = grid.slews[s0_index];
+    let training = model::training_indices(&grid.slews, &grid.loads, s0_index);
+    let loads: Vec<f64> = training.iter().filter(|t| t.0 == s0_index).map(|t| grid.loads[t.1]).collect();
+    let decks: Vec<Deck> = loads
+        .iter()
+        .map(|&c| decks::arc_deck(&ctx.templates, &inv, &ctx.corner, &arc.pin, arc.sense, &side, s0, c))
+        .collect::<Result<_>>()?;
+    let runs = ctx.runner.run_all(&decks, "inv_1 loads")?;
+    let points: Vec<Point> = loads.iter().zip(&runs).map(|(&c, m)| derated(&ctx.corner, point(s0, c, m))).collect();
+    let process = model::process_constants(cin, s0, &points, fo4)?;
+    let path = cfg.model_dir().join("process.toml");
+    std::fs::create_dir_all(cfg.model_dir())?;
+    std::fs::write(&path, toml::to_string(&process)?)?;
+    eprintln!(
+        "process: tau {:.3} ps, p_inv {:.3}, s0 {:.2} ps (inv_1 fo4 transition {:.2} ps)",
+        process.tau_ps, process.p_inv, process.s0_ps, process.fo4_transition_ps
+    );
+    Ok(process)
+}
+
+pub struct Job<'a> {
+    pub cell: &'a Cell,
+    pub pin: String,
+    pub sense: Sense,
+    pub side: SideState,
+}
+
+pub fn arc_label(cell: &str, pin: &str, sense: Sense) -> String {
+    format!("{cell}/{pin}/{}", sense_name(sense))
+}
+
+pub fn sense_name(sense: Sense) -> &'static str {
+    match sense {
+        Sense::Positive => "positive_unate",
+        Sense::Negative => "negative_unate",
+    }
+}
+
+pub fn edge_name(edge: Edge) -> &'static str {
+    match edge {
+        Edge::Rise => "rise",
+        Edge::Fall => "fall",
+    }
+}
+
+pub fn load_cells(cfg: &Config) -> Result<Vec<(Cell, Grid)>> {
+    let dir = cfg.build.join("cells");
+    std::fs::create_dir_all(&dir)?;
+    let corner = kit::load_corner(&cfg.pdk_root, &cfg.corner)?;
+    cfg.cells
+        .iter()
+        .map(|name| {
+            let cell = cells::load_cell(&cfg.pdk_root, name)?;
+            std::fs::write(dir.join(format!("{name}.toml")), toml::to_string(&cell)?)?;
+            let grid = kit::cell_grid(&cfg.pdk_root, &corner, name)?;
+            Ok((cell, grid))
+        })
+        .collect()
+}
+
+pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
+    let ctx = open(cfg)?;
+    let process = process(cfg, &ctx)?;
+    let s0 = process.s0_ps * 1e-12;
+    let tau = process.tau_ps * 1e-12;
+    let cells = load_cells(cfg)?;
+    let mut models = Vec::new();
+    for (cell, grid) in &cells {
+        let s0_index = grid
+            .slews
+            .iter()
+            .position(|s| (s - s0).abs() <= 1e-6 * s0)
+            .ok_or_else(|| anyhow!("{}: s0 {} ps is not on its slew index", cell.name, process.s0_ps))?;
+        let training = model::training_indices(&grid.slews, &grid.loads, s0_index);
+        let mid_slew = grid.slews[grid.slews.len() / 2];
+        let mid_load = grid.loads[grid.loads.len() / 2];
+
+        // pin capacitance: each input once, at its first arc's first side state
+        let mut cap_decks = Vec::new();
+        for input in &cell.inputs {
+            let arc = cell
+                .arcs
+                .iter()
+                .find(|a| &a.pin == input)
+                .ok_or_else(|| anyhow!("{}: input {input} has no arc", cell.name))?;
+            cap_decks.push(decks::pincap_deck(&ctx.templates, cell, &ctx.corner, input, arc.sense, &arc.side_states[0], mid_slew, mid_load)?);
+        }
+        let jobs: Vec<Job> = cell
+            .arcs
+            .iter()
+            .flat_map(|a| a.side_states.iter().map(move |s| Job { cell, pin: a.pin.clone(), sense: a.sense, side: s.clone() }))
+            .collect();
+        let mut all = cap_decks;
+        for job in &jobs {
+            all.push(decks::vm_deck(&ctx.templates, cell, &ctx.corner, &job.pin, job.sense, &job.side)?);
+            for &(i, j) in &training {
+                all.push(decks::arc_deck(&ctx.templates, cell, &ctx.corner, &job.pin, job.sense, &job.side, grid.slews[i], grid.loads[j])?);
+            }
+        }
+        let results = ctx.runner.run_all(&all, &format!("{} training", cell.name))?;
+        let mut next = results.iter();
+        let mut pins = Vec::new();
+        for input in &cell.inputs {
+            let (rise, fall) = pincap_of(&ctx.corner, next.next().unwrap());
+            pins.push(PinCap { pin: input.clone(), rise_capacitance_ff: rise * 1e15, fall_capacitance_ff: fall * 1e15 });
+        }
+        let mut arcs = Vec::new();
+        for job in &jobs {
+            let vm = next.next().unwrap()["vm"];
+            let points: Vec<Point> = training
+                .iter()
+                .map(|&(i, j)| derated(&ctx.corner, point(grid.slews[i], grid.loads[j], next.next().unwrap())))
+                .collect();
+            let cap = pins.iter().find(|p| p.pin == job.pin).unwrap();
+            let cin = 0.5 * (cap.rise_capacitance_ff + cap.fall_capacitance_ff) * 1e-15;
+            let mut edges = Vec::new();
+            for edge in [Edge::Rise, Edge::Fall] {
+                let fitted = model::fit_edge(edge, job.sense, tau, cin, s0, vm, &ctx.corner, &points)
+                    .with_context(|| format!("fitting {} {}", arc_label(&cell.name, &job.pin, job.sense), edge_name(edge)))?;
+                edges.push(fitted);
+            }
+            arcs.push(ArcModel {
+                pin: job.pin.clone(),
+                sense: job.sense,
+                side_state: job.side.clone(),
+                cin_ff: cin * 1e15,
+                vm_v: vm,
+                training_runs: points.len(),
+                edges,
+            });
+        }
+        let model = CellModel {
+            cell: cell.name.clone(),
+            corner: cfg.corner.clone(),
+            tau_ps: process.tau_ps,
+            p_inv: process.p_inv,
+            s0_ps: process.s0_ps,
+            slews_ps: grid.slews.iter().map(|s| s * 1e12).collect(),
+            loads_ff: grid.loads.iter().map(|c| c * 1e15).collect(),
+            pins,
+            arcs,
+        };
+        model.write(&cfg.model_dir().join(format!("{}.toml", cell.name)))?;
+        models.push(model);
+    }
+    print_counts(&models);
+    eprintln!(
+        "ngspice: {} runs, {} from cache, {:.1} core seconds",
+        ctx.runner.simulated.lock().unwrap(),
+        ctx.runner.cached.lock().unwrap(),
+        ctx.runner.core_seconds.lock().unwrap()
+    );
+    Ok(models)
+}
+
+// transient runs behind each late table: the training runs of every side state it covers
+pub fn table_counts(models: &[CellModel]) -> Vec<(String, usize)> {
+    let mut counts = Vec::new();
+    for m in models {
+        let mut arcs: Vec<(String, Sense)> = m.arcs.iter().map(|a| (a.pin.clone(), a.sense)).collect();
+        arcs.dedup();
+        for (pin, sense) in arcs {
+            let runs: usize = m.arcs.iter().filter(|a| a.pin == pin && a.sense == sense).map(|a| a.training_runs).sum();
+            for edge in [Edge::Rise, Edge::Fall] {
+                counts.push((format!("{}/cell_{}", arc_label(&m.cell, &pin, sense), edge_name(edge)), runs));
+                counts.push((format!("{}/{}_transition", arc_label(&m.cell, &pin, sense), edge_name(edge)), runs));
+            }
+        }
+    }
+    counts
+}
+
+pub fn print_counts(models: &[CellModel]) {
+    let counts = table_counts(models);
+    println!("simulations per table (transient runs at the kit's points; one pincap and one DC sweep per arc and side state besides)");
+    for (name, n) in &counts {
+        println!("  {name:<48} {n}");
+    }
+    let mut values: Vec<usize> = counts.iter().map(|c| c.1).collect();
+    values.sort();
+    if let (Some(first), Some(last)) = (values.first(), values.last()) {
+        let median = values[values.len() / 2];
+        println!("  median {median}, least {first}, worst {last}, against 49 for a full 7 by 7 table");
+    }
+}
+
+pub fn read_models(cfg: &Config) -> Result<Vec<CellModel>> {
+    cfg.cells
+        .iter()
+        .map(|c| CellModel::read(&cfg.model_dir().join(format!("{c}.toml"))))
+        .collect()
+}
+
+pub fn read_cell(cfg: &Config, name: &str) -> Result<Cell> {
+    let path = cfg.build.join("cells").join(format!("{name}.toml"));
+    let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
+    toml::from_str(&text).map_err(|e| anyhow!("{}: {e}", path.display()))
+}
+
+pub fn tolerance(value: f64) -> f64 {
+    0.01 * fit::bound(value)
+}
+
+// late tables of one arc and edge: the pointwise greatest over its side states
+pub fn late_tables(m: &CellModel, pin: &str, sense: Sense, edge: Edge) -> Result<(crate::tables::Table, crate::tables::Table)> {
+    tables_over(m, pin, sense, None, edge)
+}
+
+pub fn side_tables(m: &CellModel, pin: &str, sense: Sense, side: &SideState, edge: Edge) -> Result<(crate::tables::Table, crate::tables::Table)> {
+    tables_over(m, pin, sense, Some(side), edge)
+}
+
+fn tables_over(
+    m: &CellModel,
+    pin: &str,
+    sense: Sense,
+    side: Option<&SideState>,
+    edge: Edge,
+) -> Result<(crate::tables::Table, crate::tables::Table)> {
+    let slews: Vec<f64> = m.slews_ps.iter().map(|s| s * 1e-12).collect();
+    let loads: Vec<f64> = m.loads_ff.iter().map(|c| c * 1e-15).collect();
+    let evals: Vec<model::EdgeEval> = m
+        .arcs
+        .iter()
+        .filter(|a| a.pin == pin && a.sense == sense && side.is_none_or(|s| &a.side_state == s))
+        .map(|a| m.edge(a, edge))
+        .collect::<Result<_>>()?;
+    let delays: Vec<Box<dyn Fn(f64, f64) -> f64 + '_>> =
+        evals.iter().map(|e| Box::new(move |s, c| e.delay(s, c)) as Box<dyn Fn(f64, f64) -> f64>).collect();
+    let transitions: Vec<Box<dyn Fn(f64, f64) -> f64 + '_>> =
+        evals.iter().map(|e| Box::new(move |s, c| e.transition(s, c)) as Box<dyn Fn(f64, f64) -> f64>).collect();
+    let late_delay = crate::tables::pointwise_greatest(&delays)?;
+    let late_transition = crate::tables::pointwise_greatest(&transitions)?;
+    let label = arc_label(&m.cell, pin, sense);
+    let delay = crate::tables::tabulate(&late_delay, &slews, &loads, &tolerance, MAX_INDEX_POINTS)
+        .with_context(|| format!("tabulating {label} cell_{}", edge_name(edge)))?;
+    let transition = crate::tables::tabulate(&late_transition, &slews, &loads, &tolerance, MAX_INDEX_POINTS)
+        .with_context(|| format!("tabulating {label} {}_transition", edge_name(edge)))?;
+    Ok((delay, transition))
+}
+
+pub fn write_late(cfg: &Config, models: &[CellModel], pending: &Pending) -> Result<Vec<PathBuf>> {
+    use crate::liberty::{InputPin, LibertyCell, TimingGroup};
+    let corner = kit::load_corner(&cfg.pdk_root, &cfg.corner)?;
+    let mut written = Vec::new();
+    for m in models {
+        let cell = read_cell(cfg, &m.cell)?;
+        let path = cfg.late_lib(&m.cell);
+        if path.exists() {
+            std::fs::remove_file(&path)?;
+        }
+        let mut timing = Vec::new();
+        for arc in &cell.arcs {
+            let mut group = TimingGroup {
+                related_pin: arc.pin.clone(),
+                timing_sense: arc.sense,
+                cell_rise: None,
+                cell_fall: None,
+                rise_transition: None,
+                fall_transition: None,
+            };
+            for edge in [Edge::Rise, Edge::Fall] {
+                if pending.lists_arc(&cfg.corner, &m.cell, &arc.pin, arc.sense, edge) {
+                    eprintln!("{}: left out, listed in signoff/pending", arc_key(&cfg.corner, &m.cell, &arc.pin, arc.sense, edge));
+                    continue;
+                }
+                let (delay, transition) = late_tables(m, &arc.pin, arc.sense, edge)?;
+                match edge {
+                    Edge::Rise => {
+                        group.cell_rise = Some(delay);
+                        group.rise_transition = Some(transition);
+                    }
+                    Edge::Fall => {
+                        group.cell_fall = Some(delay);
+                        group.fall_transition = Some(transition);
+                    }
+                }
+            }
+            if group.cell_rise.is_some() || group.cell_fall.is_some() {
+                timing.push(group);
+            }
+        }
+        if timing.is_empty() {
+            eprintln!("{}: every arc is listed in signoff/pending, so no library is written", cell.full_name);
+            continue;
+        }
+        let inputs = m
+            .pins
+            .iter()
+            .map(|p| InputPin {
+                name: p.pin.clone(),
+                rise_capacitance: p.rise_capacitance_ff * 1e-15,
+                fall_capacitance: p.fall_capacitance_ff * 1e-15,
+            })
+            .collect();
+        let lib_cell = LibertyCell {
+            name: cell.full_name.clone(),
+            area_um2: cell.area_um2,
+            pg_pins: cell.pg_pins.clone(),
+            inputs,
+            output: cell.output.clone(),
+            function: cell.function.clone(),
+            timing,
+        };
+        let text = crate::liberty::write_library(&corner, &[lib_cell])?;
+        std::fs::create_dir_all(path.parent().unwrap())?;
+        std::fs::write(&path, text)?;
+        eprintln!("wrote {}", path.display());
+        written.push(path);
+    }
+    Ok(written)
+}
+
+pub fn arc_key(corner: &str, cell: &str, pin: &str, sense: Sense, edge: Edge) -> String {
+    format!("arc:{corner}/{cell}/{pin}/{}/{}", sense_name(sense), edge_name(edge))
+}

@@ -1,0 +1,239 @@
+use crate::cells::{Edge, Sense, SideState};
+use crate::fit::{ClosedForm, Sample, SlewTerm, line_fit};
+use anyhow::{Context, Result, anyhow, bail};
+use serde::{Deserialize, Serialize};
+use std::path::Path;
+
+// one measured point of one arc and side state, both output edges
+#[derive(Debug, Clone, Copy, Serialize, Deserialize, PartialEq)]
+pub struct Point {
+    pub slew: f64,
+    pub load: f64,
+    pub cell_rise: f64,
+    pub cell_fall: f64,
+    pub rise_transition: f64,
+    pub fall_transition: f64,
+}
+
+impl Point {
+    pub fn delay(&self, edge: Edge) -> f64 {
+        match edge {
+            Edge::Rise => self.cell_rise,
+            Edge::Fall => self.cell_fall,
+        }
+    }
+
+    pub fn transition(&self, edge: Edge) -> f64 {
+        match edge {
+            Edge::Rise => self.rise_transition,
+            Edge::Fall => self.fall_transition,
+        }
+    }
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct Process {
+    pub tau_ps: f64,
+    pub p_inv: f64,
+    pub s0_ps: f64,
+    pub inv_cin_ff: f64,
+    pub fo4_transition_ps: f64,
+}
+
+// τ from the slope of inv_1's mean delay against h, p_inv from its intercept
+pub fn process_constants(cin: f64, s0: f64, points: &[Point], fo4_transition: f64) -> Result<Process> {
+    if points.len() < 3 {
+        bail!("inv_1 needs three loads at s0, got {}", points.len());
+    }
+    if cin <= 0.0 || !cin.is_finite() {
+        bail!("inv_1 input capacitance {cin} is not positive");
+    }
+    let hs: Vec<f64> = points.iter().map(|p| p.load / cin).collect();
+    let ds: Vec<f64> = points.iter().map(|p| 0.5 * (p.cell_rise + p.cell_fall)).collect();
+    let (tau, intercept) = line_fit(&hs, &ds)?;
+    if tau <= 0.0 {
+        bail!("inv_1 delay does not grow with load (slope {tau})");
+    }
+    Ok(Process {
+        tau_ps: tau * 1e12,
+        p_inv: intercept / tau,
+        s0_ps: s0 * 1e12,
+        inv_cin_ff: cin * 1e15,
+        fo4_transition_ps: fo4_transition * 1e12,
+    })
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct EdgeModel {
+    pub edge: Edge,
+    pub g: f64,
+    pub p: f64,
+    pub slew_term: String,
+    pub delay_term: ClosedForm,
+    pub transition_intercept_ps: f64,
+    pub transition_slope_ps_per_ff: f64,
+    pub transition_term: ClosedForm,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct ArcModel {
+    pub pin: String,
+    pub sense: Sense,
+    pub side_state: SideState,
+    pub cin_ff: f64,
+    pub vm_v: f64,
+    pub training_runs: usize,
+    pub edges: Vec<EdgeModel>,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct PinCap {
+    pub pin: String,
+    pub rise_capacitance_ff: f64,
+    pub fall_capacitance_ff: f64,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct CellModel {
+    pub cell: String,
+    pub corner: String,
+    pub tau_ps: f64,
+    pub p_inv: f64,
+    pub s0_ps: f64,
+    pub slews_ps: Vec<f64>,
+    pub loads_ff: Vec<f64>,
+    pub pins: Vec<PinCap>,
+    pub arcs: Vec<ArcModel>,
+}
+
+impl CellModel {
+    pub fn write(&self, path: &Path) -> Result<()> {
+        if let Some(dir) = path.parent() {
+            std::fs::create_dir_all(dir)?;
+        }
+        std::fs::write(path, toml::to_string(self)?).with_context(|| format!("writing {}", path.display()))
+    }
+
+    pub fn read(path: &Path) -> Result<Self> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("reading model {}", path.display()))?;
+        let model: CellModel = toml::from_str(&text).map_err(|e| anyhow!("model {}: {e}", path.display()))?;
+        model.check().with_context(|| format!("model {}", path.display()))?;
+        Ok(model)
+    }
+
+    pub fn check(&self) -> Result<()> {
+        if !(self.tau_ps.is_finite() && self.tau_ps > 0.0) {
+            bail!("tau_ps {} is not a positive time", self.tau_ps);
+        }
+        for arc in &self.arcs {
+            if !(arc.cin_ff.is_finite() && arc.cin_ff > 0.0) {
+                bail!("arc {} has input capacitance {} fF", arc.pin, arc.cin_ff);
+            }
+        }
+        Ok(())
+    }
+
+    pub fn edge(&self, arc: &ArcModel, edge: Edge) -> Result<EdgeEval> {
+        let model = arc
+            .edges
+            .iter()
+            .find(|e| e.edge == edge)
+            .ok_or_else(|| anyhow!("{} arc {} has no {edge:?} model", self.cell, arc.pin))?;
+        Ok(EdgeEval { tau: self.tau_ps * 1e-12, cin: arc.cin_ff * 1e-15, model: model.clone() })
+    }
+}
+
+pub struct EdgeEval {
+    pub tau: f64,
+    pub cin: f64,
+    pub model: EdgeModel,
+}
+
+impl EdgeEval {
+    pub fn delay(&self, slew: f64, load: f64) -> f64 {
+        let h = load / self.cin;
+        self.tau * (self.model.g * h + self.model.p) + self.model.delay_term.offset(slew, load)
+    }
+
+    pub fn transition(&self, slew: f64, load: f64) -> f64 {
+        let base = self.model.transition_intercept_ps * 1e-12 + self.model.transition_slope_ps_per_ff * 1e-12 * load * 1e15;
+        base + self.model.transition_term.offset(slew, load)
+    }
+}
+
+// the plan's initial training set, as (slew index, load index)
+pub fn training_indices(slews: &[f64], loads: &[f64], s0_index: usize) -> Vec<(usize, usize)> {
+    let last_slew = slews.len() - 1;
+    let last_load = loads.len() - 1;
+    let mid = loads.len() / 2;
+    let mut set = vec![
+        (s0_index, 0),
+        (s0_index, mid),
+        (s0_index, last_load),
+        (last_slew, 0),
+        (last_slew, mid),
+        (last_slew, last_load),
+        (0, 0),
+    ];
+    set.dedup();
+    set
+}
+
+#[allow(clippy::too_many_arguments)]
+pub fn fit_edge(
+    edge: Edge,
+    sense: Sense,
+    tau: f64,
+    cin: f64,
+    s0: f64,
+    vm: f64,
+    corner: &crate::kit::Corner,
+    training: &[Point],
+) -> Result<EdgeModel> {
+    let at_s0: Vec<&Point> = training.iter().filter(|p| (p.slew - s0).abs() <= 1e-6 * s0).collect();
+    if at_s0.len() < 3 {
+        bail!("{edge:?} fit needs three loads at s0, got {}", at_s0.len());
+    }
+    let hs: Vec<f64> = at_s0.iter().map(|p| p.load / cin).collect();
+    let ds: Vec<f64> = at_s0.iter().map(|p| p.delay(edge)).collect();
+    let (slope, intercept) = line_fit(&hs, &ds)?;
+    let g = slope / tau;
+    let p = intercept / tau;
+    let loads: Vec<f64> = at_s0.iter().map(|p| p.load).collect();
+    let ts: Vec<f64> = at_s0.iter().map(|p| p.transition(edge)).collect();
+    let (t_slope, t_intercept) = line_fit(&loads, &ts)?;
+
+    // input edge that gives this output edge
+    let input_rising = match (sense, edge) {
+        (Sense::Negative, Edge::Fall) | (Sense::Positive, Edge::Rise) => true,
+        _ => false,
+    };
+    let th = &corner.thresholds;
+    let (input_pct, span) = if input_rising {
+        (th.input_rise_pct, th.slew_span_rise())
+    } else {
+        (th.input_fall_pct, th.slew_span_fall())
+    };
+    let m_inf = crate::fit::slope_at_large_slew(vm, corner.voltage, input_pct, span, th.slew_derate, input_rising);
+    let off: Vec<&Point> = training.iter().filter(|p| (p.slew - s0).abs() > 1e-6 * s0).collect();
+    let delay_shifts: Vec<Sample> = off
+        .iter()
+        .map(|pt| Sample { slew: pt.slew, load: pt.load, value: pt.delay(edge) - (intercept + slope * pt.load / cin) })
+        .collect();
+    let transition_shifts: Vec<Sample> = off
+        .iter()
+        .map(|pt| Sample { slew: pt.slew, load: pt.load, value: pt.transition(edge) - (t_intercept + t_slope * pt.load) })
+        .collect();
+    let delay_term = ClosedForm::fit(s0, &delay_shifts, Some(m_inf), None)?;
+    let transition_term = ClosedForm::fit_held(s0, &transition_shifts, None, Some(0.0), None)?;
+    Ok(EdgeModel {
+        edge,
+        g,
+        p,
+        slew_term: delay_term.name().to_string(),
+        delay_term,
+        transition_intercept_ps: t_intercept * 1e12,
+        transition_slope_ps_per_ff: t_slope * 1e12 / 1e15,
+        transition_term,
+    })
+}
