@@ -258,3 +258,69 @@ pub fn slope_at_large_slew(vm: f64, vdd: f64, input_threshold_pct: f64, span: f6
     let sign = if input_rising { 1.0 } else { -1.0 };
     sign * from_threshold * derate / span
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn bound_is_five_percent_or_two_ps() {
+        assert!((bound(100e-12) - 5e-12).abs() < 1e-24);
+        assert!((bound(10e-12) - 2e-12).abs() < 1e-24);
+        assert!((bound(-100e-12) - 5e-12).abs() < 1e-24);
+    }
+
+    #[test]
+    fn just_past_the_bound() {
+        assert!(error_ratio(105.01e-12, 100e-12) > 1.0);
+        assert!(error_ratio(104.99e-12, 100e-12) < 1.0);
+        assert!(error_ratio(12.01e-12, 10e-12) > 1.0);
+        assert!(error_ratio(11.99e-12, 10e-12) < 1.0);
+    }
+
+    #[test]
+    fn line_by_hand() {
+        let (slope, intercept) = line_fit(&[1.0, 2.0, 4.0], &[3.0, 5.0, 9.0]).unwrap();
+        assert!((slope - 2.0).abs() < 1e-12 && (intercept - 1.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn line_rejects_bad_input() {
+        assert!(line_fit(&[1.0], &[1.0]).is_err());
+        assert!(line_fit(&[1.0, 1.0], &[1.0, 2.0]).is_err());
+        assert!(line_fit(&[1.0, f64::NAN], &[1.0, 2.0]).is_err());
+    }
+
+    #[test]
+    fn large_slew_slope_sign_follows_input_edge() {
+        // V_M above mid-rail: a rising input crosses it late, a falling one early
+        let rising = slope_at_large_slew(1.0, 1.8, 50.0, 0.6, 1.0, true);
+        let falling = slope_at_large_slew(1.0, 1.8, 50.0, 0.6, 1.0, false);
+        assert!((rising - (1.0 / 1.8 - 0.5) / 0.6).abs() < 1e-12);
+        assert!((falling + rising).abs() < 1e-12);
+    }
+
+    #[test]
+    fn closed_form_is_zero_at_s0() {
+        let c = ClosedForm { s0_ps: 53.0, m_inf: 0.1, m0: 0.4, ta_ps: 300.0, tb_ps_per_ff: 50.0, q: 1.3 };
+        assert_eq!(c.offset(53e-12, 10e-15), 0.0);
+        assert!(c.offset(1.5e-9, 0.5e-15) > 0.0);
+    }
+
+    #[test]
+    fn closed_form_recovers_its_own_shape() {
+        let truth = ClosedForm { s0_ps: 53.0, m_inf: 0.09, m0: 0.45, ta_ps: 400.0, tb_ps_per_ff: 80.0, q: 1.4 };
+        let points = [(1.5e-9, 0.5e-15), (1.5e-9, 11.4e-15), (1.5e-9, 260e-15), (10e-12, 0.5e-15), (650e-12, 4e-15)];
+        let shifts: Vec<Sample> = points.iter().map(|&(s, c)| Sample { slew: s, load: c, value: truth.offset(s, c) }).collect();
+        let fitted = ClosedForm::fit(53e-12, &shifts, Some(0.09), None).unwrap();
+        for &(s, c) in &[(282e-12, 32e-15), (1e-9, 2e-15)] {
+            assert!((fitted.offset(s, c) - truth.offset(s, c)).abs() < 0.5e-12, "{fitted:?}");
+        }
+    }
+
+    #[test]
+    fn closed_form_needs_enough_points() {
+        let one = [Sample { slew: 1.5e-9, load: 0.5e-15, value: 1e-10 }];
+        assert!(ClosedForm::fit(53e-12, &one, Some(0.1), None).is_err());
+    }
+}

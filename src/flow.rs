@@ -437,3 +437,16 @@ pub fn write_late(cfg: &Config, models: &[CellModel], pending: &Pending) -> Resu
 pub fn arc_key(corner: &str, cell: &str, pin: &str, sense: Sense, edge: Edge) -> String {
     format!("arc:{corner}/{cell}/{pin}/{}/{}", sense_name(sense), edge_name(edge))
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn nearest_index_both_orders() {
+        assert_eq!(nearest_index(&[10.0, 50.0], 40.0), 1);
+        assert_eq!(nearest_index(&[50.0, 10.0], 40.0), 0);
+        assert_eq!(nearest_index(&[10.0, 50.0], 12.0), 0);
+        assert_eq!(nearest_index(&[50.0, 10.0], 12.0), 1);
+    }
+}

@@ -341,3 +341,77 @@ pub fn included_files(model_lines: &[String]) -> Vec<PathBuf> {
         .map(PathBuf::from)
         .collect()
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn kit_text() -> (PathBuf, String) {
+        let root = pdk_root().expect("PDK_ROOT");
+        let path = liberty_path(&root, "tt").unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        (path, text)
+    }
+
+    #[test]
+    fn tt_header_reads() {
+        let root = pdk_root().unwrap();
+        let c = load_corner(&root, "tt").unwrap();
+        assert_eq!(c.operating_conditions, "tt_025C_1v80");
+        assert_eq!(c.voltage, 1.8);
+        assert_eq!(c.temperature, 25.0);
+        assert_eq!(c.thresholds.slew_upper_rise_pct, 80.0);
+        assert_eq!(c.time_unit_s, 1e-9);
+        assert_eq!(c.capacitive_load_unit_f, 1e-12);
+        assert!(c.model_lines.iter().any(|l| l.ends_with("continuous/models_fet.spice")));
+    }
+
+    #[test]
+    fn nokit_corner_fails() {
+        let root = pdk_root().unwrap();
+        let e = load_corner(&root, "nokit").unwrap_err().to_string();
+        assert!(e.contains("unknown corner 'nokit'"), "{e}");
+    }
+
+    #[test]
+    fn header_without_slew_upper_rise_fails() {
+        let (path, text) = kit_text();
+        let cut: String = text
+            .lines()
+            .filter(|l| !l.trim_start().starts_with("slew_upper_threshold_pct_rise"))
+            .collect::<Vec<_>>()
+            .join("\n");
+        let e = corner_from_liberty(&cut, &path).unwrap_err().to_string();
+        assert!(e.contains("lacks slew_upper_threshold_pct_rise"), "{e}");
+    }
+
+    #[test]
+    fn garbled_header_fails() {
+        let (path, text) = kit_text();
+        let garbled = text.replacen("slew_derate_from_library : 1.0000000000;", "slew_derate_from_library : ;;{", 1);
+        assert!(corner_from_liberty(&garbled, &path).is_err());
+    }
+
+    #[test]
+    fn nand3_2_grid_is_seven_by_seven() {
+        let root = pdk_root().unwrap();
+        let c = load_corner(&root, "tt").unwrap();
+        let g = cell_grid(&root, &c, "nand3_2").unwrap();
+        assert_eq!((g.slews.len(), g.loads.len()), (7, 7));
+        assert!((g.slews[0] / 10e-12 - 1.0).abs() < 1e-9 && (g.loads[6] / 260.0197e-15 - 1.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn missing_cell_grid_fails() {
+        let root = pdk_root().unwrap();
+        let c = load_corner(&root, "tt").unwrap();
+        assert!(cell_grid(&root, &c, "nokit_cell").is_err());
+    }
+
+    #[test]
+    fn missing_model_section_fails() {
+        let root = pdk_root().unwrap();
+        let e = expand_model_section(&combined_lib(&root), "nokit").unwrap_err().to_string();
+        assert!(e.contains("no section"), "{e}");
+    }
+}

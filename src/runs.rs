@@ -211,7 +211,8 @@ pub fn parse_measures(log: &str, expected: &[&str]) -> Result<Measures> {
     for line in log.lines() {
         let lower = line.trim().to_lowercase();
         for name in expected {
-            if lower.contains(&format!("measure {name}")) && (lower.contains("fail") || lower.contains("error")) {
+            let words: Vec<&str> = lower.split_whitespace().collect();
+            if words.iter().any(|w| w.ends_with("measure")) && words.contains(name) && (lower.contains("fail") || lower.contains("error")) {
                 bail!("measure {name} failed: {}", line.trim());
             }
             let Some(rest) = lower.strip_prefix(name) else { continue };
@@ -251,7 +252,7 @@ mod tests {
 
     #[test]
     fn measure_failed_line_fails() {
-        let log = "Error: measure  cell_rise  : failed!\ncell_fall = 6.3e-11\n";
+        let log = "Error: measure  cell_rise  trig(TARG) : out of interval\n .measure tran cell_rise trig v(a) val=0.9 fall=1 targ v(y) val=2.5 rise=1 failed!\ncell_fall = 6.3e-11\n";
         let e = parse_measures(log, &["cell_fall", "cell_rise"]).unwrap_err();
         assert!(e.to_string().contains("cell_rise failed"), "{e}");
     }

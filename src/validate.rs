@@ -297,3 +297,93 @@ pub fn gate(cfg: &Config, results: &[ArcEdge], pending: &Pending) -> Result<()> 
         bail!("validation gate failed:\n  {}", faults.join("\n  "))
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::PathBuf;
+
+    fn worst(ratio: f64) -> Worst {
+        Worst { ratio, table: "cell_rise".into(), slew: 1e-11, load: 1e-15, model: 1e-11, measured: 1e-11 }
+    }
+
+    #[test]
+    fn worst_of_both_orders() {
+        assert_eq!(worst_of(vec![worst(0.3), worst(1.2)]).unwrap().ratio, 1.2);
+        assert_eq!(worst_of(vec![worst(1.2), worst(0.3)]).unwrap().ratio, 1.2);
+    }
+
+    #[test]
+    fn worst_of_nothing_or_nan_fails() {
+        assert!(worst_of(vec![]).is_err());
+        assert!(worst_of(vec![worst(0.3), worst(f64::NAN)]).is_err());
+        assert!(worst_of(vec![worst(f64::NAN), worst(0.3)]).is_err());
+    }
+
+    #[test]
+    fn validation_points_avoid_training() {
+        let slews = [1e-11, 2e-11, 5e-11, 1e-10, 3e-10, 6e-10, 1.5e-9];
+        let loads = [5e-16, 1.4e-15, 4e-15, 1.1e-14, 3.2e-14, 9e-14, 2.6e-13];
+        let training = crate::model::training_indices(&slews, &loads, 2);
+        for whole in [false, true] {
+            let points = validation_points("nand3_2/A", &slews, &loads, &training, whole);
+            for &(i, j) in &training {
+                assert!(!points.contains(&(slews[i], loads[j])));
+            }
+            let on_grid = points.len() - OFF_GRID_POINTS;
+            // the slowest row and lightest column hold five training points: three on the row, (s0, lightest) and (fastest, lightest)
+            assert_eq!(on_grid, if whole { 49 - training.len() } else { 13 - 5 });
+        }
+        let again = validation_points("nand3_2/A", &slews, &loads, &training, false);
+        assert_eq!(again, validation_points("nand3_2/A", &slews, &loads, &training, false));
+    }
+
+    fn config(dir: &str) -> Config {
+        let root = std::env::temp_dir().join(format!("evenswitch-test-{}", std::process::id())).join(dir);
+        let _ = std::fs::remove_dir_all(&root);
+        std::fs::create_dir_all(&root).unwrap();
+        Config { pdk_root: root.clone(), project: root.clone(), build: root.join("build"), corner: "tt".into(), cells: vec!["nand3_2".into()], jobs: 1 }
+    }
+
+    fn result(ratio: f64) -> ArcEdge {
+        ArcEdge { cell: "nand3_2".into(), pin: "A".into(), sense: Sense::Negative, edge: Edge::Fall, points: 9, worst: worst(ratio) }
+    }
+
+    const ROW: &str = "arc:tt/nand3_2/A/negative_unate/fall  misses by a measured margin\nlate:liberty:sky130_fd_sc_hd__nand3_2/tt/present  every arc is listed\n";
+
+    #[test]
+    fn pending_gate_unlisted_miss_fails() {
+        let cfg = config("gate_unlisted");
+        let e = gate(&cfg, &[result(1.01)], &Pending::default()).unwrap_err().to_string();
+        assert!(e.contains("misses and is not in signoff/pending"), "{e}");
+    }
+
+    #[test]
+    fn pending_gate_listed_pass_fails() {
+        let cfg = config("gate_listed_pass");
+        let e = gate(&cfg, &[result(0.99)], &Pending::parse(ROW).unwrap()).unwrap_err().to_string();
+        assert!(e.contains("passes (0.99 times the bound) but stands in signoff/pending"), "{e}");
+    }
+
+    #[test]
+    fn pending_gate_listed_miss_without_library_passes() {
+        let cfg = config("gate_listed_miss");
+        gate(&cfg, &[result(1.01)], &Pending::parse(ROW).unwrap()).unwrap();
+    }
+
+    #[test]
+    fn pending_gate_needs_the_cell_row() {
+        let cfg = config("gate_cell_row");
+        let only_arc = "arc:tt/nand3_2/A/negative_unate/fall  misses by a measured margin\n";
+        let e = gate(&cfg, &[result(1.01)], &Pending::parse(only_arc).unwrap()).unwrap_err().to_string();
+        assert!(e.contains("has no library and no row"), "{e}");
+    }
+
+    #[test]
+    fn pending_gate_row_for_unknown_arc_fails() {
+        let cfg = config("gate_unknown");
+        let rows = format!("{ROW}arc:tt/nand3_2/Q/negative_unate/fall  names a pin the cell lacks\n");
+        let e = gate(&cfg, &[result(1.01)], &Pending::parse(&rows).unwrap()).unwrap_err().to_string();
+        assert!(e.contains("names no arc of nand3_2"), "{e}");
+    }
+}
