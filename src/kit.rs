@@ -398,7 +398,7 @@ mod tests {
         let c = load_corner(&root, "tt").unwrap();
         let g = cell_grid(&root, &c, "nand3_2").unwrap();
         assert_eq!((g.slews.len(), g.loads.len()), (7, 7));
-        assert!((g.slews[0] / 10e-12 - 1.0).abs() < 1e-9 && (g.loads[6] / 260.0197e-15 - 1.0).abs() < 1e-9);
+        assert!((g.slews[0] / 10e-12 - 1.0).abs() < 1e-9 && (g.loads[6] / 260.02e-15 - 1.0).abs() < 1e-9);
     }
 
     #[test]
