@@ -205,7 +205,7 @@ impl ClosedForm {
         let unpack = |u: &[f64]| -> (f64, f64, f64) {
             let ta = u[0].exp();
             let tb = u[1].exp();
-            let q = q_fixed.unwrap_or_else(|| u[2].exp().clamp(0.2, 8.0));
+            let q = q_fixed.unwrap_or_else(|| u[2].exp().clamp(0.3, 4.0));
             (ta, tb, q)
         };
         let cost = |u: &[f64]| -> f64 {

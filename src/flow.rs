@@ -12,7 +12,7 @@ pub const DEFAULT_CELLS: &[&str] = &["inv_8", "nand3_2"];
 pub const SAMPLE_CELLS: &[&str] = &["nand3_2"];
 pub const UNIT_INVERTER: &str = "inv_1";
 // table insertion: a count per axis, far above the kit's seven
-pub const MAX_INDEX_POINTS: usize = 64;
+pub const MAX_INDEX_POINTS: usize = 256;
 
 pub struct Config {
     pub pdk_root: PathBuf,

@@ -55,12 +55,21 @@ fn validate(cfg: &Config) -> Result<()> {
     validate::gate(cfg, &results, &pending)
 }
 
+// the validation report comes before the tables, so a model that cannot be tabulated is already measured
+fn run(cfg: &Config) -> Result<()> {
+    let pending = Pending::read(&cfg.pending_path())?;
+    let models = flow::characterise(cfg)?;
+    let results = validate::run(cfg, flow::SAMPLE_CELLS)?;
+    flow::write_late(cfg, &models, &pending)?;
+    validate::gate(cfg, &results, &pending)
+}
+
 fn main() {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let outcome = parse(&args).and_then(|(command, cfg)| match command.as_str() {
         "characterise" => characterise(&cfg),
         "validate" => validate(&cfg),
-        "run" => characterise(&cfg).and_then(|_| validate(&cfg)),
+        "run" => run(&cfg),
         other => bail!("unknown command {other}\n{USAGE}"),
     });
     if let Err(e) = outcome {

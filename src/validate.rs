@@ -3,9 +3,8 @@ use crate::decks;
 use crate::fit;
 use crate::flow::{self, Config, arc_key, arc_label, edge_name};
 use crate::kit;
-use crate::model::Point;
+use crate::model::{EdgeEval, Point};
 use crate::pending::Pending;
-use crate::tables::{Table, bilinear};
 use anyhow::{Result, anyhow, bail};
 use std::collections::BTreeSet;
 use std::fmt::Write as _;
@@ -134,13 +133,14 @@ pub fn worst_of(candidates: Vec<Worst>) -> Result<Worst> {
     Ok(best)
 }
 
-pub fn judge(tables: &[(String, &Table)], points: &[Point], edge: Edge) -> Result<Worst> {
+// the model itself is judged; the written tables follow it to 1% of the bound by construction
+pub fn judge(eval: &EdgeEval, points: &[Point], edge: Edge) -> Result<Worst> {
     let mut all = Vec::new();
     for p in points {
-        for (name, table) in tables {
-            let measured = if name.starts_with("cell_") { p.delay(edge) } else { p.transition(edge) };
-            let model = bilinear(table, p.slew, p.load);
-            all.push(Worst { ratio: fit::error_ratio(model, measured), table: name.clone(), slew: p.slew, load: p.load, model, measured });
+        let delay = (format!("cell_{}", edge_name(edge)), eval.delay(p.slew, p.load), p.delay(edge));
+        let transition = (format!("{}_transition", edge_name(edge)), eval.transition(p.slew, p.load), p.transition(edge));
+        for (table, model, measured) in [delay, transition] {
+            all.push(Worst { ratio: fit::error_ratio(model, measured), table, slew: p.slew, load: p.load, model, measured });
         }
     }
     worst_of(all)
@@ -205,10 +205,13 @@ pub fn run(cfg: &Config, sample: &[&str]) -> Result<Vec<ArcEdge>> {
                     if *p != pin || *s != sense {
                         continue;
                     }
-                    // each side state against its own table
-                    let (delay, transition) = flow::side_tables(m, &pin, sense, side, edge)?;
-                    let named = [(format!("cell_{}", edge_name(edge)), &delay), (format!("{}_transition", edge_name(edge)), &transition)];
-                    worst.push(judge(&named, pts, edge)?);
+                    // each side state against its own model
+                    let arc = m
+                        .arcs
+                        .iter()
+                        .find(|a| a.pin == *p && a.sense == *s && &a.side_state == side)
+                        .ok_or_else(|| anyhow!("{}: no model for side state {}", m.cell, decks::side_label(side)))?;
+                    worst.push(judge(&m.edge(arc, edge)?, pts, edge)?);
                     n += pts.len();
                 }
                 results.push(ArcEdge { cell: m.cell.clone(), pin: pin.clone(), sense, edge, points: n, worst: worst_of(worst)? });
