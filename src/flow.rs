@@ -13,6 +13,9 @@ pub const SAMPLE_CELLS: &[&str] = &["nand3_2"];
 pub const UNIT_INVERTER: &str = "inv_1";
 // table insertion: a count per axis, far above the kit's seven
 pub const MAX_INDEX_POINTS: usize = 256;
+// refinement stops at the run count of a full 7 by 7 table, or after this many good probes in a row
+pub const MAX_RUNS_PER_TABLE: usize = 49;
+pub const PROBES_IN_A_ROW: usize = 4;
 
 pub struct Config {
     pub pdk_root: PathBuf,
@@ -141,6 +144,50 @@ pub fn process(cfg: &Config, ctx: &Session) -> Result<Process> {
     Ok(process)
 }
 
+struct Refining {
+    label: String,
+    vm: f64,
+    cin: f64,
+    points: Vec<Point>,
+    unseen: Vec<(f64, f64)>,
+    passed_in_a_row: usize,
+    done: bool,
+}
+
+// probe candidates: the kit grid and the points halfway between its lines, in log measure;
+// the least certain is taken as the one farthest from every measured point
+pub fn next_probe(slews: &[f64], loads: &[f64], measured: &[Point], unseen: &[(f64, f64)]) -> Option<(f64, f64)> {
+    let half = |axis: &[f64]| -> Vec<f64> {
+        let mut out = Vec::new();
+        for (i, v) in axis.iter().enumerate() {
+            out.push(*v);
+            if let Some(next) = axis.get(i + 1) {
+                out.push((v * next).sqrt());
+            }
+        }
+        out
+    };
+    let (ls, lc) = ((slews[slews.len() - 1] / slews[0]).ln(), (loads[loads.len() - 1] / loads[0]).ln());
+    let unit = |s: f64, c: f64| ((s / slews[0]).ln() / ls, (c / loads[0]).ln() / lc);
+    let near = |a: (f64, f64), b: (f64, f64)| (a.0 - b.0).hypot(a.1 - b.1) < 1e-6;
+    let taken: Vec<(f64, f64)> = measured.iter().map(|p| unit(p.slew, p.load)).collect();
+    let excluded: Vec<(f64, f64)> = unseen.iter().map(|&(s, c)| unit(s, c)).collect();
+    let mut best: Option<((f64, f64), f64)> = None;
+    for &s in &half(slews) {
+        for &c in &half(loads) {
+            let u = unit(s, c);
+            if taken.iter().chain(&excluded).any(|&t| near(t, u)) {
+                continue;
+            }
+            let gap = taken.iter().map(|t| (t.0 - u.0).hypot(t.1 - u.1)).fold(f64::INFINITY, f64::min);
+            if best.is_none_or(|b| gap > b.1) {
+                best = Some(((s, c), gap));
+            }
+        }
+    }
+    best.map(|b| b.0)
+}
+
 pub struct Job<'a> {
     pub cell: &'a Cell,
     pub pin: String,
@@ -227,7 +274,8 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
             let (rise, fall) = pincap_of(&ctx.corner, next.next().unwrap());
             pins.push(PinCap { pin: input.clone(), rise_capacitance_ff: rise * 1e15, fall_capacitance_ff: fall * 1e15 });
         }
-        let mut arcs = Vec::new();
+        // initial set, then probes until two in a row meet the bound or the count is reached
+        let mut states = Vec::new();
         for job in &jobs {
             let vm = next.next().unwrap()["vm"];
             let points: Vec<Point> = training
@@ -236,20 +284,73 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
                 .collect();
             let cap = pins.iter().find(|p| p.pin == job.pin).unwrap();
             let cin = 0.5 * (cap.rise_capacitance_ff + cap.fall_capacitance_ff) * 1e-15;
-            let mut edges = Vec::new();
-            for edge in [Edge::Rise, Edge::Fall] {
-                let fitted = model::fit_edge(edge, job.sense, tau, cin, s0, vm, &ctx.corner, &points)
-                    .with_context(|| format!("fitting {} {}", arc_label(&cell.name, &job.pin, job.sense), edge_name(edge)))?;
-                edges.push(fitted);
+            let label = format!("{}/{}", arc_label(&cell.name, &job.pin, job.sense), decks::side_label(&job.side));
+            let whole = SAMPLE_CELLS.contains(&cell.name.as_str());
+            let unseen = crate::validate::validation_points(&label, &grid.slews, &grid.loads, &training, whole);
+            states.push(Refining { label, vm, cin, points, unseen, passed_in_a_row: 0, done: false });
+        }
+        let fit_state = |job: &Job, st: &Refining| -> Result<Vec<model::EdgeModel>> {
+            [Edge::Rise, Edge::Fall]
+                .into_iter()
+                .map(|edge| {
+                    model::fit_edge(edge, job.sense, tau, st.cin, s0, st.vm, &ctx.corner, &st.points)
+                        .with_context(|| format!("fitting {} {}", st.label, edge_name(edge)))
+                })
+                .collect()
+        };
+        let slew_axis = (grid.slews[0], grid.slews[grid.slews.len() - 1]);
+        let load_axis = (grid.loads[0], grid.loads[grid.loads.len() - 1]);
+        let mut round = 0;
+        loop {
+            let mut probes = Vec::new();
+            let mut predictions = Vec::new();
+            for (k, (job, st)) in jobs.iter().zip(&mut states).enumerate() {
+                if st.done {
+                    continue;
+                }
+                if st.points.len() >= MAX_RUNS_PER_TABLE || st.passed_in_a_row >= PROBES_IN_A_ROW {
+                    st.done = true;
+                    continue;
+                }
+                let Some((slew, load)) = next_probe(&grid.slews, &grid.loads, &st.points, &st.unseen) else {
+                    st.done = true;
+                    continue;
+                };
+                let edges = fit_state(job, st)?;
+                let evals: Vec<model::EdgeEval> = edges
+                    .into_iter()
+                    .map(|e| model::EdgeEval::new(tau, st.cin, e, slew_axis, load_axis))
+                    .collect::<Result<_>>()?;
+                predictions.push((k, slew, load, evals));
+                probes.push(decks::arc_deck(&ctx.templates, cell, &ctx.corner, &job.pin, job.sense, &job.side, slew, load)?);
             }
+            if probes.is_empty() {
+                break;
+            }
+            round += 1;
+            let measured = ctx.runner.run_all(&probes, &format!("{} probes, round {round}", cell.name))?;
+            for ((k, slew, load, evals), m) in predictions.into_iter().zip(&measured) {
+                let p = derated(&ctx.corner, point(slew, load, m));
+                let within = evals.iter().all(|e| {
+                    let edge = e.model.edge;
+                    fit::error_ratio(e.delay(slew, load), p.delay(edge)) <= 1.0
+                        && fit::error_ratio(e.transition(slew, load), p.transition(edge)) <= 1.0
+                });
+                let st = &mut states[k];
+                st.passed_in_a_row = if within { st.passed_in_a_row + 1 } else { 0 };
+                st.points.push(p);
+            }
+        }
+        let mut arcs = Vec::new();
+        for (job, st) in jobs.iter().zip(&states) {
             arcs.push(ArcModel {
                 pin: job.pin.clone(),
                 sense: job.sense,
                 side_state: job.side.clone(),
-                cin_ff: cin * 1e15,
-                vm_v: vm,
-                training_runs: points.len(),
-                edges,
+                cin_ff: st.cin * 1e15,
+                vm_v: st.vm,
+                training_runs: st.points.len(),
+                edges: fit_state(job, st)?,
             });
         }
         let model = CellModel {
@@ -295,7 +396,7 @@ pub fn table_counts(models: &[CellModel]) -> Vec<(String, usize)> {
 
 pub fn print_counts(models: &[CellModel]) {
     let counts = table_counts(models);
-    println!("simulations per table (transient runs at the kit's points; one pincap and one DC sweep per arc and side state besides)");
+    println!("simulations per table (training and probe transients; one pincap and one DC sweep per arc and side state besides)");
     for (name, n) in &counts {
         println!("  {name:<48} {n}");
     }

@@ -7,6 +7,7 @@ pub mod liberty;
 pub mod liberty_read;
 pub mod model;
 pub mod pending;
+pub mod residual;
 pub mod runs;
 pub mod tables;
 pub mod validate;

@@ -1,5 +1,6 @@
 use crate::cells::{Edge, Sense, SideState};
 use crate::fit::{ClosedForm, Sample, SlewTerm, line_fit};
+use crate::residual::{Node, Surface};
 use anyhow::{Context, Result, anyhow, bail};
 use serde::{Deserialize, Serialize};
 use std::path::Path;
@@ -73,6 +74,7 @@ pub struct EdgeModel {
     pub transition_intercept_ps: f64,
     pub transition_slope_ps_per_ff: f64,
     pub transition_term: ClosedForm,
+    pub residual: Vec<Node>,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -139,7 +141,9 @@ impl CellModel {
             .iter()
             .find(|e| e.edge == edge)
             .ok_or_else(|| anyhow!("{} arc {} has no {edge:?} model", self.cell, arc.pin))?;
-        Ok(EdgeEval { tau: self.tau_ps * 1e-12, cin: arc.cin_ff * 1e-15, model: model.clone() })
+        let slew_axis = (self.slews_ps[0] * 1e-12, self.slews_ps[self.slews_ps.len() - 1] * 1e-12);
+        let load_axis = (self.loads_ff[0] * 1e-15, self.loads_ff[self.loads_ff.len() - 1] * 1e-15);
+        EdgeEval::new(self.tau_ps * 1e-12, arc.cin_ff * 1e-15, model.clone(), slew_axis, load_axis)
     }
 }
 
@@ -147,17 +151,44 @@ pub struct EdgeEval {
     pub tau: f64,
     pub cin: f64,
     pub model: EdgeModel,
+    delay_residual: Option<Surface>,
+    transition_residual: Option<Surface>,
 }
 
 impl EdgeEval {
-    pub fn delay(&self, slew: f64, load: f64) -> f64 {
+    pub fn new(tau: f64, cin: f64, model: EdgeModel, slew_axis: (f64, f64), load_axis: (f64, f64)) -> Result<Self> {
+        let surface = |pick: fn(&Node) -> f64| -> Result<Option<Surface>> {
+            if model.residual.is_empty() {
+                return Ok(None);
+            }
+            let pts: Vec<(f64, f64, f64)> =
+                model.residual.iter().map(|n| (n.slew_ps * 1e-12, n.load_ff * 1e-15, pick(n))).collect();
+            Ok(Some(Surface::fit(&pts, slew_axis, load_axis)?))
+        };
+        let delay_residual = surface(|n| n.delay_ps)?;
+        let transition_residual = surface(|n| n.transition_ps)?;
+        Ok(EdgeEval { tau, cin, model, delay_residual, transition_residual })
+    }
+
+    // the logical-effort line and the slew term, before the residual
+    pub fn delay_form(&self, slew: f64, load: f64) -> f64 {
         let h = load / self.cin;
         self.tau * (self.model.g * h + self.model.p) + self.model.delay_term.offset(slew, load)
     }
 
-    pub fn transition(&self, slew: f64, load: f64) -> f64 {
+    pub fn transition_form(&self, slew: f64, load: f64) -> f64 {
         let base = self.model.transition_intercept_ps * 1e-12 + self.model.transition_slope_ps_per_ff * 1e-12 * load * 1e15;
         base + self.model.transition_term.offset(slew, load)
+    }
+
+    pub fn delay(&self, slew: f64, load: f64) -> f64 {
+        let residual = self.delay_residual.as_ref().map_or(0.0, |r| r.value(slew, load) * 1e-12);
+        self.delay_form(slew, load) + residual
+    }
+
+    pub fn transition(&self, slew: f64, load: f64) -> f64 {
+        let residual = self.transition_residual.as_ref().map_or(0.0, |r| r.value(slew, load) * 1e-12);
+        self.transition_form(slew, load) + residual
     }
 }
 
@@ -226,7 +257,7 @@ pub fn fit_edge(
         .collect();
     let delay_term = ClosedForm::fit(s0, &delay_shifts, Some(m_inf), None)?;
     let transition_term = ClosedForm::fit_held(s0, &transition_shifts, None, Some(0.0), None)?;
-    Ok(EdgeModel {
+    let mut model = EdgeModel {
         edge,
         g,
         p,
@@ -235,5 +266,19 @@ pub fn fit_edge(
         transition_intercept_ps: t_intercept * 1e12,
         transition_slope_ps_per_ff: t_slope * 1e12 / 1e15,
         transition_term,
-    })
+        residual: Vec::new(),
+    };
+
+    // what the form leaves at every measured point, interpolated exactly
+    let form = EdgeEval::new(tau, cin, model.clone(), (1.0, 2.0), (1.0, 2.0))?;
+    model.residual = training
+        .iter()
+        .map(|pt| Node {
+            slew_ps: pt.slew * 1e12,
+            load_ff: pt.load * 1e15,
+            delay_ps: (pt.delay(edge) - form.delay_form(pt.slew, pt.load)) * 1e12,
+            transition_ps: (pt.transition(edge) - form.transition_form(pt.slew, pt.load)) * 1e12,
+        })
+        .collect();
+    Ok(model)
 }

@@ -36,8 +36,11 @@ impl Runner {
         if jobs == 0 {
             bail!("-j must be at least 1");
         }
+        static INSTANCE: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
         let cache = build.join("cache");
-        let runs = build.join("runs");
+        // one folder per runner and worker, so runners in one process never share a folder
+        let n = INSTANCE.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+        let runs = build.join("runs").join(format!("p{}-r{n}", std::process::id()));
         std::fs::create_dir_all(&cache)?;
         std::fs::create_dir_all(&runs)?;
         Ok(Runner {
@@ -89,7 +92,7 @@ impl Runner {
 
     fn store(&self, key: &str, m: &Measures) -> Result<()> {
         let path = self.cache.join(format!("{key}.toml"));
-        let tmp = self.cache.join(format!("{key}.tmp"));
+        let tmp = self.cache.join(format!("{key}.{}.tmp", self.runs.file_name().unwrap_or_default().to_string_lossy()));
         std::fs::write(&tmp, toml::to_string(m)?)?;
         std::fs::rename(&tmp, &path)?;
         Ok(())
@@ -235,6 +238,29 @@ pub fn parse_measures(log: &str, expected: &[&str]) -> Result<Measures> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn cache_key_changes_with_an_included_file() {
+        let dir = std::env::temp_dir().join(format!("evenswitch-key-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let model = dir.join("model.spice");
+        std::fs::write(&model, "* one\n").unwrap();
+        let deck = Deck {
+            title: "key".into(),
+            kind: crate::decks::Kind::Vm,
+            text: format!(".include {}\n.end\n", model.display()),
+            subckt: String::new(),
+            includes: vec![model.clone()],
+            measures: vec!["vm"],
+        };
+        let before = Runner::new(&dir, 1).unwrap().key(&deck).unwrap();
+        assert_eq!(before, Runner::new(&dir, 1).unwrap().key(&deck).unwrap());
+        std::fs::write(&model, "* two\n").unwrap();
+        let after = Runner::new(&dir, 1).unwrap().key(&deck).unwrap();
+        assert_ne!(before, after);
+        std::fs::remove_file(&model).unwrap();
+        assert!(Runner::new(&dir, 1).unwrap().key(&deck).is_err());
+    }
 
     #[test]
     fn measures_parse() {

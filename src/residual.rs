@@ -1,0 +1,144 @@
+use anyhow::{Result, bail};
+use serde::{Deserialize, Serialize};
+
+// a measured residual of the fitted form, kept in the model file
+#[derive(Debug, Clone, Copy, Serialize, Deserialize, PartialEq)]
+pub struct Node {
+    pub slew_ps: f64,
+    pub load_ff: f64,
+    pub delay_ps: f64,
+    pub transition_ps: f64,
+}
+
+// thin-plate spline in log slew and log load, exact at every node
+#[derive(Debug, Clone)]
+pub struct Surface {
+    nodes: Vec<(f64, f64)>,
+    weights: Vec<f64>,
+    plane: [f64; 3],
+    slew_axis: (f64, f64),
+    load_axis: (f64, f64),
+}
+
+fn kernel(r2: f64) -> f64 {
+    if r2 <= 0.0 { 0.0 } else { 0.5 * r2 * r2.ln() }
+}
+
+fn solve(mut a: Vec<Vec<f64>>, mut b: Vec<f64>) -> Option<Vec<f64>> {
+    let n = b.len();
+    for col in 0..n {
+        let pivot = (col..n).max_by(|&x, &y| a[x][col].abs().total_cmp(&a[y][col].abs()))?;
+        if a[pivot][col].abs() < 1e-12 {
+            return None;
+        }
+        a.swap(col, pivot);
+        b.swap(col, pivot);
+        for row in col + 1..n {
+            let f = a[row][col] / a[col][col];
+            if f != 0.0 {
+                for k in col..n {
+                    a[row][k] -= f * a[col][k];
+                }
+                b[row] -= f * b[col];
+            }
+        }
+    }
+    let mut x = vec![0.0; n];
+    for row in (0..n).rev() {
+        let tail: f64 = (row + 1..n).map(|k| a[row][k] * x[k]).sum();
+        x[row] = (b[row] - tail) / a[row][row];
+    }
+    Some(x)
+}
+
+impl Surface {
+    // axes are (least, greatest) of the kit grid, so both coordinates run over [0, 1]
+    pub fn fit(points: &[(f64, f64, f64)], slew_axis: (f64, f64), load_axis: (f64, f64)) -> Result<Surface> {
+        if points.len() < 3 {
+            bail!("a residual surface needs three points, got {}", points.len());
+        }
+        if points.iter().any(|p| !(p.0 > 0.0 && p.1 > 0.0 && p.2.is_finite())) {
+            bail!("a residual point is not a positive slew and load with a finite value");
+        }
+        let to_unit = |v: f64, axis: (f64, f64)| (v.ln() - axis.0.ln()) / (axis.1.ln() - axis.0.ln());
+        let nodes: Vec<(f64, f64)> = points.iter().map(|p| (to_unit(p.0, slew_axis), to_unit(p.1, load_axis))).collect();
+        for i in 0..nodes.len() {
+            for j in 0..i {
+                if (nodes[i].0 - nodes[j].0).hypot(nodes[i].1 - nodes[j].1) < 1e-9 {
+                    bail!("two residual points coincide at {:.4e} s, {:.4e} F", points[i].0, points[i].1);
+                }
+            }
+        }
+        let n = nodes.len();
+        let size = n + 3;
+        let mut a = vec![vec![0.0; size]; size];
+        let mut b = vec![0.0; size];
+        for i in 0..n {
+            for j in 0..n {
+                let (du, dv) = (nodes[i].0 - nodes[j].0, nodes[i].1 - nodes[j].1);
+                a[i][j] = kernel(du * du + dv * dv);
+            }
+            let row = [1.0, nodes[i].0, nodes[i].1];
+            for k in 0..3 {
+                a[i][n + k] = row[k];
+                a[n + k][i] = row[k];
+            }
+            b[i] = points[i].2;
+        }
+        let Some(x) = solve(a, b) else {
+            bail!("the residual points are collinear, so no surface passes through them");
+        };
+        Ok(Surface { nodes, weights: x[..n].to_vec(), plane: [x[n], x[n + 1], x[n + 2]], slew_axis, load_axis })
+    }
+
+    pub fn value(&self, slew: f64, load: f64) -> f64 {
+        let u = (slew.ln() - self.slew_axis.0.ln()) / (self.slew_axis.1.ln() - self.slew_axis.0.ln());
+        let v = (load.ln() - self.load_axis.0.ln()) / (self.load_axis.1.ln() - self.load_axis.0.ln());
+        let bend: f64 = self
+            .nodes
+            .iter()
+            .zip(&self.weights)
+            .map(|(node, w)| w * kernel((u - node.0).powi(2) + (v - node.1).powi(2)))
+            .sum();
+        bend + self.plane[0] + self.plane[1] * u + self.plane[2] * v
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const SLEWS: (f64, f64) = (10e-12, 1.5e-9);
+    const LOADS: (f64, f64) = (0.5e-15, 260e-15);
+
+    #[test]
+    fn exact_at_every_node() {
+        let pts = [(10e-12, 0.5e-15, 3.0), (1.5e-9, 0.5e-15, -7.0), (10e-12, 260e-15, 1.0), (1.5e-9, 260e-15, 11.0), (122e-12, 11e-15, 2.5)];
+        let s = Surface::fit(&pts, SLEWS, LOADS).unwrap();
+        for p in pts {
+            assert!((s.value(p.0, p.1) - p.2).abs() < 1e-9);
+        }
+    }
+
+    #[test]
+    fn a_plane_in_log_axes_is_reproduced_off_the_nodes() {
+        let plane = |s: f64, c: f64| 2.0 + 3.0 * (s / 10e-12).ln() - 1.5 * (c / 0.5e-15).ln();
+        let nodes = [(10e-12, 0.5e-15), (1.5e-9, 0.5e-15), (10e-12, 260e-15), (1.5e-9, 260e-15), (122e-12, 11e-15)];
+        let pts: Vec<(f64, f64, f64)> = nodes.iter().map(|&(s, c)| (s, c, plane(s, c))).collect();
+        let s = Surface::fit(&pts, SLEWS, LOADS).unwrap();
+        // off the nodes in both axes, and in the last interval of each
+        for (sl, ld) in [(50e-12, 3e-15), (1.2e-9, 200e-15), (700e-12, 1e-15)] {
+            assert!((s.value(sl, ld) - plane(sl, ld)).abs() < 1e-9);
+        }
+    }
+
+    #[test]
+    fn coincident_or_collinear_points_fail() {
+        let twice = [(10e-12, 0.5e-15, 1.0), (10e-12, 0.5e-15, 2.0), (1.5e-9, 1e-15, 0.0)];
+        assert!(Surface::fit(&twice, SLEWS, LOADS).is_err());
+        let line = [(10e-12, 1e-15, 1.0), (100e-12, 1e-15, 2.0), (1e-9, 1e-15, 0.0)];
+        assert!(Surface::fit(&line, SLEWS, LOADS).is_err());
+        let garbled = [(10e-12, 1e-15, f64::NAN), (100e-12, 2e-15, 2.0), (1e-9, 5e-15, 0.0)];
+        assert!(Surface::fit(&garbled, SLEWS, LOADS).is_err());
+    }
+}

@@ -1,0 +1,140 @@
+use evenswitch::cells::{Edge, Sense};
+use evenswitch::flow::{self, Config};
+use evenswitch::model::{CellModel, Process};
+use evenswitch::pending::Pending;
+use evenswitch::{decks, fit, kit};
+use std::path::PathBuf;
+use std::sync::OnceLock;
+
+fn project() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn config() -> Config {
+    Config {
+        pdk_root: kit::pdk_root().expect("PDK_ROOT"),
+        project: project(),
+        build: project().join("target/sim-tests"),
+        corner: "tt".into(),
+        cells: vec!["nand3_2".into()],
+        jobs: 2,
+    }
+}
+
+// one characterisation of nand3_2 serves every test here
+fn nand3_2() -> &'static (CellModel, Process) {
+    static MODEL: OnceLock<(CellModel, Process)> = OnceLock::new();
+    MODEL.get_or_init(|| {
+        let cfg = config();
+        let models = flow::characterise(&cfg).expect("characterise nand3_2");
+        let text = std::fs::read_to_string(cfg.model_dir().join("process.toml")).unwrap();
+        (models.into_iter().next().unwrap(), toml::from_str(&text).unwrap())
+    })
+}
+
+fn arc<'a>(m: &'a CellModel, pin: &str) -> &'a evenswitch::model::ArcModel {
+    m.arcs.iter().find(|a| a.pin == pin && a.sense == Sense::Negative).unwrap()
+}
+
+// a test that misses stays in as a listed miss, with its row in signoff/pending
+fn listed_miss(name: &str, misses: &[String]) {
+    let pending = Pending::read(&project().join("signoff/pending")).unwrap();
+    let key = format!("test:{name}");
+    match (misses.is_empty(), pending.has(&key)) {
+        (true, false) => {}
+        (true, true) => panic!("{name} passes; remove {key} from signoff/pending"),
+        (false, true) => eprintln!("listed miss {key}: {}", misses.join("; ")),
+        (false, false) => panic!("{name} misses and {key} is not in signoff/pending: {}", misses.join("; ")),
+    }
+}
+
+fn simulate(pin: &str, slew: f64, load: f64) -> evenswitch::runs::Measures {
+    let cfg = config();
+    let session = flow::open(&cfg).unwrap();
+    let cell = flow::read_cell(&cfg, "nand3_2").unwrap();
+    let a = &cell.arcs.iter().find(|a| a.pin == pin).unwrap();
+    let deck = decks::arc_deck(&session.templates, &cell, &session.corner, pin, a.sense, &a.side_states[0], slew, load).unwrap();
+    session.runner.run_all(&[deck], "test run").unwrap().remove(0)
+}
+
+#[test]
+fn dr1_nand3_2_a_rise_corners() {
+    let (m, _) = nand3_2();
+    let eval = m.edge(arc(m, "A"), Edge::Rise).unwrap();
+    let mut misses = Vec::new();
+    for (slew, load) in [(10e-12, 0.5e-15), (650.743e-12, 260.02e-15)] {
+        let measured = simulate("A", slew, load)["cell_rise"];
+        let ratio = fit::error_ratio(eval.delay(slew, load), measured);
+        if ratio > 1.0 {
+            misses.push(format!("{:.2} times the bound at {:.0} ps, {:.1} fF", ratio, slew * 1e12, load * 1e15));
+        }
+    }
+    listed_miss("dr1_nand3_2_a_rise_corners", &misses);
+}
+
+#[test]
+fn dr2_slew_asymptote_nand3_2_a() {
+    let (m, _) = nand3_2();
+    let a = arc(m, "A");
+    // hand calculation: the output crosses mid-rail as the 20-80% ramp of 0.6 swing per slew passes V_M
+    let vm = a.vm_v;
+    assert!(vm > 0.6 && vm < 1.2, "V_M {vm} V");
+    let falling_input = (0.5 - vm / 1.8) / 0.6;
+    let rising_input = (vm / 1.8 - 0.5) / 0.6;
+    let rise = a.edges.iter().find(|e| e.edge == Edge::Rise).unwrap();
+    let fall = a.edges.iter().find(|e| e.edge == Edge::Fall).unwrap();
+    assert!((rise.delay_term.m_inf - falling_input).abs() < 1e-9, "{} against {falling_input}", rise.delay_term.m_inf);
+    assert!((fall.delay_term.m_inf - rising_input).abs() < 1e-9, "{} against {rising_input}", fall.delay_term.m_inf);
+    // V_M sits below mid-rail, so a falling input reaches it late and the rising output is delayed
+    assert!(rise.delay_term.m_inf > 0.05 && fall.delay_term.m_inf < -0.05);
+}
+
+#[test]
+fn tau_and_p_inv_from_three_inv_1_points() {
+    let (_, process) = nand3_2();
+    let cfg = config();
+    let session = flow::open(&cfg).unwrap();
+    let inv = evenswitch::cells::load_cell(&cfg.pdk_root, "inv_1").unwrap();
+    let a = &inv.arcs[0];
+    let grid = kit::cell_grid(&cfg.pdk_root, &session.corner, "inv_1").unwrap();
+    let s0 = process.s0_ps * 1e-12;
+    let cin = process.inv_cin_ff * 1e-15;
+    let loads = [grid.loads[0], grid.loads[3], grid.loads[6]];
+    let decks: Vec<_> = loads
+        .iter()
+        .map(|&c| decks::arc_deck(&session.templates, &inv, &session.corner, &a.pin, a.sense, &a.side_states[0], s0, c).unwrap())
+        .collect();
+    let runs = session.runner.run_all(&decks, "inv_1 by hand").unwrap();
+    // slope and intercept from the raw sums, n Σxy − Σx Σy over n Σx² − (Σx)²
+    let xs: Vec<f64> = loads.iter().map(|c| c / cin).collect();
+    let ys: Vec<f64> = runs.iter().map(|r| 0.5 * (r["cell_rise"] + r["cell_fall"])).collect();
+    let (sx, sy) = (xs.iter().sum::<f64>(), ys.iter().sum::<f64>());
+    let sxy: f64 = xs.iter().zip(&ys).map(|(x, y)| x * y).sum();
+    let sxx: f64 = xs.iter().map(|x| x * x).sum();
+    let tau = (3.0 * sxy - sx * sy) / (3.0 * sxx - sx * sx);
+    let p_inv = (sy - tau * sx) / 3.0 / tau;
+    assert!((process.tau_ps - tau * 1e12).abs() < 1e-3 * process.tau_ps, "tau {} ps against {} ps", process.tau_ps, tau * 1e12);
+    assert!((process.p_inv - p_inv).abs() < 1e-3 * p_inv.abs(), "p_inv {} against {p_inv}", process.p_inv);
+    assert!(process.tau_ps > 5.0 && process.tau_ps < 30.0, "tau {} ps is not of a 130 nm process", process.tau_ps);
+}
+
+#[test]
+fn nand3_2_c_delay_from_g_and_p_at_an_unseen_load() {
+    let (m, process) = nand3_2();
+    let s0 = process.s0_ps * 1e-12;
+    // 6 fF lies off the kit grid and off every probe, which sit on the grid or halfway between its lines
+    let load = 6.0e-15;
+    let a = arc(m, "C");
+    let measured = simulate("C", s0, load);
+    let tau = m.tau_ps * 1e-12;
+    let predict = |edge: Edge| {
+        let e = a.edges.iter().find(|e| e.edge == edge).unwrap();
+        tau * (e.g * load / (a.cin_ff * 1e-15) + e.p)
+    };
+    for (edge, name, other) in [(Edge::Rise, "cell_rise", "cell_fall"), (Edge::Fall, "cell_fall", "cell_rise")] {
+        let ratio = fit::error_ratio(predict(edge), measured[name]);
+        assert!(ratio <= 1.0, "{name}: {:.2} ps predicted, {:.2} ps simulated", predict(edge) * 1e12, measured[name] * 1e12);
+        // the other edge's g and p would miss, so a swap is caught here
+        assert!(fit::error_ratio(predict(edge), measured[other]) > 1.0, "{name} cannot tell the edges apart");
+    }
+}
