@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan, and their findings are DR-1 to DR-9 with figures from their own ngspice runs (Design review of the architecture). A second review of the plan later raised six cases, and every one held (DR-10 to DR-15), with figures from the decks in tests/cases/review run at tt, 25 °C and 1.8 V, where s0 is the 53.1 ps grid slew.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DR-1
+     - On nand3_2 A to Y, rising output, a slew term that depends on one normalised ratio r needs F = −1.96 at 10 ps and 0.5 fF but F = +0.43 at 650 ps and 260 fF, with r near 0.5 at both. The s0 line through 0.5, 11.4 and 260 fF fits within 2 ps, so refinement only repeats the conflict until the cap and the arc is left out.
+     - high
+     - The slew term is zero at s0, its slope at large slew is anchored by V_M, and its form is chosen among the candidates by measured worst error per simulation. Normalising by the output transition at s0 reached 6.8 (nand3_2 fall) and 17 (inv_8 fall) times the bound with seven points, against 4.3 and 5.9 with a fitted time scale, so it was not adopted.
+     - unit test dr1_nand3_2_a_rise_corners (listed miss while it misses) and the validation run
+   * - DR-2
+     - nand3_2 A with B = C = 1 has V_M = 0.805 V, which a falling A at 1.5 ns reaches 132 ps after its 50% point. The plan's single formula gave F(∞) = −0.088 for both edges, so the rising-output delay tended to −132 ps where ngspice gives +250 ps (1.5 ns, 0.5 fF).
+     - high
+     - The large-slew slope is (V_M/V_DD − 0.5)/(upper − lower) for a rising input and (0.5 − V_M/V_DD)/(upper − lower) for a falling one.
+     - unit test dr2_slew_asymptote_nand3_2_a
+   * - DR-3
+     - nor2_4 B to Y falling with A rising (parallel) at 1.5 ns and 0.5 fF has a single-input delay of −76.6 ps (−8 ps in the other order) and −149 ps with both inputs at zero skew, so k is 1.95 or 18 for a speed-up, and −291 near 1.4 fF. The least k keeps the single-input delay, 73 to 141 ps late, which is optimistic for hold.
+     - high
+     - The MIS effect is stored as a shift in ps and selected on delays. The zero-skew MIS delay is fitted as an arc of its own, and k is reported only where the single-input delay is at least 40 ps.
+     - not built yet; row in signoff/pending
+   * - DR-4
+     - nand3_2 A falling with B (series) at 4 fF and zero skew has k = 1.24 at 53 ps, 1.43 at 282 ps and 2.70 at 1.5 ns, so a fit at s0 misses the replay by 0.14 to 0.19 at 282 ps. The zero-skew k of nor2_4 goes from 0.50 up to 0.66 and back to 0.54 over the load grid, which no line in log C holds within 0.05, and the parallel k of nand3_2 at 92 fF is still 0.68 at a skew of twice the slew.
+     - high
+     - Skews scaled by d_single + s are swept at three slews and three loads. The zero-skew MIS delay is fitted with the arc model and the bump width against d_single + s. The replay runs at 282 ps, at a load between fit loads (31.6 fF for nor2_4) and at the slowest slew with the lightest load.
+     - not built yet; row in signoff/pending
+   * - DR-5
+     - For nand3_2 with A and B falling together at zero skew, the delay and transition ratios are 0.776 and 0.605 at s0 and 4 fF, and 0.61 and 0.86 at 1.5 ns and 0.5 fF. An early transition scaled by the delay factor is then 28% high or 29% low, and neither signoff (pending for these arcs) nor a delay-only replay would see it.
+     - high
+     - A transition shift is fitted from the same runs and the least transition is selected on its own. The replay holds early transitions to 5% or 2 ps.
+     - not built yet; row in signoff/pending
+   * - DR-6
+     - For the nand3_2 A rise arc at s0 and 4 fF the early delay is 41.0 ps, while replay runs at skews of 0.5 s0 and s0 measure 50.8 and 53.8 ps. A correct build fails that comparison by 19% and 24%.
+     - medium
+     - Each replay run is compared with the table entry for its own skew, and the early library with the least delay measured over the replayed skews.
+     - not built yet; row in signoff/pending
+   * - DR-7
+     - With the rise delay and transition of nand3_2 replaced by simultaneous-switching values, its median error against the kit tables is 25.8% over 196 entries. o22ai_2 and a21oi_1 have parallel pairs on most arcs, so the early configuration fails the kit median on every landing, and an accuracy gate may not stand on the pending list.
+     - high
+     - signoff/early.limits.toml sets unlike_kit on its corner with the MIS reason, so the kit median is judged on the late libraries only.
+     - not built yet; row in signoff/pending
+   * - DR-8
+     - o22ai_2 alone has 10 pair states, which at 2 orders, 2 edges and 27 points is 1,080 runs before the slow-slew repeat and the replay, against 1,600 budgeted for all six cells. The six cells need about 4,000 MIS runs, and the budget left out the release and test builds and the replay.
+     - medium
+     - Each skewed run measures the delay from both pins, which halves the sweep. The budget was recounted with every item (architecture, Budgets), and each landing's closing note gives the CI time measured on two cores.
+     - not built yet; row in signoff/pending
+   * - DR-9
+     - At 1.5 ns the falling delay of inv_8 is −89.6, −78.8, −47.3 and +28.3 ps at its four lightest loads, so the slew term must be right to a fraction of a percent of the slew. The prototype still missed by a factor of two at 16 points, and inv_8 lay outside the validated sample, where signoff's single grid point and random between-point could let a missing library pass CI.
+     - high
+     - Training includes the slowest-slew row from the start, and every written cell is validated on its slowest row and lightest column. The refinement cap is set from the measured miss rate.
+     - validation run in CI on the slowest row and lightest column of every written cell, and every unseen grid point of nand3_2; refinement not built yet
+   * - DR-10
+     - The leave-out rule drops every arc that misses validation and writes it to signoff/pending, and CI checks only that the pending list agrees with what was left out. A planted g swap on a21oi_1 would be left out and listed, so CI stays green. Shown by reasoning, no simulation.
+     - high
+     - The tool leaves out only arcs already listed in the committed signoff/pending, which no build writes. Any other arc that misses stays in the library and fails CI, and CI also fails when a listed arc passes.
+     - unit tests pending_gate_unlisted_miss_fails, pending_gate_listed_pass_fails and the pending agreement check in CI
+   * - DR-11
+     - In mux2i_1 the pfets of A0 and S are in series, yet with A1 = 0, S = 0 and A0 = 1, A0 falling alone and S rising alone each take Y to 1.80 V, and so do both together (parallel). With A1 = 1, S = 1 and A0 = 1, A0 falling alone and S falling alone leave Y below 0.1 mV, and only both together take it to 1.80 V (series). In the parallel state at s0 and 4 fF, Y rises 111 ps after A0 alone, 153 ps after S alone and 125 ps after both.
+     - high
+     - Pairs are classified per side state and output edge from the truth table, each input with its own edge. A pair is parallel when either input change alone completes the output edge and series when both are needed.
+     - unit test mux2i_1_a0_s_parallel in the cell stage
+   * - DR-12
+     - No candidate slew term meets 5% or 2 ps on falling delays with few points. The closed form reached 3.2 to 7 times the bound with seven to eleven points and the current-source model 9 times on nand3_2 at the slowest slew (architecture, Input-slew term), and the prototype still missed by a factor of two at 16 points (DR-9), so a cap of 16 runs cannot close the gap. Not simulated for this review.
+     - high
+     - A residual that interpolates exactly through the measured points, with refinement allowed up to the full grid, is proposed and is decided with the refinement work. The first build measures the closed form in its own validation run.
+     - not built yet; row in signoff/pending
+   * - DR-13
+     - nand4_1 at s0 and 10 fF, rising output, has a delay of 116 ps with A alone falling (137 ps with D alone) and 52.2 ps with all four inputs falling together, a ratio of 0.45 (0.38 against D). A path run that switches one address bit is then no reference for OpenSTA -min on the early library, since this stage alone differs by 64 ps between the two.
+     - high
+     - The transistor-level path gets a second stimulus in which every address bit switches at once, and OpenSTA -min on the early library is compared with that run. The single-bit run stays the reference for -max.
+     - not built yet; row in signoff/pending
+   * - DR-14
+     - nand3_2 at s0 and 260 fF, rising output, has a delay of 999 ps with A alone falling, 515 ps with A and B (0.52) and 354 ps with A, B and C together (0.35). The replay switches pairs only, so at this point the early delay from the three-input run is 31% below the least delay a pair run gives, and a replay comparing the two fails a correct build.
+     - high
+     - The replay also runs every input of a parallel group at zero skew at its points, and the early library is compared with the least delay over those runs and the pair runs.
+     - not built yet; row in signoff/pending
+   * - DR-15
+     - nand3_2 at 10 ps and 0.5 fF, rising output, has a delay of 19.8 ps with A alone falling and 14.6 ps with A and B together, so k = 0.735. A 2 ps error, which the delay bound allows, moves k by ±0.10 through the two-input delay and by −0.07 to +0.08 through the single-input delay, so k cannot be held to 0.05 there.
+     - medium
+     - None for the model, because the delay bound alone moves k by twice the factor bound. As fixed in DR-3, k is judged only where the single-input delay is at least 40 ps and the shift is held to 5% or 2 ps elsewhere. The replay report must list the points where k is not judged.
+     - not built yet; row in signoff/pending
