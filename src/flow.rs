@@ -13,9 +13,10 @@ pub const SAMPLE_CELLS: &[&str] = &["nand3_2"];
 pub const UNIT_INVERTER: &str = "inv_1";
 // table insertion: a count per axis, far above the kit's seven
 pub const MAX_INDEX_POINTS: usize = 256;
-// refinement stops at the run count of a full 7 by 7 table, or after this many good probes in a row
+// refinement runs to the count of a full 7 by 7 table. Stopping after good probes in a row is
+// off: at 2, 4 and 8 in a row it stopped while unseen points still missed by 1.1 to 6.9 times
 pub const MAX_RUNS_PER_TABLE: usize = 49;
-pub const PROBES_IN_A_ROW: usize = 4;
+pub const PROBES_IN_A_ROW: Option<usize> = None;
 
 pub struct Config {
     pub pdk_root: PathBuf,
@@ -274,7 +275,7 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
             let (rise, fall) = pincap_of(&ctx.corner, next.next().unwrap());
             pins.push(PinCap { pin: input.clone(), rise_capacitance_ff: rise * 1e15, fall_capacitance_ff: fall * 1e15 });
         }
-        // initial set, then probes until two in a row meet the bound or the count is reached
+        // initial set, then probes up to the count
         let mut states = Vec::new();
         for job in &jobs {
             let vm = next.next().unwrap()["vm"];
@@ -289,17 +290,17 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
             let unseen = crate::validate::validation_points(&label, &grid.slews, &grid.loads, &training, whole);
             states.push(Refining { label, vm, cin, points, unseen, passed_in_a_row: 0, done: false });
         }
+        let slew_axis = (grid.slews[0], grid.slews[grid.slews.len() - 1]);
+        let load_axis = (grid.loads[0], grid.loads[grid.loads.len() - 1]);
         let fit_state = |job: &Job, st: &Refining| -> Result<Vec<model::EdgeModel>> {
             [Edge::Rise, Edge::Fall]
                 .into_iter()
                 .map(|edge| {
-                    model::fit_edge(edge, job.sense, tau, st.cin, s0, st.vm, &ctx.corner, &st.points)
+                    model::fit_edge(edge, job.sense, tau, st.cin, s0, st.vm, &ctx.corner, &st.points, (slew_axis, load_axis))
                         .with_context(|| format!("fitting {} {}", st.label, edge_name(edge)))
                 })
                 .collect()
         };
-        let slew_axis = (grid.slews[0], grid.slews[grid.slews.len() - 1]);
-        let load_axis = (grid.loads[0], grid.loads[grid.loads.len() - 1]);
         let mut round = 0;
         loop {
             let mut probes = Vec::new();
@@ -308,7 +309,7 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
                 if st.done {
                     continue;
                 }
-                if st.points.len() >= MAX_RUNS_PER_TABLE || st.passed_in_a_row >= PROBES_IN_A_ROW {
+                if st.points.len() >= MAX_RUNS_PER_TABLE || PROBES_IN_A_ROW.is_some_and(|n| st.passed_in_a_row >= n) {
                     st.done = true;
                     continue;
                 }
@@ -316,11 +317,14 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
                     st.done = true;
                     continue;
                 };
-                let edges = fit_state(job, st)?;
-                let evals: Vec<model::EdgeEval> = edges
-                    .into_iter()
-                    .map(|e| model::EdgeEval::new(tau, st.cin, e, slew_axis, load_axis))
-                    .collect::<Result<_>>()?;
+                // a prediction is needed only to judge the probe for the stop
+                let evals: Vec<model::EdgeEval> = match PROBES_IN_A_ROW {
+                    None => Vec::new(),
+                    Some(_) => fit_state(job, st)?
+                        .into_iter()
+                        .map(|e| model::EdgeEval::new(tau, st.cin, e, slew_axis, load_axis))
+                        .collect::<Result<_>>()?,
+                };
                 predictions.push((k, slew, load, evals));
                 probes.push(decks::arc_deck(&ctx.templates, cell, &ctx.corner, &job.pin, job.sense, &job.side, slew, load)?);
             }
@@ -331,7 +335,7 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
             let measured = ctx.runner.run_all(&probes, &format!("{} probes, round {round}", cell.name))?;
             for ((k, slew, load, evals), m) in predictions.into_iter().zip(&measured) {
                 let p = derated(&ctx.corner, point(slew, load, m));
-                let within = evals.iter().all(|e| {
+                let within = !evals.is_empty() && evals.iter().all(|e| {
                     let edge = e.model.edge;
                     fit::error_ratio(e.delay(slew, load), p.delay(edge)) <= 1.0
                         && fit::error_ratio(e.transition(slew, load), p.transition(edge)) <= 1.0

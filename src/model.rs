@@ -1,6 +1,6 @@
 use crate::cells::{Edge, Sense, SideState};
 use crate::fit::{ClosedForm, Sample, SlewTerm, line_fit};
-use crate::residual::{Node, Surface};
+use crate::residual::{Node, Scale, Surface};
 use anyhow::{Context, Result, anyhow, bail};
 use serde::{Deserialize, Serialize};
 use std::path::Path;
@@ -75,6 +75,8 @@ pub struct EdgeModel {
     pub transition_slope_ps_per_ff: f64,
     pub transition_term: ClosedForm,
     pub residual: Vec<Node>,
+    pub delay_residual_scale: Scale,
+    pub transition_residual_scale: Scale,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -157,16 +159,16 @@ pub struct EdgeEval {
 
 impl EdgeEval {
     pub fn new(tau: f64, cin: f64, model: EdgeModel, slew_axis: (f64, f64), load_axis: (f64, f64)) -> Result<Self> {
-        let surface = |pick: fn(&Node) -> f64| -> Result<Option<Surface>> {
+        let surface = |pick: fn(&Node) -> f64, scale: Scale| -> Result<Option<Surface>> {
             if model.residual.is_empty() {
                 return Ok(None);
             }
             let pts: Vec<(f64, f64, f64)> =
                 model.residual.iter().map(|n| (n.slew_ps * 1e-12, n.load_ff * 1e-15, pick(n))).collect();
-            Ok(Some(Surface::fit(&pts, slew_axis, load_axis)?))
+            Ok(Some(Surface::fit(&pts, slew_axis, load_axis, scale)?))
         };
-        let delay_residual = surface(|n| n.delay_ps)?;
-        let transition_residual = surface(|n| n.transition_ps)?;
+        let delay_residual = surface(|n| n.delay_ps, model.delay_residual_scale)?;
+        let transition_residual = surface(|n| n.transition_ps, model.transition_residual_scale)?;
         Ok(EdgeEval { tau, cin, model, delay_residual, transition_residual })
     }
 
@@ -220,6 +222,7 @@ pub fn fit_edge(
     vm: f64,
     corner: &crate::kit::Corner,
     training: &[Point],
+    axes: ((f64, f64), (f64, f64)),
 ) -> Result<EdgeModel> {
     let at_s0: Vec<&Point> = training.iter().filter(|p| (p.slew - s0).abs() <= 1e-6 * s0).collect();
     if at_s0.len() < 3 {
@@ -267,6 +270,8 @@ pub fn fit_edge(
         transition_slope_ps_per_ff: t_slope * 1e12 / 1e15,
         transition_term,
         residual: Vec::new(),
+        delay_residual_scale: Scale::Log,
+        transition_residual_scale: Scale::Log,
     };
 
     // what the form leaves at every measured point, interpolated exactly
@@ -280,5 +285,21 @@ pub fn fit_edge(
             transition_ps: (pt.transition(edge) - form.transition_form(pt.slew, pt.load)) * 1e12,
         })
         .collect();
+
+    // axis scale of each residual surface, by leave-one-out error on these points alone
+    let choose = |residual: fn(&Node) -> f64, value: &dyn Fn(&Point) -> f64| -> Result<Scale> {
+        let pts: Vec<(f64, f64, f64, f64)> = training
+            .iter()
+            .zip(&model.residual)
+            .map(|(pt, n)| (pt.slew, pt.load, residual(n), value(pt) - residual(n) * 1e-12))
+            .collect();
+        let scored = Scale::ALL
+            .iter()
+            .map(|&scale| Ok((scale, crate::residual::leave_one_out(&pts, axes.0, axes.1, scale)?)))
+            .collect::<Result<Vec<_>>>()?;
+        crate::residual::lesser(&scored)
+    };
+    model.delay_residual_scale = choose(|n| n.delay_ps, &|pt| pt.delay(edge))?;
+    model.transition_residual_scale = choose(|n| n.transition_ps, &|pt| pt.transition(edge))?;
     Ok(model)
 }

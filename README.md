@@ -1,0 +1,34 @@
+# evenswitch
+
+evenswitch predicts the NLDM delay and transition tables of sky130_fd_sc_hd cells from a few ngspice runs per timing arc. Each arc is fitted with the logical-effort delay d = τ(g·h + p) plus an input-slew term, the model is tabulated on the kit's own index grid, and one Liberty file is written per cell.
+
+This release characterises inv_8 and nand3_2 at the tt corner. Multiple-input switching, the early library, the decoder path and the other four cells (nor2_4, a21oi_1, o22ai_2 and mux2i_1) are not built yet, and each of them stands as an open item in signoff/pending.
+
+## Requirements
+
+| tool | use |
+|---|---|
+| $PDK_ROOT | must name the folder that holds sky130A |
+| ngspice 45 | every measurement |
+| OpenSTA (`sta`) and Yosys | read the written Liberty in the tests and in sign-off |
+| Rust and cargo, 1.85 or later (edition 2024) | build |
+| `signoff` | the sign-off command installed on the machine, which judges the written libraries |
+
+Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every failure is an open item listed in signoff/pending.
+
+## Use
+
+Both commands are run from the repository root with PDK_ROOT set. The first characterises and validates the built-in default (inv_8 and nand3_2 at tt) and writes its results under build/. The second runs the tests, some of which run ngspice, OpenSTA and Yosys.
+
+```
+cargo run --release -- run
+cargo test --release
+```
+
+`.ci/run` does the whole CI. It builds the tool, runs the tests, characterises the cells from an empty cache, applies the validation gate, runs `signoff run signoff/late.toml` and prints signoff/pending. It installs rsync, python3 and patch with apt-get when they are missing, and stops when any other tool above is not on PATH.
+
+The reference manual in doc/ describes the model, the files written and the rules of the validation gate.
+
+## Liberty reader
+
+The kit's Liberty file is read with the liberty-db crate. liberty-db fills in the values that the Liberty format assumes for threshold attributes a file leaves out, so the kit stage also checks that each header attribute it uses is written in the file and fails when one is missing.
