@@ -55,8 +55,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - DR-9
      - At 1.5 ns the falling delay of inv_8 is −89.6, −78.8, −47.3 and +28.3 ps at its four lightest loads, so the slew term must be right to a fraction of a percent of the slew. The prototype still missed by a factor of two at 16 points, and inv_8 lay outside the validated sample, where signoff's single grid point and random between-point could let a missing library pass CI.
      - high
-     - Training includes the slowest-slew row from the start, and every written cell is validated on its slowest row and lightest column. The refinement cap is set from the measured miss rate.
-     - validation run in CI on the slowest row and lightest column of every written cell, and every unseen grid point of nand3_2; refinement not built yet
+     - Training includes the slowest-slew row from the start, and every written cell is validated on its slowest row and lightest column. The refinement cap is set from the measured miss rate: stops after 2, 4 and 8 good probes in a row left unseen points at up to 6.9, 1.46 and 1.45 times the bound, so this release refines to 49 runs a table.
+     - validation run in CI on the slowest row and lightest column of every written cell and every unseen grid point of nand3_2 (evenswitch run); the refinement table in the reference manual
    * - DR-10
      - The leave-out rule drops every arc that misses validation and writes it to signoff/pending, and CI checks only that the pending list agrees with what was left out. A planted g swap on a21oi_1 would be left out and listed, so CI stays green. Shown by reasoning, no simulation.
      - high
@@ -66,12 +66,12 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - In mux2i_1 the pfets of A0 and S are in series, yet with A1 = 0, S = 0 and A0 = 1, A0 falling alone and S rising alone each take Y to 1.80 V, and so do both together (parallel). With A1 = 1, S = 1 and A0 = 1, A0 falling alone and S falling alone leave Y below 0.1 mV, and only both together take it to 1.80 V (series). In the parallel state at s0 and 4 fF, Y rises 111 ps after A0 alone, 153 ps after S alone and 125 ps after both.
      - high
      - Pairs are classified per side state and output edge from the truth table, each input with its own edge. A pair is parallel when either input change alone completes the output edge and series when both are needed.
-     - unit test mux2i_1_a0_s_parallel in the cell stage
+     - unit test mux2i_series_pfets_act_in_parallel in the cell stage
    * - DR-12
-     - No candidate slew term meets 5% or 2 ps on falling delays with few points. The closed form reached 3.2 to 7 times the bound with seven to eleven points and the current-source model 9 times on nand3_2 at the slowest slew (architecture, Input-slew term), and the prototype still missed by a factor of two at 16 points (DR-9), so a cap of 16 runs cannot close the gap. Not simulated for this review.
+     - No candidate slew term meets 5% or 2 ps on falling delays with few points. The closed form reached 3.2 to 7 times the bound with seven to eleven points and the current-source model 9 times on nand3_2 at the slowest slew (architecture, Input-slew term), and the prototype still missed by a factor of two at 16 points (DR-9). The first build confirmed it: the closed form on the seven training points missed by 3.2 to 45.5 times the bound on inv_8 and nand3_2.
      - high
-     - A residual that interpolates exactly through the measured points, with refinement allowed up to the full grid, is proposed and is decided with the refinement work. The first build measures the closed form in its own validation run.
-     - not built yet; row in signoff/pending
+     - Fixed for single-input arcs: a thin-plate residual through every measured point, its axis scale chosen by leave-one-out on the measured points, and refinement to 49 runs a table. Every arc of inv_8 and nand3_2 then met the bound (worst 0.92 times). The zero-skew MIS arcs are not built yet and must use the same rule.
+     - validation run in CI (evenswitch run) and the residual unit tests; MIS part not built yet, row review:case-3/mis in signoff/pending
    * - DR-13
      - nand4_1 at s0 and 10 fF, rising output, has a delay of 116 ps with A alone falling (137 ps with D alone) and 52.2 ps with all four inputs falling together, a ratio of 0.45 (0.38 against D). A path run that switches one address bit is then no reference for OpenSTA -min on the early library, since this stage alone differs by 64 ps between the two.
      - high
@@ -85,5 +85,5 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - DR-15
      - nand3_2 at 10 ps and 0.5 fF, rising output, has a delay of 19.8 ps with A alone falling and 14.6 ps with A and B together, so k = 0.735. A 2 ps error, which the delay bound allows, moves k by ±0.10 through the two-input delay and by −0.07 to +0.08 through the single-input delay, so k cannot be held to 0.05 there.
      - medium
-     - None for the model, because the delay bound alone moves k by twice the factor bound. As fixed in DR-3, k is judged only where the single-input delay is at least 40 ps and the shift is held to 5% or 2 ps elsewhere. The replay report must list the points where k is not judged.
+     - k is reported and held to 0.05 at every point where the single-input delay is positive and resolvable by the measurement, and the shift check to 5% or 2 ps stays beside it; the shift alone is used only where k is undefined. Whether the 2 ps delay bound lets k meet 0.05 at the fastest, lightest points is measured when the MIS part is built, and a miss is listed by class.
      - not built yet; row in signoff/pending

@@ -172,13 +172,13 @@ with the plus sign for a rising input and the minus sign for a falling one. The 
 
 The transition slew term has the same closed form with m0 held at zero, because a step input gives the intrinsic output edge, so the small-slew slope is zero. m∞, ta, tb and q are fitted to the transition shifts. In both fits the linear unknowns are solved by least squares weighted by the inverse bound, and ta, tb and q by a Nelder-Mead search from a grid of starting points, with q kept between 0.3 and 4.
 
-The residuals R_d and R_t are thin-plate surfaces in log slew and log load through the residual of the closed form at every measured point, training and probes alike. With u = ln(s / s_min) / ln(s_max / s_min) and v defined the same way for the load over the kit grid,
+The residuals R_d and R_t are thin-plate surfaces through the residual of the closed form at every measured point, training and probes alike. Slew and load are mapped onto [0, 1] over the kit grid by one of two scales, log (u = ln(s / s_min) / ln(s_max / s_min)) or square root (u = (√s − √s_min) / (√s_max − √s_min)), with v defined the same way for the load, and
 
 ::
 
    R(u, v) = Σ w_i · r_i² · ln r_i + a0 + a1·u + a2·v
 
-where r_i is the distance from (u, v) to measured point i. The surface interpolates exactly, so the model reproduces every run it was fitted on. Fewer than three points, two coincident points or collinear points are an error. The model file stores the residual nodes, and the surface is solved again when the file is read.
+where r_i is the distance from (u, v) to measured point i. The surface interpolates exactly, so the model reproduces every run it was fitted on. The scale is chosen for each edge and for delay and transition apart, as the one with the lesser worst leave-one-out error over the measured points alone. The square-root scale was added as a candidate after the log scale alone missed on run 'evenswitch run, tt, 2026-12-19' (worst 1.45 times the bound at 49 runs a table); validation points take no part in the choice. Fewer than three points, two coincident points or collinear points are an error. The model file stores the residual nodes, and the surface is solved again when the file is read.
 
 Training set
 ~~~~~~~~~~~~
@@ -201,9 +201,31 @@ Every arc and side state starts from seven runs on the kit grid. The middle load
 Refinement
 ~~~~~~~~~~
 
-Probes are then added one at a time to every arc and side state. The candidates are the kit grid points and the points halfway between its lines in log measure, on both axes. A candidate that was already measured, or that is a validation point, is never taken. The probe is the candidate farthest from every measured point in the normalised log coordinates of the residual. The model fitted so far predicts the probe before the run, and the probe is within the bound when the delay and the transition of both output edges are. Every probe joins the measured points and the model is fitted again.
+Probes are then added one at a time to every arc and side state, in rounds that run the probes of all arcs of a cell together. The candidates are the kit grid points and the points halfway between its lines in log measure, on both axes. A candidate that was already measured, or that is a validation point, is never taken. The probe is the candidate farthest from every measured point in normalised log coordinates, so the order of probes does not depend on the model.
 
-Refinement of an arc and side state stops after 4 probes in a row within the bound, at 49 runs (the count of a full 7 by 7 table), or when no candidate is left. An earlier rule of two probes in a row stopped at 10 to 17 runs a table, with worst validation errors of 1.8 to 6.9 times the bound in run 'evenswitch run, tt, 2026-12-19', which is why four are required.
+Refinement of an arc and side state runs to 49 runs, the count of a full 7 by 7 table, or until no candidate is left. A stop after a number of probes in a row within the bound is built in (PROBES_IN_A_ROW) but switched off, because on run 'evenswitch run, tt, 2026-12-19' it stopped while unseen points still missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - stop rule
+     - runs a table
+     - worst validation error, times the bound
+   * - two probes in a row, log residual
+     - 10 to 17
+     - 1.8 to 6.9
+   * - four in a row, log or square-root residual
+     - 22 to 24
+     - 0.72 to 1.46
+   * - eight in a row, log or square-root residual
+     - 28 to 41
+     - 0.71 to 1.45
+   * - none, to 49 runs, log or square-root residual
+     - 49
+     - 0.38 to 0.92
+
+So this release costs as many transients a table as direct characterisation at the kit's points. Its runs lie on the grid and between its lines, and the written tables carry inserted points between them.
 
 Validation
 ----------
@@ -271,4 +293,47 @@ Inside the program every time is in seconds, every capacitance in farads and eve
 Results
 -------
 
-Figures are given in the closing report of each landing and in build/report after a run.
+The figures below are from run 'evenswitch run, tt, 2026-12-19' on the built-in default, with `signoff run signoff/late.toml` after it. build/report/tt/validation.txt holds the same table after each run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - arc and output edge
+     - unseen points
+     - runs a table
+     - worst error, times the bound
+   * - inv_8 A rise
+     - 11
+     - 49
+     - 0.38
+   * - inv_8 A fall
+     - 11
+     - 49
+     - 0.74
+   * - nand3_2 A rise
+     - 45
+     - 49
+     - 0.74
+   * - nand3_2 A fall
+     - 45
+     - 49
+     - 0.92
+   * - nand3_2 B rise
+     - 45
+     - 49
+     - 0.75
+   * - nand3_2 B fall
+     - 45
+     - 49
+     - 0.57
+   * - nand3_2 C rise
+     - 45
+     - 49
+     - 0.74
+   * - nand3_2 C fall
+     - 45
+     - 49
+     - 0.55
+
+The process constants from inv_1 were τ = 10.92 ps and p_inv = 2.47, with s0 = 53.13 ps (inv_1's fan-out-of-four transition was 65.6 ps). signoff's kit median error over the written tables was 8.1%, and its last line was SIGNOFF PASS.
