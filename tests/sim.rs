@@ -138,3 +138,23 @@ fn nand3_2_c_delay_from_g_and_p_at_an_unseen_load() {
         assert!(fit::error_ratio(predict(edge), measured[other]) > 1.0, "{name} cannot tell the edges apart");
     }
 }
+
+#[test]
+fn model_expansion_matches_the_lib_line_on_nand3_2() {
+    let cfg = config();
+    let session = flow::open(&cfg).unwrap();
+    let cell = evenswitch::cells::load_cell(&cfg.pdk_root, "nand3_2").unwrap();
+    let a = &cell.arcs[0];
+    let expanded = decks::arc_deck(&session.templates, &cell, &session.corner, &a.pin, a.sense, &a.side_states[0], 53.1329e-12, 11.4022e-15).unwrap();
+    let mut direct = expanded.clone();
+    let combined = kit::combined_lib(&cfg.pdk_root);
+    let models = session.corner.model_lines.join("\n");
+    assert!(direct.text.contains(&models));
+    direct.text = direct.text.replace(&models, &format!(".lib {} {}", combined.display(), session.corner.model_section));
+    direct.includes = vec![combined];
+    let runs = session.runner.run_all(&[expanded, direct], "expansion").unwrap();
+    for name in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"] {
+        let (x, y) = (runs[0][name], runs[1][name]);
+        assert!((x - y).abs() <= 1e-3 * y.abs(), "{name}: {x:e} expanded against {y:e} by .lib");
+    }
+}
