@@ -63,7 +63,8 @@ impl Templates {
         Ok(Templates { env })
     }
 
-    fn render(&self, kind: Kind, ctx: minijinja::Value) -> Result<String> {
+    fn render(&self, kind: Kind, values: Vec<(&'static str, minijinja::Value)>) -> Result<String> {
+        let ctx: std::collections::BTreeMap<&str, minijinja::Value> = values.into_iter().collect();
         let template = self.env.get_template(kind.template()).map_err(|e| anyhow!("{e}"))?;
         template.render(ctx).map_err(|e| anyhow!("rendering {}: {e:#}", kind.template()))
     }
@@ -95,6 +96,23 @@ pub struct Timing {
     pub window: f64,
     pub stop: f64,
     pub max_step: f64,
+}
+
+impl Timing {
+    fn values(&self, load: f64) -> Vec<(&'static str, minijinja::Value)> {
+        vec![
+            ("load", load.into()),
+            ("t0", self.t0.into()),
+            ("t1", self.t1.into()),
+            ("t2", self.t2.into()),
+            ("t2_window", (self.t2 - 10e-12).into()),
+            ("ramp_rise", self.ramp_rise.into()),
+            ("ramp_fall", self.ramp_fall.into()),
+            ("stop", self.stop.into()),
+            ("step", (self.max_step / 10.0).into()),
+            ("max_step", self.max_step.into()),
+        ]
+    }
 }
 
 pub fn timing(corner: &Corner, slew: f64, load: f64) -> Timing {
@@ -166,20 +184,11 @@ pub fn arc_deck(
     let (first_from, first_to) = slew_points(first_dir);
     let (second_from, second_to) = slew_points(second_dir);
     let mut values = common(cell, corner, pin, side);
+    values.extend(t.values(load));
     values.extend([
         ("sense", format!("{sense:?}").to_lowercase().into()),
         ("slew_ps", format!("{:.4}", slew * 1e12).into()),
         ("load_ff", format!("{:.5}", load * 1e15).into()),
-        ("load", load.into()),
-        ("t0", t.t0.into()),
-        ("t1", t.t1.into()),
-        ("t2", t.t2.into()),
-        ("t2_window", (t.t2 - 10e-12).into()),
-        ("ramp_rise", t.ramp_rise.into()),
-        ("ramp_fall", t.ramp_fall.into()),
-        ("stop", t.stop.into()),
-        ("step", (t.max_step / 10.0).into()),
-        ("max_step", t.max_step.into()),
         ("vin_rise", (th.input_rise_pct / 100.0 * vdd).into()),
         ("vin_fall", (th.input_fall_pct / 100.0 * vdd).into()),
         ("first_dir", first_dir.into()),
@@ -195,7 +204,7 @@ pub fn arc_deck(
         ("second_slew_from", second_from.into()),
         ("second_slew_to", second_to.into()),
     ]);
-    let text = templates.render(Kind::Arc, minijinja::Value::from(values.into_iter().map(|(k, v)| (k.to_string(), v)).collect::<std::collections::BTreeMap<String, minijinja::Value>>()))?;
+    let text = templates.render(Kind::Arc, values)?;
     let title = format!(
         "arc {} {} {} {} slew={:.4}ps load={:.5}fF",
         cell.name,
@@ -220,19 +229,8 @@ pub fn pincap_deck(
 ) -> Result<Deck> {
     let t = timing(corner, slew, load);
     let mut values = common(cell, corner, pin, side);
-    values.extend([
-        ("load", load.into()),
-        ("t0", t.t0.into()),
-        ("t1", t.t1.into()),
-        ("t2", t.t2.into()),
-        ("t2_window", (t.t2 - 10e-12).into()),
-        ("ramp_rise", t.ramp_rise.into()),
-        ("ramp_fall", t.ramp_fall.into()),
-        ("stop", t.stop.into()),
-        ("step", (t.max_step / 10.0).into()),
-        ("max_step", t.max_step.into()),
-    ]);
-    let text = templates.render(Kind::PinCap, minijinja::Value::from(values.into_iter().map(|(k, v)| (k.to_string(), v)).collect::<std::collections::BTreeMap<String, minijinja::Value>>()))?;
+    values.extend(t.values(load));
+    let text = templates.render(Kind::PinCap, values)?;
     let title = format!("pincap {} {} {}", cell.name, pin, side_label(side));
     Ok(deck(Kind::PinCap, title, text, cell, corner, sense))
 }
@@ -252,7 +250,7 @@ pub fn vm_deck(
     }
     let threshold = th.output_rise_pct / 100.0 * corner.voltage;
     values.extend([("vout_threshold", threshold.into()), ("dc_step", (corner.voltage / 1800.0).into())]);
-    let text = templates.render(Kind::Vm, minijinja::Value::from(values.into_iter().map(|(k, v)| (k.to_string(), v)).collect::<std::collections::BTreeMap<String, minijinja::Value>>()))?;
+    let text = templates.render(Kind::Vm, values)?;
     let title = format!("vm {} {} {}", cell.name, pin, side_label(side));
     Ok(deck(Kind::Vm, title, text, cell, corner, sense))
 }
