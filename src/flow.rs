@@ -13,10 +13,9 @@ pub const SAMPLE_CELLS: &[&str] = &["nand3_2"];
 pub const UNIT_INVERTER: &str = "inv_1";
 // table insertion: a count per axis, far above the kit's seven
 pub const MAX_INDEX_POINTS: usize = 256;
-// refinement runs to the count of a full 7 by 7 table. Stopping after good probes in a row is
-// off: at 2, 4 and 8 in a row it stopped while unseen points still missed by 1.1 to 6.9 times
+// probes run to the count of a full 7 by 7 table: stopping after 2, 4 or 8 good probes in a
+// row left unseen points missing by 1.1 to 6.9 times the bound
 pub const MAX_RUNS_PER_TABLE: usize = 49;
-pub const PROBES_IN_A_ROW: Option<usize> = None;
 
 pub struct Config {
     pub pdk_root: PathBuf,
@@ -151,13 +150,11 @@ struct Refining {
     cin: f64,
     points: Vec<Point>,
     unseen: Vec<(f64, f64)>,
-    passed_in_a_row: usize,
-    done: bool,
 }
 
 // probe candidates: the kit grid and the points halfway between its lines, in log measure;
 // the least certain is taken as the one farthest from every measured point
-pub fn next_probe(slews: &[f64], loads: &[f64], measured: &[Point], unseen: &[(f64, f64)]) -> Option<(f64, f64)> {
+pub fn next_probe(slews: &[f64], loads: &[f64], measured: &[(f64, f64)], unseen: &[(f64, f64)]) -> Option<(f64, f64)> {
     let half = |axis: &[f64]| -> Vec<f64> {
         let mut out = Vec::new();
         for (i, v) in axis.iter().enumerate() {
@@ -171,7 +168,7 @@ pub fn next_probe(slews: &[f64], loads: &[f64], measured: &[Point], unseen: &[(f
     let (ls, lc) = ((slews[slews.len() - 1] / slews[0]).ln(), (loads[loads.len() - 1] / loads[0]).ln());
     let unit = |s: f64, c: f64| ((s / slews[0]).ln() / ls, (c / loads[0]).ln() / lc);
     let near = |a: (f64, f64), b: (f64, f64)| (a.0 - b.0).hypot(a.1 - b.1) < 1e-6;
-    let taken: Vec<(f64, f64)> = measured.iter().map(|p| unit(p.slew, p.load)).collect();
+    let taken: Vec<(f64, f64)> = measured.iter().map(|&(s, c)| unit(s, c)).collect();
     let excluded: Vec<(f64, f64)> = unseen.iter().map(|&(s, c)| unit(s, c)).collect();
     let mut best: Option<((f64, f64), f64)> = None;
     for &s in &half(slews) {
@@ -288,7 +285,7 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
             let label = format!("{}/{}", arc_label(&cell.name, &job.pin, job.sense), decks::side_label(&job.side));
             let whole = SAMPLE_CELLS.contains(&cell.name.as_str());
             let unseen = crate::validate::validation_points(&label, &grid.slews, &grid.loads, &training, whole);
-            states.push(Refining { label, vm, cin, points, unseen, passed_in_a_row: 0, done: false });
+            states.push(Refining { label, vm, cin, points, unseen });
         }
         let slew_axis = (grid.slews[0], grid.slews[grid.slews.len() - 1]);
         let load_axis = (grid.loads[0], grid.loads[grid.loads.len() - 1]);
@@ -301,49 +298,21 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
                 })
                 .collect()
         };
-        let mut round = 0;
-        loop {
-            let mut probes = Vec::new();
-            let mut predictions = Vec::new();
-            for (k, (job, st)) in jobs.iter().zip(&mut states).enumerate() {
-                if st.done {
-                    continue;
-                }
-                if st.points.len() >= MAX_RUNS_PER_TABLE || PROBES_IN_A_ROW.is_some_and(|n| st.passed_in_a_row >= n) {
-                    st.done = true;
-                    continue;
-                }
-                let Some((slew, load)) = next_probe(&grid.slews, &grid.loads, &st.points, &st.unseen) else {
-                    st.done = true;
-                    continue;
-                };
-                // a prediction is needed only to judge the probe for the stop
-                let evals: Vec<model::EdgeEval> = match PROBES_IN_A_ROW {
-                    None => Vec::new(),
-                    Some(_) => fit_state(job, st)?
-                        .into_iter()
-                        .map(|e| model::EdgeEval::new(tau, st.cin, e, slew_axis, load_axis))
-                        .collect::<Result<_>>()?,
-                };
-                predictions.push((k, slew, load, evals));
+        // the probe order depends on positions alone, so every probe of the cell runs in one batch
+        let mut probes = Vec::new();
+        let mut owners = Vec::new();
+        for (k, (job, st)) in jobs.iter().zip(&states).enumerate() {
+            let mut taken: Vec<(f64, f64)> = st.points.iter().map(|p| (p.slew, p.load)).collect();
+            while taken.len() < MAX_RUNS_PER_TABLE {
+                let Some((slew, load)) = next_probe(&grid.slews, &grid.loads, &taken, &st.unseen) else { break };
+                taken.push((slew, load));
                 probes.push(decks::arc_deck(&ctx.templates, cell, &ctx.corner, &job.pin, job.sense, &job.side, slew, load)?);
+                owners.push((k, slew, load));
             }
-            if probes.is_empty() {
-                break;
-            }
-            round += 1;
-            let measured = ctx.runner.run_all(&probes, &format!("{} probes, round {round}", cell.name))?;
-            for ((k, slew, load, evals), m) in predictions.into_iter().zip(&measured) {
-                let p = derated(&ctx.corner, point(slew, load, m));
-                let within = !evals.is_empty() && evals.iter().all(|e| {
-                    let edge = e.model.edge;
-                    fit::error_ratio(e.delay(slew, load), p.delay(edge)) <= 1.0
-                        && fit::error_ratio(e.transition(slew, load), p.transition(edge)) <= 1.0
-                });
-                let st = &mut states[k];
-                st.passed_in_a_row = if within { st.passed_in_a_row + 1 } else { 0 };
-                st.points.push(p);
-            }
+        }
+        let measured = ctx.runner.run_all(&probes, &format!("{} probes", cell.name))?;
+        for ((k, slew, load), m) in owners.into_iter().zip(&measured) {
+            states[k].points.push(derated(&ctx.corner, point(slew, load, m)));
         }
         let mut arcs = Vec::new();
         for (job, st) in jobs.iter().zip(&states) {
@@ -553,5 +522,36 @@ mod tests {
         assert_eq!(nearest_index(&[50.0, 10.0], 40.0), 0);
         assert_eq!(nearest_index(&[10.0, 50.0], 12.0), 0);
         assert_eq!(nearest_index(&[50.0, 10.0], 12.0), 1);
+    }
+}
+
+#[cfg(test)]
+mod probe_tests {
+    use super::*;
+
+    const SLEWS: [f64; 3] = [1e-11, 1e-10, 1e-9];
+    const LOADS: [f64; 3] = [1e-15, 1e-14, 1e-13];
+
+    #[test]
+    fn farthest_candidate_in_both_orders() {
+        assert_eq!(next_probe(&SLEWS, &LOADS, &[(1e-11, 1e-15)], &[]), Some((1e-9, 1e-13)));
+        assert_eq!(next_probe(&SLEWS, &LOADS, &[(1e-9, 1e-13)], &[]), Some((1e-11, 1e-15)));
+    }
+
+    #[test]
+    fn a_validation_point_is_never_offered() {
+        let probe = next_probe(&SLEWS, &LOADS, &[(1e-11, 1e-15)], &[(1e-9, 1e-13)]).unwrap();
+        assert_ne!(probe, (1e-9, 1e-13));
+        assert!(probe == (1e-9, 1e-14 * 10f64.sqrt()) || probe == (1e-10 * 10f64.sqrt(), 1e-13), "{probe:?}");
+    }
+
+    #[test]
+    fn candidates_run_out_by_count() {
+        let mut taken = vec![(1e-11, 1e-15)];
+        while let Some(p) = next_probe(&SLEWS, &LOADS, &taken, &[]) {
+            assert!(!taken.contains(&p));
+            taken.push(p);
+        }
+        assert_eq!(taken.len(), 25);
     }
 }
