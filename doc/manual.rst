@@ -201,9 +201,9 @@ Every arc and side state starts from seven runs on the kit grid. The middle load
 Refinement
 ~~~~~~~~~~
 
-Probes are then added one at a time to every arc and side state, in rounds that run the probes of all arcs of a cell together. The candidates are the kit grid points and the points halfway between its lines in log measure, on both axes. A candidate that was already measured, or that is a validation point, is never taken. The probe is the candidate farthest from every measured point in normalised log coordinates, so the order of probes does not depend on the model.
+Probes are then added to every arc and side state. The candidates are the kit grid points and the points halfway between its lines in log measure, on both axes. A candidate that was already measured, or that is a validation point, is never taken. Each probe is the candidate farthest from every point taken so far in normalised log coordinates. The order depends on positions alone, so every probe of a cell is chosen before its runs, and all of them run in one batch.
 
-Refinement of an arc and side state runs to 49 runs, the count of a full 7 by 7 table, or until no candidate is left. A stop after a number of probes in a row within the bound is built in (PROBES_IN_A_ROW) but switched off, because on run 'evenswitch run, tt, 2026-12-19' it stopped while unseen points still missed.
+Refinement of an arc and side state runs to 49 runs, the count of a full 7 by 7 table, or until no candidate is left. No early stop is made, because on run 'evenswitch run, tt, 2026-12-19' the stops below, which judged each probe against the model fitted before it, ended while unseen points still missed.
 
 .. list-table::
    :header-rows: 1
