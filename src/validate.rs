@@ -218,7 +218,11 @@ pub fn run(cfg: &Config, sample: &[&str]) -> Result<Vec<ArcEdge>> {
             }
         }
     }
-    eprintln!("validation: {counts} direct runs at unseen points");
+    eprintln!(
+        "validation: {counts} direct runs at unseen points, {} from cache, {:.1} ngspice core seconds",
+        ctx.runner.cached.lock().unwrap(),
+        ctx.runner.core_seconds.lock().unwrap()
+    );
     write_report(cfg, &results)?;
     Ok(results)
 }
