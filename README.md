@@ -25,7 +25,7 @@ cargo run --release -- run
 cargo test --release
 ```
 
-`.ci/run` does the whole CI. It builds the tool, runs the tests, characterises the cells from an empty cache, applies the validation gate, runs `signoff run signoff/late.toml` and prints signoff/pending. It installs rsync, python3 and patch with apt-get when they are missing, and stops when any other tool above is not on PATH.
+`.ci/run` does the whole CI. It builds the tool, runs the tests, characterises the cells from an empty cache, applies the validation gate, runs `signoff run signoff/late.toml` and prints signoff/pending. It stops when a tool above is not on PATH, since none of them comes from a package that the script could install.
 
 The reference manual in doc/ describes the model, the files written and the rules of the validation gate.
 
