@@ -158,3 +158,63 @@ fn model_expansion_matches_the_lib_line_on_nand3_2() {
         assert!((x - y).abs() <= 1e-3 * y.abs(), "{name}: {x:e} expanded against {y:e} by .lib");
     }
 }
+
+fn run_text(title: &str, text: String, subckt: &str, measures: Vec<&'static str>) -> evenswitch::runs::Measures {
+    let cfg = config();
+    let session = flow::open(&cfg).unwrap();
+    let deck = decks::Deck {
+        title: title.into(),
+        kind: decks::Kind::Vm,
+        text,
+        subckt: subckt.into(),
+        includes: kit::included_files(&session.corner.model_lines),
+        measures,
+    };
+    session.runner.run_all(&[deck], title).unwrap().remove(0)
+}
+
+#[test]
+fn vm_of_nand3_2_a_against_two_operating_points() {
+    let (m, _) = nand3_2();
+    let vm = arc(m, "A").vm_v;
+    let cfg = config();
+    let session = flow::open(&cfg).unwrap();
+    let cell = flow::read_cell(&cfg, "nand3_2").unwrap();
+    let a = cell.arcs.iter().find(|a| a.pin == "A").unwrap();
+    let deck = decks::vm_deck(&session.templates, &cell, &session.corner, "A", a.sense, &a.side_states[0]).unwrap();
+    // the output is read 10 mV either side of V_M, so a wrong level or sense shows at once
+    let mut text: Vec<String> = deck.text.lines().filter(|l| !l.starts_with(".dc") && !l.starts_with(".measure")).map(String::from).collect();
+    let end = text.iter().position(|l| l == ".end").unwrap();
+    text.insert(end, format!(".dc vin {:.4} {:.4} 0.02\n.measure dc below find v(y) at={:.4}\n.measure dc above find v(y) at={:.4}", vm - 0.01, vm + 0.01, vm - 0.01, vm + 0.01));
+    let r = run_text("vm check", text.join("\n") + "\n", &cell.subckt, vec!["below", "above"]);
+    eprintln!("V_M {vm:.4} V: output {:.3} V at 10 mV below, {:.3} V at 10 mV above", r["below"], r["above"]);
+    assert!(r["below"] > 0.9 && r["above"] < 0.9, "V_M {vm} V: output {} V below and {} V above", r["below"], r["above"]);
+    assert!(r["below"] - r["above"] < 0.5, "the output moves {} V over 20 mV", r["below"] - r["above"]);
+}
+
+#[test]
+fn pin_capacitance_of_nand3_2_a_against_an_rc_charge() {
+    let (m, _) = nand3_2();
+    let pin = m.pins.iter().find(|p| p.pin == "A").unwrap();
+    let cin = 0.5 * (pin.rise_capacitance_ff + pin.fall_capacitance_ff) * 1e-15;
+    let cfg = config();
+    let session = flow::open(&cfg).unwrap();
+    let cell = flow::read_cell(&cfg, "nand3_2").unwrap();
+    let a = cell.arcs.iter().find(|a| a.pin == "A").unwrap();
+    let deck = decks::arc_deck(&session.templates, &cell, &session.corner, "A", a.sense, &a.side_states[0], 10e-12, 11.4022e-15).unwrap();
+    // a step through 20 kΩ charges the pin: 0 to 50% takes ln 2 · R · C
+    let r = 20e3;
+    let mut text: Vec<String> = deck
+        .text
+        .lines()
+        .filter(|l| !l.starts_with(".measure") && !l.starts_with("vin "))
+        .map(String::from)
+        .collect();
+    let end = text.iter().position(|l| l == ".end").unwrap();
+    text.insert(end, format!("vin src 0 pwl(0 0 50p 0 51p 1.8)\nrin src a {r}\n.measure tran t50 trig v(src) val=0.9 rise=1 targ v(a) val=0.9 rise=1"));
+    let run = run_text("rc check", text.join("\n") + "\n", &cell.subckt, vec!["t50"]);
+    let rc = run["t50"] / (2f64.ln() * r);
+    let ratio = rc / cin;
+    eprintln!("pin A: {:.3} fF by charge, {:.3} fF by the RC charge", cin * 1e15, rc * 1e15);
+    assert!((0.75..1.33).contains(&ratio), "pincap {:.3} fF against {:.3} fF from the RC charge", cin * 1e15, rc * 1e15);
+}
