@@ -400,26 +400,12 @@ pub fn tolerance(value: f64) -> f64 {
 
 // late tables of one arc and edge: the pointwise greatest over its side states
 pub fn late_tables(m: &CellModel, pin: &str, sense: Sense, edge: Edge) -> Result<(crate::tables::Table, crate::tables::Table)> {
-    tables_over(m, pin, sense, None, edge)
-}
-
-pub fn side_tables(m: &CellModel, pin: &str, sense: Sense, side: &SideState, edge: Edge) -> Result<(crate::tables::Table, crate::tables::Table)> {
-    tables_over(m, pin, sense, Some(side), edge)
-}
-
-fn tables_over(
-    m: &CellModel,
-    pin: &str,
-    sense: Sense,
-    side: Option<&SideState>,
-    edge: Edge,
-) -> Result<(crate::tables::Table, crate::tables::Table)> {
     let slews: Vec<f64> = m.slews_ps.iter().map(|s| s * 1e-12).collect();
     let loads: Vec<f64> = m.loads_ff.iter().map(|c| c * 1e-15).collect();
     let evals: Vec<model::EdgeEval> = m
         .arcs
         .iter()
-        .filter(|a| a.pin == pin && a.sense == sense && side.is_none_or(|s| &a.side_state == s))
+        .filter(|a| a.pin == pin && a.sense == sense)
         .map(|a| m.edge(a, edge))
         .collect::<Result<_>>()?;
     let delays: Vec<Box<dyn Fn(f64, f64) -> f64 + '_>> =
