@@ -293,7 +293,7 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
             [Edge::Rise, Edge::Fall]
                 .into_iter()
                 .map(|edge| {
-                    model::fit_edge(edge, job.sense, tau, st.cin, s0, st.vm, &ctx.corner, &st.points, (slew_axis, load_axis))
+                    model::fit_edge(edge, job.sense, tau, st.cin, s0, st.vm, &ctx.corner, &st.points, training.len(), (slew_axis, load_axis))
                         .with_context(|| format!("fitting {} {}", st.label, edge_name(edge)))
                 })
                 .collect()

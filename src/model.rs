@@ -199,7 +199,7 @@ pub fn training_indices(slews: &[f64], loads: &[f64], s0_index: usize) -> Vec<(u
     let last_slew = slews.len() - 1;
     let last_load = loads.len() - 1;
     let mid = loads.len() / 2;
-    let mut set = vec![
+    let set = vec![
         (s0_index, 0),
         (s0_index, mid),
         (s0_index, last_load),
@@ -208,8 +208,14 @@ pub fn training_indices(slews: &[f64], loads: &[f64], s0_index: usize) -> Vec<(u
         (last_slew, last_load),
         (0, 0),
     ];
-    set.dedup();
-    set
+    // a duplicate would count one run twice, so it is dropped wherever it stands
+    let mut unique = Vec::new();
+    for p in set {
+        if !unique.contains(&p) {
+            unique.push(p);
+        }
+    }
+    unique
 }
 
 #[allow(clippy::too_many_arguments)]
@@ -222,11 +228,14 @@ pub fn fit_edge(
     vm: f64,
     corner: &crate::kit::Corner,
     training: &[Point],
+    initial: usize,
     axes: ((f64, f64), (f64, f64)),
 ) -> Result<EdgeModel> {
-    let at_s0: Vec<&Point> = training.iter().filter(|p| (p.slew - s0).abs() <= 1e-6 * s0).collect();
-    if at_s0.len() < 3 {
-        bail!("{edge:?} fit needs three loads at s0, got {}", at_s0.len());
+    // g and p come from the three s0 loads of the initial set alone; probes feed the slew term and residual
+    let initial = initial.min(training.len());
+    let at_s0: Vec<&Point> = training[..initial].iter().filter(|p| (p.slew - s0).abs() <= 1e-6 * s0).collect();
+    if at_s0.len() != 3 {
+        bail!("{edge:?} fit needs three loads at s0 in the initial set, got {}", at_s0.len());
     }
     let hs: Vec<f64> = at_s0.iter().map(|p| p.load / cin).collect();
     let ds: Vec<f64> = at_s0.iter().map(|p| p.delay(edge)).collect();
@@ -302,4 +311,25 @@ pub fn fit_edge(
     model.delay_residual_scale = choose(|n| n.delay_ps, &|pt| pt.delay(edge))?;
     model.transition_residual_scale = choose(|n| n.transition_ps, &|pt| pt.transition(edge))?;
     Ok(model)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn training_set_of_the_plan() {
+        let axis = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0];
+        let set = training_indices(&axis, &axis, 2);
+        assert_eq!(set, vec![(2, 0), (2, 3), (2, 6), (6, 0), (6, 3), (6, 6), (0, 0)]);
+        // s0 on the fastest slew: (0, 0) stands once
+        assert_eq!(training_indices(&axis, &axis, 0).len(), 6);
+    }
+
+    #[test]
+    fn process_constants_need_three_points() {
+        let p = Point { slew: 5e-11, load: 1e-15, cell_rise: 1e-11, cell_fall: 1e-11, rise_transition: 1e-11, fall_transition: 1e-11 };
+        assert!(process_constants(3e-15, 5e-11, &[p, p], 6e-11).is_err());
+        assert!(process_constants(0.0, 5e-11, &[p, p, p], 6e-11).is_err());
+    }
 }
