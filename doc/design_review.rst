@@ -70,7 +70,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - DR-12
      - No candidate slew term meets 5% or 2 ps on falling delays with few points. The closed form reached 3.2 to 7 times the bound with seven to eleven points and the current-source model 9 times on nand3_2 at the slowest slew (architecture, Input-slew term), and the prototype still missed by a factor of two at 16 points (DR-9). The first build confirmed it: the closed form on the seven training points missed by 3.2 to 45.5 times the bound on inv_8 and nand3_2.
      - high
-     - Fixed for single-input arcs: a thin-plate residual through every measured point, its axis scale chosen by leave-one-out on the measured points, and refinement to 49 runs a table. Every arc of inv_8 and nand3_2 then met the bound (worst 0.92 times). The zero-skew MIS arcs are not built yet and must use the same rule.
+     - Fixed for single-input arcs: a thin-plate residual through every measured point, its axis scale chosen by leave-one-out on the measured points, and refinement to 49 runs a table. Every arc of inv_8 and nand3_2 then met the bound (worst 0.98 times with the slowest-row probe order of R2-1). The zero-skew MIS arcs are not built yet and must use the same rule.
      - validation run in CI (evenswitch run) and the residual unit tests; MIS part not built yet, row review:case-3/mis in signoff/pending
    * - DR-13
      - nand4_1 at s0 and 10 fF, rising output, has a delay of 116 ps with A alone falling (137 ps with D alone) and 52.2 ps with all four inputs falling together, a ratio of 0.45 (0.38 against D). A path run that switches one address bit is then no reference for OpenSTA -min on the early library, since this stage alone differs by 64 ps between the two.
@@ -87,3 +87,49 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - medium
      - k is reported and held to 0.05 at every point where the single-input delay is positive and resolvable by the measurement, and the shift check to 5% or 2 ps stays beside it; the shift alone is used only where k is undefined. Whether the 2 ps delay bound lets k meet 0.05 at the fastest, lightest points is measured when the MIS part is built, and a miss is listed by class.
      - not built yet; row in signoff/pending
+
+Second review of the landed changes
+-----------------------------------
+
+The first landing changed the plan in five ways: the leave-out rule, pairs from the truth table, the exact residual surface, refinement to 49 runs a table, and validation of the model itself. A reviewer who had no part in the work worked concrete cases through these changes in copies of the project, with runs at tt and one at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R2-1
+     - With probes taken farthest-first, 11 of the 26 arc edges of nor2_4, a21oi_1, o22ai_2 and mux2i_1 missed at 49 runs a table (a21oi_1 1.11 to 1.61 times the bound), every worst point at 1500 ps and 1.1 to 3.3 fF, where a21oi_1 A1 fall had measured the slowest row at four loads only.
+     - high
+     - The points of the slowest row halfway between its loads are probed first. The reviewer's trial of this rule passed all 34 arc edges of the six cells at tt (worst 0.98), but it was chosen after seeing the misses. On inv_8 and nand3_2 the worst became 0.32 to 0.98.
+     - unit test slowest_row_between_loads_comes_first and the validation run; the four cells are measured when they are built, row review:r2-1 in signoff/pending
+   * - R2-2
+     - With an ss corner (ss_100C_1v60, s0 79.4 ps, slews to 5 ns) every arc edge of inv_8, nand3_2 and a21oi_1 missed by 1.17 to 4.65 times, each at 1774.8 ps and 0.5 fF. The slowest-row rule left inv_8 at 4.53 and nand3_2 A fall at 1.73.
+     - high
+     - Not built yet. Before the ss and ff corners land, the probe rule must also cover the lightest column at the slow end, and the run count a table is set from the miss rate measured at both corners.
+     - not built yet; row review:r2-2 in signoff/pending
+   * - R2-3
+     - The step cap of 0.5 ps held over a window of 50 ps per fF made inv_8 at 10 ps into 1035 fF take 25.7 s. At 0.76 core-s a transient, the plan's MIS sweep, replay, path and refined MIS arcs come to about 53 minutes on two cores before tests and fault builds.
+     - high
+     - The largest step is now 1/400 of the window, and ngspice resolves the edges. The first stage now costs 0.71 core-s a transient, most of it model parsing, so the MIS budget is recounted at that cost when MIS is built.
+     - CI wall time in each closing note; MIS budget row review:r2-3 in signoff/pending
+   * - R2-4
+     - A patch writing τ in ns left the libraries byte-identical, because g = slope/τ and p = intercept/τ keep τg and τp as measured and the residual absorbs the rest. A fault entry expecting the arcs check to fail could never be met.
+     - medium
+     - Not built yet. The τ fault's [[fault]] entry names an own test that reads τ, such as tau_and_p_inv_from_three_inv_1_points, and the plan's fault table is read that way.
+     - not built yet; row review:r2-4 in signoff/pending
+   * - R2-5
+     - The key arc:CORNER/CELL/PIN/SENSE/EDGE holds one result per edge for both libraries. If nand3_2 A rise passes as a late model (0.74) and its zero-skew MIS arc misses, no pending list lets CI pass, and an MIS arc has no key because the key names no aggressor.
+     - medium
+     - Not built yet. Keys of the early library name the library and the switching inputs (for example arc:early:tt/nand3_2/A+B/negative_unate/rise), and each library is judged against its own rows.
+     - not built yet; row review:r2-5 in signoff/pending
+   * - R2-6
+     - mux2i_1 A0 falling with S rising after it (A1 = 0) is parallel by the truth-table rule, yet at s0 and 4.02 fF it only slows down, peaking at +51.7 ps (k = 1.46) at 82 ps of skew against +13.7 ps at zero skew, so a bump fixed at zero skew would miss the replay by 0.34 in k.
+     - medium
+     - Not built yet. Pairs in which each input alone completes the edge through a different branch get a class of their own, their skew shape is fitted without a peak fixed at zero skew, and they are replayed as a class.
+     - not built yet; row review:r2-6 in signoff/pending
+

@@ -51,7 +51,7 @@ The kit stage reads the header of the corner's shipped Liberty file (sky130_fd_s
 
 The cells stage takes the cell's subcircuit from the kit netlist. It classifies the ports, builds the truth table by switch-level evaluation of the transistors, and writes the function as a sum of prime implicants. An arc is a related pin with one timing sense, and it holds every side state that sensitises it, that is every assignment of the other inputs under which the related pin switches the output with that sense. Input pairs are classified as series or parallel from the truth table, for each side state and output edge. The area is read from the SIZE of the cell's LEF macro.
 
-Decks are rendered from the templates with minijinja, and an undefined template variable is an error. The input is a linear ramp whose full swing lasts slew / (upper − lower slew threshold fraction) × slew_derate_from_library, so its time between the slew thresholds equals the table slew. Each output edge gets a window of the ramp time plus 200 ps plus 50 ps per fF of load, which covers the weakest hd drive. Every transient uses method=gear with reltol=1e-4 and itl4=200.
+Decks are rendered from the templates with minijinja, and an undefined template variable is an error. The input is a linear ramp whose full swing lasts slew / (upper − lower slew threshold fraction) × slew_derate_from_library, so its time between the slew thresholds equals the table slew. Each output edge gets a window of the ramp time plus 200 ps plus 50 ps per fF of load, which covers the weakest hd drive. The largest time step is 1/400 of the window, and ngspice's own step control resolves the edges inside it. An earlier cap set by the ramp, 0.5 ps at the fastest slew, made one inv_8 deck at 1035 fF take 25.7 s against 1.36 s with a 20 ps cap, while its measures moved by 0.12% at most. Every transient uses method=gear with reltol=1e-4 and itl4=200.
 
 The runs stage hands decks to a pool of -j workers. Each worker runs one ngspice process at a time with one thread (OMP_NUM_THREADS=1 and set num_threads=1). The cache key is the SHA-256 of the deck text, the subcircuit, the path and content hash of every included model file and the ngspice version line, so a hit returns the stored measurements without a run. A failed .measure or an unparsed log is an error that names the deck and keeps its log. No value is substituted for a failed run, and nothing is retried.
 
@@ -201,7 +201,9 @@ Every arc and side state starts from seven runs on the kit grid. The middle load
 Refinement
 ~~~~~~~~~~
 
-Probes are then added to every arc and side state. The candidates are the kit grid points and the points halfway between its lines in log measure, on both axes. A candidate that was already measured, or that is a validation point, is never taken. Each probe is the candidate farthest from every point taken so far in normalised log coordinates. The order depends on positions alone, so every probe of a cell is chosen before its runs, and all of them run in one batch.
+Probes are then added to every arc and side state. The candidates are the kit grid points and the points halfway between its lines in log measure, on both axes. A candidate that was already measured, or that is a validation point, is never taken. The points of the slowest row halfway between its loads come first, because a slow input into a light load is where the form is weakest. After them each probe is the candidate farthest from every point taken so far in normalised log coordinates. The order depends on positions alone, so every probe of a cell is chosen before its runs, and all of them run in one batch.
+
+The slowest-row rule was adopted after a second review found that the farthest-point order alone left 11 of the 26 arc edges of nor2_4, a21oi_1, o22ai_2 and mux2i_1 above the bound at 49 runs a table (worst 1.61 times), all at the slowest slew and a light load. The review's trial of the rule on the six cells passed every arc edge at tt (worst 0.98 times). That trial was made after seeing the misses, so it is not an independent result, and the four cells are characterised here only when they are built.
 
 Refinement of an arc and side state runs to 49 runs, the count of a full 7 by 7 table, or until no candidate is left. No early stop is made, because on run 'evenswitch run, tt, 2026-12-19' the stops below, which judged each probe against the model fitted before it, ended while unseen points still missed.
 
@@ -224,6 +226,9 @@ Refinement of an arc and side state runs to 49 runs, the count of a full 7 by 7 
    * - none, to 49 runs, log or square-root residual
      - 49
      - 0.38 to 0.92
+   * - none, to 49 runs, slowest row first
+     - 49
+     - 0.32 to 0.98
 
 So this release costs as many transients a table as direct characterisation at the kit's points. Its runs lie on the grid and between its lines, and the written tables carry inserted points between them.
 
@@ -293,7 +298,7 @@ Inside the program every time is in seconds, every capacitance in farads and eve
 Results
 -------
 
-The figures below are from run 'evenswitch run, tt, 2026-12-19' on the built-in default, with `signoff run signoff/late.toml` after it. build/report/tt/validation.txt holds the same table after each run.
+The figures below are from run 'evenswitch run, tt, 2026-12-19' on the built-in default with the slowest-row probe order, with `signoff run signoff/late.toml` after it. build/report/tt/validation.txt holds the same table after each run.
 
 .. list-table::
    :header-rows: 1
@@ -306,34 +311,34 @@ The figures below are from run 'evenswitch run, tt, 2026-12-19' on the built-in 
    * - inv_8 A rise
      - 11
      - 49
-     - 0.38
+     - 0.39
    * - inv_8 A fall
      - 11
      - 49
-     - 0.74
+     - 0.46
    * - nand3_2 A rise
      - 45
      - 49
-     - 0.74
+     - 0.90
    * - nand3_2 A fall
      - 45
      - 49
-     - 0.92
+     - 0.48
    * - nand3_2 B rise
      - 45
      - 49
-     - 0.75
+     - 0.96
    * - nand3_2 B fall
      - 45
      - 49
-     - 0.57
+     - 0.32
    * - nand3_2 C rise
      - 45
      - 49
-     - 0.74
+     - 0.98
    * - nand3_2 C fall
      - 45
      - 49
-     - 0.55
+     - 0.32
 
-The process constants from inv_1 were τ = 10.92 ps and p_inv = 2.47, with s0 = 53.13 ps (inv_1's fan-out-of-four transition was 65.6 ps). signoff's kit median error over the written tables was 8.1%, and its last line was SIGNOFF PASS.
+The process constants from inv_1 were τ = 10.90 ps and p_inv = 2.48, with s0 = 53.13 ps (inv_1's fan-out-of-four transition was 65.6 ps). signoff's kit median error over the written tables was 8.2%, and its last line was SIGNOFF PASS. The worst errors of nand3_2's rising edges lie within 5% of the bound, at 650.7 ps and 32.3 fF, so a small change of the method can move them across it.

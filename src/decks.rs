@@ -125,7 +125,9 @@ pub fn timing(corner: &Corner, slew: f64, load: f64) -> Timing {
     let t1 = 50e-12;
     let t2 = t1 + ramp_rise + window;
     let stop = t2 + ramp_fall + window;
-    let max_step = (ramp / 50.0).max(0.5e-12).min(window / 200.0);
+    // a step cap set by the ramp held over a long window costs seconds a deck at heavy loads,
+    // so the cap follows the window and ngspice's own step control resolves the edges
+    let max_step = window / 400.0;
     Timing { t0, t1, t2, ramp_rise, ramp_fall, window, stop, max_step }
 }
 

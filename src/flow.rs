@@ -170,9 +170,9 @@ pub fn next_probe(slews: &[f64], loads: &[f64], measured: &[(f64, f64)], unseen:
     let near = |a: (f64, f64), b: (f64, f64)| (a.0 - b.0).hypot(a.1 - b.1) < 1e-6;
     let taken: Vec<(f64, f64)> = measured.iter().map(|&(s, c)| unit(s, c)).collect();
     let excluded: Vec<(f64, f64)> = unseen.iter().map(|&(s, c)| unit(s, c)).collect();
-    let mut best: Option<((f64, f64), f64)> = None;
-    for &s in &half(slews) {
-        for &c in &half(loads) {
+    let farthest = |candidates: &[(f64, f64)]| -> Option<(f64, f64)> {
+        let mut best: Option<((f64, f64), f64)> = None;
+        for &(s, c) in candidates {
             let u = unit(s, c);
             if taken.iter().chain(&excluded).any(|&t| near(t, u)) {
                 continue;
@@ -182,8 +182,13 @@ pub fn next_probe(slews: &[f64], loads: &[f64], measured: &[(f64, f64)], unseen:
                 best = Some(((s, c), gap));
             }
         }
-    }
-    best.map(|b| b.0)
+        best.map(|b| b.0)
+    };
+    // the slowest row between its loads comes first, since a slow input into a light load is where the form is weakest
+    let slowest = slews[slews.len() - 1];
+    let row: Vec<(f64, f64)> = loads.windows(2).map(|w| (slowest, (w[0] * w[1]).sqrt())).collect();
+    let all: Vec<(f64, f64)> = half(slews).iter().flat_map(|&s| half(loads).into_iter().map(move |c| (s, c))).collect();
+    farthest(&row).or_else(|| farthest(&all))
 }
 
 pub struct Job<'a> {
@@ -518,17 +523,32 @@ mod probe_tests {
     const SLEWS: [f64; 3] = [1e-11, 1e-10, 1e-9];
     const LOADS: [f64; 3] = [1e-15, 1e-14, 1e-13];
 
+    fn root(a: f64, b: f64) -> f64 {
+        (a * b).sqrt()
+    }
+
+    #[test]
+    fn slowest_row_between_loads_comes_first() {
+        let first = next_probe(&SLEWS, &LOADS, &[(1e-11, 1e-15)], &[]).unwrap();
+        assert_eq!(first, (1e-9, root(1e-14, 1e-13)));
+        let second = next_probe(&SLEWS, &LOADS, &[(1e-11, 1e-15), first], &[]).unwrap();
+        assert_eq!(second, (1e-9, root(1e-15, 1e-14)));
+    }
+
     #[test]
     fn farthest_candidate_in_both_orders() {
-        assert_eq!(next_probe(&SLEWS, &LOADS, &[(1e-11, 1e-15)], &[]), Some((1e-9, 1e-13)));
-        assert_eq!(next_probe(&SLEWS, &LOADS, &[(1e-9, 1e-13)], &[]), Some((1e-11, 1e-15)));
+        let (slews, loads) = ([1e-11, 1e-9], [1e-15, 1e-13]);
+        let row = (1e-9, root(1e-15, 1e-13));
+        assert_eq!(next_probe(&slews, &loads, &[row, (1e-11, 1e-15)], &[]), Some((1e-11, 1e-13)));
+        assert_eq!(next_probe(&slews, &loads, &[row, (1e-11, 1e-13)], &[]), Some((1e-11, 1e-15)));
     }
 
     #[test]
     fn a_validation_point_is_never_offered() {
-        let probe = next_probe(&SLEWS, &LOADS, &[(1e-11, 1e-15)], &[(1e-9, 1e-13)]).unwrap();
+        let row = [(1e-9, root(1e-15, 1e-14)), (1e-9, root(1e-14, 1e-13))];
+        assert_eq!(next_probe(&SLEWS, &LOADS, &[(1e-11, 1e-15)], &row), Some((1e-9, 1e-13)));
+        let probe = next_probe(&SLEWS, &LOADS, &[row[0], row[1], (1e-11, 1e-15)], &[(1e-9, 1e-13)]).unwrap();
         assert_ne!(probe, (1e-9, 1e-13));
-        assert!(probe == (1e-9, 1e-14 * 10f64.sqrt()) || probe == (1e-10 * 10f64.sqrt(), 1e-13), "{probe:?}");
     }
 
     #[test]
