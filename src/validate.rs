@@ -386,6 +386,45 @@ mod tests {
         assert!(e.contains("has no library and no row"), "{e}");
     }
 
+    // the writer's made-up inverter, renamed so that the gate finds it as nand3_2 with pin A
+    fn write_sample_library(cfg: &Config) {
+        #[derive(serde::Deserialize)]
+        struct Sample {
+            cell: Vec<crate::liberty::LibertyCell>,
+        }
+        let corner: crate::kit::Corner = toml::from_str(include_str!("../tests/cases/liberty/corner.toml")).unwrap();
+        let mut cell = toml::from_str::<Sample>(include_str!("../tests/cases/liberty/cells.toml")).unwrap().cell.remove(0);
+        cell.name = "sky130_fd_sc_hd__nand3_2".into();
+        let path = cfg.late_lib("nand3_2");
+        std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+        std::fs::write(&path, crate::liberty::write_library(&corner, &[cell]).unwrap()).unwrap();
+    }
+
+    #[test]
+    fn pending_gate_written_and_listed_fails() {
+        let cfg = config("gate_written_listed");
+        write_sample_library(&cfg);
+        let only_arc = "arc:tt/nand3_2/A/negative_unate/fall  misses by a measured margin\n";
+        let e = gate(&cfg, &[result(1.01)], &Pending::parse(only_arc).unwrap()).unwrap_err().to_string();
+        assert!(e.contains("written in") && e.contains("and listed in signoff/pending"), "{e}");
+    }
+
+    #[test]
+    fn pending_gate_written_and_passing_passes() {
+        let cfg = config("gate_written_passing");
+        write_sample_library(&cfg);
+        gate(&cfg, &[result(0.99)], &Pending::default()).unwrap();
+    }
+
+    #[test]
+    fn pending_gate_garbled_library_fails() {
+        let cfg = config("gate_garbled");
+        let path = cfg.late_lib("nand3_2");
+        std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+        std::fs::write(&path, "library (x) { cell (sky130_fd_sc_hd__nand3_2) { pin (Y) { timing ( {").unwrap();
+        assert!(gate(&cfg, &[result(0.99)], &Pending::default()).is_err());
+    }
+
     #[test]
     fn pending_gate_row_for_unknown_arc_fails() {
         let cfg = config("gate_unknown");
