@@ -1,8 +1,10 @@
 use crate::cells::{Cell, Sense, SideState};
 use crate::kit::Corner;
-use anyhow::{Context, Result, anyhow};
-use minijinja::Environment;
+use anyhow::{Context, Result, anyhow, bail};
+use minijinja::{Environment, Value};
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+use std::sync::Arc;
 
 pub const SUBCKT_FILE: &str = "cell.sp";
 
@@ -43,6 +45,16 @@ pub struct Deck {
     pub subckt: String,
     pub includes: Vec<PathBuf>,
     pub measures: Vec<&'static str>,
+    pub batch: Option<BatchPart>,
+}
+
+// what a batch needs of one point: its arc and side state, and its own stimulus;
+// text must stay the one-point rendering of this part, so an edited text needs batch = None
+#[derive(Debug, Clone)]
+pub struct BatchPart {
+    pub group: String,
+    pub common: Arc<BTreeMap<&'static str, Value>>,
+    pub point: Value,
 }
 
 pub struct Templates {
@@ -64,9 +76,39 @@ impl Templates {
     }
 
     fn render(&self, kind: Kind, values: Vec<(&'static str, minijinja::Value)>) -> Result<String> {
-        let ctx: std::collections::BTreeMap<&str, minijinja::Value> = values.into_iter().collect();
+        let ctx: BTreeMap<&str, minijinja::Value> = values.into_iter().collect();
         let template = self.env.get_template(kind.template()).map_err(|e| anyhow!("{e}"))?;
         template.render(ctx).map_err(|e| anyhow!("rendering {}: {e:#}", kind.template()))
+    }
+
+    fn render_points(&self, kind: Kind, common: &BTreeMap<&'static str, Value>, points: Vec<Value>) -> Result<String> {
+        let mut values: Vec<(&'static str, Value)> = common.iter().map(|(k, v)| (*k, v.clone())).collect();
+        values.push(("points", Value::from(points)));
+        self.render(kind, values)
+    }
+
+    // one ngspice deck for several points of one arc and side state, in the given order
+    pub fn batch(&self, decks: &[&Deck]) -> Result<String> {
+        let first = decks.first().ok_or_else(|| anyhow!("a batch needs a point"))?;
+        let part = first.batch.as_ref().ok_or_else(|| anyhow!("deck '{}' cannot run in a batch", first.title))?;
+        let mut points = Vec::with_capacity(decks.len());
+        for deck in decks {
+            match &deck.batch {
+                Some(p) if p.group == part.group && deck.kind == first.kind => points.push(p.point.clone()),
+                _ => bail!("deck '{}' is not of the batch of '{}'", deck.title, first.title),
+            }
+        }
+        self.render_points(first.kind, &part.common, points)
+    }
+
+    // a deck whose text was edited after rendering must not be carried by a batch
+    pub fn check_part(&self, deck: &Deck) -> Result<()> {
+        if let Some(part) = &deck.batch {
+            if self.render_points(deck.kind, &part.common, vec![part.point.clone()])? != deck.text {
+                bail!("deck '{}' differs from its own point; clear its batch part after editing the text", deck.title);
+            }
+        }
+        Ok(())
     }
 }
 
@@ -99,6 +141,12 @@ pub struct Timing {
 }
 
 impl Timing {
+    fn point(&self, label: String, load: f64) -> Value {
+        let mut values: BTreeMap<&'static str, Value> = self.values(load).into_iter().collect();
+        values.insert("label", label.into());
+        Value::from(values)
+    }
+
     fn values(&self, load: f64) -> Vec<(&'static str, minijinja::Value)> {
         vec![
             ("load", load.into()),
@@ -154,6 +202,7 @@ fn deck(kind: Kind, title: String, text: String, cell: &Cell, corner: &Corner, s
         subckt: cell.subckt.clone(),
         includes: crate::kit::included_files(&corner.model_lines),
         measures: kind.measures(sense),
+        batch: None,
     }
 }
 
@@ -185,12 +234,9 @@ pub fn arc_deck(
     };
     let (first_from, first_to) = slew_points(first_dir);
     let (second_from, second_to) = slew_points(second_dir);
-    let mut values = common(cell, corner, pin, side);
-    values.extend(t.values(load));
+    let mut values: BTreeMap<&'static str, Value> = common(cell, corner, pin, side).into_iter().collect();
     values.extend([
         ("sense", format!("{sense:?}").to_lowercase().into()),
-        ("slew_ps", format!("{:.4}", slew * 1e12).into()),
-        ("load_ff", format!("{:.5}", load * 1e15).into()),
         ("vin_rise", (th.input_rise_pct / 100.0 * vdd).into()),
         ("vin_fall", (th.input_fall_pct / 100.0 * vdd).into()),
         ("first_dir", first_dir.into()),
@@ -206,17 +252,14 @@ pub fn arc_deck(
         ("second_slew_from", second_from.into()),
         ("second_slew_to", second_to.into()),
     ]);
-    let text = templates.render(Kind::Arc, values)?;
-    let title = format!(
-        "arc {} {} {} {} slew={:.4}ps load={:.5}fF",
-        cell.name,
-        pin,
-        format!("{sense:?}").to_lowercase(),
-        side_label(side),
-        slew * 1e12,
-        load * 1e15
-    );
-    Ok(deck(Kind::Arc, title, text, cell, corner, sense))
+    let label = format!("slew={:.4}ps load={:.5}fF", slew * 1e12, load * 1e15);
+    let point = t.point(label.clone(), load);
+    let text = templates.render_points(Kind::Arc, &values, vec![point.clone()])?;
+    let title = format!("arc {} {} {} {} {label}", cell.name, pin, format!("{sense:?}").to_lowercase(), side_label(side));
+    let group = format!("{:?}", values);
+    let mut d = deck(Kind::Arc, title, text, cell, corner, sense);
+    d.batch = Some(BatchPart { group, common: Arc::new(values), point });
+    Ok(d)
 }
 
 pub fn pincap_deck(

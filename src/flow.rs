@@ -24,6 +24,7 @@ pub struct Config {
     pub corner: String,
     pub cells: Vec<String>,
     pub jobs: usize,
+    pub batch_points: usize,
 }
 
 impl Config {
@@ -50,10 +51,16 @@ pub struct Session {
     pub runner: Runner,
 }
 
+impl Session {
+    pub fn run(&self, decks: &[Deck], label: &str) -> Result<Vec<Measures>> {
+        self.runner.run_all(&self.templates, decks, label)
+    }
+}
+
 pub fn open(cfg: &Config) -> Result<Session> {
     let corner = kit::load_corner(&cfg.pdk_root, &cfg.corner)?;
     let templates = Templates::load(&cfg.project.join("templates"))?;
-    let runner = Runner::new(&cfg.build, cfg.jobs)?;
+    let runner = Runner::new(&cfg.build, cfg.jobs, cfg.batch_points)?;
     let dir = cfg.build.join("kit");
     std::fs::create_dir_all(&dir)?;
     std::fs::write(dir.join(format!("{}.toml", cfg.corner)), toml::to_string(&corner)?)?;
@@ -101,7 +108,7 @@ pub fn process(cfg: &Config, ctx: &Session) -> Result<Process> {
     let mid_slew = grid.slews[grid.slews.len() / 2];
     let mid_load = grid.loads[grid.loads.len() / 2];
     let cap_deck = decks::pincap_deck(&ctx.templates, &inv, &ctx.corner, &arc.pin, arc.sense, &side, mid_slew, mid_load)?;
-    let caps = ctx.runner.run_all(&[cap_deck], "inv_1 pincap")?;
+    let caps = ctx.run(&[cap_deck], "inv_1 pincap")?;
     let (rise_cap, fall_cap) = pincap_of(&ctx.corner, &caps[0]);
     let cin = 0.5 * (rise_cap + fall_cap);
 
@@ -111,7 +118,7 @@ pub fn process(cfg: &Config, ctx: &Session) -> Result<Process> {
     // the nearest index moves at most a few steps; a count bounds the search
     for _ in 0..grid.slews.len() {
         let deck = decks::arc_deck(&ctx.templates, &inv, &ctx.corner, &arc.pin, arc.sense, &side, grid.slews[s0_index], 4.0 * cin)?;
-        let m = ctx.runner.run_all(&[deck], "inv_1 fo4")?;
+        let m = ctx.run(&[deck], "inv_1 fo4")?;
         let p = derated(&ctx.corner, point(grid.slews[s0_index], 4.0 * cin, &m[0]));
         fo4 = 0.5 * (p.rise_transition + p.fall_transition);
         let next = nearest_index(&grid.slews, fo4);
@@ -131,7 +138,7 @@ pub fn process(cfg: &Config, ctx: &Session) -> Result<Process> {
         .iter()
         .map(|&c| decks::arc_deck(&ctx.templates, &inv, &ctx.corner, &arc.pin, arc.sense, &side, s0, c))
         .collect::<Result<_>>()?;
-    let runs = ctx.runner.run_all(&decks, "inv_1 loads")?;
+    let runs = ctx.run(&decks, "inv_1 loads")?;
     let points: Vec<Point> = loads.iter().zip(&runs).map(|(&c, m)| derated(&ctx.corner, point(s0, c, m))).collect();
     let process = model::process_constants(cin, s0, &points, fo4)?;
     let path = cfg.model_dir().join("process.toml");
@@ -270,7 +277,7 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
                 all.push(decks::arc_deck(&ctx.templates, cell, &ctx.corner, &job.pin, job.sense, &job.side, grid.slews[i], grid.loads[j])?);
             }
         }
-        let results = ctx.runner.run_all(&all, &format!("{} training", cell.name))?;
+        let results = ctx.run(&all, &format!("{} training", cell.name))?;
         let mut next = results.iter();
         let mut pins = Vec::new();
         for input in &cell.inputs {
@@ -315,7 +322,7 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
                 owners.push((k, slew, load));
             }
         }
-        let measured = ctx.runner.run_all(&probes, &format!("{} probes", cell.name))?;
+        let measured = ctx.run(&probes, &format!("{} probes", cell.name))?;
         for ((k, slew, load), m) in owners.into_iter().zip(&measured) {
             states[k].points.push(derated(&ctx.corner, point(slew, load, m)));
         }

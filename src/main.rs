@@ -23,6 +23,7 @@ fn parse(args: &[String]) -> Result<(String, Config)> {
         corner: "tt".into(),
         cells: flow::DEFAULT_CELLS.iter().map(|c| c.to_string()).collect(),
         jobs: std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
+        batch_points: evenswitch::runs::MAX_BATCH_POINTS,
     };
     let mut rest = args[1..].iter();
     while let Some(flag) = rest.next() {

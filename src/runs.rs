@@ -1,22 +1,56 @@
-use crate::decks::{Deck, SUBCKT_FILE};
+use crate::decks::{Deck, Kind, SUBCKT_FILE, Templates};
 use anyhow::{Context, Result, anyhow, bail};
 use sha2::{Digest, Sha256};
 use std::collections::{BTreeMap, HashMap};
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::{Arc, Mutex, mpsc};
 
 pub type Measures = BTreeMap<String, f64>;
+
+// points a process may carry: the start and model read cost about 0.5 core-s and a
+// transient about 0.13 core-s at tt, so a full table's 49 points share one start
+pub const MAX_BATCH_POINTS: usize = 49;
+
+pub const POINT_MARK: &str = "evenswitch point";
 
 pub struct Runner {
     pub cache: PathBuf,
     pub runs: PathBuf,
     pub jobs: usize,
+    pub batch_points: usize,
     version: String,
     file_hashes: Mutex<HashMap<PathBuf, String>>,
     pub simulated: Mutex<usize>,
     pub cached: Mutex<usize>,
+    pub processes: Mutex<usize>,
     pub core_seconds: Mutex<f64>,
+}
+
+// process-wide counts of every runner, for the benchmark
+static POINTS_SIMULATED: AtomicUsize = AtomicUsize::new(0);
+static PROCESSES_STARTED: AtomicUsize = AtomicUsize::new(0);
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Totals {
+    pub points: usize,
+    pub processes: usize,
+    pub core_seconds: f64,
+}
+
+// user and system time of every ngspice process this program has waited for
+pub fn totals() -> Totals {
+    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
+    // getrusage only writes into the struct it is given
+    let rc = unsafe { libc::getrusage(libc::RUSAGE_CHILDREN, &mut usage) };
+    let seconds = |t: libc::timeval| t.tv_sec as f64 + t.tv_usec as f64 * 1e-6;
+    let core_seconds = if rc == 0 { seconds(usage.ru_utime) + seconds(usage.ru_stime) } else { f64::NAN };
+    Totals {
+        points: POINTS_SIMULATED.load(Ordering::SeqCst),
+        processes: PROCESSES_STARTED.load(Ordering::SeqCst),
+        core_seconds,
+    }
 }
 
 pub fn ngspice_version() -> Result<String> {
@@ -31,15 +65,122 @@ pub fn ngspice_version() -> Result<String> {
         .ok_or_else(|| anyhow!("ngspice -v printed no version line"))
 }
 
+// work units: points of one batch group in chunks of near-equal size, so every worker
+// gets work, and points without a group alone; groups keep their first-seen order
+pub fn cut(groups: &[Option<&str>], jobs: usize, most: usize) -> Vec<Vec<usize>> {
+    let batchable = groups.iter().filter(|g| g.is_some()).count();
+    let size = batchable.div_ceil(jobs.max(1)).clamp(1, most.max(1));
+    let mut order: Vec<&str> = Vec::new();
+    let mut members: HashMap<&str, Vec<usize>> = HashMap::new();
+    let mut units = Vec::new();
+    for (i, g) in groups.iter().enumerate() {
+        match g {
+            Some(g) => {
+                if !members.contains_key(g) {
+                    order.push(g);
+                }
+                members.entry(g).or_default().push(i);
+            }
+            None => units.push(vec![i]),
+        }
+    }
+    for g in order {
+        let points = &members[g];
+        let count = points.len().div_ceil(size);
+        let each = points.len().div_ceil(count);
+        units.extend(points.chunks(each).map(|c| c.to_vec()));
+    }
+    units
+}
+
+#[derive(Debug, thiserror::Error, PartialEq)]
+#[error("{}{reason}", point.map(|p| format!("point {p}: ")).unwrap_or_default())]
+pub struct BatchFault {
+    pub point: Option<usize>,
+    pub reason: String,
+}
+
+fn fault<T>(point: Option<usize>, reason: String) -> std::result::Result<T, BatchFault> {
+    Err(BatchFault { point, reason })
+}
+
+// a batch log: each point's mark, then its measures named NAME_INDEX; points must come
+// in order and complete, so no value can be taken for another point's
+pub fn parse_batch(log: &str, names: &[&str], count: usize) -> std::result::Result<Vec<Measures>, BatchFault> {
+    let mut found = vec![Measures::new(); count];
+    let mut current: Option<usize> = None;
+    let complete = |k: usize, m: &Measures| -> std::result::Result<(), BatchFault> {
+        check_measures(m, names).or_else(|e| fault(Some(k), e.to_string()))
+    };
+    for line in log.lines() {
+        let text = line.trim();
+        let lower = text.to_lowercase();
+        if let Some(rest) = lower.strip_prefix(POINT_MARK) {
+            let Ok(k) = rest.trim().parse::<usize>() else {
+                return fault(current, format!("garbled point mark: {text}"));
+            };
+            let due = current.map_or(0, |c| c + 1);
+            if k != due {
+                return fault(Some(k), format!("printed where point {due} was due"));
+            }
+            if let Some(c) = current {
+                complete(c, &found[c])?;
+            }
+            if k >= count {
+                return fault(Some(k), format!("the batch has {count} points"));
+            }
+            current = Some(k);
+            continue;
+        }
+        let failed = lower.starts_with("error")
+            || lower.contains("timestep too small")
+            || lower.contains("aborted")
+            || (lower.contains("meas") && lower.contains("failed"));
+        if failed {
+            return fault(current, format!("ngspice: {text}"));
+        }
+        let Some((name, rest)) = lower.split_once('=') else { continue };
+        let Some((base, index)) = name.trim().rsplit_once('_') else { continue };
+        if !names.contains(&base) {
+            continue;
+        }
+        let Ok(index) = index.parse::<usize>() else { continue };
+        let Some(c) = current else {
+            return fault(Some(index), format!("measure {base} printed before any point mark"));
+        };
+        if index != c {
+            return fault(Some(c), format!("measure {base} of point {index} printed under point {c}"));
+        }
+        let word = rest.split_whitespace().next().unwrap_or("");
+        let Ok(value) = word.parse::<f64>() else {
+            return fault(Some(c), format!("measure {base} has no number: {text}"));
+        };
+        if found[c].insert(base.to_string(), value).is_some() {
+            return fault(Some(c), format!("measure {base} printed twice"));
+        }
+    }
+    let due = current.map_or(0, |c| c + 1);
+    if let Some(c) = current {
+        complete(c, &found[c])?;
+    }
+    if due < count {
+        return fault(Some(due), "never printed".to_string());
+    }
+    Ok(found)
+}
+
 impl Runner {
-    pub fn new(build: &Path, jobs: usize) -> Result<Self> {
+    pub fn new(build: &Path, jobs: usize, batch_points: usize) -> Result<Self> {
         if jobs == 0 {
             bail!("-j must be at least 1");
         }
-        static INSTANCE: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+        if batch_points == 0 {
+            bail!("a batch must hold at least one point");
+        }
+        static INSTANCE: AtomicUsize = AtomicUsize::new(0);
         let cache = build.join("cache");
         // one folder per runner and worker, so runners in one process never share a folder
-        let n = INSTANCE.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+        let n = INSTANCE.fetch_add(1, Ordering::SeqCst);
         let runs = build.join("runs").join(format!("p{}-r{n}", std::process::id()));
         std::fs::create_dir_all(&cache)?;
         std::fs::create_dir_all(&runs)?;
@@ -47,10 +188,12 @@ impl Runner {
             cache,
             runs,
             jobs,
+            batch_points,
             version: ngspice_version()?,
             file_hashes: Mutex::new(HashMap::new()),
             simulated: Mutex::new(0),
             cached: Mutex::new(0),
+            processes: Mutex::new(0),
             core_seconds: Mutex::new(0.0),
         })
     }
@@ -65,6 +208,7 @@ impl Runner {
         Ok(h)
     }
 
+    // a point's key is its own one-point deck, whichever batch carries it
     pub fn key(&self, deck: &Deck) -> Result<String> {
         let mut hasher = Sha256::new();
         hasher.update(deck.text.as_bytes());
@@ -98,11 +242,20 @@ impl Runner {
         Ok(())
     }
 
-    fn simulate(&self, deck: &Deck, folder: &Path) -> Result<Measures> {
+    // one ngspice process for the decks given, which are one deck or the points of one batch
+    pub fn simulate(&self, templates: &Templates, decks: &[&Deck], folder: &Path) -> Result<Vec<Measures>> {
+        let first = decks.first().ok_or_else(|| anyhow!("nothing to simulate"))?;
+        let text = if decks.len() == 1 { first.text.clone() } else { templates.batch(decks)? };
+        let what = if decks.len() == 1 {
+            format!("deck '{}'", first.title)
+        } else {
+            format!("batch of {} points from '{}'", decks.len(), first.title)
+        };
         std::fs::create_dir_all(folder)?;
         std::fs::write(folder.join(".spiceinit"), "set num_threads=1\n")?;
-        std::fs::write(folder.join(SUBCKT_FILE), &deck.subckt)?;
-        std::fs::write(folder.join("deck.sp"), &deck.text)?;
+        std::fs::write(folder.join(SUBCKT_FILE), &first.subckt)?;
+        std::fs::write(folder.join("deck.sp"), &text)?;
+        let log_path = folder.join("deck.log");
         let start = std::time::Instant::now();
         let out = Command::new("ngspice")
             .args(["-b", "deck.sp"])
@@ -111,16 +264,30 @@ impl Runner {
             .output()
             .context("starting ngspice")?;
         *self.core_seconds.lock().unwrap() += start.elapsed().as_secs_f64();
-        let text = String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
-        std::fs::write(folder.join("deck.log"), &text)?;
+        *self.processes.lock().unwrap() += 1;
+        PROCESSES_STARTED.fetch_add(1, Ordering::SeqCst);
+        let log = String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
+        std::fs::write(&log_path, &log)?;
         if !out.status.success() {
-            bail!("ngspice failed ({}) on deck '{}'; log in {}", out.status, deck.title, folder.join("deck.log").display());
+            bail!("ngspice failed ({}) on {what}; log in {}", out.status, log_path.display());
         }
-        parse_measures(&text, &deck.measures).map_err(|e| anyhow!("deck '{}': {e}", deck.title))
+        let measured = if first.kind == Kind::Arc {
+            parse_batch(&log, &first.measures, decks.len()).map_err(|f| {
+                let point = f.point.and_then(|p| decks.get(p)).map(|d| format!(", point '{}'", d.title)).unwrap_or_default();
+                anyhow!("{what}{point}: {f}; deck and log in {}", folder.display())
+            })?
+        } else {
+            if decks.len() != 1 {
+                bail!("{what}: only arc decks run in batches");
+            }
+            vec![parse_measures(&log, &first.measures).map_err(|e| anyhow!("{what}: {e}; log in {}", log_path.display()))?]
+        };
+        POINTS_SIMULATED.fetch_add(decks.len(), Ordering::SeqCst);
+        Ok(measured)
     }
 
     // every deck in order, cached ones without a run; the first failure is returned
-    pub fn run_all(&self, decks: &[Deck], label: &str) -> Result<Vec<Measures>> {
+    pub fn run_all(&self, templates: &Templates, decks: &[Deck], label: &str) -> Result<Vec<Measures>> {
         let mut results: Vec<Option<Measures>> = vec![None; decks.len()];
         let mut todo = Vec::new();
         let mut keys = Vec::with_capacity(decks.len());
@@ -132,18 +299,27 @@ impl Runner {
                     results[i] = Some(m);
                     *self.cached.lock().unwrap() += 1;
                 }
-                None => todo.push(i),
+                None => {
+                    templates.check_part(deck)?;
+                    todo.push(i);
+                }
             }
             keys.push(key);
         }
-        let total = todo.len();
+        let groups: Vec<Option<&str>> = todo.iter().map(|&i| decks[i].batch.as_ref().map(|b| b.group.as_str())).collect();
+        let units: Vec<Vec<usize>> = cut(&groups, self.jobs, self.batch_points)
+            .into_iter()
+            .map(|u| u.into_iter().map(|k| todo[k]).collect())
+            .collect();
+        let (total, batches) = (todo.len(), units.len());
+        let workers = self.jobs.min(batches);
         if total > 0 {
-            eprintln!("{label}: {} decks, {} cached, {} to run on {} workers", decks.len(), decks.len() - total, total, self.jobs.min(total));
+            eprintln!("{label}: {} points, {} cached, {total} to run in {batches} processes on {workers} workers", decks.len(), decks.len() - total);
         }
-        let queue = Arc::new(Mutex::new(todo.into_iter()));
-        let (tx, rx) = mpsc::channel::<(usize, Result<Measures>)>();
+        let queue = Arc::new(Mutex::new(units.into_iter()));
+        let (tx, rx) = mpsc::channel::<(Vec<usize>, Result<Vec<Measures>>)>();
         std::thread::scope(|scope| {
-            for worker in 0..self.jobs.min(total.max(1)) {
+            for worker in 0..workers {
                 let queue = Arc::clone(&queue);
                 let tx = tx.clone();
                 let folder = self.runs.join(format!("w{worker}"));
@@ -151,13 +327,17 @@ impl Runner {
                 scope.spawn(move || {
                     loop {
                         let next = queue.lock().unwrap().next();
-                        let Some(i) = next else { break };
-                        let result = self.simulate(&decks[i], &folder).and_then(|m| {
-                            self.store(&keys[i], &m)?;
-                            Ok(m)
+                        let Some(unit) = next else { break };
+                        let members: Vec<&Deck> = unit.iter().map(|&i| &decks[i]).collect();
+                        let result = self.simulate(templates, &members, &folder).and_then(|measured| {
+                            for (&i, m) in unit.iter().zip(&measured) {
+                                self.store(&keys[i], m)?;
+                            }
+                            Ok(measured)
                         });
                         let failed = result.is_err();
-                        let _ = tx.send((i, result));
+                        let _ = tx.send((unit, result));
+                        // the failed run's deck and log stay in the worker's folder
                         if failed {
                             break;
                         }
@@ -165,16 +345,19 @@ impl Runner {
                 });
             }
             drop(tx);
-            let mut done = 0;
+            let (mut done, mut finished) = (0, 0);
             let mut first_error = None;
-            for (i, result) in rx {
+            for (unit, result) in rx {
                 match result {
-                    Ok(m) => {
-                        results[i] = Some(m);
-                        done += 1;
-                        *self.simulated.lock().unwrap() += 1;
-                        if total >= 20 && done % (total / 10).max(1) == 0 {
-                            eprintln!("{label}: {done}/{total} run");
+                    Ok(measured) => {
+                        done += unit.len();
+                        finished += 1;
+                        *self.simulated.lock().unwrap() += unit.len();
+                        for (i, m) in unit.into_iter().zip(measured) {
+                            results[i] = Some(m);
+                        }
+                        if total >= 20 && finished % (batches / 10).max(1) == 0 {
+                            eprintln!("{label}: {done}/{total} points, {finished}/{batches} processes");
                         }
                     }
                     Err(e) => {
@@ -252,14 +435,15 @@ mod tests {
             subckt: String::new(),
             includes: vec![model.clone()],
             measures: vec!["vm"],
+            batch: None,
         };
-        let before = Runner::new(&dir, 1).unwrap().key(&deck).unwrap();
-        assert_eq!(before, Runner::new(&dir, 1).unwrap().key(&deck).unwrap());
+        let before = Runner::new(&dir, 1, 1).unwrap().key(&deck).unwrap();
+        assert_eq!(before, Runner::new(&dir, 1, 1).unwrap().key(&deck).unwrap());
         std::fs::write(&model, "* two\n").unwrap();
-        let after = Runner::new(&dir, 1).unwrap().key(&deck).unwrap();
+        let after = Runner::new(&dir, 1, 1).unwrap().key(&deck).unwrap();
         assert_ne!(before, after);
         std::fs::remove_file(&model).unwrap();
-        assert!(Runner::new(&dir, 1).unwrap().key(&deck).is_err());
+        assert!(Runner::new(&dir, 1, 1).unwrap().key(&deck).is_err());
     }
 
     #[test]
@@ -287,5 +471,109 @@ mod tests {
     fn measure_garbled_value_fails() {
         let log = "cell_fall = 6.3e-1x1\n";
         assert!(parse_measures(log, &["cell_fall"]).is_err());
+    }
+    const NAMES: [&str; 2] = ["cell_fall", "fall_transition"];
+
+    fn batch_log(points: &[(usize, f64)]) -> String {
+        let mut log = String::from("Circuit: * evenswitch arc inv_8 a negative batch of 3 points\n");
+        for &(k, v) in points {
+            log += &format!("evenswitch point {k}\nNo. of Data Rows : 962\n");
+            log += &format!("cell_fall_{k}         =  {v:e} targ=  7.8e-11 trig=  5.8e-11\n");
+            log += &format!("fall_transition_{k}   =  {:e} targ=  8.8e-11 trig=  7.2e-11\n", 2.0 * v);
+        }
+        log
+    }
+
+    #[test]
+    fn batch_log_parses_in_order() {
+        let m = parse_batch(&batch_log(&[(0, 1e-11), (1, 2e-11), (2, 3e-11)]), &NAMES, 3).unwrap();
+        assert_eq!(m.len(), 3);
+        assert_eq!(m[1]["cell_fall"], 2e-11);
+        assert_eq!(m[2]["fall_transition"], 6e-11);
+    }
+
+    #[test]
+    fn batch_point_missing_a_measure_fails() {
+        let log = batch_log(&[(0, 1e-11), (1, 2e-11), (2, 3e-11)]).replace("fall_transition_1 ", "other_1 ");
+        let fault = parse_batch(&log, &NAMES, 3).unwrap_err();
+        assert_eq!(fault.point, Some(1), "{fault}");
+        assert!(fault.reason.contains("fall_transition is missing"), "{fault}");
+        // the last point too, where no later mark closes it
+        let log = batch_log(&[(0, 1e-11), (1, 2e-11), (2, 3e-11)]).replace("fall_transition_2 ", "other_2 ");
+        assert_eq!(parse_batch(&log, &NAMES, 3).unwrap_err().point, Some(2));
+    }
+
+    #[test]
+    fn batch_points_swapped_in_printing_fail() {
+        let fault = parse_batch(&batch_log(&[(0, 1e-11), (2, 3e-11), (1, 2e-11)]), &NAMES, 3).unwrap_err();
+        assert_eq!(fault.point, Some(2), "{fault}");
+        assert!(fault.reason.contains("point 1 was due"), "{fault}");
+    }
+
+    #[test]
+    fn batch_values_swapped_between_points_fail() {
+        let log = batch_log(&[(0, 1e-11), (1, 2e-11)]);
+        let swapped = log.replace("cell_fall_0 ", "cell_fall_x ").replace("cell_fall_1 ", "cell_fall_0 ").replace("cell_fall_x ", "cell_fall_1 ");
+        let fault = parse_batch(&swapped, &NAMES, 2).unwrap_err();
+        assert_eq!(fault.point, Some(0), "{fault}");
+        assert!(fault.reason.contains("of point 1 printed under point 0"), "{fault}");
+    }
+
+    #[test]
+    fn batch_short_or_long_fails() {
+        let fault = parse_batch(&batch_log(&[(0, 1e-11), (1, 2e-11)]), &NAMES, 3).unwrap_err();
+        assert_eq!(fault.point, Some(2));
+        let fault = parse_batch(&batch_log(&[(0, 1e-11), (1, 2e-11)]), &NAMES, 1).unwrap_err();
+        assert_eq!(fault.point, Some(1));
+        assert!(parse_batch("", &NAMES, 1).is_err());
+    }
+
+    #[test]
+    fn batch_ngspice_failures_name_the_point() {
+        let log = batch_log(&[(0, 1e-11), (1, 2e-11)]);
+        let aborted = log.replace("evenswitch point 1\n", "evenswitch point 1\ndoAnalyses: TRAN:  Timestep too small; time = 4.6e-23\ntran simulation(s) aborted\n");
+        assert_eq!(parse_batch(&aborted, &NAMES, 2).unwrap_err().point, Some(1));
+        let failed = log.replace("evenswitch point 1\n", "evenswitch point 1\nError: measure  cell_fall_1  trig(TARG) : out of interval\n meas tran cell_fall_1 trig v(a) val=0.9 failed!\n");
+        assert_eq!(parse_batch(&failed, &NAMES, 2).unwrap_err().point, Some(1));
+        let before = format!("Error: unknown subckt: xdut\n{log}");
+        assert_eq!(parse_batch(&before, &NAMES, 2).unwrap_err().point, None);
+    }
+
+    #[test]
+    fn batch_garbled_value_or_mark_fails() {
+        let log = batch_log(&[(0, 1e-11)]).replace("cell_fall_0         =  1e-11", "cell_fall_0 = 1e-1x1");
+        assert_eq!(parse_batch(&log, &NAMES, 1).unwrap_err().point, Some(0));
+        let log = batch_log(&[(0, 1e-11)]).replace("evenswitch point 0", "evenswitch point zero");
+        assert!(parse_batch(&log, &NAMES, 1).is_err());
+        let log = batch_log(&[(0, 1e-11)]) + "cell_fall_0 = 1e-11\n";
+        assert!(parse_batch(&log, &NAMES, 1).unwrap_err().reason.contains("twice"));
+    }
+
+    #[test]
+    fn cut_just_past_the_batch_size_gives_two() {
+        let group = vec![Some("a"); 5];
+        assert_eq!(cut(&group, 1, 4), vec![vec![0, 1, 2], vec![3, 4]]);
+        assert_eq!(cut(&group[..4], 1, 4), vec![vec![0, 1, 2, 3]]);
+        assert!(cut(&[], 2, 4).is_empty());
+    }
+
+    #[test]
+    fn cut_gives_every_worker_work() {
+        assert_eq!(cut(&[Some("a"); 6], 3, 49), vec![vec![0, 1], vec![2, 3], vec![4, 5]]);
+        // groups never mix, and points without one run alone
+        let mixed = [Some("a"), None, Some("b"), Some("a"), Some("b")];
+        assert_eq!(cut(&mixed, 1, 49), vec![vec![1], vec![0, 3], vec![2, 4]]);
+        assert_eq!(cut(&[Some("a"); 3], 1, 1), vec![vec![0], vec![1], vec![2]]);
+    }
+
+    #[test]
+    fn nothing_to_run_starts_nothing() {
+        let dir = std::env::temp_dir().join(format!("evenswitch-empty-{}", std::process::id()));
+        let runner = Runner::new(&dir, 2, 49).unwrap();
+        let templates = Templates::load(&std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("templates")).unwrap();
+        assert!(runner.run_all(&templates, &[], "empty").unwrap().is_empty());
+        assert_eq!((*runner.processes.lock().unwrap(), *runner.simulated.lock().unwrap()), (0, 0));
+        assert_eq!(std::fs::read_dir(&runner.runs).unwrap().count(), 0);
+        assert!(Runner::new(&dir, 2, 0).is_err());
     }
 }

@@ -172,7 +172,7 @@ pub fn run(cfg: &Config, sample: &[&str]) -> Result<Vec<ArcEdge>> {
             plan.push((arc.pin.clone(), arc.sense, arc.side_state.clone(), points));
         }
         counts += decks_all.len();
-        let measured = ctx.runner.run_all(&decks_all, &format!("{} validation", m.cell))?;
+        let measured = ctx.run(&decks_all, &format!("{} validation", m.cell))?;
         let mut next = measured.iter();
         let mut by_arc: Vec<(String, Sense, SideState, Vec<Point>)> = Vec::new();
         for (pin, sense, side, points) in plan {
@@ -349,7 +349,7 @@ mod tests {
         let root = std::env::temp_dir().join(format!("evenswitch-test-{}", std::process::id())).join(dir);
         let _ = std::fs::remove_dir_all(&root);
         std::fs::create_dir_all(&root).unwrap();
-        Config { pdk_root: root.clone(), project: root.clone(), build: root.join("build"), corner: "tt".into(), cells: vec!["nand3_2".into()], jobs: 1 }
+        Config { pdk_root: root.clone(), project: root.clone(), build: root.join("build"), corner: "tt".into(), cells: vec!["nand3_2".into()], jobs: 1, batch_points: 1 }
     }
 
     fn result(ratio: f64) -> ArcEdge {

@@ -1,4 +1,4 @@
-* evenswitch arc {{ cell }} {{ pin }} {{ sense }} slew={{ slew_ps }}ps load={{ load_ff }}fF
+* evenswitch arc {{ cell }} {{ pin }} {{ sense }} {% if points|length == 1 %}{{ points[0].label }}{% else %}batch of {{ points|length }} points{% endif %}
 {% for line in models %}{{ line }}
 {% endfor %}.include {{ subckt_file }}
 .temp {{ temperature }}
@@ -8,19 +8,28 @@
 vpwr vpwr 0 {{ vdd }}
 {% for pin, level in side %}v{{ pin|lower }} {{ pin|lower }} 0 {{ level }}
 {% endfor %}
+{% macro pwl(p) %}0 0 {{ p.t1 }} 0 {{ p.t1 + p.ramp_rise }} {{ vdd }} {{ p.t2 }} {{ vdd }} {{ p.t2 + p.ramp_fall }} 0{% endmacro -%}
 * related pin: low, up at t1, down at t2
-vin {{ pin|lower }} 0 pwl(0 0 {{ t1 }} 0 {{ t1 + ramp_rise }} {{ vdd }} {{ t2 }} {{ vdd }} {{ t2 + ramp_fall }} 0)
+vin {{ pin|lower }} 0 pwl({{ pwl(points[0]) }})
 
 xdut {{ ports|join(" ") }} {{ full_name }}
-cload {{ output|lower }} 0 {{ load }}
+cload {{ output|lower }} 0 {{ points[0].load }}
 
-.tran {{ step }} {{ stop }} 0 {{ max_step }}
-
+* every point sets its own edges and load, since the window follows the load
+.control
+{% for p in points %}{% set k = loop.index0 %}
+echo evenswitch point {{ k }}
+alter @vin[pwl] = [ {{ pwl(p) }} ]
+alter cload {{ p.load }}
+tran {{ p.step }} {{ p.stop }} 0 {{ p.max_step }}
 * input rising edge
-.measure tran {{ first_delay }} trig v({{ pin|lower }}) val={{ vin_rise }} rise=1 td={{ t0 }} targ v({{ output|lower }}) val={{ vout_first }} {{ first_dir }}=1 td={{ t0 }}
-.measure tran {{ first_transition }} trig v({{ output|lower }}) val={{ first_slew_from }} {{ first_dir }}=1 td={{ t0 }} targ v({{ output|lower }}) val={{ first_slew_to }} {{ first_dir }}=1 td={{ t0 }}
-
+meas tran {{ first_delay }}_{{ k }} trig v({{ pin|lower }}) val={{ vin_rise }} rise=1 td={{ p.t0 }} targ v({{ output|lower }}) val={{ vout_first }} {{ first_dir }}=1 td={{ p.t0 }}
+meas tran {{ first_transition }}_{{ k }} trig v({{ output|lower }}) val={{ first_slew_from }} {{ first_dir }}=1 td={{ p.t0 }} targ v({{ output|lower }}) val={{ first_slew_to }} {{ first_dir }}=1 td={{ p.t0 }}
 * input falling edge
-.measure tran {{ second_delay }} trig v({{ pin|lower }}) val={{ vin_fall }} fall=1 td={{ t2_window }} targ v({{ output|lower }}) val={{ vout_second }} {{ second_dir }}=1 td={{ t2_window }}
-.measure tran {{ second_transition }} trig v({{ output|lower }}) val={{ second_slew_from }} {{ second_dir }}=1 td={{ t2_window }} targ v({{ output|lower }}) val={{ second_slew_to }} {{ second_dir }}=1 td={{ t2_window }}
+meas tran {{ second_delay }}_{{ k }} trig v({{ pin|lower }}) val={{ vin_fall }} fall=1 td={{ p.t2_window }} targ v({{ output|lower }}) val={{ vout_second }} {{ second_dir }}=1 td={{ p.t2_window }}
+meas tran {{ second_transition }}_{{ k }} trig v({{ output|lower }}) val={{ second_slew_from }} {{ second_dir }}=1 td={{ p.t2_window }} targ v({{ output|lower }}) val={{ second_slew_to }} {{ second_dir }}=1 td={{ p.t2_window }}
+destroy all
+{% endfor %}
+quit
+.endc
 .end

@@ -18,6 +18,7 @@ fn config() -> Config {
         corner: "tt".into(),
         cells: vec!["nand3_2".into()],
         jobs: 2,
+        batch_points: evenswitch::runs::MAX_BATCH_POINTS,
     }
 }
 
@@ -54,7 +55,7 @@ fn simulate(pin: &str, slew: f64, load: f64) -> evenswitch::runs::Measures {
     let cell = flow::read_cell(&cfg, "nand3_2").unwrap();
     let a = &cell.arcs.iter().find(|a| a.pin == pin).unwrap();
     let deck = decks::arc_deck(&session.templates, &cell, &session.corner, pin, a.sense, &a.side_states[0], slew, load).unwrap();
-    session.runner.run_all(&[deck], "test run").unwrap().remove(0)
+    session.run(&[deck], "test run").unwrap().remove(0)
 }
 
 #[test]
@@ -104,7 +105,7 @@ fn tau_and_p_inv_from_three_inv_1_points() {
         .iter()
         .map(|&c| decks::arc_deck(&session.templates, &inv, &session.corner, &a.pin, a.sense, &a.side_states[0], s0, c).unwrap())
         .collect();
-    let runs = session.runner.run_all(&decks, "inv_1 by hand").unwrap();
+    let runs = session.run(&decks, "inv_1 by hand").unwrap();
     // slope and intercept from the raw sums, n Σxy − Σx Σy over n Σx² − (Σx)²
     let xs: Vec<f64> = loads.iter().map(|c| c / cin).collect();
     let ys: Vec<f64> = runs.iter().map(|r| 0.5 * (r["cell_rise"] + r["cell_fall"])).collect();
@@ -147,12 +148,13 @@ fn model_expansion_matches_the_lib_line_on_nand3_2() {
     let a = &cell.arcs[0];
     let expanded = decks::arc_deck(&session.templates, &cell, &session.corner, &a.pin, a.sense, &a.side_states[0], 53.1329e-12, 11.4022e-15).unwrap();
     let mut direct = expanded.clone();
+    direct.batch = None;
     let combined = kit::combined_lib(&cfg.pdk_root);
     let models = session.corner.model_lines.join("\n");
     assert!(direct.text.contains(&models));
     direct.text = direct.text.replace(&models, &format!(".lib {} {}", combined.display(), session.corner.model_section));
     direct.includes = vec![combined];
-    let runs = session.runner.run_all(&[expanded, direct], "expansion").unwrap();
+    let runs = session.run(&[expanded, direct], "expansion").unwrap();
     for name in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"] {
         let (x, y) = (runs[0][name], runs[1][name]);
         assert!((x - y).abs() <= 1e-3 * y.abs(), "{name}: {x:e} expanded against {y:e} by .lib");
@@ -169,8 +171,9 @@ fn run_text(title: &str, text: String, subckt: &str, measures: Vec<&'static str>
         subckt: subckt.into(),
         includes: kit::included_files(&session.corner.model_lines),
         measures,
+        batch: None,
     };
-    session.runner.run_all(&[deck], title).unwrap().remove(0)
+    session.run(&[deck], title).unwrap().remove(0)
 }
 
 #[test]
@@ -201,7 +204,7 @@ fn pin_capacitance_of_nand3_2_a_against_an_rc_charge() {
     let session = flow::open(&cfg).unwrap();
     let cell = flow::read_cell(&cfg, "nand3_2").unwrap();
     let a = cell.arcs.iter().find(|a| a.pin == "A").unwrap();
-    let deck = decks::arc_deck(&session.templates, &cell, &session.corner, "A", a.sense, &a.side_states[0], 10e-12, 11.4022e-15).unwrap();
+    let deck = decks::pincap_deck(&session.templates, &cell, &session.corner, "A", a.sense, &a.side_states[0], 10e-12, 11.4022e-15).unwrap();
     // a step through 20 kΩ charges the pin: 0 to 50% takes ln 2 · R · C
     let r = 20e3;
     let mut text: Vec<String> = deck
@@ -217,4 +220,69 @@ fn pin_capacitance_of_nand3_2_a_against_an_rc_charge() {
     let ratio = rc / cin;
     eprintln!("pin A: {:.3} fF by charge, {:.3} fF by the RC charge", cin * 1e15, rc * 1e15);
     assert!((0.75..1.33).contains(&ratio), "pincap {:.3} fF against {:.3} fF from the RC charge", cin * 1e15, rc * 1e15);
+}
+
+fn batch_config(folder: &str) -> Config {
+    let build = project().join("target").join(folder);
+    let _ = std::fs::remove_dir_all(&build);
+    Config { build, ..config() }
+}
+
+fn nand3_2_a_decks(session: &flow::Session, points: &[(f64, f64)]) -> Vec<decks::Deck> {
+    let cell = evenswitch::cells::load_cell(&config().pdk_root, "nand3_2").unwrap();
+    let a = cell.arcs.iter().find(|a| a.pin == "A").unwrap();
+    points
+        .iter()
+        .map(|&(slew, load)| decks::arc_deck(&session.templates, &cell, &session.corner, "A", a.sense, &a.side_states[0], slew, load).unwrap())
+        .collect()
+}
+
+// DR-16: light and heavy loads alternate and slews change, so a point that kept any of
+// the previous point's stimulus would move
+#[test]
+fn dr16_batch_in_order_matches_single_point_decks() {
+    let cfg = batch_config("sim-tests-dr16");
+    let session = flow::open(&cfg).unwrap();
+    let points = [
+        (10e-12, 0.5e-15),
+        (10e-12, 91.7e-15),
+        (1.5e-9, 0.5e-15),
+        (282.1e-12, 260.02e-15),
+        (10e-12, 91.7e-15),
+        (53.13e-12, 4.0e-15),
+        (650.7e-12, 32.3e-15),
+        (122.5e-12, 1.42e-15),
+    ];
+    let decks = nand3_2_a_decks(&session, &points);
+    let all: Vec<&decks::Deck> = decks.iter().collect();
+    let batch = session.runner.simulate(&session.templates, &all, &cfg.build.join("batch")).unwrap();
+    assert_eq!(*session.runner.processes.lock().unwrap(), 1);
+    for (k, deck) in decks.iter().enumerate() {
+        let single = session.runner.simulate(&session.templates, &[deck], &cfg.build.join(format!("single{k}"))).unwrap().remove(0);
+        for (name, value) in &single {
+            let other = batch[k][name];
+            assert!((other - value).abs() <= 1e-6 * value.abs(), "{}: {name} {other:e} in the batch, {value:e} alone", deck.title);
+        }
+    }
+}
+
+#[test]
+fn a_point_is_one_cache_entry_whichever_run_carried_it() {
+    let cfg = Config { jobs: 1, ..batch_config("sim-tests-cache") };
+    let session = flow::open(&cfg).unwrap();
+    let decks = nand3_2_a_decks(&session, &[(10e-12, 0.5e-15), (122.5e-12, 4.0e-15), (650.7e-12, 32.3e-15), (1.5e-9, 1.42e-15)]);
+    let counts = || (*session.runner.simulated.lock().unwrap(), *session.runner.cached.lock().unwrap(), *session.runner.processes.lock().unwrap());
+
+    // measured in a batch, asked for alone
+    let batch = session.run(&decks[..3], "batch").unwrap();
+    assert_eq!(counts(), (3, 0, 1));
+    let alone = session.run(&decks[1..2], "alone").unwrap();
+    assert_eq!(counts(), (3, 1, 1));
+    assert_eq!(alone[0], batch[1]);
+
+    // measured alone, then carried with others: only the new one runs
+    session.run(&decks[3..4], "alone").unwrap();
+    assert_eq!(counts(), (4, 1, 2));
+    session.run(&decks, "batch").unwrap();
+    assert_eq!(counts(), (4, 5, 2));
 }
