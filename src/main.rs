@@ -1,46 +1,106 @@
-use anyhow::{Result, bail};
+use anyhow::Result;
+use clap::{Args, Parser, Subcommand};
 use evenswitch::flow::{self, Config};
 use evenswitch::pending::Pending;
-use evenswitch::validate;
-use std::path::PathBuf;
+use evenswitch::{bench, kit, runs, validate};
+use std::fmt;
+use std::path::{Path, PathBuf};
 
-const USAGE: &str = "usage: evenswitch COMMAND [--corner tt] [--cells inv_8,nand3_2] [-j N] [--build build]
+#[derive(Parser, Debug)]
+#[command(
+    name = "evenswitch",
+    version,
+    about = "late Liberty timing of sky130_fd_sc_hd cells from ngspice runs and a fitted model",
+    args_override_self = true
+)]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
 
-commands:
-  characterise   runs, fit, model files and late Liberty of the cells
-  validate       direct runs at unseen points, the report and the gate against signoff/pending
-  run            characterise, then validate (the built-in default: inv_8 and nand3_2 at tt)";
+#[derive(Subcommand, Debug)]
+enum Command {
+    #[command(about = "runs, fit, model files and late Liberty of the cells")]
+    Characterise(Selection),
+    #[command(about = "direct runs at unseen points, the report and the gate against signoff/pending")]
+    Validate(Selection),
+    #[command(about = "characterise, then validate (the built-in default: inv_8 and nand3_2 at tt)")]
+    Run(Selection),
+    #[command(about = "one ngspice process a point against batches, on the built-in default from empty caches")]
+    Bench(Resources),
+}
 
-fn parse(args: &[String]) -> Result<(String, Config)> {
-    let command = args.first().cloned().unwrap_or_default();
-    if command.is_empty() || command == "-h" || command == "--help" {
-        bail!("{USAGE}");
+#[derive(Args, Debug)]
+struct Selection {
+    #[arg(long, value_name = "CORNER", default_value = "tt", help = "process corner")]
+    corner: String,
+    #[arg(
+        long,
+        value_name = "LIST",
+        default_value_t = Cells::builtin(),
+        value_parser = cell_list,
+        help = "comma-separated cell names without the sky130_fd_sc_hd__ prefix"
+    )]
+    cells: Cells,
+    #[command(flatten)]
+    resources: Resources,
+}
+
+#[derive(Args, Debug)]
+struct Resources {
+    #[arg(short = 'j', value_name = "N", default_value_t = available_jobs(), value_parser = job_count, help = "ngspice processes at once")]
+    jobs: usize,
+    #[arg(long, value_name = "DIR", default_value = "build", help = "build folder, relative to the current folder")]
+    build: PathBuf,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+struct Cells(Vec<String>);
+
+impl Cells {
+    fn builtin() -> Self {
+        Cells(flow::DEFAULT_CELLS.iter().map(|c| c.to_string()).collect())
     }
-    let mut cfg = Config {
-        pdk_root: evenswitch::kit::pdk_root()?,
-        project: std::env::current_dir()?,
-        build: PathBuf::from("build"),
-        corner: "tt".into(),
-        cells: flow::DEFAULT_CELLS.iter().map(|c| c.to_string()).collect(),
-        jobs: std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
-        batch_points: evenswitch::runs::MAX_BATCH_POINTS,
-    };
-    let mut rest = args[1..].iter();
-    while let Some(flag) = rest.next() {
-        let mut value = || rest.next().cloned().ok_or_else(|| anyhow::anyhow!("{flag} needs a value"));
-        match flag.as_str() {
-            "--corner" => cfg.corner = value()?,
-            "--cells" => cfg.cells = value()?.split(',').filter(|c| !c.is_empty()).map(String::from).collect(),
-            "-j" => cfg.jobs = value()?.parse().map_err(|_| anyhow::anyhow!("-j needs a count"))?,
-            "--build" => cfg.build = PathBuf::from(value()?),
-            other => bail!("unknown option {other}\n{USAGE}"),
+}
+
+impl fmt::Display for Cells {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        f.write_str(&self.0.join(","))
+    }
+}
+
+fn cell_list(text: &str) -> Result<Cells, String> {
+    let cells: Vec<String> = text.split(',').filter(|c| !c.is_empty()).map(String::from).collect();
+    if cells.is_empty() {
+        return Err("the list names no cell".into());
+    }
+    Ok(Cells(cells))
+}
+
+fn available_jobs() -> usize {
+    std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
+}
+
+fn job_count(text: &str) -> Result<usize, String> {
+    match text.parse::<usize>() {
+        Ok(0) => Err("at least one ngspice process is needed".into()),
+        Ok(n) => Ok(n),
+        Err(e) => Err(format!("not a count: {e}")),
+    }
+}
+
+impl Selection {
+    fn config(&self, pdk_root: PathBuf, project: &Path) -> Config {
+        Config {
+            pdk_root,
+            project: project.to_path_buf(),
+            build: project.join(&self.resources.build),
+            corner: self.corner.clone(),
+            cells: self.cells.0.clone(),
+            jobs: self.resources.jobs,
+            batch_points: runs::MAX_BATCH_POINTS,
         }
     }
-    if cfg.cells.is_empty() {
-        bail!("--cells names no cell");
-    }
-    cfg.build = cfg.project.join(&cfg.build);
-    Ok((command, cfg))
 }
 
 fn characterise(cfg: &Config) -> Result<()> {
@@ -65,16 +125,122 @@ fn run(cfg: &Config) -> Result<()> {
     validate::gate(cfg, &results, &pending)
 }
 
+fn execute(command: &Command) -> Result<()> {
+    let pdk_root = kit::pdk_root()?;
+    let project = std::env::current_dir()?;
+    match command {
+        Command::Characterise(selection) => characterise(&selection.config(pdk_root, &project)),
+        Command::Validate(selection) => validate(&selection.config(pdk_root, &project)),
+        Command::Run(selection) => run(&selection.config(pdk_root, &project)),
+        Command::Bench(resources) => {
+            bench::run(&pdk_root, &project, &project.join(&resources.build), resources.jobs)?;
+            Ok(())
+        }
+    }
+}
+
 fn main() {
-    let args: Vec<String> = std::env::args().skip(1).collect();
-    let outcome = parse(&args).and_then(|(command, cfg)| match command.as_str() {
-        "characterise" => characterise(&cfg),
-        "validate" => validate(&cfg),
-        "run" => run(&cfg),
-        other => bail!("unknown command {other}\n{USAGE}"),
-    });
-    if let Err(e) = outcome {
+    let cli = Cli::parse();
+    if let Err(e) = execute(&cli.command) {
         eprintln!("error: {e:#}");
         std::process::exit(1);
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use clap::CommandFactory;
+    use clap::error::ErrorKind;
+
+    fn parse(args: &[&str]) -> Result<Command, clap::Error> {
+        Cli::try_parse_from(std::iter::once("evenswitch").chain(args.iter().copied())).map(|cli| cli.command)
+    }
+
+    fn selection(args: &[&str]) -> Selection {
+        match parse(args).unwrap() {
+            Command::Characterise(s) | Command::Validate(s) | Command::Run(s) => s,
+            Command::Bench(_) => panic!("bench has no selection"),
+        }
+    }
+
+    fn failure(args: &[&str]) -> clap::Error {
+        parse(args).expect_err("the command line should be refused")
+    }
+
+    #[test]
+    fn definition_is_consistent() {
+        Cli::command().debug_assert();
+    }
+
+    #[test]
+    fn defaults_as_stated() {
+        let s = selection(&["characterise"]);
+        assert_eq!(s.corner, "tt");
+        assert_eq!(s.cells, Cells::builtin());
+        assert_eq!(s.cells.0, flow::DEFAULT_CELLS);
+        assert_eq!(s.resources.jobs, std::thread::available_parallelism().unwrap().get());
+        assert_eq!(s.resources.build, PathBuf::from("build"));
+
+        let cfg = s.config(PathBuf::from("/pdk"), Path::new("/project"));
+        assert_eq!(cfg.build, PathBuf::from("/project/build"));
+        assert_eq!(cfg.project, PathBuf::from("/project"));
+        assert_eq!(cfg.batch_points, runs::MAX_BATCH_POINTS);
+    }
+
+    #[test]
+    fn bench_defaults_as_stated() {
+        let Command::Bench(r) = parse(&["bench"]).unwrap() else { panic!("not bench") };
+        assert_eq!(r.jobs, available_jobs());
+        assert_eq!(r.build, PathBuf::from("build"));
+    }
+
+    #[test]
+    fn options_are_read() {
+        let s = selection(&["run", "--corner", "ss_100C_1v60", "--cells", "inv_1,,nand2_1,", "-j", "3", "--build", "/tmp/b"]);
+        assert_eq!(s.corner, "ss_100C_1v60");
+        assert_eq!(s.cells.0, ["inv_1", "nand2_1"]);
+        assert_eq!(s.resources.jobs, 3);
+        let cfg = s.config(PathBuf::from("/pdk"), Path::new("/project"));
+        assert_eq!(cfg.build, PathBuf::from("/tmp/b"));
+        assert!(matches!(parse(&["validate", "-j4"]), Ok(Command::Validate(s)) if s.resources.jobs == 4));
+    }
+
+    #[test]
+    fn a_repeated_option_takes_the_last_value() {
+        assert_eq!(selection(&["run", "--corner", "ff", "--corner", "ss"]).corner, "ss");
+    }
+
+    #[test]
+    fn an_unknown_option_fails() {
+        assert_eq!(failure(&["run", "--speed", "2"]).kind(), ErrorKind::UnknownArgument);
+        assert_eq!(failure(&["bench", "--corner", "tt"]).kind(), ErrorKind::UnknownArgument);
+        assert_eq!(failure(&["bench", "--cells", "inv_8"]).kind(), ErrorKind::UnknownArgument);
+        assert_eq!(failure(&["fit"]).kind(), ErrorKind::InvalidSubcommand);
+    }
+
+    #[test]
+    fn no_jobs_fails() {
+        let e = failure(&["run", "-j", "0"]);
+        assert_eq!(e.kind(), ErrorKind::ValueValidation);
+        assert!(e.to_string().contains("at least one ngspice process"), "{e}");
+        assert_eq!(failure(&["bench", "-j", "0"]).kind(), ErrorKind::ValueValidation);
+        assert_eq!(failure(&["run", "-j", "many"]).kind(), ErrorKind::ValueValidation);
+    }
+
+    #[test]
+    fn an_empty_cell_list_fails() {
+        for list in ["", ",", ",,"] {
+            let e = failure(&["characterise", "--cells", list]);
+            assert_eq!(e.kind(), ErrorKind::ValueValidation);
+            assert!(e.to_string().contains("names no cell"), "{e}");
+        }
+    }
+
+    #[test]
+    fn a_missing_value_or_command_fails() {
+        assert_eq!(failure(&["run", "-j"]).kind(), ErrorKind::InvalidValue);
+        assert_eq!(failure(&["run", "--corner"]).kind(), ErrorKind::InvalidValue);
+        assert_eq!(failure(&[]).kind(), ErrorKind::DisplayHelpOnMissingArgumentOrSubcommand);
     }
 }
