@@ -308,7 +308,6 @@ pub fn gate(cfg: &Config, results: &[ArcEdge], pending: &Pending) -> Result<()> 
 #[cfg(test)]
 mod tests {
     use super::*;
-    use std::path::PathBuf;
 
     fn worst(ratio: f64) -> Worst {
         Worst { ratio, table: "cell_rise".into(), slew: 1e-11, load: 1e-15, model: 1e-11, measured: 1e-11 }
