@@ -115,7 +115,7 @@ The first landing changed the plan in five ways: the leave-out rule, pairs from 
    * - R2-3
      - The step cap of 0.5 ps held over a window of 50 ps per fF made inv_8 at 10 ps into 1035 fF take 25.7 s. At 0.76 core-s a transient, the plan's MIS sweep, replay, path and refined MIS arcs come to about 53 minutes on two cores before tests and fault builds.
      - high
-     - The largest step is now 1/400 of the window, and ngspice resolves the edges. The first stage now costs 0.71 core-s a transient, most of it model parsing, so the MIS budget is recounted at that cost when MIS is built.
+     - The largest step is now 1/400 of the window, and ngspice resolves the edges. The first stage cost 0.71 core-s a transient with one process a point, most of it model parsing. With batch decks the built-in default costs 0.18 core-s a point (65.1 core-s for 356 points on run 'evenswitch bench -j 2, tt, 2026-12-20'), and the MIS budget is recounted at that cost when MIS is built.
      - CI wall time in each closing note; MIS budget row review:r2-3 in signoff/pending
    * - R2-4
      - A patch writing τ in ns left the libraries byte-identical, because g = slope/τ and p = intercept/τ keep τg and τp as measured and the residual absorbs the rest. A fault entry expecting the arcs check to fail could never be met.
@@ -133,3 +133,43 @@ The first landing changed the plan in five ways: the leave-out rule, pairs from 
      - Not built yet. Pairs in which each input alone completes the edge through a different branch get a class of their own, their skew shape is fitted without a peak fixed at zero skew, and they are replayed as a class.
      - not built yet; row review:r2-6 in signoff/pending
 
+
+Review of the changed plan after the first build
+------------------------------------------------
+
+A fresh reviewer was given the specification and the changed plan (batch decks, the study set, the recounted budgets and the MIS rules of the second review) and worked cases through it with ngspice runs at tt (Design review of the architecture, Review of the changed plan after the first build).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DR-16
+     - arc.sp times the input's return edge and the window from the point's load. A 49-point nand3_2 batch that reset only when the slew changed gave 283.8 ps at 10 ps and 91.7 fF against 357.3 ps from the point's own deck, 21% low and with no error, and at 10 ps and 260 fF every measure failed. An alter of the load before a reset was undone by the reset.
+     - high
+     - Every point of a batch sets its own stimulus before its transient, the pwl of the related pin through alter @vin[pwl] and the load through alter, and the deck ends with quit. Each point's measures carry its index, and the log is read point by point in order, so a missing or misplaced value fails the batch with the point named.
+     - test dr16_batch_in_order_matches_single_point_decks (eight nand3_2 A points with light and heavy loads alternating and slews changing, equal to 1e-6 relative), and the batch_* unit tests of the runs stage
+   * - DR-17
+     - For nand3_2's series fall at 1.5 ns and 0.5 fF and zero skew, d_single = 12.88 ps and d_MIS = 130.91 ps, so k = 10.16 and holding k to 0.05 needs d_MIS within 0.64 ps. The same run gave k = 10.164, 10.164, 10.136 and 10.057 with a largest step of 1, 2, 10 and 20 ps.
+     - medium
+     - Not built yet. Every MIS sweep and replay run uses one fixed largest step, small enough that halving it moves k by less than 0.01 at the replay points. The 0.05 bound is not eased, and a class that misses is left out and listed with its error.
+     - not built yet; row review:dr-17 in signoff/pending
+   * - DR-18
+     - A 13 by 13 lattice of the grid and its log midpoints on inv_8 and nand3_2 holds every grid point, while nand3_2 is validated at every grid point off training and inv_8 on its slowest row and lightest column. The form and stop rule would be chosen on the points that judge them, and the cache would serve the study's runs as validation runs.
+     - high
+     - Not built yet. The study set is the same lattice on inv_2, nand3_1 and nor2_2, and the validation stage fails when one of its points is also a point of the fit or of the study.
+     - not built yet; row review:dr-18 in signoff/pending
+   * - DR-19
+     - The slowest row and the lightest column hold 13 grid points, of which four or five are training points, where the exact residual has zero error by construction. Counted as validation points they would be forced zeros, 31% to 38% of the histogram.
+     - medium
+     - None needed. Validation takes only the row and column points that are not training points, and adds three off-grid points per arc and side state.
+     - unit test validation_points_avoid_training
+   * - DR-20
+     - The zero-skew MIS delay was to be fitted with the single-input form from the sweep's three slews by three loads, a form that missed by 1.4 to 7 times the bound at 7 to 11 points. The replay slew of 282 ps lies in the twelvefold gap between sweep slews of 122 ps and 1.5 ns.
+     - high
+     - Not built yet. The zero-skew pair and group arcs go through the training, probes and stop rule of single-input arcs, and the other skews only shape the bump.
+     - not built yet; row review:dr-20 in signoff/pending

@@ -53,7 +53,11 @@ The cells stage takes the cell's subcircuit from the kit netlist. It classifies 
 
 Decks are rendered from the templates with minijinja, and an undefined template variable is an error. The input is a linear ramp whose full swing lasts slew / (upper − lower slew threshold fraction) × slew_derate_from_library, so its time between the slew thresholds equals the table slew. Each output edge gets a window of the ramp time plus 200 ps plus 50 ps per fF of load, which covers the weakest hd drive. The largest time step is 1/400 of the window, and ngspice's own step control resolves the edges inside it. An earlier cap set by the ramp, 0.5 ps at the fastest slew, made one inv_8 deck at 1035 fF take 25.7 s against 1.36 s with a 20 ps cap, while its measures moved by 0.12% at most. Every transient uses method=gear with reltol=1e-4 and itl4=200.
 
-The runs stage hands decks to a pool of -j workers. Each worker runs one ngspice process at a time with one thread (OMP_NUM_THREADS=1 and set num_threads=1). The cache key is the SHA-256 of the deck text, the subcircuit, the path and content hash of every included model file and the ngspice version line, so a hit returns the stored measurements without a run. A failed .measure or an unparsed log is an error that names the deck and keeps its log. No value is substituted for a failed run, and nothing is retried.
+The runs stage hands decks to a pool of -j workers. Each worker runs one ngspice process at a time with one thread (OMP_NUM_THREADS=1 and set num_threads=1) in a run folder of its own. Starting ngspice and reading the sky130 model files costs about 0.5 core-s, while one transient of nand3_2 costs about 0.13 (Core time), so the points of one arc and side state are carried by batches. A batch is one arc.sp deck whose .control block steps through its points in order. Every point sets all of its own stimulus, the related pin's pwl through alter @vin[pwl] and the load through alter, before its transient, because the input's return edge and the window follow the point's load and slew. Its measures are printed after the line evenswitch point K with the point's index K as a suffix of each name, and the block ends with quit.
+
+The uncached points of one call are cut into batches of near-equal size. Points of different arcs or side states never share a batch. A batch holds at most ceil(points / workers) points, so every worker gets work, and never more than 49, the count of a full 7 by 7 table. pincap.sp and vm.sp decks run alone, one process each.
+
+The cache key of a point is the SHA-256 of its own one-point deck text (the arc.sp rendering with that point alone), the subcircuit, the path and content hash of every included model file and the ngspice version line. A batch is only a carrier, so a point measured in a batch is a hit for a later request of that point alone, and the other way round. The batch log is read in order. The points must appear in order, each point's measures must carry its own index and all four must be present, and any ngspice error, failed measure or aborted transient inside a point fails the whole batch. The error names the batch, the point and the folder that holds the deck and its log. No value is substituted for a failed run, and nothing is retried.
 
 The tables stage evaluates the late model of each arc and output edge, the pointwise greatest over its side states, on the cell's kit grid. At the geometric mean of every interval it compares bilinear interpolation with the model on every grid line, and it inserts that point where the two differ by more than 1% of the bound. The slew axis is refined first and then the load axis, until neither grows. An axis may hold at most 256 points.
 
@@ -66,7 +70,8 @@ The tool is run from the repository root, because templates/ and signoff/pending
 
 ::
 
-   evenswitch COMMAND [--corner tt] [--cells inv_8,nand3_2] [-j N] [--build build]
+   evenswitch characterise|validate|run [--corner tt] [--cells inv_8,nand3_2] [-j N] [--build build]
+   evenswitch bench [-j N] [--build build]
 
 .. list-table::
    :header-rows: 1
@@ -80,6 +85,8 @@ The tool is run from the repository root, because templates/ and signoff/pending
      - Runs ngspice at the unseen points of every cell, writes the validation report and applies the gate. It reads the model files, cell records and libraries of an earlier characterise in the same build folder.
    * - run
      - Characterises, validates, writes the late Liberty and applies the gate. The report is written before the tables, so a model that cannot be tabulated has already been measured.
+   * - bench
+     - Characterises and validates the built-in default twice from empty caches, in build/bench/single with one ngspice process a point and in build/bench/batch with batches. It prints the points, ngspice processes, core seconds and wall seconds of each half and the ratio of their core seconds, and it fails unless both halves measured the same points to within 1e-6 relative. No library is written and no gate is applied.
    * - --corner NAME
      - Corner to characterise (tt).
    * - --cells LIST
@@ -88,6 +95,8 @@ The tool is run from the repository root, because templates/ and signoff/pending
      - Number of ngspice workers, at least 1 (the number of cores).
    * - --build DIR
      - Output folder, relative to the repository root (build).
+
+A command line that cannot be read (an unknown option, a missing value, -j 0 or an empty cell list) is an error with exit code 2, and a failure of the command itself is an error with exit code 1.
 
 The characterise and run commands print the number of simulations behind each late table. That count holds the training and probe transients of every side state the table covers, and one pin capacitance run and one DC sweep per arc and side state come on top of it.
 
@@ -113,9 +122,9 @@ Files written
    * - report/CORNER/validation.txt
      - Worst error of every arc and output edge over its unseen points, as a multiple of the bound, with the point, table and values where it occurs.
    * - cache/
-     - One KEY.toml of measurements for each simulated deck.
+     - One KEY.toml of measurements for each simulated point, keyed by its one-point deck.
    * - runs/
-     - A folder for each runner with one folder per worker, which holds the last deck, subcircuit, .spiceinit and ngspice log that the worker ran.
+     - A folder for each runner with one folder per worker, which holds the last deck or batch, subcircuit, .spiceinit and ngspice log that the worker ran. A worker stops at a failed run, so that run's deck and log stay.
 
 The signoff command writes its own report under build/signoff/.
 
@@ -130,7 +139,7 @@ Deck templates
      - measures
      - run for
    * - arc.sp
-     - cell_rise, cell_fall, rise_transition and fall_transition. The related pin rises and then falls in one transient, so both output edges come from one run. Delay is taken from the input threshold to the output threshold and transition between the slew thresholds.
+     - cell_rise, cell_fall, rise_transition and fall_transition of each point of a batch. The related pin rises and then falls in one transient, so both output edges come from one run. Delay is taken from the input threshold to the output threshold and transition between the slew thresholds.
      - every training, probe and validation point of an arc and side state, and the inv_1 runs
    * - pincap.sp
      - charge_rise and charge_fall, the integral of the related pin's source current over each edge. Each charge divided by V_DD gives the rise or fall capacitance of the pin.
@@ -298,7 +307,7 @@ Inside the program every time is in seconds, every capacitance in farads and eve
 Results
 -------
 
-The figures below are from run 'evenswitch run, tt, 2026-12-19' on the built-in default with the slowest-row probe order, with `signoff run signoff/late.toml` after it. build/report/tt/validation.txt holds the same table after each run.
+The figures below are from run 'evenswitch run, tt, 2026-12-19' on the built-in default with the slowest-row probe order, with `signoff run signoff/late.toml` after it. build/report/tt/validation.txt holds the same table after each run. Run 'evenswitch bench -j 2, tt, 2026-12-20', which carried every point in batches, printed the same table to the second decimal.
 
 .. list-table::
    :header-rows: 1
@@ -342,3 +351,30 @@ The figures below are from run 'evenswitch run, tt, 2026-12-19' on the built-in 
      - 0.32
 
 The process constants from inv_1 were τ = 10.90 ps and p_inv = 2.48, with s0 = 53.13 ps (inv_1's fan-out-of-four transition was 65.6 ps). signoff's kit median error over the written tables was 8.2%, and its last line was SIGNOFF PASS. The worst errors of nand3_2's rising edges lie within 5% of the bound, at 650.7 ps and 32.3 fF, so a small change of the method can move them across it.
+
+Core time
+~~~~~~~~~
+
+Run 'evenswitch bench -j 2, tt, 2026-12-20' characterised and validated the built-in default twice from empty caches on two cores (taskset -c 0,1). Core seconds are the user and system time of the ngspice processes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14
+
+   * - mode
+     - points
+     - processes
+     - core s
+     - wall s
+   * - one process a point
+     - 356
+     - 356
+     - 223.1
+     - 126.1
+   * - batches
+     - 356
+     - 28
+     - 65.1
+     - 51.0
+
+Batches cut the ngspice core time by a factor of 3.43, and all 356 points gave the same measures in both halves. The ratio is bounded by the transient itself. Timed alone, a nand3_2 deck with no point took 0.47 core-s, and the last four batch decks of the run, run again with 42 to 45 nand3_2 points each, took 0.13 to 0.15 core-s a point at about 1,080 time points a point, most of them set by the step cap of 1/400 of the window. Even one process for every point could therefore not pass about (0.47 + 0.13) / 0.13, or 4.6.

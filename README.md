@@ -25,6 +25,8 @@ cargo run --release -- run
 cargo test --release
 ```
 
+Each ngspice process carries a batch of points of one arc and side state, and every point is cached under its own one-point deck. `cargo run --release -- bench` characterises and validates the built-in default twice from empty caches, once with one process a point and once with batches, and prints the core time of each and their ratio. It is a benchmark and takes a few minutes, and CI does not run it.
+
 `.ci/run` does the whole CI. It builds the tool, runs the tests, characterises the cells from an empty cache, applies the validation gate, runs `signoff run signoff/late.toml` and prints signoff/pending. It stops when a tool above is not on PATH, since none of them comes from a package that the script could install.
 
 The reference manual in doc/ describes the model, the files written and the rules of the validation gate.
