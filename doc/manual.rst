@@ -55,7 +55,7 @@ Decks are rendered from the templates with minijinja, and an undefined template 
 
 The runs stage hands decks to a pool of -j workers. Each worker runs one ngspice process at a time with one thread (OMP_NUM_THREADS=1 and set num_threads=1) in a run folder of its own. Starting ngspice and reading the sky130 model files costs about 0.5 core-s, while one transient of nand3_2 costs about 0.13 (Core time), so the points of one arc and side state are carried by batches. A batch is one arc.sp deck whose .control block steps through its points in order. Every point sets all of its own stimulus, the related pin's pwl through alter @vin[pwl] and the load through alter, before its transient, because the input's return edge and the window follow the point's load and slew. Its measures are printed after the line evenswitch point K with the point's index K as a suffix of each name, and the block ends with quit.
 
-The uncached points of one call are cut into batches of near-equal size. Points of different arcs or side states never share a batch. A batch holds at most ceil(points / workers) points, so every worker gets work, and never more than 49, the count of a full 7 by 7 table. pincap.sp and vm.sp decks run alone, one process each.
+The uncached points of one call are cut into batches, and points of different arcs, side states, subcircuits or model files never share one. Each group is cut into chunks of near-equal size. The chunk size is tried at ceil(points / (r · workers)) for r from 1 to 4, never above 49, the count of a full 7 by 7 table, and the size whose estimated finish is earliest is kept, the larger on a tie. The estimate hands the batches out longest first to the least loaded worker and counts a start as four transients. Three probe groups of 42 points on two workers thus run as six batches of 21, where whole groups would leave one worker with twice the work of the other. pincap.sp and vm.sp decks run alone, one process each.
 
 The cache key of a point is the SHA-256 of its own one-point deck text (the arc.sp rendering with that point alone), the subcircuit, the path and content hash of every included model file and the ngspice version line. A batch is only a carrier, so a point measured in a batch is a hit for a later request of that point alone, and the other way round. The batch log is read in order. The points must appear in order, each point's measures must carry its own index and all four must be present, and any ngspice error, failed measure or aborted transient inside a point fails the whole batch. The error names the batch, the point and the folder that holds the deck and its log. No value is substituted for a failed run, and nothing is retried.
 

@@ -93,8 +93,9 @@ impl Templates {
         let part = first.batch.as_ref().ok_or_else(|| anyhow!("deck '{}' cannot run in a batch", first.title))?;
         let mut points = Vec::with_capacity(decks.len());
         for deck in decks {
+            let same = deck.kind == first.kind && deck.subckt == first.subckt && deck.includes == first.includes;
             match &deck.batch {
-                Some(p) if p.group == part.group && deck.kind == first.kind => points.push(p.point.clone()),
+                Some(p) if same && p.group == part.group => points.push(p.point.clone()),
                 _ => bail!("deck '{}' is not of the batch of '{}'", deck.title, first.title),
             }
         }

@@ -65,14 +65,39 @@ pub fn ngspice_version() -> Result<String> {
         .ok_or_else(|| anyhow!("ngspice -v printed no version line"))
 }
 
-// work units: points of one batch group in chunks of near-equal size, so every worker
-// gets work, and points without a group alone; groups keep their first-seen order
+// a start and model read cost about as much as four transients
+const START_IN_POINTS: usize = 4;
+
+// chunks of near-equal size, at most `size` points, of every group in first-seen order
+fn chunk(order: &[&str], members: &HashMap<&str, Vec<usize>>, size: usize) -> Vec<Vec<usize>> {
+    let mut units = Vec::new();
+    for g in order {
+        let points = &members[g];
+        let each = points.len().div_ceil(points.len().div_ceil(size));
+        units.extend(points.chunks(each).map(|c| c.to_vec()));
+    }
+    units
+}
+
+// longest first onto the least loaded worker, in points with a start counted as four
+fn makespan(sizes: &[usize], jobs: usize) -> usize {
+    let mut sorted = sizes.to_vec();
+    sorted.sort_unstable_by(|a, b| b.cmp(a));
+    let mut load = vec![0; jobs.max(1)];
+    for n in sorted {
+        let least = load.iter_mut().min().unwrap();
+        *least += START_IN_POINTS + n;
+    }
+    load.into_iter().max().unwrap_or(0)
+}
+
+// work units: points of one batch group in chunks, points without a group alone. The chunk
+// size is the one of ceil(points / (r · workers)), r = 1 to 4, at most `most`, whose
+// estimated finish is earliest (the largest on a tie), and units are handed out longest first
 pub fn cut(groups: &[Option<&str>], jobs: usize, most: usize) -> Vec<Vec<usize>> {
-    let batchable = groups.iter().filter(|g| g.is_some()).count();
-    let size = batchable.div_ceil(jobs.max(1)).clamp(1, most.max(1));
     let mut order: Vec<&str> = Vec::new();
     let mut members: HashMap<&str, Vec<usize>> = HashMap::new();
-    let mut units = Vec::new();
+    let mut singles = Vec::new();
     for (i, g) in groups.iter().enumerate() {
         match g {
             Some(g) => {
@@ -81,15 +106,23 @@ pub fn cut(groups: &[Option<&str>], jobs: usize, most: usize) -> Vec<Vec<usize>>
                 }
                 members.entry(g).or_default().push(i);
             }
-            None => units.push(vec![i]),
+            None => singles.push(vec![i]),
         }
     }
-    for g in order {
-        let points = &members[g];
-        let count = points.len().div_ceil(size);
-        let each = points.len().div_ceil(count);
-        units.extend(points.chunks(each).map(|c| c.to_vec()));
+    let batchable = groups.len() - singles.len();
+    let mut best: Option<(usize, Vec<Vec<usize>>)> = None;
+    for rounds in 1..=4 {
+        let size = batchable.div_ceil(rounds * jobs.max(1)).clamp(1, most.max(1));
+        let units = chunk(&order, &members, size);
+        let sizes: Vec<usize> = units.iter().chain(&singles).map(|u| u.len()).collect();
+        let finish = makespan(&sizes, jobs);
+        if best.as_ref().is_none_or(|b| finish < b.0) {
+            best = Some((finish, units));
+        }
     }
+    let mut units = best.map(|b| b.1).unwrap_or_default();
+    units.extend(singles);
+    units.sort_by_key(|u| std::cmp::Reverse(u.len()));
     units
 }
 
@@ -174,8 +207,8 @@ impl Runner {
         if jobs == 0 {
             bail!("-j must be at least 1");
         }
-        if batch_points == 0 {
-            bail!("a batch must hold at least one point");
+        if !(1..=MAX_BATCH_POINTS).contains(&batch_points) {
+            bail!("a batch holds 1 to {MAX_BATCH_POINTS} points, not {batch_points}");
         }
         static INSTANCE: AtomicUsize = AtomicUsize::new(0);
         let cache = build.join("cache");
@@ -306,7 +339,12 @@ impl Runner {
             }
             keys.push(key);
         }
-        let groups: Vec<Option<&str>> = todo.iter().map(|&i| decks[i].batch.as_ref().map(|b| b.group.as_str())).collect();
+        // a batch writes one subcircuit and one include list, so they are part of its group
+        let carriers: Vec<Option<String>> = todo
+            .iter()
+            .map(|&i| decks[i].batch.as_ref().map(|b| format!("{}\0{}\0{:?}", b.group, decks[i].subckt, decks[i].includes)))
+            .collect();
+        let groups: Vec<Option<&str>> = carriers.iter().map(|g| g.as_deref()).collect();
         let units: Vec<Vec<usize>> = cut(&groups, self.jobs, self.batch_points)
             .into_iter()
             .map(|u| u.into_iter().map(|k| todo[k]).collect())
@@ -549,21 +587,39 @@ mod tests {
         assert!(parse_batch(&log, &NAMES, 1).unwrap_err().reason.contains("twice"));
     }
 
+    fn sizes(units: &[Vec<usize>]) -> Vec<usize> {
+        units.iter().map(|u| u.len()).collect()
+    }
+
     #[test]
     fn cut_just_past_the_batch_size_gives_two() {
         let group = vec![Some("a"); 5];
         assert_eq!(cut(&group, 1, 4), vec![vec![0, 1, 2], vec![3, 4]]);
         assert_eq!(cut(&group[..4], 1, 4), vec![vec![0, 1, 2, 3]]);
         assert!(cut(&[], 2, 4).is_empty());
+        assert_eq!(sizes(&cut(&[Some("a"); 50], 1, MAX_BATCH_POINTS)), vec![25, 25]);
     }
 
     #[test]
     fn cut_gives_every_worker_work() {
         assert_eq!(cut(&[Some("a"); 6], 3, 49), vec![vec![0, 1], vec![2, 3], vec![4, 5]]);
-        // groups never mix, and points without one run alone
+        // groups never mix, and points without one run alone and last
         let mixed = [Some("a"), None, Some("b"), Some("a"), Some("b")];
-        assert_eq!(cut(&mixed, 1, 49), vec![vec![1], vec![0, 3], vec![2, 4]]);
+        assert_eq!(cut(&mixed, 1, 49), vec![vec![0, 3], vec![2, 4], vec![1]]);
         assert_eq!(cut(&[Some("a"); 3], 1, 1), vec![vec![0], vec![1], vec![2]]);
+    }
+
+    #[test]
+    fn cut_balances_groups_over_workers() {
+        // three probe groups of 42 on two workers: whole groups would leave one worker twice as long
+        let probes: Vec<Option<&str>> = ["a", "b", "c"].iter().flat_map(|g| std::iter::repeat_n(Some(*g), 42)).collect();
+        assert_eq!(sizes(&cut(&probes, 2, 49)), vec![21; 6]);
+        // a small set keeps one start a worker
+        assert_eq!(sizes(&cut(&[Some("a"); 11], 2, 49)), vec![6, 5]);
+        // the estimate counts a start as four points
+        assert_eq!(makespan(&[21; 6], 2), 75);
+        assert_eq!(makespan(&[42; 3], 2), 92);
+        assert_eq!(makespan(&[], 2), 0);
     }
 
     #[test]
@@ -575,5 +631,7 @@ mod tests {
         assert_eq!((*runner.processes.lock().unwrap(), *runner.simulated.lock().unwrap()), (0, 0));
         assert_eq!(std::fs::read_dir(&runner.runs).unwrap().count(), 0);
         assert!(Runner::new(&dir, 2, 0).is_err());
+        assert!(Runner::new(&dir, 2, MAX_BATCH_POINTS + 1).is_err());
+        assert!(Runner::new(&dir, 2, MAX_BATCH_POINTS).is_ok());
     }
 }

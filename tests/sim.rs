@@ -286,3 +286,17 @@ fn a_point_is_one_cache_entry_whichever_run_carried_it() {
     session.run(&decks, "batch").unwrap();
     assert_eq!(counts(), (4, 5, 2));
 }
+
+// a batch writes one subcircuit, so a point whose netlist was edited must travel alone
+#[test]
+fn an_edited_subcircuit_never_shares_a_batch() {
+    let cfg = Config { jobs: 1, ..batch_config("sim-tests-subckt") };
+    let session = flow::open(&cfg).unwrap();
+    let mut decks = nand3_2_a_decks(&session, &[(53.13e-12, 4.0e-15), (53.13e-12, 4.0e-15)]);
+    assert!(decks[1].subckt.contains("w=650000u"));
+    decks[1].subckt = decks[1].subckt.replace("w=650000u", "w=420000u");
+    assert!(session.templates.batch(&[&decks[0], &decks[1]]).is_err());
+    let runs = session.run(&decks, "edited").unwrap();
+    assert_eq!(*session.runner.processes.lock().unwrap(), 2);
+    assert!(runs[1]["cell_fall"] > 1.1 * runs[0]["cell_fall"], "{} against {}", runs[1]["cell_fall"], runs[0]["cell_fall"]);
+}
