@@ -254,6 +254,17 @@ mod tests {
     }
 
     #[test]
+    fn the_worst_difference_is_found_in_both_orders() {
+        for (aa, bb, worst) in [(3e-7, 5e-7, "bb vm"), (5e-7, 3e-7, "aa cell_fall")] {
+            let pair = filled();
+            std::fs::write(pair.batch.join("aa.toml"), format!("cell_fall = {:e}\ncell_rise = 3.125e-11\n", 2.5e-11 * (1.0 + aa))).unwrap();
+            std::fs::write(pair.batch.join("bb.toml"), format!("vm = {:e}\n", 0.875 * (1.0 + bb))).unwrap();
+            assert_eq!(pair.compare().unwrap().worst_at, worst);
+        }
+        assert_eq!(relative_difference(-1.0, -2.0), relative_difference(-2.0, -1.0));
+    }
+
+    #[test]
     fn different_names_fail() {
         let pair = filled();
         std::fs::write(pair.batch.join("bb.toml"), "vm = 0.875\nextra = 1.0\n").unwrap();

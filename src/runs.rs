@@ -620,6 +620,11 @@ mod tests {
         assert_eq!(makespan(&[21; 6], 2), 75);
         assert_eq!(makespan(&[42; 3], 2), 92);
         assert_eq!(makespan(&[], 2), 0);
+        // the least loaded worker takes the next batch, whatever order the batches come in
+        assert_eq!(makespan(&[6, 5, 4], 2), 17);
+        assert_eq!(makespan(&[4, 5, 6], 2), 17);
+        assert_eq!(makespan(&[10, 1, 1], 2), 14);
+        assert_eq!(makespan(&[1, 1, 10], 2), 14);
     }
 
     #[test]
