@@ -115,7 +115,7 @@ The first landing changed the plan in five ways: the leave-out rule, pairs from 
    * - R2-3
      - The step cap of 0.5 ps held over a window of 50 ps per fF made inv_8 at 10 ps into 1035 fF take 25.7 s. At 0.76 core-s a transient, the plan's MIS sweep, replay, path and refined MIS arcs come to about 53 minutes on two cores before tests and fault builds.
      - high
-     - The largest step is now 1/400 of the window, and ngspice resolves the edges. The first stage cost 0.71 core-s a transient with one process a point, most of it model parsing. With batch decks the built-in default costs 0.18 core-s a point (65.1 core-s for 356 points on run 'evenswitch bench -j 2, tt, 2026-12-20'), and the MIS budget is recounted at that cost when MIS is built.
+     - The largest step is now 1/400 of the window, and ngspice resolves the edges. The first stage cost 0.71 core-s a transient with one process a point, most of it model parsing. With batch decks the built-in default costs 0.19 core-s a point (68.6 core-s for 356 points on run 'evenswitch bench -j 2 at 2457794, tt, 2026-12-20'), and the MIS budget is recounted at that cost when MIS is built.
      - CI wall time in each closing note; MIS budget row review:r2-3 in signoff/pending
    * - R2-4
      - A patch writing τ in ns left the libraries byte-identical, because g = slope/τ and p = intercept/τ keep τg and τp as measured and the residual absorbs the rest. A fault entry expecting the arcs check to fail could never be met.

@@ -307,7 +307,7 @@ Inside the program every time is in seconds, every capacitance in farads and eve
 Results
 -------
 
-The figures below are from run 'evenswitch run, tt, 2026-12-19' on the built-in default with the slowest-row probe order, with `signoff run signoff/late.toml` after it. build/report/tt/validation.txt holds the same table after each run. Run 'evenswitch bench -j 2, tt, 2026-12-20', which carried every point in batches, printed the same table to the second decimal.
+The figures below are from run 'evenswitch run, tt, 2026-12-19' on the built-in default with the slowest-row probe order, with `signoff run signoff/late.toml` after it. build/report/tt/validation.txt holds the same table after each run. Run 'evenswitch bench -j 2 at 2457794, tt, 2026-12-20' printed the same table to the second decimal in both of its halves, with one process a point and with batches.
 
 .. list-table::
    :header-rows: 1
@@ -355,7 +355,7 @@ The process constants from inv_1 were τ = 10.90 ps and p_inv = 2.48, with s0 = 
 Core time
 ~~~~~~~~~
 
-Run 'evenswitch bench -j 2, tt, 2026-12-20' characterised and validated the built-in default twice from empty caches on two cores (taskset -c 0,1). Core seconds are the user and system time of the ngspice processes.
+Run 'evenswitch bench -j 2 at 2457794, tt, 2026-12-20' characterised and validated the built-in default twice from empty caches on two cores (taskset -c 0,1). Core seconds are the user and system time of the ngspice processes.
 
 .. list-table::
    :header-rows: 1
@@ -369,12 +369,12 @@ Run 'evenswitch bench -j 2, tt, 2026-12-20' characterised and validated the buil
    * - one process a point
      - 356
      - 356
-     - 223.1
-     - 126.1
+     - 224.5
+     - 128.2
    * - batches
      - 356
-     - 28
-     - 65.1
-     - 51.0
+     - 34
+     - 68.6
+     - 50.4
 
-Batches cut the ngspice core time by a factor of 3.43, and all 356 points gave the same measures in both halves. The ratio is bounded by the transient itself. Timed alone, a nand3_2 deck with no point took 0.47 core-s, and the last four batch decks of the run, run again with 42 to 45 nand3_2 points each, took 0.13 to 0.15 core-s a point at about 1,080 time points a point, most of them set by the step cap of 1/400 of the window. Even one process for every point could therefore not pass about (0.47 + 0.13) / 0.13, or 4.6.
+Batches cut the ngspice core time by a factor of 3.27, and all 356 points gave the same measures in both halves. The ratio is bounded by the transient itself. Timed alone, a nand3_2 deck with no point took 0.47 core-s, and the last four batch decks of an earlier bench run, run again alone with 42 to 45 nand3_2 points each, took 0.13 to 0.15 core-s a point at about 1,080 time points a point, most of them set by the step cap of 1/400 of the window. Even one process for every point could therefore not pass about (0.47 + 0.13) / 0.13, or 4.6.
