@@ -221,19 +221,14 @@ mod tests {
     }
 
     #[test]
-    fn a_key_missing_in_batch_fails() {
-        let pair = filled();
-        std::fs::write(pair.single.join("cc.toml"), ENTRY).unwrap();
-        let e = pair.compare().unwrap_err().to_string();
-        assert!(e.contains("missing") && e.contains("cc"), "{e}");
-    }
-
-    #[test]
-    fn a_key_missing_in_single_fails() {
-        let pair = filled();
-        std::fs::write(pair.batch.join("cc.toml"), ENTRY).unwrap();
-        let e = pair.compare().unwrap_err().to_string();
-        assert!(e.contains("missing") && e.contains("cc"), "{e}");
+    fn a_key_missing_on_either_side_fails() {
+        for side in ["single", "batch"] {
+            let pair = filled();
+            let only = if side == "single" { &pair.single } else { &pair.batch };
+            std::fs::write(only.join("cc.toml"), ENTRY).unwrap();
+            let e = pair.compare().unwrap_err().to_string();
+            assert!(e.contains("missing") && e.contains("cc"), "{side}: {e}");
+        }
     }
 
     #[test]
