@@ -1,4 +1,5 @@
-use crate::flow::{self, Config};
+use crate::config::{Config, TABLE_RULE};
+use crate::flow;
 use crate::runs::{self, Measures};
 use crate::validate;
 use anyhow::{Context, Result, anyhow, bail};
@@ -44,6 +45,7 @@ pub fn run(pdk_root: &Path, project: &Path, build: &Path, jobs: usize) -> Result
         cells: flow::DEFAULT_CELLS.iter().map(|c| c.to_string()).collect(),
         jobs,
         batch_points,
+        tables: TABLE_RULE,
     };
     let single_cfg = config("single", 1);
     let batch_cfg = config("batch", runs::MAX_BATCH_POINTS);
@@ -73,7 +75,7 @@ fn half(cfg: &Config, mode: &str) -> Result<Half> {
     let before = runs::totals();
     let start = Instant::now();
     flow::characterise(cfg)?;
-    validate::run(cfg, flow::SAMPLE_CELLS)?;
+    validate::run(cfg)?;
     let wall_seconds = start.elapsed().as_secs_f64();
     let after = runs::totals();
     let core_seconds = after.core_seconds - before.core_seconds;

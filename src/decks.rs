@@ -174,9 +174,9 @@ pub fn timing(corner: &Corner, slew: f64, load: f64) -> Timing {
     let t1 = 50e-12;
     let t2 = t1 + ramp_rise + window;
     let stop = t2 + ramp_fall + window;
-    // a step cap set by the ramp held over a long window costs seconds a deck at heavy loads,
-    // so the cap follows the window and ngspice's own step control resolves the edges
-    let max_step = window / 400.0;
+    // ngspice holds the step at this cap through the output edge, so it sets the error: window/400
+    // left heavy-load transitions up to 2.3% long against a 2 ps cap, window/2000 within 0.16%
+    let max_step = window / 2000.0;
     Timing { t0, t1, t2, ramp_rise, ramp_fall, window, stop, max_step }
 }
 

@@ -3,47 +3,21 @@ use crate::decks::{self, Deck, Templates};
 use crate::fit;
 use crate::kit::{self, Corner, Grid};
 use crate::model::{self, ArcModel, CellModel, PinCap, Point, Process};
+use crate::config::{Config, TableRule, arc_key, arc_label, edge_name};
 use crate::pending::Pending;
+use crate::points;
 use crate::runs::{Measures, Runner};
+use crate::tables::{self, Table};
 use anyhow::{Context, Result, anyhow, bail};
 use std::path::PathBuf;
 
 pub const DEFAULT_CELLS: &[&str] = &["inv_8", "nand3_2"];
-pub const SAMPLE_CELLS: &[&str] = &["nand3_2"];
 pub const UNIT_INVERTER: &str = "inv_1";
 // table insertion: a count per axis, far above the kit's seven
 pub const MAX_INDEX_POINTS: usize = 256;
 // probes run to the count of a full 7 by 7 table: stopping after 2, 4 or 8 good probes in a
 // row left unseen points missing by 1.1 to 6.9 times the bound
 pub const MAX_RUNS_PER_TABLE: usize = 49;
-
-pub struct Config {
-    pub pdk_root: PathBuf,
-    pub project: PathBuf,
-    pub build: PathBuf,
-    pub corner: String,
-    pub cells: Vec<String>,
-    pub jobs: usize,
-    pub batch_points: usize,
-}
-
-impl Config {
-    pub fn model_dir(&self) -> PathBuf {
-        self.build.join("model").join(&self.corner)
-    }
-
-    pub fn late_lib(&self, cell: &str) -> PathBuf {
-        self.build.join("lib/late").join(&self.corner).join(format!("{}{cell}.lib", kit::CELL_PREFIX))
-    }
-
-    pub fn report_dir(&self) -> PathBuf {
-        self.build.join("report").join(&self.corner)
-    }
-
-    pub fn pending_path(&self) -> PathBuf {
-        self.project.join("signoff/pending")
-    }
-}
 
 pub struct Session {
     pub corner: Corner,
@@ -67,7 +41,7 @@ pub fn open(cfg: &Config) -> Result<Session> {
     Ok(Session { corner, templates, runner })
 }
 
-fn point(slew: f64, load: f64, m: &Measures) -> Point {
+pub fn point(slew: f64, load: f64, m: &Measures) -> Point {
     Point {
         slew,
         load,
@@ -79,7 +53,7 @@ fn point(slew: f64, load: f64, m: &Measures) -> Point {
 }
 
 // Liberty's transition is the threshold time over slew_derate_from_library
-fn derated(corner: &Corner, mut p: Point) -> Point {
+pub fn derated(corner: &Corner, mut p: Point) -> Point {
     p.rise_transition /= corner.thresholds.slew_derate;
     p.fall_transition /= corner.thresholds.slew_derate;
     p
@@ -156,46 +130,7 @@ struct Refining {
     vm: f64,
     cin: f64,
     points: Vec<Point>,
-    unseen: Vec<(f64, f64)>,
-}
-
-// probe candidates: the kit grid and the points halfway between its lines, in log measure;
-// the least certain is taken as the one farthest from every measured point
-pub fn next_probe(slews: &[f64], loads: &[f64], measured: &[(f64, f64)], unseen: &[(f64, f64)]) -> Option<(f64, f64)> {
-    let half = |axis: &[f64]| -> Vec<f64> {
-        let mut out = Vec::new();
-        for (i, v) in axis.iter().enumerate() {
-            out.push(*v);
-            if let Some(next) = axis.get(i + 1) {
-                out.push((v * next).sqrt());
-            }
-        }
-        out
-    };
-    let (ls, lc) = ((slews[slews.len() - 1] / slews[0]).ln(), (loads[loads.len() - 1] / loads[0]).ln());
-    let unit = |s: f64, c: f64| ((s / slews[0]).ln() / ls, (c / loads[0]).ln() / lc);
-    let near = |a: (f64, f64), b: (f64, f64)| (a.0 - b.0).hypot(a.1 - b.1) < 1e-6;
-    let taken: Vec<(f64, f64)> = measured.iter().map(|&(s, c)| unit(s, c)).collect();
-    let excluded: Vec<(f64, f64)> = unseen.iter().map(|&(s, c)| unit(s, c)).collect();
-    let farthest = |candidates: &[(f64, f64)]| -> Option<(f64, f64)> {
-        let mut best: Option<((f64, f64), f64)> = None;
-        for &(s, c) in candidates {
-            let u = unit(s, c);
-            if taken.iter().chain(&excluded).any(|&t| near(t, u)) {
-                continue;
-            }
-            let gap = taken.iter().map(|t| (t.0 - u.0).hypot(t.1 - u.1)).fold(f64::INFINITY, f64::min);
-            if best.is_none_or(|b| gap > b.1) {
-                best = Some(((s, c), gap));
-            }
-        }
-        best.map(|b| b.0)
-    };
-    // the slowest row between its loads comes first, since a slow input into a light load is where the form is weakest
-    let slowest = slews[slews.len() - 1];
-    let row: Vec<(f64, f64)> = loads.windows(2).map(|w| (slowest, (w[0] * w[1]).sqrt())).collect();
-    let all: Vec<(f64, f64)> = half(slews).iter().flat_map(|&s| half(loads).into_iter().map(move |c| (s, c))).collect();
-    farthest(&row).or_else(|| farthest(&all))
+    reserved: Vec<(f64, f64)>,
 }
 
 pub struct Job<'a> {
@@ -203,24 +138,6 @@ pub struct Job<'a> {
     pub pin: String,
     pub sense: Sense,
     pub side: SideState,
-}
-
-pub fn arc_label(cell: &str, pin: &str, sense: Sense) -> String {
-    format!("{cell}/{pin}/{}", sense_name(sense))
-}
-
-pub fn sense_name(sense: Sense) -> &'static str {
-    match sense {
-        Sense::Positive => "positive_unate",
-        Sense::Negative => "negative_unate",
-    }
-}
-
-pub fn edge_name(edge: Edge) -> &'static str {
-    match edge {
-        Edge::Rise => "rise",
-        Edge::Fall => "fall",
-    }
 }
 
 pub fn load_cells(cfg: &Config) -> Result<Vec<(Cell, Grid)>> {
@@ -244,6 +161,7 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
     let s0 = process.s0_ps * 1e-12;
     let tau = process.tau_ps * 1e-12;
     let cells = load_cells(cfg)?;
+    let fixed_cases = points::read_fixed(&cfg.project.join(points::FIXED_CASES))?;
     let mut models = Vec::new();
     for (cell, grid) in &cells {
         let s0_index = grid
@@ -295,9 +213,9 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
             let cap = pins.iter().find(|p| p.pin == job.pin).unwrap();
             let cin = 0.5 * (cap.rise_capacitance_ff + cap.fall_capacitance_ff) * 1e-15;
             let label = format!("{}/{}", arc_label(&cell.name, &job.pin, job.sense), decks::side_label(&job.side));
-            let whole = SAMPLE_CELLS.contains(&cell.name.as_str());
-            let unseen = crate::validate::validation_points(&label, &grid.slews, &grid.loads, &training, whole);
-            states.push(Refining { label, vm, cin, points, unseen });
+            let fixed = points::fixed_points(&fixed_cases, &cell.name, &job.pin, job.sense);
+            let reserved = points::reserved(&grid.slews, &grid.loads, &training, &fixed);
+            states.push(Refining { label, vm, cin, points, reserved });
         }
         let slew_axis = (grid.slews[0], grid.slews[grid.slews.len() - 1]);
         let load_axis = (grid.loads[0], grid.loads[grid.loads.len() - 1]);
@@ -316,7 +234,7 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
         for (k, (job, st)) in jobs.iter().zip(&states).enumerate() {
             let mut taken: Vec<(f64, f64)> = st.points.iter().map(|p| (p.slew, p.load)).collect();
             while taken.len() < MAX_RUNS_PER_TABLE {
-                let Some((slew, load)) = next_probe(&grid.slews, &grid.loads, &taken, &st.unseen) else { break };
+                let Some((slew, load)) = points::next_probe(&grid.slews, &grid.loads, &taken, &st.reserved) else { break };
                 taken.push((slew, load));
                 probes.push(decks::arc_deck(&ctx.templates, cell, &ctx.corner, &job.pin, job.sense, &job.side, slew, load)?);
                 owners.push((k, slew, load));
@@ -406,32 +324,79 @@ pub fn read_cell(cfg: &Config, name: &str) -> Result<Cell> {
     toml::from_str(&text).map_err(|e| anyhow!("{}: {e}", path.display()))
 }
 
-pub fn tolerance(value: f64) -> f64 {
-    0.01 * fit::bound(value)
+pub struct ArcTables {
+    pub pin: String,
+    pub sense: Sense,
+    pub edge: Edge,
+    pub delay: Table,
+    pub transition: Table,
 }
 
-// late tables of one arc and edge: the pointwise greatest over its side states
-pub fn late_tables(m: &CellModel, pin: &str, sense: Sense, edge: Edge) -> Result<(crate::tables::Table, crate::tables::Table)> {
+// late tables of every arc and edge of a cell: the pointwise greatest over side states
+pub fn cell_tables(m: &CellModel, rule: TableRule) -> Result<Vec<ArcTables>> {
     let slews: Vec<f64> = m.slews_ps.iter().map(|s| s * 1e-12).collect();
     let loads: Vec<f64> = m.loads_ff.iter().map(|c| c * 1e-15).collect();
-    let evals: Vec<model::EdgeEval> = m
-        .arcs
-        .iter()
-        .filter(|a| a.pin == pin && a.sense == sense)
-        .map(|a| m.edge(a, edge))
-        .collect::<Result<_>>()?;
-    let delays: Vec<Box<dyn Fn(f64, f64) -> f64 + '_>> =
-        evals.iter().map(|e| Box::new(move |s, c| e.delay(s, c)) as Box<dyn Fn(f64, f64) -> f64>).collect();
-    let transitions: Vec<Box<dyn Fn(f64, f64) -> f64 + '_>> =
-        evals.iter().map(|e| Box::new(move |s, c| e.transition(s, c)) as Box<dyn Fn(f64, f64) -> f64>).collect();
-    let late_delay = crate::tables::pointwise_greatest(&delays)?;
-    let late_transition = crate::tables::pointwise_greatest(&transitions)?;
-    let label = arc_label(&m.cell, pin, sense);
-    let delay = crate::tables::tabulate(&late_delay, &slews, &loads, &tolerance, MAX_INDEX_POINTS)
-        .with_context(|| format!("tabulating {label} cell_{}", edge_name(edge)))?;
-    let transition = crate::tables::tabulate(&late_transition, &slews, &loads, &tolerance, MAX_INDEX_POINTS)
-        .with_context(|| format!("tabulating {label} {}_transition", edge_name(edge)))?;
-    Ok((delay, transition))
+    if !(rule.share.is_finite() && rule.share > 0.0) {
+        bail!("index insertion share {} of the bound is not a positive number", rule.share);
+    }
+    let tolerance = move |value: f64| rule.share * fit::bound(value);
+    let mut arcs: Vec<(String, Sense)> = m.arcs.iter().map(|a| (a.pin.clone(), a.sense)).collect();
+    arcs.dedup();
+
+    let mut evals = Vec::new();
+    for (pin, sense) in &arcs {
+        for edge in [Edge::Rise, Edge::Fall] {
+            let states: Vec<model::EdgeEval> = m
+                .arcs
+                .iter()
+                .filter(|a| &a.pin == pin && a.sense == *sense)
+                .map(|a| m.edge(a, edge))
+                .collect::<Result<_>>()?;
+            evals.push((pin.clone(), *sense, edge, states));
+        }
+    }
+
+    // late models: the pointwise greatest over side states
+    let mut lates = Vec::new();
+    for (_, _, _, states) in &evals {
+        let delays: Vec<Box<dyn Fn(f64, f64) -> f64 + '_>> =
+            states.iter().map(|e| Box::new(move |s, c| e.delay(s, c)) as Box<dyn Fn(f64, f64) -> f64>).collect();
+        let transitions: Vec<Box<dyn Fn(f64, f64) -> f64 + '_>> =
+            states.iter().map(|e| Box::new(move |s, c| e.transition(s, c)) as Box<dyn Fn(f64, f64) -> f64>).collect();
+        lates.push((delays, transitions));
+    }
+    let mut late_models = Vec::new();
+    for (delays, transitions) in &lates {
+        late_models.push((tables::pointwise_greatest(delays)?, tables::pointwise_greatest(transitions)?));
+    }
+
+    let mut out = Vec::new();
+    if rule.shared_index {
+        let mut all: Vec<&dyn Fn(f64, f64) -> f64> = Vec::new();
+        for (delay, transition) in &late_models {
+            all.push(delay);
+            all.push(transition);
+        }
+        let mut shared = tables::tabulate_shared(&all, &slews, &loads, &tolerance, MAX_INDEX_POINTS)
+            .with_context(|| format!("tabulating {} on one index pair", m.cell))?
+            .into_iter();
+        for (pin, sense, edge, _) in &evals {
+            let (Some(delay), Some(transition)) = (shared.next(), shared.next()) else {
+                bail!("{}: shared tabulation returned too few tables", m.cell);
+            };
+            out.push(ArcTables { pin: pin.clone(), sense: *sense, edge: *edge, delay, transition });
+        }
+        return Ok(out);
+    }
+    for ((pin, sense, edge, _), (late_delay, late_transition)) in evals.iter().zip(&late_models) {
+        let label = arc_label(&m.cell, pin, *sense);
+        let delay = tables::tabulate(late_delay, &slews, &loads, &tolerance, MAX_INDEX_POINTS)
+            .with_context(|| format!("tabulating {label} cell_{}", edge_name(*edge)))?;
+        let transition = tables::tabulate(late_transition, &slews, &loads, &tolerance, MAX_INDEX_POINTS)
+            .with_context(|| format!("tabulating {label} {}_transition", edge_name(*edge)))?;
+        out.push(ArcTables { pin: pin.clone(), sense: *sense, edge: *edge, delay, transition });
+    }
+    Ok(out)
 }
 
 pub fn write_late(cfg: &Config, models: &[CellModel], pending: &Pending) -> Result<Vec<PathBuf>> {
@@ -440,6 +405,7 @@ pub fn write_late(cfg: &Config, models: &[CellModel], pending: &Pending) -> Resu
     let mut written = Vec::new();
     for m in models {
         let cell = read_cell(cfg, &m.cell)?;
+        let tables = cell_tables(m, cfg.tables)?;
         let path = cfg.late_lib(&m.cell);
         if path.exists() {
             std::fs::remove_file(&path)?;
@@ -459,7 +425,11 @@ pub fn write_late(cfg: &Config, models: &[CellModel], pending: &Pending) -> Resu
                     eprintln!("{}: left out, listed in signoff/pending", arc_key(&cfg.corner, &m.cell, &arc.pin, arc.sense, edge));
                     continue;
                 }
-                let (delay, transition) = late_tables(m, &arc.pin, arc.sense, edge)?;
+                let found = tables
+                    .iter()
+                    .find(|t| t.pin == arc.pin && t.sense == arc.sense && t.edge == edge)
+                    .ok_or_else(|| anyhow!("{}: no late table for {}", m.cell, arc_key(&cfg.corner, &m.cell, &arc.pin, arc.sense, edge)))?;
+                let (delay, transition) = (found.delay.clone(), found.transition.clone());
                 match edge {
                     Edge::Rise => {
                         group.cell_rise = Some(delay);
@@ -506,10 +476,6 @@ pub fn write_late(cfg: &Config, models: &[CellModel], pending: &Pending) -> Resu
     Ok(written)
 }
 
-pub fn arc_key(corner: &str, cell: &str, pin: &str, sense: Sense, edge: Edge) -> String {
-    format!("arc:{corner}/{cell}/{pin}/{}/{}", sense_name(sense), edge_name(edge))
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -520,51 +486,5 @@ mod tests {
         assert_eq!(nearest_index(&[50.0, 10.0], 40.0), 0);
         assert_eq!(nearest_index(&[10.0, 50.0], 12.0), 0);
         assert_eq!(nearest_index(&[50.0, 10.0], 12.0), 1);
-    }
-}
-
-#[cfg(test)]
-mod probe_tests {
-    use super::*;
-
-    const SLEWS: [f64; 3] = [1e-11, 1e-10, 1e-9];
-    const LOADS: [f64; 3] = [1e-15, 1e-14, 1e-13];
-
-    fn root(a: f64, b: f64) -> f64 {
-        (a * b).sqrt()
-    }
-
-    #[test]
-    fn slowest_row_between_loads_comes_first() {
-        let first = next_probe(&SLEWS, &LOADS, &[(1e-11, 1e-15)], &[]).unwrap();
-        assert_eq!(first, (1e-9, root(1e-14, 1e-13)));
-        let second = next_probe(&SLEWS, &LOADS, &[(1e-11, 1e-15), first], &[]).unwrap();
-        assert_eq!(second, (1e-9, root(1e-15, 1e-14)));
-    }
-
-    #[test]
-    fn farthest_candidate_in_both_orders() {
-        let (slews, loads) = ([1e-11, 1e-9], [1e-15, 1e-13]);
-        let row = (1e-9, root(1e-15, 1e-13));
-        assert_eq!(next_probe(&slews, &loads, &[row, (1e-11, 1e-15)], &[]), Some((1e-11, 1e-13)));
-        assert_eq!(next_probe(&slews, &loads, &[row, (1e-11, 1e-13)], &[]), Some((1e-11, 1e-15)));
-    }
-
-    #[test]
-    fn a_validation_point_is_never_offered() {
-        let row = [(1e-9, root(1e-15, 1e-14)), (1e-9, root(1e-14, 1e-13))];
-        assert_eq!(next_probe(&SLEWS, &LOADS, &[(1e-11, 1e-15)], &row), Some((1e-9, 1e-13)));
-        let probe = next_probe(&SLEWS, &LOADS, &[row[0], row[1], (1e-11, 1e-15)], &[(1e-9, 1e-13)]).unwrap();
-        assert_ne!(probe, (1e-9, 1e-13));
-    }
-
-    #[test]
-    fn candidates_run_out_by_count() {
-        let mut taken = vec![(1e-11, 1e-15)];
-        while let Some(p) = next_probe(&SLEWS, &LOADS, &taken, &[]) {
-            assert!(!taken.contains(&p));
-            taken.push(p);
-        }
-        assert_eq!(taken.len(), 25);
     }
 }

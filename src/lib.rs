@@ -1,5 +1,6 @@
 pub mod bench;
 pub mod cells;
+pub mod config;
 pub mod decks;
 pub mod fit;
 pub mod flow;
@@ -8,6 +9,7 @@ pub mod liberty;
 pub mod liberty_read;
 pub mod model;
 pub mod pending;
+pub mod points;
 pub mod residual;
 pub mod runs;
 pub mod tables;

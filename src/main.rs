@@ -1,6 +1,7 @@
 use anyhow::Result;
 use clap::{Args, Parser, Subcommand};
-use evenswitch::flow::{self, Config};
+use evenswitch::config::{Config, TABLE_RULE, TableRule};
+use evenswitch::flow;
 use evenswitch::pending::Pending;
 use evenswitch::{bench, kit, runs, validate};
 use std::fmt;
@@ -42,6 +43,17 @@ struct Selection {
         help = "comma-separated cell names without the sky130_fd_sc_hd__ prefix"
     )]
     cells: Cells,
+    #[arg(
+        long,
+        value_name = "SHARE",
+        default_value_t = TABLE_RULE.share,
+        value_parser = insertion_share,
+        allow_negative_numbers = true,
+        help = "index insertion where interpolation leaves the model by more than this share of the bound"
+    )]
+    insertion: f64,
+    #[arg(long, help = "one index pair for every table of a cell")]
+    shared_index: bool,
     #[command(flatten)]
     resources: Resources,
 }
@@ -81,6 +93,14 @@ fn available_jobs() -> usize {
     std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
 }
 
+fn insertion_share(text: &str) -> Result<f64, String> {
+    match text.parse::<f64>() {
+        Ok(share) if share > 0.0 && share < 1.0 => Ok(share),
+        Ok(share) => Err(format!("{share} is not a share between 0 and 1")),
+        Err(e) => Err(format!("not a number: {e}")),
+    }
+}
+
 fn job_count(text: &str) -> Result<usize, String> {
     match text.parse::<usize>() {
         Ok(0) => Err("at least one ngspice process is needed".into()),
@@ -99,6 +119,7 @@ impl Selection {
             cells: self.cells.0.clone(),
             jobs: self.resources.jobs,
             batch_points: runs::MAX_BATCH_POINTS,
+            tables: TableRule { share: self.insertion, shared_index: self.shared_index },
         }
     }
 }
@@ -112,17 +133,17 @@ fn characterise(cfg: &Config) -> Result<()> {
 
 fn validate(cfg: &Config) -> Result<()> {
     let pending = Pending::read(&cfg.pending_path())?;
-    let results = validate::run(cfg, flow::SAMPLE_CELLS)?;
-    validate::gate(cfg, &results, &pending)
+    let report = validate::run(cfg)?;
+    validate::gate(cfg, &report, &pending)
 }
 
-// the validation report comes before the tables, so a model that cannot be tabulated is already measured
+// the report is written before the libraries, so a miss is on record whatever the gate says
 fn run(cfg: &Config) -> Result<()> {
     let pending = Pending::read(&cfg.pending_path())?;
     let models = flow::characterise(cfg)?;
-    let results = validate::run(cfg, flow::SAMPLE_CELLS)?;
+    let report = validate::run(cfg)?;
     flow::write_late(cfg, &models, &pending)?;
-    validate::gate(cfg, &results, &pending)
+    validate::gate(cfg, &report, &pending)
 }
 
 fn execute(command: &Command) -> Result<()> {
@@ -204,6 +225,20 @@ mod tests {
         let cfg = s.config(PathBuf::from("/pdk"), Path::new("/project"));
         assert_eq!(cfg.build, PathBuf::from("/tmp/b"));
         assert!(matches!(parse(&["validate", "-j4"]), Ok(Command::Validate(s)) if s.resources.jobs == 4));
+    }
+
+    #[test]
+    fn insertion_share_is_read() {
+        let s = selection(&["run"]);
+        assert_eq!((s.insertion, s.shared_index), (TABLE_RULE.share, TABLE_RULE.shared_index));
+        let s = selection(&["run", "--insertion", "0.05", "--shared-index"]);
+        let cfg = s.config(PathBuf::from("/pdk"), Path::new("/project"));
+        assert_eq!(cfg.tables, TableRule { share: 0.05, shared_index: true });
+        assert_eq!(selection(&["run", "--insertion", "1e-9"]).insertion, 1e-9);
+        assert_eq!(selection(&["run", "--insertion", "0.999"]).insertion, 0.999);
+        for bad in ["0", "1", "-0.2", "many", "NaN"] {
+            assert_eq!(failure(&["run", "--insertion", bad]).kind(), ErrorKind::ValueValidation, "{bad}");
+        }
     }
 
     #[test]

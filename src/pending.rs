@@ -49,7 +49,7 @@ impl Pending {
     }
 
     pub fn lists_arc(&self, corner: &str, cell: &str, pin: &str, sense: Sense, edge: Edge) -> bool {
-        self.has(&crate::flow::arc_key(corner, cell, pin, sense, edge))
+        self.has(&crate::config::arc_key(corner, cell, pin, sense, edge))
     }
 
     pub fn arc_rows(&self) -> impl Iterator<Item = &Row> {

@@ -105,18 +105,23 @@ impl Axis {
 }
 
 struct Grid<'a> {
-    model: &'a dyn Fn(f64, f64) -> f64,
+    models: &'a [&'a dyn Fn(f64, f64) -> f64],
     tolerance: &'a dyn Fn(f64) -> f64,
     slews: Vec<f64>,
     loads: Vec<f64>,
-    values: Vec<Vec<f64>>,
+    // values[model][row][column]
+    values: Vec<Vec<Vec<f64>>>,
 }
 
 impl Grid<'_> {
-    fn evaluate(&self, slew: f64, load: f64) -> Result<f64> {
-        let value = (self.model)(slew, load);
+    fn evaluate(&self, model: usize, slew: f64, load: f64) -> Result<f64> {
+        let value = (self.models[model])(slew, load);
         if !value.is_finite() {
-            bail!("model gives {value} at slew {slew:e} s, load {load:e} F");
+            let name = match self.models.len() {
+                1 => "model".to_string(),
+                _ => format!("models[{model}]"),
+            };
+            bail!("{name} gives {value} at slew {slew:e} s, load {load:e} F");
         }
         Ok(value)
     }
@@ -136,10 +141,10 @@ impl Grid<'_> {
         }
     }
 
-    fn value(&self, axis: Axis, along: usize, across: usize) -> f64 {
+    fn value(&self, model: usize, axis: Axis, along: usize, across: usize) -> f64 {
         match axis {
-            Axis::Slew => self.values[along][across],
-            Axis::Load => self.values[across][along],
+            Axis::Slew => self.values[model][along][across],
+            Axis::Load => self.values[model][across][along],
         }
     }
 
@@ -150,9 +155,9 @@ impl Grid<'_> {
             Axis::Slew => self.loads.clone(),
             Axis::Load => self.slews.clone(),
         };
-        let mut inserts: Vec<(usize, f64, Vec<f64>)> = Vec::new();
+        let mut inserts: Vec<(usize, f64, Vec<Vec<f64>>)> = Vec::new();
 
-        // test the geometric mean of each interval on every grid line
+        // test the geometric mean of each interval on every grid line of every model
         for interval in 0..points.len() - 1 {
             let (low, high) = (points[interval], points[interval + 1]);
             let middle = (low * high).sqrt();
@@ -160,23 +165,27 @@ impl Grid<'_> {
                 bail!("{} interval [{low:e}, {high:e}] is too narrow to split", axis.name());
             }
             let fraction = (middle - low) / (high - low);
-            let mut line = Vec::with_capacity(other.len());
+            let mut lines = Vec::with_capacity(self.models.len());
             let mut needed = false;
-            for (across, &position) in other.iter().enumerate() {
-                let exact = match axis {
-                    Axis::Slew => self.evaluate(middle, position)?,
-                    Axis::Load => self.evaluate(position, middle)?,
-                };
-                let start = self.value(axis, interval, across);
-                let end = self.value(axis, interval + 1, across);
-                let interpolated = start + fraction * (end - start);
-                if (interpolated - exact).abs() > self.allowed(exact)? {
-                    needed = true;
+            for model in 0..self.models.len() {
+                let mut line = Vec::with_capacity(other.len());
+                for (across, &position) in other.iter().enumerate() {
+                    let exact = match axis {
+                        Axis::Slew => self.evaluate(model, middle, position)?,
+                        Axis::Load => self.evaluate(model, position, middle)?,
+                    };
+                    let start = self.value(model, axis, interval, across);
+                    let end = self.value(model, axis, interval + 1, across);
+                    let interpolated = start + fraction * (end - start);
+                    if (interpolated - exact).abs() > self.allowed(exact)? {
+                        needed = true;
+                    }
+                    line.push(exact);
                 }
-                line.push(exact);
+                lines.push(line);
             }
             if needed {
-                inserts.push((interval + 1, middle, line));
+                inserts.push((interval + 1, middle, lines));
             }
         }
 
@@ -188,23 +197,28 @@ impl Grid<'_> {
                 count
             );
         }
+        let inserted = inserts.len();
 
         // insert from the top so earlier positions stay valid
-        for (position, point, line) in inserts.iter().rev() {
+        for (position, point, lines) in inserts.into_iter().rev() {
             match axis {
                 Axis::Slew => {
-                    self.slews.insert(*position, *point);
-                    self.values.insert(*position, line.clone());
+                    self.slews.insert(position, point);
+                    for (values, line) in self.values.iter_mut().zip(lines) {
+                        values.insert(position, line);
+                    }
                 }
                 Axis::Load => {
-                    self.loads.insert(*position, *point);
-                    for (row, value) in self.values.iter_mut().zip(line) {
-                        row.insert(*position, *value);
+                    self.loads.insert(position, point);
+                    for (values, line) in self.values.iter_mut().zip(lines) {
+                        for (row, value) in values.iter_mut().zip(line) {
+                            row.insert(position, value);
+                        }
                     }
                 }
             }
         }
-        Ok(inserts.len())
+        Ok(inserted)
     }
 
     fn settle(&mut self, axis: Axis, max_points: usize) -> Result<bool> {
@@ -223,6 +237,21 @@ pub fn tabulate(
     tolerance: &dyn Fn(f64) -> f64,
     max_points: usize,
 ) -> Result<Table> {
+    let mut tables = tabulate_shared(&[model], slews, loads, tolerance, max_points)?;
+    Ok(tables.remove(0))
+}
+
+// one index pair for all models, split wherever any of them needs it
+pub fn tabulate_shared(
+    models: &[&dyn Fn(f64, f64) -> f64],
+    slews: &[f64],
+    loads: &[f64],
+    tolerance: &dyn Fn(f64) -> f64,
+    max_points: usize,
+) -> Result<Vec<Table>> {
+    if models.is_empty() {
+        bail!("shared tabulation of no models");
+    }
     for (axis, points) in [(Axis::Slew, slews), (Axis::Load, loads)] {
         check_axis(points, axis.name())?;
         if points[0] <= 0.0 {
@@ -238,18 +267,22 @@ pub fn tabulate(
     }
 
     let mut grid = Grid {
-        model,
+        models,
         tolerance,
         slews: slews.to_vec(),
         loads: loads.to_vec(),
-        values: Vec::with_capacity(slews.len()),
+        values: Vec::with_capacity(models.len()),
     };
-    for &slew in slews {
-        let row = loads
-            .iter()
-            .map(|&load| grid.evaluate(slew, load))
-            .collect::<Result<Vec<_>>>()?;
-        grid.values.push(row);
+    for model in 0..models.len() {
+        let mut values = Vec::with_capacity(slews.len());
+        for &slew in slews {
+            let row = loads
+                .iter()
+                .map(|&load| grid.evaluate(model, slew, load))
+                .collect::<Result<Vec<_>>>()?;
+            values.push(row);
+        }
+        grid.values.push(values);
     }
 
     // slew axis first, then load, until neither grows
@@ -261,13 +294,19 @@ pub fn tabulate(
         }
     }
 
-    let table = Table {
-        index_1: grid.slews,
-        index_2: grid.loads,
-        values: grid.values,
-    };
-    table.check()?;
-    Ok(table)
+    let tables: Vec<Table> = grid
+        .values
+        .into_iter()
+        .map(|values| Table {
+            index_1: grid.slews.clone(),
+            index_2: grid.loads.clone(),
+            values,
+        })
+        .collect();
+    for table in &tables {
+        table.check()?;
+    }
+    Ok(tables)
 }
 
 fn select(values: &[f64], pick: fn(f64, f64) -> f64, what: &str) -> Result<f64> {
@@ -486,6 +525,80 @@ mod tests {
         assert_eq!(tight.values[1], vec![4.0, 4.0]);
     }
 
+    fn share_of_bound(value: f64) -> f64 {
+        0.3 * (0.05 * value.abs()).max(2e-12)
+    }
+
+    #[test]
+    fn tabulate_share_of_bound_edge() {
+        // c + k s^2 on [1, 4] misses by 2k at the geometric mean 2, where it is c + 4k;
+        // c = 97 ps puts the edge at k = 0.75 ps on the 5% branch (2k = 0.3 * 5% of 100 ps)
+        // and c = 0 puts it at k = 0.3 ps on the 2 ps floor (2k = 0.3 * 2 ps)
+        for (offset, edge) in [(97e-12, 0.75e-12), (0.0, 0.3e-12)] {
+            for (curvature, expected) in [(1.01 * edge, vec![1.0, 2.0, 4.0]), (0.99 * edge, vec![1.0, 4.0])] {
+                let model = |slew: f64, _load: f64| offset + curvature * slew * slew;
+                let table = tabulate(&model, &[1.0, 4.0], &[1.0, 2.0], &share_of_bound, 10).unwrap();
+                assert_eq!(table.index_1, expected, "offset {offset:e}, curvature {curvature:e}");
+                assert_eq!(table.index_2, vec![1.0, 2.0]);
+            }
+        }
+    }
+
+    fn load_curved(slew: f64, load: f64) -> f64 {
+        (2e-11 + 1.6e6 * load.powf(1.2)) * (1.0 + 1e9 * slew)
+    }
+
+    fn union(first: &[f64], second: &[f64]) -> Vec<f64> {
+        let mut points = [first, second].concat();
+        points.sort_by(f64::total_cmp);
+        points.dedup();
+        points
+    }
+
+    #[test]
+    fn tabulate_shared_takes_the_union_of_points() {
+        let alone_slew = tabulate(&slew_curved, &SLEWS, &LOADS, &one_percent_of_bound, 50).unwrap();
+        let alone_load = tabulate(&load_curved, &SLEWS, &LOADS, &one_percent_of_bound, 50).unwrap();
+        let index_1 = union(&alone_slew.index_1, &alone_load.index_1);
+        let index_2 = union(&alone_slew.index_2, &alone_load.index_2);
+        assert!(index_1.len() > SLEWS.len() && index_2.len() > LOADS.len());
+
+        let models: [&dyn Fn(f64, f64) -> f64; 2] = [&slew_curved, &load_curved];
+        let tables = tabulate_shared(&models, &SLEWS, &LOADS, &one_percent_of_bound, 50).unwrap();
+        assert_eq!(tables.len(), 2);
+        for (table, model) in tables.iter().zip(models) {
+            assert_eq!(table.index_1, index_1);
+            assert_eq!(table.index_2, index_2);
+            for (i, &slew) in table.index_1.iter().enumerate() {
+                for (j, &load) in table.index_2.iter().enumerate() {
+                    assert_eq!(table.values[i][j], model(slew, load));
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn tabulate_shared_rejects_no_models_and_nan() {
+        let message = tabulate_shared(&[], &SLEWS, &LOADS, &one_percent_of_bound, 10)
+            .unwrap_err()
+            .to_string();
+        assert!(message.contains("no models"), "{message}");
+
+        let flat = |_: f64, _: f64| 1e-10;
+        let holed = |slew: f64, load: f64| {
+            if slew > 1e-10 && load > 1e-14 { f64::NAN } else { 1e-10 }
+        };
+        let forward: [&dyn Fn(f64, f64) -> f64; 2] = [&flat, &holed];
+        let backward: [&dyn Fn(f64, f64) -> f64; 2] = [&holed, &flat];
+        for (models, position) in [(forward, 1), (backward, 0)] {
+            let message = tabulate_shared(&models, &SLEWS, &LOADS, &one_percent_of_bound, 10)
+                .unwrap_err()
+                .to_string();
+            let expected = format!("models[{position}] gives NaN at slew 2.5e-10 s, load 1e-13 F");
+            assert!(message.contains(&expected), "{message}");
+        }
+    }
+
     #[test]
     fn tabulate_point_cap_is_an_error() {
         let needed = tabulate(&slew_curved, &SLEWS, &LOADS, &one_percent_of_bound, 100)
@@ -520,7 +633,9 @@ mod tests {
             .to_string();
         assert!(message.contains("1 points"), "{message}");
 
-        let holed = |slew: f64, load: f64| if slew > 1e-10 && load > 1e-14 { f64::NAN } else { 1e-10 };
+        let holed = |slew: f64, load: f64| {
+            if slew > 1e-10 && load > 1e-14 { f64::NAN } else { 1e-10 }
+        };
         let message = tabulate(&holed, &SLEWS, &LOADS, &one_percent_of_bound, 10)
             .unwrap_err()
             .to_string();

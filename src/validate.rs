@@ -1,78 +1,19 @@
-use crate::cells::{Edge, Sense, SideState};
+use crate::cells::{Edge, Sense};
+use crate::config::{Config, arc_key, arc_label, edge_name};
 use crate::decks;
 use crate::fit;
-use crate::flow::{self, Config, arc_key, arc_label, edge_name};
+use crate::flow::{self, ArcTables};
 use crate::kit;
 use crate::model::{EdgeEval, Point};
 use crate::pending::Pending;
-use anyhow::{Result, anyhow, bail};
+use crate::points::{self, FixedCase};
+use crate::tables::Table;
+use anyhow::{Context, Result, anyhow, bail};
 use std::collections::BTreeSet;
 use std::fmt::Write as _;
 
-pub const SEED: u64 = 0x5eed_2026;
-pub const OFF_GRID_POINTS: usize = 3;
-
-// splitmix64: a fixed, portable sequence
-pub struct Draw(u64);
-
-impl Draw {
-    pub fn new(seed: u64, label: &str) -> Self {
-        let mut h: u64 = 0xcbf2_9ce4_8422_2325;
-        for b in label.bytes() {
-            h ^= u64::from(b);
-            h = h.wrapping_mul(0x100_0000_01b3);
-        }
-        Draw(seed ^ h)
-    }
-
-    pub fn next_unit(&mut self) -> f64 {
-        self.0 = self.0.wrapping_add(0x9e37_79b9_7f4a_7c15);
-        let mut z = self.0;
-        z = (z ^ (z >> 30)).wrapping_mul(0xbf58_476d_1ce4_e5b9);
-        z = (z ^ (z >> 27)).wrapping_mul(0x94d0_49bb_1331_11eb);
-        z ^= z >> 31;
-        (z >> 11) as f64 / (1u64 << 53) as f64
-    }
-
-    // log-uniform inside the grid, away from its index lines
-    pub fn off_grid(&mut self, axis: &[f64]) -> f64 {
-        loop {
-            let lo = axis[0].ln();
-            let hi = axis[axis.len() - 1].ln();
-            let v = (lo + (hi - lo) * self.next_unit()).exp();
-            if axis.iter().all(|a| (v / a).ln().abs() > 0.05) {
-                return v;
-            }
-        }
-    }
-}
-
-// validation points of one arc and side state, drawn before any training run is read
-pub fn validation_points(
-    label: &str,
-    slews: &[f64],
-    loads: &[f64],
-    training: &[(usize, usize)],
-    whole_grid: bool,
-) -> Vec<(f64, f64)> {
-    let last = slews.len() - 1;
-    let mut points = Vec::new();
-    for i in 0..slews.len() {
-        for j in 0..loads.len() {
-            let chosen = whole_grid || i == last || j == 0;
-            if chosen && !training.contains(&(i, j)) {
-                points.push((slews[i], loads[j]));
-            }
-        }
-    }
-    let mut draw = Draw::new(SEED, label);
-    for _ in 0..OFF_GRID_POINTS {
-        let s = draw.off_grid(slews);
-        let c = draw.off_grid(loads);
-        points.push((s, c));
-    }
-    points
-}
+// a fixed case must give the value on record to this share, so a changed deck is noticed
+pub const FIXED_AGREEMENT: f64 = 1e-6;
 
 #[derive(Debug, Clone)]
 pub struct Worst {
@@ -80,10 +21,27 @@ pub struct Worst {
     pub table: String,
     pub slew: f64,
     pub load: f64,
-    pub model: f64,
+    pub value: f64,
     pub measured: f64,
 }
 
+impl Worst {
+    pub fn describe(&self) -> String {
+        let pct = 100.0 * (self.value - self.measured) / self.measured.abs();
+        format!(
+            "{} at {:.1} ps, {:.2} fF: {:.2} ps against ngspice {:.2} ps ({:+.1}%)",
+            self.table,
+            self.slew * 1e12,
+            self.load * 1e15,
+            self.value * 1e12,
+            self.measured * 1e12,
+            pct
+        )
+    }
+}
+
+// the written table is judged, and the model must pass as well, because a coarse table
+// can pass by chance where the model misses
 #[derive(Debug, Clone)]
 pub struct ArcEdge {
     pub cell: String,
@@ -91,28 +49,65 @@ pub struct ArcEdge {
     pub sense: Sense,
     pub edge: Edge,
     pub points: usize,
-    pub worst: Worst,
+    pub written: Worst,
+    pub model: Worst,
+    pub delay_table: Table,
+    pub transition_table: Table,
 }
 
 impl ArcEdge {
     pub fn passes(&self) -> bool {
-        self.worst.ratio <= 1.0
+        self.written.ratio <= 1.0 && self.model.ratio <= 1.0
+    }
+
+    pub fn ratio(&self) -> f64 {
+        self.written.ratio.max(self.model.ratio)
     }
 
     pub fn describe(&self) -> String {
-        let pct = 100.0 * (self.worst.model - self.worst.measured) / self.worst.measured.abs();
         format!(
-            "{:.2} times the bound in {} at {:.1} ps, {:.2} fF: model {:.2} ps, ngspice {:.2} ps ({:+.1}%), over {} unseen points",
-            self.worst.ratio,
-            self.worst.table,
-            self.worst.slew * 1e12,
-            self.worst.load * 1e15,
-            self.worst.model * 1e12,
-            self.worst.measured * 1e12,
-            pct,
+            "written table {:.2} times the bound in {}; model {:.2} in {}; over {} unseen points",
+            self.written.ratio,
+            self.written.describe(),
+            self.model.ratio,
+            self.model.describe(),
             self.points
         )
     }
+}
+
+#[derive(Debug, Clone)]
+pub struct FixedRow {
+    pub case: FixedCase,
+    pub written: f64,
+    pub measured: f64,
+    pub ratio: f64,
+}
+
+impl FixedRow {
+    pub fn agrees(&self) -> bool {
+        let stored = self.case.ngspice_ps * 1e-12;
+        (self.measured - stored).abs() <= FIXED_AGREEMENT * stored.abs().max(1e-12)
+    }
+}
+
+// one table at one validation point, for the per-point report
+#[derive(Debug, Clone)]
+pub struct PointRow {
+    pub arc: String,
+    pub table: String,
+    pub slew: f64,
+    pub load: f64,
+    pub measured: f64,
+    pub written: f64,
+    pub written_ratio: f64,
+    pub model_ratio: f64,
+}
+
+pub struct Report {
+    pub edges: Vec<ArcEdge>,
+    pub fixed: Vec<FixedRow>,
+    pub rows: Vec<PointRow>,
 }
 
 // the worst of several errors; ties keep the first
@@ -133,89 +128,198 @@ pub fn worst_of(candidates: Vec<Worst>) -> Result<Worst> {
     Ok(best)
 }
 
-// the model itself is judged; the written tables follow it to 1% of the bound by construction
-pub fn judge(eval: &EdgeEval, points: &[Point], edge: Edge) -> Result<Worst> {
+fn delay_name(edge: Edge) -> String {
+    format!("cell_{}", edge_name(edge))
+}
+
+fn transition_name(edge: Edge) -> String {
+    format!("{}_transition", edge_name(edge))
+}
+
+// one side state's model against its own runs
+pub fn judge_model(eval: &EdgeEval, points: &[Point], edge: Edge) -> Result<Worst> {
     let mut all = Vec::new();
     for p in points {
-        let delay = (format!("cell_{}", edge_name(edge)), eval.delay(p.slew, p.load), p.delay(edge));
-        let transition = (format!("{}_transition", edge_name(edge)), eval.transition(p.slew, p.load), p.transition(edge));
-        for (table, model, measured) in [delay, transition] {
-            all.push(Worst { ratio: fit::error_ratio(model, measured), table, slew: p.slew, load: p.load, model, measured });
+        let delay = (delay_name(edge), eval.delay(p.slew, p.load), p.delay(edge));
+        let transition = (transition_name(edge), eval.transition(p.slew, p.load), p.transition(edge));
+        for (table, value, measured) in [delay, transition] {
+            all.push(Worst { ratio: fit::error_ratio(value, measured), table, slew: p.slew, load: p.load, value, measured });
         }
     }
     worst_of(all)
 }
 
-pub fn run(cfg: &Config, sample: &[&str]) -> Result<Vec<ArcEdge>> {
+// the greatest over side states of one point's runs, as a late table must cover
+pub fn late_point(states: &[Point]) -> Result<Point> {
+    let first = *states.first().ok_or_else(|| anyhow!("a point with no side state"))?;
+    let mut late = first;
+    for p in &states[1..] {
+        if p.slew != first.slew || p.load != first.load {
+            bail!("side states measured at different points");
+        }
+        late.cell_rise = late.cell_rise.max(p.cell_rise);
+        late.cell_fall = late.cell_fall.max(p.cell_fall);
+        late.rise_transition = late.rise_transition.max(p.rise_transition);
+        late.fall_transition = late.fall_transition.max(p.fall_transition);
+    }
+    Ok(late)
+}
+
+// the written tables, read by bilinear interpolation as OpenSTA reads them, against the late runs
+pub fn judge_written(tables: &ArcTables, late: &[Point]) -> Result<Worst> {
+    let mut all = Vec::new();
+    for p in late {
+        let delay = (delay_name(tables.edge), tables.delay.lookup(p.slew, p.load)?, p.delay(tables.edge));
+        let transition = (transition_name(tables.edge), tables.transition.lookup(p.slew, p.load)?, p.transition(tables.edge));
+        for (table, value, measured) in [delay, transition] {
+            all.push(Worst { ratio: fit::error_ratio(value, measured), table, slew: p.slew, load: p.load, value, measured });
+        }
+    }
+    worst_of(all)
+}
+
+pub fn fixed_row(case: &FixedCase, tables: &ArcTables, late: &Point) -> Result<FixedRow> {
+    let edge = case.edge();
+    let (table, measured) = if case.is_delay() { (&tables.delay, late.delay(edge)) } else { (&tables.transition, late.transition(edge)) };
+    let written = table.lookup(late.slew, late.load)?;
+    Ok(FixedRow { case: case.clone(), written, measured, ratio: fit::error_ratio(written, measured) })
+}
+
+struct Plan {
+    pin: String,
+    sense: Sense,
+    states: Vec<usize>,
+    points: Vec<(f64, f64)>,
+}
+
+pub fn run(cfg: &Config) -> Result<Report> {
     let ctx = flow::open(cfg)?;
     let models = flow::read_models(cfg)?;
-    let mut results = Vec::new();
+    let fixed_cases = points::read_fixed(&cfg.project.join(points::FIXED_CASES))?;
+    let mut edges = Vec::new();
+    let mut fixed = Vec::new();
+    let mut rows = Vec::new();
     let mut counts = 0usize;
     for m in &models {
         let cell = flow::read_cell(cfg, &m.cell)?;
         let slews: Vec<f64> = m.slews_ps.iter().map(|s| s * 1e-12).collect();
         let loads: Vec<f64> = m.loads_ff.iter().map(|c| c * 1e-15).collect();
-        let s0_index = slews
-            .iter()
-            .position(|s| (s * 1e12 - m.s0_ps).abs() <= 1e-6 * m.s0_ps)
-            .ok_or_else(|| anyhow!("{}: s0 is not on its slew index", m.cell))?;
-        let training = crate::model::training_indices(&slews, &loads, s0_index);
-        let whole = sample.contains(&m.cell.as_str());
-        let mut decks_all = Vec::new();
-        let mut plan: Vec<(String, Sense, SideState, Vec<(f64, f64)>)> = Vec::new();
-        for arc in &m.arcs {
-            let label = format!("{}/{}", arc_label(&m.cell, &arc.pin, arc.sense), decks::side_label(&arc.side_state));
-            let points = validation_points(&label, &slews, &loads, &training, whole);
-            for &(s, c) in &points {
-                decks_all.push(decks::arc_deck(&ctx.templates, &cell, &ctx.corner, &arc.pin, arc.sense, &arc.side_state, s, c)?);
+        let tables = flow::cell_tables(m, cfg.tables)?;
+        for case in fixed_cases.iter().filter(|c| c.cell == m.cell) {
+            if !m.arcs.iter().any(|a| a.pin == case.pin && a.sense == case.sense) {
+                bail!("{}: fixed case names {} {:?}, which the cell has no arc for", points::FIXED_CASES, case.pin, case.sense);
             }
-            plan.push((arc.pin.clone(), arc.sense, arc.side_state.clone(), points));
+        }
+
+        // every side state of an arc is run at the arc's points
+        let mut plans: Vec<Plan> = Vec::new();
+        for (k, arc) in m.arcs.iter().enumerate() {
+            match plans.iter_mut().find(|p| p.pin == arc.pin && p.sense == arc.sense) {
+                Some(plan) => plan.states.push(k),
+                None => plans.push(Plan { pin: arc.pin.clone(), sense: arc.sense, states: vec![k], points: Vec::new() }),
+            }
+        }
+        let mut decks_all = Vec::new();
+        for plan in &mut plans {
+            let label = arc_label(&m.cell, &plan.pin, plan.sense);
+            let mut fit_points: Vec<(f64, f64)> = Vec::new();
+            for &k in &plan.states {
+                for edge in &m.arcs[k].edges {
+                    for node in &edge.residual {
+                        let p = (node.slew_ps * 1e-12, node.load_ff * 1e-15);
+                        if !fit_points.iter().any(|&q| points::same(p, q)) {
+                            fit_points.push(p);
+                        }
+                    }
+                }
+            }
+            let fixed_here = points::fixed_points(&fixed_cases, &m.cell, &plan.pin, plan.sense);
+            plan.points = points::validation_points(&label, &slews, &loads, &fit_points, &fixed_here)?;
+            for &k in &plan.states {
+                let arc = &m.arcs[k];
+                for &(s, c) in &plan.points {
+                    decks_all.push(decks::arc_deck(&ctx.templates, &cell, &ctx.corner, &arc.pin, arc.sense, &arc.side_state, s, c)?);
+                }
+            }
         }
         counts += decks_all.len();
         let measured = ctx.run(&decks_all, &format!("{} validation", m.cell))?;
         let mut next = measured.iter();
-        let mut by_arc: Vec<(String, Sense, SideState, Vec<Point>)> = Vec::new();
-        for (pin, sense, side, points) in plan {
-            let pts: Vec<Point> = points
-                .iter()
-                .map(|&(s, c)| {
-                    let r = next.next().unwrap();
-                    let mut p = Point {
-                        slew: s,
-                        load: c,
-                        cell_rise: r["cell_rise"],
-                        cell_fall: r["cell_fall"],
-                        rise_transition: r["rise_transition"],
-                        fall_transition: r["fall_transition"],
-                    };
-                    p.rise_transition /= ctx.corner.thresholds.slew_derate;
-                    p.fall_transition /= ctx.corner.thresholds.slew_derate;
-                    p
-                })
-                .collect();
-            by_arc.push((pin, sense, side, pts));
-        }
-        let mut arcs: Vec<(String, Sense)> = m.arcs.iter().map(|a| (a.pin.clone(), a.sense)).collect();
-        arcs.dedup();
-        for (pin, sense) in arcs {
-            for edge in [Edge::Rise, Edge::Fall] {
-                let mut worst = Vec::new();
-                let mut n = 0;
-                for (p, s, side, pts) in &by_arc {
-                    if *p != pin || *s != sense {
-                        continue;
-                    }
-                    // each side state against its own model
-                    let arc = m
-                        .arcs
-                        .iter()
-                        .find(|a| a.pin == *p && a.sense == *s && &a.side_state == side)
-                        .ok_or_else(|| anyhow!("{}: no model for side state {}", m.cell, decks::side_label(side)))?;
-                    worst.push(judge(&m.edge(arc, edge)?, pts, edge)?);
-                    n += pts.len();
-                }
-                results.push(ArcEdge { cell: m.cell.clone(), pin: pin.clone(), sense, edge, points: n, worst: worst_of(worst)? });
+
+        for plan in &plans {
+            let mut by_state: Vec<Vec<Point>> = Vec::new();
+            for _ in &plan.states {
+                let pts: Vec<Point> = plan
+                    .points
+                    .iter()
+                    .map(|&(s, c)| {
+                        let r = next.next().ok_or_else(|| anyhow!("{}: fewer results than validation decks", m.cell))?;
+                        Ok(flow::derated(&ctx.corner, flow::point(s, c, r)))
+                    })
+                    .collect::<Result<_>>()?;
+                by_state.push(pts);
             }
+            let late: Vec<Point> = (0..plan.points.len())
+                .map(|i| late_point(&by_state.iter().map(|v| v[i]).collect::<Vec<_>>()))
+                .collect::<Result<_>>()?;
+            for edge in [Edge::Rise, Edge::Fall] {
+                let found = tables
+                    .iter()
+                    .find(|t| t.pin == plan.pin && t.sense == plan.sense && t.edge == edge)
+                    .ok_or_else(|| anyhow!("{}: no late table for {}", m.cell, arc_label(&m.cell, &plan.pin, plan.sense)))?;
+                let mut model = Vec::new();
+                for (&k, pts) in plan.states.iter().zip(&by_state) {
+                    model.push(judge_model(&m.edge(&m.arcs[k], edge)?, pts, edge)?);
+                }
+                let written = judge_written(found, &late).with_context(|| format!("judging {}", arc_label(&m.cell, &plan.pin, plan.sense)))?;
+                for (i, p) in late.iter().enumerate() {
+                    for delay in [true, false] {
+                        let (table, measured, written) = if delay {
+                            (delay_name(edge), p.delay(edge), found.delay.lookup(p.slew, p.load)?)
+                        } else {
+                            (transition_name(edge), p.transition(edge), found.transition.lookup(p.slew, p.load)?)
+                        };
+                        let mut model_ratio: f64 = 0.0;
+                        for (&k, pts) in plan.states.iter().zip(&by_state) {
+                            let eval = m.edge(&m.arcs[k], edge)?;
+                            let q = pts[i];
+                            let (value, own) = if delay { (eval.delay(q.slew, q.load), q.delay(edge)) } else { (eval.transition(q.slew, q.load), q.transition(edge)) };
+                            model_ratio = model_ratio.max(fit::error_ratio(value, own));
+                        }
+                        rows.push(PointRow {
+                            arc: format!("{}/{}", arc_label(&m.cell, &plan.pin, plan.sense), edge_name(edge)),
+                            table,
+                            slew: p.slew,
+                            load: p.load,
+                            measured,
+                            written,
+                            written_ratio: fit::error_ratio(written, measured),
+                            model_ratio,
+                        });
+                    }
+                }
+                edges.push(ArcEdge {
+                    cell: m.cell.clone(),
+                    pin: plan.pin.clone(),
+                    sense: plan.sense,
+                    edge,
+                    points: plan.points.len(),
+                    written,
+                    model: worst_of(model)?,
+                    delay_table: found.delay.clone(),
+                    transition_table: found.transition.clone(),
+                });
+                for case in fixed_cases.iter().filter(|c| c.cell == m.cell && c.pin == plan.pin && c.sense == plan.sense && c.edge() == edge) {
+                    let at = late
+                        .iter()
+                        .find(|p| points::same((p.slew, p.load), case.point()))
+                        .ok_or_else(|| anyhow!("{}: fixed case at {} ps, {} fF was not run", m.cell, case.slew_ps, case.load_ff))?;
+                    fixed.push(fixed_row(case, found, at)?);
+                }
+            }
+        }
+        if next.next().is_some() {
+            bail!("{}: more results than validation decks", m.cell);
         }
     }
     eprintln!(
@@ -223,33 +327,106 @@ pub fn run(cfg: &Config, sample: &[&str]) -> Result<Vec<ArcEdge>> {
         ctx.runner.cached.lock().unwrap(),
         ctx.runner.core_seconds.lock().unwrap()
     );
-    write_report(cfg, &results)?;
-    Ok(results)
+    let report = Report { edges, fixed, rows };
+    write_report(cfg, &report)?;
+    Ok(report)
 }
 
-pub fn write_report(cfg: &Config, results: &[ArcEdge]) -> Result<()> {
+pub fn report_text(report: &Report) -> Result<String> {
     let mut text = String::new();
-    writeln!(text, "arc and edge                              points  worst/bound  where")?;
-    for r in results {
+    writeln!(text, "arc and edge                              points  written/bound  model/bound  worst written point")?;
+    for r in &report.edges {
         writeln!(
             text,
-            "{:<42} {:>6}  {:>11.2}  {}",
+            "{:<42} {:>6}  {:>13.2}  {:>11.2}  {}",
             format!("{}/{}", arc_label(&r.cell, &r.pin, r.sense), edge_name(r.edge)),
             r.points,
-            r.worst.ratio,
-            r.describe()
+            r.written.ratio,
+            r.model.ratio,
+            r.written.describe()
         )?;
     }
+    writeln!(text)?;
+    writeln!(text, "fixed case                                table             slew ps    load fF   written ps   ngspice ps   on record ps  written/bound")?;
+    for f in &report.fixed {
+        writeln!(
+            text,
+            "{:<42} {:<16} {:>8.1} {:>10.2} {:>12.2} {:>12.2} {:>14.2} {:>14.2}{}",
+            arc_label(&f.case.cell, &f.case.pin, f.case.sense),
+            f.case.table,
+            f.case.slew_ps,
+            f.case.load_ff,
+            f.written * 1e12,
+            f.measured * 1e12,
+            f.case.ngspice_ps,
+            f.ratio,
+            if f.agrees() { "" } else { "  differs from the value on record" }
+        )?;
+    }
+    Ok(text)
+}
+
+// a written table against the judged one, to the writer's seven digits
+pub fn differs(written: &Table, judged: &Table) -> Option<String> {
+    let close = |a: f64, b: f64| (a - b).abs() <= 1e-6 * a.abs().max(b.abs()) + 1e-18;
+    let axis = |a: &[f64], b: &[f64]| a.len() == b.len() && a.iter().zip(b).all(|(x, y)| close(*x, *y));
+    if !axis(&written.index_1, &judged.index_1) {
+        return Some(format!("index_1 of {} points against {}", written.index_1.len(), judged.index_1.len()));
+    }
+    if !axis(&written.index_2, &judged.index_2) {
+        return Some(format!("index_2 of {} points against {}", written.index_2.len(), judged.index_2.len()));
+    }
+    for (i, (a, b)) in written.values.iter().zip(&judged.values).enumerate() {
+        if !axis(a, b) {
+            return Some(format!("values row {i}"));
+        }
+    }
+    None
+}
+
+pub fn write_report(cfg: &Config, report: &Report) -> Result<()> {
+    let text = report_text(report)?;
     let dir = cfg.report_dir();
     std::fs::create_dir_all(&dir)?;
     std::fs::write(dir.join("validation.txt"), &text)?;
+    let mut csv = String::from("arc,table,slew_ps,load_ff,ngspice_ps,written_ps,written_ratio,model_ratio\n");
+    for r in &report.rows {
+        writeln!(
+            csv,
+            "{},{},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4}",
+            r.arc,
+            r.table,
+            r.slew * 1e12,
+            r.load * 1e15,
+            r.measured * 1e12,
+            r.written * 1e12,
+            r.written_ratio,
+            r.model_ratio
+        )?;
+    }
+    std::fs::write(dir.join("validation_points.csv"), csv)?;
     print!("{text}");
     Ok(())
 }
 
 // the accuracy gate and the pending list, in both directions, against the libraries on disk
-pub fn gate(cfg: &Config, results: &[ArcEdge], pending: &Pending) -> Result<()> {
+pub fn gate(cfg: &Config, report: &Report, pending: &Pending) -> Result<()> {
+    let results = &report.edges;
     let mut faults = Vec::new();
+    for f in &report.fixed {
+        if !f.agrees() {
+            faults.push(format!(
+                "fixed case {} {} at {} ps, {} fF: ngspice gave {:.6} ps, {} holds {:.6} ps",
+                arc_label(&f.case.cell, &f.case.pin, f.case.sense),
+                f.case.table,
+                f.case.slew_ps,
+                f.case.load_ff,
+                f.measured * 1e12,
+                points::FIXED_CASES,
+                f.case.ngspice_ps
+            ));
+        }
+    }
     let mut known = BTreeSet::new();
     for r in results {
         let key = arc_key(&cfg.corner, &r.cell, &r.pin, r.sense, r.edge);
@@ -257,7 +434,7 @@ pub fn gate(cfg: &Config, results: &[ArcEdge], pending: &Pending) -> Result<()> 
         let listed = pending.has(&key);
         match (r.passes(), listed) {
             (false, false) => faults.push(format!("{key} misses and is not in signoff/pending: {}", r.describe())),
-            (true, true) => faults.push(format!("{key} passes ({:.2} times the bound) but stands in signoff/pending; remove its row", r.worst.ratio)),
+            (true, true) => faults.push(format!("{key} passes (written table and model {:.2} times the bound at worst) but stands in signoff/pending; remove its row", r.ratio())),
             _ => {}
         }
     }
@@ -289,6 +466,15 @@ pub fn gate(cfg: &Config, results: &[ArcEdge], pending: &Pending) -> Result<()> 
             faults.push(format!("{full} has a library but stands in signoff/pending as {cell_row}"));
         }
         let present = crate::liberty_read::arc_edges(&path, &full)?;
+        let written_tables = crate::liberty_read::tables(&path, &full)?;
+        for r in &mine {
+            for (kind, judged) in [(format!("cell_{}", edge_name(r.edge)), &r.delay_table), (format!("{}_transition", edge_name(r.edge)), &r.transition_table)] {
+                let Some(found) = written_tables.iter().find(|t| t.related_pin == r.pin && t.sense == r.sense && t.kind == kind) else { continue };
+                if let Some(why) = differs(&found.table, judged) {
+                    faults.push(format!("{}: {kind} from {} is not the table validation judged ({why})", path.display(), r.pin));
+                }
+            }
+        }
         for r in &mine {
             let key = arc_key(&cfg.corner, cell, &r.pin, r.sense, r.edge);
             let written = present.contains(&(r.pin.clone(), r.sense, r.edge));
@@ -310,7 +496,7 @@ mod tests {
     use super::*;
 
     fn worst(ratio: f64) -> Worst {
-        Worst { ratio, table: "cell_rise".into(), slew: 1e-11, load: 1e-15, model: 1e-11, measured: 1e-11 }
+        Worst { ratio, table: "cell_rise".into(), slew: 1e-11, load: 1e-15, value: 1e-11, measured: 1e-11 }
     }
 
     #[test]
@@ -326,33 +512,42 @@ mod tests {
         assert!(worst_of(vec![worst(f64::NAN), worst(0.3)]).is_err());
     }
 
-    #[test]
-    fn validation_points_avoid_training() {
-        let slews = [1e-11, 2e-11, 5e-11, 1e-10, 3e-10, 6e-10, 1.5e-9];
-        let loads = [5e-16, 1.4e-15, 4e-15, 1.1e-14, 3.2e-14, 9e-14, 2.6e-13];
-        let training = crate::model::training_indices(&slews, &loads, 2);
-        for whole in [false, true] {
-            let points = validation_points("nand3_2/A", &slews, &loads, &training, whole);
-            for &(i, j) in &training {
-                assert!(!points.contains(&(slews[i], loads[j])));
-            }
-            let on_grid = points.len() - OFF_GRID_POINTS;
-            // the slowest row and lightest column hold five training points: three on the row, (s0, lightest) and (fastest, lightest)
-            assert_eq!(on_grid, if whole { 49 - training.len() } else { 13 - 5 });
-        }
-        let again = validation_points("nand3_2/A", &slews, &loads, &training, false);
-        assert_eq!(again, validation_points("nand3_2/A", &slews, &loads, &training, false));
-    }
-
     fn config(dir: &str) -> Config {
         let root = std::env::temp_dir().join(format!("evenswitch-test-{}", std::process::id())).join(dir);
         let _ = std::fs::remove_dir_all(&root);
         std::fs::create_dir_all(&root).unwrap();
-        Config { pdk_root: root.clone(), project: root.clone(), build: root.join("build"), corner: "tt".into(), cells: vec!["nand3_2".into()], jobs: 1, batch_points: 1 }
+        Config {
+            pdk_root: root.clone(),
+            project: root.clone(),
+            build: root.join("build"),
+            corner: "tt".into(),
+            cells: vec!["nand3_2".into()],
+            jobs: 1,
+            batch_points: 1,
+            tables: crate::config::TABLE_RULE,
+        }
+    }
+
+    fn flat() -> Table {
+        Table { index_1: vec![1e-11, 1e-9], index_2: vec![1e-15, 1e-13], values: vec![vec![1e-11, 2e-11], vec![3e-11, 4e-11]] }
     }
 
     fn result(ratio: f64) -> ArcEdge {
-        ArcEdge { cell: "nand3_2".into(), pin: "A".into(), sense: Sense::Negative, edge: Edge::Fall, points: 9, worst: worst(ratio) }
+        ArcEdge {
+            cell: "nand3_2".into(),
+            pin: "A".into(),
+            sense: Sense::Negative,
+            edge: Edge::Fall,
+            points: 9,
+            written: worst(ratio),
+            model: worst(0.5),
+            delay_table: flat(),
+            transition_table: flat(),
+        }
+    }
+
+    fn report(ratio: f64) -> Report {
+        Report { edges: vec![result(ratio)], fixed: Vec::new(), rows: Vec::new() }
     }
 
     const ROW: &str = "arc:tt/nand3_2/A/negative_unate/fall  misses by a measured margin\nlate:liberty:sky130_fd_sc_hd__nand3_2/tt/present  every arc is listed\n";
@@ -360,33 +555,48 @@ mod tests {
     #[test]
     fn pending_gate_unlisted_miss_fails() {
         let cfg = config("gate_unlisted");
-        let e = gate(&cfg, &[result(1.01)], &Pending::default()).unwrap_err().to_string();
+        let e = gate(&cfg, &report(1.01), &Pending::default()).unwrap_err().to_string();
         assert!(e.contains("misses and is not in signoff/pending"), "{e}");
+    }
+
+    #[test]
+    fn a_model_miss_fails_under_a_passing_table() {
+        let mut hidden = result(0.95);
+        hidden.model = worst(1.04);
+        assert!(!hidden.passes());
+        let cfg = config("gate_model_miss");
+        let report = Report { edges: vec![hidden], fixed: Vec::new(), rows: Vec::new() };
+        let e = gate(&cfg, &report, &Pending::default()).unwrap_err().to_string();
+        assert!(e.contains("misses and is not in signoff/pending"), "{e}");
+        let mut shown = result(1.04);
+        shown.model = worst(0.95);
+        assert!(!shown.passes());
+        assert!(result(1.0).passes());
     }
 
     #[test]
     fn pending_gate_listed_pass_fails() {
         let cfg = config("gate_listed_pass");
-        let e = gate(&cfg, &[result(0.99)], &Pending::parse(ROW).unwrap()).unwrap_err().to_string();
-        assert!(e.contains("passes (0.99 times the bound) but stands in signoff/pending"), "{e}");
+        let e = gate(&cfg, &report(0.99), &Pending::parse(ROW).unwrap()).unwrap_err().to_string();
+        assert!(e.contains("passes (written table and model 0.99 times the bound at worst) but stands in signoff/pending"), "{e}");
     }
 
     #[test]
     fn pending_gate_listed_miss_without_library_passes() {
         let cfg = config("gate_listed_miss");
-        gate(&cfg, &[result(1.01)], &Pending::parse(ROW).unwrap()).unwrap();
+        gate(&cfg, &report(1.01), &Pending::parse(ROW).unwrap()).unwrap();
     }
 
     #[test]
     fn pending_gate_needs_the_cell_row() {
         let cfg = config("gate_cell_row");
         let only_arc = "arc:tt/nand3_2/A/negative_unate/fall  misses by a measured margin\n";
-        let e = gate(&cfg, &[result(1.01)], &Pending::parse(only_arc).unwrap()).unwrap_err().to_string();
+        let e = gate(&cfg, &report(1.01), &Pending::parse(only_arc).unwrap()).unwrap_err().to_string();
         assert!(e.contains("has no library and no row"), "{e}");
     }
 
     // the writer's made-up inverter, renamed so that the gate finds it as nand3_2 with pin A
-    fn write_sample_library(cfg: &Config) {
+    fn write_sample_library(cfg: &Config) -> crate::liberty::LibertyCell {
         #[derive(serde::Deserialize)]
         struct Sample {
             cell: Vec<crate::liberty::LibertyCell>,
@@ -396,7 +606,8 @@ mod tests {
         cell.name = "sky130_fd_sc_hd__nand3_2".into();
         let path = cfg.late_lib("nand3_2");
         std::fs::create_dir_all(path.parent().unwrap()).unwrap();
-        std::fs::write(&path, crate::liberty::write_library(&corner, &[cell]).unwrap()).unwrap();
+        std::fs::write(&path, crate::liberty::write_library(&corner, &[cell.clone()]).unwrap()).unwrap();
+        cell
     }
 
     #[test]
@@ -404,15 +615,31 @@ mod tests {
         let cfg = config("gate_written_listed");
         write_sample_library(&cfg);
         let only_arc = "arc:tt/nand3_2/A/negative_unate/fall  misses by a measured margin\n";
-        let e = gate(&cfg, &[result(1.01)], &Pending::parse(only_arc).unwrap()).unwrap_err().to_string();
+        let e = gate(&cfg, &report(1.01), &Pending::parse(only_arc).unwrap()).unwrap_err().to_string();
         assert!(e.contains("written in") && e.contains("and listed in signoff/pending"), "{e}");
     }
 
     #[test]
     fn pending_gate_written_and_passing_passes() {
         let cfg = config("gate_written_passing");
-        write_sample_library(&cfg);
-        gate(&cfg, &[result(0.99)], &Pending::default()).unwrap();
+        let cell = write_sample_library(&cfg);
+        let mut passing = report(0.99);
+        passing.edges[0].delay_table = cell.timing[0].cell_fall.clone().unwrap();
+        passing.edges[0].transition_table = cell.timing[0].fall_transition.clone().unwrap();
+        gate(&cfg, &passing, &Pending::default()).unwrap();
+    }
+
+    #[test]
+    fn pending_gate_written_table_not_judged_fails() {
+        let cfg = config("gate_written_other");
+        let cell = write_sample_library(&cfg);
+        let mut passing = report(0.99);
+        passing.edges[0].delay_table = cell.timing[0].cell_fall.clone().unwrap();
+        passing.edges[0].transition_table = cell.timing[0].fall_transition.clone().unwrap();
+        passing.edges[0].transition_table.values[0][0] *= 1.001;
+        let e = gate(&cfg, &passing, &Pending::default()).unwrap_err().to_string();
+        assert!(e.contains("fall_transition from A is not the table validation judged (values row 0)"), "{e}");
+        assert!(!e.contains("cell_fall from A"), "{e}");
     }
 
     #[test]
@@ -421,14 +648,98 @@ mod tests {
         let path = cfg.late_lib("nand3_2");
         std::fs::create_dir_all(path.parent().unwrap()).unwrap();
         std::fs::write(&path, "library (x) { cell (sky130_fd_sc_hd__nand3_2) { pin (Y) { timing ( {").unwrap();
-        assert!(gate(&cfg, &[result(0.99)], &Pending::default()).is_err());
+        assert!(gate(&cfg, &report(0.99), &Pending::default()).is_err());
     }
 
     #[test]
     fn pending_gate_row_for_unknown_arc_fails() {
         let cfg = config("gate_unknown");
         let rows = format!("{ROW}arc:tt/nand3_2/Q/negative_unate/fall  names a pin the cell lacks\n");
-        let e = gate(&cfg, &[result(1.01)], &Pending::parse(&rows).unwrap()).unwrap_err().to_string();
+        let e = gate(&cfg, &report(1.01), &Pending::parse(&rows).unwrap()).unwrap_err().to_string();
         assert!(e.contains("names no arc of nand3_2"), "{e}");
     }
+
+    fn point(slew: f64, load: f64, rise: f64) -> Point {
+        Point { slew, load, cell_rise: rise, cell_fall: 2e-11, rise_transition: 3e-11, fall_transition: 4e-11 }
+    }
+
+    #[test]
+    fn late_point_takes_the_greatest_in_both_orders() {
+        let (a, b) = (point(1e-10, 1e-14, 5e-11), point(1e-10, 1e-14, 7e-11));
+        assert_eq!(late_point(&[a, b]).unwrap().cell_rise, 7e-11);
+        assert_eq!(late_point(&[b, a]).unwrap().cell_rise, 7e-11);
+        assert!(late_point(&[]).is_err());
+        assert!(late_point(&[a, point(2e-10, 1e-14, 5e-11)]).is_err());
+    }
+
+    // corners 10, 20, 30, 60 ps on [10, 100] ps by [1, 10] fF
+    fn arc_tables() -> ArcTables {
+        let table = Table { index_1: vec![1e-11, 1e-10], index_2: vec![1e-15, 1e-14], values: vec![vec![1e-11, 2e-11], vec![3e-11, 6e-11]] };
+        ArcTables { pin: "A".into(), sense: Sense::Negative, edge: Edge::Rise, delay: table.clone(), transition: table }
+    }
+
+    #[test]
+    fn written_error_by_hand() {
+        // x = 0.5, y = 0.25: 0.375·10 + 0.125·20 + 0.375·30 + 0.125·60 = 25 ps
+        let tables = arc_tables();
+        assert!((tables.delay.lookup(5.5e-11, 3.25e-15).unwrap() - 25e-12).abs() < 1e-20);
+        let mut p = point(5.5e-11, 3.25e-15, 22e-12);
+        p.rise_transition = 25e-12;
+        // bound 2 ps at 22 ps, so 3 ps off is 1.5 times the bound
+        let worst = judge_written(&tables, &[p]).unwrap();
+        assert!((worst.ratio - 1.5).abs() < 1e-9, "{}", worst.ratio);
+        assert_eq!(worst.table, "cell_rise");
+        let mut q = p;
+        q.cell_rise = 25e-12;
+        q.rise_transition = 29e-12;
+        for order in [[p, q], [q, p]] {
+            let worst = judge_written(&tables, &order).unwrap();
+            assert!((worst.ratio - 2.0).abs() < 1e-9, "{}", worst.ratio);
+            assert_eq!(worst.table, "rise_transition");
+        }
+    }
+
+    #[test]
+    fn fixed_case_row_by_hand() {
+        let case = crate::points::parse_fixed(
+            "[[case]]\ncell = \"nand3_2\"\npin = \"A\"\nsense = \"negative_unate\"\ntable = \"rise_transition\"\nslew_ps = 55.0\nload_ff = 3.25\nngspice_ps = 21.0\nsource = \"a hand case\"\n",
+        )
+        .unwrap()
+        .remove(0);
+        let mut late = point(5.5e-11, 3.25e-15, 1e-11);
+        late.rise_transition = 21e-12;
+        let row = fixed_row(&case, &arc_tables(), &late).unwrap();
+        assert!((row.written - 25e-12).abs() < 1e-20);
+        assert!((row.ratio - 2.0).abs() < 1e-9, "{}", row.ratio);
+        assert!(row.agrees());
+        let report = Report { edges: vec![result(0.5)], fixed: vec![row.clone()], rows: Vec::new() };
+        let text = report_text(&report).unwrap();
+        let line = text.lines().find(|l| l.starts_with("nand3_2/A/negative_unate") && l.contains("rise_transition")).unwrap();
+        for figure in ["55.0", "3.25", "25.00", "21.00", "2.00"] {
+            assert!(line.contains(figure), "{line}");
+        }
+
+        let mut moved = row;
+        moved.measured = 21.1e-12;
+        assert!(!moved.agrees());
+        let cfg = config("gate_fixed");
+        let report = Report { edges: Vec::new(), fixed: vec![moved], rows: Vec::new() };
+        let e = gate(&cfg, &report, &Pending::default()).unwrap_err().to_string();
+        assert!(e.contains("ngspice gave 21.100000 ps"), "{e}");
+    }
+
+    #[test]
+    fn written_and_judged_tables_compare_to_seven_digits() {
+        let judged = arc_tables().delay;
+        let mut written = judged.clone();
+        written.values[1][1] *= 1.0 + 4e-7;
+        assert_eq!(differs(&written, &judged), None);
+        written.values[1][1] *= 1.0 + 1e-5;
+        assert_eq!(differs(&written, &judged), Some("values row 1".into()));
+        let mut longer = judged.clone();
+        longer.index_2.push(1e-13);
+        assert!(differs(&longer, &judged).unwrap().contains("index_2"));
+        assert!(differs(&judged, &longer).unwrap().contains("index_2"));
+    }
+
 }

@@ -1,5 +1,6 @@
 use evenswitch::cells::{Edge, Sense};
-use evenswitch::flow::{self, Config};
+use evenswitch::config::{Config, TABLE_RULE};
+use evenswitch::flow;
 use evenswitch::model::{CellModel, Process};
 use evenswitch::pending::Pending;
 use evenswitch::{decks, fit, kit};
@@ -19,6 +20,7 @@ fn config() -> Config {
         cells: vec!["nand3_2".into()],
         jobs: 2,
         batch_points: evenswitch::runs::MAX_BATCH_POINTS,
+        tables: TABLE_RULE,
     }
 }
 

@@ -1,0 +1,341 @@
+use crate::cells::{Edge, Sense};
+use anyhow::{Context, Result, anyhow, bail};
+use serde::Deserialize;
+use std::path::Path;
+
+pub const SEED: u64 = 0x5eed_2026;
+pub const OFF_GRID_POINTS: usize = 3;
+
+// splitmix64: a fixed, portable sequence
+pub struct Draw(u64);
+
+impl Draw {
+    pub fn new(seed: u64, label: &str) -> Self {
+        let mut h: u64 = 0xcbf2_9ce4_8422_2325;
+        for b in label.bytes() {
+            h ^= u64::from(b);
+            h = h.wrapping_mul(0x100_0000_01b3);
+        }
+        Draw(seed ^ h)
+    }
+
+    pub fn next_unit(&mut self) -> f64 {
+        self.0 = self.0.wrapping_add(0x9e37_79b9_7f4a_7c15);
+        let mut z = self.0;
+        z = (z ^ (z >> 30)).wrapping_mul(0xbf58_476d_1ce4_e5b9);
+        z = (z ^ (z >> 27)).wrapping_mul(0x94d0_49bb_1331_11eb);
+        z ^= z >> 31;
+        (z >> 11) as f64 / (1u64 << 53) as f64
+    }
+
+    // log-uniform inside the grid, away from its index lines
+    pub fn off_grid(&mut self, axis: &[f64]) -> f64 {
+        loop {
+            let lo = axis[0].ln();
+            let hi = axis[axis.len() - 1].ln();
+            let v = (lo + (hi - lo) * self.next_unit()).exp();
+            if axis.iter().all(|a| (v / a).ln().abs() > 0.05) {
+                return v;
+            }
+        }
+    }
+}
+
+// the kit's index points and the log midpoints between them
+pub fn lattice_axis(axis: &[f64]) -> Vec<f64> {
+    let mut out = Vec::new();
+    for (i, v) in axis.iter().enumerate() {
+        out.push(*v);
+        if let Some(next) = axis.get(i + 1) {
+            out.push((v * next).sqrt());
+        }
+    }
+    out
+}
+
+pub fn lattice(slews: &[f64], loads: &[f64]) -> Vec<(f64, f64)> {
+    let loads = lattice_axis(loads);
+    lattice_axis(slews).into_iter().flat_map(|s| loads.iter().map(move |&c| (s, c))).collect()
+}
+
+// one point, whatever the unit round trip of a model file did to it
+pub fn same(a: (f64, f64), b: (f64, f64)) -> bool {
+    (a.0 / b.0).ln().abs() < 1e-6 && (a.1 / b.1).ln().abs() < 1e-6
+}
+
+// points the fit never takes: the kit grid outside the initial set, and the fixed cases
+pub fn reserved(slews: &[f64], loads: &[f64], training: &[(usize, usize)], fixed: &[(f64, f64)]) -> Vec<(f64, f64)> {
+    let mut out = Vec::new();
+    for (i, &s) in slews.iter().enumerate() {
+        for (j, &c) in loads.iter().enumerate() {
+            if !training.contains(&(i, j)) {
+                out.push((s, c));
+            }
+        }
+    }
+    out.extend_from_slice(fixed);
+    out
+}
+
+pub const FIXED_CASES: &str = "tests/cases/validation/fixed.toml";
+
+// a validation point kept for good, with the value this project's own run gave there
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct FixedCase {
+    pub cell: String,
+    pub pin: String,
+    pub sense: Sense,
+    pub table: String,
+    pub slew_ps: f64,
+    pub load_ff: f64,
+    pub ngspice_ps: f64,
+    pub source: String,
+}
+
+impl FixedCase {
+    pub fn point(&self) -> (f64, f64) {
+        (self.slew_ps * 1e-12, self.load_ff * 1e-15)
+    }
+
+    pub fn edge(&self) -> Edge {
+        if self.table.contains("rise") { Edge::Rise } else { Edge::Fall }
+    }
+
+    pub fn is_delay(&self) -> bool {
+        self.table.starts_with("cell_")
+    }
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CaseFile {
+    case: Vec<FixedCase>,
+}
+
+pub fn read_fixed(path: &Path) -> Result<Vec<FixedCase>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    parse_fixed(&text).with_context(|| format!("in {}", path.display()))
+}
+
+pub fn parse_fixed(text: &str) -> Result<Vec<FixedCase>> {
+    let file: CaseFile = toml::from_str(text).map_err(|e| anyhow!("{e}"))?;
+    for (k, case) in file.case.iter().enumerate() {
+        if !["cell_rise", "cell_fall", "rise_transition", "fall_transition"].contains(&case.table.as_str()) {
+            bail!("case {}: table '{}' is not a delay or transition table", k + 1, case.table);
+        }
+        if !(case.slew_ps > 0.0 && case.load_ff > 0.0 && case.slew_ps.is_finite() && case.load_ff.is_finite()) {
+            bail!("case {}: slew {} ps and load {} fF must be positive", k + 1, case.slew_ps, case.load_ff);
+        }
+        if !case.ngspice_ps.is_finite() {
+            bail!("case {}: ngspice_ps is not a number", k + 1);
+        }
+    }
+    Ok(file.case)
+}
+
+pub fn fixed_points(cases: &[FixedCase], cell: &str, pin: &str, sense: Sense) -> Vec<(f64, f64)> {
+    cases.iter().filter(|c| c.cell == cell && c.pin == pin && c.sense == sense).map(FixedCase::point).collect()
+}
+
+// validation points of one arc: every lattice point that no side state's fit took, the
+// off-grid draws of the arc and the fixed cases
+pub fn validation_points(label: &str, slews: &[f64], loads: &[f64], fit: &[(f64, f64)], fixed: &[(f64, f64)]) -> Result<Vec<(f64, f64)>> {
+    let mut points: Vec<(f64, f64)> = lattice(slews, loads).into_iter().filter(|&p| !fit.iter().any(|&f| same(f, p))).collect();
+    let mut draw = Draw::new(SEED, label);
+    for _ in 0..OFF_GRID_POINTS {
+        let s = draw.off_grid(slews);
+        let c = draw.off_grid(loads);
+        points.push((s, c));
+    }
+    for &p in fixed {
+        if !points.iter().any(|&q| same(p, q)) {
+            points.push(p);
+        }
+    }
+    check_unseen(label, &points, fit)?;
+    Ok(points)
+}
+
+pub fn check_unseen(label: &str, points: &[(f64, f64)], fit: &[(f64, f64)]) -> Result<()> {
+    for &p in points {
+        if fit.iter().any(|&f| same(f, p)) {
+            bail!("{label}: validation point {:.2} ps, {:.3} fF is also a point of the fit", p.0 * 1e12, p.1 * 1e15);
+        }
+    }
+    Ok(())
+}
+
+// probe candidates are the lattice points; the least certain is taken as the one farthest from every measured point
+pub fn next_probe(slews: &[f64], loads: &[f64], measured: &[(f64, f64)], reserved: &[(f64, f64)]) -> Option<(f64, f64)> {
+    let (ls, lc) = ((slews[slews.len() - 1] / slews[0]).ln(), (loads[loads.len() - 1] / loads[0]).ln());
+    let unit = |s: f64, c: f64| ((s / slews[0]).ln() / ls, (c / loads[0]).ln() / lc);
+    let near = |a: (f64, f64), b: (f64, f64)| (a.0 - b.0).hypot(a.1 - b.1) < 1e-6;
+    let taken: Vec<(f64, f64)> = measured.iter().map(|&(s, c)| unit(s, c)).collect();
+    let excluded: Vec<(f64, f64)> = reserved.iter().map(|&(s, c)| unit(s, c)).collect();
+    let farthest = |candidates: &[(f64, f64)]| -> Option<(f64, f64)> {
+        let mut best: Option<((f64, f64), f64)> = None;
+        for &(s, c) in candidates {
+            let u = unit(s, c);
+            if taken.iter().chain(&excluded).any(|&t| near(t, u)) {
+                continue;
+            }
+            let gap = taken.iter().map(|t| (t.0 - u.0).hypot(t.1 - u.1)).fold(f64::INFINITY, f64::min);
+            if best.is_none_or(|b| gap > b.1) {
+                best = Some(((s, c), gap));
+            }
+        }
+        best.map(|b| b.0)
+    };
+    // the slowest row between its loads comes first, since a slow input into a light load is where the form is weakest
+    let slowest = slews[slews.len() - 1];
+    let row: Vec<(f64, f64)> = loads.windows(2).map(|w| (slowest, (w[0] * w[1]).sqrt())).collect();
+    let all: Vec<(f64, f64)> = lattice(slews, loads);
+    farthest(&row).or_else(|| farthest(&all))
+}
+
+
+
+#[cfg(test)]
+mod probe_tests {
+    use super::*;
+
+    const SLEWS: [f64; 3] = [1e-11, 1e-10, 1e-9];
+    const LOADS: [f64; 3] = [1e-15, 1e-14, 1e-13];
+
+    fn root(a: f64, b: f64) -> f64 {
+        (a * b).sqrt()
+    }
+
+    #[test]
+    fn slowest_row_between_loads_comes_first() {
+        let first = next_probe(&SLEWS, &LOADS, &[(1e-11, 1e-15)], &[]).unwrap();
+        assert_eq!(first, (1e-9, root(1e-14, 1e-13)));
+        let second = next_probe(&SLEWS, &LOADS, &[(1e-11, 1e-15), first], &[]).unwrap();
+        assert_eq!(second, (1e-9, root(1e-15, 1e-14)));
+    }
+
+    #[test]
+    fn farthest_candidate_in_both_orders() {
+        let (slews, loads) = ([1e-11, 1e-9], [1e-15, 1e-13]);
+        let row = (1e-9, root(1e-15, 1e-13));
+        assert_eq!(next_probe(&slews, &loads, &[row, (1e-11, 1e-15)], &[]), Some((1e-11, 1e-13)));
+        assert_eq!(next_probe(&slews, &loads, &[row, (1e-11, 1e-13)], &[]), Some((1e-11, 1e-15)));
+    }
+
+    #[test]
+    fn a_validation_point_is_never_offered() {
+        let row = [(1e-9, root(1e-15, 1e-14)), (1e-9, root(1e-14, 1e-13))];
+        assert_eq!(next_probe(&SLEWS, &LOADS, &[(1e-11, 1e-15)], &row), Some((1e-9, 1e-13)));
+        let probe = next_probe(&SLEWS, &LOADS, &[row[0], row[1], (1e-11, 1e-15)], &[(1e-9, 1e-13)]).unwrap();
+        assert_ne!(probe, (1e-9, 1e-13));
+    }
+
+    #[test]
+    fn candidates_run_out_by_count() {
+        let mut taken = vec![(1e-11, 1e-15)];
+        while let Some(p) = next_probe(&SLEWS, &LOADS, &taken, &[]) {
+            assert!(!taken.contains(&p));
+            taken.push(p);
+        }
+        assert_eq!(taken.len(), 25);
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const SLEWS: [f64; 7] = [1e-11, 2e-11, 5e-11, 1e-10, 3e-10, 6e-10, 1.5e-9];
+    const LOADS: [f64; 7] = [5e-16, 1.4e-15, 4e-15, 1.1e-14, 3.2e-14, 9e-14, 2.6e-13];
+
+    const CASE: &str = r#"
+[[case]]
+cell = "nand3_2"
+pin = "A"
+sense = "negative_unate"
+table = "rise_transition"
+slew_ps = 528.1279
+load_ff = 32.3341
+ngspice_ps = 233.9527
+source = "review lattice"
+"#;
+
+    #[test]
+    fn lattice_holds_grid_and_midpoints() {
+        let axis = lattice_axis(&[1.0, 4.0, 16.0]);
+        assert_eq!(axis, vec![1.0, 2.0, 4.0, 8.0, 16.0]);
+        assert_eq!(lattice(&SLEWS, &LOADS).len(), 13 * 13);
+    }
+
+    #[test]
+    fn validation_takes_every_lattice_point_off_the_fit() {
+        let training = crate::model::training_indices(&SLEWS, &LOADS, 2);
+        let fit: Vec<(f64, f64)> = training.iter().map(|&(i, j)| (SLEWS[i], LOADS[j])).collect();
+        let points = validation_points("nand3_2/A", &SLEWS, &LOADS, &fit, &[]).unwrap();
+        assert_eq!(points.len(), 169 - fit.len() + OFF_GRID_POINTS);
+        for f in &fit {
+            assert!(!points.iter().any(|&p| same(p, *f)));
+        }
+        assert_eq!(points, validation_points("nand3_2/A", &SLEWS, &LOADS, &fit, &[]).unwrap());
+    }
+
+    #[test]
+    fn a_fixed_case_joins_once() {
+        let on_lattice = (SLEWS[6], (LOADS[5] * LOADS[6]).sqrt());
+        let off = (4.3e-10, 4.6e-14);
+        let points = validation_points("inv_8/A", &SLEWS, &LOADS, &[], &[on_lattice, off]).unwrap();
+        assert_eq!(points.len(), 169 + OFF_GRID_POINTS + 1);
+        assert_eq!(points.iter().filter(|&&p| same(p, on_lattice)).count(), 1);
+        assert!(points.contains(&off));
+    }
+
+    #[test]
+    fn a_validation_point_that_the_fit_took_fails() {
+        let probe = (SLEWS[6], (LOADS[0] * LOADS[1]).sqrt());
+        assert!(check_unseen("inv_8/A", &[probe], &[(SLEWS[0], LOADS[0])]).is_ok());
+        let e = check_unseen("inv_8/A", &[probe], &[(SLEWS[0], LOADS[0]), probe]).unwrap_err().to_string();
+        assert!(e.contains("also a point of the fit"), "{e}");
+        // a fixed case on a training point
+        let e = validation_points("inv_8/A", &SLEWS, &LOADS, &[(SLEWS[2], LOADS[0])], &[(SLEWS[2], LOADS[0])]).unwrap_err();
+        assert!(e.to_string().contains("also a point of the fit"), "{e}");
+        // a model file keeps picoseconds and femtofarads, so the round trip must still match
+        let round = (SLEWS[2] * 1e12 * 1e-12, LOADS[0] * 1e15 * 1e-15);
+        assert!(check_unseen("inv_8/A", &[round], &[(SLEWS[2], LOADS[0])]).is_err());
+    }
+
+    #[test]
+    fn reserved_points_are_never_probed() {
+        let training = crate::model::training_indices(&SLEWS, &LOADS, 2);
+        let fixed = [(SLEWS[6], (LOADS[0] * LOADS[1]).sqrt())];
+        let reserved = reserved(&SLEWS, &LOADS, &training, &fixed);
+        assert_eq!(reserved.len(), 49 - training.len() + 1);
+        let mut taken: Vec<(f64, f64)> = training.iter().map(|&(i, j)| (SLEWS[i], LOADS[j])).collect();
+        while let Some(p) = next_probe(&SLEWS, &LOADS, &taken, &reserved) {
+            assert!(!reserved.iter().any(|&r| same(r, p)));
+            taken.push(p);
+        }
+        assert_eq!(taken.len(), 169 - reserved.len());
+    }
+
+    #[test]
+    fn fixed_cases_parse() {
+        let cases = parse_fixed(CASE).unwrap();
+        assert_eq!(cases.len(), 1);
+        assert_eq!(cases[0].edge(), Edge::Rise);
+        assert!(!cases[0].is_delay());
+        assert_eq!(fixed_points(&cases, "nand3_2", "A", Sense::Negative).len(), 1);
+        assert!(fixed_points(&cases, "nand3_2", "B", Sense::Negative).is_empty());
+    }
+
+    #[test]
+    fn garbled_fixed_cases_fail() {
+        assert!(parse_fixed(&CASE.replace("rise_transition", "rise_slew")).is_err());
+        assert!(parse_fixed(&CASE.replace("load_ff = 32.3341", "load_ff = -1.0")).is_err());
+        assert!(parse_fixed(&CASE.replace("ngspice_ps = 233.9527\n", "")).is_err());
+        assert!(parse_fixed(&CASE.replace("ngspice_ps = 233.9527", "ngspice_ps = nan")).is_err());
+        assert!(parse_fixed(&CASE.replace("[[case]]", "[[cases]]")).is_err());
+        assert!(read_fixed(Path::new("tests/cases/validation/no_such_file.toml")).is_err());
+        assert!(read_fixed(Path::new(FIXED_CASES)).unwrap().len() >= 5);
+    }
+}
