@@ -167,9 +167,46 @@ A fresh reviewer was given the specification and the changed plan (batch decks, 
      - The slowest row and the lightest column hold 13 grid points, of which four or five are training points, where the exact residual has zero error by construction. Counted as validation points they would be forced zeros, 31% to 38% of the histogram.
      - medium
      - None needed. Validation takes only the row and column points that are not training points, and adds three off-grid points per arc and side state.
-     - unit test validation_points_avoid_training
+     - unit test points::tests::validation_takes_every_lattice_point_off_the_fit
    * - DR-20
      - The zero-skew MIS delay was to be fitted with the single-input form from the sweep's three slews by three loads, a form that missed by 1.4 to 7 times the bound at 7 to 11 points. The replay slew of 282 ps lies in the twelvefold gap between sweep slews of 122 ps and 1.5 ns.
      - high
      - Not built yet. The zero-skew pair and group arcs go through the training, probes and stop rule of single-input arcs, and the other skews only shape the bump.
      - not built yet; row review:dr-20 in signoff/pending
+
+
+Review of the written tables
+----------------------------
+
+A review judged the late libraries of inv_8 and nand3_2 against direct ngspice runs with a 2 ps largest step, at 64 random points and on a 25 by 25 log lattice of each cell's grid for pin A. The written tables missed at five points that the validation of the time had not run, and the changes below followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DR-21
+     - inv_8 A fall_transition at 650.7 ps and 548 fF was written as 383.1 ps against 357.1 ps (1.46 times the bound), and four more points missed by 1.04 to 1.18. inv_8 was validated only on its slowest row, its lightest column and three off-grid points, and nand3_2 only on its grid.
+     - high
+     - Every characterised cell is validated at every point of the grid and its log midpoints that the fit did not take, three off-grid points and the fixed cases of tests/cases/validation/fixed.toml. Kit grid points and fixed cases are reserved, so no probe takes them, and the stage fails when a validation point is a fit point. The arc edges that still miss (inv_8 A fall 1.27, nand3_2 A rise 1.04) are left out and listed.
+     - unit tests in points::tests and validate::tests; run 'evenswitch run -j 6, tt, 2026-12-20'; rows arc:tt/inv_8/A/negative_unate/fall and arc:tt/nand3_2/A/negative_unate/rise in signoff/pending
+   * - DR-22
+     - With a largest step of 1/400 of the window, the project's own deck gave 363.01 ps at the first point above against 357.12 ps with a 2 ps step, and up to +2.32% at 650.7 ps and 1035 fF. ngspice holds the step at the cap through the output edge.
+     - medium
+     - The cap is 1/2000 of the window, which came within 0.16% of the 2 ps step at every point tried, for about 0.5 core-s more a heavy-load point.
+     - run 'deck step comparison at the fixed cases, 2026-12-20'; the fixed cases' values on record
+   * - DR-23
+     - Index points were inserted until bilinear interpolation followed the model to 1% of the bound, which gave 37 to 92 points an axis and 250 KB and 520 KB for the two libraries.
+     - low
+     - The share of the bound is 0.2, chosen on a study set of other cells from points an axis, file size and the error the tables add (manual, Index insertion), and the written tables themselves are judged.
+     - unit test tables::tests::tabulate_share_of_bound_edge; runs of the study set with --insertion
+   * - DR-24
+     - At a share of 0.2, nand3_2 A rise's written table gave 0.95 times the bound at 528.1 ps and 32.33 fF, where its model gave 1.04. Judging the table alone would have passed an arc edge whose model misses.
+     - medium
+     - An arc edge passes only when its written tables and its models are both within the bound.
+     - unit test validate::tests::a_model_miss_fails_under_a_passing_table
+

@@ -31,8 +31,8 @@ evenswitch characterises sky130_fd_sc_hd cells at one corner of the sky130A PDK.
      - decks
      - measurements, cached by deck hash
    * - fit
-     - fit.rs, residual.rs, model.rs, flow.rs
-     - measurements
+     - fit.rs, residual.rs, model.rs, points.rs, flow.rs
+     - measurements, tests/cases/validation/fixed.toml
      - process constants and arc models
    * - tables
      - tables.rs
@@ -43,15 +43,44 @@ evenswitch characterises sky130_fd_sc_hd cells at one corner of the sky130A PDK.
      - tables, cell and corner records, signoff/pending
      - late Liberty
    * - validate
-     - validate.rs, pending.rs
-     - arc models, direct runs at unseen points, signoff/pending, written libraries
-     - validation report and the gate verdict
+     - validate.rs, points.rs, pending.rs
+     - arc models, late tables, direct runs at unseen points, fixed cases, signoff/pending, written libraries
+     - validation report, per-point table and the gate verdict
+
+config.rs holds the configuration and the arc names and keys that every stage uses, and points.rs the lattice, probe order, validation points and fixed cases. Each stage imports only stages above it in this table.
 
 The kit stage reads the header of the corner's shipped Liberty file (sky130_fd_sc_hd__tt_025C_1v80.lib for tt) with the liberty-db crate. It takes the operating and nominal conditions, the delay and slew thresholds, slew_derate_from_library, the units and the voltage maps, and it fails when a header attribute it uses is not written in the file. The index grid of a cell is the index_1 and index_2 of its own delay and transition tables, which must all share one grid. No table value of the kit is read. The section of libs.tech/combined/sky130.lib.spice named after the corner is expanded into its .param and .include lines, and every deck carries these lines in place of a .lib line to avoid parsing the whole combined file in each run. Only the tt corner is known, and any other corner name is an error.
 
 The cells stage takes the cell's subcircuit from the kit netlist. It classifies the ports, builds the truth table by switch-level evaluation of the transistors, and writes the function as a sum of prime implicants. An arc is a related pin with one timing sense, and it holds every side state that sensitises it, that is every assignment of the other inputs under which the related pin switches the output with that sense. Input pairs are classified as series or parallel from the truth table, for each side state and output edge. The area is read from the SIZE of the cell's LEF macro.
 
-Decks are rendered from the templates with minijinja, and an undefined template variable is an error. The input is a linear ramp whose full swing lasts slew / (upper − lower slew threshold fraction) × slew_derate_from_library, so its time between the slew thresholds equals the table slew. Each output edge gets a window of the ramp time plus 200 ps plus 50 ps per fF of load, which covers the weakest hd drive. The largest time step is 1/400 of the window, and ngspice's own step control resolves the edges inside it. An earlier cap set by the ramp, 0.5 ps at the fastest slew, made one inv_8 deck at 1035 fF take 25.7 s against 1.36 s with a 20 ps cap, while its measures moved by 0.12% at most. Every transient uses method=gear with reltol=1e-4 and itl4=200.
+Decks are rendered from the templates with minijinja, and an undefined template variable is an error. The input is a linear ramp whose full swing lasts slew / (upper − lower slew threshold fraction) × slew_derate_from_library, so its time between the slew thresholds equals the table slew. Each output edge gets a window of the ramp time plus 200 ps plus 50 ps per fF of load, which covers the weakest hd drive. The largest time step is 1/2000 of the window. ngspice holds its step at this cap through the output edge, so the cap sets the error of the slow edges at heavy loads. One-point decks of arc.sp at the five fixed cases and at inv_8 650.7 ps and 1035 fF were run with the largest step varied (run 'deck step comparison at the fixed cases, 2026-12-20'):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - largest step
+     - worst measure against a 2 ps step
+     - at
+     - core-s, one-point deck
+   * - window/400
+     - +2.32%
+     - inv_8 fall_transition, 650.7 ps, 1035 fF
+     - about 0.63
+   * - window/1000
+     - +0.51%
+     - inv_8 fall_transition, 432.5 ps, 462.5 fF
+     - about 0.85
+   * - window/2000
+     - +0.16%
+     - inv_8 fall_transition, 650.7 ps, 1035 fF
+     - about 1.1
+   * - 2 ps
+     - reference
+     -
+     - 0.95 to 7.2
+
+The 2 ps and 0.5 ps steps agreed to 0.03%. At nand3_2 32 fF and inv_8 0.5 fF every step agreed to 0.15%, and tighter reltol (1e-5 or 1e-6) at window/400 still left up to +1.1%. An earlier cap set by the ramp, 0.5 ps at the fastest slew, made one inv_8 deck at 1035 fF take 25.7 s. Every transient uses method=gear with reltol=1e-4 and itl4=200.
 
 The runs stage hands decks to a pool of -j workers. Each worker runs one ngspice process at a time with one thread (OMP_NUM_THREADS=1 and set num_threads=1) in a run folder of its own. Starting ngspice and reading the sky130 model files costs about 0.5 core-s, while one transient of nand3_2 costs about 0.13 (Core time), so the points of one arc and side state are carried by batches. A batch is one arc.sp deck whose .control block steps through its points in order. Every point sets all of its own stimulus, the related pin's pwl through alter @vin[pwl] and the load through alter, before its transient, because the input's return edge and the window follow the point's load and slew. Its measures are printed after the line evenswitch point K with the point's index K as a suffix of each name, and the block ends with quit.
 
@@ -59,7 +88,7 @@ The uncached points of one call are cut into batches, and points of different ar
 
 The cache key of a point is the SHA-256 of its own one-point deck text (the arc.sp rendering with that point alone), the subcircuit, the path and content hash of every included model file and the ngspice version line. A batch is only a carrier, so a point measured in a batch is a hit for a later request of that point alone, and the other way round. The batch log is read in order. The points must appear in order, each point's measures must carry its own index and all four must be present, and any ngspice error, failed measure or aborted transient inside a point fails the whole batch. The error names the batch, the point and the folder that holds the deck and its log. No value is substituted for a failed run, and nothing is retried.
 
-The tables stage evaluates the late model of each arc and output edge, the pointwise greatest over its side states, on the cell's kit grid. At the geometric mean of every interval it compares bilinear interpolation with the model on every grid line, and it inserts that point where the two differ by more than 1% of the bound. The slew axis is refined first and then the load axis, until neither grows. An axis may hold at most 256 points.
+The tables stage evaluates the late model of each arc and output edge, the pointwise greatest over its side states, on the cell's kit grid. At the geometric mean of every interval it compares bilinear interpolation with the model on every grid line, and it inserts that point where the two differ by more than a share of the bound, 0.2 unless --insertion sets another. The slew axis is refined first and then the load axis, until neither grows. An axis may hold at most 256 points. With --shared-index every table of a cell gets one index pair, and an interval is split when any of its tables needs it. The share was set from measurement (Index insertion).
 
 The liberty stage writes one file per cell with the library name evenswitch_CORNER. The header holds the kit's units, thresholds, nominal and operating conditions and voltage maps as read, and one lu_table_template del_1_ROWS_COLUMNS for each table size. The cell holds its area, the pg_pin groups, input pins with capacitance, rise_capacitance and fall_capacitance, and the output pin with its function. There is one timing group per arc with related_pin, timing_sense, timing_type combinational, cell_rise, cell_fall, rise_transition and fall_transition. Power and leakage are not written in this release.
 
@@ -70,7 +99,7 @@ The tool is run from the repository root, because templates/ and signoff/pending
 
 ::
 
-   evenswitch characterise|validate|run [--corner tt] [--cells inv_8,nand3_2] [-j N] [--build build]
+   evenswitch characterise|validate|run [--corner tt] [--cells inv_8,nand3_2] [--insertion 0.2] [--shared-index] [-j N] [--build build]
    evenswitch bench [-j N] [--build build]
 
 .. list-table::
@@ -82,21 +111,25 @@ The tool is run from the repository root, because templates/ and signoff/pending
    * - characterise
      - Measures the process constants and every arc of the cells, refines, fits, writes the model files and writes the late Liberty without judging it.
    * - validate
-     - Runs ngspice at the unseen points of every cell, writes the validation report and applies the gate. It reads the model files, cell records and libraries of an earlier characterise in the same build folder.
+     - Runs ngspice at the unseen points of every cell, judges the late tables and the models, writes the validation report and applies the gate. It reads the model files, cell records and libraries of an earlier characterise in the same build folder, with the same --insertion and --shared-index.
    * - run
-     - Characterises, validates, writes the late Liberty and applies the gate. The report is written before the tables, so a model that cannot be tabulated has already been measured.
+     - Characterises, validates, writes the late Liberty and applies the gate. The report is written before the libraries, so a miss is on record whatever the gate decides.
    * - bench
      - Characterises and validates the built-in default twice from empty caches, in build/bench/single with one ngspice process a point and in build/bench/batch with batches. It prints the points, ngspice processes, core seconds and wall seconds of each half and the ratio of their core seconds, and it fails unless both halves measured the same points to within 1e-6 relative. No library is written and no gate is applied.
    * - --corner NAME
      - Corner to characterise (tt).
    * - --cells LIST
      - Comma-separated cell names without the sky130_fd_sc_hd\_\_ prefix (inv_8,nand3_2).
+   * - --insertion SHARE
+     - Share of the bound above which an interval of a written table is split, more than 0 and less than 1 (0.2).
+   * - --shared-index
+     - One index pair for all tables of a cell (off).
    * - -j N
      - Number of ngspice workers, at least 1 (the number of cores).
    * - --build DIR
      - Output folder, relative to the repository root (build).
 
-A command line that cannot be read (an unknown option, a missing value, -j 0 or an empty cell list) is an error with exit code 2, and a failure of the command itself is an error with exit code 1.
+A command line that cannot be read (an unknown option, a missing value, -j 0, an insertion share outside (0, 1) or an empty cell list) is an error with exit code 2, and a failure of the command itself is an error with exit code 1.
 
 The characterise and run commands print the number of simulations behind each late table. That count holds the training and probe transients of every side state the table covers, and one pin capacitance run and one DC sweep per arc and side state come on top of it.
 
@@ -120,7 +153,9 @@ Files written
    * - lib/late/CORNER/sky130_fd_sc_hd\_\_CELL.lib
      - Late Liberty of one cell. It is absent when every arc edge of the cell is listed in signoff/pending.
    * - report/CORNER/validation.txt
-     - Worst error of every arc and output edge over its unseen points, as a multiple of the bound, with the point, table and values where it occurs.
+     - Worst error of the written tables and of the model for every arc and output edge over its unseen points, as multiples of the bound, with the point, table and values of the written worst, and a row for each fixed case.
+   * - report/CORNER/validation_points.csv
+     - One row for each arc edge, table and validation point: slew, load, the late ngspice value, the written value and both errors over the bound.
    * - cache/
      - One KEY.toml of measurements for each simulated point, keyed by its one-point deck.
    * - runs/
@@ -210,7 +245,7 @@ Every arc and side state starts from seven runs on the kit grid. The middle load
 Refinement
 ~~~~~~~~~~
 
-Probes are then added to every arc and side state. The candidates are the kit grid points and the points halfway between its lines in log measure, on both axes. A candidate that was already measured, or that is a validation point, is never taken. The points of the slowest row halfway between its loads come first, because a slow input into a light load is where the form is weakest. After them each probe is the candidate farthest from every point taken so far in normalised log coordinates. The order depends on positions alone, so every probe of a cell is chosen before its runs, and all of them run in one batch.
+Probes are then added to every arc and side state. The candidates are the points of the lattice, the kit grid and the points halfway between its lines in log measure on both axes, 13 by 13 on a 7 by 7 grid. Every kit grid point outside the initial set and every fixed case of the arc is reserved for validation, and a reserved or already measured candidate is never taken, so the probes lie between the grid lines. The points of the slowest row halfway between its loads come first, because a slow input into a light load is where the form is weakest. After them each probe is the candidate farthest from every point taken so far in normalised log coordinates. The order depends on positions alone, so every probe of a cell is chosen before its runs, and all of them run in one batch.
 
 The slowest-row rule was adopted after a second review found that the farthest-point order alone left 11 of the 26 arc edges of nor2_4, a21oi_1, o22ai_2 and mux2i_1 above the bound at 49 runs a table (worst 1.61 times), all at the slowest slew and a light load. The review's trial of the rule on the six cells passed every arc edge at tt (worst 0.98 times). That trial was made after seeing the misses, so it is not an independent result, and the four cells are characterised here only when they are built.
 
@@ -241,27 +276,105 @@ Refinement of an arc and side state runs to 49 runs, the count of a full 7 by 7 
 
 So this release costs as many transients a table as direct characterisation at the kit's points. Its runs lie on the grid and between its lines, and the written tables carry inserted points between them.
 
-Validation
-----------
+Trials of the probe order and residual
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The validation points of each arc and side state are chosen before any training run is read.
+Three variants were tried after the whole-lattice validation found the misses listed under Results. Each was run first on a study set of cells that the validation never sees (inv_2, inv_12, nand3_1 and nor2_2, 14 arc edges, every unseen lattice point and three off-grid points each) and then once on inv_8 and nand3_2. The figures are the model's worst error over the bound, from runs 'evenswitch run --cells inv_2,inv_12,nand3_1,nor2_2, tt, 2026-12-20' and 'evenswitch run, tt, 2026-12-20' made with each variant in the working tree. Only the first row was kept.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 40 30 30
+
+   * - variant, 49 runs a table
+     - study set
+     - inv_8 and nand3_2
+   * - slowest row, then farthest point (kept)
+     - 2 of 14 miss: inv_2 A rise 1.15, nand3_1 C rise 1.21
+     - 2 of 8 miss: inv_8 A fall 1.27, nand3_2 A rise 1.04
+   * - slowest row, the row between the two slowest grid slews, the lightest column, then farthest point
+     - 1 of 14 misses: inv_12 A rise 1.20
+     - 2 of 8 miss: inv_8 A rise 1.38, fall 1.06
+   * - first row's order, with the transition residual taken as ln(measured / form) on the log scale
+     - none of 14 misses, worst 0.95
+     - 3 of 8 miss: inv_8 A fall 1.71, nand3_2 A rise 1.04, C rise 1.02
+
+No variant held on both sets, and the ones chosen on the study set missed on inv_8 and nand3_2, so the landed order and additive residual stay, and the misses are listed. The validation set has thus been looked at for three variants, and its figures are not an independent test of the kept one. Every miss on either set is a transition at a slew of 122 ps or more, where the closed form leaves residuals of up to six times the bound for the surface to carry.
+
+Validation
+----------
+
+Validation judges what is written. Every arc of every characterised cell is run in ngspice at the points below, on each of its side states, and its late tables are compared with the greatest measured value over the side states at each point. A table is read by bilinear interpolation of its index and values, as OpenSTA reads it (tested against OpenSTA's report_dcalc in tests/liberty_tools.rs). The model of each side state is compared with its own runs beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
 
    * - set
-     - points
-   * - slowest row and lightest column
-     - every point of the slowest slew row and the lightest load column that is not a training point, for every cell
-   * - whole grid
-     - every grid point that is not a training point, for nand3_2 only
+     - points of each arc
+   * - lattice
+     - every point of the 13 by 13 lattice that no side state's fit took. The fit takes the seven initial points and 42 probes, so 120 remain, among them every kit grid point outside the initial set.
    * - off-grid
-     - three points drawn log-uniformly inside the grid with a fixed seed for each arc and side state, each more than 5% in log from every index line
+     - three points drawn log-uniformly inside the grid with a fixed seed for each arc, each more than 5% in log from every index line
+   * - fixed cases
+     - the rows of tests/cases/validation/fixed.toml for the arc that the lattice does not already hold
 
-On a 7 by 7 grid this gives 11 points per side state for inv_8 and 45 for nand3_2. Each point gets a direct arc.sp run, and each side state is compared with its own model. The bound at a point is the larger of 5% of the ngspice value and 2 ps, for delay and for transition alike. An arc edge passes when its worst error over all its side states, points, delays and transitions is at most the bound.
+The stage reads the fit's points back from the residual nodes of the model file and fails when a validation point is one of them (within 1e-6 in log). The bound at a point is the larger of 5% of the ngspice value and 2 ps, for delay and for transition alike. An arc edge passes when the worst error of its written tables and the worst error of its models, over all points, side states, delays and transitions, are both at most the bound. The model is held to the bound as well because a coarse table can pass by chance where its model misses, as nand3_2 A rise did (0.95 written against 1.04 for the model).
 
-The model itself is judged. The written table follows it within 1% of the bound by index insertion, which is tested at the geometric mean of every interval.
+The gate reads every written table back from the library with liberty-db and fails when it differs from the judged table by more than 1e-6 relative.
+
+Fixed cases
+~~~~~~~~~~~
+
+tests/cases/validation/fixed.toml keeps points at which a review found the written tables of an earlier build above the bound, measured there with a 2 ps largest step. Each row gives cell, pin, sense, table, slew_ps, load_ff, ngspice_ps from this project's own run and its source. The fit never takes these points, and the report prints a row for each with the written value, the ngspice value, the value on record and the error over the bound. A fresh run that differs from the value on record by more than 1e-6 relative fails the gate, so a deck change is noticed and the record is updated with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 12 12 12 12 12
+
+   * - arc
+     - table
+     - slew ps
+     - load fF
+     - review ps
+     - ngspice ps
+     - written ps
+   * - inv_8 A
+     - fall_transition
+     - 650.7
+     - 548.0
+     - 357.1
+     - 357.61
+     - 380.27
+   * - inv_8 A
+     - fall_transition
+     - 432.5
+     - 462.5
+     - 277.1
+     - 277.47
+     - 289.82
+   * - inv_8 A
+     - rise_transition
+     - 528.1
+     - 153.5
+     - 253.2
+     - 253.20
+     - 257.64
+   * - nand3_2 A
+     - rise_transition
+     - 528.1
+     - 32.33
+     - 233.9
+     - 233.95
+     - 245.05
+   * - inv_8 A
+     - cell_fall
+     - 988.0
+     - 0.5
+     - −44.6
+     - −44.65
+     - −44.10
+
+Written values are from run 'evenswitch run -j 6, tt, 2026-12-20'. With the earlier step cap of window/400 the first two points measured 363.01 and 282.07 ps.
 
 Leave-out rule
 ~~~~~~~~~~~~~~
@@ -307,50 +420,133 @@ Inside the program every time is in seconds, every capacitance in farads and eve
 Results
 -------
 
-The figures below are from run 'evenswitch run, tt, 2026-12-19' on the built-in default with the slowest-row probe order, with `signoff run signoff/late.toml` after it. build/report/tt/validation.txt holds the same table after each run. Run 'evenswitch bench -j 2 at 2457794, tt, 2026-12-20' printed the same table to the second decimal in both of its halves, with one process a point and with batches.
+The figures below are from run 'evenswitch run -j 6, tt, 2026-12-20' on the built-in default, with `signoff run signoff/late.toml` after it. build/report/tt/validation.txt holds the same table after each run. Every table is built from 49 runs of each side state.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 30
+   :widths: 30 16 18 18 18
 
    * - arc and output edge
      - unseen points
-     - runs a table
-     - worst error, times the bound
+     - written table, times the bound
+     - model, times the bound
+     - library
    * - inv_8 A rise
-     - 11
-     - 49
-     - 0.39
+     - 125
+     - 0.73
+     - 0.73
+     - written
    * - inv_8 A fall
-     - 11
-     - 49
-     - 0.46
+     - 125
+     - 1.27
+     - 1.27
+     - left out
    * - nand3_2 A rise
-     - 45
-     - 49
-     - 0.90
+     - 124
+     - 0.95
+     - 1.04
+     - left out
    * - nand3_2 A fall
-     - 45
-     - 49
+     - 124
      - 0.48
+     - 0.52
+     - written
    * - nand3_2 B rise
-     - 45
-     - 49
+     - 123
      - 0.96
+     - 0.96
+     - written
    * - nand3_2 B fall
-     - 45
-     - 49
-     - 0.32
+     - 123
+     - 0.33
+     - 0.33
+     - written
    * - nand3_2 C rise
-     - 45
-     - 49
+     - 123
      - 0.98
+     - 0.98
+     - written
    * - nand3_2 C fall
-     - 45
-     - 49
+     - 123
+     - 0.33
+     - 0.33
+     - written
+
+Both misses are transitions at slow input slews and are fixed cases. They stand in signoff/pending with their errors and are left out of the libraries. The earlier build, judged on 11 points of inv_8 and 45 of nand3_2 with the window/400 step cap, gave 0.39 to 0.98 for the same eight arc edges.
+
+The process constants from inv_1 were τ = 10.92 ps and p_inv = 2.47, with s0 = 53.13 ps (inv_1's fan-out-of-four transition was 65.6 ps). signoff's kit median error over the written tables was 9.1%, it noted the two arcs left out, and its last line was SIGNOFF PASS.
+
+Index insertion
+~~~~~~~~~~~~~~~
+
+The share of the bound at which an interval is split was chosen on the study set of Trials of the probe order and residual, from runs 'evenswitch run --insertion SHARE [--shared-index] --cells inv_2,inv_12,nand3_1,nor2_2, tt, 2026-12-20' on one set of models. The added error is the written table's error over the bound less the model's, at one point and at an arc edge's worst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 20 16 18 18
+
+   * - share
+     - one index pair
+     - points an axis
+     - size, four cells
+     - largest added error at a point
+     - largest added error at an arc edge's worst
+   * - 0.01
+     - no
+     - 37 to 93
+     - 1329 KB
+     - 0.01
+     - 0.00
+   * - 0.1
+     - no
+     - 11 to 33
+     - 174 KB
+     - 0.10
+     - 0.00
+   * - 0.2
+     - no
+     - 9 to 22
+     - 93 KB
+     - 0.21
+     - 0.00
+   * - 0.3
+     - no
+     - 7 to 19
+     - 76 KB
+     - 0.35
+     - 0.15
+   * - 0.1
+     - yes
+     - 24 to 35
+     - 259 KB
+     - 0.05
+     - 0.00
+   * - 0.2
+     - yes
+     - 16 to 22
+     - 142 KB
+     - 0.18
+     - 0.00
+   * - 0.3
+     - yes
+     - 13 to 20
+     - 99 KB
+     - 0.23
+     - 0.00
+   * - 0.5
+     - yes
+     - 12 to 14
+     - 79 KB
+     - 0.39
+     - 0.00
+   * - 0.7
+     - yes
+     - 9 to 12
+     - 62 KB
+     - 0.72
      - 0.32
 
-The process constants from inv_1 were τ = 10.90 ps and p_inv = 2.48, with s0 = 53.13 ps (inv_1's fan-out-of-four transition was 65.6 ps). signoff's kit median error over the written tables was 8.2%, and its last line was SIGNOFF PASS. The worst errors of nand3_2's rising edges lie within 5% of the bound, at 650.7 ps and 32.3 fF, so a small change of the method can move them across it.
+The share is 0.2 with an index pair for each table, the smallest files at which the tables added at most a quarter of the bound at any point and nothing to any arc edge's worst error. One index pair for the cell needed larger files for the same added error. On inv_8 and nand3_2 the written tables then hold 9 to 16 points on the slew axis and 9 to 19 on the load axis, and the libraries take 9.5 KB and 33 KB with the two left-out arc edges, against 37 to 92 points an axis and 250 KB and 520 KB at a share of 0.01 in the earlier build.
 
 Core time
 ~~~~~~~~~
@@ -377,4 +573,4 @@ Run 'evenswitch bench -j 2 at 2457794, tt, 2026-12-20' characterised and validat
      - 68.6
      - 50.4
 
-Batches cut the ngspice core time by a factor of 3.27, and all 356 points gave the same measures in both halves. The ratio is bounded by the transient itself. Timed alone, a nand3_2 deck with no point took 0.47 core-s, and the last four batch decks of an earlier bench run, run again alone with 42 to 45 nand3_2 points each, took 0.13 to 0.15 core-s a point at about 1,080 time points a point, most of them set by the step cap of 1/400 of the window. Even one process for every point could therefore not pass about (0.47 + 0.13) / 0.13, or 4.6.
+Batches cut the ngspice core time by a factor of 3.27, and all 356 points gave the same measures in both halves. The ratio is bounded by the transient itself. Timed alone, a nand3_2 deck with no point took 0.47 core-s, and the last four batch decks of an earlier bench run, run again alone with 42 to 45 nand3_2 points each, took 0.13 to 0.15 core-s a point at about 1,080 time points a point, most of them set by the step cap of 1/400 of the window. Even one process for every point could therefore not pass about (0.47 + 0.13) / 0.13, or 4.6. These figures predate the step cap of window/2000, which makes a transient several times dearer. Run 'evenswitch run -j 7 from an empty cache, tt, 2026-12-20' took 248 ngspice core-s for the 210 characterisation runs of the built-in default and 402 core-s for its 496 validation runs.

@@ -2,7 +2,7 @@
 
 evenswitch predicts the NLDM delay and transition tables of sky130_fd_sc_hd cells from a few ngspice runs per timing arc. Each arc is fitted with the logical-effort delay d = τ(g·h + p) plus an input-slew term, the model is tabulated on the kit's own index grid, and one Liberty file is written per cell.
 
-This release characterises inv_8 and nand3_2 at the tt corner. Multiple-input switching, the early library, the decoder path and the other four cells (nor2_4, a21oi_1, o22ai_2 and mux2i_1) are not built yet, and each of them stands as an open item in signoff/pending.
+This release characterises inv_8 and nand3_2 at the tt corner and validates every written table at each unseen point of the kit grid and its log midpoints. inv_8 A fall and nand3_2 A rise miss the bound at slow input slews and are left out of the libraries, listed in signoff/pending with their errors. Multiple-input switching, the early library, the decoder path and the other four cells (nor2_4, a21oi_1, o22ai_2 and mux2i_1) are not built yet, and each of them stands as an open item in signoff/pending.
 
 ## Requirements
 
