@@ -203,10 +203,51 @@ A review judged the late libraries of inv_8 and nand3_2 against direct ngspice r
      - Index points were inserted until bilinear interpolation followed the model to 1% of the bound, which gave 37 to 92 points an axis and 250 KB and 520 KB for the two libraries.
      - low
      - The share of the bound is 0.2, chosen on a study set of other cells from points an axis, file size and the error the tables add (manual, Index insertion), and the written tables themselves are judged.
-     - unit test tables::tests::tabulate_share_of_bound_edge; runs of the study set with --insertion
+     - unit test tables::tests::tabulate_share_of_bound_edge; runs of the study set with --insertion; DR-26
    * - DR-24
      - At a share of 0.2, nand3_2 A rise's written table gave 0.95 times the bound at 528.1 ps and 32.33 fF, where its model gave 1.04. Judging the table alone would have passed an arc edge whose model misses.
      - medium
      - An arc edge passes only when its written tables and its models are both within the bound.
      - unit test validate::tests::a_model_miss_fails_under_a_passing_table
+
+
+Review of the whole-lattice validation
+--------------------------------------
+
+A fresh reviewer was given the specification, the plan and the changed code (whole-lattice validation of every cell, judged written tables, fixed cases, the step cap of window/2000 and the insertion share) and worked cases through it with ngspice runs at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DR-25
+     - The six cells hold 29 side states, so whole-lattice validation needs about 3,567 runs against 1,466 for characterisation. At the measured 0.29 to 0.78 core-s a run (window/2000) the late libraries alone take 25 to 29 minutes on two cores, and with builds, tests, signoff and the MIS and path runs CI would pass 45 minutes. At 10 ps and 0.5 fF a transient costs 0.30 s at window/2000 against 0.13 s at window/400.
+     - high
+     - Not built yet. The window follows the cell's own drive rather than 50 ps per fF (a 4 ns window with a 3.6 ps cap gave 357.145 ps on the heavy inv_8 case, 0.007% from the 2 ps step, at today's cost), or the budget is recounted with measured costs before the four cells are built. The two-cell CI is measured in each closing note.
+     - not built yet; row review:dr-25 in signoff/pending
+   * - DR-26
+     - Insertion compares table and model only halfway along intervals on grid lines, and most lattice points are those check points or index points. At a share of 0.3 the inv_8 tables depart from the model by up to 0.467 of the bound at 864 ps and 18.8 fF, while the lattice saw 0.22, so a share chosen from lattice runs came out about twice too loose.
+     - medium
+     - The tables stage measures each table's departure from its model at four log steps of every interval on both axes (table-model in the report), and the share was chosen on that figure (0.1, manual Index insertion).
+     - unit tests tables::tests::departure_by_hand and departure_reaches_the_last_interval_off_both_axes; the table-model column of run 'evenswitch run -j 6, tt, 2026-12-20'
+   * - DR-27
+     - A fixed case naming the cell sky130_fd_sc_hd__nand3_2 with a record of 1.0 ps passed validate with exit 0 and appeared neither in the report nor in the gate, because cases are matched to cells by name.
+     - medium
+     - A case whose cell carries the kit prefix is an error, and the report names every case of a cell outside the run as not run.
+     - unit tests points::tests::garbled_fixed_cases_fail and validate::tests::fixed_case_row_by_hand
+   * - DR-28
+     - The per-point table printed 4 decimals, so a value copied from it (7.2743 ps for 7.274318 ps) failed the record check of 1e-6 relative, which is only 1.4 to 10 units of ngspice's seventh printed digit.
+     - low
+     - The per-point table prints 8 significant digits, the fixed-case table 4 decimals in ps, and the record check allows 1e-5 relative or 0.001 ps. fixed.toml states that the record is the greatest over side states.
+     - unit test validate::tests::fixed_case_row_by_hand
+   * - DR-29
+     - Every late library was named evenswitch_tt, so OpenSTA reading nand3_2's and then a21oi_1's library warned that the library already exists.
+     - low
+     - A library of one cell is named evenswitch_CORNER_CELL.
+     - tests liberty::tests::header_follows_corner and sta_reads_two_one_cell_libraries_without_warnings
 

@@ -88,9 +88,9 @@ The uncached points of one call are cut into batches, and points of different ar
 
 The cache key of a point is the SHA-256 of its own one-point deck text (the arc.sp rendering with that point alone), the subcircuit, the path and content hash of every included model file and the ngspice version line. A batch is only a carrier, so a point measured in a batch is a hit for a later request of that point alone, and the other way round. The batch log is read in order. The points must appear in order, each point's measures must carry its own index and all four must be present, and any ngspice error, failed measure or aborted transient inside a point fails the whole batch. The error names the batch, the point and the folder that holds the deck and its log. No value is substituted for a failed run, and nothing is retried.
 
-The tables stage evaluates the late model of each arc and output edge, the pointwise greatest over its side states, on the cell's kit grid. At the geometric mean of every interval it compares bilinear interpolation with the model on every grid line, and it inserts that point where the two differ by more than a share of the bound, 0.2 unless --insertion sets another. The slew axis is refined first and then the load axis, until neither grows. An axis may hold at most 256 points. With --shared-index every table of a cell gets one index pair, and an interval is split when any of its tables needs it. The share was set from measurement (Index insertion).
+The tables stage evaluates the late model of each arc and output edge, the pointwise greatest over its side states, on the cell's kit grid. At the geometric mean of every interval it compares bilinear interpolation with the model on every grid line, and it inserts that point where the two differ by more than a share of the bound, 0.1 unless --insertion sets another. The slew axis is refined first and then the load axis, until neither grows. An axis may hold at most 256 points. With --shared-index every table of a cell gets one index pair, and an interval is split when any of its tables needs it. The share was set from measurement (Index insertion).
 
-The liberty stage writes one file per cell with the library name evenswitch_CORNER. The header holds the kit's units, thresholds, nominal and operating conditions and voltage maps as read, and one lu_table_template del_1_ROWS_COLUMNS for each table size. The cell holds its area, the pg_pin groups, input pins with capacitance, rise_capacitance and fall_capacitance, and the output pin with its function. There is one timing group per arc with related_pin, timing_sense, timing_type combinational, cell_rise, cell_fall, rise_transition and fall_transition. Power and leakage are not written in this release.
+The liberty stage writes one file per cell with the library name evenswitch_CORNER_CELL (for example evenswitch_tt_nand3_2), so OpenSTA can read the libraries of several cells together. The header holds the kit's units, thresholds, nominal and operating conditions and voltage maps as read, and one lu_table_template del_1_ROWS_COLUMNS for each table size. The cell holds its area, the pg_pin groups, input pins with capacitance, rise_capacitance and fall_capacitance, and the output pin with its function. There is one timing group per arc with related_pin, timing_sense, timing_type combinational, cell_rise, cell_fall, rise_transition and fall_transition. Power and leakage are not written in this release.
 
 Commands and options
 --------------------
@@ -99,7 +99,7 @@ The tool is run from the repository root, because templates/ and signoff/pending
 
 ::
 
-   evenswitch characterise|validate|run [--corner tt] [--cells inv_8,nand3_2] [--insertion 0.2] [--shared-index] [-j N] [--build build]
+   evenswitch characterise|validate|run [--corner tt] [--cells inv_8,nand3_2] [--insertion 0.1] [--shared-index] [-j N] [--build build]
    evenswitch bench [-j N] [--build build]
 
 .. list-table::
@@ -121,7 +121,7 @@ The tool is run from the repository root, because templates/ and signoff/pending
    * - --cells LIST
      - Comma-separated cell names without the sky130_fd_sc_hd\_\_ prefix (inv_8,nand3_2).
    * - --insertion SHARE
-     - Share of the bound above which an interval of a written table is split, more than 0 and less than 1 (0.2).
+     - Share of the bound above which an interval of a written table is split, more than 0 and less than 1 (0.1).
    * - --shared-index
      - One index pair for all tables of a cell (off).
    * - -j N
@@ -153,7 +153,7 @@ Files written
    * - lib/late/CORNER/sky130_fd_sc_hd\_\_CELL.lib
      - Late Liberty of one cell. It is absent when every arc edge of the cell is listed in signoff/pending.
    * - report/CORNER/validation.txt
-     - Worst error of the written tables and of the model for every arc and output edge over its unseen points, as multiples of the bound, with the point, table and values of the written worst, and a row for each fixed case.
+     - Worst error of the written tables and of the model for every arc and output edge over its unseen points and the table-model figure, as multiples of the bound, with the point, table and values of the written worst, and a row for each fixed case.
    * - report/CORNER/validation_points.csv
      - One row for each arc edge, table and validation point: slew, load, the late ngspice value, the written value and both errors over the bound.
    * - cache/
@@ -318,14 +318,16 @@ Validation judges what is written. Every arc of every characterised cell is run 
    * - fixed cases
      - the rows of tests/cases/validation/fixed.toml for the arc that the lattice does not already hold
 
-The stage reads the fit's points back from the residual nodes of the model file and fails when a validation point is one of them (within 1e-6 in log). The bound at a point is the larger of 5% of the ngspice value and 2 ps, for delay and for transition alike. An arc edge passes when the worst error of its written tables and the worst error of its models, over all points, side states, delays and transitions, are both at most the bound. The model is held to the bound as well because a coarse table can pass by chance where its model misses, as nand3_2 A rise did (0.95 written against 1.04 for the model).
+The stage reads the fit's points back from the residual nodes of the model file and fails when a validation point is one of them (within 1e-6 in log). The bound at a point is the larger of 5% of the ngspice value and 2 ps, for delay and for transition alike. An arc edge passes when the worst error of its written tables and the worst error of its models, over all points, side states, delays and transitions, are both at most the bound. The model is held to the bound as well because a coarse table can pass by chance where its model misses, as nand3_2 A rise did at a share of 0.2 (0.95 written against 1.04 for the model).
 
 The gate reads every written table back from the library with liberty-db and fails when it differs from the judged table by more than 1e-6 relative.
+
+Most lattice points are index points of the written tables or the points at which insertion compared them with the model, so the written error there is close to the model's. The report therefore also gives each arc edge's table-model figure, the greatest distance of its written tables from the late model at four log steps of every interval on both axes, cell interiors included, as a multiple of the bound. It needs no ngspice run, and an error of the written table anywhere is at most the model's error there plus this figure.
 
 Fixed cases
 ~~~~~~~~~~~
 
-tests/cases/validation/fixed.toml keeps points at which a review found the written tables of an earlier build above the bound, measured there with a 2 ps largest step. Each row gives cell, pin, sense, table, slew_ps, load_ff, ngspice_ps from this project's own run and its source. The fit never takes these points, and the report prints a row for each with the written value, the ngspice value, the value on record and the error over the bound. A fresh run that differs from the value on record by more than 1e-6 relative fails the gate, so a deck change is noticed and the record is updated with it.
+tests/cases/validation/fixed.toml keeps points at which a review found the written tables of an earlier build above the bound, measured there with a 2 ps largest step. Each row gives cell (without the sky130_fd_sc_hd\_\_ prefix), pin, sense, table, slew_ps, load_ff, ngspice_ps from this project's own run and its source. For an arc with several side states ngspice_ps is the greatest over them. The fit never takes these points, and the report prints a row for each with the written value, the ngspice value, the value on record and the error over the bound, and names the cases of cells outside the run as not run. A fresh run that differs from the value on record by more than 1e-5 relative or 0.001 ps, whichever is larger, fails the gate, so a deck change is noticed and the record is updated with it.
 
 .. list-table::
    :header-rows: 1
@@ -351,7 +353,7 @@ tests/cases/validation/fixed.toml keeps points at which a review found the writt
      - 462.5
      - 277.1
      - 277.47
-     - 289.82
+     - 290.08
    * - inv_8 A
      - rise_transition
      - 528.1
@@ -365,7 +367,7 @@ tests/cases/validation/fixed.toml keeps points at which a review found the writt
      - 32.33
      - 233.9
      - 233.95
-     - 245.05
+     - 246.07
    * - inv_8 A
      - cell_fall
      - 988.0
@@ -424,129 +426,146 @@ The figures below are from run 'evenswitch run -j 6, tt, 2026-12-20' on the buil
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 16 18 18 18
+   :widths: 24 12 16 16 16 16
 
    * - arc and output edge
      - unseen points
      - written table, times the bound
      - model, times the bound
+     - table-model, times the bound
      - library
    * - inv_8 A rise
      - 125
      - 0.73
      - 0.73
+     - 0.16
      - written
    * - inv_8 A fall
      - 125
      - 1.27
      - 1.27
+     - 0.14
      - left out
    * - nand3_2 A rise
      - 124
-     - 0.95
      - 1.04
+     - 1.04
+     - 0.16
      - left out
    * - nand3_2 A fall
      - 124
-     - 0.48
      - 0.52
+     - 0.52
+     - 0.15
      - written
    * - nand3_2 B rise
      - 123
      - 0.96
      - 0.96
+     - 0.18
      - written
    * - nand3_2 B fall
      - 123
      - 0.33
      - 0.33
+     - 0.15
      - written
    * - nand3_2 C rise
      - 123
      - 0.98
      - 0.98
+     - 0.14
      - written
    * - nand3_2 C fall
      - 123
      - 0.33
      - 0.33
+     - 0.14
      - written
 
 Both misses are transitions at slow input slews and are fixed cases. They stand in signoff/pending with their errors and are left out of the libraries. The earlier build, judged on 11 points of inv_8 and 45 of nand3_2 with the window/400 step cap, gave 0.39 to 0.98 for the same eight arc edges.
 
-The process constants from inv_1 were τ = 10.92 ps and p_inv = 2.47, with s0 = 53.13 ps (inv_1's fan-out-of-four transition was 65.6 ps). signoff's kit median error over the written tables was 9.1%, it noted the two arcs left out, and its last line was SIGNOFF PASS.
+The process constants from inv_1 were τ = 10.92 ps and p_inv = 2.47, with s0 = 53.13 ps (inv_1's fan-out-of-four transition was 65.6 ps). signoff's kit median error over the written tables was 8.9%, it noted the two arcs left out, and its last line was SIGNOFF PASS.
 
 Index insertion
 ~~~~~~~~~~~~~~~
 
-The share of the bound at which an interval is split was chosen on the study set of Trials of the probe order and residual, from runs 'evenswitch run --insertion SHARE [--shared-index] --cells inv_2,inv_12,nand3_1,nor2_2, tt, 2026-12-20' on one set of models. The added error is the written table's error over the bound less the model's, at one point and at an arc edge's worst.
+The share of the bound at which an interval is split was chosen on the study set of Trials of the probe order and residual, from runs 'evenswitch run --insertion SHARE [--shared-index] --cells inv_2,inv_12,nand3_1,nor2_2, tt, 2026-12-20' on one set of models. The table-model figure is the greatest over the four cells, and the added error is the written table's error over the bound less the model's at the worst of any arc edge.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 20 16 18 18
+   :widths: 14 14 18 18 18 18
 
    * - share
      - one index pair
      - points an axis
      - size, four cells
-     - largest added error at a point
-     - largest added error at an arc edge's worst
+     - table-model, times the bound
+     - added at an arc edge's worst
    * - 0.01
      - no
      - 37 to 93
      - 1329 KB
-     - 0.01
+     - not computed
+     - 0.00
+   * - 0.05
+     - no
+     - 17 to 45
+     - 279 KB
+     - 0.10
      - 0.00
    * - 0.1
      - no
      - 11 to 33
      - 174 KB
-     - 0.10
+     - 0.18
+     - 0.00
+   * - 0.15
+     - no
+     - 10 to 24
+     - 126 KB
+     - 0.31
      - 0.00
    * - 0.2
      - no
      - 9 to 22
      - 93 KB
-     - 0.21
+     - 0.36
      - 0.00
    * - 0.3
      - no
      - 7 to 19
      - 76 KB
-     - 0.35
+     - 0.44
      - 0.15
    * - 0.1
      - yes
      - 24 to 35
      - 259 KB
-     - 0.05
+     - 0.18
      - 0.00
    * - 0.2
      - yes
      - 16 to 22
      - 142 KB
-     - 0.18
+     - 0.33
      - 0.00
    * - 0.3
      - yes
      - 13 to 20
      - 99 KB
-     - 0.23
+     - 0.44
      - 0.00
    * - 0.5
      - yes
      - 12 to 14
      - 79 KB
-     - 0.39
+     - 0.75
      - 0.00
-   * - 0.7
-     - yes
-     - 9 to 12
-     - 62 KB
-     - 0.72
-     - 0.32
 
-The share is 0.2 with an index pair for each table, the smallest files at which the tables added at most a quarter of the bound at any point and nothing to any arc edge's worst error. One index pair for the cell needed larger files for the same added error. On inv_8 and nand3_2 the written tables then hold 9 to 16 points on the slew axis and 9 to 19 on the load axis, and the libraries take 9.5 KB and 33 KB with the two left-out arc edges, against 37 to 92 points an axis and 250 KB and 520 KB at a share of 0.01 in the earlier build.
+The share is 0.1 with an index pair for each table. It gives the smallest files at which the written tables stay within a quarter of the bound of their model everywhere, which leaves three quarters of the bound to the model. One index pair for the cell needed larger files for the same figure. The table-model figure grows to about twice the share, because insertion compares the table with the model only halfway along the intervals on grid lines.
+
+On inv_8 and nand3_2 (run 'evenswitch run -j 6, tt, 2026-12-20') the written tables hold 12 to 25 points on the slew axis and 11 to 29 on the load axis, with a table-model figure of 0.14 to 0.18. With every arc edge written the libraries take 31 KB and 66 KB, against 37 to 92 points an axis and 250 KB and 520 KB at a share of 0.01 in the earlier build. With the two arc edges left out they take 15 KB and 55 KB.
 
 Core time
 ~~~~~~~~~

@@ -21,7 +21,7 @@ pub struct TableRule {
     pub shared_index: bool,
 }
 
-pub const TABLE_RULE: TableRule = TableRule { share: 0.2, shared_index: false };
+pub const TABLE_RULE: TableRule = TableRule { share: 0.1, shared_index: false };
 
 impl Config {
     pub fn model_dir(&self) -> PathBuf {

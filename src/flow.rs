@@ -330,6 +330,27 @@ pub struct ArcTables {
     pub edge: Edge,
     pub delay: Table,
     pub transition: Table,
+    pub departure: Departure,
+}
+
+// the greatest distance of the written tables from the late model, off the table's own points too
+#[derive(Debug, Clone, PartialEq)]
+pub struct Departure {
+    pub ratio: f64,
+    pub table: String,
+    pub slew: f64,
+    pub load: f64,
+}
+
+// log steps an interval at which a written table is compared with its model
+pub const DEPARTURE_STEPS: usize = 4;
+
+fn departure(delay: (&Table, &dyn Fn(f64, f64) -> f64), transition: (&Table, &dyn Fn(f64, f64) -> f64), edge: Edge) -> Result<Departure> {
+    let bound = |value: f64| fit::bound(value);
+    let d = tables::departure(delay.0, delay.1, &bound, DEPARTURE_STEPS)?;
+    let t = tables::departure(transition.0, transition.1, &bound, DEPARTURE_STEPS)?;
+    let (worst, table) = if t.0 > d.0 { (t, format!("{}_transition", edge_name(edge))) } else { (d, format!("cell_{}", edge_name(edge))) };
+    Ok(Departure { ratio: worst.0, table, slew: worst.1, load: worst.2 })
 }
 
 // late tables of every arc and edge of a cell: the pointwise greatest over side states
@@ -380,11 +401,12 @@ pub fn cell_tables(m: &CellModel, rule: TableRule) -> Result<Vec<ArcTables>> {
         let mut shared = tables::tabulate_shared(&all, &slews, &loads, &tolerance, MAX_INDEX_POINTS)
             .with_context(|| format!("tabulating {} on one index pair", m.cell))?
             .into_iter();
-        for (pin, sense, edge, _) in &evals {
+        for ((pin, sense, edge, _), (late_delay, late_transition)) in evals.iter().zip(&late_models) {
             let (Some(delay), Some(transition)) = (shared.next(), shared.next()) else {
                 bail!("{}: shared tabulation returned too few tables", m.cell);
             };
-            out.push(ArcTables { pin: pin.clone(), sense: *sense, edge: *edge, delay, transition });
+            let departure = departure((&delay, late_delay), (&transition, late_transition), *edge)?;
+            out.push(ArcTables { pin: pin.clone(), sense: *sense, edge: *edge, delay, transition, departure });
         }
         return Ok(out);
     }
@@ -394,7 +416,8 @@ pub fn cell_tables(m: &CellModel, rule: TableRule) -> Result<Vec<ArcTables>> {
             .with_context(|| format!("tabulating {label} cell_{}", edge_name(*edge)))?;
         let transition = tables::tabulate(late_transition, &slews, &loads, &tolerance, MAX_INDEX_POINTS)
             .with_context(|| format!("tabulating {label} {}_transition", edge_name(*edge)))?;
-        out.push(ArcTables { pin: pin.clone(), sense: *sense, edge: *edge, delay, transition });
+        let departure = departure((&delay, late_delay), (&transition, late_transition), *edge)?;
+        out.push(ArcTables { pin: pin.clone(), sense: *sense, edge: *edge, delay, transition, departure });
     }
     Ok(out)
 }

@@ -62,8 +62,13 @@ pub fn write_library(corner: &Corner, cells: &[LibertyCell]) -> Result<String> {
         }
     }
 
+    // one library per cell must have a name of its own, or OpenSTA drops the second it reads
+    let name = match cells {
+        [one] => format!("evenswitch_{}_{}", corner.name, one.name.strip_prefix(crate::kit::CELL_PREFIX).unwrap_or(&one.name)),
+        _ => format!("evenswitch_{}", corner.name),
+    };
     let mut text = String::new();
-    write_header(&mut text, corner)?;
+    write_header(&mut text, corner, &name)?;
 
     // one template per table size, in size order
     let sizes: BTreeSet<(usize, usize)> = cells
@@ -219,7 +224,7 @@ fn positive(value: f64, what: &str) -> Result<()> {
     Ok(())
 }
 
-fn write_header(text: &mut String, corner: &Corner) -> Result<()> {
+fn write_header(text: &mut String, corner: &Corner, name: &str) -> Result<()> {
     let named = |value: &str, what: &str| plain(value, &format!("corner {}: {what}", corner.name));
     named(&corner.name, "name")?;
     for (value, what) in [
@@ -262,7 +267,7 @@ fn write_header(text: &mut String, corner: &Corner) -> Result<()> {
         bail!("corner {}: no voltage_map entries", corner.name);
     }
 
-    writeln!(text, "library (\"evenswitch_{}\") {{", corner.name)?;
+    writeln!(text, "library (\"{name}\") {{")?;
     writeln!(text, "{INDENT}technology (\"cmos\");")?;
     writeln!(text, "{INDENT}delay_model : \"table_lookup\";")?;
 
@@ -569,6 +574,10 @@ mod tests {
     fn header_follows_corner() {
         let text = write_library(&corner(), &cells()).unwrap();
         assert!(text.starts_with("library (\"evenswitch_tt\") {\n"));
+        let mut one = cells();
+        one.truncate(1);
+        one[0].name = format!("{}inv_8", crate::kit::CELL_PREFIX);
+        assert!(write_library(&corner(), &one).unwrap().starts_with("library (\"evenswitch_tt_inv_8\") {\n"));
         assert!(text.ends_with("}\n"));
         for line in [
             "technology (\"cmos\");",

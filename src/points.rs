@@ -130,6 +130,9 @@ pub fn parse_fixed(text: &str) -> Result<Vec<FixedCase>> {
         if !case.ngspice_ps.is_finite() {
             bail!("case {}: ngspice_ps is not a number", k + 1);
         }
+        if case.cell.starts_with(crate::kit::CELL_PREFIX) || case.cell.is_empty() {
+            bail!("case {}: cell '{}' must be named without the {} prefix", k + 1, case.cell, crate::kit::CELL_PREFIX);
+        }
     }
     Ok(file.case)
 }
@@ -335,6 +338,7 @@ source = "review lattice"
         assert!(parse_fixed(&CASE.replace("ngspice_ps = 233.9527\n", "")).is_err());
         assert!(parse_fixed(&CASE.replace("ngspice_ps = 233.9527", "ngspice_ps = nan")).is_err());
         assert!(parse_fixed(&CASE.replace("[[case]]", "[[cases]]")).is_err());
+        assert!(parse_fixed(&CASE.replace("cell = \"nand3_2\"", "cell = \"sky130_fd_sc_hd__nand3_2\"")).is_err());
         assert!(read_fixed(Path::new("tests/cases/validation/no_such_file.toml")).is_err());
         assert!(read_fixed(Path::new(FIXED_CASES)).unwrap().len() >= 5);
     }

@@ -309,6 +309,45 @@ pub fn tabulate_shared(
     Ok(tables)
 }
 
+// greatest distance of a table from its model over `steps` log steps of every interval on both
+// axes, as a multiple of the bound at the model's value, with the point where it occurs
+pub fn departure(
+    table: &Table,
+    model: &dyn Fn(f64, f64) -> f64,
+    bound: &dyn Fn(f64) -> f64,
+    steps: usize,
+) -> Result<(f64, f64, f64)> {
+    table.check()?;
+    if steps == 0 {
+        bail!("departure needs at least one step an interval");
+    }
+    let fine = |axis: &[f64]| -> Vec<f64> {
+        let mut out = Vec::new();
+        for pair in axis.windows(2) {
+            for k in 0..steps {
+                out.push(pair[0] * (pair[1] / pair[0]).powf(k as f64 / steps as f64));
+            }
+        }
+        out.push(axis[axis.len() - 1]);
+        out
+    };
+    let mut worst = (0.0, table.index_1[0], table.index_2[0]);
+    for &slew in &fine(&table.index_1) {
+        for &load in &fine(&table.index_2) {
+            let exact = model(slew, load);
+            let allowed = bound(exact);
+            if !(exact.is_finite() && allowed.is_finite() && allowed > 0.0) {
+                bail!("model gives {exact:e} with bound {allowed:e} at slew {slew:e} s, load {load:e} F");
+            }
+            let ratio = (interpolate(table, slew, load) - exact).abs() / allowed;
+            if ratio > worst.0 {
+                worst = (ratio, slew, load);
+            }
+        }
+    }
+    Ok(worst)
+}
+
 fn select(values: &[f64], pick: fn(f64, f64) -> f64, what: &str) -> Result<f64> {
     let first = *values.first().ok_or_else(|| anyhow!("{what} of an empty list"))?;
     if let Some(position) = values.iter().position(|v| v.is_nan()) {
@@ -723,4 +762,40 @@ mod tests {
         let models: Vec<Box<dyn Fn(f64, f64) -> f64>> = vec![Box::new(|_, _| 1.0), Box::new(|_, _| f64::NAN)];
         assert!(pointwise_greatest(&models).unwrap()(1.0, 1.0).is_nan());
     }
+
+    #[test]
+    fn departure_by_hand() {
+        let table = corners_differ();
+        let exact = |s: f64, c: f64| bilinear(&table, s, c);
+        let two = |_: f64| 2.0;
+        assert_eq!(departure(&table, &exact, &two, 4).unwrap().0, 0.0);
+
+        // 3 above everywhere against a bound of 2
+        let above = |s: f64, c: f64| bilinear(&table, s, c) + 3.0;
+        assert!((departure(&table, &above, &two, 4).unwrap().0 - 1.5).abs() < 1e-12);
+
+        // s^2 on [1, 4] by [1, 2]: at the log midpoint 2, 6 interpolated against 4, so 2 over a bound of 2
+        let square = Table { index_1: vec![1.0, 4.0], index_2: vec![1.0, 2.0], values: vec![vec![1.0, 1.0], vec![16.0, 16.0]] };
+        let (ratio, slew, load) = departure(&square, &|s: f64, _: f64| s * s, &two, 2).unwrap();
+        assert!((ratio - 1.0).abs() < 1e-12, "{ratio}");
+        let (ratio, _, _) = departure(&square, &|s: f64, _: f64| s * s, &|_| 0.5, 2).unwrap();
+        assert!((ratio - 4.0).abs() < 1e-12, "{ratio}");
+        assert!((slew - 2.0).abs() < 1e-12 && load == 1.0);
+    }
+
+    #[test]
+    fn departure_reaches_the_last_interval_off_both_axes() {
+        // a bump inside the last cell only: corners 1 2 3 5 6 11 9 20 all differ
+        let table = corners_differ();
+        let bump = |s: f64, c: f64| {
+            let inside = s > 2.0 && s < 4.0 && c > 20.0 && c < 50.0;
+            bilinear(&table, s, c) + if inside { 0.5 } else { 0.0 }
+        };
+        let (ratio, slew, load) = departure(&table, &bump, &|_| 1.0, 4).unwrap();
+        assert_eq!(ratio, 0.5);
+        assert!(slew > 2.0 && slew < 4.0 && load > 20.0 && load < 50.0);
+        assert!(departure(&table, &|_, _| f64::NAN, &|_| 1.0, 4).is_err());
+        assert!(departure(&table, &bump, &|_| 1.0, 0).is_err());
+    }
+
 }

@@ -12,8 +12,8 @@ use anyhow::{Context, Result, anyhow, bail};
 use std::collections::BTreeSet;
 use std::fmt::Write as _;
 
-// a fixed case must give the value on record to this share, so a changed deck is noticed
-pub const FIXED_AGREEMENT: f64 = 1e-6;
+// a fixed case must give the value on record to this share or 0.001 ps, so a changed deck is noticed
+pub const FIXED_AGREEMENT: f64 = 1e-5;
 
 #[derive(Debug, Clone)]
 pub struct Worst {
@@ -53,6 +53,7 @@ pub struct ArcEdge {
     pub model: Worst,
     pub delay_table: Table,
     pub transition_table: Table,
+    pub departure: flow::Departure,
 }
 
 impl ArcEdge {
@@ -87,7 +88,7 @@ pub struct FixedRow {
 impl FixedRow {
     pub fn agrees(&self) -> bool {
         let stored = self.case.ngspice_ps * 1e-12;
-        (self.measured - stored).abs() <= FIXED_AGREEMENT * stored.abs().max(1e-12)
+        (self.measured - stored).abs() <= (FIXED_AGREEMENT * stored.abs()).max(1e-15)
     }
 }
 
@@ -108,6 +109,7 @@ pub struct Report {
     pub edges: Vec<ArcEdge>,
     pub fixed: Vec<FixedRow>,
     pub rows: Vec<PointRow>,
+    pub fixed_elsewhere: Vec<String>,
 }
 
 // the worst of several errors; ties keep the first
@@ -308,6 +310,7 @@ pub fn run(cfg: &Config) -> Result<Report> {
                     model: worst_of(model)?,
                     delay_table: found.delay.clone(),
                     transition_table: found.transition.clone(),
+                    departure: found.departure.clone(),
                 });
                 for case in fixed_cases.iter().filter(|c| c.cell == m.cell && c.pin == plan.pin && c.sense == plan.sense && c.edge() == edge) {
                     let at = late
@@ -327,31 +330,43 @@ pub fn run(cfg: &Config) -> Result<Report> {
         ctx.runner.cached.lock().unwrap(),
         ctx.runner.core_seconds.lock().unwrap()
     );
-    let report = Report { edges, fixed, rows };
+    let built: Vec<&str> = models.iter().map(|m| m.cell.as_str()).collect();
+    let fixed_elsewhere = fixed_cases
+        .iter()
+        .filter(|c| !built.contains(&c.cell.as_str()))
+        .map(|c| format!("{} {}", arc_label(&c.cell, &c.pin, c.sense), c.table))
+        .collect();
+    let report = Report { edges, fixed, rows, fixed_elsewhere };
     write_report(cfg, &report)?;
     Ok(report)
 }
 
 pub fn report_text(report: &Report) -> Result<String> {
     let mut text = String::new();
-    writeln!(text, "arc and edge                              points  written/bound  model/bound  worst written point")?;
+    writeln!(text, "arc and edge                              points  written/bound  model/bound  table-model/bound  worst written point")?;
     for r in &report.edges {
         writeln!(
             text,
-            "{:<42} {:>6}  {:>13.2}  {:>11.2}  {}",
+            "{:<42} {:>6}  {:>13.2}  {:>11.2}  {:>17.2}  {}",
             format!("{}/{}", arc_label(&r.cell, &r.pin, r.sense), edge_name(r.edge)),
             r.points,
             r.written.ratio,
             r.model.ratio,
+            r.departure.ratio,
             r.written.describe()
         )?;
     }
+    writeln!(
+        text,
+        "table-model: the written tables' greatest distance from the late model over {} log steps of every interval",
+        flow::DEPARTURE_STEPS
+    )?;
     writeln!(text)?;
     writeln!(text, "fixed case                                table             slew ps    load fF   written ps   ngspice ps   on record ps  written/bound")?;
     for f in &report.fixed {
         writeln!(
             text,
-            "{:<42} {:<16} {:>8.1} {:>10.2} {:>12.2} {:>12.2} {:>14.2} {:>14.2}{}",
+            "{:<42} {:<16} {:>8.1} {:>10.2} {:>12.4} {:>12.4} {:>14.4} {:>14.2}{}",
             arc_label(&f.case.cell, &f.case.pin, f.case.sense),
             f.case.table,
             f.case.slew_ps,
@@ -362,6 +377,9 @@ pub fn report_text(report: &Report) -> Result<String> {
             f.ratio,
             if f.agrees() { "" } else { "  differs from the value on record" }
         )?;
+    }
+    if !report.fixed_elsewhere.is_empty() {
+        writeln!(text, "fixed cases of cells outside this run, not run: {}", report.fixed_elsewhere.join(", "))?;
     }
     Ok(text)
 }
@@ -393,7 +411,7 @@ pub fn write_report(cfg: &Config, report: &Report) -> Result<()> {
     for r in &report.rows {
         writeln!(
             csv,
-            "{},{},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4}",
+            "{},{},{:.7e},{:.7e},{:.7e},{:.7e},{:.4},{:.4}",
             r.arc,
             r.table,
             r.slew * 1e12,
@@ -543,11 +561,12 @@ mod tests {
             model: worst(0.5),
             delay_table: flat(),
             transition_table: flat(),
+            departure: flow::Departure { ratio: 0.1, table: "cell_fall".into(), slew: 1e-10, load: 1e-14 },
         }
     }
 
     fn report(ratio: f64) -> Report {
-        Report { edges: vec![result(ratio)], fixed: Vec::new(), rows: Vec::new() }
+        Report { edges: vec![result(ratio)], fixed: Vec::new(), rows: Vec::new(), fixed_elsewhere: Vec::new() }
     }
 
     const ROW: &str = "arc:tt/nand3_2/A/negative_unate/fall  misses by a measured margin\nlate:liberty:sky130_fd_sc_hd__nand3_2/tt/present  every arc is listed\n";
@@ -565,7 +584,7 @@ mod tests {
         hidden.model = worst(1.04);
         assert!(!hidden.passes());
         let cfg = config("gate_model_miss");
-        let report = Report { edges: vec![hidden], fixed: Vec::new(), rows: Vec::new() };
+        let report = Report { edges: vec![hidden], fixed: Vec::new(), rows: Vec::new(), fixed_elsewhere: Vec::new() };
         let e = gate(&cfg, &report, &Pending::default()).unwrap_err().to_string();
         assert!(e.contains("misses and is not in signoff/pending"), "{e}");
         let mut shown = result(1.04);
@@ -675,7 +694,8 @@ mod tests {
     // corners 10, 20, 30, 60 ps on [10, 100] ps by [1, 10] fF
     fn arc_tables() -> ArcTables {
         let table = Table { index_1: vec![1e-11, 1e-10], index_2: vec![1e-15, 1e-14], values: vec![vec![1e-11, 2e-11], vec![3e-11, 6e-11]] };
-        ArcTables { pin: "A".into(), sense: Sense::Negative, edge: Edge::Rise, delay: table.clone(), transition: table }
+        let departure = flow::Departure { ratio: 0.0, table: "cell_rise".into(), slew: 1e-11, load: 1e-15 };
+        ArcTables { pin: "A".into(), sense: Sense::Negative, edge: Edge::Rise, delay: table.clone(), transition: table, departure }
     }
 
     #[test]
@@ -712,20 +732,23 @@ mod tests {
         assert!((row.written - 25e-12).abs() < 1e-20);
         assert!((row.ratio - 2.0).abs() < 1e-9, "{}", row.ratio);
         assert!(row.agrees());
-        let report = Report { edges: vec![result(0.5)], fixed: vec![row.clone()], rows: Vec::new() };
+        let report = Report { edges: vec![result(0.5)], fixed: vec![row.clone()], rows: Vec::new(), fixed_elsewhere: vec!["inv_8/A/negative_unate cell_fall".into()] };
         let text = report_text(&report).unwrap();
         let line = text.lines().find(|l| l.starts_with("nand3_2/A/negative_unate") && l.contains("rise_transition")).unwrap();
         for figure in ["55.0", "3.25", "25.00", "21.00", "2.00"] {
             assert!(line.contains(figure), "{line}");
         }
+        assert!(text.contains("outside this run, not run: inv_8/A/negative_unate cell_fall"), "{text}");
 
         let mut moved = row;
-        moved.measured = 21.1e-12;
+        moved.measured = 21.0009e-12;
+        assert!(moved.agrees());
+        moved.measured = 21.0011e-12;
         assert!(!moved.agrees());
         let cfg = config("gate_fixed");
-        let report = Report { edges: Vec::new(), fixed: vec![moved], rows: Vec::new() };
+        let report = Report { edges: Vec::new(), fixed: vec![moved], rows: Vec::new(), fixed_elsewhere: Vec::new() };
         let e = gate(&cfg, &report, &Pending::default()).unwrap_err().to_string();
-        assert!(e.contains("ngspice gave 21.100000 ps"), "{e}");
+        assert!(e.contains("ngspice gave 21.001100 ps"), "{e}");
     }
 
     #[test]

@@ -84,6 +84,22 @@ fn write_sample(dir: &Path, corner: &Corner) -> PathBuf {
 }
 
 #[test]
+fn sta_reads_two_one_cell_libraries_without_warnings() {
+    let dir = work_dir("sta_two_libraries");
+    let corner = sample_corner();
+    let mut paths = Vec::new();
+    for cell in sample_cells() {
+        let path = dir.join(format!("{}.lib", cell.name));
+        std::fs::write(&path, write_library(&corner, &[cell]).unwrap()).unwrap();
+        paths.push(path);
+    }
+    assert_eq!(paths.len(), 2);
+    let script: String = paths.iter().map(|p| format!("read_liberty {{{}}}\n", p.display())).collect();
+    let printed = sta(&dir, &script);
+    assert!(printed.trim().is_empty(), "sta printed:\n{printed}");
+}
+
+#[test]
 fn sta_reads_sample_without_warnings() {
     let library = write_sample(&work_dir("sta_clean"), &sample_corner());
     let printed = sta_read_problems(&library);

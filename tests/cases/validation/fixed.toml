@@ -1,5 +1,6 @@
 # survivors of a review's draw and lattice on the late libraries of inv_8 and nand3_2;
-# ngspice_ps is this project's own run of the point with templates/arc.sp
+# ngspice_ps is this project's own run of the point with templates/arc.sp, the greatest over
+# the arc's side states, and must come back to 1e-5 relative or 0.001 ps
 [[case]]
 cell = "inv_8"
 pin = "A"
