@@ -305,6 +305,13 @@ source = "review lattice"
         // a model file keeps picoseconds and femtofarads, so the round trip must still match
         let round = (SLEWS[2] * 1e12 * 1e-12, LOADS[0] * 1e15 * 1e-15);
         assert!(check_unseen("inv_8/A", &[round], &[(SLEWS[2], LOADS[0])]).is_err());
+        // one in a million in log is the same point, two in a million is not, on either axis
+        for (a, b) in [((1.0 + 5e-7, 1.0), (1.0, 1.0)), ((1.0, 1.0 + 5e-7), (1.0, 1.0))] {
+            assert!(same(a, b) && same(b, a));
+        }
+        for (a, b) in [((1.0 + 2e-6, 1.0), (1.0, 1.0)), ((1.0, 1.0 + 2e-6), (1.0, 1.0))] {
+            assert!(!same(a, b) && !same(b, a));
+        }
     }
 
     #[test]

@@ -795,6 +795,18 @@ mod tests {
         assert_eq!(ratio, 0.5);
         assert!(slew > 2.0 && slew < 4.0 && load > 20.0 && load < 50.0);
         assert!(departure(&table, &|_, _| f64::NAN, &|_| 1.0, 4).is_err());
+
+        // two bumps of unequal size, in both orders: the larger is found
+        for (first, last) in [(0.3, 0.7), (0.7, 0.3)] {
+            let two = |s: f64, c: f64| {
+                let lower = s > 1.0 && s < 2.0 && c > 10.0 && c < 20.0;
+                let upper = s > 2.0 && s < 4.0 && c > 20.0 && c < 50.0;
+                bilinear(&table, s, c) + if lower { first } else if upper { last } else { 0.0 }
+            };
+            let (ratio, slew, _) = departure(&table, &two, &|_| 1.0, 4).unwrap();
+            assert!((ratio - 0.7_f64).abs() < 1e-12);
+            assert_eq!(slew > 2.0, last > first);
+        }
         assert!(departure(&table, &bump, &|_| 1.0, 0).is_err());
     }
 

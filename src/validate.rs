@@ -138,8 +138,8 @@ fn transition_name(edge: Edge) -> String {
     format!("{}_transition", edge_name(edge))
 }
 
-// one side state's model against its own runs
-pub fn judge_model(eval: &EdgeEval, points: &[Point], edge: Edge) -> Result<Worst> {
+// one side state's model against its own runs, the delay then the transition of each point
+pub fn model_errors(eval: &EdgeEval, points: &[Point], edge: Edge) -> Vec<Worst> {
     let mut all = Vec::new();
     for p in points {
         let delay = (delay_name(edge), eval.delay(p.slew, p.load), p.delay(edge));
@@ -148,7 +148,7 @@ pub fn judge_model(eval: &EdgeEval, points: &[Point], edge: Edge) -> Result<Wors
             all.push(Worst { ratio: fit::error_ratio(value, measured), table, slew: p.slew, load: p.load, value, measured });
         }
     }
-    worst_of(all)
+    all
 }
 
 // the greatest over side states of one point's runs, as a late table must cover
@@ -167,8 +167,9 @@ pub fn late_point(states: &[Point]) -> Result<Point> {
     Ok(late)
 }
 
-// the written tables, read by bilinear interpolation as OpenSTA reads them, against the late runs
-pub fn judge_written(tables: &ArcTables, late: &[Point]) -> Result<Worst> {
+// the written tables, read by bilinear interpolation as OpenSTA reads them, against the late runs,
+// in the order of model_errors
+pub fn written_errors(tables: &ArcTables, late: &[Point]) -> Result<Vec<Worst>> {
     let mut all = Vec::new();
     for p in late {
         let delay = (delay_name(tables.edge), tables.delay.lookup(p.slew, p.load)?, p.delay(tables.edge));
@@ -177,8 +178,9 @@ pub fn judge_written(tables: &ArcTables, late: &[Point]) -> Result<Worst> {
             all.push(Worst { ratio: fit::error_ratio(value, measured), table, slew: p.slew, load: p.load, value, measured });
         }
     }
-    worst_of(all)
+    Ok(all)
 }
+
 
 pub fn fixed_row(case: &FixedCase, tables: &ArcTables, late: &Point) -> Result<FixedRow> {
     let edge = case.edge();
@@ -269,37 +271,25 @@ pub fn run(cfg: &Config) -> Result<Report> {
                     .iter()
                     .find(|t| t.pin == plan.pin && t.sense == plan.sense && t.edge == edge)
                     .ok_or_else(|| anyhow!("{}: no late table for {}", m.cell, arc_label(&m.cell, &plan.pin, plan.sense)))?;
-                let mut model = Vec::new();
+                let label = format!("{}/{}", arc_label(&m.cell, &plan.pin, plan.sense), edge_name(edge));
+                let mut model: Vec<Vec<Worst>> = Vec::new();
                 for (&k, pts) in plan.states.iter().zip(&by_state) {
-                    model.push(judge_model(&m.edge(&m.arcs[k], edge)?, pts, edge)?);
+                    model.push(model_errors(&m.edge(&m.arcs[k], edge)?, pts, edge));
                 }
-                let written = judge_written(found, &late).with_context(|| format!("judging {}", arc_label(&m.cell, &plan.pin, plan.sense)))?;
-                for (i, p) in late.iter().enumerate() {
-                    for delay in [true, false] {
-                        let (table, measured, written) = if delay {
-                            (delay_name(edge), p.delay(edge), found.delay.lookup(p.slew, p.load)?)
-                        } else {
-                            (transition_name(edge), p.transition(edge), found.transition.lookup(p.slew, p.load)?)
-                        };
-                        let mut model_ratio: f64 = 0.0;
-                        for (&k, pts) in plan.states.iter().zip(&by_state) {
-                            let eval = m.edge(&m.arcs[k], edge)?;
-                            let q = pts[i];
-                            let (value, own) = if delay { (eval.delay(q.slew, q.load), q.delay(edge)) } else { (eval.transition(q.slew, q.load), q.transition(edge)) };
-                            model_ratio = model_ratio.max(fit::error_ratio(value, own));
-                        }
-                        rows.push(PointRow {
-                            arc: format!("{}/{}", arc_label(&m.cell, &plan.pin, plan.sense), edge_name(edge)),
-                            table,
-                            slew: p.slew,
-                            load: p.load,
-                            measured,
-                            written,
-                            written_ratio: fit::error_ratio(written, measured),
-                            model_ratio,
-                        });
-                    }
+                let written_all = written_errors(found, &late).with_context(|| format!("judging {label}"))?;
+                for (row, w) in written_all.iter().enumerate() {
+                    rows.push(PointRow {
+                        arc: label.clone(),
+                        table: w.table.clone(),
+                        slew: w.slew,
+                        load: w.load,
+                        measured: w.measured,
+                        written: w.value,
+                        written_ratio: w.ratio,
+                        model_ratio: model.iter().map(|state| state[row].ratio).fold(0.0, f64::max),
+                    });
                 }
+                let written = worst_of(written_all)?;
                 edges.push(ArcEdge {
                     cell: m.cell.clone(),
                     pin: plan.pin.clone(),
@@ -307,7 +297,7 @@ pub fn run(cfg: &Config) -> Result<Report> {
                     edge,
                     points: plan.points.len(),
                     written,
-                    model: worst_of(model)?,
+                    model: worst_of(model.into_iter().flatten().collect())?,
                     delay_table: found.delay.clone(),
                     transition_table: found.transition.clone(),
                     departure: found.departure.clone(),
@@ -706,14 +696,14 @@ mod tests {
         let mut p = point(5.5e-11, 3.25e-15, 22e-12);
         p.rise_transition = 25e-12;
         // bound 2 ps at 22 ps, so 3 ps off is 1.5 times the bound
-        let worst = judge_written(&tables, &[p]).unwrap();
+        let worst = worst_of(written_errors(&tables, &[p]).unwrap()).unwrap();
         assert!((worst.ratio - 1.5).abs() < 1e-9, "{}", worst.ratio);
         assert_eq!(worst.table, "cell_rise");
         let mut q = p;
         q.cell_rise = 25e-12;
         q.rise_transition = 29e-12;
         for order in [[p, q], [q, p]] {
-            let worst = judge_written(&tables, &order).unwrap();
+            let worst = worst_of(written_errors(&tables, &order).unwrap()).unwrap();
             assert!((worst.ratio - 2.0).abs() < 1e-9, "{}", worst.ratio);
             assert_eq!(worst.table, "rise_transition");
         }
@@ -740,6 +730,16 @@ mod tests {
         }
         assert!(text.contains("outside this run, not run: inv_8/A/negative_unate cell_fall"), "{text}");
 
+        // the relative limit above 100 ps
+        let mut large = row.clone();
+        large.case.ngspice_ps = 357.6055;
+        large.measured = 357.6055e-12 * (1.0 + 0.9e-5);
+        assert!(large.agrees());
+        large.measured = 357.6055e-12 * (1.0 + 1.1e-5);
+        assert!(!large.agrees());
+        large.measured = 357.6055e-12 * (1.0 - 1.1e-5);
+        assert!(!large.agrees());
+
         let mut moved = row;
         moved.measured = 21.0009e-12;
         assert!(moved.agrees());
@@ -757,8 +757,9 @@ mod tests {
         let mut written = judged.clone();
         written.values[1][1] *= 1.0 + 4e-7;
         assert_eq!(differs(&written, &judged), None);
-        written.values[1][1] *= 1.0 + 1e-5;
+        written.values[1][1] = judged.values[1][1] * (1.0 + 1.2e-6);
         assert_eq!(differs(&written, &judged), Some("values row 1".into()));
+        assert_eq!(differs(&judged, &written), Some("values row 1".into()));
         let mut longer = judged.clone();
         longer.index_2.push(1e-13);
         assert!(differs(&longer, &judged).unwrap().contains("index_2"));
