@@ -137,6 +137,16 @@ pub fn parse_fixed(text: &str) -> Result<Vec<FixedCase>> {
     Ok(file.case)
 }
 
+// every case of the cell must name one of its arcs
+pub fn check_cases(cases: &[FixedCase], cell: &str, arcs: &[(String, Sense)]) -> Result<()> {
+    for case in cases.iter().filter(|c| c.cell == cell) {
+        if !arcs.iter().any(|(pin, sense)| *pin == case.pin && *sense == case.sense) {
+            bail!("{FIXED_CASES}: a case of {cell} names {} {:?}, which the cell has no arc for", case.pin, case.sense);
+        }
+    }
+    Ok(())
+}
+
 pub fn fixed_points(cases: &[FixedCase], cell: &str, pin: &str, sense: Sense) -> Vec<(f64, f64)> {
     cases.iter().filter(|c| c.cell == cell && c.pin == pin && c.sense == sense).map(FixedCase::point).collect()
 }
@@ -336,6 +346,17 @@ source = "review lattice"
         assert!(!cases[0].is_delay());
         assert_eq!(fixed_points(&cases, "nand3_2", "A", Sense::Negative).len(), 1);
         assert!(fixed_points(&cases, "nand3_2", "B", Sense::Negative).is_empty());
+    }
+
+    #[test]
+    fn a_case_must_name_an_arc_of_its_cell() {
+        let cases = parse_fixed(CASE).unwrap();
+        let arcs = vec![("A".to_string(), Sense::Negative), ("B".to_string(), Sense::Negative)];
+        check_cases(&cases, "nand3_2", &arcs).unwrap();
+        check_cases(&cases, "inv_8", &[]).unwrap();
+        let e = check_cases(&cases, "nand3_2", &arcs[1..]).unwrap_err().to_string();
+        assert!(e.contains("names A Negative"), "{e}");
+        assert!(check_cases(&cases, "nand3_2", &[("A".to_string(), Sense::Positive)]).is_err());
     }
 
     #[test]

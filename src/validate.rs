@@ -209,11 +209,8 @@ pub fn run(cfg: &Config) -> Result<Report> {
         let slews: Vec<f64> = m.slews_ps.iter().map(|s| s * 1e-12).collect();
         let loads: Vec<f64> = m.loads_ff.iter().map(|c| c * 1e-15).collect();
         let tables = flow::cell_tables(m, cfg.tables)?;
-        for case in fixed_cases.iter().filter(|c| c.cell == m.cell) {
-            if !m.arcs.iter().any(|a| a.pin == case.pin && a.sense == case.sense) {
-                bail!("{}: fixed case names {} {:?}, which the cell has no arc for", points::FIXED_CASES, case.pin, case.sense);
-            }
-        }
+        let arcs: Vec<(String, Sense)> = m.arcs.iter().map(|a| (a.pin.clone(), a.sense)).collect();
+        points::check_cases(&fixed_cases, &m.cell, &arcs)?;
 
         // every side state of an arc is run at the arc's points
         let mut plans: Vec<Plan> = Vec::new();
@@ -628,23 +625,25 @@ mod tests {
         assert!(e.contains("written in") && e.contains("and listed in signoff/pending"), "{e}");
     }
 
-    #[test]
-    fn pending_gate_written_and_passing_passes() {
-        let cfg = config("gate_written_passing");
-        let cell = write_sample_library(&cfg);
+    // a passing report that judged the sample library's own tables
+    fn judged_sample(cfg: &Config) -> Report {
+        let cell = write_sample_library(cfg);
         let mut passing = report(0.99);
         passing.edges[0].delay_table = cell.timing[0].cell_fall.clone().unwrap();
         passing.edges[0].transition_table = cell.timing[0].fall_transition.clone().unwrap();
-        gate(&cfg, &passing, &Pending::default()).unwrap();
+        passing
+    }
+
+    #[test]
+    fn pending_gate_written_and_passing_passes() {
+        let cfg = config("gate_written_passing");
+        gate(&cfg, &judged_sample(&cfg), &Pending::default()).unwrap();
     }
 
     #[test]
     fn pending_gate_written_table_not_judged_fails() {
         let cfg = config("gate_written_other");
-        let cell = write_sample_library(&cfg);
-        let mut passing = report(0.99);
-        passing.edges[0].delay_table = cell.timing[0].cell_fall.clone().unwrap();
-        passing.edges[0].transition_table = cell.timing[0].fall_transition.clone().unwrap();
+        let mut passing = judged_sample(&cfg);
         passing.edges[0].transition_table.values[0][0] *= 1.001;
         let e = gate(&cfg, &passing, &Pending::default()).unwrap_err().to_string();
         assert!(e.contains("fall_transition from A is not the table validation judged (values row 0)"), "{e}");
