@@ -161,13 +161,13 @@ A fresh reviewer was given the specification and the changed plan (batch decks, 
    * - DR-18
      - A 13 by 13 lattice of the grid and its log midpoints on inv_8 and nand3_2 holds every grid point, while nand3_2 is validated at every grid point off training and inv_8 on its slowest row and lightest column. The form and stop rule would be chosen on the points that judge them, and the cache would serve the study's runs as validation runs.
      - high
-     - Not built yet. The study set is the same lattice on inv_2, nand3_1 and nor2_2, and the validation stage fails when one of its points is also a point of the fit or of the study.
-     - not built yet; row review:dr-18 in signoff/pending
+     - The study set is the same lattice on inv_2, nand3_1 and nor2_2 (`evenswitch study`), which alone chose the base form, probe order and stop rule. The validation stage fails when one of its points is also a point of the fit or of the study, and it refuses a study cell outright, since the study holds its whole lattice.
+     - unit tests study::tests::a_validation_point_of_the_study_fails and a_validation_point_that_a_probe_took_fails; the study table in the reference manual (Study)
    * - DR-19
      - The slowest row and the lightest column hold 13 grid points, of which four or five are training points, where the exact residual has zero error by construction. Counted as validation points they would be forced zeros, 31% to 38% of the histogram.
      - medium
-     - None needed. Validation takes only the row and column points that are not training points, and adds three off-grid points per arc and side state.
-     - unit test points::tests::validation_takes_every_lattice_point_off_the_fit
+     - None needed. Validation takes only the lattice points that no fit took, training and probes alike, and adds three off-grid points per arc and side state. The study's curve likewise judges each count only at the lattice points that its fit did not take.
+     - unit tests points::tests::validation_takes_every_lattice_point_off_the_fit and study::tests::a_validation_point_that_a_probe_took_fails
    * - DR-20
      - The zero-skew MIS delay was to be fitted with the single-input form from the sweep's three slews by three loads, a form that missed by 1.4 to 7 times the bound at 7 to 11 points. The replay slew of 282 ps lies in the twelvefold gap between sweep slews of 122 ps and 1.5 ns.
      - high
@@ -251,3 +251,58 @@ A fresh reviewer was given the specification, the plan and the changed code (who
      - A library of one cell is named evenswitch_CORNER_CELL.
      - tests liberty::tests::header_follows_corner and sta_reads_two_one_cell_libraries_without_warnings
 
+
+Review of the study set, the alpha-power base and the stop rule
+----------------------------------------------------------------
+
+A fresh reviewer was given the specification, the plan and the changed code (the alpha-power base, rounds of probes with a stop rule, the light-column order, the study set of inv_2, nand3_1 and nor2_2 and the reports) and worked cases through it in a copy, with 13 by 13 lattices of inv_4, inv_12, nand3_4 and nor2_1 at tt and of the study cells at ss_100C_1v60. The rule under review was least 16, rounds of 2, margin 0.5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DR-30
+     - A round checks the next probes of the fill order, not the table. On nor2_2 B the fall_transition at 10 ps and 13.5 fF is predicted 6.64 to 6.77 times off from 13 to 16 transients while that round's probes on the slowest row were predicted within 0.22. The rule under review passed there only because its first possible stop held a farthest-point probe. On inv_4, inv_12, nand3_4 and nor2_1 it left inv_12 A fall at 1.56 (21 transients), nor2_1 B fall at 1.10 and rise at 1.02 and nand3_4 C fall at 1.02.
+     - high
+     - The four cells joined the study set, which now holds seven cells and 26 arc edges. Leave-one-out over the probes and both tests together were simulated beside the predicted test, 216 rules in all, on traces of every count, and the rule was chosen again (predicted, least 22, rounds of 3, margin 0.7, median 22 and worst 0.98 on the study).
+     - the stop-rule and per-arc-state tables of doc/study_tt.txt; unit tests stop::tests::leave_one_out_by_hand and the_margin_is_a_limit
+   * - DR-31
+     - The choice took the cheapest of 45 rules that cleared 1.0 on six arc states, so it sat at a cliff. Without nor2_2 the same procedure picked least 13, rounds of 2, margin 0.35, which gives 6.76 on nor2_2, and the grid neighbours of the chosen rule failed at 1.23 to 6.77. The study held no AOI, OAI or mux cell.
+     - high
+     - Each study cell is now judged by the rule chosen on the other six, and the report prints that table. Every held-out cell stayed within the bound (worst 0.98, nor2_1). A required study margin of 0.8 was tried and left only leave-one-out rules at a median of 47 transients, because nor2_1 B rise stays between 0.92 and 1.02 of the bound from 13 to 36 transients, so the rule qualifies at the bound and its lack of margin is stated. An AOI, an OAI and a mux cell must join the study before a21oi_1, o22ai_2 and mux2i_1 are built.
+     - held-out table of doc/study_tt.txt; row review:dr-31 in signoff/pending
+   * - DR-32
+     - An arc state that stops early and then misses validation is never continued to 49 transients, although the plan keeps the 49-transient rule for arc edges that need it. At tt each held-out miss of DR-30 met the bound later along the same order (inv_12 0.80 at 30, nor2_1 B 0.62 at 48).
+     - medium
+     - None in this release. Continuing an arc state because validation found a miss would steer the fit by the validation points. A miss is left out and listed with its error, as for any arc edge, and the study's held-out table is the guard against it.
+     - the validation gate
+   * - DR-33
+     - The form, order and rule are tt constants. On the study cells at ss_100C_1v60 the rule under review stopped 5 of 6 arc states at 17 transients and left 7 of 12 arc edges above the bound (nor2_2 B fall 1.30 at 375 ps and 102 fF), and inv_2 at ss was 0.63 at 36 transients but 1.29 at 42 and 48, so the count cap is no guarantee with this base.
+     - high for the next release
+     - Not built yet. The kit stage knows tt alone and refuses any other corner, so no ss or ff library can be written with the tt choice. A study at ss and ff must choose form, order and rule before those corners are written.
+     - unit test kit::tests::nokit_corner_fails; row review:dr-33 in signoff/pending
+   * - DR-34
+     - The claim that the validation cells judged the choice once was not independent. The alpha-power base was prototyped on inv_8 A and nand3_2 A, the light-column points were placed after that prototype's misses, and the working manual had dropped the statements that the square-root scale followed a validation miss and that three earlier variants had been judged on the validation cells.
+     - medium
+     - The reference manual lists every choice made with inv_8 or nand3_2 data in view and checks each again on the study set, and it reports both rules' validation results, the first judged before the study grew.
+     - reference manual, Study and Results
+   * - DR-35
+     - The logical-effort report divided the step-input p by a p_inv measured at s0, 0.426 for inv_8 rise where the s0 basis gives 1.156.
+     - medium
+     - p_s0/p_inv is printed and compared with the notes, and each column is labelled. A planted g swap must patch the g that drives the tables, the fast line's, since g_s0 feeds none.
+     - unit test report::tests::effort_rows_by_hand
+   * - DR-36
+     - A table's count summed the transients of its side states and was compared with 49, so an a21oi_1 B1 table of three states at 17 each would print 51 where a direct late table costs 147.
+     - low
+     - Each table's count is printed against 49 times its number of side states.
+     - unit test flow::tests::counts_of_a_three_state_arc
+   * - DR-37
+     - The manual cited a Study section that did not exist, and build/report/tt/study.txt came from earlier code.
+     - low
+     - The manual's Study section and doc/study_tt.txt come from run 'evenswitch study -j 7, tt, 2026-12-20' of the code that is committed.
+     - reference manual, Study

@@ -99,7 +99,8 @@ The tool is run from the repository root, because templates/ and signoff/pending
 
 ::
 
-   evenswitch characterise|validate|run [--corner tt] [--cells inv_8,nand3_2] [--insertion 0.1] [--shared-index] [-j N] [--build build]
+   evenswitch characterise|validate|run|report [--corner tt] [--cells inv_8,nand3_2] [--insertion 0.1] [--shared-index] [-j N] [--build build]
+   evenswitch study [--corner tt] [-j N] [--build build]
    evenswitch bench [-j N] [--build build]
 
 .. list-table::
@@ -114,6 +115,10 @@ The tool is run from the repository root, because templates/ and signoff/pending
      - Runs ngspice at the unseen points of every cell, judges the late tables and the models, writes the validation report and applies the gate. It reads the model files, cell records and libraries of an earlier characterise in the same build folder, with the same --insertion and --shared-index.
    * - run
      - Characterises, validates, writes the late Liberty and applies the gate. The report is written before the libraries, so a miss is on record whatever the gate decides.
+   * - report
+     - Writes the error histograms and the logical-effort report from the validation points, signoff's reference CSV (build/signoff/late/models/reference.CORNER.csv) and the model files. It fails when one of them is missing, so it runs after validate and `signoff run signoff/late.toml`.
+   * - study
+     - Runs the study cells on the whole lattice, writes their data under build/study/CORNER, draws the curve of error against transients for each base form and probe order, simulates the stop rules, makes the choice and writes report/CORNER/study.txt. The product's form, order and rule are constants in the source, set from this report, and the command does not change them.
    * - bench
      - Characterises and validates the built-in default twice from empty caches, in build/bench/single with one ngspice process a point and in build/bench/batch with batches. It prints the points, ngspice processes, core seconds and wall seconds of each half and the ratio of their core seconds, and it fails unless both halves measured the same points to within 1e-6 relative. No library is written and no gate is applied.
    * - --corner NAME
@@ -131,7 +136,7 @@ The tool is run from the repository root, because templates/ and signoff/pending
 
 A command line that cannot be read (an unknown option, a missing value, -j 0, an insertion share outside (0, 1) or an empty cell list) is an error with exit code 2, and a failure of the command itself is an error with exit code 1.
 
-The characterise and run commands print the number of simulations behind each late table. That count holds the training and probe transients of every side state the table covers, and one pin capacitance run and one DC sweep per arc and side state come on top of it.
+The characterise and run commands print the number of simulations behind each late table and its base form. That count holds the training and probe transients of every side state the table covers, printed against 49 for each of those states, and one pin capacitance run and one DC sweep per arc and side state come on top of it.
 
 Files written
 -------------
@@ -149,13 +154,23 @@ Files written
    * - model/CORNER/process.toml
      - tau_ps, p_inv, s0_ps, inv_cin_ff and fo4_transition_ps from inv_1.
    * - model/CORNER/CELL.toml
-     - Arc model of every arc and side state, with the grid, pin capacitances, V_M, run count, g, p, both slew terms, the transition line and the residual nodes.
+     - Arc model of every arc and side state, with the grid, pin capacitances, V_M, run count, g, p, g_s0, p_s0, the transition line, the base (its form and the parameters of its delay and transition) and the residual nodes.
    * - lib/late/CORNER/sky130_fd_sc_hd\_\_CELL.lib
      - Late Liberty of one cell. It is absent when every arc edge of the cell is listed in signoff/pending.
    * - report/CORNER/validation.txt
      - Worst error of the written tables and of the model for every arc and output edge over its unseen points and the table-model figure, as multiples of the bound, with the point, table and values of the written worst, and a row for each fixed case.
    * - report/CORNER/validation_points.csv
      - One row for each arc edge, table and validation point: slew, load, the late ngspice value, the written value and both errors over the bound.
+   * - report/CORNER/validation_error.svg and .txt
+     - Histogram of the signed error of the written tables against ngspice at the validation points, in multiples of the bound, in bins of 0.1, with its counts, median and greatest size.
+   * - report/CORNER/reference_error.svg and .txt
+     - Histogram of the signed error of the written library against the kit's tables, in percent of the kit's value, in bins of 2.5%, from signoff's reference CSV.
+   * - report/CORNER/logical_effort.txt
+     - τ, p_inv, and g, p, g_s0 and p_s0 per arc and edge beside the Logical Effort Module's values.
+   * - study/CORNER/CELL.toml
+     - The study's lattice runs of one cell: process constants, grid, pin capacitances, and the four measures at every lattice point of every arc state.
+   * - report/CORNER/study.txt
+     - The study report: the curve for each base form and order, every stop rule's median and worst count and worst error, the chosen rule per arc state, the held-out cells and the residual scale check.
    * - cache/
      - One KEY.toml of measurements for each simulated point, keyed by its one-point deck.
    * - runs/
@@ -196,33 +211,42 @@ The unit inverter sky130_fd_sc_hd__inv_1 sets τ and p_inv. Its input capacitanc
 Arc model
 ~~~~~~~~~
 
-Every arc, side state and output edge has a model of its own. In the equations below s is the input slew, C the load and h = C / C_in, where C_in is the mean of the related pin's rise and fall capacitance.
+Every arc, side state and output edge has a model of its own. In the equations below s is the input slew in ps, C the load in fF and h = C / C_in, where C_in is the mean of the related pin's rise and fall capacitance.
 
 ::
 
-   d(s, C) = τ(g·h + p) + S_d(s, C) − S_d(s0, C) + R_d(s, C)
-   t(s, C) = t0 + t1·C + S_t(s, C) − S_t(s0, C) + R_t(s, C)
-   S(s, C) = s·[m∞ + (m0 − m∞) / (1 + (s / (ta + tb·C))^q)]
+   d(s, C) = m_d·s + B(τ(g·h + p), e_d·(C + c0_d)^β_d · s^(1 − β_d); n_d) + R_d(s, C)
+   t(s, C) = m_t·s + B(t0 + t1·C, e_t·(C + c0_t)^β_t · s^(1 − β_t); n_t) + R_t(s, C)
+   B(u, v; n) = (u^n + v^n)^(1/n)
 
-g and p come from the least-squares line of delay against h through the measured points at s0, whose slope is τ·g and intercept τ·p. The transition line t0 + t1·C is fitted through the same points. Both slew terms vanish at s0, so each line stays as measured there.
+The base is the alpha-power form. For a fast input the delay is the logical-effort line. For a slow input the output moves once the input passes V_M, and a drain current growing as (V_in − V_M)^α must deliver the charge of C + c0, which takes a time proportional to (C + c0)^β · s^(1 − β) with β = 1/(α + 1). B blends the two regimes, and the linear term m·s carries the part of the ramp that passes before V_M is reached. The transition has the same form around its own line t0 + t1·C.
 
-The delay slew term is the closed form S with its large-slew slope m∞ held. At large slew the output switches as the input passes V_M, which gives
+The seven parameters of each base (the line's two, e, c0, β, n and m) are fitted by Levenberg-Marquardt least squares over every measured point, with each residual divided by the bound at its measured value and a central-difference Jacobian. β is kept in (0.05, 0.95), n in (0.5, 20), and e and c0 positive. The line starts from the least-squares line through the three points at s0, m from the large-slew slope below for the delay and from zero for the transition, and β and n from each pair of 0.3, 0.45 or 0.6 and 1.5 or 3. The fit with the least weighted cost over the six starts is kept, and a fit that fails from every start is an error. The fitted fast line gives τ·g as its slope in h and τ·p as its intercept, so g and p in the model file are those of a step input. g_s0 and p_s0 beside them are the slope and intercept of the line through the three points at s0, the logical-effort fit at one slew.
+
+At large slew the output switches as the input passes V_M, which gives the slope that starts m for the delay,
 
 ::
 
    m∞ = ±(V_M / V_DD − input delay threshold fraction) · slew_derate / (upper − lower slew threshold fraction)
 
-with the plus sign for a rising input and the minus sign for a falling one. The input edge is the one that gives the output edge under the arc's sense. m0, ta, tb and q are fitted to the delay shifts from the s0 line at the points off s0.
+with the plus sign for a rising input and the minus sign for a falling one. The input edge is the one that gives the output edge under the arc's sense.
 
-The transition slew term has the same closed form with m0 held at zero, because a step input gives the intrinsic output edge, so the small-slew slope is zero. m∞, ta, tb and q are fitted to the transition shifts. In both fits the linear unknowns are solved by least squares weighted by the inverse bound, and ta, tb and q by a Nelder-Mead search from a grid of starting points, with q kept between 0.3 and 4.
+The closed form of the first build stays as the comparison form of the study,
 
-The residuals R_d and R_t are thin-plate surfaces through the residual of the closed form at every measured point, training and probes alike. Slew and load are mapped onto [0, 1] over the kit grid by one of two scales, log (u = ln(s / s_min) / ln(s_max / s_min)) or square root (u = (√s − √s_min) / (√s_max − √s_min)), with v defined the same way for the load, and
+::
+
+   d(s, C) = τ(g·h + p) + S_d(s, C) − S_d(s0, C) + R_d(s, C)
+   S(s, C) = s·[m∞ + (m0 − m∞) / (1 + (s / (ta + tb·C))^q)]
+
+with g and p from the s0 line, m∞ held for the delay and m0 held at zero for the transition, the linear unknowns solved by weighted least squares and ta, tb and q by a Nelder-Mead search from a grid of starts, with q kept between 0.3 and 4.
+
+The residuals R_d and R_t are thin-plate surfaces through the residual of the base at every measured point, training and probes alike. Slew and load are mapped onto [0, 1] over the kit grid by one of two scales, log (u = ln(s / s_min) / ln(s_max / s_min)) or square root (u = (√s − √s_min) / (√s_max − √s_min)), with v defined the same way for the load, and
 
 ::
 
    R(u, v) = Σ w_i · r_i² · ln r_i + a0 + a1·u + a2·v
 
-where r_i is the distance from (u, v) to measured point i. The surface interpolates exactly, so the model reproduces every run it was fitted on. The scale is chosen for each edge and for delay and transition apart, as the one with the lesser worst leave-one-out error over the measured points alone. The square-root scale was added as a candidate after the log scale alone missed on run 'evenswitch run, tt, 2026-12-19' (worst 1.45 times the bound at 49 runs a table); validation points take no part in the choice. Fewer than three points, two coincident points or collinear points are an error. The model file stores the residual nodes, and the surface is solved again when the file is read.
+where r_i is the distance from (u, v) to measured point i. The surface interpolates exactly, so the model reproduces every run it was fitted on. The scale is chosen for each edge and for delay and transition apart, as the one with the lesser worst leave-one-out error over the measured points alone. Fewer than three points, two coincident points or collinear points are an error. The model file stores the residual nodes, and the surface is solved again when the file is read.
 
 Training set
 ~~~~~~~~~~~~
@@ -245,60 +269,233 @@ Every arc and side state starts from seven runs on the kit grid. The middle load
 Refinement
 ~~~~~~~~~~
 
-Probes are then added to every arc and side state. The candidates are the points of the lattice, the kit grid and the points halfway between its lines in log measure on both axes, 13 by 13 on a 7 by 7 grid. Every kit grid point outside the initial set and every fixed case of the arc is reserved for validation, and a reserved or already measured candidate is never taken, so the probes lie between the grid lines. The points of the slowest row halfway between its loads come first, because a slow input into a light load is where the form is weakest. After them each probe is the candidate farthest from every point taken so far in normalised log coordinates. The order depends on positions alone, so every probe of a cell is chosen before its runs, and all of them run in one batch.
+Probes are then added to every arc and side state. The candidates are the points of the lattice, the kit grid and the points halfway between its lines in log measure on both axes, 13 by 13 on a 7 by 7 grid. Every kit grid point outside the initial set and every fixed case of the arc is reserved for validation, and a reserved or already measured candidate is never taken, so the probes lie between the grid lines. The lightest column's points halfway between the slews of the slow half of the grid come first, then the slowest row's points halfway between its loads, because a slow input into a light load is where the base is weakest. After them each probe is the candidate farthest from every point taken so far in normalised log coordinates.
 
-The slowest-row rule was adopted after a second review found that the farthest-point order alone left 11 of the 26 arc edges of nor2_4, a21oi_1, o22ai_2 and mux2i_1 above the bound at 49 runs a table (worst 1.61 times), all at the slowest slew and a light load. The review's trial of the rule on the six cells passed every arc edge at tt (worst 0.98 times). That trial was made after seeing the misses, so it is not an independent result, and the four cells are characterised here only when they are built.
+Probes run in rounds of three for each arc and side state, and every arc state of a cell runs its round in one ngspice call. Before a round the arc state is fitted on its points so far, and the fit predicts the delay and transition of both edges at the round's three probes. After the runs each prediction is compared with its run. From 22 transients on, an arc state stops after a round whose worst predicted error is at most 0.7 of the bound, and a round that a failed fit could not predict never stops it. Refinement ends at 49 transients by count, the count of a full 7 by 7 table, or when no candidate is left. The rule looks only at measured points. Its test, least count, round and margin were chosen on the study set (Study). The seven initial points and rounds of three give counts of 7 + 3k, so the least stop is at 22 and the next ones at 25 and 28.
 
-Refinement of an arc and side state runs to 49 runs, the count of a full 7 by 7 table, or until no candidate is left. No early stop is made, because on run 'evenswitch run, tt, 2026-12-19' the stops below, which judged each probe against the model fitted before it, ended while unseen points still missed.
+::
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 20 50
+   stop rule   predicted probes, least 22 transients, rounds of 3, margin 0.7 of the bound, cap 49
 
-   * - stop rule
-     - runs a table
-     - worst validation error, times the bound
-   * - two probes in a row, log residual
-     - 10 to 17
-     - 1.8 to 6.9
-   * - four in a row, log or square-root residual
-     - 22 to 24
-     - 0.72 to 1.46
-   * - eight in a row, log or square-root residual
-     - 28 to 41
-     - 0.71 to 1.45
-   * - none, to 49 runs, log or square-root residual
-     - 49
-     - 0.38 to 0.92
-   * - none, to 49 runs, slowest row first
-     - 49
-     - 0.32 to 0.98
+Study
+-----
 
-So this release costs as many transients a table as direct characterisation at the kit's points. Its runs lie on the grid and between its lines, and the written tables carry inserted points between them.
+The base form, the probe order and the stop rule are chosen on a study set that the validation never sees. `evenswitch study` runs every arc state of inv_2, inv_4, inv_12, nand3_1, nand3_4, nor2_1 and nor2_2 at tt on the whole 13 by 13 lattice (2,229 transients, 13 arc states, 26 arc edges), and the runs are cached like any other. The validation stage refuses a point that the study holds, and it refuses a study cell outright. doc/study_tt.txt is the report that run 'evenswitch study -j 7, tt, 2026-12-20' wrote, with every table below in full.
 
-Trials of the probe order and residual
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Three variants were tried after the whole-lattice validation found the misses listed under Results. Each was run first on a study set of cells that the validation never sees (inv_2, inv_12, nand3_1 and nor2_2, 14 arc edges, every unseen lattice point and three off-grid points each) and then once on inv_8 and nand3_2. The figures are the model's worst error over the bound, from runs 'evenswitch run --cells inv_2,inv_12,nand3_1,nor2_2, tt, 2026-12-20' and 'evenswitch run, tt, 2026-12-20' made with each variant in the working tree. Only the first row was kept.
+Each arc state is fitted on the first N points of each probe order, for N of 7, 10, 13, 16, 20, 25, 36 and 49, and judged at every lattice point that the fit did not take. The table gives the worst error over the 26 arc edges, delay and transition together, as a multiple of the bound, and in brackets the number of arc edges within the bound. The slowest-row order is the first build's, and the light-column order takes the lightest column's midpoints in the slow half of the grid first, then the slowest row.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 22 16 8 8 8 8 8 8 8 8
 
-   * - variant, 49 runs a table
-     - study set
-     - inv_8 and nand3_2
-   * - slowest row, then farthest point (kept)
-     - 2 of 14 miss: inv_2 A rise 1.15, nand3_1 C rise 1.21
-     - 2 of 8 miss: inv_8 A fall 1.27, nand3_2 A rise 1.04
-   * - slowest row, the row between the two slowest grid slews, the lightest column, then farthest point
-     - 1 of 14 misses: inv_12 A rise 1.20
-     - 2 of 8 miss: inv_8 A rise 1.38, fall 1.06
-   * - first row's order, with the transition residual taken as ln(measured / form) on the log scale
-     - none of 14 misses, worst 0.95
-     - 3 of 8 miss: inv_8 A fall 1.71, nand3_2 A rise 1.04, C rise 1.02
+   * - base
+     - order
+     - 7
+     - 10
+     - 13
+     - 16
+     - 20
+     - 25
+     - 36
+     - 49
+   * - closed form
+     - slowest row
+     - 106.7 (0)
+     - 13.0 (1)
+     - 12.5 (0)
+     - 9.30 (0)
+     - 4.03 (3)
+     - 2.47 (5)
+     - 2.00 (13)
+     - 1.23 (22)
+   * - closed form
+     - light column
+     - 106.7 (0)
+     - 945 (0)
+     - 6.83 (2)
+     - 7.37 (1)
+     - 3.95 (5)
+     - 2.34 (5)
+     - 1.39 (12)
+     - 1.39 (17)
+   * - closed form
+     - farthest point
+     - 106.7 (0)
+     - 10.1 (0)
+     - 9.76 (0)
+     - 4.09 (3)
+     - 2.33 (5)
+     - 2.29 (5)
+     - 2.50 (11)
+     - 2.33 (9)
+   * - alpha power
+     - slowest row
+     - 10.2 (1)
+     - 7.39 (3)
+     - 7.42 (5)
+     - 4.67 (4)
+     - 1.93 (21)
+     - 2.17 (19)
+     - 2.29 (20)
+     - 1.17 (24)
+   * - alpha power
+     - light column
+     - 10.2 (1)
+     - 8.37 (11)
+     - 7.21 (19)
+     - 6.77 (19)
+     - 1.43 (22)
+     - 0.97 (26)
+     - 0.92 (26)
+     - 0.74 (26)
+   * - alpha power
+     - farthest point
+     - 10.2 (1)
+     - 4.98 (4)
+     - 4.63 (6)
+     - 2.12 (14)
+     - 1.81 (21)
+     - 1.85 (23)
+     - 1.54 (23)
+     - 0.77 (26)
+   * - alpha power
+     - light column, then farthest
+     - 10.2 (1)
+     - 8.37 (11)
+     - 3.68 (11)
+     - 1.79 (17)
+     - 1.17 (22)
+     - 1.08 (25)
+     - 0.82 (26)
+     - 0.74 (26)
 
-No variant held on both sets, and the ones chosen on the study set missed on inv_8 and nand3_2, so the landed order and additive residual stay, and the misses are listed. The validation set has thus been looked at for three variants, and its figures are not an independent test of the kept one. Every miss on either set is a transition at a slew of 122 ps or more, where the closed form leaves residuals of up to six times the bound for the surface to carry.
+The closed form never brings every arc edge within the bound, and the alpha-power base with the light-column order does so from 25 transients, the least of any pair, so that pair is used. No arc edge of the chosen pair is above the bound at 25 transients, so the current-source form was not built. The misses at 16 transients are the fast end of the lightest loads (nor2_2 B fall_transition 6.77 at 10 ps and 13.5 fF) and inv_4's and inv_12's fall, which the first farthest-point probes remove.
+
+The stop rules are simulated on the same runs. Each arc state of the chosen pair is fitted at every count from 7 to 49, and a rule reads off where it would stop and the worst unseen error there, exactly as the product's rounds would run. Three tests were tried: the error of the round's probes predicted before their runs, the leave-one-out error over every probe measured so far (each left out in turn and the base and residual fitted again), and both. The least count was 10, 13, 16, 19, 22 or 25, the round 2, 3 or 4 probes and the margin 0.35, 0.5, 0.7 or 1.0 of the bound, 216 rules in all. A rule qualifies when every arc edge of the study is within the bound where it stops, and the qualifying rule with the least median count is taken, then the least worst count, then the least worst error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 14 14 26
+
+   * - test
+     - least
+     - round
+     - margin
+     - median transients
+     - worst transients
+     - worst error, times the bound
+   * - predicted (chosen)
+     - 22
+     - 3
+     - 0.7
+     - 22
+     - 28
+     - 0.98
+   * - predicted
+     - 22
+     - 2
+     - 0.5
+     - 25
+     - 27
+     - 0.97
+   * - predicted
+     - 19
+     - 3
+     - 0.7
+     - 22
+     - 28
+     - 1.06
+   * - predicted
+     - 16
+     - 2
+     - 0.5
+     - 19
+     - 25
+     - 1.56
+   * - predicted
+     - 13
+     - 2
+     - 0.7
+     - 13
+     - 15
+     - 7.21
+   * - leave-one-out
+     - 22
+     - 4
+     - 0.7
+     - 47
+     - 49
+     - 0.79
+   * - both
+     - 22
+     - 4
+     - 0.7
+     - 47
+     - 49
+     - 0.79
+
+The leave-one-out test is the safest and costs nearly a full table. The chosen rule's worst is nor2_1 B rise at 0.98, an arc edge that stays between 0.92 and 1.02 of the bound from 13 to 36 transients in the chosen order, so the rule has no margin on the study set. Each study cell was also judged by the rule chosen on the other six. Every held-out choice was the chosen rule except without nand3_1 (rounds of 2, margin 0.7), and every held-out cell stayed within the bound, with a worst of 0.98 on nor2_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - arc state, chosen rule
+     - transients
+     - worst error, times the bound
+   * - inv_2 A
+     - 25
+     - 0.69
+   * - inv_4 A
+     - 28
+     - 0.66
+   * - inv_12 A
+     - 28
+     - 0.79
+   * - nand3_1 A, B, C
+     - 22, 22, 22
+     - 0.70, 0.54, 0.48
+   * - nand3_4 A, B, C
+     - 22, 22, 25
+     - 0.76, 0.85, 0.86
+   * - nor2_1 A, B
+     - 22, 28
+     - 0.64, 0.98
+   * - nor2_2 A, B
+     - 22, 28
+     - 0.67, 0.68
+
+The first study of this release held inv_2, nand3_1 and nor2_2 alone, and chose the predicted rule with least 16, rounds of 2 and margin 0.5 (median 20 transients, worst 0.86). It was judged once on inv_8 and nand3_2, where every arc edge passed at a median of 17 transients a table (worst 0.93, nand3_2 C fall, run 'evenswitch run -j 6, tt, 2026-12-20, first rule'). A review then ran inv_4, inv_12, nand3_4 and nor2_1, where that rule left inv_12 A fall at 1.56, nor2_1 B at 1.10 and nand3_4 C fall at 1.02. Those cells joined the study set, and the rule above was chosen on all seven. The validation set has therefore judged two rules, and the second choice was made after the first validation result was known, although that result was a pass and the change came from the held-out cells.
+
+Choices made after seeing the validation cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Some choices of this and the first build were made with inv_8 or nand3_2 data in view, so the validation figures are not a wholly independent test of them. Each was checked again on the study set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - choice
+     - made after
+     - on the study set
+   * - square-root residual scale beside the log scale
+     - a validation miss of the log scale alone on run 'evenswitch run, tt, 2026-12-19'
+     - kept: with the chosen base and order the worst over 26 arc edges is 1.43, 0.97 and 0.92 at 20, 25 and 36 transients with the scale chosen by leave-one-out, against 1.95, 1.13 and 0.94 with the log scale alone
+   * - slowest-row probe order
+     - a review's misses on the four cells still to come and the first build's validation
+     - dropped: 2.17 at 25 transients and 1.17 at 49 with the alpha-power base, against 0.97 and 0.74 for the light-column order
+   * - alpha-power base
+     - a prototype judged on 25 by 25 lattices of inv_8 A and nand3_2 A (architecture, Input-slew term)
+     - kept: the only base that meets the bound on every study arc edge below 49 transients
+   * - light-column points first
+     - the same prototype's misses at 16 points on inv_8 A and nand3_2 A
+     - kept: the least count with every arc edge within the bound (25 against 49 for any other order)
+   * - three earlier variants of probe order and transition residual
+     - the whole-lattice validation of the first build, which judged all three
+     - superseded by the study above
+
+Not done: the study holds no AOI, OAI or mux cell, so a21oi_1, o22ai_2 and mux2i_1 will be characterised with a rule chosen on inverters, NANDs and NORs. The choice is made at tt only, and the kit stage refuses any other corner.
 
 Validation
 ----------
@@ -312,13 +509,13 @@ Validation judges what is written. Every arc of every characterised cell is run 
    * - set
      - points of each arc
    * - lattice
-     - every point of the 13 by 13 lattice that no side state's fit took. The fit takes the seven initial points and 42 probes, so 120 remain, among them every kit grid point outside the initial set.
+     - every point of the 13 by 13 lattice that no side state's fit took. The fit takes the seven initial points and the probes, 22 to 28 points on inv_8 and nand3_2, so 141 to 147 remain, among them every kit grid point outside the initial set.
    * - off-grid
      - three points drawn log-uniformly inside the grid with a fixed seed for each arc, each more than 5% in log from every index line
    * - fixed cases
      - the rows of tests/cases/validation/fixed.toml for the arc that the lattice does not already hold
 
-The stage reads the fit's points back from the residual nodes of the model file and fails when a validation point is one of them (within 1e-6 in log). The bound at a point is the larger of 5% of the ngspice value and 2 ps, for delay and for transition alike. An arc edge passes when the worst error of its written tables and the worst error of its models, over all points, side states, delays and transitions, are both at most the bound. The model is held to the bound as well because a coarse table can pass by chance where its model misses, as nand3_2 A rise did at a share of 0.2 (0.95 written against 1.04 for the model).
+The stage reads the fit's points back from the residual nodes of the model file and fails when a validation point is one of them (within 1e-6 in log). It also fails when a validation point is a point of the study data under build/study, and it refuses a cell of the study set outright. The bound at a point is the larger of 5% of the ngspice value and 2 ps, for delay and for transition alike. An arc edge passes when the worst error of its written tables and the worst error of its models, over all points, side states, delays and transitions, are both at most the bound. The model is held to the bound as well because a coarse table can pass by chance where its model misses, as nand3_2 A rise did at a share of 0.2 (0.95 written against 1.04 for the model).
 
 The gate reads every written table back from the library with liberty-db and fails when it differs from the judged table by more than 1e-6 relative.
 
@@ -417,80 +614,130 @@ signoff/pending holds one row a line, a key followed by a reason of at least thr
 Units
 -----
 
-Inside the program every time is in seconds, every capacitance in farads and every voltage in volts. The model and process files carry a unit suffix on each key that has a unit (tau_ps, s0_ps, cin_ff, vm_v, slews_ps, loads_ff, ta_ps, tb_ps_per_ff, transition_slope_ps_per_ff), and g, p, p_inv, m∞, m0 and q have none. The corner record keeps thresholds in percent and the kit's unit strings with their values in seconds and farads. Liberty files are written in the kit's units (1ns and 1pf at tt), and the writer fails when a unit string disagrees with the scale applied to the tables.
+Inside the program every time is in seconds, every capacitance in farads and every voltage in volts. The model and process files carry a unit suffix on each key that has a unit (tau_ps, s0_ps, cin_ff, vm_v, slews_ps, loads_ff, ta_ps, tb_ps_per_ff, c0_ff, transition_slope_ps_per_ff), and g, p, p_inv, m∞, m0 and q have none. The alpha-power parameters e, β, n and m are taken with s in ps and C in fF, so e is in ps^β per fF^β and m in ps per ps. The corner record keeps thresholds in percent and the kit's unit strings with their values in seconds and farads. Liberty files are written in the kit's units (1ns and 1pf at tt), and the writer fails when a unit string disagrees with the scale applied to the tables.
 
 Results
 -------
 
-The figures below are from run 'evenswitch run -j 6, tt, 2026-12-20' on the built-in default, with `signoff run signoff/late.toml` after it. build/report/tt/validation.txt holds the same table after each run. Every table is built from 49 runs of each side state.
+The figures below are from run 'evenswitch run -j 6, tt, 2026-12-20, chosen rule' on the built-in default, with `signoff run signoff/late.toml` and `evenswitch report` after it. build/report/tt/validation.txt holds the same table after each run. The last column is the first rule of the Study section (least 16, rounds of 2, margin 0.5), judged once before the study set grew.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 12 16 16 16 16
+   :widths: 22 12 12 14 14 14 12
 
    * - arc and output edge
+     - transients
      - unseen points
      - written table, times the bound
      - model, times the bound
      - table-model, times the bound
-     - library
+     - first rule, transients and written
    * - inv_8 A rise
-     - 125
+     - 25
+     - 149
      - 0.73
      - 0.73
-     - 0.16
-     - written
+     - 0.17
+     - 25, 0.73
    * - inv_8 A fall
-     - 125
-     - 1.27
-     - 1.27
+     - 25
+     - 149
+     - 0.88
+     - 0.88
      - 0.14
-     - left out
+     - 25, 0.88
    * - nand3_2 A rise
-     - 124
-     - 1.04
-     - 1.04
-     - 0.16
-     - left out
-   * - nand3_2 A fall
-     - 124
-     - 0.52
-     - 0.52
-     - 0.15
-     - written
-   * - nand3_2 B rise
-     - 123
-     - 0.96
-     - 0.96
+     - 28
+     - 145
+     - 0.59
+     - 0.59
      - 0.18
-     - written
+     - 17, 0.71
+   * - nand3_2 A fall
+     - 28
+     - 145
+     - 0.75
+     - 0.75
+     - 0.17
+     - 17, 0.71
+   * - nand3_2 B rise
+     - 25
+     - 147
+     - 0.54
+     - 0.54
+     - 0.18
+     - 17, 0.58
    * - nand3_2 B fall
-     - 123
-     - 0.33
-     - 0.33
-     - 0.15
-     - written
+     - 25
+     - 147
+     - 0.71
+     - 0.71
+     - 0.16
+     - 17, 0.87
    * - nand3_2 C rise
-     - 123
-     - 0.98
-     - 0.98
-     - 0.14
-     - written
+     - 22
+     - 150
+     - 0.48
+     - 0.48
+     - 0.19
+     - 17, 0.47
    * - nand3_2 C fall
-     - 123
-     - 0.33
-     - 0.33
-     - 0.14
-     - written
+     - 22
+     - 150
+     - 0.53
+     - 0.53
+     - 0.15
+     - 17, 0.93
 
-Both misses are transitions at slow input slews and are fixed cases. They stand in signoff/pending with their errors and are left out of the libraries. The earlier build, judged on 11 points of inv_8 and 45 of nand3_2 with the window/400 step cap, gave 0.39 to 0.98 for the same eight arc edges.
+Every arc edge is within the bound and written, and signoff/pending holds no arc row. The tables take a median of 25 transients (least 22, worst 28) against 49 for a full 7 by 7 table, where the first build needed 49. The expected median of 20 was not reached with a rule that keeps every study arc edge within the bound, and the first rule reached 17 on these two cells but missed on three of the seven study cells. The five fixed cases are within 0.06 to 0.76 of the bound (inv_8 A cell_fall at 988 ps and 0.5 fF, −42.94 ps written against −44.65 ps).
 
-The process constants from inv_1 were τ = 10.92 ps and p_inv = 2.47, with s0 = 53.13 ps (inv_1's fan-out-of-four transition was 65.6 ps). signoff's kit median error over the written tables was 8.9%, it noted the two arcs left out, and its last line was SIGNOFF PASS.
+build/report/tt holds the error histograms. Against ngspice at the 2,364 unseen points of the validation the signed error of the written tables has a median of −0.001 of the bound, a median size of 0.062 and a greatest size of 0.88. Against the kit's shipped tables, as signoff's reference check lists them at 6,139 index points, the median signed error is −8.06% and the median size 8.48%, so this project's ngspice runs are faster than the kit's tables at most points. The largest sizes are at near-zero kit values of falling delays at slow slews.
+
+The process constants from inv_1 were τ = 10.92 ps and p_inv = 2.47, with s0 = 53.13 ps (inv_1's fan-out-of-four transition was 65.6 ps). signoff's kit median error over the written tables was 8.48% and its last line was SIGNOFF PASS.
+
+The logical-effort report (build/report/tt/logical_effort.txt) prints g and p per arc and edge beside the Logical Effort Module's values ("Logical Effort of Common Logic Gates", "Parasitic Delay of Common Logic Gates"). g_s0 and p_s0 are from the three loads at s0, on the same basis as τ and p_inv, and are the ones compared. The figures are not pass marks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 12 12 14 12
+
+   * - arc
+     - edge
+     - g_s0
+     - notes' g
+     - p_s0 / p_inv
+     - notes' p
+   * - inv_8 A
+     - rise, fall
+     - 1.394, 0.612
+     - 1
+     - 1.156, 0.680
+     - 1
+   * - nand3_2 A
+     - rise, fall
+     - 1.392, 1.432
+     - 5/3
+     - 1.397, 1.143
+     - 3
+   * - nand3_2 B
+     - rise, fall
+     - 1.358, 1.399
+     - 5/3
+     - 1.732, 1.382
+     - 3
+   * - nand3_2 C
+     - rise, fall
+     - 1.356, 1.395
+     - 5/3
+     - 1.960, 1.460
+     - 3
+
+τ is fitted to inv_1's mean of rise and fall, so inv_8's rise and fall lie on either side of the notes' 1. nand3_2's g is 0.81 to 0.86 of the notes' 5/3 and its p_s0/p_inv 0.38 to 0.65 of their 3, growing from pin A to pin C. The causes of these differences were not studied.
 
 Index insertion
 ~~~~~~~~~~~~~~~
 
-The share of the bound at which an interval is split was chosen on the study set of Trials of the probe order and residual, from runs 'evenswitch run --insertion SHARE [--shared-index] --cells inv_2,inv_12,nand3_1,nor2_2, tt, 2026-12-20' on one set of models. The table-model figure is the greatest over the four cells, and the added error is the written table's error over the bound less the model's at the worst of any arc edge.
+The share of the bound at which an interval is split was chosen on cells that the validation never sees, with the closed-form models of the first build, from runs 'evenswitch run --insertion SHARE [--shared-index] --cells inv_2,inv_12,nand3_1,nor2_2, tt, 2026-12-20' on one set of models. The table-model figure is the greatest over the four cells, and the added error is the written table's error over the bound less the model's at the worst of any arc edge.
 
 .. list-table::
    :header-rows: 1
@@ -592,4 +839,4 @@ Run 'evenswitch bench -j 2 at 2457794, tt, 2026-12-20' characterised and validat
      - 68.6
      - 50.4
 
-Batches cut the ngspice core time by a factor of 3.27, and all 356 points gave the same measures in both halves. The ratio is bounded by the transient itself. Timed alone, a nand3_2 deck with no point took 0.47 core-s, and the last four batch decks of an earlier bench run, run again alone with 42 to 45 nand3_2 points each, took 0.13 to 0.15 core-s a point at about 1,080 time points a point, most of them set by the step cap of 1/400 of the window. Even one process for every point could therefore not pass about (0.47 + 0.13) / 0.13, or 4.6. These figures predate the step cap of window/2000, which makes a transient several times dearer. Run 'evenswitch run -j 7 from an empty cache, tt, 2026-12-20' took 248 ngspice core-s for the 210 characterisation runs of the built-in default and 402 core-s for its 496 validation runs.
+Batches cut the ngspice core time by a factor of 3.27, and all 356 points gave the same measures in both halves. The ratio is bounded by the transient itself. Timed alone, a nand3_2 deck with no point took 0.47 core-s, and the last four batch decks of an earlier bench run, run again alone with 42 to 45 nand3_2 points each, took 0.13 to 0.15 core-s a point at about 1,080 time points a point, most of them set by the step cap of 1/400 of the window. Even one process for every point could therefore not pass about (0.47 + 0.13) / 0.13, or 4.6. These figures predate the step cap of window/2000, which makes a transient several times dearer, and refinement in rounds, which starts one process an arc state for every round of three probes. Run 'evenswitch run -j 7 from an empty cache, tt, 2026-12-20' took 248 ngspice core-s for the 210 characterisation runs of the built-in default and 402 core-s for its 496 validation runs.

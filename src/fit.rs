@@ -1,4 +1,7 @@
 use anyhow::{Result, bail};
+use argmin::core::{CostFunction, Executor};
+use argmin::solver::neldermead::NelderMead;
+use nalgebra::{DMatrix, DVector};
 use serde::{Deserialize, Serialize};
 
 // accuracy bound at a point: the larger of 5% and 2 ps
@@ -40,83 +43,58 @@ pub fn line_fit(xs: &[f64], ys: &[f64]) -> Result<(f64, f64)> {
     Ok((slope, my - slope * mx))
 }
 
-// least squares for a few unknowns by normal equations
-pub fn linear_least_squares(rows: &[Vec<f64>], rhs: &[f64]) -> Option<Vec<f64>> {
-    let n = rows.first()?.len();
-    let mut a = vec![vec![0.0; n + 1]; n];
-    for (row, y) in rows.iter().zip(rhs) {
-        for i in 0..n {
-            for j in 0..n {
-                a[i][j] += row[i] * row[j];
-            }
-            a[i][n] += row[i] * y;
-        }
+// least squares for a few unknowns by householder qr
+pub fn linear_least_squares(rows: &DMatrix<f64>, rhs: &DVector<f64>) -> Option<DVector<f64>> {
+    let (count, unknowns) = rows.shape();
+    if unknowns == 0 || count < unknowns || rhs.len() != count {
+        return None;
     }
-    for col in 0..n {
-        let pivot = (col..n).max_by(|&x, &y| a[x][col].abs().total_cmp(&a[y][col].abs()))?;
-        if a[pivot][col].abs() < 1e-300 {
-            return None;
-        }
-        a.swap(col, pivot);
-        for row in 0..n {
-            if row != col {
-                let f = a[row][col] / a[col][col];
-                for k in col..=n {
-                    a[row][k] -= f * a[col][k];
-                }
-            }
-        }
+    if rows.iter().chain(rhs.iter()).any(|v| !v.is_finite()) {
+        return None;
     }
-    Some((0..n).map(|i| a[i][n] / a[i][i]).collect())
+    let qr = rows.clone().qr();
+    let r = qr.r();
+
+    // a diagonal of r under the usual rank floor means dependent columns; refuse the system
+    // rather than return whatever the back substitution makes of it
+    let diagonal = r.diagonal().abs();
+    if !(diagonal.min() > f64::EPSILON * count as f64 * diagonal.max()) {
+        return None;
+    }
+    let mut projected = rhs.clone();
+    qr.q_tr_mul(&mut projected);
+    r.solve_upper_triangular(&projected.rows(0, unknowns))
 }
 
-pub fn nelder_mead(f: &dyn Fn(&[f64]) -> f64, start: &[f64], step: f64, iterations: usize) -> (Vec<f64>, f64) {
-    let n = start.len();
-    let mut simplex: Vec<Vec<f64>> = vec![start.to_vec()];
-    for i in 0..n {
-        let mut p = start.to_vec();
-        p[i] += step;
-        simplex.push(p);
+struct Cost<'a>(&'a dyn Fn(&[f64]) -> f64);
+
+impl CostFunction for Cost<'_> {
+    type Param = Vec<f64>;
+    type Output = f64;
+
+    fn cost(&self, point: &Vec<f64>) -> Result<f64, argmin::core::Error> {
+        Ok((self.0)(point))
     }
-    let mut values: Vec<f64> = simplex.iter().map(|p| f(p)).collect();
-    for _ in 0..iterations {
-        let mut order: Vec<usize> = (0..=n).collect();
-        order.sort_by(|&a, &b| values[a].total_cmp(&values[b]));
-        simplex = order.iter().map(|&i| simplex[i].clone()).collect();
-        values = order.iter().map(|&i| values[i]).collect();
-        let centroid: Vec<f64> = (0..n).map(|k| simplex[..n].iter().map(|p| p[k]).sum::<f64>() / n as f64).collect();
-        let towards = |t: f64| -> Vec<f64> { (0..n).map(|k| centroid[k] + t * (simplex[n][k] - centroid[k])).collect() };
-        let reflected = towards(-1.0);
-        let fr = f(&reflected);
-        if fr < values[0] {
-            let expanded = towards(-2.0);
-            let fe = f(&expanded);
-            if fe < fr {
-                simplex[n] = expanded;
-                values[n] = fe;
-            } else {
-                simplex[n] = reflected;
-                values[n] = fr;
-            }
-        } else if fr < values[n - 1] {
-            simplex[n] = reflected;
-            values[n] = fr;
-        } else {
-            let contracted = towards(0.5);
-            let fc = f(&contracted);
-            if fc < values[n] {
-                simplex[n] = contracted;
-                values[n] = fc;
-            } else {
-                for i in 1..=n {
-                    simplex[i] = (0..n).map(|k| simplex[0][k] + 0.5 * (simplex[i][k] - simplex[0][k])).collect();
-                    values[i] = f(&simplex[i]);
-                }
-            }
-        }
+}
+
+// simplex of the start and one step along each axis
+fn nelder_mead(cost: &dyn Fn(&[f64]) -> f64, start: &[f64], step: f64, iterations: u64) -> Option<(Vec<f64>, f64)> {
+    let mut simplex = vec![start.to_vec()];
+    for i in 0..start.len() {
+        let mut vertex = start.to_vec();
+        vertex[i] += step;
+        simplex.push(vertex);
     }
-    let best = (0..=n).min_by(|&a, &b| values[a].total_cmp(&values[b])).unwrap();
-    (simplex[best].clone(), values[best])
+
+    // argmin also stops a start once the costs over the simplex agree to within f64::EPSILON, so
+    // the iteration count is a ceiling
+    let mut result = Executor::new(Cost(cost), NelderMead::new(simplex))
+        .configure(|state| state.max_iters(iterations))
+        .timer(false)
+        .run()
+        .ok()?;
+    let value = result.state.get_best_cost();
+    Some((result.state.take_best_param()?, value))
 }
 
 // input-slew term: zero at s0 by construction, so the s0 line stays as measured
@@ -162,30 +140,41 @@ impl ClosedForm {
     }
 
     // m0 held: a step input gives the intrinsic output edge, so the transition's small-slew slope is zero
-    pub fn fit_held(s0: f64, shifts: &[Sample], m_inf: Option<f64>, m0_held: Option<f64>, q_fixed: Option<f64>) -> Result<ClosedForm> {
+    pub fn fit_held(
+        s0: f64,
+        shifts: &[Sample],
+        m_inf: Option<f64>,
+        m0_held: Option<f64>,
+        q_fixed: Option<f64>,
+    ) -> Result<ClosedForm> {
         let free_linear = 2 - usize::from(m_inf.is_some()) - usize::from(m0_held.is_some());
         let free_shape = if q_fixed.is_some() { 2 } else { 3 };
         if shifts.len() < free_linear + free_shape {
-            bail!("closed-form slew term needs {} points off s0, got {}", free_linear + free_shape, shifts.len());
+            bail!(
+                "closed-form slew term needs {} points off s0, got {}",
+                free_linear + free_shape,
+                shifts.len()
+            );
         }
         let solve = |ta: f64, tb: f64, q: f64| -> Option<(f64, f64, f64)> {
-            let mut rows = Vec::new();
-            let mut rhs = Vec::new();
-            for p in shifts {
+            let mut rows = DMatrix::zeros(shifts.len(), free_linear);
+            let mut rhs = DVector::zeros(shifts.len());
+            for (i, p) in shifts.iter().enumerate() {
                 let w = 1.0 / bound(p.value + 0.0);
                 let (b_inf, b0) = Self::basis(s0, p.slew, p.load, ta, tb, q);
                 match (m_inf, m0_held) {
                     (Some(m), None) => {
-                        rows.push(vec![b0 * w]);
-                        rhs.push((p.value - m * b_inf) * w);
+                        rows[(i, 0)] = b0 * w;
+                        rhs[i] = (p.value - m * b_inf) * w;
                     }
                     (None, Some(m)) => {
-                        rows.push(vec![b_inf * w]);
-                        rhs.push((p.value - m * b0) * w);
+                        rows[(i, 0)] = b_inf * w;
+                        rhs[i] = (p.value - m * b0) * w;
                     }
                     (None, None) => {
-                        rows.push(vec![b_inf * w, b0 * w]);
-                        rhs.push(p.value * w);
+                        rows[(i, 0)] = b_inf * w;
+                        rows[(i, 1)] = b0 * w;
+                        rhs[i] = p.value * w;
                     }
                     (Some(_), Some(_)) => return None,
                 }
@@ -196,11 +185,7 @@ impl ClosedForm {
                 (None, Some(m)) => (x[0], m),
                 (None, None) => (x[0], x[1]),
             };
-            let sse: f64 = rows.iter().zip(&rhs).map(|(r, y)| {
-                let pred: f64 = r.iter().zip(&x).map(|(a, b)| a * b).sum();
-                (pred - y).powi(2)
-            }).sum();
-            Some((mi, m0, sse))
+            Some((mi, m0, (&rows * &x - &rhs).norm_squared()))
         };
         let unpack = |u: &[f64]| -> (f64, f64, f64) {
             let ta = u[0].exp();
@@ -213,7 +198,12 @@ impl ClosedForm {
             if !(1e-3..=1e5).contains(&ta) || !(1e-4..=1e3).contains(&tb) {
                 return f64::INFINITY;
             }
-            solve(ta, tb, q).map(|r| r.2).unwrap_or(f64::INFINITY)
+
+            // argmin orders the simplex by partial_cmp, which takes NaN as equal to anything
+            solve(ta, tb, q)
+                .map(|r| r.2)
+                .filter(|v| v.is_finite())
+                .unwrap_or(f64::INFINITY)
         };
         let mut best: Option<(Vec<f64>, f64)> = None;
         for ta in [1.0f64, 10.0, 100.0, 1000.0] {
@@ -225,20 +215,30 @@ impl ClosedForm {
                     } else if q != 1.5 {
                         continue;
                     }
-                    let (u, v) = nelder_mead(&cost, &start, 0.7, 400);
+                    let Some((u, v)) = nelder_mead(&cost, &start, 0.7, 400) else {
+                        continue;
+                    };
                     if best.as_ref().is_none_or(|b| v < b.1) {
                         best = Some((u, v));
                     }
                 }
             }
         }
-        let (u, v) = best.unwrap();
-        if !v.is_finite() {
+        let Some((u, _)) = best.filter(|b| b.1.is_finite()) else {
             bail!("closed-form slew term did not fit");
-        }
+        };
         let (ta, tb, q) = unpack(&u);
-        let (mi, m0, _) = solve(ta, tb, q).unwrap();
-        Ok(ClosedForm { s0_ps: s0 * 1e12, m_inf: mi, m0, ta_ps: ta, tb_ps_per_ff: tb, q })
+        let Some((mi, m0, _)) = solve(ta, tb, q) else {
+            bail!("closed-form slew term did not fit");
+        };
+        Ok(ClosedForm {
+            s0_ps: s0 * 1e12,
+            m_inf: mi,
+            m0,
+            ta_ps: ta,
+            tb_ps_per_ff: tb,
+            q,
+        })
     }
 }
 
@@ -253,7 +253,14 @@ impl SlewTerm for ClosedForm {
 }
 
 // large-slew slope of the delay: the output switches as the input passes V_M
-pub fn slope_at_large_slew(vm: f64, vdd: f64, input_threshold_pct: f64, span: f64, derate: f64, input_rising: bool) -> f64 {
+pub fn slope_at_large_slew(
+    vm: f64,
+    vdd: f64,
+    input_threshold_pct: f64,
+    span: f64,
+    derate: f64,
+    input_rising: bool,
+) -> f64 {
     let from_threshold = vm / vdd - input_threshold_pct / 100.0;
     let sign = if input_rising { 1.0 } else { -1.0 };
     sign * from_threshold * derate / span
@@ -302,16 +309,43 @@ mod tests {
 
     #[test]
     fn closed_form_is_zero_at_s0() {
-        let c = ClosedForm { s0_ps: 53.0, m_inf: 0.1, m0: 0.4, ta_ps: 300.0, tb_ps_per_ff: 50.0, q: 1.3 };
+        let c = ClosedForm {
+            s0_ps: 53.0,
+            m_inf: 0.1,
+            m0: 0.4,
+            ta_ps: 300.0,
+            tb_ps_per_ff: 50.0,
+            q: 1.3,
+        };
         assert_eq!(c.offset(53e-12, 10e-15), 0.0);
         assert!(c.offset(1.5e-9, 0.5e-15) > 0.0);
     }
 
     #[test]
     fn closed_form_recovers_its_own_shape() {
-        let truth = ClosedForm { s0_ps: 53.0, m_inf: 0.09, m0: 0.45, ta_ps: 400.0, tb_ps_per_ff: 80.0, q: 1.4 };
-        let points = [(1.5e-9, 0.5e-15), (1.5e-9, 11.4e-15), (1.5e-9, 260e-15), (10e-12, 0.5e-15), (650e-12, 4e-15)];
-        let shifts: Vec<Sample> = points.iter().map(|&(s, c)| Sample { slew: s, load: c, value: truth.offset(s, c) }).collect();
+        let truth = ClosedForm {
+            s0_ps: 53.0,
+            m_inf: 0.09,
+            m0: 0.45,
+            ta_ps: 400.0,
+            tb_ps_per_ff: 80.0,
+            q: 1.4,
+        };
+        let points = [
+            (1.5e-9, 0.5e-15),
+            (1.5e-9, 11.4e-15),
+            (1.5e-9, 260e-15),
+            (10e-12, 0.5e-15),
+            (650e-12, 4e-15),
+        ];
+        let shifts: Vec<Sample> = points
+            .iter()
+            .map(|&(s, c)| Sample {
+                slew: s,
+                load: c,
+                value: truth.offset(s, c),
+            })
+            .collect();
         let fitted = ClosedForm::fit(53e-12, &shifts, Some(0.09), None).unwrap();
         for &(s, c) in &[(282e-12, 32e-15), (1e-9, 2e-15)] {
             assert!((fitted.offset(s, c) - truth.offset(s, c)).abs() < 0.5e-12, "{fitted:?}");
@@ -319,8 +353,81 @@ mod tests {
     }
 
     #[test]
+    fn least_squares_by_hand() {
+        let rows = DMatrix::from_row_slice(4, 2, &[1.0, 0.0, 1.0, 1.0, 1.0, 2.0, 1.0, 3.0]);
+        let x = linear_least_squares(&rows, &DVector::from_column_slice(&[1.0, 3.0, 5.0, 7.0])).unwrap();
+        assert!((x[0] - 1.0).abs() < 1e-12 && (x[1] - 2.0).abs() < 1e-12);
+
+        // off the line, the answer is the mean's
+        let column = DMatrix::from_element(3, 1, 1.0);
+        let mean = linear_least_squares(&column, &DVector::from_column_slice(&[1.0, 2.0, 6.0])).unwrap();
+        assert!((mean[0] - 3.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn rank_deficient_least_squares_has_no_answer() {
+        let rhs = DVector::from_column_slice(&[1.0, 2.0, 3.0]);
+        let twice = DMatrix::from_row_slice(3, 2, &[1.0, 2.0, 2.0, 4.0, 3.0, 6.0]);
+        assert!(linear_least_squares(&twice, &rhs).is_none());
+        let first_zero = DMatrix::from_row_slice(3, 2, &[0.0, 1.0, 0.0, 2.0, 0.0, 5.0]);
+        assert!(linear_least_squares(&first_zero, &rhs).is_none());
+        let second_zero = DMatrix::from_row_slice(3, 2, &[1.0, 0.0, 2.0, 0.0, 5.0, 0.0]);
+        assert!(linear_least_squares(&second_zero, &rhs).is_none());
+        assert!(linear_least_squares(&DMatrix::zeros(3, 1), &rhs).is_none());
+        let short = DMatrix::from_row_slice(1, 2, &[1.0, 2.0]);
+        assert!(linear_least_squares(&short, &DVector::from_column_slice(&[1.0])).is_none());
+        let garbled = DMatrix::from_row_slice(3, 1, &[1.0, f64::NAN, 2.0]);
+        assert!(linear_least_squares(&garbled, &rhs).is_none());
+    }
+
+    #[test]
+    fn simplex_search_finds_a_valley_floor() {
+        let valley = |u: &[f64]| (u[0] - 1.0).powi(2) + 10.0 * (u[1] + 2.0).powi(2);
+        let (u, v) = nelder_mead(&valley, &[0.0, 0.0], 0.7, 400).unwrap();
+        assert!(
+            (u[0] - 1.0).abs() < 1e-6 && (u[1] + 2.0).abs() < 1e-6 && v < 1e-12,
+            "{u:?} {v}"
+        );
+    }
+
+    #[test]
+    fn closed_form_fit_repeats_exactly() {
+        let truth = ClosedForm {
+            s0_ps: 53.0,
+            m_inf: 0.09,
+            m0: 0.45,
+            ta_ps: 400.0,
+            tb_ps_per_ff: 80.0,
+            q: 1.4,
+        };
+        let points = [
+            (1.5e-9, 0.5e-15),
+            (1.5e-9, 11.4e-15),
+            (1.5e-9, 260e-15),
+            (10e-12, 0.5e-15),
+            (650e-12, 4e-15),
+            (122e-12, 32e-15),
+        ];
+        let shifts: Vec<Sample> = points
+            .iter()
+            .map(|&(s, c)| Sample {
+                slew: s,
+                load: c,
+                value: truth.offset(s, c) * 1.03 + 0.4e-12,
+            })
+            .collect();
+        let first = ClosedForm::fit(53e-12, &shifts, None, None).unwrap();
+        let second = ClosedForm::fit(53e-12, &shifts, None, None).unwrap();
+        assert_eq!(format!("{first:?}"), format!("{second:?}"));
+    }
+
+    #[test]
     fn closed_form_needs_enough_points() {
-        let one = [Sample { slew: 1.5e-9, load: 0.5e-15, value: 1e-10 }];
+        let one = [Sample {
+            slew: 1.5e-9,
+            load: 0.5e-15,
+            value: 1e-10,
+        }];
         assert!(ClosedForm::fit(53e-12, &one, Some(0.1), None).is_err());
     }
 }

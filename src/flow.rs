@@ -6,6 +6,8 @@ use crate::model::{self, ArcModel, CellModel, PinCap, Point, Process};
 use crate::config::{Config, TableRule, arc_key, arc_label, edge_name};
 use crate::pending::Pending;
 use crate::points;
+use crate::residual::Scale;
+use crate::stop;
 use crate::runs::{Measures, Runner};
 use crate::tables::{self, Table};
 use anyhow::{Context, Result, anyhow, bail};
@@ -15,9 +17,14 @@ pub const DEFAULT_CELLS: &[&str] = &["inv_8", "nand3_2"];
 pub const UNIT_INVERTER: &str = "inv_1";
 // table insertion: a count per axis, far above the kit's seven
 pub const MAX_INDEX_POINTS: usize = 256;
-// probes run to the count of a full 7 by 7 table: stopping after 2, 4 or 8 good probes in a
-// row left unseen points missing by 1.1 to 6.9 times the bound
+// transients a table at most: the count of a full 7 by 7 table
 pub const MAX_RUNS_PER_TABLE: usize = 49;
+
+// the base form, probe order and stop rule of every arc, as the study chose them
+pub const FORM: model::Form = model::Form::Alpha;
+pub const ORDER: points::ProbeOrder = points::ProbeOrder::LightColumn;
+pub const STOP_RULE: stop::StopRule =
+    stop::StopRule { least: 22, round: 3, margin: 0.7, cap: MAX_RUNS_PER_TABLE, test: stop::Test::Predicted };
 
 pub struct Session {
     pub corner: Corner,
@@ -26,6 +33,15 @@ pub struct Session {
 }
 
 impl Session {
+    pub fn tally(&self) -> String {
+        format!(
+            "{} runs, {} from cache, {:.1} core seconds",
+            self.runner.simulated.lock().unwrap(),
+            self.runner.cached.lock().unwrap(),
+            self.runner.core_seconds.lock().unwrap()
+        )
+    }
+
     pub fn run(&self, decks: &[Deck], label: &str) -> Result<Vec<Measures>> {
         self.runner.run_all(&self.templates, decks, label)
     }
@@ -155,6 +171,49 @@ pub fn load_cells(cfg: &Config) -> Result<Vec<(Cell, Grid)>> {
         .collect()
 }
 
+pub fn arc_jobs(cell: &Cell) -> Vec<Job<'_>> {
+    cell.arcs
+        .iter()
+        .flat_map(|a| a.side_states.iter().map(move |s| Job { cell, pin: a.pin.clone(), sense: a.sense, side: s.clone() }))
+        .collect()
+}
+
+// pin capacitance of each input, at its first arc's first side state, and V_M of every arc state
+pub fn basics(ctx: &Session, cell: &Cell, grid: &Grid, jobs: &[Job]) -> Result<(Vec<PinCap>, Vec<f64>)> {
+    let mid_slew = grid.slews[grid.slews.len() / 2];
+    let mid_load = grid.loads[grid.loads.len() / 2];
+    let mut all = Vec::new();
+    for input in &cell.inputs {
+        let arc = cell
+            .arcs
+            .iter()
+            .find(|a| &a.pin == input)
+            .ok_or_else(|| anyhow!("{}: input {input} has no arc", cell.name))?;
+        all.push(decks::pincap_deck(&ctx.templates, cell, &ctx.corner, input, arc.sense, &arc.side_states[0], mid_slew, mid_load)?);
+    }
+    for job in jobs {
+        all.push(decks::vm_deck(&ctx.templates, cell, &ctx.corner, &job.pin, job.sense, &job.side)?);
+    }
+    let results = ctx.run(&all, &format!("{} pin capacitance and V_M", cell.name))?;
+    let (caps, vms) = results.split_at(cell.inputs.len());
+    let pins = cell
+        .inputs
+        .iter()
+        .zip(caps)
+        .map(|(input, m)| {
+            let (rise, fall) = pincap_of(&ctx.corner, m);
+            PinCap { pin: input.clone(), rise_capacitance_ff: rise * 1e15, fall_capacitance_ff: fall * 1e15 }
+        })
+        .collect();
+    Ok((pins, vms.iter().map(|m| m["vm"]).collect()))
+}
+
+// mean of the rising and falling pin capacitance, in farads
+pub fn arc_cin(pins: &[PinCap], pin: &str) -> Result<f64> {
+    let cap = pins.iter().find(|p| p.pin == pin).ok_or_else(|| anyhow!("no pin capacitance for {pin}"))?;
+    Ok(0.5 * (cap.rise_capacitance_ff + cap.fall_capacitance_ff) * 1e-15)
+}
+
 pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
     let ctx = open(cfg)?;
     let process = process(cfg, &ctx)?;
@@ -170,48 +229,24 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
             .position(|s| (s - s0).abs() <= 1e-6 * s0)
             .ok_or_else(|| anyhow!("{}: s0 {} ps is not on its slew index", cell.name, process.s0_ps))?;
         let training = model::training_indices(&grid.slews, &grid.loads, s0_index);
-        let mid_slew = grid.slews[grid.slews.len() / 2];
-        let mid_load = grid.loads[grid.loads.len() / 2];
-
-        // pin capacitance: each input once, at its first arc's first side state
-        let mut cap_decks = Vec::new();
-        for input in &cell.inputs {
-            let arc = cell
-                .arcs
-                .iter()
-                .find(|a| &a.pin == input)
-                .ok_or_else(|| anyhow!("{}: input {input} has no arc", cell.name))?;
-            cap_decks.push(decks::pincap_deck(&ctx.templates, cell, &ctx.corner, input, arc.sense, &arc.side_states[0], mid_slew, mid_load)?);
-        }
-        let jobs: Vec<Job> = cell
-            .arcs
-            .iter()
-            .flat_map(|a| a.side_states.iter().map(move |s| Job { cell, pin: a.pin.clone(), sense: a.sense, side: s.clone() }))
-            .collect();
-        let mut all = cap_decks;
+        let jobs = arc_jobs(cell);
+        let (pins, vms) = basics(&ctx, cell, grid, &jobs)?;
+        let mut all = Vec::new();
         for job in &jobs {
-            all.push(decks::vm_deck(&ctx.templates, cell, &ctx.corner, &job.pin, job.sense, &job.side)?);
             for &(i, j) in &training {
                 all.push(decks::arc_deck(&ctx.templates, cell, &ctx.corner, &job.pin, job.sense, &job.side, grid.slews[i], grid.loads[j])?);
             }
         }
         let results = ctx.run(&all, &format!("{} training", cell.name))?;
         let mut next = results.iter();
-        let mut pins = Vec::new();
-        for input in &cell.inputs {
-            let (rise, fall) = pincap_of(&ctx.corner, next.next().unwrap());
-            pins.push(PinCap { pin: input.clone(), rise_capacitance_ff: rise * 1e15, fall_capacitance_ff: fall * 1e15 });
-        }
         // initial set, then probes up to the count
         let mut states = Vec::new();
-        for job in &jobs {
-            let vm = next.next().unwrap()["vm"];
+        for (job, &vm) in jobs.iter().zip(&vms) {
             let points: Vec<Point> = training
                 .iter()
                 .map(|&(i, j)| derated(&ctx.corner, point(grid.slews[i], grid.loads[j], next.next().unwrap())))
                 .collect();
-            let cap = pins.iter().find(|p| p.pin == job.pin).unwrap();
-            let cin = 0.5 * (cap.rise_capacitance_ff + cap.fall_capacitance_ff) * 1e-15;
+            let cin = arc_cin(&pins, &job.pin)?;
             let label = format!("{}/{}", arc_label(&cell.name, &job.pin, job.sense), decks::side_label(&job.side));
             let fixed = points::fixed_points(&fixed_cases, &cell.name, &job.pin, job.sense);
             let reserved = points::reserved(&grid.slews, &grid.loads, &training, &fixed);
@@ -219,41 +254,51 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
         }
         let slew_axis = (grid.slews[0], grid.slews[grid.slews.len() - 1]);
         let load_axis = (grid.loads[0], grid.loads[grid.loads.len() - 1]);
-        let fit_state = |job: &Job, st: &Refining| -> Result<Vec<model::EdgeModel>> {
+        let fit_state = |job: &Job, st: &Refining, pts: &[Point]| -> Result<Vec<model::EdgeModel>> {
             [Edge::Rise, Edge::Fall]
                 .into_iter()
                 .map(|edge| {
-                    model::fit_edge(edge, job.sense, tau, st.cin, s0, st.vm, &ctx.corner, &st.points, training.len(), (slew_axis, load_axis))
+                    model::fit_edge(edge, job.sense, tau, st.cin, s0, st.vm, &ctx.corner, pts, training.len(), (slew_axis, load_axis), FORM, &Scale::ALL)
                         .with_context(|| format!("fitting {} {}", st.label, edge_name(edge)))
                 })
                 .collect()
         };
-        // the probe order depends on positions alone, so every probe of the cell runs in one batch
-        let mut probes = Vec::new();
-        let mut owners = Vec::new();
-        for (k, (job, st)) in jobs.iter().zip(&states).enumerate() {
-            let mut taken: Vec<(f64, f64)> = st.points.iter().map(|p| (p.slew, p.load)).collect();
-            while taken.len() < MAX_RUNS_PER_TABLE {
-                let Some((slew, load)) = points::next_probe(&grid.slews, &grid.loads, &taken, &st.reserved) else { break };
-                taken.push((slew, load));
-                probes.push(decks::arc_deck(&ctx.templates, cell, &ctx.corner, &job.pin, job.sense, &job.side, slew, load)?);
-                owners.push((k, slew, load));
-            }
-        }
-        let measured = ctx.run(&probes, &format!("{} probes", cell.name))?;
-        for ((k, slew, load), m) in owners.into_iter().zip(&measured) {
-            states[k].points.push(derated(&ctx.corner, point(slew, load, m)));
-        }
+
+        // probes in rounds, each predicted by the fit before its run
+        let mut refining: Vec<stop::State> = states.iter().map(|st| stop::State::new(st.points.clone(), st.reserved.clone())).collect();
+        let predict = |k: usize, pts: &[Point]| -> Result<stop::Predictor> {
+            let edges = fit_state(&jobs[k], &states[k], pts)?;
+            let axes = (slew_axis, load_axis);
+            let rise = model::EdgeEval::new(tau, states[k].cin, edges[0].clone(), axes.0, axes.1)?;
+            let fall = model::EdgeEval::new(tau, states[k].cin, edges[1].clone(), axes.0, axes.1)?;
+            Ok(stop::both_edges(rise, fall))
+        };
+        let left_out = |k: usize, pts: &[Point]| -> Result<f64> { stop::leave_one_out(pts, training.len(), &|rest| predict(k, rest)) };
+        let mut round = 0;
+        let mut measure = |probes: &[(usize, f64, f64)]| -> Result<Vec<Point>> {
+            round += 1;
+            let decks: Vec<Deck> = probes
+                .iter()
+                .map(|&(k, slew, load)| {
+                    let job = &jobs[k];
+                    decks::arc_deck(&ctx.templates, cell, &ctx.corner, &job.pin, job.sense, &job.side, slew, load)
+                })
+                .collect::<Result<_>>()?;
+            let measured = ctx.run(&decks, &format!("{} probes, round {round}", cell.name))?;
+            Ok(probes.iter().zip(&measured).map(|(&(_, slew, load), m)| derated(&ctx.corner, point(slew, load, m))).collect())
+        };
+        STOP_RULE.refine(ORDER, &grid.slews, &grid.loads, &mut refining, &predict, &left_out, &mut measure)?;
+
         let mut arcs = Vec::new();
-        for (job, st) in jobs.iter().zip(&states) {
+        for ((job, st), refined) in jobs.iter().zip(&states).zip(&refining) {
             arcs.push(ArcModel {
                 pin: job.pin.clone(),
                 sense: job.sense,
                 side_state: job.side.clone(),
                 cin_ff: st.cin * 1e15,
                 vm_v: st.vm,
-                training_runs: st.points.len(),
-                edges: fit_state(job, st)?,
+                training_runs: refined.points.len(),
+                edges: fit_state(job, st, &refined.points)?,
             });
         }
         let model = CellModel {
@@ -271,26 +316,28 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
         models.push(model);
     }
     print_counts(&models);
-    eprintln!(
-        "ngspice: {} runs, {} from cache, {:.1} core seconds",
-        ctx.runner.simulated.lock().unwrap(),
-        ctx.runner.cached.lock().unwrap(),
-        ctx.runner.core_seconds.lock().unwrap()
-    );
+    eprintln!("ngspice: {}", ctx.tally());
     Ok(models)
 }
 
-// transient runs behind each late table: the training runs of every side state it covers
-pub fn table_counts(models: &[CellModel]) -> Vec<(String, usize)> {
+// transient runs behind each late table, the training runs of every side state it covers, the
+// number of those states and the table's forms
+pub fn table_counts(models: &[CellModel]) -> Vec<(String, usize, usize, String)> {
     let mut counts = Vec::new();
     for m in models {
         let mut arcs: Vec<(String, Sense)> = m.arcs.iter().map(|a| (a.pin.clone(), a.sense)).collect();
         arcs.dedup();
         for (pin, sense) in arcs {
-            let runs: usize = m.arcs.iter().filter(|a| a.pin == pin && a.sense == sense).map(|a| a.training_runs).sum();
+            let states: Vec<&ArcModel> = m.arcs.iter().filter(|a| a.pin == pin && a.sense == sense).collect();
+            let runs: usize = states.iter().map(|a| a.training_runs).sum();
             for edge in [Edge::Rise, Edge::Fall] {
-                counts.push((format!("{}/cell_{}", arc_label(&m.cell, &pin, sense), edge_name(edge)), runs));
-                counts.push((format!("{}/{}_transition", arc_label(&m.cell, &pin, sense), edge_name(edge)), runs));
+                let mut forms: Vec<&str> =
+                    states.iter().flat_map(|a| a.edges.iter().filter(|e| e.edge == edge).map(|e| e.base.form().name())).collect();
+                forms.dedup();
+                let forms = forms.join(", ");
+                let label = arc_label(&m.cell, &pin, sense);
+                counts.push((format!("{label}/cell_{}", edge_name(edge)), runs, states.len(), forms.clone()));
+                counts.push((format!("{label}/{}_transition", edge_name(edge)), runs, states.len(), forms));
             }
         }
     }
@@ -299,9 +346,11 @@ pub fn table_counts(models: &[CellModel]) -> Vec<(String, usize)> {
 
 pub fn print_counts(models: &[CellModel]) {
     let counts = table_counts(models);
-    println!("simulations per table (training and probe transients; one pincap and one DC sweep per arc and side state besides)");
-    for (name, n) in &counts {
-        println!("  {name:<48} {n}");
+    println!(
+        "simulations per table (training and probe transients of its side states, against 49 a state; one pincap and one DC sweep per arc and side state besides), and the base form"
+    );
+    for (name, n, states, form) in &counts {
+        println!("  {name:<48} {n:>3} of {:>3}  {form}", 49 * states);
     }
     let mut values: Vec<usize> = counts.iter().map(|c| c.1).collect();
     values.sort();
@@ -502,6 +551,52 @@ pub fn write_late(cfg: &Config, models: &[CellModel], pending: &Pending) -> Resu
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn counts_of_a_three_state_arc() {
+        use crate::alpha::AlphaPower;
+        use crate::model::{Base, EdgeModel};
+        let slow = AlphaPower { e: 1.0, c0_ff: 1.0, beta: 0.4, n: 2.0, m: 0.0 };
+        let edge = |edge: Edge| EdgeModel {
+            edge,
+            g: 1.0,
+            p: 1.0,
+            g_s0: 1.0,
+            p_s0: 1.0,
+            transition_intercept_ps: 10.0,
+            transition_slope_ps_per_ff: 1.0,
+            base: Base::Alpha { delay: slow, transition: slow },
+            residual: Vec::new(),
+            delay_residual_scale: Scale::Log,
+            transition_residual_scale: Scale::Log,
+        };
+        let state = |side: &str, runs: usize| ArcModel {
+            pin: "B1".into(),
+            sense: Sense::Negative,
+            side_state: [(side.to_string(), true)].into_iter().collect(),
+            cin_ff: 2.0,
+            vm_v: 0.8,
+            training_runs: runs,
+            edges: vec![edge(Edge::Rise), edge(Edge::Fall)],
+        };
+        let m = CellModel {
+            cell: "a21oi_1".into(),
+            corner: "tt".into(),
+            tau_ps: 10.0,
+            p_inv: 2.5,
+            s0_ps: 53.0,
+            slews_ps: vec![10.0, 1500.0],
+            loads_ff: vec![0.5, 260.0],
+            pins: Vec::new(),
+            arcs: vec![state("A1", 17), state("A2", 19), state("A1", 23)],
+        };
+        let counts = table_counts(&[m]);
+        assert_eq!(counts.len(), 4);
+        for (name, runs, states, form) in &counts {
+            assert_eq!((*runs, *states, form.as_str()), (59, 3, "alpha power"), "{name}");
+        }
+        assert_eq!(counts[0].0, "a21oi_1/B1/negative_unate/cell_rise");
+    }
 
     #[test]
     fn nearest_index_both_orders() {

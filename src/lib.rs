@@ -1,3 +1,4 @@
+pub mod alpha;
 pub mod bench;
 pub mod cells;
 pub mod config;
@@ -10,7 +11,10 @@ pub mod liberty_read;
 pub mod model;
 pub mod pending;
 pub mod points;
+pub mod report;
 pub mod residual;
 pub mod runs;
+pub mod stop;
+pub mod study;
 pub mod tables;
 pub mod validate;

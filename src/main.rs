@@ -3,7 +3,7 @@ use clap::{Args, Parser, Subcommand};
 use evenswitch::config::{Config, TABLE_RULE, TableRule};
 use evenswitch::flow;
 use evenswitch::pending::Pending;
-use evenswitch::{bench, kit, runs, validate};
+use evenswitch::{bench, kit, report, runs, study, validate};
 use std::fmt;
 use std::path::{Path, PathBuf};
 
@@ -29,6 +29,10 @@ enum Command {
     Run(Selection),
     #[command(about = "one ngspice process a point against batches, on the built-in default from empty caches")]
     Bench(Resources),
+    #[command(about = "error histograms and the logical-effort report, after validation and signoff")]
+    Report(Selection),
+    #[command(about = "direct runs of the study cells on the 13 by 13 lattice, then the curve of error against transients")]
+    Study(StudySelection),
 }
 
 #[derive(Args, Debug)]
@@ -54,6 +58,14 @@ struct Selection {
     insertion: f64,
     #[arg(long, help = "one index pair for every table of a cell")]
     shared_index: bool,
+    #[command(flatten)]
+    resources: Resources,
+}
+
+#[derive(Args, Debug)]
+struct StudySelection {
+    #[arg(long, value_name = "CORNER", default_value = "tt", help = "process corner")]
+    corner: String,
     #[command(flatten)]
     resources: Resources,
 }
@@ -124,6 +136,21 @@ impl Selection {
     }
 }
 
+impl StudySelection {
+    fn config(&self, pdk_root: PathBuf, project: &Path) -> Config {
+        Config {
+            pdk_root,
+            project: project.to_path_buf(),
+            build: project.join(&self.resources.build),
+            corner: self.corner.clone(),
+            cells: study::STUDY_CELLS.iter().map(|c| c.to_string()).collect(),
+            jobs: self.resources.jobs,
+            batch_points: runs::MAX_BATCH_POINTS,
+            tables: TABLE_RULE,
+        }
+    }
+}
+
 fn characterise(cfg: &Config) -> Result<()> {
     let pending = Pending::read(&cfg.pending_path())?;
     let models = flow::characterise(cfg)?;
@@ -153,6 +180,27 @@ fn execute(command: &Command) -> Result<()> {
         Command::Characterise(selection) => characterise(&selection.config(pdk_root, &project)),
         Command::Validate(selection) => validate(&selection.config(pdk_root, &project)),
         Command::Run(selection) => run(&selection.config(pdk_root, &project)),
+        Command::Report(selection) => {
+            for path in report::write(&selection.config(pdk_root, &project))? {
+                println!("wrote {}", path.display());
+            }
+            Ok(())
+        }
+        Command::Study(selection) => {
+            let cfg = selection.config(pdk_root, &project);
+            study::measure(&cfg)?;
+            let studies = study::read_study(&cfg)?;
+            let corner = kit::load_corner(&cfg.pdk_root, &cfg.corner)?;
+            let settings = study::settings(&studies, &corner)?;
+            let choice = study::choose(&settings, cfg.jobs)?;
+            let text = study::choice_text(&choice, &settings);
+            std::fs::create_dir_all(cfg.report_dir())?;
+            let path = cfg.report_dir().join("study.txt");
+            std::fs::write(&path, &text)?;
+            print!("{text}");
+            eprintln!("wrote {}", path.display());
+            Ok(())
+        }
         Command::Bench(resources) => {
             bench::run(&pdk_root, &project, &project.join(&resources.build), resources.jobs)?;
             Ok(())
@@ -180,8 +228,8 @@ mod tests {
 
     fn selection(args: &[&str]) -> Selection {
         match parse(args).unwrap() {
-            Command::Characterise(s) | Command::Validate(s) | Command::Run(s) => s,
-            Command::Bench(_) => panic!("bench has no selection"),
+            Command::Characterise(s) | Command::Validate(s) | Command::Run(s) | Command::Report(s) => s,
+            Command::Bench(_) | Command::Study(_) => panic!("no cell selection"),
         }
     }
 

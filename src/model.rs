@@ -1,4 +1,5 @@
 use crate::cells::{Edge, Sense, SideState};
+use crate::alpha::{self, AlphaPower, Line};
 use crate::fit::{ClosedForm, Sample, SlewTerm, line_fit};
 use crate::residual::{Node, Scale, Surface};
 use anyhow::{Context, Result, anyhow, bail};
@@ -64,16 +65,58 @@ pub fn process_constants(cin: f64, s0: f64, points: &[Point], fo4_transition: f6
     })
 }
 
+// the candidate base forms under the exact residual
+#[derive(Debug, Clone, Copy, Serialize, Deserialize, PartialEq, Eq)]
+pub enum Form {
+    #[serde(rename = "closed form")]
+    Closed,
+    #[serde(rename = "alpha power")]
+    Alpha,
+}
+
+impl Form {
+    pub const ALL: [Form; 2] = [Form::Closed, Form::Alpha];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Form::Closed => "closed form",
+            Form::Alpha => "alpha power",
+        }
+    }
+}
+
+// the base a residual is measured from: the s0 line with a closed-form slew term, or the
+// alpha-power blend of the fast line and the slow-input term
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(tag = "form")]
+pub enum Base {
+    #[serde(rename = "closed form")]
+    Closed { delay_term: ClosedForm, transition_term: ClosedForm },
+    #[serde(rename = "alpha power")]
+    Alpha { delay: AlphaPower, transition: AlphaPower },
+}
+
+impl Base {
+    pub fn form(&self) -> Form {
+        match self {
+            Base::Closed { .. } => Form::Closed,
+            Base::Alpha { .. } => Form::Alpha,
+        }
+    }
+}
+
+// g and p drive the delay's base: the s0 line for the closed form, the fast-input line for the
+// alpha-power form; g_s0 and p_s0 are the s0 line's in both
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct EdgeModel {
     pub edge: Edge,
     pub g: f64,
     pub p: f64,
-    pub slew_term: String,
-    pub delay_term: ClosedForm,
+    pub g_s0: f64,
+    pub p_s0: f64,
     pub transition_intercept_ps: f64,
     pub transition_slope_ps_per_ff: f64,
-    pub transition_term: ClosedForm,
+    pub base: Base,
     pub residual: Vec<Node>,
     pub delay_residual_scale: Scale,
     pub transition_residual_scale: Scale,
@@ -175,12 +218,25 @@ impl EdgeEval {
     // the logical-effort line and the slew term, before the residual
     pub fn delay_form(&self, slew: f64, load: f64) -> f64 {
         let h = load / self.cin;
-        self.tau * (self.model.g * h + self.model.p) + self.model.delay_term.offset(slew, load)
+        let line = self.tau * (self.model.g * h + self.model.p);
+        match &self.model.base {
+            Base::Closed { delay_term, .. } => line + delay_term.offset(slew, load),
+            Base::Alpha { delay, .. } => {
+                let fast = Line { a_ps: self.tau * self.model.p * 1e12, b_ps_per_ff: self.tau * self.model.g / self.cin * 1e-3 };
+                delay.value(fast, slew, load)
+            }
+        }
     }
 
     pub fn transition_form(&self, slew: f64, load: f64) -> f64 {
-        let base = self.model.transition_intercept_ps * 1e-12 + self.model.transition_slope_ps_per_ff * 1e-12 * load * 1e15;
-        base + self.model.transition_term.offset(slew, load)
+        let line = self.model.transition_intercept_ps * 1e-12 + self.model.transition_slope_ps_per_ff * 1e-12 * load * 1e15;
+        match &self.model.base {
+            Base::Closed { transition_term, .. } => line + transition_term.offset(slew, load),
+            Base::Alpha { transition, .. } => {
+                let fast = Line { a_ps: self.model.transition_intercept_ps, b_ps_per_ff: self.model.transition_slope_ps_per_ff };
+                transition.value(fast, slew, load)
+            }
+        }
     }
 
     pub fn delay(&self, slew: f64, load: f64) -> f64 {
@@ -230,6 +286,8 @@ pub fn fit_edge(
     training: &[Point],
     initial: usize,
     axes: ((f64, f64), (f64, f64)),
+    form: Form,
+    scales: &[Scale],
 ) -> Result<EdgeModel> {
     // g and p come from the three s0 loads of the initial set alone; probes feed the slew term and residual
     let initial = initial.min(training.len());
@@ -258,40 +316,68 @@ pub fn fit_edge(
         (th.input_fall_pct, th.slew_span_fall())
     };
     let m_inf = crate::fit::slope_at_large_slew(vm, corner.voltage, input_pct, span, th.slew_derate, input_rising);
-    let off: Vec<&Point> = training.iter().filter(|p| (p.slew - s0).abs() > 1e-6 * s0).collect();
-    let delay_shifts: Vec<Sample> = off
-        .iter()
-        .map(|pt| Sample { slew: pt.slew, load: pt.load, value: pt.delay(edge) - (intercept + slope * pt.load / cin) })
-        .collect();
-    let transition_shifts: Vec<Sample> = off
-        .iter()
-        .map(|pt| Sample { slew: pt.slew, load: pt.load, value: pt.transition(edge) - (t_intercept + t_slope * pt.load) })
-        .collect();
-    let delay_term = ClosedForm::fit(s0, &delay_shifts, Some(m_inf), None)?;
-    let transition_term = ClosedForm::fit_held(s0, &transition_shifts, None, Some(0.0), None)?;
-    let mut model = EdgeModel {
-        edge,
-        g,
-        p,
-        slew_term: delay_term.name().to_string(),
-        delay_term,
-        transition_intercept_ps: t_intercept * 1e12,
-        transition_slope_ps_per_ff: t_slope * 1e12 / 1e15,
-        transition_term,
-        residual: Vec::new(),
-        delay_residual_scale: Scale::Log,
-        transition_residual_scale: Scale::Log,
+    let mut model = match form {
+        Form::Closed => {
+            let off: Vec<&Point> = training.iter().filter(|p| (p.slew - s0).abs() > 1e-6 * s0).collect();
+            let delay_shifts: Vec<Sample> = off
+                .iter()
+                .map(|pt| Sample { slew: pt.slew, load: pt.load, value: pt.delay(edge) - (intercept + slope * pt.load / cin) })
+                .collect();
+            let transition_shifts: Vec<Sample> = off
+                .iter()
+                .map(|pt| Sample { slew: pt.slew, load: pt.load, value: pt.transition(edge) - (t_intercept + t_slope * pt.load) })
+                .collect();
+            let delay_term = ClosedForm::fit(s0, &delay_shifts, Some(m_inf), None)?;
+            let transition_term = ClosedForm::fit_held(s0, &transition_shifts, None, Some(0.0), None)?;
+            EdgeModel {
+                edge,
+                g,
+                p,
+                g_s0: g,
+                p_s0: p,
+                transition_intercept_ps: t_intercept * 1e12,
+                transition_slope_ps_per_ff: t_slope * 1e12 / 1e15,
+                base: Base::Closed { delay_term, transition_term },
+                residual: Vec::new(),
+                delay_residual_scale: Scale::Log,
+                transition_residual_scale: Scale::Log,
+            }
+        }
+        Form::Alpha => {
+            let samples = |pick: &dyn Fn(&Point) -> f64| -> Vec<Sample> {
+                training.iter().map(|pt| Sample { slew: pt.slew, load: pt.load, value: pick(pt) }).collect()
+            };
+            let cin_ff = cin * 1e15;
+            let delay_line = Line { a_ps: intercept * 1e12, b_ps_per_ff: slope / cin_ff * 1e12 };
+            let (fast, delay, _) = alpha::fit(&samples(&|pt| pt.delay(edge)), delay_line, m_inf)?;
+            let transition_line = Line { a_ps: t_intercept * 1e12, b_ps_per_ff: t_slope * 1e-3 };
+            let (t_fast, transition, _) = alpha::fit(&samples(&|pt| pt.transition(edge)), transition_line, 0.0)?;
+            let tau_ps = tau * 1e12;
+            EdgeModel {
+                edge,
+                g: fast.b_ps_per_ff * cin_ff / tau_ps,
+                p: fast.a_ps / tau_ps,
+                g_s0: g,
+                p_s0: p,
+                transition_intercept_ps: t_fast.a_ps,
+                transition_slope_ps_per_ff: t_fast.b_ps_per_ff,
+                base: Base::Alpha { delay, transition },
+                residual: Vec::new(),
+                delay_residual_scale: Scale::Log,
+                transition_residual_scale: Scale::Log,
+            }
+        }
     };
 
     // what the form leaves at every measured point, interpolated exactly
-    let form = EdgeEval::new(tau, cin, model.clone(), (1.0, 2.0), (1.0, 2.0))?;
+    let base = EdgeEval::new(tau, cin, model.clone(), (1.0, 2.0), (1.0, 2.0))?;
     model.residual = training
         .iter()
         .map(|pt| Node {
             slew_ps: pt.slew * 1e12,
             load_ff: pt.load * 1e15,
-            delay_ps: (pt.delay(edge) - form.delay_form(pt.slew, pt.load)) * 1e12,
-            transition_ps: (pt.transition(edge) - form.transition_form(pt.slew, pt.load)) * 1e12,
+            delay_ps: (pt.delay(edge) - base.delay_form(pt.slew, pt.load)) * 1e12,
+            transition_ps: (pt.transition(edge) - base.transition_form(pt.slew, pt.load)) * 1e12,
         })
         .collect();
 
@@ -302,7 +388,7 @@ pub fn fit_edge(
             .zip(&model.residual)
             .map(|(pt, n)| (pt.slew, pt.load, residual(n), value(pt) - residual(n) * 1e-12))
             .collect();
-        let scored = Scale::ALL
+        let scored = scales
             .iter()
             .map(|&scale| Ok((scale, crate::residual::leave_one_out(&pts, axes.0, axes.1, scale)?)))
             .collect::<Result<Vec<_>>>()?;

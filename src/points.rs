@@ -179,8 +179,38 @@ pub fn check_unseen(label: &str, points: &[(f64, f64)], fit: &[(f64, f64)]) -> R
     Ok(())
 }
 
+// which lattice points a probe takes before the farthest-point rule
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum ProbeOrder {
+    // the slowest row between its loads first
+    SlowestRow,
+    // the lightest column between its slews, slow half first, then the slowest row
+    LightColumn,
+    // the farthest lattice point from every measured one, from the start
+    Farthest,
+    // the lightest column's slow half, then the farthest point
+    ColumnFarthest,
+}
+
+impl ProbeOrder {
+    pub const ALL: [ProbeOrder; 4] = [ProbeOrder::SlowestRow, ProbeOrder::LightColumn, ProbeOrder::Farthest, ProbeOrder::ColumnFarthest];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            ProbeOrder::SlowestRow => "slowest row",
+            ProbeOrder::LightColumn => "light column",
+            ProbeOrder::Farthest => "farthest",
+            ProbeOrder::ColumnFarthest => "column, farthest",
+        }
+    }
+}
+
 // probe candidates are the lattice points; the least certain is taken as the one farthest from every measured point
 pub fn next_probe(slews: &[f64], loads: &[f64], measured: &[(f64, f64)], reserved: &[(f64, f64)]) -> Option<(f64, f64)> {
+    next_probe_in(ProbeOrder::SlowestRow, slews, loads, measured, reserved)
+}
+
+pub fn next_probe_in(order: ProbeOrder, slews: &[f64], loads: &[f64], measured: &[(f64, f64)], reserved: &[(f64, f64)]) -> Option<(f64, f64)> {
     let (ls, lc) = ((slews[slews.len() - 1] / slews[0]).ln(), (loads[loads.len() - 1] / loads[0]).ln());
     let unit = |s: f64, c: f64| ((s / slews[0]).ln() / ls, (c / loads[0]).ln() / lc);
     let near = |a: (f64, f64), b: (f64, f64)| (a.0 - b.0).hypot(a.1 - b.1) < 1e-6;
@@ -200,14 +230,19 @@ pub fn next_probe(slews: &[f64], loads: &[f64], measured: &[(f64, f64)], reserve
         }
         best.map(|b| b.0)
     };
-    // the slowest row between its loads comes first, since a slow input into a light load is where the form is weakest
+    // a slow input into a light load is where the forms are weakest
     let slowest = slews[slews.len() - 1];
     let row: Vec<(f64, f64)> = loads.windows(2).map(|w| (slowest, (w[0] * w[1]).sqrt())).collect();
+    let half = slews.len() / 2;
+    let column: Vec<(f64, f64)> = slews[half..].windows(2).map(|w| ((w[0] * w[1]).sqrt(), loads[0])).collect();
     let all: Vec<(f64, f64)> = lattice(slews, loads);
-    farthest(&row).or_else(|| farthest(&all))
+    match order {
+        ProbeOrder::SlowestRow => farthest(&row).or_else(|| farthest(&all)),
+        ProbeOrder::LightColumn => farthest(&column).or_else(|| farthest(&row)).or_else(|| farthest(&all)),
+        ProbeOrder::Farthest => farthest(&all),
+        ProbeOrder::ColumnFarthest => farthest(&column).or_else(|| farthest(&all)),
+    }
 }
-
-
 
 #[cfg(test)]
 mod probe_tests {

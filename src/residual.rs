@@ -1,4 +1,5 @@
 use anyhow::{Result, bail};
+use nalgebra::{DMatrix, DVector};
 use serde::{Deserialize, Serialize};
 
 // a measured residual of the fitted form, kept in the model file
@@ -45,36 +46,25 @@ fn kernel(r2: f64) -> f64 {
     if r2 <= 0.0 { 0.0 } else { 0.5 * r2 * r2.ln() }
 }
 
-fn solve(mut a: Vec<Vec<f64>>, mut b: Vec<f64>) -> Option<Vec<f64>> {
-    let n = b.len();
-    for col in 0..n {
-        let pivot = (col..n).max_by(|&x, &y| a[x][col].abs().total_cmp(&a[y][col].abs()))?;
-        if a[pivot][col].abs() < 1e-12 {
-            return None;
-        }
-        a.swap(col, pivot);
-        b.swap(col, pivot);
-        for row in col + 1..n {
-            let f = a[row][col] / a[col][col];
-            if f != 0.0 {
-                for k in col..n {
-                    a[row][k] -= f * a[col][k];
-                }
-                b[row] -= f * b[col];
-            }
-        }
+// lu with partial pivoting; a pivot under 1e-12 of the largest entry means collinear points, so
+// refuse it rather than let a near-zero pivot blow up the weights
+fn solve(a: DMatrix<f64>, b: &DVector<f64>) -> Option<DVector<f64>> {
+    let floor = 1e-12 * a.amax();
+    let lu = a.lu();
+    if lu.u().diagonal().iter().any(|pivot| !(pivot.abs() >= floor)) {
+        return None;
     }
-    let mut x = vec![0.0; n];
-    for row in (0..n).rev() {
-        let tail: f64 = (row + 1..n).map(|k| a[row][k] * x[k]).sum();
-        x[row] = (b[row] - tail) / a[row][row];
-    }
-    Some(x)
+    lu.solve(b)
 }
 
 impl Surface {
     // axes are (least, greatest) of the kit grid, so both coordinates run over [0, 1]
-    pub fn fit(points: &[(f64, f64, f64)], slew_axis: (f64, f64), load_axis: (f64, f64), scale: Scale) -> Result<Surface> {
+    pub fn fit(
+        points: &[(f64, f64, f64)],
+        slew_axis: (f64, f64),
+        load_axis: (f64, f64),
+        scale: Scale,
+    ) -> Result<Surface> {
         if points.len() < 3 {
             bail!("a residual surface needs three points, got {}", points.len());
         }
@@ -82,34 +72,48 @@ impl Surface {
             bail!("a residual point is not a positive slew and load with a finite value");
         }
         let to_unit = |v: f64, axis: (f64, f64)| scale.unit(v, axis);
-        let nodes: Vec<(f64, f64)> = points.iter().map(|p| (to_unit(p.0, slew_axis), to_unit(p.1, load_axis))).collect();
+        let nodes: Vec<(f64, f64)> = points
+            .iter()
+            .map(|p| (to_unit(p.0, slew_axis), to_unit(p.1, load_axis)))
+            .collect();
         for i in 0..nodes.len() {
             for j in 0..i {
                 if (nodes[i].0 - nodes[j].0).hypot(nodes[i].1 - nodes[j].1) < 1e-9 {
-                    bail!("two residual points coincide at {:.4e} s, {:.4e} F", points[i].0, points[i].1);
+                    bail!(
+                        "two residual points coincide at {:.4e} s, {:.4e} F",
+                        points[i].0,
+                        points[i].1
+                    );
                 }
             }
         }
         let n = nodes.len();
         let size = n + 3;
-        let mut a = vec![vec![0.0; size]; size];
-        let mut b = vec![0.0; size];
+        let mut a = DMatrix::zeros(size, size);
+        let mut b = DVector::zeros(size);
         for i in 0..n {
             for j in 0..n {
                 let (du, dv) = (nodes[i].0 - nodes[j].0, nodes[i].1 - nodes[j].1);
-                a[i][j] = kernel(du * du + dv * dv);
+                a[(i, j)] = kernel(du * du + dv * dv);
             }
             let row = [1.0, nodes[i].0, nodes[i].1];
             for k in 0..3 {
-                a[i][n + k] = row[k];
-                a[n + k][i] = row[k];
+                a[(i, n + k)] = row[k];
+                a[(n + k, i)] = row[k];
             }
             b[i] = points[i].2;
         }
-        let Some(x) = solve(a, b) else {
+        let Some(x) = solve(a, &b) else {
             bail!("the residual points are collinear, so no surface passes through them");
         };
-        Ok(Surface { nodes, weights: x[..n].to_vec(), plane: [x[n], x[n + 1], x[n + 2]], slew_axis, load_axis, scale })
+        Ok(Surface {
+            nodes,
+            weights: x.as_slice()[..n].to_vec(),
+            plane: [x[n], x[n + 1], x[n + 2]],
+            slew_axis,
+            load_axis,
+            scale,
+        })
     }
 
     pub fn value(&self, slew: f64, load: f64) -> f64 {
@@ -126,10 +130,20 @@ impl Surface {
 }
 
 // worst leave-one-out error of a scale, as a multiple of the bound; points are (slew, load, residual, form value)
-pub fn leave_one_out(points: &[(f64, f64, f64, f64)], slew_axis: (f64, f64), load_axis: (f64, f64), scale: Scale) -> Result<f64> {
+pub fn leave_one_out(
+    points: &[(f64, f64, f64, f64)],
+    slew_axis: (f64, f64),
+    load_axis: (f64, f64),
+    scale: Scale,
+) -> Result<f64> {
     let mut worst: f64 = 0.0;
     for i in 0..points.len() {
-        let rest: Vec<(f64, f64, f64)> = points.iter().enumerate().filter(|(k, _)| *k != i).map(|(_, p)| (p.0, p.1, p.2)).collect();
+        let rest: Vec<(f64, f64, f64)> = points
+            .iter()
+            .enumerate()
+            .filter(|(k, _)| *k != i)
+            .map(|(_, p)| (p.0, p.1, p.2))
+            .collect();
         let surface = Surface::fit(&rest, slew_axis, load_axis, scale)?;
         let (slew, load, residual, form) = points[i];
         let predicted = form + surface.value(slew, load) * 1e-12;
@@ -141,7 +155,9 @@ pub fn leave_one_out(points: &[(f64, f64, f64, f64)], slew_axis: (f64, f64), loa
 
 // the scale with the lesser leave-one-out error; a tie keeps the first
 pub fn lesser(candidates: &[(Scale, f64)]) -> Result<Scale> {
-    let mut best = *candidates.first().ok_or_else(|| anyhow::anyhow!("no scale to choose from"))?;
+    let mut best = *candidates
+        .first()
+        .ok_or_else(|| anyhow::anyhow!("no scale to choose from"))?;
     for &(scale, error) in &candidates[1..] {
         if !error.is_finite() || !best.1.is_finite() {
             bail!("a leave-one-out error is not finite");
@@ -162,7 +178,13 @@ mod tests {
 
     #[test]
     fn exact_at_every_node() {
-        let pts = [(10e-12, 0.5e-15, 3.0), (1.5e-9, 0.5e-15, -7.0), (10e-12, 260e-15, 1.0), (1.5e-9, 260e-15, 11.0), (122e-12, 11e-15, 2.5)];
+        let pts = [
+            (10e-12, 0.5e-15, 3.0),
+            (1.5e-9, 0.5e-15, -7.0),
+            (10e-12, 260e-15, 1.0),
+            (1.5e-9, 260e-15, 11.0),
+            (122e-12, 11e-15, 2.5),
+        ];
         let s = Surface::fit(&pts, SLEWS, LOADS, Scale::Log).unwrap();
         for p in pts {
             assert!((s.value(p.0, p.1) - p.2).abs() < 1e-9);
@@ -172,7 +194,13 @@ mod tests {
     #[test]
     fn a_plane_in_log_axes_is_reproduced_off_the_nodes() {
         let plane = |s: f64, c: f64| 2.0 + 3.0 * (s / 10e-12).ln() - 1.5 * (c / 0.5e-15).ln();
-        let nodes = [(10e-12, 0.5e-15), (1.5e-9, 0.5e-15), (10e-12, 260e-15), (1.5e-9, 260e-15), (122e-12, 11e-15)];
+        let nodes = [
+            (10e-12, 0.5e-15),
+            (1.5e-9, 0.5e-15),
+            (10e-12, 260e-15),
+            (1.5e-9, 260e-15),
+            (122e-12, 11e-15),
+        ];
         let pts: Vec<(f64, f64, f64)> = nodes.iter().map(|&(s, c)| (s, c, plane(s, c))).collect();
         let s = Surface::fit(&pts, SLEWS, LOADS, Scale::Log).unwrap();
         // off the nodes in both axes, and in the last interval of each
@@ -191,7 +219,13 @@ mod tests {
 
     #[test]
     fn root_scale_is_exact_at_nodes_too() {
-        let pts = [(10e-12, 0.5e-15, 3.0), (1.5e-9, 0.5e-15, -7.0), (10e-12, 260e-15, 1.0), (1.5e-9, 260e-15, 11.0), (122e-12, 11e-15, 2.5)];
+        let pts = [
+            (10e-12, 0.5e-15, 3.0),
+            (1.5e-9, 0.5e-15, -7.0),
+            (10e-12, 260e-15, 1.0),
+            (1.5e-9, 260e-15, 11.0),
+            (122e-12, 11e-15, 2.5),
+        ];
         let s = Surface::fit(&pts, SLEWS, LOADS, Scale::Root).unwrap();
         for p in pts {
             assert!((s.value(p.0, p.1) - p.2).abs() < 1e-9);
@@ -201,7 +235,14 @@ mod tests {
     #[test]
     fn leave_one_out_of_a_plane_is_exact() {
         let plane = |s: f64, c: f64| 2.0 + 3.0 * (s / 10e-12).ln() - 1.5 * (c / 0.5e-15).ln();
-        let nodes = [(10e-12, 0.5e-15), (1.5e-9, 0.5e-15), (10e-12, 260e-15), (1.5e-9, 260e-15), (122e-12, 11e-15), (40e-12, 90e-15)];
+        let nodes = [
+            (10e-12, 0.5e-15),
+            (1.5e-9, 0.5e-15),
+            (10e-12, 260e-15),
+            (1.5e-9, 260e-15),
+            (122e-12, 11e-15),
+            (40e-12, 90e-15),
+        ];
         let pts: Vec<(f64, f64, f64, f64)> = nodes.iter().map(|&(s, c)| (s, c, plane(s, c), 100e-12)).collect();
         assert!(leave_one_out(&pts, SLEWS, LOADS, Scale::Log).unwrap() < 1e-6);
         assert!(leave_one_out(&pts, SLEWS, LOADS, Scale::Root).unwrap() > 1e-3);
@@ -213,6 +254,16 @@ mod tests {
         assert!(Surface::fit(&twice, SLEWS, LOADS, Scale::Log).is_err());
         let line = [(10e-12, 1e-15, 1.0), (100e-12, 1e-15, 2.0), (1e-9, 1e-15, 0.0)];
         assert!(Surface::fit(&line, SLEWS, LOADS, Scale::Log).is_err());
+        let diagonal: Vec<(f64, f64, f64)> = [0.0, 0.25, 0.5, 0.8, 1.0]
+            .map(|t: f64| {
+                (
+                    SLEWS.0 * (SLEWS.1 / SLEWS.0).powf(t),
+                    LOADS.0 * (LOADS.1 / LOADS.0).powf(t),
+                    t,
+                )
+            })
+            .to_vec();
+        assert!(Surface::fit(&diagonal, SLEWS, LOADS, Scale::Log).is_err());
         let garbled = [(10e-12, 1e-15, f64::NAN), (100e-12, 2e-15, 2.0), (1e-9, 5e-15, 0.0)];
         assert!(Surface::fit(&garbled, SLEWS, LOADS, Scale::Log).is_err());
     }

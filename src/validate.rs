@@ -7,6 +7,7 @@ use crate::kit;
 use crate::model::{EdgeEval, Point};
 use crate::pending::Pending;
 use crate::points::{self, FixedCase};
+use crate::study;
 use crate::tables::Table;
 use anyhow::{Context, Result, anyhow, bail};
 use std::collections::BTreeSet;
@@ -200,6 +201,7 @@ pub fn run(cfg: &Config) -> Result<Report> {
     let ctx = flow::open(cfg)?;
     let models = flow::read_models(cfg)?;
     let fixed_cases = points::read_fixed(&cfg.project.join(points::FIXED_CASES))?;
+    let study_points = study::study_points(cfg)?;
     let mut edges = Vec::new();
     let mut fixed = Vec::new();
     let mut rows = Vec::new();
@@ -236,6 +238,7 @@ pub fn run(cfg: &Config) -> Result<Report> {
             }
             let fixed_here = points::fixed_points(&fixed_cases, &m.cell, &plan.pin, plan.sense);
             plan.points = points::validation_points(&label, &slews, &loads, &fit_points, &fixed_here)?;
+            study::check_off_study(&m.cell, &plan.pin, plan.sense, &plan.points, &study_points)?;
             for &k in &plan.states {
                 let arc = &m.arcs[k];
                 for &(s, c) in &plan.points {

@@ -84,12 +84,14 @@ fn dr2_slew_asymptote_nand3_2_a() {
     assert!(vm > 0.6 && vm < 1.2, "V_M {vm} V");
     let falling_input = (0.5 - vm / 1.8) / 0.6;
     let rising_input = (vm / 1.8 - 0.5) / 0.6;
-    let rise = a.edges.iter().find(|e| e.edge == Edge::Rise).unwrap();
-    let fall = a.edges.iter().find(|e| e.edge == Edge::Fall).unwrap();
-    assert!((rise.delay_term.m_inf - falling_input).abs() < 1e-9, "{} against {falling_input}", rise.delay_term.m_inf);
-    assert!((fall.delay_term.m_inf - rising_input).abs() < 1e-9, "{} against {rising_input}", fall.delay_term.m_inf);
+    let session = flow::open(&config()).unwrap();
+    let th = &session.corner.thresholds;
+    let rise = fit::slope_at_large_slew(vm, 1.8, th.input_fall_pct, th.slew_span_fall(), th.slew_derate, false);
+    let fall = fit::slope_at_large_slew(vm, 1.8, th.input_rise_pct, th.slew_span_rise(), th.slew_derate, true);
+    assert!((rise - falling_input).abs() < 1e-9, "{rise} against {falling_input}");
+    assert!((fall - rising_input).abs() < 1e-9, "{fall} against {rising_input}");
     // V_M sits below mid-rail, so a falling input reaches it late and the rising output is delayed
-    assert!(rise.delay_term.m_inf > 0.05 && fall.delay_term.m_inf < -0.05);
+    assert!(rise > 0.05 && fall < -0.05);
 }
 
 #[test]
@@ -132,13 +134,33 @@ fn nand3_2_c_delay_from_g_and_p_at_an_unseen_load() {
     let tau = m.tau_ps * 1e-12;
     let predict = |edge: Edge| {
         let e = a.edges.iter().find(|e| e.edge == edge).unwrap();
-        tau * (e.g * load / (a.cin_ff * 1e-15) + e.p)
+        tau * (e.g_s0 * load / (a.cin_ff * 1e-15) + e.p_s0)
     };
     for (edge, name, other) in [(Edge::Rise, "cell_rise", "cell_fall"), (Edge::Fall, "cell_fall", "cell_rise")] {
         let ratio = fit::error_ratio(predict(edge), measured[name]);
         assert!(ratio <= 1.0, "{name}: {:.2} ps predicted, {:.2} ps simulated", predict(edge) * 1e12, measured[name] * 1e12);
         // the other edge's g and p would miss, so a swap is caught here
         assert!(fit::error_ratio(predict(edge), measured[other]) > 1.0, "{name} cannot tell the edges apart");
+    }
+}
+
+// the alpha-power base alone, before the residual, at a point off the lattice in both axes
+#[test]
+fn alpha_base_of_nand3_2_b_against_a_second_run() {
+    let (m, _) = nand3_2();
+    let a = arc(m, "B");
+    let (slew, load) = (400e-12, 20e-15);
+    let measured = simulate("B", slew, load);
+    for (edge, delay, transition, other) in [(Edge::Rise, "cell_rise", "rise_transition", "cell_fall"), (Edge::Fall, "cell_fall", "fall_transition", "cell_rise")] {
+        let eval = m.edge(a, edge).unwrap();
+        assert_eq!(eval.model.base.form(), evenswitch::model::Form::Alpha);
+        let d = fit::error_ratio(eval.delay_form(slew, load), measured[delay]);
+        let t = fit::error_ratio(eval.transition_form(slew, load), measured[transition]);
+        assert!(d <= 1.0 && t <= 1.0, "{delay} {d:.2}, {transition} {t:.2} times the bound");
+        // twice the load, or the other edge, is far outside
+        assert!(fit::error_ratio(eval.delay_form(slew, 2.0 * load), measured[delay]) > 3.0, "{delay} at twice the load");
+        assert!(fit::error_ratio(eval.transition_form(slew, 2.0 * load), measured[transition]) > 3.0, "{transition} at twice the load");
+        assert!(fit::error_ratio(eval.delay_form(slew, load), measured[other]) > 3.0, "{delay} against {other}");
     }
 }
 

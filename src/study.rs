@@ -1,0 +1,894 @@
+use crate::cells::{Edge, Sense, SideState};
+use crate::config::{Config, arc_label};
+use crate::decks;
+use crate::fit::error_ratio;
+use crate::flow;
+use crate::kit::Corner;
+use crate::model::{self, EdgeEval, Form, PinCap, Point};
+use crate::points::{self, ProbeOrder};
+use crate::residual::Scale;
+use crate::stop::{Predictor, StopRule, Test};
+use anyhow::{Context, Result, anyhow, bail};
+use serde::{Deserialize, Serialize};
+use std::path::{Path, PathBuf};
+
+// cells of the kinds of the validation cells that the validation never sees
+pub const STUDY_CELLS: &[&str] = &["inv_2", "nand3_1", "nor2_2", "inv_4", "inv_12", "nand3_4", "nor2_1"];
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct StudyArc {
+    pub pin: String,
+    pub sense: Sense,
+    pub side_state: SideState,
+    pub cin_ff: f64,
+    pub vm_v: f64,
+    pub points: Vec<Point>,
+}
+
+// direct runs of every arc state of one cell on the 13 by 13 lattice
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct StudyCell {
+    pub cell: String,
+    pub corner: String,
+    pub tau_ps: f64,
+    pub s0_ps: f64,
+    pub slews_ps: Vec<f64>,
+    pub loads_ff: Vec<f64>,
+    pub pins: Vec<PinCap>,
+    pub arcs: Vec<StudyArc>,
+}
+
+impl StudyCell {
+    pub fn slews(&self) -> Vec<f64> {
+        self.slews_ps.iter().map(|s| s * 1e-12).collect()
+    }
+
+    pub fn loads(&self) -> Vec<f64> {
+        self.loads_ff.iter().map(|c| c * 1e-15).collect()
+    }
+
+    pub fn read(path: &Path) -> Result<Self> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("reading study data {}", path.display()))?;
+        let cell: StudyCell = toml::from_str(&text).map_err(|e| anyhow!("study data {}: {e}", path.display()))?;
+        cell.check().with_context(|| format!("study data {}", path.display()))?;
+        Ok(cell)
+    }
+
+    // every arc state holds the whole lattice once
+    pub fn check(&self) -> Result<()> {
+        let lattice = points::lattice(&self.slews(), &self.loads());
+        for arc in &self.arcs {
+            if arc.points.len() != lattice.len() {
+                bail!("{} {}: {} points where the lattice has {}", self.cell, arc.pin, arc.points.len(), lattice.len());
+            }
+            for (p, &(s, c)) in arc.points.iter().zip(&lattice) {
+                if !points::same((p.slew, p.load), (s, c)) {
+                    bail!(
+                        "{} {}: point {:.3} ps, {:.4} fF is not the lattice's",
+                        self.cell,
+                        arc.pin,
+                        p.slew * 1e12,
+                        p.load * 1e15
+                    );
+                }
+                let values = [p.cell_rise, p.cell_fall, p.rise_transition, p.fall_transition];
+                if values.iter().any(|v| !v.is_finite()) {
+                    bail!(
+                        "{} {}: a value at {:.3} ps, {:.4} fF is not a number",
+                        self.cell,
+                        arc.pin,
+                        p.slew * 1e12,
+                        p.load * 1e15
+                    );
+                }
+            }
+        }
+        Ok(())
+    }
+}
+
+pub fn study_dir(cfg: &Config) -> PathBuf {
+    cfg.build.join("study").join(&cfg.corner)
+}
+
+// the lattice runs of the study cells; every run is cached like any other
+pub fn measure(cfg: &Config) -> Result<Vec<StudyCell>> {
+    let ctx = flow::open(cfg)?;
+    let process = flow::process(cfg, &ctx)?;
+    let cells = flow::load_cells(cfg)?;
+    let dir = study_dir(cfg);
+    std::fs::create_dir_all(&dir)?;
+    let mut out = Vec::new();
+    for (cell, grid) in &cells {
+        let jobs = flow::arc_jobs(cell);
+        let (pins, vms) = flow::basics(&ctx, cell, grid, &jobs)?;
+        let lattice = points::lattice(&grid.slews, &grid.loads);
+        let mut all = Vec::new();
+        for job in &jobs {
+            for &(s, c) in &lattice {
+                all.push(decks::arc_deck(&ctx.templates, cell, &ctx.corner, &job.pin, job.sense, &job.side, s, c)?);
+            }
+        }
+        let results = ctx.run(&all, &format!("{} study lattice", cell.name))?;
+        if results.len() != all.len() {
+            bail!("{}: {} results for {} study decks", cell.name, results.len(), all.len());
+        }
+        let mut next = results.iter();
+        let mut arcs = Vec::new();
+        for (job, &vm) in jobs.iter().zip(&vms) {
+            let points = lattice
+                .iter()
+                .zip(next.by_ref())
+                .map(|(&(s, c), m)| flow::derated(&ctx.corner, flow::point(s, c, m)))
+                .collect();
+            arcs.push(StudyArc {
+                pin: job.pin.clone(),
+                sense: job.sense,
+                side_state: job.side.clone(),
+                cin_ff: flow::arc_cin(&pins, &job.pin)? * 1e15,
+                vm_v: vm,
+                points,
+            });
+        }
+        let study = StudyCell {
+            cell: cell.name.clone(),
+            corner: cfg.corner.clone(),
+            tau_ps: process.tau_ps,
+            s0_ps: process.s0_ps,
+            slews_ps: grid.slews.iter().map(|s| s * 1e12).collect(),
+            loads_ff: grid.loads.iter().map(|c| c * 1e15).collect(),
+            pins,
+            arcs,
+        };
+        study.check()?;
+        let path = dir.join(format!("{}.toml", cell.name));
+        std::fs::write(&path, toml::to_string(&study)?).with_context(|| format!("writing {}", path.display()))?;
+        eprintln!(
+            "{}: {} arc states on the {}-point lattice, {}",
+            cell.name,
+            study.arcs.len(),
+            lattice.len(),
+            path.display()
+        );
+        out.push(study);
+    }
+    eprintln!("study ngspice: {}", ctx.tally());
+    Ok(out)
+}
+
+// a study point: cell, pin, sense and place
+pub type StudyPoint = (String, String, Sense, (f64, f64));
+
+// the study data on disk
+pub fn study_points(cfg: &Config) -> Result<Vec<StudyPoint>> {
+    let mut out = Vec::new();
+    let dir = study_dir(cfg);
+    if dir.is_dir() {
+        let mut files: Vec<PathBuf> = std::fs::read_dir(&dir)?.filter_map(|e| e.ok().map(|e| e.path())).collect();
+        files.sort();
+        for path in files.iter().filter(|p| p.extension().is_some_and(|e| e == "toml")) {
+            let study = StudyCell::read(path)?;
+            for arc in &study.arcs {
+                for p in &arc.points {
+                    out.push((study.cell.clone(), arc.pin.clone(), arc.sense, (p.slew, p.load)));
+                }
+            }
+        }
+    }
+    Ok(out)
+}
+
+// the validation stage refuses a point that the study also holds; the study set's cells hold the
+// whole lattice whether or not their data is on disk
+pub fn check_off_study(
+    cell: &str,
+    pin: &str,
+    sense: Sense,
+    validation: &[(f64, f64)],
+    study: &[StudyPoint],
+) -> Result<()> {
+    if STUDY_CELLS.contains(&cell) && !validation.is_empty() {
+        bail!(
+            "{}: {cell} is a study cell, so every lattice point of it is a point of the study",
+            arc_label(cell, pin, sense)
+        );
+    }
+    for &p in validation {
+        if study
+            .iter()
+            .any(|(c, s_pin, s_sense, q)| c == cell && s_pin == pin && *s_sense == sense && points::same(p, *q))
+        {
+            bail!(
+                "{}: validation point {:.2} ps, {:.3} fF is also a point of the study",
+                arc_label(cell, pin, sense),
+                p.0 * 1e12,
+                p.1 * 1e15
+            );
+        }
+    }
+    Ok(())
+}
+
+// transients a table at which the curve is read
+pub const COUNTS: [usize; 8] = [7, 10, 13, 16, 20, 25, 36, 49];
+
+// the fit of one arc state on the first points of its probe order
+pub struct Setting<'a> {
+    pub study: &'a StudyCell,
+    pub arc: &'a StudyArc,
+    pub corner: &'a Corner,
+    pub training: Vec<(usize, usize)>,
+}
+
+impl Setting<'_> {
+    fn axes(&self) -> ((f64, f64), (f64, f64)) {
+        let (slews, loads) = (self.study.slews(), self.study.loads());
+        ((slews[0], slews[slews.len() - 1]), (loads[0], loads[loads.len() - 1]))
+    }
+
+    pub fn s0(&self) -> f64 {
+        self.study.s0_ps * 1e-12
+    }
+
+    // the measured point of the lattice at a place
+    pub fn lookup(&self, at: (f64, f64)) -> Result<Point> {
+        self.arc.points.iter().find(|p| points::same((p.slew, p.load), at)).copied().ok_or_else(|| {
+            anyhow!(
+                "{} {}: {:.3} ps, {:.4} fF is not a study point",
+                self.study.cell,
+                self.arc.pin,
+                at.0 * 1e12,
+                at.1 * 1e15
+            )
+        })
+    }
+
+    // training, then probes in the order, up to the count of a full table
+    pub fn sequence(&self, order: ProbeOrder) -> Vec<(f64, f64)> {
+        let (slews, loads) = (self.study.slews(), self.study.loads());
+        let mut taken: Vec<(f64, f64)> = self.training.iter().map(|&(i, j)| (slews[i], loads[j])).collect();
+        let reserved = points::reserved(&slews, &loads, &self.training, &[]);
+        while taken.len() < flow::MAX_RUNS_PER_TABLE {
+            let Some(p) = points::next_probe_in(order, &slews, &loads, &taken, &reserved) else { break };
+            taken.push(p);
+        }
+        taken
+    }
+
+    pub fn fit(&self, taken: &[(f64, f64)], form: Form) -> Result<[EdgeEval; 2]> {
+        self.fit_scales(taken, form, &Scale::ALL)
+    }
+
+    pub fn fit_scales(&self, taken: &[(f64, f64)], form: Form, scales: &[Scale]) -> Result<[EdgeEval; 2]> {
+        let pts: Vec<Point> = taken.iter().map(|&p| self.lookup(p)).collect::<Result<_>>()?;
+        let tau = self.study.tau_ps * 1e-12;
+        let cin = self.arc.cin_ff * 1e-15;
+        let axes = self.axes();
+        let one = |edge: Edge| -> Result<EdgeEval> {
+            let m = model::fit_edge(
+                edge,
+                self.arc.sense,
+                tau,
+                cin,
+                self.s0(),
+                self.arc.vm_v,
+                self.corner,
+                &pts,
+                self.training.len(),
+                axes,
+                form,
+                scales,
+            )?;
+            EdgeEval::new(tau, cin, m, axes.0, axes.1)
+        };
+        Ok([one(Edge::Rise)?, one(Edge::Fall)?])
+    }
+
+    // worst delay and transition error, as multiples of the bound, over the lattice points off the fit
+    pub fn unseen_error(&self, evals: &[EdgeEval; 2], taken: &[(f64, f64)]) -> [(f64, f64); 2] {
+        self.unseen_worst(evals, taken).map(|w| (w.0.0, w.1.0))
+    }
+
+    // the same, with the place of each worst
+    #[allow(clippy::type_complexity)]
+    pub fn unseen_worst(
+        &self,
+        evals: &[EdgeEval; 2],
+        taken: &[(f64, f64)],
+    ) -> [((f64, (f64, f64)), (f64, (f64, f64))); 2] {
+        let mut worst = [((0.0f64, (0.0, 0.0)), (0.0f64, (0.0, 0.0))); 2];
+        for p in &self.arc.points {
+            if taken.iter().any(|&t| points::same(t, (p.slew, p.load))) {
+                continue;
+            }
+            for (k, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
+                let d = error_ratio(evals[k].delay(p.slew, p.load), p.delay(edge));
+                let t = error_ratio(evals[k].transition(p.slew, p.load), p.transition(edge));
+                if d > worst[k].0.0 {
+                    worst[k].0 = (d, (p.slew, p.load));
+                }
+                if t > worst[k].1.0 {
+                    worst[k].1 = (t, (p.slew, p.load));
+                }
+            }
+        }
+        worst
+    }
+}
+
+// one point of the curve: an arc edge, a form, an order and a count
+#[derive(Debug, Clone)]
+pub struct CurvePoint {
+    pub arc: String,
+    pub edge: Edge,
+    pub form: Form,
+    pub order: ProbeOrder,
+    pub count: usize,
+    // worst delay and transition error off the fit; None where the fit failed
+    pub worst: Option<(f64, f64)>,
+}
+
+pub fn read_study(cfg: &Config) -> Result<Vec<StudyCell>> {
+    STUDY_CELLS
+        .iter()
+        .map(|c| StudyCell::read(&study_dir(cfg).join(format!("{c}.toml"))))
+        .collect::<Result<_>>()
+        .context("the study data is read from the study lattice runs; run `evenswitch study` first")
+}
+
+pub fn settings<'a>(studies: &'a [StudyCell], corner: &'a Corner) -> Result<Vec<Setting<'a>>> {
+    let mut out = Vec::new();
+    for study in studies {
+        let (slews, loads) = (study.slews(), study.loads());
+        let s0 = study.s0_ps * 1e-12;
+        let s0_index = slews
+            .iter()
+            .position(|s| (s - s0).abs() <= 1e-6 * s0)
+            .ok_or_else(|| anyhow!("{}: s0 {} ps is not on its slew index", study.cell, study.s0_ps))?;
+        for arc in &study.arcs {
+            out.push(Setting { study, arc, corner, training: model::training_indices(&slews, &loads, s0_index) });
+        }
+    }
+    Ok(out)
+}
+
+pub fn setting_label(s: &Setting) -> String {
+    format!("{}/{}", arc_label(&s.study.cell, &s.arc.pin, s.arc.sense), decks::side_label(&s.arc.side_state))
+}
+
+pub fn curve(settings: &[Setting], forms: &[Form], orders: &[ProbeOrder], jobs: usize) -> Vec<CurvePoint> {
+    let mut work = Vec::new();
+    for s in settings {
+        for &form in forms {
+            for &order in orders {
+                work.push((s, form, order));
+            }
+        }
+    }
+    let results = parallel_map(&work, jobs, &|&(s, form, order): &(&Setting, Form, ProbeOrder)| {
+        let sequence = s.sequence(order);
+        let mut out = Vec::new();
+        for &count in COUNTS.iter().filter(|&&c| c <= sequence.len()) {
+            let taken = &sequence[..count];
+            let worst = s.fit(taken, form).ok().map(|evals| s.unseen_error(&evals, taken));
+            for (k, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
+                out.push(CurvePoint { arc: setting_label(s), edge, form, order, count, worst: worst.map(|w| w[k]) });
+            }
+        }
+        out
+    });
+    results.into_iter().flatten().collect()
+}
+
+fn cell_text(worst: Option<(f64, f64)>) -> String {
+    match worst {
+        Some((d, t)) => format!("{:.2}", d.max(t)),
+        None => "fail".into(),
+    }
+}
+
+// per form and order: each arc edge's worst error off the fit at each count, and the least count within the bound
+pub fn curve_text(points: &[CurvePoint], forms: &[Form], orders: &[ProbeOrder]) -> String {
+    let mut out = String::new();
+    for &form in forms {
+        for &order in orders {
+            out.push_str(&format!(
+                "\n{} base, {} order: worst error off the fit / bound\n\n",
+                form.name(),
+                order.name()
+            ));
+            out.push_str(&format!("| arc edge | {} |\n", COUNTS.map(|c| c.to_string()).join(" | ")));
+            out.push_str(&format!("|---|{}\n", "---|".repeat(COUNTS.len())));
+            let mut arcs: Vec<(String, Edge)> = Vec::new();
+            for p in points.iter().filter(|p| p.form == form && p.order == order) {
+                if !arcs.contains(&(p.arc.clone(), p.edge)) {
+                    arcs.push((p.arc.clone(), p.edge));
+                }
+            }
+            for (arc, edge) in &arcs {
+                let cells: Vec<String> = COUNTS
+                    .iter()
+                    .map(|&c| {
+                        points
+                            .iter()
+                            .find(|p| {
+                                p.form == form && p.order == order && &p.arc == arc && p.edge == *edge && p.count == c
+                            })
+                            .map_or("-".into(), |p| cell_text(p.worst))
+                    })
+                    .collect();
+                out.push_str(&format!("| {arc} {} | {} |\n", crate::config::edge_name(*edge), cells.join(" | ")));
+            }
+        }
+    }
+    out
+}
+
+// items mapped on at most `jobs` threads, in order
+pub fn parallel_map<T: Sync, R: Send>(items: &[T], jobs: usize, f: &(dyn Fn(&T) -> R + Sync)) -> Vec<R> {
+    let next = std::sync::atomic::AtomicUsize::new(0);
+    let slots: Vec<std::sync::Mutex<Option<R>>> = items.iter().map(|_| std::sync::Mutex::new(None)).collect();
+    std::thread::scope(|scope| {
+        for _ in 0..jobs.max(1).min(items.len()) {
+            scope.spawn(|| {
+                loop {
+                    let k = next.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+                    let Some(item) = items.get(k) else { break };
+                    *slots[k].lock().unwrap() = Some(f(item));
+                }
+            });
+        }
+    });
+    slots.into_iter().map(|s| s.into_inner().unwrap().expect("every item is mapped")).collect()
+}
+
+// one arc state fitted at every count of its probe order, with the figures every stop rule reads
+pub struct Trace {
+    pub cell: String,
+    pub arc: String,
+    pub initial: usize,
+    pub length: usize,
+    // by count: the fit's error at each later point of the order, None where the fit failed
+    pub ahead: Vec<Option<Vec<f64>>>,
+    // by count: worst error per output edge over the lattice points off the fit
+    pub unseen: Vec<Option<[f64; 2]>>,
+    // by count: leave-one-out error over the probes
+    pub left_out: Vec<Option<f64>>,
+}
+
+impl Trace {
+    fn index(&self, count: usize) -> usize {
+        count - self.initial
+    }
+
+    // the count at which the rule stops, as the product's refinement would
+    pub fn stop(&self, rule: &StopRule) -> usize {
+        let end = rule.cap.min(self.length);
+        let mut count = self.initial;
+        while count < end {
+            let next = (count + rule.round).min(end);
+            let predicted = self.ahead[self.index(count)]
+                .as_ref()
+                .map_or(f64::INFINITY, |a| a[..next - count].iter().copied().fold(0.0, f64::max));
+            if rule.stops(predicted, self.left_out[self.index(next)], next) {
+                return next;
+            }
+            count = next;
+        }
+        end
+    }
+
+    pub fn worst_at(&self, count: usize) -> Option<f64> {
+        self.unseen[self.index(count)].map(|w| w[0].max(w[1]))
+    }
+}
+
+fn point_error(evals: &[EdgeEval; 2], p: &Point) -> f64 {
+    let predicted = [
+        evals[0].delay(p.slew, p.load),
+        evals[1].delay(p.slew, p.load),
+        evals[0].transition(p.slew, p.load),
+        evals[1].transition(p.slew, p.load),
+    ];
+    crate::stop::predicted_error(predicted, p)
+}
+
+pub fn trace(s: &Setting, form: Form, order: ProbeOrder) -> Result<Trace> {
+    let sequence = s.sequence(order);
+    let points: Vec<Point> = sequence.iter().map(|&p| s.lookup(p)).collect::<Result<_>>()?;
+    let initial = s.training.len();
+    let mut ahead = Vec::new();
+    let mut unseen = Vec::new();
+    let mut left_out = Vec::new();
+    for count in initial..=sequence.len() {
+        let taken = &sequence[..count];
+        match s.fit(taken, form) {
+            Ok(evals) => {
+                ahead.push(Some(points[count..].iter().map(|p| point_error(&evals, p)).collect()));
+                unseen.push(Some(s.unseen_error(&evals, taken).map(|(d, t)| d.max(t))));
+            }
+            Err(_) => {
+                ahead.push(None);
+                unseen.push(None);
+            }
+        }
+        let fit = |rest: &[Point]| -> Result<Predictor> {
+            let at: Vec<(f64, f64)> = rest.iter().map(|p| (p.slew, p.load)).collect();
+            let [rise, fall] = s.fit(&at, form)?;
+            Ok(crate::stop::both_edges(rise, fall))
+        };
+        left_out.push(crate::stop::leave_one_out(&points[..count], initial, &fit).ok());
+    }
+    Ok(Trace {
+        cell: s.study.cell.clone(),
+        arc: setting_label(s),
+        initial,
+        length: sequence.len(),
+        ahead,
+        unseen,
+        left_out,
+    })
+}
+
+pub fn median(values: &[usize]) -> Option<f64> {
+    let mut v = values.to_vec();
+    v.sort();
+    let n = v.len();
+    match n {
+        0 => None,
+        _ if n % 2 == 1 => Some(v[n / 2] as f64),
+        _ => Some(0.5 * (v[n / 2 - 1] + v[n / 2]) as f64),
+    }
+}
+
+// the least count at which every arc edge of a form and order is within the bound, with the worst there
+pub fn least_full_count(points: &[CurvePoint], form: Form, order: ProbeOrder) -> Option<(usize, f64)> {
+    COUNTS.iter().find_map(|&count| {
+        let here: Vec<&CurvePoint> =
+            points.iter().filter(|p| p.form == form && p.order == order && p.count == count).collect();
+        if here.is_empty() {
+            return None;
+        }
+        let worst = here.iter().map(|p| p.worst.map_or(f64::INFINITY, |(d, t)| d.max(t))).fold(0.0, f64::max);
+        (worst <= 1.0).then_some((count, worst))
+    })
+}
+
+// a candidate's figures: lesser is better, in this order
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Score {
+    pub count: f64,
+    pub worst_count: f64,
+    pub worst_error: f64,
+}
+
+// the candidate with the lesser score; a tie keeps the first, and no candidate fails
+pub fn lesser<T: Copy>(candidates: &[(T, Score)]) -> Result<T> {
+    let mut best =
+        *candidates.first().ok_or_else(|| anyhow!("no candidate meets the bound on every arc edge of the study"))?;
+    for &(item, score) in &candidates[1..] {
+        let key = |s: Score| (s.count, s.worst_count, s.worst_error);
+        if [score.count, score.worst_count, score.worst_error].iter().any(|v| v.is_nan()) {
+            bail!("a candidate's score is not a number");
+        }
+        if key(score).partial_cmp(&key(best.1)) == Some(std::cmp::Ordering::Less) {
+            best = (item, score);
+        }
+    }
+    Ok(best.0)
+}
+
+// a stop rule qualifies when it leaves every arc edge of the study within this share of the bound
+pub const STUDY_MARGIN: f64 = 1.0;
+pub const RULE_LEAST: [usize; 6] = [10, 13, 16, 19, 22, 25];
+pub const RULE_ROUND: [usize; 3] = [2, 3, 4];
+pub const RULE_MARGIN: [f64; 4] = [0.35, 0.5, 0.7, 1.0];
+
+pub fn rules() -> Vec<StopRule> {
+    let mut out = Vec::new();
+    for test in Test::ALL {
+        for least in RULE_LEAST {
+            for round in RULE_ROUND {
+                for margin in RULE_MARGIN {
+                    out.push(StopRule { least, round, margin, cap: flow::MAX_RUNS_PER_TABLE, test });
+                }
+            }
+        }
+    }
+    out
+}
+
+// a rule on a set of arc states: the count and worst error at which each stops
+pub fn apply(rule: &StopRule, traces: &[&Trace]) -> (Vec<usize>, f64) {
+    let counts: Vec<usize> = traces.iter().map(|t| t.stop(rule)).collect();
+    let worst = traces.iter().zip(&counts).map(|(t, &c)| t.worst_at(c).unwrap_or(f64::INFINITY)).fold(0.0, f64::max);
+    (counts, worst)
+}
+
+pub fn score(rule: &StopRule, traces: &[&Trace]) -> Option<Score> {
+    let (counts, worst) = apply(rule, traces);
+    Some(Score { count: median(&counts)?, worst_count: *counts.iter().max()? as f64, worst_error: worst })
+}
+
+// the qualifying rule with the lesser score on these arc states
+pub fn choose_rule(rules: &[StopRule], traces: &[&Trace]) -> Result<StopRule> {
+    let passing: Vec<(StopRule, Score)> = rules
+        .iter()
+        .filter_map(|r| score(r, traces).map(|s| (*r, s)))
+        .filter(|(_, s)| s.worst_error <= STUDY_MARGIN)
+        .collect();
+    lesser(&passing)
+}
+
+pub struct HeldOut {
+    pub cell: String,
+    pub rule: Option<StopRule>,
+    pub counts: Vec<usize>,
+    pub worst: f64,
+}
+
+pub struct Choice {
+    // worst error over every arc edge at each count with the residual scale chosen by leave-one-out,
+    // and with the log scale alone
+    pub scale_check: Vec<(usize, f64, f64)>,
+    pub form: Form,
+    pub order: ProbeOrder,
+    pub full_count: usize,
+    pub rule: StopRule,
+    pub traces: Vec<Trace>,
+    pub held_out: Vec<HeldOut>,
+    pub curve: Vec<CurvePoint>,
+}
+
+// forms and orders by the curve, then the stop rule on the chosen pair, each by the lesser score
+pub fn choose(settings: &[Setting], jobs: usize) -> Result<Choice> {
+    let curve = curve(settings, &Form::ALL, &ProbeOrder::ALL, jobs);
+    let mut pairs = Vec::new();
+    for form in Form::ALL {
+        for order in ProbeOrder::ALL {
+            if let Some((count, worst)) = least_full_count(&curve, form, order) {
+                pairs.push((
+                    (form, order, count),
+                    Score { count: count as f64, worst_count: count as f64, worst_error: worst },
+                ));
+            }
+        }
+    }
+    let (form, order, full_count) = lesser(&pairs).context("choosing the base form and probe order")?;
+    let traces: Vec<Trace> =
+        parallel_map(settings, jobs, &|s: &Setting| trace(s, form, order)).into_iter().collect::<Result<_>>()?;
+    let all: Vec<&Trace> = traces.iter().collect();
+    let candidates = rules();
+    let rule = choose_rule(&candidates, &all).context("choosing the stop rule")?;
+
+    // each cell judged by the rule chosen without it
+    let mut held_out = Vec::new();
+    for &cell in STUDY_CELLS {
+        let rest: Vec<&Trace> = traces.iter().filter(|t| t.cell != cell).collect();
+        let own: Vec<&Trace> = traces.iter().filter(|t| t.cell == cell).collect();
+        let chosen = choose_rule(&candidates, &rest).ok();
+        let (counts, worst) = chosen.map_or((Vec::new(), f64::INFINITY), |r| apply(&r, &own));
+        held_out.push(HeldOut { cell: cell.to_string(), rule: chosen, counts, worst });
+    }
+
+    let mut scale_check = Vec::new();
+    for count in COUNTS {
+        let worst = parallel_map(settings, jobs, &|s: &Setting| {
+            let sequence = s.sequence(order);
+            let taken = &sequence[..count.min(sequence.len())];
+            let error = |scales: &[Scale]| {
+                s.fit_scales(taken, form, scales).map_or(f64::INFINITY, |e| {
+                    s.unseen_error(&e, taken).iter().map(|w| w.0.max(w.1)).fold(0.0, f64::max)
+                })
+            };
+            (error(&Scale::ALL), error(&[Scale::Log]))
+        })
+        .into_iter()
+        .fold((0.0f64, 0.0f64), |a, b| (a.0.max(b.0), a.1.max(b.1)));
+        scale_check.push((count, worst.0, worst.1));
+    }
+    Ok(Choice { scale_check, form, order, full_count, rule, traces, held_out, curve })
+}
+
+fn rule_name(r: &StopRule) -> String {
+    format!("{}, least {}, rounds of {}, margin {}", r.test.name(), r.least, r.round, r.margin)
+}
+
+pub fn choice_text(choice: &Choice, settings: &[Setting]) -> String {
+    let mut out = String::from("written by `evenswitch study`\n\n");
+    out.push_str(&format!(
+        "study: {} arc states of {} on the 13 by 13 lattice\n",
+        settings.len(),
+        STUDY_CELLS.join(", ")
+    ));
+    out.push_str(&format!(
+        "chosen: {} base, {} order (every arc edge within the bound from {} transients a table), stop rule: {}, cap {}\n",
+        choice.form.name(),
+        choice.order.name(),
+        choice.full_count,
+        rule_name(&choice.rule),
+        choice.rule.cap
+    ));
+    out.push_str(&curve_text(&choice.curve, &Form::ALL, &ProbeOrder::ALL));
+
+    out.push_str(&format!(
+        "\nstop rules on the {} base, {} order, qualifying at a worst of {} of the bound\n\n",
+        choice.form.name(),
+        choice.order.name(),
+        STUDY_MARGIN
+    ));
+    out.push_str("| test | least | round | margin | median | worst count | worst error / bound |\n|---|---|---|---|---|---|---|\n");
+    let all: Vec<&Trace> = choice.traces.iter().collect();
+    for r in rules() {
+        if let Some(s) = score(&r, &all) {
+            out.push_str(&format!(
+                "| {} | {} | {} | {} | {} | {} | {:.2} |\n",
+                r.test.name(),
+                r.least,
+                r.round,
+                r.margin,
+                s.count,
+                s.worst_count,
+                s.worst_error
+            ));
+        }
+    }
+
+    out.push_str("\nchosen rule per arc state\n\n| arc state | transients | worst / bound |\n|---|---|---|\n");
+    for t in &choice.traces {
+        let count = t.stop(&choice.rule);
+        let w = t.worst_at(count).map_or("fail".into(), |v| format!("{v:.2}"));
+        out.push_str(&format!("| {} | {} | {} |\n", t.arc, count, w));
+    }
+
+    out.push_str("\neach cell judged by the rule chosen on the other cells\n\n| held-out cell | rule | transients | worst / bound |\n|---|---|---|---|\n");
+    for h in &choice.held_out {
+        let counts: Vec<String> = h.counts.iter().map(|c| c.to_string()).collect();
+        out.push_str(&format!(
+            "| {} | {} | {} | {:.2} |\n",
+            h.cell,
+            h.rule.as_ref().map_or("none qualifies".into(), rule_name),
+            counts.join(", "),
+            h.worst
+        ));
+    }
+
+    out.push_str("\nresidual scale on the chosen base and order: worst error over every arc edge\n\n| transients | log or root by leave-one-out | log alone |\n|---|---|---|\n");
+    for (count, chosen, log) in &choice.scale_check {
+        out.push_str(&format!("| {count} | {chosen:.2} | {log:.2} |\n"));
+    }
+    out
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn score(count: f64, worst_count: f64, worst_error: f64) -> Score {
+        Score { count, worst_count, worst_error }
+    }
+
+    #[test]
+    fn lesser_in_both_orders() {
+        let a = ("a", score(20.0, 25.0, 0.9));
+        let b = ("b", score(22.0, 25.0, 0.5));
+        assert_eq!(lesser(&[a, b]).unwrap(), "a");
+        assert_eq!(lesser(&[b, a]).unwrap(), "a");
+        // equal medians fall to the worst count, then to the worst error
+        let c = ("c", score(20.0, 24.0, 0.95));
+        assert_eq!(lesser(&[a, c]).unwrap(), "c");
+        assert_eq!(lesser(&[c, a]).unwrap(), "c");
+        let d = ("d", score(20.0, 25.0, 0.8));
+        assert_eq!(lesser(&[a, d]).unwrap(), "d");
+        assert_eq!(lesser(&[d, a]).unwrap(), "d");
+        assert!(lesser::<&str>(&[]).is_err());
+        assert!(lesser(&[a, ("e", score(f64::NAN, 1.0, 1.0))]).is_err());
+    }
+
+    #[test]
+    fn median_of_odd_and_even_counts() {
+        assert_eq!(median(&[25, 17, 19]), Some(19.0));
+        assert_eq!(median(&[17, 25, 19, 21]), Some(20.0));
+        assert_eq!(median(&[]), None);
+    }
+
+    fn point(count: usize, order: ProbeOrder, worst: Option<(f64, f64)>) -> CurvePoint {
+        CurvePoint { arc: "inv_2/A".into(), edge: Edge::Rise, form: Form::Alpha, order, count, worst }
+    }
+
+    #[test]
+    fn least_full_count_at_the_bound() {
+        let order = ProbeOrder::LightColumn;
+        let curve = vec![
+            point(16, order, Some((1.000_001, 0.2))),
+            point(20, order, Some((0.4, 1.0))),
+            point(25, order, Some((0.3, 0.3))),
+        ];
+        assert_eq!(least_full_count(&curve, Form::Alpha, order), Some((20, 1.0)));
+        let failed = vec![point(16, order, None), point(20, order, Some((1.2, 0.2)))];
+        assert_eq!(least_full_count(&failed, Form::Alpha, order), None);
+        assert_eq!(least_full_count(&curve, Form::Closed, order), None);
+    }
+
+    const SLEWS: [f64; 2] = [1e-11, 1e-9];
+    const LOADS: [f64; 2] = [1e-15, 1e-13];
+
+    #[test]
+    fn a_validation_point_of_the_study_fails() {
+        let on = (1e-10, 1e-14);
+        let study = vec![("nand3_9".to_string(), "A".to_string(), Sense::Negative, on)];
+        let e = check_off_study("nand3_9", "A", Sense::Negative, &[on], &study).unwrap_err().to_string();
+        assert!(e.contains("also a point of the study"), "{e}");
+        // another pin, sense or cell, or another place, is off the study
+        check_off_study("nand3_9", "B", Sense::Negative, &[on], &study).unwrap();
+        check_off_study("nand3_9", "A", Sense::Positive, &[on], &study).unwrap();
+        check_off_study("inv_8", "A", Sense::Negative, &[on], &study).unwrap();
+        check_off_study("nand3_9", "A", Sense::Negative, &[(1.1e-10, 1e-14)], &study).unwrap();
+        // a study cell is refused whether or not its data is on disk
+        let e = check_off_study("nor2_2", "A", Sense::Negative, &[on], &[]).unwrap_err().to_string();
+        assert!(e.contains("study cell"), "{e}");
+    }
+
+    #[test]
+    fn a_validation_point_that_a_probe_took_fails() {
+        let fit = [(SLEWS[0], LOADS[0]), (SLEWS[1], (LOADS[0] * LOADS[1]).sqrt())];
+        let e = points::validation_points("inv_8/A", &SLEWS, &LOADS, &fit, &[fit[1]]).unwrap_err().to_string();
+        assert!(e.contains("also a point of the fit"), "{e}");
+    }
+
+    fn study_cell() -> StudyCell {
+        let lattice = points::lattice(&SLEWS, &LOADS);
+        let points = lattice
+            .iter()
+            .map(|&(s, c)| Point {
+                slew: s,
+                load: c,
+                cell_rise: 1e-11,
+                cell_fall: 1e-11,
+                rise_transition: 2e-11,
+                fall_transition: 2e-11,
+            })
+            .collect();
+        StudyCell {
+            cell: "inv_2".into(),
+            corner: "tt".into(),
+            tau_ps: 10.0,
+            s0_ps: 10.0,
+            slews_ps: SLEWS.iter().map(|s| s * 1e12).collect(),
+            loads_ff: LOADS.iter().map(|c| c * 1e15).collect(),
+            pins: Vec::new(),
+            arcs: vec![StudyArc {
+                pin: "A".into(),
+                sense: Sense::Negative,
+                side_state: SideState::new(),
+                cin_ff: 2.0,
+                vm_v: 0.8,
+                points,
+            }],
+        }
+    }
+
+    #[test]
+    fn study_data_must_hold_the_whole_lattice() {
+        let good = study_cell();
+        good.check().unwrap();
+        let mut short = good.clone();
+        short.arcs[0].points.pop();
+        assert!(short.check().is_err());
+        let mut moved = good.clone();
+        moved.arcs[0].points[4].slew *= 1.01;
+        assert!(moved.check().is_err());
+        let mut garbled = good.clone();
+        garbled.arcs[0].points[2].fall_transition = f64::NAN;
+        assert!(garbled.check().is_err());
+        let dir = std::env::temp_dir().join(format!("evenswitch-study-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let path = dir.join("inv_2.toml");
+        std::fs::write(&path, toml::to_string(&good).unwrap()).unwrap();
+        assert_eq!(StudyCell::read(&path).unwrap(), good);
+        std::fs::write(&path, "cell = 3").unwrap();
+        assert!(StudyCell::read(&path).is_err());
+        assert!(StudyCell::read(&dir.join("none.toml")).is_err());
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+}

@@ -1,8 +1,8 @@
 # evenswitch
 
-evenswitch predicts the NLDM delay and transition tables of sky130_fd_sc_hd cells from a few ngspice runs per timing arc. Each arc is fitted with the logical-effort delay d = τ(g·h + p) plus an input-slew term, the model is tabulated on the kit's own index grid, and one Liberty file is written per cell.
+evenswitch predicts the NLDM delay and transition tables of sky130_fd_sc_hd cells from a few ngspice runs per timing arc. Each arc is fitted with the logical-effort delay d = τ(g·h + p) blended with an alpha-power input-slew term, refined by probes until a stop rule holds, tabulated on the kit's own index grid, and one Liberty file is written per cell.
 
-This release characterises inv_8 and nand3_2 at the tt corner and validates every written table at each unseen point of the kit grid and its log midpoints. inv_8 A fall and nand3_2 A rise miss the bound at slow input slews and are left out of the libraries, listed in signoff/pending with their errors. Multiple-input switching, the early library, the decoder path and the other four cells (nor2_4, a21oi_1, o22ai_2 and mux2i_1) are not built yet, and each of them stands as an open item in signoff/pending.
+This release characterises inv_8 and nand3_2 at the tt corner from a median of 25 transients a table, against 49 for the full grid, and validates every written table at each unseen point of the kit grid and its log midpoints, where every arc edge is within the bound. The base form, probe order and stop rule were chosen on a study set of seven other inverters, NANDs and NORs. Multiple-input switching, the early library, the decoder path and the other four cells (nor2_4, a21oi_1, o22ai_2 and mux2i_1) are not built yet, and each of them stands as an open item in signoff/pending.
 
 ## Requirements
 
@@ -27,7 +27,9 @@ cargo test --release
 
 Each ngspice process carries a batch of points of one arc and side state, and every point is cached under its own one-point deck. `cargo run --release -- bench` characterises and validates the built-in default twice from empty caches, once with one process a point and once with batches, and prints the core time of each and their ratio. It is a benchmark and takes a few minutes, and CI does not run it.
 
-`.ci/run` does the whole CI. It builds the tool, runs the tests, characterises the cells from an empty cache, applies the validation gate, runs `signoff run signoff/late.toml` and prints signoff/pending. It stops when a tool above is not on PATH, since none of them comes from a package that the script could install.
+`cargo run --release -- study` runs the study cells on the 13 by 13 lattice, draws the curve of error against transients for each base form and probe order, simulates the stop rules and writes build/report/tt/study.txt. It takes 2,229 transients, about 40 core minutes of ngspice from an empty cache and about 25 core minutes of fitting, and CI does not run it. `cargo run --release -- report`, run after validation and signoff, writes the error histograms and the logical-effort report under build/report/tt/.
+
+`.ci/run` does the whole CI. It builds the tool, runs the tests, characterises the cells from an empty cache, applies the validation gate, runs `signoff run signoff/late.toml`, writes the reports and prints signoff/pending. It stops when a tool above is not on PATH, since none of them comes from a package that the script could install.
 
 The reference manual in doc/ describes the model, the files written and the rules of the validation gate.
 
