@@ -734,11 +734,12 @@ pub fn choice_text(choice: &Choice, settings: &[Setting]) -> String {
         }
     }
 
-    out.push_str("\nchosen rule per arc state\n\n| arc state | transients | worst / bound |\n|---|---|---|\n");
+    out.push_str("\nchosen rule per arc state\n\n| arc state | transients | rise worst / bound | fall worst / bound |\n|---|---|---|---|\n");
     for t in &choice.traces {
         let count = t.stop(&choice.rule);
-        let w = t.worst_at(count).map_or("fail".into(), |v| format!("{v:.2}"));
-        out.push_str(&format!("| {} | {} | {} |\n", t.arc, count, w));
+        let edges = t.unseen[t.index(count)];
+        let w = |k: usize| edges.map_or("fail".into(), |e| format!("{:.2}", e[k]));
+        out.push_str(&format!("| {} | {} | {} | {} |\n", t.arc, count, w(0), w(1)));
     }
 
     out.push_str("\neach cell judged by the rule chosen on the other cells\n\n| held-out cell | rule | transients | worst / bound |\n|---|---|---|---|\n");
