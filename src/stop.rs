@@ -51,9 +51,15 @@ pub fn values(p: &Point) -> [f64; 4] {
     [p.cell_rise, p.cell_fall, p.rise_transition, p.fall_transition]
 }
 
-// worst error of a prediction against the run, as a multiple of the bound
+// worst error of a prediction against the run, as a multiple of the bound; a value that is not a
+// number is an infinite error, since f64::max would drop it
 pub fn predicted_error(predicted: [f64; 4], measured: &Point) -> f64 {
-    predicted.iter().zip(values(measured)).map(|(&p, m)| error_ratio(p, m)).fold(0.0, f64::max)
+    predicted
+        .iter()
+        .zip(values(measured))
+        .map(|(&p, m)| error_ratio(p, m))
+        .map(|e| if e.is_finite() { e } else { f64::INFINITY })
+        .fold(0.0, f64::max)
 }
 
 // worst error at each probe of a fit on every other point; the initial points are never left out
@@ -301,6 +307,8 @@ mod tests {
         assert!((e - 2.0).abs() < 1e-9, "{e}");
         pred[3] *= 1.2;
         assert!((predicted_error(pred, &p) - 4.0).abs() < 1e-9);
+        pred[1] = f64::NAN;
+        assert_eq!(predicted_error(pred, &p), f64::INFINITY);
     }
 
     #[test]

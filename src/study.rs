@@ -301,9 +301,13 @@ impl Setting<'_> {
             if taken.iter().any(|&t| points::same(t, (p.slew, p.load))) {
                 continue;
             }
+            let ratio = |model: f64, measured: f64| {
+                let e = error_ratio(model, measured);
+                if e.is_finite() { e } else { f64::INFINITY }
+            };
             for (k, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
-                let d = error_ratio(evals[k].delay(p.slew, p.load), p.delay(edge));
-                let t = error_ratio(evals[k].transition(p.slew, p.load), p.transition(edge));
+                let d = ratio(evals[k].delay(p.slew, p.load), p.delay(edge));
+                let t = ratio(evals[k].transition(p.slew, p.load), p.transition(edge));
                 if d > worst[k].0.0 {
                     worst[k].0 = (d, (p.slew, p.load));
                 }
