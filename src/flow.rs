@@ -554,22 +554,7 @@ mod tests {
 
     #[test]
     fn counts_of_a_three_state_arc() {
-        use crate::alpha::AlphaPower;
-        use crate::model::{Base, EdgeModel};
-        let slow = AlphaPower { e: 1.0, c0_ff: 1.0, beta: 0.4, n: 2.0, m: 0.0 };
-        let edge = |edge: Edge| EdgeModel {
-            edge,
-            g: 1.0,
-            p: 1.0,
-            g_s0: 1.0,
-            p_s0: 1.0,
-            transition_intercept_ps: 10.0,
-            transition_slope_ps_per_ff: 1.0,
-            base: Base::Alpha { delay: slow, transition: slow },
-            residual: Vec::new(),
-            delay_residual_scale: Scale::Log,
-            transition_residual_scale: Scale::Log,
-        };
+        let edge = |edge: Edge| model::sample_edge(edge, 1.0, 1.0, 1.0, 1.0);
         let state = |side: &str, runs: usize| ArcModel {
             pin: "B1".into(),
             sense: Sense::Negative,

@@ -121,33 +121,32 @@ fn job_count(text: &str) -> Result<usize, String> {
     }
 }
 
-impl Selection {
-    fn config(&self, pdk_root: PathBuf, project: &Path) -> Config {
+impl Resources {
+    fn config(&self, pdk_root: PathBuf, project: &Path, corner: &str, cells: Vec<String>, tables: TableRule) -> Config {
         Config {
             pdk_root,
             project: project.to_path_buf(),
-            build: project.join(&self.resources.build),
-            corner: self.corner.clone(),
-            cells: self.cells.0.clone(),
-            jobs: self.resources.jobs,
+            build: project.join(&self.build),
+            corner: corner.to_string(),
+            cells,
+            jobs: self.jobs,
             batch_points: runs::MAX_BATCH_POINTS,
-            tables: TableRule { share: self.insertion, shared_index: self.shared_index },
+            tables,
         }
+    }
+}
+
+impl Selection {
+    fn config(&self, pdk_root: PathBuf, project: &Path) -> Config {
+        let tables = TableRule { share: self.insertion, shared_index: self.shared_index };
+        self.resources.config(pdk_root, project, &self.corner, self.cells.0.clone(), tables)
     }
 }
 
 impl StudySelection {
     fn config(&self, pdk_root: PathBuf, project: &Path) -> Config {
-        Config {
-            pdk_root,
-            project: project.to_path_buf(),
-            build: project.join(&self.resources.build),
-            corner: self.corner.clone(),
-            cells: study::STUDY_CELLS.iter().map(|c| c.to_string()).collect(),
-            jobs: self.resources.jobs,
-            batch_points: runs::MAX_BATCH_POINTS,
-            tables: TABLE_RULE,
-        }
+        let cells = study::STUDY_CELLS.iter().map(|c| c.to_string()).collect();
+        self.resources.config(pdk_root, project, &self.corner, cells, TABLE_RULE)
     }
 }
 

@@ -399,6 +399,25 @@ pub fn fit_edge(
     Ok(model)
 }
 
+// an alpha-power edge with no residual, for tests of what reads model files
+#[cfg(test)]
+pub fn sample_edge(edge: Edge, g: f64, p: f64, g_s0: f64, p_s0: f64) -> EdgeModel {
+    let slow = AlphaPower { e: 1.0, c0_ff: 1.0, beta: 0.4, n: 2.0, m: 0.0 };
+    EdgeModel {
+        edge,
+        g,
+        p,
+        g_s0,
+        p_s0,
+        transition_intercept_ps: 10.0,
+        transition_slope_ps_per_ff: 1.0,
+        base: Base::Alpha { delay: slow, transition: slow },
+        residual: Vec::new(),
+        delay_residual_scale: Scale::Log,
+        transition_residual_scale: Scale::Log,
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

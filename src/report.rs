@@ -409,24 +409,9 @@ mod tests {
     }
 
     fn model(p: f64, p_s0: f64) -> CellModel {
-        use crate::alpha::AlphaPower;
         use crate::cells::{Edge, Sense};
-        use crate::model::{ArcModel, Base, EdgeModel};
-        use crate::residual::Scale;
-        let slow = AlphaPower { e: 1.0, c0_ff: 1.0, beta: 0.4, n: 2.0, m: 0.0 };
-        let edge = |edge: Edge| EdgeModel {
-            edge,
-            g: 1.2,
-            p,
-            g_s0: 1.5,
-            p_s0,
-            transition_intercept_ps: 10.0,
-            transition_slope_ps_per_ff: 1.0,
-            base: Base::Alpha { delay: slow, transition: slow },
-            residual: Vec::new(),
-            delay_residual_scale: Scale::Log,
-            transition_residual_scale: Scale::Log,
-        };
+        use crate::model::{ArcModel, sample_edge};
+        let edge = |edge: Edge| sample_edge(edge, 1.2, p, 1.5, p_s0);
         CellModel {
             cell: "nand3_2".into(),
             corner: "tt".into(),
