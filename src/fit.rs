@@ -321,16 +321,11 @@ mod tests {
         assert!(c.offset(1.5e-9, 0.5e-15) > 0.0);
     }
 
+    const SHAPE: ClosedForm = ClosedForm { s0_ps: 53.0, m_inf: 0.09, m0: 0.45, ta_ps: 400.0, tb_ps_per_ff: 80.0, q: 1.4 };
+
     #[test]
     fn closed_form_recovers_its_own_shape() {
-        let truth = ClosedForm {
-            s0_ps: 53.0,
-            m_inf: 0.09,
-            m0: 0.45,
-            ta_ps: 400.0,
-            tb_ps_per_ff: 80.0,
-            q: 1.4,
-        };
+        let truth = SHAPE;
         let points = [
             (1.5e-9, 0.5e-15),
             (1.5e-9, 11.4e-15),
@@ -392,14 +387,7 @@ mod tests {
 
     #[test]
     fn closed_form_fit_repeats_exactly() {
-        let truth = ClosedForm {
-            s0_ps: 53.0,
-            m_inf: 0.09,
-            m0: 0.45,
-            ta_ps: 400.0,
-            tb_ps_per_ff: 80.0,
-            q: 1.4,
-        };
+        let truth = SHAPE;
         let points = [
             (1.5e-9, 0.5e-15),
             (1.5e-9, 11.4e-15),

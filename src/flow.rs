@@ -564,17 +564,7 @@ mod tests {
             training_runs: runs,
             edges: vec![edge(Edge::Rise), edge(Edge::Fall)],
         };
-        let m = CellModel {
-            cell: "a21oi_1".into(),
-            corner: "tt".into(),
-            tau_ps: 10.0,
-            p_inv: 2.5,
-            s0_ps: 53.0,
-            slews_ps: vec![10.0, 1500.0],
-            loads_ff: vec![0.5, 260.0],
-            pins: Vec::new(),
-            arcs: vec![state("A1", 17), state("A2", 19), state("A1", 23)],
-        };
+        let m = model::sample_cell("a21oi_1", vec![state("A1", 17), state("A2", 19), state("A1", 23)]);
         let counts = table_counts(&[m]);
         assert_eq!(counts.len(), 4);
         for (name, runs, states, form) in &counts {

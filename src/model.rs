@@ -418,6 +418,22 @@ pub fn sample_edge(edge: Edge, g: f64, p: f64, g_s0: f64, p_s0: f64) -> EdgeMode
     }
 }
 
+// a cell model on a two-point grid holding the given arcs, for the same tests
+#[cfg(test)]
+pub fn sample_cell(cell: &str, arcs: Vec<ArcModel>) -> CellModel {
+    CellModel {
+        cell: cell.into(),
+        corner: "tt".into(),
+        tau_ps: 10.0,
+        p_inv: 2.5,
+        s0_ps: 53.0,
+        slews_ps: vec![10.0, 1500.0],
+        loads_ff: vec![0.5, 260.0],
+        pins: Vec::new(),
+        arcs,
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

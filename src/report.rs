@@ -410,18 +410,11 @@ mod tests {
 
     fn model(p: f64, p_s0: f64) -> CellModel {
         use crate::cells::{Edge, Sense};
-        use crate::model::{ArcModel, sample_edge};
+        use crate::model::{ArcModel, sample_cell, sample_edge};
         let edge = |edge: Edge| sample_edge(edge, 1.2, p, 1.5, p_s0);
-        CellModel {
-            cell: "nand3_2".into(),
-            corner: "tt".into(),
-            tau_ps: 10.0,
-            p_inv: 2.5,
-            s0_ps: 53.0,
-            slews_ps: vec![10.0, 1500.0],
-            loads_ff: vec![0.5, 260.0],
-            pins: Vec::new(),
-            arcs: vec![ArcModel {
+        sample_cell(
+            "nand3_2",
+            vec![ArcModel {
                 pin: "A".into(),
                 sense: Sense::Negative,
                 side_state: Default::default(),
@@ -430,7 +423,7 @@ mod tests {
                 training_runs: 17,
                 edges: vec![edge(Edge::Rise)],
             }],
-        }
+        )
     }
 
     #[test]
