@@ -280,6 +280,30 @@ mod probe_tests {
     }
 
     #[test]
+    fn light_column_then_slowest_row() {
+        let slews = [1e-11, 2e-11, 5e-11, 1e-10, 3e-10, 6e-10, 1.5e-9];
+        let loads = [5e-16, 1.4e-15, 4e-15, 1.1e-14, 3.2e-14, 9e-14, 2.6e-13];
+        let column: Vec<(f64, f64)> = slews[3..].windows(2).map(|w| (root(w[0], w[1]), loads[0])).collect();
+        let mut taken = vec![(slews[0], loads[0]), (slews[6], loads[0])];
+        for _ in 0..column.len() {
+            let p = next_probe_in(ProbeOrder::LightColumn, &slews, &loads, &taken, &[]).unwrap();
+            assert!(column.iter().any(|&q| same(p, q)), "{p:?} is not on the light column's slow half");
+            taken.push(p);
+        }
+        let row: Vec<(f64, f64)> = loads.windows(2).map(|w| (slews[6], root(w[0], w[1]))).collect();
+        let p = next_probe_in(ProbeOrder::LightColumn, &slews, &loads, &taken, &[]).unwrap();
+        assert!(row.iter().any(|&q| same(p, q)), "{p:?} is not on the slowest row");
+        // the farthest order ignores the column, and column-then-farthest goes to the farthest point after it
+        let first = next_probe_in(ProbeOrder::Farthest, &slews, &loads, &taken[..2], &[]).unwrap();
+        assert!(!column.iter().any(|&q| same(first, q)));
+        let after = next_probe_in(ProbeOrder::ColumnFarthest, &slews, &loads, &taken, &[]);
+        assert_eq!(after, next_probe_in(ProbeOrder::Farthest, &slews, &loads, &taken, &[]));
+        // a reserved column point is passed over
+        let next = next_probe_in(ProbeOrder::LightColumn, &slews, &loads, &taken[..2], &column[..2]).unwrap();
+        assert!(same(next, column[2]), "{next:?}");
+    }
+
+    #[test]
     fn candidates_run_out_by_count() {
         let mut taken = vec![(1e-11, 1e-15)];
         while let Some(p) = next_probe(&SLEWS, &LOADS, &taken, &[]) {
