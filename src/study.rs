@@ -790,6 +790,43 @@ mod tests {
         assert!(lesser(&[a, ("e", score(f64::NAN, 1.0, 1.0))]).is_err());
     }
 
+    // a trace of 49 points whose fit predicts the next points at 1.0 of the bound, except the
+    // three after count 19 at 0.5, with leave-one-out 0.6 from count 25 on
+    fn trace() -> Trace {
+        let counts = 7..=49usize;
+        Trace {
+            cell: "inv_2".into(),
+            arc: "inv_2/A".into(),
+            initial: 7,
+            length: 49,
+            ahead: counts.clone().map(|c| Some(vec![if c == 19 { 0.5 } else { 1.0 }; 49 - c])).collect(),
+            unseen: counts.clone().map(|c| Some([1.0 / c as f64, 0.5 / c as f64])).collect(),
+            left_out: counts.map(|c| (c >= 25).then_some(0.6)).collect(),
+        }
+    }
+
+    #[test]
+    fn a_trace_stops_where_the_rounds_would() {
+        let t = trace();
+        let rule = StopRule { least: 22, round: 3, margin: 0.7, cap: 49, test: Test::Predicted };
+        assert_eq!(t.stop(&rule), 22);
+        assert!((t.worst_at(22).unwrap() - 1.0 / 22.0).abs() < 1e-12);
+        // one past the least count, or a margin just under the prediction, runs to the cap
+        assert_eq!(t.stop(&StopRule { least: 23, ..rule }), 49);
+        assert_eq!(t.stop(&StopRule { margin: 0.499, ..rule }), 49);
+        assert_eq!(t.stop(&StopRule { cap: 40, least: 23, ..rule }), 40);
+        // rounds of two start at 19 too, rounds of five never do
+        assert_eq!(t.stop(&StopRule { round: 2, least: 7, ..rule }), 21);
+        assert_eq!(t.stop(&StopRule { round: 5, least: 7, ..rule }), 49);
+        let loo = StopRule { test: Test::LeaveOneOut, ..rule };
+        assert_eq!(t.stop(&loo), 25);
+        assert_eq!(t.stop(&StopRule { test: Test::Both, ..rule }), 49);
+        // a failed fit never stops a round
+        let mut failed = trace();
+        failed.ahead[12] = None;
+        assert_eq!(failed.stop(&rule), 49);
+    }
+
     #[test]
     fn median_of_odd_and_even_counts() {
         assert_eq!(median(&[25, 17, 19]), Some(19.0));
