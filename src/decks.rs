@@ -1,4 +1,5 @@
-use crate::cells::{Cell, Sense, SideState};
+use crate::cells::{Cell, Edge, Sense, SideState};
+use serde::{Deserialize, Serialize};
 use crate::kit::Corner;
 use anyhow::{Context, Result, anyhow, bail};
 use minijinja::{Environment, Value};
@@ -27,8 +28,8 @@ impl Kind {
     pub fn measures(self, sense: Sense) -> Vec<&'static str> {
         match self {
             Kind::Arc => match sense {
-                Sense::Negative => vec!["cell_fall", "fall_transition", "cell_rise", "rise_transition"],
-                Sense::Positive => vec!["cell_rise", "rise_transition", "cell_fall", "fall_transition"],
+                Sense::Negative => vec!["cell_fall", "fall_transition", "cell_rise", "rise_transition", "settled_fall", "settled_rise", "time_points"],
+                Sense::Positive => vec!["cell_rise", "rise_transition", "cell_fall", "fall_transition", "settled_rise", "settled_fall", "time_points"],
             },
             Kind::PinCap => vec!["charge_rise", "charge_fall"],
             Kind::Vm => vec!["vm"],
@@ -45,7 +46,16 @@ pub struct Deck {
     pub subckt: String,
     pub includes: Vec<PathBuf>,
     pub measures: Vec<&'static str>,
+    pub rails: Vec<Rail>,
     pub batch: Option<BatchPart>,
+}
+
+// an output that must have settled on a rail by the end of its window
+#[derive(Debug, Clone, PartialEq)]
+pub struct Rail {
+    pub measure: &'static str,
+    pub volts: f64,
+    pub tolerance: f64,
 }
 
 // what a batch needs of one point: its arc and side state, and its own stimulus;
@@ -129,7 +139,81 @@ fn side_levels(side: &SideState, vdd: f64) -> Vec<(String, f64)> {
     side.iter().map(|(p, v)| (p.clone(), if *v { vdd } else { 0.0 })).collect()
 }
 
-// input edge timing: a settled start, one edge, a window long enough for the slowest output, the other edge
+// delay and transition of one output edge against load at s0, the transition as Liberty gives it
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct EdgeLine {
+    pub delay_intercept_ps: f64,
+    pub delay_slope_ps_per_ff: f64,
+    pub transition_intercept_ps: f64,
+    pub transition_slope_ps_per_ff: f64,
+}
+
+impl EdgeLine {
+    pub fn delay(&self, load: f64) -> f64 {
+        (self.delay_intercept_ps + self.delay_slope_ps_per_ff * load * 1e15) * 1e-12
+    }
+
+    pub fn transition(&self, load: f64) -> f64 {
+        (self.transition_intercept_ps + self.transition_slope_ps_per_ff * load * 1e15) * 1e-12
+    }
+}
+
+// the s0 lines of an arc state's rising and falling output
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct DriveLines {
+    pub rise: EdgeLine,
+    pub fall: EdgeLine,
+}
+
+// how long each output edge is given to settle after its input ramp
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Window {
+    // before any line of the arc is known
+    WeakDrive,
+    Lines(DriveLines),
+}
+
+// weak drive: ramp + 200 ps + 55 ps/fF settles mux2i_1 S, the weakest hd drive of the cell list,
+// which needs 188 ps past a 10 ps ramp at 0.5 fF and 54 ps/fF at 68.7 fF
+pub const WEAK_WINDOW_PS: f64 = 200.0;
+pub const WEAK_WINDOW_PS_PER_FF: f64 = 55.0;
+// a window from lines is this many times the time the slower edge needs to come within
+// SETTLE_SHARE of its rail, because real tails are slower than one pole
+pub const WINDOW_MARGIN: f64 = 2.0;
+pub const SETTLE_SHARE: f64 = 0.01;
+// largest step: the weak window, or the ramp and the window from lines, over these counts, each
+// the fewest that kept every measure within 0.2% of a deck at a 0.2 ps step (evenswitch steps)
+pub const WEAK_STEPS: f64 = 2000.0;
+pub const LINE_STEPS: f64 = 600.0;
+
+// time from the output threshold to within SETTLE_SHARE of the rail, per unit of the measured
+// transition, for a one-pole edge
+pub fn settle_factor(th: &crate::kit::Thresholds, edge: Edge) -> f64 {
+    let (lower, upper, threshold) = match edge {
+        Edge::Rise => (th.slew_lower_rise_pct, th.slew_upper_rise_pct, th.output_rise_pct),
+        Edge::Fall => (100.0 - th.slew_upper_fall_pct, 100.0 - th.slew_lower_fall_pct, 100.0 - th.output_fall_pct),
+    };
+    // distances from the final rail, as fractions of the swing
+    let span = ((100.0 - lower) / (100.0 - upper)).ln();
+    ((100.0 - threshold) / 100.0 / SETTLE_SHARE).ln() / span
+}
+
+// the time after its ramp that the slower output edge needs at this load, from its s0 lines
+pub fn settle_time(corner: &Corner, lines: &DriveLines, load: f64) -> Result<f64> {
+    let mut slowest: f64 = 0.0;
+    for (edge, line) in [(Edge::Rise, &lines.rise), (Edge::Fall, &lines.fall)] {
+        let measured_transition = line.transition(load) * corner.thresholds.slew_derate;
+        let t = line.delay(load) + settle_factor(&corner.thresholds, edge) * measured_transition;
+        if !t.is_finite() {
+            bail!("the s0 lines give no settling time at {:.3} fF", load * 1e15);
+        }
+        slowest = slowest.max(t);
+    }
+    Ok(slowest)
+}
+
+// input edge timing: a settled start, one edge, a window for the output, the other edge
+#[derive(Debug, Clone, PartialEq)]
 pub struct Timing {
     pub t0: f64,
     pub t1: f64,
@@ -164,20 +248,29 @@ impl Timing {
     }
 }
 
-pub fn timing(corner: &Corner, slew: f64, load: f64) -> Timing {
+pub fn timing(corner: &Corner, slew: f64, load: f64, window: &Window) -> Result<Timing> {
     let ramp_rise = corner.thresholds.ramp_time(slew, true);
     let ramp_fall = corner.thresholds.ramp_time(slew, false);
     let ramp = ramp_rise.max(ramp_fall);
-    // the output must settle well inside each window: 50 ps/fF covers the weakest hd drive
-    let window = ramp + 200e-12 + load * 50e-12 / 1e-15;
+    // whole picoseconds, so that a line's last digits never change a deck
+    let (window, max_step) = match window {
+        Window::WeakDrive => {
+            let window = (ramp + (WEAK_WINDOW_PS + WEAK_WINDOW_PS_PER_FF * load * 1e15) * 1e-12) * 1e12;
+            let window = window.ceil() * 1e-12;
+            (window, window / WEAK_STEPS)
+        }
+        Window::Lines(lines) => {
+            let settle = settle_time(corner, lines, load)?;
+            let window = (WINDOW_MARGIN * settle * 1e12).ceil().max(1.0) * 1e-12;
+            // ngspice holds the step at this cap through a slow input's ramp as well as the edge
+            (window, (ramp + window) / LINE_STEPS)
+        }
+    };
     let t0 = 20e-12;
     let t1 = 50e-12;
     let t2 = t1 + ramp_rise + window;
     let stop = t2 + ramp_fall + window;
-    // ngspice holds the step at this cap through the output edge, so it sets the error: window/400
-    // left heavy-load transitions up to 2.3% long against a 2 ps cap, window/2000 within 0.16%
-    let max_step = window / 2000.0;
-    Timing { t0, t1, t2, ramp_rise, ramp_fall, window, stop, max_step }
+    Ok(Timing { t0, t1, t2, ramp_rise, ramp_fall, window, stop, max_step })
 }
 
 fn common(cell: &Cell, corner: &Corner, pin: &str, side: &SideState) -> Vec<(&'static str, minijinja::Value)> {
@@ -203,10 +296,12 @@ fn deck(kind: Kind, title: String, text: String, cell: &Cell, corner: &Corner, s
         subckt: cell.subckt.clone(),
         includes: crate::kit::included_files(&corner.model_lines),
         measures: kind.measures(sense),
+        rails: Vec::new(),
         batch: None,
     }
 }
 
+#[allow(clippy::too_many_arguments)]
 pub fn arc_deck(
     templates: &Templates,
     cell: &Cell,
@@ -216,10 +311,27 @@ pub fn arc_deck(
     side: &SideState,
     slew: f64,
     load: f64,
+    window: &Window,
+) -> Result<Deck> {
+    let t = timing(corner, slew, load, window)?;
+    arc_deck_timed(templates, cell, corner, pin, sense, side, slew, load, &t)
+}
+
+// the same deck with its stimulus and step given, for step comparisons
+#[allow(clippy::too_many_arguments)]
+pub fn arc_deck_timed(
+    templates: &Templates,
+    cell: &Cell,
+    corner: &Corner,
+    pin: &str,
+    sense: Sense,
+    side: &SideState,
+    slew: f64,
+    load: f64,
+    t: &Timing,
 ) -> Result<Deck> {
     let vdd = corner.voltage;
     let th = &corner.thresholds;
-    let t = timing(corner, slew, load);
     // measure names follow the output edge
     let (first_dir, second_dir) = match sense {
         Sense::Negative => ("fall", "rise"),
@@ -259,6 +371,16 @@ pub fn arc_deck(
     let title = format!("arc {} {} {} {} {label}", cell.name, pin, format!("{sense:?}").to_lowercase(), side_label(side));
     let group = format!("{:?}", values);
     let mut d = deck(Kind::Arc, title, text, cell, corner, sense);
+    let rail = |dir: &str| if dir == "rise" { vdd } else { 0.0 };
+    let tolerance = SETTLE_SHARE * vdd;
+    let (first, second) = match sense {
+        Sense::Negative => ("settled_fall", "settled_rise"),
+        Sense::Positive => ("settled_rise", "settled_fall"),
+    };
+    d.rails = vec![
+        Rail { measure: first, volts: rail(first_dir), tolerance },
+        Rail { measure: second, volts: rail(second_dir), tolerance },
+    ];
     d.batch = Some(BatchPart { group, common: Arc::new(values), point });
     Ok(d)
 }
@@ -273,7 +395,7 @@ pub fn pincap_deck(
     slew: f64,
     load: f64,
 ) -> Result<Deck> {
-    let t = timing(corner, slew, load);
+    let t = timing(corner, slew, load, &Window::WeakDrive)?;
     let mut values = common(cell, corner, pin, side);
     values.extend(t.values(load));
     let text = templates.render(Kind::PinCap, values)?;
@@ -309,4 +431,83 @@ pub fn side_label(side: &SideState) -> String {
         .map(|(p, v)| format!("{p}={}", u8::from(*v)))
         .collect::<Vec<_>>()
         .join(",")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn corner() -> Corner {
+        crate::kit::load_corner(&crate::kit::pdk_root().unwrap(), "tt").unwrap()
+    }
+
+    fn line(delay: (f64, f64), transition: (f64, f64)) -> EdgeLine {
+        EdgeLine {
+            delay_intercept_ps: delay.0,
+            delay_slope_ps_per_ff: delay.1,
+            transition_intercept_ps: transition.0,
+            transition_slope_ps_per_ff: transition.1,
+        }
+    }
+
+    #[test]
+    fn settle_factor_by_hand() {
+        // one pole: 80% to 20% takes ln 4 time constants and 50% to 1% ln 50
+        let th = corner().thresholds;
+        let expected = 50f64.ln() / 4f64.ln();
+        assert!((settle_factor(&th, Edge::Rise) - expected).abs() < 1e-12);
+        assert!((settle_factor(&th, Edge::Fall) - expected).abs() < 1e-12);
+        assert!((expected - 2.822).abs() < 1e-3);
+    }
+
+    #[test]
+    fn window_follows_the_slower_edge_in_both_orders() {
+        let corner = corner();
+        let slow = line((20.0, 2.0), (15.0, 4.0));
+        let fast = line((30.0, 1.0), (10.0, 1.0));
+        // at 10 fF the slow edge needs 40 + 2.822 * 55 = 195.2 ps, the fast one 96.4 ps
+        for lines in [DriveLines { rise: slow, fall: fast }, DriveLines { rise: fast, fall: slow }] {
+            let t = timing(&corner, 10e-12, 10e-15, &Window::Lines(lines)).unwrap();
+            assert!((t.window - 391e-12).abs() < 1e-18, "{}", t.window);
+            let ramp = 10e-12 / 0.6;
+            assert!((t.max_step - (ramp + 391e-12) / LINE_STEPS).abs() < 1e-20, "{}", t.max_step);
+            assert!((t.t2 - (50e-12 + ramp + 391e-12)).abs() < 1e-18);
+            assert!((t.stop - (t.t2 + ramp + 391e-12)).abs() < 1e-18);
+        }
+    }
+
+    #[test]
+    fn weak_drive_window_before_any_line() {
+        // 16.67 ps ramp + 200 ps + 55 ps/fF * 2 fF, up to a whole picosecond
+        let t = timing(&corner(), 10e-12, 2e-15, &Window::WeakDrive).unwrap();
+        assert!((t.window - 327e-12).abs() < 1e-18, "{}", t.window);
+        assert!((t.max_step - 327e-12 / WEAK_STEPS).abs() < 1e-21);
+        // mux2i_1 S at 68.7 fF needs 54 ps/fF
+        let heavy = timing(&corner(), 10e-12, 68.7e-15, &Window::WeakDrive).unwrap();
+        assert!(heavy.window > 54e-12 * 68.7);
+    }
+
+    #[test]
+    fn a_line_that_is_not_a_number_fails() {
+        let good = line((20.0, 2.0), (15.0, 4.0));
+        let bad = line((f64::NAN, 2.0), (15.0, 4.0));
+        for lines in [DriveLines { rise: good, fall: bad }, DriveLines { rise: bad, fall: good }] {
+            assert!(timing(&corner(), 10e-12, 1e-15, &Window::Lines(lines)).is_err());
+        }
+    }
+
+    #[test]
+    fn arc_deck_names_its_rails() {
+        let corner = corner();
+        let cell = crate::cells::load_cell(&crate::kit::pdk_root().unwrap(), "inv_8").unwrap();
+        let templates = Templates::load(&std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("templates")).unwrap();
+        let arc = &cell.arcs[0];
+        let d = arc_deck(&templates, &cell, &corner, &arc.pin, arc.sense, &arc.side_states[0], 10e-12, 1e-15, &Window::WeakDrive).unwrap();
+        // an inverter's first output edge falls to ground, the second rises to the supply
+        assert_eq!((d.rails[0].measure, d.rails[0].volts), ("settled_fall", 0.0));
+        assert!((d.rails[0].tolerance - 0.018).abs() < 1e-12);
+        assert_eq!(d.rails[1].measure, "settled_rise");
+        assert!((d.rails[1].volts - 1.8).abs() < 1e-12);
+        assert!(d.text.contains("settled_fall_0 find v(y) at="), "{}", d.text);
+    }
 }

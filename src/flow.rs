@@ -1,5 +1,5 @@
 use crate::cells::{self, Cell, Edge, Sense, SideState};
-use crate::decks::{self, Deck, Templates};
+use crate::decks::{self, Deck, DriveLines, EdgeLine, Templates, Window};
 use crate::fit;
 use crate::kit::{self, Corner, Grid};
 use crate::model::{self, ArcModel, CellModel, PinCap, Point, Process};
@@ -34,11 +34,14 @@ pub struct Session {
 
 impl Session {
     pub fn tally(&self) -> String {
+        let simulated = *self.runner.simulated.lock().unwrap();
+        let points = *self.runner.time_points.lock().unwrap();
         format!(
-            "{} runs, {} from cache, {:.1} core seconds",
-            self.runner.simulated.lock().unwrap(),
+            "{simulated} runs in {} processes, {} from cache, {:.1} core seconds, {:.0} time points a transient",
+            self.runner.processes.lock().unwrap(),
             self.runner.cached.lock().unwrap(),
-            self.runner.core_seconds.lock().unwrap()
+            self.runner.core_seconds.lock().unwrap(),
+            points / simulated.max(1) as f64
         )
     }
 
@@ -107,7 +110,7 @@ pub fn process(cfg: &Config, ctx: &Session) -> Result<Process> {
     let mut settled = false;
     // the nearest index moves at most a few steps; a count bounds the search
     for _ in 0..grid.slews.len() {
-        let deck = decks::arc_deck(&ctx.templates, &inv, &ctx.corner, &arc.pin, arc.sense, &side, grid.slews[s0_index], 4.0 * cin)?;
+        let deck = decks::arc_deck(&ctx.templates, &inv, &ctx.corner, &arc.pin, arc.sense, &side, grid.slews[s0_index], 4.0 * cin, &Window::WeakDrive)?;
         let m = ctx.run(&[deck], "inv_1 fo4")?;
         let p = derated(&ctx.corner, point(grid.slews[s0_index], 4.0 * cin, &m[0]));
         fo4 = 0.5 * (p.rise_transition + p.fall_transition);
@@ -126,7 +129,7 @@ pub fn process(cfg: &Config, ctx: &Session) -> Result<Process> {
     let loads: Vec<f64> = training.iter().filter(|t| t.0 == s0_index).map(|t| grid.loads[t.1]).collect();
     let decks: Vec<Deck> = loads
         .iter()
-        .map(|&c| decks::arc_deck(&ctx.templates, &inv, &ctx.corner, &arc.pin, arc.sense, &side, s0, c))
+        .map(|&c| decks::arc_deck(&ctx.templates, &inv, &ctx.corner, &arc.pin, arc.sense, &side, s0, c, &Window::WeakDrive))
         .collect::<Result<_>>()?;
     let runs = ctx.run(&decks, "inv_1 loads")?;
     let points: Vec<Point> = loads.iter().zip(&runs).map(|(&c, m)| derated(&ctx.corner, point(s0, c, m))).collect();
@@ -143,6 +146,7 @@ pub fn process(cfg: &Config, ctx: &Session) -> Result<Process> {
 
 struct Refining {
     label: String,
+    drive: DriveLines,
     vm: f64,
     cin: f64,
     points: Vec<Point>,
@@ -214,6 +218,70 @@ pub fn arc_cin(pins: &[PinCap], pin: &str) -> Result<f64> {
     Ok(0.5 * (cap.rise_capacitance_ff + cap.fall_capacitance_ff) * 1e-15)
 }
 
+// the s0 lines of both output edges through an arc state's points at s0
+pub fn drive_lines(at_s0: &[Point]) -> Result<DriveLines> {
+    let loads: Vec<f64> = at_s0.iter().map(|p| p.load * 1e15).collect();
+    let line = |edge: Edge| -> Result<EdgeLine> {
+        let delays: Vec<f64> = at_s0.iter().map(|p| p.delay(edge) * 1e12).collect();
+        let transitions: Vec<f64> = at_s0.iter().map(|p| p.transition(edge) * 1e12).collect();
+        let (delay_slope_ps_per_ff, delay_intercept_ps) = fit::line_fit(&loads, &delays)?;
+        let (transition_slope_ps_per_ff, transition_intercept_ps) = fit::line_fit(&loads, &transitions)?;
+        Ok(EdgeLine { delay_intercept_ps, delay_slope_ps_per_ff, transition_intercept_ps, transition_slope_ps_per_ff })
+    };
+    Ok(DriveLines { rise: line(Edge::Rise)?, fall: line(Edge::Fall)? })
+}
+
+// the initial set of every arc state: its s0 loads under the weak-drive window first, then the
+// other points under the window of the s0 lines they give; points come back in training order
+pub fn training_runs(
+    ctx: &Session,
+    cell: &Cell,
+    grid: &Grid,
+    jobs: &[Job],
+    training: &[(usize, usize)],
+    s0_index: usize,
+) -> Result<Vec<(Vec<Point>, DriveLines)>> {
+    let (at_s0, rest): (Vec<(usize, usize)>, Vec<(usize, usize)>) = training.iter().partition(|t| t.0 == s0_index);
+    let run = |set: &[(usize, usize)], windows: &[Window], what: &str| -> Result<Vec<Vec<Point>>> {
+        let mut all = Vec::new();
+        for (job, window) in jobs.iter().zip(windows) {
+            for &(i, j) in set {
+                all.push(decks::arc_deck(&ctx.templates, cell, &ctx.corner, &job.pin, job.sense, &job.side, grid.slews[i], grid.loads[j], window)?);
+            }
+        }
+        let results = ctx.run(&all, &format!("{} {what}", cell.name))?;
+        let mut next = results.iter();
+        Ok(jobs
+            .iter()
+            .map(|_| set.iter().map(|&(i, j)| derated(&ctx.corner, point(grid.slews[i], grid.loads[j], next.next().unwrap()))).collect())
+            .collect())
+    };
+    let weak = vec![Window::WeakDrive; jobs.len()];
+    let first = run(&at_s0, &weak, "training at s0")?;
+    let lines: Vec<DriveLines> = jobs
+        .iter()
+        .zip(&first)
+        .map(|(job, pts)| {
+            drive_lines(pts).with_context(|| format!("{} {} {}: s0 lines", cell.name, job.pin, decks::side_label(&job.side)))
+        })
+        .collect::<Result<_>>()?;
+    let windows: Vec<Window> = lines.iter().map(|l| Window::Lines(*l)).collect();
+    let second = run(&rest, &windows, "training")?;
+    Ok(first
+        .into_iter()
+        .zip(second)
+        .zip(lines)
+        .map(|((a, b), lines)| {
+            let mut pts: Vec<Point> = Vec::with_capacity(training.len());
+            let (mut a, mut b) = (a.into_iter(), b.into_iter());
+            for t in training {
+                pts.push(if t.0 == s0_index { a.next().unwrap() } else { b.next().unwrap() });
+            }
+            (pts, lines)
+        })
+        .collect())
+}
+
 pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
     let ctx = open(cfg)?;
     let process = process(cfg, &ctx)?;
@@ -231,26 +299,14 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
         let training = model::training_indices(&grid.slews, &grid.loads, s0_index);
         let jobs = arc_jobs(cell);
         let (pins, vms) = basics(&ctx, cell, grid, &jobs)?;
-        let mut all = Vec::new();
-        for job in &jobs {
-            for &(i, j) in &training {
-                all.push(decks::arc_deck(&ctx.templates, cell, &ctx.corner, &job.pin, job.sense, &job.side, grid.slews[i], grid.loads[j])?);
-            }
-        }
-        let results = ctx.run(&all, &format!("{} training", cell.name))?;
-        let mut next = results.iter();
-        // initial set, then probes up to the count
+        let points = training_runs(&ctx, cell, grid, &jobs, &training, s0_index)?;
         let mut states = Vec::new();
-        for (job, &vm) in jobs.iter().zip(&vms) {
-            let points: Vec<Point> = training
-                .iter()
-                .map(|&(i, j)| derated(&ctx.corner, point(grid.slews[i], grid.loads[j], next.next().unwrap())))
-                .collect();
+        for ((job, &vm), (points, drive)) in jobs.iter().zip(&vms).zip(points) {
             let cin = arc_cin(&pins, &job.pin)?;
             let label = format!("{}/{}", arc_label(&cell.name, &job.pin, job.sense), decks::side_label(&job.side));
             let fixed = points::fixed_points(&fixed_cases, &cell.name, &job.pin, job.sense);
             let reserved = points::reserved(&grid.slews, &grid.loads, &training, &fixed);
-            states.push(Refining { label, vm, cin, points, reserved });
+            states.push(Refining { label, drive, vm, cin, points, reserved });
         }
         let slew_axis = (grid.slews[0], grid.slews[grid.slews.len() - 1]);
         let load_axis = (grid.loads[0], grid.loads[grid.loads.len() - 1]);
@@ -281,7 +337,8 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
                 .iter()
                 .map(|&(k, slew, load)| {
                     let job = &jobs[k];
-                    decks::arc_deck(&ctx.templates, cell, &ctx.corner, &job.pin, job.sense, &job.side, slew, load)
+                    let window = Window::Lines(states[k].drive);
+                    decks::arc_deck(&ctx.templates, cell, &ctx.corner, &job.pin, job.sense, &job.side, slew, load, &window)
                 })
                 .collect::<Result<_>>()?;
             let measured = ctx.run(&decks, &format!("{} probes, round {round}", cell.name))?;
@@ -297,6 +354,7 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
                 side_state: job.side.clone(),
                 cin_ff: st.cin * 1e15,
                 vm_v: st.vm,
+                drive: st.drive,
                 training_runs: refined.points.len(),
                 edges: fit_state(job, st, &refined.points)?,
             });
@@ -561,6 +619,7 @@ mod tests {
             side_state: [(side.to_string(), true)].into_iter().collect(),
             cin_ff: 2.0,
             vm_v: 0.8,
+            drive: model::sample_drive(),
             training_runs: runs,
             edges: vec![edge(Edge::Rise), edge(Edge::Fall)],
         };

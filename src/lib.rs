@@ -14,6 +14,7 @@ pub mod points;
 pub mod report;
 pub mod residual;
 pub mod runs;
+pub mod steps;
 pub mod stop;
 pub mod study;
 pub mod tables;

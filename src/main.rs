@@ -3,7 +3,7 @@ use clap::{Args, Parser, Subcommand};
 use evenswitch::config::{Config, TABLE_RULE, TableRule};
 use evenswitch::flow;
 use evenswitch::pending::Pending;
-use evenswitch::{bench, kit, report, runs, study, validate};
+use evenswitch::{bench, kit, report, runs, steps, study, validate};
 use std::fmt;
 use std::path::{Path, PathBuf};
 
@@ -31,6 +31,8 @@ enum Command {
     Bench(Resources),
     #[command(about = "error histograms and the logical-effort report, after validation and signoff")]
     Report(Selection),
+    #[command(about = "the decks of characterised cells against the same decks at a 0.2 ps largest step")]
+    Steps(Selection),
     #[command(about = "direct runs of the study cells on the 13 by 13 lattice, then the curve of error against transients")]
     Study(StudySelection),
 }
@@ -200,6 +202,11 @@ fn execute(command: &Command) -> Result<()> {
             eprintln!("wrote {}", path.display());
             Ok(())
         }
+        Command::Steps(selection) => {
+            let cfg = selection.config(pdk_root, &project);
+            let report = steps::run(&cfg)?;
+            steps::check(&cfg, &report)
+        }
         Command::Bench(resources) => {
             bench::run(&pdk_root, &project, &project.join(&resources.build), resources.jobs)?;
             Ok(())
@@ -227,7 +234,7 @@ mod tests {
 
     fn selection(args: &[&str]) -> Selection {
         match parse(args).unwrap() {
-            Command::Characterise(s) | Command::Validate(s) | Command::Run(s) | Command::Report(s) => s,
+            Command::Characterise(s) | Command::Validate(s) | Command::Run(s) | Command::Report(s) | Command::Steps(s) => s,
             Command::Bench(_) | Command::Study(_) => panic!("no cell selection"),
         }
     }

@@ -129,6 +129,7 @@ pub struct ArcModel {
     pub side_state: SideState,
     pub cin_ff: f64,
     pub vm_v: f64,
+    pub drive: crate::decks::DriveLines,
     pub training_runs: usize,
     pub edges: Vec<EdgeModel>,
 }
@@ -416,6 +417,18 @@ pub fn sample_edge(edge: Edge, g: f64, p: f64, g_s0: f64, p_s0: f64) -> EdgeMode
         delay_residual_scale: Scale::Log,
         transition_residual_scale: Scale::Log,
     }
+}
+
+// s0 lines of a middling drive, for the same tests
+#[cfg(test)]
+pub fn sample_drive() -> crate::decks::DriveLines {
+    let line = crate::decks::EdgeLine {
+        delay_intercept_ps: 20.0,
+        delay_slope_ps_per_ff: 2.0,
+        transition_intercept_ps: 15.0,
+        transition_slope_ps_per_ff: 4.0,
+    };
+    crate::decks::DriveLines { rise: line, fall: line }
 }
 
 // a cell model on a two-point grid holding the given arcs, for the same tests

@@ -420,6 +420,7 @@ mod tests {
                 side_state: Default::default(),
                 cin_ff: 4.0,
                 vm_v: 0.8,
+                drive: crate::model::sample_drive(),
                 training_runs: 17,
                 edges: vec![edge(Edge::Rise)],
             }],

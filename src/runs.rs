@@ -26,6 +26,7 @@ pub struct Runner {
     pub cached: Mutex<usize>,
     pub processes: Mutex<usize>,
     pub core_seconds: Mutex<f64>,
+    pub time_points: Mutex<f64>,
 }
 
 // process-wide counts of every runner, for the benchmark
@@ -228,6 +229,7 @@ impl Runner {
             cached: Mutex::new(0),
             processes: Mutex::new(0),
             core_seconds: Mutex::new(0.0),
+            time_points: Mutex::new(0.0),
         })
     }
 
@@ -315,6 +317,10 @@ impl Runner {
             }
             vec![parse_measures(&log, &first.measures).map_err(|e| anyhow!("{what}: {e}; log in {}", log_path.display()))?]
         };
+        for (deck, m) in decks.iter().zip(&measured) {
+            check_rails(deck, m).map_err(|e| anyhow!("{what}, point '{}': {e}; deck and log in {}", deck.title, folder.display()))?;
+        }
+        *self.time_points.lock().unwrap() += measured.iter().filter_map(|m| m.get("time_points")).sum::<f64>();
         POINTS_SIMULATED.fetch_add(decks.len(), Ordering::SeqCst);
         Ok(measured)
     }
@@ -329,6 +335,7 @@ impl Runner {
             match self.cached_result(&key)? {
                 Some(m) => {
                     check_measures(&m, &deck.measures).map_err(|e| anyhow!("cache entry for '{}': {e}", deck.title))?;
+                    check_rails(deck, &m).map_err(|e| anyhow!("cache entry for '{}': {e}", deck.title))?;
                     results[i] = Some(m);
                     *self.cached.lock().unwrap() += 1;
                 }
@@ -418,6 +425,23 @@ impl Runner {
     }
 }
 
+// an output still off its rail at the end of its window has not finished its edge there; the
+// run fails, and no longer window is tried in its place
+pub fn check_rails(deck: &Deck, m: &Measures) -> Result<()> {
+    for rail in &deck.rails {
+        let v = *m.get(rail.measure).ok_or_else(|| anyhow!("measure {} is missing", rail.measure))?;
+        if !v.is_finite() || (v - rail.volts).abs() > rail.tolerance {
+            bail!(
+                "the output is at {v:.4} V at the end of its window, {:.4} V from its {:.2} V rail where {:.4} V is allowed",
+                (v - rail.volts).abs(),
+                rail.volts,
+                rail.tolerance
+            );
+        }
+    }
+    Ok(())
+}
+
 fn check_measures(m: &Measures, expected: &[&str]) -> Result<()> {
     for name in expected {
         match m.get(*name) {
@@ -473,6 +497,7 @@ mod tests {
             subckt: String::new(),
             includes: vec![model.clone()],
             measures: vec!["vm"],
+            rails: Vec::new(),
             batch: None,
         };
         let before = Runner::new(&dir, 1, 1).unwrap().key(&deck).unwrap();
@@ -482,6 +507,31 @@ mod tests {
         assert_ne!(before, after);
         std::fs::remove_file(&model).unwrap();
         assert!(Runner::new(&dir, 1, 1).unwrap().key(&deck).is_err());
+    }
+
+    fn railed(v: f64) -> (Deck, Measures) {
+        let rail = crate::decks::Rail { measure: "settled_rise", volts: 1.8, tolerance: 0.018 };
+        let deck = Deck {
+            title: "arc inv_8 A negative - slew=10ps load=1fF".into(),
+            kind: Kind::Arc,
+            text: String::new(),
+            subckt: String::new(),
+            includes: Vec::new(),
+            measures: vec!["settled_rise"],
+            rails: vec![rail],
+            batch: None,
+        };
+        (deck, [("settled_rise".to_string(), v)].into_iter().collect())
+    }
+
+    #[test]
+    fn an_output_off_its_rail_fails_just_past_the_tolerance() {
+        for (v, ok) in [(1.8, true), (1.7821, true), (1.7819, false), (1.8179, true), (1.8181, false), (0.9, false), (f64::NAN, false)] {
+            let (deck, m) = railed(v);
+            assert_eq!(check_rails(&deck, &m).is_ok(), ok, "{v}");
+        }
+        let (deck, _) = railed(1.8);
+        assert!(check_rails(&deck, &Measures::new()).unwrap_err().to_string().contains("settled_rise is missing"));
     }
 
     #[test]

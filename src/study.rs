@@ -102,11 +102,21 @@ pub fn measure(cfg: &Config) -> Result<Vec<StudyCell>> {
     for (cell, grid) in &cells {
         let jobs = flow::arc_jobs(cell);
         let (pins, vms) = flow::basics(&ctx, cell, grid, &jobs)?;
+        // the product's initial set first, for the s0 lines that size the lattice's windows
+        let s0 = process.s0_ps * 1e-12;
+        let s0_index = grid
+            .slews
+            .iter()
+            .position(|s| (s - s0).abs() <= 1e-6 * s0)
+            .ok_or_else(|| anyhow!("{}: s0 {} ps is not on its slew index", cell.name, process.s0_ps))?;
+        let training = model::training_indices(&grid.slews, &grid.loads, s0_index);
+        let initial = flow::training_runs(&ctx, cell, grid, &jobs, &training, s0_index)?;
         let lattice = points::lattice(&grid.slews, &grid.loads);
         let mut all = Vec::new();
-        for job in &jobs {
+        for (job, (_, drive)) in jobs.iter().zip(&initial) {
+            let window = decks::Window::Lines(*drive);
             for &(s, c) in &lattice {
-                all.push(decks::arc_deck(&ctx.templates, cell, &ctx.corner, &job.pin, job.sense, &job.side, s, c)?);
+                all.push(decks::arc_deck(&ctx.templates, cell, &ctx.corner, &job.pin, job.sense, &job.side, s, c, &window)?);
             }
         }
         let results = ctx.run(&all, &format!("{} study lattice", cell.name))?;
@@ -115,11 +125,15 @@ pub fn measure(cfg: &Config) -> Result<Vec<StudyCell>> {
         }
         let mut next = results.iter();
         let mut arcs = Vec::new();
-        for (job, &vm) in jobs.iter().zip(&vms) {
+        for ((job, &vm), (first, _)) in jobs.iter().zip(&vms).zip(&initial) {
+            // the s0 loads keep their weak-window runs, as the product's fit takes them
             let points = lattice
                 .iter()
                 .zip(next.by_ref())
-                .map(|(&(s, c), m)| flow::derated(&ctx.corner, flow::point(s, c, m)))
+                .map(|(&(s, c), m)| {
+                    let at_s0 = first.iter().find(|p| (p.slew - s0).abs() <= 1e-6 * s0 && points::same((p.slew, p.load), (s, c)));
+                    at_s0.copied().unwrap_or_else(|| flow::derated(&ctx.corner, flow::point(s, c, m)))
+                })
                 .collect();
             arcs.push(StudyArc {
                 pin: job.pin.clone(),

@@ -242,7 +242,8 @@ pub fn run(cfg: &Config) -> Result<Report> {
             for &k in &plan.states {
                 let arc = &m.arcs[k];
                 for &(s, c) in &plan.points {
-                    decks_all.push(decks::arc_deck(&ctx.templates, &cell, &ctx.corner, &arc.pin, arc.sense, &arc.side_state, s, c)?);
+                    let window = decks::Window::Lines(arc.drive);
+                    decks_all.push(decks::arc_deck(&ctx.templates, &cell, &ctx.corner, &arc.pin, arc.sense, &arc.side_state, s, c, &window)?);
                 }
             }
         }
@@ -315,11 +316,7 @@ pub fn run(cfg: &Config) -> Result<Report> {
             bail!("{}: more results than validation decks", m.cell);
         }
     }
-    eprintln!(
-        "validation: {counts} direct runs at unseen points, {} from cache, {:.1} ngspice core seconds",
-        ctx.runner.cached.lock().unwrap(),
-        ctx.runner.core_seconds.lock().unwrap()
-    );
+    eprintln!("validation: {counts} direct runs at unseen points; ngspice: {}", ctx.tally());
     let built: Vec<&str> = models.iter().map(|m| m.cell.as_str()).collect();
     let fixed_elsewhere = fixed_cases
         .iter()

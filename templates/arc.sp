@@ -2,7 +2,7 @@
 {% for line in models %}{{ line }}
 {% endfor %}.include {{ subckt_file }}
 .temp {{ temperature }}
-.options method=gear reltol=1e-4 itl4=200
+.options method=gear reltol=1e-4 chgtol=1e-16 itl4=200
 
 * supplies and side inputs
 vpwr vpwr 0 {{ vdd }}
@@ -15,7 +15,8 @@ vin {{ pin|lower }} 0 pwl({{ pwl(points[0]) }})
 xdut {{ ports|join(" ") }} {{ full_name }}
 cload {{ output|lower }} 0 {{ points[0].load }}
 
-* every point sets its own edges and load, since the window follows the load
+* every point sets its own edges and load, since the window follows the load;
+* the output must sit on its rail at the end of each window
 .control
 {% for p in points %}{% set k = loop.index0 %}
 echo evenswitch point {{ k }}
@@ -25,9 +26,13 @@ tran {{ p.step }} {{ p.stop }} 0 {{ p.max_step }}
 * input rising edge
 meas tran {{ first_delay }}_{{ k }} trig v({{ pin|lower }}) val={{ vin_rise }} rise=1 td={{ p.t0 }} targ v({{ output|lower }}) val={{ vout_first }} {{ first_dir }}=1 td={{ p.t0 }}
 meas tran {{ first_transition }}_{{ k }} trig v({{ output|lower }}) val={{ first_slew_from }} {{ first_dir }}=1 td={{ p.t0 }} targ v({{ output|lower }}) val={{ first_slew_to }} {{ first_dir }}=1 td={{ p.t0 }}
+meas tran settled_{{ first_dir }}_{{ k }} find v({{ output|lower }}) at={{ p.t2 }}
 * input falling edge
 meas tran {{ second_delay }}_{{ k }} trig v({{ pin|lower }}) val={{ vin_fall }} fall=1 td={{ p.t2_window }} targ v({{ output|lower }}) val={{ vout_second }} {{ second_dir }}=1 td={{ p.t2_window }}
 meas tran {{ second_transition }}_{{ k }} trig v({{ output|lower }}) val={{ second_slew_from }} {{ second_dir }}=1 td={{ p.t2_window }} targ v({{ output|lower }}) val={{ second_slew_to }} {{ second_dir }}=1 td={{ p.t2_window }}
+meas tran settled_{{ second_dir }}_{{ k }} find v({{ output|lower }}) at={{ p.stop }}
+let time_points_{{ k }} = length(time)
+print time_points_{{ k }}
 destroy all
 {% endfor %}
 quit

@@ -51,12 +51,14 @@ fn listed_miss(name: &str, misses: &[String]) {
     }
 }
 
+// a direct run of the arc's first side state, windowed by its fitted s0 lines as validation runs are
 fn simulate(pin: &str, slew: f64, load: f64) -> evenswitch::runs::Measures {
     let cfg = config();
     let session = flow::open(&cfg).unwrap();
     let cell = flow::read_cell(&cfg, "nand3_2").unwrap();
     let a = &cell.arcs.iter().find(|a| a.pin == pin).unwrap();
-    let deck = decks::arc_deck(&session.templates, &cell, &session.corner, pin, a.sense, &a.side_states[0], slew, load).unwrap();
+    let window = decks::Window::Lines(arc(&nand3_2().0, pin).drive);
+    let deck = decks::arc_deck(&session.templates, &cell, &session.corner, pin, a.sense, &a.side_states[0], slew, load, &window).unwrap();
     session.run(&[deck], "test run").unwrap().remove(0)
 }
 
@@ -107,7 +109,7 @@ fn tau_and_p_inv_from_three_inv_1_points() {
     let loads = [grid.loads[0], grid.loads[3], grid.loads[6]];
     let decks: Vec<_> = loads
         .iter()
-        .map(|&c| decks::arc_deck(&session.templates, &inv, &session.corner, &a.pin, a.sense, &a.side_states[0], s0, c).unwrap())
+        .map(|&c| decks::arc_deck(&session.templates, &inv, &session.corner, &a.pin, a.sense, &a.side_states[0], s0, c, &decks::Window::WeakDrive).unwrap())
         .collect();
     let runs = session.run(&decks, "inv_1 by hand").unwrap();
     // slope and intercept from the raw sums, n Σxy − Σx Σy over n Σx² − (Σx)²
@@ -170,7 +172,7 @@ fn model_expansion_matches_the_lib_line_on_nand3_2() {
     let session = flow::open(&cfg).unwrap();
     let cell = evenswitch::cells::load_cell(&cfg.pdk_root, "nand3_2").unwrap();
     let a = &cell.arcs[0];
-    let expanded = decks::arc_deck(&session.templates, &cell, &session.corner, &a.pin, a.sense, &a.side_states[0], 53.1329e-12, 11.4022e-15).unwrap();
+    let expanded = decks::arc_deck(&session.templates, &cell, &session.corner, &a.pin, a.sense, &a.side_states[0], 53.1329e-12, 11.4022e-15, &decks::Window::WeakDrive).unwrap();
     let mut direct = expanded.clone();
     direct.batch = None;
     let combined = kit::combined_lib(&cfg.pdk_root);
@@ -195,6 +197,7 @@ fn run_text(title: &str, text: String, subckt: &str, measures: Vec<&'static str>
         subckt: subckt.into(),
         includes: kit::included_files(&session.corner.model_lines),
         measures,
+        rails: Vec::new(),
         batch: None,
     };
     session.run(&[deck], title).unwrap().remove(0)
@@ -257,7 +260,7 @@ fn nand3_2_a_decks(session: &flow::Session, points: &[(f64, f64)]) -> Vec<decks:
     let a = cell.arcs.iter().find(|a| a.pin == "A").unwrap();
     points
         .iter()
-        .map(|&(slew, load)| decks::arc_deck(&session.templates, &cell, &session.corner, "A", a.sense, &a.side_states[0], slew, load).unwrap())
+        .map(|&(slew, load)| decks::arc_deck(&session.templates, &cell, &session.corner, "A", a.sense, &a.side_states[0], slew, load, &decks::Window::WeakDrive).unwrap())
         .collect()
 }
 
@@ -323,4 +326,70 @@ fn an_edited_subcircuit_never_shares_a_batch() {
     let runs = session.run(&decks, "edited").unwrap();
     assert_eq!(*session.runner.processes.lock().unwrap(), 2);
     assert!(runs[1]["cell_fall"] > 1.1 * runs[0]["cell_fall"], "{} against {}", runs[1]["cell_fall"], runs[0]["cell_fall"]);
+}
+
+// the s0 lines scaled down give a window far too short for a heavy load: the run fails and names
+// its point, and nothing is measured in a longer window instead
+#[test]
+fn a_window_too_short_for_its_edge_fails_by_name() {
+    let (m, _) = nand3_2();
+    let cfg = batch_config("sim-tests-window");
+    let session = flow::open(&cfg).unwrap();
+    let cell = flow::read_cell(&config(), "nand3_2").unwrap();
+    let a = arc(m, "A");
+    let shrink = |l: decks::EdgeLine| decks::EdgeLine {
+        delay_intercept_ps: 0.1 * l.delay_intercept_ps,
+        delay_slope_ps_per_ff: 0.02 * l.delay_slope_ps_per_ff,
+        transition_intercept_ps: 0.1 * l.transition_intercept_ps,
+        transition_slope_ps_per_ff: 0.02 * l.transition_slope_ps_per_ff,
+    };
+    let short = decks::Window::Lines(decks::DriveLines { rise: shrink(a.drive.rise), fall: shrink(a.drive.fall) });
+    let deck = decks::arc_deck(&session.templates, &cell, &session.corner, "A", a.sense, &a.side_state, 53.1329e-12, 260.02e-15, &short).unwrap();
+    let e = format!("{:#}", session.run(&[deck.clone()], "short window").unwrap_err());
+    assert!(e.contains(&deck.title) && e.contains("at the end of its window"), "{e}");
+    assert_eq!(*session.runner.simulated.lock().unwrap(), 0);
+
+    // the fitted lines settle the same point
+    let fitted = decks::arc_deck(&session.templates, &cell, &session.corner, "A", a.sense, &a.side_state, 53.1329e-12, 260.02e-15, &decks::Window::Lines(a.drive)).unwrap();
+    assert!(session.run(&[fitted], "fitted window").is_ok());
+}
+
+// the s0 loads of the initial set ran under the weak-drive window before any line was known:
+// their weak-window decks are in the characterisation's cache, and their fitted-window decks are not
+#[test]
+fn the_initial_s0_runs_use_the_weak_drive_window() {
+    let (m, _) = nand3_2();
+    let cfg = config();
+    let session = flow::open(&cfg).unwrap();
+    let cell = flow::read_cell(&cfg, "nand3_2").unwrap();
+    let a = arc(m, "A");
+    let (s0, light) = (m.s0_ps * 1e-12, m.loads_ff[0] * 1e-15);
+    let weak = decks::arc_deck(&session.templates, &cell, &session.corner, "A", a.sense, &a.side_state, s0, light, &decks::Window::WeakDrive).unwrap();
+    let lines = decks::arc_deck(&session.templates, &cell, &session.corner, "A", a.sense, &a.side_state, s0, light, &decks::Window::Lines(a.drive)).unwrap();
+    assert_ne!(session.runner.key(&lines).unwrap(), session.runner.key(&weak).unwrap());
+    session.run(&[weak], "weak window at s0").unwrap();
+    assert_eq!((*session.runner.cached.lock().unwrap(), *session.runner.simulated.lock().unwrap()), (1, 0));
+}
+
+// one fixed case: the product's deck against the same deck at a 0.2 ps largest step
+#[test]
+fn step_comparison_at_a_fixed_case() {
+    let (m, _) = nand3_2();
+    let cfg = config();
+    let session = flow::open(&cfg).unwrap();
+    let cell = flow::read_cell(&cfg, "nand3_2").unwrap();
+    let a = arc(m, "A");
+    let (slew, load) = (528.1279e-12, 32.3341e-15);
+    let t = decks::timing(&session.corner, slew, load, &decks::Window::Lines(a.drive)).unwrap();
+    let fine = decks::Timing { max_step: evenswitch::steps::REFERENCE_STEP, ..t.clone() };
+    let runs: Vec<_> = [&t, &fine]
+        .into_iter()
+        .map(|timing| decks::arc_deck_timed(&session.templates, &cell, &session.corner, "A", a.sense, &a.side_state, slew, load, timing).unwrap())
+        .collect();
+    let measured = session.run(&runs, "step comparison").unwrap();
+    assert!(measured[1]["time_points"] > 10.0 * measured[0]["time_points"]);
+    for measure in evenswitch::steps::MEASURES {
+        let row = evenswitch::steps::row("nand3_2 A fixed case", "s0 lines", measure, &measured[0], &measured[1]).unwrap();
+        assert!(row.ratio <= 1.0, "{measure}: {:e} against {:e} at 0.2 ps", row.product, row.reference);
+    }
 }
