@@ -58,9 +58,39 @@ pub fn lattice(slews: &[f64], loads: &[f64]) -> Vec<(f64, f64)> {
     lattice_axis(slews).into_iter().flat_map(|s| loads.iter().map(move |&c| (s, c))).collect()
 }
 
-// one point, whatever the unit round trip of a model file did to it
+// the two log third points of every interval, where halving an interval never lands
+pub fn third_axis(axis: &[f64]) -> Result<Vec<f64>> {
+    if axis.len() < 2 {
+        bail!("an axis of {} points has no interval", axis.len());
+    }
+    if let Some(k) = axis.iter().position(|v| !(v.is_finite() && *v > 0.0)) {
+        bail!("axis point {k} is {}, a positive number is needed", axis[k]);
+    }
+    if let Some(k) = axis.windows(2).position(|pair| pair[0] >= pair[1]) {
+        bail!("axis is not increasing at points {k} and {} ({} then {})", k + 1, axis[k], axis[k + 1]);
+    }
+    let mut out = Vec::new();
+    for pair in axis.windows(2) {
+        let step = (pair[1] / pair[0]).cbrt();
+        out.push(pair[0] * step);
+        out.push(pair[0] * step * step);
+    }
+    Ok(out)
+}
+
+pub fn thirds(slews: &[f64], loads: &[f64]) -> Result<Vec<(f64, f64)>> {
+    let loads = third_axis(loads).context("load axis")?;
+    let slews = third_axis(slews).context("slew axis")?;
+    Ok(slews.into_iter().flat_map(|s| loads.iter().map(move |&c| (s, c))).collect())
+}
+
+// one value, whatever the unit round trip of a model file did to it
+pub fn same_value(a: f64, b: f64) -> bool {
+    (a / b).ln().abs() < 1e-6
+}
+
 pub fn same(a: (f64, f64), b: (f64, f64)) -> bool {
-    (a.0 / b.0).ln().abs() < 1e-6 && (a.1 / b.1).ln().abs() < 1e-6
+    same_value(a.0, b.0) && same_value(a.1, b.1)
 }
 
 // points the fit never takes: the kit grid outside the initial set, and the fixed cases
@@ -151,10 +181,10 @@ pub fn fixed_points(cases: &[FixedCase], cell: &str, pin: &str, sense: Sense) ->
     cases.iter().filter(|c| c.cell == cell && c.pin == pin && c.sense == sense).map(FixedCase::point).collect()
 }
 
-// validation points of one arc: every lattice point that no side state's fit took, the
-// off-grid draws of the arc and the fixed cases
+// validation points of one arc: the third points of the kit grid, the off-grid draws of the arc
+// and the fixed cases, none of them a point that a side state's fit took
 pub fn validation_points(label: &str, slews: &[f64], loads: &[f64], fit: &[(f64, f64)], fixed: &[(f64, f64)]) -> Result<Vec<(f64, f64)>> {
-    let mut points: Vec<(f64, f64)> = lattice(slews, loads).into_iter().filter(|&p| !fit.iter().any(|&f| same(f, p))).collect();
+    let mut points = thirds(slews, loads).with_context(|| format!("{label}: validation points"))?;
     let mut draw = Draw::new(SEED, label);
     for _ in 0..OFF_GRID_POINTS {
         let s = draw.off_grid(slews);
@@ -341,24 +371,47 @@ source = "review lattice"
     }
 
     #[test]
-    fn validation_takes_every_lattice_point_off_the_fit() {
+    fn validation_takes_the_third_points() {
         let training = crate::model::training_indices(&SLEWS, &LOADS, 2);
         let fit: Vec<(f64, f64)> = training.iter().map(|&(i, j)| (SLEWS[i], LOADS[j])).collect();
         let points = validation_points("nand3_2/A", &SLEWS, &LOADS, &fit, &[]).unwrap();
-        assert_eq!(points.len(), 169 - fit.len() + OFF_GRID_POINTS);
-        for f in &fit {
-            assert!(!points.iter().any(|&p| same(p, *f)));
+        assert_eq!(points.len(), 12 * 12 + OFF_GRID_POINTS);
+        let lattice = lattice(&SLEWS, &LOADS);
+        for p in &points {
+            assert!(!lattice.iter().any(|&q| same(*p, q)), "{p:?} is a lattice point");
         }
         assert_eq!(points, validation_points("nand3_2/A", &SLEWS, &LOADS, &fit, &[]).unwrap());
     }
 
     #[test]
+    fn third_points_of_unequal_intervals_in_both_orders() {
+        let close = |got: Vec<f64>, want: [f64; 4]| got.len() == 4 && got.iter().zip(want).all(|(a, b)| (a - b).abs() < 1e-12 * b);
+        assert!(close(third_axis(&[1.0, 8.0, 27.0]).unwrap(), [2.0, 4.0, 12.0, 18.0]));
+        assert!(close(third_axis(&[1.0, 3.375, 27.0]).unwrap(), [1.5, 2.25, 6.75, 13.5]));
+        let both = thirds(&[1.0, 8.0], &[1.0, 3.375, 27.0]).unwrap();
+        assert_eq!(both.len(), 2 * 4);
+        assert!(same(both[0], (2.0, 1.5)) && same(both[7], (4.0, 13.5)));
+    }
+
+    #[test]
+    fn a_garbled_axis_has_no_third_points() {
+        for axis in [&[][..], &[1.0], &[1.0, 4.0, 2.0], &[1.0, 1.0, 4.0], &[1.0, f64::NAN, 4.0], &[0.0, 1.0], &[-1.0, 1.0], &[1.0, f64::INFINITY]] {
+            assert!(third_axis(axis).is_err(), "{axis:?}");
+        }
+        let unsorted = [SLEWS[1], SLEWS[0], SLEWS[2]];
+        let e = validation_points("inv_8/A", &unsorted, &LOADS, &[], &[]).unwrap_err();
+        assert!(format!("{e:#}").contains("slew axis"), "{e:#}");
+        assert!(validation_points("inv_8/A", &SLEWS, &LOADS[..1], &[], &[]).is_err());
+        assert!(validation_points("inv_8/A", &SLEWS, &[LOADS[0], f64::NAN], &[], &[]).is_err());
+    }
+
+    #[test]
     fn a_fixed_case_joins_once() {
-        let on_lattice = (SLEWS[6], (LOADS[5] * LOADS[6]).sqrt());
+        let on_third = thirds(&SLEWS, &LOADS).unwrap()[17];
         let off = (4.3e-10, 4.6e-14);
-        let points = validation_points("inv_8/A", &SLEWS, &LOADS, &[], &[on_lattice, off]).unwrap();
-        assert_eq!(points.len(), 169 + OFF_GRID_POINTS + 1);
-        assert_eq!(points.iter().filter(|&&p| same(p, on_lattice)).count(), 1);
+        let points = validation_points("inv_8/A", &SLEWS, &LOADS, &[], &[on_third, off]).unwrap();
+        assert_eq!(points.len(), 144 + OFF_GRID_POINTS + 1);
+        assert_eq!(points.iter().filter(|&&p| same(p, on_third)).count(), 1);
         assert!(points.contains(&off));
     }
 
@@ -368,6 +421,9 @@ source = "review lattice"
         assert!(check_unseen("inv_8/A", &[probe], &[(SLEWS[0], LOADS[0])]).is_ok());
         let e = check_unseen("inv_8/A", &[probe], &[(SLEWS[0], LOADS[0]), probe]).unwrap_err().to_string();
         assert!(e.contains("also a point of the fit"), "{e}");
+        // a fit that took a third point
+        let third = thirds(&SLEWS, &LOADS).unwrap()[30];
+        assert!(validation_points("inv_8/A", &SLEWS, &LOADS, &[(SLEWS[0], LOADS[0]), third], &[]).is_err());
         // a fixed case on a training point
         let e = validation_points("inv_8/A", &SLEWS, &LOADS, &[(SLEWS[2], LOADS[0])], &[(SLEWS[2], LOADS[0])]).unwrap_err();
         assert!(e.to_string().contains("also a point of the fit"), "{e}");
