@@ -50,6 +50,7 @@ pub struct ArcEdge {
     pub sense: Sense,
     pub edge: Edge,
     pub points: usize,
+    pub placement: Placement,
     pub written: Worst,
     pub model: Worst,
     pub delay_table: Table,
@@ -76,6 +77,36 @@ impl ArcEdge {
             self.points
         )
     }
+}
+
+// judged points at an index point of a written table, and those on an index line of one axis only;
+// the table equals its model at a node, so nodes are counted for the report and fail nothing
+#[derive(Debug, Clone, Copy, Default, PartialEq, Eq)]
+pub struct Placement {
+    pub nodes: usize,
+    pub on_line: usize,
+}
+
+pub fn placement(points: &[(f64, f64)], tables: &[&Table]) -> Result<Placement> {
+    if points.is_empty() || tables.is_empty() {
+        bail!("{} judged points on {} written tables, nothing to place", points.len(), tables.len());
+    }
+    for table in tables {
+        table.check()?;
+    }
+    let on = |axis: &[f64], value: f64| axis.iter().any(|&x| points::same_value(x, value));
+    let mut count = Placement::default();
+    for &(s, c) in points {
+        if !(s.is_finite() && c.is_finite() && s > 0.0 && c > 0.0) {
+            bail!("judged point at slew {s:e}, load {c:e}");
+        }
+        if tables.iter().any(|t| on(&t.index_1, s) && on(&t.index_2, c)) {
+            count.nodes += 1;
+        } else if tables.iter().any(|t| on(&t.index_1, s) || on(&t.index_2, c)) {
+            count.on_line += 1;
+        }
+    }
+    Ok(count)
 }
 
 #[derive(Debug, Clone)]
@@ -296,6 +327,7 @@ pub fn run(cfg: &Config) -> Result<Report> {
                     sense: plan.sense,
                     edge,
                     points: plan.points.len(),
+                    placement: placement(&plan.points, &[&found.delay, &found.transition]).with_context(|| format!("placing {label}"))?,
                     written,
                     model: worst_of(model.into_iter().flatten().collect())?,
                     delay_table: found.delay.clone(),
@@ -333,19 +365,23 @@ pub fn run(cfg: &Config) -> Result<Report> {
 
 pub fn report_text(report: &Report) -> Result<String> {
     let mut text = String::new();
-    writeln!(text, "arc and edge                              points  written/bound  model/bound  table-model/bound  worst written point")?;
+    writeln!(text, "arc and edge                               points  nodes  on a line  written/bound  model/bound  table-model/bound  worst written point")?;
     for r in &report.edges {
         writeln!(
             text,
-            "{:<42} {:>6}  {:>13.2}  {:>11.2}  {:>17.2}  {}",
+            "{:<42} {:>6}  {:>5}  {:>9}  {:>13.2}  {:>11.2}  {:>17.2}  {}",
             format!("{}/{}", arc_label(&r.cell, &r.pin, r.sense), edge_name(r.edge)),
             r.points,
+            r.placement.nodes,
+            r.placement.on_line,
             r.written.ratio,
             r.model.ratio,
             r.departure.ratio,
             r.written.describe()
         )?;
     }
+    writeln!(text, "nodes: judged points at an index point of the written delay or transition table, where the table is the model")?;
+    writeln!(text, "on a line: judged points on an index line of one axis only")?;
     writeln!(
         text,
         "table-model: the written tables' greatest distance from the late model over {} log steps of every interval",
@@ -547,6 +583,7 @@ mod tests {
             sense: Sense::Negative,
             edge: Edge::Fall,
             points: 9,
+            placement: Placement::default(),
             written: worst(ratio),
             model: worst(0.5),
             delay_table: flat(),
@@ -751,6 +788,115 @@ mod tests {
         let report = Report { edges: Vec::new(), fixed: vec![moved], rows: Vec::new(), fixed_elsewhere: Vec::new() };
         let e = gate(&cfg, &report, &Pending::default()).unwrap_err().to_string();
         assert!(e.contains("ngspice gave 21.001100 ps"), "{e}");
+    }
+
+    // kit grid of three points an axis, 10 to 640 ps and 1 to 64 fF, with third points at
+    // 20, 40, 160 and 320 ps and at 2, 4, 16 and 32 fF
+    const SLEWS: [f64; 3] = [1e-11, 8e-11, 6.4e-10];
+    const LOADS: [f64; 3] = [1e-15, 8e-15, 6.4e-14];
+
+    fn table_on(index_1: &[f64], index_2: &[f64]) -> Table {
+        let values = index_1.iter().map(|&s| index_2.iter().map(|&c| 1e-11 * (1.0 + (s / 1e-11).sqrt() + c / 1e-15)).collect()).collect();
+        Table { index_1: index_1.to_vec(), index_2: index_2.to_vec(), values }
+    }
+
+    #[test]
+    fn a_narrow_bump_between_nodes_fails_the_gate() {
+        // a node inserted at the midpoint of the first slew interval, and a bump of 6 ps at the
+        // third point 20 ps, 2 fF between it and the first node
+        let index_1 = [SLEWS[0], (SLEWS[0] * SLEWS[1]).sqrt(), SLEWS[1], SLEWS[2]];
+        let table = table_on(&index_1, &LOADS);
+        let tables = ArcTables { pin: "A".into(), sense: Sense::Negative, edge: Edge::Fall, delay: table.clone(), transition: table.clone(), departure: arc_tables().departure };
+        let centre = (2e-11, 2e-15);
+        assert!(index_1[0] < centre.0 && centre.0 < index_1[1]);
+        let bump = |s: f64, c: f64| 6e-12 * (-((s / centre.0).ln().hypot((c / centre.1).ln()) / 0.1).powi(2)).exp();
+        let measure = |at: &[(f64, f64)]| -> Vec<Point> {
+            at.iter()
+                .map(|&(s, c)| {
+                    let value = table.lookup(s, c).unwrap();
+                    let state = Point { slew: s, load: c, cell_rise: value, cell_fall: value + bump(s, c), rise_transition: value, fall_transition: value };
+                    late_point(&[state]).unwrap()
+                })
+                .collect()
+        };
+
+        let fit = [(SLEWS[0], LOADS[0]), (SLEWS[2], LOADS[0]), (SLEWS[2], LOADS[2]), (index_1[1], LOADS[0])];
+        let judged = crate::points::validation_points("nand3_2/A", &SLEWS, &LOADS, &fit, &[]).unwrap();
+        assert!(judged.iter().any(|&p| crate::points::same(p, centre)));
+        let written = worst_of(written_errors(&tables, &measure(&judged)).unwrap()).unwrap();
+        assert!(written.ratio > 2.0, "{}", written.ratio);
+        assert!(crate::points::same((written.slew, written.load), centre) && written.table == "cell_fall");
+        let mut edge = result(0.0);
+        edge.written = written;
+        edge.placement = placement(&judged, &[&table]).unwrap();
+        assert_eq!(edge.placement, Placement::default());
+        assert!(!edge.passes());
+        let report = Report { edges: vec![edge], fixed: Vec::new(), rows: Vec::new(), fixed_elsewhere: Vec::new() };
+        let e = gate(&config("gate_bump"), &report, &Pending::default()).unwrap_err().to_string();
+        assert!(e.contains("misses and is not in signoff/pending"), "{e}");
+
+        // the 5 by 5 lattice less the fit, with the same draws, comes no nearer the bump than 0.35 in log
+        let draws = &judged[16..];
+        assert_eq!(draws.len(), crate::points::OFF_GRID_POINTS);
+        let old: Vec<(f64, f64)> = crate::points::lattice(&SLEWS, &LOADS)
+            .into_iter()
+            .filter(|&p| !fit.iter().any(|&f| crate::points::same(f, p)))
+            .chain(draws.iter().copied())
+            .collect();
+        let missed = worst_of(written_errors(&tables, &measure(&old)).unwrap()).unwrap();
+        assert!(missed.ratio < 0.01, "{}", missed.ratio);
+    }
+
+    #[test]
+    fn judged_points_at_written_nodes_by_hand() {
+        // delay: a slew node at the third point 20 ps and a load node at 4 fF; transition: a slew node at 320 ps
+        let delay = table_on(&[SLEWS[0], 2e-11, SLEWS[1], SLEWS[2]], &[LOADS[0], 4e-15, LOADS[1], LOADS[2]]);
+        let transition = table_on(&[SLEWS[0], SLEWS[1], 3.2e-10, SLEWS[2]], &LOADS);
+        let fixed = [(3.2e-10, LOADS[1])];
+        let judged = crate::points::validation_points("nand3_2/A", &SLEWS, &LOADS, &[], &fixed).unwrap();
+        assert_eq!(judged.len(), 16 + crate::points::OFF_GRID_POINTS + 1);
+        // nodes: 20 ps, 4 fF of the delay and the fixed case at 320 ps, 8 fF of the transition
+        // on a line: 20 ps at 2, 16, 32 fF; 4 fF at 40, 160 ps; 320 ps at 2, 4, 16, 32 fF
+        // between: 40 and 160 ps at 2, 16, 32 fF, and the three draws
+        let want = Placement { nodes: 2, on_line: 9 };
+        assert_eq!(placement(&judged, &[&delay, &transition]).unwrap(), want);
+        assert_eq!(placement(&judged, &[&transition, &delay]).unwrap(), want);
+        // alone, the delay also holds the fixed case on its 8 fF line
+        assert_eq!(placement(&judged, &[&delay]).unwrap(), Placement { nodes: 1, on_line: 7 });
+        assert_eq!(placement(&judged, &[&transition]).unwrap(), Placement { nodes: 1, on_line: 4 });
+
+        // one in a million in log is still a node, two in a million is not
+        assert_eq!(placement(&[(2e-11 * (1.0 + 5e-7), 4e-15)], &[&delay]).unwrap().nodes, 1);
+        assert_eq!(placement(&[(2e-11 * (1.0 + 2e-6), 4e-15)], &[&delay]).unwrap(), Placement { nodes: 0, on_line: 1 });
+
+        // nothing to place, a garbled table or point
+        assert!(placement(&[], &[&delay]).is_err());
+        assert!(placement(&judged, &[]).is_err());
+        let mut garbled = delay.clone();
+        garbled.index_1[1] = f64::NAN;
+        assert!(placement(&judged, &[&transition, &garbled]).is_err());
+        assert!(placement(&[(f64::NAN, 4e-15)], &[&delay]).is_err());
+
+        let mut shown = result(0.5);
+        shown.placement = want;
+        let text = report_text(&Report { edges: vec![shown], fixed: Vec::new(), rows: Vec::new(), fixed_elsewhere: Vec::new() }).unwrap();
+        let line = text.lines().find(|l| l.starts_with("nand3_2/A/negative_unate/fall")).unwrap();
+        let columns: Vec<&str> = line.split_whitespace().collect();
+        assert_eq!(columns[1..4], ["9", "2", "9"], "{line}");
+    }
+
+    #[test]
+    fn insertion_puts_no_node_at_a_judged_point() {
+        // a share of 0.01 splits every interval several times
+        let slews = [1e-11, 2.3e-11, 5.31e-11, 1.233e-10, 2.83e-10, 6.497e-10, 1.5e-9];
+        let loads = [5e-16, 1.2e-15, 2.9e-15, 7.1e-15, 1.72e-14, 4.16e-14, 1e-13];
+        let model = |s: f64, c: f64| 1e-11 * ((s / 1e-11).powf(0.7) + (c / 5e-16).sqrt() + (s * c / 5e-27).sqrt().ln().powi(2));
+        let table = crate::tables::tabulate(&model, &slews, &loads, &|v: f64| crate::fit::bound(v) * 0.01, 256).unwrap();
+        assert!(table.index_1.len() > 4 * slews.len() && table.index_2.len() > 4 * loads.len());
+        let judged = crate::points::thirds(&slews, &loads).unwrap();
+        assert_eq!(placement(&judged, &[&table]).unwrap(), Placement::default());
+        let old = crate::points::lattice(&slews, &loads);
+        assert_eq!(placement(&old, &[&table]).unwrap().nodes, 169);
     }
 
     #[test]
