@@ -158,7 +158,7 @@ Files written
    * - lib/late/CORNER/sky130_fd_sc_hd\_\_CELL.lib
      - Late Liberty of one cell. It is absent when every arc edge of the cell is listed in signoff/pending.
    * - report/CORNER/validation.txt
-     - Worst error of the written tables and of the model for every arc and output edge over its unseen points and the table-model figure, as multiples of the bound, with the point, table and values of the written worst, and a row for each fixed case.
+     - Worst error of the written tables and of the model for every arc and output edge over its unseen points and the table-model figure, as multiples of the bound, with the point, table and values of the written worst. Beside them are the counts of unseen points at an index point of the written tables and on one of their index lines. A row for each fixed case follows.
    * - report/CORNER/validation_points.csv
      - One row for each arc edge, table and validation point: slew, load, the late ngspice value, the written value and both errors over the bound.
    * - report/CORNER/validation_error.svg and .txt
@@ -269,7 +269,7 @@ Every arc and side state starts from seven runs on the kit grid. The middle load
 Refinement
 ~~~~~~~~~~
 
-Probes are then added to every arc and side state. The candidates are the points of the lattice, the kit grid and the points halfway between its lines in log measure on both axes, 13 by 13 on a 7 by 7 grid. Every kit grid point outside the initial set and every fixed case of the arc is reserved for validation, and a reserved or already measured candidate is never taken, so the probes lie between the grid lines. The lightest column's points halfway between the slews of the slow half of the grid come first, then the slowest row's points halfway between its loads, because a slow input into a light load is where the base is weakest. After them each probe is the candidate farthest from every point taken so far in normalised log coordinates.
+Probes are then added to every arc and side state. The candidates are the points of the lattice, the kit grid and the points halfway between its lines in log measure on both axes, 13 by 13 on a 7 by 7 grid. Every kit grid point outside the initial set and every fixed case of the arc is reserved, and a reserved or already measured candidate is never taken, so the probes lie between the grid lines. The third points of the validation are not on this lattice (Validation). The lightest column's points halfway between the slews of the slow half of the grid come first, then the slowest row's points halfway between its loads, because a slow input into a light load is where the base is weakest. After them each probe is the candidate farthest from every point taken so far in normalised log coordinates.
 
 Probes run in rounds of three for each arc and side state, and every arc state of a cell runs its round in one ngspice call. Before a round the arc state is fitted on its points so far, and the fit predicts the delay and transition of both edges at the round's three probes. After the runs each prediction is compared with its run. From 22 transients on, an arc state stops after a round whose worst predicted error is at most 0.7 of the bound, and a round that a failed fit could not predict never stops it. Refinement ends at 49 transients by count, the count of a full 7 by 7 table, or when no candidate is left. The rule looks only at measured points. Its test, least count, round and margin were chosen on the study set (Study). The seven initial points and rounds of three give counts of 7 + 3k, so the least stop is at 22 and the next ones at 25 and 28.
 
@@ -508,18 +508,20 @@ Validation judges what is written. Every arc of every characterised cell is run 
 
    * - set
      - points of each arc
-   * - lattice
-     - every point of the 13 by 13 lattice that no side state's fit took. The fit takes the seven initial points and the probes, 22 to 28 points on inv_8 and nand3_2, so 141 to 147 remain, among them every kit grid point outside the initial set.
+   * - third points
+     - the two log third points of every interval of the kit grid on both axes, a·(b/a)^(1/3) and a·(b/a)^(2/3) for adjacent index values a < b, which gives 12 by 12 = 144 points on a 7 by 7 grid
    * - off-grid
      - three points drawn log-uniformly inside the grid with a fixed seed for each arc, each more than 5% in log from every index line
    * - fixed cases
-     - the rows of tests/cases/validation/fixed.toml for the arc that the lattice does not already hold
+     - the rows of tests/cases/validation/fixed.toml for the arc that the third points do not already hold
 
 The stage reads the fit's points back from the residual nodes of the model file and fails when a validation point is one of them (within 1e-6 in log). It also fails when a validation point is a point of the study data under build/study, and it refuses a cell of the study set outright. The bound at a point is the larger of 5% of the ngspice value and 2 ps, for delay and for transition alike. An arc edge passes when the worst error of its written tables and the worst error of its models, over all points, side states, delays and transitions, are both at most the bound. The model is held to the bound as well because a coarse table can pass by chance where its model misses, as nand3_2 A rise did at a share of 0.2 (0.95 written against 1.04 for the model).
 
 The gate reads every written table back from the library with liberty-db and fails when it differs from the judged table by more than 1e-6 relative.
 
-Most lattice points are index points of the written tables or the points at which insertion compared them with the model, so the written error there is close to the model's. The report therefore also gives each arc edge's table-model figure, the greatest distance of its written tables from the late model at four log steps of every interval on both axes, cell interiors included, as a multiple of the bound. It needs no ngspice run, and an error of the written table anywhere is at most the model's error there plus this figure.
+The written table equals its model at its own index points, so a point judged there tests the model and not the interpolation. Index insertion splits intervals at their log midpoints, and the training points and probes lie on the kit grid and its log midpoints, so neither ever lands on a third point. Every third point therefore lies between the index points of the written tables, where the written error holds the interpolation error as well as the model's. The report gives, for each arc edge, the number of unseen points that are nodes of the written delay or transition table (slew and load both index values, within 1e-6 in log) and the number that lie on an index line of one axis only. A count above zero fails nothing, because the model is judged at those points all the same, and it normally comes from the fixed cases. Note that the outer lines of the grid (the fastest and slowest slews, the lightest and heaviest loads) hold no third point, so they are judged only where a fixed case lies on them.
+
+The report also gives each arc edge's table-model figure, the greatest distance of its written tables from the late model at four log steps of every interval on both axes, cell interiors included, as a multiple of the bound. It needs no ngspice run, and an error of the written table anywhere is at most the model's error there plus this figure.
 
 Fixed cases
 ~~~~~~~~~~~
@@ -619,7 +621,7 @@ Inside the program every time is in seconds, every capacitance in farads and eve
 Results
 -------
 
-The figures below are from run 'evenswitch run -j 6, tt, 2026-12-20, chosen rule' on the built-in default, with `signoff run signoff/late.toml` and `evenswitch report` after it. build/report/tt/validation.txt holds the same table after each run. The last column is the first rule of the Study section (least 16, rounds of 2, margin 0.5), judged once before the study set grew.
+The figures below are from run 'evenswitch run -j 6, tt, 2026-12-20, chosen rule' on the built-in default, with `signoff run signoff/late.toml` and `evenswitch report` after it. build/report/tt/validation.txt holds the same table after each run. These figures were judged on the earlier validation set, every point of the 13 by 13 lattice that the fit did not take, and have not been run again on the third points. The last column is the first rule of the Study section (least 16, rounds of 2, margin 0.5), judged once before the study set grew.
 
 .. list-table::
    :header-rows: 1
