@@ -843,6 +843,7 @@ mod tests {
             .filter(|&p| !fit.iter().any(|&f| crate::points::same(f, p)))
             .chain(draws.iter().copied())
             .collect();
+        assert!(old.iter().all(|&(s, c)| (s / centre.0).ln().hypot((c / centre.1).ln()) > 0.35));
         let missed = worst_of(written_errors(&tables, &measure(&old)).unwrap()).unwrap();
         assert!(missed.ratio < 0.01, "{}", missed.ratio);
     }
