@@ -754,6 +754,35 @@ pub fn macro_area(lef: &str, full_name: &str) -> Result<f64> {
     bail!("LEF macro {full_name} not found")
 }
 
+// a two-device inverter record, for tests that write or judge a cell
+#[cfg(test)]
+pub fn sample_inverter(name: &str) -> Cell {
+    let full_name = format!("{CELL_PREFIX}{name}");
+    let subckt = format!(
+        ".subckt {full_name} A VGND VNB VPB VPWR Y\n\
+         X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n\
+         X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n\
+         .ends\n"
+    );
+    let parsed = parse_subckt(&subckt).unwrap();
+    let pins = classify_ports(&parsed).unwrap();
+    let truth = truth_table(&parsed, &pins.inputs, &pins.output).unwrap();
+    Cell {
+        name: name.into(),
+        full_name,
+        ports: parsed.ports,
+        function: sum_of_products(&pins.inputs, &truth).unwrap(),
+        arcs: timing_arcs(&pins.inputs, &truth).unwrap(),
+        pairs: Vec::new(),
+        inputs: pins.inputs,
+        output: pins.output,
+        pg_pins: pins.pg_pins,
+        truth,
+        area_um2: 4.5,
+        subckt,
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

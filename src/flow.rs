@@ -2,6 +2,7 @@ use crate::cells::{self, Cell, Edge, Sense, SideState};
 use crate::decks::{self, Deck, Templates};
 use crate::fit;
 use crate::kit::{self, Corner, Grid};
+use crate::liberty::{InputPin, LibertyCell, TimingGroup};
 use crate::model::{self, ArcModel, CellModel, PinCap, Point, Process};
 use crate::config::{Config, TableRule, arc_key, arc_label, edge_name};
 use crate::pending::Pending;
@@ -472,7 +473,6 @@ pub fn cell_tables(m: &CellModel, rule: TableRule) -> Result<Vec<ArcTables>> {
 }
 
 pub fn write_late(cfg: &Config, models: &[CellModel], pending: &Pending) -> Result<Vec<PathBuf>> {
-    use crate::liberty::{InputPin, LibertyCell, TimingGroup};
     let corner = kit::load_corner(&cfg.pdk_root, &cfg.corner)?;
     let mut written = Vec::new();
     for m in models {
@@ -482,62 +482,9 @@ pub fn write_late(cfg: &Config, models: &[CellModel], pending: &Pending) -> Resu
         if path.exists() {
             std::fs::remove_file(&path)?;
         }
-        let mut timing = Vec::new();
-        for arc in &cell.arcs {
-            let mut group = TimingGroup {
-                related_pin: arc.pin.clone(),
-                timing_sense: arc.sense,
-                cell_rise: None,
-                cell_fall: None,
-                rise_transition: None,
-                fall_transition: None,
-            };
-            for edge in [Edge::Rise, Edge::Fall] {
-                if pending.lists_arc(&cfg.corner, &m.cell, &arc.pin, arc.sense, edge) {
-                    eprintln!("{}: left out, listed in signoff/pending", arc_key(&cfg.corner, &m.cell, &arc.pin, arc.sense, edge));
-                    continue;
-                }
-                let found = tables
-                    .iter()
-                    .find(|t| t.pin == arc.pin && t.sense == arc.sense && t.edge == edge)
-                    .ok_or_else(|| anyhow!("{}: no late table for {}", m.cell, arc_key(&cfg.corner, &m.cell, &arc.pin, arc.sense, edge)))?;
-                let (delay, transition) = (found.delay.clone(), found.transition.clone());
-                match edge {
-                    Edge::Rise => {
-                        group.cell_rise = Some(delay);
-                        group.rise_transition = Some(transition);
-                    }
-                    Edge::Fall => {
-                        group.cell_fall = Some(delay);
-                        group.fall_transition = Some(transition);
-                    }
-                }
-            }
-            if group.cell_rise.is_some() || group.cell_fall.is_some() {
-                timing.push(group);
-            }
-        }
-        if timing.is_empty() {
+        let Some(lib_cell) = liberty_cell(&cfg.corner, &cell, m, &tables, pending)? else {
             eprintln!("{}: every arc is listed in signoff/pending, so no library is written", cell.full_name);
             continue;
-        }
-        let inputs = m
-            .pins
-            .iter()
-            .map(|p| InputPin {
-                name: p.pin.clone(),
-                rise_capacitance: p.rise_capacitance_ff * 1e-15,
-                fall_capacitance: p.fall_capacitance_ff * 1e-15,
-            })
-            .collect();
-        let lib_cell = LibertyCell {
-            name: cell.full_name.clone(),
-            area_um2: cell.area_um2,
-            pg_pins: cell.pg_pins.clone(),
-            inputs,
-            output: cell.output.clone(),
-            function: cell.function.clone(),
-            timing,
         };
         let text = crate::liberty::write_library(&corner, &[lib_cell])?;
         std::fs::create_dir_all(path.parent().unwrap())?;
@@ -546,6 +493,67 @@ pub fn write_late(cfg: &Config, models: &[CellModel], pending: &Pending) -> Resu
         written.push(path);
     }
     Ok(written)
+}
+
+// the cell as its late library holds it, without the arc edges listed in signoff/pending; None
+// when every arc edge is listed
+pub fn liberty_cell(corner: &str, cell: &Cell, m: &CellModel, tables: &[ArcTables], pending: &Pending) -> Result<Option<LibertyCell>> {
+    let mut timing = Vec::new();
+    for arc in &cell.arcs {
+        let mut group = TimingGroup {
+            related_pin: arc.pin.clone(),
+            timing_sense: arc.sense,
+            cell_rise: None,
+            cell_fall: None,
+            rise_transition: None,
+            fall_transition: None,
+        };
+        for edge in [Edge::Rise, Edge::Fall] {
+            if pending.lists_arc(corner, &m.cell, &arc.pin, arc.sense, edge) {
+                eprintln!("{}: left out, listed in signoff/pending", arc_key(corner, &m.cell, &arc.pin, arc.sense, edge));
+                continue;
+            }
+            let found = tables
+                .iter()
+                .find(|t| t.pin == arc.pin && t.sense == arc.sense && t.edge == edge)
+                .ok_or_else(|| anyhow!("{}: no late table for {}", m.cell, arc_key(corner, &m.cell, &arc.pin, arc.sense, edge)))?;
+            let (delay, transition) = (found.delay.clone(), found.transition.clone());
+            match edge {
+                Edge::Rise => {
+                    group.cell_rise = Some(delay);
+                    group.rise_transition = Some(transition);
+                }
+                Edge::Fall => {
+                    group.cell_fall = Some(delay);
+                    group.fall_transition = Some(transition);
+                }
+            }
+        }
+        if group.cell_rise.is_some() || group.cell_fall.is_some() {
+            timing.push(group);
+        }
+    }
+    if timing.is_empty() {
+        return Ok(None);
+    }
+    let inputs = m
+        .pins
+        .iter()
+        .map(|p| InputPin {
+            name: p.pin.clone(),
+            rise_capacitance: p.rise_capacitance_ff * 1e-15,
+            fall_capacitance: p.fall_capacitance_ff * 1e-15,
+        })
+        .collect();
+    Ok(Some(LibertyCell {
+        name: cell.full_name.clone(),
+        area_um2: cell.area_um2,
+        pg_pins: cell.pg_pins.clone(),
+        inputs,
+        output: cell.output.clone(),
+        function: cell.function.clone(),
+        timing,
+    }))
 }
 
 #[cfg(test)]
@@ -571,6 +579,42 @@ mod tests {
             assert_eq!((*runs, *states, form.as_str()), (59, 3, "alpha power"), "{name}");
         }
         assert_eq!(counts[0].0, "a21oi_1/B1/negative_unate/cell_rise");
+    }
+
+    #[test]
+    fn a_listed_arc_edge_is_left_out_of_the_cell() {
+        let edge = |edge: Edge| model::sample_edge(edge, 1.0, 1.0, 1.0, 1.0);
+        let arc = ArcModel {
+            pin: "A".into(),
+            sense: Sense::Negative,
+            side_state: SideState::new(),
+            cin_ff: 2.0,
+            vm_v: 0.8,
+            training_runs: 7,
+            edges: vec![edge(Edge::Rise), edge(Edge::Fall)],
+        };
+        let m = model::sample_cell("inv_2", vec![arc]);
+        let cell = cells::sample_inverter("inv_2");
+        let tables = cell_tables(&m, crate::config::TABLE_RULE).unwrap();
+        let listed = |rows: &str| Pending::parse(rows).unwrap();
+
+        let all = liberty_cell("tt", &cell, &m, &tables, &Pending::default()).unwrap().unwrap();
+        let group = &all.timing[0];
+        assert_eq!((all.timing.len(), group.related_pin.as_str()), (1, "A"));
+        assert!(group.cell_rise.is_some() && group.rise_transition.is_some());
+        assert!(group.cell_fall.is_some() && group.fall_transition.is_some());
+
+        let rise = listed("arc:tt/inv_2/A/negative_unate/rise left out for a test\n");
+        let group = &liberty_cell("tt", &cell, &m, &tables, &rise).unwrap().unwrap().timing[0];
+        assert!(group.cell_rise.is_none() && group.rise_transition.is_none());
+        assert!(group.cell_fall.is_some() && group.fall_transition.is_some());
+        // a row of another corner leaves nothing out
+        assert!(liberty_cell("ss", &cell, &m, &tables, &rise).unwrap().unwrap().timing[0].cell_rise.is_some());
+
+        let both = listed("arc:tt/inv_2/A/negative_unate/rise left out for a test\narc:tt/inv_2/A/negative_unate/fall left out for a test\n");
+        assert!(liberty_cell("tt", &cell, &m, &tables, &both).unwrap().is_none());
+        let e = liberty_cell("tt", &cell, &m, &tables[1..], &Pending::default()).unwrap_err().to_string();
+        assert!(e.contains("no late table"), "{e}");
     }
 
     #[test]

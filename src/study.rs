@@ -498,6 +498,23 @@ fn point_error(evals: &[EdgeEval; 2], p: &Point) -> f64 {
 }
 
 pub fn trace(s: &Setting, form: Form, order: ProbeOrder) -> Result<Trace> {
+    trace_with(s, form, order, true)
+}
+
+// the trace that one rule reads: leave-one-out refits every probe at every count, so it is left
+// out when the rule's test does not read it
+pub fn trace_for(s: &Setting, form: Form, order: ProbeOrder, rule: &StopRule) -> Result<Trace> {
+    trace_with(s, form, order, reads_left_out(rule))
+}
+
+fn reads_left_out(rule: &StopRule) -> bool {
+    match rule.test {
+        Test::Predicted => false,
+        Test::LeaveOneOut | Test::Both => true,
+    }
+}
+
+fn trace_with(s: &Setting, form: Form, order: ProbeOrder, with_left_out: bool) -> Result<Trace> {
     let sequence = s.sequence(order);
     let points: Vec<Point> = sequence.iter().map(|&p| s.lookup(p)).collect::<Result<_>>()?;
     let initial = s.training.len();
@@ -515,6 +532,10 @@ pub fn trace(s: &Setting, form: Form, order: ProbeOrder) -> Result<Trace> {
                 ahead.push(None);
                 unseen.push(None);
             }
+        }
+        if !with_left_out {
+            left_out.push(None);
+            continue;
         }
         let fit = |rest: &[Point]| -> Result<Predictor> {
             let at: Vec<(f64, f64)> = rest.iter().map(|p| (p.slew, p.load)).collect();
@@ -765,6 +786,50 @@ pub fn choice_text(choice: &Choice, settings: &[Setting]) -> String {
     out
 }
 
+// an inverter's lattice runs drawn from alpha-power shapes, with s0 on the second slew, for the
+// tests that fit
+#[cfg(test)]
+pub fn sample_study(cell: &str, slews_ps: &[f64], loads_ff: &[f64]) -> StudyCell {
+    use crate::alpha::{AlphaPower, Line};
+    let shape = |e: f64, c0_ff: f64, beta: f64, n: f64, m: f64, line: (f64, f64)| {
+        move |s: f64, c: f64| AlphaPower { e, c0_ff, beta, n, m }.value(Line { a_ps: line.0, b_ps_per_ff: line.1 }, s, c)
+    };
+    let cell_rise = shape(0.8, 2.0, 0.45, 2.0, 0.05, (15.0, 3.0));
+    let cell_fall = shape(0.6, 1.0, 0.4, 2.5, 0.08, (10.0, 2.0));
+    let rise_transition = shape(1.0, 3.0, 0.5, 3.0, 0.0, (12.0, 5.0));
+    let fall_transition = shape(0.8, 2.0, 0.5, 3.0, 0.0, (8.0, 3.5));
+    let slews: Vec<f64> = slews_ps.iter().map(|s| s * 1e-12).collect();
+    let loads: Vec<f64> = loads_ff.iter().map(|c| c * 1e-15).collect();
+    let points = points::lattice(&slews, &loads)
+        .into_iter()
+        .map(|(s, c)| Point {
+            slew: s,
+            load: c,
+            cell_rise: cell_rise(s, c),
+            cell_fall: cell_fall(s, c),
+            rise_transition: rise_transition(s, c),
+            fall_transition: fall_transition(s, c),
+        })
+        .collect();
+    StudyCell {
+        cell: cell.into(),
+        corner: "tt".into(),
+        tau_ps: 10.0,
+        s0_ps: slews_ps[1],
+        slews_ps: slews_ps.to_vec(),
+        loads_ff: loads_ff.to_vec(),
+        pins: vec![PinCap { pin: "A".into(), rise_capacitance_ff: 2.1, fall_capacitance_ff: 1.9 }],
+        arcs: vec![StudyArc {
+            pin: "A".into(),
+            sense: Sense::Negative,
+            side_state: SideState::new(),
+            cin_ff: 2.0,
+            vm_v: 0.85,
+            points,
+        }],
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -825,6 +890,24 @@ mod tests {
         let mut failed = trace();
         failed.ahead[12] = None;
         assert_eq!(failed.stop(&rule), 49);
+    }
+
+    #[test]
+    fn a_trace_for_the_predicted_test_stops_where_the_whole_trace_does() {
+        let corner: Corner = toml::from_str(include_str!("../tests/cases/liberty/corner.toml")).unwrap();
+        let study = sample_study("inv_2", &[10.0, 40.0, 640.0], &[1.0, 8.0, 64.0]);
+        let studies = [study];
+        let setting = &settings(&studies, &corner).unwrap()[0];
+        let whole = super::trace(setting, Form::Alpha, ProbeOrder::LightColumn).unwrap();
+        let rule = flow::STOP_RULE;
+        assert_eq!(rule.test, Test::Predicted);
+        let light = trace_for(setting, Form::Alpha, ProbeOrder::LightColumn, &rule).unwrap();
+        assert_eq!((light.ahead.clone(), light.unseen.clone()), (whole.ahead.clone(), whole.unseen.clone()));
+        assert_eq!(light.stop(&rule), whole.stop(&rule));
+        assert!(light.left_out.iter().all(Option::is_none));
+        assert!(whole.left_out.iter().any(Option::is_some));
+        let reads = |test: Test| reads_left_out(&StopRule { test, ..rule });
+        assert_eq!((reads(Test::Predicted), reads(Test::LeaveOneOut), reads(Test::Both)), (false, true, true));
     }
 
     #[test]
