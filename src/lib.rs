@@ -5,6 +5,7 @@ pub mod config;
 pub mod decks;
 pub mod fit;
 pub mod flow;
+pub mod insertion;
 pub mod kit;
 pub mod liberty;
 pub mod liberty_read;

@@ -3,7 +3,7 @@ use clap::{Args, Parser, Subcommand};
 use evenswitch::config::{Config, TABLE_RULE, TableRule};
 use evenswitch::flow;
 use evenswitch::pending::Pending;
-use evenswitch::{bench, kit, report, runs, study, validate};
+use evenswitch::{bench, insertion, kit, report, runs, study, validate};
 use std::fmt;
 use std::path::{Path, PathBuf};
 
@@ -33,6 +33,8 @@ enum Command {
     Report(Selection),
     #[command(about = "direct runs of the study cells on the 13 by 13 lattice, then the curve of error against transients")]
     Study(StudySelection),
+    #[command(about = "index insertion shares against points, file size and error, from the study data without ngspice")]
+    Insertion(StudySelection),
 }
 
 #[derive(Args, Debug)]
@@ -200,6 +202,12 @@ fn execute(command: &Command) -> Result<()> {
             eprintln!("wrote {}", path.display());
             Ok(())
         }
+        Command::Insertion(selection) => {
+            let (path, text) = insertion::run(&selection.config(pdk_root, &project))?;
+            print!("{text}");
+            eprintln!("wrote {}", path.display());
+            Ok(())
+        }
         Command::Bench(resources) => {
             bench::run(&pdk_root, &project, &project.join(&resources.build), resources.jobs)?;
             Ok(())
@@ -228,7 +236,7 @@ mod tests {
     fn selection(args: &[&str]) -> Selection {
         match parse(args).unwrap() {
             Command::Characterise(s) | Command::Validate(s) | Command::Run(s) | Command::Report(s) => s,
-            Command::Bench(_) | Command::Study(_) => panic!("no cell selection"),
+            Command::Bench(_) | Command::Study(_) | Command::Insertion(_) => panic!("no cell selection"),
         }
     }
 
@@ -261,6 +269,22 @@ mod tests {
         let Command::Bench(r) = parse(&["bench"]).unwrap() else { panic!("not bench") };
         assert_eq!(r.jobs, available_jobs());
         assert_eq!(r.build, PathBuf::from("build"));
+    }
+
+    #[test]
+    fn insertion_reads_a_study_selection() {
+        let Command::Insertion(s) = parse(&["insertion"]).unwrap() else { panic!("not insertion") };
+        assert_eq!((s.corner.as_str(), s.resources.jobs, s.resources.build.as_path()), ("tt", available_jobs(), Path::new("build")));
+        let Command::Insertion(s) = parse(&["insertion", "-j", "2", "--build", "b2", "--corner", "ff"]).unwrap() else {
+            panic!("not insertion")
+        };
+        let cfg = s.config(PathBuf::from("/pdk"), Path::new("/project"));
+        assert_eq!((cfg.jobs, cfg.build, cfg.corner), (2, PathBuf::from("/project/b2"), "ff".to_string()));
+        assert_eq!(cfg.cells, study::STUDY_CELLS);
+        // the shares are the command's own, and the cells are the study's
+        assert_eq!(failure(&["insertion", "--insertion", "0.1"]).kind(), ErrorKind::UnknownArgument);
+        assert_eq!(failure(&["insertion", "--cells", "inv_8"]).kind(), ErrorKind::UnknownArgument);
+        assert_eq!(failure(&["insertion", "-j", "0"]).kind(), ErrorKind::ValueValidation);
     }
 
     #[test]
