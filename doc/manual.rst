@@ -101,6 +101,7 @@ The tool is run from the repository root, because templates/ and signoff/pending
 
    evenswitch characterise|validate|run|report [--corner tt] [--cells inv_8,nand3_2] [--insertion 0.1] [--shared-index] [-j N] [--build build]
    evenswitch study [--corner tt] [-j N] [--build build]
+   evenswitch insertion [--corner tt] [-j N] [--build build]
    evenswitch bench [-j N] [--build build]
 
 .. list-table::
@@ -119,6 +120,8 @@ The tool is run from the repository root, because templates/ and signoff/pending
      - Writes the error histograms and the logical-effort report from the validation points, signoff's reference CSV (build/signoff/late/models/reference.CORNER.csv) and the model files. It fails when one of them is missing, so it runs after validate and `signoff run signoff/late.toml`.
    * - study
      - Runs the study cells on the whole lattice, writes their data under build/study/CORNER, draws the curve of error against transients for each base form and probe order, simulates the stop rules, makes the choice and writes report/CORNER/study.txt. The product's form, order and rule are constants in the source, set from this report, and the command does not change them.
+   * - insertion
+     - Fits every arc state of the study cells as characterise would, from the data that study wrote, tabulates the cell models at each share of the table in Index insertion and writes report/CORNER/insertion.txt. It runs no ngspice, and it fails when the study data, a cell record or the corner record is missing.
    * - bench
      - Characterises and validates the built-in default twice from empty caches, in build/bench/single with one ngspice process a point and in build/bench/batch with batches. It prints the points, ngspice processes, core seconds and wall seconds of each half and the ratio of their core seconds, and it fails unless both halves measured the same points to within 1e-6 relative. No library is written and no gate is applied.
    * - --corner NAME
@@ -130,7 +133,7 @@ The tool is run from the repository root, because templates/ and signoff/pending
    * - --shared-index
      - One index pair for all tables of a cell (off).
    * - -j N
-     - Number of ngspice workers, at least 1 (the number of cores).
+     - Number of ngspice workers, and of fitting threads for study and insertion, at least 1 (the number of cores).
    * - --build DIR
      - Output folder, relative to the repository root (build).
 
@@ -171,6 +174,8 @@ Files written
      - The study's lattice runs of one cell: process constants, grid, pin capacitances, and the four measures at every lattice point of every arc state.
    * - report/CORNER/study.txt
      - The study report: the curve for each base form and order, every stop rule's median and worst count and worst error, the chosen rule per arc state, the held-out cells and the residual scale check.
+   * - report/CORNER/insertion.txt
+     - The share table of index insertion on the study cells: points an axis, Liberty size, table-model figure, the worst written and model errors at the unseen lattice points and the error added by tabulation, for each share.
    * - cache/
      - One KEY.toml of measurements for each simulated point, keyed by its one-point deck.
    * - runs/
@@ -737,7 +742,9 @@ The logical-effort report (build/report/tt/logical_effort.txt) prints g and p pe
 Index insertion
 ~~~~~~~~~~~~~~~
 
-The share of the bound at which an interval is split was chosen on cells that the validation never sees, with the closed-form models of the first build, from runs 'evenswitch run --insertion SHARE [--shared-index] --cells inv_2,inv_12,nand3_1,nor2_2, tt, 2026-12-20' on one set of models. The table-model figure is the greatest over the four cells, and the added error is the written table's error over the bound less the model's at the worst of any arc edge.
+The share of the bound at which an interval is split is chosen on cells that the validation never sees. `evenswitch insertion` makes the table below from the data of `evenswitch study` and runs no ngspice. Each arc state of the seven study cells is fitted as characterise would fit it. The stop rule is read off the arc state's lattice runs in the light-column order, and the alpha-power base and residual are fitted on that many points. The cell models are then tabulated at every share of the table, with an index pair for each table and with one for the cell, and the Liberty text of each cell is built as its late library would hold it with every arc edge. For each share the command reports the least and greatest points on the slew and load axes, the size of the seven cells' Liberty text and the greatest table-model figure over the 26 arc edges. At the lattice points that no fit took it also gives the worst error of the written tables and of the models, the added error (the written table's error over the bound less the model's at the arc edge whose written error is worst) and how many judged points are nodes of the written tables. The written tables are judged against the greatest run over side states, and each side state's model against its own runs, as in Validation. The study lattice is the kit grid and its log midpoints, where insertion also places its points, so most judged points are nodes and the table-model figure is the main figure. The command fails when the study data, a cell record or the corner record under the build folder is missing, and it names `evenswitch study` in the error. Its runs are named 'evenswitch insertion -j N, CORNER, date'.
+
+The figures below are older than the command. They were made with the closed-form models of the first build, from runs 'evenswitch run --insertion SHARE [--shared-index] --cells inv_2,inv_12,nand3_1,nor2_2, tt, 2026-12-20' on one set of models, a command line that run now refuses because those cells belong to the study set. The table-model figure is the greatest over the four cells, and the added error is taken as above. The table has not yet been made again with `evenswitch insertion`, because no study data of this release was at hand when the command was added.
 
 .. list-table::
    :header-rows: 1
