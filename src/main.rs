@@ -74,7 +74,7 @@ struct StudySelection {
 
 #[derive(Args, Debug)]
 struct Resources {
-    #[arg(short = 'j', value_name = "N", default_value_t = available_jobs(), value_parser = job_count, help = "ngspice processes at once")]
+    #[arg(short = 'j', value_name = "N", default_value_t = available_jobs(), value_parser = job_count, help = "ngspice processes or fitting threads at once")]
     jobs: usize,
     #[arg(long, value_name = "DIR", default_value = "build", help = "build folder, relative to the current folder")]
     build: PathBuf,
