@@ -3,7 +3,7 @@ use clap::{Args, Parser, Subcommand};
 use evenswitch::config::{Config, TABLE_RULE, TableRule};
 use evenswitch::flow;
 use evenswitch::pending::Pending;
-use evenswitch::{bench, kit, report, runs, steps, study, validate};
+use evenswitch::{bench, insertion, kit, report, runs, steps, study, validate};
 use std::fmt;
 use std::path::{Path, PathBuf};
 
@@ -35,6 +35,8 @@ enum Command {
     Steps(Selection),
     #[command(about = "direct runs of the study cells on the 13 by 13 lattice, then the curve of error against transients")]
     Study(StudySelection),
+    #[command(about = "index insertion shares against points, file size and error, from the study data without ngspice")]
+    Insertion(StudySelection),
 }
 
 #[derive(Args, Debug)]
@@ -74,7 +76,7 @@ struct StudySelection {
 
 #[derive(Args, Debug)]
 struct Resources {
-    #[arg(short = 'j', value_name = "N", default_value_t = available_jobs(), value_parser = job_count, help = "ngspice processes at once")]
+    #[arg(short = 'j', value_name = "N", default_value_t = available_jobs(), value_parser = job_count, help = "ngspice processes or fitting threads at once")]
     jobs: usize,
     #[arg(long, value_name = "DIR", default_value = "build", help = "build folder, relative to the current folder")]
     build: PathBuf,
@@ -207,6 +209,12 @@ fn execute(command: &Command) -> Result<()> {
             let report = steps::run(&cfg)?;
             steps::check(&cfg, &report)
         }
+        Command::Insertion(selection) => {
+            let (path, text) = insertion::run(&selection.config(pdk_root, &project))?;
+            print!("{text}");
+            eprintln!("wrote {}", path.display());
+            Ok(())
+        }
         Command::Bench(resources) => {
             bench::run(&pdk_root, &project, &project.join(&resources.build), resources.jobs)?;
             Ok(())
@@ -235,7 +243,7 @@ mod tests {
     fn selection(args: &[&str]) -> Selection {
         match parse(args).unwrap() {
             Command::Characterise(s) | Command::Validate(s) | Command::Run(s) | Command::Report(s) | Command::Steps(s) => s,
-            Command::Bench(_) | Command::Study(_) => panic!("no cell selection"),
+            Command::Bench(_) | Command::Study(_) | Command::Insertion(_) => panic!("no cell selection"),
         }
     }
 
@@ -268,6 +276,22 @@ mod tests {
         let Command::Bench(r) = parse(&["bench"]).unwrap() else { panic!("not bench") };
         assert_eq!(r.jobs, available_jobs());
         assert_eq!(r.build, PathBuf::from("build"));
+    }
+
+    #[test]
+    fn insertion_reads_a_study_selection() {
+        let Command::Insertion(s) = parse(&["insertion"]).unwrap() else { panic!("not insertion") };
+        assert_eq!((s.corner.as_str(), s.resources.jobs, s.resources.build.as_path()), ("tt", available_jobs(), Path::new("build")));
+        let Command::Insertion(s) = parse(&["insertion", "-j", "2", "--build", "b2", "--corner", "ff"]).unwrap() else {
+            panic!("not insertion")
+        };
+        let cfg = s.config(PathBuf::from("/pdk"), Path::new("/project"));
+        assert_eq!((cfg.jobs, cfg.build, cfg.corner), (2, PathBuf::from("/project/b2"), "ff".to_string()));
+        assert_eq!(cfg.cells, study::STUDY_CELLS);
+        // the shares are the command's own, and the cells are the study's
+        assert_eq!(failure(&["insertion", "--insertion", "0.1"]).kind(), ErrorKind::UnknownArgument);
+        assert_eq!(failure(&["insertion", "--cells", "inv_8"]).kind(), ErrorKind::UnknownArgument);
+        assert_eq!(failure(&["insertion", "-j", "0"]).kind(), ErrorKind::ValueValidation);
     }
 
     #[test]
