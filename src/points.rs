@@ -84,6 +84,22 @@ pub fn thirds(slews: &[f64], loads: &[f64]) -> Result<Vec<(f64, f64)>> {
     Ok(slews.into_iter().flat_map(|s| loads.iter().map(move |&c| (s, c))).collect())
 }
 
+// the third points along the grid's four outer lines, where a slow input into a light load sits
+pub fn outer_thirds(slews: &[f64], loads: &[f64]) -> Result<Vec<(f64, f64)>> {
+    let load_thirds = third_axis(loads).context("load axis")?;
+    let slew_thirds = third_axis(slews).context("slew axis")?;
+    let (first_slew, last_slew) = (slews[0], slews[slews.len() - 1]);
+    let (first_load, last_load) = (loads[0], loads[loads.len() - 1]);
+    let mut out = Vec::new();
+    for s in [first_slew, last_slew] {
+        out.extend(load_thirds.iter().map(|&c| (s, c)));
+    }
+    for c in [first_load, last_load] {
+        out.extend(slew_thirds.iter().map(|&s| (s, c)));
+    }
+    Ok(out)
+}
+
 // one value, whatever the unit round trip of a model file did to it
 pub fn same_value(a: f64, b: f64) -> bool {
     (a / b).ln().abs() < 1e-6
@@ -185,6 +201,7 @@ pub fn fixed_points(cases: &[FixedCase], cell: &str, pin: &str, sense: Sense) ->
 // and the fixed cases, none of them a point that a side state's fit took
 pub fn validation_points(label: &str, slews: &[f64], loads: &[f64], fit: &[(f64, f64)], fixed: &[(f64, f64)]) -> Result<Vec<(f64, f64)>> {
     let mut points = thirds(slews, loads).with_context(|| format!("{label}: validation points"))?;
+    points.extend(outer_thirds(slews, loads).with_context(|| format!("{label}: validation points"))?);
     let mut draw = Draw::new(SEED, label);
     for _ in 0..OFF_GRID_POINTS {
         let s = draw.off_grid(slews);
@@ -375,7 +392,7 @@ source = "review lattice"
         let training = crate::model::training_indices(&SLEWS, &LOADS, 2);
         let fit: Vec<(f64, f64)> = training.iter().map(|&(i, j)| (SLEWS[i], LOADS[j])).collect();
         let points = validation_points("nand3_2/A", &SLEWS, &LOADS, &fit, &[]).unwrap();
-        assert_eq!(points.len(), 12 * 12 + OFF_GRID_POINTS);
+        assert_eq!(points.len(), 12 * 12 + 4 * 12 + OFF_GRID_POINTS);
         let lattice = lattice(&SLEWS, &LOADS);
         for p in &points {
             assert!(!lattice.iter().any(|&q| same(*p, q)), "{p:?} is a lattice point");
@@ -391,6 +408,16 @@ source = "review lattice"
         let both = thirds(&[1.0, 8.0], &[1.0, 3.375, 27.0]).unwrap();
         assert_eq!(both.len(), 2 * 4);
         assert!(same(both[0], (2.0, 1.5)) && same(both[7], (4.0, 13.5)));
+    }
+
+    #[test]
+    fn outer_thirds_lie_on_the_four_outer_lines() {
+        let outer = outer_thirds(&[1.0, 8.0, 27.0], &[1.0, 3.375, 27.0]).unwrap();
+        assert_eq!(outer.len(), 16);
+        assert!(same(outer[0], (1.0, 1.5)) && same(outer[7], (27.0, 13.5)));
+        assert!(same(outer[8], (2.0, 1.0)) && same(outer[15], (18.0, 27.0)));
+        assert!(outer_thirds(&[1.0], &[1.0, 2.0]).is_err());
+        assert!(outer_thirds(&[1.0, 2.0], &[2.0, 1.0]).is_err());
     }
 
     #[test]
@@ -410,7 +437,7 @@ source = "review lattice"
         let on_third = thirds(&SLEWS, &LOADS).unwrap()[17];
         let off = (4.3e-10, 4.6e-14);
         let points = validation_points("inv_8/A", &SLEWS, &LOADS, &[], &[on_third, off]).unwrap();
-        assert_eq!(points.len(), 144 + OFF_GRID_POINTS + 1);
+        assert_eq!(points.len(), 144 + 48 + OFF_GRID_POINTS + 1);
         assert_eq!(points.iter().filter(|&&p| same(p, on_third)).count(), 1);
         assert!(points.contains(&off));
     }

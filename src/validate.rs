@@ -826,14 +826,15 @@ mod tests {
         let mut edge = result(0.0);
         edge.written = written;
         edge.placement = placement(&judged, &[&table]).unwrap();
-        assert_eq!(edge.placement, Placement::default());
+        // only the third points along the four outer lines lie on an index line
+        assert_eq!(edge.placement, Placement { nodes: 0, on_line: 16 });
         assert!(!edge.passes());
         let report = Report { edges: vec![edge], fixed: Vec::new(), rows: Vec::new(), fixed_elsewhere: Vec::new() };
         let e = gate(&config("gate_bump"), &report, &Pending::default()).unwrap_err().to_string();
         assert!(e.contains("misses and is not in signoff/pending"), "{e}");
 
         // the 5 by 5 lattice less the fit, with the same draws, comes no nearer the bump than 0.35 in log
-        let draws = &judged[16..];
+        let draws = &judged[32..];
         assert_eq!(draws.len(), crate::points::OFF_GRID_POINTS);
         let old: Vec<(f64, f64)> = crate::points::lattice(&SLEWS, &LOADS)
             .into_iter()
@@ -852,16 +853,17 @@ mod tests {
         let transition = table_on(&[SLEWS[0], SLEWS[1], 3.2e-10, SLEWS[2]], &LOADS);
         let fixed = [(3.2e-10, LOADS[1])];
         let judged = crate::points::validation_points("nand3_2/A", &SLEWS, &LOADS, &[], &fixed).unwrap();
-        assert_eq!(judged.len(), 16 + crate::points::OFF_GRID_POINTS + 1);
-        // nodes: 20 ps, 4 fF of the delay and the fixed case at 320 ps, 8 fF of the transition
-        // on a line: 20 ps at 2, 16, 32 fF; 4 fF at 40, 160 ps; 320 ps at 2, 4, 16, 32 fF
-        // between: 40 and 160 ps at 2, 16, 32 fF, and the three draws
-        let want = Placement { nodes: 2, on_line: 9 };
+        assert_eq!(judged.len(), 16 + 16 + crate::points::OFF_GRID_POINTS + 1);
+        // inside: nodes at 20 ps, 4 fF of the delay and the fixed case at 320 ps, 8 fF of the
+        // transition; on a line 20 ps at 2, 16, 32 fF, 4 fF at 40, 160 ps, 320 ps at 2, 4, 16, 32 fF;
+        // between 40 and 160 ps at 2, 16, 32 fF, and the three draws
+        // outer lines: nodes at 10 and 640 ps by 4 fF and at 20 and 320 ps by 1 and 64 fF, the other 10 on a line
+        let want = Placement { nodes: 8, on_line: 19 };
         assert_eq!(placement(&judged, &[&delay, &transition]).unwrap(), want);
         assert_eq!(placement(&judged, &[&transition, &delay]).unwrap(), want);
-        // alone, the delay also holds the fixed case on its 8 fF line
-        assert_eq!(placement(&judged, &[&delay]).unwrap(), Placement { nodes: 1, on_line: 7 });
-        assert_eq!(placement(&judged, &[&transition]).unwrap(), Placement { nodes: 1, on_line: 4 });
+        // alone, the delay also holds the fixed case on its 8 fF line, and 20 ps and 4 fF on the outer lines
+        assert_eq!(placement(&judged, &[&delay]).unwrap(), Placement { nodes: 5, on_line: 19 });
+        assert_eq!(placement(&judged, &[&transition]).unwrap(), Placement { nodes: 3, on_line: 18 });
 
         // one in a million in log is still a node, two in a million is not
         assert_eq!(placement(&[(2e-11 * (1.0 + 5e-7), 4e-15)], &[&delay]).unwrap().nodes, 1);
@@ -880,7 +882,7 @@ mod tests {
         let text = report_text(&Report { edges: vec![shown], fixed: Vec::new(), rows: Vec::new(), fixed_elsewhere: Vec::new() }).unwrap();
         let line = text.lines().find(|l| l.starts_with("nand3_2/A/negative_unate/fall")).unwrap();
         let columns: Vec<&str> = line.split_whitespace().collect();
-        assert_eq!(columns[1..4], ["9", "2", "9"], "{line}");
+        assert_eq!(columns[1..4], ["9", "8", "19"], "{line}");
     }
 
     #[test]
