@@ -51,15 +51,15 @@ pub fn values(p: &Point) -> [f64; 4] {
     [p.cell_rise, p.cell_fall, p.rise_transition, p.fall_transition]
 }
 
-// worst error of a prediction against the run, as a multiple of the bound; a value that is not a
-// number is an infinite error, since f64::max would drop it
+// the greater of two errors; one that is not a number counts as infinite, because f64::max
+// would drop it
+pub fn worse(a: f64, b: f64) -> f64 {
+    if a.is_nan() || b.is_nan() { f64::INFINITY } else { a.max(b) }
+}
+
+// worst error of a prediction against the run, as a multiple of the bound
 pub fn predicted_error(predicted: [f64; 4], measured: &Point) -> f64 {
-    predicted
-        .iter()
-        .zip(values(measured))
-        .map(|(&p, m)| error_ratio(p, m))
-        .map(|e| if e.is_finite() { e } else { f64::INFINITY })
-        .fold(0.0, f64::max)
+    predicted.iter().zip(values(measured)).map(|(&p, m)| error_ratio(p, m)).fold(0.0, worse)
 }
 
 // worst error at each probe of a fit on every other point; the initial points are never left out
@@ -309,6 +309,18 @@ mod tests {
         assert!((predicted_error(pred, &p) - 4.0).abs() < 1e-9);
         pred[1] = f64::NAN;
         assert_eq!(predicted_error(pred, &p), f64::INFINITY);
+        pred = values(&p);
+        pred[3] = f64::NAN;
+        assert_eq!(predicted_error(pred, &p), f64::INFINITY);
+    }
+
+    #[test]
+    fn worse_of_two_in_both_orders() {
+        assert_eq!((worse(0.3, 0.7), worse(0.7, 0.3)), (0.7, 0.7));
+        assert_eq!((worse(f64::NAN, 0.7), worse(0.7, f64::NAN)), (f64::INFINITY, f64::INFINITY));
+        assert_eq!(worse(f64::NAN, f64::NAN), f64::INFINITY);
+        assert_eq!([0.2, f64::NAN, 0.1].into_iter().fold(0.0, worse), f64::INFINITY);
+        assert_eq!([f64::NAN, 0.2].into_iter().fold(0.0, worse), f64::INFINITY);
     }
 
     #[test]

@@ -7,7 +7,7 @@ use crate::kit::Corner;
 use crate::model::{self, EdgeEval, Form, PinCap, Point};
 use crate::points::{self, ProbeOrder};
 use crate::residual::Scale;
-use crate::stop::{Predictor, StopRule, Test};
+use crate::stop::{Predictor, StopRule, Test, worse};
 use anyhow::{Context, Result, anyhow, bail};
 use serde::{Deserialize, Serialize};
 use std::path::{Path, PathBuf};
@@ -296,28 +296,31 @@ impl Setting<'_> {
         evals: &[EdgeEval; 2],
         taken: &[(f64, f64)],
     ) -> [((f64, (f64, f64)), (f64, (f64, f64))); 2] {
-        let mut worst = [((0.0f64, (0.0, 0.0)), (0.0f64, (0.0, 0.0))); 2];
-        for p in &self.arc.points {
-            if taken.iter().any(|&t| points::same(t, (p.slew, p.load))) {
-                continue;
-            }
-            let ratio = |model: f64, measured: f64| {
-                let e = error_ratio(model, measured);
-                if e.is_finite() { e } else { f64::INFINITY }
-            };
-            for (k, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
-                let d = ratio(evals[k].delay(p.slew, p.load), p.delay(edge));
-                let t = ratio(evals[k].transition(p.slew, p.load), p.transition(edge));
-                if d > worst[k].0.0 {
-                    worst[k].0 = (d, (p.slew, p.load));
-                }
-                if t > worst[k].1.0 {
-                    worst[k].1 = (t, (p.slew, p.load));
-                }
-            }
-        }
-        worst
+        let unseen: Vec<&Point> =
+            self.arc.points.iter().filter(|p| !taken.iter().any(|&t| points::same(t, (p.slew, p.load)))).collect();
+        [(0, Edge::Rise), (1, Edge::Fall)].map(|(k, edge)| {
+            let delay = unseen
+                .iter()
+                .map(|p| (error_ratio(evals[k].delay(p.slew, p.load), p.delay(edge)), (p.slew, p.load)));
+            let transition = unseen
+                .iter()
+                .map(|p| (error_ratio(evals[k].transition(p.slew, p.load), p.transition(edge)), (p.slew, p.load)));
+            (worst_place(delay), worst_place(transition))
+        })
     }
+}
+
+// the greatest error and its place, the first on a tie; an error that is not a number counts as
+// infinite, and so does an empty set, which judges nothing
+pub fn worst_place(errors: impl IntoIterator<Item = (f64, (f64, f64))>) -> (f64, (f64, f64)) {
+    let mut worst: Option<(f64, (f64, f64))> = None;
+    for (error, at) in errors {
+        let error = if error.is_nan() { f64::INFINITY } else { error };
+        if worst.is_none_or(|w| error > w.0) {
+            worst = Some((error, at));
+        }
+    }
+    worst.unwrap_or((f64::INFINITY, (f64::NAN, f64::NAN)))
 }
 
 // one point of the curve: an arc edge, a form, an order and a count
@@ -386,7 +389,7 @@ pub fn curve(settings: &[Setting], forms: &[Form], orders: &[ProbeOrder], jobs: 
 
 fn cell_text(worst: Option<(f64, f64)>) -> String {
     match worst {
-        Some((d, t)) => format!("{:.2}", d.max(t)),
+        Some((d, t)) => format!("{:.2}", worse(d, t)),
         None => "fail".into(),
     }
 }
@@ -473,7 +476,7 @@ impl Trace {
             let next = (count + rule.round).min(end);
             let predicted = self.ahead[self.index(count)]
                 .as_ref()
-                .map_or(f64::INFINITY, |a| a[..next - count].iter().copied().fold(0.0, f64::max));
+                .map_or(f64::INFINITY, |a| a[..next - count].iter().copied().fold(0.0, worse));
             if rule.stops(predicted, self.left_out[self.index(next)], next) {
                 return next;
             }
@@ -483,7 +486,7 @@ impl Trace {
     }
 
     pub fn worst_at(&self, count: usize) -> Option<f64> {
-        self.unseen[self.index(count)].map(|w| w[0].max(w[1]))
+        self.unseen[self.index(count)].map(|w| worse(w[0], w[1]))
     }
 }
 
@@ -509,7 +512,7 @@ pub fn trace(s: &Setting, form: Form, order: ProbeOrder) -> Result<Trace> {
         match s.fit(taken, form) {
             Ok(evals) => {
                 ahead.push(Some(points[count..].iter().map(|p| point_error(&evals, p)).collect()));
-                unseen.push(Some(s.unseen_error(&evals, taken).map(|(d, t)| d.max(t))));
+                unseen.push(Some(s.unseen_error(&evals, taken).map(|(d, t)| worse(d, t))));
             }
             Err(_) => {
                 ahead.push(None);
@@ -553,7 +556,7 @@ pub fn least_full_count(points: &[CurvePoint], form: Form, order: ProbeOrder) ->
         if here.is_empty() {
             return None;
         }
-        let worst = here.iter().map(|p| p.worst.map_or(f64::INFINITY, |(d, t)| d.max(t))).fold(0.0, f64::max);
+        let worst = here.iter().map(|p| p.worst.map_or(f64::INFINITY, |(d, t)| worse(d, t))).fold(0.0, worse);
         (worst <= 1.0).then_some((count, worst))
     })
 }
@@ -566,15 +569,16 @@ pub struct Score {
     pub worst_error: f64,
 }
 
-// the candidate with the lesser score; a tie keeps the first, and no candidate fails
+// the candidate with the lesser score; a tie keeps the first, and no candidate or a score that
+// is not a number fails
 pub fn lesser<T: Copy>(candidates: &[(T, Score)]) -> Result<T> {
+    let key = |s: Score| (s.count, s.worst_count, s.worst_error);
+    if candidates.iter().any(|(_, s)| [s.count, s.worst_count, s.worst_error].iter().any(|v| v.is_nan())) {
+        bail!("a candidate's score is not a number");
+    }
     let mut best =
         *candidates.first().ok_or_else(|| anyhow!("no candidate meets the bound on every arc edge of the study"))?;
     for &(item, score) in &candidates[1..] {
-        let key = |s: Score| (s.count, s.worst_count, s.worst_error);
-        if [score.count, score.worst_count, score.worst_error].iter().any(|v| v.is_nan()) {
-            bail!("a candidate's score is not a number");
-        }
         if key(score).partial_cmp(&key(best.1)) == Some(std::cmp::Ordering::Less) {
             best = (item, score);
         }
@@ -602,11 +606,12 @@ pub fn rules() -> Vec<StopRule> {
     out
 }
 
-// a rule on a set of arc states: the count and worst error at which each stops
+// a rule on a set of arc states: the count at which each stops and the worst error there; no
+// arc state is an infinite error
 pub fn apply(rule: &StopRule, traces: &[&Trace]) -> (Vec<usize>, f64) {
     let counts: Vec<usize> = traces.iter().map(|t| t.stop(rule)).collect();
-    let worst = traces.iter().zip(&counts).map(|(t, &c)| t.worst_at(c).unwrap_or(f64::INFINITY)).fold(0.0, f64::max);
-    (counts, worst)
+    let worst = traces.iter().zip(&counts).map(|(t, &c)| t.worst_at(c).unwrap_or(f64::INFINITY)).fold(0.0, worse);
+    (counts, if traces.is_empty() { f64::INFINITY } else { worst })
 }
 
 pub fn score(rule: &StopRule, traces: &[&Trace]) -> Option<Score> {
@@ -644,6 +649,27 @@ pub struct Choice {
     pub curve: Vec<CurvePoint>,
 }
 
+// each cell judged by the rule chosen without it
+pub fn hold_out(candidates: &[StopRule], traces: &[Trace], cells: &[&str]) -> Vec<HeldOut> {
+    let mut held_out = Vec::new();
+    for &cell in cells {
+        let rest: Vec<&Trace> = traces.iter().filter(|t| t.cell != cell).collect();
+        let own: Vec<&Trace> = traces.iter().filter(|t| t.cell == cell).collect();
+        let chosen = choose_rule(candidates, &rest).ok();
+        let (counts, worst) = chosen.map_or((Vec::new(), f64::INFINITY), |r| apply(&r, &own));
+        held_out.push(HeldOut { cell: cell.to_string(), rule: chosen, counts, worst });
+    }
+    held_out
+}
+
+// the worst of each side over every pair; no pair is an infinite error
+pub fn worst_pair(pairs: &[(f64, f64)]) -> (f64, f64) {
+    if pairs.is_empty() {
+        return (f64::INFINITY, f64::INFINITY);
+    }
+    pairs.iter().fold((0.0, 0.0), |a, b| (worse(a.0, b.0), worse(a.1, b.1)))
+}
+
 // forms and orders by the curve, then the stop rule on the chosen pair, each by the lesser score
 pub fn choose(settings: &[Setting], jobs: usize) -> Result<Choice> {
     let curve = curve(settings, &Form::ALL, &ProbeOrder::ALL, jobs);
@@ -665,15 +691,7 @@ pub fn choose(settings: &[Setting], jobs: usize) -> Result<Choice> {
     let candidates = rules();
     let rule = choose_rule(&candidates, &all).context("choosing the stop rule")?;
 
-    // each cell judged by the rule chosen without it
-    let mut held_out = Vec::new();
-    for &cell in STUDY_CELLS {
-        let rest: Vec<&Trace> = traces.iter().filter(|t| t.cell != cell).collect();
-        let own: Vec<&Trace> = traces.iter().filter(|t| t.cell == cell).collect();
-        let chosen = choose_rule(&candidates, &rest).ok();
-        let (counts, worst) = chosen.map_or((Vec::new(), f64::INFINITY), |r| apply(&r, &own));
-        held_out.push(HeldOut { cell: cell.to_string(), rule: chosen, counts, worst });
-    }
+    let held_out = hold_out(&candidates, &traces, STUDY_CELLS);
 
     let mut scale_check = Vec::new();
     for count in COUNTS {
@@ -682,13 +700,12 @@ pub fn choose(settings: &[Setting], jobs: usize) -> Result<Choice> {
             let taken = &sequence[..count.min(sequence.len())];
             let error = |scales: &[Scale]| {
                 s.fit_scales(taken, form, scales).map_or(f64::INFINITY, |e| {
-                    s.unseen_error(&e, taken).iter().map(|w| w.0.max(w.1)).fold(0.0, f64::max)
+                    s.unseen_error(&e, taken).iter().map(|w| worse(w.0, w.1)).fold(0.0, worse)
                 })
             };
             (error(&Scale::ALL), error(&[Scale::Log]))
-        })
-        .into_iter()
-        .fold((0.0f64, 0.0f64), |a, b| (a.0.max(b.0), a.1.max(b.1)));
+        });
+        let worst = worst_pair(&worst);
         scale_check.push((count, worst.0, worst.1));
     }
     Ok(Choice { scale_check, form, order, full_count, rule, traces, held_out, curve })
@@ -787,7 +804,19 @@ mod tests {
         assert_eq!(lesser(&[a, d]).unwrap(), "d");
         assert_eq!(lesser(&[d, a]).unwrap(), "d");
         assert!(lesser::<&str>(&[]).is_err());
-        assert!(lesser(&[a, ("e", score(f64::NAN, 1.0, 1.0))]).is_err());
+    }
+
+    #[test]
+    fn lesser_fails_on_a_score_that_is_not_a_number_in_either_place() {
+        let good = ("good", score(20.0, 25.0, 0.9));
+        for field in 0..3 {
+            let mut figures = [19.0, 24.0, 0.8];
+            figures[field] = f64::NAN;
+            let nan = ("nan", score(figures[0], figures[1], figures[2]));
+            assert!(lesser(&[nan, good]).is_err(), "field {field} first");
+            assert!(lesser(&[good, nan]).is_err(), "field {field} second");
+            assert!(lesser(&[nan]).is_err(), "field {field} alone");
+        }
     }
 
     // a trace of 49 points whose fit predicts the next points at 1.0 of the bound, except the
@@ -827,10 +856,111 @@ mod tests {
         assert_eq!(failed.stop(&rule), 49);
     }
 
+    fn trace_of(cell: &str, scale: f64) -> Trace {
+        let mut t = trace();
+        t.cell = cell.into();
+        t.arc = format!("{cell}/A");
+        for w in t.unseen.iter_mut().flatten() {
+            *w = w.map(|e| e * scale);
+        }
+        t
+    }
+
+    #[test]
+    fn a_nan_in_a_round_never_stops_it() {
+        let rule = StopRule { least: 22, round: 3, margin: 0.7, cap: 49, test: Test::Predicted };
+        for k in 0..3 {
+            let mut t = trace();
+            t.ahead[12].as_mut().unwrap()[k] = f64::NAN;
+            assert_eq!(t.stop(&rule), 49, "not a number at probe {k} of the round");
+        }
+        // a value after the round is not read
+        let mut t = trace();
+        t.ahead[12].as_mut().unwrap()[3] = f64::NAN;
+        assert_eq!(t.stop(&rule), 22);
+    }
+
+    #[test]
+    fn worst_at_a_count_in_both_orders() {
+        let mut t = trace();
+        let (nan, infinite) = (f64::NAN, f64::INFINITY);
+        for (pair, worst) in [([0.1, 0.3], 0.3), ([0.3, 0.1], 0.3), ([nan, 0.1], infinite), ([0.1, nan], infinite)] {
+            t.unseen[0] = Some(pair);
+            assert_eq!(t.worst_at(7), Some(worst), "{pair:?}");
+        }
+        t.unseen[0] = None;
+        assert_eq!(t.worst_at(7), None);
+    }
+
+    #[test]
+    fn apply_and_score_keep_the_worst_and_a_nan() {
+        let rule = StopRule { least: 22, round: 3, margin: 0.7, cap: 49, test: Test::Predicted };
+        let (light, heavy) = (trace_of("inv_2", 1.0), trace_of("nor2_1", 11.0));
+        assert_eq!(apply(&rule, &[&light, &heavy]), (vec![22, 22], 0.5));
+        assert_eq!(apply(&rule, &[&heavy, &light]), (vec![22, 22], 0.5));
+        let mut nan = trace_of("nor2_1", 1.0);
+        nan.unseen[15] = Some([f64::NAN, 0.01]);
+        assert_eq!(apply(&rule, &[&light, &nan]).1, f64::INFINITY);
+        assert_eq!(apply(&rule, &[&nan, &light]).1, f64::INFINITY);
+        assert_eq!(super::score(&rule, &[&nan, &light]).unwrap().worst_error, f64::INFINITY);
+        assert_eq!(apply(&rule, &[]), (vec![], f64::INFINITY));
+        // a rule that leaves a value that is not a number never qualifies
+        assert!(choose_rule(&[rule], &[&light, &nan]).is_err());
+        assert!(choose_rule(&[rule], &[&nan, &light]).is_err());
+        assert_eq!(choose_rule(&[rule], &[&light, &heavy]).unwrap(), rule);
+    }
+
+    #[test]
+    fn held_out_cells_keep_their_own_worst_and_a_nan() {
+        let rules = [StopRule { least: 22, round: 3, margin: 0.7, cap: 49, test: Test::Predicted }];
+        let cells = ["inv_2", "nor2_1"];
+        let worsts =
+            |traces: &[Trace]| -> Vec<f64> { hold_out(&rules, traces, &cells).iter().map(|h| h.worst).collect() };
+        let (light, heavy) = (trace_of("inv_2", 1.0), trace_of("nor2_1", 11.0));
+        assert_eq!(worsts(&[trace_of("inv_2", 1.0), trace_of("nor2_1", 11.0)]), [1.0 / 22.0, 0.5]);
+        assert_eq!(worsts(&[heavy, light]), [1.0 / 22.0, 0.5]);
+        let mut nan = trace_of("nor2_1", 1.0);
+        nan.unseen[15] = Some([0.01, f64::NAN]);
+        // without nor2_1 the rule holds and nor2_1 is infinite; without inv_2 no rule qualifies
+        let held = hold_out(&rules, &[trace_of("inv_2", 1.0), nan], &cells);
+        assert_eq!((held[0].rule, held[0].worst), (None, f64::INFINITY));
+        assert_eq!((held[1].rule, held[1].worst), (Some(rules[0]), f64::INFINITY));
+        let mut nan = trace_of("nor2_1", 1.0);
+        nan.unseen[15] = Some([f64::NAN, 0.01]);
+        assert_eq!(worsts(&[nan, trace_of("inv_2", 1.0)]), [f64::INFINITY, f64::INFINITY]);
+    }
+
+    #[test]
+    fn worst_place_in_both_orders() {
+        let (a, b) = ((1e-11, 1e-15), (1e-9, 1e-13));
+        assert_eq!(worst_place([(0.4, a), (0.9, b)]), (0.9, b));
+        assert_eq!(worst_place([(0.9, b), (0.4, a)]), (0.9, b));
+        assert_eq!(worst_place([(0.4, a), (0.4, b)]), (0.4, a));
+        assert_eq!(worst_place([(f64::NAN, a), (0.9, b)]), (f64::INFINITY, a));
+        assert_eq!(worst_place([(0.9, b), (f64::NAN, a)]), (f64::INFINITY, a));
+        assert_eq!(worst_place([(0.0, a)]), (0.0, a));
+        assert_eq!(worst_place([]).0, f64::INFINITY);
+    }
+
+    #[test]
+    fn worst_pair_and_cell_text_in_both_orders() {
+        assert_eq!(worst_pair(&[(0.2, 0.9), (0.8, 0.1)]), (0.8, 0.9));
+        assert_eq!(worst_pair(&[(0.8, 0.1), (0.2, 0.9)]), (0.8, 0.9));
+        assert_eq!(worst_pair(&[(f64::NAN, 0.1), (0.2, 0.9)]), (f64::INFINITY, 0.9));
+        assert_eq!(worst_pair(&[(0.2, 0.9), (0.8, f64::NAN)]), (0.8, f64::INFINITY));
+        assert_eq!(worst_pair(&[]), (f64::INFINITY, f64::INFINITY));
+        assert_eq!((cell_text(Some((0.3, 0.7))), cell_text(Some((0.7, 0.3)))), ("0.70".into(), "0.70".into()));
+        assert_eq!((cell_text(Some((f64::NAN, 0.3))), cell_text(Some((0.3, f64::NAN)))), ("inf".into(), "inf".into()));
+        assert_eq!(cell_text(None), "fail");
+    }
+
     #[test]
     fn median_of_odd_and_even_counts() {
         assert_eq!(median(&[25, 17, 19]), Some(19.0));
+        assert_eq!(median(&[19, 17, 25]), Some(19.0));
         assert_eq!(median(&[17, 25, 19, 21]), Some(20.0));
+        assert_eq!(median(&[25, 17]), median(&[17, 25]));
+        assert_eq!(median(&[25, 17]), Some(21.0));
         assert_eq!(median(&[]), None);
     }
 
@@ -850,6 +980,22 @@ mod tests {
         let failed = vec![point(16, order, None), point(20, order, Some((1.2, 0.2)))];
         assert_eq!(least_full_count(&failed, Form::Alpha, order), None);
         assert_eq!(least_full_count(&curve, Form::Closed, order), None);
+    }
+
+    #[test]
+    fn least_full_count_skips_a_nan_in_either_place() {
+        let order = ProbeOrder::LightColumn;
+        let later = point(20, order, Some((0.6, 0.5)));
+        for nan in [Some((f64::NAN, 0.2)), Some((0.2, f64::NAN))] {
+            let first = vec![point(16, order, nan), point(16, order, Some((0.3, 0.3))), later.clone()];
+            assert_eq!(least_full_count(&first, Form::Alpha, order), Some((20, 0.6)));
+            let second = vec![point(16, order, Some((0.3, 0.3))), point(16, order, nan), later.clone()];
+            assert_eq!(least_full_count(&second, Form::Alpha, order), Some((20, 0.6)));
+        }
+        let unequal = vec![point(16, order, Some((0.3, 0.7))), point(16, order, Some((0.9, 0.2)))];
+        assert_eq!(least_full_count(&unequal, Form::Alpha, order), Some((16, 0.9)));
+        let unequal = vec![point(16, order, Some((0.9, 0.2))), point(16, order, Some((0.3, 0.7)))];
+        assert_eq!(least_full_count(&unequal, Form::Alpha, order), Some((16, 0.9)));
     }
 
     const SLEWS: [f64; 2] = [1e-11, 1e-9];
@@ -908,6 +1054,56 @@ mod tests {
                 points,
             }],
         }
+    }
+
+    // the study cell's lattice measured as the sample model predicts it
+    fn exact_study(evals: &[EdgeEval; 2]) -> StudyCell {
+        let mut study = study_cell();
+        for p in &mut study.arcs[0].points {
+            (p.cell_rise, p.cell_fall) = (evals[0].delay(p.slew, p.load), evals[1].delay(p.slew, p.load));
+            p.rise_transition = evals[0].transition(p.slew, p.load);
+            p.fall_transition = evals[1].transition(p.slew, p.load);
+        }
+        study
+    }
+
+    #[test]
+    fn unseen_worst_in_both_orders() {
+        let axes = ((SLEWS[0], SLEWS[1]), (LOADS[0], LOADS[1]));
+        let eval =
+            |edge| EdgeEval::new(1e-11, 2e-15, model::sample_edge(edge, 1.0, 1.0, 1.0, 1.0), axes.0, axes.1).unwrap();
+        let evals = [eval(Edge::Rise), eval(Edge::Fall)];
+        let corner: Corner = toml::from_str(include_str!("../tests/cases/liberty/corner.toml")).unwrap();
+        let judge = |study: &StudyCell, taken: &[(f64, f64)]| {
+            let setting = Setting { study, arc: &study.arcs[0], corner: &corner, training: Vec::new() };
+            setting.unseen_worst(&evals, taken)
+        };
+        let exact = exact_study(&evals);
+        let at = |k: usize| (exact.arcs[0].points[k].slew, exact.arcs[0].points[k].load);
+        assert_eq!(judge(&exact, &[]).map(|w| (w.0.0, w.1.0)), [(0.0, 0.0); 2]);
+
+        // the greater of two misses, whichever point comes first
+        for (small, large) in [(2, 6), (6, 2)] {
+            let mut study = exact_study(&evals);
+            study.arcs[0].points[small].cell_fall *= 1.1;
+            study.arcs[0].points[large].cell_fall *= 1.3;
+            let worst = judge(&study, &[]);
+            assert_eq!(worst[1].0.1, at(large), "{small} {large}");
+            assert!(worst[1].0.0 > 1.0 && worst[0].0.0 == 0.0 && worst[1].1.0 == 0.0);
+        }
+
+        // a measure that is not a number is an infinite error, first or last, unless the fit took it
+        for k in [0, 8] {
+            let mut study = exact_study(&evals);
+            study.arcs[0].points[k].rise_transition = f64::NAN;
+            study.arcs[0].points[4].rise_transition *= 1.5;
+            assert_eq!(judge(&study, &[]).map(|w| w.1), [(f64::INFINITY, at(k)), (0.0, at(0))]);
+            assert!(judge(&study, &[at(k)])[0].1.0.is_finite());
+        }
+
+        // every point taken leaves nothing to judge
+        let all: Vec<(f64, f64)> = (0..9).map(at).collect();
+        assert_eq!(judge(&exact, &all)[0].0.0, f64::INFINITY);
     }
 
     #[test]
