@@ -124,7 +124,7 @@ The tool is run from the repository root, because templates/ and signoff/pending
    * - --corner NAME
      - Corner to characterise (tt).
    * - --cells LIST
-     - Comma-separated cell names without the sky130_fd_sc_hd\_\_ prefix (inv_8,nand3_2).
+     - Comma-separated cell names, with or without the sky130_fd_sc_hd\_\_ prefix (inv_8,nand3_2). The prefix is stripped, so both forms select the same cell.
    * - --insertion SHARE
      - Share of the bound above which an interval of a written table is split, more than 0 and less than 1 (0.1).
    * - --shared-index
@@ -134,7 +134,7 @@ The tool is run from the repository root, because templates/ and signoff/pending
    * - --build DIR
      - Output folder, relative to the repository root (build).
 
-A command line that cannot be read (an unknown option, a missing value, -j 0, an insertion share outside (0, 1) or an empty cell list) is an error with exit code 2, and a failure of the command itself is an error with exit code 1.
+A command line that cannot be read is an error with exit code 2, and a failure of the command itself is an error with exit code 1. The command line cannot be read when it holds an unknown option, a missing value, -j 0 or an insertion share outside (0, 1), or when the cell list holds no cell, an empty name, the prefix alone or twice, a character other than a letter, digit or underscore, or one cell twice. Every cell must be a subcircuit of the kit's hd SPICE netlist, and an unknown cell is an error with exit code 1 that names the cell before any ngspice process is started.
 
 The characterise and run commands print the number of simulations behind each late table and its base form. That count holds the training and probe transients of every side state the table covers, printed against 49 for each of those states, and one pin capacitance run and one DC sweep per arc and side state come on top of it.
 

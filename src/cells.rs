@@ -119,6 +119,7 @@ const PG_PINS: &[(&str, &str, Option<&str>, Option<&str>)] = &[
 ];
 
 pub fn load_cell(root: &Path, name: &str) -> Result<Cell> {
+    let name = kit::short_cell_name(name)?;
     let full_name = format!("{CELL_PREFIX}{name}");
 
     let netlist_path = kit::cell_netlist(root);
@@ -139,7 +140,7 @@ pub fn load_cell(root: &Path, name: &str) -> Result<Cell> {
     let area_um2 = macro_area(&lef, &full_name).map_err(|e| anyhow!("{}: {e}", lef_path.display()))?;
 
     Ok(Cell {
-        name: name.to_string(),
+        name,
         full_name,
         ports: parsed.ports,
         inputs: pins.inputs,
@@ -152,6 +153,43 @@ pub fn load_cell(root: &Path, name: &str) -> Result<Cell> {
         area_um2,
         subckt,
     })
+}
+
+// cells of the list that the kit netlist has no subcircuit for, each named once
+pub fn unknown_cells(netlist: &str, names: &[String]) -> Vec<String> {
+    let known: BTreeSet<&str> = netlist
+        .lines()
+        .filter_map(|line| {
+            let mut words = line.split_whitespace();
+            let keyword = words.next()?;
+            keyword.eq_ignore_ascii_case(".subckt").then(|| words.next()).flatten()
+        })
+        .collect();
+    let mut unknown: Vec<String> = Vec::new();
+    for name in names {
+        if !known.contains(format!("{CELL_PREFIX}{name}").as_str()) && !unknown.contains(name) {
+            unknown.push(name.clone());
+        }
+    }
+    unknown
+}
+
+// every cell of the list must be a subcircuit of the kit netlist
+pub fn check_known(root: &Path, names: &[String]) -> Result<()> {
+    let path = kit::cell_netlist(root);
+    let netlist = std::fs::read_to_string(&path).map_err(|e| anyhow!("reading {}: {e}", path.display()))?;
+    let unknown = unknown_cells(&netlist, names);
+    if !unknown.is_empty() {
+        let full: Vec<String> = unknown.iter().map(|n| format!("{CELL_PREFIX}{n}")).collect();
+        bail!(
+            "unknown {} {}: {} has no subcircuit {}",
+            if unknown.len() == 1 { "cell" } else { "cells" },
+            unknown.join(", "),
+            path.display(),
+            full.join(", ")
+        );
+    }
+    Ok(())
 }
 
 // netlist text
@@ -776,6 +814,40 @@ mod tests {
 
     fn names(pins: &[&str]) -> Vec<String> {
         pins.iter().map(|p| p.to_string()).collect()
+    }
+
+    #[test]
+    fn unknown_cells_of_a_netlist() {
+        assert!(unknown_cells(SMALL, &names(&["case_buf", "case_after"])).is_empty());
+        assert_eq!(unknown_cells(SMALL, &names(&["inv_99", "case_buf", "inv_99"])), ["inv_99"]);
+        assert_eq!(unknown_cells(SMALL, &names(&["case_bu", "case_buff"])), ["case_bu", "case_buff"]);
+        assert_eq!(unknown_cells(SMALL, &names(&["sky130_fd_sc_hd__case_buf"])), ["sky130_fd_sc_hd__case_buf"]);
+        // the keyword is read in any case, and a comment names nothing
+        let text = ".SUBCKT sky130_fd_sc_hd__upper A Y\n* .subckt sky130_fd_sc_hd__said A Y\n";
+        assert_eq!(unknown_cells(text, &names(&["upper", "said"])), ["said"]);
+        assert_eq!(unknown_cells("", &names(&["inv_1"])), ["inv_1"]);
+    }
+
+    #[test]
+    fn an_unknown_kit_cell_is_named() {
+        let root = kit::pdk_root().expect("PDK_ROOT must point at the kit for the cell tests");
+        check_known(&root, &names(&["inv_8", "nand3_2", "inv_1"])).unwrap();
+        let e = check_known(&root, &names(&["inv_8", "inv_99"])).unwrap_err().to_string();
+        assert!(e.starts_with("unknown cell inv_99:"), "{e}");
+        assert!(e.ends_with("has no subcircuit sky130_fd_sc_hd__inv_99"), "{e}");
+        let e = check_known(&root, &names(&["inv_99", "nand3_2", "nand9_9"])).unwrap_err().to_string();
+        assert!(e.starts_with("unknown cells inv_99, nand9_9:"), "{e}");
+        assert!(check_known(Path::new("/nonexistent"), &names(&["inv_8"])).is_err());
+    }
+
+    #[test]
+    fn a_kit_cell_by_its_full_name() {
+        let full = kit_cell("sky130_fd_sc_hd__inv_8");
+        assert_eq!(full, kit_cell("inv_8"));
+        assert_eq!((full.name.as_str(), full.full_name.as_str()), ("inv_8", "sky130_fd_sc_hd__inv_8"));
+        let root = kit::pdk_root().unwrap();
+        assert!(load_cell(&root, "sky130_fd_sc_hd__sky130_fd_sc_hd__inv_8").is_err());
+        assert!(load_cell(&root, "").is_err());
     }
 
     fn state(pairs: &[(&str, bool)]) -> SideState {

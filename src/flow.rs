@@ -47,7 +47,25 @@ impl Session {
     }
 }
 
+// the cells of a run, before any ngspice process starts: short names, each once, each a
+// subcircuit of the kit netlist
+pub fn check_cells(cfg: &Config) -> Result<()> {
+    if cfg.cells.is_empty() {
+        bail!("no cell is named");
+    }
+    for (k, name) in cfg.cells.iter().enumerate() {
+        if kit::short_cell_name(name)? != *name {
+            bail!("cell {name} must be given without the prefix {}", kit::CELL_PREFIX);
+        }
+        if cfg.cells[..k].contains(name) {
+            bail!("cell {name} is named twice");
+        }
+    }
+    cells::check_known(&cfg.pdk_root, &cfg.cells)
+}
+
 pub fn open(cfg: &Config) -> Result<Session> {
+    check_cells(cfg)?;
     let corner = kit::load_corner(&cfg.pdk_root, &cfg.corner)?;
     let templates = Templates::load(&cfg.project.join("templates"))?;
     let runner = Runner::new(&cfg.build, cfg.jobs, cfg.batch_points)?;
@@ -571,6 +589,54 @@ mod tests {
             assert_eq!((*runs, *states, form.as_str()), (59, 3, "alpha power"), "{name}");
         }
         assert_eq!(counts[0].0, "a21oi_1/B1/negative_unate/cell_rise");
+    }
+
+    fn config(folder: &str, cells: &[&str]) -> Config {
+        let build = std::env::temp_dir().join(format!("evenswitch-cells-{}-{folder}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&build);
+        Config {
+            pdk_root: kit::pdk_root().expect("PDK_ROOT must point at the kit"),
+            project: PathBuf::from(env!("CARGO_MANIFEST_DIR")),
+            build,
+            corner: "tt".into(),
+            cells: cells.iter().map(|c| c.to_string()).collect(),
+            jobs: 1,
+            batch_points: 1,
+            tables: crate::config::TABLE_RULE,
+        }
+    }
+
+    #[test]
+    fn an_unknown_cell_fails_before_any_run() {
+        // a runner makes its cache and run folders before it asks ngspice for its version, so
+        // neither folder means that no ngspice process was started
+        type Stage = fn(&Config) -> Result<()>;
+        let stages: [(&str, Stage); 3] = [
+            ("characterise", |cfg| characterise(cfg).map(|_| ())),
+            ("validate", |cfg| crate::validate::run(cfg).map(|_| ())),
+            ("study", |cfg| crate::study::measure(cfg).map(|_| ())),
+        ];
+        for (name, stage) in stages {
+            let cfg = config(name, &["inv_8", "inv_99"]);
+            let e = format!("{:#}", stage(&cfg).unwrap_err());
+            assert!(e.contains("unknown cell inv_99") && e.contains("sky130_fd_sc_hd__inv_99"), "{name}: {e}");
+            assert!(!cfg.build.join("runs").exists() && !cfg.build.join("cache").exists(), "{name}");
+        }
+    }
+
+    #[test]
+    fn the_cells_of_a_run_are_checked() {
+        check_cells(&config("known", &["inv_8", "nand3_2"])).unwrap();
+        for (cells, message) in [
+            (&[][..], "no cell"),
+            (&["inv_8", "inv_8"][..], "named twice"),
+            (&["sky130_fd_sc_hd__inv_8"][..], "without the prefix"),
+            (&["inv_8", ""][..], "empty"),
+            (&["inv_99"][..], "unknown cell inv_99"),
+        ] {
+            let e = check_cells(&config("checked", cells)).unwrap_err().to_string();
+            assert!(e.contains(message), "{cells:?}: {e}");
+        }
     }
 
     #[test]

@@ -5,6 +5,25 @@ use std::path::{Path, PathBuf};
 
 pub const CELL_PREFIX: &str = "sky130_fd_sc_hd__";
 
+// a cell named with or without the kit prefix, as the short name that files and reports use;
+// only letters, digits and underscores are taken, because the name becomes part of file names
+pub fn short_cell_name(name: &str) -> Result<String> {
+    let short = name.strip_prefix(CELL_PREFIX).unwrap_or(name);
+    if name.is_empty() {
+        bail!("a cell name is empty");
+    }
+    if short.is_empty() {
+        bail!("cell name '{name}' is the prefix {CELL_PREFIX} without a cell");
+    }
+    if short.starts_with(CELL_PREFIX) {
+        bail!("cell name '{name}' carries the prefix {CELL_PREFIX} twice");
+    }
+    if !short.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        bail!("cell name '{name}' holds a character other than a letter, digit or underscore");
+    }
+    Ok(short.to_string())
+}
+
 // corners this kit ships, with their Liberty and model section
 const CORNERS: &[(&str, &str, &str)] = &[("tt", "tt_025C_1v80", "tt")];
 
@@ -345,6 +364,23 @@ pub fn included_files(model_lines: &[String]) -> Vec<PathBuf> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_cell_name_with_or_without_the_prefix() {
+        assert_eq!(short_cell_name("nand3_2").unwrap(), "nand3_2");
+        assert_eq!(short_cell_name("sky130_fd_sc_hd__nand3_2").unwrap(), "nand3_2");
+        assert_eq!(short_cell_name("sky130_fd_sc_hd__n").unwrap(), "n");
+        // only the exact prefix is stripped
+        assert_eq!(short_cell_name("sky130_fd_sc_hd_nand3_2").unwrap(), "sky130_fd_sc_hd_nand3_2");
+        let error = |name: &str| short_cell_name(name).unwrap_err().to_string();
+        assert!(error("").contains("empty"));
+        assert!(error("sky130_fd_sc_hd__").contains("without a cell"));
+        assert!(error("sky130_fd_sc_hd__sky130_fd_sc_hd__nand3_2").contains("twice"));
+        assert!(error("sky130_fd_sc_hd__sky130_fd_sc_hd__").contains("twice"));
+        for bad in [" inv_8", "inv_8 ", "../inv_8", "inv-8", "sky130_fd_sc_hd__inv/8"] {
+            assert!(error(bad).contains("other than a letter"), "{bad}");
+        }
+    }
 
     fn kit_text() -> (PathBuf, String) {
         let root = pdk_root().expect("PDK_ROOT");

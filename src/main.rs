@@ -44,7 +44,7 @@ struct Selection {
         value_name = "LIST",
         default_value_t = Cells::builtin(),
         value_parser = cell_list,
-        help = "comma-separated cell names without the sky130_fd_sc_hd__ prefix"
+        help = "comma-separated cell names, with or without the sky130_fd_sc_hd__ prefix"
     )]
     cells: Cells,
     #[arg(
@@ -94,9 +94,16 @@ impl fmt::Display for Cells {
 }
 
 fn cell_list(text: &str) -> Result<Cells, String> {
-    let cells: Vec<String> = text.split(',').filter(|c| !c.is_empty()).map(String::from).collect();
-    if cells.is_empty() {
+    if text.split(',').all(str::is_empty) {
         return Err("the list names no cell".into());
+    }
+    let mut cells: Vec<String> = Vec::new();
+    for name in text.split(',') {
+        let short = kit::short_cell_name(name).map_err(|e| e.to_string())?;
+        if cells.contains(&short) {
+            return Err(format!("cell {short} is named twice"));
+        }
+        cells.push(short);
     }
     Ok(Cells(cells))
 }
@@ -265,7 +272,7 @@ mod tests {
 
     #[test]
     fn options_are_read() {
-        let s = selection(&["run", "--corner", "ss_100C_1v60", "--cells", "inv_1,,nand2_1,", "-j", "3", "--build", "/tmp/b"]);
+        let s = selection(&["run", "--corner", "ss_100C_1v60", "--cells", "inv_1,nand2_1", "-j", "3", "--build", "/tmp/b"]);
         assert_eq!(s.corner, "ss_100C_1v60");
         assert_eq!(s.cells.0, ["inv_1", "nand2_1"]);
         assert_eq!(s.resources.jobs, 3);
@@ -316,6 +323,35 @@ mod tests {
             let e = failure(&["characterise", "--cells", list]);
             assert_eq!(e.kind(), ErrorKind::ValueValidation);
             assert!(e.to_string().contains("names no cell"), "{e}");
+        }
+    }
+
+    #[test]
+    fn a_cell_by_its_full_or_short_name() {
+        let short = selection(&["run", "--cells", "inv_8,nand3_2"]).cells;
+        assert_eq!(short.0, ["inv_8", "nand3_2"]);
+        assert_eq!(selection(&["run", "--cells", "sky130_fd_sc_hd__inv_8,sky130_fd_sc_hd__nand3_2"]).cells, short);
+        assert_eq!(selection(&["run", "--cells", "sky130_fd_sc_hd__inv_8,nand3_2"]).cells, short);
+        assert_eq!(selection(&["validate", "--cells", "sky130_fd_sc_hd__nand3_2"]).cells.0, ["nand3_2"]);
+    }
+
+    #[test]
+    fn a_garbled_cell_name_fails() {
+        for (list, message) in [
+            ("inv_1,,nand2_1", "empty"),
+            ("inv_1,", "empty"),
+            (",inv_1", "empty"),
+            ("sky130_fd_sc_hd__", "without a cell"),
+            ("inv_8,sky130_fd_sc_hd__", "without a cell"),
+            ("sky130_fd_sc_hd__sky130_fd_sc_hd__nand3_2", "twice"),
+            ("inv_8,sky130_fd_sc_hd__inv_8", "named twice"),
+            ("inv_8,inv_8", "named twice"),
+            ("inv_8, nand3_2", "other than a letter"),
+            ("../inv_8", "other than a letter"),
+        ] {
+            let e = failure(&["characterise", "--cells", list]);
+            assert_eq!(e.kind(), ErrorKind::ValueValidation, "{list}");
+            assert!(e.to_string().contains(message), "{list}: {e}");
         }
     }
 
