@@ -280,7 +280,7 @@ Probes run in rounds of three for each arc and side state, and every arc state o
 Study
 -----
 
-The base form, the probe order and the stop rule are chosen on a study set that the validation never sees. `evenswitch study` runs every arc state of inv_2, inv_4, inv_12, nand3_1, nand3_4, nor2_1 and nor2_2 at tt on the whole 13 by 13 lattice (2,229 transients, 13 arc states, 26 arc edges), and the runs are cached like any other. The validation stage refuses a point that the study holds, and it refuses a study cell outright. doc/study_tt.txt is the report that run 'evenswitch study -j 7, tt, 2026-12-20' wrote, with every table below in full.
+The base form, the probe order and the stop rule are chosen on a study set that the validation never sees. `evenswitch study` runs every arc state of inv_2, inv_4, inv_12, nand3_1, nand3_4, nor2_1 and nor2_2 at tt on the whole 13 by 13 lattice (2,229 transients, 13 arc states, 26 arc edges), and the runs are cached like any other. The validation stage refuses a point that the study holds, and it refuses a study cell outright. doc/study_tt.txt is the report that run 'evenswitch study -j 7, tt, 2026-12-20' wrote, with every table below in full. The product's base form, probe order and stop rule are constants in src/flow.rs, and a unit test holds them to the chosen line of doc/study_tt.txt. The test fails when one of them differs from that line, or when the line is missing or does not read back exactly as `evenswitch study` writes it.
 
 Each arc state is fitted on the first N points of each probe order, for N of 7, 10, 13, 16, 20, 25, 36 and 49, and judged at every lattice point that the fit did not take. The table gives the worst error over the 26 arc edges, delay and transition together, as a multiple of the bound, and in brackets the number of arc edges within the bound. The slowest-row order is the first build's, and the light-column order takes the lightest column's midpoints in the slow half of the grid first, then the slowest row.
 

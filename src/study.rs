@@ -715,6 +715,85 @@ fn rule_name(r: &StopRule) -> String {
     format!("{}, least {}, rounds of {}, margin {}", r.test.name(), r.least, r.round, r.margin)
 }
 
+// the choice as the study report states it
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Chosen {
+    pub form: Form,
+    pub order: ProbeOrder,
+    pub full_count: usize,
+    pub rule: StopRule,
+}
+
+pub fn chosen_line(chosen: &Chosen) -> String {
+    format!(
+        "chosen: {} base, {} order (every arc edge within the bound from {} transients a table), stop rule: {}, cap {}",
+        chosen.form.name(),
+        chosen.order.name(),
+        chosen.full_count,
+        rule_name(&chosen.rule),
+        chosen.rule.cap
+    )
+}
+
+// the one chosen line of a study report; a line that does not read back exactly as chosen_line
+// writes it fails, so a stray space or digit is never taken
+pub fn read_chosen(report: &str) -> Result<Chosen> {
+    let lines: Vec<&str> = report.lines().filter(|l| l.starts_with("chosen:")).collect();
+    let line = match lines[..] {
+        [line] => line,
+        [] => bail!("the study report has no chosen line"),
+        _ => bail!("the study report has {} chosen lines", lines.len()),
+    };
+    let garbled = || anyhow!("the study report's chosen line cannot be read: {line}");
+    let rest = line.strip_prefix("chosen: ").ok_or_else(garbled)?;
+    let (form, rest) = rest.split_once(" base, ").ok_or_else(garbled)?;
+    let form = Form::ALL.into_iter().find(|f| f.name() == form).ok_or_else(garbled)?;
+    let (order, rest) = rest.split_once(" order (every arc edge within the bound from ").ok_or_else(garbled)?;
+    let order = ProbeOrder::ALL.into_iter().find(|o| o.name() == order).ok_or_else(garbled)?;
+    let (full_count, rest) = rest.split_once(" transients a table), stop rule: ").ok_or_else(garbled)?;
+    let full_count: usize = full_count.parse().map_err(|_| garbled())?;
+    let fields: Vec<&str> = rest.split(", ").collect();
+    let [test, least, round, margin, cap] = fields[..] else { return Err(garbled()) };
+    let test = Test::ALL.into_iter().find(|t| t.name() == test).ok_or_else(garbled)?;
+    let count = |field: &str, label: &str| -> Result<usize> {
+        field.strip_prefix(label).and_then(|v| v.parse().ok()).ok_or_else(garbled)
+    };
+    let margin: f64 = margin.strip_prefix("margin ").and_then(|v| v.parse().ok()).ok_or_else(garbled)?;
+    let (least, round, cap) = (count(least, "least ")?, count(round, "rounds of ")?, count(cap, "cap ")?);
+    let rule = StopRule { least, round, margin, cap, test };
+    rule.check().with_context(garbled)?;
+    let chosen = Chosen { form, order, full_count, rule };
+    if chosen_line(&chosen) != line {
+        return Err(garbled());
+    }
+    Ok(chosen)
+}
+
+// the product's base form, probe order and stop rule against the study report's choice
+pub fn check_product(report: &str, form: Form, order: ProbeOrder, rule: &StopRule) -> Result<()> {
+    let chosen = read_chosen(report)?;
+    let mut differences = Vec::new();
+    if chosen.form != form {
+        differences.push(format!("base form {} where the study chose {}", form.name(), chosen.form.name()));
+    }
+    if chosen.order != order {
+        differences.push(format!("probe order {} where the study chose {}", order.name(), chosen.order.name()));
+    }
+    if chosen.rule != *rule {
+        differences.push(format!(
+            "stop rule {}, cap {} where the study chose {}, cap {}",
+            rule_name(rule),
+            rule.cap,
+            rule_name(&chosen.rule),
+            chosen.rule.cap
+        ));
+    }
+    if !differences.is_empty() {
+        bail!("the product differs from the study report: {}", differences.join(" and "));
+    }
+    Ok(())
+}
+
 pub fn choice_text(choice: &Choice, settings: &[Setting]) -> String {
     let mut out = String::from("written by `evenswitch study`\n\n");
     out.push_str(&format!(
@@ -722,14 +801,9 @@ pub fn choice_text(choice: &Choice, settings: &[Setting]) -> String {
         settings.len(),
         STUDY_CELLS.join(", ")
     ));
-    out.push_str(&format!(
-        "chosen: {} base, {} order (every arc edge within the bound from {} transients a table), stop rule: {}, cap {}\n",
-        choice.form.name(),
-        choice.order.name(),
-        choice.full_count,
-        rule_name(&choice.rule),
-        choice.rule.cap
-    ));
+    let chosen = Chosen { form: choice.form, order: choice.order, full_count: choice.full_count, rule: choice.rule };
+    out.push_str(&chosen_line(&chosen));
+    out.push('\n');
     out.push_str(&curve_text(&choice.curve, &Form::ALL, &ProbeOrder::ALL));
 
     out.push_str(&format!(
@@ -996,6 +1070,115 @@ mod tests {
         assert_eq!(least_full_count(&unequal, Form::Alpha, order), Some((16, 0.9)));
         let unequal = vec![point(16, order, Some((0.9, 0.2))), point(16, order, Some((0.3, 0.7)))];
         assert_eq!(least_full_count(&unequal, Form::Alpha, order), Some((16, 0.9)));
+    }
+
+    fn committed_study() -> String {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("doc/study_tt.txt");
+        std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()))
+    }
+
+    #[test]
+    fn the_product_follows_the_committed_study() {
+        check_product(&committed_study(), flow::FORM, flow::ORDER, &flow::STOP_RULE).unwrap();
+    }
+
+    #[test]
+    fn a_changed_field_of_the_chosen_line_fails() {
+        let report = committed_study();
+        let check = |text: &str| check_product(text, flow::FORM, flow::ORDER, &flow::STOP_RULE);
+        // a change on the chosen line alone
+        let change = |from: &str, to: &str| -> String {
+            let line = report.lines().find(|l| l.starts_with("chosen:")).expect("a chosen line");
+            assert_eq!(line.matches(from).count(), 1, "{from}");
+            report.replacen(line, &line.replacen(from, to, 1), 1)
+        };
+        for (from, to, message) in [
+            ("alpha power base", "closed form base", "base form alpha power where the study chose closed form"),
+            ("light column order", "slowest row order", "probe order light column where the study chose slowest row"),
+            ("stop rule: predicted,", "stop rule: both,", "where the study chose both, least 22"),
+            ("least 22", "least 25", "where the study chose predicted, least 25"),
+            ("rounds of 3", "rounds of 2", "rounds of 2, margin 0.7, cap 49"),
+            ("margin 0.7", "margin 0.5", "rounds of 3, margin 0.5, cap 49"),
+            ("cap 49", "cap 48", "margin 0.7, cap 48"),
+        ] {
+            let e = check(&change(from, to)).unwrap_err().to_string();
+            assert!(e.contains(message), "{to}: {e}");
+        }
+        // the count of the curve is read but the product holds no copy of it
+        check(&change("from 25 transients", "from 36 transients")).unwrap();
+        // the product against the line, the other way round
+        let rule = StopRule { margin: 0.5, ..flow::STOP_RULE };
+        let e = check_product(&report, flow::FORM, ProbeOrder::SlowestRow, &rule).unwrap_err().to_string();
+        assert!(e.contains("probe order slowest row where the study chose light column"), "{e}");
+        let wanted = "margin 0.5, cap 49 where the study chose predicted, least 22, rounds of 3, margin 0.7,";
+        assert!(e.contains(wanted), "{e}");
+    }
+
+    #[test]
+    fn a_missing_or_garbled_chosen_line_fails() {
+        let line = "chosen: alpha power base, light column order (every arc edge within the bound from 25 transients a \
+                    table), stop rule: predicted, least 22, rounds of 3, margin 0.7, cap 49";
+        let report = |l: &str| format!("written by `evenswitch study`\n\nstudy: 13 arc states\n{l}\n\nthe curve\n");
+        read_chosen(&report(line)).unwrap();
+        assert!(read_chosen(&report("")).unwrap_err().to_string().contains("no chosen line"));
+        assert!(read_chosen("").is_err());
+        let twice = format!("{line}\n{}", report(line));
+        assert!(read_chosen(&twice).unwrap_err().to_string().contains("2 chosen lines"));
+        for (from, to) in [
+            ("alpha power base,", "alpha power base"),
+            ("alpha power", "alpha-power"),
+            ("light column", "light columns"),
+            ("chosen: ", "chosen:"),
+            ("25 transients", "twenty-five transients"),
+            ("predicted", "predict"),
+            ("least 22", "least +22"),
+            ("least 22", "least 022"),
+            ("least 22", "least"),
+            ("rounds of 3", "rounds of 0"),
+            ("margin 0.7", "margin 0.70"),
+            ("margin 0.7", "margin NaN"),
+            ("margin 0.7", "margin 1.5"),
+            ("margin 0.7, ", ""),
+            (", cap 49", ""),
+            ("cap 49", "cap 49, cap 49"),
+            ("cap 49", "cap 49 "),
+            ("cap 49", "cap 4.9e1"),
+        ] {
+            let garbled = line.replacen(from, to, 1);
+            assert_ne!(garbled, line);
+            let e = read_chosen(&report(&garbled)).unwrap_err().to_string();
+            assert!(e.contains("cannot be read"), "{garbled}: {e}");
+        }
+    }
+
+    #[test]
+    fn the_chosen_line_reads_back_as_written() {
+        for form in Form::ALL {
+            for order in ProbeOrder::ALL {
+                for test in Test::ALL {
+                    for margin in RULE_MARGIN {
+                        let rule = StopRule { least: 19, round: 4, margin, cap: 49, test };
+                        let chosen = Chosen { form, order, full_count: 36, rule };
+                        let text = format!("study: 13 arc states\n{}\n| test | least |\n", chosen_line(&chosen));
+                        assert_eq!(read_chosen(&text).unwrap(), chosen);
+                    }
+                }
+            }
+        }
+        // the whole report as the study writes it
+        let rule = StopRule { least: 16, round: 2, margin: 0.35, cap: 40, test: Test::LeaveOneOut };
+        let choice = Choice {
+            scale_check: vec![(25, 0.9, 1.1)],
+            form: Form::Closed,
+            order: ProbeOrder::ColumnFarthest,
+            full_count: 49,
+            rule,
+            traces: vec![trace()],
+            held_out: Vec::new(),
+            curve: vec![point(16, ProbeOrder::ColumnFarthest, Some((0.5, 0.4)))],
+        };
+        let chosen = read_chosen(&choice_text(&choice, &[])).unwrap();
+        assert_eq!(chosen, Chosen { form: Form::Closed, order: ProbeOrder::ColumnFarthest, full_count: 49, rule });
     }
 
     const SLEWS: [f64; 2] = [1e-11, 1e-9];
