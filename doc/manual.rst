@@ -371,7 +371,7 @@ Each arc state is fitted on the first N points of each probe order, for N of 7, 
 
 The closed form never brings every arc edge within the bound, and the alpha-power base with the light-column order does so from 25 transients, the least of any pair, so that pair is used. No arc edge of the chosen pair is above the bound at 25 transients, so the current-source form was not built. The misses at 16 transients are the fast end of the lightest loads (nor2_2 B fall_transition 6.77 at 10 ps and 13.5 fF) and inv_4's and inv_12's fall, which the first farthest-point probes remove.
 
-The stop rules are simulated on the same runs. Each arc state of the chosen pair is fitted at every count from 7 to 49, and a rule reads off where it would stop and the worst unseen error there, exactly as the product's rounds would run. Three tests were tried: the error of the round's probes predicted before their runs, the leave-one-out error over every probe measured so far (each left out in turn and the base and residual fitted again), and both. The least count was 10, 13, 16, 19, 22 or 25, the round 2, 3 or 4 probes and the margin 0.35, 0.5, 0.7 or 1.0 of the bound, 216 rules in all. A rule qualifies when every arc edge of the study is within the bound where it stops, and the qualifying rule with the least median count is taken, then the least worst count, then the least worst error.
+The stop rules are simulated on the same runs. Each arc state of the chosen pair is fitted at every count from 7 to 49, and a rule reads off where it would stop and the worst unseen error there, exactly as the product's rounds would run. Three tests were tried: the error of the round's probes predicted before their runs, the leave-one-out error over every probe measured so far (each left out in turn and the base and residual fitted again), and both. The least count was 10, 13, 16, 19, 22 or 25, the round 2, 3 or 4 probes and the margin 0.35, 0.5, 0.7 or 1.0 of the bound, 216 rules in all. A rule qualifies when every arc edge of the study is within the bound where it stops, and the qualifying rule with the least median count is taken, then the least worst count, then the least worst error. Wherever the study takes a worst, an error or a prediction that is not a number counts as infinite, and a candidate whose score is not a number fails the choice.
 
 .. list-table::
    :header-rows: 1
