@@ -134,7 +134,7 @@ The tool is run from the repository root, because templates/ and signoff/pending
    * - --build DIR
      - Output folder, relative to the repository root (build).
 
-A command line that cannot be read is an error with exit code 2, and a failure of the command itself is an error with exit code 1. The command line cannot be read when it holds an unknown option, a missing value, -j 0 or an insertion share outside (0, 1), or when the cell list holds no cell, an empty name, the prefix alone or twice, a character other than a letter, digit or underscore, or one cell twice. Every cell must be a subcircuit of the kit's hd SPICE netlist, and an unknown cell is an error with exit code 1 that names the cell before any ngspice process is started.
+A command line that cannot be read is an error with exit code 2, and a failure of the command itself is an error with exit code 1. The command line cannot be read when it holds an unknown option, a missing value, -j 0 or an insertion share outside (0, 1), or when the cell list holds no cell, an empty name, the prefix alone or twice, a character other than a letter, digit or underscore, or one cell twice. Every cell must be a subcircuit of the kit's hd SPICE netlist, and an unknown cell is an error with exit code 1 that names the cell before any ngspice process is started. characterise, run and study also read every cell's function, arcs and kit index grid before the first run, so a cell without timing (fill_1, for example) fails at once as well.
 
 The characterise and run commands print the number of simulations behind each late table and its base form. That count holds the training and probe transients of every side state the table covers, printed against 49 for each of those states, and one pin capacitance run and one DC sweep per arc and side state come on top of it.
 

@@ -175,6 +175,7 @@ pub struct Job<'a> {
 }
 
 pub fn load_cells(cfg: &Config) -> Result<Vec<(Cell, Grid)>> {
+    check_cells(cfg)?;
     let dir = cfg.build.join("cells");
     std::fs::create_dir_all(&dir)?;
     let corner = kit::load_corner(&cfg.pdk_root, &cfg.corner)?;
@@ -233,11 +234,12 @@ pub fn arc_cin(pins: &[PinCap], pin: &str) -> Result<f64> {
 }
 
 pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
+    // every cell is loaded before the first run, so a cell without arcs or kit tables fails early
+    let cells = load_cells(cfg)?;
     let ctx = open(cfg)?;
     let process = process(cfg, &ctx)?;
     let s0 = process.s0_ps * 1e-12;
     let tau = process.tau_ps * 1e-12;
-    let cells = load_cells(cfg)?;
     let fixed_cases = points::read_fixed(&cfg.project.join(points::FIXED_CASES))?;
     let mut models = Vec::new();
     for (cell, grid) in &cells {
@@ -621,6 +623,25 @@ mod tests {
             let e = format!("{:#}", stage(&cfg).unwrap_err());
             assert!(e.contains("unknown cell inv_99") && e.contains("sky130_fd_sc_hd__inv_99"), "{name}: {e}");
             assert!(!cfg.build.join("runs").exists() && !cfg.build.join("cache").exists(), "{name}");
+        }
+    }
+
+    #[test]
+    fn a_cell_without_timing_fails_before_any_run() {
+        // fill_1 and tapvpwrvgnd_1 are subcircuits of the netlist without an output or kit tables
+        type Stage = fn(&Config) -> Result<()>;
+        let stages: [(&str, Stage); 2] = [
+            ("characterise", |cfg| characterise(cfg).map(|_| ())),
+            ("study", |cfg| crate::study::measure(cfg).map(|_| ())),
+        ];
+        for cell in ["fill_1", "tapvpwrvgnd_1"] {
+            for (name, stage) in stages {
+                let cfg = config(&format!("{name}-{cell}"), &["inv_8", cell]);
+                let e = format!("{:#}", stage(&cfg).unwrap_err());
+                assert!(e.contains(cell), "{name}: {e}");
+                assert!(!cfg.build.join("runs").exists() && !cfg.build.join("cache").exists(), "{name}");
+                std::fs::remove_dir_all(&cfg.build).unwrap();
+            }
         }
     }
 

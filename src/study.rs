@@ -93,9 +93,9 @@ pub fn study_dir(cfg: &Config) -> PathBuf {
 
 // the lattice runs of the study cells; every run is cached like any other
 pub fn measure(cfg: &Config) -> Result<Vec<StudyCell>> {
+    let cells = flow::load_cells(cfg)?;
     let ctx = flow::open(cfg)?;
     let process = flow::process(cfg, &ctx)?;
-    let cells = flow::load_cells(cfg)?;
     let dir = study_dir(cfg);
     std::fs::create_dir_all(&dir)?;
     let mut out = Vec::new();
