@@ -646,6 +646,14 @@ mod tests {
     }
 
     #[test]
+    fn validation_without_model_files_fails_before_any_run() {
+        let cfg = config("validate-unmodelled", &["inv_8"]);
+        let e = format!("{:#}", crate::validate::run(&cfg).map(|_| ()).unwrap_err());
+        assert!(e.contains("inv_8.toml"), "{e}");
+        assert!(!cfg.build.join("runs").exists() && !cfg.build.join("cache").exists());
+    }
+
+    #[test]
     fn the_cells_of_a_run_are_checked() {
         check_cells(&config("known", &["inv_8", "nand3_2"])).unwrap();
         for (cells, message) in [

@@ -198,8 +198,9 @@ struct Plan {
 }
 
 pub fn run(cfg: &Config) -> Result<Report> {
-    let ctx = flow::open(cfg)?;
+    flow::check_cells(cfg)?;
     let models = flow::read_models(cfg)?;
+    let ctx = flow::open(cfg)?;
     let fixed_cases = points::read_fixed(&cfg.project.join(points::FIXED_CASES))?;
     let study_points = study::study_points(cfg)?;
     let mut edges = Vec::new();
