@@ -127,7 +127,7 @@ The tool is run from the repository root, because templates/ and signoff/pending
    * - --corner NAME
      - Corner to characterise (tt).
    * - --cells LIST
-     - Comma-separated cell names without the sky130_fd_sc_hd\_\_ prefix (inv_8,nand3_2).
+     - Comma-separated cell names, with or without the sky130_fd_sc_hd\_\_ prefix (inv_8,nand3_2). The prefix is stripped, so both forms select the same cell.
    * - --insertion SHARE
      - Share of the bound above which an interval of a written table is split, more than 0 and less than 1 (0.1).
    * - --shared-index
@@ -137,7 +137,7 @@ The tool is run from the repository root, because templates/ and signoff/pending
    * - --build DIR
      - Output folder, relative to the repository root (build).
 
-A command line that cannot be read (an unknown option, a missing value, -j 0, an insertion share outside (0, 1) or an empty cell list) is an error with exit code 2, and a failure of the command itself is an error with exit code 1.
+A command line that cannot be read is an error with exit code 2, and a failure of the command itself is an error with exit code 1. The command line cannot be read when it holds an unknown option, a missing value, -j 0 or an insertion share outside (0, 1), or when the cell list holds no cell, an empty name, the prefix alone or twice, a character other than a letter, digit or underscore, or one cell twice. Every cell must be a subcircuit of the kit's hd SPICE netlist, and an unknown cell is an error with exit code 1 that names the cell before any ngspice process is started. characterise, run and study also read every cell's function, arcs and kit index grid before the first run, so a cell without timing (fill_1, for example) fails at once as well.
 
 The characterise and run commands print the number of simulations behind each late table and its base form. That count holds the training and probe transients of every side state the table covers, printed against 49 for each of those states, and one pin capacitance run and one DC sweep per arc and side state come on top of it.
 
@@ -285,7 +285,7 @@ Probes run in rounds of three for each arc and side state, and every arc state o
 Study
 -----
 
-The base form, the probe order and the stop rule are chosen on a study set that the validation never sees. `evenswitch study` runs every arc state of inv_2, inv_4, inv_12, nand3_1, nand3_4, nor2_1 and nor2_2 at tt on the whole 13 by 13 lattice (2,229 transients, 13 arc states, 26 arc edges), and the runs are cached like any other. The validation stage refuses a point that the study holds, and it refuses a study cell outright. doc/study_tt.txt is the report that run 'evenswitch study -j 7, tt, 2026-12-20' wrote, with every table below in full.
+The base form, the probe order and the stop rule are chosen on a study set that the validation never sees. `evenswitch study` runs every arc state of inv_2, inv_4, inv_12, nand3_1, nand3_4, nor2_1 and nor2_2 at tt on the whole 13 by 13 lattice (2,229 transients, 13 arc states, 26 arc edges), and the runs are cached like any other. The validation stage refuses a point that the study holds, and it refuses a study cell outright. doc/study_tt.txt is the report that run 'evenswitch study -j 7, tt, 2026-12-20' wrote, with every table below in full. The product's base form, probe order and stop rule are constants in src/flow.rs, and a unit test holds them to the chosen line of doc/study_tt.txt. The test fails when one of them differs from that line, or when the line is missing or does not read back exactly as `evenswitch study` writes it.
 
 Each arc state is fitted on the first N points of each probe order, for N of 7, 10, 13, 16, 20, 25, 36 and 49, and judged at every lattice point that the fit did not take. The table gives the worst error over the 26 arc edges, delay and transition together, as a multiple of the bound, and in brackets the number of arc edges within the bound. The slowest-row order is the first build's, and the light-column order takes the lightest column's midpoints in the slow half of the grid first, then the slowest row.
 
@@ -376,7 +376,7 @@ Each arc state is fitted on the first N points of each probe order, for N of 7, 
 
 The closed form never brings every arc edge within the bound, and the alpha-power base with the light-column order does so from 25 transients, the least of any pair, so that pair is used. No arc edge of the chosen pair is above the bound at 25 transients, so the current-source form was not built. The misses at 16 transients are the fast end of the lightest loads (nor2_2 B fall_transition 6.77 at 10 ps and 13.5 fF) and inv_4's and inv_12's fall, which the first farthest-point probes remove.
 
-The stop rules are simulated on the same runs. Each arc state of the chosen pair is fitted at every count from 7 to 49, and a rule reads off where it would stop and the worst unseen error there, exactly as the product's rounds would run. Three tests were tried: the error of the round's probes predicted before their runs, the leave-one-out error over every probe measured so far (each left out in turn and the base and residual fitted again), and both. The least count was 10, 13, 16, 19, 22 or 25, the round 2, 3 or 4 probes and the margin 0.35, 0.5, 0.7 or 1.0 of the bound, 216 rules in all. A rule qualifies when every arc edge of the study is within the bound where it stops, and the qualifying rule with the least median count is taken, then the least worst count, then the least worst error.
+The stop rules are simulated on the same runs. Each arc state of the chosen pair is fitted at every count from 7 to 49, and a rule reads off where it would stop and the worst unseen error there, exactly as the product's rounds would run. Three tests were tried: the error of the round's probes predicted before their runs, the leave-one-out error over every probe measured so far (each left out in turn and the base and residual fitted again), and both. The least count was 10, 13, 16, 19, 22 or 25, the round 2, 3 or 4 probes and the margin 0.35, 0.5, 0.7 or 1.0 of the bound, 216 rules in all. A rule qualifies when every arc edge of the study is within the bound where it stops, and the qualifying rule with the least median count is taken, then the least worst count, then the least worst error. Wherever the study takes a worst, an error or a prediction that is not a number counts as infinite, and a candidate whose score is not a number fails the choice.
 
 .. list-table::
    :header-rows: 1
