@@ -148,7 +148,11 @@ pub fn leave_one_out(
         let (slew, load, residual, form) = points[i];
         let predicted = form + surface.value(slew, load) * 1e-12;
         let measured = form + residual * 1e-12;
-        worst = worst.max(crate::fit::error_ratio(predicted, measured));
+        let error = crate::fit::error_ratio(predicted, measured);
+        if !error.is_finite() {
+            bail!("leave-one-out error at {:.2} ps, {:.3} fF is not a number", slew * 1e12, load * 1e15);
+        }
+        worst = worst.max(error);
     }
     Ok(worst)
 }
@@ -158,8 +162,8 @@ pub fn lesser(candidates: &[(Scale, f64)]) -> Result<Scale> {
     let mut best = *candidates
         .first()
         .ok_or_else(|| anyhow::anyhow!("no scale to choose from"))?;
-    for &(scale, error) in &candidates[1..] {
-        if !error.is_finite() || !best.1.is_finite() {
+    for &(scale, error) in candidates {
+        if !error.is_finite() {
             bail!("a leave-one-out error is not finite");
         }
         if error < best.1 {
@@ -215,6 +219,9 @@ mod tests {
         assert_eq!(lesser(&[(Scale::Root, 0.4), (Scale::Log, 0.9)]).unwrap(), Scale::Root);
         assert!(lesser(&[]).is_err());
         assert!(lesser(&[(Scale::Log, f64::NAN), (Scale::Root, 0.4)]).is_err());
+        assert!(lesser(&[(Scale::Root, 0.4), (Scale::Log, f64::NAN)]).is_err());
+        assert!(lesser(&[(Scale::Log, f64::NAN)]).is_err());
+        assert_eq!(lesser(&[(Scale::Log, 0.4)]).unwrap(), Scale::Log);
     }
 
     #[test]
@@ -246,6 +253,13 @@ mod tests {
         let pts: Vec<(f64, f64, f64, f64)> = nodes.iter().map(|&(s, c)| (s, c, plane(s, c), 100e-12)).collect();
         assert!(leave_one_out(&pts, SLEWS, LOADS, Scale::Log).unwrap() < 1e-6);
         assert!(leave_one_out(&pts, SLEWS, LOADS, Scale::Root).unwrap() > 1e-3);
+
+        // a point whose base value is not a number fails, first or last
+        for k in [0, pts.len() - 1] {
+            let mut garbled = pts.clone();
+            garbled[k].3 = f64::NAN;
+            assert!(leave_one_out(&garbled, SLEWS, LOADS, Scale::Log).is_err(), "{k}");
+        }
     }
 
     #[test]
