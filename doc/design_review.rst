@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan, and their findings are DR-1 to DR-9 with figures from their own ngspice runs (Design review of the architecture). A second review of the plan later raised six cases, and every one held (DR-10 to DR-15), with figures from the decks in tests/cases/review run at tt, 25 °C and 1.8 V, where s0 is the 53.1 ps grid slew.
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan, and their findings are DR-1 to DR-9 with figures from their own ngspice runs (Design review of the architecture). A second review of the plan later raised six cases, and every one held (DR-10 to DR-15), with figures from the decks in tests/cases/review run at tt, 25 °C and 1.8 V, where s0 is the 53.1 ps grid slew. A third review of the changed plan raised DR-38 to DR-41 (Design review of the architecture, Third round), and DR-42 to DR-45 were found while their fixes were built.
 
 .. list-table::
    :header-rows: 1
@@ -306,3 +306,43 @@ A fresh reviewer was given the specification, the plan and the changed code (the
      - low
      - The manual's Study section and doc/study_tt.txt come from run 'evenswitch study -j 7, tt, 2026-12-20' of the code that is committed.
      - reference manual, Study
+   * - DR-38
+     - The time points of a transient are about the window over the largest step, so a step cap of 1/2000 of a shorter window still gave 4,000 to 8,900 points, and nand3_2 A at 53 ps and 0.5 fF took 8,376 points and 1.21 core-s against 5,472 and 0.73 in the weak-drive window. The budget's 0.15 core-s a transient could not be met.
+     - high
+     - The window is fitted to the edge (DR-39) and the cap is (ramp + window)/600, the fewest steps at which `evenswitch steps` kept every delay and transition of 69 points (every kit slew at the lightest and heaviest load of every arc state of inv_8 and nand3_2, the fixed cases and the s0 loads in the weak-drive window) within 0.2% of a deck at a 0.2 ps step, or 0.08 ps below 40 ps. At 1/400 nand3_2 C cell_fall at 1.5 ns and 0.5 fF moved by 1.24 times that. A validation transient now costs about 1,280 time points and 0.13 core-s with its share of a start, against 5,150 points and 0.36 core-s.
+     - sim test step_comparison_at_a_fixed_case; report of `evenswitch steps`; CI's ngspice core time
+   * - DR-39
+     - A window from the load slope alone misses edges with a large intercept: mux2i_1 S at 10 ps and 0.5 fF settles 188 ps after its ramp against 7.6 ps of slope times load, and its rising and falling outputs differ threefold in slope.
+     - high
+     - Each edge gets the time its own s0 delay and transition lines (intercept included) give for a one-pole edge to come within 1% of its rail, and the window is twice that of the slower edge of the deck. The s0 loads of the initial set run first in a weak-drive window of ramp + 200 ps + 55 ps/fF at a step of window/2000. Every arc run measures its output at the end of both windows and fails by name when it is more than 1% of the supply off its rail, and no longer window is tried.
+     - unit tests decks::tests::window_follows_the_slower_edge_in_both_orders, weak_drive_window_before_any_line and runs::tests::an_output_off_its_rail_fails_just_past_the_tolerance; sim tests a_window_too_short_for_its_edge_fails_by_name and the_initial_s0_runs_use_the_weak_drive_window. mux2i_1 is not built yet.
+   * - DR-40
+     - Under the landed rule's least count of 22 a later side state that starts from the first state's base still costs 22 transients, so o22ai_2 A1 needs at least 66 for its three states.
+     - medium
+     - Not built yet. A shared-start state gets its own smaller training set, least count and stop rule, chosen on the study's AOI, OAI and mux cells.
+     - row review:dr-40 in signoff/pending
+   * - DR-41
+     - A fixed 1 ps largest step on the MIS sweeps costs 0.07 to 3.9 core-s a run, about 62 core minutes for the sweeps and replay.
+     - medium
+     - Not built yet. The MIS step will follow the run's own edge by one rule, small enough that halving it moves k by less than 0.01 at the replay points.
+     - row review:dr-41 in signoff/pending
+   * - DR-42
+     - The validation lattice was the kit grid and its log midpoints, and insertion splits intervals at their log midpoint, so 120 to 134 of the 145 to 150 judged points of each arc edge were nodes of the written tables, where a table equals its model. A narrow error between two nodes could pass.
+     - medium
+     - The judged points are the log third points of every kit interval on both axes and along the grid's four outer lines, 192 on a 7 by 7 grid, with the three seeded draws and the fixed cases. Bisection never puts a node there. The report counts the judged points that are nodes and those on one index line. The third points alone would have left the outer lines unjudged, where nand3_2 C rise had its worst point.
+     - unit tests validate::tests::a_narrow_bump_between_nodes_fails_the_gate, judged_points_at_written_nodes_by_hand, points::tests::outer_thirds_lie_on_the_four_outer_lines
+   * - DR-43
+     - With ngspice's default charge tolerance inv_8 cell_fall at 53 ps and 1035 fF came out 0.71% short of a 0.2 ps deck at (ramp + window)/400 and 0.61% short in the weak-drive window at window/2000, which the earlier comparison against a 2 ps step did not show. A 5 ps step brought it within 0.04%.
+     - medium
+     - Every arc transient sets chgtol = 1e-16, which brought both decks within 0.04% at about 5% more time points.
+     - report of `evenswitch steps`
+   * - DR-44
+     - The study's picks could take a value that is not a number: study::lesser let a NaN-scored first candidate win, f64::max in the worst-error folds dropped a NaN, and the residual's leave-one-out dropped one when it chose the scale.
+     - medium
+     - A NaN score fails the choice in either order, a NaN error counts as infinite in the study's worst figures, and a NaN leave-one-out error fails the fit.
+     - unit tests study::tests::lesser_in_both_orders and the NaN cases beside it, residual::tests::lesser_both_orders and leave_one_out_of_a_plane_is_exact
+   * - DR-45
+     - `--cells sky130_fd_sc_hd__nand3_2` became sky130_fd_sc_hd__sky130_fd_sc_hd__nand3_2, and an unknown cell was reported only after the inv_1 runs.
+     - low
+     - A name is taken with or without the kit prefix, and a cell that the kit's netlist lacks is refused before any ngspice run.
+     - unit tests kit::tests::a_cell_name_with_or_without_the_prefix, cells::tests::unknown_cells_of_a_netlist and an_unknown_kit_cell_is_named, flow::tests::an_unknown_cell_fails_before_any_run

@@ -53,34 +53,44 @@ The kit stage reads the header of the corner's shipped Liberty file (sky130_fd_s
 
 The cells stage takes the cell's subcircuit from the kit netlist. It classifies the ports, builds the truth table by switch-level evaluation of the transistors, and writes the function as a sum of prime implicants. An arc is a related pin with one timing sense, and it holds every side state that sensitises it, that is every assignment of the other inputs under which the related pin switches the output with that sense. Input pairs are classified as series or parallel from the truth table, for each side state and output edge. The area is read from the SIZE of the cell's LEF macro.
 
-Decks are rendered from the templates with minijinja, and an undefined template variable is an error. The input is a linear ramp whose full swing lasts slew / (upper − lower slew threshold fraction) × slew_derate_from_library, so its time between the slew thresholds equals the table slew. Each output edge gets a window of the ramp time plus 200 ps plus 50 ps per fF of load, which covers the weakest hd drive. The largest time step is 1/2000 of the window. ngspice holds its step at this cap through the output edge, so the cap sets the error of the slow edges at heavy loads. One-point decks of arc.sp at the five fixed cases and at inv_8 650.7 ps and 1035 fF were run with the largest step varied (run 'deck step comparison at the fixed cases, 2026-12-20'):
+Decks are rendered from the templates with minijinja, and an undefined template variable is an error. The input is a linear ramp whose full swing lasts slew / (upper − lower slew threshold fraction) × slew_derate_from_library, so its time between the slew thresholds equals the table slew. Each output edge is given a window after its input ramp, and the input's other edge starts when that window ends.
+
+The window follows the arc state's own drive. Its three s0 runs of the initial set come first, in a weak-drive window of the ramp time plus 200 ps plus 55 ps per fF of load, which settles mux2i_1 S (188 ps past a 10 ps ramp at 0.5 fF and 54 ps per fF at 68.7 fF), and at a largest step of 1/2000 of that window. Those runs give the s0 lines, the least-squares lines of delay and transition against load for each output edge, and every later run of the arc state is windowed by them. A one-pole edge comes within 1% of its rail ln(0.5/0.01)/ln(0.8/0.2) = 2.82 transitions after its 50% point with the kit's thresholds, so each edge needs its delay plus 2.82 transitions at the point's load, and the window is twice the greater need of the two edges, rounded up to a whole picosecond. The largest step is (ramp + window)/600, because a cap tied to the window alone stays coarse against a slow input's ramp. The s0 lines are kept in the model file, so validation runs use the windows of the characterisation.
+
+Every arc deck measures its output at the end of both windows. A run whose output is then more than 1% of the supply off its rail has not finished its edge inside the window, and it fails with its deck and point named. No longer window is tried in its place.
+
+The step counts were set with `evenswitch steps`, which runs each point's deck beside the same deck at a 0.2 ps largest step and allows a delay or transition to move by 0.2% of its value, or by 0.08 ps below 40 ps (1/25 of the bound at any value). Its points are every kit slew at the lightest and heaviest load of every arc state of inv_8 and nand3_2 and the fixed cases, in their windows from lines, and the s0 loads at the lightest and heaviest load in the weak-drive window, 69 points in all. The table gives the worst share of the allowed change over those points (run 'evenswitch steps -j 4, tt, 2026-12-20', after 'evenswitch run -j 4'; the rows at 400 and 800 were run with LINE_STEPS set to those counts in src/decks.rs).
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 26 16 36 22
 
    * - largest step
-     - worst measure against a 2 ps step
+     - worst share of the allowed change
      - at
-     - core-s, one-point deck
-   * - window/400
-     - +2.32%
-     - inv_8 fall_transition, 650.7 ps, 1035 fF
-     - about 0.63
-   * - window/1000
-     - +0.51%
-     - inv_8 fall_transition, 432.5 ps, 462.5 fF
-     - about 0.85
-   * - window/2000
-     - +0.16%
-     - inv_8 fall_transition, 650.7 ps, 1035 fF
-     - about 1.1
-   * - 2 ps
+     - time points a transient, these points
+   * - (ramp + window)/400
+     - 1.24 (+0.68%)
+     - nand3_2 C cell_fall, 1.5 ns, 0.5 fF
+     - 1,325
+   * - (ramp + window)/600
+     - 0.56 (−0.11%)
+     - inv_8 cell_fall, 122.5 ps, 1035 fF
+     - 1,686
+   * - (ramp + window)/800
+     - 0.50 (+0.27%)
+     - nand3_2 C cell_fall, 1.5 ns, 0.5 fF
+     - 2,049
+   * - weak-drive window/2000
+     - 0.67 (+0.13%)
+     - inv_8 fall_transition, 53.1 ps, 1035 fF
+     - (included above)
+   * - 0.2 ps
      - reference
      -
-     - 0.95 to 7.2
+     - 63,363
 
-The 2 ps and 0.5 ps steps agreed to 0.03%. At nand3_2 32 fF and inv_8 0.5 fF every step agreed to 0.15%, and tighter reltol (1e-5 or 1e-6) at window/400 still left up to +1.1%. An earlier cap set by the ramp, 0.5 ps at the fastest slew, made one inv_8 deck at 1035 fF take 25.7 s. Every transient uses method=gear with reltol=1e-4 and itl4=200.
+Every transient uses method=gear with reltol=1e-4, chgtol=1e-16 and itl4=200. With ngspice's default chgtol of 1e-14, inv_8 cell_fall at 53.1 ps and 1035 fF came out 0.71% short of the 0.2 ps deck at (ramp + window)/400 and 0.61% short in the weak-drive window at window/2000, and a 5 ps step brought it within 0.04%. chgtol = 1e-16 brings both decks within 0.04% at about 5% more time points. An earlier comparison of this project against a 2 ps step did not show that error. Each arc transient also prints its number of time points, and the characterise, validate and steps commands print the mean a transient.
 
 The runs stage hands decks to a pool of -j workers. Each worker runs one ngspice process at a time with one thread (OMP_NUM_THREADS=1 and set num_threads=1) in a run folder of its own. Starting ngspice and reading the sky130 model files costs about 0.5 core-s, while one transient of nand3_2 costs about 0.13 (Core time), so the points of one arc and side state are carried by batches. A batch is one arc.sp deck whose .control block steps through its points in order. Every point sets all of its own stimulus, the related pin's pwl through alter @vin[pwl] and the load through alter, before its transient, because the input's return edge and the window follow the point's load and slew. Its measures are printed after the line evenswitch point K with the point's index K as a suffix of each name, and the block ends with quit.
 
@@ -157,7 +167,7 @@ Files written
    * - model/CORNER/process.toml
      - tau_ps, p_inv, s0_ps, inv_cin_ff and fo4_transition_ps from inv_1.
    * - model/CORNER/CELL.toml
-     - Arc model of every arc and side state, with the grid, pin capacitances, V_M, run count, g, p, g_s0, p_s0, the transition line, the base (its form and the parameters of its delay and transition) and the residual nodes.
+     - Arc model of every arc and side state, with the grid, pin capacitances, V_M, the s0 lines that size its windows (drive), run count, g, p, g_s0, p_s0, the transition line, the base (its form and the parameters of its delay and transition) and the residual nodes.
    * - lib/late/CORNER/sky130_fd_sc_hd\_\_CELL.lib
      - Late Liberty of one cell. It is absent when every arc edge of the cell is listed in signoff/pending.
    * - report/CORNER/validation.txt
@@ -171,9 +181,11 @@ Files written
    * - report/CORNER/logical_effort.txt
      - τ, p_inv, and g, p, g_s0 and p_s0 per arc and edge beside the Logical Effort Module's values.
    * - study/CORNER/CELL.toml
-     - The study's lattice runs of one cell: process constants, grid, pin capacitances, and the four measures at every lattice point of every arc state.
+     - The study's lattice runs of one cell: process constants, grid, pin capacitances, and the s0 lines and the four measures at every lattice point of every arc state.
    * - report/CORNER/study.txt
      - The study report: the curve for each base form and order, every stop rule's median and worst count and worst error, the chosen rule per arc state, the held-out cells and the residual scale check.
+   * - report/CORNER/steps.txt
+     - The step comparison: for each window kind and measure, the point whose product deck moved most against the same deck at a 0.2 ps step, as a share of what is allowed, and the time points a transient of both.
    * - report/CORNER/insertion.txt
      - The share table of index insertion on the study cells: points an axis, Liberty size, table-model figure, the worst written and model errors at the unseen lattice points and the error added by tabulation, for each share.
    * - cache/
@@ -194,7 +206,7 @@ Deck templates
      - measures
      - run for
    * - arc.sp
-     - cell_rise, cell_fall, rise_transition and fall_transition of each point of a batch. The related pin rises and then falls in one transient, so both output edges come from one run. Delay is taken from the input threshold to the output threshold and transition between the slew thresholds.
+     - cell_rise, cell_fall, rise_transition and fall_transition of each point of a batch. The related pin rises and then falls in one transient, so both output edges come from one run. Delay is taken from the input threshold to the output threshold and transition between the slew thresholds. settled_rise and settled_fall are the output voltage at the end of each window, and time_points the length of the transient.
      - every training, probe and validation point of an arc and side state, and the inv_1 runs
    * - pincap.sp
      - charge_rise and charge_fall, the integral of the related pin's source current over each edge. Each charge divided by V_DD gives the rise or fall capacitance of the pin.
@@ -515,6 +527,8 @@ Validation judges what is written. Every arc of every characterised cell is run 
      - points of each arc
    * - third points
      - the two log third points of every interval of the kit grid on both axes, a·(b/a)^(1/3) and a·(b/a)^(2/3) for adjacent index values a < b, which gives 12 by 12 = 144 points on a 7 by 7 grid
+   * - outer lines
+     - the same third points along the grid's four outer lines (the fastest and slowest slews and the lightest and heaviest loads), 4 by 12 = 48 points, where a slow input into a light load sits
    * - off-grid
      - three points drawn log-uniformly inside the grid with a fixed seed for each arc, each more than 5% in log from every index line
    * - fixed cases
@@ -524,7 +538,7 @@ The stage reads the fit's points back from the residual nodes of the model file 
 
 The gate reads every written table back from the library with liberty-db and fails when it differs from the judged table by more than 1e-6 relative.
 
-The written table equals its model at its own index points, so a point judged there tests the model and not the interpolation. Index insertion splits intervals at their log midpoints, and the training points and probes lie on the kit grid and its log midpoints, so neither ever lands on a third point. Every third point therefore lies between the index points of the written tables, where the written error holds the interpolation error as well as the model's. The report gives, for each arc edge, the number of unseen points that are nodes of the written delay or transition table (slew and load both index values, within 1e-6 in log) and the number that lie on an index line of one axis only. A count above zero fails nothing, because the model is judged at those points all the same, and it normally comes from the fixed cases. Note that the outer lines of the grid (the fastest and slowest slews, the lightest and heaviest loads) hold no third point, so they are judged only where a fixed case lies on them.
+The written table equals its model at its own index points, so a point judged there tests the model and not the interpolation. Index insertion splits intervals at their log midpoints, and the training points and probes lie on the kit grid and its log midpoints, so neither ever lands on a third point. Every third point therefore lies between the index points of the written tables, where the written error holds the interpolation error as well as the model's. The report gives, for each arc edge, the number of unseen points that are nodes of the written delay or transition table (slew and load both index values, within 1e-6 in log) and the number that lie on an index line of one axis only. A count above zero fails nothing, because the model is judged at those points all the same, and it normally comes from the fixed cases. The 48 points of the outer lines lie on an index line of one axis by construction and between nodes along it.
 
 The report also gives each arc edge's table-model figure, the greatest distance of its written tables from the late model at four log steps of every interval on both axes, cell interiors included, as a multiple of the bound. It needs no ngspice run, and an error of the written table anywhere is at most the model's error there plus this figure.
 
@@ -549,38 +563,38 @@ tests/cases/validation/fixed.toml keeps points at which a review found the writt
      - 650.7
      - 548.0
      - 357.1
-     - 357.61
-     - 380.27
+     - 357.35
+     - 348.86
    * - inv_8 A
      - fall_transition
      - 432.5
      - 462.5
      - 277.1
-     - 277.47
-     - 290.08
+     - 277.27
+     - 270.71
    * - inv_8 A
      - rise_transition
      - 528.1
      - 153.5
      - 253.2
-     - 253.20
-     - 257.64
+     - 253.19
+     - 252.64
    * - nand3_2 A
      - rise_transition
      - 528.1
      - 32.33
      - 233.9
-     - 233.95
-     - 246.07
+     - 233.99
+     - 234.70
    * - inv_8 A
      - cell_fall
      - 988.0
      - 0.5
      - −44.6
      - −44.65
-     - −44.10
+     - −42.94
 
-Written values are from run 'evenswitch run -j 6, tt, 2026-12-20'. With the earlier step cap of window/400 the first two points measured 363.01 and 282.07 ps.
+Measured and written values are from run 'evenswitch run -j 4, tt, 2026-12-20' with the decks of this release. The decks of the previous release (the weak-drive window at a step of window/2000 and ngspice's default chgtol) measured 357.61, 277.47, 253.20, 233.95 and −44.65 ps at these points, and with a step cap of window/400 before that the first two measured 363.01 and 282.07 ps.
 
 Leave-out rule
 ~~~~~~~~~~~~~~
@@ -626,81 +640,90 @@ Inside the program every time is in seconds, every capacitance in farads and eve
 Results
 -------
 
-The figures below are from run 'evenswitch run -j 6, tt, 2026-12-20, chosen rule' on the built-in default, with `signoff run signoff/late.toml` and `evenswitch report` after it. build/report/tt/validation.txt holds the same table after each run. These figures were judged on the earlier validation set, every point of the 13 by 13 lattice that the fit did not take, and have not been run again on the third points. The last column is the first rule of the Study section (least 16, rounds of 2, margin 0.5), judged once before the study set grew.
+The figures below are from run 'evenswitch run -j 4, tt, 2026-12-20' on the built-in default, with `signoff run signoff/late.toml` and `evenswitch report` after it. build/report/tt/validation.txt holds the same table after each run. The unseen points are the third points, the outer lines, the three draws and the fixed cases of the arc, and the nodes column counts those that are index points of the written tables (the fixed cases). The last column is the first rule of the Study section (least 16, rounds of 2, margin 0.5), judged once before the study set grew, with the decks and validation points of the previous release.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 12 12 14 14 14 12
+   :widths: 20 11 11 9 13 13 12 11
 
    * - arc and output edge
      - transients
      - unseen points
+     - nodes
      - written table, times the bound
      - model, times the bound
      - table-model, times the bound
      - first rule, transients and written
    * - inv_8 A rise
      - 25
-     - 149
-     - 0.73
-     - 0.73
+     - 199
+     - 3
+     - 0.64
+     - 0.66
      - 0.17
      - 25, 0.73
    * - inv_8 A fall
      - 25
-     - 149
-     - 0.88
-     - 0.88
+     - 199
+     - 3
+     - 0.81
+     - 0.90
      - 0.14
      - 25, 0.88
    * - nand3_2 A rise
      - 28
-     - 145
-     - 0.59
-     - 0.59
+     - 196
+     - 1
+     - 0.45
+     - 0.51
      - 0.18
      - 17, 0.71
    * - nand3_2 A fall
      - 28
-     - 145
-     - 0.75
-     - 0.75
+     - 196
+     - 1
+     - 0.64
+     - 0.68
      - 0.17
      - 17, 0.71
    * - nand3_2 B rise
      - 25
-     - 147
-     - 0.54
-     - 0.54
+     - 195
+     - 0
+     - 0.45
+     - 0.51
      - 0.18
      - 17, 0.58
    * - nand3_2 B fall
      - 25
-     - 147
-     - 0.71
-     - 0.71
+     - 195
+     - 0
+     - 0.68
+     - 0.72
      - 0.16
      - 17, 0.87
    * - nand3_2 C rise
      - 22
-     - 150
+     - 195
+     - 0
      - 0.48
      - 0.48
      - 0.19
      - 17, 0.47
    * - nand3_2 C fall
      - 22
-     - 150
-     - 0.53
-     - 0.53
+     - 195
+     - 0
+     - 0.47
+     - 0.45
      - 0.15
      - 17, 0.93
 
-Every arc edge is within the bound and written, and signoff/pending holds no arc row. The tables take a median of 25 transients (least 22, worst 28) against 49 for a full 7 by 7 table, where the first build needed 49. The expected median of 20 was not reached with a rule that keeps every study arc edge within the bound, and the first rule reached 17 on these two cells but missed on three of the seven study cells. The five fixed cases are within 0.06 to 0.76 of the bound (inv_8 A cell_fall at 988 ps and 0.5 fF, −42.94 ps written against −44.65 ps).
+Every arc edge is within the bound and written, and signoff/pending holds no arc row. The tables take a median of 25 transients (least 22, worst 28) against 49 for a full 7 by 7 table, where the first build needed 49. The expected median of 20 was not reached with a rule that keeps every study arc edge within the bound, and the first rule reached 17 on these two cells but missed on three of the seven study cells. The five fixed cases are within 0.04 to 0.76 of the bound (inv_8 A cell_fall at 988 ps and 0.5 fF, −42.94 ps written against −44.65 ps). The previous release, judged on every point of the 13 by 13 lattice that the fit did not take, of which 120 to 134 an arc edge were nodes of the written tables, found the same counts and a worst of 0.88 of the bound (inv_8 A fall).
 
-build/report/tt holds the error histograms. Against ngspice at the 2,364 unseen points of the validation the signed error of the written tables has a median of −0.001 of the bound, a median size of 0.062 and a greatest size of 0.88. Against the kit's shipped tables, as signoff's reference check lists them at 6,139 index points, the median signed error is −8.06% and the median size 8.48%, so this project's ngspice runs are faster than the kit's tables at most points. The largest sizes are at near-zero kit values of falling delays at slow slews.
+build/report/tt holds the error histograms. Against ngspice at the 785 unseen points of the validation, which hold 3,140 table values (a delay and a transition for each output edge), the signed error of the written tables has a median of −0.013 of the bound, a median size of 0.054 and a greatest size of 0.81. Against the kit's shipped tables, as signoff's reference check lists them at 6,139 index points, the median signed error is −8.04% and the median size 8.46%, so this project's ngspice runs are faster than the kit's tables at most points. The largest sizes are at near-zero kit values of falling delays at slow slews.
 
-The process constants from inv_1 were τ = 10.92 ps and p_inv = 2.47, with s0 = 53.13 ps (inv_1's fan-out-of-four transition was 65.6 ps). signoff's kit median error over the written tables was 8.48% and its last line was SIGNOFF PASS.
+The process constants from inv_1 were τ = 10.92 ps and p_inv = 2.47, with s0 = 53.13 ps (inv_1's fan-out-of-four transition was 65.6 ps). signoff's kit median error over the written tables was 8.46% and its last line was SIGNOFF PASS.
 
 The logical-effort report (build/report/tt/logical_effort.txt) prints g and p per arc and edge beside the Logical Effort Module's values ("Logical Effort of Common Logic Gates", "Parasitic Delay of Common Logic Gates"). g_s0 and p_s0 are from the three loads at s0, on the same basis as τ and p_inv, and are the ones compared. The figures are not pass marks.
 
@@ -716,27 +739,27 @@ The logical-effort report (build/report/tt/logical_effort.txt) prints g and p pe
      - notes' p
    * - inv_8 A
      - rise, fall
-     - 1.394, 0.612
+     - 1.394, 0.616
      - 1
-     - 1.156, 0.680
+     - 1.156, 0.679
      - 1
    * - nand3_2 A
      - rise, fall
-     - 1.392, 1.432
+     - 1.392, 1.433
      - 5/3
      - 1.397, 1.143
      - 3
    * - nand3_2 B
      - rise, fall
-     - 1.358, 1.399
+     - 1.359, 1.400
      - 5/3
      - 1.732, 1.382
      - 3
    * - nand3_2 C
      - rise, fall
-     - 1.356, 1.395
+     - 1.357, 1.395
      - 5/3
-     - 1.960, 1.460
+     - 1.959, 1.460
      - 3
 
 τ is fitted to inv_1's mean of rise and fall, so inv_8's rise and fall lie on either side of the notes' 1. nand3_2's g is 0.81 to 0.86 of the notes' 5/3 and its p_s0/p_inv 0.38 to 0.65 of their 3, growing from pin A to pin C. The causes of these differences were not studied.

@@ -328,8 +328,9 @@ fn an_edited_subcircuit_never_shares_a_batch() {
     assert!(runs[1]["cell_fall"] > 1.1 * runs[0]["cell_fall"], "{} against {}", runs[1]["cell_fall"], runs[0]["cell_fall"]);
 }
 
-// the s0 lines scaled down give a window far too short for a heavy load: the run fails and names
-// its point, and nothing is measured in a longer window instead
+// the s0 lines scaled down give windows too short for a heavy load: one ends after the output
+// crossed its thresholds but short of its rail, one before its delay threshold; each run fails
+// and names its point, and nothing is measured in a longer window instead
 #[test]
 fn a_window_too_short_for_its_edge_fails_by_name() {
     let (m, _) = nand3_2();
@@ -337,21 +338,30 @@ fn a_window_too_short_for_its_edge_fails_by_name() {
     let session = flow::open(&cfg).unwrap();
     let cell = flow::read_cell(&config(), "nand3_2").unwrap();
     let a = arc(m, "A");
-    let shrink = |l: decks::EdgeLine| decks::EdgeLine {
-        delay_intercept_ps: 0.1 * l.delay_intercept_ps,
-        delay_slope_ps_per_ff: 0.02 * l.delay_slope_ps_per_ff,
-        transition_intercept_ps: 0.1 * l.transition_intercept_ps,
-        transition_slope_ps_per_ff: 0.02 * l.transition_slope_ps_per_ff,
+    let shrink = |delay: f64, transition: f64| {
+        let line = |l: decks::EdgeLine| decks::EdgeLine {
+            delay_intercept_ps: delay * l.delay_intercept_ps,
+            delay_slope_ps_per_ff: delay * l.delay_slope_ps_per_ff,
+            transition_intercept_ps: transition * l.transition_intercept_ps,
+            transition_slope_ps_per_ff: transition * l.transition_slope_ps_per_ff,
+        };
+        decks::Window::Lines(decks::DriveLines { rise: line(a.drive.rise), fall: line(a.drive.fall) })
     };
-    let short = decks::Window::Lines(decks::DriveLines { rise: shrink(a.drive.rise), fall: shrink(a.drive.fall) });
-    let deck = decks::arc_deck(&session.templates, &cell, &session.corner, "A", a.sense, &a.side_state, 53.1329e-12, 260.02e-15, &short).unwrap();
-    let e = format!("{:#}", session.run(&[deck.clone()], "short window").unwrap_err());
-    assert!(e.contains(&deck.title) && e.contains("at the end of its window"), "{e}");
+    let deck = |window: &decks::Window| {
+        decks::arc_deck(&session.templates, &cell, &session.corner, "A", a.sense, &a.side_state, 53.1329e-12, 260.02e-15, window).unwrap()
+    };
+    // about 1.4 transitions past the delay: the output is near 7% of the supply, short of its rail
+    let near = deck(&shrink(0.5, 0.25));
+    let e = format!("{:#}", session.run(&[near.clone()], "short window").unwrap_err());
+    assert!(e.contains(&near.title) && e.contains("at the end of its window"), "{e}");
+    // a tenth of the delay: the delay threshold is never crossed inside the window
+    let far = deck(&shrink(0.1, 0.02));
+    let e = format!("{:#}", session.run(&[far.clone()], "shorter window").unwrap_err());
+    assert!(e.contains(&far.title) && e.contains("failed"), "{e}");
     assert_eq!(*session.runner.simulated.lock().unwrap(), 0);
 
     // the fitted lines settle the same point
-    let fitted = decks::arc_deck(&session.templates, &cell, &session.corner, "A", a.sense, &a.side_state, 53.1329e-12, 260.02e-15, &decks::Window::Lines(a.drive)).unwrap();
-    assert!(session.run(&[fitted], "fitted window").is_ok());
+    assert!(session.run(&[deck(&decks::Window::Lines(a.drive))], "fitted window").is_ok());
 }
 
 // the s0 loads of the initial set ran under the weak-drive window before any line was known:
