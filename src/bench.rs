@@ -59,6 +59,8 @@ pub fn run(pdk_root: &Path, project: &Path, build: &Path, jobs: usize) -> Result
         bail!("one process a point simulated {} points but batches {}", single.points, batch.points);
     }
 
+    let (start, transient) = start_and_transient(&single, &batch)?;
+    println!("core-s a process start {start:.3}, a transient {transient:.3}");
     let agreement = compare_caches(&single_cfg.build.join("cache"), &batch_cfg.build.join("cache"))?;
     println!(
         "core time ratio {:.2}, measures of {} points equal to {:.1e} relative at worst",
@@ -90,6 +92,23 @@ fn empty(dir: &Path) -> Result<()> {
         Err(e) if e.kind() != std::io::ErrorKind::NotFound => Err(e).with_context(|| format!("removing {}", dir.display())),
         _ => Ok(()),
     }
+}
+
+// both halves ran the same points, one in as many processes as points, so the difference of
+// their core times is the difference of their process counts times a start
+pub fn start_and_transient(single: &Half, batch: &Half) -> Result<(f64, f64)> {
+    if single.points != batch.points || single.points == 0 {
+        bail!("the halves ran {} and {} points", single.points, batch.points);
+    }
+    if single.processes <= batch.processes {
+        bail!("one process a point started {} processes where batches started {}", single.processes, batch.processes);
+    }
+    let start = (single.core_seconds - batch.core_seconds) / (single.processes - batch.processes) as f64;
+    let transient = (batch.core_seconds - start * batch.processes as f64) / batch.points as f64;
+    if !(start.is_finite() && transient.is_finite()) {
+        bail!("the core times give no start and transient cost");
+    }
+    Ok((start, transient))
 }
 
 pub fn table_head() -> String {
@@ -211,6 +230,19 @@ mod tests {
         pair.both("aa", ENTRY);
         pair.both("bb", "vm = 0.875\n");
         pair
+    }
+
+    #[test]
+    fn start_and_transient_by_hand() {
+        // 100 points: 100 starts and 100 transients at 0.4 + 0.1, or 10 starts and 100 transients
+        let half = |processes, core_seconds| Half { points: 100, processes, core_seconds, wall_seconds: 1.0 };
+        let (start, transient) = start_and_transient(&half(100, 50.0), &half(10, 14.0)).unwrap();
+        assert!((start - 0.4).abs() < 1e-12 && (transient - 0.1).abs() < 1e-12, "{start} {transient}");
+        // the halves swapped, equal process counts, unequal points or a time that is not a number
+        assert!(start_and_transient(&half(10, 14.0), &half(100, 50.0)).is_err());
+        assert!(start_and_transient(&half(10, 14.0), &half(10, 14.0)).is_err());
+        assert!(start_and_transient(&half(100, 50.0), &Half { points: 99, ..half(10, 14.0) }).is_err());
+        assert!(start_and_transient(&half(100, f64::NAN), &half(10, 14.0)).is_err());
     }
 
     #[test]
