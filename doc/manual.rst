@@ -285,9 +285,9 @@ Probes run in rounds of three for each arc and side state, and every arc state o
 Study
 -----
 
-The base form, the probe order and the stop rule are chosen on a study set that the validation never sees. `evenswitch study` runs every arc state of inv_2, inv_4, inv_12, nand3_1, nand3_4, nor2_1 and nor2_2 at tt on the whole 13 by 13 lattice (2,229 transients, 13 arc states, 26 arc edges), and the runs are cached like any other. The validation stage refuses a point that the study holds, and it refuses a study cell outright. doc/study_tt.txt is the report that run 'evenswitch study -j 7, tt, 2026-12-20' wrote, with every table below in full. The product's base form, probe order and stop rule are constants in src/flow.rs, and a unit test holds them to the chosen line of doc/study_tt.txt. The test fails when one of them differs from that line, or when the line is missing or does not read back exactly as `evenswitch study` writes it.
+The base form, the probe order and the stop rule are chosen on a study set that the validation never sees. `evenswitch study` runs every arc state of inv_2, inv_4, inv_12, nand3_1, nand3_4, nor2_1 and nor2_2 at tt on the whole 13 by 13 lattice (13 arc states, 26 arc edges), and the runs are cached like any other. The validation stage refuses a point that the study holds, and it refuses a study cell outright. doc/study_tt.txt is the report that run 'evenswitch study -j 5, tt, 2026-12-20' wrote on the decks of Deck templates, with every table below in full. That run made 2,262 ngspice runs: 2,145 lattice points, the 91 runs of the product's initial set (7 an arc state) and 26 pin-capacitance and V_M runs. Another 58 came from the cache, namely the 52 lattice points that repeat an initial-set run with the same window, and the 6 inv_1 runs of the process constants, which the product's own runs had made. The product's base form, probe order and stop rule are constants in src/flow.rs, and a unit test holds them to the chosen line of doc/study_tt.txt. The test fails when one of them differs from that line, or when the line is missing or does not read back exactly as `evenswitch study` writes it. The chosen line is the same as that of the study on the earlier decks.
 
-Each arc state is fitted on the first N points of each probe order, for N of 7, 10, 13, 16, 20, 25, 36 and 49, and judged at every lattice point that the fit did not take. The table gives the worst error over the 26 arc edges, delay and transition together, as a multiple of the bound, and in brackets the number of arc edges within the bound. The slowest-row order is the first build's, and the light-column order takes the lightest column's midpoints in the slow half of the grid first, then the slowest row.
+Each arc state is fitted on the first N points of each probe order, for N of 7, 10, 13, 16, 20, 25, 36 and 49, and judged at every lattice point that the fit did not take. The table gives the worst error over the 26 arc edges, delay and transition together, as a multiple of the bound, and in brackets the number of arc edges within the bound, where an arc edge that the report gives as 1.00 is counted within. The slowest-row order is the first build's, and the light-column order takes the lightest column's midpoints in the slow half of the grid first, then the slowest row.
 
 .. list-table::
    :header-rows: 1
@@ -309,72 +309,72 @@ Each arc state is fitted on the first N points of each probe order, for N of 7, 
      - 13.0 (1)
      - 12.5 (0)
      - 9.30 (0)
-     - 4.03 (3)
-     - 2.47 (5)
+     - 4.08 (3)
+     - 2.48 (5)
      - 2.00 (13)
-     - 1.23 (22)
+     - 1.24 (22)
    * - closed form
      - light column
      - 106.7 (0)
-     - 945 (0)
-     - 6.83 (2)
-     - 7.37 (1)
-     - 3.95 (5)
+     - 743.5 (0)
+     - 6.88 (1)
+     - 7.31 (1)
+     - 4.00 (5)
      - 2.34 (5)
      - 1.39 (12)
-     - 1.39 (17)
+     - 1.34 (17)
    * - closed form
      - farthest point
      - 106.7 (0)
      - 10.1 (0)
      - 9.76 (0)
      - 4.09 (3)
-     - 2.33 (5)
+     - 2.36 (5)
      - 2.29 (5)
-     - 2.50 (11)
-     - 2.33 (9)
+     - 2.45 (11)
+     - 2.35 (9)
    * - alpha power
      - slowest row
-     - 10.2 (1)
-     - 7.39 (3)
-     - 7.42 (5)
-     - 4.67 (4)
-     - 1.93 (21)
+     - 13.7 (1)
+     - 7.42 (3)
+     - 7.41 (4)
+     - 4.69 (4)
+     - 1.94 (21)
      - 2.17 (19)
-     - 2.29 (20)
-     - 1.17 (24)
+     - 2.31 (20)
+     - 1.18 (24)
    * - alpha power
      - light column
-     - 10.2 (1)
-     - 8.37 (11)
+     - 13.7 (1)
+     - 8.36 (11)
      - 7.21 (19)
-     - 6.77 (19)
-     - 1.43 (22)
+     - 6.81 (19)
+     - 1.42 (22)
      - 0.97 (26)
      - 0.92 (26)
-     - 0.74 (26)
+     - 0.73 (26)
    * - alpha power
      - farthest point
-     - 10.2 (1)
+     - 13.7 (1)
      - 4.98 (4)
-     - 4.63 (6)
-     - 2.12 (14)
+     - 4.64 (6)
+     - 2.12 (15)
      - 1.81 (21)
      - 1.85 (23)
      - 1.54 (23)
      - 0.77 (26)
    * - alpha power
      - light column, then farthest
-     - 10.2 (1)
-     - 8.37 (11)
-     - 3.68 (11)
+     - 13.7 (1)
+     - 8.36 (11)
+     - 3.75 (10)
      - 1.79 (17)
      - 1.17 (22)
      - 1.08 (25)
-     - 0.82 (26)
+     - 0.83 (26)
      - 0.74 (26)
 
-The closed form never brings every arc edge within the bound, and the alpha-power base with the light-column order does so from 25 transients, the least of any pair, so that pair is used. No arc edge of the chosen pair is above the bound at 25 transients, so the current-source form was not built. The misses at 16 transients are the fast end of the lightest loads (nor2_2 B fall_transition 6.77 at 10 ps and 13.5 fF) and inv_4's and inv_12's fall, which the first farthest-point probes remove.
+The closed form never brings every arc edge within the bound, and the alpha-power base with the light-column order does so from 25 transients, the least of any pair, so that pair is used. No arc edge of the chosen pair is above the bound at 25 transients, so the current-source form was not built. At 16 transients the light-column order still misses on nor2_2 B fall (6.81), inv_4 A fall (5.69) and inv_12 A fall (3.56), and four more arc edges are between 1.02 and 1.12 of the bound. Farthest points after the light column's bring those three arc edges to 0.83 or less at 16 transients, but other arc edges reach 1.79 there, and that order needs 36 transients for every arc edge.
 
 The stop rules are simulated on the same runs. Each arc state of the chosen pair is fitted at every count from 7 to 49, and a rule reads off where it would stop and the worst unseen error there, exactly as the product's rounds would run. Three tests were tried: the error of the round's probes predicted before their runs, the leave-one-out error over every probe measured so far (each left out in turn and the base and residual fitted again), and both. The least count was 10, 13, 16, 19, 22 or 25, the round 2, 3 or 4 probes and the margin 0.35, 0.5, 0.7 or 1.0 of the bound, 216 rules in all. A rule qualifies when every arc edge of the study is within the bound where it stops, and the qualifying rule with the least median count is taken, then the least worst count, then the least worst error. Wherever the study takes a worst, an error or a prediction that is not a number counts as infinite, and a candidate whose score is not a number fails the choice.
 
@@ -430,16 +430,16 @@ The stop rules are simulated on the same runs. Each arc state of the chosen pair
      - 0.7
      - 47
      - 49
-     - 0.79
+     - 0.77
    * - both
      - 22
      - 4
      - 0.7
      - 47
      - 49
-     - 0.79
+     - 0.77
 
-The leave-one-out test is the safest and costs nearly a full table. The chosen rule's worst is nor2_1 B rise at 0.98, an arc edge that stays between 0.92 and 1.02 of the bound from 13 to 36 transients in the chosen order, so the rule has no margin on the study set. Each study cell was also judged by the rule chosen on the other six. Every held-out choice was the chosen rule except without nand3_1 (rounds of 2, margin 0.7), and every held-out cell stayed within the bound, with a worst of 0.98 on nor2_1.
+The leave-one-out test is the safest and costs nearly a full table. The chosen rule's worst is nor2_1 B rise at 0.98, an arc edge that stays between 0.92 and 1.02 of the bound from 13 to 36 transients in the chosen order, so the rule has no margin on the study set. The table below gives the chosen rule's stop and worst error for each arc state, rise and fall together.
 
 .. list-table::
    :header-rows: 1
@@ -450,7 +450,7 @@ The leave-one-out test is the safest and costs nearly a full table. The chosen r
      - worst error, times the bound
    * - inv_2 A
      - 25
-     - 0.69
+     - 0.68
    * - inv_4 A
      - 28
      - 0.66
@@ -462,20 +462,59 @@ The leave-one-out test is the safest and costs nearly a full table. The chosen r
      - 0.70, 0.54, 0.48
    * - nand3_4 A, B, C
      - 22, 22, 25
-     - 0.76, 0.85, 0.86
+     - 0.76, 0.85, 0.85
    * - nor2_1 A, B
      - 22, 28
-     - 0.64, 0.98
+     - 0.66, 0.98
    * - nor2_2 A, B
      - 22, 28
-     - 0.67, 0.68
+     - 0.66, 0.68
 
-The first study of this release held inv_2, nand3_1 and nor2_2 alone, and chose the predicted rule with least 16, rounds of 2 and margin 0.5 (median 20 transients, worst 0.86). It was judged once on inv_8 and nand3_2, where every arc edge passed at a median of 17 transients a table (worst 0.93, nand3_2 C fall, run 'evenswitch run -j 6, tt, 2026-12-20, first rule'). A review then ran inv_4, inv_12, nand3_4 and nor2_1, where that rule left inv_12 A fall at 1.56, nor2_1 B at 1.10 and nand3_4 C fall at 1.02. Those cells joined the study set, and the rule above was chosen on all seven. The validation set has therefore judged two rules, and the second choice was made after the first validation result was known, although that result was a pass and the change came from the held-out cells.
+Each study cell was also judged by the rule chosen on the other six. Every held-out choice was the chosen rule except without nand3_1, where rounds of 2 were chosen, and every held-out cell stayed within the bound, with a worst of 0.98 on nor2_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 20 20
+
+   * - held-out cell
+     - rule chosen on the other six, all predicted with least 22
+     - transients
+     - worst error, times the bound
+   * - inv_2
+     - rounds of 3, margin 0.7
+     - 25
+     - 0.68
+   * - nand3_1
+     - rounds of 2, margin 0.7
+     - 25, 23, 23
+     - 0.83
+   * - nor2_2
+     - rounds of 3, margin 0.7
+     - 22, 28
+     - 0.68
+   * - inv_4
+     - rounds of 3, margin 0.7
+     - 28
+     - 0.66
+   * - inv_12
+     - rounds of 3, margin 0.7
+     - 28
+     - 0.79
+   * - nand3_4
+     - rounds of 3, margin 0.7
+     - 22, 22, 25
+     - 0.85
+   * - nor2_1
+     - rounds of 3, margin 0.7
+     - 22, 28
+     - 0.98
+
+The first study of this release was run on the earlier decks, before the windows were fitted to the s0 lines. It held inv_2, nand3_1 and nor2_2 alone, and chose the predicted rule with least 16, rounds of 2 and margin 0.5 (median 20 transients, worst 0.86). It was judged once on inv_8 and nand3_2, where every arc edge passed at a median of 17 transients a table (worst 0.93, nand3_2 C fall, run 'evenswitch run -j 6, tt, 2026-12-20, first rule'). A review then ran inv_4, inv_12, nand3_4 and nor2_1 on the same decks, where that rule left inv_12 A fall at 1.56, nor2_1 B at 1.10 and nand3_4 C fall at 1.02. Those cells joined the study set, and the rule above was chosen on all seven, first on the earlier decks and then again on the present ones. The validation set has therefore judged two rules, and the second choice was made after the first validation result was known, although that result was a pass and the change came from the held-out cells.
 
 Choices made after seeing the validation cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Some choices of this and the first build were made with inv_8 or nand3_2 data in view, so the validation figures are not a wholly independent test of them. Each was checked again on the study set.
+Some choices of this and the first build were made with inv_8 or nand3_2 data in view, so the validation figures are not a wholly independent test of them. Each was checked again on the study set, and the last column gives the figures of run 'evenswitch study -j 5, tt, 2026-12-20'.
 
 .. list-table::
    :header-rows: 1
@@ -485,17 +524,17 @@ Some choices of this and the first build were made with inv_8 or nand3_2 data in
      - made after
      - on the study set
    * - square-root residual scale beside the log scale
-     - a validation miss of the log scale alone on run 'evenswitch run, tt, 2026-12-19'
-     - kept: with the chosen base and order the worst over 26 arc edges is 1.43, 0.97 and 0.92 at 20, 25 and 36 transients with the scale chosen by leave-one-out, against 1.95, 1.13 and 0.94 with the log scale alone
+     - a validation miss of the log scale alone on run 'evenswitch run, tt, 2026-12-19', on the earlier decks
+     - kept: with the chosen base and order the worst over 26 arc edges is 1.42, 0.97 and 0.92 at 20, 25 and 36 transients with the scale chosen by leave-one-out, against 1.95, 1.13 and 0.94 with the log scale alone
    * - slowest-row probe order
      - a review's misses on the four cells still to come and the first build's validation
-     - dropped: 2.17 at 25 transients and 1.17 at 49 with the alpha-power base, against 0.97 and 0.74 for the light-column order
+     - dropped: 2.17 at 25 transients and 1.18 at 49 with the alpha-power base, against 0.97 and 0.73 for the light-column order
    * - alpha-power base
      - a prototype judged on 25 by 25 lattices of inv_8 A and nand3_2 A (architecture, Input-slew term)
      - kept: the only base that meets the bound on every study arc edge below 49 transients
    * - light-column points first
      - the same prototype's misses at 16 points on inv_8 A and nand3_2 A
-     - kept: the least count with every arc edge within the bound (25 against 49 for any other order)
+     - kept: with the alpha-power base every arc edge is within the bound from 25 transients, and from 36 when farthest points follow the light column's, against 49 for the farthest-point order, while the slowest-row order still misses at 49
    * - three earlier variants of probe order and transition residual
      - the whole-lattice validation of the first build, which judged all three
      - superseded by the study above
@@ -744,84 +783,132 @@ The logical-effort report (build/report/tt/logical_effort.txt) prints g and p pe
 Index insertion
 ~~~~~~~~~~~~~~~
 
-The share of the bound at which an interval is split is chosen on cells that the validation never sees. `evenswitch insertion` makes the table below from the data of `evenswitch study` and runs no ngspice. Each arc state of the seven study cells is fitted as characterise would fit it. The stop rule is read off the arc state's lattice runs in the light-column order, and the alpha-power base and residual are fitted on that many points. The cell models are then tabulated at every share of the table, with an index pair for each table and with one for the cell, and the Liberty text of each cell is built as its late library would hold it with every arc edge. For each share the command reports the least and greatest points on the slew and load axes, the size of the seven cells' Liberty text and the greatest table-model figure over the 26 arc edges. At the lattice points that no fit took it also gives the worst error of the written tables and of the models, the added error (the written table's error over the bound less the model's at the arc edge whose written error is worst) and how many judged points are nodes of the written tables. The written tables are judged against the greatest run over side states, and each side state's model against its own runs, as in Validation. The study lattice is the kit grid and its log midpoints, where insertion also places its points, so most judged points are nodes and the table-model figure is the main figure. The command fails when the study data, a cell record or the corner record under the build folder is missing, and it names `evenswitch study` in the error. Its runs are named 'evenswitch insertion -j N, CORNER, date'.
+The share of the bound at which an interval is split is chosen on cells that the validation never sees. `evenswitch insertion` makes the table below from the data of `evenswitch study` and runs no ngspice. Each arc state of the seven study cells is fitted as characterise would fit it. The stop rule is read off the arc state's lattice runs in the light-column order, and the alpha-power base and residual are fitted on that many points. The cell models are then tabulated at every share of the table, with an index pair for each table and with one for the cell, and the Liberty text of each cell is built as its late library would hold it with every arc edge. For each share the command reports the least and greatest points on the slew and load axes, the size of the seven cells' Liberty text and the greatest table-model figure over the 26 arc edges. At the judged points it also gives the worst error of the written tables and of the models, the added error (the written table's error over the bound less the model's at the arc edge whose written error is worst) and how many judged points are nodes of the written tables. The written tables are judged against the greatest run over side states, and each side state's model against its own runs, as in Validation. The command fails when the study data, a cell record or the corner record under the build folder is missing, and it names `evenswitch study` in the error. Its runs are named 'evenswitch insertion -j N, CORNER, date'.
 
-The figures below are older than the command. They were made with the closed-form models of the first build, from runs 'evenswitch run --insertion SHARE [--shared-index] --cells inv_2,inv_12,nand3_1,nor2_2, tt, 2026-12-20' on one set of models, a command line that run now refuses because those cells belong to the study set. The table-model figure is the greatest over the four cells, and the added error is taken as above. The table has not yet been made again with `evenswitch insertion`, because no study data of this release was at hand when the command was added.
+The judged points are the study lattice points that no side state's fit took, 3,762 over the 26 arc edges, each judged in the delay and the transition table (7,524 table points). The study lattice is the kit grid and its log midpoints, and insertion splits an interval at its log midpoint, so most judged points are nodes of the written tables, where a table holds its model exactly, or points at which insertion compared the table with its model. The written error at the judged points therefore says little about tabulation. The table-model figure, the written tables' greatest distance from the model over four log steps of every interval with the cell interiors included, is the main figure.
+
+The figures below are from run 'evenswitch insertion -j 5, tt, 2026-12-20' on the data of run 'evenswitch study -j 5, tt, 2026-12-20'. The arc states stopped at a median of 22 transients (least 22, greatest 28). The size is that of the Liberty text of the seven cells with every arc edge written, in KB of 1000 bytes, and the errors are multiples of the bound.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 14 18 18 18 18
+   :widths: 7 11 10 10 9 10 10 10 10 13
 
    * - share
-     - one index pair
-     - points an axis
-     - size, four cells
-     - table-model, times the bound
-     - added at an arc edge's worst
+     - index pair
+     - slew points
+     - load points
+     - size, KB
+     - table-model
+     - written worst
+     - model worst
+     - added
+     - judged points on nodes
    * - 0.01
-     - no
-     - 37 to 93
-     - 1329 KB
-     - not computed
+     - each table
+     - 37 to 83
+     - 34 to 95
+     - 2363
+     - 0.02
+     - 0.98
+     - 0.98
      - 0.00
+     - 7487
    * - 0.05
-     - no
-     - 17 to 45
-     - 279 KB
-     - 0.10
+     - each table
+     - 16 to 39
+     - 15 to 44
+     - 534
+     - 0.09
+     - 0.98
+     - 0.98
      - 0.00
+     - 6911
    * - 0.1
-     - no
-     - 11 to 33
-     - 174 KB
-     - 0.18
+     - each table
+     - 11 to 23
+     - 11 to 30
+     - 304
+     - 0.19
+     - 0.98
+     - 0.98
      - 0.00
+     - 6376
    * - 0.15
-     - no
-     - 10 to 24
-     - 126 KB
-     - 0.31
+     - each table
+     - 11 to 21
+     - 9 to 25
+     - 233
+     - 0.29
+     - 0.98
+     - 0.98
      - 0.00
+     - 5976
    * - 0.2
-     - no
-     - 9 to 22
-     - 93 KB
-     - 0.36
+     - each table
+     - 8 to 19
+     - 8 to 22
+     - 181
+     - 0.37
+     - 0.98
+     - 0.98
      - 0.00
+     - 5593
    * - 0.3
-     - no
-     - 7 to 19
-     - 76 KB
-     - 0.44
-     - 0.15
+     - each table
+     - 8 to 13
+     - 7 to 18
+     - 142
+     - 0.53
+     - 0.98
+     - 0.98
+     - 0.00
+     - 5017
    * - 0.1
-     - yes
-     - 24 to 35
-     - 259 KB
-     - 0.18
+     - one for the cell
+     - 23 to 26
+     - 22 to 35
+     - 463
+     - 0.16
+     - 0.98
+     - 0.98
      - 0.00
+     - 7168
    * - 0.2
-     - yes
-     - 16 to 22
-     - 142 KB
-     - 0.33
+     - one for the cell
+     - 16 to 20
+     - 13 to 23
+     - 285
+     - 0.36
+     - 0.98
+     - 0.98
      - 0.00
+     - 6808
    * - 0.3
-     - yes
-     - 13 to 20
-     - 99 KB
-     - 0.44
+     - one for the cell
+     - 14 to 15
+     - 12 to 21
+     - 192
+     - 0.48
+     - 0.98
+     - 0.98
      - 0.00
+     - 6512
    * - 0.5
-     - yes
-     - 12 to 14
-     - 79 KB
-     - 0.75
+     - one for the cell
+     - 11 to 12
+     - 11 to 15
+     - 144
+     - 0.73
+     - 0.98
+     - 0.98
      - 0.00
+     - 5652
 
-The share is 0.1 with an index pair for each table. It gives the smallest files at which the written tables stay within a quarter of the bound of their model everywhere, which leaves three quarters of the bound to the model. One index pair for the cell needed larger files for the same figure. The table-model figure grows to about twice the share, because insertion compares the table with the model only halfway along the intervals on grid lines.
+The last column counts table points out of 7,524. At every share the worst written and model errors are both 0.98 and fall on nor2_1 B rise, the arc edge that the chosen stop rule leaves closest to the bound, and tabulation adds nothing there at two decimals.
 
-On inv_8 and nand3_2 (run 'evenswitch run -j 6, tt, 2026-12-20') the written tables hold 12 to 25 points on the slew axis and 11 to 29 on the load axis, with a table-model figure of 0.14 to 0.18. With every arc edge written the libraries take 31 KB and 66 KB, against 37 to 92 points an axis and 250 KB and 520 KB at a share of 0.01 in the earlier build. With the two arc edges left out they take 15 KB and 55 KB.
+The share is 0.1 with an index pair for each table. It gives the smallest files at which the written tables stay within a quarter of the bound of their model everywhere (0.19, greatest on inv_2 A rise), which leaves three quarters of the bound to the model. The next share, 0.15, takes 233 KB but reaches 0.29. One index pair for the cell needs larger files for a like figure, 463 KB at 0.16 against 304 KB at 0.19 at a share of 0.1, and 285 KB at 0.36 against 181 KB at 0.37 at a share of 0.2. With an index pair for each table the table-model figure is 1.8 to 2 times the share, because insertion compares the table with the model only halfway along the intervals on grid lines.
+
+FIGURES FROM RUN evenswitch run -j 4, for the lead to fill: on inv_8 and nand3_2 at a share of 0.1 the written tables hold (slew points) on the slew axis and (load points) on the load axis, with a table-model figure of (range), and with every arc edge written the libraries take (size) KB and (size) KB.
 
 Core time
 ~~~~~~~~~
