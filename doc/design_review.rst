@@ -309,7 +309,7 @@ A fresh reviewer was given the specification, the plan and the changed code (the
    * - DR-38
      - The time points of a transient are about the window over the largest step, so a step cap of 1/2000 of a shorter window still gave 4,000 to 8,900 points, and nand3_2 A at 53 ps and 0.5 fF took 8,376 points and 1.21 core-s against 5,472 and 0.73 in the weak-drive window. The budget's 0.15 core-s a transient could not be met.
      - high
-     - The window is fitted to the edge (DR-39) and the cap is (ramp + window)/600, the fewest steps at which `evenswitch steps` kept every delay and transition of 69 points (every kit slew at the lightest and heaviest load of every arc state of inv_8 and nand3_2, the fixed cases and the s0 loads in the weak-drive window) within 0.2% of a deck at a 0.2 ps step, or 0.08 ps below 40 ps. At 1/400 nand3_2 C cell_fall at 1.5 ns and 0.5 fF moved by 1.24 times that. A validation transient now costs about 1,280 time points and 0.13 core-s with its share of a start, against 5,150 points and 0.36 core-s.
+     - The window is fitted to the edge (DR-39) and the cap is (ramp + window)/600, the fewest steps at which `evenswitch steps` kept every delay and transition of 69 points (every kit slew at the lightest and heaviest load of every arc state of inv_8 and nand3_2, the fixed cases and the s0 loads in the weak-drive window) within 0.2% of a deck at a 0.2 ps step, or 0.08 ps below 40 ps. At 1/400 nand3_2 C cell_fall at 1.5 ns and 0.5 fF moved by 1.24 times that. A transient now costs about 1,330 time points and 0.15 core-s, against 5,150 points and 0.36 core-s in the previous release (run 'evenswitch bench -j 2').
      - sim test step_comparison_at_a_fixed_case; report of `evenswitch steps`; CI's ngspice core time
    * - DR-39
      - A window from the load slope alone misses edges with a large intercept: mux2i_1 S at 10 ps and 0.5 fF settles 188 ps after its ramp against 7.6 ps of slope times load, and its rising and falling outputs differ threefold in slope.

@@ -92,7 +92,7 @@ The step counts were set with `evenswitch steps`, which runs each point's deck b
 
 Every transient uses method=gear with reltol=1e-4, chgtol=1e-16 and itl4=200. With ngspice's default chgtol of 1e-14, inv_8 cell_fall at 53.1 ps and 1035 fF came out 0.71% short of the 0.2 ps deck at (ramp + window)/400 and 0.61% short in the weak-drive window at window/2000, and a 5 ps step brought it within 0.04%. chgtol = 1e-16 brings both decks within 0.04% at about 5% more time points. An earlier comparison of this project against a 2 ps step did not show that error. Each arc transient also prints its number of time points, and the characterise, validate and steps commands print the mean a transient.
 
-The runs stage hands decks to a pool of -j workers. Each worker runs one ngspice process at a time with one thread (OMP_NUM_THREADS=1 and set num_threads=1) in a run folder of its own. Starting ngspice and reading the sky130 model files costs about 0.5 core-s, while one transient of nand3_2 costs about 0.13 (Core time), so the points of one arc and side state are carried by batches. A batch is one arc.sp deck whose .control block steps through its points in order. Every point sets all of its own stimulus, the related pin's pwl through alter @vin[pwl] and the load through alter, before its transient, because the input's return edge and the window follow the point's load and slew. Its measures are printed after the line evenswitch point K with the point's index K as a suffix of each name, and the block ends with quit.
+The runs stage hands decks to a pool of -j workers. Each worker runs one ngspice process at a time with one thread (OMP_NUM_THREADS=1 and set num_threads=1) in a run folder of its own. Starting ngspice and reading the sky130 model files costs about 0.30 core-s, while one transient costs about 0.15 (Core time), so the points of one arc and side state are carried by batches. A batch is one arc.sp deck whose .control block steps through its points in order. Every point sets all of its own stimulus, the related pin's pwl through alter @vin[pwl] and the load through alter, before its transient, because the input's return edge and the window follow the point's load and slew. Its measures are printed after the line evenswitch point K with the point's index K as a suffix of each name, and the block ends with quit.
 
 The uncached points of one call are cut into batches, and points of different arcs, side states, subcircuits or model files never share one. Each group is cut into chunks of near-equal size. The chunk size is tried at ceil(points / (r · workers)) for r from 1 to 4, never above 49, the count of a full 7 by 7 table, and the size whose estimated finish is earliest is kept, the larger on a tie. The estimate hands the batches out longest first to the least loaded worker and counts a start as four transients. Three probe groups of 42 points on two workers thus run as six batches of 21, where whole groups would leave one worker with twice the work of the other. pincap.sp and vm.sp decks run alone, one process each.
 
@@ -936,26 +936,35 @@ On inv_8 and nand3_2 (run 'evenswitch run -j 4, tt, 2026-12-20') the written tab
 Core time
 ~~~~~~~~~
 
-Run 'evenswitch bench -j 2 at 2457794, tt, 2026-12-20' characterised and validated the built-in default twice from empty caches on two cores (taskset -c 0,1). Core seconds are the user and system time of the ngspice processes.
+Run 'evenswitch bench -j 2, tt, 2026-12-20' characterised and validated the built-in default twice from empty caches on two cores (taskset -c 6,7) with the decks of this release, and the same command was run at the last commit of the previous release (028a597) for the row before it. Core seconds are the user and system time of the ngspice processes, and both benches ran while other work loaded the machine's other cores. The cost of a process start and of a transient follows from the two halves, because they ran the same points in different numbers of processes, and the bench prints both. Time points are the mean a transient, counted from the ngspice logs of the earlier commit (a copy built with its logs kept, since that commit does not count them) and from the time_points measure of this release.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 14 14 14 14
+   :widths: 22 10 12 12 12 12 10 10
 
-   * - mode
+   * - decks
      - points
-     - processes
-     - core s
-     - wall s
-   * - one process a point
-     - 356
-     - 356
-     - 224.5
-     - 128.2
-   * - batches
-     - 356
-     - 34
-     - 68.6
-     - 50.4
+     - processes, one a point and batched
+     - core s, one a point
+     - core s, batched
+     - core s a start
+     - core s a transient
+     - time points a transient
+   * - weak-drive window, window/2000 (028a597)
+     - 705
+     - 705, 63
+     - 549.4
+     - 281.1
+     - 0.42
+     - 0.36
+     - 5,154
+   * - s0 lines, (ramp + window)/600
+     - 899
+     - 899, 72
+     - 399.9
+     - 153.1
+     - 0.30
+     - 0.15
+     - 1,326
 
-Batches cut the ngspice core time by a factor of 3.27, and all 356 points gave the same measures in both halves. The ratio is bounded by the transient itself. Timed alone, a nand3_2 deck with no point took 0.47 core-s, and the last four batch decks of an earlier bench run, run again alone with 42 to 45 nand3_2 points each, took 0.13 to 0.15 core-s a point at about 1,080 time points a point, most of them set by the step cap of 1/400 of the window. Even one process for every point could therefore not pass about (0.47 + 0.13) / 0.13, or 4.6. These figures predate the step cap of window/2000, which makes a transient several times dearer, and refinement in rounds, which starts one process an arc state for every round of three probes. Run 'evenswitch run -j 7 from an empty cache, tt, 2026-12-20' took 248 ngspice core-s for the 210 characterisation runs of the built-in default and 402 core-s for its 496 validation runs.
+The point counts differ because this release judges 192 points an arc state where the earlier one judged the lattice less the fit. A transient costs 2.5 times less and carries about a quarter of the time points, and batches cut the core time by a factor of 2.61 against 1.95 before, since a start is now a larger share of a point. All 899 points gave the same measures in both halves. Validation took 91.8 ngspice core-s for its 785 runs in run 'evenswitch run -j 4, tt, 2026-12-20', against 384.1 core-s for 591 runs in the previous release's CI, and the s0 runs of the initial set in the weak-drive window make a characterisation transient dearer than a validation one (about 1,680 time points against 1,280).
