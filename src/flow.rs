@@ -238,6 +238,13 @@ pub fn arc_cin(pins: &[PinCap], pin: &str) -> Result<f64> {
     Ok(0.5 * (cap.rise_capacitance_ff + cap.fall_capacitance_ff) * 1e-15)
 }
 
+pub fn s0_index(cell: &str, grid: &Grid, s0: f64) -> Result<usize> {
+    grid.slews
+        .iter()
+        .position(|s| (s - s0).abs() <= 1e-6 * s0)
+        .ok_or_else(|| anyhow!("{cell}: s0 {:.4} ps is not on its slew index", s0 * 1e12))
+}
+
 // the s0 lines of both output edges through an arc state's points at s0
 pub fn drive_lines(at_s0: &[Point]) -> Result<DriveLines> {
     let loads: Vec<f64> = at_s0.iter().map(|p| p.load * 1e15).collect();
@@ -312,11 +319,7 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
     let fixed_cases = points::read_fixed(&cfg.project.join(points::FIXED_CASES))?;
     let mut models = Vec::new();
     for (cell, grid) in &cells {
-        let s0_index = grid
-            .slews
-            .iter()
-            .position(|s| (s - s0).abs() <= 1e-6 * s0)
-            .ok_or_else(|| anyhow!("{}: s0 {} ps is not on its slew index", cell.name, process.s0_ps))?;
+        let s0_index = s0_index(&cell.name, grid, s0)?;
         let training = model::training_indices(&grid.slews, &grid.loads, s0_index);
         let jobs = arc_jobs(cell);
         let (pins, vms) = basics(&ctx, cell, grid, &jobs)?;
@@ -770,6 +773,16 @@ mod tests {
         assert!(liberty_cell("tt", &cell, &m, &tables, &both).unwrap().is_none());
         let e = liberty_cell("tt", &cell, &m, &tables[1..], &Pending::default()).unwrap_err().to_string();
         assert!(e.contains("no late table"), "{e}");
+    }
+
+    #[test]
+    fn s0_must_be_a_slew_of_the_grid() {
+        let grid = Grid { slews: vec![10e-12, 53.1329e-12, 122.5e-12], loads: vec![0.5e-15, 1.8e-15] };
+        assert_eq!(s0_index("inv_8", &grid, 53.1329e-12).unwrap(), 1);
+        assert_eq!(s0_index("inv_8", &grid, 53.1329e-12 * (1.0 + 0.9e-6)).unwrap(), 1);
+        let e = s0_index("inv_8", &grid, 53.1329e-12 * (1.0 + 1.1e-6)).unwrap_err().to_string();
+        assert!(e.contains("inv_8: s0 53.1330 ps is not on its slew index"), "{e}");
+        assert!(s0_index("inv_8", &grid, f64::NAN).is_err());
     }
 
     #[test]

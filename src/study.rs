@@ -105,11 +105,7 @@ pub fn measure(cfg: &Config) -> Result<Vec<StudyCell>> {
         let (pins, vms) = flow::basics(&ctx, cell, grid, &jobs)?;
         // the product's initial set first, for the s0 lines that size the lattice's windows
         let s0 = process.s0_ps * 1e-12;
-        let s0_index = grid
-            .slews
-            .iter()
-            .position(|s| (s - s0).abs() <= 1e-6 * s0)
-            .ok_or_else(|| anyhow!("{}: s0 {} ps is not on its slew index", cell.name, process.s0_ps))?;
+        let s0_index = flow::s0_index(&cell.name, grid, s0)?;
         let training = model::training_indices(&grid.slews, &grid.loads, s0_index);
         let initial = flow::training_runs(&ctx, cell, grid, &jobs, &training, s0_index)?;
         let lattice = points::lattice(&grid.slews, &grid.loads);
