@@ -109,7 +109,7 @@ The tool is run from the repository root, because templates/ and signoff/pending
 
 ::
 
-   evenswitch characterise|validate|run|report [--corner tt] [--cells inv_8,nand3_2] [--insertion 0.1] [--shared-index] [-j N] [--build build]
+   evenswitch characterise|validate|run|report|steps [--corner tt] [--cells inv_8,nand3_2] [--insertion 0.1] [--shared-index] [-j N] [--build build]
    evenswitch study [--corner tt] [-j N] [--build build]
    evenswitch insertion [--corner tt] [-j N] [--build build]
    evenswitch bench [-j N] [--build build]
@@ -128,12 +128,14 @@ The tool is run from the repository root, because templates/ and signoff/pending
      - Characterises, validates, writes the late Liberty and applies the gate. The report is written before the libraries, so a miss is on record whatever the gate decides.
    * - report
      - Writes the error histograms and the logical-effort report from the validation points, signoff's reference CSV (build/signoff/late/models/reference.CORNER.csv) and the model files. It fails when one of them is missing, so it runs after validate and `signoff run signoff/late.toml`.
+   * - steps
+     - Runs the decks of the step comparison (Decks) for the cells of an earlier characterise in the same build folder, each beside the same deck at a 0.2 ps largest step, writes report/CORNER/steps.txt and fails when a delay or transition moves by more than 0.2% of its value, or 0.08 ps below 40 ps.
    * - study
      - Runs the study cells on the whole lattice, writes their data under build/study/CORNER, draws the curve of error against transients for each base form and probe order, simulates the stop rules, makes the choice and writes report/CORNER/study.txt. The product's form, order and rule are constants in the source, set from this report, and the command does not change them.
    * - insertion
      - Fits every arc state of the study cells as characterise would, from the data that study wrote, tabulates the cell models at each share of the table in Index insertion and writes report/CORNER/insertion.txt. It runs no ngspice, and it fails when the study data, a cell record or the corner record is missing.
    * - bench
-     - Characterises and validates the built-in default twice from empty caches, in build/bench/single with one ngspice process a point and in build/bench/batch with batches. It prints the points, ngspice processes, core seconds and wall seconds of each half and the ratio of their core seconds, and it fails unless both halves measured the same points to within 1e-6 relative. No library is written and no gate is applied.
+     - Characterises and validates the built-in default twice from empty caches, in build/bench/single with one ngspice process a point and in build/bench/batch with batches. It prints the points, ngspice processes, core seconds and wall seconds of each half, the ratio of their core seconds and the core seconds of a process start and of a transient that the two halves give, and it fails unless both halves measured the same points to within 1e-6 relative. No library is written and no gate is applied.
    * - --corner NAME
      - Corner to characterise (tt).
    * - --cells LIST
