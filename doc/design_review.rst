@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan, and their findings are DR-1 to DR-9 with figures from their own ngspice runs (Design review of the architecture). A second review of the plan later raised six cases, and every one held (DR-10 to DR-15), with figures from the decks in tests/cases/review run at tt, 25 °C and 1.8 V, where s0 is the 53.1 ps grid slew. A third review of the changed plan raised DR-38 to DR-41 (Design review of the architecture, Third round), and DR-42 to DR-45 were found while their fixes were built.
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan, and their findings are DR-1 to DR-9 with figures from their own ngspice runs (Design review of the architecture). A second review of the plan later raised six cases, and every one held (DR-10 to DR-15), with figures from the decks in tests/cases/review run at tt, 25 °C and 1.8 V, where s0 is the 53.1 ps grid slew. A third review of the changed plan raised DR-38 to DR-41 (Design review of the architecture, Third round), and DR-42 to DR-45 were found while their fixes were built. A review of the built windows, step rule and validation points raised DR-46 and DR-47.
 
 .. list-table::
    :header-rows: 1
@@ -346,3 +346,29 @@ A fresh reviewer was given the specification, the plan and the changed code (the
      - low
      - A name is taken with or without the kit prefix, and a cell that the kit's netlist lacks is refused before any ngspice run.
      - unit tests kit::tests::a_cell_name_with_or_without_the_prefix, cells::tests::unknown_cells_of_a_netlist and an_unknown_kit_cell_is_named, flow::tests::an_unknown_cell_fails_before_any_run
+
+
+Review of the fitted windows, the step rule and the third points
+-----------------------------------------------------------------
+
+The windows from s0 lines, the step cap of (ramp + window)/600 with chgtol = 1e-16, the rail check and the third-point validation were reviewed at tt on nor2_4 and mux2i_1 of the specification's cells and mux2i_2 of the study set. The s0 lines come from `evenswitch characterise --cells nor2_4` and `evenswitch characterise --cells mux2i_1`. The figures come from one-point decks written by hand for the review with the stimulus, window, options and measures of arc.sp, and from single-edge decks that start from the DC operating point as signoff's arcs decks do. These decks are not kept in the repository. The hand deck gave the product's own values to the printed digit (nor2_4 A cell_rise 37.958 ps at 10 ps and 0.5 fF, as cached by characterise, and mux2i_1 S fall_transition 31.688 ps at 1135.5 ps and 0.657 fF, as `evenswitch validate --cells mux2i_1` measured it). The weak-drive window settled every initial s0 run of nor2_4, mux2i_1 and mux2i_2, the closest being 12.1 mV from the rail at 68.7 fF on mux2i_1 against 18 mV allowed. At the heaviest grid load the kit's tables give no other cell of the list or the study set a longer one-pole settling time against that window than mux2i_1, and at the lightest load mux2i_2 S, which they put highest, settled in ngspice. The six cells' validation comes to 5,662 transients (29 arc states at 195 points and the fixed cases), about 7.1 million time points at the 1,261 a transient of the mux2i_1 run, and 8.4 to 12.3 core minutes at its 0.09 core-s and at the 0.13 core-s of inv_8 and nand3_2. That is within the 15 core minutes that evenswitch architecture (Budgets) gives validation, although its count of 4,300 transients assumed 148 points an arc state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DR-46
+     - The rail check watches the output alone, while the second edge of a run starts from the cell's state at the end of the first window. On nor2_4 A (B = 0) the pull-up node a_27_297# is still discharging through the B device when A falls, at 0.85 V after a 256 ps window against 0.65 V after 20 ns and 0.48 V at the DC operating point. At 282.3 ps and 0.5 fF, a kit grid point, the product's deck gives a rise_transition of 53.26 ps and a single edge from the DC state 50.13 ps, 6.2% or 1.25 times the bound, and the written table holds 53.47 ps (1.33 times). cell_rise from the product's deck is 2.4% to 4.3% low at the lightest load from 10 ps to 650.7 ps (37.96 against 39.65 ps at 10 ps, 0.85 of the bound). rise_transition is 1.03 to 1.17 times the bound at 282.3 ps and 1.41 fF and at the outer-line third point 213.7 ps and 0.5 fF. The validation runs use the same windows, so its gate cannot see the error, while signoff's arcs check starts each edge from the DC state at one grid point and one point between them a table. The weak-drive window gives 1.05 times at the same point, and the fitted window is shorter there (256 against 699 ps). inv_8 has no internal node, and the stack nodes of nand3_2 are discharged through devices that are fully on before its second edge, so neither built cell is expected to show it (not run).
+     - high
+     - Not fixed. Each output edge should be measured from a settled state, for example as a transient of its own from the DC operating point with the related pin at its starting level, as the first edge already is. A longer window is no fix, since the node is still 0.17 V from its DC level after 20 ns.
+     - not written yet. A sim test would hold nor2_4 A rise_transition and cell_rise at 282.3 ps and 0.5 fF from the product's deck to a single-edge deck from the DC state within the step comparison's allowance.
+   * - DR-47
+     - The step cap scales with the input ramp, but the output edge of mux2i_1 S with A0 = 1 and A1 = 0 (positive unate) is driven through the internal select inverter and stays sharp under a slow input. At 1.5 ns and 2.58 fF, a kit grid point, fall_transition is 47.305 ps at the cap of 5.50 ps against 46.857 ps at a 0.2 ps step, +0.96% or 4.77 times the allowed change, and a 0.1 ps step moved no measure by more than 0.01 of the allowance from the 0.2 ps deck. At 1.5 ns and 0.5 fF it is 3.77 times, and at the validation third point 1135.5 ps and 0.657 fF 3.30 times (31.688 against 31.424 ps), with rise_transition at 2.42 and 1.73 times. mux2i_2 S in the same state is 2.84 times at 1.5 ns and 0.5 fF. mux2i_1 S negative unate, mux2i_1 A0 (A1 = 0, S = 0) and mux2i_2 S negative unate stay within 0.39 at 1.5 ns and 0.5 fF. `evenswitch steps` chose the count of 600 on inv_8 and nand3_2 alone, whose edges follow their input.
+     - medium
+     - Not fixed. The cap should follow the output edge where it is sharper than the input ramp, and the step comparison should hold the slowest slews of every arc state of the cell list. At 1.5 ns a cap of window/600 kept mux2i_1 S within 0.38 and 0.24 of the allowance at 5,021 and 7,395 time points, and (ramp + window)/2400 within 0.49 at about 4,860, against 1,250 at the present cap.
+     - not written yet. The report of `evenswitch steps --cells mux2i_1` would show it.
