@@ -92,6 +92,8 @@ The step counts were set with `evenswitch steps`, which runs each point's deck b
 
 Every transient uses method=gear with reltol=1e-4, chgtol=1e-16 and itl4=200. With ngspice's default chgtol of 1e-14, inv_8 cell_fall at 53.1 ps and 1035 fF came out 0.71% short of the 0.2 ps deck at (ramp + window)/400 and 0.61% short in the weak-drive window at window/2000, and a 5 ps step brought it within 0.04%. chgtol = 1e-16 brings both decks within 0.04% at about 5% more time points. An earlier comparison of this project against a 2 ps step did not show that error. Each arc transient also prints its number of time points, and the characterise, validate and steps commands print the mean a transient.
 
+Two limits of these decks are known and stand in signoff/pending. The second edge of a run starts from the state that the first edge left, not from the DC state. For every arc state of inv_8 and nand3_2 the second edge stays within the step comparison's allowance of a single edge from the DC state (sim test second_edges_of_the_written_cells_carry_no_history), but the pull-up node of nor2_4 A is still far from its DC level when A falls, and its rise_transition at 282.3 ps and 0.5 fF comes out 5.3% long (DR-46). The step count of 600 was chosen on inv_8 and nand3_2, whose output edges follow a slow input, while mux2i_1 S keeps a sharp output under a slow input and moves by up to 4.9 times the allowed change at 1.5 ns (DR-47). Both must be mended before those cells are written.
+
 The runs stage hands decks to a pool of -j workers. Each worker runs one ngspice process at a time with one thread (OMP_NUM_THREADS=1 and set num_threads=1) in a run folder of its own. Starting ngspice and reading the sky130 model files costs about 0.30 core-s, while one transient costs about 0.15 (Core time), so the points of one arc and side state are carried by batches. A batch is one arc.sp deck whose .control block steps through its points in order. Every point sets all of its own stimulus, the related pin's pwl through alter @vin[pwl] and the load through alter, before its transient, because the input's return edge and the window follow the point's load and slew. Its measures are printed after the line evenswitch point K with the point's index K as a suffix of each name, and the block ends with quit.
 
 The uncached points of one call are cut into batches, and points of different arcs, side states, subcircuits or model files never share one. Each group is cut into chunks of near-equal size. The chunk size is tried at ceil(points / (r · workers)) for r from 1 to 4, never above 49, the count of a full 7 by 7 table, and the size whose estimated finish is earliest is kept, the larger on a tie. The estimate hands the batches out longest first to the least loaded worker and counts a start as four transients. Three probe groups of 42 points on two workers thus run as six batches of 21, where whole groups would leave one worker with twice the work of the other. pincap.sp and vm.sp decks run alone, one process each.

@@ -403,3 +403,147 @@ fn step_comparison_at_a_fixed_case() {
         assert!(row.ratio <= 1.0, "{measure}: {:e} against {:e} at 0.2 ps", row.product, row.reference);
     }
 }
+
+// the product's deck with its first input edge taken out, so that the second edge starts from the
+// DC state of its starting level, as a single-edge deck does
+fn second_edge_from_dc(deck: &decks::Deck, sense: Sense) -> decks::Deck {
+    let (first, second) = match sense {
+        Sense::Negative => ("fall", "rise"),
+        Sense::Positive => ("rise", "fall"),
+    };
+    let drop = [format!("meas tran cell_{first}_0 "), format!("meas tran {first}_transition_0 "), format!("meas tran settled_{first}_0 ")];
+    let edit = |pwl: &str| -> String {
+        let words: Vec<&str> = pwl.split_whitespace().collect();
+        assert_eq!(words.len(), 10, "{pwl}");
+        format!("0 {} {}", words[5], words[6..].join(" "))
+    };
+    let mut text = String::new();
+    for line in deck.text.lines() {
+        if drop.iter().any(|d| line.starts_with(d.as_str())) {
+            continue;
+        }
+        let line = if let (Some(a), Some(b)) = (line.find("pwl("), line.rfind(')')) {
+            format!("{}{}{}", &line[..a + 4], edit(&line[a + 4..b]), &line[b..])
+        } else if let (Some(a), Some(b)) = (line.find("= ["), line.rfind(']')) {
+            format!("{} {} {}", &line[..a + 3], edit(&line[a + 3..b]), &line[b..])
+        } else {
+            line.to_string()
+        };
+        text.push_str(&line);
+        text.push('\n');
+    }
+    let keep = |name: &str| name.contains(second) || name == "time_points";
+    decks::Deck {
+        title: format!("{} from DC", deck.title),
+        text,
+        measures: deck.measures.iter().copied().filter(|m| keep(m)).collect(),
+        rails: deck.rails.iter().filter(|r| r.measure.contains(second)).cloned().collect(),
+        batch: None,
+        ..deck.clone()
+    }
+}
+
+// the second edge of each run against a single edge from the DC state; misses are named
+fn history_misses(session: &flow::Session, runs: &[(decks::Deck, Sense)]) -> Vec<String> {
+    let mut all = Vec::new();
+    for (deck, sense) in runs {
+        all.push(deck.clone());
+        all.push(second_edge_from_dc(deck, *sense));
+    }
+    let measured = session.run(&all, "second edges from DC").unwrap();
+    let mut misses = Vec::new();
+    for ((deck, sense), pair) in runs.iter().zip(measured.chunks(2)) {
+        let second = if *sense == Sense::Negative { ["cell_rise", "rise_transition"] } else { ["cell_fall", "fall_transition"] };
+        for measure in second {
+            let row = evenswitch::steps::row(&deck.title, "s0 lines", measure, &pair[0], &pair[1]).unwrap();
+            if row.ratio > 1.0 {
+                misses.push(format!("{} {measure}: {:.3} ps against {:.3} ps from DC ({:.2} of the allowed change)", deck.title, row.product * 1e12, row.reference * 1e12, row.ratio));
+            }
+        }
+    }
+    misses
+}
+
+// inv_8 has no internal node and nand3_2's stack nodes are pulled by devices that are on before
+// its second edge, so each second edge must match a run from the DC state
+#[test]
+fn second_edges_of_the_written_cells_carry_no_history() {
+    let (m, _) = nand3_2();
+    let cfg = batch_config("sim-tests-history");
+    let session = flow::open(&cfg).unwrap();
+    let cell = flow::read_cell(&config(), "nand3_2").unwrap();
+    let inv = evenswitch::cells::load_cell(&cfg.pdk_root, "inv_8").unwrap();
+    let inv_grid = kit::cell_grid(&cfg.pdk_root, &session.corner, "inv_8").unwrap();
+    let (s0, loads) = (m.s0_ps * 1e-12, m.loads_ff.iter().map(|c| c * 1e-15).collect::<Vec<_>>());
+
+    // inv_8's s0 lines from its three s0 loads, as characterise takes them
+    let a = &inv.arcs[0];
+    let s0_loads = [inv_grid.loads[0], inv_grid.loads[3], inv_grid.loads[6]];
+    let weak: Vec<_> = s0_loads
+        .iter()
+        .map(|&c| decks::arc_deck(&session.templates, &inv, &session.corner, &a.pin, a.sense, &a.side_states[0], s0, c, &decks::Window::WeakDrive).unwrap())
+        .collect();
+    let at_s0: Vec<_> = session.run(&weak, "inv_8 at s0").unwrap().iter().zip(s0_loads).map(|(r, c)| flow::derated(&session.corner, flow::point(s0, c, r))).collect();
+    let inv_lines = decks::Window::Lines(flow::drive_lines(&at_s0).unwrap());
+
+    let mut runs = Vec::new();
+    for slew in [10e-12, 282.3e-12, 1.5e-9] {
+        for (k, &load) in [loads[0], loads[3]].iter().enumerate() {
+            for arc in &m.arcs {
+                let window = decks::Window::Lines(arc.drive);
+                runs.push((decks::arc_deck(&session.templates, &cell, &session.corner, &arc.pin, arc.sense, &arc.side_state, slew, load, &window).unwrap(), arc.sense));
+            }
+            let c = [inv_grid.loads[0], inv_grid.loads[3]][k];
+            runs.push((decks::arc_deck(&session.templates, &inv, &session.corner, &a.pin, a.sense, &a.side_states[0], slew, c, &inv_lines).unwrap(), a.sense));
+        }
+    }
+    let misses = history_misses(&session, &runs);
+    assert!(misses.is_empty(), "{}", misses.join("; "));
+}
+
+// DR-46: nor2_4 A with B = 0 leaves its pull-up node short of its DC level after the first edge
+#[test]
+fn second_edge_of_nor2_4_a_from_dc() {
+    let cfg = batch_config("sim-tests-history-nor2_4");
+    let session = flow::open(&cfg).unwrap();
+    let cell = evenswitch::cells::load_cell(&cfg.pdk_root, "nor2_4").unwrap();
+    let a = cell.arcs.iter().find(|a| a.pin == "A").unwrap();
+    let runs = [(decks::arc_deck(&session.templates, &cell, &session.corner, "A", a.sense, &a.side_states[0], 282.3e-12, 0.5e-15, &decks::Window::WeakDrive).unwrap(), a.sense)];
+    listed_miss("second_edge_of_nor2_4_a_from_dc", &history_misses(&session, &runs));
+}
+
+// DR-47: mux2i_1 S with A0 = 1, A1 = 0 keeps a sharp output under a slow input, finer than the cap
+#[test]
+fn step_comparison_of_mux2i_1_s_at_a_slow_input() {
+    let (_, process) = nand3_2();
+    let cfg = batch_config("sim-tests-steps-mux2i_1");
+    let session = flow::open(&cfg).unwrap();
+    let cell = evenswitch::cells::load_cell(&cfg.pdk_root, "mux2i_1").unwrap();
+    let grid = kit::cell_grid(&cfg.pdk_root, &session.corner, "mux2i_1").unwrap();
+    let a = cell.arcs.iter().find(|a| a.pin == "S" && a.sense == Sense::Positive).unwrap();
+    let side = &a.side_states[0];
+    let s0 = process.s0_ps * 1e-12;
+    let s0_loads = [grid.loads[0], grid.loads[3], grid.loads[6]];
+    let weak: Vec<_> = s0_loads
+        .iter()
+        .map(|&c| decks::arc_deck(&session.templates, &cell, &session.corner, "S", a.sense, side, s0, c, &decks::Window::WeakDrive).unwrap())
+        .collect();
+    let at_s0: Vec<_> = session.run(&weak, "mux2i_1 S at s0").unwrap().iter().zip(s0_loads).map(|(r, c)| flow::derated(&session.corner, flow::point(s0, c, r))).collect();
+    let window = decks::Window::Lines(flow::drive_lines(&at_s0).unwrap());
+    let (slew, load) = (grid.slews[6], grid.loads[1]);
+    let t = decks::timing(&session.corner, slew, load, &window).unwrap();
+    let fine = decks::Timing { max_step: evenswitch::steps::REFERENCE_STEP, ..t.clone() };
+    let pair: Vec<_> = [&t, &fine]
+        .into_iter()
+        .map(|timing| decks::arc_deck_timed(&session.templates, &cell, &session.corner, "S", a.sense, side, slew, load, timing).unwrap())
+        .collect();
+    let measured = session.run(&pair, "mux2i_1 S steps").unwrap();
+    let mut misses = Vec::new();
+    for measure in evenswitch::steps::MEASURES {
+        let row = evenswitch::steps::row("mux2i_1 S", "s0 lines", measure, &measured[0], &measured[1]).unwrap();
+        if row.ratio > 1.0 {
+            misses.push(format!("{measure} at {:.1} ps, {:.2} fF: {:.3} ps against {:.3} ps at 0.2 ps ({:.2} of the allowed change)", slew * 1e12, load * 1e15, row.product * 1e12, row.reference * 1e12, row.ratio));
+        }
+    }
+    listed_miss("step_comparison_of_mux2i_1_s_at_a_slow_input", &misses);
+}
