@@ -776,6 +776,32 @@ mod tests {
     }
 
     #[test]
+    fn drive_lines_by_hand() {
+        // rise: delay 10 + 2 C, transition 5 + 3 C; fall: delay 20 + 1 C, transition 8 + 0.5 C (ps, fF)
+        let at = |c: f64| Point {
+            slew: 53e-12,
+            load: c * 1e-15,
+            cell_rise: (10.0 + 2.0 * c) * 1e-12,
+            cell_fall: (20.0 + c) * 1e-12,
+            rise_transition: (5.0 + 3.0 * c) * 1e-12,
+            fall_transition: (8.0 + 0.5 * c) * 1e-12,
+        };
+        let lines = drive_lines(&[at(0.5), at(11.4), at(260.0)]).unwrap();
+        let close = |a: f64, b: f64| (a - b).abs() < 1e-9;
+        assert!(close(lines.rise.delay_intercept_ps, 10.0) && close(lines.rise.delay_slope_ps_per_ff, 2.0));
+        assert!(close(lines.rise.transition_intercept_ps, 5.0) && close(lines.rise.transition_slope_ps_per_ff, 3.0));
+        assert!(close(lines.fall.delay_intercept_ps, 20.0) && close(lines.fall.delay_slope_ps_per_ff, 1.0));
+        assert!(close(lines.fall.transition_intercept_ps, 8.0) && close(lines.fall.transition_slope_ps_per_ff, 0.5));
+
+        // one load, a value that is not a number, or no point at all
+        assert!(drive_lines(&[at(4.0), at(4.0), at(4.0)]).is_err());
+        let mut garbled = at(11.4);
+        garbled.fall_transition = f64::NAN;
+        assert!(drive_lines(&[at(0.5), garbled, at(260.0)]).is_err());
+        assert!(drive_lines(&[]).is_err());
+    }
+
+    #[test]
     fn s0_must_be_a_slew_of_the_grid() {
         let grid = Grid { slews: vec![10e-12, 53.1329e-12, 122.5e-12], loads: vec![0.5e-15, 1.8e-15] };
         assert_eq!(s0_index("inv_8", &grid, 53.1329e-12).unwrap(), 1);

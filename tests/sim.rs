@@ -443,6 +443,18 @@ fn second_edge_from_dc(deck: &decks::Deck, sense: Sense) -> decks::Deck {
     }
 }
 
+// an arc state's s0 lines from its three s0 loads in the weak-drive window, as characterise takes them
+fn s0_lines(session: &flow::Session, cell: &evenswitch::cells::Cell, pin: &str, sense: Sense, side: &evenswitch::cells::SideState, s0: f64, grid: &kit::Grid) -> decks::Window {
+    let loads = [grid.loads[0], grid.loads[3], grid.loads[6]];
+    let weak: Vec<_> = loads
+        .iter()
+        .map(|&c| decks::arc_deck(&session.templates, cell, &session.corner, pin, sense, side, s0, c, &decks::Window::WeakDrive).unwrap())
+        .collect();
+    let runs = session.run(&weak, &format!("{} {pin} at s0", cell.name)).unwrap();
+    let at_s0: Vec<_> = runs.iter().zip(loads).map(|(r, c)| flow::derated(&session.corner, flow::point(s0, c, r))).collect();
+    decks::Window::Lines(flow::drive_lines(&at_s0).unwrap())
+}
+
 // the second edge of each run against a single edge from the DC state; misses are named
 fn history_misses(session: &flow::Session, runs: &[(decks::Deck, Sense)]) -> Vec<String> {
     let mut all = Vec::new();
@@ -476,15 +488,8 @@ fn second_edges_of_the_written_cells_carry_no_history() {
     let inv_grid = kit::cell_grid(&cfg.pdk_root, &session.corner, "inv_8").unwrap();
     let (s0, loads) = (m.s0_ps * 1e-12, m.loads_ff.iter().map(|c| c * 1e-15).collect::<Vec<_>>());
 
-    // inv_8's s0 lines from its three s0 loads, as characterise takes them
     let a = &inv.arcs[0];
-    let s0_loads = [inv_grid.loads[0], inv_grid.loads[3], inv_grid.loads[6]];
-    let weak: Vec<_> = s0_loads
-        .iter()
-        .map(|&c| decks::arc_deck(&session.templates, &inv, &session.corner, &a.pin, a.sense, &a.side_states[0], s0, c, &decks::Window::WeakDrive).unwrap())
-        .collect();
-    let at_s0: Vec<_> = session.run(&weak, "inv_8 at s0").unwrap().iter().zip(s0_loads).map(|(r, c)| flow::derated(&session.corner, flow::point(s0, c, r))).collect();
-    let inv_lines = decks::Window::Lines(flow::drive_lines(&at_s0).unwrap());
+    let inv_lines = s0_lines(&session, &inv, &a.pin, a.sense, &a.side_states[0], s0, &inv_grid);
 
     let mut runs = Vec::new();
     for slew in [10e-12, 282.3e-12, 1.5e-9] {
@@ -522,14 +527,7 @@ fn step_comparison_of_mux2i_1_s_at_a_slow_input() {
     let grid = kit::cell_grid(&cfg.pdk_root, &session.corner, "mux2i_1").unwrap();
     let a = cell.arcs.iter().find(|a| a.pin == "S" && a.sense == Sense::Positive).unwrap();
     let side = &a.side_states[0];
-    let s0 = process.s0_ps * 1e-12;
-    let s0_loads = [grid.loads[0], grid.loads[3], grid.loads[6]];
-    let weak: Vec<_> = s0_loads
-        .iter()
-        .map(|&c| decks::arc_deck(&session.templates, &cell, &session.corner, "S", a.sense, side, s0, c, &decks::Window::WeakDrive).unwrap())
-        .collect();
-    let at_s0: Vec<_> = session.run(&weak, "mux2i_1 S at s0").unwrap().iter().zip(s0_loads).map(|(r, c)| flow::derated(&session.corner, flow::point(s0, c, r))).collect();
-    let window = decks::Window::Lines(flow::drive_lines(&at_s0).unwrap());
+    let window = s0_lines(&session, &cell, "S", a.sense, side, process.s0_ps * 1e-12, &grid);
     let (slew, load) = (grid.slews[6], grid.loads[1]);
     let t = decks::timing(&session.corner, slew, load, &window).unwrap();
     let fine = decks::Timing { max_step: evenswitch::steps::REFERENCE_STEP, ..t.clone() };
