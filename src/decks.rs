@@ -135,6 +135,15 @@ pub fn port_nodes(cell: &Cell) -> Vec<String> {
         .collect()
 }
 
+// the ports of one copy of an arc deck: the related pin and the output get the copy's suffix
+fn copy_nodes(cell: &Cell, pin: &str, suffix: &str) -> Vec<String> {
+    cell.ports
+        .iter()
+        .zip(port_nodes(cell))
+        .map(|(port, node)| if port == pin || *port == cell.output { format!("{node}_{suffix}") } else { node })
+        .collect()
+}
+
 fn side_levels(side: &SideState, vdd: f64) -> Vec<(String, f64)> {
     side.iter().map(|(p, v)| (p.clone(), if *v { vdd } else { 0.0 })).collect()
 }
@@ -212,7 +221,8 @@ pub fn settle_time(corner: &Corner, lines: &DriveLines, load: f64) -> Result<f64
     Ok(slowest)
 }
 
-// input edge timing: a settled start, one edge, a window for the output, the other edge
+// input edge timing: a settled start, then the edges at t1 and a window for the output; an arc
+// deck's two edges run side by side and end at arc_stop, a pincap deck's follow each other to stop
 #[derive(Debug, Clone, PartialEq)]
 pub struct Timing {
     pub t0: f64,
@@ -221,6 +231,7 @@ pub struct Timing {
     pub ramp_rise: f64,
     pub ramp_fall: f64,
     pub window: f64,
+    pub arc_stop: f64,
     pub stop: f64,
     pub max_step: f64,
 }
@@ -241,6 +252,7 @@ impl Timing {
             ("t2_window", (self.t2 - 10e-12).into()),
             ("ramp_rise", self.ramp_rise.into()),
             ("ramp_fall", self.ramp_fall.into()),
+            ("arc_stop", self.arc_stop.into()),
             ("stop", self.stop.into()),
             ("step", (self.max_step / 10.0).into()),
             ("max_step", self.max_step.into()),
@@ -270,7 +282,8 @@ pub fn timing(corner: &Corner, slew: f64, load: f64, window: &Window) -> Result<
     let t1 = 50e-12;
     let t2 = t1 + ramp_rise + window;
     let stop = t2 + ramp_fall + window;
-    Ok(Timing { t0, t1, t2, ramp_rise, ramp_fall, window, stop, max_step })
+    let arc_stop = t1 + ramp + window;
+    Ok(Timing { t0, t1, t2, ramp_rise, ramp_fall, window, arc_stop, stop, max_step })
 }
 
 fn common(cell: &Cell, corner: &Corner, pin: &str, side: &SideState) -> Vec<(&'static str, minijinja::Value)> {
@@ -349,6 +362,8 @@ pub fn arc_deck_timed(
     let (second_from, second_to) = slew_points(second_dir);
     let mut values: BTreeMap<&'static str, Value> = common(cell, corner, pin, side).into_iter().collect();
     values.extend([
+        ("ports_rise", Value::from(copy_nodes(cell, pin, "rise"))),
+        ("ports_fall", Value::from(copy_nodes(cell, pin, "fall"))),
         ("sense", format!("{sense:?}").to_lowercase().into()),
         ("vin_rise", (th.input_rise_pct / 100.0 * vdd).into()),
         ("vin_fall", (th.input_fall_pct / 100.0 * vdd).into()),
@@ -473,6 +488,7 @@ mod tests {
             assert!((t.max_step - (ramp + 391e-12) / LINE_STEPS).abs() < 1e-20, "{}", t.max_step);
             assert!((t.t2 - (50e-12 + ramp + 391e-12)).abs() < 1e-18);
             assert!((t.stop - (t.t2 + ramp + 391e-12)).abs() < 1e-18);
+            assert!((t.arc_stop - (50e-12 + ramp + 391e-12)).abs() < 1e-18);
         }
     }
 
@@ -508,6 +524,27 @@ mod tests {
         assert!((d.rails[0].tolerance - 0.018).abs() < 1e-12);
         assert_eq!(d.rails[1].measure, "settled_rise");
         assert!((d.rails[1].volts - 1.8).abs() < 1e-12);
-        assert!(d.text.contains("settled_fall_0 find v(y) at="), "{}", d.text);
+        assert!(d.text.contains("settled_fall_0 find v(y_rise) at="), "{}", d.text);
+        assert!(d.text.contains("settled_rise_0 find v(y_fall) at="), "{}", d.text);
+    }
+
+    // the side inputs are shared, the related pin and the output are each copy's own
+    #[test]
+    fn each_input_edge_drives_its_own_copy() {
+        let corner = corner();
+        let cell = crate::cells::load_cell(&crate::kit::pdk_root().unwrap(), "nand3_2").unwrap();
+        let templates = Templates::load(&std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("templates")).unwrap();
+        let arc = cell.arcs.iter().find(|a| a.pin == "B").unwrap();
+        let d = arc_deck(&templates, &cell, &corner, "B", arc.sense, &arc.side_states[0], 10e-12, 1e-15, &Window::WeakDrive).unwrap();
+        let t = timing(&corner, 10e-12, 1e-15, &Window::WeakDrive).unwrap();
+        assert!(d.text.contains("\nxrise a b_rise c 0 0 vpwr vpwr y_rise sky130_fd_sc_hd__nand3_2\n"), "{}", d.text);
+        assert!(d.text.contains("\nxfall a b_fall c 0 0 vpwr vpwr y_fall sky130_fd_sc_hd__nand3_2\n"), "{}", d.text);
+        assert!(d.text.contains("\nva a 0 1.8\nvc c 0 1.8\n"), "{}", d.text);
+        // one window for both edges
+        assert!(d.text.contains(&format!("tran {} {} 0 {}", t.max_step / 10.0, t.arc_stop, t.max_step)), "{}", d.text);
+        assert!(d.text.contains("trig v(b_rise) val=0.9 rise=1") && d.text.contains("targ v(y_rise) val=0.9 fall=1"), "{}", d.text);
+        assert!(d.text.contains("trig v(b_fall) val=0.9 fall=1") && d.text.contains("targ v(y_fall) val=0.9 rise=1"), "{}", d.text);
+        // the falling copy starts high, so its DC state is the one before its edge
+        assert!(d.text.contains(&format!("vfall b_fall 0 pwl(0 1.8 {} 1.8 ", t.t1)), "{}", d.text);
     }
 }

@@ -404,42 +404,52 @@ fn step_comparison_at_a_fixed_case() {
     }
 }
 
-// the product's deck with its first input edge taken out, so that the second edge starts from the
-// DC state of its starting level, as a single-edge deck does
-fn second_edge_from_dc(deck: &decks::Deck, sense: Sense) -> decks::Deck {
-    let (first, second) = match sense {
-        Sense::Negative => ("fall", "rise"),
-        Sense::Positive => ("rise", "fall"),
+// one copy of the cell and one input edge from the DC state of its starting level, written
+// apart from the product's template, with the product's timing and step
+#[allow(clippy::too_many_arguments)]
+fn edge_alone(session: &flow::Session, cell: &evenswitch::cells::Cell, pin: &str, sense: Sense, side: &evenswitch::cells::SideState, slew: f64, load: f64, window: &decks::Window, input_rising: bool) -> decks::Deck {
+    let corner = &session.corner;
+    let (th, vdd) = (&corner.thresholds, corner.voltage);
+    let t = decks::timing(corner, slew, load, window).unwrap();
+    let output_rising = input_rising == (sense == Sense::Positive);
+    let (dir, to_rail) = if output_rising { ("rise", vdd) } else { ("fall", 0.0) };
+    let (from, to) = if output_rising {
+        (th.slew_lower_rise_pct, th.slew_upper_rise_pct)
+    } else {
+        (th.slew_upper_fall_pct, th.slew_lower_fall_pct)
     };
-    let drop = [format!("meas tran cell_{first}_0 "), format!("meas tran {first}_transition_0 "), format!("meas tran settled_{first}_0 ")];
-    let edit = |pwl: &str| -> String {
-        let words: Vec<&str> = pwl.split_whitespace().collect();
-        assert_eq!(words.len(), 10, "{pwl}");
-        format!("0 {} {}", words[5], words[6..].join(" "))
+    let out_threshold = if output_rising { th.output_rise_pct } else { th.output_fall_pct } / 100.0 * vdd;
+    let (start, end, ramp, trig, vin) = if input_rising {
+        (0.0, vdd, t.ramp_rise, "rise", th.input_rise_pct / 100.0 * vdd)
+    } else {
+        (vdd, 0.0, t.ramp_fall, "fall", th.input_fall_pct / 100.0 * vdd)
     };
-    let mut text = String::new();
-    for line in deck.text.lines() {
-        if drop.iter().any(|d| line.starts_with(d.as_str())) {
-            continue;
-        }
-        let line = if let (Some(a), Some(b)) = (line.find("pwl("), line.rfind(')')) {
-            format!("{}{}{}", &line[..a + 4], edit(&line[a + 4..b]), &line[b..])
-        } else if let (Some(a), Some(b)) = (line.find("= ["), line.rfind(']')) {
-            format!("{} {} {}", &line[..a + 3], edit(&line[a + 3..b]), &line[b..])
-        } else {
-            line.to_string()
-        };
-        text.push_str(&line);
-        text.push('\n');
+    let (node, out) = (pin.to_lowercase(), cell.output.to_lowercase());
+    let mut text = format!("* {} {pin} edge alone\n", cell.name);
+    for line in &corner.model_lines {
+        text.push_str(&format!("{line}\n"));
     }
-    let keep = |name: &str| name.contains(second) || name == "time_points";
+    text.push_str(&format!(".include {}\n.temp {}\n.options method=gear reltol=1e-4 chgtol=1e-16 itl4=200\nvpwr vpwr 0 {vdd}\n", decks::SUBCKT_FILE, corner.temperature));
+    for (side_pin, level) in side {
+        text.push_str(&format!("v{0} {0} 0 {1}\n", side_pin.to_lowercase(), if *level { vdd } else { 0.0 }));
+    }
+    text.push_str(&format!("vin {node} 0 pwl(0 {start} {} {start} {} {end})\n", t.t1, t.t1 + ramp));
+    text.push_str(&format!("xdut {} {}\ncload {out} 0 {load}\n", decks::port_nodes(cell).join(" "), cell.full_name));
+    text.push_str(&format!(".tran {} {} 0 {}\n", t.max_step / 10.0, t.arc_stop, t.max_step));
+    text.push_str(&format!(".measure tran cell_{dir} trig v({node}) val={vin} {trig}=1 targ v({out}) val={out_threshold} {dir}=1\n"));
+    text.push_str(&format!(".measure tran {dir}_transition trig v({out}) val={} {dir}=1 targ v({out}) val={} {dir}=1\n", from / 100.0 * vdd, to / 100.0 * vdd));
+    text.push_str(&format!(".measure tran settled_{dir} find v({out}) at={}\n.end\n", t.arc_stop));
+    let (delay, transition, settled) = if output_rising { ("cell_rise", "rise_transition", "settled_rise") } else { ("cell_fall", "fall_transition", "settled_fall") };
     decks::Deck {
-        title: format!("{} from DC", deck.title),
+        title: format!("{} {pin} {} input {trig} alone", cell.name, decks::side_label(side)),
+        // plain .measure lines, read as a DC sweep's are
+        kind: decks::Kind::Vm,
         text,
-        measures: deck.measures.iter().copied().filter(|m| keep(m)).collect(),
-        rails: deck.rails.iter().filter(|r| r.measure.contains(second)).cloned().collect(),
+        subckt: cell.subckt.clone(),
+        includes: kit::included_files(&corner.model_lines),
+        measures: vec![delay, transition, settled],
+        rails: vec![decks::Rail { measure: settled, volts: to_rail, tolerance: decks::SETTLE_SHARE * vdd }],
         batch: None,
-        ..deck.clone()
     }
 }
 
@@ -455,31 +465,34 @@ fn s0_lines(session: &flow::Session, cell: &evenswitch::cells::Cell, pin: &str, 
     decks::Window::Lines(flow::drive_lines(&at_s0).unwrap())
 }
 
-// the second edge of each run against a single edge from the DC state; misses are named
-fn history_misses(session: &flow::Session, runs: &[(decks::Deck, Sense)]) -> Vec<String> {
+// both edges of each product run against each edge alone from its DC state; misses are named
+#[allow(clippy::type_complexity)]
+fn history_misses(session: &flow::Session, runs: &[(&evenswitch::cells::Cell, &str, Sense, &evenswitch::cells::SideState, f64, f64, decks::Window)]) -> Vec<String> {
     let mut all = Vec::new();
-    for (deck, sense) in runs {
-        all.push(deck.clone());
-        all.push(second_edge_from_dc(deck, *sense));
+    for &(cell, pin, sense, side, slew, load, window) in runs {
+        all.push(decks::arc_deck(&session.templates, cell, &session.corner, pin, sense, side, slew, load, &window).unwrap());
+        for input_rising in [true, false] {
+            all.push(edge_alone(session, cell, pin, sense, side, slew, load, &window, input_rising));
+        }
     }
-    let measured = session.run(&all, "second edges from DC").unwrap();
+    let measured = session.run(&all, "edges alone").unwrap();
     let mut misses = Vec::new();
-    for ((deck, sense), pair) in runs.iter().zip(measured.chunks(2)) {
-        let second = if *sense == Sense::Negative { ["cell_rise", "rise_transition"] } else { ["cell_fall", "fall_transition"] };
-        for measure in second {
-            let row = evenswitch::steps::row(&deck.title, "s0 lines", measure, &pair[0], &pair[1]).unwrap();
-            if row.ratio > 1.0 {
-                misses.push(format!("{} {measure}: {:.3} ps against {:.3} ps from DC ({:.2} of the allowed change)", deck.title, row.product * 1e12, row.reference * 1e12, row.ratio));
+    for (deck, three) in all.iter().step_by(3).zip(measured.chunks(3)) {
+        for (alone, edge) in [(&three[1], 0), (&three[2], 1)] {
+            for measure in evenswitch::steps::MEASURES.iter().filter(|m| alone.contains_key(**m)) {
+                let row = evenswitch::steps::row(&deck.title, "s0 lines", measure, &three[0], alone).unwrap();
+                if row.ratio > 1.0 {
+                    misses.push(format!("{} {measure} (input edge {edge}): {:.3} ps against {:.3} ps alone from DC ({:.2} of the allowed change)", deck.title, row.product * 1e12, row.reference * 1e12, row.ratio));
+                }
             }
         }
     }
     misses
 }
 
-// inv_8 has no internal node and nand3_2's stack nodes are pulled by devices that are on before
-// its second edge, so each second edge must match a run from the DC state
+// each output edge of the written cells' runs must match that edge alone from its DC state
 #[test]
-fn second_edges_of_the_written_cells_carry_no_history() {
+fn edges_of_the_written_cells_match_each_edge_alone() {
     let (m, _) = nand3_2();
     let cfg = batch_config("sim-tests-history");
     let session = flow::open(&cfg).unwrap();
@@ -495,26 +508,29 @@ fn second_edges_of_the_written_cells_carry_no_history() {
     for slew in [10e-12, 282.3e-12, 1.5e-9] {
         for (k, &load) in [loads[0], loads[3]].iter().enumerate() {
             for arc in &m.arcs {
-                let window = decks::Window::Lines(arc.drive);
-                runs.push((decks::arc_deck(&session.templates, &cell, &session.corner, &arc.pin, arc.sense, &arc.side_state, slew, load, &window).unwrap(), arc.sense));
+                runs.push((&cell, arc.pin.as_str(), arc.sense, &arc.side_state, slew, load, decks::Window::Lines(arc.drive)));
             }
-            let c = [inv_grid.loads[0], inv_grid.loads[3]][k];
-            runs.push((decks::arc_deck(&session.templates, &inv, &session.corner, &a.pin, a.sense, &a.side_states[0], slew, c, &inv_lines).unwrap(), a.sense));
+            runs.push((&inv, a.pin.as_str(), a.sense, &a.side_states[0], slew, [inv_grid.loads[0], inv_grid.loads[3]][k], inv_lines));
         }
     }
     let misses = history_misses(&session, &runs);
     assert!(misses.is_empty(), "{}", misses.join("; "));
 }
 
-// DR-46: nor2_4 A with B = 0 leaves its pull-up node short of its DC level after the first edge
+// DR-46: nor2_4 A with B = 0 left its pull-up node short of its DC level after a first edge, and
+// the rising output that followed was 5.3% slow; from the DC state it is 50.13 ps
 #[test]
 fn second_edge_of_nor2_4_a_from_dc() {
     let cfg = batch_config("sim-tests-history-nor2_4");
     let session = flow::open(&cfg).unwrap();
     let cell = evenswitch::cells::load_cell(&cfg.pdk_root, "nor2_4").unwrap();
     let a = cell.arcs.iter().find(|a| a.pin == "A").unwrap();
-    let runs = [(decks::arc_deck(&session.templates, &cell, &session.corner, "A", a.sense, &a.side_states[0], 282.3e-12, 0.5e-15, &decks::Window::WeakDrive).unwrap(), a.sense)];
-    listed_miss("second_edge_of_nor2_4_a_from_dc", &history_misses(&session, &runs));
+    let runs = [(&cell, "A", a.sense, &a.side_states[0], 282.3e-12, 0.5e-15, decks::Window::WeakDrive)];
+    let misses = history_misses(&session, &runs);
+    assert!(misses.is_empty(), "{}", misses.join("; "));
+    let deck = decks::arc_deck(&session.templates, &cell, &session.corner, "A", a.sense, &a.side_states[0], 282.3e-12, 0.5e-15, &decks::Window::WeakDrive).unwrap();
+    let rise = session.run(&[deck], "nor2_4 A").unwrap()[0]["rise_transition"];
+    assert!((rise - 50.13e-12).abs() < 0.5e-12, "rise_transition {:.2} ps", rise * 1e12);
 }
 
 // DR-47: mux2i_1 S with A0 = 1, A1 = 0 keeps a sharp output under a slow input, finer than the cap

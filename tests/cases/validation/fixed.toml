@@ -8,7 +8,7 @@ sense = "negative_unate"
 table = "fall_transition"
 slew_ps = 650.743
 load_ff = 548.0122
-ngspice_ps = 357.3491
+ngspice_ps = 357.3911
 source = "review lattice, 357.1 ps at a 2 ps largest step, written 383.1 ps"
 
 [[case]]
@@ -18,7 +18,7 @@ sense = "negative_unate"
 table = "fall_transition"
 slew_ps = 432.5
 load_ff = 462.5
-ngspice_ps = 277.2743
+ngspice_ps = 277.2832
 source = "review draw, 277.1 ps at a 2 ps largest step, written 293.5 ps"
 
 [[case]]
@@ -28,7 +28,7 @@ sense = "negative_unate"
 table = "rise_transition"
 slew_ps = 528.1279
 load_ff = 153.4955
-ngspice_ps = 253.1944
+ngspice_ps = 253.2017
 source = "review lattice, 253.2 ps at a 2 ps largest step, written 266.5 ps"
 
 [[case]]
@@ -38,7 +38,7 @@ sense = "negative_unate"
 table = "rise_transition"
 slew_ps = 528.1279
 load_ff = 32.3341
-ngspice_ps = 233.9906
+ngspice_ps = 233.996
 source = "review lattice, 233.9 ps at a 2 ps largest step, written 246.3 ps"
 
 [[case]]
