@@ -2,6 +2,7 @@ use crate::cells::{Edge, Sense};
 use crate::kit;
 use std::path::PathBuf;
 
+#[derive(Debug, Clone)]
 pub struct Config {
     pub pdk_root: PathBuf,
     pub project: PathBuf,

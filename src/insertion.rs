@@ -3,7 +3,9 @@ use crate::config::{Config, TableRule, arc_label, edge_name};
 use crate::flow::{self, ArcTables};
 use crate::kit::Corner;
 use crate::liberty;
-use crate::model::{ArcModel, CellModel, Point};
+use crate::model::{ArcModel, CellModel, Form, Point};
+use crate::points::ProbeOrder;
+use crate::stop::StopRule;
 use crate::pending::Pending;
 use crate::study::{self, Setting, StudyCell};
 use crate::tables::Table;
@@ -74,15 +76,19 @@ pub fn read_inputs(cfg: &Config) -> Result<(Vec<StudyCell>, Vec<Cell>, Corner)> 
 // the stop count that the product's rule gives on the state's trace, then the fit on that many
 // points of the product's probe order
 pub fn fit_state(s: &Setting) -> Result<(ArcModel, Vec<(f64, f64)>)> {
+    fit_state_with(s, flow::FORM, flow::ORDER, &flow::STOP_RULE)
+}
+
+pub fn fit_state_with(s: &Setting, form: Form, order: ProbeOrder, rule: &StopRule) -> Result<(ArcModel, Vec<(f64, f64)>)> {
     let label = study::setting_label(s);
-    let trace = study::trace_for(s, flow::FORM, flow::ORDER, &flow::STOP_RULE).with_context(|| format!("tracing {label}"))?;
-    let count = trace.stop(&flow::STOP_RULE);
-    let sequence = s.sequence(flow::ORDER);
+    let trace = study::trace_for(s, form, order, rule).with_context(|| format!("tracing {label}"))?;
+    let count = trace.stop(rule);
+    let sequence = s.sequence(order);
     let taken = sequence
         .get(..count)
         .ok_or_else(|| anyhow!("{label}: stop at {count} points of a sequence of {}", sequence.len()))?
         .to_vec();
-    let [rise, fall] = s.fit(&taken, flow::FORM).with_context(|| format!("fitting {label} on {count} points"))?;
+    let [rise, fall] = s.fit(&taken, form).with_context(|| format!("fitting {label} on {count} points"))?;
     let arc = ArcModel {
         pin: s.arc.pin.clone(),
         sense: s.arc.sense,
@@ -114,22 +120,28 @@ pub fn fit_cells(studies: &[StudyCell], cells: Vec<Cell>, corner: &Corner, jobs:
             arcs.push(arc);
             taken.push(points);
         }
-        // the study data holds no p_inv, and tabulation does not read it
-        let model = CellModel {
-            cell: study.cell.clone(),
-            corner: study.corner.clone(),
-            tau_ps: study.tau_ps,
-            p_inv: f64::NAN,
-            s0_ps: study.s0_ps,
-            slews_ps: study.slews_ps.clone(),
-            loads_ff: study.loads_ff.clone(),
-            pins: study.pins.clone(),
-            arcs,
-        };
-        model.check().with_context(|| format!("model of {}", study.cell))?;
+        let model = cell_model(study, arcs)?;
         out.push(Fitted { study: study.clone(), cell, model, taken });
     }
     Ok(out)
+}
+
+// a study cell's fitted arc states as a cell model; the study data holds no p_inv, and
+// tabulation does not read it
+pub fn cell_model(study: &StudyCell, arcs: Vec<ArcModel>) -> Result<CellModel> {
+    let model = CellModel {
+        cell: study.cell.clone(),
+        corner: study.corner.clone(),
+        tau_ps: study.tau_ps,
+        p_inv: f64::NAN,
+        s0_ps: study.s0_ps,
+        slews_ps: study.slews_ps.clone(),
+        loads_ff: study.loads_ff.clone(),
+        pins: study.pins.clone(),
+        arcs,
+    };
+    model.check().with_context(|| format!("model of {}", study.cell))?;
+    Ok(model)
 }
 
 // figures of one arc edge under one table rule, errors as multiples of the bound
@@ -152,9 +164,12 @@ fn is_node(table: &Table, slew: f64, load: f64) -> bool {
 // the written tables against the late runs and each state's model against its own runs, at the
 // lattice points that no side state's fit took
 pub fn judge(fitted: &Fitted, tables: &[ArcTables]) -> Result<Vec<EdgeFigures>> {
-    let m = &fitted.model;
-    if fitted.taken.len() != m.arcs.len() || fitted.study.arcs.len() != m.arcs.len() {
-        bail!("{}: {} arc states fitted against {} in the study", m.cell, m.arcs.len(), fitted.study.arcs.len());
+    judge_parts(&fitted.study, &fitted.model, &fitted.taken, tables)
+}
+
+pub fn judge_parts(study: &StudyCell, m: &CellModel, taken: &[Vec<(f64, f64)>], tables: &[ArcTables]) -> Result<Vec<EdgeFigures>> {
+    if taken.len() != m.arcs.len() || study.arcs.len() != m.arcs.len() {
+        bail!("{}: {} arc states fitted against {} in the study", m.cell, m.arcs.len(), study.arcs.len());
     }
     let mut groups: Vec<(String, Sense, Vec<usize>)> = Vec::new();
     for (k, arc) in m.arcs.iter().enumerate() {
@@ -167,11 +182,11 @@ pub fn judge(fitted: &Fitted, tables: &[ArcTables]) -> Result<Vec<EdgeFigures>> 
     let mut out = Vec::new();
     for (pin, sense, states) in &groups {
         let taken = |p: &Point| {
-            states.iter().any(|&k| fitted.taken[k].iter().any(|&t| crate::points::same(t, (p.slew, p.load))))
+            states.iter().any(|&k| taken[k].iter().any(|&t| crate::points::same(t, (p.slew, p.load))))
         };
         let by_state: Vec<Vec<Point>> = states
             .iter()
-            .map(|&k| fitted.study.arcs[k].points.iter().filter(|p| !taken(p)).copied().collect())
+            .map(|&k| study.arcs[k].points.iter().filter(|p| !taken(p)).copied().collect())
             .collect();
         // every state holds the whole lattice in one order, so the rows line up
         let late: Vec<Point> = (0..by_state[0].len())

@@ -198,7 +198,8 @@ fn execute(command: &Command) -> Result<()> {
         }
         Command::Study(selection) => {
             let cfg = selection.config(pdk_root, &project);
-            study::measure(&cfg)?;
+            let cells = study::STUDY_CELLS.iter().chain(study::CHECK_CELLS).map(|c| c.to_string()).collect();
+            study::measure(&Config { cells, ..cfg.clone() })?;
             let studies = study::read_study(&cfg)?;
             let corner = kit::load_corner(&cfg.pdk_root, &cfg.corner)?;
             let settings = study::settings(&studies, &corner)?;

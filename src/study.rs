@@ -1,5 +1,5 @@
 use crate::cells::{Edge, Sense, SideState};
-use crate::config::{Config, arc_label};
+use crate::config::{Config, TABLE_RULE, arc_label};
 use crate::decks;
 use crate::fit::error_ratio;
 use crate::flow;
@@ -8,12 +8,18 @@ use crate::model::{self, EdgeEval, Form, PinCap, Point};
 use crate::points::{self, ProbeOrder};
 use crate::residual::Scale;
 use crate::stop::{Predictor, StopRule, Test, worse};
+use crate::tables::{self, Table};
 use anyhow::{Context, Result, anyhow, bail};
 use serde::{Deserialize, Serialize};
 use std::path::{Path, PathBuf};
 
 // cells of the kinds of the validation cells that the validation never sees
-pub const STUDY_CELLS: &[&str] = &["inv_2", "nand3_1", "nor2_2", "inv_4", "inv_12", "nand3_4", "nor2_1"];
+pub const STUDY_CELLS: &[&str] =
+    &["inv_2", "nand3_1", "nor2_2", "inv_4", "inv_12", "nand3_4", "nor2_1", "a21oi_2", "o22ai_1", "mux2i_2"];
+
+// cells of the inverter, NAND and NOR kinds in neither set; their lattice is run with the study's,
+// and they judge the chosen rule without taking part in any choice
+pub const CHECK_CELLS: &[&str] = &["inv_6", "nand2_4", "nor3_1", "nand4_1"];
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct StudyArc {
@@ -296,29 +302,70 @@ impl Setting<'_> {
         Ok([one(Edge::Rise)?, one(Edge::Fall)?])
     }
 
-    // worst delay and transition error, as multiples of the bound, over the lattice points off the fit
+    // the product's tables of both edges, delay and transition, on the kit grid with its index insertion
+    pub fn tabulated(&self, evals: &[EdgeEval; 2]) -> Result<[(Table, Table); 2]> {
+        let (slews, loads) = (self.study.slews(), self.study.loads());
+        let tolerance = |value: f64| TABLE_RULE.share * crate::fit::bound(value);
+        let one = |e: &EdgeEval| -> Result<(Table, Table)> {
+            let delay = tables::tabulate(&|s, c| e.delay(s, c), &slews, &loads, &tolerance, flow::MAX_INDEX_POINTS)?;
+            let transition =
+                tables::tabulate(&|s, c| e.transition(s, c), &slews, &loads, &tolerance, flow::MAX_INDEX_POINTS)?;
+            Ok((delay, transition))
+        };
+        Ok([one(&evals[0])?, one(&evals[1])?])
+    }
+
+    // worst delay and transition error of the tabulated tables, as multiples of the bound, over
+    // the lattice points off the fit
     pub fn unseen_error(&self, evals: &[EdgeEval; 2], taken: &[(f64, f64)]) -> [(f64, f64); 2] {
         self.unseen_worst(evals, taken).map(|w| (w.0.0, w.1.0))
     }
 
-    // the same, with the place of each worst
+    // the same, with the place of each worst; tables that cannot be built are an infinite error
     #[allow(clippy::type_complexity)]
     pub fn unseen_worst(
         &self,
         evals: &[EdgeEval; 2],
         taken: &[(f64, f64)],
     ) -> [((f64, (f64, f64)), (f64, (f64, f64))); 2] {
+        let Ok(tabulated) = self.tabulated(evals) else {
+            return [((f64::INFINITY, (f64::NAN, f64::NAN)), (f64::INFINITY, (f64::NAN, f64::NAN))); 2];
+        };
+        let [(rise_delay, rise_transition), (fall_delay, fall_transition)] = &tabulated;
+        let (rd, rt) = (|s, c| tables::bilinear(rise_delay, s, c), |s, c| tables::bilinear(rise_transition, s, c));
+        let (fd, ft) = (|s, c| tables::bilinear(fall_delay, s, c), |s, c| tables::bilinear(fall_transition, s, c));
+        self.worst_of([(&rd, &rt), (&fd, &ft)], taken)
+    }
+
+    // the fitted model's own worst error at the same points
+    #[allow(clippy::type_complexity)]
+    pub fn unseen_model_worst(
+        &self,
+        evals: &[EdgeEval; 2],
+        taken: &[(f64, f64)],
+    ) -> [((f64, (f64, f64)), (f64, (f64, f64))); 2] {
+        let delay = |k: usize| move |s: f64, c: f64| evals[k].delay(s, c);
+        let transition = |k: usize| move |s: f64, c: f64| evals[k].transition(s, c);
+        self.worst_of([(&delay(0), &transition(0)), (&delay(1), &transition(1))], taken)
+    }
+
+    #[allow(clippy::type_complexity)]
+    fn worst_of(
+        &self,
+        edges: [(&dyn Fn(f64, f64) -> f64, &dyn Fn(f64, f64) -> f64); 2],
+        taken: &[(f64, f64)],
+    ) -> [((f64, (f64, f64)), (f64, (f64, f64))); 2] {
         let unseen: Vec<&Point> =
             self.arc.points.iter().filter(|p| !taken.iter().any(|&t| points::same(t, (p.slew, p.load)))).collect();
-        [(0, Edge::Rise), (1, Edge::Fall)].map(|(k, edge)| {
-            let delay = unseen
-                .iter()
-                .map(|p| (error_ratio(evals[k].delay(p.slew, p.load), p.delay(edge)), (p.slew, p.load)));
-            let transition = unseen
-                .iter()
-                .map(|p| (error_ratio(evals[k].transition(p.slew, p.load), p.transition(edge)), (p.slew, p.load)));
-            (worst_place(delay), worst_place(transition))
-        })
+        let mut out = [((0.0, (0.0, 0.0)), (0.0, (0.0, 0.0))); 2];
+        for (k, edge) in [(0, Edge::Rise), (1, Edge::Fall)] {
+            let (delay, transition) = edges[k];
+            let delays = unseen.iter().map(|p| (error_ratio(delay(p.slew, p.load), p.delay(edge)), (p.slew, p.load)));
+            let transitions =
+                unseen.iter().map(|p| (error_ratio(transition(p.slew, p.load), p.transition(edge)), (p.slew, p.load)));
+            out[k] = (worst_place(delays), worst_place(transitions));
+        }
+        out
     }
 }
 
@@ -348,7 +395,15 @@ pub struct CurvePoint {
 }
 
 pub fn read_study(cfg: &Config) -> Result<Vec<StudyCell>> {
-    STUDY_CELLS
+    read_cells(cfg, STUDY_CELLS)
+}
+
+pub fn read_check(cfg: &Config) -> Result<Vec<StudyCell>> {
+    read_cells(cfg, CHECK_CELLS)
+}
+
+fn read_cells(cfg: &Config, cells: &[&str]) -> Result<Vec<StudyCell>> {
+    cells
         .iter()
         .map(|c| StudyCell::read(&study_dir(cfg).join(format!("{c}.toml"))))
         .collect::<Result<_>>()
@@ -469,8 +524,10 @@ pub struct Trace {
     pub length: usize,
     // by count: the fit's error at each later point of the order, None where the fit failed
     pub ahead: Vec<Option<Vec<f64>>>,
-    // by count: worst error per output edge over the lattice points off the fit
+    // by count: worst error of the tabulated tables per output edge over the lattice points off
+    // the fit, and of the model itself
     pub unseen: Vec<Option<[f64; 2]>>,
+    pub model_unseen: Vec<Option<[f64; 2]>>,
     // by count: leave-one-out error over the probes
     pub left_out: Vec<Option<f64>>,
 }
@@ -535,6 +592,7 @@ fn trace_with(s: &Setting, form: Form, order: ProbeOrder, with_left_out: bool) -
     let initial = s.training.len();
     let mut ahead = Vec::new();
     let mut unseen = Vec::new();
+    let mut model_unseen = Vec::new();
     let mut left_out = Vec::new();
     for count in initial..=sequence.len() {
         let taken = &sequence[..count];
@@ -542,10 +600,12 @@ fn trace_with(s: &Setting, form: Form, order: ProbeOrder, with_left_out: bool) -
             Ok(evals) => {
                 ahead.push(Some(points[count..].iter().map(|p| point_error(&evals, p)).collect()));
                 unseen.push(Some(s.unseen_error(&evals, taken).map(|(d, t)| worse(d, t))));
+                model_unseen.push(Some(s.unseen_model_worst(&evals, taken).map(|w| worse(w.0.0, w.1.0))));
             }
             Err(_) => {
                 ahead.push(None);
                 unseen.push(None);
+                model_unseen.push(None);
             }
         }
         if !with_left_out {
@@ -566,6 +626,7 @@ fn trace_with(s: &Setting, form: Form, order: ProbeOrder, with_left_out: bool) -
         length: sequence.len(),
         ahead,
         unseen,
+        model_unseen,
         left_out,
     })
 }
@@ -982,6 +1043,7 @@ mod tests {
             length: 49,
             ahead: counts.clone().map(|c| Some(vec![if c == 19 { 0.5 } else { 1.0 }; 49 - c])).collect(),
             unseen: counts.clone().map(|c| Some([1.0 / c as f64, 0.5 / c as f64])).collect(),
+            model_unseen: counts.clone().map(|c| Some([0.9 / c as f64, 0.4 / c as f64])).collect(),
             left_out: counts.map(|c| (c >= 25).then_some(0.6)).collect(),
         }
     }
@@ -1304,7 +1366,11 @@ mod tests {
     }
 
     fn study_cell() -> StudyCell {
-        let lattice = points::lattice(&SLEWS, &LOADS);
+        study_on(&SLEWS, &LOADS)
+    }
+
+    fn study_on(slews: &[f64], loads: &[f64]) -> StudyCell {
+        let lattice = points::lattice(slews, loads);
         let points = lattice
             .iter()
             .map(|&(s, c)| Point {
@@ -1321,8 +1387,8 @@ mod tests {
             corner: "tt".into(),
             tau_ps: 10.0,
             s0_ps: 10.0,
-            slews_ps: SLEWS.iter().map(|s| s * 1e12).collect(),
-            loads_ff: LOADS.iter().map(|c| c * 1e15).collect(),
+            slews_ps: slews.iter().map(|s| s * 1e12).collect(),
+            loads_ff: loads.iter().map(|c| c * 1e15).collect(),
             pins: Vec::new(),
             arcs: vec![StudyArc {
                 pin: "A".into(),
@@ -1338,7 +1404,11 @@ mod tests {
 
     // the study cell's lattice measured as the sample model predicts it
     fn exact_study(evals: &[EdgeEval; 2]) -> StudyCell {
-        let mut study = study_cell();
+        exact_on(evals, &SLEWS, &LOADS)
+    }
+
+    fn exact_on(evals: &[EdgeEval; 2], slews: &[f64], loads: &[f64]) -> StudyCell {
+        let mut study = study_on(slews, loads);
         for p in &mut study.arcs[0].points {
             (p.cell_rise, p.cell_fall) = (evals[0].delay(p.slew, p.load), evals[1].delay(p.slew, p.load));
             p.rise_transition = evals[0].transition(p.slew, p.load);
@@ -1384,6 +1454,39 @@ mod tests {
         // every point taken leaves nothing to judge
         let all: Vec<(f64, f64)> = (0..9).map(at).collect();
         assert_eq!(judge(&exact, &all)[0].0.0, f64::INFINITY);
+    }
+
+    // runs that equal the model leave the model no error, and the judge reads the tables as
+    // the product writes them, which depart from the model between their nodes
+    #[test]
+    fn the_judge_reads_the_tabulated_tables() {
+        // narrow intervals that the product's share leaves unsplit, so the lattice's midpoints are
+        // no nodes of the tables
+        let (slews, loads) = ([2e-11, 3e-11], [2e-15, 3e-15]);
+        let eval = |edge| {
+            EdgeEval::new(1e-11, 2e-15, model::sample_edge(edge, 1.0, 1.0, 1.0, 1.0), (slews[0], slews[1]), (loads[0], loads[1]))
+                .unwrap()
+        };
+        let evals = [eval(Edge::Rise), eval(Edge::Fall)];
+        let corner: Corner = toml::from_str(include_str!("../tests/cases/liberty/corner.toml")).unwrap();
+        let study = exact_on(&evals, &slews, &loads);
+        let setting = Setting { study: &study, arc: &study.arcs[0], corner: &corner, training: Vec::new() };
+        let taken = [(slews[0], loads[0])];
+        assert_eq!(setting.unseen_model_worst(&evals, &taken).map(|w| (w.0.0, w.1.0)), [(0.0, 0.0); 2]);
+
+        // by hand: each unseen point read off tables built here with the product's share
+        let tolerance = |v: f64| TABLE_RULE.share * crate::fit::bound(v);
+        for (k, edge) in [(0, Edge::Rise), (1, Edge::Fall)] {
+            let table = tables::tabulate(&|s, c| evals[k].transition(s, c), &slews, &loads, &tolerance, 256).unwrap();
+            assert_eq!((table.index_1.len(), table.index_2.len()), (2, 2));
+            let mut worst: f64 = 0.0;
+            for p in study.arcs[0].points.iter().filter(|p| !points::same((p.slew, p.load), taken[0])) {
+                worst = worst.max(error_ratio(tables::bilinear(&table, p.slew, p.load), p.transition(edge)));
+            }
+            let judged = setting.unseen_worst(&evals, &taken)[k].1.0;
+            assert!((judged - worst).abs() < 1e-12, "{edge:?}: {judged} against {worst} by hand");
+            assert!(judged > 1e-6 && judged <= TABLE_RULE.share, "{edge:?}: {judged}");
+        }
     }
 
     #[test]
