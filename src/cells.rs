@@ -831,6 +831,8 @@ mod tests {
     const NOR13: &str = include_str!("../tests/cases/cells/nor13.spice");
 
     const TARGETS: &[&str] = &["inv_8", "nand3_2", "nor2_4", "a21oi_1", "o22ai_2", "mux2i_1"];
+    // study cells of the AOI, OAI and mux kinds
+    const NEW_KINDS: &[&str] = &["a21oi_2", "o22ai_1", "mux2i_2"];
 
     fn case(short: &str) -> Result<Subckt> {
         parse_subckt(&subckt_text(SMALL, &format!("{CELL_PREFIX}{short}"))?)
@@ -887,16 +889,17 @@ mod tests {
         format!("{:#}", result.expect_err("an error was expected"))
     }
 
-    // Boolean functions of the six cells, as test oracles
+    // Boolean functions of the cell kinds, as test oracles
     fn oracle(cell: &str, v: &BTreeMap<&str, bool>) -> bool {
         let p = |pin: &str| v[pin];
-        match cell {
-            "inv_8" => !p("A"),
-            "nand3_2" => !(p("A") && p("B") && p("C")),
-            "nor2_4" => !(p("A") || p("B")),
-            "a21oi_1" => !((p("A1") && p("A2")) || p("B1")),
-            "o22ai_2" => !((p("A1") || p("A2")) && (p("B1") || p("B2"))),
-            "mux2i_1" => !(if p("S") { p("A1") } else { p("A0") }),
+        let kind = cell.rsplit_once('_').map_or(cell, |(kind, _)| kind);
+        match kind {
+            "inv" => !p("A"),
+            "nand3" => !(p("A") && p("B") && p("C")),
+            "nor2" => !(p("A") || p("B")),
+            "a21oi" => !((p("A1") && p("A2")) || p("B1")),
+            "o22ai" => !((p("A1") || p("A2")) && (p("B1") || p("B2"))),
+            "mux2i" => !(if p("S") { p("A1") } else { p("A0") }),
             _ => panic!("no oracle for {cell}"),
         }
     }
@@ -1155,12 +1158,23 @@ mod tests {
 
     #[test]
     fn kit_truth_tables_match_oracles() {
-        for name in TARGETS {
+        for name in TARGETS.iter().chain(NEW_KINDS) {
             let cell = kit_cell(name);
             assert_eq!(cell.truth.len(), 1 << cell.inputs.len());
             for (bits, &value) in cell.truth.iter().enumerate() {
                 assert_eq!(value, oracle(name, &vector(&cell.inputs, bits)), "{name} row {bits}");
             }
+        }
+    }
+
+    #[test]
+    fn mux2i_rows_by_hand() {
+        // rows A0 + 2 A1 + 4 S of Y = !(S ? A1 : A0)
+        let rows = [true, false, true, false, true, true, false, false];
+        for name in ["mux2i_1", "mux2i_2"] {
+            let cell = kit_cell(name);
+            assert_eq!(cell.inputs, names(&["A0", "A1", "S"]), "{name}");
+            assert_eq!(cell.truth, rows, "{name}");
         }
     }
 
@@ -1199,7 +1213,7 @@ mod tests {
 
     #[test]
     fn kit_functions_reproduce_truth() {
-        for name in TARGETS {
+        for name in TARGETS.iter().chain(NEW_KINDS) {
             let cell = kit_cell(name);
             for (bits, &value) in cell.truth.iter().enumerate() {
                 let values = vector(&cell.inputs, bits);
@@ -1222,6 +1236,9 @@ mod tests {
             ("a21oi_1", "(!A1&!B1) | (!A2&!B1)"),
             ("o22ai_2", "(!A1&!A2) | (!B1&!B2)"),
             ("mux2i_1", "(!A0&!S) | (!A1&S)"),
+            ("a21oi_2", "(!A1&!B1) | (!A2&!B1)"),
+            ("o22ai_1", "(!A1&!A2) | (!B1&!B2)"),
+            ("mux2i_2", "(!A0&!S) | (!A1&S)"),
         ];
         for (name, function) in expected {
             assert_eq!(kit_cell(name).function, function, "{name}");
@@ -1343,6 +1360,107 @@ mod tests {
         let mux = kit_cell("mux2i_1");
         assert_eq!(mux.arcs[2].side_states, [state(&[("A0", true), ("A1", false)])]);
         assert_eq!(mux.arcs[3].side_states, [state(&[("A0", false), ("A1", true)])]);
+    }
+
+    #[test]
+    fn study_cells_of_the_new_kinds() {
+        use Sense::{Negative, Positive};
+        // counts by hand from the functions
+        // a21oi: A1 moves Y only with A2=1 and B1=0, B1 whenever A1 and A2 are not both high
+        // o22ai: A1 moves Y only with A2=0 and B1 or B2 high, three states, and each other pin likewise
+        // mux2i: A0 moves Y with S=0 and either A1, S with A0 != A1 in one state each way
+        type Expected<'a> = &'a [(&'a str, Sense, usize)];
+        let expected: &[(&str, Expected)] = &[
+            ("a21oi_2", &[("A1", Negative, 1), ("A2", Negative, 1), ("B1", Negative, 3)]),
+            (
+                "o22ai_1",
+                &[("A1", Negative, 3), ("A2", Negative, 3), ("B1", Negative, 3), ("B2", Negative, 3)],
+            ),
+            (
+                "mux2i_2",
+                &[("A0", Negative, 2), ("A1", Negative, 2), ("S", Positive, 1), ("S", Negative, 1)],
+            ),
+        ];
+        for (name, arcs) in expected {
+            let wanted: Vec<(String, Sense, usize)> = arcs.iter().map(|(p, s, n)| (p.to_string(), *s, *n)).collect();
+            assert_eq!(arc_summary(&kit_cell(name)), wanted, "{name}");
+        }
+
+        let a21oi = kit_cell("a21oi_2");
+        assert_eq!(a21oi.arcs[1].side_states, [state(&[("A1", true), ("B1", false)])]);
+        assert_eq!(
+            a21oi.arcs[2].side_states,
+            [
+                state(&[("A1", false), ("A2", false)]),
+                state(&[("A1", true), ("A2", false)]),
+                state(&[("A1", false), ("A2", true)]),
+            ]
+        );
+
+        let o22ai = kit_cell("o22ai_1");
+        assert_eq!(
+            o22ai.arcs[0].side_states,
+            [
+                state(&[("A2", false), ("B1", true), ("B2", false)]),
+                state(&[("A2", false), ("B1", false), ("B2", true)]),
+                state(&[("A2", false), ("B1", true), ("B2", true)]),
+            ]
+        );
+        assert_eq!(
+            o22ai.arcs[3].side_states,
+            [
+                state(&[("A1", true), ("A2", false), ("B1", false)]),
+                state(&[("A1", false), ("A2", true), ("B1", false)]),
+                state(&[("A1", true), ("A2", true), ("B1", false)]),
+            ]
+        );
+
+        let mux = kit_cell("mux2i_2");
+        assert_eq!(mux.arcs[0].side_states, [state(&[("A1", false), ("S", false)]), state(&[("A1", true), ("S", false)])]);
+        assert_eq!(mux.arcs[1].side_states, [state(&[("A0", false), ("S", true)]), state(&[("A0", true), ("S", true)])]);
+        assert_eq!((mux.arcs[2].pin.as_str(), mux.arcs[2].sense), ("S", Positive));
+        assert_eq!(mux.arcs[2].side_states, [state(&[("A0", true), ("A1", false)])]);
+        assert_eq!((mux.arcs[3].pin.as_str(), mux.arcs[3].sense), ("S", Negative));
+        assert_eq!(mux.arcs[3].side_states, [state(&[("A0", false), ("A1", true)])]);
+    }
+
+    #[test]
+    fn mux2i_select_splits_in_every_input_order() {
+        // the kit netlist evaluated with its inputs listed in each of the six orders
+        let root = kit::pdk_root().expect("PDK_ROOT must point at the kit for the cell tests");
+        let netlist = std::fs::read_to_string(kit::cell_netlist(&root)).unwrap();
+        let subckt = parse_subckt(&subckt_text(&netlist, "sky130_fd_sc_hd__mux2i_2").unwrap()).unwrap();
+        let orders = [
+            ["A0", "A1", "S"],
+            ["A1", "A0", "S"],
+            ["S", "A0", "A1"],
+            ["S", "A1", "A0"],
+            ["A0", "S", "A1"],
+            ["A1", "S", "A0"],
+        ];
+        for order in orders {
+            let inputs = names(&order);
+            let truth = truth_table(&subckt, &inputs, "Y").unwrap();
+            for (bits, &value) in truth.iter().enumerate() {
+                assert_eq!(value, oracle("mux2i_2", &vector(&inputs, bits)), "{order:?} row {bits}");
+            }
+            let arcs = timing_arcs(&inputs, &truth).unwrap();
+            let select: Vec<(Sense, &[SideState])> =
+                arcs.iter().filter(|a| a.pin == "S").map(|a| (a.sense, a.side_states.as_slice())).collect();
+            assert_eq!(
+                select,
+                [
+                    (Sense::Positive, &[state(&[("A0", true), ("A1", false)])][..]),
+                    (Sense::Negative, &[state(&[("A0", false), ("A1", true)])][..]),
+                ],
+                "{order:?}"
+            );
+            for data in ["A0", "A1"] {
+                let found: Vec<(Sense, usize)> =
+                    arcs.iter().filter(|a| a.pin == data).map(|a| (a.sense, a.side_states.len())).collect();
+                assert_eq!(found, [(Sense::Negative, 2)], "{order:?} {data}");
+            }
+        }
     }
 
     #[test]
