@@ -402,44 +402,79 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
     Ok(models)
 }
 
-// transient runs behind each late table, the training runs of every side state it covers, the
-// number of those states and the table's forms
-pub fn table_counts(models: &[CellModel]) -> Vec<(String, usize, usize, String)> {
+// transients behind one late table: the training and probe runs of each side state it covers
+#[derive(Debug, Clone, PartialEq)]
+pub struct TableCount {
+    pub table: String,
+    pub states: Vec<(String, usize)>,
+    pub forms: String,
+}
+
+impl TableCount {
+    pub fn runs(&self) -> usize {
+        self.states.iter().map(|s| s.1).sum()
+    }
+
+    // each state's count, then their sum against 49 a state
+    pub fn text(&self) -> String {
+        let full = MAX_RUNS_PER_TABLE * self.states.len();
+        if let [(_, runs)] = self.states.as_slice() {
+            return format!("{runs} of {full}");
+        }
+        let each: Vec<String> = self.states.iter().map(|(side, runs)| format!("{runs} ({side})")).collect();
+        format!("{} = {} of {full}", each.join(", "), self.runs())
+    }
+}
+
+pub fn table_counts(models: &[CellModel]) -> Vec<TableCount> {
     let mut counts = Vec::new();
     for m in models {
         let mut arcs: Vec<(String, Sense)> = m.arcs.iter().map(|a| (a.pin.clone(), a.sense)).collect();
         arcs.dedup();
         for (pin, sense) in arcs {
             let states: Vec<&ArcModel> = m.arcs.iter().filter(|a| a.pin == pin && a.sense == sense).collect();
-            let runs: usize = states.iter().map(|a| a.training_runs).sum();
+            let runs: Vec<(String, usize)> = states.iter().map(|a| (decks::side_label(&a.side_state), a.training_runs)).collect();
             for edge in [Edge::Rise, Edge::Fall] {
                 let mut forms: Vec<&str> =
                     states.iter().flat_map(|a| a.edges.iter().filter(|e| e.edge == edge).map(|e| e.base.form().name())).collect();
                 forms.dedup();
                 let forms = forms.join(", ");
                 let label = arc_label(&m.cell, &pin, sense);
-                counts.push((format!("{label}/cell_{}", edge_name(edge)), runs, states.len(), forms.clone()));
-                counts.push((format!("{label}/{}_transition", edge_name(edge)), runs, states.len(), forms));
+                for table in [format!("cell_{}", edge_name(edge)), format!("{}_transition", edge_name(edge))] {
+                    counts.push(TableCount { table: format!("{label}/{table}"), states: runs.clone(), forms: forms.clone() });
+                }
             }
         }
     }
     counts
 }
 
-pub fn print_counts(models: &[CellModel]) {
-    let counts = table_counts(models);
-    println!(
-        "simulations per table (training and probe transients of its side states, against 49 a state; one pincap and one DC sweep per arc and side state besides), and the base form"
-    );
-    for (name, n, states, form) in &counts {
-        println!("  {name:<48} {n:>3} of {:>3}  {form}", 49 * states);
-    }
-    let mut values: Vec<usize> = counts.iter().map(|c| c.1).collect();
+fn spread(mut values: Vec<usize>) -> Option<(usize, usize, usize)> {
     values.sort();
-    if let (Some(first), Some(last)) = (values.first(), values.last()) {
-        let median = values[values.len() / 2];
-        println!("  median {median}, least {first}, worst {last}, against 49 for a full 7 by 7 table");
+    let (least, worst) = (*values.first()?, *values.last()?);
+    Some((values[values.len() / 2], least, worst))
+}
+
+pub fn counts_text(models: &[CellModel]) -> String {
+    let counts = table_counts(models);
+    let mut text = String::from(
+        "simulations per table (training and probe transients of each side state, against 49 a state; one pincap and one DC sweep per arc and side state besides), and the base form\n",
+    );
+    for c in &counts {
+        text.push_str(&format!("  {:<48} {:<12} {}\n", c.table, c.forms, c.text()));
     }
+    let states: Vec<usize> = models.iter().flat_map(|m| m.arcs.iter().map(|a| a.training_runs)).collect();
+    if let Some((median, least, worst)) = spread(states) {
+        text.push_str(&format!("  a side state: median {median}, least {least}, worst {worst}, against 49\n"));
+    }
+    if let Some((median, least, worst)) = spread(counts.iter().map(TableCount::runs).collect()) {
+        text.push_str(&format!("  a table: median {median}, least {least}, worst {worst}, against 49 a side state\n"));
+    }
+    text
+}
+
+pub fn print_counts(models: &[CellModel]) {
+    print!("{}", counts_text(models));
 }
 
 pub fn read_models(cfg: &Config) -> Result<Vec<CellModel>> {
@@ -641,26 +676,69 @@ pub fn liberty_cell(corner: &str, cell: &Cell, m: &CellModel, tables: &[ArcTable
 mod tests {
     use super::*;
 
-    #[test]
-    fn counts_of_a_three_state_arc() {
+    fn counted_cell(runs: [usize; 4], a1_last: bool) -> CellModel {
         let edge = |edge: Edge| model::sample_edge(edge, 1.0, 1.0, 1.0, 1.0);
-        let state = |side: &str, runs: usize| ArcModel {
-            pin: "B1".into(),
+        let state = |pin: &str, side: &[(&str, bool)], runs: usize| ArcModel {
+            pin: pin.into(),
             sense: Sense::Negative,
-            side_state: [(side.to_string(), true)].into_iter().collect(),
+            side_state: side.iter().map(|(p, v)| (p.to_string(), *v)).collect(),
             cin_ff: 2.0,
             vm_v: 0.8,
             drive: model::sample_drive(),
             training_runs: runs,
             edges: vec![edge(Edge::Rise), edge(Edge::Fall)],
         };
-        let m = model::sample_cell("a21oi_1", vec![state("A1", 17), state("A2", 19), state("A1", 23)]);
-        let counts = table_counts(&[m]);
-        assert_eq!(counts.len(), 4);
-        for (name, runs, states, form) in &counts {
-            assert_eq!((*runs, *states, form.as_str()), (59, 3, "alpha power"), "{name}");
+        let mut arcs = vec![
+            state("A1", &[("A2", true), ("B1", false)], runs[0]),
+            state("B1", &[("A1", false), ("A2", false)], runs[1]),
+            state("B1", &[("A1", true), ("A2", false)], runs[2]),
+            state("B1", &[("A1", false), ("A2", true)], runs[3]),
+        ];
+        if a1_last {
+            arcs.rotate_left(1);
         }
-        assert_eq!(counts[0].0, "a21oi_1/B1/negative_unate/cell_rise");
+        model::sample_cell("a21oi_1", arcs)
+    }
+
+    #[test]
+    fn counts_of_a_three_state_arc() {
+        let counts = table_counts(&[counted_cell([24, 22, 25, 28], false)]);
+        assert_eq!(counts.len(), 8);
+        for c in &counts[..4] {
+            assert_eq!((c.runs(), c.text().as_str(), c.forms.as_str()), (24, "24 of 49", "alpha power"), "{}", c.table);
+        }
+        for c in &counts[4..] {
+            assert_eq!(c.runs(), 75, "{}", c.table);
+            assert_eq!(c.text(), "22 (A1=0,A2=0), 25 (A1=1,A2=0), 28 (A1=0,A2=1) = 75 of 147", "{}", c.table);
+        }
+        let tables: Vec<&str> = counts[4..].iter().map(|c| c.table.as_str()).collect();
+        assert_eq!(
+            tables,
+            [
+                "a21oi_1/B1/negative_unate/cell_rise",
+                "a21oi_1/B1/negative_unate/rise_transition",
+                "a21oi_1/B1/negative_unate/cell_fall",
+                "a21oi_1/B1/negative_unate/fall_transition",
+            ]
+        );
+    }
+
+    #[test]
+    fn count_spreads_in_both_orders() {
+        // states of 22, 24, 25 and 28 transients, tables of 24 and 75 four times each
+        for (runs, a1_last) in [([24, 22, 25, 28], false), ([24, 28, 25, 22], true)] {
+            let text = counts_text(&[counted_cell(runs, a1_last)]);
+            let lines: Vec<&str> = text.lines().collect();
+            assert_eq!(lines.len(), 11, "{text}");
+            assert_eq!(lines[9], "  a side state: median 25, least 22, worst 28, against 49");
+            assert_eq!(lines[10], "  a table: median 75, least 24, worst 75, against 49 a side state");
+            let b1 = if a1_last { 1 } else { 5 };
+            assert!(lines[b1].starts_with("  a21oi_1/B1/negative_unate/cell_rise ") && lines[b1].ends_with(" = 75 of 147"), "{text}");
+            assert!(lines[b1].contains(" alpha power "), "{text}");
+        }
+        assert_eq!(spread(Vec::new()), None);
+        let text = counts_text(&[]);
+        assert_eq!(text.lines().count(), 1, "{text}");
     }
 
     fn config(folder: &str, cells: &[&str]) -> Config {
