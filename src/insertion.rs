@@ -593,6 +593,7 @@ mod tests {
             cell: m.cell.clone(),
             corner: "tt".into(),
             tau_ps: m.tau_ps,
+            p_inv: m.p_inv,
             s0_ps: m.s0_ps,
             slews_ps: m.slews_ps.clone(),
             loads_ff: m.loads_ff.clone(),

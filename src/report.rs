@@ -1,8 +1,9 @@
-use crate::config::{Config, edge_name, sense_name};
+use crate::cells::{Sense, SideState};
+use crate::config::{Config, arc_label, edge_name, sense_name};
 use crate::decks::side_label;
 use crate::fit::bound;
 use crate::kit::CELL_PREFIX;
-use crate::model::CellModel;
+use crate::model::{CellModel, EdgeModel};
 use anyhow::{Context, Result, anyhow, bail};
 use plotters::prelude::*;
 use std::fmt::Write;
@@ -269,45 +270,98 @@ pub fn logical_effort_text(cfg: &Config) -> Result<String> {
 
 // p_inv is the intercept of inv_1 at s0, so the s0 line's p is the one compared with the notes
 pub fn effort_text(corner: &str, models: &[CellModel]) -> Result<String> {
-    if models.is_empty() {
+    let cells: Vec<EffortCell> = models
+        .iter()
+        .map(|m| EffortCell {
+            cell: &m.cell,
+            tau_ps: m.tau_ps,
+            p_inv: m.p_inv,
+            states: m
+                .arcs
+                .iter()
+                .map(|a| EffortState { pin: &a.pin, sense: a.sense, side: &a.side_state, edges: &a.edges })
+                .collect(),
+        })
+        .collect();
+    effort_table(&format!("logical effort at {corner}, model against the notes' tables; '-' where the notes give none"), &cells)
+}
+
+// one cell of the logical-effort table with its process figures and fitted arc states
+pub struct EffortCell<'a> {
+    pub cell: &'a str,
+    pub tau_ps: f64,
+    pub p_inv: f64,
+    pub states: Vec<EffortState<'a>>,
+}
+
+pub struct EffortState<'a> {
+    pub pin: &'a str,
+    pub sense: Sense,
+    pub side: &'a SideState,
+    pub edges: &'a [EdgeModel],
+}
+
+// the table of the logical-effort report: a line of tau and p_inv a cell, then a row an arc
+// state and edge
+pub fn effort_table(title: &str, cells: &[EffortCell]) -> Result<String> {
+    if cells.is_empty() {
         bail!("no cell to report");
+    }
+    for c in cells {
+        if !(c.p_inv.is_finite() && c.p_inv > 0.0 && c.tau_ps.is_finite() && c.tau_ps > 0.0) {
+            bail!("{}: tau {} ps and p_inv {} must be positive numbers", c.cell, c.tau_ps, c.p_inv);
+        }
+        if c.states.is_empty() {
+            bail!("{}: no arc state to report", c.cell);
+        }
+        for state in &c.states {
+            let label = format!("{}/{}", arc_label(c.cell, state.pin, state.sense), side_label(state.side));
+            if state.edges.is_empty() {
+                bail!("{label}: no edge to report");
+            }
+            for e in state.edges {
+                if ![e.g, e.g_s0, e.p, e.p_s0].iter().all(|v| v.is_finite()) {
+                    bail!("{label} {}: g or p is not a number", edge_name(e.edge));
+                }
+            }
+        }
     }
 
     let mut text = String::new();
-    writeln!(text, "logical effort at {corner}, model against the notes' tables; '-' where the notes give none")?;
+    writeln!(text, "{title}")?;
     writeln!(text, "g, p: the step-input line of the base; g_s0, p_s0: the line through the three loads at s0")?;
     writeln!(text, "p and p_s0 in units of tau; p_s0/p_inv and the notes' p in units of p_inv, both at s0")?;
     writeln!(text)?;
     writeln!(text, "{:<10} {:>8} {:>7}", "cell", "tau_ps", "p_inv")?;
-    for m in models {
-        writeln!(text, "{:<10} {:>8.3} {:>7.3}", m.cell, m.tau_ps, m.p_inv)?;
+    for c in cells {
+        writeln!(text, "{:<10} {:>8.3} {:>7.3}", c.cell, c.tau_ps, c.p_inv)?;
     }
     writeln!(text)?;
     writeln!(
         text,
-        "{:<10} {:<4} {:<15} {:<10} {:<5} {:>6} {:>6} {:>7} {:>6} {:>6} {:>10} {:>7}",
+        "{:<10} {:<4} {:<15} {:<14} {:<5} {:>6} {:>6} {:>7} {:>6} {:>6} {:>10} {:>7}",
         "cell", "pin", "sense", "side", "edge", "g", "g_s0", "g_notes", "p", "p_s0", "p_s0/p_inv", "p_notes"
     )?;
-    for m in models {
-        for arc in &m.arcs {
-            let reference = notes(&m.cell, &arc.pin);
+    for c in cells {
+        for state in &c.states {
+            let reference = notes(c.cell, state.pin);
             let g_notes = reference.map_or("-".to_string(), |n| format!("{:.3}", n.g));
             let p_notes = reference.map_or("-".to_string(), |n| format!("{:.3}", n.p_over_p_inv));
-            for e in &arc.edges {
+            for e in state.edges {
                 writeln!(
                     text,
-                    "{:<10} {:<4} {:<15} {:<10} {:<5} {:>6.3} {:>6.3} {:>7} {:>6.3} {:>6.3} {:>10.3} {:>7}",
-                    m.cell,
-                    arc.pin,
-                    sense_name(arc.sense),
-                    side_label(&arc.side_state),
+                    "{:<10} {:<4} {:<15} {:<14} {:<5} {:>6.3} {:>6.3} {:>7} {:>6.3} {:>6.3} {:>10.3} {:>7}",
+                    c.cell,
+                    state.pin,
+                    sense_name(state.sense),
+                    side_label(state.side),
                     edge_name(e.edge),
                     e.g,
                     e.g_s0,
                     g_notes,
                     e.p,
                     e.p_s0,
-                    e.p_s0 / m.p_inv,
+                    e.p_s0 / c.p_inv,
                     p_notes
                 )?;
             }
@@ -439,6 +493,95 @@ mod tests {
         assert!(effort_text("tt", &[]).is_err());
     }
 
+    fn state<'a>(pin: &'a str, sense: Sense, side: &'a SideState, edges: &'a [EdgeModel]) -> EffortState<'a> {
+        EffortState { pin, sense, side, edges }
+    }
+
+    fn side(pairs: &[(&str, bool)]) -> SideState {
+        pairs.iter().map(|(p, v)| (p.to_string(), *v)).collect()
+    }
+
+    fn fields(text: &str, start: &str) -> Vec<String> {
+        let row = text.lines().find(|l| l.starts_with(start)).unwrap_or_else(|| panic!("no row {start}:\n{text}"));
+        row.split_whitespace().map(str::to_string).collect()
+    }
+
+    #[test]
+    fn effort_rows_of_the_new_kinds_by_hand() {
+        use crate::cells::Edge;
+        use crate::model::sample_edge;
+        let low = side(&[("A1", false), ("A2", false)]);
+        let data = side(&[("A1", false), ("S", false)]);
+        let rising = side(&[("A0", true), ("A1", false)]);
+        let falling = side(&[("A0", false), ("A1", true)]);
+        let b1 = [sample_edge(Edge::Rise, 1.8, 2.0, 2.1, 5.0)];
+        let a0 = [sample_edge(Edge::Fall, 2.2, 3.0, 2.4, 10.0)];
+        let s_rise = [sample_edge(Edge::Rise, 2.6, 4.0, 2.8, 8.0)];
+        let s_fall = [sample_edge(Edge::Fall, 2.5, 4.5, 2.7, 9.0)];
+        let cells = [
+            EffortCell { cell: "a21oi_2", tau_ps: 10.0, p_inv: 2.5, states: vec![state("B1", Sense::Negative, &low, &b1)] },
+            EffortCell {
+                cell: "mux2i_2",
+                tau_ps: 10.0,
+                p_inv: 2.0,
+                states: vec![
+                    state("A0", Sense::Negative, &data, &a0),
+                    state("S", Sense::Positive, &rising, &s_rise),
+                    state("S", Sense::Negative, &falling, &s_fall),
+                ],
+            },
+        ];
+        let text = effort_table("logical effort by hand", &cells).unwrap();
+        assert!(text.starts_with("logical effort by hand\n"), "{text}");
+        assert_eq!(fields(&text, "a21oi_2    "), ["a21oi_2", "10.000", "2.500"]);
+        // p_s0 of 5 tau over p_inv 2.5; the notes give nothing for an AOI
+        assert_eq!(
+            fields(&text, "a21oi_2    B1"),
+            ["a21oi_2", "B1", "negative_unate", "A1=0,A2=0", "rise", "1.800", "2.100", "-", "2.000", "5.000", "2.000", "-"]
+        );
+        // the data input beside the notes' g of 2 and p of 2n, the select input beside nothing
+        assert_eq!(
+            fields(&text, "mux2i_2    A0"),
+            ["mux2i_2", "A0", "negative_unate", "A1=0,S=0", "fall", "2.200", "2.400", "2.000", "3.000", "10.000", "5.000", "4.000"]
+        );
+        assert_eq!(
+            fields(&text, "mux2i_2    S    positive_unate"),
+            ["mux2i_2", "S", "positive_unate", "A0=1,A1=0", "rise", "2.600", "2.800", "-", "4.000", "8.000", "4.000", "-"]
+        );
+        assert_eq!(
+            fields(&text, "mux2i_2    S    negative_unate"),
+            ["mux2i_2", "S", "negative_unate", "A0=0,A1=1", "fall", "2.500", "2.700", "-", "4.500", "9.000", "4.500", "-"]
+        );
+        assert_eq!(text.lines().filter(|l| l.starts_with("mux2i_2    ")).count(), 4);
+    }
+
+    #[test]
+    fn a_garbled_effort_input_fails() {
+        use crate::cells::Edge;
+        use crate::model::sample_edge;
+        let none = SideState::new();
+        let good = [sample_edge(Edge::Rise, 1.0, 1.0, 1.0, 2.5)];
+        let table = |tau_ps: f64, p_inv: f64, edges: &[EdgeModel]| {
+            let cells = [EffortCell { cell: "inv_2", tau_ps, p_inv, states: vec![state("A", Sense::Negative, &none, edges)] }];
+            effort_table("t", &cells).map_err(|e| e.to_string())
+        };
+        table(10.0, 2.5, &good).unwrap();
+        for (tau, p_inv) in [(10.0, 0.0), (10.0, -2.5), (10.0, f64::NAN), (f64::NAN, 2.5), (0.0, 2.5)] {
+            let e = table(tau, p_inv, &good).unwrap_err();
+            assert!(e.contains("inv_2: tau") && e.contains("positive numbers"), "{tau} {p_inv}: {e}");
+        }
+        for field in 0..4 {
+            let mut bad = good.clone();
+            *[&mut bad[0].g, &mut bad[0].g_s0, &mut bad[0].p, &mut bad[0].p_s0][field] = f64::NAN;
+            let e = table(10.0, 2.5, &bad).unwrap_err();
+            assert!(e.contains("inv_2/A/negative_unate/- rise: g or p is not a number"), "{field}: {e}");
+        }
+        assert!(table(10.0, 2.5, &[]).unwrap_err().contains("no edge"));
+        let empty = [EffortCell { cell: "inv_2", tau_ps: 10.0, p_inv: 2.5, states: Vec::new() }];
+        assert!(effort_table("t", &empty).unwrap_err().to_string().contains("inv_2: no arc state"));
+        assert!(effort_table("t", &[]).unwrap_err().to_string().contains("no cell"));
+    }
+
     #[test]
     fn the_notes_by_cell_kind() {
         assert_eq!(notes("inv_8", "A"), Some(Notes { g: 1.0, p_over_p_inv: 1.0 }));
@@ -446,7 +589,10 @@ mod tests {
         assert_eq!(notes("nor2_4", "A"), Some(Notes { g: 5.0 / 3.0, p_over_p_inv: 2.0 }));
         assert_eq!(notes("mux2i_1", "A1"), Some(Notes { g: 2.0, p_over_p_inv: 4.0 }));
         assert_eq!(notes("mux2i_1", "S"), None);
-        for unknown in ["a21oi_1", "nand2b_1", "o22ai_2", "xor2_1", "inv", "clkinv_1"] {
+        assert_eq!(notes("mux2i_2", "A0"), Some(Notes { g: 2.0, p_over_p_inv: 4.0 }));
+        assert_eq!(notes("mux2i_2", "S"), None);
+        // the notes' tables have no AOI or OAI row
+        for unknown in ["a21oi_1", "a21oi_2", "nand2b_1", "o22ai_1", "o22ai_2", "xor2_1", "inv", "clkinv_1"] {
             assert_eq!(notes(unknown, "A"), None, "{unknown}");
         }
     }

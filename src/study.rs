@@ -32,6 +32,7 @@ pub struct StudyCell {
     pub cell: String,
     pub corner: String,
     pub tau_ps: f64,
+    pub p_inv: f64,
     pub s0_ps: f64,
     pub slews_ps: Vec<f64>,
     pub loads_ff: Vec<f64>,
@@ -146,6 +147,7 @@ pub fn measure(cfg: &Config) -> Result<Vec<StudyCell>> {
             cell: cell.name.clone(),
             corner: cfg.corner.clone(),
             tau_ps: process.tau_ps,
+            p_inv: process.p_inv,
             s0_ps: process.s0_ps,
             slews_ps: grid.slews.iter().map(|s| s * 1e12).collect(),
             loads_ff: grid.loads.iter().map(|c| c * 1e15).collect(),
@@ -918,6 +920,7 @@ pub fn sample_study(cell: &str, slews_ps: &[f64], loads_ff: &[f64]) -> StudyCell
         cell: cell.into(),
         corner: "tt".into(),
         tau_ps: 10.0,
+        p_inv: 2.5,
         s0_ps: slews_ps[1],
         slews_ps: slews_ps.to_vec(),
         loads_ff: loads_ff.to_vec(),
@@ -932,6 +935,44 @@ pub fn sample_study(cell: &str, slews_ps: &[f64], loads_ff: &[f64]) -> StudyCell
             points,
         }],
     }
+}
+
+// an arc state's edges fitted on the first points of its probe order, as the product would
+// write them at that count
+pub fn effort_fit(s: &Setting, form: Form, order: ProbeOrder, count: usize) -> Result<[model::EdgeModel; 2]> {
+    let sequence = s.sequence(order);
+    let taken = sequence
+        .get(..count)
+        .ok_or_else(|| anyhow!("{}: {count} transients, more than the {} of its order", setting_label(s), sequence.len()))?;
+    let evals = s.fit(taken, form).with_context(|| format!("fitting {} on {count} transients", setting_label(s)))?;
+    Ok(evals.map(|e| e.model))
+}
+
+// the logical-effort table of the study cells, in the columns of the product's report
+pub fn study_effort_text(fits: &[(&Setting, [model::EdgeModel; 2])]) -> Result<String> {
+    let corner = &fits.first().ok_or_else(|| anyhow!("no study arc state to report"))?.0.corner.name;
+    let mut cells: Vec<crate::report::EffortCell> = Vec::new();
+    for (s, edges) in fits {
+        if &s.study.corner != corner {
+            bail!("{}: study data of corner {} beside {corner}", setting_label(s), s.study.corner);
+        }
+        let state = crate::report::EffortState { pin: &s.arc.pin, sense: s.arc.sense, side: &s.arc.side_state, edges };
+        match cells.iter_mut().find(|c| c.cell == s.study.cell) {
+            Some(cell) => cell.states.push(state),
+            None => cells.push(crate::report::EffortCell {
+                cell: &s.study.cell,
+                tau_ps: s.study.tau_ps,
+                p_inv: s.study.p_inv,
+                states: vec![state],
+            }),
+        }
+    }
+    crate::report::effort_table(
+        &format!(
+            "logical effort of the study cells at {corner}, each arc state fitted at its stop count under the chosen rule, against the notes' tables; '-' where the notes give none"
+        ),
+        &cells,
+    )
 }
 
 #[cfg(test)]
@@ -1320,6 +1361,7 @@ mod tests {
             cell: "inv_2".into(),
             corner: "tt".into(),
             tau_ps: 10.0,
+            p_inv: 2.5,
             s0_ps: 10.0,
             slews_ps: SLEWS.iter().map(|s| s * 1e12).collect(),
             loads_ff: LOADS.iter().map(|c| c * 1e15).collect(),
@@ -1408,5 +1450,80 @@ mod tests {
         assert!(StudyCell::read(&path).is_err());
         assert!(StudyCell::read(&dir.join("none.toml")).is_err());
         std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn study_effort_rows_by_hand() {
+        let corner: Corner = toml::from_str(include_str!("../tests/cases/liberty/corner.toml")).unwrap();
+        let side = |pairs: &[(&str, bool)]| -> SideState { pairs.iter().map(|(p, v)| (p.to_string(), *v)).collect() };
+        let (slews, loads) = ([10.0, 40.0, 640.0], [1.0, 8.0, 64.0]);
+        let mut a21oi = sample_study("a21oi_2", &slews, &loads);
+        (a21oi.arcs[0].pin, a21oi.arcs[0].side_state) = ("B1".into(), side(&[("A1", false), ("A2", false)]));
+        let mut mux = sample_study("mux2i_2", &slews, &loads);
+        mux.p_inv = 2.0;
+        let mut select = mux.arcs[0].clone();
+        (mux.arcs[0].pin, mux.arcs[0].side_state) = ("A0".into(), side(&[("A1", false), ("S", false)]));
+        (select.pin, select.sense, select.side_state) = ("S".into(), Sense::Positive, side(&[("A0", true), ("A1", false)]));
+        mux.arcs.push(select);
+        let mut studies = vec![a21oi, mux];
+        let edges = |g: f64, p_s0: f64| [Edge::Rise, Edge::Fall].map(|e| model::sample_edge(e, g, 1.0, g + 0.25, p_s0));
+
+        let text = {
+            let all = settings(&studies, &corner).unwrap();
+            let fits = [(&all[0], edges(1.75, 6.0)), (&all[1], edges(2.25, 9.0)), (&all[2], edges(2.5, 7.0))];
+            study_effort_text(&fits).unwrap()
+        };
+        assert!(text.starts_with(&format!("logical effort of the study cells at {}, ", corner.name)), "{text}");
+        let rows = |start: &str| -> Vec<Vec<String>> {
+            text.lines().filter(|l| l.starts_with(start)).map(|l| l.split_whitespace().map(str::to_string).collect()).collect()
+        };
+        let process = |cell: &str| -> Vec<Vec<String>> { rows(cell).into_iter().filter(|r| r.len() == 3).collect() };
+        assert_eq!(process("a21oi_2"), [["a21oi_2", "10.000", "2.500"]]);
+        assert_eq!(process("mux2i_2"), [["mux2i_2", "10.000", "2.000"]]);
+        assert_eq!(rows("mux2i_2").len(), 1 + 2 * 2);
+        // p_s0 of 6 tau over 2.5, no AOI in the notes; 9 and 7 tau over 2.0 beside the mux's g of 2 on A0 only
+        assert_eq!(
+            rows("a21oi_2    B1"),
+            [
+                ["a21oi_2", "B1", "negative_unate", "A1=0,A2=0", "rise", "1.750", "2.000", "-", "1.000", "6.000", "2.400", "-"],
+                ["a21oi_2", "B1", "negative_unate", "A1=0,A2=0", "fall", "1.750", "2.000", "-", "1.000", "6.000", "2.400", "-"],
+            ]
+        );
+        assert_eq!(
+            rows("mux2i_2    A0")[1],
+            ["mux2i_2", "A0", "negative_unate", "A1=0,S=0", "fall", "2.250", "2.500", "2.000", "1.000", "9.000", "4.500", "4.000"]
+        );
+        assert_eq!(
+            rows("mux2i_2    S")[0],
+            ["mux2i_2", "S", "positive_unate", "A0=1,A1=0", "rise", "2.500", "2.750", "-", "1.000", "7.000", "3.500", "-"]
+        );
+
+        // study data of another corner, no arc state, or a p_inv that is not a number fails
+        studies[1].corner = "ss".into();
+        let all = settings(&studies, &corner).unwrap();
+        let e = study_effort_text(&[(&all[0], edges(1.75, 6.0)), (&all[1], edges(2.25, 9.0))]).unwrap_err().to_string();
+        assert!(e.contains("mux2i_2/A0/negative_unate/A1=0,S=0: study data of corner ss"), "{e}");
+        assert!(study_effort_text(&[]).is_err());
+        studies[1].corner = studies[0].corner.clone();
+        studies[1].p_inv = f64::NAN;
+        let all = settings(&studies, &corner).unwrap();
+        assert!(study_effort_text(&[(&all[0], edges(1.75, 6.0)), (&all[1], edges(2.25, 9.0))]).is_err());
+    }
+
+    #[test]
+    fn an_effort_fit_is_the_fit_at_its_count() {
+        let corner: Corner = toml::from_str(include_str!("../tests/cases/liberty/corner.toml")).unwrap();
+        let studies = [sample_study("inv_2", &[10.0, 40.0, 640.0], &[1.0, 8.0, 64.0])];
+        let setting = &settings(&studies, &corner).unwrap()[0];
+        let (form, order) = (Form::Alpha, ProbeOrder::LightColumn);
+        let sequence = setting.sequence(order);
+        let length = sequence.len();
+        let fitted = effort_fit(setting, form, order, length - 1).unwrap();
+        let direct = setting.fit(&sequence[..length - 1], form).unwrap();
+        assert_eq!(fitted, [direct[0].model.clone(), direct[1].model.clone()]);
+        assert_ne!(fitted, effort_fit(setting, form, order, length).unwrap());
+        let e = effort_fit(setting, form, order, length + 1).unwrap_err().to_string();
+        let said = format!("inv_2/A/negative_unate/-: {} transients, more than the {length} of its order", length + 1);
+        assert!(e.contains(&said), "{e}");
     }
 }
