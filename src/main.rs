@@ -201,10 +201,12 @@ fn execute(command: &Command) -> Result<()> {
             let cells = study::STUDY_CELLS.iter().chain(study::CHECK_CELLS).map(|c| c.to_string()).collect();
             study::measure(&Config { cells, ..cfg.clone() })?;
             let studies = study::read_study(&cfg)?;
+            let checks = study::read_check(&cfg)?;
             let corner = kit::load_corner(&cfg.pdk_root, &cfg.corner)?;
             let settings = study::settings(&studies, &corner)?;
-            let choice = study::choose(&settings, cfg.jobs)?;
-            let text = study::choice_text(&choice, &settings);
+            let check = study::settings(&checks, &corner)?;
+            let choice = study::choose(&settings, &check, cfg.jobs)?;
+            let text = study::choice_text(&choice, &settings, &check);
             std::fs::create_dir_all(cfg.report_dir())?;
             let path = cfg.report_dir().join("study.txt");
             std::fs::write(&path, &text)?;

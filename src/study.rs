@@ -19,7 +19,7 @@ pub const STUDY_CELLS: &[&str] =
 
 // cells of the inverter, NAND and NOR kinds in neither set; their lattice is run with the study's,
 // and they judge the chosen rule without taking part in any choice
-pub const CHECK_CELLS: &[&str] = &["inv_6", "nand2_4", "nor3_1", "nand4_1"];
+pub const CHECK_CELLS: &[&str] = &["inv_6", "nand2_4", "nor2_8", "nand4_1"];
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct StudyArc {
@@ -682,11 +682,21 @@ pub fn lesser<T: Copy>(candidates: &[(T, Score)]) -> Result<T> {
     Ok(best.0)
 }
 
-// a stop rule qualifies when it leaves every arc edge of the study within this share of the bound
-pub const STUDY_MARGIN: f64 = 1.0;
-pub const RULE_LEAST: [usize; 6] = [10, 13, 16, 19, 22, 25];
+// a stop rule qualifies at a study margin when it leaves every arc edge of the study within that
+// share of the bound; the margin in force is the first of these at which every study cell, judged
+// by the rule chosen on the other cells, stays within the bound
+pub const STUDY_MARGINS: [f64; 4] = [1.0, 0.9, 0.8, 0.7];
+pub const RULE_LEAST: [usize; 10] = [10, 13, 16, 19, 22, 25, 28, 31, 34, 37];
 pub const RULE_ROUND: [usize; 3] = [2, 3, 4];
 pub const RULE_MARGIN: [f64; 4] = [0.35, 0.5, 0.7, 1.0];
+
+// the base, order and rule chosen before the AOI, OAI and mux kinds joined the study
+pub const LANDED: Chosen = Chosen {
+    form: Form::Alpha,
+    order: ProbeOrder::LightColumn,
+    full_count: 25,
+    rule: StopRule { least: 22, round: 3, margin: 0.7, cap: flow::MAX_RUNS_PER_TABLE, test: Test::Predicted },
+};
 
 pub fn rules() -> Vec<StopRule> {
     let mut out = Vec::new();
@@ -715,16 +725,17 @@ pub fn score(rule: &StopRule, traces: &[&Trace]) -> Option<Score> {
     Some(Score { count: median(&counts)?, worst_count: *counts.iter().max()? as f64, worst_error: worst })
 }
 
-// the qualifying rule with the lesser score on these arc states
-pub fn choose_rule(rules: &[StopRule], traces: &[&Trace]) -> Result<StopRule> {
+// the rule with the lesser score among those that leave these arc states within the margin
+pub fn choose_rule(rules: &[StopRule], traces: &[&Trace], margin: f64) -> Result<StopRule> {
     let passing: Vec<(StopRule, Score)> = rules
         .iter()
         .filter_map(|r| score(r, traces).map(|s| (*r, s)))
-        .filter(|(_, s)| s.worst_error <= STUDY_MARGIN)
+        .filter(|(_, s)| s.worst_error <= margin)
         .collect();
     lesser(&passing)
 }
 
+#[derive(Debug, Clone)]
 pub struct HeldOut {
     pub cell: String,
     pub rule: Option<StopRule>,
@@ -732,30 +743,67 @@ pub struct HeldOut {
     pub worst: f64,
 }
 
-pub struct Choice {
-    // worst error over every arc edge at each count with the residual scale chosen by leave-one-out,
-    // and with the log scale alone
-    pub scale_check: Vec<(usize, f64, f64)>,
-    pub form: Form,
-    pub order: ProbeOrder,
-    pub full_count: usize,
-    pub rule: StopRule,
-    pub traces: Vec<Trace>,
-    pub held_out: Vec<HeldOut>,
-    pub curve: Vec<CurvePoint>,
-}
-
 // each cell judged by the rule chosen without it
-pub fn hold_out(candidates: &[StopRule], traces: &[Trace], cells: &[&str]) -> Vec<HeldOut> {
+pub fn hold_out(candidates: &[StopRule], traces: &[Trace], cells: &[&str], margin: f64) -> Vec<HeldOut> {
     let mut held_out = Vec::new();
     for &cell in cells {
         let rest: Vec<&Trace> = traces.iter().filter(|t| t.cell != cell).collect();
         let own: Vec<&Trace> = traces.iter().filter(|t| t.cell == cell).collect();
-        let chosen = choose_rule(candidates, &rest).ok();
+        let chosen = choose_rule(candidates, &rest, margin).ok();
         let (counts, worst) = chosen.map_or((Vec::new(), f64::INFINITY), |r| apply(&r, &own));
         held_out.push(HeldOut { cell: cell.to_string(), rule: chosen, counts, worst });
     }
     held_out
+}
+
+// one study margin: the rule it gives on every study cell and the held-out table under it
+#[derive(Debug, Clone)]
+pub struct MarginRow {
+    pub margin: f64,
+    pub rule: Option<(StopRule, Score)>,
+    pub held_out: Vec<HeldOut>,
+}
+
+impl MarginRow {
+    pub fn held_out_worst(&self) -> f64 {
+        if self.held_out.is_empty() {
+            return f64::INFINITY;
+        }
+        self.held_out.iter().map(|h| h.worst).fold(0.0, worse)
+    }
+
+    fn holds(&self) -> bool {
+        self.rule.is_some() && self.held_out_worst() <= 1.0
+    }
+}
+
+pub fn margin_rows(candidates: &[StopRule], traces: &[Trace], cells: &[&str], margins: &[f64]) -> Vec<MarginRow> {
+    let all: Vec<&Trace> = traces.iter().collect();
+    margins
+        .iter()
+        .map(|&margin| {
+            let rule = choose_rule(candidates, &all, margin).ok().and_then(|r| score(&r, &all).map(|s| (r, s)));
+            MarginRow { margin, rule, held_out: hold_out(candidates, traces, cells, margin) }
+        })
+        .collect()
+}
+
+// the first margin whose held-out table stays within the bound; where none does, the one whose
+// worst held-out cell is least, and false
+pub fn pick_margin(rows: &[MarginRow]) -> Result<(usize, bool)> {
+    if let Some(k) = rows.iter().position(|r| r.holds()) {
+        return Ok((k, true));
+    }
+    let mut best: Option<usize> = None;
+    for (k, r) in rows.iter().enumerate().filter(|(_, r)| r.rule.is_some()) {
+        if r.held_out_worst().is_nan() {
+            bail!("study margin {}: a held-out figure is not a number", r.margin);
+        }
+        if best.is_none_or(|b| r.held_out_worst() < rows[b].held_out_worst()) {
+            best = Some(k);
+        }
+    }
+    best.map(|k| (k, false)).ok_or_else(|| anyhow!("no stop rule qualifies at any study margin"))
 }
 
 // the worst of each side over every pair; no pair is an infinite error
@@ -766,8 +814,115 @@ pub fn worst_pair(pairs: &[(f64, f64)]) -> (f64, f64) {
     pairs.iter().fold((0.0, 0.0), |a, b| (worse(a.0, b.0), worse(a.1, b.1)))
 }
 
-// forms and orders by the curve, then the stop rule on the chosen pair, each by the lesser score
-pub fn choose(settings: &[Setting], jobs: usize) -> Result<Choice> {
+// one arc state under a rule: its transients and the worst error of its own tables and model
+#[derive(Debug, Clone)]
+pub struct StateRow {
+    pub arc: String,
+    pub cell: String,
+    pub count: usize,
+    pub table: Option<[f64; 2]>,
+    pub model: Option<[f64; 2]>,
+}
+
+// a written late table: the greatest over its side states, judged where no state's fit took a point
+#[derive(Debug, Clone)]
+pub struct WrittenRow {
+    pub figures: crate::insertion::EdgeFigures,
+    pub states: usize,
+    pub transients: usize,
+}
+
+pub struct Judged {
+    pub states: Vec<StateRow>,
+    pub written: Vec<WrittenRow>,
+}
+
+// every arc state and written table of these cells under one base, order and rule; the traces
+// are the settings' own, in their order
+pub fn judge_rule(settings: &[Setting], traces: &[Trace], chosen: &Chosen, jobs: usize) -> Result<Judged> {
+    if settings.len() != traces.len() {
+        bail!("{} traces for {} arc states", traces.len(), settings.len());
+    }
+    let mut states = Vec::new();
+    for (s, t) in settings.iter().zip(traces) {
+        if t.arc != setting_label(s) {
+            bail!("trace of {} where the arc state is {}", t.arc, setting_label(s));
+        }
+        let count = t.stop(&chosen.rule);
+        let index = t.index(count);
+        states.push(StateRow { arc: t.arc.clone(), cell: t.cell.clone(), count, table: t.unseen[index], model: t.model_unseen[index] });
+    }
+
+    let fits = parallel_map(&settings.iter().zip(&states).collect::<Vec<_>>(), jobs, &|&(s, row): &(&Setting, &StateRow)| {
+        let edges = effort_fit(s, chosen.form, chosen.order, row.count)?;
+        let taken = s.sequence(chosen.order)[..row.count].to_vec();
+        let arc = model::ArcModel {
+            pin: s.arc.pin.clone(),
+            sense: s.arc.sense,
+            side_state: s.arc.side_state.clone(),
+            cin_ff: s.arc.cin_ff,
+            vm_v: s.arc.vm_v,
+            drive: s.arc.drive,
+            training_runs: row.count,
+            edges: edges.to_vec(),
+        };
+        Ok::<_, anyhow::Error>((arc, taken))
+    });
+    let mut fits = fits.into_iter();
+    let mut cells: Vec<&StudyCell> = Vec::new();
+    for s in settings {
+        if !cells.iter().any(|c| c.cell == s.study.cell) {
+            cells.push(s.study);
+        }
+    }
+    let mut written = Vec::new();
+    for study in cells {
+        let mut arcs = Vec::new();
+        let mut taken = Vec::new();
+        for _ in &study.arcs {
+            let (arc, points) = fits.next().ok_or_else(|| anyhow!("{}: a fit is missing", study.cell))??;
+            arcs.push(arc);
+            taken.push(points);
+        }
+        let m = crate::insertion::cell_model(study, arcs)?;
+        let tables = flow::cell_tables(&m, TABLE_RULE)?;
+        for figures in crate::insertion::judge_parts(study, &m, &taken, &tables)? {
+            let group: Vec<&model::ArcModel> =
+                m.arcs.iter().filter(|a| figures.label.starts_with(&format!("{}/", arc_label(&m.cell, &a.pin, a.sense)))).collect();
+            let transients = group.iter().map(|a| a.training_runs).sum();
+            written.push(WrittenRow { figures, states: group.len(), transients });
+        }
+    }
+    Ok(Judged { states, written })
+}
+
+pub struct Choice {
+    // worst error over every arc edge at each count with the residual scale chosen by leave-one-out,
+    // and with the log scale alone
+    pub scale_check: Vec<(usize, f64, f64)>,
+    pub form: Form,
+    pub order: ProbeOrder,
+    pub full_count: usize,
+    pub rule: StopRule,
+    pub margins: Vec<MarginRow>,
+    pub margin: usize,
+    pub margin_holds: bool,
+    pub traces: Vec<Trace>,
+    pub curve: Vec<CurvePoint>,
+    pub chosen: Judged,
+    pub chosen_check: Judged,
+    pub landed: Judged,
+    pub landed_check: Judged,
+    pub effort: String,
+}
+
+fn traces_of(settings: &[Setting], form: Form, order: ProbeOrder, jobs: usize) -> Result<Vec<Trace>> {
+    parallel_map(settings, jobs, &|s: &Setting| trace(s, form, order)).into_iter().collect()
+}
+
+// forms and orders by the curve, then the stop rule on the chosen pair, each by the lesser score;
+// the check cells are judged by the choice and take no part in it
+pub fn choose(settings: &[Setting], check: &[Setting], jobs: usize) -> Result<Choice> {
     let curve = curve(settings, &Form::ALL, &ProbeOrder::ALL, jobs);
     let mut pairs = Vec::new();
     for form in Form::ALL {
@@ -781,13 +936,31 @@ pub fn choose(settings: &[Setting], jobs: usize) -> Result<Choice> {
         }
     }
     let (form, order, full_count) = lesser(&pairs).context("choosing the base form and probe order")?;
-    let traces: Vec<Trace> =
-        parallel_map(settings, jobs, &|s: &Setting| trace(s, form, order)).into_iter().collect::<Result<_>>()?;
-    let all: Vec<&Trace> = traces.iter().collect();
+    let traces = traces_of(settings, form, order, jobs)?;
     let candidates = rules();
-    let rule = choose_rule(&candidates, &all).context("choosing the stop rule")?;
+    let margins = margin_rows(&candidates, &traces, STUDY_CELLS, &STUDY_MARGINS);
+    let (margin, margin_holds) = pick_margin(&margins).context("choosing the study margin")?;
+    let rule = margins[margin].rule.ok_or_else(|| anyhow!("no stop rule at the chosen margin"))?.0;
+    let chosen_rule = Chosen { form, order, full_count, rule };
 
-    let held_out = hold_out(&candidates, &traces, STUDY_CELLS);
+    let check_traces = traces_of(check, form, order, jobs)?;
+    let chosen = judge_rule(settings, &traces, &chosen_rule, jobs)?;
+    let chosen_check = judge_rule(check, &check_traces, &chosen_rule, jobs)?;
+    let same = LANDED.form == form && LANDED.order == order;
+    let (landed_traces, landed_check_traces) = if same {
+        (None, None)
+    } else {
+        (Some(traces_of(settings, LANDED.form, LANDED.order, jobs)?), Some(traces_of(check, LANDED.form, LANDED.order, jobs)?))
+    };
+    let landed = judge_rule(settings, landed_traces.as_ref().unwrap_or(&traces), &LANDED, jobs)?;
+    let landed_check = judge_rule(check, landed_check_traces.as_ref().unwrap_or(&check_traces), &LANDED, jobs)?;
+
+    let fits = parallel_map(&settings.iter().zip(&chosen.states).collect::<Vec<_>>(), jobs, &|&(s, row): &(&Setting, &StateRow)| {
+        effort_fit(s, form, order, row.count).map(|e| (s, e))
+    })
+    .into_iter()
+    .collect::<Result<Vec<_>>>()?;
+    let effort = study_effort_text(&fits)?;
 
     let mut scale_check = Vec::new();
     for count in COUNTS {
@@ -804,7 +977,23 @@ pub fn choose(settings: &[Setting], jobs: usize) -> Result<Choice> {
         let worst = worst_pair(&worst);
         scale_check.push((count, worst.0, worst.1));
     }
-    Ok(Choice { scale_check, form, order, full_count, rule, traces, held_out, curve })
+    Ok(Choice {
+        scale_check,
+        form,
+        order,
+        full_count,
+        rule,
+        margins,
+        margin,
+        margin_holds,
+        traces,
+        curve,
+        chosen,
+        chosen_check,
+        landed,
+        landed_check,
+        effort,
+    })
 }
 
 fn rule_name(r: &StopRule) -> String {
@@ -890,23 +1079,94 @@ pub fn check_product(report: &str, form: Form, order: ProbeOrder, rule: &StopRul
     Ok(())
 }
 
-pub fn choice_text(choice: &Choice, settings: &[Setting]) -> String {
+fn edges_text(edges: Option<[f64; 2]>, k: usize) -> String {
+    edges.map_or("fail".into(), |e| format!("{:.2}", e[k]))
+}
+
+fn judged_text(title: &str, judged: &Judged) -> String {
+    let mut out = format!("\n{title}, each arc state\n\n| arc state | transients | table rise / bound | table fall / bound | model rise / bound | model fall / bound |\n|---|---|---|---|---|---|\n");
+    for r in &judged.states {
+        out.push_str(&format!(
+            "| {} | {} | {} | {} | {} | {} |\n",
+            r.arc,
+            r.count,
+            edges_text(r.table, 0),
+            edges_text(r.table, 1),
+            edges_text(r.model, 0),
+            edges_text(r.model, 1)
+        ));
+    }
+    let counts: Vec<usize> = judged.states.iter().map(|r| r.count).collect();
+    let worst = |pick: fn(&StateRow) -> Option<[f64; 2]>| {
+        judged.states.iter().map(|r| pick(r).map_or(f64::INFINITY, |e| worse(e[0], e[1]))).fold(0.0, worse)
+    };
+    out.push_str(&format!(
+        "\nmedian {} transients a state, worst {}; worst table {:.2}, worst model {:.2} of the bound\n",
+        median(&counts).map_or("-".into(), |m| m.to_string()),
+        counts.iter().max().map_or("-".into(), |m| m.to_string()),
+        worst(|r| r.table),
+        worst(|r| r.model)
+    ));
+    out.push_str(&format!("\n{title}, each written table (the greatest over its side states)\n\n| arc edge | states | transients | written / bound | model / bound | judged points | nodes |\n|---|---|---|---|---|---|---|\n"));
+    for w in &judged.written {
+        out.push_str(&format!(
+            "| {} | {} | {} | {:.2} | {:.2} | {} | {} |\n",
+            w.figures.label, w.states, w.transients, w.figures.written, w.figures.model, w.figures.judged, w.figures.nodes
+        ));
+    }
+    let totals: Vec<usize> = judged.written.iter().map(|w| w.transients).collect();
+    let worst_written = judged.written.iter().map(|w| w.figures.written).fold(0.0, worse);
+    out.push_str(&format!(
+        "\nmedian {} transients a written table, worst {}; worst written table {:.2} of the bound\n",
+        median(&totals).map_or("-".into(), |m| m.to_string()),
+        totals.iter().max().map_or("-".into(), |m| m.to_string()),
+        worst_written
+    ));
+    out
+}
+
+pub fn choice_text(choice: &Choice, settings: &[Setting], check: &[Setting]) -> String {
     let mut out = String::from("written by `evenswitch study`\n\n");
     out.push_str(&format!(
         "study: {} arc states of {} on the 13 by 13 lattice\n",
         settings.len(),
         STUDY_CELLS.join(", ")
     ));
+    out.push_str(&format!(
+        "check: {} arc states of {} on the same lattice, judged by the choice and taking no part in it\n",
+        check.len(),
+        CHECK_CELLS.join(", ")
+    ));
+    out.push_str("every error is the worst at the lattice points off the fit, of the tables tabulated from the fit with the product's index insertion unless it is marked model\n");
     let chosen = Chosen { form: choice.form, order: choice.order, full_count: choice.full_count, rule: choice.rule };
     out.push_str(&chosen_line(&chosen));
     out.push('\n');
+    let row = &choice.margins[choice.margin];
+    out.push_str(&format!(
+        "study margin: {} of the bound, {}\n",
+        row.margin,
+        if choice.margin_holds {
+            "the first at which every held-out cell stays within the bound"
+        } else {
+            "no margin keeps every held-out cell within the bound; this one keeps the worst least"
+        }
+    ));
     out.push_str(&curve_text(&choice.curve, &Form::ALL, &ProbeOrder::ALL));
 
+    out.push_str("\nstudy margins: the rule chosen on every study cell, and each cell judged by the rule chosen on the other cells\n\n| study margin | rule | median | worst count | worst / bound | worst held-out cell / bound |\n|---|---|---|---|---|---|\n");
+    for m in &choice.margins {
+        let (rule, median, count, worst) = match &m.rule {
+            Some((r, s)) => (rule_name(r), s.count.to_string(), s.worst_count.to_string(), format!("{:.2}", s.worst_error)),
+            None => ("none qualifies".into(), "-".into(), "-".into(), "-".into()),
+        };
+        out.push_str(&format!("| {} | {rule} | {median} | {count} | {worst} | {:.2} |\n", m.margin, m.held_out_worst()));
+    }
+
     out.push_str(&format!(
-        "\nstop rules on the {} base, {} order, qualifying at a worst of {} of the bound\n\n",
+        "\nstop rules on the {} base, {} order; a rule qualifies at the study margin of {}\n\n",
         choice.form.name(),
         choice.order.name(),
-        STUDY_MARGIN
+        row.margin
     ));
     out.push_str("| test | least | round | margin | median | worst count | worst error / bound |\n|---|---|---|---|---|---|---|\n");
     let all: Vec<&Trace> = choice.traces.iter().collect();
@@ -925,16 +1185,8 @@ pub fn choice_text(choice: &Choice, settings: &[Setting]) -> String {
         }
     }
 
-    out.push_str("\nchosen rule per arc state\n\n| arc state | transients | rise worst / bound | fall worst / bound |\n|---|---|---|---|\n");
-    for t in &choice.traces {
-        let count = t.stop(&choice.rule);
-        let edges = t.unseen[t.index(count)];
-        let w = |k: usize| edges.map_or("fail".into(), |e| format!("{:.2}", e[k]));
-        out.push_str(&format!("| {} | {} | {} | {} |\n", t.arc, count, w(0), w(1)));
-    }
-
-    out.push_str("\neach cell judged by the rule chosen on the other cells\n\n| held-out cell | rule | transients | worst / bound |\n|---|---|---|---|\n");
-    for h in &choice.held_out {
+    out.push_str(&format!("\neach cell judged by the rule chosen on the other cells at the study margin of {}\n\n| held-out cell | rule | transients | worst / bound |\n|---|---|---|---|\n", row.margin));
+    for h in &row.held_out {
         let counts: Vec<String> = h.counts.iter().map(|c| c.to_string()).collect();
         out.push_str(&format!(
             "| {} | {} | {} | {:.2} |\n",
@@ -945,10 +1197,23 @@ pub fn choice_text(choice: &Choice, settings: &[Setting]) -> String {
         ));
     }
 
+    out.push_str(&judged_text("the chosen rule on the study cells", &choice.chosen));
+    out.push_str(&judged_text("the chosen rule on the check cells", &choice.chosen_check));
+    let landed = format!(
+        "the {} base, {} order and stop rule {} chosen before the AOI, OAI and mux kinds joined",
+        LANDED.form.name(),
+        LANDED.order.name(),
+        rule_name(&LANDED.rule)
+    );
+    out.push_str(&judged_text(&format!("{landed}, on the study cells"), &choice.landed));
+    out.push_str(&judged_text(&format!("{landed}, on the check cells"), &choice.landed_check));
+
     out.push_str("\nresidual scale on the chosen base and order: worst error over every arc edge\n\n| transients | log or root by leave-one-out | log alone |\n|---|---|---|\n");
     for (count, chosen, log) in &choice.scale_check {
         out.push_str(&format!("| {count} | {chosen:.2} | {log:.2} |\n"));
     }
+    out.push('\n');
+    out.push_str(&choice.effort);
     out
 }
 
@@ -1160,9 +1425,42 @@ mod tests {
         assert_eq!(super::score(&rule, &[&nan, &light]).unwrap().worst_error, f64::INFINITY);
         assert_eq!(apply(&rule, &[]), (vec![], f64::INFINITY));
         // a rule that leaves a value that is not a number never qualifies
-        assert!(choose_rule(&[rule], &[&light, &nan]).is_err());
-        assert!(choose_rule(&[rule], &[&nan, &light]).is_err());
-        assert_eq!(choose_rule(&[rule], &[&light, &heavy]).unwrap(), rule);
+        assert!(choose_rule(&[rule], &[&light, &nan], 1.0).is_err());
+        assert!(choose_rule(&[rule], &[&nan, &light], 1.0).is_err());
+        assert_eq!(choose_rule(&[rule], &[&light, &heavy], 1.0).unwrap(), rule);
+        // the study margin is a limit: 0.5 qualifies at 0.5 and not just under it
+        assert_eq!(choose_rule(&[rule], &[&light, &heavy], 0.5).unwrap(), rule);
+        assert!(choose_rule(&[rule], &[&light, &heavy], 0.499_999).is_err());
+    }
+
+    fn margin_row(margin: f64, rule: bool, worsts: &[f64]) -> MarginRow {
+        let r = StopRule { least: 22, round: 3, margin: 0.7, cap: 49, test: Test::Predicted };
+        let s = Score { count: 22.0, worst_count: 22.0, worst_error: 0.5 };
+        let held_out =
+            worsts.iter().map(|&worst| HeldOut { cell: "inv_2".into(), rule: Some(r), counts: vec![22], worst }).collect();
+        MarginRow { margin, rule: rule.then_some((r, s)), held_out }
+    }
+
+    #[test]
+    fn the_first_margin_that_holds_out_is_taken() {
+        // the greater held-out cell decides, in either order, and 1.0 itself holds
+        let rows = [margin_row(1.0, true, &[0.4, 1.000_001]), margin_row(0.9, true, &[1.0, 0.3]), margin_row(0.8, true, &[0.2])];
+        assert_eq!(pick_margin(&rows).unwrap(), (1, true));
+        let rows = [margin_row(1.0, true, &[1.000_001, 0.4]), margin_row(0.9, true, &[0.3, 1.0])];
+        assert_eq!(pick_margin(&rows).unwrap(), (1, true));
+        // a margin with no rule never holds, even with no cell over
+        let rows = [margin_row(1.0, false, &[0.1]), margin_row(0.9, true, &[0.2])];
+        assert_eq!(pick_margin(&rows).unwrap(), (1, true));
+        // where none holds, the least worst held-out cell, in both orders
+        let rows = [margin_row(1.0, true, &[1.3]), margin_row(0.9, true, &[1.1]), margin_row(0.8, false, &[0.1])];
+        assert_eq!(pick_margin(&rows).unwrap(), (1, false));
+        let rows = [margin_row(1.0, true, &[1.1]), margin_row(0.9, true, &[1.3])];
+        assert_eq!(pick_margin(&rows).unwrap(), (0, false));
+        // a held-out figure that is not a number, or no rule anywhere, fails
+        assert!(pick_margin(&[margin_row(1.0, true, &[f64::NAN])]).is_err());
+        assert!(pick_margin(&[margin_row(1.0, false, &[0.1])]).is_err());
+        assert!(pick_margin(&[]).is_err());
+        assert_eq!(margin_row(1.0, true, &[]).held_out_worst(), f64::INFINITY);
     }
 
     #[test]
@@ -1170,14 +1468,14 @@ mod tests {
         let rules = [StopRule { least: 22, round: 3, margin: 0.7, cap: 49, test: Test::Predicted }];
         let cells = ["inv_2", "nor2_1"];
         let worsts =
-            |traces: &[Trace]| -> Vec<f64> { hold_out(&rules, traces, &cells).iter().map(|h| h.worst).collect() };
+            |traces: &[Trace]| -> Vec<f64> { hold_out(&rules, traces, &cells, 1.0).iter().map(|h| h.worst).collect() };
         let (light, heavy) = (trace_of("inv_2", 1.0), trace_of("nor2_1", 11.0));
         assert_eq!(worsts(&[trace_of("inv_2", 1.0), trace_of("nor2_1", 11.0)]), [1.0 / 22.0, 0.5]);
         assert_eq!(worsts(&[heavy, light]), [1.0 / 22.0, 0.5]);
         let mut nan = trace_of("nor2_1", 1.0);
         nan.unseen[15] = Some([0.01, f64::NAN]);
         // without nor2_1 the rule holds and nor2_1 is infinite; without inv_2 no rule qualifies
-        let held = hold_out(&rules, &[trace_of("inv_2", 1.0), nan], &cells);
+        let held = hold_out(&rules, &[trace_of("inv_2", 1.0), nan], &cells, 1.0);
         assert_eq!((held[0].rule, held[0].worst), (None, f64::INFINITY));
         assert_eq!((held[1].rule, held[1].worst), (Some(rules[0]), f64::INFINITY));
         let mut nan = trace_of("nor2_1", 1.0);
@@ -1366,17 +1664,25 @@ mod tests {
         }
         // the whole report as the study writes it
         let rule = StopRule { least: 16, round: 2, margin: 0.35, cap: 40, test: Test::LeaveOneOut };
+        let judged = || Judged { states: Vec::new(), written: Vec::new() };
         let choice = Choice {
             scale_check: vec![(25, 0.9, 1.1)],
             form: Form::Closed,
             order: ProbeOrder::ColumnFarthest,
             full_count: 49,
             rule,
+            margins: vec![margin_row(1.0, true, &[0.4])],
+            margin: 0,
+            margin_holds: true,
             traces: vec![trace()],
-            held_out: Vec::new(),
             curve: vec![point(16, ProbeOrder::ColumnFarthest, Some((0.5, 0.4)))],
+            chosen: judged(),
+            chosen_check: judged(),
+            landed: judged(),
+            landed_check: judged(),
+            effort: String::new(),
         };
-        let chosen = read_chosen(&choice_text(&choice, &[])).unwrap();
+        let chosen = read_chosen(&choice_text(&choice, &[], &[])).unwrap();
         assert_eq!(chosen, Chosen { form: Form::Closed, order: ProbeOrder::ColumnFarthest, full_count: 49, rule });
     }
 
