@@ -120,6 +120,16 @@ pub struct EdgeModel {
     pub residual: Vec<Node>,
     pub delay_residual_scale: Scale,
     pub transition_residual_scale: Scale,
+    // a shared side state's copy of its first state's residual, which counts as part of its form
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub carried: Option<Carried>,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct Carried {
+    pub residual: Vec<Node>,
+    pub delay_residual_scale: Scale,
+    pub transition_residual_scale: Scale,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -199,25 +209,47 @@ pub struct EdgeEval {
     pub model: EdgeModel,
     delay_residual: Option<Surface>,
     transition_residual: Option<Surface>,
+    carried_delay: Option<Surface>,
+    carried_transition: Option<Surface>,
+}
+
+fn surface(nodes: &[Node], pick: fn(&Node) -> f64, scale: Scale, axes: ((f64, f64), (f64, f64))) -> Result<Option<Surface>> {
+    if nodes.is_empty() {
+        return Ok(None);
+    }
+    let pts: Vec<(f64, f64, f64)> = nodes.iter().map(|n| (n.slew_ps * 1e-12, n.load_ff * 1e-15, pick(n))).collect();
+    Ok(Some(Surface::fit(&pts, axes.0, axes.1, scale)?))
+}
+
+fn at(surface: &Option<Surface>, slew: f64, load: f64) -> f64 {
+    surface.as_ref().map_or(0.0, |r| r.value(slew, load) * 1e-12)
 }
 
 impl EdgeEval {
     pub fn new(tau: f64, cin: f64, model: EdgeModel, slew_axis: (f64, f64), load_axis: (f64, f64)) -> Result<Self> {
-        let surface = |pick: fn(&Node) -> f64, scale: Scale| -> Result<Option<Surface>> {
-            if model.residual.is_empty() {
-                return Ok(None);
-            }
-            let pts: Vec<(f64, f64, f64)> =
-                model.residual.iter().map(|n| (n.slew_ps * 1e-12, n.load_ff * 1e-15, pick(n))).collect();
-            Ok(Some(Surface::fit(&pts, slew_axis, load_axis, scale)?))
+        let axes = (slew_axis, load_axis);
+        let delay_residual = surface(&model.residual, |n| n.delay_ps, model.delay_residual_scale, axes)?;
+        let transition_residual = surface(&model.residual, |n| n.transition_ps, model.transition_residual_scale, axes)?;
+        let (carried_delay, carried_transition) = match &model.carried {
+            Some(c) => (
+                surface(&c.residual, |n| n.delay_ps, c.delay_residual_scale, axes)?,
+                surface(&c.residual, |n| n.transition_ps, c.transition_residual_scale, axes)?,
+            ),
+            None => (None, None),
         };
-        let delay_residual = surface(|n| n.delay_ps, model.delay_residual_scale)?;
-        let transition_residual = surface(|n| n.transition_ps, model.transition_residual_scale)?;
-        Ok(EdgeEval { tau, cin, model, delay_residual, transition_residual })
+        Ok(EdgeEval { tau, cin, model, delay_residual, transition_residual, carried_delay, carried_transition })
     }
 
-    // the logical-effort line and the slew term, before the residual
+    // the logical-effort line and the slew term, and a carried residual, before the residual
     pub fn delay_form(&self, slew: f64, load: f64) -> f64 {
+        self.delay_base(slew, load) + at(&self.carried_delay, slew, load)
+    }
+
+    pub fn transition_form(&self, slew: f64, load: f64) -> f64 {
+        self.transition_base(slew, load) + at(&self.carried_transition, slew, load)
+    }
+
+    fn delay_base(&self, slew: f64, load: f64) -> f64 {
         let h = load / self.cin;
         let line = self.tau * (self.model.g * h + self.model.p);
         match &self.model.base {
@@ -229,7 +261,7 @@ impl EdgeEval {
         }
     }
 
-    pub fn transition_form(&self, slew: f64, load: f64) -> f64 {
+    fn transition_base(&self, slew: f64, load: f64) -> f64 {
         let line = self.model.transition_intercept_ps * 1e-12 + self.model.transition_slope_ps_per_ff * 1e-12 * load * 1e15;
         match &self.model.base {
             Base::Closed { transition_term, .. } => line + transition_term.offset(slew, load),
@@ -241,13 +273,11 @@ impl EdgeEval {
     }
 
     pub fn delay(&self, slew: f64, load: f64) -> f64 {
-        let residual = self.delay_residual.as_ref().map_or(0.0, |r| r.value(slew, load) * 1e-12);
-        self.delay_form(slew, load) + residual
+        self.delay_form(slew, load) + at(&self.delay_residual, slew, load)
     }
 
     pub fn transition(&self, slew: f64, load: f64) -> f64 {
-        let residual = self.transition_residual.as_ref().map_or(0.0, |r| r.value(slew, load) * 1e-12);
-        self.transition_form(slew, load) + residual
+        self.transition_form(slew, load) + at(&self.transition_residual, slew, load)
     }
 }
 
@@ -342,6 +372,7 @@ pub fn fit_edge(
                 residual: Vec::new(),
                 delay_residual_scale: Scale::Log,
                 transition_residual_scale: Scale::Log,
+                carried: None,
             }
         }
         Form::Alpha => {
@@ -366,12 +397,29 @@ pub fn fit_edge(
                 residual: Vec::new(),
                 delay_residual_scale: Scale::Log,
                 transition_residual_scale: Scale::Log,
+                carried: None,
             }
         }
     };
 
+    residual_through(&mut model, tau, cin, training, axes, scales)?;
+    Ok(model)
+}
+
+// the residual of a fitted base through every measured point, each surface on the axis scale
+// with the lesser leave-one-out error
+pub fn residual_through(
+    model: &mut EdgeModel,
+    tau: f64,
+    cin: f64,
+    training: &[Point],
+    axes: ((f64, f64), (f64, f64)),
+    scales: &[Scale],
+) -> Result<()> {
+    let edge = model.edge;
+
     // what the form leaves at every measured point, interpolated exactly
-    let base = EdgeEval::new(tau, cin, model.clone(), (1.0, 2.0), (1.0, 2.0))?;
+    let base = EdgeEval::new(tau, cin, model.clone(), axes.0, axes.1)?;
     model.residual = training
         .iter()
         .map(|pt| Node {
@@ -397,7 +445,7 @@ pub fn fit_edge(
     };
     model.delay_residual_scale = choose(|n| n.delay_ps, &|pt| pt.delay(edge))?;
     model.transition_residual_scale = choose(|n| n.transition_ps, &|pt| pt.transition(edge))?;
-    Ok(model)
+    Ok(())
 }
 
 // an alpha-power edge with no residual, for tests of what reads model files
@@ -416,6 +464,7 @@ pub fn sample_edge(edge: Edge, g: f64, p: f64, g_s0: f64, p_s0: f64) -> EdgeMode
         residual: Vec::new(),
         delay_residual_scale: Scale::Log,
         transition_residual_scale: Scale::Log,
+        carried: None,
     }
 }
 
@@ -458,6 +507,39 @@ mod tests {
         assert_eq!(set, vec![(2, 0), (2, 3), (2, 6), (6, 0), (6, 3), (6, 6), (0, 0)]);
         // s0 on the fastest slew: (0, 0) stands once
         assert_eq!(training_indices(&axis, &axis, 0).len(), 6);
+    }
+
+    #[test]
+    fn a_carried_residual_is_part_of_the_form() {
+        let axes = ((10e-12, 1.5e-9), (0.5e-15, 128e-15));
+        let plain = sample_edge(Edge::Rise, 1.0, 1.0, 1.0, 1.0);
+        let nodes: Vec<Node> = [(10.0, 0.5), (1500.0, 0.5), (10.0, 128.0), (1500.0, 128.0)]
+            .iter()
+            .map(|&(s, c)| Node { slew_ps: s, load_ff: c, delay_ps: 3.0, transition_ps: -2.0 })
+            .collect();
+        let carried = Carried { residual: nodes.clone(), delay_residual_scale: Scale::Log, transition_residual_scale: Scale::Root };
+        let shared = EdgeModel { carried: Some(carried), ..plain.clone() };
+        let (base, with) = (
+            EdgeEval::new(1e-11, 2e-15, plain.clone(), axes.0, axes.1).unwrap(),
+            EdgeEval::new(1e-11, 2e-15, shared.clone(), axes.0, axes.1).unwrap(),
+        );
+        // a plane through the nodes: 3 ps on the delay and −2 ps on the transition everywhere
+        for (s, c) in [(50e-12, 4e-15), (1e-9, 100e-15)] {
+            assert!((with.delay_form(s, c) - base.delay_form(s, c) - 3e-12).abs() < 1e-18);
+            assert!((with.transition(s, c) - base.transition(s, c) + 2e-12).abs() < 1e-18);
+        }
+
+        // a model without one is written as before, and an older file reads back
+        let text = toml::to_string(&plain).unwrap();
+        assert!(!text.contains("carried"));
+        assert_eq!(toml::from_str::<EdgeModel>(&text).unwrap(), plain);
+        let back: EdgeModel = toml::from_str(&toml::to_string(&shared).unwrap()).unwrap();
+        assert_eq!(back, shared);
+
+        // carried nodes that give no surface fail
+        let mut bad = shared.clone();
+        bad.carried.as_mut().unwrap().residual.truncate(2);
+        assert!(EdgeEval::new(1e-11, 2e-15, bad, axes.0, axes.1).is_err());
     }
 
     #[test]
