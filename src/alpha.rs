@@ -24,8 +24,8 @@ pub struct Line {
 
 // least value the fast line is given, so that the blend stays real
 const LINE_FLOOR_PS: f64 = 1e-3;
-const BETA_RANGE: (f64, f64) = (0.05, 0.95);
-const N_RANGE: (f64, f64) = (0.5, 20.0);
+pub const BETA_RANGE: (f64, f64) = (0.05, 0.95);
+pub const N_RANGE: (f64, f64) = (0.5, 20.0);
 // multi-start: every pair of these seeds an LM run, and the least weighted cost is kept
 const BETA_STARTS: [f64; 3] = [0.3, 0.45, 0.6];
 const N_STARTS: [f64; 2] = [1.5, 3.0];
@@ -68,11 +68,11 @@ impl AlphaPower {
     }
 }
 
-fn squash(x: f64, range: (f64, f64)) -> f64 {
+pub fn squash(x: f64, range: (f64, f64)) -> f64 {
     range.0 + (range.1 - range.0) / (1.0 + (-x).exp())
 }
 
-fn unsquash(v: f64, range: (f64, f64)) -> f64 {
+pub fn unsquash(v: f64, range: (f64, f64)) -> f64 {
     let t = ((v - range.0) / (range.1 - range.0)).clamp(1e-9, 1.0 - 1e-9);
     (t / (1.0 - t)).ln()
 }

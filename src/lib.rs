@@ -15,6 +15,7 @@ pub mod points;
 pub mod report;
 pub mod residual;
 pub mod runs;
+pub mod share;
 pub mod steps;
 pub mod stop;
 pub mod study;

@@ -3,7 +3,7 @@ use clap::{Args, Parser, Subcommand};
 use evenswitch::config::{Config, TABLE_RULE, TableRule};
 use evenswitch::flow;
 use evenswitch::pending::Pending;
-use evenswitch::{bench, insertion, kit, report, runs, steps, study, validate};
+use evenswitch::{bench, insertion, kit, report, runs, share, steps, study, validate};
 use std::fmt;
 use std::path::{Path, PathBuf};
 
@@ -37,6 +37,8 @@ enum Command {
     Study(StudySelection),
     #[command(about = "index insertion shares against points, file size and error, from the study data without ngspice")]
     Insertion(StudySelection),
+    #[command(about = "shared starts of later side states on the study's AOI, OAI and mux cells, from the study data without ngspice")]
+    Share(StudySelection),
 }
 
 #[derive(Args, Debug)]
@@ -222,6 +224,12 @@ fn execute(command: &Command) -> Result<()> {
             eprintln!("wrote {}", path.display());
             Ok(())
         }
+        Command::Share(selection) => {
+            let (path, text) = share::run(&selection.config(pdk_root, &project))?;
+            print!("{text}");
+            eprintln!("wrote {}", path.display());
+            Ok(())
+        }
         Command::Bench(resources) => {
             bench::run(&pdk_root, &project, &project.join(&resources.build), resources.jobs)?;
             Ok(())
@@ -250,7 +258,7 @@ mod tests {
     fn selection(args: &[&str]) -> Selection {
         match parse(args).unwrap() {
             Command::Characterise(s) | Command::Validate(s) | Command::Run(s) | Command::Report(s) | Command::Steps(s) => s,
-            Command::Bench(_) | Command::Study(_) | Command::Insertion(_) => panic!("no cell selection"),
+            Command::Bench(_) | Command::Study(_) | Command::Insertion(_) | Command::Share(_) => panic!("no cell selection"),
         }
     }
 
@@ -299,6 +307,14 @@ mod tests {
         assert_eq!(failure(&["insertion", "--insertion", "0.1"]).kind(), ErrorKind::UnknownArgument);
         assert_eq!(failure(&["insertion", "--cells", "inv_8"]).kind(), ErrorKind::UnknownArgument);
         assert_eq!(failure(&["insertion", "-j", "0"]).kind(), ErrorKind::ValueValidation);
+    }
+
+    #[test]
+    fn share_reads_a_study_selection() {
+        let Command::Share(s) = parse(&["share", "-j", "3", "--build", "b3"]).unwrap() else { panic!("not share") };
+        let cfg = s.config(PathBuf::from("/pdk"), Path::new("/project"));
+        assert_eq!((cfg.jobs, cfg.build, cfg.corner), (3, PathBuf::from("/project/b3"), "tt".to_string()));
+        assert!(parse(&["share", "--cells", "inv_8"]).is_err());
     }
 
     #[test]
