@@ -114,6 +114,7 @@ The tool is run from the repository root, because templates/ and signoff/pending
    evenswitch characterise|validate|run|report|steps [--corner tt] [--cells inv_8,nand3_2] [--insertion 0.1] [--shared-index] [-j N] [--build build]
    evenswitch study [--corner tt] [-j N] [--build build]
    evenswitch insertion [--corner tt] [-j N] [--build build]
+   evenswitch share [--corner tt] [-j N] [--build build]
    evenswitch bench [-j N] [--build build]
 
 .. list-table::
@@ -136,6 +137,8 @@ The tool is run from the repository root, because templates/ and signoff/pending
      - Runs the study cells on the whole lattice, writes their data under build/study/CORNER, draws the curve of error against transients for each base form and probe order, simulates the stop rules, makes the choice and writes report/CORNER/study.txt. The product's form, order and rule are constants in the source, set from this report, and the command does not change them.
    * - insertion
      - Fits every arc state of the study cells as characterise would, from the data that study wrote, tabulates the cell models at each share of the table in Index insertion and writes report/CORNER/insertion.txt. It runs no ngspice, and it fails when the study data, a cell record or the corner record is missing.
+   * - share
+     - Fits the later side states of a21oi_2, o22ai_1 and mux2i_2 from their first state's fit, simulates the stop rules of the shared start and writes report/CORNER/share.txt (Shared side states). It runs no ngspice, and it fails when the study data of one of the three cells is missing.
    * - bench
      - Characterises and validates the built-in default twice from empty caches, in build/bench/single with one ngspice process a point and in build/bench/batch with batches. It prints the points, ngspice processes, core seconds and wall seconds of each half, the ratio of their core seconds and the core seconds of a process start and of a transient that the two halves give, and it fails unless both halves measured the same points to within 1e-6 relative. No library is written and no gate is applied.
    * - --corner NAME
@@ -147,7 +150,7 @@ The tool is run from the repository root, because templates/ and signoff/pending
    * - --shared-index
      - One index pair for all tables of a cell (off).
    * - -j N
-     - Number of ngspice workers, and of fitting threads for study and insertion, at least 1 (the number of cores).
+     - Number of ngspice workers, and of fitting threads for study, insertion and share, at least 1 (the number of cores).
    * - --build DIR
      - Output folder, relative to the repository root (build).
 
@@ -192,6 +195,8 @@ Files written
      - The step comparison: for each window kind and measure, the point whose product deck moved most against the same deck at a 0.2 ps step, as a share of what is allowed, and the time points a transient of both.
    * - report/CORNER/insertion.txt
      - The share table of index insertion on the study cells: points an axis, Liberty size, table-model figure, the worst written and model errors at the unseen lattice points and the error added by tabulation, for each share.
+   * - report/CORNER/share.txt
+     - The shared side-state report: the error of every shared start against transients, the chosen start's curve per later state, the best stop rule of every start, the held-out cells and the transients of every written table with and without sharing.
    * - cache/
      - One KEY.toml of measurements for each simulated point, keyed by its one-point deck.
    * - runs/
@@ -556,6 +561,17 @@ Some choices of this and the first build were made with inv_8 or nand3_2 data in
      - superseded by the study above
 
 Not done: the study holds no AOI, OAI or mux cell, so a21oi_1, o22ai_2 and mux2i_1 will be characterised with a rule chosen on inverters, NANDs and NORs. The choice is made at tt only, and the kit stage refuses any other corner.
+
+Shared side states
+~~~~~~~~~~~~~~~~~~
+
+A written table of an arc with several side states costs the sum of their transients, and under the stop rule above every state costs at least 22. `evenswitch share` studies a cheaper start for the later states of an arc on the study data of a21oi_2, o22ai_1 and mux2i_2, and runs no ngspice. The first state of each arc, in the cell's order, is fitted as characterise fits it today. A later state starts from the first state's fitted edges. Its base keeps the first state's shape, and a chosen set of its parameters is fitted again on the later state's own points, each as a log ratio to the first state's value (m as a difference). A prior of a given weight, in bounds a unit of log ratio, can hold the ratios near zero when the points are few. The first state's residual can be carried as part of the later state's form, and the later state then gets its own residual through its own points as any fit does. A shared fit needs the three s0 loads of its initial set and at least five points, because leaving one point out of fewer would leave the rest on one slew line.
+
+The free sets are one common ratio for a, b and e; a and b; a, b and e; those and m; a, b, e and c0; all but β and n; and all seven. The initial sets are the three s0 loads alone, or with the fastest slew at the lightest load, the slowest slew at the lightest load, both light corners, or both slow corners. Probes follow in the product's light-column order. Each later state is fitted at every count up to 25 and judged at the lattice points that its fit did not take, by one function that can be swapped (the model is judged until a judge on the tabulated table is added).
+
+A candidate is a shared start and a stop rule of the predicted test, with a least count of 5, 6, 7, 8, 10 or 13, rounds of 1, 2 or 3, a margin of 0.35, 0.5, 0.7 or 1.0 and a cap of 10, 13, 16 or 22. A later state whose shared start has not stopped by the cap falls back to its own fit under the product's rule. It then costs every point of both runs once, and it carries its own fit's error. A candidate qualifies when every later state is within the bound, and it is chosen as the study chooses its stop rule, by the least median transients a state, then the least worst count, then the least worst error. Each cell is also judged by the candidate chosen on the other two. The report, report/CORNER/share.txt, gives the median and worst error of every start at each count, the curve of the chosen start per later state and edge, the best rule of every start, the held-out cells and the transients of every written table with its own fits and with sharing.
+
+Sharing is not part of characterise. No figure of the command is quoted here, because the study runs of these cells are to be repeated after the repair of the second output edge (DR-46).
 
 Validation
 ----------
