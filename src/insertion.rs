@@ -499,13 +499,13 @@ mod tests {
         assert!(error_of(read_inputs(&cfg)).contains("corner record"));
         std::fs::write(dir.join("kit/tt.toml"), toml::to_string(&corner()).unwrap()).unwrap();
         let (studies, cells, _) = read_inputs(&cfg).unwrap();
-        assert_eq!((studies.len(), cells.len()), (7, 7));
+        assert_eq!((studies.len(), cells.len()), (study::STUDY_CELLS.len(), study::STUDY_CELLS.len()));
         let (path, text) = run(&cfg).unwrap();
         assert_eq!(path, dir.join("report/tt/insertion.txt"));
         assert_eq!(std::fs::read_to_string(&path).unwrap(), text);
         assert!(text.starts_with("written by `evenswitch insertion`\n"), "{text}");
         assert_eq!(text.matches("| one for the cell |").count(), 8, "{text}");
-        assert!(text.contains("judged: 42 points over 14 arc edges"), "{text}");
+        assert!(text.contains(&format!("judged: {} points over {} arc edges", 6 * study::STUDY_CELLS.len(), 2 * study::STUDY_CELLS.len())), "{text}");
 
         std::fs::write(study_dir.join("nor2_1.toml"), "cell = [").unwrap();
         let e = error_of(read_inputs(&cfg));

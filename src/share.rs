@@ -101,6 +101,8 @@ impl Method {
 // a shared start needs the three s0 loads and two points off them: with fewer, leaving a point
 // out of the residual leaves it on one slew line, where no surface passes
 pub const LEAST_POINTS: usize = 5;
+// a shared start qualifies when it leaves every later state within the bound
+pub const SHARE_MARGIN: f64 = 1.0;
 const PATIENCE: usize = 400;
 // least intercept a ratio is taken from, in ps; a fitted intercept can come out at zero or below
 const INTERCEPT_FLOOR_PS: f64 = 0.1;
@@ -389,6 +391,11 @@ pub type Judge = dyn Fn(&Setting, &[EdgeEval; 2], &[(f64, f64)]) -> [f64; 2] + S
 
 // each edge's model against the lattice runs, the worse of delay and transition
 pub fn model_judge(setting: &Setting, evals: &[EdgeEval; 2], taken: &[(f64, f64)]) -> [f64; 2] {
+    setting.unseen_model_worst(evals, taken).map(|w| worse(w.0.0, w.1.0))
+}
+
+// the tables tabulated from the fit with the product's index insertion, as the study judges
+pub fn table_judge(setting: &Setting, evals: &[EdgeEval; 2], taken: &[(f64, f64)]) -> [f64; 2] {
     setting.unseen_error(evals, taken).map(|(d, t)| worse(d, t))
 }
 
@@ -644,7 +651,7 @@ pub fn choose(candidates: &[Candidate], traces: &[&Trace]) -> Result<Candidate> 
     let passing: Vec<(Candidate, Score)> = candidates
         .iter()
         .filter_map(|c| score(c, traces).map(|s| (*c, s)))
-        .filter(|(_, s)| s.worst_error <= study::STUDY_MARGIN)
+        .filter(|(_, s)| s.worst_error <= SHARE_MARGIN)
         .collect();
     study::lesser(&passing)
 }
@@ -893,7 +900,7 @@ pub fn text(sharing: &Sharing, corner: &str) -> String {
     let all: Vec<&Trace> = sharing.traces.iter().collect();
     out.push_str(&format!(
         "\nbest stop rule of each start, qualifying at a worst of {} of the bound ({} rules a start)\n\n",
-        study::STUDY_MARGIN,
+        SHARE_MARGIN,
         rules().len()
     ));
     out.push_str("| start | rule | median | worst count | worst error / bound | fallbacks |\n|---|---|---|---|---|---|\n");
@@ -994,7 +1001,7 @@ pub fn text(sharing: &Sharing, corner: &str) -> String {
 pub fn run(cfg: &Config) -> Result<(PathBuf, String)> {
     let studies = read_cells(cfg)?;
     let corner = crate::kit::load_corner(&cfg.pdk_root, &cfg.corner)?;
-    let sharing = study(&studies, &corner, &starts(), cfg.jobs, &model_judge)?;
+    let sharing = study(&studies, &corner, &starts(), cfg.jobs, &table_judge)?;
     let text = text(&sharing, &cfg.corner);
     std::fs::create_dir_all(cfg.report_dir())?;
     let path = cfg.report_dir().join("share.txt");
@@ -1306,6 +1313,7 @@ mod tests {
             cell: "nand2_9".into(),
             corner: "tt".into(),
             tau_ps: TAU * 1e12,
+            p_inv: 2.5,
             s0_ps: 53.0,
             slews_ps: SLEWS_PS.to_vec(),
             loads_ff: LOADS_FF.to_vec(),

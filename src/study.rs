@@ -796,9 +796,6 @@ pub fn pick_margin(rows: &[MarginRow]) -> Result<(usize, bool)> {
     }
     let mut best: Option<usize> = None;
     for (k, r) in rows.iter().enumerate().filter(|(_, r)| r.rule.is_some()) {
-        if r.held_out_worst().is_nan() {
-            bail!("study margin {}: a held-out figure is not a number", r.margin);
-        }
         if best.is_none_or(|b| r.held_out_worst() < rows[b].held_out_worst()) {
             best = Some(k);
         }
@@ -1456,8 +1453,12 @@ mod tests {
         assert_eq!(pick_margin(&rows).unwrap(), (1, false));
         let rows = [margin_row(1.0, true, &[1.1]), margin_row(0.9, true, &[1.3])];
         assert_eq!(pick_margin(&rows).unwrap(), (0, false));
-        // a held-out figure that is not a number, or no rule anywhere, fails
-        assert!(pick_margin(&[margin_row(1.0, true, &[f64::NAN])]).is_err());
+        // a held-out figure that is not a number counts as infinite, in both orders
+        let rows = [margin_row(1.0, true, &[f64::NAN, 0.2]), margin_row(0.9, true, &[1.2])];
+        assert_eq!(pick_margin(&rows).unwrap(), (1, false));
+        let rows = [margin_row(1.0, true, &[1.2]), margin_row(0.9, true, &[0.2, f64::NAN])];
+        assert_eq!(pick_margin(&rows).unwrap(), (0, false));
+        // no rule anywhere fails
         assert!(pick_margin(&[margin_row(1.0, false, &[0.1])]).is_err());
         assert!(pick_margin(&[]).is_err());
         assert_eq!(margin_row(1.0, true, &[]).held_out_worst(), f64::INFINITY);
