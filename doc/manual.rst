@@ -53,13 +53,30 @@ The kit stage reads the header of the corner's shipped Liberty file (sky130_fd_s
 
 The cells stage takes the cell's subcircuit from the kit netlist. It classifies the ports, builds the truth table by switch-level evaluation of the transistors, and writes the function as a sum of prime implicants. An arc is a related pin with one timing sense, and it holds every side state that sensitises it, that is every assignment of the other inputs under which the related pin switches the output with that sense. Input pairs are classified as series or parallel from the truth table, for each side state and output edge. The area is read from the SIZE of the cell's LEF macro.
 
-Decks are rendered from the templates with minijinja, and an undefined template variable is an error. The input is a linear ramp whose full swing lasts slew / (upper − lower slew threshold fraction) × slew_derate_from_library, so its time between the slew thresholds equals the table slew. Each output edge is given a window after its input ramp, and the input's other edge starts when that window ends.
+Decks are rendered from the templates with minijinja, and an undefined template variable is an error. The input is a linear ramp whose full swing lasts slew / (upper − lower slew threshold fraction) × slew_derate_from_library, so its time between the slew thresholds equals the table slew. An arc deck holds two copies of the cell with the same side inputs. The related pin of one copy rises at t1 and that of the other falls at t1, and each copy drives a load of its own, so each output edge starts from the DC operating point of its own starting level and both edges run in one transient. A single copy switched twice would start its second edge from whatever state the first edge left, and the pull-up node of nor2_4 A is still 0.17 V from its DC level 20 ns after a falling output, which made its rising transition 5.3% long (DR-46).
 
-The window follows the arc state's own drive. Its three s0 runs of the initial set come first, in a weak-drive window of the ramp time plus 200 ps plus 55 ps per fF of load, which settles mux2i_1 S (188 ps past a 10 ps ramp at 0.5 fF and 54 ps per fF at 68.7 fF), and at a largest step of 1/2000 of that window. Those runs give the s0 lines, the least-squares lines of delay and transition against load for each output edge, and every later run of the arc state is windowed by them. A one-pole edge comes within 1% of its rail ln(0.5/0.01)/ln(0.8/0.2) = 2.82 transitions after its 50% point with the kit's thresholds, so each edge needs its delay plus 2.82 transitions at the point's load, and the window is twice the greater need of the two edges, rounded up to a whole picosecond. The largest step is (ramp + window)/600, because a cap tied to the window alone stays coarse against a slow input's ramp. The s0 lines are kept in the model file, so validation runs use the windows of the characterisation.
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
 
-Every arc deck measures its output at the end of both windows. A run whose output is then more than 1% of the supply off its rail has not finished its edge inside the window, and it fails with its deck and point named. No longer window is tried in its place.
+   * - node or element
+     - copy with the rising input
+     - copy with the falling input
+   * - related pin
+     - PIN_rise, 0 to VDD at t1
+     - PIN_fall, VDD to 0 at t1
+   * - output and load
+     - OUT_rise, crise
+     - OUT_fall, cfall
+   * - side inputs, supplies
+     - shared
+     - shared
 
-The step counts were set with `evenswitch steps`, which runs each point's deck beside the same deck at a 0.2 ps largest step and allows a delay or transition to move by 0.2% of its value, or by 0.08 ps below 40 ps (1/25 of the bound at any value). Its points are every kit slew at the lightest and heaviest load of every arc state of inv_8 and nand3_2 and the fixed cases, in their windows from lines, and the s0 loads at the lightest and heaviest load in the weak-drive window, 69 points in all. The table gives the worst share of the allowed change over those points (run 'evenswitch steps -j 4, tt, 2026-12-20', after 'evenswitch run -j 4'; the rows at 400 and 800 were run with LINE_STEPS set to those counts in src/decks.rs).
+The window follows the arc state's own drive. Its three s0 runs of the initial set come first, in a weak-drive window of the ramp time plus 200 ps plus 55 ps per fF of load, which settles mux2i_1 S (188 ps past a 10 ps ramp at 0.5 fF and 54 ps per fF at 68.7 fF), and at a largest step of 1/2000 of that window. Those runs give the s0 lines, the least-squares lines of delay and transition against load for each output edge, and every later run of the arc state is windowed by them. A one-pole edge comes within 1% of its rail ln(0.5/0.01)/ln(0.8/0.2) = 2.82 transitions after its 50% point with the kit's thresholds, so each edge needs its delay plus 2.82 transitions at the point's load, and the window is twice the greater need of the two edges, rounded up to a whole picosecond. The transient ends one window after the longer ramp. The largest step is (ramp + window)/600, because a cap tied to the window alone stays coarse against a slow input's ramp. The s0 lines are kept in the model file, so validation runs use the windows of the characterisation. The weak-drive window does not settle every hd cell. nor3_1 C at s0 and 52.2 fF stood 96 mV short of its rail at the end of it, so that cell cannot be characterised with this window.
+
+Every arc deck measures both outputs at the end of the window. A run whose output is then more than 1% of the supply off its rail has not finished its edge inside the window, and it fails with its deck and point named. No longer window is tried in its place.
+
+The step counts were set with `evenswitch steps`, which runs each point's deck beside the same deck at a 0.2 ps largest step and allows a delay or transition to move by 0.2% of its value, or by 0.08 ps below 40 ps (1/25 of the bound at any value). Its points are every kit slew at the lightest and heaviest load of every arc state of inv_8 and nand3_2 and the fixed cases, in their windows from lines, and the s0 loads at the lightest and heaviest load in the weak-drive window, 69 points in all. The table gives the worst share of the allowed change over those points for the decks of two copies (run 'evenswitch steps -j 3, tt, 2026-12-20, two copies', after 'evenswitch run -j 3'). The counts of 400 and 800 were compared on the decks of the previous release, which switched one copy twice, so those rows cannot be repeated at HEAD.
 
 .. list-table::
    :header-rows: 1
@@ -69,32 +86,38 @@ The step counts were set with `evenswitch steps`, which runs each point's deck b
      - worst share of the allowed change
      - at
      - time points a transient, these points
-   * - (ramp + window)/400
-     - 1.24 (+0.68%)
-     - nand3_2 C cell_fall, 1.5 ns, 0.5 fF
-     - 1,325
    * - (ramp + window)/600
-     - 0.56 (−0.11%)
-     - inv_8 cell_fall, 122.5 ps, 1035 fF
-     - 1,686
-   * - (ramp + window)/800
-     - 0.50 (+0.27%)
+     - 0.41 (+0.22%)
      - nand3_2 C cell_fall, 1.5 ns, 0.5 fF
-     - 2,049
+     - 878
    * - weak-drive window/2000
-     - 0.67 (+0.13%)
+     - 0.45 (+0.09%)
      - inv_8 fall_transition, 53.1 ps, 1035 fF
      - (included above)
    * - 0.2 ps
      - reference
      -
-     - 63,363
+     - 31,812
+   * - (ramp + window)/400, one copy switched twice
+     - 1.24 (+0.68%)
+     - nand3_2 C cell_fall, 1.5 ns, 0.5 fF
+     - 1,325
+   * - (ramp + window)/600, one copy switched twice
+     - 0.56 (−0.11%)
+     - inv_8 cell_fall, 122.5 ps, 1035 fF
+     - 1,686
+   * - (ramp + window)/800, one copy switched twice
+     - 0.50 (+0.27%)
+     - nand3_2 C cell_fall, 1.5 ns, 0.5 fF
+     - 2,049
 
 Every transient uses method=gear with reltol=1e-4, chgtol=1e-16 and itl4=200. With ngspice's default chgtol of 1e-14, inv_8 cell_fall at 53.1 ps and 1035 fF came out 0.71% short of the 0.2 ps deck at (ramp + window)/400 and 0.61% short in the weak-drive window at window/2000, and a 5 ps step brought it within 0.04%. chgtol = 1e-16 brings both decks within 0.04% at about 5% more time points. An earlier comparison of this project against a 2 ps step did not show that error. Each arc transient also prints its number of time points, and the characterise, validate and steps commands print the mean a transient.
 
-Two limits of these decks are known and stand in signoff/pending. The second edge of a run starts from the state that the first edge left, not from the DC state. For every arc state of inv_8 and nand3_2 the second edge stays within the step comparison's allowance of a single edge from the DC state (sim test second_edges_of_the_written_cells_carry_no_history), but the pull-up node of nor2_4 A is still far from its DC level when A falls, and its rise_transition at 282.3 ps and 0.5 fF comes out 5.3% long (DR-46). The step count of 600 was chosen on inv_8 and nand3_2, whose output edges follow a slow input, while mux2i_1 S keeps a sharp output under a slow input and moves by up to 4.9 times the allowed change at 1.5 ns (DR-47). Both must be mended before those cells are written.
+Each edge of the deck is compared with that edge alone from its DC state, in a one-copy deck written apart from the template. Every arc state of inv_8 and nand3_2 at 10 ps, 282.3 ps and 1.5 ns and at two loads, and nor2_4 A at 282.3 ps and 0.5 fF, stay within the step comparison's allowance of it (sim tests edges_of_the_written_cells_match_each_edge_alone and second_edge_of_nor2_4_a_from_dc, where nor2_4 A's rise_transition must also come within 0.5 ps of the 50.13 ps that the review's single-edge deck gave).
 
-The runs stage hands decks to a pool of -j workers. Each worker runs one ngspice process at a time with one thread (OMP_NUM_THREADS=1 and set num_threads=1) in a run folder of its own. Starting ngspice and reading the sky130 model files costs about 0.30 core-s, while one transient costs about 0.15 (Core time), so the points of one arc and side state are carried by batches. A batch is one arc.sp deck whose .control block steps through its points in order. Every point sets all of its own stimulus, the related pin's pwl through alter @vin[pwl] and the load through alter, before its transient, because the input's return edge and the window follow the point's load and slew. Its measures are printed after the line evenswitch point K with the point's index K as a suffix of each name, and the block ends with quit.
+One limit of these decks is known and stands in signoff/pending. The step count of 600 was chosen on inv_8 and nand3_2, whose output edges follow a slow input, while mux2i_1 S keeps a sharp output under a slow input and moved by up to 4.9 times the allowed change at 1.5 ns on the one-copy decks (DR-47). It must be mended before that cell is written. mux2i_2 of the study set has the same select path, so its S lattice points at the slowest slews carry an error of that size.
+
+The runs stage hands decks to a pool of -j workers. Each worker runs one ngspice process at a time with one thread (OMP_NUM_THREADS=1 and set num_threads=1) in a run folder of its own. Starting ngspice and reading the sky130 model files costs about 0.30 core-s, while one transient costs about 0.15 (Core time), so the points of one arc and side state are carried by batches. A batch is one arc.sp deck whose .control block steps through its points in order. Every point sets all of its own stimulus, both sources' pwl through alter @vrise[pwl] and alter @vfall[pwl] and both loads through alter, before its transient, because the input's return edge and the window follow the point's load and slew. Its measures are printed after the line evenswitch point K with the point's index K as a suffix of each name, and the block ends with quit.
 
 The uncached points of one call are cut into batches, and points of different arcs, side states, subcircuits or model files never share one. Each group is cut into chunks of near-equal size. The chunk size is tried at ceil(points / (r · workers)) for r from 1 to 4, never above 49, the count of a full 7 by 7 table, and the size whose estimated finish is earliest is kept, the larger on a tie. The estimate hands the batches out longest first to the least loaded worker and counts a start as four transients. Three probe groups of 42 points on two workers thus run as six batches of 21, where whole groups would leave one worker with twice the work of the other. pincap.sp and vm.sp decks run alone, one process each.
 

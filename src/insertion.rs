@@ -505,7 +505,7 @@ mod tests {
         assert_eq!(std::fs::read_to_string(&path).unwrap(), text);
         assert!(text.starts_with("written by `evenswitch insertion`\n"), "{text}");
         assert_eq!(text.matches("| one for the cell |").count(), 8, "{text}");
-        assert!(text.contains(&format!("judged: {} points over {} arc edges", 6 * study::STUDY_CELLS.len(), 2 * study::STUDY_CELLS.len())), "{text}");
+        assert!(text.contains(&format!("judged: {} points over {} arc edges", 4 * study::STUDY_CELLS.len(), 2 * study::STUDY_CELLS.len())), "{text}");
 
         std::fs::write(study_dir.join("nor2_1.toml"), "cell = [").unwrap();
         let e = error_of(read_inputs(&cfg));

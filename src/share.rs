@@ -840,7 +840,7 @@ pub fn text(sharing: &Sharing, corner: &str) -> String {
     let mut out = String::from("written by `evenswitch share`\n\n");
     let later = sharing.traces.iter().filter(|t| t.start == sharing.starts[0]).count();
     out.push_str(&format!(
-        "shared side states: {} written tables and {later} later states of {} at {corner}, judged on each state's model at the lattice points off its fit\n",
+        "shared side states: {} written tables and {later} later states of {} at {corner}, judged on the tables tabulated from each state's fit with the product's index insertion, at the lattice points off the fit\n",
         sharing.tables.len(),
         SHARE_CELLS.join(", "),
     ));

@@ -920,6 +920,7 @@ fn traces_of(settings: &[Setting], form: Form, order: ProbeOrder, jobs: usize) -
 // forms and orders by the curve, then the stop rule on the chosen pair, each by the lesser score;
 // the check cells are judged by the choice and take no part in it
 pub fn choose(settings: &[Setting], check: &[Setting], jobs: usize) -> Result<Choice> {
+    eprintln!("study: curves of {} arc states, {} forms and {} orders", settings.len(), Form::ALL.len(), ProbeOrder::ALL.len());
     let curve = curve(settings, &Form::ALL, &ProbeOrder::ALL, jobs);
     let mut pairs = Vec::new();
     for form in Form::ALL {
@@ -933,6 +934,7 @@ pub fn choose(settings: &[Setting], check: &[Setting], jobs: usize) -> Result<Ch
         }
     }
     let (form, order, full_count) = lesser(&pairs).context("choosing the base form and probe order")?;
+    eprintln!("study: traces of every count on the {} base, {} order", form.name(), order.name());
     let traces = traces_of(settings, form, order, jobs)?;
     let candidates = rules();
     let margins = margin_rows(&candidates, &traces, STUDY_CELLS, &STUDY_MARGINS);
@@ -940,6 +942,7 @@ pub fn choose(settings: &[Setting], check: &[Setting], jobs: usize) -> Result<Ch
     let rule = margins[margin].rule.ok_or_else(|| anyhow!("no stop rule at the chosen margin"))?.0;
     let chosen_rule = Chosen { form, order, full_count, rule };
 
+    eprintln!("study: the check cells, and the written tables of the chosen and the landed rule");
     let check_traces = traces_of(check, form, order, jobs)?;
     let chosen = judge_rule(settings, &traces, &chosen_rule, jobs)?;
     let chosen_check = judge_rule(check, &check_traces, &chosen_rule, jobs)?;
@@ -1592,9 +1595,9 @@ mod tests {
         };
         for (from, to, message) in [
             ("alpha power base", "closed form base", "base form alpha power where the study chose closed form"),
-            ("light column order", "slowest row order", "probe order light column where the study chose slowest row"),
-            ("stop rule: predicted,", "stop rule: both,", "where the study chose both, least 22"),
-            ("least 22", "least 25", "where the study chose predicted, least 25"),
+            ("column, farthest order", "slowest row order", "probe order column, farthest where the study chose slowest row"),
+            ("stop rule: predicted,", "stop rule: both,", "where the study chose both, least 34"),
+            ("least 34", "least 31", "where the study chose predicted, least 31"),
             ("rounds of 3", "rounds of 2", "rounds of 2, margin 0.7, cap 49"),
             ("margin 0.7", "margin 0.5", "rounds of 3, margin 0.5, cap 49"),
             ("cap 49", "cap 48", "margin 0.7, cap 48"),
@@ -1603,12 +1606,12 @@ mod tests {
             assert!(e.contains(message), "{to}: {e}");
         }
         // the count of the curve is read but the product holds no copy of it
-        check(&change("from 25 transients", "from 36 transients")).unwrap();
+        check(&change("from 36 transients", "from 25 transients")).unwrap();
         // the product against the line, the other way round
         let rule = StopRule { margin: 0.5, ..flow::STOP_RULE };
         let e = check_product(&report, flow::FORM, ProbeOrder::SlowestRow, &rule).unwrap_err().to_string();
-        assert!(e.contains("probe order slowest row where the study chose light column"), "{e}");
-        let wanted = "margin 0.5, cap 49 where the study chose predicted, least 22, rounds of 3, margin 0.7,";
+        assert!(e.contains("probe order slowest row where the study chose column, farthest"), "{e}");
+        let wanted = "margin 0.5, cap 49 where the study chose predicted, least 34, rounds of 3, margin 0.7,";
         assert!(e.contains(wanted), "{e}");
     }
 
