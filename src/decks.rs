@@ -221,17 +221,15 @@ pub fn settle_time(corner: &Corner, lines: &DriveLines, load: f64) -> Result<f64
     Ok(slowest)
 }
 
-// input edge timing: a settled start, then the edges at t1 and a window for the output; an arc
-// deck's two edges run side by side and end at arc_stop, a pincap deck's follow each other to stop
+// input edge timing: a settled start, both edges at t1 on their own copies, and a window for
+// the outputs after the longer ramp
 #[derive(Debug, Clone, PartialEq)]
 pub struct Timing {
     pub t0: f64,
     pub t1: f64,
-    pub t2: f64,
     pub ramp_rise: f64,
     pub ramp_fall: f64,
     pub window: f64,
-    pub arc_stop: f64,
     pub stop: f64,
     pub max_step: f64,
 }
@@ -248,11 +246,8 @@ impl Timing {
             ("load", load.into()),
             ("t0", self.t0.into()),
             ("t1", self.t1.into()),
-            ("t2", self.t2.into()),
-            ("t2_window", (self.t2 - 10e-12).into()),
             ("ramp_rise", self.ramp_rise.into()),
             ("ramp_fall", self.ramp_fall.into()),
-            ("arc_stop", self.arc_stop.into()),
             ("stop", self.stop.into()),
             ("step", (self.max_step / 10.0).into()),
             ("max_step", self.max_step.into()),
@@ -280,10 +275,8 @@ pub fn timing(corner: &Corner, slew: f64, load: f64, window: &Window) -> Result<
     };
     let t0 = 20e-12;
     let t1 = 50e-12;
-    let t2 = t1 + ramp_rise + window;
-    let stop = t2 + ramp_fall + window;
-    let arc_stop = t1 + ramp + window;
-    Ok(Timing { t0, t1, t2, ramp_rise, ramp_fall, window, arc_stop, stop, max_step })
+    let stop = t1 + ramp + window;
+    Ok(Timing { t0, t1, ramp_rise, ramp_fall, window, stop, max_step })
 }
 
 fn common(cell: &Cell, corner: &Corner, pin: &str, side: &SideState) -> Vec<(&'static str, minijinja::Value)> {
@@ -413,6 +406,10 @@ pub fn pincap_deck(
     let t = timing(corner, slew, load, &Window::WeakDrive)?;
     let mut values = common(cell, corner, pin, side);
     values.extend(t.values(load));
+    values.extend([
+        ("ports_rise", Value::from(copy_nodes(cell, pin, "rise"))),
+        ("ports_fall", Value::from(copy_nodes(cell, pin, "fall"))),
+    ]);
     let text = templates.render(Kind::PinCap, values)?;
     let title = format!("pincap {} {} {}", cell.name, pin, side_label(side));
     Ok(deck(Kind::PinCap, title, text, cell, corner, sense))
@@ -486,9 +483,7 @@ mod tests {
             assert!((t.window - 391e-12).abs() < 1e-18, "{}", t.window);
             let ramp = 10e-12 / 0.6;
             assert!((t.max_step - (ramp + 391e-12) / LINE_STEPS).abs() < 1e-20, "{}", t.max_step);
-            assert!((t.t2 - (50e-12 + ramp + 391e-12)).abs() < 1e-18);
-            assert!((t.stop - (t.t2 + ramp + 391e-12)).abs() < 1e-18);
-            assert!((t.arc_stop - (50e-12 + ramp + 391e-12)).abs() < 1e-18);
+            assert!((t.stop - (50e-12 + ramp + 391e-12)).abs() < 1e-18);
         }
     }
 
@@ -541,7 +536,7 @@ mod tests {
         assert!(d.text.contains("\nxfall a b_fall c 0 0 vpwr vpwr y_fall sky130_fd_sc_hd__nand3_2\n"), "{}", d.text);
         assert!(d.text.contains("\nva a 0 1.8\nvc c 0 1.8\n"), "{}", d.text);
         // one window for both edges
-        assert!(d.text.contains(&format!("tran {} {} 0 {}", t.max_step / 10.0, t.arc_stop, t.max_step)), "{}", d.text);
+        assert!(d.text.contains(&format!("tran {} {} 0 {}", t.max_step / 10.0, t.stop, t.max_step)), "{}", d.text);
         assert!(d.text.contains("trig v(b_rise) val=0.9 rise=1") && d.text.contains("targ v(y_rise) val=0.9 fall=1"), "{}", d.text);
         assert!(d.text.contains("trig v(b_fall) val=0.9 fall=1") && d.text.contains("targ v(y_fall) val=0.9 rise=1"), "{}", d.text);
         // the falling copy starts high, so its DC state is the one before its edge

@@ -8,15 +8,19 @@
 vpwr vpwr 0 {{ vdd }}
 {% for pin, level in side %}v{{ pin|lower }} {{ pin|lower }} 0 {{ level }}
 {% endfor %}
-* related pin through its own source, so the charge is the source's
-vin {{ pin|lower }} 0 pwl(0 0 {{ t1 }} 0 {{ t1 + ramp_rise }} {{ vdd }} {{ t2 }} {{ vdd }} {{ t2 + ramp_fall }} 0)
+* each edge of the related pin drives its own copy from its DC state, through its own source,
+* so each charge is that source's alone
+vrise {{ pin|lower }}_rise 0 pwl(0 0 {{ t1 }} 0 {{ t1 + ramp_rise }} {{ vdd }})
+vfall {{ pin|lower }}_fall 0 pwl(0 {{ vdd }} {{ t1 }} {{ vdd }} {{ t1 + ramp_fall }} 0)
 
-xdut {{ ports|join(" ") }} {{ full_name }}
-cload {{ output|lower }} 0 {{ load }}
+xrise {{ ports_rise|join(" ") }} {{ full_name }}
+xfall {{ ports_fall|join(" ") }} {{ full_name }}
+crise {{ output|lower }}_rise 0 {{ load }}
+cfall {{ output|lower }}_fall 0 {{ load }}
 
 .tran {{ step }} {{ stop }} 0 {{ max_step }}
 
-* charge drawn from vin on each edge
-.measure tran charge_rise integ i(vin) from={{ t0 }} to={{ t2_window }}
-.measure tran charge_fall integ i(vin) from={{ t2_window }} to={{ stop }}
+* charge drawn from each source over its edge
+.measure tran charge_rise integ i(vrise) from={{ t0 }} to={{ stop }}
+.measure tran charge_fall integ i(vfall) from={{ t0 }} to={{ stop }}
 .end

@@ -237,16 +237,30 @@ fn pin_capacitance_of_nand3_2_a_against_an_rc_charge() {
     let mut text: Vec<String> = deck
         .text
         .lines()
-        .filter(|l| !l.starts_with(".measure") && !l.starts_with("vin "))
+        .filter(|l| !l.starts_with(".measure") && !l.starts_with("vrise "))
         .map(String::from)
         .collect();
     let end = text.iter().position(|l| l == ".end").unwrap();
-    text.insert(end, format!("vin src 0 pwl(0 0 50p 0 51p 1.8)\nrin src a {r}\n.measure tran t50 trig v(src) val=0.9 rise=1 targ v(a) val=0.9 rise=1"));
+    text.insert(end, format!("vin src 0 pwl(0 0 50p 0 51p 1.8)\nrin src a_rise {r}\n.measure tran t50 trig v(src) val=0.9 rise=1 targ v(a_rise) val=0.9 rise=1"));
     let run = run_text("rc check", text.join("\n") + "\n", &cell.subckt, vec!["t50"]);
     let rc = run["t50"] / (2f64.ln() * r);
     let ratio = rc / cin;
     eprintln!("pin A: {:.3} fF by charge, {:.3} fF by the RC charge", cin * 1e15, rc * 1e15);
     assert!((0.75..1.33).contains(&ratio), "pincap {:.3} fF against {:.3} fF from the RC charge", cin * 1e15, rc * 1e15);
+}
+
+// the falling edge's charge from the DC state: after a rising edge on the same copy, nor2_4 A's
+// pull-up node was still moving and the charge came out 14.573 fC, against 14.665 fC from a
+// single-edge deck of a review
+#[test]
+fn pin_charge_of_nor2_4_a_from_the_dc_state() {
+    let cfg = batch_config("sim-tests-pincap-nor2_4");
+    let session = flow::open(&cfg).unwrap();
+    let cell = evenswitch::cells::load_cell(&cfg.pdk_root, "nor2_4").unwrap();
+    let a = cell.arcs.iter().find(|a| a.pin == "A").unwrap();
+    let deck = decks::pincap_deck(&session.templates, &cell, &session.corner, "A", a.sense, &a.side_states[0], 122.5e-12, 11.22e-15).unwrap();
+    let fall = session.run(&[deck], "nor2_4 A pincap").unwrap()[0]["charge_fall"].abs();
+    assert!((fall / 14.665e-15 - 1.0).abs() < 0.002, "charge_fall {:.3} fC", fall * 1e15);
 }
 
 fn batch_config(folder: &str) -> Config {
@@ -435,10 +449,10 @@ fn edge_alone(session: &flow::Session, cell: &evenswitch::cells::Cell, pin: &str
     }
     text.push_str(&format!("vin {node} 0 pwl(0 {start} {} {start} {} {end})\n", t.t1, t.t1 + ramp));
     text.push_str(&format!("xdut {} {}\ncload {out} 0 {load}\n", decks::port_nodes(cell).join(" "), cell.full_name));
-    text.push_str(&format!(".tran {} {} 0 {}\n", t.max_step / 10.0, t.arc_stop, t.max_step));
+    text.push_str(&format!(".tran {} {} 0 {}\n", t.max_step / 10.0, t.stop, t.max_step));
     text.push_str(&format!(".measure tran cell_{dir} trig v({node}) val={vin} {trig}=1 targ v({out}) val={out_threshold} {dir}=1\n"));
     text.push_str(&format!(".measure tran {dir}_transition trig v({out}) val={} {dir}=1 targ v({out}) val={} {dir}=1\n", from / 100.0 * vdd, to / 100.0 * vdd));
-    text.push_str(&format!(".measure tran settled_{dir} find v({out}) at={}\n.end\n", t.arc_stop));
+    text.push_str(&format!(".measure tran settled_{dir} find v({out}) at={}\n.end\n", t.stop));
     let (delay, transition, settled) = if output_rising { ("cell_rise", "rise_transition", "settled_rise") } else { ("cell_fall", "fall_transition", "settled_fall") };
     decks::Deck {
         title: format!("{} {pin} {} input {trig} alone", cell.name, decks::side_label(side)),
