@@ -214,6 +214,10 @@ fn execute(command: &Command) -> Result<()> {
             std::fs::write(&path, &text)?;
             print!("{text}");
             eprintln!("wrote {}", path.display());
+            let faults = choice.faults();
+            if !faults.is_empty() {
+                anyhow::bail!("the study's choice does not stand: {}", faults.join("; "));
+            }
             Ok(())
         }
         Command::Steps(selection) => {

@@ -88,4 +88,22 @@ mod tests {
     fn missing_file_fails() {
         assert!(Pending::read(Path::new("tests/cases/no_such_pending")).is_err());
     }
+
+    // a listed miss that no test reports any more is a stale row
+    #[test]
+    fn every_test_row_names_a_listed_miss_of_the_tests() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let pending = Pending::read(&root.join("signoff/pending")).unwrap();
+        let mut sources = String::new();
+        for entry in std::fs::read_dir(root.join("tests")).unwrap() {
+            let path = entry.unwrap().path();
+            if path.extension().is_some_and(|e| e == "rs") {
+                sources.push_str(&std::fs::read_to_string(&path).unwrap());
+            }
+        }
+        for row in pending.rows.iter().filter(|r| r.key.starts_with("test:")) {
+            let name = &row.key["test:".len()..];
+            assert!(sources.contains(&format!("listed_miss(\"{name}\"")), "{}: no test reports it as a listed miss", row.key);
+        }
+    }
 }

@@ -836,6 +836,22 @@ fn count_figures(traces: &[&Trace], count: usize) -> Option<(f64, f64)> {
     Some((median, at.into_iter().fold(0.0, worse)))
 }
 
+// sharing stands only where a candidate qualifies and every cell judged by the candidate chosen
+// on the other cells stays within the bound
+pub fn verdict(sharing: &Sharing) -> String {
+    let misses: Vec<String> = sharing
+        .held_out
+        .iter()
+        .filter(|h| !(h.worst <= 1.0))
+        .map(|h| format!("{} {:.2}", h.cell, h.worst))
+        .collect();
+    match (&sharing.candidate, misses.is_empty()) {
+        (None, _) => "not adopted, no candidate qualifies".into(),
+        (Some(_), false) => format!("not adopted, held-out cells beyond the bound: {}", misses.join(", ")),
+        (Some(_), true) => "every held-out cell within the bound".into(),
+    }
+}
+
 pub fn text(sharing: &Sharing, corner: &str) -> String {
     let mut out = String::from("written by `evenswitch share`\n\n");
     let later = sharing.traces.iter().filter(|t| t.start == sharing.starts[0]).count();
@@ -848,6 +864,7 @@ pub fn text(sharing: &Sharing, corner: &str) -> String {
         Some(c) => out.push_str(&format!("chosen: {}\n", candidate_name(c))),
         None => out.push_str("chosen: none, no candidate keeps every later state within the bound\n"),
     }
+    out.push_str(&format!("verdict: {}\n", verdict(sharing)));
 
     // every start in brief
     out.push_str(&format!(
@@ -1447,5 +1464,25 @@ mod tests {
         };
         let e = read_cells(&cfg).err().expect("no study data").to_string();
         assert!(e.contains("evenswitch study"), "{e}");
+    }
+
+    #[test]
+    fn sharing_stands_only_when_every_held_out_cell_holds() {
+        let start = Start { opening: Opening::FastLight, method: Method { free: Free::LineScale, carry: false, prior: 0.0 } };
+        let rule = StopRule { least: 7, round: 3, margin: 0.5, cap: 13, test: Test::Predicted };
+        let held = |cell: &str, worst: f64| HeldOut { cell: cell.into(), candidate: None, outcomes: Vec::new(), worst };
+        let sharing = |worsts: [f64; 2], candidate: bool| Sharing {
+            starts: vec![start],
+            tables: Vec::new(),
+            traces: Vec::new(),
+            candidate: candidate.then_some(Candidate { start, rule }),
+            held_out: vec![held("a21oi_2", worsts[0]), held("o22ai_1", worsts[1])],
+        };
+        assert_eq!(verdict(&sharing([1.0, 0.4], true)), "every held-out cell within the bound");
+        for worsts in [[1.000_001, 0.4], [0.4, 1.000_001]] {
+            assert!(verdict(&sharing(worsts, true)).starts_with("not adopted, held-out cells beyond the bound"), "{worsts:?}");
+        }
+        assert!(verdict(&sharing([f64::NAN, 0.4], true)).contains("a21oi_2 NaN"));
+        assert_eq!(verdict(&sharing([0.4, 0.4], false)), "not adopted, no candidate qualifies");
     }
 }

@@ -519,6 +519,7 @@ pub fn parallel_map<T: Sync, R: Send>(items: &[T], jobs: usize, f: &(dyn Fn(&T) 
 }
 
 // one arc state fitted at every count of its probe order, with the figures every stop rule reads
+#[derive(Debug, Clone)]
 pub struct Trace {
     pub cell: String,
     pub arc: String,
@@ -803,6 +804,34 @@ pub fn pick_margin(rows: &[MarginRow]) -> Result<(usize, bool)> {
     best.map(|k| (k, false)).ok_or_else(|| anyhow!("no stop rule qualifies at any study margin"))
 }
 
+// each cell judged by the margin and rule that the same procedure picks on the other cells, the
+// margin by their own held-out table
+#[derive(Debug, Clone)]
+pub struct NestedHeldOut {
+    pub cell: String,
+    pub margin: Option<(f64, bool)>,
+    pub held_out: HeldOut,
+}
+
+pub fn nested_hold_out(candidates: &[StopRule], traces: &[Trace], cells: &[&str], margins: &[f64]) -> Vec<NestedHeldOut> {
+    let mut out = Vec::new();
+    for &cell in cells {
+        let rest: Vec<Trace> = traces.iter().filter(|t| t.cell != cell).cloned().collect();
+        let others: Vec<&str> = cells.iter().copied().filter(|&c| c != cell).collect();
+        let own: Vec<&Trace> = traces.iter().filter(|t| t.cell == cell).collect();
+        let rows = margin_rows(candidates, &rest, &others, margins);
+        let picked = pick_margin(&rows).ok();
+        let rule = picked.and_then(|(k, _)| rows[k].rule.map(|r| r.0));
+        let (counts, worst) = rule.map_or((Vec::new(), f64::INFINITY), |r| apply(&r, &own));
+        out.push(NestedHeldOut {
+            cell: cell.to_string(),
+            margin: picked.map(|(k, holds)| (rows[k].margin, holds)),
+            held_out: HeldOut { cell: cell.to_string(), rule, counts, worst },
+        });
+    }
+    out
+}
+
 // the worst of each side over every pair; no pair is an infinite error
 pub fn worst_pair(pairs: &[(f64, f64)]) -> (f64, f64) {
     if pairs.is_empty() {
@@ -904,6 +933,7 @@ pub struct Choice {
     pub margins: Vec<MarginRow>,
     pub margin: usize,
     pub margin_holds: bool,
+    pub nested: Vec<NestedHeldOut>,
     pub traces: Vec<Trace>,
     pub curve: Vec<CurvePoint>,
     pub chosen: Judged,
@@ -941,6 +971,7 @@ pub fn choose(settings: &[Setting], check: &[Setting], jobs: usize) -> Result<Ch
     let (margin, margin_holds) = pick_margin(&margins).context("choosing the study margin")?;
     let rule = margins[margin].rule.ok_or_else(|| anyhow!("no stop rule at the chosen margin"))?.0;
     let chosen_rule = Chosen { form, order, full_count, rule };
+    let nested = nested_hold_out(&candidates, &traces, STUDY_CELLS, &STUDY_MARGINS);
 
     eprintln!("study: the check cells, and the written tables of the chosen and the landed rule");
     let check_traces = traces_of(check, form, order, jobs)?;
@@ -986,6 +1017,7 @@ pub fn choose(settings: &[Setting], check: &[Setting], jobs: usize) -> Result<Ch
         margins,
         margin,
         margin_holds,
+        nested,
         traces,
         curve,
         chosen,
@@ -1058,6 +1090,13 @@ pub fn read_chosen(report: &str) -> Result<Chosen> {
 pub fn check_product(report: &str, form: Form, order: ProbeOrder, rule: &StopRule) -> Result<()> {
     let chosen = read_chosen(report)?;
     let mut differences = Vec::new();
+    for (label, tail, cells) in [("study", " on the 13 by 13 lattice", STUDY_CELLS), ("check", " on the same lattice", CHECK_CELLS)] {
+        let line = report.lines().find(|l| l.starts_with(&format!("{label}: "))).ok_or_else(|| anyhow!("the study report has no {label} line"))?;
+        let listed = line.split_once(" arc states of ").and_then(|(_, rest)| rest.split_once(tail)).map(|(list, _)| list);
+        if listed != Some(cells.join(", ").as_str()) {
+            differences.push(format!("{label} cells {} where the report's {label} line reads '{line}'", cells.join(", ")));
+        }
+    }
     if chosen.form != form {
         differences.push(format!("base form {} where the study chose {}", form.name(), chosen.form.name()));
     }
@@ -1077,6 +1116,39 @@ pub fn check_product(report: &str, form: Form, order: ProbeOrder, rule: &StopRul
         bail!("the product differs from the study report: {}", differences.join(" and "));
     }
     Ok(())
+}
+
+impl Judged {
+    // the worst arc state and written table, as multiples of the bound; a failed fit is infinite
+    pub fn worst(&self) -> f64 {
+        let states = self.states.iter().map(|r| r.table.map_or(f64::INFINITY, |e| worse(e[0], e[1])));
+        let written = self.written.iter().map(|w| w.figures.written);
+        let all: Vec<f64> = states.chain(written).collect();
+        if all.is_empty() {
+            return f64::INFINITY;
+        }
+        all.into_iter().fold(0.0, worse)
+    }
+}
+
+impl Choice {
+    // what keeps the choice from the product: a margin whose held-out table misses, or a check
+    // cell beyond the bound under the chosen rule
+    pub fn faults(&self) -> Vec<String> {
+        let mut faults = Vec::new();
+        if !self.margin_holds {
+            faults.push(format!(
+                "no study margin keeps every held-out cell within the bound (least worst {:.2} at {})",
+                self.margins[self.margin].held_out_worst(),
+                self.margins[self.margin].margin
+            ));
+        }
+        let check = self.chosen_check.worst();
+        if !(check <= 1.0) {
+            faults.push(format!("the check cells stand at {check:.2} of the bound under the chosen rule"));
+        }
+        faults
+    }
 }
 
 fn edges_text(edges: Option<[f64; 2]>, k: usize) -> String {
@@ -1139,8 +1211,22 @@ pub fn choice_text(choice: &Choice, settings: &[Setting], check: &[Setting]) -> 
     ));
     out.push_str("every error is the worst at the lattice points off the fit, of the tables tabulated from the fit with the product's index insertion unless it is marked model\n");
     let chosen = Chosen { form: choice.form, order: choice.order, full_count: choice.full_count, rule: choice.rule };
-    out.push_str(&chosen_line(&chosen));
+    let faults = choice.faults();
+    if faults.is_empty() {
+        out.push_str(&chosen_line(&chosen));
+    } else {
+        // the product check reads only a line that starts with the word chosen
+        out.push_str(&format!("not {}", chosen_line(&chosen)));
+    }
     out.push('\n');
+    out.push_str(&format!(
+        "verdict: {}\n",
+        if faults.is_empty() {
+            format!("every arc state and written table of the check cells within the bound under the chosen rule (worst {:.2})", choice.chosen_check.worst())
+        } else {
+            faults.join("; ")
+        }
+    ));
     let row = &choice.margins[choice.margin];
     out.push_str(&format!(
         "study margin: {} of the bound, {}\n",
@@ -1194,6 +1280,23 @@ pub fn choice_text(choice: &Choice, settings: &[Setting], check: &[Setting]) -> 
             h.rule.as_ref().map_or("none qualifies".into(), rule_name),
             counts.join(", "),
             h.worst
+        ));
+    }
+
+    out.push_str("\neach cell judged by the study margin and rule that the same procedure picks on the other cells\n\n| held-out cell | study margin | rule | transients | worst / bound |\n|---|---|---|---|---|\n");
+    for n in &choice.nested {
+        let counts: Vec<String> = n.held_out.counts.iter().map(|c| c.to_string()).collect();
+        let margin = match n.margin {
+            Some((m, true)) => m.to_string(),
+            Some((m, false)) => format!("{m}, no margin holds"),
+            None => "none".into(),
+        };
+        out.push_str(&format!(
+            "| {} | {margin} | {} | {} | {:.2} |\n",
+            n.cell,
+            n.held_out.rule.as_ref().map_or("none qualifies".into(), rule_name),
+            counts.join(", "),
+            n.held_out.worst
         ));
     }
 
@@ -1442,6 +1545,24 @@ mod tests {
     }
 
     #[test]
+    fn nested_held_out_cells_keep_their_own_worst() {
+        let rules = [StopRule { least: 22, round: 3, margin: 0.7, cap: 49, test: Test::Predicted }];
+        let cells = ["inv_2", "nor2_1", "nand3_1"];
+        let traces = [trace_of("inv_2", 1.0), trace_of("nor2_1", 11.0), trace_of("nand3_1", 22.0)];
+        let nested = nested_hold_out(&rules, &traces, &cells, &[1.0, 0.9]);
+        let worsts: Vec<f64> = nested.iter().map(|n| n.held_out.worst).collect();
+        assert_eq!(worsts, [1.0 / 22.0, 0.5, 1.0]);
+        // without nand3_1 the first margin holds; without inv_2 the rest stand at 1.0, so 0.9 gives no rule
+        assert_eq!(nested[2].margin, Some((1.0, true)));
+        assert_eq!(nested[0].margin, Some((1.0, true)));
+        // a cell whose own trace is not a number is an infinite error
+        let mut nan = trace_of("nand3_1", 1.0);
+        nan.unseen[15] = Some([f64::NAN, 0.1]);
+        let nested = nested_hold_out(&rules, &[trace_of("inv_2", 1.0), trace_of("nor2_1", 11.0), nan], &cells, &[1.0]);
+        assert_eq!(nested[2].held_out.worst, f64::INFINITY);
+    }
+
+    #[test]
     fn the_first_margin_that_holds_out_is_taken() {
         // the greater held-out cell decides, in either order, and 1.0 itself holds
         let rows = [margin_row(1.0, true, &[0.4, 1.000_001]), margin_row(0.9, true, &[1.0, 0.3]), margin_row(0.8, true, &[0.2])];
@@ -1579,6 +1700,21 @@ mod tests {
     }
 
     #[test]
+    fn the_report_must_list_the_study_and_check_cells_of_the_code() {
+        let report = committed_study();
+        let check = |text: &str| check_product(text, flow::FORM, flow::ORDER, &flow::STOP_RULE);
+        check(&report).unwrap();
+        let study_line = report.lines().find(|l| l.starts_with("study: ")).unwrap();
+        let fewer = report.replacen(study_line, &study_line.replacen(", mux2i_2", "", 1), 1);
+        assert!(check(&fewer).unwrap_err().to_string().contains("study cells"));
+        let check_line = report.lines().find(|l| l.starts_with("check: ")).unwrap();
+        let other = report.replacen(check_line, &check_line.replacen("inv_6", "inv_16", 1), 1);
+        assert!(check(&other).unwrap_err().to_string().contains("check cells"));
+        let none = report.replacen(check_line, "", 1);
+        assert!(check(&none).unwrap_err().to_string().contains("no check line"));
+    }
+
+    #[test]
     fn the_product_follows_the_committed_study() {
         check_product(&committed_study(), flow::FORM, flow::ORDER, &flow::STOP_RULE).unwrap();
     }
@@ -1669,7 +1805,11 @@ mod tests {
         // the whole report as the study writes it
         let rule = StopRule { least: 16, round: 2, margin: 0.35, cap: 40, test: Test::LeaveOneOut };
         let judged = || Judged { states: Vec::new(), written: Vec::new() };
-        let choice = Choice {
+        let check_at = |worst: f64| Judged {
+            states: vec![StateRow { arc: "inv_6/A".into(), cell: "inv_6".into(), count: 34, table: Some([0.2, worst]), model: Some([0.2, worst]) }],
+            written: Vec::new(),
+        };
+        let mut choice = Choice {
             scale_check: vec![(25, 0.9, 1.1)],
             form: Form::Closed,
             order: ProbeOrder::ColumnFarthest,
@@ -1678,16 +1818,31 @@ mod tests {
             margins: vec![margin_row(1.0, true, &[0.4])],
             margin: 0,
             margin_holds: true,
+            nested: Vec::new(),
             traces: vec![trace()],
             curve: vec![point(16, ProbeOrder::ColumnFarthest, Some((0.5, 0.4)))],
             chosen: judged(),
-            chosen_check: judged(),
+            chosen_check: check_at(1.0),
             landed: judged(),
             landed_check: judged(),
             effort: String::new(),
         };
         let chosen = read_chosen(&choice_text(&choice, &[], &[])).unwrap();
         assert_eq!(chosen, Chosen { form: Form::Closed, order: ProbeOrder::ColumnFarthest, full_count: 49, rule });
+        assert!(choice.faults().is_empty());
+
+        // a check cell just past the bound, or a margin whose held-out table misses, leaves no
+        // chosen line for the product to read
+        choice.chosen_check = check_at(1.000_001);
+        assert!(choice_text(&choice, &[], &[]).contains("\nnot chosen: "));
+        assert!(read_chosen(&choice_text(&choice, &[], &[])).unwrap_err().to_string().contains("no chosen line"));
+        assert_eq!(choice.faults().len(), 1);
+        choice.chosen_check = judged();
+        assert!(choice.faults()[0].contains("check cells stand at inf"), "{:?}", choice.faults());
+        choice.chosen_check = check_at(0.9);
+        choice.margin_holds = false;
+        assert!(read_chosen(&choice_text(&choice, &[], &[])).is_err());
+        assert!(choice.faults()[0].contains("no study margin keeps every held-out cell"), "{:?}", choice.faults());
     }
 
     const SLEWS: [f64; 2] = [1e-11, 1e-9];
