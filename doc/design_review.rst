@@ -365,8 +365,8 @@ The windows from s0 lines, the step cap of (ramp + window)/600 with chgtol = 1e-
    * - DR-46
      - The rail check watches the output alone, while the second edge of a run starts from the cell's state at the end of the first window. On nor2_4 A (B = 0) the pull-up node a_27_297# is still discharging through the B device when A falls, at 0.85 V after a 256 ps window against 0.65 V after 20 ns and 0.48 V at the DC operating point. At 282.3 ps and 0.5 fF, a kit grid point, the product's deck gives a rise_transition of 53.26 ps and a single edge from the DC state 50.13 ps, 6.2% or 1.25 times the bound, and the written table holds 53.47 ps (1.33 times). cell_rise from the product's deck is 2.4% to 4.3% low at the lightest load from 10 ps to 650.7 ps (37.96 against 39.65 ps at 10 ps, 0.85 of the bound). rise_transition is 1.03 to 1.17 times the bound at 282.3 ps and 1.41 fF and at the outer-line third point 213.7 ps and 0.5 fF. The validation runs use the same windows, so its gate cannot see the error, while signoff's arcs check starts each edge from the DC state at one grid point and one point between them a table. The weak-drive window gives 1.05 times at the same point, and the fitted window is shorter there (256 against 699 ps). inv_8 has no internal node, and the stack nodes of nand3_2 are pulled by devices that are fully on before its second edge, and the second edge of every arc state of both cells at 10 ps, 282.3 ps and 1.5 ns and at two loads stays within the step comparison's allowance of a single edge from the DC state.
      - high
-     - Not fixed. Each output edge should be measured from a settled state, for example as a transient of its own from the DC operating point with the related pin at its starting level, as the first edge already is. A longer window is no fix, since the node is still 0.17 V from its DC level after 20 ns.
-     - sim test second_edges_of_the_written_cells_carry_no_history; sim test second_edge_of_nor2_4_a_from_dc (listed miss, 52.77 against 50.13 ps in the weak-drive window); rows review:dr-46 and test:second_edge_of_nor2_4_a_from_dc in signoff/pending
+     - Fixed. An arc deck holds two copies of the cell, one switched by a rising and one by a falling related pin, both at t1 and each with its own load, so each output edge starts from the DC operating point of its own starting level. The pincap deck charges two copies the same way. nor2_4 A now gives 50.13 ps at 282.3 ps and 0.5 fF, as the single-edge deck did, and its falling pin charge at 122.5 ps and 11.22 fF is 14.665 fC where the one-copy deck gave 14.573 fC. The fixed cases moved by 0.002% to 0.012%, the step comparison's worst fell to 0.45 of the allowance, and a transient carries about 880 time points against 1,690 before.
+     - sim tests edges_of_the_written_cells_match_each_edge_alone, second_edge_of_nor2_4_a_from_dc and pin_charge_of_nor2_4_a_from_the_dc_state; unit test decks::tests::each_input_edge_drives_its_own_copy; report of `evenswitch steps`
    * - DR-47
      - The step cap scales with the input ramp, but the output edge of mux2i_1 S with A0 = 1 and A1 = 0 (positive unate) is driven through the internal select inverter and stays sharp under a slow input. At 1.5 ns and 2.58 fF, a kit grid point, fall_transition is 47.305 ps at the cap of 5.50 ps against 46.857 ps at a 0.2 ps step, +0.96% or 4.77 times the allowed change, and a 0.1 ps step moved no measure by more than 0.01 of the allowance from the 0.2 ps deck. At 1.5 ns and 0.5 fF it is 3.77 times, and at the validation third point 1135.5 ps and 0.657 fF 3.30 times (31.688 against 31.424 ps), with rise_transition at 2.42 and 1.73 times. mux2i_2 S in the same state is 2.84 times at 1.5 ns and 0.5 fF. mux2i_1 S negative unate, mux2i_1 A0 (A1 = 0, S = 0) and mux2i_2 S negative unate stay within 0.39 at 1.5 ns and 0.5 fF. `evenswitch steps` chose the count of 600 on inv_8 and nand3_2 alone, whose edges follow their input.
      - medium

@@ -318,9 +318,9 @@ Every arc and side state starts from seven runs on the kit grid. The middle load
 Refinement
 ~~~~~~~~~~
 
-Probes are then added to every arc and side state. The candidates are the points of the lattice, the kit grid and the points halfway between its lines in log measure on both axes, 13 by 13 on a 7 by 7 grid. Every kit grid point outside the initial set and every fixed case of the arc is reserved, and a reserved or already measured candidate is never taken, so the probes lie between the grid lines. The third points of the validation are not on this lattice (Validation). The lightest column's points halfway between the slews of the slow half of the grid come first, then the slowest row's points halfway between its loads, because a slow input into a light load is where the base is weakest. After them each probe is the candidate farthest from every point taken so far in normalised log coordinates.
+Probes are then added to every arc and side state. The candidates are the points of the lattice, the kit grid and the points halfway between its lines in log measure on both axes, 13 by 13 on a 7 by 7 grid. Every kit grid point outside the initial set and every fixed case of the arc is reserved, and a reserved or already measured candidate is never taken, so the probes lie between the grid lines. The third points of the validation are not on this lattice (Validation). The lightest column's points halfway between the slews of the slow half of the grid come first, because a slow input into a light load is where the base is weakest. After them each probe is the candidate farthest from every point taken so far in normalised log coordinates, which reaches the interior of the grid early, where the falling transitions of o22ai_1 have their worst error (Study).
 
-Probes run in rounds of three for each arc and side state, and every arc state of a cell runs its round in one ngspice call. Before a round the arc state is fitted on its points so far, and the fit predicts the delay and transition of both edges at the round's three probes. After the runs each prediction is compared with its run. From 22 transients on, an arc state stops after a round whose worst predicted error is at most 0.7 of the bound, and a round that a failed fit could not predict never stops it. Refinement ends at 49 transients by count, the count of a full 7 by 7 table, or when no candidate is left. The rule looks only at measured points. Its test, least count, round and margin were chosen on the study set (Study). The seven initial points and rounds of three give counts of 7 + 3k, so the least stop is at 22 and the next ones at 25 and 28.
+Probes run in rounds of three for each arc and side state, and every arc state of a cell runs its round in one ngspice call. Before a round the arc state is fitted on its points so far, and the fit predicts the delay and transition of both edges at the round's three probes. After the runs each prediction is compared with its run. From 34 transients on, an arc state stops after a round whose worst predicted error is at most 0.7 of the bound, and a round that a failed fit could not predict never stops it. Refinement ends at 49 transients by count, the count of a full 7 by 7 table, or when no candidate is left. The rule looks only at measured points. Its test, least count, round and margin were chosen on the study set (Study). The seven initial points and rounds of three give counts of 7 + 3k, so the least stop is at 34 and the next ones at 37 and 40.
 
 ::
 

@@ -947,6 +947,11 @@ fn traces_of(settings: &[Setting], form: Form, order: ProbeOrder, jobs: usize) -
     parallel_map(settings, jobs, &|s: &Setting| trace(s, form, order)).into_iter().collect()
 }
 
+// the traces that one rule reads, without leave-one-out where its test does not read it
+fn traces_for(settings: &[Setting], chosen: &Chosen, jobs: usize) -> Result<Vec<Trace>> {
+    parallel_map(settings, jobs, &|s: &Setting| trace_for(s, chosen.form, chosen.order, &chosen.rule)).into_iter().collect()
+}
+
 // forms and orders by the curve, then the stop rule on the chosen pair, each by the lesser score;
 // the check cells are judged by the choice and take no part in it
 pub fn choose(settings: &[Setting], check: &[Setting], jobs: usize) -> Result<Choice> {
@@ -974,17 +979,11 @@ pub fn choose(settings: &[Setting], check: &[Setting], jobs: usize) -> Result<Ch
     let nested = nested_hold_out(&candidates, &traces, STUDY_CELLS, &STUDY_MARGINS);
 
     eprintln!("study: the check cells, and the written tables of the chosen and the landed rule");
-    let check_traces = traces_of(check, form, order, jobs)?;
+    let check_traces = traces_for(check, &chosen_rule, jobs)?;
     let chosen = judge_rule(settings, &traces, &chosen_rule, jobs)?;
     let chosen_check = judge_rule(check, &check_traces, &chosen_rule, jobs)?;
-    let same = LANDED.form == form && LANDED.order == order;
-    let (landed_traces, landed_check_traces) = if same {
-        (None, None)
-    } else {
-        (Some(traces_of(settings, LANDED.form, LANDED.order, jobs)?), Some(traces_of(check, LANDED.form, LANDED.order, jobs)?))
-    };
-    let landed = judge_rule(settings, landed_traces.as_ref().unwrap_or(&traces), &LANDED, jobs)?;
-    let landed_check = judge_rule(check, landed_check_traces.as_ref().unwrap_or(&check_traces), &LANDED, jobs)?;
+    let landed = judge_rule(settings, &traces_for(settings, &LANDED, jobs)?, &LANDED, jobs)?;
+    let landed_check = judge_rule(check, &traces_for(check, &LANDED, jobs)?, &LANDED, jobs)?;
 
     let fits = parallel_map(&settings.iter().zip(&chosen.states).collect::<Vec<_>>(), jobs, &|&(s, row): &(&Setting, &StateRow)| {
         effort_fit(s, form, order, row.count).map(|e| (s, e))
