@@ -849,11 +849,11 @@ The logical-effort report (build/report/tt/logical_effort.txt) prints g and p pe
 Index insertion
 ~~~~~~~~~~~~~~~
 
-The share of the bound at which an interval is split is chosen on cells that the validation never sees. `evenswitch insertion` makes the table below from the data of `evenswitch study` and runs no ngspice. Each arc state of the seven study cells is fitted as characterise would fit it. The stop rule is read off the arc state's lattice runs in the light-column order, and the alpha-power base and residual are fitted on that many points. The cell models are then tabulated at every share of the table, with an index pair for each table and with one for the cell, and the Liberty text of each cell is built as its late library would hold it with every arc edge. For each share the command reports the least and greatest points on the slew and load axes, the size of the seven cells' Liberty text and the greatest table-model figure over the 26 arc edges. At the judged points it also gives the worst error of the written tables and of the models, the added error (the written table's error over the bound less the model's at the arc edge whose written error is worst) and how many judged points are nodes of the written tables. The written tables are judged against the greatest run over side states, and each side state's model against its own runs, as in Validation. The command fails when the study data, a cell record or the corner record under the build folder is missing, and it names `evenswitch study` in the error. Its runs are named 'evenswitch insertion -j N, CORNER, date'.
+The share of the bound at which an interval is split is chosen on cells that the validation never sees. `evenswitch insertion` makes the table below from the data of `evenswitch study` and runs no ngspice. Each arc state of the ten study cells is fitted as characterise would fit it. The stop rule is read off the arc state's lattice runs in the column, farthest order, and the alpha-power base and residual are fitted on that many points. The cell models are then tabulated at every share of the table, with an index pair for each table and with one for the cell, and the Liberty text of each cell is built as its late library would hold it with every arc edge. For each share the command reports the least and greatest points on the slew and load axes, the size of the ten cells' Liberty text and the greatest table-model figure over the 48 arc edges. At the judged points it also gives the worst error of the written tables and of the models, the added error (the written table's error over the bound less the model's at the arc edge whose written error is worst) and how many judged points are nodes of the written tables. The written tables are judged against the greatest run over side states, and each side state's model against its own runs, as in Validation. The command fails when the study data, a cell record or the corner record under the build folder is missing, and it names `evenswitch study` in the error. Its runs are named 'evenswitch insertion -j N, CORNER, date'.
 
-The judged points are the study lattice points that no side state's fit took, 3,762 over the 26 arc edges, each judged in the delay and the transition table (7,524 table points). The study lattice is the kit grid and its log midpoints, and insertion splits an interval at its log midpoint, so most judged points are nodes of the written tables, where a table holds its model exactly, or points at which insertion compared the table with its model. The written error at the judged points therefore says little about tabulation. The table-model figure, the written tables' greatest distance from the model over four log steps of every interval with the cell interiors included, is the main figure.
+The judged points are the study lattice points that no side state's fit took. Every side state of an arc takes the same 34 points, so 135 points of each of the 48 arc edges are judged, 6,480 in all, each in the delay and the transition table (12,960 table points). The study lattice is the kit grid and its log midpoints, and insertion splits an interval at its log midpoint, so most judged points are nodes of the written tables, where a table holds its model exactly, or points at which insertion compared the table with its model. The written error at the judged points therefore says little about tabulation. The table-model figure, the written tables' greatest distance from the model over four log steps of every interval with the cell interiors included, is the main figure.
 
-The figures below are from run 'evenswitch insertion -j 5, tt, 2026-12-20' on the data of run 'evenswitch study -j 5, tt, 2026-12-20'. The arc states stopped at a median of 22 transients (least 22, greatest 28). The size is that of the Liberty text of the seven cells with every arc edge written, in KB of 1000 bytes, and the errors are multiples of the bound.
+The figures below are from run 'evenswitch insertion -j 2, tt, 2026-12-20', on the study data of the ten cells that doc/study_tt.txt reports (Study). Every arc state stopped at 34 transients under the predicted rule with least 34, rounds of 3 and margin 0.7. At a share of 0.1 with an index pair for each table, the written errors and node counts are those of the chosen rule's table of written tables in doc/study_tt.txt, which judges the same tables at the same points. The size is that of the Liberty text of the ten cells with every arc edge written, in KB of 1000 bytes, and the errors are multiples of the bound.
 
 .. list-table::
    :header-rows: 1
@@ -871,115 +871,117 @@ The figures below are from run 'evenswitch insertion -j 5, tt, 2026-12-20' on th
      - judged points on nodes
    * - 0.01
      - each table
-     - 37 to 83
-     - 34 to 95
-     - 2363
-     - 0.02
-     - 0.98
-     - 0.98
+     - 13 to 81
+     - 14 to 95
+     - 3492
+     - 0.03
+     - 0.81
+     - 0.85
      - 0.00
-     - 7487
+     - 12726
    * - 0.05
      - each table
-     - 16 to 39
-     - 15 to 44
-     - 534
+     - 9 to 39
+     - 8 to 44
+     - 788
      - 0.09
-     - 0.98
-     - 0.98
+     - 0.81
+     - 0.85
      - 0.00
-     - 6911
+     - 11427
    * - 0.1
      - each table
-     - 11 to 23
-     - 11 to 30
-     - 304
-     - 0.19
-     - 0.98
-     - 0.98
+     - 8 to 33
+     - 7 to 30
+     - 485
+     - 0.20
+     - 0.81
+     - 0.85
      - 0.00
-     - 6376
+     - 10413
    * - 0.15
      - each table
-     - 11 to 21
-     - 9 to 25
-     - 233
-     - 0.29
-     - 0.98
-     - 0.98
+     - 7 to 21
+     - 7 to 25
+     - 358
+     - 0.30
+     - 0.81
+     - 0.85
      - 0.00
-     - 5976
+     - 9604
    * - 0.2
      - each table
-     - 8 to 19
-     - 8 to 22
-     - 181
-     - 0.37
-     - 0.98
-     - 0.98
+     - 7 to 19
+     - 7 to 22
+     - 284
+     - 0.39
+     - 0.81
+     - 0.85
      - 0.00
-     - 5593
+     - 8946
    * - 0.3
      - each table
-     - 8 to 13
-     - 7 to 18
-     - 142
-     - 0.53
-     - 0.98
-     - 0.98
+     - 7 to 17
+     - 7 to 19
+     - 233
+     - 0.50
+     - 0.81
+     - 0.85
      - 0.00
-     - 5017
+     - 7897
    * - 0.1
      - one for the cell
-     - 23 to 26
-     - 22 to 35
-     - 463
-     - 0.16
-     - 0.98
-     - 0.98
+     - 21 to 36
+     - 18 to 35
+     - 825
+     - 0.20
+     - 0.81
+     - 0.85
      - 0.00
-     - 7168
+     - 12024
    * - 0.2
      - one for the cell
-     - 16 to 20
-     - 13 to 23
-     - 285
+     - 15 to 22
+     - 12 to 23
+     - 457
      - 0.36
-     - 0.98
-     - 0.98
+     - 0.81
+     - 0.85
      - 0.00
-     - 6808
+     - 11272
    * - 0.3
      - one for the cell
-     - 14 to 15
-     - 12 to 21
-     - 192
-     - 0.48
-     - 0.98
-     - 0.98
+     - 12 to 19
+     - 11 to 20
+     - 339
+     - 0.45
+     - 0.81
+     - 0.85
      - 0.00
-     - 6512
+     - 10720
    * - 0.5
      - one for the cell
-     - 11 to 12
-     - 11 to 15
-     - 144
-     - 0.73
-     - 0.98
-     - 0.98
+     - 11 to 13
+     - 8 to 16
+     - 241
+     - 0.69
+     - 0.81
+     - 0.85
      - 0.00
-     - 5652
+     - 9124
 
-The last column counts table points out of 7,524. At every share the worst written and model errors are both 0.98 and fall on nor2_1 B rise, the arc edge that the chosen stop rule leaves closest to the bound, and tabulation adds nothing there at two decimals.
+The last column counts table points out of 12,960. At every share the worst written error is 0.81 on inv_12 A fall, and tabulation adds nothing there at two decimals. The worst model error, 0.85, is that of one side state of a21oi_2 B1 fall against its own runs. The written table of that arc edge is judged against the greatest run over its three side states and stands at 0.78 at a share of 0.1 (doc/study_tt.txt).
 
-The share is 0.1 with an index pair for each table. It gives the smallest files at which the written tables stay within a quarter of the bound of their model everywhere (0.19, greatest on inv_2 A rise), which leaves three quarters of the bound to the model. The next share, 0.15, takes 233 KB but reaches 0.29. One index pair for the cell needs larger files for a like figure, 463 KB at 0.16 against 304 KB at 0.19 at a share of 0.1, and 285 KB at 0.36 against 181 KB at 0.37 at a share of 0.2. With an index pair for each table the table-model figure is 1.8 to 2 times the share, because insertion compares the table with the model only halfway along the intervals on grid lines.
+The share is 0.1 with an index pair for each table. It gives the smallest files at which the written tables stay within a quarter of the bound of their model everywhere (0.20, greatest on nor2_2 B fall), which leaves three quarters of the bound to the model. The next share, 0.15, takes 358 KB but reaches 0.30. One index pair for the cell needs larger files for a like figure, 825 KB at 0.20 against 485 KB at 0.20 at a share of 0.1, and 457 KB at 0.36 against 284 KB at 0.39 at a share of 0.2. With an index pair for each table the table-model figure is 1.7 to 2 times the share from 0.05 to 0.3, because insertion compares the table with the model only halfway along the intervals on grid lines.
 
-On inv_8 and nand3_2 (run 'evenswitch run -j 4, tt, 2026-12-20') the written tables hold 11 to 23 points on the slew axis and 12 to 30 on the load axis, with a table-model figure of 0.14 to 0.19, and with every arc edge written the libraries take 33 KB and 63 KB.
+On inv_8 and nand3_2 the written tables hold 12 to 23 points on the slew axis and 12 to 32 on the load axis, with a table-model figure of 0.12 to 0.17, and with every arc edge written the libraries take 35 KB and 64 KB. These figures are from run 'evenswitch run -j 2, tt, 2026-12-20, two copies', which took every point from the cache of the batched half of the bench run in Core time and ran no ngspice.
 
 Core time
 ~~~~~~~~~
 
-Run 'evenswitch bench -j 2, tt, 2026-12-20' characterised and validated the built-in default twice from empty caches on two cores (taskset -c 6,7) with the decks of this release, and the same command was run at the last commit of the previous release (028a597) for the row before it. Core seconds are the user and system time of the ngspice processes, and both benches ran while other work loaded the machine's other cores. The cost of a process start and of a transient follows from the two halves, because they ran the same points in different numbers of processes, and the bench prints both. Time points are the mean a transient, counted from the ngspice logs of the earlier commit (a copy built with its logs kept, since that commit does not count them) and from the time_points measure of this release.
+Run 'evenswitch bench -j 2, tt, 2026-12-20, two copies' characterised and validated the built-in default twice from empty caches on two cores (taskset -c 6,7) with the decks of this release. Core seconds are the user and system time of the ngspice processes, and the bench ran while other work loaded the machine's other cores (a load average near 9 on eight cores). The cost of a process start and of a transient follows from the two halves, because they ran the same points in different numbers of processes, and the bench prints both. Time points are the mean of the time_points measure over the 926 arc transients in the bench's cache. The other nine points are pin-capacitance and V_M runs.
+
+The two earlier rows cannot be repeated at HEAD, because their decks switched one copy of the cell twice and the bench runs only the decks of the commit it is built from. The first was run with the same command at the last commit of the previous release (028a597), with time points counted from the ngspice logs of a copy built with its logs kept, since that commit does not count them. The second is the bench of this release at 374287d, before each input edge had a copy of its own.
 
 .. list-table::
    :header-rows: 1
@@ -993,7 +995,7 @@ Run 'evenswitch bench -j 2, tt, 2026-12-20' characterised and validated the buil
      - core s a start
      - core s a transient
      - time points a transient
-   * - weak-drive window, window/2000 (028a597)
+   * - weak-drive window, window/2000, one copy (028a597)
      - 705
      - 705, 63
      - 549.4
@@ -1001,7 +1003,7 @@ Run 'evenswitch bench -j 2, tt, 2026-12-20' characterised and validated the buil
      - 0.42
      - 0.36
      - 5,154
-   * - s0 lines, (ramp + window)/600
+   * - s0 lines, (ramp + window)/600, one copy (374287d)
      - 899
      - 899, 72
      - 399.9
@@ -1009,5 +1011,13 @@ Run 'evenswitch bench -j 2, tt, 2026-12-20' characterised and validated the buil
      - 0.30
      - 0.15
      - 1,326
+   * - s0 lines, (ramp + window)/600, two copies
+     - 935
+     - 935, 86
+     - 482.1
+     - 137.9
+     - 0.41
+     - 0.11
+     - 697
 
-The point counts differ because this release judges 192 points an arc state where the earlier one judged the lattice less the fit. A transient costs 2.5 times less and carries about a quarter of the time points, and batches cut the core time by a factor of 2.61 against 1.95 before, since a start is now a larger share of a point. All 899 points gave the same measures in both halves. Validation took 91.8 ngspice core-s for its 785 runs in run 'evenswitch run -j 4, tt, 2026-12-20', against 384.1 core-s for 591 runs in the previous release's CI, and the s0 runs of the initial set in the weak-drive window make a characterisation transient dearer than a validation one (about 1,680 time points against 1,280).
+The point counts differ because the release before judged the lattice less the fit where this one judges 192 points an arc state, and because the characterisation now takes 34 transients an arc state where the one-copy row of this release took 25. Both edges now run in one window instead of two windows in turn, so a transient carries about half the time points of the one-copy decks, and it costs 0.11 core-s against 0.15 although each time point solves two copies of the cell. The start rose from 0.30 to 0.41 core-s, and its cause was not studied. Batches cut the core time by a factor of 3.50, against 2.61 and 1.95 before, since a start is now a larger share of a point. All 935 points gave the same measures in both halves. In the batched half validation took 88.2 ngspice core-s for its 785 runs in 18 processes, and characterisation 50.0 core-s for its 150 runs in 68 processes. The s0 runs of the initial set in the weak-drive window make a characterisation transient dearer than a validation one (about 880 time points against 665).

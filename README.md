@@ -2,7 +2,7 @@
 
 evenswitch predicts the NLDM delay and transition tables of sky130_fd_sc_hd cells from a few ngspice runs per timing arc. Each arc is fitted with the logical-effort delay d = τ(g·h + p) blended with an alpha-power input-slew term, refined by probes until a stop rule holds, tabulated on the kit's own index grid, and one Liberty file is written per cell.
 
-This release characterises inv_8 and nand3_2 at the tt corner from a median of 25 transients a table, against 49 for the full grid. Every written table is validated against direct ngspice runs at the log third points of every interval of the kit grid and along its four outer lines, where no written table has an index point, and at three seeded off-grid points and the fixed cases, and every arc edge is within the bound there. The base form, probe order and stop rule were chosen on a study set of seven other inverters, NANDs and NORs, after the alpha-power base and the light-column order had been prototyped on inv_8 A and nand3_2 A (reference manual, Choices made after seeing the validation cells), and a unit test holds the product to the chosen line of the study report. Each transient is windowed by its arc state's own s0 lines, and it costs about 0.15 core-s of ngspice beside 0.30 core-s for a process start, against 0.36 and 0.42 in the previous release (reference manual, Core time). Multiple-input switching, the early library, the decoder path and the other four cells (nor2_4, a21oi_1, o22ai_2 and mux2i_1) are not built yet, and each of them stands as an open item in signoff/pending.
+This release characterises inv_8 and nand3_2 at the tt corner from a median of 25 transients a table, against 49 for the full grid. Every written table is validated against direct ngspice runs at the log third points of every interval of the kit grid and along its four outer lines, where no written table has an index point, and at three seeded off-grid points and the fixed cases, and every arc edge is within the bound there. The base form, probe order and stop rule were chosen on a study set of ten other cells (inv_2, inv_4, inv_12, nand3_1, nand3_4, nor2_1, nor2_2, a21oi_2, o22ai_1 and mux2i_2), after the alpha-power base and the light-column order had been prototyped on inv_8 A and nand3_2 A (reference manual, Choices made after seeing the validation cells). The choice was judged on four check cells that took no part in it (inv_6, nand2_4, nor2_8 and nand4_1), and a unit test holds the product to the chosen line of the study report. Each transient is windowed by its arc state's own s0 lines, and it costs about 0.11 core-s of ngspice beside 0.41 core-s for a process start, against 0.36 and 0.42 in the previous release (reference manual, Core time). Multiple-input switching, the early library, the decoder path and the other four cells (nor2_4, a21oi_1, o22ai_2 and mux2i_1) are not built yet, and each of them stands as an open item in signoff/pending.
 
 ## Requirements
 
@@ -27,7 +27,7 @@ cargo test --release
 
 Each ngspice process carries a batch of points of one arc and side state, and every point is cached under its own one-point deck. `cargo run --release -- bench` characterises and validates the built-in default twice from empty caches, once with one process a point and once with batches, and prints the core time of each and their ratio. It is a benchmark and takes a few minutes, and CI does not run it.
 
-`cargo run --release -- study` runs the study cells on the 13 by 13 lattice, draws the curve of error against transients for each base form and probe order, simulates the stop rules and writes build/report/tt/study.txt. It makes about 2,270 ngspice runs (the lattice of 13 arc states with their initial sets, pin capacitances and V_M sweeps), which took 345 core-s of ngspice and about 12 core minutes of fitting (run 'evenswitch study -j 5, tt, 2026-12-20', 4.8 minutes of wall time on five cores), and CI does not run it. `cargo run --release -- insertion` then tabulates the study cells at each index-insertion share from those runs without ngspice and writes build/report/tt/insertion.txt. `cargo run --release -- steps`, after a characterisation, runs each deck of the step comparison beside the same deck at a 0.2 ps largest step and writes build/report/tt/steps.txt (about 1,200 core-s of ngspice, not run by CI). `cargo run --release -- report`, run after validation and signoff, writes the error histograms and the logical-effort report under build/report/tt/.
+`cargo run --release -- study` runs the study cells on the 13 by 13 lattice, draws the curve of error against transients for each base form and probe order, simulates the stop rules and writes build/report/tt/study.txt. It runs every arc state of the study and check cells on the lattice, with their initial sets, pin capacitances and V_M sweeps, and CI does not run it. `cargo run --release -- insertion` then tabulates the study cells at each index-insertion share from those runs without ngspice and writes build/report/tt/insertion.txt. `cargo run --release -- steps`, after a characterisation, runs each deck of the step comparison beside the same deck at a 0.2 ps largest step and writes build/report/tt/steps.txt (about 1,200 core-s of ngspice, not run by CI). `cargo run --release -- report`, run after validation and signoff, writes the error histograms and the logical-effort report under build/report/tt/.
 
 `.ci/run` does the whole CI. It builds the tool, runs the tests, characterises the cells from an empty cache, applies the validation gate, runs `signoff run signoff/late.toml`, writes the reports and prints signoff/pending. It stops when a tool above is not on PATH, since none of them comes from a package that the script could install.
 
