@@ -117,7 +117,7 @@ Each edge of the deck is compared with that edge alone from its DC state, in a o
 
 One limit of these decks is known and stands in signoff/pending. The step count of 600 was chosen on inv_8 and nand3_2, whose output edges follow a slow input, while mux2i_1 S keeps a sharp output under a slow input and moved by up to 4.9 times the allowed change at 1.5 ns on the one-copy decks (DR-47). It must be mended before that cell is written. mux2i_2 of the study set has the same select path, so its S lattice points at the slowest slews carry an error of that size.
 
-The runs stage hands decks to a pool of -j workers. Each worker runs one ngspice process at a time with one thread (OMP_NUM_THREADS=1 and set num_threads=1) in a run folder of its own. Starting ngspice and reading the sky130 model files costs about 0.30 core-s, while one transient costs about 0.15 (Core time), so the points of one arc and side state are carried by batches. A batch is one arc.sp deck whose .control block steps through its points in order. Every point sets all of its own stimulus, both sources' pwl through alter @vrise[pwl] and alter @vfall[pwl] and both loads through alter, before its transient, because the input's return edge and the window follow the point's load and slew. Its measures are printed after the line evenswitch point K with the point's index K as a suffix of each name, and the block ends with quit.
+The runs stage hands decks to a pool of -j workers. Each worker runs one ngspice process at a time with one thread (OMP_NUM_THREADS=1 and set num_threads=1) in a run folder of its own. Starting ngspice and reading the sky130 model files costs about 0.41 core-s, while one transient costs about 0.11 (Core time), so the points of one arc and side state are carried by batches. A batch is one arc.sp deck whose .control block steps through its points in order. Every point sets all of its own stimulus, both sources' pwl through alter @vrise[pwl] and alter @vfall[pwl] and both loads through alter, before its transient, because the input's return edge and the window follow the point's load and slew. Its measures are printed after the line evenswitch point K with the point's index K as a suffix of each name, and the block ends with quit.
 
 The uncached points of one call are cut into batches, and points of different arcs, side states, subcircuits or model files never share one. Each group is cut into chunks of near-equal size. The chunk size is tried at ceil(points / (r · workers)) for r from 1 to 4, never above 49, the count of a full 7 by 7 table, and the size whose estimated finish is earliest is kept, the larger on a tie. The estimate hands the batches out longest first to the least loaded worker and counts a start as four transients. Three probe groups of 42 points on two workers thus run as six batches of 21, where whole groups would leave one worker with twice the work of the other. pincap.sp and vm.sp decks run alone, one process each.
 

@@ -37,12 +37,13 @@ impl Session {
     pub fn tally(&self) -> String {
         let simulated = *self.runner.simulated.lock().unwrap();
         let points = *self.runner.time_points.lock().unwrap();
+        let transients = *self.runner.transients.lock().unwrap();
         format!(
             "{simulated} runs in {} processes, {} from cache, {:.1} core seconds, {:.0} time points a transient",
             self.runner.processes.lock().unwrap(),
             self.runner.cached.lock().unwrap(),
             self.runner.core_seconds.lock().unwrap(),
-            points / simulated.max(1) as f64
+            points / transients.max(1) as f64
         )
     }
 

@@ -27,6 +27,8 @@ pub struct Runner {
     pub processes: Mutex<usize>,
     pub core_seconds: Mutex<f64>,
     pub time_points: Mutex<f64>,
+    // runs that report their time points, the arc transients
+    pub transients: Mutex<usize>,
 }
 
 // process-wide counts of every runner, for the benchmark
@@ -230,6 +232,7 @@ impl Runner {
             processes: Mutex::new(0),
             core_seconds: Mutex::new(0.0),
             time_points: Mutex::new(0.0),
+            transients: Mutex::new(0),
         })
     }
 
@@ -321,6 +324,7 @@ impl Runner {
             check_rails(deck, m).map_err(|e| anyhow!("{what}, point '{}': {e}; deck and log in {}", deck.title, folder.display()))?;
         }
         *self.time_points.lock().unwrap() += measured.iter().filter_map(|m| m.get("time_points")).sum::<f64>();
+        *self.transients.lock().unwrap() += measured.iter().filter(|m| m.contains_key("time_points")).count();
         POINTS_SIMULATED.fetch_add(decks.len(), Ordering::SeqCst);
         Ok(measured)
     }

@@ -2,7 +2,7 @@
 
 evenswitch predicts the NLDM delay and transition tables of sky130_fd_sc_hd cells from a few ngspice runs per timing arc. Each arc is fitted with the logical-effort delay d = τ(g·h + p) blended with an alpha-power input-slew term, refined by probes until a stop rule holds, tabulated on the kit's own index grid, and one Liberty file is written per cell.
 
-This release characterises inv_8 and nand3_2 at the tt corner from a median of 25 transients a table, against 49 for the full grid. Every written table is validated against direct ngspice runs at the log third points of every interval of the kit grid and along its four outer lines, where no written table has an index point, and at three seeded off-grid points and the fixed cases, and every arc edge is within the bound there. The base form, probe order and stop rule were chosen on a study set of ten other cells (inv_2, inv_4, inv_12, nand3_1, nand3_4, nor2_1, nor2_2, a21oi_2, o22ai_1 and mux2i_2), after the alpha-power base and the light-column order had been prototyped on inv_8 A and nand3_2 A (reference manual, Choices made after seeing the validation cells). The choice was judged on four check cells that took no part in it (inv_6, nand2_4, nor2_8 and nand4_1), and a unit test holds the product to the chosen line of the study report. Each transient is windowed by its arc state's own s0 lines, and it costs about 0.11 core-s of ngspice beside 0.41 core-s for a process start, against 0.36 and 0.42 in the previous release (reference manual, Core time). Multiple-input switching, the early library, the decoder path and the other four cells (nor2_4, a21oi_1, o22ai_2 and mux2i_1) are not built yet, and each of them stands as an open item in signoff/pending.
+This release characterises inv_8 and nand3_2 at the tt corner from 34 transients a table, against 49 for the full grid. Every written table is validated against direct ngspice runs at the log third points of every interval of the kit grid and along its four outer lines, where no written table has an index point, and at three seeded off-grid points and the fixed cases, and every arc edge is within the bound there. The base form, probe order and stop rule were chosen on a study set of ten other cells (inv_2, inv_4, inv_12, nand3_1, nand3_4, nor2_1, nor2_2, a21oi_2, o22ai_1 and mux2i_2), after the alpha-power base and the light-column order had been prototyped on inv_8 A and nand3_2 A (reference manual, Choices made after seeing the validation cells). The choice was judged on four check cells that took no part in it (inv_6, nand2_4, nor2_8 and nand4_1), and a unit test holds the product to the chosen line of the study report. Each output edge is simulated from the DC state on its own copy of the cell, each transient is windowed by its arc state's own s0 lines, and it costs about 0.11 core-s of ngspice beside 0.41 core-s for a process start, against 0.36 and 0.42 in the previous release (reference manual, Core time). Multiple-input switching, the early library, the decoder path and the other four cells (nor2_4, a21oi_1, o22ai_2 and mux2i_1) are not built yet, and each of them stands as an open item in signoff/pending.
 
 ## Requirements
 
