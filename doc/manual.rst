@@ -329,17 +329,20 @@ Probes run in rounds of three for each arc and side state, and every arc state o
 Study
 -----
 
-The base form, the probe order and the stop rule are chosen on a study set that the validation never sees. `evenswitch study` runs every arc state of inv_2, inv_4, inv_12, nand3_1, nand3_4, nor2_1 and nor2_2 at tt on the whole 13 by 13 lattice (13 arc states, 26 arc edges), and the runs are cached like any other. The validation stage refuses a point that the study holds, and it refuses a study cell outright. doc/study_tt.txt is the report that run 'evenswitch study -j 5, tt, 2026-12-20' wrote on the decks of Deck templates, with every table below in full. That run made 2,262 ngspice runs: 2,145 lattice points, the 91 runs of the product's initial set (7 an arc state) and 26 pin-capacitance and V_M runs. Another 58 came from the cache, namely the 52 lattice points that repeat an initial-set run with the same window, and the 6 inv_1 runs of the process constants, which the product's own runs had made. The product's base form, probe order and stop rule are constants in src/flow.rs, and a unit test holds them to the chosen line of doc/study_tt.txt. The test fails when one of them differs from that line, or when the line is missing or does not read back exactly as `evenswitch study` writes it. The chosen line is the same as that of the study on the earlier decks.
+The base form, the probe order and the stop rule are chosen on a study set that the validation never sees. `evenswitch study` runs every arc state of the study cells at tt on the whole 13 by 13 lattice, and the runs are cached like any other. The study set holds inv_2, inv_4, inv_12, nand3_1, nand3_4, nor2_1 and nor2_2, and a21oi_2, o22ai_1 and mux2i_2 of the AOI, OAI and mux kinds, 36 arc states and 72 arc edges. The cells stage gives their side states and senses from the truth table. a21oi_2 B1 has three side states, every pin of o22ai_1 three, mux2i_2 A0 and A1 two each, and mux2i_2 S is a positive unate arc with A0 = 1 and A1 = 0 and a negative unate arc with A0 = 0 and A1 = 1. Four check cells of the inverter, NAND and NOR kinds, inv_6, nand2_4, nor2_8 and nand4_1 (9 arc states), are run on the same lattice and judged by the choice, and they take no part in it. nor3_1 was tried as a check cell and dropped, because its C input does not settle in the weak-drive window (Decks). The validation stage refuses a point that the study holds, and it refuses a study cell outright.
 
-Each arc state is fitted on the first N points of each probe order, for N of 7, 10, 13, 16, 20, 25, 36 and 49, and judged at every lattice point that the fit did not take. The table gives the worst error over the 26 arc edges, delay and transition together, as a multiple of the bound, and in brackets the number of arc edges within the bound, where an arc edge that the report gives as 1.00 is counted within. The slowest-row order is the first build's, and the light-column order takes the lightest column's midpoints in the slow half of the grid first, then the slowest row.
+doc/study_tt.txt is the report of run 'evenswitch study -j 6, tt, 2026-12-20, ten cells', with every table below in full. That run took 7,968 runs from the cache of earlier study runs of the same decks and made 35, the pin-capacitance decks of the two-copy form. A run from an empty cache makes them all, about 30 core minutes of ngspice at the rate of the study run that measured the check cells (263 core-s for 1,044 runs), and the fitting took about 20 minutes on six threads. The product's base form, probe order and stop rule are constants in src/flow.rs, and a unit test holds them to the chosen line of doc/study_tt.txt and the report's study and check cells to those of the code. The test fails when one of them differs, or when the line is missing or does not read back exactly as `evenswitch study` writes it.
+
+Every error of the study is judged on what would be written. Each arc state is fitted on the first N points of a probe order, the fit is tabulated on the cell's kit grid with the product's index insertion (share 0.1), and the tables are read by bilinear interpolation at every lattice point that the fit did not take, against that point's run. The model's own error at the same points is printed beside it. Index insertion splits intervals at their log midpoints, which are lattice points, so most judged points are nodes of the tables (10,413 of 12,960 table points under the chosen rule), and the table and model figures agree to two decimals on nearly every arc state. The distance of a table from its model between nodes is the table-model figure of Validation and Index insertion.
+
+The table gives, for each base and order, the worst error over the 72 arc edges at N transients as a multiple of the bound, and in brackets the number of arc edges within the bound. The slowest-row order is the first build's. The light-column order takes the lightest column's midpoints in the slow half of the grid first, then the slowest row. The column, farthest order takes the same column first and then the lattice point farthest from every point taken.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 16 8 8 8 8 8 8 8 8
+   :widths: 14 16 10 10 10 10 10 10 10
 
    * - base
      - order
-     - 7
      - 10
      - 13
      - 16
@@ -349,216 +352,155 @@ Each arc state is fitted on the first N points of each probe order, for N of 7, 
      - 49
    * - closed form
      - slowest row
-     - 106.7 (0)
-     - 13.0 (1)
-     - 12.5 (0)
-     - 9.30 (0)
-     - 4.08 (3)
-     - 2.48 (5)
-     - 2.00 (13)
-     - 1.24 (22)
+     - 12.99 (1)
+     - 12.53 (0)
+     - 9.30 (2)
+     - 4.13 (16)
+     - 2.48 (21)
+     - 2.00 (45)
+     - 1.23 (68)
    * - closed form
      - light column
-     - 106.7 (0)
-     - 743.5 (0)
-     - 6.88 (1)
-     - 7.31 (1)
-     - 4.00 (5)
-     - 2.34 (5)
-     - 1.39 (12)
-     - 1.34 (17)
+     - 747 (5)
+     - 6.88 (14)
+     - 7.33 (9)
+     - 4.01 (19)
+     - 2.34 (22)
+     - 1.38 (51)
+     - 1.34 (63)
    * - closed form
-     - farthest point
-     - 106.7 (0)
-     - 10.1 (0)
-     - 9.76 (0)
-     - 4.09 (3)
-     - 2.36 (5)
-     - 2.29 (5)
-     - 2.45 (11)
-     - 2.35 (9)
+     - farthest
+     - 10.12 (2)
+     - 9.76 (3)
+     - 4.09 (14)
+     - 2.41 (29)
+     - 2.29 (26)
+     - 2.45 (35)
+     - 2.35 (32)
+   * - closed form
+     - column, farthest
+     - 747 (5)
+     - 4.92 (5)
+     - 5.20 (15)
+     - 2.94 (20)
+     - 3.40 (23)
+     - 3.21 (28)
+     - 2.44 (29)
    * - alpha power
      - slowest row
-     - 13.7 (1)
-     - 7.42 (3)
-     - 7.41 (4)
-     - 4.69 (4)
-     - 1.94 (21)
-     - 2.17 (19)
-     - 2.31 (20)
-     - 1.18 (24)
+     - 7.66 (14)
+     - 7.71 (16)
+     - 4.69 (23)
+     - 1.94 (62)
+     - 2.17 (60)
+     - 2.31 (64)
+     - 1.18 (70)
    * - alpha power
      - light column
-     - 13.7 (1)
-     - 8.36 (11)
-     - 7.21 (19)
-     - 6.81 (19)
-     - 1.42 (22)
-     - 0.97 (26)
-     - 0.92 (26)
-     - 0.73 (26)
+     - 8.36 (46)
+     - 7.21 (55)
+     - 6.82 (55)
+     - 1.43 (64)
+     - 1.20 (69)
+     - 0.92 (72)
+     - 0.73 (72)
    * - alpha power
-     - farthest point
-     - 13.7 (1)
-     - 4.98 (4)
-     - 4.64 (6)
-     - 2.12 (15)
-     - 1.81 (21)
-     - 1.85 (23)
-     - 1.54 (23)
-     - 0.77 (26)
+     - farthest
+     - 4.98 (24)
+     - 4.64 (28)
+     - 2.12 (54)
+     - 1.81 (65)
+     - 1.85 (68)
+     - 1.54 (69)
+     - 0.77 (72)
    * - alpha power
-     - light column, then farthest
-     - 13.7 (1)
-     - 8.36 (11)
-     - 3.75 (10)
-     - 1.79 (17)
-     - 1.17 (22)
-     - 1.08 (25)
-     - 0.83 (26)
-     - 0.74 (26)
+     - column, farthest
+     - 8.36 (46)
+     - 3.75 (44)
+     - 1.79 (55)
+     - 1.17 (67)
+     - 1.08 (71)
+     - 0.87 (72)
+     - 0.74 (72)
 
-The closed form never brings every arc edge within the bound, and the alpha-power base with the light-column order does so from 25 transients, the least of any pair, so that pair is used. No arc edge of the chosen pair is above the bound at 25 transients, so the current-source form was not built. At 16 transients the light-column order still misses on nor2_2 B fall (6.81), inv_4 A fall (5.69) and inv_12 A fall (3.56), and four more arc edges are between 1.02 and 1.12 of the bound. Farthest points after the light column's bring those three arc edges to 0.83 or less at 16 transients, but other arc edges reach 1.79 there, and that order needs 36 transients for every arc edge.
+The alpha-power base with the light-column order and with the column, farthest order both bring every arc edge within the bound from 36 transients, and the second is used for its lesser worst error there (0.87 against 0.92). On the seven cells of the previous study alone the light-column order did so from 25 transients (0.97). With the new kinds it misses at 25 on three falling transitions of o22ai_1 (A1 with A2 = 0, B1 = 1, B2 = 1 at 1.20, A2 at 1.15 and B2 at 1.10), each worst at 428.6 ps and 31.9 fF, in the interior of the grid where the light column and the slowest row put no probe. The closed form never brings every arc edge within the bound.
 
-The stop rules are simulated on the same runs. Each arc state of the chosen pair is fitted at every count from 7 to 49, and a rule reads off where it would stop and the worst unseen error there, exactly as the product's rounds would run. Three tests were tried: the error of the round's probes predicted before their runs, the leave-one-out error over every probe measured so far (each left out in turn and the base and residual fitted again), and both. The least count was 10, 13, 16, 19, 22 or 25, the round 2, 3 or 4 probes and the margin 0.35, 0.5, 0.7 or 1.0 of the bound, 216 rules in all. A rule qualifies when every arc edge of the study is within the bound where it stops, and the qualifying rule with the least median count is taken, then the least worst count, then the least worst error. Wherever the study takes a worst, an error or a prediction that is not a number counts as infinite, and a candidate whose score is not a number fails the choice.
+The stop rules are simulated on the same runs. Each arc state of the chosen base and order is fitted at every count from 7 to 49, and a rule reads off where it would stop and the worst unseen error there, exactly as the product's rounds would run. Three tests were tried: the error of the round's probes predicted before their runs, the leave-one-out error over every probe measured so far, and both. The least count was 10 to 37 in steps of 3, the round 2, 3 or 4 probes and the margin 0.35, 0.5, 0.7 or 1.0 of the bound, 360 rules in all. A rule qualifies at a study margin when every study arc edge is within that share of the bound where it stops, and the qualifying rule with the least median count is taken, then the least worst count, then the least worst error. Wherever the study takes a worst, an error or a prediction that is not a number counts as infinite, and a candidate whose score is not a number fails the choice.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 10 10 10 14 14 26
-
-   * - test
-     - least
-     - round
-     - margin
-     - median transients
-     - worst transients
-     - worst error, times the bound
-   * - predicted (chosen)
-     - 22
-     - 3
-     - 0.7
-     - 22
-     - 28
-     - 0.98
-   * - predicted
-     - 22
-     - 2
-     - 0.5
-     - 25
-     - 27
-     - 0.97
-   * - predicted
-     - 19
-     - 3
-     - 0.7
-     - 22
-     - 28
-     - 1.06
-   * - predicted
-     - 16
-     - 2
-     - 0.5
-     - 19
-     - 25
-     - 1.56
-   * - predicted
-     - 13
-     - 2
-     - 0.7
-     - 13
-     - 15
-     - 7.21
-   * - leave-one-out
-     - 22
-     - 4
-     - 0.7
-     - 47
-     - 49
-     - 0.77
-   * - both
-     - 22
-     - 4
-     - 0.7
-     - 47
-     - 49
-     - 0.77
-
-The leave-one-out test is the safest and costs nearly a full table. The chosen rule's worst is nor2_1 B rise at 0.98, an arc edge that stays between 0.92 and 1.02 of the bound from 13 to 36 transients in the chosen order, so the rule has no margin on the study set. The table below gives the chosen rule's stop and worst error for each arc state, rise and fall together.
+The study margin in force is the first of 1.0, 0.9, 0.8 and 0.7 at which every study cell, judged by the rule chosen at that margin on the other nine, stays within the bound. The previous release qualified rules at 1.0, and its rule sat at a cliff (DR-31). A product run on cells outside both sets left nand4_1 A fall_transition at 1.18 of the bound, a check cell here (table below).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 12 40 10 10 12 16
 
-   * - arc state, chosen rule
-     - transients
-     - worst error, times the bound
-   * - inv_2 A
-     - 25
-     - 0.68
-   * - inv_4 A
-     - 28
-     - 0.66
-   * - inv_12 A
-     - 28
-     - 0.79
-   * - nand3_1 A, B, C
-     - 22, 22, 22
-     - 0.70, 0.54, 0.48
-   * - nand3_4 A, B, C
-     - 22, 22, 25
-     - 0.76, 0.85, 0.85
-   * - nor2_1 A, B
-     - 22, 28
-     - 0.66, 0.98
-   * - nor2_2 A, B
-     - 22, 28
-     - 0.66, 0.68
-
-Each study cell was also judged by the rule chosen on the other six. Every held-out choice was the chosen rule except without nand3_1, where rounds of 2 were chosen, and every held-out cell stayed within the bound, with a worst of 0.98 on nor2_1.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 44 20 20
-
-   * - held-out cell
-     - rule chosen on the other six, all predicted with least 22
-     - transients
-     - worst error, times the bound
-   * - inv_2
-     - rounds of 3, margin 0.7
-     - 25
-     - 0.68
-   * - nand3_1
-     - rounds of 2, margin 0.7
-     - 25, 23, 23
-     - 0.83
-   * - nor2_2
-     - rounds of 3, margin 0.7
-     - 22, 28
-     - 0.68
-   * - inv_4
-     - rounds of 3, margin 0.7
-     - 28
-     - 0.66
-   * - inv_12
-     - rounds of 3, margin 0.7
-     - 28
-     - 0.79
-   * - nand3_4
-     - rounds of 3, margin 0.7
-     - 22, 22, 25
+   * - study margin
+     - rule chosen on every study cell
+     - median
+     - worst count
+     - worst, times the bound
+     - worst held-out cell, times the bound
+   * - 1.0
+     - predicted, least 28, rounds of 4, margin 1.0
+     - 31
+     - 31
+     - 0.92
+     - 1.09
+   * - 0.9
+     - predicted, least 34, rounds of 3, margin 0.7
+     - 34
+     - 34
      - 0.85
-   * - nor2_1
-     - rounds of 3, margin 0.7
-     - 22, 28
-     - 0.98
+     - 0.92
+   * - 0.8
+     - leave-one-out, least 28, rounds of 2, margin 0.7
+     - 39
+     - 49
+     - 0.79
+     - 0.88
+   * - 0.7
+     - none qualifies
+     -
+     -
+     -
+     -
 
-The first study of this release was run on the earlier decks, before the windows were fitted to the s0 lines. It held inv_2, nand3_1 and nor2_2 alone, and chose the predicted rule with least 16, rounds of 2 and margin 0.5 (median 20 transients, worst 0.86). It was judged once on inv_8 and nand3_2, where every arc edge passed at a median of 17 transients a table (worst 0.93, nand3_2 C fall, run 'evenswitch run -j 6, tt, 2026-12-20, first rule'). A review then ran inv_4, inv_12, nand3_4 and nor2_1 on the same decks, where that rule left inv_12 A fall at 1.56, nor2_1 B at 1.10 and nand3_4 C fall at 1.02. Those cells joined the study set, and the rule above was chosen on all seven, first on the earlier decks and then again on the present ones. The validation set has therefore judged two rules, and the second choice was made after the first validation result was known, although that result was a pass and the change came from the held-out cells.
+The margin is 0.9 and the rule the predicted test from 34 transients in rounds of 3 at a margin of 0.7, which stops every study arc state at 34. The held-out table at 0.9 picked the margin, so it is no independent test of it. The report therefore also judges each cell by the margin and rule that the same procedure picks on the other nine. Eight cells get 0.9 and the chosen rule, nor2_1 gets 0.8 and stays at 0.88, and without nand3_1 the procedure stops at 1.0 with the leave-one-out rule from 22 transients, which leaves nand3_1 at 1.09 of the bound. The check cells are the independent test. When no margin keeps every held-out cell within the bound, or when a check cell is beyond the bound under the chosen rule, the command writes no chosen line, so the product check fails, and it exits with an error. The verdict line of the report states which.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - rule
+     - transients a state, median and worst
+     - worst arc state, study
+     - worst written table, study
+     - transients a written table, median and worst
+     - worst, check cells
+   * - chosen: column, farthest, least 34
+     - 34, 34
+     - 0.85
+     - 0.81
+     - 34, 102
+     - 0.94
+   * - previous release: light column, least 22
+     - 22, 31
+     - 1.10
+     - 0.98
+     - 25, 84
+     - 1.18
+
+Under the previous release's rule two arc states of o22ai_1 miss on their own tables, A2 (A1 = 0, B1 = 1, B2 = 1) fall at 1.05 and B2 (A1 = 0, A2 = 1, B1 = 0) fall at 1.10, while the written tables, the greatest over side states, stay within 0.98, and on the check cells nand4_1 A fall reaches 1.18 at 22 transients. Under the chosen rule every arc state of the new kinds is within 0.85 (a21oi_2 B1 with A1 = 1, A2 = 0, fall) and every check cell within 0.94 (nand4_1 A fall). The report lists every arc state and every written table under both rules, with the model's figure beside each table's.
+
+The median of 34 transients a state is above the 25 that the study was expected to reach, because the interior misses of o22ai_1 need more points than the light column and the slowest row give. A written table of three side states costs three times a table of one (102 transients for o22ai_1), and a shared start of the later states (Shared side states) did not hold on its held-out cells, so no saving is taken.
+
+The study report also prints the logical-effort figures of every study arc state, fitted at its stop count, in the columns of the product's report. The notes give no row for AOI or OAI gates, so those cells have none to compare. mux2i_2's data inputs A0 and A1 have g_s0 of 2.88 rising and 1.02 falling against the notes' 2 for a multiplexer's data input (Logical Effort Module, "Logical Effort of Common Logic Gates"), and p_s0/p_inv of 1.06 to 2.48 against the notes' 4. These figures are not pass marks.
+
+The first study of this release was run on the earlier decks, before the windows were fitted to the s0 lines. It held inv_2, nand3_1 and nor2_2 alone, and chose the predicted rule with least 16, rounds of 2 and margin 0.5. It was judged once on inv_8 and nand3_2, where every arc edge passed at a median of 17 transients a table. A review then ran inv_4, inv_12, nand3_4 and nor2_1, where that rule missed, and those cells joined the study set. The previous release chose the light-column order and the predicted rule from 22 transients on those seven cells, and the validation set judged it. The present choice is the third judged by the validation set, and the change came from the new kinds and the check cells, not from a validation result.
 
 Choices made after seeing the validation cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Some choices of this and the first build were made with inv_8 or nand3_2 data in view, so the validation figures are not a wholly independent test of them. Each was checked again on the study set, and the last column gives the figures of run 'evenswitch study -j 5, tt, 2026-12-20'.
+Some choices of this and the first build were made with inv_8 or nand3_2 data in view, so the validation figures are not a wholly independent test of them. Each was checked again on the study set. The last column gives the figures of the previous release's study of seven cells on the one-copy decks, judged on the model ('evenswitch study -j 5, tt, 2026-12-20' at the previous release's commit), which cannot be repeated at HEAD, because both the study set and the decks have changed. The curve above covers the same choices on the ten cells.
 
 .. list-table::
    :header-rows: 1
@@ -583,18 +525,18 @@ Some choices of this and the first build were made with inv_8 or nand3_2 data in
      - the whole-lattice validation of the first build, which judged all three
      - superseded by the study above
 
-Not done: the study holds no AOI, OAI or mux cell, so a21oi_1, o22ai_2 and mux2i_1 will be characterised with a rule chosen on inverters, NANDs and NORs. The choice is made at tt only, and the kit stage refuses any other corner.
+Not done: the choice is made at tt only, and the kit stage refuses any other corner. The study cells' lattice of mux2i_2 S at the slowest slews carries the step error of DR-47.
 
 Shared side states
 ~~~~~~~~~~~~~~~~~~
 
-A written table of an arc with several side states costs the sum of their transients, and under the stop rule above every state costs at least 22. `evenswitch share` studies a cheaper start for the later states of an arc on the study data of a21oi_2, o22ai_1 and mux2i_2, and runs no ngspice. The first state of each arc, in the cell's order, is fitted as characterise fits it today. A later state starts from the first state's fitted edges. Its base keeps the first state's shape, and a chosen set of its parameters is fitted again on the later state's own points, each as a log ratio to the first state's value (m as a difference). A prior of a given weight, in bounds a unit of log ratio, can hold the ratios near zero when the points are few. The first state's residual can be carried as part of the later state's form, and the later state then gets its own residual through its own points as any fit does. A shared fit needs the three s0 loads of its initial set and at least five points, because leaving one point out of fewer would leave the rest on one slew line.
+A written table of an arc with several side states costs the sum of their transients, and under the stop rule above every state costs at least 34. `evenswitch share` studies a cheaper start for the later states of an arc on the study data of a21oi_2, o22ai_1 and mux2i_2, and runs no ngspice. The first state of each arc, in the cell's order, is fitted as characterise fits it today. A later state starts from the first state's fitted edges. Its base keeps the first state's shape, and a chosen set of its parameters is fitted again on the later state's own points, each as a log ratio to the first state's value (m as a difference). A prior of a given weight, in bounds a unit of log ratio, can hold the ratios near zero when the points are few. The first state's residual can be carried as part of the later state's form, and the later state then gets its own residual through its own points as any fit does. A shared fit needs the three s0 loads of its initial set and at least five points, because leaving one point out of fewer would leave the rest on one slew line.
 
-The free sets are one common ratio for a, b and e; a and b; a, b and e; those and m; a, b, e and c0; all but β and n; and all seven. The initial sets are the three s0 loads alone, or with the fastest slew at the lightest load, the slowest slew at the lightest load, both light corners, or both slow corners. Probes follow in the product's light-column order. Each later state is fitted at every count up to 25 and judged at the lattice points that its fit did not take, by one function that can be swapped (the model is judged until a judge on the tabulated table is added).
+The free sets are one common ratio for a, b and e; a and b; a, b and e; those and m; a, b, e and c0; all but β and n; and all seven. The initial sets are the three s0 loads alone, or with the fastest slew at the lightest load, the slowest slew at the lightest load, both light corners, or both slow corners. Probes follow in the product's probe order. Each later state is fitted at every count up to 25 and judged at the lattice points that its fit did not take, on the tables tabulated from its fit with the product's index insertion, as the study judges (the model judge is kept for the unit tests of recovery).
 
 A candidate is a shared start and a stop rule of the predicted test, with a least count of 5, 6, 7, 8, 10 or 13, rounds of 1, 2 or 3, a margin of 0.35, 0.5, 0.7 or 1.0 and a cap of 10, 13, 16 or 22. A later state whose shared start has not stopped by the cap falls back to its own fit under the product's rule. It then costs every point of both runs once, and it carries its own fit's error. A candidate qualifies when every later state is within the bound, and it is chosen as the study chooses its stop rule, by the least median transients a state, then the least worst count, then the least worst error. Each cell is also judged by the candidate chosen on the other two. The report, report/CORNER/share.txt, gives the median and worst error of every start at each count, the curve of the chosen start per later state and edge, the best rule of every start, the held-out cells and the transients of every written table with its own fits and with sharing.
 
-Sharing is not part of characterise. No figure of the command is quoted here, because the study runs of these cells are to be repeated after the repair of the second output edge (DR-46).
+Sharing is not part of characterise, because it did not hold on its held-out cells. Run 'evenswitch share -j 2, tt, 2026-12-20' on the data of the study above, with later states judged on their tabulated tables as the study judges, chose the three s0 loads and the fastest slew at the lightest load first, a, b, e and c0 free and the first state's residual carried, with least 5, rounds of 2, margin 1.0 and cap 10. On all three cells it stops every later state at 10 transients within the bound, and a three-state table then costs 54 transients against 102 with own fits (median 44 against 68 a written table, 494 against 782 in all). Judged by the candidate chosen on the other two cells, a21oi_2 stays at 0.95 and mux2i_2 at 1.00, but o22ai_1 reaches 1.08 of the bound, so the report's verdict is not adopted. For the chosen start the median and worst error of the later states are 9.35 and 15.59 times the bound at 7 transients, and 0.71 and 1.00 at 10. Even the saving on all three cells leaves a three-state table at 1.6 times a table of one state, above the 1.5 that sharing was meant to reach.
 
 Validation
 ----------
