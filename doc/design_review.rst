@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan, and their findings are DR-1 to DR-9 with figures from their own ngspice runs (Design review of the architecture). A second review of the plan later raised six cases, and every one held (DR-10 to DR-15), with figures from the decks in tests/cases/review run at tt, 25 °C and 1.8 V, where s0 is the 53.1 ps grid slew. A third review of the changed plan raised DR-38 to DR-41 (Design review of the architecture, Third round), and DR-42 to DR-45 were found while their fixes were built. A review of the built windows, step rule and validation points raised DR-46 and DR-47.
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan, and their findings are DR-1 to DR-9 with figures from their own ngspice runs (Design review of the architecture). A second review of the plan later raised six cases, and every one held (DR-10 to DR-15), with figures from the decks in tests/cases/review run at tt, 25 °C and 1.8 V, where s0 is the 53.1 ps grid slew. A third review of the changed plan raised DR-38 to DR-41 (Design review of the architecture, Third round), and DR-42 to DR-45 were found while their fixes were built. A review of the built windows, step rule and validation points raised DR-46 and DR-47. A review of the two-copy decks and of the study of the AOI, OAI and mux kinds raised DR-48 to DR-55, and DR-56 and DR-57 were found while that work was built.
 
 .. list-table::
    :header-rows: 1
@@ -274,12 +274,12 @@ A fresh reviewer was given the specification, the plan and the changed code (the
    * - DR-31
      - The choice took the cheapest of 45 rules that cleared 1.0 on six arc states, so it sat at a cliff. Without nor2_2 the same procedure picked least 13, rounds of 2, margin 0.35, which gives 6.76 on nor2_2, and the grid neighbours of the chosen rule failed at 1.23 to 6.77. The study held no AOI, OAI or mux cell.
      - high
-     - Each study cell is now judged by the rule chosen on the other six, and the report prints that table. Every held-out cell stayed within the bound (worst 0.98, nor2_1). A required study margin of 0.8 was tried and left only leave-one-out rules at a median of 47 transients, because nor2_1 B rise stays between 0.92 and 1.02 of the bound from 13 to 36 transients, so the rule qualifies at the bound and its lack of margin is stated. An AOI, an OAI and a mux cell must join the study before a21oi_1, o22ai_2 and mux2i_1 are built.
-     - held-out table of doc/study_tt.txt; row review:dr-31 in signoff/pending
+     - a21oi_2, o22ai_1 and mux2i_2 joined the study set (36 arc states), and every study error is now judged on the tables tabulated from the fit with the product's index insertion. A rule qualifies at a study margin, the first of 1.0, 0.9, 0.8 and 0.7 at which every cell judged by the rule chosen on the other nine stays within the bound. That is 0.9, where the predicted rule from 34 transients in the column, farthest order leaves every study arc edge within 0.85 and every held-out cell within 0.92. Four check cells outside every choice (inv_6, nand2_4, nor2_8, nand4_1) stay within 0.94 under it, where the previous rule left nand4_1 A fall at 1.18, and the study writes no chosen line when a check cell misses. The median is 34 transients a state against 22 before.
+     - study margins, nested held-out and check-cell tables of doc/study_tt.txt; unit tests study::tests::the_first_margin_that_holds_out_is_taken and the_report_must_list_the_study_and_check_cells_of_the_code
    * - DR-32
      - An arc state that stops early and then misses validation is never continued to 49 transients, although the plan keeps the 49-transient rule for arc edges that need it. At tt each held-out miss of DR-30 met the bound later along the same order (inv_12 0.80 at 30, nor2_1 B 0.62 at 48).
      - medium
-     - None in this release. Continuing an arc state because validation found a miss would steer the fit by the validation points. A miss is left out and listed with its error, as for any arc edge, and the study's held-out table is the guard against it.
+     - None in this release. Continuing an arc state because validation found a miss would steer the fit by the validation points. A miss is left out and listed with its error, as for any arc edge. With the AOI, OAI and mux study the case was reconsidered, because a left-out arc gives users an incomplete library, and a study margin of 0.9 was taken instead (DR-31), under which the check cells stay within 0.94.
      - the validation gate
    * - DR-33
      - The form, order and rule are tt constants. On the study cells at ss_100C_1v60 the rule under review stopped 5 of 6 arc states at 17 transients and left 7 of 12 arc edges above the bound (nor2_2 B fall 1.30 at 375 ps and 102 fF), and inv_2 at ss was 0.63 at 36 transients but 1.29 at 42 and 48, so the count cap is no guarantee with this base.
@@ -319,8 +319,8 @@ A fresh reviewer was given the specification, the plan and the changed code (the
    * - DR-40
      - Under the landed rule's least count of 22 a later side state that starts from the first state's base still costs 22 transients, so o22ai_2 A1 needs at least 66 for its three states.
      - medium
-     - Not built yet. A shared-start state gets its own smaller training set, least count and stop rule, chosen on the study's AOI, OAI and mux cells.
-     - row review:dr-40 in signoff/pending
+     - Measured and not adopted. `evenswitch share` fits a later state from the first state's base with chosen parameters refitted and the first state's residual carried, with its own opening, least count and rule. Chosen on all three new cells it stops every later state at 10 transients and brings a three-state table from 102 to 54 transients, but judged by the candidate chosen on the other two cells o22ai_1 reaches 1.08 of the bound, so every state keeps its own full fit.
+     - report of `evenswitch share` (verdict line); unit tests share::tests::sharing_stands_only_when_every_held_out_cell_holds and a_later_state_of_another_shape_falls_back_to_its_own_fit
    * - DR-41
      - A fixed 1 ps largest step on the MIS sweeps costs 0.07 to 3.9 core-s a run, about 62 core minutes for the sweeps and replay.
      - medium
@@ -372,3 +372,53 @@ The windows from s0 lines, the step cap of (ramp + window)/600 with chgtol = 1e-
      - medium
      - Not fixed. The cap should follow the output edge where it is sharper than the input ramp, and the step comparison should hold the slowest slews of every arc state of the cell list. At 1.5 ns a cap of window/600 kept mux2i_1 S within 0.38 and 0.24 of the allowance at 5,021 and 7,395 time points, and (ramp + window)/2400 within 0.49 at about 4,860, against 1,250 at the present cap.
      - sim test step_comparison_of_mux2i_1_s_at_a_slow_input (listed miss, 4.89 times at 1.5 ns and 1.14 fF); rows review:dr-47 and test:step_comparison_of_mux2i_1_s_at_a_slow_input in signoff/pending
+   * - DR-48
+     - The study of ten cells chose the column, farthest order and least 34 while src/flow.rs and the committed doc/study_tt.txt still held the light-column order and least 22, and the unit test that ties them passed, because it compared the code with the old file alone.
+     - medium
+     - The new report is committed with the constants, and the product check also requires the report's study and check cell lists to be those of the code.
+     - unit tests study::tests::the_product_follows_the_committed_study and the_report_must_list_the_study_and_check_cells_of_the_code
+   * - DR-49
+     - The check cells were judged but decided nothing, so a rule that left one beyond the bound (nand4_1 A fall at 1.18 under the previous rule) would still have been written as chosen.
+     - medium
+     - A check cell beyond the bound under the chosen rule leaves the report without a chosen line, writes the reason on its verdict line and fails the command.
+     - unit test study::tests::worst_place_in_both_orders (a check cell at 1.000001 and at 1.0)
+   * - DR-50
+     - When no study margin keeps every held-out cell within the bound, the margin with the least worst held-out cell was still written as a chosen line. With the predicted rules alone only margin 1.0 gives a rule, and its held-out o22ai_1 stands at 1.10.
+     - medium
+     - The same guard as DR-49: no chosen line, a verdict and a failed command.
+     - unit tests study::tests::the_first_margin_that_holds_out_is_taken and worst_place_in_both_orders
+   * - DR-51
+     - The held-out table at each margin picks the margin and is then shown as its support, so it is no independent test of the margin.
+     - low
+     - The report adds a nested table in which each cell is judged by the margin and rule that the same procedure picks on the other nine. Without nand3_1 it stops at margin 1.0 with the leave-one-out rule from 22 transients, which leaves nand3_1 at 1.09 of the bound, and every other cell stays within 0.88. No fix in this release. The check cells, which take no part in any choice, stand within 0.94 and are the independent test.
+     - nested held-out table of doc/study_tt.txt; unit test study::tests::nested_held_out_cells_keep_their_own_worst; row review:dr-51 in signoff/pending
+   * - DR-52
+     - The table judge at lattice points is nearly a model judge. Index insertion splits intervals at their log midpoints, which are lattice points, so 10,413 of the 12,960 judged table points under the chosen rule are nodes, and the table and model figures agree to two decimals on nearly every arc state. A probe near nor2_1 B found no miss between nodes (0.60 and 0.21 at the third points 92.7 ps and 161.8 ps).
+     - low
+     - None in the study. The judged points are those that the issue of the study names, the lattice points off the fit. The written tables' distance from their model between nodes is bounded by the table-model figure (at most 0.20 at share 0.1 on the study cells), and the validation of the product judges the third points, where no written table has a node.
+     - Study and Index insertion in the reference manual
+   * - DR-53
+     - Rows review:dr-46 and test:second_edge_of_nor2_4_a_from_dc stayed in signoff/pending after the fix, and no check tied a test row to a test that still reports it.
+     - low
+     - The rows were removed, and a unit test requires every test row of signoff/pending to name a test in tests/ that calls listed_miss with that name.
+     - unit test pending::tests::every_test_row_names_a_listed_miss_of_the_tests
+   * - DR-54
+     - The reference manual and README described one copy switched twice, quoted the fixed cases, the step table, the core time and the study of the previous decks and study set, and still called DR-46 open.
+     - low
+     - The Decks, Refinement, Study, Shared side states, Index insertion, Core time and Fixed cases sections and the README were rewritten from runs at HEAD, and the figures of the previous decks that cannot be repeated are marked as such.
+     - reference manual
+   * - DR-55
+     - The share report chose a candidate at exactly the bound that failed its own held-out check on two of three cells with no verdict, its header called the table judge a model judge, and its own fits used the rule that the study had dropped.
+     - low
+     - The report states its judge and gives a verdict line, and its own fits follow the product's rule. Sharing is not adopted (DR-40).
+     - unit test share::tests::sharing_stands_only_when_every_held_out_cell_holds; report of `evenswitch share`
+   * - DR-56
+     - The pin-capacitance deck still switched one copy twice. nor2_4 A (B = 0) at 122.5 ps and 11.22 fF drew 14.573 fC on its falling edge after the rising one, against 14.665 fC from the DC state, −0.63%.
+     - low
+     - The pincap deck holds two copies as the arc deck does, each charged by its own source from the DC state.
+     - sim test pin_charge_of_nor2_4_a_from_the_dc_state
+   * - DR-57
+     - The weak-drive window does not settle every hd cell. nor3_1 C (A = 0, B = 0) at s0 and 52.2 fF stood at 1.7044 V at the end of it, 96 mV short of the rail, and the study run failed by name. nor3_1 is in neither the cell list nor the study set.
+     - low
+     - None in this release. nor3_1 was replaced by nor2_8 among the check cells. A cell whose s0 runs do not settle fails by name before any fit, and the weak-drive window must grow before such a cell is written.
+     - runs::tests::an_output_off_its_rail_fails_just_past_the_tolerance; Decks in the reference manual
