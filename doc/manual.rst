@@ -324,7 +324,7 @@ Probes run in rounds of three for each arc and side state, and every arc state o
 
 ::
 
-   stop rule   predicted probes, least 22 transients, rounds of 3, margin 0.7 of the bound, cap 49
+   stop rule   predicted probes, least 34 transients, rounds of 3, margin 0.7 of the bound, cap 49
 
 Study
 -----
@@ -587,38 +587,38 @@ tests/cases/validation/fixed.toml keeps points at which a review found the writt
      - 650.7
      - 548.0
      - 357.1
-     - 357.35
-     - 348.86
+     - 357.39
+     - 350.16
    * - inv_8 A
      - fall_transition
      - 432.5
      - 462.5
      - 277.1
-     - 277.27
-     - 270.71
+     - 277.28
+     - 269.85
    * - inv_8 A
      - rise_transition
      - 528.1
      - 153.5
      - 253.2
-     - 253.19
-     - 252.64
+     - 253.20
+     - 249.46
    * - nand3_2 A
      - rise_transition
      - 528.1
      - 32.33
      - 233.9
-     - 233.99
-     - 234.70
+     - 234.00
+     - 232.04
    * - inv_8 A
      - cell_fall
      - 988.0
      - 0.5
      - −44.6
      - −44.65
-     - −42.94
+     - −43.83
 
-Measured and written values are from run 'evenswitch run -j 4, tt, 2026-12-20' with the decks of this release. The decks of the previous release (the weak-drive window at a step of window/2000 and ngspice's default chgtol) measured 357.61, 277.47, 253.20, 233.95 and −44.65 ps at these points, and with a step cap of window/400 before that the first two measured 363.01 and 282.07 ps.
+Measured and written values are from run 'evenswitch run -j 6, tt, 2026-12-20, ten-cell rule' with the decks of this release. The one-copy decks of the previous release measured 357.35, 277.27, 253.19, 233.99 and −44.65 ps at these points, and the decks before them (the weak-drive window at a step of window/2000 and ngspice's default chgtol) 357.61, 277.47, 253.20, 233.95 and −44.65 ps.
 
 Leave-out rule
 ~~~~~~~~~~~~~~
@@ -664,7 +664,7 @@ Inside the program every time is in seconds, every capacitance in farads and eve
 Results
 -------
 
-The figures below are from run 'evenswitch run -j 4, tt, 2026-12-20' on the built-in default, with `signoff run signoff/late.toml` and `evenswitch report` after it. build/report/tt/validation.txt holds the same table after each run. The unseen points are the third points, the outer lines, the three draws and the fixed cases of the arc, and the nodes column counts those that are index points of the written tables (the fixed cases). The last column is the first rule of the Study section (least 16, rounds of 2, margin 0.5), judged once before the study set grew, with the decks and validation points of the previous release.
+The figures below are from run 'evenswitch run -j 6, tt, 2026-12-20, ten-cell rule' on the built-in default, with `signoff run signoff/late.toml` and `evenswitch report` after it. build/report/tt/validation.txt holds the same table after each run. The unseen points are the third points, the outer lines, the three draws and the fixed cases of the arc, and the nodes column counts those that are index points of the written tables (the fixed cases). The last column is the previous release's rule (light-column order, least 22) on the one-copy decks, from that release's run, which cannot be repeated at HEAD because the decks have changed.
 
 .. list-table::
    :header-rows: 1
@@ -677,79 +677,79 @@ The figures below are from run 'evenswitch run -j 4, tt, 2026-12-20' on the buil
      - written table, times the bound
      - model, times the bound
      - table-model, times the bound
-     - first rule, transients and written
+     - previous rule, transients and written
    * - inv_8 A rise
-     - 25
+     - 34
      - 199
      - 3
-     - 0.64
-     - 0.66
+     - 0.70
+     - 0.82
      - 0.17
-     - 25, 0.73
+     - 25, 0.64
    * - inv_8 A fall
-     - 25
+     - 34
      - 199
      - 3
-     - 0.81
-     - 0.90
-     - 0.14
-     - 25, 0.88
-   * - nand3_2 A rise
-     - 28
-     - 196
-     - 1
-     - 0.45
-     - 0.51
-     - 0.18
-     - 17, 0.71
-   * - nand3_2 A fall
-     - 28
-     - 196
-     - 1
-     - 0.64
-     - 0.68
-     - 0.17
-     - 17, 0.71
-   * - nand3_2 B rise
-     - 25
-     - 195
-     - 0
-     - 0.45
-     - 0.51
-     - 0.18
-     - 17, 0.58
-   * - nand3_2 B fall
-     - 25
-     - 195
-     - 0
-     - 0.68
-     - 0.72
-     - 0.16
-     - 17, 0.87
-   * - nand3_2 C rise
-     - 22
-     - 195
-     - 0
-     - 0.48
-     - 0.48
-     - 0.19
-     - 17, 0.47
-   * - nand3_2 C fall
-     - 22
-     - 195
-     - 0
-     - 0.47
-     - 0.45
+     - 0.54
+     - 0.55
      - 0.15
-     - 17, 0.93
+     - 25, 0.81
+   * - nand3_2 A rise
+     - 34
+     - 196
+     - 1
+     - 0.43
+     - 0.45
+     - 0.17
+     - 28, 0.45
+   * - nand3_2 A fall
+     - 34
+     - 196
+     - 1
+     - 0.66
+     - 0.68
+     - 0.16
+     - 28, 0.64
+   * - nand3_2 B rise
+     - 34
+     - 195
+     - 0
+     - 0.36
+     - 0.40
+     - 0.14
+     - 25, 0.45
+   * - nand3_2 B fall
+     - 34
+     - 195
+     - 0
+     - 0.57
+     - 0.61
+     - 0.16
+     - 25, 0.68
+   * - nand3_2 C rise
+     - 34
+     - 195
+     - 0
+     - 0.34
+     - 0.38
+     - 0.12
+     - 22, 0.48
+   * - nand3_2 C fall
+     - 34
+     - 195
+     - 0
+     - 0.64
+     - 0.63
+     - 0.13
+     - 22, 0.47
 
-Every arc edge is within the bound and written, and signoff/pending holds no arc row. The tables take a median of 25 transients (least 22, worst 28) against 49 for a full 7 by 7 table, where the first build needed 49. The expected median of 20 was not reached with a rule that keeps every study arc edge within the bound, and the first rule reached 17 on these two cells but missed on three of the seven study cells. The five fixed cases are within 0.04 to 0.76 of the bound (inv_8 A cell_fall at 988 ps and 0.5 fF, −42.94 ps written against −44.65 ps). The previous release, judged on every point of the 13 by 13 lattice that the fit did not take, of which 120 to 134 an arc edge were nodes of the written tables, found the same counts and a worst of 0.88 of the bound (inv_8 A fall).
+Every arc edge is within the bound and written, and signoff/pending holds no arc row. Every table takes 34 transients, the least count of the rule, against 49 for a full 7 by 7 table and a median of 25 under the previous rule. The five fixed cases are within 0.17 to 0.54 of the bound. The worst written point is inv_8 A rise_transition at 1135.5 ps and 443.3 fF, 632.3 ps written against 655.3 ps (−3.5%).
 
-build/report/tt holds the error histograms. Against ngspice at the 785 unseen points of the validation, which hold 3,140 table values (a delay and a transition for each output edge), the signed error of the written tables has a median of −0.013 of the bound, a median size of 0.054 and a greatest size of 0.81. Against the kit's shipped tables, as signoff's reference check lists them at 6,139 index points, the median signed error is −8.04% and the median size 8.46%, so this project's ngspice runs are faster than the kit's tables at most points. The largest sizes are at near-zero kit values of falling delays at slow slews.
+build/report/tt holds the error histograms. Against ngspice at the 785 unseen points of the validation, which hold 3,140 table values (a delay and a transition for each output edge), the signed error of the written tables has a median of −0.008 of the bound, a median size of 0.041 and a greatest size of 0.70. Against the kit's shipped tables, as signoff's reference check lists them at 6,331 index points, the median signed error is −7.98% and the median size 8.46%, so this project's ngspice runs are faster than the kit's tables at most points. The largest sizes are at near-zero kit values of falling delays at slow slews.
 
 The process constants from inv_1 were τ = 10.92 ps and p_inv = 2.47, with s0 = 53.13 ps (inv_1's fan-out-of-four transition was 65.6 ps). signoff's kit median error over the written tables was 8.46% and its last line was SIGNOFF PASS.
 
-The logical-effort report (build/report/tt/logical_effort.txt) prints g and p per arc and edge beside the Logical Effort Module's values ("Logical Effort of Common Logic Gates", "Parasitic Delay of Common Logic Gates"). g_s0 and p_s0 are from the three loads at s0, on the same basis as τ and p_inv, and are the ones compared. The figures are not pass marks.
+The logical-effort report (build/report/tt/logical_effort.txt) prints g and p per arc and edge beside the Logical Effort Module's values ("Logical Effort of Common Logic Gates", "Parasitic Delay of Common Logic Gates"). g_s0 and p_s0 are from the three loads at s0, on the same basis as τ and p_inv, and are the ones compared. The figures are not pass marks. The study report gives the same figures for the study cells, the AOI, OAI and mux kinds among them (Study).
 
 .. list-table::
    :header-rows: 1
