@@ -371,7 +371,7 @@ The windows from s0 lines, the step cap of (ramp + window)/600 with chgtol = 1e-
      - The step cap scales with the input ramp, but the output edge of mux2i_1 S with A0 = 1 and A1 = 0 (positive unate) is driven through the internal select inverter and stays sharp under a slow input. At 1.5 ns and 2.58 fF, a kit grid point, fall_transition is 47.305 ps at the cap of 5.50 ps against 46.857 ps at a 0.2 ps step, +0.96% or 4.77 times the allowed change, and a 0.1 ps step moved no measure by more than 0.01 of the allowance from the 0.2 ps deck. At 1.5 ns and 0.5 fF it is 3.77 times, and at the validation third point 1135.5 ps and 0.657 fF 3.30 times (31.688 against 31.424 ps), with rise_transition at 2.42 and 1.73 times. mux2i_2 S in the same state is 2.84 times at 1.5 ns and 0.5 fF. mux2i_1 S negative unate, mux2i_1 A0 (A1 = 0, S = 0) and mux2i_2 S negative unate stay within 0.39 at 1.5 ns and 0.5 fF. `evenswitch steps` chose the count of 600 on inv_8 and nand3_2 alone, whose edges follow their input.
      - medium
      - Not fixed. The cap should follow the output edge where it is sharper than the input ramp, and the step comparison should hold the slowest slews of every arc state of the cell list. At 1.5 ns a cap of window/600 kept mux2i_1 S within 0.38 and 0.24 of the allowance at 5,021 and 7,395 time points, and (ramp + window)/2400 within 0.49 at about 4,860, against 1,250 at the present cap.
-     - sim test step_comparison_of_mux2i_1_s_at_a_slow_input (listed miss, 4.89 times at 1.5 ns and 1.14 fF); rows review:dr-47 and test:step_comparison_of_mux2i_1_s_at_a_slow_input in signoff/pending
+     - sim test step_comparison_of_mux2i_1_s_at_a_slow_input (listed miss, 4.89 times at 1.5 ns and 1.14 fF on the one-copy decks and 4.72 on the two-copy decks); rows review:dr-47 and test:step_comparison_of_mux2i_1_s_at_a_slow_input in signoff/pending
    * - DR-48
      - The study of ten cells chose the column, farthest order and least 34 while src/flow.rs and the committed doc/study_tt.txt still held the light-column order and least 22, and the unit test that ties them passed, because it compared the code with the old file alone.
      - medium

@@ -115,7 +115,7 @@ Every transient uses method=gear with reltol=1e-4, chgtol=1e-16 and itl4=200. Wi
 
 Each edge of the deck is compared with that edge alone from its DC state, in a one-copy deck written apart from the template. Every arc state of inv_8 and nand3_2 at 10 ps, 282.3 ps and 1.5 ns and at two loads, and nor2_4 A at 282.3 ps and 0.5 fF, stay within the step comparison's allowance of it (sim tests edges_of_the_written_cells_match_each_edge_alone and second_edge_of_nor2_4_a_from_dc, where nor2_4 A's rise_transition must also come within 0.5 ps of the 50.13 ps that the review's single-edge deck gave).
 
-One limit of these decks is known and stands in signoff/pending. The step count of 600 was chosen on inv_8 and nand3_2, whose output edges follow a slow input, while mux2i_1 S keeps a sharp output under a slow input and moved by up to 4.9 times the allowed change at 1.5 ns on the one-copy decks (DR-47). It must be mended before that cell is written. mux2i_2 of the study set has the same select path, so its S lattice points at the slowest slews carry an error of that size.
+One limit of these decks is known and stands in signoff/pending. The step count of 600 was chosen on inv_8 and nand3_2, whose output edges follow a slow input, while mux2i_1 S keeps a sharp output under a slow input and moves by up to 4.7 times the allowed change at 1.5 ns and 1.14 fF (DR-47). It must be mended before that cell is written. mux2i_2 of the study set has the same select path, so its S lattice points at the slowest slews carry an error of that size.
 
 The runs stage hands decks to a pool of -j workers. Each worker runs one ngspice process at a time with one thread (OMP_NUM_THREADS=1 and set num_threads=1) in a run folder of its own. Starting ngspice and reading the sky130 model files costs about 0.41 core-s, while one transient costs about 0.11 (Core time), so the points of one arc and side state are carried by batches. A batch is one arc.sp deck whose .control block steps through its points in order. Every point sets all of its own stimulus, both sources' pwl through alter @vrise[pwl] and alter @vfall[pwl] and both loads through alter, before its transient, because the input's return edge and the window follow the point's load and slew. Its measures are printed after the line evenswitch point K with the point's index K as a suffix of each name, and the block ends with quit.
 
