@@ -139,23 +139,27 @@ impl LeastSquaresProblem<f64, Dyn, Dyn> for Problem<'_> {
         r.iter().all(|v| v.is_finite()).then_some(r)
     }
 
-    // central differences
     fn jacobian(&self) -> Option<DMatrix<f64>> {
-        let mut j = DMatrix::zeros(self.samples.len(), self.x.len());
-        for k in 0..self.x.len() {
-            let h = 1e-6 * self.x[k].abs().max(1e-3);
-            let mut up = self.x.clone();
-            let mut down = self.x.clone();
-            up[k] += h;
-            down[k] -= h;
-            let column = (self.residual_at(&up) - self.residual_at(&down)) / (2.0 * h);
-            if column.iter().any(|v| !v.is_finite()) {
-                return None;
-            }
-            j.set_column(k, &column);
-        }
-        Some(j)
+        central_jacobian(&self.x, self.samples.len(), &|x| self.residual_at(x))
     }
+}
+
+// central differences; a column that is not finite leaves no Jacobian
+pub fn central_jacobian(x: &DVector<f64>, rows: usize, residual_at: &dyn Fn(&DVector<f64>) -> DVector<f64>) -> Option<DMatrix<f64>> {
+    let mut j = DMatrix::zeros(rows, x.len());
+    for k in 0..x.len() {
+        let h = 1e-6 * x[k].abs().max(1e-3);
+        let mut up = x.clone();
+        let mut down = x.clone();
+        up[k] += h;
+        down[k] -= h;
+        let column = (residual_at(&up) - residual_at(&down)) / (2.0 * h);
+        if column.iter().any(|v| !v.is_finite()) {
+            return None;
+        }
+        j.set_column(k, &column);
+    }
+    Some(j)
 }
 
 pub const PARAMETERS: usize = 7;

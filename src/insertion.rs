@@ -82,24 +82,7 @@ pub fn fit_state(s: &Setting) -> Result<(ArcModel, Vec<(f64, f64)>)> {
 pub fn fit_state_with(s: &Setting, form: Form, order: ProbeOrder, rule: &StopRule) -> Result<(ArcModel, Vec<(f64, f64)>)> {
     let label = study::setting_label(s);
     let trace = study::trace_for(s, form, order, rule).with_context(|| format!("tracing {label}"))?;
-    let count = trace.stop(rule);
-    let sequence = s.sequence(order);
-    let taken = sequence
-        .get(..count)
-        .ok_or_else(|| anyhow!("{label}: stop at {count} points of a sequence of {}", sequence.len()))?
-        .to_vec();
-    let [rise, fall] = s.fit(&taken, form).with_context(|| format!("fitting {label} on {count} points"))?;
-    let arc = ArcModel {
-        pin: s.arc.pin.clone(),
-        sense: s.arc.sense,
-        side_state: s.arc.side_state.clone(),
-        cin_ff: s.arc.cin_ff,
-        vm_v: s.arc.vm_v,
-        drive: s.arc.drive,
-        training_runs: count,
-        edges: vec![rise.model, fall.model],
-    };
-    Ok((arc, taken))
+    study::state_model(s, form, order, trace.stop(rule))
 }
 
 pub fn fit_cells(studies: &[StudyCell], cells: Vec<Cell>, corner: &Corner, jobs: usize) -> Result<Vec<Fitted>> {

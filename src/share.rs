@@ -201,20 +201,7 @@ impl LeastSquaresProblem<f64, Dyn, Dyn> for Problem<'_> {
     // central differences
     fn jacobian(&self) -> Option<DMatrix<f64>> {
         let rows = self.samples.len() + if self.prior > 0.0 { self.x.len() } else { 0 };
-        let mut j = DMatrix::zeros(rows, self.x.len());
-        for k in 0..self.x.len() {
-            let h = 1e-6 * self.x[k].abs().max(1e-3);
-            let mut up = self.x.clone();
-            let mut down = self.x.clone();
-            up[k] += h;
-            down[k] -= h;
-            let column = (self.residual_at(&up) - self.residual_at(&down)) / (2.0 * h);
-            if column.iter().any(|v| !v.is_finite()) {
-                return None;
-            }
-            j.set_column(k, &column);
-        }
-        Some(j)
+        crate::alpha::central_jacobian(&self.x, rows, &|x| self.residual_at(x))
     }
 }
 

@@ -880,19 +880,7 @@ pub fn judge_rule(settings: &[Setting], traces: &[Trace], chosen: &Chosen, jobs:
     }
 
     let fits = parallel_map(&settings.iter().zip(&states).collect::<Vec<_>>(), jobs, &|&(s, row): &(&Setting, &StateRow)| {
-        let edges = effort_fit(s, chosen.form, chosen.order, row.count)?;
-        let taken = s.sequence(chosen.order)[..row.count].to_vec();
-        let arc = model::ArcModel {
-            pin: s.arc.pin.clone(),
-            sense: s.arc.sense,
-            side_state: s.arc.side_state.clone(),
-            cin_ff: s.arc.cin_ff,
-            vm_v: s.arc.vm_v,
-            drive: s.arc.drive,
-            training_runs: row.count,
-            edges: edges.to_vec(),
-        };
-        Ok::<_, anyhow::Error>((arc, taken))
+        state_model(s, chosen.form, chosen.order, row.count)
     });
     let mut fits = fits.into_iter();
     let mut cells: Vec<&StudyCell> = Vec::new();
@@ -1374,6 +1362,24 @@ pub fn effort_fit(s: &Setting, form: Form, order: ProbeOrder, count: usize) -> R
         .ok_or_else(|| anyhow!("{}: {count} transients, more than the {} of its order", setting_label(s), sequence.len()))?;
     let evals = s.fit(taken, form).with_context(|| format!("fitting {} on {count} transients", setting_label(s)))?;
     Ok(evals.map(|e| e.model))
+}
+
+// an arc state fitted on the first count points of its order, as characterise would write it,
+// with the points it took
+pub fn state_model(s: &Setting, form: Form, order: ProbeOrder, count: usize) -> Result<(model::ArcModel, Vec<(f64, f64)>)> {
+    let edges = effort_fit(s, form, order, count)?;
+    let taken = s.sequence(order)[..count].to_vec();
+    let arc = model::ArcModel {
+        pin: s.arc.pin.clone(),
+        sense: s.arc.sense,
+        side_state: s.arc.side_state.clone(),
+        cin_ff: s.arc.cin_ff,
+        vm_v: s.arc.vm_v,
+        drive: s.arc.drive,
+        training_runs: count,
+        edges: edges.to_vec(),
+    };
+    Ok((arc, taken))
 }
 
 // the logical-effort table of the study cells, in the columns of the product's report
