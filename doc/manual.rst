@@ -423,7 +423,7 @@ The table gives, for each base and order, the worst error over the 72 arc edges 
      - 0.87 (72)
      - 0.74 (72)
 
-The alpha-power base with the light-column order and with the column, farthest order both bring every arc edge within the bound from 36 transients, and the second is used for its lesser worst error there (0.87 against 0.92). On the seven cells of the previous study alone the light-column order did so from 25 transients (0.97). With the new kinds it misses at 25 on three falling transitions of o22ai_1 (A1 with A2 = 0, B1 = 1, B2 = 1 at 1.20, A2 at 1.15 and B2 at 1.10), each worst at 428.6 ps and 31.9 fF, in the interior of the grid where the light column and the slowest row put no probe. The closed form never brings every arc edge within the bound.
+The alpha-power base with the light-column order and with the column, farthest order both bring every arc edge within the bound from 36 transients, and the second is used for its lesser worst error there (0.87 against 0.92). On the seven cells of the previous study alone the light-column order did so from 25 transients (0.97). With the new kinds it misses at 25 on three falling transitions of o22ai_1 (A1 with A2 = 0, B1 = 1, B2 = 1 at 1.20, A2 at 1.15 and B2 at 1.10), each worst at 428.6 ps and 31.9 fF, in the interior of the grid where the light column and the slowest row put no probe. Split by kind, the chosen pair's worst at 25 and 36 transients is 1.08 and 0.84 on the 26 arc edges of the inverters, NANDs and NORs and 0.81 and 0.87 on the 46 of the new kinds, and the light-column order's is 0.97 and 0.92 against 1.20 and 0.82. The closed form never brings every arc edge within the bound.
 
 The stop rules are simulated on the same runs. Each arc state of the chosen base and order is fitted at every count from 7 to 49, and a rule reads off where it would stop and the worst unseen error there, exactly as the product's rounds would run. Three tests were tried: the error of the round's probes predicted before their runs, the leave-one-out error over every probe measured so far, and both. The least count was 10 to 37 in steps of 3, the round 2, 3 or 4 probes and the margin 0.35, 0.5, 0.7 or 1.0 of the bound, 360 rules in all. A rule qualifies at a study margin when every study arc edge is within that share of the bound where it stops, and the qualifying rule with the least median count is taken, then the least worst count, then the least worst error. Wherever the study takes a worst, an error or a prediction that is not a number counts as infinite, and a candidate whose score is not a number fails the choice.
 
