@@ -238,10 +238,10 @@ Deck templates
      - measures
      - run for
    * - arc.sp
-     - cell_rise, cell_fall, rise_transition and fall_transition of each point of a batch. The related pin rises and then falls in one transient, so both output edges come from one run. Delay is taken from the input threshold to the output threshold and transition between the slew thresholds. settled_rise and settled_fall are the output voltage at the end of each window, and time_points the length of the transient.
+     - cell_rise, cell_fall, rise_transition and fall_transition of each point of a batch. The related pin of one copy of the cell rises and that of a second copy falls in one transient, so both output edges come from one run and each starts from its DC state. Delay is taken from the input threshold to the output threshold and transition between the slew thresholds. settled_rise and settled_fall are the two outputs at the end of the window, and time_points the length of the transient.
      - every training, probe and validation point of an arc and side state, and the inv_1 runs
    * - pincap.sp
-     - charge_rise and charge_fall, the integral of the related pin's source current over each edge. Each charge divided by V_DD gives the rise or fall capacitance of the pin.
+     - charge_rise and charge_fall, the integral of the current of each copy's related-pin source over the transient, one copy switched by a rising and one by a falling input. Each charge divided by V_DD gives the rise or fall capacitance of the pin.
      - each input once, at its first arc's first side state and the middle grid slew and load, and inv_1 once
    * - vm.sp
      - vm, the input voltage at which the output crosses the output delay threshold, from a DC sweep of the related pin in steps of V_DD/1800.
