@@ -157,7 +157,7 @@ The tool is run from the repository root, because templates/ and signoff/pending
    * - steps
      - Runs the decks of the step comparison (Decks) for the cells of an earlier characterise in the same build folder, each beside the same deck at a 0.2 ps largest step, writes report/CORNER/steps.txt and fails when a delay or transition moves by more than 0.2% of its value, or 0.08 ps below 40 ps.
    * - study
-     - Runs the study cells on the whole lattice, writes their data under build/study/CORNER, draws the curve of error against transients for each base form and probe order, simulates the stop rules, makes the choice and writes report/CORNER/study.txt. The product's form, order and rule are constants in the source, set from this report, and the command does not change them.
+     - Runs the study and check cells on the whole lattice, writes their data under build/study/CORNER, draws the curve of error against transients for each base form and probe order, simulates the stop rules, picks the study margin, makes the choice, judges it on the check cells and writes report/CORNER/study.txt. The product's form, order and rule are constants in the source, set from this report, and the command does not change them. It fails after writing the report when no study margin holds out or a check cell is beyond the bound, and the report then has no chosen line.
    * - insertion
      - Fits every arc state of the study cells as characterise would, from the data that study wrote, tabulates the cell models at each share of the table in Index insertion and writes report/CORNER/insertion.txt. It runs no ngspice, and it fails when the study data, a cell record or the corner record is missing.
    * - share
