@@ -96,17 +96,25 @@ pub fn fit_cells(studies: &[StudyCell], cells: Vec<Cell>, corner: &Corner, jobs:
         if cell.name != study.cell {
             bail!("cell record {} where the study holds {}", cell.name, study.cell);
         }
-        let mut arcs = Vec::new();
-        let mut taken = Vec::new();
-        for _ in &study.arcs {
-            let (arc, points) = fits.next().ok_or_else(|| anyhow!("{}: a fit is missing", study.cell))??;
-            arcs.push(arc);
-            taken.push(points);
-        }
-        let model = cell_model(study, arcs)?;
+        let (model, taken) = gather(study, &mut fits)?;
         out.push(Fitted { study: study.clone(), cell, model, taken });
     }
     Ok(out)
+}
+
+// the next fits, one for each arc state of a study cell, as its cell model and the points each took
+pub fn gather(
+    study: &StudyCell,
+    fits: &mut impl Iterator<Item = Result<(ArcModel, Vec<(f64, f64)>)>>,
+) -> Result<(CellModel, Vec<Vec<(f64, f64)>>)> {
+    let mut arcs = Vec::new();
+    let mut taken = Vec::new();
+    for _ in &study.arcs {
+        let (arc, points) = fits.next().ok_or_else(|| anyhow!("{}: a fit is missing", study.cell))??;
+        arcs.push(arc);
+        taken.push(points);
+    }
+    Ok((cell_model(study, arcs)?, taken))
 }
 
 // a study cell's fitted arc states as a cell model; the study data holds no p_inv, and

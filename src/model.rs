@@ -305,6 +305,23 @@ pub fn training_indices(slews: &[f64], loads: &[f64], s0_index: usize) -> Vec<(u
     unique
 }
 
+// the delay line against h and the transition line against load through the three s0 loads of
+// the initial set: slope, intercept, then transition slope and intercept
+pub fn s0_lines(edge: Edge, cin: f64, s0: f64, points: &[Point], initial: usize) -> Result<[f64; 4]> {
+    let initial = initial.min(points.len());
+    let at_s0: Vec<&Point> = points[..initial].iter().filter(|p| (p.slew - s0).abs() <= 1e-6 * s0).collect();
+    if at_s0.len() != 3 {
+        bail!("three loads at s0 are needed in the initial set, got {}", at_s0.len());
+    }
+    let hs: Vec<f64> = at_s0.iter().map(|p| p.load / cin).collect();
+    let ds: Vec<f64> = at_s0.iter().map(|p| p.delay(edge)).collect();
+    let (slope, intercept) = line_fit(&hs, &ds)?;
+    let loads: Vec<f64> = at_s0.iter().map(|p| p.load).collect();
+    let ts: Vec<f64> = at_s0.iter().map(|p| p.transition(edge)).collect();
+    let (t_slope, t_intercept) = line_fit(&loads, &ts)?;
+    Ok([slope, intercept, t_slope, t_intercept])
+}
+
 #[allow(clippy::too_many_arguments)]
 pub fn fit_edge(
     edge: Edge,
@@ -321,19 +338,10 @@ pub fn fit_edge(
     scales: &[Scale],
 ) -> Result<EdgeModel> {
     // g and p come from the three s0 loads of the initial set alone; probes feed the slew term and residual
-    let initial = initial.min(training.len());
-    let at_s0: Vec<&Point> = training[..initial].iter().filter(|p| (p.slew - s0).abs() <= 1e-6 * s0).collect();
-    if at_s0.len() != 3 {
-        bail!("{edge:?} fit needs three loads at s0 in the initial set, got {}", at_s0.len());
-    }
-    let hs: Vec<f64> = at_s0.iter().map(|p| p.load / cin).collect();
-    let ds: Vec<f64> = at_s0.iter().map(|p| p.delay(edge)).collect();
-    let (slope, intercept) = line_fit(&hs, &ds)?;
+    let [slope, intercept, t_slope, t_intercept] = s0_lines(edge, cin, s0, training, initial)
+        .map_err(|e| anyhow::anyhow!("{edge:?} fit: {e}"))?;
     let g = slope / tau;
     let p = intercept / tau;
-    let loads: Vec<f64> = at_s0.iter().map(|p| p.load).collect();
-    let ts: Vec<f64> = at_s0.iter().map(|p| p.transition(edge)).collect();
-    let (t_slope, t_intercept) = line_fit(&loads, &ts)?;
 
     // input edge that gives this output edge
     let input_rising = match (sense, edge) {
@@ -547,5 +555,27 @@ mod tests {
         let p = Point { slew: 5e-11, load: 1e-15, cell_rise: 1e-11, cell_fall: 1e-11, rise_transition: 1e-11, fall_transition: 1e-11 };
         assert!(process_constants(3e-15, 5e-11, &[p, p], 6e-11).is_err());
         assert!(process_constants(0.0, 5e-11, &[p, p, p], 6e-11).is_err());
+    }
+
+    // delay 10 ps + 2 ps per unit of h (cin 2 fF), transition 5 ps + 3 ps/fF, at s0 = 50 ps
+    #[test]
+    fn s0_lines_by_hand_and_with_too_few_or_too_many_loads() {
+        let at = |slew: f64, load_ff: f64| Point {
+            slew,
+            load: load_ff * 1e-15,
+            cell_rise: (10.0 + 2.0 * load_ff / 2.0) * 1e-12,
+            cell_fall: 0.0,
+            rise_transition: (5.0 + 3.0 * load_ff) * 1e-12,
+            fall_transition: 0.0,
+        };
+        let s0 = 50e-12;
+        let points = [at(s0, 1.0), at(s0, 4.0), at(1e-9, 4.0), at(s0, 16.0), at(s0, 32.0)];
+        let [slope, intercept, t_slope, t_intercept] = s0_lines(Edge::Rise, 2e-15, s0, &points, 4).unwrap();
+        assert!((slope - 2e-12).abs() < 1e-24 && (intercept - 10e-12).abs() < 1e-24, "{slope} {intercept}");
+        assert!((t_slope - 3e-12 / 1e-15).abs() < 1e-9 && (t_intercept - 5e-12).abs() < 1e-24, "{t_slope} {t_intercept}");
+        // one s0 load short, or one past the three when the initial set holds the fifth point
+        assert!(s0_lines(Edge::Rise, 2e-15, s0, &points, 3).unwrap_err().to_string().contains("got 2"));
+        assert!(s0_lines(Edge::Rise, 2e-15, s0, &points, 5).unwrap_err().to_string().contains("got 4"));
+        assert!(s0_lines(Edge::Rise, 2e-15, s0, &[], 7).is_err());
     }
 }

@@ -1,7 +1,7 @@
 use crate::alpha::{AlphaPower, BETA_RANGE, Line, N_RANGE, squash, unsquash};
 use crate::cells::Edge;
 use crate::config::{Config, arc_label, edge_name};
-use crate::fit::{Sample, bound, line_fit};
+use crate::fit::{Sample, bound};
 use crate::flow;
 use crate::kit::Corner;
 use crate::model::{self, Base, Carried, EdgeEval, EdgeModel, Point};
@@ -265,17 +265,8 @@ pub fn fit_edge(
     }
 
     // the later state's own s0 lines
-    let initial = initial.min(points.len());
-    let at_s0: Vec<&Point> = points[..initial].iter().filter(|p| (p.slew - s0).abs() <= 1e-6 * s0).collect();
-    if at_s0.len() != 3 {
-        bail!("a shared start needs three loads at s0 in its initial set, got {}", at_s0.len());
-    }
-    let hs: Vec<f64> = at_s0.iter().map(|p| p.load / cin).collect();
-    let ds: Vec<f64> = at_s0.iter().map(|p| p.delay(edge)).collect();
-    let (slope, intercept) = line_fit(&hs, &ds)?;
-    let loads: Vec<f64> = at_s0.iter().map(|p| p.load).collect();
-    let ts: Vec<f64> = at_s0.iter().map(|p| p.transition(edge)).collect();
-    let (t_slope, t_intercept) = line_fit(&loads, &ts)?;
+    let [slope, intercept, t_slope, t_intercept] =
+        model::s0_lines(edge, cin, s0, points, initial).map_err(|e| anyhow!("a shared start: {e}"))?;
 
     // the first state's fast lines, and the later state's s0 lines as a second seed
     let cin_ff = cin * 1e15;

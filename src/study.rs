@@ -891,14 +891,7 @@ pub fn judge_rule(settings: &[Setting], traces: &[Trace], chosen: &Chosen, jobs:
     }
     let mut written = Vec::new();
     for study in cells {
-        let mut arcs = Vec::new();
-        let mut taken = Vec::new();
-        for _ in &study.arcs {
-            let (arc, points) = fits.next().ok_or_else(|| anyhow!("{}: a fit is missing", study.cell))??;
-            arcs.push(arc);
-            taken.push(points);
-        }
-        let m = crate::insertion::cell_model(study, arcs)?;
+        let (m, taken) = crate::insertion::gather(study, &mut fits)?;
         let tables = flow::cell_tables(&m, TABLE_RULE)?;
         for figures in crate::insertion::judge_parts(study, &m, &taken, &tables)? {
             let group: Vec<&model::ArcModel> =
