@@ -1291,6 +1291,46 @@ mod tests {
         assert!(error_of(sum_of_products(&inputs, &[])).contains("0 rows"));
     }
 
+    #[test]
+    fn kit_functions_against_truth_tables_by_hand() {
+        // one row a vector: the input levels in the order of the pins listed, then Y
+        let tables: &[(&str, &[&str], &[&str])] = &[
+            ("nor2_4", &["A", "B"], &["00 1", "01 0", "10 0", "11 0"]),
+            (
+                "a21oi_1",
+                &["A1", "A2", "B1"],
+                &["000 1", "001 0", "010 1", "011 0", "100 1", "101 0", "110 0", "111 0"],
+            ),
+            (
+                "o22ai_2",
+                &["A1", "A2", "B1", "B2"],
+                &[
+                    "0000 1", "0001 1", "0010 1", "0011 1", "0100 1", "0101 0", "0110 0", "0111 0",
+                    "1000 1", "1001 0", "1010 0", "1011 0", "1100 1", "1101 0", "1110 0", "1111 0",
+                ],
+            ),
+            (
+                "mux2i_1",
+                &["A0", "A1", "S"],
+                &["000 1", "010 1", "100 0", "110 0", "001 1", "011 0", "101 1", "111 0"],
+            ),
+        ];
+        for (name, pins, rows) in tables {
+            let cell = kit_cell(name);
+            assert_eq!(cell.inputs, names(pins), "{name}");
+
+            let mut seen = BTreeSet::new();
+            for row in *rows {
+                let (levels, output) = row.split_once(' ').unwrap();
+                assert_eq!(levels.len(), pins.len(), "{name}: row '{row}'");
+                assert!(seen.insert(levels), "{name}: row '{row}' is written twice");
+                let values: BTreeMap<&str, bool> = pins.iter().copied().zip(levels.chars().map(|c| c == '1')).collect();
+                assert_eq!(eval_function(&cell.function, &values), output == "1", "{name}: {} at {row}", cell.function);
+            }
+            assert_eq!(seen.len(), 1 << pins.len(), "{name}: every vector needs a row");
+        }
+    }
+
     // arcs
 
     fn arc_summary(cell: &Cell) -> Vec<(String, Sense, usize)> {
@@ -1360,6 +1400,46 @@ mod tests {
         let mux = kit_cell("mux2i_1");
         assert_eq!(mux.arcs[2].side_states, [state(&[("A0", true), ("A1", false)])]);
         assert_eq!(mux.arcs[3].side_states, [state(&[("A0", false), ("A1", true)])]);
+    }
+
+    #[test]
+    fn kit_side_states_by_hand() {
+        use Sense::Negative;
+        // nor2: a pin moves Y only while the other is low
+        // o22ai: an OR input moves Y only while its partner is low and the other OR is high
+        let levels = |pins: &[&str], rows: &[&str]| -> BTreeSet<SideState> {
+            rows.iter()
+                .map(|row| pins.iter().map(|p| p.to_string()).zip(row.chars().map(|c| c == '1')).collect())
+                .collect()
+        };
+        let expected: &[(&str, Vec<(&str, Sense, BTreeSet<SideState>)>)] = &[
+            (
+                "nor2_4",
+                vec![("A", Negative, levels(&["B"], &["0"])), ("B", Negative, levels(&["A"], &["0"]))],
+            ),
+            (
+                "o22ai_2",
+                vec![
+                    ("A1", Negative, levels(&["A2", "B1", "B2"], &["010", "001", "011"])),
+                    ("A2", Negative, levels(&["A1", "B1", "B2"], &["010", "001", "011"])),
+                    ("B1", Negative, levels(&["A1", "A2", "B2"], &["100", "010", "110"])),
+                    ("B2", Negative, levels(&["A1", "A2", "B1"], &["100", "010", "110"])),
+                ],
+            ),
+        ];
+        for (name, arcs) in expected {
+            let cell = kit_cell(name);
+            let found: Vec<(&str, Sense, BTreeSet<SideState>)> = cell
+                .arcs
+                .iter()
+                .map(|a| (a.pin.as_str(), a.sense, a.side_states.iter().cloned().collect()))
+                .collect();
+            for arc in &cell.arcs {
+                let unique: BTreeSet<&SideState> = arc.side_states.iter().collect();
+                assert_eq!(unique.len(), arc.side_states.len(), "{name} {}: a state is listed twice", arc.pin);
+            }
+            assert_eq!(&found, arcs, "{name}");
+        }
     }
 
     #[test]
@@ -1564,6 +1644,18 @@ mod tests {
         // SIZE 3.680 BY 2.720 and 4.140 BY 2.720 in the kit LEF
         assert_eq!(kit_cell("nand3_2").area_um2, 10.0096);
         assert_eq!(kit_cell("inv_8").area_um2, 11.2608);
+    }
+
+    #[test]
+    fn kit_area_of_the_new_cells() {
+        // SIZE lines of the kit LEF: 4.140, 1.840, 4.600 and 3.680 wide, each 2.720 high
+        let expected = [("nor2_4", 11.2608), ("a21oi_1", 5.0048), ("o22ai_2", 12.512), ("mux2i_1", 10.0096)];
+        let root = kit::pdk_root().expect("PDK_ROOT must point at the kit for the cell tests");
+        let lef = std::fs::read_to_string(kit::cell_lef(&root)).unwrap();
+        for (name, area) in expected {
+            assert_eq!(macro_area(&lef, &format!("{CELL_PREFIX}{name}")).unwrap(), area, "{name}");
+            assert_eq!(kit_cell(name).area_um2, area, "{name}");
+        }
     }
 
     #[test]
