@@ -755,6 +755,57 @@ mod tests {
         }
     }
 
+    // three side states on one grid: the first is slowest at the fast, light corner, the second
+    // at heavy loads and the third at the slow, light corner
+    fn three_states() -> Vec<Table> {
+        let table = |values: [[f64; 3]; 3]| Table {
+            index_1: vec![1.0, 2.0, 4.0],
+            index_2: vec![10.0, 20.0, 50.0],
+            values: values.iter().map(|row| row.to_vec()).collect(),
+        };
+        vec![
+            table([[8.0, 9.0, 12.0], [9.0, 11.0, 15.0], [10.0, 14.0, 20.0]]),
+            table([[5.0, 10.0, 16.0], [7.0, 12.0, 18.0], [9.0, 15.0, 21.0]]),
+            table([[4.0, 8.0, 11.0], [10.0, 10.0, 14.0], [13.0, 17.0, 19.0]]),
+        ]
+    }
+
+    #[test]
+    fn late_table_of_three_states_takes_the_greatest_at_every_entry() {
+        let at_nodes = [[8.0, 10.0, 16.0], [10.0, 12.0, 18.0], [13.0, 17.0, 21.0]];
+        let orders = [[0, 1, 2], [0, 2, 1], [1, 0, 2], [1, 2, 0], [2, 0, 1], [2, 1, 0]];
+        let mut written: Vec<Table> = Vec::new();
+        for order in orders {
+            let states = three_states();
+            let models: Vec<Box<dyn Fn(f64, f64) -> f64>> = order
+                .iter()
+                .map(|&k| {
+                    let table = states[k].clone();
+                    Box::new(move |slew: f64, load: f64| bilinear(&table, slew, load)) as Box<dyn Fn(f64, f64) -> f64>
+                })
+                .collect();
+            let late = pointwise_greatest(&models).unwrap();
+            let table = tabulate(&late, &states[0].index_1, &states[0].index_2, &|_| 0.05, 64).unwrap();
+
+            for (i, &slew) in table.index_1.iter().enumerate() {
+                for (j, &load) in table.index_2.iter().enumerate() {
+                    let slowest = states.iter().map(|t| bilinear(t, slew, load)).fold(f64::NEG_INFINITY, f64::max);
+                    assert_eq!(table.values[i][j], slowest, "{order:?} at {slew}, {load}");
+                }
+            }
+            for (row, &slew) in [1.0, 2.0, 4.0].iter().enumerate() {
+                let i = table.index_1.iter().position(|&s| s == slew).unwrap();
+                for (column, &load) in [10.0, 20.0, 50.0].iter().enumerate() {
+                    let j = table.index_2.iter().position(|&c| c == load).unwrap();
+                    assert_eq!(table.values[i][j], at_nodes[row][column], "{order:?} at {slew}, {load}");
+                }
+            }
+            written.push(table);
+        }
+        assert!(written[0].index_1.len() > 3 || written[0].index_2.len() > 3, "the kinks between states add no point");
+        assert!(written.iter().all(|t| *t == written[0]));
+    }
+
     #[test]
     fn pointwise_greatest_rejects_empty_and_passes_nan() {
         let none: Vec<Box<dyn Fn(f64, f64) -> f64>> = Vec::new();

@@ -718,6 +718,25 @@ mod tests {
         assert!(late_point(&[a, point(2e-10, 1e-14, 5e-11)]).is_err());
     }
 
+    #[test]
+    fn late_point_takes_each_measure_from_its_slowest_state() {
+        // no state is the slowest in every measure
+        let state = |cell_rise: f64, cell_fall: f64, rise_transition: f64, fall_transition: f64| Point {
+            slew: 1e-10,
+            load: 1e-14,
+            cell_rise: cell_rise * 1e-12,
+            cell_fall: cell_fall * 1e-12,
+            rise_transition: rise_transition * 1e-12,
+            fall_transition: fall_transition * 1e-12,
+        };
+        let states = [state(50.0, 31.0, 40.0, 22.0), state(47.0, 36.0, 38.0, 27.0), state(44.0, 33.0, 45.0, 29.0)];
+        let orders = [[0, 1, 2], [0, 2, 1], [1, 0, 2], [1, 2, 0], [2, 0, 1], [2, 1, 0]];
+        for order in orders {
+            let late = late_point(&order.map(|k| states[k])).unwrap();
+            assert_eq!(late, state(50.0, 36.0, 45.0, 29.0), "{order:?}");
+        }
+    }
+
     // corners 10, 20, 30, 60 ps on [10, 100] ps by [1, 10] fF
     fn arc_tables() -> ArcTables {
         let table = Table { index_1: vec![1e-11, 1e-10], index_2: vec![1e-15, 1e-14], values: vec![vec![1e-11, 2e-11], vec![3e-11, 6e-11]] };
