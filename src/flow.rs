@@ -676,6 +676,7 @@ pub fn liberty_cell(corner: &str, cell: &Cell, m: &CellModel, tables: &[ArcTable
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::collections::BTreeSet;
 
     fn counted_cell(runs: [usize; 4], a1_last: bool) -> CellModel {
         let edge = |edge: Edge| model::sample_edge(edge, 1.0, 1.0, 1.0, 1.0);
@@ -852,6 +853,202 @@ mod tests {
         assert!(liberty_cell("tt", &cell, &m, &tables, &both).unwrap().is_none());
         let e = liberty_cell("tt", &cell, &m, &tables[1..], &Pending::default()).unwrap_err().to_string();
         assert!(e.contains("no late table"), "{e}");
+    }
+
+    // fast line p + g h and slow-input term e of both the delay and the transition
+    fn crossing_edge(edge: Edge, p: f64, g: f64, e: f64) -> model::EdgeModel {
+        let mut m = model::sample_edge(edge, g, p, g, p);
+        m.transition_intercept_ps = 8.0 * p;
+        m.transition_slope_ps_per_ff = 6.0 * g;
+        let slow = crate::alpha::AlphaPower { e, c0_ff: 1.0, beta: 0.4, n: 2.0, m: 0.0 };
+        m.base = model::Base::Alpha { delay: slow, transition: slow };
+        m
+    }
+
+    fn crossing_state(side: &[(&str, bool)], p: f64, g: f64, e: f64) -> ArcModel {
+        ArcModel {
+            pin: "B1".into(),
+            sense: Sense::Negative,
+            side_state: side.iter().map(|(pin, level)| (pin.to_string(), *level)).collect(),
+            cin_ff: 2.0,
+            vm_v: 0.8,
+            drive: model::sample_drive(),
+            training_runs: 7,
+            edges: vec![crossing_edge(Edge::Rise, p, g, e), crossing_edge(Edge::Fall, p, g, e)],
+        }
+    }
+
+    #[test]
+    fn late_tables_take_the_slowest_state_at_every_entry() {
+        // the first state has the largest intercept, the second the steepest load slope and the
+        // third the strongest slow-input term, so each is the slowest at its own corners
+        let states = [
+            crossing_state(&[("A1", false), ("A2", false)], 5.0, 0.2, 1.0),
+            crossing_state(&[("A1", true), ("A2", false)], 0.5, 0.6, 1.0),
+            crossing_state(&[("A1", false), ("A2", true)], 0.2, 0.1, 3.0),
+        ];
+        // fast and light, fast and heavy, slow and light, slow and heavy
+        let corners = [((10e-12, 0.5e-15), 0), ((10e-12, 260e-15), 1), ((1500e-12, 0.5e-15), 2), ((1500e-12, 260e-15), 2)];
+        let orders = [[0, 1, 2], [0, 2, 1], [1, 0, 2], [1, 2, 0], [2, 0, 1], [2, 1, 0]];
+        let shared = TableRule { shared_index: true, ..crate::config::TABLE_RULE };
+        for rule in [crate::config::TABLE_RULE, shared] {
+            let mut first: Option<Vec<(Table, Table)>> = None;
+            for order in orders {
+                let m = model::sample_cell("a21oi_1", order.iter().map(|&k| states[k].clone()).collect());
+                let tables = cell_tables(&m, rule).unwrap();
+                assert_eq!(tables.len(), 2, "{order:?}");
+                for t in &tables {
+                    let evals: Vec<model::EdgeEval> = m.arcs.iter().map(|a| m.edge(a, t.edge).unwrap()).collect();
+                    let slowest = |value: &dyn Fn(&model::EdgeEval) -> f64| -> (f64, usize) {
+                        let values: Vec<f64> = evals.iter().map(value).collect();
+                        let top = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+                        (top, order[values.iter().position(|&v| v == top).unwrap()])
+                    };
+                    for (table, kind) in [(&t.delay, "delay"), (&t.transition, "transition")] {
+                        let value = |e: &model::EdgeEval, s: f64, c: f64| if kind == "delay" { e.delay(s, c) } else { e.transition(s, c) };
+                        let mut winners = BTreeSet::new();
+                        for (i, &slew) in table.index_1.iter().enumerate() {
+                            for (j, &load) in table.index_2.iter().enumerate() {
+                                let (top, state) = slowest(&|e| value(e, slew, load));
+                                assert_eq!(table.values[i][j], top, "{order:?} {:?} {kind} at {slew:e}, {load:e}", t.edge);
+                                winners.insert(state);
+                            }
+                        }
+                        assert_eq!(winners.len(), 3, "{order:?} {:?} {kind}: {winners:?}", t.edge);
+                        for &((slew, load), state) in &corners {
+                            assert_eq!(slowest(&|e| value(e, slew, load)).1, state, "{order:?} {:?} {kind} at {slew:e}, {load:e}", t.edge);
+                        }
+                    }
+                }
+                let written: Vec<(Table, Table)> = tables.iter().map(|t| (t.delay.clone(), t.transition.clone())).collect();
+                match &first {
+                    None => first = Some(written),
+                    Some(seen) => assert_eq!(&written, seen, "{order:?}"),
+                }
+            }
+        }
+    }
+
+    // every arc state of a kit cell on the sample edges, and pin capacitances that differ by pin
+    fn kit_model(cell: &Cell) -> CellModel {
+        let edge = |edge: Edge| model::sample_edge(edge, 1.0, 1.0, 1.0, 1.0);
+        let arcs = arc_jobs(cell)
+            .into_iter()
+            .map(|job| ArcModel {
+                pin: job.pin,
+                sense: job.sense,
+                side_state: job.side,
+                cin_ff: 2.0,
+                vm_v: 0.8,
+                drive: model::sample_drive(),
+                training_runs: 7,
+                edges: vec![edge(Edge::Rise), edge(Edge::Fall)],
+            })
+            .collect();
+        let caps = [(2.1, 1.9), (3.3, 3.5), (4.6, 4.2), (5.2, 5.6)];
+        let mut m = model::sample_cell(&cell.name, arcs);
+        m.pins = cell
+            .inputs
+            .iter()
+            .zip(caps)
+            .map(|(pin, (rise, fall))| PinCap { pin: pin.clone(), rise_capacitance_ff: rise, fall_capacitance_ff: fall })
+            .collect();
+        assert_eq!(m.pins.len(), cell.inputs.len());
+        m
+    }
+
+    fn kit_library(name: &str) -> (Cell, String) {
+        let root = kit::pdk_root().expect("PDK_ROOT must point at the kit");
+        let cell = cells::load_cell(&root, name).unwrap();
+        let m = kit_model(&cell);
+        let tables = cell_tables(&m, crate::config::TABLE_RULE).unwrap();
+        let lib_cell = liberty_cell("tt", &cell, &m, &tables, &Pending::default()).unwrap().unwrap();
+        let corner = kit::load_corner(&root, "tt").unwrap();
+        (cell, crate::liberty::write_library(&corner, &[lib_cell]).unwrap())
+    }
+
+    // related pin, sense and table kinds of every timing group, in written order
+    fn written_groups(text: &str) -> Vec<(String, String, Vec<&'static str>)> {
+        let quoted = |chunk: &str, key: &str| -> String {
+            let line = chunk.lines().find(|l| l.trim_start().starts_with(key)).unwrap_or_else(|| panic!("no {key}"));
+            line.split('"').nth(1).unwrap().to_string()
+        };
+        text.split("timing () {")
+            .skip(1)
+            .map(|chunk| {
+                let group = &chunk[..chunk.find("\n            }").unwrap()];
+                let kinds = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+                    .into_iter()
+                    .filter(|kind| group.contains(&format!("{kind} (\"")))
+                    .collect();
+                (quoted(group, "related_pin"), quoted(group, "timing_sense"), kinds)
+            })
+            .collect()
+    }
+
+    #[test]
+    fn mux2i_select_is_written_as_two_timing_groups() {
+        let (cell, text) = kit_library("mux2i_1");
+        let all = vec!["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+        let group = |pin: &str, sense: &str| (pin.to_string(), sense.to_string(), all.clone());
+        assert_eq!(
+            written_groups(&text),
+            [
+                group("A0", "negative_unate"),
+                group("A1", "negative_unate"),
+                group("S", "positive_unate"),
+                group("S", "negative_unate"),
+            ]
+        );
+        assert!(text.contains("function : \"(!A0&!S) | (!A1&S)\";"), "{text}");
+        assert!(text.contains("\n        area : 10.0096;\n"), "{text}");
+
+        // the reader of the validation gate keeps both groups of S
+        let path = std::env::temp_dir().join(format!("evenswitch-flow-{}-mux2i_1.lib", std::process::id()));
+        std::fs::write(&path, &text).unwrap();
+        let edges = crate::liberty_read::arc_edges(&path, &cell.full_name).unwrap();
+        std::fs::remove_file(&path).unwrap();
+        for sense in [Sense::Positive, Sense::Negative] {
+            for edge in [Edge::Rise, Edge::Fall] {
+                assert!(edges.contains(&("S".to_string(), sense, edge)), "{sense:?} {edge:?}: {edges:?}");
+            }
+        }
+        assert_eq!(edges.len(), 8);
+
+        // a missing table of one group of S fails the cell
+        let m = kit_model(&cell);
+        let mut tables = cell_tables(&m, crate::config::TABLE_RULE).unwrap();
+        tables.retain(|t| !(t.pin == "S" && t.sense == Sense::Positive && t.edge == Edge::Fall));
+        let e = liberty_cell("tt", &cell, &m, &tables, &Pending::default()).unwrap_err().to_string();
+        assert!(e.contains("no late table for arc:tt/mux2i_1/S/positive_unate/fall"), "{e}");
+    }
+
+    #[test]
+    fn input_capacitance_is_written_per_pin() {
+        // in pF: the mean, then rise and fall
+        let expected = [
+            ("0.002", "0.0021", "0.0019"),
+            ("0.0034", "0.0033", "0.0035"),
+            ("0.0044", "0.0046", "0.0042"),
+            ("0.0054", "0.0052", "0.0056"),
+        ];
+        for name in ["o22ai_2", "mux2i_1", "nor2_4", "a21oi_1"] {
+            let (cell, text) = kit_library(name);
+            for (pin, (mean, rise, fall)) in cell.inputs.iter().zip(expected) {
+                let start = text.find(&format!("pin (\"{pin}\") {{")).unwrap_or_else(|| panic!("{name}: no pin {pin}"));
+                let block = &text[start..start + text[start..].find("\n        }").unwrap()];
+                let lines: Vec<&str> = block.lines().map(str::trim).collect();
+                for line in [
+                    "direction : \"input\";".to_string(),
+                    format!("capacitance : {mean};"),
+                    format!("rise_capacitance : {rise};"),
+                    format!("fall_capacitance : {fall};"),
+                ] {
+                    assert_eq!(lines.iter().filter(|l| **l == line).count(), 1, "{name} {pin}: {line}\n{block}");
+                }
+            }
+            assert_eq!(text.matches("direction : \"input\";").count(), cell.inputs.len(), "{name}");
+        }
     }
 
     #[test]
