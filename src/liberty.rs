@@ -527,6 +527,7 @@ mod tests {
 
     const CORNER: &str = include_str!("../tests/cases/liberty/corner.toml");
     const CELLS: &str = include_str!("../tests/cases/liberty/cells.toml");
+    const MUX: &str = include_str!("../tests/cases/liberty/mux.toml");
 
     #[derive(Deserialize)]
     struct Sample {
@@ -673,6 +674,35 @@ mod tests {
         assert!(from_b.contains("cell_fall") && from_b.contains("fall_transition"));
         assert!(!from_b.contains("cell_rise") && !from_b.contains("rise_transition"));
         assert_eq!(nand.matches("timing () {").count(), 2);
+    }
+
+    #[test]
+    fn select_pin_of_both_senses_gets_two_groups() {
+        let mux = toml::from_str::<Sample>(MUX).unwrap().cell;
+        let text = write_library(&corner(), &mux).unwrap();
+        let groups: Vec<&str> = text.split("timing () {").skip(1).collect();
+        let arcs = [
+            ("A0", "negative_unate"),
+            ("A1", "negative_unate"),
+            ("S", "positive_unate"),
+            ("S", "negative_unate"),
+        ];
+        assert_eq!(groups.len(), arcs.len(), "{text}");
+        for (group, (pin, sense)) in groups.iter().zip(arcs) {
+            let head = format!(
+                "\n                related_pin : \"{pin}\";\n                timing_sense : \"{sense}\";\n                timing_type : \"combinational\";\n"
+            );
+            assert!(group.starts_with(&head), "{pin} {sense}:{group}");
+            for kind in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"] {
+                assert_eq!(group.matches(&format!("{kind} (\"del_1_2_3\")")).count(), 1, "{pin} {sense} {kind}");
+            }
+        }
+
+        // one sense twice on S is refused
+        let mut twice = mux.clone();
+        twice[0].timing[3].timing_sense = Sense::Positive;
+        let message = error(&corner(), &twice);
+        assert!(message.contains("cell sample_mux2i pin Y: timing from S: positive_unate arc appears twice"), "{message}");
     }
 
     #[test]

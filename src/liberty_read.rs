@@ -222,6 +222,36 @@ mod tests {
     }
 
     #[test]
+    fn both_senses_of_one_pin_read_back() {
+        let (corner, _) = sample();
+        let mux = toml::from_str::<Sample>(include_str!("../tests/cases/liberty/mux.toml")).unwrap().cell;
+        let path = write("mux", &write_library(&corner, &mux).unwrap());
+        let read = tables(&path, "sample_mux2i").unwrap();
+        assert_eq!(read.len(), 16);
+        for group in &mux[0].timing {
+            for (kind, original) in [
+                ("cell_rise", &group.cell_rise),
+                ("cell_fall", &group.cell_fall),
+                ("rise_transition", &group.rise_transition),
+                ("fall_transition", &group.fall_transition),
+            ] {
+                let found: Vec<&WrittenTable> = read
+                    .iter()
+                    .filter(|t| t.related_pin == group.related_pin && t.sense == group.timing_sense && t.kind == kind)
+                    .collect();
+                assert_eq!(found.len(), 1, "{} {:?} {kind}", group.related_pin, group.timing_sense);
+                assert!(same_table(&found[0].table, original.as_ref().unwrap()), "{found:?}");
+            }
+        }
+        let edges = arc_edges(&path, "sample_mux2i").unwrap();
+        let select: Vec<(Sense, Edge)> = edges.iter().filter(|e| e.0 == "S").map(|e| (e.1, e.2)).collect();
+        assert_eq!(
+            select,
+            [(Sense::Positive, Edge::Rise), (Sense::Positive, Edge::Fall), (Sense::Negative, Edge::Rise), (Sense::Negative, Edge::Fall)]
+        );
+    }
+
+    #[test]
     fn units_come_from_the_file() {
         let (corner, cells) = sample();
         let text = write_library(&corner, &cells).unwrap();

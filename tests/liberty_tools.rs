@@ -25,6 +25,16 @@ fn sample_cells() -> Vec<LibertyCell> {
     toml::from_str::<Sample>(&case("cells.toml")).unwrap().cell
 }
 
+fn sample_mux() -> Vec<LibertyCell> {
+    toml::from_str::<Sample>(&case("mux.toml")).unwrap().cell
+}
+
+fn write_mux(dir: &Path) -> PathBuf {
+    let library = dir.join("mux.lib");
+    std::fs::write(&library, write_library(&sample_corner(), &sample_mux()).unwrap()).unwrap();
+    library
+}
+
 fn work_dir(test: &str) -> PathBuf {
     let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("liberty_tools").join(test);
     std::fs::create_dir_all(&dir).unwrap();
@@ -225,5 +235,76 @@ fn sta_lookup_matches_bilinear() {
             (value - ours).abs() <= 1e-6,
             "{arc}: sta {value} ns, bilinear {ours} ns"
         );
+    }
+}
+
+#[test]
+fn sta_and_yosys_read_two_groups_on_one_pin_without_warnings() {
+    let library = write_mux(&work_dir("mux_clean"));
+    let text = std::fs::read_to_string(&library).unwrap();
+    assert_eq!(text.matches("related_pin : \"S\";").count(), 2);
+
+    let printed = sta_read_problems(&library);
+    assert!(printed.trim().is_empty(), "sta printed:\n{printed}");
+
+    let printed = yosys_read(&library);
+    let lower = printed.to_ascii_lowercase();
+    assert!(!lower.contains("warning") && !lower.contains("error"), "yosys printed:\n{printed}");
+    assert!(printed.contains("Imported 1 cell types from liberty file."), "yosys printed:\n{printed}");
+}
+
+// OpenSTA must keep both groups of S: each edge of S is looked up in both, and the value of each
+// comes from the group of its own sense
+#[test]
+fn sta_lookup_of_both_select_groups_matches_bilinear() {
+    let dir = work_dir("mux_dcalc");
+    let library = write_mux(&dir);
+    std::fs::write(
+        dir.join("top.v"),
+        concat!(
+            "module top (a0, a1, s, y);\n",
+            "  input a0, a1, s;\n",
+            "  output y;\n",
+            "  sample_mux2i u1 (.A0(a0), .A1(a1), .S(s), .Y(y));\n",
+            "endmodule\n",
+        ),
+    )
+    .unwrap();
+    let script = format!(
+        concat!(
+            "read_liberty {{{}}}\n",
+            "read_verilog top.v\n",
+            "link_design top\n",
+            "set_input_transition 0.25 [get_ports s]\n",
+            "set_load 0.012 [get_ports y]\n",
+            "report_dcalc -from u1/S -to u1/Y -digits 6\n",
+        ),
+        library.display()
+    );
+    let report = sta(&dir, &script);
+    let mut found = table_values(&report);
+    found.sort_by(|a, b| a.0.cmp(&b.0));
+
+    let cells = sample_mux();
+    let positive = &cells[0].timing[2];
+    let negative = &cells[0].timing[3];
+    assert_eq!((positive.related_pin.as_str(), negative.related_pin.as_str()), ("S", "S"));
+    let (ns, pf) = (1e-9, 1e-12);
+    let mut expected = [
+        ("S ^ -> Y ^", positive.cell_rise.as_ref()),
+        ("S ^ -> Y ^", positive.rise_transition.as_ref()),
+        ("S v -> Y v", positive.cell_fall.as_ref()),
+        ("S v -> Y v", positive.fall_transition.as_ref()),
+        ("S ^ -> Y v", negative.cell_fall.as_ref()),
+        ("S ^ -> Y v", negative.fall_transition.as_ref()),
+        ("S v -> Y ^", negative.cell_rise.as_ref()),
+        ("S v -> Y ^", negative.rise_transition.as_ref()),
+    ];
+    expected.sort_by(|a, b| a.0.cmp(b.0));
+    assert_eq!(found.len(), expected.len(), "sta printed:\n{report}");
+    for ((arc, value), (want_arc, table)) in found.iter().zip(expected) {
+        let ours = bilinear(table.unwrap(), 0.25 * ns, 0.012 * pf) / ns;
+        assert_eq!(arc, want_arc, "sta printed:\n{report}");
+        assert!((value - ours).abs() <= 1e-6, "{arc}: sta {value} ns, bilinear {ours} ns");
     }
 }
