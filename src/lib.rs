@@ -9,6 +9,7 @@ pub mod insertion;
 pub mod kit;
 pub mod liberty;
 pub mod liberty_read;
+pub mod map;
 pub mod model;
 pub mod pending;
 pub mod points;

@@ -3,7 +3,7 @@ use clap::{Args, Parser, Subcommand};
 use evenswitch::config::{Config, TABLE_RULE, TableRule};
 use evenswitch::flow;
 use evenswitch::pending::Pending;
-use evenswitch::{bench, insertion, kit, report, runs, share, steps, study, validate};
+use evenswitch::{bench, insertion, kit, map, report, runs, share, steps, study, validate};
 use std::fmt;
 use std::path::{Path, PathBuf};
 
@@ -27,6 +27,8 @@ enum Command {
     Validate(Selection),
     #[command(about = "characterise, then validate (the built-in default: inv_8 and nand3_2 at tt)")]
     Run(Selection),
+    #[command(about = "maps synth/decode_select.v with the late libraries in Yosys and times one path in OpenSTA")]
+    Map(MapSelection),
     #[command(about = "one ngspice process a point against batches, on the built-in default from empty caches")]
     Bench(Resources),
     #[command(about = "error histograms and the logical-effort report, after validation and signoff")]
@@ -66,6 +68,22 @@ struct Selection {
     shared_index: bool,
     #[command(flatten)]
     resources: Resources,
+}
+
+#[derive(Args, Debug)]
+struct MapSelection {
+    #[arg(long, value_name = "CORNER", default_value = "tt", help = "process corner")]
+    corner: String,
+    #[arg(
+        long,
+        value_name = "LIST",
+        default_value_t = Cells::builtin(),
+        value_parser = cell_list,
+        help = "comma-separated cell names, with or without the sky130_fd_sc_hd__ prefix"
+    )]
+    cells: Cells,
+    #[arg(long, value_name = "DIR", default_value = "build", help = "build folder, relative to the current folder")]
+    build: PathBuf,
 }
 
 #[derive(Args, Debug)]
@@ -156,6 +174,21 @@ impl Selection {
     }
 }
 
+impl MapSelection {
+    fn config(&self, pdk_root: PathBuf, project: &Path) -> Config {
+        Config {
+            pdk_root,
+            project: project.to_path_buf(),
+            build: project.join(&self.build),
+            corner: self.corner.clone(),
+            cells: self.cells.0.clone(),
+            jobs: 1,
+            batch_points: runs::MAX_BATCH_POINTS,
+            tables: TABLE_RULE,
+        }
+    }
+}
+
 impl StudySelection {
     fn config(&self, pdk_root: PathBuf, project: &Path) -> Config {
         let cells = study::STUDY_CELLS.iter().map(|c| c.to_string()).collect();
@@ -192,6 +225,13 @@ fn execute(command: &Command) -> Result<()> {
         Command::Characterise(selection) => characterise(&selection.config(pdk_root, &project)),
         Command::Validate(selection) => validate(&selection.config(pdk_root, &project)),
         Command::Run(selection) => run(&selection.config(pdk_root, &project)),
+        Command::Map(selection) => {
+            let cfg = selection.config(pdk_root, &project);
+            let mapping = map::run(&cfg)?;
+            print!("{}", map::report_text(&cfg, &mapping));
+            eprintln!("wrote {}", cfg.report_dir().join("map.txt").display());
+            Ok(())
+        }
         Command::Report(selection) => {
             for path in report::write(&selection.config(pdk_root, &project))? {
                 println!("wrote {}", path.display());
@@ -265,7 +305,9 @@ mod tests {
     fn selection(args: &[&str]) -> Selection {
         match parse(args).unwrap() {
             Command::Characterise(s) | Command::Validate(s) | Command::Run(s) | Command::Report(s) | Command::Steps(s) => s,
-            Command::Bench(_) | Command::Study(_) | Command::Insertion(_) | Command::Share(_) => panic!("no cell selection"),
+            Command::Bench(_) | Command::Study(_) | Command::Insertion(_) | Command::Share(_) | Command::Map(_) => {
+                panic!("no cell selection")
+            }
         }
     }
 
@@ -322,6 +364,20 @@ mod tests {
         let cfg = s.config(PathBuf::from("/pdk"), Path::new("/project"));
         assert_eq!((cfg.jobs, cfg.build, cfg.corner), (3, PathBuf::from("/project/b3"), "tt".to_string()));
         assert!(parse(&["share", "--cells", "inv_8"]).is_err());
+    }
+
+    #[test]
+    fn map_reads_corner_cells_and_build() {
+        let Command::Map(s) = parse(&["map"]).unwrap() else { panic!("not map") };
+        assert_eq!((s.corner.as_str(), &s.cells, s.build.as_path()), ("tt", &Cells::builtin(), Path::new("build")));
+        let Command::Map(s) = parse(&["map", "--cells", "sky130_fd_sc_hd__inv_8,nor2_4", "--build", "b6", "--corner", "ff"]).unwrap() else {
+            panic!("not map")
+        };
+        let cfg = s.config(PathBuf::from("/pdk"), Path::new("/project"));
+        assert_eq!((cfg.cells, cfg.build, cfg.corner), (vec!["inv_8".to_string(), "nor2_4".to_string()], PathBuf::from("/project/b6"), "ff".to_string()));
+        assert_eq!(failure(&["map", "-j", "2"]).kind(), ErrorKind::UnknownArgument);
+        assert_eq!(failure(&["map", "--insertion", "0.1"]).kind(), ErrorKind::UnknownArgument);
+        assert_eq!(failure(&["map", "--cells", "inv_8,inv_8"]).kind(), ErrorKind::ValueValidation);
     }
 
     #[test]
