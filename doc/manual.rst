@@ -46,6 +46,10 @@ evenswitch characterises sky130_fd_sc_hd cells at one corner of the sky130A PDK.
      - validate.rs, points.rs, pending.rs
      - arc models, late tables, direct runs at unseen points, fixed cases, signoff/pending, written libraries
      - validation report, per-point table and the gate verdict
+   * - map
+     - map.rs
+     - written libraries, synth/decode_select.v
+     - merged library for ABC, mapped netlist and map report
 
 config.rs holds the configuration and the arc names and keys that every stage uses, and points.rs the lattice, probe order, validation points and fixed cases. Each stage imports only stages above it in this table.
 
@@ -138,6 +142,7 @@ The tool is run from the repository root, because templates/ and signoff/pending
    evenswitch study [--corner tt] [-j N] [--build build]
    evenswitch insertion [--corner tt] [-j N] [--build build]
    evenswitch share [--corner tt] [-j N] [--build build]
+   evenswitch map [--corner tt] [--cells inv_8,nand3_2] [--build build]
    evenswitch bench [-j N] [--build build]
 
 .. list-table::
@@ -162,6 +167,8 @@ The tool is run from the repository root, because templates/ and signoff/pending
      - Fits every arc state of the study cells as characterise would, from the data that study wrote, tabulates the cell models at each share of the table in Index insertion and writes report/CORNER/insertion.txt. It runs no ngspice, and it fails when the study data, a cell record or the corner record is missing.
    * - share
      - Fits the later side states of a21oi_2, o22ai_1 and mux2i_2 from their first state's fit, simulates the stop rules of the shared start and writes report/CORNER/share.txt (Shared side states). It runs no ngspice, and it fails when the study data of one of the three cells is missing.
+   * - map
+     - Maps synth/decode_select.v with the late libraries of the cells in Yosys, proves the mapped netlist equal to the design, times its longest path in OpenSTA and writes report/CORNER/map.txt (Mapping). It runs no ngspice and reads the libraries of an earlier characterise or run in the same build folder.
    * - bench
      - Characterises and validates the built-in default twice from empty caches, in build/bench/single with one ngspice process a point and in build/bench/batch with batches. It prints the points, ngspice processes, core seconds and wall seconds of each half, the ratio of their core seconds and the core seconds of a process start and of a transient that the two halves give, and it fails unless both halves measured the same points to within 1e-6 relative. No library is written and no gate is applied.
    * - --corner NAME
@@ -220,6 +227,10 @@ Files written
      - The share table of index insertion on the study cells: points an axis, Liberty size, table-model figure, the worst written and model errors at the unseen lattice points and the error added by tabulation, for each share.
    * - report/CORNER/share.txt
      - The shared side-state report: the error of every shared start against transients, the chosen start's curve per later state, the best stop rule of every start, the held-out cells and the transients of every written table with and without sharing.
+   * - map/CORNER/
+     - The mapping check's Yosys and OpenSTA scripts, the merged library that ABC reads (cells.lib), the mapped netlist (mapped.v) and the log of each tool.
+   * - report/CORNER/map.txt
+     - The count of each cell in the mapped netlist, the tool versions, the equivalence verdict and the longest path with its arrival time.
    * - cache/
      - One KEY.toml of measurements for each simulated point, keyed by its one-point deck.
    * - runs/
@@ -655,6 +666,36 @@ signoff/pending holds one row a line, a key followed by a reason of at least thr
      - A design review fix that is not built yet.
    * - test:NAME
      - A test that misses and stays in as a listed miss. The test fails when it misses without its row, or passes while listed.
+
+Mapping
+-------
+
+The map command checks that Yosys maps a small design with the written late libraries and that OpenSTA times the result. The design, synth/decode_select.v, is a 2:4 decoder with an enable beside a 2:1 multiplexer, so that ABC can choose each of the six cell functions of the specification (inverter, 3-input NAND, 2-input NOR, AOI21, OAI22 and inverting multiplexer). The library of every cell named by --cells is read from build/lib/late/CORNER. The scripts, logs and mapped netlist are written to build/map/CORNER, and the cell counts and the timed path to report/CORNER/map.txt, which is also printed.
+
+Yosys reads each library with read_liberty -lib, synthesises the design flat and maps it with abc. Yosys 0.69 hands ABC every -liberty file as a library of its own, and ABC refuses a library of fewer than three cell classes, so the one-cell files cannot be given to abc as they are. ABC is given build/map/CORNER/cells.lib instead, which holds the header of the first file, each table template once and the cell groups of every file unchanged. Yosys and OpenSTA read the written files themselves. The abc script runs the optimisation steps of Yosys's default script and then dch and map in place of &dch and &nf, because &nf stops with a segmentation fault on the six-cell library. Each Yosys run gets its own TMPDIR under build/map/CORNER, because Yosys caches ABC's reading of a library under TMPDIR by its path and its modification time in whole seconds.
+
+The mapped netlist is then proved equal to the design by a Yosys miter and sat, with each cell modelled by the function in its library. OpenSTA reads the libraries and the netlist, links the design and reports the longest unconstrained path at an input transition of 0.1 ns on every input and a load of 5 fF on every output. ABC estimates a cell's delay from the slope between the first and the second-last load of its tables, so a table needs three loads or more, which every written table has.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - check
+     - fails when
+   * - libraries
+     - build/lib/late/CORNER is missing, a named cell has no library, a library is empty or cannot be split into its statements, a library holds a cell other than its own, or a .lib file of the folder belongs to no named cell.
+   * - merge
+     - Two libraries differ in their header (units, thresholds and conditions), give one template name two forms or hold the same cell.
+   * - Yosys
+     - yosys is not on PATH or exits with an error, or it prints a warning of its own. The error message quotes ABC's reason from stderr, such as a library of too few cell classes. ABC's own warnings, which Yosys prints after "ABC:", do not fail.
+   * - unmapped gates
+     - The mapped netlist holds a cell type that no library holds, Yosys's internal $_..._ gates among them, or it holds no cell.
+   * - equivalence
+     - sat finds inputs at which the mapped netlist and the design differ, or its success line is missing. Without an inverter among the cells ABC maps without an error into a netlist that does not compute the design, and the message then says that ABC found no inverter.
+   * - OpenSTA
+     - sta is not on PATH or exits with an error, prints a Warning or Error line, or reports no path, more than one path, no data arrival time, or a path through no cell or through a cell that no library holds.
+
+With only inv_8 and nand3_2 written, ABC refuses the merged library of two cell classes, so the command fails until the other four cells are written. The 4:16 decoder of the specification is not mapped, because the path stage that sizes it is not built.
 
 Units
 -----
