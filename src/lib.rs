@@ -20,4 +20,5 @@ pub mod steps;
 pub mod stop;
 pub mod study;
 pub mod tables;
+pub mod tau;
 pub mod validate;

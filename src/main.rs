@@ -3,7 +3,7 @@ use clap::{Args, Parser, Subcommand};
 use evenswitch::config::{Config, TABLE_RULE, TableRule};
 use evenswitch::flow;
 use evenswitch::pending::Pending;
-use evenswitch::{bench, insertion, kit, report, runs, share, steps, study, validate};
+use evenswitch::{bench, insertion, kit, report, runs, share, steps, study, tau, validate};
 use std::fmt;
 use std::path::{Path, PathBuf};
 
@@ -39,6 +39,8 @@ enum Command {
     Insertion(StudySelection),
     #[command(about = "shared starts of later side states on the study's AOI, OAI and mux cells, from the study data without ngspice")]
     Share(StudySelection),
+    #[command(about = "the written tau and p_inv against a hand calculation from inv_1's runs at s0")]
+    Tau(CornerSelection),
 }
 
 #[derive(Args, Debug)]
@@ -70,6 +72,14 @@ struct Selection {
 
 #[derive(Args, Debug)]
 struct StudySelection {
+    #[arg(long, value_name = "CORNER", default_value = "tt", help = "process corner")]
+    corner: String,
+    #[command(flatten)]
+    resources: Resources,
+}
+
+#[derive(Args, Debug)]
+struct CornerSelection {
     #[arg(long, value_name = "CORNER", default_value = "tt", help = "process corner")]
     corner: String,
     #[command(flatten)]
@@ -163,6 +173,12 @@ impl StudySelection {
     }
 }
 
+impl CornerSelection {
+    fn config(&self, pdk_root: PathBuf, project: &Path) -> Config {
+        self.resources.config(pdk_root, project, &self.corner, vec![flow::UNIT_INVERTER.into()], TABLE_RULE)
+    }
+}
+
 fn characterise(cfg: &Config) -> Result<()> {
     let pending = Pending::read(&cfg.pending_path())?;
     let models = flow::characterise(cfg)?;
@@ -237,6 +253,7 @@ fn execute(command: &Command) -> Result<()> {
             eprintln!("wrote {}", path.display());
             Ok(())
         }
+        Command::Tau(selection) => tau::run(&selection.config(pdk_root, &project)).map(|_| ()),
         Command::Bench(resources) => {
             bench::run(&pdk_root, &project, &project.join(&resources.build), resources.jobs)?;
             Ok(())
@@ -265,7 +282,7 @@ mod tests {
     fn selection(args: &[&str]) -> Selection {
         match parse(args).unwrap() {
             Command::Characterise(s) | Command::Validate(s) | Command::Run(s) | Command::Report(s) | Command::Steps(s) => s,
-            Command::Bench(_) | Command::Study(_) | Command::Insertion(_) | Command::Share(_) => panic!("no cell selection"),
+            Command::Bench(_) | Command::Study(_) | Command::Insertion(_) | Command::Share(_) | Command::Tau(_) => panic!("no cell selection"),
         }
     }
 
@@ -322,6 +339,19 @@ mod tests {
         let cfg = s.config(PathBuf::from("/pdk"), Path::new("/project"));
         assert_eq!((cfg.jobs, cfg.build, cfg.corner), (3, PathBuf::from("/project/b3"), "tt".to_string()));
         assert!(parse(&["share", "--cells", "inv_8"]).is_err());
+    }
+
+    #[test]
+    fn tau_reads_a_corner_and_resources() {
+        let Command::Tau(s) = parse(&["tau"]).unwrap() else { panic!("not tau") };
+        let cfg = s.config(PathBuf::from("/pdk"), Path::new("/project"));
+        assert_eq!((cfg.corner.as_str(), cfg.jobs, cfg.build), ("tt", available_jobs(), PathBuf::from("/project/build")));
+        assert_eq!(cfg.cells, [flow::UNIT_INVERTER]);
+        let Command::Tau(s) = parse(&["tau", "-j", "2", "--build", "b2"]).unwrap() else { panic!("not tau") };
+        let cfg = s.config(PathBuf::from("/pdk"), Path::new("/project"));
+        assert_eq!((cfg.jobs, cfg.build), (2, PathBuf::from("/project/b2")));
+        assert_eq!(failure(&["tau", "--cells", "inv_8"]).kind(), ErrorKind::UnknownArgument);
+        assert_eq!(failure(&["tau", "-j", "0"]).kind(), ErrorKind::ValueValidation);
     }
 
     #[test]

@@ -125,6 +125,24 @@ fn tau_and_p_inv_from_three_inv_1_points() {
     assert!(process.tau_ps > 5.0 && process.tau_ps < 30.0, "tau {} ps is not of a 130 nm process", process.tau_ps);
 }
 
+// the tau check on the characterisation's own inv_1 runs, then on the same runs with tau in ns
+#[test]
+fn tau_check_on_the_inv_1_runs() {
+    let (_, process) = nand3_2();
+    let rows = evenswitch::tau::run(&config()).unwrap();
+    let tau = rows.iter().find(|r| r.name == "tau_ps").unwrap();
+    assert_eq!(tau.written, process.tau_ps);
+    assert!(rows.iter().all(evenswitch::tau::Row::holds));
+
+    let cfg = batch_config("sim-tests-tau");
+    std::fs::create_dir_all(cfg.model_dir()).unwrap();
+    let in_ns = Process { tau_ps: process.tau_ps * 1e-3, ..process.clone() };
+    std::fs::write(cfg.model_dir().join("process.toml"), toml::to_string(&in_ns).unwrap()).unwrap();
+    let e = evenswitch::tau::run(&cfg).unwrap_err().to_string();
+    assert!(e.starts_with("tau check: tau_ps ") && e.contains(&format!("{} written", in_ns.tau_ps)), "{e}");
+    assert!(e.contains(" by hand from the inv_1 runs at s0 (ratio 0.00"), "{e}");
+}
+
 #[test]
 fn nand3_2_c_delay_from_g_and_p_at_an_unseen_load() {
     let (m, process) = nand3_2();
