@@ -13,6 +13,7 @@ This release characterises inv_8 and nand3_2 at the tt corner from 34 transients
 | OpenSTA (`sta`) and Yosys | read the written Liberty in the tests and in sign-off |
 | Rust and cargo, 1.85 or later (edition 2024) | build |
 | `signoff` | the sign-off command installed on the machine, which judges the written libraries |
+| `patch` | plants the faults of tests/faults/ in a copy of the project, in the tests and in sign-off |
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every failure is an open item listed in signoff/pending.
 
@@ -27,9 +28,9 @@ cargo test --release
 
 Each ngspice process carries a batch of points of one arc and side state, and every point is cached under its own one-point deck. `cargo run --release -- bench` characterises and validates the built-in default twice from empty caches, once with one process a point and once with batches, and prints the core time of each and their ratio. It is a benchmark and takes a few minutes, and CI does not run it.
 
-`cargo run --release -- study` runs the study cells on the 13 by 13 lattice, draws the curve of error against transients for each base form and probe order, simulates the stop rules and writes build/report/tt/study.txt. It runs every arc state of the study and check cells on the lattice, with their initial sets, pin capacitances and V_M sweeps, about 8,000 ngspice runs from an empty cache, and fits for about 20 minutes on six threads (reference manual, Study), and CI does not run it. `cargo run --release -- share` studies shared starts of later side states on the same data without ngspice and writes build/report/tt/share.txt. `cargo run --release -- insertion` then tabulates the study cells at each index-insertion share from those runs without ngspice and writes build/report/tt/insertion.txt. `cargo run --release -- steps`, after a characterisation, runs each deck of the step comparison beside the same deck at a 0.2 ps largest step and writes build/report/tt/steps.txt (881 core-s of ngspice in run 'evenswitch steps -j 3, tt, 2026-12-20, two copies', not run by CI). `cargo run --release -- report`, run after validation and signoff, writes the error histograms and the logical-effort report under build/report/tt/.
+`cargo run --release -- study` runs the study cells on the 13 by 13 lattice, draws the curve of error against transients for each base form and probe order, simulates the stop rules and writes build/report/tt/study.txt. It runs every arc state of the study and check cells on the lattice, with their initial sets, pin capacitances and V_M sweeps, about 8,000 ngspice runs from an empty cache, and fits for about 20 minutes on six threads (reference manual, Study), and CI does not run it. `cargo run --release -- share` studies shared starts of later side states on the same data without ngspice and writes build/report/tt/share.txt. `cargo run --release -- insertion` then tabulates the study cells at each index-insertion share from those runs without ngspice and writes build/report/tt/insertion.txt. `cargo run --release -- steps`, after a characterisation, runs each deck of the step comparison beside the same deck at a 0.2 ps largest step and writes build/report/tt/steps.txt (881 core-s of ngspice in run 'evenswitch steps -j 3, tt, 2026-12-20, two copies', not run by CI). `cargo run --release -- tau`, after a characterisation, compares the τ written in build/model/tt/process.toml with the line through inv_1's lightest and heaviest load at s0 from the same runs and fails beyond 5%, since every table absorbs a wrong τ (reference manual, Process constants). `cargo run --release -- report`, run after validation and signoff, writes the error histograms and the logical-effort report under build/report/tt/.
 
-`.ci/run` does the whole CI. It builds the tool, runs the tests, characterises the cells from an empty cache, applies the validation gate, runs `signoff run signoff/late.toml`, writes the reports and prints signoff/pending. It stops when a tool above is not on PATH, since none of them comes from a package that the script could install.
+`.ci/run` does the whole CI. It builds the tool, runs the tests, characterises the cells from an empty cache, applies the validation gate, runs the tau check, runs `signoff run signoff/late.toml` (whose faults check plants tests/faults/tau-ns.patch), writes the reports and prints signoff/pending. It stops when a tool above is not on PATH, since none of them comes from a package that the script could install.
 
 The reference manual in doc/ describes the model, the files written and the rules of the validation gate.
 
