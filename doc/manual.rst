@@ -138,6 +138,7 @@ The tool is run from the repository root, because templates/ and signoff/pending
    evenswitch study [--corner tt] [-j N] [--build build]
    evenswitch insertion [--corner tt] [-j N] [--build build]
    evenswitch share [--corner tt] [-j N] [--build build]
+   evenswitch tau [--corner tt] [-j N] [--build build]
    evenswitch bench [-j N] [--build build]
 
 .. list-table::
@@ -162,6 +163,8 @@ The tool is run from the repository root, because templates/ and signoff/pending
      - Fits every arc state of the study cells as characterise would, from the data that study wrote, tabulates the cell models at each share of the table in Index insertion and writes report/CORNER/insertion.txt. It runs no ngspice, and it fails when the study data, a cell record or the corner record is missing.
    * - share
      - Fits the later side states of a21oi_2, o22ai_1 and mux2i_2 from their first state's fit, simulates the stop rules of the shared start and writes report/CORNER/share.txt (Shared side states). It runs no ngspice, and it fails when the study data of one of the three cells is missing.
+   * - tau
+     - Compares τ, p_inv and inv_cin_ff of model/CORNER/process.toml from an earlier characterise in the same build folder with a hand calculation from inv_1's runs (Process constants), prints both values of each with their ratio and fails when a ratio lies outside its allowance. It fails as well when process.toml is missing or cannot be read, or when its s0 is not an index value of inv_1.
    * - bench
      - Characterises and validates the built-in default twice from empty caches, in build/bench/single with one ngspice process a point and in build/bench/batch with batches. It prints the points, ngspice processes, core seconds and wall seconds of each half, the ratio of their core seconds and the core seconds of a process start and of a transient that the two halves give, and it fails unless both halves measured the same points to within 1e-6 relative. No library is written and no gate is applied.
    * - --corner NAME
@@ -256,6 +259,33 @@ Process constants
 ~~~~~~~~~~~~~~~~~
 
 The unit inverter sky130_fd_sc_hd__inv_1 sets τ and p_inv. Its input capacitance C_in is the mean of its rise and fall capacitance. The reference slew s0 is the kit slew nearest the output transition of inv_1 driving 4·C_in, averaged over rise and fall. The search starts at the middle slew and moves to the nearest index until that index no longer changes. inv_1 is then run at s0 at the lightest, middle and heaviest load. The least-squares line of its mean delay against h = C_load / C_in has the slope τ and the intercept τ·p_inv.
+
+Every g and p is fitted as a slope or intercept over this τ, so the tables absorb a wrong τ and neither validation nor signoff can see it. A τ written in ns where ps was meant left the late library of inv_8 byte-identical. The tau check (`evenswitch tau`) therefore works τ and p_inv out again after a characterisation, without the line fit. It runs the pin capacitance deck of inv_1 and inv_1 at s0 at the lightest and heaviest kit load, which the process stage ran, so the cache answers them. τ is the difference of the two mean delays over the difference of their h, and p_inv is the mean delay at the lightest load over τ, less that load's h. CI runs the check after `evenswitch run`, and the planted patch tests/faults/tau-ns.patch, which writes τ in ns, must fail it (test tau_in_ns_is_caught_by_the_tau_check and the [[fault]] entry tau_ns of signoff/late.toml). The two-point line and the least-squares line differ because inv_1's delay is not quite straight in h, which the allowances cover while a factor of 2 lies far outside them. The figures at tt are from run 'evenswitch tau -j 2, tt, 2026-12-20', after 'evenswitch characterise -j 2'.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 40 12 12
+
+   * - figure
+     - written
+     - by hand
+     - allowed ratio
+     - ratio at tt
+   * - tau_ps
+     - 10.921 ps
+     - 10.954 ps, (d_heavy − d_light) / (h_heavy − h_light)
+     - 0.95 to 1.05
+     - 0.997
+   * - p_inv
+     - 2.467
+     - 2.176, d_light / τ − h_light
+     - 0.75 to 1.25
+     - 1.134
+   * - inv_cin_ff
+     - 2.0564 fF
+     - 2.0564 fF, rise and fall charge over twice V_DD
+     - 1 ± 1e-6
+     - 1.000000
 
 Arc model
 ~~~~~~~~~
