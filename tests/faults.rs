@@ -55,6 +55,15 @@ fn tau_ps(build: &Path) -> f64 {
     evenswitch::tau::read_process(&build.join("model/tt/process.toml")).unwrap().tau_ps
 }
 
+// a copy of the project, removed however the test ends
+struct Copy(PathBuf);
+
+impl Drop for Copy {
+    fn drop(&mut self) {
+        let _ = std::fs::remove_dir_all(&self.0);
+    }
+}
+
 // the tau check passes on inv_8 from this build, and fails on the same runs from a copy of the
 // project with tests/faults/tau-ns.patch applied, whose late library is byte for byte the same
 #[test]
@@ -62,7 +71,8 @@ fn tau_in_ns_is_caught_by_the_tau_check() {
     let root = project();
     let work = root.join("target/fault-tau");
     let (clean, patched) = (work.join("clean"), work.join("patched"));
-    let copy = std::env::temp_dir().join(format!("evenswitch-fault-tau-{}", std::process::id()));
+    let guard = Copy(std::env::temp_dir().join(format!("evenswitch-fault-tau-{}", std::process::id())));
+    let copy = guard.0.clone();
 
     // clean
     fresh_build(&clean);
@@ -102,5 +112,4 @@ fn tau_in_ns_is_caught_by_the_tau_check() {
     let caught = run(&faulty, &["tau"], &patched, &copy);
     let said = String::from_utf8_lossy(&caught.stderr);
     assert!(!caught.status.success() && said.contains("tau check: tau_ps ") && said.contains("by hand"), "{said}");
-    std::fs::remove_dir_all(&copy).unwrap();
 }
