@@ -3,7 +3,7 @@ use clap::{Args, Parser, Subcommand};
 use evenswitch::config::{Config, TABLE_RULE, TableRule};
 use evenswitch::flow;
 use evenswitch::pending::Pending;
-use evenswitch::{bench, insertion, kit, map, report, runs, share, steps, study, validate};
+use evenswitch::{bench, insertion, kit, map, report, runs, share, steps, study, tau, validate};
 use std::fmt;
 use std::path::{Path, PathBuf};
 
@@ -41,6 +41,8 @@ enum Command {
     Insertion(StudySelection),
     #[command(about = "shared starts of later side states on the study's AOI, OAI and mux cells, from the study data without ngspice")]
     Share(StudySelection),
+    #[command(about = "the written tau and p_inv against a hand calculation from inv_1's runs at s0")]
+    Tau(CornerSelection),
 }
 
 #[derive(Args, Debug)]
@@ -88,6 +90,14 @@ struct MapSelection {
 
 #[derive(Args, Debug)]
 struct StudySelection {
+    #[arg(long, value_name = "CORNER", default_value = "tt", help = "process corner")]
+    corner: String,
+    #[command(flatten)]
+    resources: Resources,
+}
+
+#[derive(Args, Debug)]
+struct CornerSelection {
     #[arg(long, value_name = "CORNER", default_value = "tt", help = "process corner")]
     corner: String,
     #[command(flatten)]
@@ -196,6 +206,12 @@ impl StudySelection {
     }
 }
 
+impl CornerSelection {
+    fn config(&self, pdk_root: PathBuf, project: &Path) -> Config {
+        self.resources.config(pdk_root, project, &self.corner, vec![flow::UNIT_INVERTER.into()], TABLE_RULE)
+    }
+}
+
 fn characterise(cfg: &Config) -> Result<()> {
     let pending = Pending::read(&cfg.pending_path())?;
     let models = flow::characterise(cfg)?;
@@ -277,6 +293,7 @@ fn execute(command: &Command) -> Result<()> {
             eprintln!("wrote {}", path.display());
             Ok(())
         }
+        Command::Tau(selection) => tau::run(&selection.config(pdk_root, &project)).map(|_| ()),
         Command::Bench(resources) => {
             bench::run(&pdk_root, &project, &project.join(&resources.build), resources.jobs)?;
             Ok(())
@@ -305,7 +322,7 @@ mod tests {
     fn selection(args: &[&str]) -> Selection {
         match parse(args).unwrap() {
             Command::Characterise(s) | Command::Validate(s) | Command::Run(s) | Command::Report(s) | Command::Steps(s) => s,
-            Command::Bench(_) | Command::Study(_) | Command::Insertion(_) | Command::Share(_) | Command::Map(_) => {
+            Command::Bench(_) | Command::Study(_) | Command::Insertion(_) | Command::Share(_) | Command::Map(_) | Command::Tau(_) => {
                 panic!("no cell selection")
             }
         }
@@ -378,6 +395,19 @@ mod tests {
         assert_eq!(failure(&["map", "-j", "2"]).kind(), ErrorKind::UnknownArgument);
         assert_eq!(failure(&["map", "--insertion", "0.1"]).kind(), ErrorKind::UnknownArgument);
         assert_eq!(failure(&["map", "--cells", "inv_8,inv_8"]).kind(), ErrorKind::ValueValidation);
+    }
+
+    #[test]
+    fn tau_reads_a_corner_and_resources() {
+        let Command::Tau(s) = parse(&["tau"]).unwrap() else { panic!("not tau") };
+        let cfg = s.config(PathBuf::from("/pdk"), Path::new("/project"));
+        assert_eq!((cfg.corner.as_str(), cfg.jobs, cfg.build), ("tt", available_jobs(), PathBuf::from("/project/build")));
+        assert_eq!(cfg.cells, [flow::UNIT_INVERTER]);
+        let Command::Tau(s) = parse(&["tau", "-j", "2", "--build", "b2"]).unwrap() else { panic!("not tau") };
+        let cfg = s.config(PathBuf::from("/pdk"), Path::new("/project"));
+        assert_eq!((cfg.jobs, cfg.build), (2, PathBuf::from("/project/b2")));
+        assert_eq!(failure(&["tau", "--cells", "inv_8"]).kind(), ErrorKind::UnknownArgument);
+        assert_eq!(failure(&["tau", "-j", "0"]).kind(), ErrorKind::ValueValidation);
     }
 
     #[test]
