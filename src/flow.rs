@@ -14,7 +14,7 @@ use crate::tables::{self, Table};
 use anyhow::{Context, Result, anyhow, bail};
 use std::path::PathBuf;
 
-pub const DEFAULT_CELLS: &[&str] = &["inv_8", "nand3_2"];
+pub const DEFAULT_CELLS: &[&str] = &["inv_8", "nand3_2", "nor2_4", "a21oi_1", "o22ai_2", "mux2i_1"];
 pub const UNIT_INVERTER: &str = "inv_1";
 // table insertion: a count per axis, far above the kit's seven
 pub const MAX_INDEX_POINTS: usize = 256;

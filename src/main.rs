@@ -25,7 +25,7 @@ enum Command {
     Characterise(Selection),
     #[command(about = "direct runs at unseen points, the report and the gate against signoff/pending")]
     Validate(Selection),
-    #[command(about = "characterise, then validate (the built-in default: inv_8 and nand3_2 at tt)")]
+    #[command(about = "characterise, then validate (the built-in default: the six cells of the specification at tt)")]
     Run(Selection),
     #[command(about = "maps synth/decode_select.v with the late libraries in Yosys and times one path in OpenSTA")]
     Map(MapSelection),
