@@ -65,6 +65,9 @@ pub struct BatchPart {
     pub group: String,
     pub common: Arc<BTreeMap<&'static str, Value>>,
     pub point: Value,
+    pub timing: Timing,
+    pub load: f64,
+    pub label: String,
 }
 
 pub struct Templates {
@@ -110,6 +113,19 @@ impl Templates {
             }
         }
         self.render_points(first.kind, &part.common, points)
+    }
+
+    // the same point at a smaller largest step, batched with the other points of its arc state
+    pub fn restep(&self, deck: &Deck, max_step: f64) -> Result<Deck> {
+        let part = deck.batch.as_ref().ok_or_else(|| anyhow!("deck '{}' has no point to run at another step", deck.title))?;
+        if !(max_step > 0.0 && max_step < part.timing.max_step) {
+            bail!("deck '{}': a step of {max_step:e} s is not below its own {:e} s", deck.title, part.timing.max_step);
+        }
+        let timing = Timing { max_step, ..part.timing.clone() };
+        let point = timing.point(part.label.clone(), part.load);
+        let text = self.render_points(deck.kind, &part.common, vec![point.clone()])?;
+        let batch = BatchPart { point, timing, ..part.clone() };
+        Ok(Deck { title: format!("{} step={:.4}ps", deck.title, max_step * 1e12), text, batch: Some(batch), ..deck.clone() })
     }
 
     // a deck whose text was edited after rendering must not be carried by a batch
@@ -193,7 +209,33 @@ pub const SETTLE_SHARE: f64 = 0.01;
 // largest step: the weak window, or the ramp and the window from lines, over these counts, each
 // the fewest that kept every measure within 0.2% of a deck at a 0.2 ps step (evenswitch steps)
 pub const WEAK_STEPS: f64 = 2000.0;
-pub const LINE_STEPS: f64 = 600.0;
+pub const LINE_STEPS: f64 = 1200.0;
+// the sharper output edge of a run must span EDGE_STEPS largest steps between its slew
+// thresholds; a run whose edge spans fewer is run again with REFINED_STEPS steps across the edge
+// it measured. Edges that follow the input ramp span many more, but an output driven through an
+// internal inverter (mux2i_1 S) stays sharp under a slow input.
+pub const EDGE_STEPS: f64 = 30.0;
+pub const REFINED_STEPS: f64 = 36.0;
+
+// the largest step a run needs for its own output edges, when its deck's step is too coarse
+pub fn edge_step(deck: &Deck, m: &crate::runs::Measures) -> Result<Option<f64>> {
+    let Some(part) = deck.batch.as_ref().filter(|_| deck.kind == Kind::Arc) else { return Ok(None) };
+    let mut sharpest = f64::INFINITY;
+    for name in ["rise_transition", "fall_transition"] {
+        match m.get(name) {
+            Some(&t) if t.is_finite() && t > 0.0 => sharpest = sharpest.min(t),
+            Some(t) => bail!("deck '{}': {name} is {t}, so its edge gives no step", deck.title),
+            None => bail!("deck '{}': {name} is missing, so its edge gives no step", deck.title),
+        }
+    }
+    if sharpest >= EDGE_STEPS * part.timing.max_step {
+        return Ok(None);
+    }
+    // three significant digits, rounded down, so that a deck reads plainly
+    let step = sharpest / REFINED_STEPS;
+    let unit = 10f64.powf(step.log10().floor() - 2.0);
+    Ok(Some((step / unit * (1.0 + 1e-9)).floor() * unit))
+}
 
 // time from the output threshold to within SETTLE_SHARE of the rail, per unit of the measured
 // transition, for a one-pole edge
@@ -249,6 +291,9 @@ impl Timing {
             ("ramp_rise", self.ramp_rise.into()),
             ("ramp_fall", self.ramp_fall.into()),
             ("stop", self.stop.into()),
+            // ngspice may end a transient a few ulps short of its stop, where a measure at the
+            // stop fails as out of interval
+            ("measure_end", (self.stop - self.max_step / 10.0).into()),
             ("step", (self.max_step / 10.0).into()),
             ("max_step", self.max_step.into()),
         ]
@@ -389,7 +434,7 @@ pub fn arc_deck_timed(
         Rail { measure: first, volts: rail(first_dir), tolerance },
         Rail { measure: second, volts: rail(second_dir), tolerance },
     ];
-    d.batch = Some(BatchPart { group, common: Arc::new(values), point });
+    d.batch = Some(BatchPart { group, common: Arc::new(values), point, timing: t.clone(), load, label });
     Ok(d)
 }
 
@@ -541,5 +586,79 @@ mod tests {
         assert!(d.text.contains("trig v(b_fall) val=0.9 fall=1") && d.text.contains("targ v(y_fall) val=0.9 rise=1"), "{}", d.text);
         // the falling copy starts high, so its DC state is the one before its edge
         assert!(d.text.contains(&format!("vfall b_fall 0 pwl(0 1.8 {} 1.8 ", t.t1)), "{}", d.text);
+    }
+
+    fn inv_8_deck(load: f64) -> (Templates, Deck) {
+        let cell = crate::cells::load_cell(&crate::kit::pdk_root().unwrap(), "inv_8").unwrap();
+        let templates = Templates::load(&std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("templates")).unwrap();
+        let arc = &cell.arcs[0];
+        let d = arc_deck(&templates, &cell, &corner(), &arc.pin, arc.sense, &arc.side_states[0], 1.5e-9, load, &Window::WeakDrive).unwrap();
+        (templates, d)
+    }
+
+    fn edges(rise: f64, fall: f64) -> crate::runs::Measures {
+        [("rise_transition", rise), ("fall_transition", fall)].into_iter().map(|(k, v)| (k.to_string(), v)).collect()
+    }
+
+    #[test]
+    fn edge_step_takes_the_sharper_edge_in_both_orders() {
+        let (_, d) = inv_8_deck(1e-15);
+        let cap = d.batch.as_ref().unwrap().timing.max_step;
+        let limit = EDGE_STEPS * cap;
+        // exactly at the limit no run is repeated; just past it the sharper edge sets the step
+        assert_eq!(edge_step(&d, &edges(limit, 3.0 * limit)).unwrap(), None);
+        assert_eq!(edge_step(&d, &edges(3.0 * limit, limit)).unwrap(), None);
+        let sharp = 0.999 * limit;
+        for m in [edges(sharp, 3.0 * limit), edges(3.0 * limit, sharp)] {
+            let step = edge_step(&d, &m).unwrap().unwrap();
+            assert!(step <= sharp / REFINED_STEPS && step > 0.99 * sharp / REFINED_STEPS, "{step:e}");
+        }
+    }
+
+    #[test]
+    fn edge_step_rounds_down_to_three_digits() {
+        let (_, d) = inv_8_deck(1e-15);
+        // 37.45 ps over 50 steps is 0.749 ps
+        let step = edge_step(&d, &edges(37.45e-12, 100e-12)).unwrap().unwrap();
+        assert!((step - 0.749e-12).abs() < 1e-18, "{step:e}");
+    }
+
+    #[test]
+    fn edge_step_needs_both_edges() {
+        let (_, d) = inv_8_deck(1e-15);
+        let mut missing = edges(30e-12, 30e-12);
+        missing.remove("fall_transition");
+        assert!(edge_step(&d, &missing).unwrap_err().to_string().contains("fall_transition is missing"));
+        for bad in [f64::NAN, -1e-12, 0.0] {
+            assert!(edge_step(&d, &edges(bad, 30e-12)).is_err());
+            assert!(edge_step(&d, &edges(30e-12, bad)).is_err());
+        }
+    }
+
+    #[test]
+    fn restep_keeps_the_point_and_its_batch() {
+        let (templates, d) = inv_8_deck(2e-15);
+        let cap = d.batch.as_ref().unwrap().timing.max_step;
+        let finer = templates.restep(&d, 0.5e-12).unwrap();
+        let t = &finer.batch.as_ref().unwrap().timing;
+        assert!(finer.text.contains(&format!("tran {} {} 0 {}", 0.5e-12 / 10.0, t.stop, 0.5e-12)), "{}", finer.text);
+        assert_eq!(finer.batch.as_ref().unwrap().group, d.batch.as_ref().unwrap().group);
+        templates.check_part(&finer).unwrap();
+        // the stimulus, load and window are those of the point
+        let before: Vec<&str> = d.text.lines().filter(|l| !l.starts_with("tran ") && !l.starts_with("* evenswitch")).collect();
+        let after: Vec<&str> = finer.text.lines().filter(|l| !l.starts_with("tran ") && !l.starts_with("* evenswitch")).collect();
+        assert_eq!(before, after);
+        assert!(templates.restep(&d, cap).is_err());
+        assert!(templates.restep(&d, 2.0 * cap).is_err());
+        assert!(templates.restep(&d, 0.0).is_err());
+    }
+
+    #[test]
+    fn only_arc_decks_follow_their_edge() {
+        let cell = crate::cells::load_cell(&crate::kit::pdk_root().unwrap(), "inv_8").unwrap();
+        let templates = Templates::load(&std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("templates")).unwrap();
+        let arc = &cell.arcs[0];
+        let d = pincap_deck(&templates, &cell, &corner(), &arc.pin, arc.sense, &arc.side_states[0], 50e-12, 1e-15).unwrap();
+        assert_eq!(edge_step(&d, &edges(1e-15, 1e-15)).unwrap(), None);
     }
 }

@@ -39,16 +39,39 @@ impl Session {
         let points = *self.runner.time_points.lock().unwrap();
         let transients = *self.runner.transients.lock().unwrap();
         format!(
-            "{simulated} runs in {} processes, {} from cache, {:.1} core seconds, {:.0} time points a transient",
+            "{simulated} runs in {} processes, {} from cache, {} points at the step of their own edge, {:.1} core seconds, {:.0} time points a transient",
             self.runner.processes.lock().unwrap(),
             self.runner.cached.lock().unwrap(),
+            self.runner.restepped.lock().unwrap(),
             self.runner.core_seconds.lock().unwrap(),
             points / transients.max(1) as f64
         )
     }
 
+    // a point whose output edge is too sharp for its deck's step is run again at a step of its
+    // own edge, and that run must then hold the rule as well
     pub fn run(&self, decks: &[Deck], label: &str) -> Result<Vec<Measures>> {
-        self.runner.run_all(&self.templates, decks, label)
+        let mut measured = self.runner.run_all(&self.templates, decks, label)?;
+        let mut again = Vec::new();
+        let mut which = Vec::new();
+        for (k, (deck, m)) in decks.iter().zip(&measured).enumerate() {
+            if let Some(step) = decks::edge_step(deck, m)? {
+                again.push(self.templates.restep(deck, step)?);
+                which.push(k);
+            }
+        }
+        if again.is_empty() {
+            return Ok(measured);
+        }
+        let finer = self.runner.run_all(&self.templates, &again, &format!("{label} at the step of their own edge"))?;
+        for ((k, deck), m) in which.into_iter().zip(&again).zip(finer) {
+            if decks::edge_step(deck, &m)?.is_some() {
+                bail!("deck '{}': its output edge still spans fewer than {} steps", deck.title, decks::EDGE_STEPS);
+            }
+            measured[k] = m;
+        }
+        *self.runner.restepped.lock().unwrap() += again.len();
+        Ok(measured)
     }
 }
 

@@ -29,6 +29,8 @@ pub struct Runner {
     pub time_points: Mutex<f64>,
     // runs that report their time points, the arc transients
     pub transients: Mutex<usize>,
+    // points run again at the step of their own edge
+    pub restepped: Mutex<usize>,
 }
 
 // process-wide counts of every runner, for the benchmark
@@ -233,6 +235,7 @@ impl Runner {
             core_seconds: Mutex::new(0.0),
             time_points: Mutex::new(0.0),
             transients: Mutex::new(0),
+            restepped: Mutex::new(0),
         })
     }
 

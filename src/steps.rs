@@ -60,6 +60,8 @@ pub fn worst(rows: &[Row]) -> Result<&Row> {
 
 pub struct Report {
     pub rows: Vec<Row>,
+    // the sharper output edge of each product deck over its first largest step
+    pub edge_steps: Vec<(String, f64)>,
     // time points and simulated seconds a transient: product decks, then reference decks
     pub time_points: [f64; 2],
     pub transients: usize,
@@ -68,6 +70,7 @@ pub struct Report {
 struct Planned {
     label: String,
     window: &'static str,
+    max_step: f64,
 }
 
 // the fixed cases, and every kit slew at the lightest and heaviest load with the windows of the
@@ -111,15 +114,18 @@ pub fn run(cfg: &Config) -> Result<Report> {
                     s * 1e12,
                     c * 1e15
                 );
-                plans.push(Planned { label, window: kind });
+                plans.push(Planned { label, window: kind, max_step: t.max_step });
             }
         }
     }
     let measured = ctx.run(&decks_all, "step comparison")?;
     let mut rows = Vec::new();
+    let mut edge_steps = Vec::new();
     let mut time_points = [0.0, 0.0];
     for (plan, pair) in plans.iter().zip(measured.chunks(2)) {
         let [product, reference] = pair else { bail!("{}: a deck of the pair has no result", plan.label) };
+        let sharpest = ["rise_transition", "fall_transition"].iter().filter_map(|m| product.get(*m)).fold(f64::INFINITY, |a, &b| a.min(b));
+        edge_steps.push((plan.label.clone(), sharpest / plan.max_step));
         for measure in MEASURES {
             rows.push(row(&plan.label, plan.window, measure, product, reference)?);
         }
@@ -129,7 +135,7 @@ pub fn run(cfg: &Config) -> Result<Report> {
     }
     let transients = plans.len();
     eprintln!("step comparison: {transients} points at two steps; ngspice: {}", ctx.tally());
-    Ok(Report { rows, time_points: time_points.map(|t| t / transients.max(1) as f64), transients })
+    Ok(Report { rows, edge_steps, time_points: time_points.map(|t| t / transients.max(1) as f64), transients })
 }
 
 pub fn report_text(report: &Report) -> Result<String> {
@@ -172,6 +178,13 @@ pub fn check(cfg: &Config, report: &Report) -> Result<()> {
     std::fs::create_dir_all(cfg.report_dir())?;
     let path = cfg.report_dir().join("steps.txt");
     std::fs::write(&path, &text)?;
+    let mut table = String::from("point,edge_steps,measure,ratio\n");
+    for (point, steps) in &report.edge_steps {
+        for r in report.rows.iter().filter(|r| &r.point == point) {
+            writeln!(table, "\"{point}\",{steps:.2},{},{:.4}", r.measure, r.ratio)?;
+        }
+    }
+    std::fs::write(cfg.report_dir().join("steps.csv"), table)?;
     print!("{text}");
     eprintln!("wrote {}", path.display());
     let w = worst(&report.rows)?;
@@ -236,7 +249,7 @@ mod tests {
             row("a", "s0 lines", "cell_rise", &measures(100.1e-12), &measures(100e-12)).unwrap(),
             row("b", "weak drive", "cell_rise", &measures(50.0e-12), &measures(50.03e-12)).unwrap(),
         ];
-        let text = report_text(&Report { rows, time_points: [850.0, 40000.0], transients: 2 }).unwrap();
+        let text = report_text(&Report { rows, edge_steps: Vec::new(), time_points: [850.0, 40000.0], transients: 2 }).unwrap();
         assert!(text.contains("s0 lines     cell_rise"), "{text}");
         assert!(text.contains("worst: a cell_rise at 0.500"), "{text}");
         assert!(!text.contains("cell_fall"), "{text}");

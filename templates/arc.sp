@@ -33,11 +33,11 @@ tran {{ p.step }} {{ p.stop }} 0 {{ p.max_step }}
 * input rising edge
 meas tran {{ first_delay }}_{{ k }} trig v({{ pin|lower }}_rise) val={{ vin_rise }} rise=1 td={{ p.t0 }} targ v({{ output|lower }}_rise) val={{ vout_first }} {{ first_dir }}=1 td={{ p.t0 }}
 meas tran {{ first_transition }}_{{ k }} trig v({{ output|lower }}_rise) val={{ first_slew_from }} {{ first_dir }}=1 td={{ p.t0 }} targ v({{ output|lower }}_rise) val={{ first_slew_to }} {{ first_dir }}=1 td={{ p.t0 }}
-meas tran settled_{{ first_dir }}_{{ k }} find v({{ output|lower }}_rise) at={{ p.stop }}
+meas tran settled_{{ first_dir }}_{{ k }} find v({{ output|lower }}_rise) at={{ p.measure_end }}
 * input falling edge
 meas tran {{ second_delay }}_{{ k }} trig v({{ pin|lower }}_fall) val={{ vin_fall }} fall=1 td={{ p.t0 }} targ v({{ output|lower }}_fall) val={{ vout_second }} {{ second_dir }}=1 td={{ p.t0 }}
 meas tran {{ second_transition }}_{{ k }} trig v({{ output|lower }}_fall) val={{ second_slew_from }} {{ second_dir }}=1 td={{ p.t0 }} targ v({{ output|lower }}_fall) val={{ second_slew_to }} {{ second_dir }}=1 td={{ p.t0 }}
-meas tran settled_{{ second_dir }}_{{ k }} find v({{ output|lower }}_fall) at={{ p.stop }}
+meas tran settled_{{ second_dir }}_{{ k }} find v({{ output|lower }}_fall) at={{ p.measure_end }}
 let time_points_{{ k }} = length(time)
 print time_points_{{ k }}
 destroy all

@@ -21,6 +21,6 @@ cfall {{ output|lower }}_fall 0 {{ load }}
 .tran {{ step }} {{ stop }} 0 {{ max_step }}
 
 * charge drawn from each source over its edge
-.measure tran charge_rise integ i(vrise) from={{ t0 }} to={{ stop }}
-.measure tran charge_fall integ i(vfall) from={{ t0 }} to={{ stop }}
+.measure tran charge_rise integ i(vrise) from={{ t0 }} to={{ measure_end }}
+.measure tran charge_fall integ i(vfall) from={{ t0 }} to={{ measure_end }}
 .end
