@@ -211,11 +211,14 @@ pub const SETTLE_SHARE: f64 = 0.01;
 pub const WEAK_STEPS: f64 = 2000.0;
 pub const LINE_STEPS: f64 = 1200.0;
 // the sharper output edge of a run must span EDGE_STEPS largest steps between its slew
-// thresholds; a run whose edge spans fewer is run again with REFINED_STEPS steps across the edge
-// it measured. Edges that follow the input ramp span many more, but an output driven through an
-// internal inverter (mux2i_1 S) stays sharp under a slow input.
+// thresholds; a run whose edge spans fewer is run again with at least REFINED_STEPS steps across
+// the edge it measured. Edges that follow the input ramp span many more, but an output driven
+// through an internal inverter (mux2i_1 S) stays sharp under a slow input.
 pub const EDGE_STEPS: f64 = 30.0;
 pub const REFINED_STEPS: f64 = 36.0;
+// the finer step divides ramp + window by a whole number of hundreds, because a step that does
+// not divide the transient can leave ngspice a last step too small to take at the stop
+pub const REFINED_COUNT_UNIT: f64 = 100.0;
 
 // the largest step a run needs for its own output edges, when its deck's step is too coarse
 pub fn edge_step(deck: &Deck, m: &crate::runs::Measures) -> Result<Option<f64>> {
@@ -231,10 +234,10 @@ pub fn edge_step(deck: &Deck, m: &crate::runs::Measures) -> Result<Option<f64>> 
     if sharpest >= EDGE_STEPS * part.timing.max_step {
         return Ok(None);
     }
-    // three significant digits, rounded down, so that a deck reads plainly
-    let step = sharpest / REFINED_STEPS;
-    let unit = 10f64.powf(step.log10().floor() - 2.0);
-    Ok(Some((step / unit * (1.0 + 1e-9)).floor() * unit))
+    let t = &part.timing;
+    let span = t.ramp_rise.max(t.ramp_fall) + t.window;
+    let count = (REFINED_STEPS * span / sharpest / REFINED_COUNT_UNIT).ceil() * REFINED_COUNT_UNIT;
+    Ok(Some(span / count))
 }
 
 // time from the output threshold to within SETTLE_SHARE of the rail, per unit of the measured
@@ -611,16 +614,20 @@ mod tests {
         let sharp = 0.999 * limit;
         for m in [edges(sharp, 3.0 * limit), edges(3.0 * limit, sharp)] {
             let step = edge_step(&d, &m).unwrap().unwrap();
-            assert!(step <= sharp / REFINED_STEPS && step > 0.99 * sharp / REFINED_STEPS, "{step:e}");
+            assert!(step <= sharp / REFINED_STEPS && step > 0.9 * sharp / REFINED_STEPS, "{step:e}");
         }
     }
 
     #[test]
-    fn edge_step_rounds_down_to_three_digits() {
+    fn edge_step_divides_the_transient_in_hundreds() {
         let (_, d) = inv_8_deck(1e-15);
-        // 37.45 ps over 50 steps is 0.749 ps
+        let t = d.batch.as_ref().unwrap().timing.clone();
+        let span = t.ramp_rise.max(t.ramp_fall) + t.window;
+        // 36 steps across a 37.45 ps edge need span / 1.0403 ps steps, rounded up to hundreds
+        let count = (span / (37.45e-12 / 36.0) / 100.0).ceil() * 100.0;
         let step = edge_step(&d, &edges(37.45e-12, 100e-12)).unwrap().unwrap();
-        assert!((step - 0.749e-12).abs() < 1e-18, "{step:e}");
+        assert_eq!(step, span / count);
+        assert!(37.45e-12 / step >= 36.0 && 37.45e-12 / step < 36.0 * (1.0 + 100.0 / count), "{step:e}");
     }
 
     #[test]
@@ -644,9 +651,11 @@ mod tests {
         assert!(finer.text.contains(&format!("tran {} {} 0 {}", 0.5e-12 / 10.0, t.stop, 0.5e-12)), "{}", finer.text);
         assert_eq!(finer.batch.as_ref().unwrap().group, d.batch.as_ref().unwrap().group);
         templates.check_part(&finer).unwrap();
-        // the stimulus, load and window are those of the point
-        let before: Vec<&str> = d.text.lines().filter(|l| !l.starts_with("tran ") && !l.starts_with("* evenswitch")).collect();
-        let after: Vec<&str> = finer.text.lines().filter(|l| !l.starts_with("tran ") && !l.starts_with("* evenswitch")).collect();
+        // the stimulus, load and window are those of the point; the measures end a tenth of a step before the stop
+        let same = |l: &&str| !l.starts_with("tran ") && !l.starts_with("* evenswitch") && !l.contains(" find v(");
+        let before: Vec<&str> = d.text.lines().filter(same).collect();
+        let after: Vec<&str> = finer.text.lines().filter(same).collect();
+        assert!(finer.text.contains(&format!("at={}\n", t.stop - 0.5e-13)), "{}", finer.text);
         assert_eq!(before, after);
         assert!(templates.restep(&d, cap).is_err());
         assert!(templates.restep(&d, 2.0 * cap).is_err());
