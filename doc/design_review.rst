@@ -105,8 +105,8 @@ The first landing changed the plan in five ways: the leave-out rule, pairs from 
    * - R2-1
      - With probes taken farthest-first, 11 of the 26 arc edges of nor2_4, a21oi_1, o22ai_2 and mux2i_1 missed at 49 runs a table (a21oi_1 1.11 to 1.61 times the bound), every worst point at 1500 ps and 1.1 to 3.3 fF, where a21oi_1 A1 fall had measured the slowest row at four loads only.
      - high
-     - The points of the slowest row halfway between its loads are probed first. The reviewer's trial of this rule passed all 34 arc edges of the six cells at tt (worst 0.98), but it was chosen after seeing the misses. On inv_8 and nand3_2 the worst became 0.32 to 0.98.
-     - unit test slowest_row_between_loads_comes_first and the validation run; the four cells are measured when they are built, row review:r2-1 in signoff/pending
+     - The points of the slowest row halfway between its loads were probed first. The reviewer's trial of this rule passed all 34 arc edges of the six cells at tt (worst 0.98), but it was chosen after seeing the misses. The product now probes in the column, farthest order that the study chose on its own cells (DR-48). With it, validation on the whole lattice of the four cells found 25 of their 26 arc edges within the bound (worst 0.87, nor2_4 A rise_transition at 1.5 ns and 44.7 fF). nor2_4 B rise missed at 1.27 times the bound at 92.7 ps and 0.5 fF, where its light-load rise_transition bends between the kit slews of 53.1 and 122.5 ps, and it is left out of the library and listed.
+     - validation run in CI (evenswitch run) on the six cells; row arc:tt/nor2_4/B/negative_unate/rise in signoff/pending
    * - R2-2
      - With an ss corner (ss_100C_1v60, s0 79.4 ps, slews to 5 ns) every arc edge of inv_8, nand3_2 and a21oi_1 missed by 1.17 to 4.65 times, each at 1774.8 ps and 0.5 fF. The slowest-row rule left inv_8 at 4.53 and nand3_2 A fall at 1.73.
      - high
@@ -370,8 +370,8 @@ The windows from s0 lines, the step cap of (ramp + window)/600 with chgtol = 1e-
    * - DR-47
      - The step cap scales with the input ramp, but the output edge of mux2i_1 S with A0 = 1 and A1 = 0 (positive unate) is driven through the internal select inverter and stays sharp under a slow input. At 1.5 ns and 2.58 fF, a kit grid point, fall_transition is 47.305 ps at the cap of 5.50 ps against 46.857 ps at a 0.2 ps step, +0.96% or 4.77 times the allowed change, and a 0.1 ps step moved no measure by more than 0.01 of the allowance from the 0.2 ps deck. At 1.5 ns and 0.5 fF it is 3.77 times, and at the validation third point 1135.5 ps and 0.657 fF 3.30 times (31.688 against 31.424 ps), with rise_transition at 2.42 and 1.73 times. mux2i_2 S in the same state is 2.84 times at 1.5 ns and 0.5 fF. mux2i_1 S negative unate, mux2i_1 A0 (A1 = 0, S = 0) and mux2i_2 S negative unate stay within 0.39 at 1.5 ns and 0.5 fF. `evenswitch steps` chose the count of 600 on inv_8 and nand3_2 alone, whose edges follow their input.
      - medium
-     - Not fixed. The cap should follow the output edge where it is sharper than the input ramp, and the step comparison should hold the slowest slews of every arc state of the cell list. At 1.5 ns a cap of window/600 kept mux2i_1 S within 0.38 and 0.24 of the allowance at 5,021 and 7,395 time points, and (ramp + window)/2400 within 0.49 at about 4,860, against 1,250 at the present cap.
-     - sim test step_comparison_of_mux2i_1_s_at_a_slow_input (listed miss, 4.89 times at 1.5 ns and 1.14 fF on the one-copy decks and 4.72 on the two-copy decks); rows review:dr-47 and test:step_comparison_of_mux2i_1_s_at_a_slow_input in signoff/pending
+     - Fixed. The cap is now (ramp + window)/1200, and every arc run checks its sharper output edge against its own cap. A run whose edge spans fewer than 30 steps is run again at 1/36 of that edge and keeps only the second run's measures. The step comparison now holds every kit slew at the lightest and heaviest load of every arc state of the six cells, 469 points. At the count of 600 it found 12 points beyond the allowance, up to 3.21 times (mux2i_1 S), and besides mux2i_1 S these were falling delays of mux2i_1 A0 and A1, a21oi_1 B1 and o22ai_2 A2 at 1.5 ns and 0.5 fF and fall transitions of nor2_4 B and a21oi_1 B1 at their heaviest loads. With the fix the worst is 0.64 (mux2i_1 A0 cell_fall at 1.5 ns and 0.5 fF), at 1,458 time points a transient against 884, and 22 of the 469 product decks were run again (run 'evenswitch steps -j 5, tt, 2026-12-20, six cells').
+     - `evenswitch steps` on the six cells; sim test step_comparison_of_mux2i_1_s_at_a_slow_input; unit tests decks::tests::edge_step_takes_the_sharper_edge_in_both_orders, edge_step_rounds_down_to_three_digits, edge_step_needs_both_edges, restep_keeps_the_point_and_its_batch and only_arc_decks_follow_their_edge
    * - DR-48
      - The study of ten cells chose the column, farthest order and least 34 while src/flow.rs and the committed doc/study_tt.txt still held the light-column order and least 22, and the unit test that ties them passed, because it compared the code with the old file alone.
      - medium

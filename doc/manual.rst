@@ -76,11 +76,11 @@ Decks are rendered from the templates with minijinja, and an undefined template 
      - shared
      - shared
 
-The window follows the arc state's own drive. Its three s0 runs of the initial set come first, in a weak-drive window of the ramp time plus 200 ps plus 55 ps per fF of load, which settles mux2i_1 S (188 ps past a 10 ps ramp at 0.5 fF and 54 ps per fF at 68.7 fF), and at a largest step of 1/2000 of that window. Those runs give the s0 lines, the least-squares lines of delay and transition against load for each output edge, and every later run of the arc state is windowed by them. A one-pole edge comes within 1% of its rail ln(0.5/0.01)/ln(0.8/0.2) = 2.82 transitions after its 50% point with the kit's thresholds, so each edge needs its delay plus 2.82 transitions at the point's load, and the window is twice the greater need of the two edges, rounded up to a whole picosecond. The transient ends one window after the longer ramp. The largest step is (ramp + window)/600, because a cap tied to the window alone stays coarse against a slow input's ramp. The s0 lines are kept in the model file, so validation runs use the windows of the characterisation. The weak-drive window does not settle every hd cell. nor3_1 C at s0 and 52.2 fF stood 96 mV short of its rail at the end of it, so that cell cannot be characterised with this window.
+The window follows the arc state's own drive. Its three s0 runs of the initial set come first, in a weak-drive window of the ramp time plus 200 ps plus 55 ps per fF of load, which settles mux2i_1 S (188 ps past a 10 ps ramp at 0.5 fF and 54 ps per fF at 68.7 fF), and at a largest step of 1/2000 of that window. Those runs give the s0 lines, the least-squares lines of delay and transition against load for each output edge, and every later run of the arc state is windowed by them. A one-pole edge comes within 1% of its rail ln(0.5/0.01)/ln(0.8/0.2) = 2.82 transitions after its 50% point with the kit's thresholds, so each edge needs its delay plus 2.82 transitions at the point's load, and the window is twice the greater need of the two edges, rounded up to a whole picosecond. The transient ends one window after the longer ramp. The largest step is (ramp + window)/1200, because a cap tied to the window alone stays coarse against a slow input's ramp. An output edge can still be sharp against that step. mux2i_1 S drives its output through the internal select inverter, so under a 1.5 ns input its output falls in 33 ps, about 13 steps. Every arc run therefore checks its sharper output edge, measured between the slew thresholds, against its own largest step. A run whose edge spans fewer than 30 steps is run again at a largest step of 1/36 of that edge, rounded down to three digits, and the second run must itself span 30 steps. Only the second run's measures are kept, and the characterise, validate and steps commands print how many points were run again. The s0 lines are kept in the model file, so validation runs use the windows of the characterisation. The weak-drive window does not settle every hd cell. nor3_1 C at s0 and 52.2 fF stood 96 mV short of its rail at the end of it, so that cell cannot be characterised with this window.
 
 Every arc deck measures both outputs at the end of the window. A run whose output is then more than 1% of the supply off its rail has not finished its edge inside the window, and it fails with its deck and point named. No longer window is tried in its place.
 
-The step counts were set with `evenswitch steps`, which runs each point's deck beside the same deck at a 0.2 ps largest step and allows a delay or transition to move by 0.2% of its value, or by 0.08 ps below 40 ps (1/25 of the bound at any value). Its points are every kit slew at the lightest and heaviest load of every arc state of inv_8 and nand3_2 and the fixed cases, in their windows from lines, and the s0 loads at the lightest and heaviest load in the weak-drive window, 69 points in all. The table gives the worst share of the allowed change over those points for the decks of two copies (run 'evenswitch steps -j 3, tt, 2026-12-20, two copies', after 'evenswitch run -j 3'). The counts of 400 and 800 were compared on the decks of the previous release, which switched one copy twice, so those rows cannot be repeated at HEAD.
+The step counts were set with `evenswitch steps`, which runs each point's deck beside the same deck at a 0.2 ps largest step and allows a delay or transition to move by 0.2% of its value, or by 0.08 ps below 40 ps (1/25 of the bound at any value). Its points are every kit slew at the lightest and heaviest load of every arc state of the six cells and the fixed cases, in their windows from lines, and the s0 loads at the lightest and heaviest load in the weak-drive window, 469 points in all. The product's deck of a point is the one whose measures the product keeps, so a point run again at the step of its own edge is compared in that form. The first two rows come from run 'evenswitch steps -j 5, tt, 2026-12-20, six cells', after 'evenswitch characterise -j 5' of the six cells. The third row comes from the same command on a build with the count of 600 and without the second run. HEAD does not keep those two constants, so that row can only be repeated by changing them. The rows of one copy switched twice are from the decks of an earlier release, so they cannot be repeated at HEAD.
 
 .. list-table::
    :header-rows: 1
@@ -90,18 +90,22 @@ The step counts were set with `evenswitch steps`, which runs each point's deck b
      - worst share of the allowed change
      - at
      - time points a transient, these points
-   * - (ramp + window)/600
-     - 0.41 (+0.22%)
-     - nand3_2 C cell_fall, 1.5 ns, 0.5 fF
-     - 878
+   * - (ramp + window)/1200, and 1/36 of an edge of fewer than 30 steps
+     - 0.64 (+0.40%)
+     - mux2i_1 A0 (A1 = 1, S = 0) cell_fall, 1.5 ns, 0.5 fF
+     - 1,458
    * - weak-drive window/2000
-     - 0.45 (+0.09%)
-     - inv_8 fall_transition, 53.1 ps, 1035 fF
+     - 0.34 (+0.07%)
+     - nor2_4 B cell_fall, 53.1 ps, 251.8 fF
      - (included above)
+   * - (ramp + window)/600
+     - 3.21 (+0.77%)
+     - mux2i_1 S positive unate fall_transition, 1.5 ns, 0.5 fF
+     - 884
    * - 0.2 ps
      - reference
      -
-     - 31,812
+     - 29,520
    * - (ramp + window)/400, one copy switched twice
      - 1.24 (+0.68%)
      - nand3_2 C cell_fall, 1.5 ns, 0.5 fF
@@ -115,11 +119,11 @@ The step counts were set with `evenswitch steps`, which runs each point's deck b
      - nand3_2 C cell_fall, 1.5 ns, 0.5 fF
      - 2,049
 
+At the count of 600, 12 of the 469 points moved by more than the allowance. Besides mux2i_1 S, these were the falling delays of mux2i_1 A0 and A1, a21oi_1 B1 and o22ai_2 A2 at 1.5 ns and 0.5 fF (up to 2.30 times), where the output falls before the input reaches 50%, and the fall transitions of nor2_4 B and a21oi_1 B1 at their heaviest loads (up to 1.32 times). One-point decks of six of those points at the count of 1200, written for this comparison and not kept, came within 0.61 of the allowance, except mux2i_1 S, which stayed at 2.0 times. The edge rule brings that one within the allowance. Of the 469 product decks, 22 were run again at the step of their own edge. Measures end a tenth of a largest step before the stop, because ngspice may end a transient a few ulps short of it, and a measure at the stop then fails as out of interval.
+
 Every transient uses method=gear with reltol=1e-4, chgtol=1e-16 and itl4=200. With ngspice's default chgtol of 1e-14, inv_8 cell_fall at 53.1 ps and 1035 fF came out 0.71% short of the 0.2 ps deck at (ramp + window)/400 and 0.61% short in the weak-drive window at window/2000, and a 5 ps step brought it within 0.04%. chgtol = 1e-16 brings both decks within 0.04% at about 5% more time points. An earlier comparison of this project against a 2 ps step did not show that error. Each arc transient also prints its number of time points, and the characterise, validate and steps commands print the mean a transient.
 
 Each edge of the deck is compared with that edge alone from its DC state, in a one-copy deck written apart from the template. Every arc state of inv_8 and nand3_2 at 10 ps, 282.3 ps and 1.5 ns and at two loads, and nor2_4 A at 282.3 ps and 0.5 fF, stay within the step comparison's allowance of it (sim tests edges_of_the_written_cells_match_each_edge_alone and second_edge_of_nor2_4_a_from_dc, where nor2_4 A's rise_transition must also come within 0.5 ps of the 50.13 ps that the review's single-edge deck gave).
-
-One limit of these decks is known and stands in signoff/pending. The step count of 600 was chosen on inv_8 and nand3_2, whose output edges follow a slow input, while mux2i_1 S keeps a sharp output under a slow input and moves by up to 4.7 times the allowed change at 1.5 ns and 1.14 fF (DR-47). It must be mended before that cell is written. mux2i_2 of the study set has the same select path, so its S lattice points at the slowest slews carry an error of that size.
 
 The runs stage hands decks to a pool of -j workers. Each worker runs one ngspice process at a time with one thread (OMP_NUM_THREADS=1 and set num_threads=1) in a run folder of its own. Starting ngspice and reading the sky130 model files costs about 0.41 core-s, while one transient costs about 0.11 (Core time), so the points of one arc and side state are carried by batches. A batch is one arc.sp deck whose .control block steps through its points in order. Every point sets all of its own stimulus, both sources' pwl through alter @vrise[pwl] and alter @vfall[pwl] and both loads through alter, before its transient, because the input's return edge and the window follow the point's load and slew. Its measures are printed after the line evenswitch point K with the point's index K as a suffix of each name, and the block ends with quit.
 
@@ -628,29 +632,29 @@ tests/cases/validation/fixed.toml keeps points at which a review found the writt
      - 650.7
      - 548.0
      - 357.1
-     - 357.39
-     - 350.16
+     - 357.17
+     - 349.96
    * - inv_8 A
      - fall_transition
      - 432.5
      - 462.5
      - 277.1
-     - 277.28
-     - 269.85
+     - 277.14
+     - 269.69
    * - inv_8 A
      - rise_transition
      - 528.1
      - 153.5
      - 253.2
-     - 253.20
-     - 249.46
+     - 253.16
+     - 249.39
    * - nand3_2 A
      - rise_transition
      - 528.1
      - 32.33
      - 233.9
-     - 234.00
-     - 232.04
+     - 233.96
+     - 231.99
    * - inv_8 A
      - cell_fall
      - 988.0
@@ -659,7 +663,7 @@ tests/cases/validation/fixed.toml keeps points at which a review found the writt
      - −44.65
      - −43.83
 
-Measured and written values are from run 'evenswitch run -j 6, tt, 2026-12-20, ten-cell rule' with the decks of this release. The one-copy decks of the previous release measured 357.35, 277.27, 253.19, 233.99 and −44.65 ps at these points, and the decks before them (the weak-drive window at a step of window/2000 and ngspice's default chgtol) 357.61, 277.47, 253.20, 233.95 and −44.65 ps.
+Measured and written values are from run 'evenswitch run -j 2, tt, 2026-12-20, six cells' with the decks of this release, whose largest step is (ramp + window)/1200. The two-copy decks at (ramp + window)/600 measured 357.39, 277.28, 253.20, 234.00 and −44.65 ps. The one-copy decks before them measured 357.35, 277.27, 253.19, 233.99 and −44.65 ps at these points, and the decks before them (the weak-drive window at a step of window/2000 and ngspice's default chgtol) 357.61, 277.47, 253.20, 233.95 and −44.65 ps.
 
 Leave-out rule
 ~~~~~~~~~~~~~~
