@@ -338,6 +338,8 @@ The residuals R_d and R_t are thin-plate surfaces through the residual of the ba
 
 where r_i is the distance from (u, v) to measured point i. The surface interpolates exactly, so the model reproduces every run it was fitted on. The scale is chosen for each edge and for delay and transition apart, as the one with the lesser worst leave-one-out error over the measured points alone. Fewer than three points, two coincident points or collinear points are an error. The model file stores the residual nodes, and the surface is solved again when the file is read.
 
+A g swapped between the rise and fall models of a state before the residual fit would not reach the tables, because the residual passes through every measured point and takes up the difference there. A swap after the fit does reach them. The planted patch tests/faults/a21oi_1-g-swap.patch swaps g after the last fit in every side state of a21oi_1 B1, the arc whose rise and fall g differ most (2.938 against 0.621 at A1=0, A2=1), and only the B1 delay tables move. Validation of the patched build fails on both edges of B1, at 15.41 times the bound for the rise and 72.67 for the fall against 0.25 and 0.55 on the clean build, while the transition tables stay within the bound at every point. The [[fault]] entry a21oi_1_g_swap of signoff/late.toml names signoff's arcs item sky130_fd_sc_hd__a21oi_1/tt/delay/B1-Y/fall, which passes on the clean build and fails on the patched copy (212.1 ps against 196.8 ps in ngspice at 1097 ps and 11.38 fF, 7.8% over). Note that the arcs check judges one grid point and one point between grid points of each table, and that 49 of the 195 validation points of B1 cell_rise and 47 of cell_fall, slow inputs into light loads among them, stay within the bound on the patched build. Another seed or index grid can therefore draw a point at which signoff does not see the fault, while validation still fails. The figures are from runs 'evenswitch characterise -j 2' and 'evenswitch validate --cells a21oi_1 -j 2', tt, 2026-12-20, on the clean build and on a patched copy, and from 'signoff run signoff/late.toml --only faults -v -j 2', whose faults check took 123 s.
+
 Training set
 ~~~~~~~~~~~~
 

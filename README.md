@@ -32,7 +32,7 @@ Each ngspice process carries a batch of points of one arc and side state, and ev
 
 `cargo run --release -- study` runs the study cells on the 13 by 13 lattice, draws the curve of error against transients for each base form and probe order, simulates the stop rules and writes build/report/tt/study.txt. It runs every arc state of the study and check cells on the lattice, with their initial sets, pin capacitances and V_M sweeps, about 8,000 ngspice runs from an empty cache, and fits for about 20 minutes on six threads (reference manual, Study), and CI does not run it. `cargo run --release -- share` studies shared starts of later side states on the same data without ngspice and writes build/report/tt/share.txt. `cargo run --release -- insertion` then tabulates the study cells at each index-insertion share from those runs without ngspice and writes build/report/tt/insertion.txt. `cargo run --release -- steps`, after a characterisation, runs each deck of the step comparison beside the same deck at a 0.2 ps largest step and writes build/report/tt/steps.txt (881 core-s of ngspice in run 'evenswitch steps -j 3, tt, 2026-12-20, two copies', not run by CI). `cargo run --release -- tau`, after a characterisation, compares the τ written in build/model/tt/process.toml with the line through inv_1's lightest and heaviest load at s0 from the same runs and fails beyond 5%, since every table absorbs a wrong τ (reference manual, Process constants). `cargo run --release -- report`, run after validation and signoff, writes the error histograms and the logical-effort report under build/report/tt/.
 
-`.ci/run` does the whole CI. It builds the tool, runs the tests, characterises the cells from an empty cache, applies the validation gate, runs the tau check, maps the small design, runs `signoff run signoff/late.toml` (whose faults check plants tests/faults/tau-ns.patch), writes the reports and prints signoff/pending. It stops when a tool above is not on PATH, since none of them comes from a package that the script could install.
+`.ci/run` does the whole CI. It builds the tool, runs the tests, characterises the cells from an empty cache, applies the validation gate, runs the tau check, maps the small design, runs `signoff run signoff/late.toml` (whose faults check plants tests/faults/tau-ns.patch and tests/faults/a21oi_1-g-swap.patch), writes the reports and prints signoff/pending. It stops when a tool above is not on PATH, since none of them comes from a package that the script could install.
 
 The reference manual in doc/ describes the model, the files written and the rules of the validation gate.
 
