@@ -67,7 +67,7 @@ pub fn write_library(corner: &Corner, cells: &[LibertyCell]) -> Result<String> {
         [one] => format!("evenswitch_{}_{}", corner.name, one.name.strip_prefix(crate::kit::CELL_PREFIX).unwrap_or(&one.name)),
         _ => format!("evenswitch_{}", corner.name),
     };
-    let mut text = String::new();
+    let mut text = format!("/* written by evenswitch from its own ngspice runs at the {} corner */\n", corner.name);
     write_header(&mut text, corner, &name)?;
 
     // one template per table size, in size order
@@ -574,11 +574,11 @@ mod tests {
     #[test]
     fn header_follows_corner() {
         let text = write_library(&corner(), &cells()).unwrap();
-        assert!(text.starts_with("library (\"evenswitch_tt\") {\n"));
+        assert!(text.starts_with("/* written by evenswitch from its own ngspice runs at the tt corner */\nlibrary (\"evenswitch_tt\") {\n"), "{text}");
         let mut one = cells();
         one.truncate(1);
         one[0].name = format!("{}inv_8", crate::kit::CELL_PREFIX);
-        assert!(write_library(&corner(), &one).unwrap().starts_with("library (\"evenswitch_tt_inv_8\") {\n"));
+        assert!(write_library(&corner(), &one).unwrap().contains("*/\nlibrary (\"evenswitch_tt_inv_8\") {\n"));
         assert!(text.ends_with("}\n"));
         for line in [
             "technology (\"cmos\");",
