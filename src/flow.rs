@@ -25,7 +25,7 @@ pub const MAX_RUNS_PER_TABLE: usize = 49;
 pub const FORM: model::Form = model::Form::Alpha;
 pub const ORDER: points::ProbeOrder = points::ProbeOrder::ColumnFarthest;
 pub const STOP_RULE: stop::StopRule =
-    stop::StopRule { least: 34, round: 3, margin: 0.7, cap: MAX_RUNS_PER_TABLE, test: stop::Test::Predicted };
+    stop::StopRule { least: 34, round: 3, margin: 1.0, cap: MAX_RUNS_PER_TABLE, test: stop::Test::Predicted };
 
 pub struct Session {
     pub corner: Corner,

@@ -1732,9 +1732,9 @@ mod tests {
             ("column, farthest order", "slowest row order", "probe order column, farthest where the study chose slowest row"),
             ("stop rule: predicted,", "stop rule: both,", "where the study chose both, least 34"),
             ("least 34", "least 31", "where the study chose predicted, least 31"),
-            ("rounds of 3", "rounds of 2", "rounds of 2, margin 0.7, cap 49"),
-            ("margin 0.7", "margin 0.5", "rounds of 3, margin 0.5, cap 49"),
-            ("cap 49", "cap 48", "margin 0.7, cap 48"),
+            ("rounds of 3", "rounds of 2", "rounds of 2, margin 1, cap 49"),
+            ("margin 1,", "margin 0.5,", "rounds of 3, margin 0.5, cap 49"),
+            ("cap 49", "cap 48", "margin 1, cap 48"),
         ] {
             let e = check(&change(from, to)).unwrap_err().to_string();
             assert!(e.contains(message), "{to}: {e}");
@@ -1745,7 +1745,7 @@ mod tests {
         let rule = StopRule { margin: 0.5, ..flow::STOP_RULE };
         let e = check_product(&report, flow::FORM, ProbeOrder::SlowestRow, &rule).unwrap_err().to_string();
         assert!(e.contains("probe order slowest row where the study chose column, farthest"), "{e}");
-        let wanted = "margin 0.5, cap 49 where the study chose predicted, least 34, rounds of 3, margin 0.7,";
+        let wanted = "margin 0.5, cap 49 where the study chose predicted, least 34, rounds of 3, margin 1,";
         assert!(e.contains(wanted), "{e}");
     }
 
