@@ -370,7 +370,7 @@ The windows from s0 lines, the step cap of (ramp + window)/600 with chgtol = 1e-
    * - DR-47
      - The step cap scales with the input ramp, but the output edge of mux2i_1 S with A0 = 1 and A1 = 0 (positive unate) is driven through the internal select inverter and stays sharp under a slow input. At 1.5 ns and 2.58 fF, a kit grid point, fall_transition is 47.305 ps at the cap of 5.50 ps against 46.857 ps at a 0.2 ps step, +0.96% or 4.77 times the allowed change, and a 0.1 ps step moved no measure by more than 0.01 of the allowance from the 0.2 ps deck. At 1.5 ns and 0.5 fF it is 3.77 times, and at the validation third point 1135.5 ps and 0.657 fF 3.30 times (31.688 against 31.424 ps), with rise_transition at 2.42 and 1.73 times. mux2i_2 S in the same state is 2.84 times at 1.5 ns and 0.5 fF. mux2i_1 S negative unate, mux2i_1 A0 (A1 = 0, S = 0) and mux2i_2 S negative unate stay within 0.39 at 1.5 ns and 0.5 fF. `evenswitch steps` chose the count of 600 on inv_8 and nand3_2 alone, whose edges follow their input.
      - medium
-     - Fixed. The cap is now (ramp + window)/1200, and every arc run checks its sharper output edge against its own cap. A run whose edge spans fewer than 30 steps is run again at 1/36 of that edge and keeps only the second run's measures. The step comparison now holds every kit slew at the lightest and heaviest load of every arc state of the six cells, 469 points. At the count of 600 it found 12 points beyond the allowance, up to 3.21 times (mux2i_1 S), and besides mux2i_1 S these were falling delays of mux2i_1 A0 and A1, a21oi_1 B1 and o22ai_2 A2 at 1.5 ns and 0.5 fF and fall transitions of nor2_4 B and a21oi_1 B1 at their heaviest loads. With the fix the worst is 0.64 (mux2i_1 A0 cell_fall at 1.5 ns and 0.5 fF), at 1,458 time points a transient against 884, and 22 of the 469 product decks were run again (run 'evenswitch steps -j 5, tt, 2026-12-20, six cells').
+     - Fixed. The cap is now (ramp + window)/1200, and every arc run checks its sharper output edge against its own cap. A run whose edge spans fewer than 30 steps is run again with the least count of whole hundreds that puts 36 steps across that edge, and keeps only the second run's measures. The step comparison now holds every kit slew at the lightest and heaviest load of every arc state of the six cells, 469 points. At the count of 600 it found 12 points beyond the allowance, up to 3.21 times (mux2i_1 S), and besides mux2i_1 S these were falling delays of mux2i_1 A0 and A1, a21oi_1 B1 and o22ai_2 A2 at 1.5 ns and 0.5 fF and fall transitions of nor2_4 B and a21oi_1 B1 at their heaviest loads. With the fix the worst is 0.64 (mux2i_1 A0 cell_fall at 1.5 ns and 0.5 fF), at 1,460 time points a transient against 884, and 22 of the 469 product decks were run again (run 'evenswitch steps -j 3, tt, 2026-12-20, six cells'). A finer step that does not divide the transient stopped one mux2i_1 S deck with "Timestep too small" 1.3e-24 s short of the stop, which is why the count is whole hundreds.
      - `evenswitch steps` on the six cells; sim test step_comparison_of_mux2i_1_s_at_a_slow_input; unit tests decks::tests::edge_step_takes_the_sharper_edge_in_both_orders, edge_step_rounds_down_to_three_digits, edge_step_needs_both_edges, restep_keeps_the_point_and_its_batch and only_arc_decks_follow_their_edge
    * - DR-48
      - The study of ten cells chose the column, farthest order and least 34 while src/flow.rs and the committed doc/study_tt.txt still held the light-column order and least 22, and the unit test that ties them passed, because it compared the code with the old file alone.

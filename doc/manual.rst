@@ -76,11 +76,11 @@ Decks are rendered from the templates with minijinja, and an undefined template 
      - shared
      - shared
 
-The window follows the arc state's own drive. Its three s0 runs of the initial set come first, in a weak-drive window of the ramp time plus 200 ps plus 55 ps per fF of load, which settles mux2i_1 S (188 ps past a 10 ps ramp at 0.5 fF and 54 ps per fF at 68.7 fF), and at a largest step of 1/2000 of that window. Those runs give the s0 lines, the least-squares lines of delay and transition against load for each output edge, and every later run of the arc state is windowed by them. A one-pole edge comes within 1% of its rail ln(0.5/0.01)/ln(0.8/0.2) = 2.82 transitions after its 50% point with the kit's thresholds, so each edge needs its delay plus 2.82 transitions at the point's load, and the window is twice the greater need of the two edges, rounded up to a whole picosecond. The transient ends one window after the longer ramp. The largest step is (ramp + window)/1200, because a cap tied to the window alone stays coarse against a slow input's ramp. An output edge can still be sharp against that step. mux2i_1 S drives its output through the internal select inverter, so under a 1.5 ns input its output falls in 33 ps, about 13 steps. Every arc run therefore checks its sharper output edge, measured between the slew thresholds, against its own largest step. A run whose edge spans fewer than 30 steps is run again at a largest step of 1/36 of that edge, rounded down to three digits, and the second run must itself span 30 steps. Only the second run's measures are kept, and the characterise, validate and steps commands print how many points were run again. The s0 lines are kept in the model file, so validation runs use the windows of the characterisation. The weak-drive window does not settle every hd cell. nor3_1 C at s0 and 52.2 fF stood 96 mV short of its rail at the end of it, so that cell cannot be characterised with this window.
+The window follows the arc state's own drive. Its three s0 runs of the initial set come first, in a weak-drive window of the ramp time plus 200 ps plus 55 ps per fF of load, which settles mux2i_1 S (188 ps past a 10 ps ramp at 0.5 fF and 54 ps per fF at 68.7 fF), and at a largest step of 1/2000 of that window. Those runs give the s0 lines, the least-squares lines of delay and transition against load for each output edge, and every later run of the arc state is windowed by them. A one-pole edge comes within 1% of its rail ln(0.5/0.01)/ln(0.8/0.2) = 2.82 transitions after its 50% point with the kit's thresholds, so each edge needs its delay plus 2.82 transitions at the point's load, and the window is twice the greater need of the two edges, rounded up to a whole picosecond. The transient ends one window after the longer ramp. The largest step is (ramp + window)/1200, because a cap tied to the window alone stays coarse against a slow input's ramp. An output edge can still be sharp against that step. mux2i_1 S drives its output through the internal select inverter, so under a 1.5 ns input its output falls in 33 ps, about 13 steps. Every arc run therefore checks its sharper output edge, measured between the slew thresholds, against its own largest step. A run whose edge spans fewer than 30 steps is run again at a largest step of (ramp + window)/N, with N the least whole number of hundreds that puts 36 steps across that edge, and the second run must itself span 30 steps. A step that does not divide the transient left ngspice 1.3e-24 s short of the stop in one mux2i_1 S deck at 1.5 ns and 1.14 fF, where it stopped with "Timestep too small", while steps of (ramp + window)/N for N from 2,500 to 4,000 in hundreds all ran to the end. Only the second run's measures are kept, and the characterise, validate and steps commands print how many points were run again. The s0 lines are kept in the model file, so validation runs use the windows of the characterisation. The weak-drive window does not settle every hd cell. nor3_1 C at s0 and 52.2 fF stood 96 mV short of its rail at the end of it, so that cell cannot be characterised with this window.
 
 Every arc deck measures both outputs at the end of the window. A run whose output is then more than 1% of the supply off its rail has not finished its edge inside the window, and it fails with its deck and point named. No longer window is tried in its place.
 
-The step counts were set with `evenswitch steps`, which runs each point's deck beside the same deck at a 0.2 ps largest step and allows a delay or transition to move by 0.2% of its value, or by 0.08 ps below 40 ps (1/25 of the bound at any value). Its points are every kit slew at the lightest and heaviest load of every arc state of the six cells and the fixed cases, in their windows from lines, and the s0 loads at the lightest and heaviest load in the weak-drive window, 469 points in all. The product's deck of a point is the one whose measures the product keeps, so a point run again at the step of its own edge is compared in that form. The first two rows come from run 'evenswitch steps -j 5, tt, 2026-12-20, six cells', after 'evenswitch characterise -j 5' of the six cells. The third row comes from the same command on a build with the count of 600 and without the second run. HEAD does not keep those two constants, so that row can only be repeated by changing them. The rows of one copy switched twice are from the decks of an earlier release, so they cannot be repeated at HEAD.
+The step counts were set with `evenswitch steps`, which runs each point's deck beside the same deck at a 0.2 ps largest step and allows a delay or transition to move by 0.2% of its value, or by 0.08 ps below 40 ps (1/25 of the bound at any value). Its points are every kit slew at the lightest and heaviest load of every arc state of the six cells and the fixed cases, in their windows from lines, and the s0 loads at the lightest and heaviest load in the weak-drive window, 469 points in all. The product's deck of a point is the one whose measures the product keeps, so a point run again at the step of its own edge is compared in that form. The first two rows come from run 'evenswitch steps -j 3, tt, 2026-12-20, six cells', after `evenswitch characterise` of the six cells in the same build folder. It took 939 of its 960 runs from the cache of an earlier run of the same command (2,556 core-s of ngspice from an empty cache) and ran again the 21 points whose finer step had changed since. The third row comes from the same command on a build with the count of 600 and without the second run. HEAD does not keep those two constants, so that row can only be repeated by changing them. The rows of one copy switched twice are from the decks of an earlier release, so they cannot be repeated at HEAD.
 
 .. list-table::
    :header-rows: 1
@@ -90,10 +90,10 @@ The step counts were set with `evenswitch steps`, which runs each point's deck b
      - worst share of the allowed change
      - at
      - time points a transient, these points
-   * - (ramp + window)/1200, and 1/36 of an edge of fewer than 30 steps
+   * - (ramp + window)/1200, and 36 steps across an edge of fewer than 30
      - 0.64 (+0.40%)
      - mux2i_1 A0 (A1 = 1, S = 0) cell_fall, 1.5 ns, 0.5 fF
-     - 1,458
+     - 1,460
    * - weak-drive window/2000
      - 0.34 (+0.07%)
      - nor2_4 B cell_fall, 53.1 ps, 251.8 fF
@@ -105,7 +105,7 @@ The step counts were set with `evenswitch steps`, which runs each point's deck b
    * - 0.2 ps
      - reference
      -
-     - 29,520
+     - 29,521
    * - (ramp + window)/400, one copy switched twice
      - 1.24 (+0.68%)
      - nand3_2 C cell_fall, 1.5 ns, 0.5 fF
@@ -731,7 +731,7 @@ The mapped netlist is then proved equal to the design by a Yosys miter and sat, 
    * - OpenSTA
      - sta is not on PATH or exits with an error, prints a Warning or Error line, or reports no path, more than one path, no data arrival time, or a path through no cell or through a cell that no library holds.
 
-With only inv_8 and nand3_2 written, ABC refuses the merged library of two cell classes, so the command fails until the other four cells are written. The 4:16 decoder of the specification is not mapped, because the path stage that sizes it is not built.
+CI runs the command after `evenswitch run` on the six cells (Results gives the counts). ABC chooses cells by area and delay, so a cell the design could use may get no instance, and nothing requires every cell to be chosen. The 4:16 decoder of the specification is not mapped, because the path stage that sizes it is not built.
 
 Units
 -----
@@ -741,11 +741,11 @@ Inside the program every time is in seconds, every capacitance in farads and eve
 Results
 -------
 
-The figures below are from run 'evenswitch run -j 6, tt, 2026-12-20, ten-cell rule' on the built-in default, with `signoff run signoff/late.toml` and `evenswitch report` after it. build/report/tt/validation.txt holds the same table after each run. The unseen points are the third points, the outer lines, the three draws and the fixed cases of the arc, and the nodes column counts those that are index points of the written tables (the fixed cases). The last column is the previous release's rule (light-column order, least 22) on the one-copy decks, from that release's run, which cannot be repeated at HEAD because the decks have changed.
+The figures below are from run 'evenswitch run -j 6, tt, 2026-12-20, six cells' on the built-in default, with `evenswitch tau`, `evenswitch map`, `signoff run signoff/late.toml` and `evenswitch report` after it. Every point came from the cache of the runs of the same decks made earlier that day, so the run itself started no ngspice process. build/report/tt/validation.txt holds the same table after each run. The unseen points are the third points, the outer lines, the three draws and the fixed cases of the arc, and the nodes column counts those that are index points of the written tables (the fixed cases). The transients are those of the written table, 34 for each side state it covers.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 11 11 9 13 13 12 11
+   :widths: 24 12 10 8 13 13 12
 
    * - arc and output edge
      - transients
@@ -754,15 +754,13 @@ The figures below are from run 'evenswitch run -j 6, tt, 2026-12-20, ten-cell ru
      - written table, times the bound
      - model, times the bound
      - table-model, times the bound
-     - previous rule, transients and written
    * - inv_8 A rise
      - 34
      - 199
      - 3
-     - 0.70
+     - 0.71
      - 0.82
      - 0.17
-     - 25, 0.64
    * - inv_8 A fall
      - 34
      - 199
@@ -770,7 +768,6 @@ The figures below are from run 'evenswitch run -j 6, tt, 2026-12-20, ten-cell ru
      - 0.54
      - 0.55
      - 0.15
-     - 25, 0.81
    * - nand3_2 A rise
      - 34
      - 196
@@ -778,15 +775,13 @@ The figures below are from run 'evenswitch run -j 6, tt, 2026-12-20, ten-cell ru
      - 0.43
      - 0.45
      - 0.17
-     - 28, 0.45
    * - nand3_2 A fall
      - 34
      - 196
      - 1
      - 0.66
-     - 0.68
+     - 0.67
      - 0.16
-     - 28, 0.64
    * - nand3_2 B rise
      - 34
      - 195
@@ -794,7 +789,6 @@ The figures below are from run 'evenswitch run -j 6, tt, 2026-12-20, ten-cell ru
      - 0.36
      - 0.40
      - 0.14
-     - 25, 0.45
    * - nand3_2 B fall
      - 34
      - 195
@@ -802,7 +796,6 @@ The figures below are from run 'evenswitch run -j 6, tt, 2026-12-20, ten-cell ru
      - 0.57
      - 0.61
      - 0.16
-     - 25, 0.68
    * - nand3_2 C rise
      - 34
      - 195
@@ -810,7 +803,6 @@ The figures below are from run 'evenswitch run -j 6, tt, 2026-12-20, ten-cell ru
      - 0.34
      - 0.38
      - 0.12
-     - 22, 0.48
    * - nand3_2 C fall
      - 34
      - 195
@@ -818,13 +810,194 @@ The figures below are from run 'evenswitch run -j 6, tt, 2026-12-20, ten-cell ru
      - 0.64
      - 0.63
      - 0.13
-     - 22, 0.47
+   * - nor2_4 A rise
+     - 34
+     - 195
+     - 0
+     - 0.87
+     - 0.86
+     - 0.17
+   * - nor2_4 A fall
+     - 34
+     - 195
+     - 0
+     - 0.43
+     - 0.42
+     - 0.17
+   * - nor2_4 B rise
+     - 34
+     - 195
+     - 0
+     - 1.27
+     - 1.26
+     - 0.19
+   * - nor2_4 B fall
+     - 34
+     - 195
+     - 0
+     - 0.61
+     - 0.67
+     - 0.15
+   * - a21oi_1 A1 rise
+     - 34
+     - 195
+     - 0
+     - 0.60
+     - 0.64
+     - 0.13
+   * - a21oi_1 A1 fall
+     - 34
+     - 195
+     - 0
+     - 0.36
+     - 0.37
+     - 0.17
+   * - a21oi_1 A2 rise
+     - 34
+     - 195
+     - 0
+     - 0.56
+     - 0.60
+     - 0.16
+   * - a21oi_1 A2 fall
+     - 34
+     - 195
+     - 0
+     - 0.34
+     - 0.31
+     - 0.14
+   * - a21oi_1 B1 rise
+     - 3 × 34 = 102
+     - 195
+     - 0
+     - 0.25
+     - 0.64
+     - 0.17
+   * - a21oi_1 B1 fall
+     - 3 × 34 = 102
+     - 195
+     - 0
+     - 0.55
+     - 0.64
+     - 0.14
+   * - o22ai_2 A1 rise
+     - 3 × 34 = 102
+     - 195
+     - 0
+     - 0.19
+     - 0.30
+     - 0.15
+   * - o22ai_2 A1 fall
+     - 3 × 34 = 102
+     - 195
+     - 0
+     - 0.35
+     - 0.71
+     - 0.17
+   * - o22ai_2 A2 rise
+     - 3 × 34 = 102
+     - 195
+     - 0
+     - 0.23
+     - 0.36
+     - 0.17
+   * - o22ai_2 A2 fall
+     - 3 × 34 = 102
+     - 195
+     - 0
+     - 0.40
+     - 0.79
+     - 0.14
+   * - o22ai_2 B1 rise
+     - 3 × 34 = 102
+     - 195
+     - 0
+     - 0.24
+     - 0.58
+     - 0.15
+   * - o22ai_2 B1 fall
+     - 3 × 34 = 102
+     - 195
+     - 0
+     - 0.43
+     - 0.62
+     - 0.17
+   * - o22ai_2 B2 rise
+     - 3 × 34 = 102
+     - 195
+     - 0
+     - 0.28
+     - 0.56
+     - 0.18
+   * - o22ai_2 B2 fall
+     - 3 × 34 = 102
+     - 195
+     - 0
+     - 0.43
+     - 0.75
+     - 0.16
+   * - mux2i_1 A0 rise
+     - 2 × 34 = 68
+     - 195
+     - 0
+     - 0.29
+     - 0.34
+     - 0.16
+   * - mux2i_1 A0 fall
+     - 2 × 34 = 68
+     - 195
+     - 0
+     - 0.42
+     - 0.46
+     - 0.16
+   * - mux2i_1 A1 rise
+     - 2 × 34 = 68
+     - 195
+     - 0
+     - 0.29
+     - 0.34
+     - 0.16
+   * - mux2i_1 A1 fall
+     - 2 × 34 = 68
+     - 195
+     - 0
+     - 0.42
+     - 0.46
+     - 0.16
+   * - mux2i_1 S positive unate rise
+     - 34
+     - 195
+     - 0
+     - 0.10
+     - 0.12
+     - 0.09
+   * - mux2i_1 S positive unate fall
+     - 34
+     - 195
+     - 0
+     - 0.25
+     - 0.19
+     - 0.10
+   * - mux2i_1 S negative unate rise
+     - 34
+     - 195
+     - 0
+     - 0.43
+     - 0.45
+     - 0.13
+   * - mux2i_1 S negative unate fall
+     - 34
+     - 195
+     - 0
+     - 0.49
+     - 0.52
+     - 0.15
 
-Every arc edge is within the bound and written, and signoff/pending holds no arc row. Every table takes 34 transients, the least count of the rule, against 49 for a full 7 by 7 table and a median of 25 under the previous rule. The five fixed cases are within 0.17 to 0.54 of the bound. The worst written point is inv_8 A rise_transition at 1135.5 ps and 443.3 fF, 632.3 ps written against 655.3 ps (−3.5%).
+Every arc edge but one is within the bound and written. nor2_4 B rise misses at 1.27 times the bound, in rise_transition at 92.7 ps and 0.5 fF (33.19 ps written against 35.73 ps, −7.1%), and its model misses by 1.26. It is left out of the library and stands in signoff/pending with that error. Its light-load rise_transition stays near 24.5 ps up to a 40 ps input and then climbs to 35.7 ps at 92.7 ps and 42.9 ps at 161.8 ps, so it bends between the kit slews of 53.1 and 122.5 ps, where the column, farthest order takes no probe. The next worst arc edge is nor2_4 A rise at 0.87 (rise_transition at 1.5 ns and 44.7 fF, 389.8 ps against 407.5 ps). Every side state takes 34 transients, the least count of the rule, so a written table takes 34, 68 or 102 for one, two or three side states, against 49 for a full 7 by 7 table of one side state. The five fixed cases are within 0.17 to 0.54 of the bound. Of the 6,640 validation points, 159 were run again at the step of their own edge, and 30 of the 1,067 characterisation points.
 
-build/report/tt holds the error histograms. Against ngspice at the 785 unseen points of the validation, which hold 3,140 table values (a delay and a transition for each output edge), the signed error of the written tables has a median of −0.008 of the bound, a median size of 0.041 and a greatest size of 0.70. Against the kit's shipped tables, as signoff's reference check lists them at 6,331 index points, the median signed error is −7.98% and the median size 8.46%, so this project's ngspice runs are faster than the kit's tables at most points. The largest sizes are at near-zero kit values of falling delays at slow slews.
+build/report/tt holds the error histograms. Against ngspice at the 6,640 unseen points, which hold 13,280 table values (a delay and a transition for each output edge), the signed error of the tables has a median of −0.009 of the bound and a median size of 0.038. Its greatest size is 1.27, at the arc edge left out, and 0.87 over the written ones. Against the kit's shipped tables, as signoff's reference check lists them at 18,303 index points, the median signed error is −7.69% and the median size 8.13%, so this project's ngspice runs are faster than the kit's tables at most points. The largest sizes are at near-zero kit values of falling delays at slow slews.
 
-The process constants from inv_1 were τ = 10.92 ps and p_inv = 2.47, with s0 = 53.13 ps (inv_1's fan-out-of-four transition was 65.6 ps). signoff's kit median error over the written tables was 8.46% and its last line was SIGNOFF PASS.
+The process constants from inv_1 were τ = 10.92 ps and p_inv = 2.47, with s0 = 53.13 ps (inv_1's fan-out-of-four transition was 65.6 ps). signoff's kit median error over the written tables was 8.12% and its last line was SIGNOFF PASS, with liberty noting the left-out arc of nor2_4. `evenswitch map` mapped synth/decode_select.v to 9 inv_8, 3 nand3_2, 2 nor2_4 and 1 mux2i_1, proved it equal to the design and timed address[1] to decoded[1] through 3 cells at 185.5 ps. ABC chose no a21oi_1 or o22ai_2 there.
 
 The logical-effort report (build/report/tt/logical_effort.txt) prints g and p per arc and edge beside the Logical Effort Module's values ("Logical Effort of Common Logic Gates", "Parasitic Delay of Common Logic Gates"). g_s0 and p_s0 are from the three loads at s0, on the same basis as τ and p_inv, and are the ones compared. The figures are not pass marks. The study report gives the same figures for the study cells, the AOI, OAI and mux kinds among them (Study).
 
@@ -862,8 +1035,44 @@ The logical-effort report (build/report/tt/logical_effort.txt) prints g and p pe
      - 5/3
      - 1.959, 1.460
      - 3
+   * - nor2_4 A (B = 0)
+     - rise, fall
+     - 2.829, 0.610
+     - 5/3
+     - 2.104, 1.008
+     - 2
+   * - nor2_4 B (A = 0)
+     - rise, fall
+     - 2.868, 0.624
+     - 5/3
+     - 1.593, 0.779
+     - 2
+   * - a21oi_1 A1 (A2 = 1, B1 = 0)
+     - rise, fall
+     - 2.829, 1.004
+     - none
+     - 2.267, 1.317
+     - none
+   * - o22ai_2 A1 (A2 = 0, B1 = 1, B2 = 0)
+     - rise, fall
+     - 2.757, 0.982
+     - none
+     - 3.246, 1.797
+     - none
+   * - mux2i_1 A0 (A1 = 0, S = 0)
+     - rise, fall
+     - 2.870, 1.017
+     - 2
+     - 1.823, 1.403
+     - 4
+   * - mux2i_1 S positive unate (A0 = 1, A1 = 0)
+     - rise, fall
+     - 5.349, 1.904
+     - none
+     - 3.405, 2.965
+     - none
 
-τ is fitted to inv_1's mean of rise and fall, so inv_8's rise and fall lie on either side of the notes' 1. nand3_2's g is 0.81 to 0.86 of the notes' 5/3 and its p_s0/p_inv 0.38 to 0.65 of their 3, growing from pin A to pin C. The causes of these differences were not studied.
+τ is fitted to inv_1's mean of rise and fall, so inv_8's rise and fall lie on either side of the notes' 1. nand3_2's g is 0.81 to 0.86 of the notes' 5/3 and its p_s0/p_inv 0.38 to 0.65 of their 3, growing from pin A to pin C. The cells with a series pull-up (nor2_4, a21oi_1, o22ai_2 and mux2i_1) have a rising g near 2.8, about 1.7 times the notes' 5/3 for a NOR2, and a falling g near 0.6 to 1.0. mux2i_1 S drives its output through the internal select inverter, so its g is the highest of the six cells. The table shows the first side state of each arc, and build/report/tt/logical_effort.txt holds every state. The causes of these differences were not studied.
 
 Index insertion
 ~~~~~~~~~~~~~~~

@@ -2,7 +2,7 @@
 
 evenswitch predicts the NLDM delay and transition tables of sky130_fd_sc_hd cells from a few ngspice runs per timing arc. Each arc is fitted with the logical-effort delay d = τ(g·h + p) blended with an alpha-power input-slew term, refined by probes until a stop rule holds, tabulated on the kit's own index grid, and one Liberty file is written per cell.
 
-This release characterises inv_8 and nand3_2 at the tt corner from 34 transients a table, against 49 for the full grid. Every written table is validated against direct ngspice runs at the log third points of every interval of the kit grid and along its four outer lines, where no written table has an index point, and at three seeded off-grid points and the fixed cases, and every arc edge is within the bound there. The base form, probe order and stop rule were chosen on a study set of ten other cells (inv_2, inv_4, inv_12, nand3_1, nand3_4, nor2_1, nor2_2, a21oi_2, o22ai_1 and mux2i_2), after the alpha-power base and the light-column order had been prototyped on inv_8 A and nand3_2 A (reference manual, Choices made after seeing the validation cells). The choice was judged on four check cells that took no part in it (inv_6, nand2_4, nor2_8 and nand4_1), and a unit test holds the product to the chosen line of the study report. Each output edge is simulated from the DC state on its own copy of the cell, each transient is windowed by its arc state's own s0 lines, and it costs about 0.11 core-s of ngspice beside 0.41 core-s for a process start, against 0.36 and 0.42 in the previous release (reference manual, Core time). Multiple-input switching, the early library, the decoder path and the other four cells (nor2_4, a21oi_1, o22ai_2 and mux2i_1) are not built yet, and each of them stands as an open item in signoff/pending.
+This release characterises the six cells of the specification (inv_8, nand3_2, nor2_4, a21oi_1, o22ai_2 and mux2i_1) at the tt corner from 34 transients a side state, against 49 for the full grid. Every written table is validated against direct ngspice runs at the log third points of every interval of the kit grid and along its four outer lines, where no written table has an index point, and at three seeded off-grid points and the fixed cases. Every arc edge is within the bound there but nor2_4 B rise, which misses at 1.27 times the bound, is left out of the library and stands in signoff/pending with its error. The base form, probe order and stop rule were chosen on a study set of ten other cells (inv_2, inv_4, inv_12, nand3_1, nand3_4, nor2_1, nor2_2, a21oi_2, o22ai_1 and mux2i_2), after the alpha-power base and the light-column order had been prototyped on inv_8 A and nand3_2 A (reference manual, Choices made after seeing the validation cells). The choice was judged on four check cells that took no part in it (inv_6, nand2_4, nor2_8 and nand4_1), and a unit test holds the product to the chosen line of the study report. Each output edge is simulated from the DC state on its own copy of the cell, each transient is windowed by its arc state's own s0 lines, and a point whose output edge is sharp against the largest step is run again at a finer one (reference manual, Decks). Yosys maps a small design with the written libraries and OpenSTA times it in CI, and a planted g swap on a21oi_1 and a τ written in ns are caught by sign-off. samples/ holds the late library of a21oi_1, which sign-off compares with the one just built. Multiple-input switching, the early library and the decoder path are not built yet, and each of them stands as an open item in signoff/pending.
 
 ## Requirements
 
@@ -19,18 +19,18 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` 
 
 ## Use
 
-Both commands are run from the repository root with PDK_ROOT set. Cells are named with or without the sky130_fd_sc_hd__ prefix, and a cell that the kit's netlist lacks is refused before any ngspice run. The first characterises and validates the built-in default (inv_8 and nand3_2 at tt) and writes its results under build/. The second runs the tests, some of which run ngspice, OpenSTA and Yosys.
+Both commands are run from the repository root with PDK_ROOT set. Cells are named with or without the sky130_fd_sc_hd__ prefix, and a cell that the kit's netlist lacks is refused before any ngspice run. The first characterises and validates the built-in default (the six cells at tt) and writes its results under build/. The second runs the tests, some of which run ngspice, OpenSTA and Yosys.
 
 ```
 cargo run --release -- run
 cargo test --release
 ```
 
-Each ngspice process carries a batch of points of one arc and side state, and every point is cached under its own one-point deck. `cargo run --release -- map`, after a characterisation, maps the small design synth/decode_select.v with the written late libraries in Yosys, proves the netlist equal to the design and times its longest path in OpenSTA, and writes the cell counts to build/report/tt/map.txt (reference manual, Mapping). ABC needs three cell classes or more, so it fails while only inv_8 and nand3_2 are written.
+Each ngspice process carries a batch of points of one arc and side state, and every point is cached under its own one-point deck. `cargo run --release -- map`, after a characterisation, maps the small design synth/decode_select.v with the written late libraries in Yosys, proves the netlist equal to the design and times its longest path in OpenSTA, and writes the cell counts to build/report/tt/map.txt (reference manual, Mapping).
 
 `cargo run --release -- bench` characterises and validates the built-in default twice from empty caches, once with one process a point and once with batches, and prints the core time of each and their ratio. It is a benchmark and takes a few minutes, and CI does not run it.
 
-`cargo run --release -- study` runs the study cells on the 13 by 13 lattice, draws the curve of error against transients for each base form and probe order, simulates the stop rules and writes build/report/tt/study.txt. It runs every arc state of the study and check cells on the lattice, with their initial sets, pin capacitances and V_M sweeps, about 8,000 ngspice runs from an empty cache, and fits for about 20 minutes on six threads (reference manual, Study), and CI does not run it. `cargo run --release -- share` studies shared starts of later side states on the same data without ngspice and writes build/report/tt/share.txt. `cargo run --release -- insertion` then tabulates the study cells at each index-insertion share from those runs without ngspice and writes build/report/tt/insertion.txt. `cargo run --release -- steps`, after a characterisation, runs each deck of the step comparison beside the same deck at a 0.2 ps largest step and writes build/report/tt/steps.txt (881 core-s of ngspice in run 'evenswitch steps -j 3, tt, 2026-12-20, two copies', not run by CI). `cargo run --release -- tau`, after a characterisation, compares the τ written in build/model/tt/process.toml with the line through inv_1's lightest and heaviest load at s0 from the same runs and fails beyond 5%, since every table absorbs a wrong τ (reference manual, Process constants). `cargo run --release -- report`, run after validation and signoff, writes the error histograms and the logical-effort report under build/report/tt/.
+`cargo run --release -- study` runs the study cells on the 13 by 13 lattice, draws the curve of error against transients for each base form and probe order, simulates the stop rules and writes build/report/tt/study.txt. It runs every arc state of the study and check cells on the lattice, with their initial sets, pin capacitances and V_M sweeps, about 8,000 ngspice runs from an empty cache, and fits for about 20 minutes on six threads (reference manual, Study), and CI does not run it. `cargo run --release -- share` studies shared starts of later side states on the same data without ngspice and writes build/report/tt/share.txt. `cargo run --release -- insertion` then tabulates the study cells at each index-insertion share from those runs without ngspice and writes build/report/tt/insertion.txt. `cargo run --release -- steps`, after a characterisation, runs each deck of the step comparison beside the same deck at a 0.2 ps largest step and writes build/report/tt/steps.txt (2,556 core-s of ngspice on the six cells from an empty cache, reference manual, Decks, not run by CI). `cargo run --release -- tau`, after a characterisation, compares the τ written in build/model/tt/process.toml with the line through inv_1's lightest and heaviest load at s0 from the same runs and fails beyond 5%, since every table absorbs a wrong τ (reference manual, Process constants). `cargo run --release -- report`, run after validation and signoff, writes the error histograms and the logical-effort report under build/report/tt/.
 
 `.ci/run` does the whole CI. It builds the tool, runs the tests, characterises the cells from an empty cache, applies the validation gate, runs the tau check, maps the small design, runs `signoff run signoff/late.toml` (whose faults check plants tests/faults/tau-ns.patch and tests/faults/a21oi_1-g-swap.patch), writes the reports and prints signoff/pending. It stops when a tool above is not on PATH, since none of them comes from a package that the script could install.
 
