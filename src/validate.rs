@@ -53,6 +53,8 @@ pub struct ArcEdge {
     pub placement: Placement,
     pub written: Worst,
     pub model: Worst,
+    // each side state's model against its own runs, in the order of the model's states
+    pub states: Vec<(String, Worst)>,
     pub delay_table: Table,
     pub transition_table: Table,
     pub departure: flow::Departure,
@@ -323,6 +325,12 @@ pub fn run(cfg: &Config) -> Result<Report> {
                     });
                 }
                 let written = worst_of(written_all)?;
+                let states = plan
+                    .states
+                    .iter()
+                    .zip(&model)
+                    .map(|(&k, errors)| Ok((decks::side_label(&m.arcs[k].side_state), worst_of(errors.clone())?)))
+                    .collect::<Result<Vec<_>>>()?;
                 edges.push(ArcEdge {
                     cell: m.cell.clone(),
                     pin: plan.pin.clone(),
@@ -332,6 +340,7 @@ pub fn run(cfg: &Config) -> Result<Report> {
                     placement: placement(&plan.points, &[&found.delay, &found.transition]).with_context(|| format!("placing {label}"))?,
                     written,
                     model: worst_of(model.into_iter().flatten().collect())?,
+                    states,
                     delay_table: found.delay.clone(),
                     transition_table: found.transition.clone(),
                     departure: found.departure.clone(),
@@ -385,6 +394,14 @@ pub fn report_text(report: &Report) -> Result<String> {
         "table-model: the written tables' greatest distance from the late model over {} log steps of every interval",
         flow::DEPARTURE_STEPS
     )?;
+    writeln!(text)?;
+    writeln!(text, "arc and edge                               side state            model/bound  worst model point")?;
+    for r in &report.edges {
+        for (side, w) in &r.states {
+            writeln!(text, "{:<42} {:<20} {:>12.2}  {}", format!("{}/{}", arc_label(&r.cell, &r.pin, r.sense), edge_name(r.edge)), side, w.ratio, w.describe())?;
+        }
+    }
+    writeln!(text, "each side state's model against that state's own runs at the same points")?;
     writeln!(text)?;
     writeln!(text, "fixed case                                table             slew ps    load fF   written ps   ngspice ps   on record ps  written/bound")?;
     for f in &report.fixed {
@@ -584,6 +601,7 @@ mod tests {
             placement: Placement::default(),
             written: worst(ratio),
             model: worst(0.5),
+            states: vec![("B=1,C=1".into(), worst(0.5))],
             delay_table: flat(),
             transition_table: flat(),
             departure: flow::Departure { ratio: 0.1, table: "cell_fall".into(), slew: 1e-10, load: 1e-14 },
@@ -903,6 +921,17 @@ mod tests {
         let line = text.lines().find(|l| l.starts_with("nand3_2/A/negative_unate/fall")).unwrap();
         let columns: Vec<&str> = line.split_whitespace().collect();
         assert_eq!(columns[1..4], ["9", "8", "19"], "{line}");
+    }
+
+    #[test]
+    fn every_side_state_gets_its_own_model_line() {
+        let mut two = result(0.5);
+        two.states = vec![("A1=0,A2=0".into(), worst(0.31)), ("A1=1,A2=0".into(), worst(0.77))];
+        let text = report_text(&Report { edges: vec![two], fixed: Vec::new(), rows: Vec::new(), fixed_elsewhere: Vec::new() }).unwrap();
+        let lines: Vec<&str> = text.lines().filter(|l| l.starts_with("nand3_2/A/negative_unate/fall ")).collect();
+        assert_eq!(lines.len(), 3, "{text}");
+        assert_eq!(lines[1].split_whitespace().take(3).collect::<Vec<_>>(), ["nand3_2/A/negative_unate/fall", "A1=0,A2=0", "0.31"], "{text}");
+        assert_eq!(lines[2].split_whitespace().take(3).collect::<Vec<_>>(), ["nand3_2/A/negative_unate/fall", "A1=1,A2=0", "0.77"], "{text}");
     }
 
     #[test]
