@@ -367,22 +367,22 @@ Refinement
 
 Probes are then added to every arc and side state. The candidates are the points of the lattice, the kit grid and the points halfway between its lines in log measure on both axes, 13 by 13 on a 7 by 7 grid. Every kit grid point outside the initial set and every fixed case of the arc is reserved, and a reserved or already measured candidate is never taken, so the probes lie between the grid lines. The third points of the validation are not on this lattice (Validation). The lightest column's points halfway between the slews of the slow half of the grid come first, because a slow input into a light load is where the base is weakest. After them each probe is the candidate farthest from every point taken so far in normalised log coordinates, which reaches the interior of the grid early, where the falling transitions of o22ai_1 have their worst error (Study).
 
-Probes run in rounds of three for each arc and side state, and every arc state of a cell runs its round in one ngspice call. Before a round the arc state is fitted on its points so far, and the fit predicts the delay and transition of both edges at the round's three probes. After the runs each prediction is compared with its run. From 34 transients on, an arc state stops after a round whose worst predicted error is at most 0.7 of the bound, and a round that a failed fit could not predict never stops it. Refinement ends at 49 transients by count, the count of a full 7 by 7 table, or when no candidate is left. The rule looks only at measured points. Its test, least count, round and margin were chosen on the study set (Study). The seven initial points and rounds of three give counts of 7 + 3k, so the least stop is at 34 and the next ones at 37 and 40.
+Probes run in rounds of three for each arc and side state, and every arc state of a cell runs its round in one ngspice call. Before a round the arc state is fitted on its points so far, and the fit predicts the delay and transition of both edges at the round's three probes. After the runs each prediction is compared with its run. From 34 transients on, an arc state stops after a round whose worst predicted error is within the bound, and a round that a failed fit could not predict never stops it. Refinement ends at 49 transients by count, the count of a full 7 by 7 table, or when no candidate is left. The rule looks only at measured points. Its test, least count, round and margin were chosen on the study set (Study). The seven initial points and rounds of three give counts of 7 + 3k, so the least stop is at 34 and the next ones at 37 and 40.
 
 ::
 
-   stop rule   predicted probes, least 34 transients, rounds of 3, margin 0.7 of the bound, cap 49
+   stop rule   predicted probes, least 34 transients, rounds of 3, margin 1.0 of the bound, cap 49
 
 Study
 -----
 
 The base form, the probe order and the stop rule are chosen on a study set that the validation never sees. `evenswitch study` runs every arc state of the study cells at tt on the whole 13 by 13 lattice, and the runs are cached like any other. The study set holds inv_2, inv_4, inv_12, nand3_1, nand3_4, nor2_1 and nor2_2, and a21oi_2, o22ai_1 and mux2i_2 of the AOI, OAI and mux kinds, 36 arc states and 72 arc edges. The cells stage gives their side states and senses from the truth table. a21oi_2 B1 has three side states, every pin of o22ai_1 three, mux2i_2 A0 and A1 two each, and mux2i_2 S is a positive unate arc with A0 = 1 and A1 = 0 and a negative unate arc with A0 = 0 and A1 = 1. Four check cells of the inverter, NAND and NOR kinds, inv_6, nand2_4, nor2_8 and nand4_1 (9 arc states), are run on the same lattice and judged by the choice, and they take no part in it. nor3_1 was tried as a check cell and dropped, because its C input does not settle in the weak-drive window (Decks). The validation stage refuses a point that the study holds, and it refuses a study cell outright.
 
-doc/study_tt.txt is the report of run 'evenswitch study -j 6, tt, 2026-12-20, ten cells', with every table below in full. That run took 7,968 runs from the cache of earlier study runs of the same decks and made 35, the pin-capacitance decks of the two-copy form. A run from an empty cache makes them all, about 30 core minutes of ngspice at the rate of the study run that measured the check cells (263 core-s for 1,044 runs), and the fitting took about 20 minutes on six threads. The product's base form, probe order and stop rule are constants in src/flow.rs, and a unit test holds them to the chosen line of doc/study_tt.txt and the report's study and check cells to those of the code. The test fails when one of them differs, or when the line is missing or does not read back exactly as `evenswitch study` writes it.
+doc/study_tt.txt is the report of run 'evenswitch study -j 6, tt, 2026-12-20, ten cells', with every table below in full. That run started from an empty cache on the present decks (Decks) and made 8,015 ngspice runs in 2,666 core-s, the 206 points run again at the step of their own edge included, and the fitting then took about 20 minutes on six threads. The product's base form, probe order and stop rule are constants in src/flow.rs, and a unit test holds them to the chosen line of doc/study_tt.txt and the report's study and check cells to those of the code. The test fails when one of them differs, or when the line is missing or does not read back exactly as `evenswitch study` writes it.
 
-Every error of the study is judged on what would be written. Each arc state is fitted on the first N points of a probe order, the fit is tabulated on the cell's kit grid with the product's index insertion (share 0.1), and the tables are read by bilinear interpolation at every lattice point that the fit did not take, against that point's run. The model's own error at the same points is printed beside it. Index insertion splits intervals at their log midpoints, which are lattice points, so most judged points are nodes of the tables (10,413 of 12,960 table points under the chosen rule), and the table and model figures agree to two decimals on nearly every arc state. The distance of a table from its model between nodes is the table-model figure of Validation and Index insertion.
+Every error of the study is judged on what would be written. Each arc state is fitted on the first N points of a probe order, the fit is tabulated on the cell's kit grid with the product's index insertion (share 0.1), and the tables are read by bilinear interpolation at every lattice point that the fit did not take, against that point's run. The model's own error at the same points is printed beside it. Index insertion splits intervals at their log midpoints, which are lattice points, so most judged points are nodes of the tables (10,416 of 12,960 table points under the chosen rule), and the table and model figures agree to two decimals on nearly every arc state. The distance of a table from its model between nodes is the table-model figure of Validation and Index insertion.
 
-The table gives, for each base and order, the worst error over the 72 arc edges at N transients as a multiple of the bound, and in brackets the number of arc edges within the bound. The slowest-row order is the first build's. The light-column order takes the lightest column's midpoints in the slow half of the grid first, then the slowest row. The column, farthest order takes the same column first and then the lattice point farthest from every point taken.
+The table gives, for each base and order, the worst error over the 72 arc edges at N transients as a multiple of the bound, and in brackets the number of arc edges within the bound, counted from the report's figures at two decimals with 1.00 taken as within. The slowest-row order is the first build's. The light-column order takes the lightest column's midpoints in the slow half of the grid first, then the slowest row. The column, farthest order takes the same column first and then the lattice point farthest from every point taken.
 
 .. list-table::
    :header-rows: 1
@@ -399,62 +399,62 @@ The table gives, for each base and order, the worst error over the 72 arc edges 
      - 49
    * - closed form
      - slowest row
-     - 12.99 (1)
-     - 12.53 (0)
+     - 12.98 (1)
+     - 12.52 (0)
      - 9.30 (2)
-     - 4.13 (16)
-     - 2.48 (21)
-     - 2.00 (45)
+     - 4.15 (16)
+     - 2.47 (21)
+     - 1.99 (48)
      - 1.23 (68)
    * - closed form
      - light column
-     - 747 (5)
-     - 6.88 (14)
-     - 7.33 (9)
-     - 4.01 (19)
+     - 744 (5)
+     - 6.85 (14)
+     - 7.36 (9)
+     - 3.98 (19)
      - 2.34 (22)
-     - 1.38 (51)
+     - 1.39 (52)
      - 1.34 (63)
    * - closed form
      - farthest
-     - 10.12 (2)
+     - 10.13 (2)
      - 9.76 (3)
      - 4.09 (14)
      - 2.41 (29)
-     - 2.29 (26)
+     - 2.29 (27)
      - 2.45 (35)
-     - 2.35 (32)
+     - 2.34 (32)
    * - closed form
      - column, farthest
-     - 747 (5)
-     - 4.92 (5)
+     - 744 (5)
+     - 4.93 (5)
      - 5.20 (15)
-     - 2.94 (20)
+     - 2.93 (20)
      - 3.40 (23)
-     - 3.21 (28)
-     - 2.44 (29)
+     - 3.20 (28)
+     - 2.43 (28)
    * - alpha power
      - slowest row
-     - 7.66 (14)
-     - 7.71 (16)
-     - 4.69 (23)
-     - 1.94 (62)
+     - 7.63 (14)
+     - 7.69 (17)
+     - 4.67 (23)
+     - 1.93 (62)
      - 2.17 (60)
-     - 2.31 (64)
-     - 1.18 (70)
+     - 2.29 (64)
+     - 1.17 (70)
    * - alpha power
      - light column
      - 8.36 (46)
-     - 7.21 (55)
-     - 6.82 (55)
-     - 1.43 (64)
-     - 1.20 (69)
+     - 7.20 (55)
+     - 6.77 (55)
+     - 1.42 (64)
+     - 1.21 (69)
      - 0.92 (72)
-     - 0.73 (72)
+     - 0.74 (72)
    * - alpha power
      - farthest
-     - 4.98 (24)
-     - 4.64 (28)
+     - 4.99 (25)
+     - 4.63 (28)
      - 2.12 (54)
      - 1.81 (65)
      - 1.85 (68)
@@ -465,12 +465,12 @@ The table gives, for each base and order, the worst error over the 72 arc edges 
      - 8.36 (46)
      - 3.75 (44)
      - 1.79 (55)
-     - 1.17 (67)
+     - 1.17 (66)
      - 1.08 (71)
-     - 0.87 (72)
+     - 0.88 (72)
      - 0.74 (72)
 
-The alpha-power base with the light-column order and with the column, farthest order both bring every arc edge within the bound from 36 transients, and the second is used for its lesser worst error there (0.87 against 0.92). On the seven cells of the previous study alone the light-column order did so from 25 transients (0.97). With the new kinds it misses at 25 on three falling transitions of o22ai_1 (A1 with A2 = 0, B1 = 1, B2 = 1 at 1.20, A2 at 1.15 and B2 at 1.10), each worst at 428.6 ps and 31.9 fF, in the interior of the grid where the light column and the slowest row put no probe. Split by kind, the chosen pair's worst at 25 and 36 transients is 1.08 and 0.84 on the 26 arc edges of the inverters, NANDs and NORs and 0.81 and 0.87 on the 46 of the new kinds, and the light-column order's is 0.97 and 0.92 against 1.20 and 0.82. The closed form never brings every arc edge within the bound.
+The alpha-power base with the light-column order and with the column, farthest order both bring every arc edge within the bound from 36 transients, and the second is used for its lesser worst error there (0.88 against 0.92). On the seven cells of the previous study alone the light-column order did so from 25 transients (0.97). With the new kinds it misses at 25 on three falling edges of o22ai_1 (A1 with A2 = 0, B1 = 1, B2 = 1 at 1.21, A2 at 1.15 and B2 at 1.09). The report does not give the place of a worst. In the study run on the earlier decks at (ramp + window)/600, each of the three was a falling transition worst at 428.6 ps and 31.9 fF, in the interior of the grid where the light column and the slowest row put no probe, and that place was not looked up again on the present run. Split by kind, the chosen pair's worst at 25 and 36 transients is 1.08 and 0.82 on the 26 arc edges of the inverters, NANDs and NORs and 0.82 and 0.88 on the 46 of the new kinds, and the light-column order's is 0.97 and 0.92 against 1.21 and 0.83. The closed form never brings every arc edge within the bound.
 
 The stop rules are simulated on the same runs. Each arc state of the chosen base and order is fitted at every count from 7 to 49, and a rule reads off where it would stop and the worst unseen error there, exactly as the product's rounds would run. Three tests were tried: the error of the round's probes predicted before their runs, the leave-one-out error over every probe measured so far, and both. The least count was 10 to 37 in steps of 3, the round 2, 3 or 4 probes and the margin 0.35, 0.5, 0.7 or 1.0 of the bound, 360 rules in all. A rule qualifies at a study margin when every study arc edge is within that share of the bound where it stops, and the qualifying rule with the least median count is taken, then the least worst count, then the least worst error. Wherever the study takes a worst, an error or a prediction that is not a number counts as infinite, and a candidate whose score is not a number fails the choice.
 
@@ -487,22 +487,22 @@ The study margin in force is the first of 1.0, 0.9, 0.8 and 0.7 at which every s
      - worst, times the bound
      - worst held-out cell, times the bound
    * - 1.0
-     - predicted, least 28, rounds of 4, margin 1.0
+     - predicted, least 28, rounds of 2, margin 0.35
+     - 29
      - 31
-     - 31
-     - 0.92
+     - 0.97
      - 1.09
    * - 0.9
-     - predicted, least 34, rounds of 3, margin 0.7
+     - predicted, least 34, rounds of 3, margin 1.0
      - 34
      - 34
-     - 0.85
-     - 0.92
+     - 0.87
+     - 0.97
    * - 0.8
      - leave-one-out, least 28, rounds of 2, margin 0.7
      - 39
      - 49
-     - 0.79
+     - 0.80
      - 0.88
    * - 0.7
      - none qualifies
@@ -511,7 +511,7 @@ The study margin in force is the first of 1.0, 0.9, 0.8 and 0.7 at which every s
      -
      -
 
-The margin is 0.9 and the rule the predicted test from 34 transients in rounds of 3 at a margin of 0.7, which stops every study arc state at 34. The held-out table at 0.9 picked the margin, so it is no independent test of it. The report therefore also judges each cell by the margin and rule that the same procedure picks on the other nine. Eight cells get 0.9 and the chosen rule, nor2_1 gets 0.8 and stays at 0.88, and without nand3_1 the procedure stops at 1.0 with the leave-one-out rule from 22 transients, which leaves nand3_1 at 1.09 of the bound. The check cells are the independent test. When no margin keeps every held-out cell within the bound, or when a check cell is beyond the bound under the chosen rule, the command writes no chosen line, so the product check fails, and it exits with an error. The verdict line of the report states which.
+The margin is 0.9 and the rule the predicted test from 34 transients in rounds of 3 at a margin of 1.0, which stops every study arc state at 34. On the earlier decks at (ramp + window)/600 the same rule at margins of 0.7 and 1.0 tied on median, worst count and worst error, and 0.7 was taken. On the present decks the round of inv_12 A that ends at 34 transients is predicted within the bound but not within 0.7 of it, so at 0.7 that state runs on to 37 transients. The rule at 0.7 then has a worst count of 37 against 34 at 1.0, at the same median and worst error (0.87), and the least worst count picks 1.0. inv_12 A is the only state that runs on, since every other cell held out gets the rule at 1.0, while inv_12 held out gets the tie and 0.7 back and stands at 0.84 after 37 transients, against 0.80 at 34 under the chosen rule. A stop margin of 1.0 asks only that the last round be predicted within the bound, and it is the study margin of 0.9 that keeps the stopped study states within 0.87 of it. The held-out table at 0.9 picked the margin, so it is no independent test of it. The report therefore also judges each cell by the margin and rule that the same procedure picks on the other nine. Seven cells get 0.9 and the chosen rule, inv_12 gets 0.9 and the same rule at a margin of 0.7 (0.84), nor2_1 gets 0.8 and stays at 0.88, and without nand3_1 the procedure stops at 1.0 with the leave-one-out rule from 22 transients, which leaves nand3_1 at 1.09 of the bound. The check cells are the independent test. When no margin keeps every held-out cell within the bound, or when a check cell is beyond the bound under the chosen rule, the command writes no chosen line, so the product check fails, and it exits with an error. The verdict line of the report states which.
 
 .. list-table::
    :header-rows: 1
@@ -525,24 +525,24 @@ The margin is 0.9 and the rule the predicted test from 34 transients in rounds o
      - worst, check cells
    * - chosen: column, farthest, least 34
      - 34, 34
-     - 0.85
-     - 0.81
+     - 0.87
+     - 0.82
      - 34, 102
      - 0.94
    * - previous release: light column, least 22
      - 22, 31
-     - 1.10
+     - 1.09
      - 0.98
      - 25, 84
      - 1.18
 
-Under the previous release's rule two arc states of o22ai_1 miss on their own tables, A2 (A1 = 0, B1 = 1, B2 = 1) fall at 1.05 and B2 (A1 = 0, A2 = 1, B1 = 0) fall at 1.10, while the written tables, the greatest over side states, stay within 0.98, and on the check cells nand4_1 A fall reaches 1.18 at 22 transients. Under the chosen rule every arc state of the new kinds is within 0.85 (a21oi_2 B1 with A1 = 1, A2 = 0, fall) and every check cell within 0.94 (nand4_1 A fall). The report lists every arc state and every written table under both rules, with the model's figure beside each table's.
+Under the previous release's rule two arc states of o22ai_1 miss on their own tables, A2 (A1 = 0, B1 = 1, B2 = 1) fall at 1.05 and B2 (A1 = 0, A2 = 1, B1 = 0) fall at 1.09, while the written tables, the greatest over side states, stay within 0.98, and on the check cells nand4_1 A fall reaches 1.18 at 22 transients. Under the chosen rule every arc state of the new kinds is within 0.87 (a21oi_2 B1 with A1 = 1, A2 = 0, fall) and every check cell within 0.94 (nand4_1 A fall). The report lists every arc state and every written table under both rules, with the model's figure beside each table's.
 
 The median of 34 transients a state is above the 25 that the study was expected to reach, because the interior misses of o22ai_1 need more points than the light column and the slowest row give. A written table of three side states costs three times a table of one (102 transients for o22ai_1), and a shared start of the later states (Shared side states) did not hold on its held-out cells, so no saving is taken.
 
 The study report also prints the logical-effort figures of every study arc state, fitted at its stop count, in the columns of the product's report. The notes give no row for AOI or OAI gates, so those cells have none to compare. mux2i_2's data inputs A0 and A1 have g_s0 of 2.88 rising and 1.02 falling against the notes' 2 for a multiplexer's data input (Logical Effort Module, "Logical Effort of Common Logic Gates"), and p_s0/p_inv of 1.06 to 2.48 against the notes' 4. These figures are not pass marks.
 
-The first study of this release was run on the earlier decks, before the windows were fitted to the s0 lines. It held inv_2, nand3_1 and nor2_2 alone, and chose the predicted rule with least 16, rounds of 2 and margin 0.5. It was judged once on inv_8 and nand3_2, where every arc edge passed at a median of 17 transients a table. A review then ran inv_4, inv_12, nand3_4 and nor2_1, where that rule missed, and those cells joined the study set. The previous release chose the light-column order and the predicted rule from 22 transients on those seven cells, and the validation set judged it. The present choice is the third judged by the validation set, and the change came from the new kinds and the check cells, not from a validation result.
+The first study of this release was run on the earlier decks, before the windows were fitted to the s0 lines. It held inv_2, nand3_1 and nor2_2 alone, and chose the predicted rule with least 16, rounds of 2 and margin 0.5. It was judged once on inv_8 and nand3_2, where every arc edge passed at a median of 17 transients a table. A review then ran inv_4, inv_12, nand3_4 and nor2_1, where that rule missed, and those cells joined the study set. The previous release chose the light-column order and the predicted rule from 22 transients on those seven cells, and the validation set judged it. The present choice is the third judged by the validation set, and the change came from the new kinds and the check cells, not from a validation result. Its margin moved from 0.7 to 1.0 when the study was run again on the present decks, again without a validation result.
 
 Choices made after seeing the validation cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -572,7 +572,7 @@ Some choices of this and the first build were made with inv_8 or nand3_2 data in
      - the whole-lattice validation of the first build, which judged all three
      - superseded by the study above
 
-Not done: the choice is made at tt only, and the kit stage refuses any other corner. The study cells' lattice of mux2i_2 S at the slowest slews carries the step error of DR-47.
+Not done: the choice is made at tt only, and the kit stage refuses any other corner. The study lattice was run with the edge rule of DR-47, but the step comparison holds the six cells of the specification alone, so the step error of mux2i_2 S at the slowest slews was not measured on the present decks.
 
 Shared side states
 ~~~~~~~~~~~~~~~~~~
@@ -583,7 +583,7 @@ The free sets are one common ratio for a, b and e; a and b; a, b and e; those an
 
 A candidate is a shared start and a stop rule of the predicted test, with a least count of 5, 6, 7, 8, 10 or 13, rounds of 1, 2 or 3, a margin of 0.35, 0.5, 0.7 or 1.0 and a cap of 10, 13, 16 or 22. A later state whose shared start has not stopped by the cap falls back to its own fit under the product's rule. It then costs every point of both runs once, and it carries its own fit's error. A candidate qualifies when every later state is within the bound, and it is chosen as the study chooses its stop rule, by the least median transients a state, then the least worst count, then the least worst error. Each cell is also judged by the candidate chosen on the other two. The report, report/CORNER/share.txt, gives the median and worst error of every start at each count, the curve of the chosen start per later state and edge, the best rule of every start, the held-out cells and the transients of every written table with its own fits and with sharing.
 
-Sharing is not part of characterise, because it did not hold on its held-out cells. Run 'evenswitch share -j 2, tt, 2026-12-20' on the data of the study above, with later states judged on their tabulated tables as the study judges, chose the three s0 loads and the fastest slew at the lightest load first, a, b, e and c0 free and the first state's residual carried, with least 5, rounds of 2, margin 1.0 and cap 10. On all three cells it stops every later state at 10 transients within the bound, and a three-state table then costs 54 transients against 102 with own fits (median 44 against 68 a written table, 494 against 782 in all). Judged by the candidate chosen on the other two cells, a21oi_2 stays at 0.95 and mux2i_2 at 1.00, but o22ai_1 reaches 1.08 of the bound, so the report's verdict is not adopted. For the chosen start the median and worst error of the later states are 9.35 and 15.59 times the bound at 7 transients, and 0.71 and 1.00 at 10. Even the saving on all three cells leaves a three-state table at 1.6 times a table of one state, above the 1.5 that sharing was meant to reach.
+Sharing is not part of characterise, because it did not hold on its held-out cells. Run 'evenswitch share -j 4, tt, 2026-12-20' on the data of the study above, with later states judged on their tabulated tables as the study judges, chose the three s0 loads and the fastest slew at the lightest load first, a, b, e and c0 free and the first state's residual carried, with least 5, rounds of 2, margin 0.7 and cap 10 (margin 1.0 on the study data of the earlier decks). On all three cells it stops every later state at 10 transients within the bound, and a three-state table then costs 54 transients against 102 with own fits (median 44 against 68 a written table, 494 against 782 in all). Judged by the candidate chosen on the other two cells, a21oi_2 stays at 0.95 and mux2i_2 at 0.96, but o22ai_1 reaches 1.09 of the bound, so the report's verdict is still not adopted. For the chosen start the median and worst error of the later states are 9.36 and 15.60 times the bound at 7 transients, and 0.71 and 0.97 at 10. Even the saving on all three cells leaves a three-state table at 1.6 times a table of one state, above the 1.5 that sharing was meant to reach.
 
 Validation
 ----------
@@ -872,7 +872,7 @@ The share of the bound at which an interval is split is chosen on cells that the
 
 The judged points are the study lattice points that no side state's fit took. Every side state of an arc takes the same 34 points, so 135 points of each of the 48 arc edges are judged, 6,480 in all, each in the delay and the transition table (12,960 table points). The study lattice is the kit grid and its log midpoints, and insertion splits an interval at its log midpoint, so most judged points are nodes of the written tables, where a table holds its model exactly, or points at which insertion compared the table with its model. The written error at the judged points therefore says little about tabulation. The table-model figure, the written tables' greatest distance from the model over four log steps of every interval with the cell interiors included, is the main figure.
 
-The figures below are from run 'evenswitch insertion -j 2, tt, 2026-12-20', on the study data of the ten cells that doc/study_tt.txt reports (Study). Every arc state stopped at 34 transients under the predicted rule with least 34, rounds of 3 and margin 0.7. At a share of 0.1 with an index pair for each table, the written errors and node counts are those of the chosen rule's table of written tables in doc/study_tt.txt, which judges the same tables at the same points. The size is that of the Liberty text of the ten cells with every arc edge written, in KB of 1000 bytes, and the errors are multiples of the bound.
+The figures below are from run 'evenswitch insertion -j 4, tt, 2026-12-20', on the study data of the ten cells that doc/study_tt.txt reports (Study). Every arc state stopped at 34 transients under the predicted rule with least 34, rounds of 3 and margin 1.0. At a share of 0.1 with an index pair for each table, the written errors and node counts are those of the chosen rule's table of written tables in doc/study_tt.txt, which judges the same tables at the same points. The size is that of the Liberty text of the ten cells with every arc edge written, in KB of 1000 bytes, and the errors are multiples of the bound.
 
 .. list-table::
    :header-rows: 1
@@ -890,42 +890,42 @@ The figures below are from run 'evenswitch insertion -j 2, tt, 2026-12-20', on t
      - judged points on nodes
    * - 0.01
      - each table
-     - 13 to 81
+     - 13 to 82
      - 14 to 95
-     - 3492
+     - 3493
      - 0.03
-     - 0.81
-     - 0.85
+     - 0.82
+     - 0.87
      - 0.00
      - 12726
    * - 0.05
      - each table
      - 9 to 39
      - 8 to 44
-     - 788
-     - 0.09
-     - 0.81
-     - 0.85
+     - 786
+     - 0.10
+     - 0.82
+     - 0.87
      - 0.00
-     - 11427
+     - 11417
    * - 0.1
      - each table
-     - 8 to 33
+     - 7 to 33
      - 7 to 30
-     - 485
+     - 486
      - 0.20
-     - 0.81
-     - 0.85
+     - 0.82
+     - 0.87
      - 0.00
-     - 10413
+     - 10416
    * - 0.15
      - each table
      - 7 to 21
      - 7 to 25
      - 358
      - 0.30
-     - 0.81
-     - 0.85
+     - 0.82
+     - 0.87
      - 0.00
      - 9604
    * - 0.2
@@ -934,8 +934,8 @@ The figures below are from run 'evenswitch insertion -j 2, tt, 2026-12-20', on t
      - 7 to 22
      - 284
      - 0.39
-     - 0.81
-     - 0.85
+     - 0.82
+     - 0.87
      - 0.00
      - 8946
    * - 0.3
@@ -944,8 +944,8 @@ The figures below are from run 'evenswitch insertion -j 2, tt, 2026-12-20', on t
      - 7 to 19
      - 233
      - 0.50
-     - 0.81
-     - 0.85
+     - 0.82
+     - 0.87
      - 0.00
      - 7897
    * - 0.1
@@ -954,8 +954,8 @@ The figures below are from run 'evenswitch insertion -j 2, tt, 2026-12-20', on t
      - 18 to 35
      - 825
      - 0.20
-     - 0.81
-     - 0.85
+     - 0.82
+     - 0.87
      - 0.00
      - 12024
    * - 0.2
@@ -964,34 +964,34 @@ The figures below are from run 'evenswitch insertion -j 2, tt, 2026-12-20', on t
      - 12 to 23
      - 457
      - 0.36
-     - 0.81
-     - 0.85
+     - 0.82
+     - 0.87
      - 0.00
      - 11272
    * - 0.3
      - one for the cell
      - 12 to 19
      - 11 to 20
-     - 339
+     - 337
      - 0.45
-     - 0.81
-     - 0.85
+     - 0.82
+     - 0.87
      - 0.00
      - 10720
    * - 0.5
      - one for the cell
      - 11 to 13
      - 8 to 16
-     - 241
+     - 242
      - 0.69
-     - 0.81
-     - 0.85
+     - 0.82
+     - 0.87
      - 0.00
      - 9124
 
-The last column counts table points out of 12,960. At every share the worst written error is 0.81 on inv_12 A fall, and tabulation adds nothing there at two decimals. The worst model error, 0.85, is that of one side state of a21oi_2 B1 fall against its own runs. The written table of that arc edge is judged against the greatest run over its three side states and stands at 0.78 at a share of 0.1 (doc/study_tt.txt).
+The last column counts table points out of 12,960. At every share the worst written error is 0.82 on nor2_2 B fall, and tabulation adds nothing there at two decimals. The worst model error, 0.87, is that of one side state of a21oi_2 B1 fall against its own runs. The written table of that arc edge is judged against the greatest run over its three side states and stands at 0.79 at a share of 0.1 (doc/study_tt.txt).
 
-The share is 0.1 with an index pair for each table. It gives the smallest files at which the written tables stay within a quarter of the bound of their model everywhere (0.20, greatest on nor2_2 B fall), which leaves three quarters of the bound to the model. The next share, 0.15, takes 358 KB but reaches 0.30. One index pair for the cell needs larger files for a like figure, 825 KB at 0.20 against 485 KB at 0.20 at a share of 0.1, and 457 KB at 0.36 against 284 KB at 0.39 at a share of 0.2. With an index pair for each table the table-model figure is 1.7 to 2 times the share from 0.05 to 0.3, because insertion compares the table with the model only halfway along the intervals on grid lines.
+The share is 0.1 with an index pair for each table. It gives the smallest files at which the written tables stay within a quarter of the bound of their model everywhere (0.20, greatest on nor2_2 B fall), which leaves three quarters of the bound to the model. The next share, 0.15, takes 358 KB but reaches 0.30. One index pair for the cell needs larger files for a like figure, 825 KB at 0.20 against 486 KB at 0.20 at a share of 0.1, and 457 KB at 0.36 against 284 KB at 0.39 at a share of 0.2. With an index pair for each table the table-model figure is 1.7 to 2 times the share from 0.05 to 0.3, because insertion compares the table with the model only halfway along the intervals on grid lines.
 
 On inv_8 and nand3_2 the written tables hold 12 to 23 points on the slew axis and 12 to 32 on the load axis, with a table-model figure of 0.12 to 0.17, and with every arc edge written the libraries take 35 KB and 64 KB. These figures are from run 'evenswitch run -j 2, tt, 2026-12-20, two copies', which took every point from the cache of the batched half of the bench run in Core time and ran no ngspice.
 

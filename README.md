@@ -30,7 +30,7 @@ Each ngspice process carries a batch of points of one arc and side state, and ev
 
 `cargo run --release -- bench` characterises and validates the built-in default twice from empty caches, once with one process a point and once with batches, and prints the core time of each and their ratio. It is a benchmark and takes a few minutes, and CI does not run it.
 
-`cargo run --release -- study` runs the study cells on the 13 by 13 lattice, draws the curve of error against transients for each base form and probe order, simulates the stop rules and writes build/report/tt/study.txt. It runs every arc state of the study and check cells on the lattice, with their initial sets, pin capacitances and V_M sweeps, about 8,000 ngspice runs from an empty cache, and fits for about 20 minutes on six threads (reference manual, Study), and CI does not run it. `cargo run --release -- share` studies shared starts of later side states on the same data without ngspice and writes build/report/tt/share.txt. `cargo run --release -- insertion` then tabulates the study cells at each index-insertion share from those runs without ngspice and writes build/report/tt/insertion.txt. `cargo run --release -- steps`, after a characterisation, runs each deck of the step comparison beside the same deck at a 0.2 ps largest step and writes build/report/tt/steps.txt (881 core-s of ngspice in run 'evenswitch steps -j 3, tt, 2026-12-20, two copies', not run by CI). `cargo run --release -- tau`, after a characterisation, compares the τ written in build/model/tt/process.toml with the line through inv_1's lightest and heaviest load at s0 from the same runs and fails beyond 5%, since every table absorbs a wrong τ (reference manual, Process constants). `cargo run --release -- report`, run after validation and signoff, writes the error histograms and the logical-effort report under build/report/tt/.
+`cargo run --release -- study` runs the study cells on the 13 by 13 lattice, draws the curve of error against transients for each base form and probe order, simulates the stop rules and writes build/report/tt/study.txt. It runs every arc state of the study and check cells on the lattice, with their initial sets, pin capacitances and V_M sweeps. Run 'evenswitch study -j 6, tt, 2026-12-20, ten cells' made 8,015 ngspice runs from an empty cache in 2,666 core-s and then fitted for about 20 minutes on six threads (reference manual, Study). CI does not run it. `cargo run --release -- share` studies shared starts of later side states on the same data without ngspice and writes build/report/tt/share.txt, and sharing stays out of the product because o22ai_1 ends at 1.09 of the bound under the start chosen on the other two cells. `cargo run --release -- insertion` then tabulates the study cells at each index-insertion share from those runs without ngspice and writes build/report/tt/insertion.txt, from which the share of 0.1 was taken. Runs 'evenswitch share -j 4, tt, 2026-12-20' and 'evenswitch insertion -j 4, tt, 2026-12-20' took 73 s and 23 s of wall time. `cargo run --release -- steps`, after a characterisation, runs each deck of the step comparison beside the same deck at a 0.2 ps largest step and writes build/report/tt/steps.txt (881 core-s of ngspice in run 'evenswitch steps -j 3, tt, 2026-12-20, two copies', not run by CI). `cargo run --release -- tau`, after a characterisation, compares the τ written in build/model/tt/process.toml with the line through inv_1's lightest and heaviest load at s0 from the same runs and fails beyond 5%, since every table absorbs a wrong τ (reference manual, Process constants). `cargo run --release -- report`, run after validation and signoff, writes the error histograms and the logical-effort report under build/report/tt/.
 
 `.ci/run` does the whole CI. It builds the tool, runs the tests, characterises the cells from an empty cache, applies the validation gate, runs the tau check, maps the small design, runs `signoff run signoff/late.toml` (whose faults check plants tests/faults/tau-ns.patch and tests/faults/a21oi_1-g-swap.patch), writes the reports and prints signoff/pending. It stops when a tool above is not on PATH, since none of them comes from a package that the script could install.
 
