@@ -274,7 +274,7 @@ A fresh reviewer was given the specification, the plan and the changed code (the
    * - DR-31
      - The choice took the cheapest of 45 rules that cleared 1.0 on six arc states, so it sat at a cliff. Without nor2_2 the same procedure picked least 13, rounds of 2, margin 0.35, which gives 6.76 on nor2_2, and the grid neighbours of the chosen rule failed at 1.23 to 6.77. The study held no AOI, OAI or mux cell.
      - high
-     - a21oi_2, o22ai_1 and mux2i_2 joined the study set (36 arc states), and every study error is now judged on the tables tabulated from the fit with the product's index insertion. A rule qualifies at a study margin, the first of 1.0, 0.9, 0.8 and 0.7 at which every cell judged by the rule chosen on the other nine stays within the bound. That is 0.9, where the predicted rule from 34 transients in the column, farthest order leaves every study arc edge within 0.85 and every held-out cell within 0.92. Four check cells outside every choice (inv_6, nand2_4, nor2_8, nand4_1) stay within 0.94 under it, where the previous rule left nand4_1 A fall at 1.18, and the study writes no chosen line when a check cell misses. The median is 34 transients a state against 22 before.
+     - a21oi_2, o22ai_1 and mux2i_2 joined the study set (36 arc states), and every study error is now judged on the tables tabulated from the fit with the product's index insertion. A rule qualifies at a study margin, the first of 1.0, 0.9, 0.8 and 0.7 at which every cell judged by the rule chosen on the other nine stays within the bound. That is 0.9, where the predicted rule from 34 transients in the column, farthest order leaves every study arc edge within 0.87 and every held-out cell within 0.97. On the present decks the rule's margin is 1.0, taken over 0.7 for its lesser worst count (34 against 37 transients, on inv_12 A). Four check cells outside every choice (inv_6, nand2_4, nor2_8, nand4_1) stay within 0.94 under it, where the previous rule left nand4_1 A fall at 1.18, and the study writes no chosen line when a check cell misses. The median is 34 transients a state against 22 before.
      - study margins, nested held-out and check-cell tables of doc/study_tt.txt; unit tests study::tests::the_first_margin_that_holds_out_is_taken and the_report_must_list_the_study_and_check_cells_of_the_code
    * - DR-32
      - An arc state that stops early and then misses validation is never continued to 49 transients, although the plan keeps the 49-transient rule for arc edges that need it. At tt each held-out miss of DR-30 met the bound later along the same order (inv_12 0.80 at 30, nor2_1 B 0.62 at 48).
@@ -319,7 +319,7 @@ A fresh reviewer was given the specification, the plan and the changed code (the
    * - DR-40
      - Under the landed rule's least count of 22 a later side state that starts from the first state's base still costs 22 transients, so o22ai_2 A1 needs at least 66 for its three states.
      - medium
-     - Measured and not adopted. `evenswitch share` fits a later state from the first state's base with chosen parameters refitted and the first state's residual carried, with its own opening, least count and rule. Chosen on all three new cells it stops every later state at 10 transients and brings a three-state table from 102 to 54 transients, but judged by the candidate chosen on the other two cells o22ai_1 reaches 1.08 of the bound, so every state keeps its own full fit.
+     - Measured and not adopted. `evenswitch share` fits a later state from the first state's base with chosen parameters refitted and the first state's residual carried, with its own opening, least count and rule. Chosen on all three new cells it stops every later state at 10 transients and brings a three-state table from 102 to 54 transients, but judged by the candidate chosen on the other two cells o22ai_1 reaches 1.09 of the bound, so every state keeps its own full fit.
      - report of `evenswitch share` (verdict line); unit tests share::tests::sharing_stands_only_when_every_held_out_cell_holds and a_later_state_of_another_shape_falls_back_to_its_own_fit
    * - DR-41
      - A fixed 1 ps largest step on the MIS sweeps costs 0.07 to 3.9 core-s a run, about 62 core minutes for the sweeps and replay.
@@ -393,7 +393,7 @@ The windows from s0 lines, the step cap of (ramp + window)/600 with chgtol = 1e-
      - The report adds a nested table in which each cell is judged by the margin and rule that the same procedure picks on the other nine. Without nand3_1 it stops at margin 1.0 with the leave-one-out rule from 22 transients, which leaves nand3_1 at 1.09 of the bound, and every other cell stays within 0.88. No fix in this release. The check cells, which take no part in any choice, stand within 0.94 and are the independent test.
      - nested held-out table of doc/study_tt.txt; unit test study::tests::nested_held_out_cells_keep_their_own_worst; row review:dr-51 in signoff/pending
    * - DR-52
-     - The table judge at lattice points is nearly a model judge. Index insertion splits intervals at their log midpoints, which are lattice points, so 10,413 of the 12,960 judged table points under the chosen rule are nodes, and the table and model figures agree to two decimals on nearly every arc state. A probe near nor2_1 B found no miss between nodes (0.60 and 0.21 at the third points 92.7 ps and 161.8 ps).
+     - The table judge at lattice points is nearly a model judge. Index insertion splits intervals at their log midpoints, which are lattice points, so 10,416 of the 12,960 judged table points under the chosen rule are nodes, and the table and model figures agree to two decimals on nearly every arc state. A probe near nor2_1 B found no miss between nodes (0.60 and 0.21 at the third points 92.7 ps and 161.8 ps).
      - low
      - None in the study. The judged points are those that the issue of the study names, the lattice points off the fit. The written tables' distance from their model between nodes is bounded by the table-model figure (at most 0.20 at share 0.1 on the study cells), and the validation of the product judges the third points, where no written table has a node.
      - Study and Index insertion in the reference manual
