@@ -741,7 +741,7 @@ Inside the program every time is in seconds, every capacitance in farads and eve
 Results
 -------
 
-The figures below are from run 'evenswitch run -j 6, tt, 2026-12-20, six cells' on the built-in default, with `evenswitch tau`, `evenswitch map`, `signoff run signoff/late.toml` and `evenswitch report` after it. Every point came from the cache of the runs of the same decks made earlier that day, so the run itself started no ngspice process. build/report/tt/validation.txt holds the same table after each run. The unseen points are the third points, the outer lines, the three draws and the fixed cases of the arc, and the nodes column counts those that are index points of the written tables (the fixed cases). The transients are those of the written table, 34 for each side state it covers.
+The figures below are from run 'evenswitch run -j 6, tt, 2026-12-20, six cells' on the built-in default, with `evenswitch tau`, `evenswitch map`, `signoff run signoff/late.toml` and `evenswitch report` after it. Every point came from the cache of the runs of the same decks made earlier that day, so the run itself started no ngspice process. build/report/tt/validation.txt holds the same table after each run. The unseen points are the third points, the outer lines, the three draws and the fixed cases of the arc, and the nodes column counts those that are index points of the written tables (the fixed cases). The transients are those of the written table, 34 for each side state it covers. The model column is the worst side state, and validation.txt also lists each side state's model against that state's own runs (worst 0.79, o22ai_2 A2 fall with A1 = 0, B1 = 1, B2 = 1, apart from nor2_4 B rise).
 
 .. list-table::
    :header-rows: 1
@@ -1202,7 +1202,7 @@ The last column counts table points out of 12,960. At every share the worst writ
 
 The share is 0.1 with an index pair for each table. It gives the smallest files at which the written tables stay within a quarter of the bound of their model everywhere (0.20, greatest on nor2_2 B fall), which leaves three quarters of the bound to the model. The next share, 0.15, takes 358 KB but reaches 0.30. One index pair for the cell needs larger files for a like figure, 825 KB at 0.20 against 486 KB at 0.20 at a share of 0.1, and 457 KB at 0.36 against 284 KB at 0.39 at a share of 0.2. With an index pair for each table the table-model figure is 1.7 to 2 times the share from 0.05 to 0.3, because insertion compares the table with the model only halfway along the intervals on grid lines.
 
-On inv_8 and nand3_2 the written tables hold 12 to 23 points on the slew axis and 12 to 32 on the load axis, with a table-model figure of 0.12 to 0.17, and with every arc edge written the libraries take 35 KB and 64 KB. These figures are from run 'evenswitch run -j 2, tt, 2026-12-20, two copies', which took every point from the cache of the batched half of the bench run in Core time and ran no ngspice.
+On the six cells the written tables hold 8 to 23 points on the slew axis and 7 to 32 on the load axis, with a table-model figure of 0.09 to 0.19, and the libraries take 35 KB (inv_8) to 64 KB (nand3_2), 304 KB in all with nor2_4 B rise left out. These figures are from run 'evenswitch run -j 6, tt, 2026-12-20, six cells' (Results).
 
 Core time
 ~~~~~~~~~
