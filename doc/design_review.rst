@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan, and their findings are DR-1 to DR-9 with figures from their own ngspice runs (Design review of the architecture). A second review of the plan later raised six cases, and every one held (DR-10 to DR-15), with figures from the decks in tests/cases/review run at tt, 25 °C and 1.8 V, where s0 is the 53.1 ps grid slew. A third review of the changed plan raised DR-38 to DR-41 (Design review of the architecture, Third round), and DR-42 to DR-45 were found while their fixes were built. A review of the built windows, step rule and validation points raised DR-46 and DR-47. A review of the two-copy decks and of the study of the AOI, OAI and mux kinds raised DR-48 to DR-55, and DR-56 and DR-57 were found while that work was built.
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan, and their findings are DR-1 to DR-9 with figures from their own ngspice runs (Design review of the architecture). A second review of the plan later raised six cases, and every one held (DR-10 to DR-15), with figures from the decks in tests/cases/review run at tt, 25 °C and 1.8 V, where s0 is the 53.1 ps grid slew. A third review of the changed plan raised DR-38 to DR-41 (Design review of the architecture, Third round), and DR-42 to DR-45 were found while their fixes were built. A review of the built windows, step rule and validation points raised DR-46 and DR-47. A review of the two-copy decks and of the study of the AOI, OAI and mux kinds raised DR-48 to DR-55, and DR-56 and DR-57 were found while that work was built. DR-58 was found when the four cells and the mapping check were built.
 
 .. list-table::
    :header-rows: 1
@@ -422,3 +422,8 @@ The windows from s0 lines, the step cap of (ramp + window)/600 with chgtol = 1e-
      - low
      - None in this release. nor3_1 was replaced by nor2_8 among the check cells. A cell whose s0 runs do not settle fails by name before any fit, and the weak-drive window must grow before such a cell is written.
      - runs::tests::an_output_off_its_rail_fails_just_past_the_tolerance; Decks in the reference manual
+   * - DR-58
+     - The first CI run of the mapping check hung in cargo test. Under env -i TERM is unset, and yosys-abc 0.69 then waited on its pipe to Yosys for good, while the same test passed in 0.6 s with TERM=xterm. TERM=dumb hung as well.
+     - high
+     - Every tool that the map command runs gets TERM=xterm.
+     - integration test six_cells_map_and_time_without_warnings, which removes TERM first; CI runs under env -i

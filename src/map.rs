@@ -367,7 +367,9 @@ impl Run {
 // a tool run in `folder`, an error only when the tool cannot start
 pub fn run_tool(program: &str, args: &[&str], folder: &Path, temporary: Option<&Path>) -> Result<Run> {
     let mut command = Command::new(program);
-    command.args(args).current_dir(folder);
+    // yosys-abc waits on its pipe to Yosys for good when TERM is unset or dumb (Yosys 0.69, as
+    // under env -i in CI), so every tool gets a terminal type that it runs under
+    command.args(args).current_dir(folder).env("TERM", "xterm");
     if let Some(dir) = temporary {
         command.env("TMPDIR", dir);
     }

@@ -97,6 +97,8 @@ fn failure(cfg: &Config) -> String {
 
 #[test]
 fn six_cells_map_and_time_without_warnings() {
+    // CI runs under env -i, where TERM is unset
+    unsafe { std::env::remove_var("TERM") };
     let cfg = build_with("six", &CELLS);
     let mapping = map::run(&cfg).unwrap_or_else(|e| panic!("{e:#}"));
     let full: Vec<String> = CELLS.iter().map(|c| format!("{}{c}", kit::CELL_PREFIX)).collect();
