@@ -125,7 +125,7 @@ Every transient uses method=gear with reltol=1e-4, chgtol=1e-16 and itl4=200. Wi
 
 Each edge of the deck is compared with that edge alone from its DC state, in a one-copy deck written apart from the template. Every arc state of inv_8 and nand3_2 at 10 ps, 282.3 ps and 1.5 ns and at two loads, and nor2_4 A at 282.3 ps and 0.5 fF, stay within the step comparison's allowance of it (sim tests edges_of_the_written_cells_match_each_edge_alone and second_edge_of_nor2_4_a_from_dc, where nor2_4 A's rise_transition must also come within 0.5 ps of the 50.13 ps that the review's single-edge deck gave).
 
-The runs stage hands decks to a pool of -j workers. Each worker runs one ngspice process at a time with one thread (OMP_NUM_THREADS=1 and set num_threads=1) in a run folder of its own. Starting ngspice and reading the sky130 model files costs about 0.41 core-s, while one transient costs about 0.11 (Core time), so the points of one arc and side state are carried by batches. A batch is one arc.sp deck whose .control block steps through its points in order. Every point sets all of its own stimulus, both sources' pwl through alter @vrise[pwl] and alter @vfall[pwl] and both loads through alter, before its transient, because the input's return edge and the window follow the point's load and slew. Its measures are printed after the line evenswitch point K with the point's index K as a suffix of each name, and the block ends with quit.
+The runs stage hands decks to a pool of -j workers. Each worker runs one ngspice process at a time with one thread (OMP_NUM_THREADS=1 and set num_threads=1) in a run folder of its own. Starting ngspice and reading the sky130 model files costs about 0.42 core-s, while one transient costs about 0.21 (Core time), so the points of one arc and side state are carried by batches. A batch is one arc.sp deck whose .control block steps through its points in order. Every point sets all of its own stimulus, both sources' pwl through alter @vrise[pwl] and alter @vfall[pwl] and both loads through alter, before its transient, because the input's return edge and the window follow the point's load and slew. Its measures are printed after the line evenswitch point K with the point's index K as a suffix of each name, and the block ends with quit.
 
 The uncached points of one call are cut into batches, and points of different arcs, side states, subcircuits or model files never share one. Each group is cut into chunks of near-equal size. The chunk size is tried at ceil(points / (r · workers)) for r from 1 to 4, never above 49, the count of a full 7 by 7 table, and the size whose estimated finish is earliest is kept, the larger on a tie. The estimate hands the batches out longest first to the least loaded worker and counts a start as four transients. Three probe groups of 42 points on two workers thus run as six batches of 21, where whole groups would leave one worker with twice the work of the other. pincap.sp and vm.sp decks run alone, one process each.
 
@@ -1207,9 +1207,9 @@ On the six cells the written tables hold 8 to 23 points on the slew axis and 7 t
 Core time
 ~~~~~~~~~
 
-Run 'evenswitch bench -j 2, tt, 2026-12-20, two copies' characterised and validated the built-in default twice from empty caches on two cores (taskset -c 6,7) with the decks of this release. Core seconds are the user and system time of the ngspice processes, and the bench ran while other work loaded the machine's other cores (a load average near 9 on eight cores). The cost of a process start and of a transient follows from the two halves, because they ran the same points in different numbers of processes, and the bench prints both. Time points are the mean of the time_points measure over the 926 arc transients in the bench's cache. The other nine points are pin-capacitance and V_M runs.
+Run 'evenswitch bench -j 2, tt, 2026-12-20, six cells' characterised and validated the built-in default, the six cells, twice from empty caches on two cores (taskset -c 2,3) with the decks of this release. Core seconds are the user and system time of the ngspice processes, and the bench ran while other work loaded the machine's other cores (a load average near 7 on eight cores). The cost of a process start and of a transient follows from the two halves, because they ran the same points in different numbers of processes, and the bench prints both. Time points are the mean of the time_points measure over the 6,840 arc transients in the cache of the batched half, the points run again at the step of their own edge among them. The other 46 points are pin-capacitance and V_M runs.
 
-The two earlier rows cannot be repeated at HEAD, because their decks switched one copy of the cell twice and the bench runs only the decks of the commit it is built from. The first was run with the same command at the last commit of the previous release (028a597), with time points counted from the ngspice logs of a copy built with its logs kept, since that commit does not count them. The second is the bench of this release at 374287d, before each input edge had a copy of its own.
+The earlier rows cannot be repeated at HEAD, because the bench runs only the decks and the built-in default of the commit it is built from. The first was run with the same command at the last commit of the release before the previous one (028a597), with time points counted from the ngspice logs of a copy built with its logs kept, since that commit does not count them. The second and third are the benches of the previous release on inv_8 and nand3_2, at 374287d before each input edge had a copy of its own, and with two copies at the largest step of (ramp + window)/600.
 
 .. list-table::
    :header-rows: 1
@@ -1247,5 +1247,14 @@ The two earlier rows cannot be repeated at HEAD, because their decks switched on
      - 0.41
      - 0.11
      - 697
+   * - s0 lines, (ramp + window)/1200 and the edge rule, two copies, six cells
+     - 6,886
+     - 6,886, 542
+     - 4,318.1
+     - 1,655.4
+     - 0.42
+     - 0.21
+     - 1,310
 
-The point counts differ because the release before judged the lattice less the fit where this one judges 192 points an arc state, and because the characterisation now takes 34 transients an arc state where the one-copy row of this release took 25. Both edges now run in one window instead of two windows in turn, so a transient carries about half the time points of the one-copy decks, and it costs 0.11 core-s against 0.15 although each time point solves two copies of the cell. The start rose from 0.30 to 0.41 core-s, and its cause was not studied. Batches cut the core time by a factor of 3.50, against 2.61 and 1.95 before, since a start is now a larger share of a point. All 935 points gave the same measures in both halves. In the batched half validation took 88.2 ngspice core-s for its 785 runs in 18 processes, and characterisation 50.0 core-s for its 150 runs in 68 processes. The s0 runs of the initial set in the weak-drive window make a characterisation transient dearer than a validation one (about 880 time points against 665).
+On the two cells the point counts differ because the release before judged the lattice less the fit where the later ones judge about 195 points an arc state, and because the characterisation takes 34 transients an arc state where the one-copy row took 25. Two copies run both edges in one window instead of two windows in turn, so a transient carried about half the time points of the one-copy decks. The count of 1200 and the edge rule of this release double the time points of a transient to 1,310 and raise its cost from 0.11 to 0.21 core-s (Decks). A start costs 0.42 core-s as before. Batches cut the core time by a factor of 2.61, against 3.50 on the two cells at the count of 600, since a transient is now a larger share of a point. All 6,886 points gave the same measures in both halves. In the batched half validation took 1,235.2 ngspice core-s for its 5,819 runs (the 159 run again included) in 133 processes, and characterisation 423.7 core-s for its 1,067 runs in 409 processes. Characterisation processes are many and small because each probe round of an arc state is a batch of its own.
+

@@ -429,7 +429,8 @@ fn step_comparison_at_a_fixed_case() {
         .map(|timing| decks::arc_deck_timed(&session.templates, &cell, &session.corner, "A", a.sense, &a.side_state, slew, load, timing).unwrap())
         .collect();
     let measured = session.run(&runs, "step comparison").unwrap();
-    assert!(measured[1]["time_points"] > 10.0 * measured[0]["time_points"]);
+    let (product, reference) = (measured[0]["time_points"], measured[1]["time_points"]);
+    assert!(reference > 3.0 * product, "{reference} time points at 0.2 ps against {product}");
     for measure in evenswitch::steps::MEASURES {
         let row = evenswitch::steps::row("nand3_2 A fixed case", "s0 lines", measure, &measured[0], &measured[1]).unwrap();
         assert!(row.ratio <= 1.0, "{measure}: {:e} against {:e} at 0.2 ps", row.product, row.reference);

@@ -28,7 +28,7 @@ cargo test --release
 
 Each ngspice process carries a batch of points of one arc and side state, and every point is cached under its own one-point deck. `cargo run --release -- map`, after a characterisation, maps the small design synth/decode_select.v with the written late libraries in Yosys, proves the netlist equal to the design and times its longest path in OpenSTA, and writes the cell counts to build/report/tt/map.txt (reference manual, Mapping).
 
-`cargo run --release -- bench` characterises and validates the built-in default twice from empty caches, once with one process a point and once with batches, and prints the core time of each and their ratio. It is a benchmark and takes a few minutes, and CI does not run it.
+`cargo run --release -- bench` characterises and validates the built-in default twice from empty caches, once with one process a point and once with batches, and prints the core time of each and their ratio. It is a benchmark and takes about 6,000 core-s of ngspice on the six cells (reference manual, Core time), and CI does not run it.
 
 `cargo run --release -- study` runs the study cells on the 13 by 13 lattice, draws the curve of error against transients for each base form and probe order, simulates the stop rules and writes build/report/tt/study.txt. It runs every arc state of the study and check cells on the lattice, with their initial sets, pin capacitances and V_M sweeps. Run 'evenswitch study -j 6, tt, 2026-12-20, ten cells' made 8,015 ngspice runs from an empty cache in 2,666 core-s and then fitted for about 20 minutes on six threads (reference manual, Study). CI does not run it. `cargo run --release -- share` studies shared starts of later side states on the same data without ngspice and writes build/report/tt/share.txt, and sharing stays out of the product because o22ai_1 ends at 1.09 of the bound under the start chosen on the other two cells. `cargo run --release -- insertion` then tabulates the study cells at each index-insertion share from those runs without ngspice and writes build/report/tt/insertion.txt, from which the share of 0.1 was taken. Runs 'evenswitch share -j 4, tt, 2026-12-20' and 'evenswitch insertion -j 4, tt, 2026-12-20' took 73 s and 23 s of wall time. `cargo run --release -- steps`, after a characterisation, runs each deck of the step comparison beside the same deck at a 0.2 ps largest step and writes build/report/tt/steps.txt (2,556 core-s of ngspice on the six cells from an empty cache, reference manual, Decks, not run by CI). `cargo run --release -- tau`, after a characterisation, compares the τ written in build/model/tt/process.toml with the line through inv_1's lightest and heaviest load at s0 from the same runs and fails beyond 5%, since every table absorbs a wrong τ (reference manual, Process constants). `cargo run --release -- report`, run after validation and signoff, writes the error histograms and the logical-effort report under build/report/tt/.
 
