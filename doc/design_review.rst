@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan, and their findings are DR-1 to DR-9 with figures from their own ngspice runs (Design review of the architecture). A second review of the plan later raised six cases, and every one held (DR-10 to DR-15), with figures from the decks in tests/cases/review run at tt, 25 °C and 1.8 V, where s0 is the 53.1 ps grid slew. A third review of the changed plan raised DR-38 to DR-41 (Design review of the architecture, Third round), and DR-42 to DR-45 were found while their fixes were built. A review of the built windows, step rule and validation points raised DR-46 and DR-47. A review of the two-copy decks and of the study of the AOI, OAI and mux kinds raised DR-48 to DR-55, and DR-56 and DR-57 were found while that work was built. DR-58 was found when the four cells and the mapping check were built.
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan, and their findings are DR-1 to DR-9 with figures from their own ngspice runs (Design review of the architecture). A second review of the plan later raised six cases, and every one held (DR-10 to DR-15), with figures from the decks in tests/cases/review run at tt, 25 °C and 1.8 V, where s0 is the 53.1 ps grid slew. A third review of the changed plan raised DR-38 to DR-41 (Design review of the architecture, Third round), and DR-42 to DR-45 were found while their fixes were built. A review of the built windows, step rule and validation points raised DR-46 and DR-47. A review of the two-copy decks and of the study of the AOI, OAI and mux kinds raised DR-48 to DR-55, and DR-56 and DR-57 were found while that work was built. DR-58 was found when the four cells and the mapping check were built, and a review of that work raised DR-59 to DR-64.
 
 .. list-table::
    :header-rows: 1
@@ -370,8 +370,8 @@ The windows from s0 lines, the step cap of (ramp + window)/600 with chgtol = 1e-
    * - DR-47
      - The step cap scales with the input ramp, but the output edge of mux2i_1 S with A0 = 1 and A1 = 0 (positive unate) is driven through the internal select inverter and stays sharp under a slow input. At 1.5 ns and 2.58 fF, a kit grid point, fall_transition is 47.305 ps at the cap of 5.50 ps against 46.857 ps at a 0.2 ps step, +0.96% or 4.77 times the allowed change, and a 0.1 ps step moved no measure by more than 0.01 of the allowance from the 0.2 ps deck. At 1.5 ns and 0.5 fF it is 3.77 times, and at the validation third point 1135.5 ps and 0.657 fF 3.30 times (31.688 against 31.424 ps), with rise_transition at 2.42 and 1.73 times. mux2i_2 S in the same state is 2.84 times at 1.5 ns and 0.5 fF. mux2i_1 S negative unate, mux2i_1 A0 (A1 = 0, S = 0) and mux2i_2 S negative unate stay within 0.39 at 1.5 ns and 0.5 fF. `evenswitch steps` chose the count of 600 on inv_8 and nand3_2 alone, whose edges follow their input.
      - medium
-     - Fixed. The cap is now (ramp + window)/1200, and every arc run checks its sharper output edge against its own cap. A run whose edge spans fewer than 30 steps is run again with the least count of whole hundreds that puts 36 steps across that edge, and keeps only the second run's measures. The step comparison now holds every kit slew at the lightest and heaviest load of every arc state of the six cells, 469 points. At the count of 600 it found 12 points beyond the allowance, up to 3.21 times (mux2i_1 S), and besides mux2i_1 S these were falling delays of mux2i_1 A0 and A1, a21oi_1 B1 and o22ai_2 A2 at 1.5 ns and 0.5 fF and fall transitions of nor2_4 B and a21oi_1 B1 at their heaviest loads. With the fix the worst is 0.64 (mux2i_1 A0 cell_fall at 1.5 ns and 0.5 fF), at 1,460 time points a transient against 884, and 22 of the 469 product decks were run again (run 'evenswitch steps -j 3, tt, 2026-12-20, six cells'). A finer step that does not divide the transient stopped one mux2i_1 S deck with "Timestep too small" 1.3e-24 s short of the stop, which is why the count is whole hundreds.
-     - `evenswitch steps` on the six cells; sim test step_comparison_of_mux2i_1_s_at_a_slow_input; unit tests decks::tests::edge_step_takes_the_sharper_edge_in_both_orders, edge_step_rounds_down_to_three_digits, edge_step_needs_both_edges, restep_keeps_the_point_and_its_batch and only_arc_decks_follow_their_edge
+     - Fixed. The cap is now (ramp + window)/1200, and every arc run checks its sharper output edge against its own cap. A run whose edge spans fewer than 30 steps is run again with the least count of whole hundreds that puts 36 steps across that edge, and keeps only the second run's measures. The step comparison now holds every kit slew at the lightest and heaviest load of every arc state of the six cells, 469 points. At the count of 600 it found 12 points beyond the allowance, up to 3.21 times (mux2i_1 S), and besides mux2i_1 S these were falling delays of mux2i_1 A0 and A1, a21oi_1 B1 and o22ai_2 A2 at 1.5 ns and 0.5 fF and fall transitions of nor2_4 B and a21oi_1 B1 at their heaviest loads. With the fix the worst is 0.64 (mux2i_1 A0 cell_fall at 1.5 ns and 0.5 fF), at 1,460 time points a transient against 884, and 22 of the 469 product decks were run again (run 'evenswitch steps -j 3, tt, 2026-12-20, six cells'). A finer step of 1.04 ps stopped one mux2i_1 S deck with "Timestep too small" 1.3e-24 s short of its stop, while 17 counts of whole hundreds of the same deck ran to the end, so the count is whole hundreds. The cause was not found, and DR-63 shows that whole hundreds do not divide the transient from its start.
+     - `evenswitch steps` on the six cells; sim test step_comparison_of_mux2i_1_s_at_a_slow_input; unit tests decks::tests::edge_step_takes_the_sharper_edge_in_both_orders, edge_step_is_ramp_and_window_over_whole_hundreds, edge_step_needs_both_edges, restep_keeps_the_point_and_its_batch and only_arc_decks_follow_their_edge
    * - DR-48
      - The study of ten cells chose the column, farthest order and least 34 while src/flow.rs and the committed doc/study_tt.txt still held the light-column order and least 22, and the unit test that ties them passed, because it compared the code with the old file alone.
      - medium
@@ -427,3 +427,33 @@ The windows from s0 lines, the step cap of (ramp + window)/600 with chgtol = 1e-
      - high
      - Every tool that the map command runs gets TERM=xterm.
      - integration test six_cells_map_and_time_without_warnings, which removes TERM first; CI runs under env -i
+   * - DR-59
+     - At the count of 1200 the sim test step_comparison_at_a_fixed_case failed in CI, since it required the 0.2 ps reference deck of nand3_2 A at 528.1 ps and 32.33 fF to take ten times the time points of the product's deck, and the ratio was 9.18 (11,418 against 1,244). Its measures agreed to 0.032 of the allowance. `.ci/run` stops at the first failing test, so nothing after it ran.
+     - high
+     - The test now requires three times the time points. Every sim test is run when a deck constant changes.
+     - sim test step_comparison_at_a_fixed_case; the CI run in the closing note
+   * - DR-60
+     - nor2_4 B rise is left out of its library, so OpenSTA has no B to Y rise arc. In the mapped synth/decode_select.v the path address[1] falling, nor2_4 A, inv_8 and nor2_4 B to decoded[0] rising measured 212.3 ps in ngspice, while OpenSTA reported 185.5 ps through another path and printed no warning.
+     - medium
+     - The map report names every arc edge listed in signoff/pending with the count of instances that OpenSTA times without it, and Mapping and Results say that such paths are not timed. nor2_4 stays among the cells offered to ABC, because without a 2-input NOR ABC stopped with "Could not match both phases of AIG node". The arc edge stays listed until its model passes.
+     - integration test instances_of_a_cell_with_a_listed_arc_edge_are_named; unit test the_report_counts_every_library_cell
+   * - DR-61
+     - The map check passed with no instance of a21oi_1 or o22ai_2, so CI never mapped with those two libraries, and it gave the same netlist with the a21oi_1 library removed.
+     - medium
+     - synth/decode_select.v has an AOI21 and an OAI22 output on inputs of their own, and ABC now chooses one a21oi_1 and one o22ai_2 on the six libraries. A count of zero is reported and does not fail, because ABC's choice follows the table values, and with the made-up tables of the integration tests it takes no nor2_4 or mux2i_1 for a correct mapping.
+     - the map run in Results and in CI
+   * - DR-62
+     - A cell whose every arc edge misses has no library and stands in signoff/pending as late:liberty:CELL/tt/present, and the map check then failed with "no late library" on a correct build.
+     - low
+     - A cell without a library whose row stands in signoff/pending is reported as not mapped, and the design is mapped with the others. Without the row the check still fails.
+     - unit tests map::tests::each_named_cell_needs_its_own_library and the_report_counts_every_library_cell
+   * - DR-63
+     - The finer step is (ramp + window)/N, and the transient runs to t1 + ramp + window, so the step does not divide the transient. Three mux2i_1 S validation points gave stop over step of 3253.02, 3150.77 and 2946.12. A scan of 1,028 finer decks of mux2i_1 S, 356 of them at counts that are not whole hundreds, ran every one to its stop, so the reason once given for whole hundreds was wrong and the one recorded "Timestep too small" is not explained.
+     - low
+     - The comment, the manual and DR-47 now say that the count is whole hundreds, as the first count is 1200, and that the cause of the one failure was not found. A run that hits it still fails by name, with no retry.
+     - unit test decks::tests::edge_step_is_ramp_and_window_over_whole_hundreds; Decks in the reference manual
+   * - DR-64
+     - The manual gave the g-swap fault's item as the grid point of B1 fall delay at +7.8%, while signoff/late.toml names the point between grid points, caught at +26.1%, and DR-47 named a unit test that no longer existed.
+     - low
+     - Both corrected.
+     - signoff's faults check in CI

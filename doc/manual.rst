@@ -76,7 +76,7 @@ Decks are rendered from the templates with minijinja, and an undefined template 
      - shared
      - shared
 
-The window follows the arc state's own drive. Its three s0 runs of the initial set come first, in a weak-drive window of the ramp time plus 200 ps plus 55 ps per fF of load, which settles mux2i_1 S (188 ps past a 10 ps ramp at 0.5 fF and 54 ps per fF at 68.7 fF), and at a largest step of 1/2000 of that window. Those runs give the s0 lines, the least-squares lines of delay and transition against load for each output edge, and every later run of the arc state is windowed by them. A one-pole edge comes within 1% of its rail ln(0.5/0.01)/ln(0.8/0.2) = 2.82 transitions after its 50% point with the kit's thresholds, so each edge needs its delay plus 2.82 transitions at the point's load, and the window is twice the greater need of the two edges, rounded up to a whole picosecond. The transient ends one window after the longer ramp. The largest step is (ramp + window)/1200, because a cap tied to the window alone stays coarse against a slow input's ramp. An output edge can still be sharp against that step. mux2i_1 S drives its output through the internal select inverter, so under a 1.5 ns input its output falls in 33 ps, about 13 steps. Every arc run therefore checks its sharper output edge, measured between the slew thresholds, against its own largest step. A run whose edge spans fewer than 30 steps is run again at a largest step of (ramp + window)/N, with N the least whole number of hundreds that puts 36 steps across that edge, and the second run must itself span 30 steps. A step that does not divide the transient left ngspice 1.3e-24 s short of the stop in one mux2i_1 S deck at 1.5 ns and 1.14 fF, where it stopped with "Timestep too small", while steps of (ramp + window)/N for N from 2,500 to 4,000 in hundreds all ran to the end. Only the second run's measures are kept, and the characterise, validate and steps commands print how many points were run again. The s0 lines are kept in the model file, so validation runs use the windows of the characterisation. The weak-drive window does not settle every hd cell. nor3_1 C at s0 and 52.2 fF stood 96 mV short of its rail at the end of it, so that cell cannot be characterised with this window.
+The window follows the arc state's own drive. Its three s0 runs of the initial set come first, in a weak-drive window of the ramp time plus 200 ps plus 55 ps per fF of load, which settles mux2i_1 S (188 ps past a 10 ps ramp at 0.5 fF and 54 ps per fF at 68.7 fF), and at a largest step of 1/2000 of that window. Those runs give the s0 lines, the least-squares lines of delay and transition against load for each output edge, and every later run of the arc state is windowed by them. A one-pole edge comes within 1% of its rail ln(0.5/0.01)/ln(0.8/0.2) = 2.82 transitions after its 50% point with the kit's thresholds, so each edge needs its delay plus 2.82 transitions at the point's load, and the window is twice the greater need of the two edges, rounded up to a whole picosecond. The transient ends one window after the longer ramp. The largest step is (ramp + window)/1200, because a cap tied to the window alone stays coarse against a slow input's ramp. An output edge can still be sharp against that step. mux2i_1 S drives its output through the internal select inverter, so under a 1.5 ns input its output falls in 33 ps, about 13 steps. Every arc run therefore checks its sharper output edge, measured between the slew thresholds, against its own largest step. A run whose edge spans fewer than 30 steps is run again at a largest step of (ramp + window)/N, with N the least whole number of hundreds that puts 36 steps across that edge, and the second run must itself span 30 steps. A finer step of 1.04 ps, which was not of this form, left ngspice 1.3e-24 s short of the stop in one mux2i_1 S deck at 1.5 ns and 1.14 fF, where it stopped with "Timestep too small", while steps of (ramp + window)/N for N from 2,500 to 4,000 in hundreds all ran to the end. The cause was not found. A review ran 1,028 finer decks of mux2i_1 S, 356 of them at counts that are not whole hundreds, and every one ran to its stop (DR-63). Only the second run's measures are kept, and the characterise, validate and steps commands print how many points were run again. The s0 lines are kept in the model file, so validation runs use the windows of the characterisation. The weak-drive window does not settle every hd cell. nor3_1 C at s0 and 52.2 fF stood 96 mV short of its rail at the end of it, so that cell cannot be characterised with this window.
 
 Every arc deck measures both outputs at the end of the window. A run whose output is then more than 1% of the supply off its rail has not finished its edge inside the window, and it fails with its deck and point named. No longer window is tried in its place.
 
@@ -342,7 +342,7 @@ The residuals R_d and R_t are thin-plate surfaces through the residual of the ba
 
 where r_i is the distance from (u, v) to measured point i. The surface interpolates exactly, so the model reproduces every run it was fitted on. The scale is chosen for each edge and for delay and transition apart, as the one with the lesser worst leave-one-out error over the measured points alone. Fewer than three points, two coincident points or collinear points are an error. The model file stores the residual nodes, and the surface is solved again when the file is read.
 
-A g swapped between the rise and fall models of a state before the residual fit would not reach the tables, because the residual passes through every measured point and takes up the difference there. A swap after the fit does reach them. The planted patch tests/faults/a21oi_1-g-swap.patch swaps g after the last fit in every side state of a21oi_1 B1, the arc whose rise and fall g differ most (2.938 against 0.621 at A1=0, A2=1), and only the B1 delay tables move. Validation of the patched build fails on both edges of B1, at 15.41 times the bound for the rise and 72.67 for the fall against 0.25 and 0.55 on the clean build, while the transition tables stay within the bound at every point. The [[fault]] entry a21oi_1_g_swap of signoff/late.toml names signoff's arcs item sky130_fd_sc_hd__a21oi_1/tt/delay/B1-Y/fall, which passes on the clean build and fails on the patched copy (212.1 ps against 196.8 ps in ngspice at 1097 ps and 11.38 fF, 7.8% over). Note that the arcs check judges one grid point and one point between grid points of each table, and that 49 of the 195 validation points of B1 cell_rise and 47 of cell_fall, slow inputs into light loads among them, stay within the bound on the patched build. Another seed or index grid can therefore draw a point at which signoff does not see the fault, while validation still fails. The figures are from runs 'evenswitch characterise -j 2' and 'evenswitch validate --cells a21oi_1 -j 2', tt, 2026-12-20, on the clean build and on a patched copy, and from 'signoff run signoff/late.toml --only faults -v -j 2', whose faults check took 123 s.
+A g swapped between the rise and fall models of a state before the residual fit would not reach the tables, because the residual passes through every measured point and takes up the difference there. A swap after the fit does reach them. The planted patch tests/faults/a21oi_1-g-swap.patch swaps g after the last fit in every side state of a21oi_1 B1, the arc whose rise and fall g differ most (2.938 against 0.621 at A1=0, A2=1), and only the B1 delay tables move. Validation of the patched build fails on both edges of B1, at 15.41 times the bound for the rise and 72.67 for the fall against 0.25 and 0.55 on the clean build, while the transition tables stay within the bound at every point. The [[fault]] entry a21oi_1_g_swap of signoff/late.toml names signoff's arcs item sky130_fd_sc_hd__a21oi_1/tt/delay/B1-Y/fall/between, which passes on the clean build and fails on the patched copy (209.1 ps against 165.9 ps in ngspice at 478.4 ps and 12.69 fF, 26.1% over). The grid-point item of the same table was caught as well, but only by 7.8% (212.1 ps against 196.8 ps at 1097 ps and 11.38 fF), so the entry names the point between grid points. Note that the arcs check judges one grid point and one point between grid points of each table, and that 49 of the 195 validation points of B1 cell_rise and 47 of cell_fall, slow inputs into light loads among them, stay within the bound on the patched build. Another seed or index grid can therefore draw a point at which signoff does not see the fault, while validation still fails. The figures are from runs 'evenswitch characterise -j 2' and 'evenswitch validate --cells a21oi_1 -j 2', tt, 2026-12-20, on the clean build and on a patched copy, and from 'signoff run signoff/late.toml --only faults -v -j 2', whose faults check took 123 s. The between-point figures are from the whole `signoff run signoff/late.toml` of Results.
 
 Training set
 ~~~~~~~~~~~~
@@ -706,7 +706,7 @@ signoff/pending holds one row a line, a key followed by a reason of at least thr
 Mapping
 -------
 
-The map command checks that Yosys maps a small design with the written late libraries and that OpenSTA times the result. The design, synth/decode_select.v, is a 2:4 decoder with an enable beside a 2:1 multiplexer, so that ABC can choose each of the six cell functions of the specification (inverter, 3-input NAND, 2-input NOR, AOI21, OAI22 and inverting multiplexer). The library of every cell named by --cells is read from build/lib/late/CORNER. The scripts, logs and mapped netlist are written to build/map/CORNER, and the cell counts and the timed path to report/CORNER/map.txt, which is also printed.
+The map command checks that Yosys maps a small design with the written late libraries and that OpenSTA times the result. The design, synth/decode_select.v, is a 2:4 decoder with an enable beside a 2:1 multiplexer, an AOI21 and an OAI22 on inputs of their own, so that ABC can choose each of the six cell functions of the specification (inverter, 3-input NAND, 2-input NOR, AOI21, OAI22 and inverting multiplexer). The library of every cell named by --cells is read from build/lib/late/CORNER. A cell without a library fails the check, unless signoff/pending holds signoff's row late:liberty:CELL/CORNER/present for it, in which case the report names it as not mapped. The scripts, logs and mapped netlist are written to build/map/CORNER, and the cell counts and the timed path to report/CORNER/map.txt, which is also printed.
 
 Yosys reads each library with read_liberty -lib, synthesises the design flat and maps it with abc. Yosys 0.69 hands ABC every -liberty file as a library of its own, and ABC refuses a library of fewer than three cell classes, so the one-cell files cannot be given to abc as they are. ABC is given build/map/CORNER/cells.lib instead, which holds the header of the first file, each table template once and the cell groups of every file unchanged. Yosys and OpenSTA read the written files themselves. The abc script runs the optimisation steps of Yosys's default script and then dch and map in place of &dch and &nf, because &nf stops with a segmentation fault on the six-cell library. Each Yosys run gets its own TMPDIR under build/map/CORNER, because Yosys caches ABC's reading of a library under TMPDIR by its path and its modification time in whole seconds.
 
@@ -731,7 +731,7 @@ The mapped netlist is then proved equal to the design by a Yosys miter and sat, 
    * - OpenSTA
      - sta is not on PATH or exits with an error, prints a Warning or Error line, or reports no path, more than one path, no data arrival time, or a path through no cell or through a cell that no library holds.
 
-CI runs the command after `evenswitch run` on the six cells (Results gives the counts). ABC chooses cells by area and delay, so a cell the design could use may get no instance, and nothing requires every cell to be chosen. The 4:16 decoder of the specification is not mapped, because the path stage that sizes it is not built.
+CI runs the command after `evenswitch run` on the six cells, and ABC then chooses every one of them (Results gives the counts). ABC chooses cells by area and delay, so a cell the design could use may get no instance. A count of zero is reported and does not fail the check, because with the made-up tables of the integration tests ABC takes no nor2_4 or mux2i_1 for a correct mapping. An arc edge left out of its library is missing from OpenSTA's timing of every instance of that cell, so a path through it is timed without it and the reported path can be shorter than the longest one (DR-60). The report names each such arc edge with the count of instances that OpenSTA times without it. The 4:16 decoder of the specification is not mapped, because the path stage that sizes it is not built.
 
 Units
 -----
@@ -997,7 +997,7 @@ Every arc edge but one is within the bound and written. nor2_4 B rise misses at 
 
 build/report/tt holds the error histograms. Against ngspice at the 6,640 unseen points, which hold 13,280 table values (a delay and a transition for each output edge), the signed error of the tables has a median of −0.009 of the bound and a median size of 0.038. Its greatest size is 1.27, at the arc edge left out, and 0.87 over the written ones. Against the kit's shipped tables, as signoff's reference check lists them at 18,303 index points, the median signed error is −7.69% and the median size 8.13%, so this project's ngspice runs are faster than the kit's tables at most points. The largest sizes are at near-zero kit values of falling delays at slow slews.
 
-The process constants from inv_1 were τ = 10.92 ps and p_inv = 2.47, with s0 = 53.13 ps (inv_1's fan-out-of-four transition was 65.6 ps). signoff's kit median error over the written tables was 8.12% and its last line was SIGNOFF PASS, with liberty noting the left-out arc of nor2_4. `evenswitch map` mapped synth/decode_select.v to 9 inv_8, 3 nand3_2, 2 nor2_4 and 1 mux2i_1, proved it equal to the design and timed address[1] to decoded[1] through 3 cells at 185.5 ps. ABC chose no a21oi_1 or o22ai_2 there.
+The process constants from inv_1 were τ = 10.92 ps and p_inv = 2.47, with s0 = 53.13 ps (inv_1's fan-out-of-four transition was 65.6 ps). signoff's kit median error over the written tables was 8.12% and its last line was SIGNOFF PASS, with liberty noting the left-out arc of nor2_4. `evenswitch map` mapped synth/decode_select.v to 9 inv_8, 3 nand3_2, 2 nor2_4, 1 a21oi_1, 1 o22ai_2 and 1 mux2i_1, proved it equal to the design and timed address[1] to decoded[1] through 3 cells at 185.5 ps. That path is the longest that OpenSTA can time. The two nor2_4 instances have no B rise arc, and a review measured the path address[1] to decoded[0] through nor2_4 B rising at 212.3 ps in ngspice (DR-60).
 
 The logical-effort report (build/report/tt/logical_effort.txt) prints g and p per arc and edge beside the Logical Effort Module's values ("Logical Effort of Common Logic Gates", "Parasitic Delay of Common Logic Gates"). g_s0 and p_s0 are from the three loads at s0, on the same basis as τ and p_inv, and are the ones compared. The figures are not pass marks. The study report gives the same figures for the study cells, the AOI, OAI and mux kinds among them (Study).
 

@@ -216,8 +216,9 @@ pub const LINE_STEPS: f64 = 1200.0;
 // through an internal inverter (mux2i_1 S) stays sharp under a slow input.
 pub const EDGE_STEPS: f64 = 30.0;
 pub const REFINED_STEPS: f64 = 36.0;
-// the finer step divides ramp + window by a whole number of hundreds, because a step that does
-// not divide the transient can leave ngspice a last step too small to take at the stop
+// the finer step is ramp + window over whole hundreds, as the first is over LINE_STEPS. A finer
+// step of 1.04 ps, not of that form, stopped one mux2i_1 S deck with "Timestep too small" at its
+// stop, and counts of whole hundreds ran that deck to the end; the cause was not found
 pub const REFINED_COUNT_UNIT: f64 = 100.0;
 
 // the largest step a run needs for its own output edges, when its deck's step is too coarse
@@ -619,7 +620,7 @@ mod tests {
     }
 
     #[test]
-    fn edge_step_divides_the_transient_in_hundreds() {
+    fn edge_step_is_ramp_and_window_over_whole_hundreds() {
         let (_, d) = inv_8_deck(1e-15);
         let t = d.batch.as_ref().unwrap().timing.clone();
         let span = t.ramp_rise.max(t.ramp_fall) + t.window;

@@ -243,7 +243,8 @@ fn execute(command: &Command) -> Result<()> {
         Command::Run(selection) => run(&selection.config(pdk_root, &project)),
         Command::Map(selection) => {
             let cfg = selection.config(pdk_root, &project);
-            let mapping = map::run(&cfg)?;
+            let pending = Pending::read(&cfg.pending_path())?;
+            let mapping = map::run(&cfg, &pending)?;
             print!("{}", map::report_text(&cfg, &mapping));
             eprintln!("wrote {}", cfg.report_dir().join("map.txt").display());
             Ok(())

@@ -1,4 +1,5 @@
 use crate::config::Config;
+use crate::pending::Pending;
 use crate::kit::CELL_PREFIX;
 use anyhow::{Context, Result, anyhow, bail};
 use std::collections::{BTreeMap, BTreeSet};
@@ -252,7 +253,7 @@ pub fn merge(name: &str, libraries: &[(PathBuf, LibertyText)]) -> Result<String>
 }
 
 // the late library of each cell, which the corner's folder must hold and nothing else
-pub fn late_libraries(cfg: &Config) -> Result<Vec<(PathBuf, LibertyText)>> {
+pub fn late_libraries(cfg: &Config, pending: &Pending) -> Result<(Vec<(PathBuf, LibertyText)>, Vec<(String, String)>)> {
     let folder = cfg.build.join("lib/late").join(&cfg.corner);
     if !folder.is_dir() {
         bail!("no late libraries: {} is missing (run characterise or run first)", folder.display());
@@ -265,9 +266,16 @@ pub fn late_libraries(cfg: &Config) -> Result<Vec<(PathBuf, LibertyText)>> {
         }
     }
     let mut libraries = Vec::new();
+    let mut withheld = Vec::new();
     for cell in &cfg.cells {
         let path = cfg.late_lib(cell);
+        let full = format!("{CELL_PREFIX}{cell}");
         if !found.remove(&path) {
+            let key = format!("late:liberty:{full}/{}/present", cfg.corner);
+            if pending.has(&key) {
+                withheld.push((full, format!("no library, {key} in signoff/pending")));
+                continue;
+            }
             bail!("no late library for {cell}: {} is missing", path.display());
         }
         let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
@@ -276,7 +284,6 @@ pub fn late_libraries(cfg: &Config) -> Result<Vec<(PathBuf, LibertyText)>> {
         }
         let library =
             split_library(&text).with_context(|| format!("{} is not a readable Liberty file", path.display()))?;
-        let full = format!("{CELL_PREFIX}{cell}");
         if library.cells() != [full.as_str()] {
             bail!("{} holds the cells [{}], not {full} alone", path.display(), library.cells().join(", "));
         }
@@ -285,7 +292,7 @@ pub fn late_libraries(cfg: &Config) -> Result<Vec<(PathBuf, LibertyText)>> {
     if let Some(extra) = found.first() {
         bail!("{} is not the library of a named cell ({})", extra.display(), cfg.cells.join(", "));
     }
-    Ok(libraries)
+    Ok((libraries, withheld))
 }
 
 // a path written into a Yosys or Tcl script, quoted there
@@ -541,6 +548,10 @@ pub fn sta_path(log: &str) -> Result<TimedPath> {
 pub struct Mapping {
     pub cells: BTreeMap<String, usize>,
     pub library_cells: BTreeSet<String>,
+    // cells named but left out whole, each with its reason
+    pub withheld: Vec<(String, String)>,
+    // arc edges listed as left out, with the instances of their cell that OpenSTA times without them
+    pub untimed: Vec<(String, usize)>,
     pub path: TimedPath,
     pub tools: Vec<String>,
 }
@@ -568,6 +579,12 @@ pub fn report_text(cfg: &Config, mapping: &Mapping) -> String {
         let _ = writeln!(text, "{cell:<28} {:>5}", mapping.cells.get(cell).copied().unwrap_or(0));
     }
     let _ = writeln!(text, "{:<28} {:>5}", "total", mapping.cells.values().sum::<usize>());
+    for (cell, reason) in &mapping.withheld {
+        let _ = writeln!(text, "not mapped: {cell}, {reason}");
+    }
+    for (key, count) in &mapping.untimed {
+        let _ = writeln!(text, "not timed on {count} instances: {key}, left out of its library and listed in signoff/pending");
+    }
     let path = &mapping.path;
     let _ = writeln!(text, "\nequivalent to {TOP}: yes, Yosys sat proof");
     let _ = writeln!(
@@ -581,12 +598,12 @@ pub fn report_text(cfg: &Config, mapping: &Mapping) -> String {
     text
 }
 
-pub fn run(cfg: &Config) -> Result<Mapping> {
+pub fn run(cfg: &Config, pending: &Pending) -> Result<Mapping> {
     let report = cfg.report_dir().join("map.txt");
     if report.exists() {
         std::fs::remove_file(&report)?;
     }
-    let libraries = late_libraries(cfg)?;
+    let (libraries, withheld) = late_libraries(cfg, pending)?;
     let design = cfg.project.join(DESIGN);
     if !design.is_file() {
         bail!("the design {} is missing", design.display());
@@ -640,6 +657,15 @@ pub fn run(cfg: &Config) -> Result<Mapping> {
     if !left.is_empty() {
         bail!("the mapped netlist holds cells that no late library has: {}", left.join(", "));
     }
+    // an arc edge left out of a library is missing from OpenSTA's timing of every instance
+    let untimed: Vec<(String, usize)> = pending
+        .arc_rows()
+        .filter_map(|row| {
+            let cell = row.key.strip_prefix(&format!("arc:{}/", cfg.corner))?.split('/').next()?;
+            let count = cells.get(&format!("{CELL_PREFIX}{cell}")).copied()?;
+            Some((row.key.clone(), count))
+        })
+        .collect();
 
     // equivalence
     let proof = run_tool("yosys", &["-s", "equivalence.ys", "-l", "equivalence.log"], &folder, Some(&temporary))?;
@@ -672,7 +698,7 @@ pub fn run(cfg: &Config) -> Result<Mapping> {
         bail!("sta's path passes {stranger}, which no late library has");
     }
 
-    let mapping = Mapping { cells, library_cells, path, tools };
+    let mapping = Mapping { cells, library_cells, withheld, untimed, path, tools };
     std::fs::create_dir_all(cfg.report_dir())?;
     std::fs::write(&report, report_text(cfg, &mapping))?;
     Ok(mapping)
@@ -818,7 +844,8 @@ mod tests {
         let cfg = config("good", &["inv_8", "nand3_2"]);
         std::fs::write(cfg.late_lib("inv_8"), LIBRARY).unwrap();
         std::fs::write(cfg.late_lib("nand3_2"), other("sky130_fd_sc_hd__nand3_2", "del_1_2_2")).unwrap();
-        let found = late_libraries(&cfg).unwrap();
+        let (found, withheld) = late_libraries(&cfg, &Pending::default()).unwrap();
+        assert!(withheld.is_empty());
         assert_eq!(
             found.iter().map(|(_, l)| l.cells()[0]).collect::<Vec<_>>(),
             ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__nand3_2"]
@@ -826,25 +853,31 @@ mod tests {
 
         let cfg = config("missing", &["inv_8", "nand3_2"]);
         std::fs::write(cfg.late_lib("inv_8"), LIBRARY).unwrap();
-        assert!(error(late_libraries(&cfg)).contains("no late library for nand3_2"));
+        assert!(error(late_libraries(&cfg, &Pending::default())).contains("no late library for nand3_2"));
+        // a cell left out whole stands in signoff/pending with signoff's row for its library
+        let listed = Pending::parse("late:liberty:sky130_fd_sc_hd__nand3_2/tt/present  every arc edge misses here\n").unwrap();
+        let (found, withheld) = late_libraries(&cfg, &listed).unwrap();
+        assert_eq!((found.len(), withheld[0].0.as_str()), (1, "sky130_fd_sc_hd__nand3_2"));
+        let other_corner = Pending::parse("late:liberty:sky130_fd_sc_hd__nand3_2/ss/present  every arc edge misses here\n").unwrap();
+        assert!(error(late_libraries(&cfg, &other_corner)).contains("no late library for nand3_2"));
 
         let cfg = config("no-folder", &["inv_8"]);
         std::fs::remove_dir_all(cfg.build.join("lib/late/tt")).unwrap();
-        assert!(error(late_libraries(&cfg)).contains("no late libraries"));
+        assert!(error(late_libraries(&cfg, &Pending::default())).contains("no late libraries"));
 
         let cfg = config("empty", &["inv_8"]);
         std::fs::write(cfg.late_lib("inv_8"), "\n").unwrap();
-        assert!(error(late_libraries(&cfg)).contains("is empty"));
+        assert!(error(late_libraries(&cfg, &Pending::default())).contains("is empty"));
 
         let cfg = config("garbled", &["inv_8"]);
         std::fs::write(cfg.late_lib("inv_8"), &LIBRARY[..200]).unwrap();
-        let e = error(late_libraries(&cfg));
+        let e = error(late_libraries(&cfg, &Pending::default()));
         assert!(e.contains("not a readable Liberty file") && e.contains("not closed"), "{e}");
 
         let cfg = config("stranger", &["inv_8"]);
         std::fs::write(cfg.late_lib("inv_8"), other("sky130_fd_sc_hd__inv_4", "del_1_2_2")).unwrap();
         assert!(
-            error(late_libraries(&cfg))
+            error(late_libraries(&cfg, &Pending::default()))
                 .contains("holds the cells [sky130_fd_sc_hd__inv_4], not sky130_fd_sc_hd__inv_8 alone")
         );
 
@@ -852,7 +885,7 @@ mod tests {
         std::fs::write(cfg.late_lib("inv_8"), LIBRARY).unwrap();
         std::fs::write(cfg.late_lib("nand3_2"), other("sky130_fd_sc_hd__nand3_2", "del_1_2_2")).unwrap();
         assert!(
-            error(late_libraries(&cfg)).contains("sky130_fd_sc_hd__nand3_2.lib is not the library of a named cell")
+            error(late_libraries(&cfg, &Pending::default())).contains("sky130_fd_sc_hd__nand3_2.lib is not the library of a named cell")
         );
     }
 
@@ -1006,6 +1039,8 @@ Path Type: max
         let mapping = Mapping {
             cells: BTreeMap::from([("sky130_fd_sc_hd__nand3_2".to_string(), 1), ("sky130_fd_sc_hd__inv_8".to_string(), 2)]),
             library_cells: library_cells(&["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__nand3_2", "sky130_fd_sc_hd__nor2_4"]),
+            withheld: vec![("sky130_fd_sc_hd__o22ai_2".into(), "no library, late:liberty:sky130_fd_sc_hd__o22ai_2/tt/present in signoff/pending".into())],
+            untimed: vec![("arc:tt/nand3_2/A/negative_unate/rise".into(), 1)],
             path: sta_path(STA_REPORT).unwrap(),
             tools: vec!["Yosys 0.69".into(), "OpenSTA 3.1.0".into()],
         };
@@ -1021,6 +1056,8 @@ Path Type: max
             ]
         );
         assert!(text.contains("address[0] to decoded[0] through 3 cells, 0.2008 ns"), "{text}");
+        assert!(text.contains("\nnot mapped: sky130_fd_sc_hd__o22ai_2, no library, late:liberty:"), "{text}");
+        assert!(text.contains("\nnot timed on 1 instances: arc:tt/nand3_2/A/negative_unate/rise,"), "{text}");
         assert!(text.starts_with("synth/decode_select.v mapped with the late libraries of tt\nYosys 0.69\nOpenSTA 3.1.0\n"), "{text}");
     }
 

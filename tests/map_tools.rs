@@ -3,6 +3,7 @@ use evenswitch::config::{Config, TABLE_RULE};
 use evenswitch::kit::{self, Corner};
 use evenswitch::liberty::{InputPin, LibertyCell, TimingGroup, write_library};
 use evenswitch::map;
+use evenswitch::pending::Pending;
 use evenswitch::tables::Table;
 use std::path::{Path, PathBuf};
 
@@ -89,7 +90,7 @@ fn build_with(test: &str, cells: &[&str]) -> Config {
 }
 
 fn failure(cfg: &Config) -> String {
-    match map::run(cfg) {
+    match map::run(cfg, &Pending::default()) {
         Ok(_) => panic!("the map check passed"),
         Err(e) => format!("{e:#}"),
     }
@@ -100,7 +101,7 @@ fn six_cells_map_and_time_without_warnings() {
     // CI runs under env -i, where TERM is unset
     unsafe { std::env::remove_var("TERM") };
     let cfg = build_with("six", &CELLS);
-    let mapping = map::run(&cfg).unwrap_or_else(|e| panic!("{e:#}"));
+    let mapping = map::run(&cfg, &Pending::default()).unwrap_or_else(|e| panic!("{e:#}"));
     let full: Vec<String> = CELLS.iter().map(|c| format!("{}{c}", kit::CELL_PREFIX)).collect();
     assert_eq!(mapping.library_cells.len(), 6);
     assert!(full.iter().all(|c| mapping.library_cells.contains(c)));
@@ -149,4 +150,18 @@ fn a_garbled_library_fails() {
     std::fs::write(&path, broken).unwrap();
     let e = failure(&cfg);
     assert!(e.contains("sta printed Warning") && e.contains("del_1_9_9"), "{e}");
+}
+
+// an arc edge listed as left out is named with the instances that OpenSTA times without it
+#[test]
+fn instances_of_a_cell_with_a_listed_arc_edge_are_named() {
+    let cfg = build_with("listed", &CELLS);
+    // inv_8 is the only inverter, so ABC always chooses it
+    let pending = Pending::parse("arc:tt/inv_8/A/negative_unate/rise  misses by a measured margin\narc:ss/nand3_2/A/negative_unate/rise  misses at another corner\n").unwrap();
+    let mapping = map::run(&cfg, &pending).unwrap_or_else(|e| panic!("{e:#}"));
+    let inverters = mapping.cells["sky130_fd_sc_hd__inv_8"];
+    assert!(inverters > 0);
+    assert_eq!(mapping.untimed, [("arc:tt/inv_8/A/negative_unate/rise".to_string(), inverters)]);
+    let report = std::fs::read_to_string(cfg.report_dir().join("map.txt")).unwrap();
+    assert!(report.contains(&format!("not timed on {inverters} instances: arc:tt/inv_8/A/negative_unate/rise")), "{report}");
 }
