@@ -993,7 +993,7 @@ The figures below are from run 'evenswitch run -j 6, tt, 2026-12-20, six cells' 
      - 0.52
      - 0.15
 
-Every arc edge but one is within the bound and written. nor2_4 B rise misses at 1.27 times the bound, in rise_transition at 92.7 ps and 0.5 fF (33.19 ps written against 35.73 ps, −7.1%), and its model misses by 1.26. It is left out of the library and stands in signoff/pending with that error. Its light-load rise_transition stays near 24.5 ps up to a 40 ps input and then climbs to 35.7 ps at 92.7 ps and 42.9 ps at 161.8 ps, so it bends between the kit slews of 53.1 and 122.5 ps, where the column, farthest order takes no probe. The next worst arc edge is nor2_4 A rise at 0.87 (rise_transition at 1.5 ns and 44.7 fF, 389.8 ps against 407.5 ps). Every side state takes 34 transients, the least count of the rule, so a written table takes 34, 68 or 102 for one, two or three side states, against 49 for a full 7 by 7 table of one side state. The five fixed cases are within 0.17 to 0.54 of the bound. Of the 6,640 validation points, 159 were run again at the step of their own edge, and 30 of the 1,067 characterisation points.
+Every arc edge but one is within the bound and written. nor2_4 B rise misses at 1.27 times the bound, in rise_transition at 92.7 ps and 0.5 fF (33.19 ps written against 35.73 ps, −7.1%), and its model misses by 1.26. It is left out of the library and stands in signoff/pending with that error. Its light-load rise_transition stays near 24.5 ps up to a 40 ps input and then climbs to 35.7 ps at 92.7 ps and 42.9 ps at 161.8 ps, so it bends between the kit slews of 53.1 and 122.5 ps, where the column, farthest order takes no probe. The next worst arc edge is nor2_4 A rise at 0.87 (rise_transition at 1.5 ns and 44.7 fF, 389.8 ps against 407.5 ps). Every side state takes 34 transients, the least count of the rule, so a written table takes 34, 68 or 102 for one, two or three side states, against 49 for a full 7 by 7 table of one side state. The five fixed cases are within 0.17 to 0.54 of the bound. Of the 5,660 validation points, 159 were run a second time at the step of their own edge (5,819 runs), and 30 of the 1,037 characterisation points (1,067 runs).
 
 build/report/tt holds the error histograms. Against ngspice at the 6,640 unseen points, which hold 13,280 table values (a delay and a transition for each output edge), the signed error of the tables has a median of −0.009 of the bound and a median size of 0.038. Its greatest size is 1.27, at the arc edge left out, and 0.87 over the written ones. Against the kit's shipped tables, as signoff's reference check lists them at 18,303 index points, the median signed error is −7.69% and the median size 8.13%, so this project's ngspice runs are faster than the kit's tables at most points. The largest sizes are at near-zero kit values of falling delays at slow slews.
 
