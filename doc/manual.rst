@@ -560,7 +560,7 @@ Some choices of this and the first build were made with inv_8 or nand3_2 data in
      - a validation miss of the log scale alone on run 'evenswitch run, tt, 2026-12-19', on the earlier decks
      - kept: with the chosen base and order the worst over 26 arc edges is 1.42, 0.97 and 0.92 at 20, 25 and 36 transients with the scale chosen by leave-one-out, against 1.95, 1.13 and 0.94 with the log scale alone
    * - slowest-row probe order
-     - a review's misses on the four cells still to come and the first build's validation
+     - a review's misses on nor2_4, a21oi_1, o22ai_2 and mux2i_1 before they were written, and the first build's validation
      - dropped: 2.17 at 25 transients and 1.18 at 49 with the alpha-power base, against 0.97 and 0.73 for the light-column order
    * - alpha-power base
      - a prototype judged on 25 by 25 lattices of inv_8 A and nand3_2 A (architecture, Input-slew term)
