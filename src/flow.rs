@@ -878,6 +878,52 @@ mod tests {
         assert!(e.contains("no late table"), "{e}");
     }
 
+    // measures of an inverter deck with the given sharper edge, settled on both rails
+    fn inverter_measures(edge: f64) -> Measures {
+        [("cell_fall", 20e-12), ("fall_transition", edge), ("cell_rise", 30e-12), ("rise_transition", 3.0 * edge), ("settled_fall", 0.0), ("settled_rise", 1.8), ("time_points", 900.0)]
+            .into_iter()
+            .map(|(k, v)| (k.to_string(), v))
+            .collect()
+    }
+
+    // the cache answers both runs, so no transient is simulated
+    fn rerun(folder: &str, refined_edge_share: f64) -> (Session, Deck, Result<Vec<Measures>>) {
+        let cfg = config(folder, &["inv_8"]);
+        let session = open(&cfg).unwrap();
+        let cell = cells::load_cell(&cfg.pdk_root, "inv_8").unwrap();
+        let arc = &cell.arcs[0];
+        let deck = decks::arc_deck(&session.templates, &cell, &session.corner, &arc.pin, arc.sense, &arc.side_states[0], 1.5e-9, 1e-15, &Window::WeakDrive).unwrap();
+        let cap = deck.batch.as_ref().unwrap().timing.max_step;
+        let sharp = 0.5 * decks::EDGE_STEPS * cap;
+        let store = |d: &Deck, m: &Measures| {
+            let path = cfg.build.join("cache").join(format!("{}.toml", session.runner.key(d).unwrap()));
+            std::fs::write(path, toml::to_string(m).unwrap()).unwrap();
+        };
+        store(&deck, &inverter_measures(sharp));
+        let step = decks::edge_step(&deck, &inverter_measures(sharp)).unwrap().unwrap();
+        let finer = session.templates.restep(&deck, step).unwrap();
+        store(&finer, &inverter_measures(refined_edge_share * decks::EDGE_STEPS * step));
+        let result = session.run(std::slice::from_ref(&deck), "edge rule");
+        (session, finer, result)
+    }
+
+    #[test]
+    fn a_sharp_edge_is_run_again_and_the_second_run_kept() {
+        let (session, finer, result) = rerun("edge_rule_kept", 1.0);
+        let measured = result.unwrap();
+        let step = finer.batch.as_ref().unwrap().timing.max_step;
+        assert_eq!(measured[0]["fall_transition"], decks::EDGE_STEPS * step);
+        assert_eq!(*session.runner.restepped.lock().unwrap(), 1);
+        assert_eq!(*session.runner.simulated.lock().unwrap(), 0);
+    }
+
+    #[test]
+    fn a_second_run_still_too_sharp_fails() {
+        let (_, _, result) = rerun("edge_rule_fails", 0.999);
+        let e = result.unwrap_err().to_string();
+        assert!(e.contains("still spans fewer than 30 steps"), "{e}");
+    }
+
     // fast line p + g h and slow-input term e of both the delay and the transition
     fn crossing_edge(edge: Edge, p: f64, g: f64, e: f64) -> model::EdgeModel {
         let mut m = model::sample_edge(edge, g, p, g, p);
