@@ -46,7 +46,7 @@ enum Command {
 }
 
 #[derive(Args, Debug)]
-struct Selection {
+struct CellChoice {
     #[arg(long, value_name = "CORNER", default_value = "tt", help = "process corner")]
     corner: String,
     #[arg(
@@ -57,6 +57,12 @@ struct Selection {
         help = "comma-separated cell names, with or without the sky130_fd_sc_hd__ prefix"
     )]
     cells: Cells,
+}
+
+#[derive(Args, Debug)]
+struct Selection {
+    #[command(flatten)]
+    choice: CellChoice,
     #[arg(
         long,
         value_name = "SHARE",
@@ -74,16 +80,8 @@ struct Selection {
 
 #[derive(Args, Debug)]
 struct MapSelection {
-    #[arg(long, value_name = "CORNER", default_value = "tt", help = "process corner")]
-    corner: String,
-    #[arg(
-        long,
-        value_name = "LIST",
-        default_value_t = Cells::builtin(),
-        value_parser = cell_list,
-        help = "comma-separated cell names, with or without the sky130_fd_sc_hd__ prefix"
-    )]
-    cells: Cells,
+    #[command(flatten)]
+    choice: CellChoice,
     #[arg(long, value_name = "DIR", default_value = "build", help = "build folder, relative to the current folder")]
     build: PathBuf,
 }
@@ -180,7 +178,7 @@ impl Resources {
 impl Selection {
     fn config(&self, pdk_root: PathBuf, project: &Path) -> Config {
         let tables = TableRule { share: self.insertion, shared_index: self.shared_index };
-        self.resources.config(pdk_root, project, &self.corner, self.cells.0.clone(), tables)
+        self.resources.config(pdk_root, project, &self.choice.corner, self.choice.cells.0.clone(), tables)
     }
 }
 
@@ -190,8 +188,8 @@ impl MapSelection {
             pdk_root,
             project: project.to_path_buf(),
             build: project.join(&self.build),
-            corner: self.corner.clone(),
-            cells: self.cells.0.clone(),
+            corner: self.choice.corner.clone(),
+            cells: self.choice.cells.0.clone(),
             jobs: 1,
             batch_points: runs::MAX_BATCH_POINTS,
             tables: TABLE_RULE,
@@ -341,9 +339,9 @@ mod tests {
     #[test]
     fn defaults_as_stated() {
         let s = selection(&["characterise"]);
-        assert_eq!(s.corner, "tt");
-        assert_eq!(s.cells, Cells::builtin());
-        assert_eq!(s.cells.0, flow::DEFAULT_CELLS);
+        assert_eq!(s.choice.corner, "tt");
+        assert_eq!(s.choice.cells, Cells::builtin());
+        assert_eq!(s.choice.cells.0, flow::DEFAULT_CELLS);
         assert_eq!(s.resources.jobs, std::thread::available_parallelism().unwrap().get());
         assert_eq!(s.resources.build, PathBuf::from("build"));
 
@@ -387,7 +385,7 @@ mod tests {
     #[test]
     fn map_reads_corner_cells_and_build() {
         let Command::Map(s) = parse(&["map"]).unwrap() else { panic!("not map") };
-        assert_eq!((s.corner.as_str(), &s.cells, s.build.as_path()), ("tt", &Cells::builtin(), Path::new("build")));
+        assert_eq!((s.choice.corner.as_str(), &s.choice.cells, s.build.as_path()), ("tt", &Cells::builtin(), Path::new("build")));
         let Command::Map(s) = parse(&["map", "--cells", "sky130_fd_sc_hd__inv_8,nor2_4", "--build", "b6", "--corner", "ff"]).unwrap() else {
             panic!("not map")
         };
@@ -414,8 +412,8 @@ mod tests {
     #[test]
     fn options_are_read() {
         let s = selection(&["run", "--corner", "ss_100C_1v60", "--cells", "inv_1,nand2_1", "-j", "3", "--build", "/tmp/b"]);
-        assert_eq!(s.corner, "ss_100C_1v60");
-        assert_eq!(s.cells.0, ["inv_1", "nand2_1"]);
+        assert_eq!(s.choice.corner, "ss_100C_1v60");
+        assert_eq!(s.choice.cells.0, ["inv_1", "nand2_1"]);
         assert_eq!(s.resources.jobs, 3);
         let cfg = s.config(PathBuf::from("/pdk"), Path::new("/project"));
         assert_eq!(cfg.build, PathBuf::from("/tmp/b"));
@@ -438,7 +436,7 @@ mod tests {
 
     #[test]
     fn a_repeated_option_takes_the_last_value() {
-        assert_eq!(selection(&["run", "--corner", "ff", "--corner", "ss"]).corner, "ss");
+        assert_eq!(selection(&["run", "--corner", "ff", "--corner", "ss"]).choice.corner, "ss");
     }
 
     #[test]
@@ -469,11 +467,11 @@ mod tests {
 
     #[test]
     fn a_cell_by_its_full_or_short_name() {
-        let short = selection(&["run", "--cells", "inv_8,nand3_2"]).cells;
+        let short = selection(&["run", "--cells", "inv_8,nand3_2"]).choice.cells;
         assert_eq!(short.0, ["inv_8", "nand3_2"]);
-        assert_eq!(selection(&["run", "--cells", "sky130_fd_sc_hd__inv_8,sky130_fd_sc_hd__nand3_2"]).cells, short);
-        assert_eq!(selection(&["run", "--cells", "sky130_fd_sc_hd__inv_8,nand3_2"]).cells, short);
-        assert_eq!(selection(&["validate", "--cells", "sky130_fd_sc_hd__nand3_2"]).cells.0, ["nand3_2"]);
+        assert_eq!(selection(&["run", "--cells", "sky130_fd_sc_hd__inv_8,sky130_fd_sc_hd__nand3_2"]).choice.cells, short);
+        assert_eq!(selection(&["run", "--cells", "sky130_fd_sc_hd__inv_8,nand3_2"]).choice.cells, short);
+        assert_eq!(selection(&["validate", "--cells", "sky130_fd_sc_hd__nand3_2"]).choice.cells.0, ["nand3_2"]);
     }
 
     #[test]
