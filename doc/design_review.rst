@@ -121,7 +121,7 @@ The first landing changed the plan in five ways: the leave-out rule, pairs from 
      - A patch writing τ in ns left the libraries byte-identical, because g = slope/τ and p = intercept/τ keep τg and τp as measured and the residual absorbs the rest. A fault entry expecting the arcs check to fail could never be met.
      - medium
      - Fixed. `evenswitch tau` reads τ from process.toml and compares it with the line through inv_1's lightest and heaviest load at s0, from the same runs, within 5%. CI runs it after `evenswitch run`. The planted patch tests/faults/tau-ns.patch writes τ in ns, and the [[fault]] entry tau_ns of signoff/late.toml expects the tau check to fail on it. The plan's fault table names signoff's arcs items for this fault, which cannot see it (the patched copy's inv_8 library came out byte-identical to the clean one), so the tau check stands in for them.
-     - unit tests tau::tests, sim test tau_check_on_the_inv_1_runs, test tau_in_ns_is_caught_by_the_tau_check in tests/faults.rs, and signoff's faults check (tau_ns caught in `signoff run signoff/late.toml --only faults`)
+     - unit tests tau::tests, sim test tau_check_on_the_inv_1_runs and signoff's faults check (tau_ns caught in `signoff run signoff/late.toml --only faults`)
    * - R2-5
      - The key arc:CORNER/CELL/PIN/SENSE/EDGE holds one result per edge for both libraries. If nand3_2 A rise passes as a late model (0.74) and its zero-skew MIS arc misses, no pending list lets CI pass, and an MIS arc has no key because the key names no aggressor.
      - medium

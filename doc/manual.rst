@@ -275,7 +275,7 @@ Process constants
 
 The unit inverter sky130_fd_sc_hd__inv_1 sets τ and p_inv. Its input capacitance C_in is the mean of its rise and fall capacitance. The reference slew s0 is the kit slew nearest the output transition of inv_1 driving 4·C_in, averaged over rise and fall. The search starts at the middle slew and moves to the nearest index until that index no longer changes. inv_1 is then run at s0 at the lightest, middle and heaviest load. The least-squares line of its mean delay against h = C_load / C_in has the slope τ and the intercept τ·p_inv.
 
-Every g and p is fitted as a slope or intercept over this τ, so the tables absorb a wrong τ and neither validation nor signoff can see it. A τ written in ns where ps was meant left the late library of inv_8 byte-identical. The tau check (`evenswitch tau`) therefore works τ and p_inv out again after a characterisation, without the line fit. It runs the pin capacitance deck of inv_1 and inv_1 at s0 at the lightest and heaviest kit load, which the process stage ran, so the cache answers them. τ is the difference of the two mean delays over the difference of their h, and p_inv is the mean delay at the lightest load over τ, less that load's h. CI runs the check after `evenswitch run`, and the planted patch tests/faults/tau-ns.patch, which writes τ in ns, must fail it (test tau_in_ns_is_caught_by_the_tau_check and the [[fault]] entry tau_ns of signoff/late.toml). The two-point line and the least-squares line differ because inv_1's delay is not quite straight in h, which the allowances cover while a factor of 2 lies far outside them. The figures at tt are from run 'evenswitch tau -j 2, tt, 2026-12-20', after 'evenswitch characterise -j 2'.
+Every g and p is fitted as a slope or intercept over this τ, so the tables absorb a wrong τ and neither validation nor signoff can see it. A τ written in ns where ps was meant left the late library of inv_8 byte-identical. The tau check (`evenswitch tau`) therefore works τ and p_inv out again after a characterisation, without the line fit. It runs the pin capacitance deck of inv_1 and inv_1 at s0 at the lightest and heaviest kit load, which the process stage ran, so the cache answers them. τ is the difference of the two mean delays over the difference of their h, and p_inv is the mean delay at the lightest load over τ, less that load's h. CI runs the check after `evenswitch run`, and the planted patch tests/faults/tau-ns.patch, which writes τ in ns, must fail it (the [[fault]] entry tau_ns of signoff/late.toml, whose build characterises inv_8 alone, since the check reads only inv_1's runs of the process stage). The two-point line and the least-squares line differ because inv_1's delay is not quite straight in h, which the allowances cover while a factor of 2 lies far outside them. The figures at tt are from run 'evenswitch tau -j 2, tt, 2026-12-20', after 'evenswitch characterise -j 2'.
 
 .. list-table::
    :header-rows: 1
