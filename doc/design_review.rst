@@ -121,7 +121,7 @@ The first landing changed the plan in five ways: the leave-out rule, pairs from 
      - A patch writing τ in ns left the libraries byte-identical, because g = slope/τ and p = intercept/τ keep τg and τp as measured and the residual absorbs the rest. A fault entry expecting the arcs check to fail could never be met.
      - medium
      - Fixed. `evenswitch tau` reads τ from process.toml and compares it with the line through inv_1's lightest and heaviest load at s0, from the same runs, within 5%. CI runs it after `evenswitch run`. The planted patch tests/faults/tau-ns.patch writes τ in ns, and the [[fault]] entry tau_ns of signoff/late.toml expects the tau check to fail on it. The plan's fault table names signoff's arcs items for this fault, which cannot see it (the patched copy's inv_8 library came out byte-identical to the clean one), so the tau check stands in for them.
-     - unit tests tau::tests, sim test tau_check_on_the_inv_1_runs, test tau_in_ns_is_caught_by_the_tau_check in tests/faults.rs, and signoff's faults check (tau_ns caught in `signoff run signoff/late.toml --only faults`)
+     - unit tests checks::tau::tests, sim test tau_check_on_the_inv_1_runs, test tau_in_ns_is_caught_by_the_tau_check in tests/faults.rs, and signoff's faults check (tau_ns caught in `signoff run signoff/late.toml --only faults`)
    * - R2-5
      - The key arc:CORNER/CELL/PIN/SENSE/EDGE holds one result per edge for both libraries. If nand3_2 A rise passes as a late model (0.74) and its zero-skew MIS arc misses, no pending list lets CI pass, and an MIS arc has no key because the key names no aggressor.
      - medium
@@ -162,12 +162,12 @@ A fresh reviewer was given the specification and the changed plan (batch decks, 
      - A 13 by 13 lattice of the grid and its log midpoints on inv_8 and nand3_2 holds every grid point, while nand3_2 is validated at every grid point off training and inv_8 on its slowest row and lightest column. The form and stop rule would be chosen on the points that judge them, and the cache would serve the study's runs as validation runs.
      - high
      - The study set is the same lattice on inv_2, nand3_1 and nor2_2 (`evenswitch study`), which alone chose the base form, probe order and stop rule. The validation stage fails when one of its points is also a point of the fit or of the study, and it refuses a study cell outright, since the study holds its whole lattice.
-     - unit tests study::tests::a_validation_point_of_the_study_fails and a_validation_point_that_a_probe_took_fails; the study table in the reference manual (Study)
+     - unit tests checks::lattice::tests::a_validation_point_of_the_study_fails and a_validation_point_that_a_probe_took_fails; the study table in the reference manual (Study)
    * - DR-19
      - The slowest row and the lightest column hold 13 grid points, of which four or five are training points, where the exact residual has zero error by construction. Counted as validation points they would be forced zeros, 31% to 38% of the histogram.
      - medium
      - None needed. Validation takes only the lattice points that no fit took, training and probes alike, and adds three off-grid points per arc and side state. The study's curve likewise judges each count only at the lattice points that its fit did not take.
-     - unit tests points::tests::validation_takes_every_lattice_point_off_the_fit and study::tests::a_validation_point_that_a_probe_took_fails
+     - unit tests model::points::tests::validation_takes_every_lattice_point_off_the_fit and study::tests::a_validation_point_that_a_probe_took_fails
    * - DR-20
      - The zero-skew MIS delay was to be fitted with the single-input form from the sweep's three slews by three loads, a form that missed by 1.4 to 7 times the bound at 7 to 11 points. The replay slew of 282 ps lies in the twelvefold gap between sweep slews of 122 ps and 1.5 ns.
      - high
@@ -193,7 +193,7 @@ A review judged the late libraries of inv_8 and nand3_2 against direct ngspice r
      - inv_8 A fall_transition at 650.7 ps and 548 fF was written as 383.1 ps against 357.1 ps (1.46 times the bound), and four more points missed by 1.04 to 1.18. inv_8 was validated only on its slowest row, its lightest column and three off-grid points, and nand3_2 only on its grid.
      - high
      - Every characterised cell is validated at every point of the grid and its log midpoints that the fit did not take, three off-grid points and the fixed cases of tests/cases/validation/fixed.toml. Kit grid points and fixed cases are reserved, so no probe takes them, and the stage fails when a validation point is a fit point. The arc edges that still miss (inv_8 A fall 1.27, nand3_2 A rise 1.04) are left out and listed.
-     - unit tests in points::tests and validate::tests; run 'evenswitch run -j 6, tt, 2026-12-20'; rows arc:tt/inv_8/A/negative_unate/fall and arc:tt/nand3_2/A/negative_unate/rise in signoff/pending
+     - unit tests in model::points::tests and checks::validate::tests; run 'evenswitch run -j 6, tt, 2026-12-20'; rows arc:tt/inv_8/A/negative_unate/fall and arc:tt/nand3_2/A/negative_unate/rise in signoff/pending
    * - DR-22
      - With a largest step of 1/400 of the window, the project's own deck gave 363.01 ps at the first point above against 357.12 ps with a 2 ps step, and up to +2.32% at 650.7 ps and 1035 fF. ngspice holds the step at the cap through the output edge.
      - medium
@@ -208,7 +208,7 @@ A review judged the late libraries of inv_8 and nand3_2 against direct ngspice r
      - At a share of 0.2, nand3_2 A rise's written table gave 0.95 times the bound at 528.1 ps and 32.33 fF, where its model gave 1.04. Judging the table alone would have passed an arc edge whose model misses.
      - medium
      - An arc edge passes only when its written tables and its models are both within the bound.
-     - unit test validate::tests::a_model_miss_fails_under_a_passing_table
+     - unit test checks::validate::tests::a_model_miss_fails_under_a_passing_table
 
 
 Review of the whole-lattice validation
@@ -239,17 +239,17 @@ A fresh reviewer was given the specification, the plan and the changed code (who
      - A fixed case naming the cell sky130_fd_sc_hd__nand3_2 with a record of 1.0 ps passed validate with exit 0 and appeared neither in the report nor in the gate, because cases are matched to cells by name.
      - medium
      - A case whose cell carries the kit prefix is an error, and the report names every case of a cell outside the run as not run.
-     - unit tests points::tests::garbled_fixed_cases_fail and validate::tests::fixed_case_row_by_hand
+     - unit tests model::points::tests::garbled_fixed_cases_fail and checks::validate::tests::fixed_case_row_by_hand
    * - DR-28
      - The per-point table printed 4 decimals, so a value copied from it (7.2743 ps for 7.274318 ps) failed the record check of 1e-6 relative, which is only 1.4 to 10 units of ngspice's seventh printed digit.
      - low
      - The per-point table prints 8 significant digits, the fixed-case table 4 decimals in ps, and the record check allows 1e-5 relative or 0.001 ps. fixed.toml states that the record is the greatest over side states.
-     - unit test validate::tests::fixed_case_row_by_hand
+     - unit test checks::validate::tests::fixed_case_row_by_hand
    * - DR-29
      - Every late library was named evenswitch_tt, so OpenSTA reading nand3_2's and then a21oi_1's library warned that the library already exists.
      - low
      - A library of one cell is named evenswitch_CORNER_CELL.
-     - tests liberty::tests::header_follows_corner and sta_reads_two_one_cell_libraries_without_warnings
+     - tests tables::liberty::tests::header_follows_corner and sta_reads_two_one_cell_libraries_without_warnings
 
 
 Review of the study set, the alpha-power base and the stop rule
@@ -270,7 +270,7 @@ A fresh reviewer was given the specification, the plan and the changed code (the
      - A round checks the next probes of the fill order, not the table. On nor2_2 B the fall_transition at 10 ps and 13.5 fF is predicted 6.64 to 6.77 times off from 13 to 16 transients while that round's probes on the slowest row were predicted within 0.22. The rule under review passed there only because its first possible stop held a farthest-point probe. On inv_4, inv_12, nand3_4 and nor2_1 it left inv_12 A fall at 1.56 (21 transients), nor2_1 B fall at 1.10 and rise at 1.02 and nand3_4 C fall at 1.02.
      - high
      - The four cells joined the study set, which now holds seven cells and 26 arc edges. Leave-one-out over the probes and both tests together were simulated beside the predicted test, 216 rules in all, on traces of every count, and the rule was chosen again (predicted, least 22, rounds of 3, margin 0.7, median 22 and worst 0.98 on the study).
-     - the stop-rule and per-arc-state tables of doc/study_tt.txt; unit tests stop::tests::leave_one_out_by_hand and the_margin_is_a_limit
+     - the stop-rule and per-arc-state tables of doc/study_tt.txt; unit tests model::stop::tests::leave_one_out_by_hand and the_margin_is_a_limit
    * - DR-31
      - The choice took the cheapest of 45 rules that cleared 1.0 on six arc states, so it sat at a cliff. Without nor2_2 the same procedure picked least 13, rounds of 2, margin 0.35, which gives 6.76 on nor2_2, and the grid neighbours of the chosen rule failed at 1.23 to 6.77. The study held no AOI, OAI or mux cell.
      - high
@@ -295,12 +295,12 @@ A fresh reviewer was given the specification, the plan and the changed code (the
      - The logical-effort report divided the step-input p by a p_inv measured at s0, 0.426 for inv_8 rise where the s0 basis gives 1.156.
      - medium
      - p_s0/p_inv is printed and compared with the notes, and each column is labelled. A planted g swap must patch the g that drives the tables, the fast line's, since g_s0 feeds none.
-     - unit test report::tests::effort_rows_by_hand
+     - unit test checks::report::tests::effort_rows_by_hand
    * - DR-36
      - A table's count summed the transients of its side states and was compared with 49, so an a21oi_1 B1 table of three states at 17 each would print 51 where a direct late table costs 147.
      - low
      - Each table's count is printed against 49 times its number of side states.
-     - unit test flow::tests::counts_of_a_three_state_arc
+     - unit test model::flow::tests::counts_of_a_three_state_arc
    * - DR-37
      - The manual cited a Study section that did not exist, and build/report/tt/study.txt came from earlier code.
      - low
@@ -315,12 +315,12 @@ A fresh reviewer was given the specification, the plan and the changed code (the
      - A window from the load slope alone misses edges with a large intercept: mux2i_1 S at 10 ps and 0.5 fF settles 188 ps after its ramp against 7.6 ps of slope times load, and its rising and falling outputs differ threefold in slope.
      - high
      - Each edge gets the time its own s0 delay and transition lines (intercept included) give for a one-pole edge to come within 1% of its rail, and the window is twice that of the slower edge of the deck. The s0 loads of the initial set run first in a weak-drive window of ramp + 200 ps + 55 ps/fF at a step of window/2000. Every arc run measures its output at the end of both windows and fails by name when it is more than 1% of the supply off its rail, and no longer window is tried.
-     - unit tests decks::tests::window_follows_the_slower_edge_in_both_orders, weak_drive_window_before_any_line and runs::tests::an_output_off_its_rail_fails_just_past_the_tolerance; sim tests a_window_too_short_for_its_edge_fails_by_name and the_initial_s0_runs_use_the_weak_drive_window. mux2i_1 is not built yet.
+     - unit tests runs::decks::tests::window_follows_the_slower_edge_in_both_orders, weak_drive_window_before_any_line and runs::tests::an_output_off_its_rail_fails_just_past_the_tolerance; sim tests a_window_too_short_for_its_edge_fails_by_name and the_initial_s0_runs_use_the_weak_drive_window. mux2i_1 is not built yet.
    * - DR-40
      - Under the landed rule's least count of 22 a later side state that starts from the first state's base still costs 22 transients, so o22ai_2 A1 needs at least 66 for its three states.
      - medium
      - Measured and not adopted. `evenswitch share` fits a later state from the first state's base with chosen parameters refitted and the first state's residual carried, with its own opening, least count and rule. Chosen on all three new cells it stops every later state at 10 transients and brings a three-state table from 102 to 54 transients, but judged by the candidate chosen on the other two cells o22ai_1 reaches 1.09 of the bound, so every state keeps its own full fit.
-     - report of `evenswitch share` (verdict line); unit tests share::tests::sharing_stands_only_when_every_held_out_cell_holds and a_later_state_of_another_shape_falls_back_to_its_own_fit
+     - report of `evenswitch share` (verdict line); unit tests study::share::tests::sharing_stands_only_when_every_held_out_cell_holds and a_later_state_of_another_shape_falls_back_to_its_own_fit
    * - DR-41
      - A fixed 1 ps largest step on the MIS sweeps costs 0.07 to 3.9 core-s a run, about 62 core minutes for the sweeps and replay.
      - medium
@@ -330,7 +330,7 @@ A fresh reviewer was given the specification, the plan and the changed code (the
      - The validation lattice was the kit grid and its log midpoints, and insertion splits intervals at their log midpoint, so 120 to 134 of the 145 to 150 judged points of each arc edge were nodes of the written tables, where a table equals its model. A narrow error between two nodes could pass.
      - medium
      - The judged points are the log third points of every kit interval on both axes and along the grid's four outer lines, 192 on a 7 by 7 grid, with the three seeded draws and the fixed cases. Bisection never puts a node there. The report counts the judged points that are nodes and those on one index line. The third points alone would have left the outer lines unjudged, where nand3_2 C rise had its worst point.
-     - unit tests validate::tests::a_narrow_bump_between_nodes_fails_the_gate, judged_points_at_written_nodes_by_hand, points::tests::outer_thirds_lie_on_the_four_outer_lines
+     - unit tests checks::validate::tests::a_narrow_bump_between_nodes_fails_the_gate, judged_points_at_written_nodes_by_hand, model::points::tests::outer_thirds_lie_on_the_four_outer_lines
    * - DR-43
      - With ngspice's default charge tolerance inv_8 cell_fall at 53 ps and 1035 fF came out 0.71% short of a 0.2 ps deck at (ramp + window)/400 and 0.61% short in the weak-drive window at window/2000, which the earlier comparison against a 2 ps step did not show. A 5 ps step brought it within 0.04%.
      - medium
@@ -340,12 +340,12 @@ A fresh reviewer was given the specification, the plan and the changed code (the
      - The study's picks could take a value that is not a number: study::lesser let a NaN-scored first candidate win, f64::max in the worst-error folds dropped a NaN, and the residual's leave-one-out dropped one when it chose the scale.
      - medium
      - A NaN score fails the choice in either order, a NaN error counts as infinite in the study's worst figures, and a NaN leave-one-out error fails the fit.
-     - unit tests study::tests::lesser_in_both_orders and the NaN cases beside it, residual::tests::lesser_both_orders and leave_one_out_of_a_plane_is_exact
+     - unit tests study::tests::lesser_in_both_orders and the NaN cases beside it, model::residual::tests::lesser_both_orders and leave_one_out_of_a_plane_is_exact
    * - DR-45
      - `--cells sky130_fd_sc_hd__nand3_2` became sky130_fd_sc_hd__sky130_fd_sc_hd__nand3_2, and an unknown cell was reported only after the inv_1 runs.
      - low
      - A name is taken with or without the kit prefix, and a cell that the kit's netlist lacks is refused before any ngspice run.
-     - unit tests kit::tests::a_cell_name_with_or_without_the_prefix, cells::tests::unknown_cells_of_a_netlist and an_unknown_kit_cell_is_named, flow::tests::an_unknown_cell_fails_before_any_run
+     - unit tests kit::tests::a_cell_name_with_or_without_the_prefix, kit::cells::tests::unknown_cells_of_a_netlist and an_unknown_kit_cell_is_named, study::tests::an_unknown_cell_fails_before_any_run
 
 
 Review of the fitted windows, the step rule and the third points
@@ -366,14 +366,14 @@ The windows from s0 lines, the step cap of (ramp + window)/600 with chgtol = 1e-
      - The rail check watches the output alone, while the second edge of a run starts from the cell's state at the end of the first window. On nor2_4 A (B = 0) the pull-up node a_27_297# is still discharging through the B device when A falls, at 0.85 V after a 256 ps window against 0.65 V after 20 ns and 0.48 V at the DC operating point. At 282.3 ps and 0.5 fF, a kit grid point, the product's deck gives a rise_transition of 53.26 ps and a single edge from the DC state 50.13 ps, 6.2% or 1.25 times the bound, and the written table holds 53.47 ps (1.33 times). cell_rise from the product's deck is 2.4% to 4.3% low at the lightest load from 10 ps to 650.7 ps (37.96 against 39.65 ps at 10 ps, 0.85 of the bound). rise_transition is 1.03 to 1.17 times the bound at 282.3 ps and 1.41 fF and at the outer-line third point 213.7 ps and 0.5 fF. The validation runs use the same windows, so its gate cannot see the error, while signoff's arcs check starts each edge from the DC state at one grid point and one point between them a table. The weak-drive window gives 1.05 times at the same point, and the fitted window is shorter there (256 against 699 ps). inv_8 has no internal node, and the stack nodes of nand3_2 are pulled by devices that are fully on before its second edge, and the second edge of every arc state of both cells at 10 ps, 282.3 ps and 1.5 ns and at two loads stays within the step comparison's allowance of a single edge from the DC state.
      - high
      - Fixed. An arc deck holds two copies of the cell, one switched by a rising and one by a falling related pin, both at t1 and each with its own load, so each output edge starts from the DC operating point of its own starting level. The pincap deck charges two copies the same way. nor2_4 A now gives 50.13 ps at 282.3 ps and 0.5 fF, as the single-edge deck did, and its falling pin charge at 122.5 ps and 11.22 fF is 14.665 fC where the one-copy deck gave 14.573 fC. The fixed cases moved by 0.002% to 0.012%, the step comparison's worst fell to 0.45 of the allowance, and a transient carries about 880 time points against 1,690 before.
-     - sim tests edges_of_the_written_cells_match_each_edge_alone, second_edge_of_nor2_4_a_from_dc and pin_charge_of_nor2_4_a_from_the_dc_state; unit test decks::tests::each_input_edge_drives_its_own_copy; report of `evenswitch steps`
+     - sim tests edges_of_the_written_cells_match_each_edge_alone, second_edge_of_nor2_4_a_from_dc and pin_charge_of_nor2_4_a_from_the_dc_state; unit test runs::decks::tests::each_input_edge_drives_its_own_copy; report of `evenswitch steps`
    * - DR-47
      - The step cap scales with the input ramp, but the output edge of mux2i_1 S with A0 = 1 and A1 = 0 (positive unate) is driven through the internal select inverter and stays sharp under a slow input. At 1.5 ns and 2.58 fF, a kit grid point, fall_transition is 47.305 ps at the cap of 5.50 ps against 46.857 ps at a 0.2 ps step, +0.96% or 4.77 times the allowed change, and a 0.1 ps step moved no measure by more than 0.01 of the allowance from the 0.2 ps deck. At 1.5 ns and 0.5 fF it is 3.77 times, and at the validation third point 1135.5 ps and 0.657 fF 3.30 times (31.688 against 31.424 ps), with rise_transition at 2.42 and 1.73 times. mux2i_2 S in the same state is 2.84 times at 1.5 ns and 0.5 fF. mux2i_1 S negative unate, mux2i_1 A0 (A1 = 0, S = 0) and mux2i_2 S negative unate stay within 0.39 at 1.5 ns and 0.5 fF. `evenswitch steps` chose the count of 600 on inv_8 and nand3_2 alone, whose edges follow their input.
      - medium
      - Fixed. The cap is now (ramp + window)/1200, and every arc run checks its sharper output edge against its own cap. A run whose edge spans fewer than 30 steps is run again with the least count of whole hundreds that puts 36 steps across that edge, and keeps only the second run's measures. The step comparison now holds every kit slew at the lightest and heaviest load of every arc state of the six cells, 469 points. At the count of 600 it found 12 points beyond the allowance, up to 3.21 times (mux2i_1 S), and besides mux2i_1 S these were falling delays of mux2i_1 A0 and A1, a21oi_1 B1 and o22ai_2 A2 at 1.5 ns and 0.5 fF and fall transitions of nor2_4 B and a21oi_1 B1 at their heaviest loads. With the fix the worst is 0.64 (mux2i_1 A0 cell_fall at 1.5 ns and 0.5 fF), at 1,460 time points a transient against 884, and 22 of the 469 product decks were run again (run 'evenswitch steps -j 3, tt, 2026-12-20, six cells'). A finer step of 1.04 ps stopped one mux2i_1 S deck with "Timestep too small" 1.3e-24 s short of its stop, while 17 counts of whole hundreds of the same deck ran to the end, so the count is whole hundreds. The cause was not found, and DR-63 shows that whole hundreds do not divide the transient from its start.
-     - `evenswitch steps` on the six cells; sim test step_comparison_of_mux2i_1_s_at_a_slow_input; unit tests decks::tests::edge_step_takes_the_sharper_edge_in_both_orders, edge_step_is_ramp_and_window_over_whole_hundreds, edge_step_needs_both_edges, restep_keeps_the_point_and_its_batch and only_arc_decks_follow_their_edge
+     - `evenswitch steps` on the six cells; sim test step_comparison_of_mux2i_1_s_at_a_slow_input; unit tests runs::decks::tests::edge_step_takes_the_sharper_edge_in_both_orders, edge_step_is_ramp_and_window_over_whole_hundreds, edge_step_needs_both_edges, restep_keeps_the_point_and_its_batch and only_arc_decks_follow_their_edge
    * - DR-48
-     - The study of ten cells chose the column, farthest order and least 34 while src/flow.rs and the committed doc/study_tt.txt still held the light-column order and least 22, and the unit test that ties them passed, because it compared the code with the old file alone.
+     - The study of ten cells chose the column, farthest order and least 34 while src/model/flow.rs and the committed doc/study_tt.txt still held the light-column order and least 22, and the unit test that ties them passed, because it compared the code with the old file alone.
      - medium
      - The new report is committed with the constants, and the product check also requires the report's study and check cell lists to be those of the code.
      - unit tests study::tests::the_product_follows_the_committed_study and the_report_must_list_the_study_and_check_cells_of_the_code
@@ -401,7 +401,7 @@ The windows from s0 lines, the step cap of (ramp + window)/600 with chgtol = 1e-
      - Rows review:dr-46 and test:second_edge_of_nor2_4_a_from_dc stayed in signoff/pending after the fix, and no check tied a test row to a test that still reports it.
      - low
      - The rows were removed, and a unit test requires every test row of signoff/pending to name a test in tests/ that calls listed_miss with that name.
-     - unit test pending::tests::every_test_row_names_a_listed_miss_of_the_tests
+     - unit test kit::pending::tests::every_test_row_names_a_listed_miss_of_the_tests
    * - DR-54
      - The reference manual and README described one copy switched twice, quoted the fixed cases, the step table, the core time and the study of the previous decks and study set, and still called DR-46 open.
      - low
@@ -411,7 +411,7 @@ The windows from s0 lines, the step cap of (ramp + window)/600 with chgtol = 1e-
      - The share report chose a candidate at exactly the bound that failed its own held-out check on two of three cells with no verdict, its header called the table judge a model judge, and its own fits used the rule that the study had dropped.
      - low
      - The report states its judge and gives a verdict line, and its own fits follow the product's rule. Sharing is not adopted (DR-40).
-     - unit test share::tests::sharing_stands_only_when_every_held_out_cell_holds; report of `evenswitch share`
+     - unit test study::share::tests::sharing_stands_only_when_every_held_out_cell_holds; report of `evenswitch share`
    * - DR-56
      - The pin-capacitance deck still switched one copy twice. nor2_4 A (B = 0) at 122.5 ps and 11.22 fF drew 14.573 fC on its falling edge after the rising one, against 14.665 fC from the DC state, −0.63%.
      - low
@@ -446,12 +446,12 @@ The windows from s0 lines, the step cap of (ramp + window)/600 with chgtol = 1e-
      - A cell whose every arc edge misses has no library and stands in signoff/pending as late:liberty:CELL/tt/present, and the map check then failed with "no late library" on a correct build.
      - low
      - A cell without a library whose row stands in signoff/pending is reported as not mapped, and the design is mapped with the others. Without the row the check still fails.
-     - unit tests map::tests::each_named_cell_needs_its_own_library and the_report_counts_every_library_cell
+     - unit tests checks::map::tests::each_named_cell_needs_its_own_library and the_report_counts_every_library_cell
    * - DR-63
      - The finer step is (ramp + window)/N, and the transient runs to t1 + ramp + window, so the step does not divide the transient. Three mux2i_1 S validation points gave stop over step of 3253.02, 3150.77 and 2946.12. A scan of 1,028 finer decks of mux2i_1 S, 356 of them at counts that are not whole hundreds, ran every one to its stop, so the reason once given for whole hundreds was wrong and the one recorded "Timestep too small" is not explained.
      - low
      - The comment, the manual and DR-47 now say that the count is whole hundreds, as the first count is 1200, and that the cause of the one failure was not found. A run that hits it still fails by name, with no retry.
-     - unit test decks::tests::edge_step_is_ramp_and_window_over_whole_hundreds; Decks in the reference manual
+     - unit test runs::decks::tests::edge_step_is_ramp_and_window_over_whole_hundreds; Decks in the reference manual
    * - DR-64
      - The manual gave the g-swap fault's item as the grid point of B1 fall delay at +7.8%, while signoff/late.toml names the point between grid points, caught at +26.1%, and DR-47 named a unit test that no longer existed.
      - low

@@ -15,43 +15,31 @@ evenswitch characterises sky130_fd_sc_hd cells at one corner of the sky130A PDK.
      - reads
      - writes
    * - kit
-     - kit.rs
-     - the corner's shipped Liberty and the combined model file
-     - corner record and the index grid of each cell
-   * - cells
-     - cells.rs
-     - the kit's SPICE netlist and LEF
-     - cell record
-   * - decks
-     - decks.rs
-     - templates/\*.sp, corner and cell records
-     - ngspice decks
+     - kit/: mod.rs, cells.rs, config.rs, pending.rs
+     - the corner's shipped Liberty and the combined model file, the kit's SPICE netlist and LEF, signoff/pending
+     - corner record, the index grid of each cell and the cell record
    * - runs
-     - runs.rs
-     - decks
-     - measurements, cached by deck hash
-   * - fit
-     - fit.rs, residual.rs, model.rs, points.rs, flow.rs
+     - runs/: decks.rs, mod.rs, session.rs
+     - templates/\*.sp, corner and cell records
+     - ngspice decks, and measurements cached by deck hash
+   * - model
+     - model/: fit.rs, alpha.rs, residual.rs, mod.rs, points.rs, stop.rs, flow.rs
      - measurements, tests/cases/validation/fixed.toml
      - process constants and arc models
    * - tables
-     - tables.rs
-     - arc models
-     - tables on the kit grid with inserted index points
-   * - liberty
-     - liberty.rs
-     - tables, cell and corner records, signoff/pending
-     - late Liberty
-   * - validate
-     - validate.rs, points.rs, pending.rs
-     - arc models, late tables, direct runs at unseen points, fixed cases, signoff/pending, written libraries
-     - validation report, per-point table and the gate verdict
-   * - map
-     - map.rs
-     - written libraries, synth/decode_select.v
-     - merged library for ABC, mapped netlist and map report
+     - tables/: mod.rs, late.rs, liberty.rs, liberty_read.rs
+     - arc models, cell and corner records, signoff/pending
+     - tables on the kit grid with inserted index points, and late Liberty
+   * - checks
+     - checks/: validate.rs, lattice.rs, tau.rs, report.rs, map.rs
+     - arc models, late tables, direct runs at unseen points, fixed cases, study data, signoff/pending, written libraries, synth/decode_select.v
+     - validation report, per-point table and the gate verdict, tau check, error histograms and logical-effort report, merged library for ABC, mapped netlist and map report
+   * - study
+     - study/: mod.rs, judge.rs, insertion.rs, share.rs, steps.rs, bench.rs
+     - direct runs of the study and check cells on the whole lattice, cell and corner records, arc models
+     - study data and the study, insertion, share and step reports
 
-config.rs holds the configuration and the arc names and keys that every stage uses, and points.rs the lattice, probe order, validation points and fixed cases. Each stage imports only stages above it in this table.
+Each stage is a folder of src/, and main.rs stays at the top. kit/config.rs holds the configuration and the arc names and keys that every stage uses, kit/pending.rs reads signoff/pending, and model/points.rs holds the lattice, probe order, validation points and fixed cases. checks/lattice.rs reads the study data on disk, so that validation can refuse a point that the study holds. Each stage imports only its own folder and the stages above it in this table, and no file imports another that imports it back, directly or round a loop. The study folder (study, judge, insertion, share, bench and steps) serves the choices behind the product and is imported by no product stage. The stage test, tests/stages.rs, reads every crate path under src/ and fails on an import of a later stage, an import of the study folder from a product stage, a circle between files, or a path it cannot read.
 
 The kit stage reads the header of the corner's shipped Liberty file (sky130_fd_sc_hd__tt_025C_1v80.lib for tt) with the liberty-db crate. It takes the operating and nominal conditions, the delay and slew thresholds, slew_derate_from_library, the units and the voltage maps, and it fails when a header attribute it uses is not written in the file. The index grid of a cell is the index_1 and index_2 of its own delay and transition tables, which must all share one grid. No table value of the kit is read. The section of libs.tech/combined/sky130.lib.spice named after the corner is expanded into its .param and .include lines, and every deck carries these lines in place of a .lib line to avoid parsing the whole combined file in each run. Only the tt corner is known, and any other corner name is an error.
 
@@ -378,7 +366,7 @@ Study
 
 The base form, the probe order and the stop rule are chosen on a study set that the validation never sees. `evenswitch study` runs every arc state of the study cells at tt on the whole 13 by 13 lattice, and the runs are cached like any other. The study set holds inv_2, inv_4, inv_12, nand3_1, nand3_4, nor2_1 and nor2_2, and a21oi_2, o22ai_1 and mux2i_2 of the AOI, OAI and mux kinds, 36 arc states and 72 arc edges. The cells stage gives their side states and senses from the truth table. a21oi_2 B1 has three side states, every pin of o22ai_1 three, mux2i_2 A0 and A1 two each, and mux2i_2 S is a positive unate arc with A0 = 1 and A1 = 0 and a negative unate arc with A0 = 0 and A1 = 1. Four check cells of the inverter, NAND and NOR kinds, inv_6, nand2_4, nor2_8 and nand4_1 (9 arc states), are run on the same lattice and judged by the choice, and they take no part in it. nor3_1 was tried as a check cell and dropped, because its C input does not settle in the weak-drive window (Decks). The validation stage refuses a point that the study holds, and it refuses a study cell outright.
 
-doc/study_tt.txt is the report of run 'evenswitch study -j 6, tt, 2026-12-20, ten cells', with every table below in full. That run started from an empty cache on the present decks (Decks) and made 8,015 ngspice runs in 2,666 core-s, the 206 points run again at the step of their own edge included, and the fitting then took about 20 minutes on six threads. The product's base form, probe order and stop rule are constants in src/flow.rs, and a unit test holds them to the chosen line of doc/study_tt.txt and the report's study and check cells to those of the code. The test fails when one of them differs, or when the line is missing or does not read back exactly as `evenswitch study` writes it.
+doc/study_tt.txt is the report of run 'evenswitch study -j 6, tt, 2026-12-20, ten cells', with every table below in full. That run started from an empty cache on the present decks (Decks) and made 8,015 ngspice runs in 2,666 core-s, the 206 points run again at the step of their own edge included, and the fitting then took about 20 minutes on six threads. The product's base form, probe order and stop rule are constants in src/model/flow.rs, and a unit test holds them to the chosen line of doc/study_tt.txt and the report's study and check cells to those of the code. The test fails when one of them differs, or when the line is missing or does not read back exactly as `evenswitch study` writes it.
 
 Every error of the study is judged on what would be written. Each arc state is fitted on the first N points of a probe order, the fit is tabulated on the cell's kit grid with the product's index insertion (share 0.1), and the tables are read by bilinear interpolation at every lattice point that the fit did not take, against that point's run. The model's own error at the same points is printed beside it. Index insertion splits intervals at their log midpoints, which are lattice points, so most judged points are nodes of the tables (10,416 of 12,960 table points under the chosen rule), and the table and model figures agree to two decimals on nearly every arc state. The distance of a table from its model between nodes is the table-model figure of Validation and Index insertion.
 

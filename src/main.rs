@@ -1,9 +1,12 @@
 use anyhow::Result;
 use clap::{Args, Parser, Subcommand};
-use evenswitch::config::{Config, TABLE_RULE, TableRule};
-use evenswitch::flow;
-use evenswitch::pending::Pending;
-use evenswitch::{bench, insertion, kit, map, report, runs, share, steps, study, tau, validate};
+use evenswitch::checks::{lattice, map, report, tau, validate};
+use evenswitch::kit::config::{Config, TABLE_RULE, TableRule};
+use evenswitch::kit::pending::Pending;
+use evenswitch::model::flow;
+use evenswitch::study::{self, bench, insertion, share, steps};
+use evenswitch::tables::late;
+use evenswitch::{kit, runs};
 use std::fmt;
 use std::path::{Path, PathBuf};
 
@@ -199,7 +202,7 @@ impl MapSelection {
 
 impl StudySelection {
     fn config(&self, pdk_root: PathBuf, project: &Path) -> Config {
-        let cells = study::STUDY_CELLS.iter().map(|c| c.to_string()).collect();
+        let cells = lattice::STUDY_CELLS.iter().map(|c| c.to_string()).collect();
         self.resources.config(pdk_root, project, &self.corner, cells, TABLE_RULE)
     }
 }
@@ -213,7 +216,7 @@ impl CornerSelection {
 fn characterise(cfg: &Config) -> Result<()> {
     let pending = Pending::read(&cfg.pending_path())?;
     let models = flow::characterise(cfg)?;
-    flow::write_late(cfg, &models, &pending)?;
+    late::write_late(cfg, &models, &pending)?;
     Ok(())
 }
 
@@ -228,7 +231,7 @@ fn run(cfg: &Config) -> Result<()> {
     let pending = Pending::read(&cfg.pending_path())?;
     let models = flow::characterise(cfg)?;
     let report = validate::run(cfg)?;
-    flow::write_late(cfg, &models, &pending)?;
+    late::write_late(cfg, &models, &pending)?;
     validate::gate(cfg, &report, &pending)
 }
 
@@ -255,7 +258,7 @@ fn execute(command: &Command) -> Result<()> {
         }
         Command::Study(selection) => {
             let cfg = selection.config(pdk_root, &project);
-            let cells = study::STUDY_CELLS.iter().chain(study::CHECK_CELLS).map(|c| c.to_string()).collect();
+            let cells = lattice::STUDY_CELLS.iter().chain(study::CHECK_CELLS).map(|c| c.to_string()).collect();
             study::measure(&Config { cells, ..cfg.clone() })?;
             let studies = study::read_study(&cfg)?;
             let checks = study::read_check(&cfg)?;
@@ -367,7 +370,7 @@ mod tests {
         };
         let cfg = s.config(PathBuf::from("/pdk"), Path::new("/project"));
         assert_eq!((cfg.jobs, cfg.build, cfg.corner), (2, PathBuf::from("/project/b2"), "ff".to_string()));
-        assert_eq!(cfg.cells, study::STUDY_CELLS);
+        assert_eq!(cfg.cells, lattice::STUDY_CELLS);
         // the shares are the command's own, and the cells are the study's
         assert_eq!(failure(&["insertion", "--insertion", "0.1"]).kind(), ErrorKind::UnknownArgument);
         assert_eq!(failure(&["insertion", "--cells", "inv_8"]).kind(), ErrorKind::UnknownArgument);

@@ -52,7 +52,7 @@ fn run(program: &Path, args: &[&str], build: &Path, folder: &Path) -> Output {
 }
 
 fn tau_ps(build: &Path) -> f64 {
-    evenswitch::tau::read_process(&build.join("model/tt/process.toml")).unwrap().tau_ps
+    evenswitch::checks::tau::read_process(&build.join("model/tt/process.toml")).unwrap().tau_ps
 }
 
 // a copy of the project, removed however the test ends

@@ -1,5 +1,5 @@
 use evenswitch::kit::{self, Corner};
-use evenswitch::liberty::{LibertyCell, write_library};
+use evenswitch::tables::liberty::{LibertyCell, write_library};
 use evenswitch::tables::bilinear;
 use serde::Deserialize;
 use std::path::{Path, PathBuf};

@@ -1,10 +1,10 @@
-use evenswitch::cells::load_cell;
-use evenswitch::config::{Config, TABLE_RULE};
+use evenswitch::checks::map;
+use evenswitch::kit::cells::load_cell;
+use evenswitch::kit::config::{Config, TABLE_RULE};
+use evenswitch::kit::pending::Pending;
 use evenswitch::kit::{self, Corner};
-use evenswitch::liberty::{InputPin, LibertyCell, TimingGroup, write_library};
-use evenswitch::map;
-use evenswitch::pending::Pending;
 use evenswitch::tables::Table;
+use evenswitch::tables::liberty::{InputPin, LibertyCell, TimingGroup, write_library};
 use std::path::{Path, PathBuf};
 
 const CELLS: [&str; 6] = ["inv_8", "nand3_2", "nor2_4", "a21oi_1", "o22ai_2", "mux2i_1"];

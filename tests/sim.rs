@@ -1,9 +1,10 @@
-use evenswitch::cells::{Edge, Sense};
-use evenswitch::config::{Config, TABLE_RULE};
-use evenswitch::flow;
-use evenswitch::model::{CellModel, Process};
-use evenswitch::pending::Pending;
-use evenswitch::{decks, fit, kit};
+use evenswitch::kit::cells::{Edge, Sense};
+use evenswitch::kit::config::{Config, TABLE_RULE};
+use evenswitch::kit::pending::Pending;
+use evenswitch::model::flow;
+use evenswitch::model::{CellModel, Process, fit};
+use evenswitch::runs::{decks, session};
+use evenswitch::kit;
 use std::path::PathBuf;
 use std::sync::OnceLock;
 
@@ -52,9 +53,9 @@ fn listed_miss(name: &str, misses: &[String]) {
 }
 
 // a direct run of the arc's first side state, windowed by its fitted s0 lines as validation runs are
-fn simulate(pin: &str, slew: f64, load: f64) -> evenswitch::runs::Measures {
+fn simulate(pin: &str, slew: f64, load: f64) -> evenswitch::runs::decks::Measures {
     let cfg = config();
-    let session = flow::open(&cfg).unwrap();
+    let session = session::open(&cfg).unwrap();
     let cell = flow::read_cell(&cfg, "nand3_2").unwrap();
     let a = &cell.arcs.iter().find(|a| a.pin == pin).unwrap();
     let window = decks::Window::Lines(arc(&nand3_2().0, pin).drive);
@@ -86,7 +87,7 @@ fn dr2_slew_asymptote_nand3_2_a() {
     assert!(vm > 0.6 && vm < 1.2, "V_M {vm} V");
     let falling_input = (0.5 - vm / 1.8) / 0.6;
     let rising_input = (vm / 1.8 - 0.5) / 0.6;
-    let session = flow::open(&config()).unwrap();
+    let session = session::open(&config()).unwrap();
     let th = &session.corner.thresholds;
     let rise = fit::slope_at_large_slew(vm, 1.8, th.input_fall_pct, th.slew_span_fall(), th.slew_derate, false);
     let fall = fit::slope_at_large_slew(vm, 1.8, th.input_rise_pct, th.slew_span_rise(), th.slew_derate, true);
@@ -100,8 +101,8 @@ fn dr2_slew_asymptote_nand3_2_a() {
 fn tau_and_p_inv_from_three_inv_1_points() {
     let (_, process) = nand3_2();
     let cfg = config();
-    let session = flow::open(&cfg).unwrap();
-    let inv = evenswitch::cells::load_cell(&cfg.pdk_root, "inv_1").unwrap();
+    let session = session::open(&cfg).unwrap();
+    let inv = evenswitch::kit::cells::load_cell(&cfg.pdk_root, "inv_1").unwrap();
     let a = &inv.arcs[0];
     let grid = kit::cell_grid(&cfg.pdk_root, &session.corner, "inv_1").unwrap();
     let s0 = process.s0_ps * 1e-12;
@@ -129,16 +130,16 @@ fn tau_and_p_inv_from_three_inv_1_points() {
 #[test]
 fn tau_check_on_the_inv_1_runs() {
     let (_, process) = nand3_2();
-    let rows = evenswitch::tau::run(&config()).unwrap();
+    let rows = evenswitch::checks::tau::run(&config()).unwrap();
     let tau = rows.iter().find(|r| r.name == "tau_ps").unwrap();
     assert_eq!(tau.written, process.tau_ps);
-    assert!(rows.iter().all(evenswitch::tau::Row::holds));
+    assert!(rows.iter().all(evenswitch::checks::tau::Row::holds));
 
     let cfg = batch_config("sim-tests-tau");
     std::fs::create_dir_all(cfg.model_dir()).unwrap();
     let in_ns = Process { tau_ps: process.tau_ps * 1e-3, ..process.clone() };
     std::fs::write(cfg.model_dir().join("process.toml"), toml::to_string(&in_ns).unwrap()).unwrap();
-    let e = evenswitch::tau::run(&cfg).unwrap_err().to_string();
+    let e = evenswitch::checks::tau::run(&cfg).unwrap_err().to_string();
     assert!(e.starts_with("tau check: tau_ps ") && e.contains(&format!("{} written", in_ns.tau_ps)), "{e}");
     assert!(e.contains(" by hand from the inv_1 runs at s0 (ratio 0.00"), "{e}");
 }
@@ -187,8 +188,8 @@ fn alpha_base_of_nand3_2_b_against_a_second_run() {
 #[test]
 fn model_expansion_matches_the_lib_line_on_nand3_2() {
     let cfg = config();
-    let session = flow::open(&cfg).unwrap();
-    let cell = evenswitch::cells::load_cell(&cfg.pdk_root, "nand3_2").unwrap();
+    let session = session::open(&cfg).unwrap();
+    let cell = evenswitch::kit::cells::load_cell(&cfg.pdk_root, "nand3_2").unwrap();
     let a = &cell.arcs[0];
     let expanded = decks::arc_deck(&session.templates, &cell, &session.corner, &a.pin, a.sense, &a.side_states[0], 53.1329e-12, 11.4022e-15, &decks::Window::WeakDrive).unwrap();
     let mut direct = expanded.clone();
@@ -205,9 +206,9 @@ fn model_expansion_matches_the_lib_line_on_nand3_2() {
     }
 }
 
-fn run_text(title: &str, text: String, subckt: &str, measures: Vec<&'static str>) -> evenswitch::runs::Measures {
+fn run_text(title: &str, text: String, subckt: &str, measures: Vec<&'static str>) -> evenswitch::runs::decks::Measures {
     let cfg = config();
-    let session = flow::open(&cfg).unwrap();
+    let session = session::open(&cfg).unwrap();
     let deck = decks::Deck {
         title: title.into(),
         kind: decks::Kind::Vm,
@@ -226,7 +227,7 @@ fn vm_of_nand3_2_a_against_two_operating_points() {
     let (m, _) = nand3_2();
     let vm = arc(m, "A").vm_v;
     let cfg = config();
-    let session = flow::open(&cfg).unwrap();
+    let session = session::open(&cfg).unwrap();
     let cell = flow::read_cell(&cfg, "nand3_2").unwrap();
     let a = cell.arcs.iter().find(|a| a.pin == "A").unwrap();
     let deck = decks::vm_deck(&session.templates, &cell, &session.corner, "A", a.sense, &a.side_states[0]).unwrap();
@@ -246,7 +247,7 @@ fn pin_capacitance_of_nand3_2_a_against_an_rc_charge() {
     let pin = m.pins.iter().find(|p| p.pin == "A").unwrap();
     let cin = 0.5 * (pin.rise_capacitance_ff + pin.fall_capacitance_ff) * 1e-15;
     let cfg = config();
-    let session = flow::open(&cfg).unwrap();
+    let session = session::open(&cfg).unwrap();
     let cell = flow::read_cell(&cfg, "nand3_2").unwrap();
     let a = cell.arcs.iter().find(|a| a.pin == "A").unwrap();
     let deck = decks::pincap_deck(&session.templates, &cell, &session.corner, "A", a.sense, &a.side_states[0], 10e-12, 11.4022e-15).unwrap();
@@ -273,8 +274,8 @@ fn pin_capacitance_of_nand3_2_a_against_an_rc_charge() {
 #[test]
 fn pin_charge_of_nor2_4_a_from_the_dc_state() {
     let cfg = batch_config("sim-tests-pincap-nor2_4");
-    let session = flow::open(&cfg).unwrap();
-    let cell = evenswitch::cells::load_cell(&cfg.pdk_root, "nor2_4").unwrap();
+    let session = session::open(&cfg).unwrap();
+    let cell = evenswitch::kit::cells::load_cell(&cfg.pdk_root, "nor2_4").unwrap();
     let a = cell.arcs.iter().find(|a| a.pin == "A").unwrap();
     let deck = decks::pincap_deck(&session.templates, &cell, &session.corner, "A", a.sense, &a.side_states[0], 122.5e-12, 11.22e-15).unwrap();
     let fall = session.run(&[deck], "nor2_4 A pincap").unwrap()[0]["charge_fall"].abs();
@@ -287,8 +288,8 @@ fn batch_config(folder: &str) -> Config {
     Config { build, ..config() }
 }
 
-fn nand3_2_a_decks(session: &flow::Session, points: &[(f64, f64)]) -> Vec<decks::Deck> {
-    let cell = evenswitch::cells::load_cell(&config().pdk_root, "nand3_2").unwrap();
+fn nand3_2_a_decks(session: &session::Session, points: &[(f64, f64)]) -> Vec<decks::Deck> {
+    let cell = evenswitch::kit::cells::load_cell(&config().pdk_root, "nand3_2").unwrap();
     let a = cell.arcs.iter().find(|a| a.pin == "A").unwrap();
     points
         .iter()
@@ -301,7 +302,7 @@ fn nand3_2_a_decks(session: &flow::Session, points: &[(f64, f64)]) -> Vec<decks:
 #[test]
 fn dr16_batch_in_order_matches_single_point_decks() {
     let cfg = batch_config("sim-tests-dr16");
-    let session = flow::open(&cfg).unwrap();
+    let session = session::open(&cfg).unwrap();
     let points = [
         (10e-12, 0.5e-15),
         (10e-12, 91.7e-15),
@@ -328,7 +329,7 @@ fn dr16_batch_in_order_matches_single_point_decks() {
 #[test]
 fn a_point_is_one_cache_entry_whichever_run_carried_it() {
     let cfg = Config { jobs: 1, ..batch_config("sim-tests-cache") };
-    let session = flow::open(&cfg).unwrap();
+    let session = session::open(&cfg).unwrap();
     let decks = nand3_2_a_decks(&session, &[(10e-12, 0.5e-15), (122.5e-12, 4.0e-15), (650.7e-12, 32.3e-15), (1.5e-9, 1.42e-15)]);
     let counts = || (*session.runner.simulated.lock().unwrap(), *session.runner.cached.lock().unwrap(), *session.runner.processes.lock().unwrap());
 
@@ -350,7 +351,7 @@ fn a_point_is_one_cache_entry_whichever_run_carried_it() {
 #[test]
 fn an_edited_subcircuit_never_shares_a_batch() {
     let cfg = Config { jobs: 1, ..batch_config("sim-tests-subckt") };
-    let session = flow::open(&cfg).unwrap();
+    let session = session::open(&cfg).unwrap();
     let mut decks = nand3_2_a_decks(&session, &[(53.13e-12, 4.0e-15), (53.13e-12, 4.0e-15)]);
     assert!(decks[1].subckt.contains("w=650000u"));
     decks[1].subckt = decks[1].subckt.replace("w=650000u", "w=420000u");
@@ -367,7 +368,7 @@ fn an_edited_subcircuit_never_shares_a_batch() {
 fn a_window_too_short_for_its_edge_fails_by_name() {
     let (m, _) = nand3_2();
     let cfg = batch_config("sim-tests-window");
-    let session = flow::open(&cfg).unwrap();
+    let session = session::open(&cfg).unwrap();
     let cell = flow::read_cell(&config(), "nand3_2").unwrap();
     let a = arc(m, "A");
     let shrink = |delay: f64, transition: f64| {
@@ -402,7 +403,7 @@ fn a_window_too_short_for_its_edge_fails_by_name() {
 fn the_initial_s0_runs_use_the_weak_drive_window() {
     let (m, _) = nand3_2();
     let cfg = config();
-    let session = flow::open(&cfg).unwrap();
+    let session = session::open(&cfg).unwrap();
     let cell = flow::read_cell(&cfg, "nand3_2").unwrap();
     let a = arc(m, "A");
     let (s0, light) = (m.s0_ps * 1e-12, m.loads_ff[0] * 1e-15);
@@ -418,12 +419,12 @@ fn the_initial_s0_runs_use_the_weak_drive_window() {
 fn step_comparison_at_a_fixed_case() {
     let (m, _) = nand3_2();
     let cfg = config();
-    let session = flow::open(&cfg).unwrap();
+    let session = session::open(&cfg).unwrap();
     let cell = flow::read_cell(&cfg, "nand3_2").unwrap();
     let a = arc(m, "A");
     let (slew, load) = (528.1279e-12, 32.3341e-15);
     let t = decks::timing(&session.corner, slew, load, &decks::Window::Lines(a.drive)).unwrap();
-    let fine = decks::Timing { max_step: evenswitch::steps::REFERENCE_STEP, ..t.clone() };
+    let fine = decks::Timing { max_step: evenswitch::study::steps::REFERENCE_STEP, ..t.clone() };
     let runs: Vec<_> = [&t, &fine]
         .into_iter()
         .map(|timing| decks::arc_deck_timed(&session.templates, &cell, &session.corner, "A", a.sense, &a.side_state, slew, load, timing).unwrap())
@@ -431,8 +432,8 @@ fn step_comparison_at_a_fixed_case() {
     let measured = session.run(&runs, "step comparison").unwrap();
     let (product, reference) = (measured[0]["time_points"], measured[1]["time_points"]);
     assert!(reference > 3.0 * product, "{reference} time points at 0.2 ps against {product}");
-    for measure in evenswitch::steps::MEASURES {
-        let row = evenswitch::steps::row("nand3_2 A fixed case", "s0 lines", measure, &measured[0], &measured[1]).unwrap();
+    for measure in evenswitch::study::steps::MEASURES {
+        let row = evenswitch::study::steps::row("nand3_2 A fixed case", "s0 lines", measure, &measured[0], &measured[1]).unwrap();
         assert!(row.ratio <= 1.0, "{measure}: {:e} against {:e} at 0.2 ps", row.product, row.reference);
     }
 }
@@ -440,7 +441,7 @@ fn step_comparison_at_a_fixed_case() {
 // one copy of the cell and one input edge from the DC state of its starting level, written
 // apart from the product's template, with the product's timing and step
 #[allow(clippy::too_many_arguments)]
-fn edge_alone(session: &flow::Session, cell: &evenswitch::cells::Cell, pin: &str, sense: Sense, side: &evenswitch::cells::SideState, slew: f64, load: f64, window: &decks::Window, input_rising: bool) -> decks::Deck {
+fn edge_alone(session: &session::Session, cell: &evenswitch::kit::cells::Cell, pin: &str, sense: Sense, side: &evenswitch::kit::cells::SideState, slew: f64, load: f64, window: &decks::Window, input_rising: bool) -> decks::Deck {
     let corner = &session.corner;
     let (th, vdd) = (&corner.thresholds, corner.voltage);
     let t = decks::timing(corner, slew, load, window).unwrap();
@@ -487,20 +488,20 @@ fn edge_alone(session: &flow::Session, cell: &evenswitch::cells::Cell, pin: &str
 }
 
 // an arc state's s0 lines from its three s0 loads in the weak-drive window, as characterise takes them
-fn s0_lines(session: &flow::Session, cell: &evenswitch::cells::Cell, pin: &str, sense: Sense, side: &evenswitch::cells::SideState, s0: f64, grid: &kit::Grid) -> decks::Window {
+fn s0_lines(session: &session::Session, cell: &evenswitch::kit::cells::Cell, pin: &str, sense: Sense, side: &evenswitch::kit::cells::SideState, s0: f64, grid: &kit::Grid) -> decks::Window {
     let loads = [grid.loads[0], grid.loads[3], grid.loads[6]];
     let weak: Vec<_> = loads
         .iter()
         .map(|&c| decks::arc_deck(&session.templates, cell, &session.corner, pin, sense, side, s0, c, &decks::Window::WeakDrive).unwrap())
         .collect();
     let runs = session.run(&weak, &format!("{} {pin} at s0", cell.name)).unwrap();
-    let at_s0: Vec<_> = runs.iter().zip(loads).map(|(r, c)| flow::derated(&session.corner, flow::point(s0, c, r))).collect();
+    let at_s0: Vec<_> = runs.iter().zip(loads).map(|(r, c)| session::derated(&session.corner, session::point(s0, c, r))).collect();
     decks::Window::Lines(flow::drive_lines(&at_s0).unwrap())
 }
 
 // both edges of each product run against each edge alone from its DC state; misses are named
 #[allow(clippy::type_complexity)]
-fn history_misses(session: &flow::Session, runs: &[(&evenswitch::cells::Cell, &str, Sense, &evenswitch::cells::SideState, f64, f64, decks::Window)]) -> Vec<String> {
+fn history_misses(session: &session::Session, runs: &[(&evenswitch::kit::cells::Cell, &str, Sense, &evenswitch::kit::cells::SideState, f64, f64, decks::Window)]) -> Vec<String> {
     let mut all = Vec::new();
     for &(cell, pin, sense, side, slew, load, window) in runs {
         all.push(decks::arc_deck(&session.templates, cell, &session.corner, pin, sense, side, slew, load, &window).unwrap());
@@ -512,8 +513,8 @@ fn history_misses(session: &flow::Session, runs: &[(&evenswitch::cells::Cell, &s
     let mut misses = Vec::new();
     for (deck, three) in all.iter().step_by(3).zip(measured.chunks(3)) {
         for (alone, edge) in [(&three[1], 0), (&three[2], 1)] {
-            for measure in evenswitch::steps::MEASURES.iter().filter(|m| alone.contains_key(**m)) {
-                let row = evenswitch::steps::row(&deck.title, "s0 lines", measure, &three[0], alone).unwrap();
+            for measure in evenswitch::study::steps::MEASURES.iter().filter(|m| alone.contains_key(**m)) {
+                let row = evenswitch::study::steps::row(&deck.title, "s0 lines", measure, &three[0], alone).unwrap();
                 if row.ratio > 1.0 {
                     misses.push(format!("{} {measure} (input edge {edge}): {:.3} ps against {:.3} ps alone from DC ({:.2} of the allowed change)", deck.title, row.product * 1e12, row.reference * 1e12, row.ratio));
                 }
@@ -528,9 +529,9 @@ fn history_misses(session: &flow::Session, runs: &[(&evenswitch::cells::Cell, &s
 fn edges_of_the_written_cells_match_each_edge_alone() {
     let (m, _) = nand3_2();
     let cfg = batch_config("sim-tests-history");
-    let session = flow::open(&cfg).unwrap();
+    let session = session::open(&cfg).unwrap();
     let cell = flow::read_cell(&config(), "nand3_2").unwrap();
-    let inv = evenswitch::cells::load_cell(&cfg.pdk_root, "inv_8").unwrap();
+    let inv = evenswitch::kit::cells::load_cell(&cfg.pdk_root, "inv_8").unwrap();
     let inv_grid = kit::cell_grid(&cfg.pdk_root, &session.corner, "inv_8").unwrap();
     let (s0, loads) = (m.s0_ps * 1e-12, m.loads_ff.iter().map(|c| c * 1e-15).collect::<Vec<_>>());
 
@@ -555,8 +556,8 @@ fn edges_of_the_written_cells_match_each_edge_alone() {
 #[test]
 fn second_edge_of_nor2_4_a_from_dc() {
     let cfg = batch_config("sim-tests-history-nor2_4");
-    let session = flow::open(&cfg).unwrap();
-    let cell = evenswitch::cells::load_cell(&cfg.pdk_root, "nor2_4").unwrap();
+    let session = session::open(&cfg).unwrap();
+    let cell = evenswitch::kit::cells::load_cell(&cfg.pdk_root, "nor2_4").unwrap();
     let a = cell.arcs.iter().find(|a| a.pin == "A").unwrap();
     let runs = [(&cell, "A", a.sense, &a.side_states[0], 282.3e-12, 0.5e-15, decks::Window::WeakDrive)];
     let misses = history_misses(&session, &runs);
@@ -571,23 +572,23 @@ fn second_edge_of_nor2_4_a_from_dc() {
 fn step_comparison_of_mux2i_1_s_at_a_slow_input() {
     let (_, process) = nand3_2();
     let cfg = batch_config("sim-tests-steps-mux2i_1");
-    let session = flow::open(&cfg).unwrap();
-    let cell = evenswitch::cells::load_cell(&cfg.pdk_root, "mux2i_1").unwrap();
+    let session = session::open(&cfg).unwrap();
+    let cell = evenswitch::kit::cells::load_cell(&cfg.pdk_root, "mux2i_1").unwrap();
     let grid = kit::cell_grid(&cfg.pdk_root, &session.corner, "mux2i_1").unwrap();
     let a = cell.arcs.iter().find(|a| a.pin == "S" && a.sense == Sense::Positive).unwrap();
     let side = &a.side_states[0];
     let window = s0_lines(&session, &cell, "S", a.sense, side, process.s0_ps * 1e-12, &grid);
     let (slew, load) = (grid.slews[6], grid.loads[1]);
     let t = decks::timing(&session.corner, slew, load, &window).unwrap();
-    let fine = decks::Timing { max_step: evenswitch::steps::REFERENCE_STEP, ..t.clone() };
+    let fine = decks::Timing { max_step: evenswitch::study::steps::REFERENCE_STEP, ..t.clone() };
     let pair: Vec<_> = [&t, &fine]
         .into_iter()
         .map(|timing| decks::arc_deck_timed(&session.templates, &cell, &session.corner, "S", a.sense, side, slew, load, timing).unwrap())
         .collect();
     let measured = session.run(&pair, "mux2i_1 S steps").unwrap();
     let mut misses = Vec::new();
-    for measure in evenswitch::steps::MEASURES {
-        let row = evenswitch::steps::row("mux2i_1 S", "s0 lines", measure, &measured[0], &measured[1]).unwrap();
+    for measure in evenswitch::study::steps::MEASURES {
+        let row = evenswitch::study::steps::row("mux2i_1 S", "s0 lines", measure, &measured[0], &measured[1]).unwrap();
         if row.ratio > 1.0 {
             misses.push(format!("{measure} at {:.1} ps, {:.2} fF: {:.3} ps against {:.3} ps at 0.2 ps ({:.2} of the allowed change)", slew * 1e12, load * 1e15, row.product * 1e12, row.reference * 1e12, row.ratio));
         }

@@ -1,5 +1,5 @@
-use crate::config::Config;
-use crate::pending::Pending;
+use crate::kit::config::Config;
+use crate::kit::pending::Pending;
 use crate::kit::CELL_PREFIX;
 use anyhow::{Context, Result, anyhow, bail};
 use std::collections::{BTreeMap, BTreeSet};
@@ -835,7 +835,7 @@ mod tests {
             cells: cells.iter().map(|c| c.to_string()).collect(),
             jobs: 1,
             batch_points: 1,
-            tables: crate::config::TABLE_RULE,
+            tables: crate::kit::config::TABLE_RULE,
         }
     }
 

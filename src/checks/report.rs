@@ -1,7 +1,7 @@
-use crate::cells::{Sense, SideState};
-use crate::config::{Config, arc_label, edge_name, sense_name};
-use crate::decks::side_label;
-use crate::fit::bound;
+use crate::kit::cells::{Sense, SideState};
+use crate::kit::config::{Config, arc_label, edge_name, sense_name};
+use crate::runs::decks::side_label;
+use crate::model::fit::bound;
 use crate::kit::CELL_PREFIX;
 use crate::model::{CellModel, EdgeModel};
 use anyhow::{Context, Result, anyhow, bail};
@@ -455,7 +455,7 @@ mod tests {
             cells: vec!["inv_8".into()],
             jobs: 1,
             batch_points: 1,
-            tables: crate::config::TABLE_RULE,
+            tables: crate::kit::config::TABLE_RULE,
         };
         let e = write(&cfg).unwrap_err();
         assert!(e.to_string().contains("validation_points.csv is missing"), "{e}");
@@ -463,7 +463,7 @@ mod tests {
     }
 
     fn model(p: f64, p_s0: f64) -> CellModel {
-        use crate::cells::{Edge, Sense};
+        use crate::kit::cells::{Edge, Sense};
         use crate::model::{ArcModel, sample_cell, sample_edge};
         let edge = |edge: Edge| sample_edge(edge, 1.2, p, 1.5, p_s0);
         sample_cell(
@@ -508,7 +508,7 @@ mod tests {
 
     #[test]
     fn effort_rows_of_the_new_kinds_by_hand() {
-        use crate::cells::Edge;
+        use crate::kit::cells::Edge;
         use crate::model::sample_edge;
         let low = side(&[("A1", false), ("A2", false)]);
         let data = side(&[("A1", false), ("S", false)]);
@@ -557,7 +557,7 @@ mod tests {
 
     #[test]
     fn a_garbled_effort_input_fails() {
-        use crate::cells::Edge;
+        use crate::kit::cells::Edge;
         use crate::model::sample_edge;
         let none = SideState::new();
         let good = [sample_edge(Edge::Rise, 1.0, 1.0, 1.0, 2.5)];

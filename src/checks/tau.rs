@@ -1,10 +1,11 @@
-use crate::cells;
-use crate::config::Config;
-use crate::decks::{self, Window};
-use crate::flow;
+use crate::kit::cells;
+use crate::kit::config::Config;
+use crate::runs::decks::{self, Window};
+use crate::model::flow;
 use crate::kit;
 use crate::model::Process;
-use crate::runs::Measures;
+use crate::runs::session;
+use crate::runs::decks::Measures;
 use anyhow::{Context, Result, anyhow, bail};
 use std::path::Path;
 
@@ -130,7 +131,7 @@ fn measure(m: &Measures, name: &str, what: &str) -> Result<f64> {
 pub fn run(cfg: &Config) -> Result<Vec<Row>> {
     let path = cfg.model_dir().join("process.toml");
     let written = read_process(&path)?;
-    let session = flow::open(&Config { cells: vec![flow::UNIT_INVERTER.into()], ..cfg.clone() })?;
+    let session = session::open(&Config { cells: vec![flow::UNIT_INVERTER.into()], ..cfg.clone() })?;
     let inv = cells::load_cell(&cfg.pdk_root, flow::UNIT_INVERTER)?;
     let grid = kit::cell_grid(&cfg.pdk_root, &session.corner, flow::UNIT_INVERTER)?;
     let arc = inv.arcs.first().ok_or_else(|| anyhow!("{} has no arc", flow::UNIT_INVERTER))?;

@@ -1,14 +1,16 @@
-use crate::cells::{Edge, Sense};
-use crate::config::{Config, arc_key, arc_label, edge_name};
-use crate::decks;
-use crate::fit;
-use crate::flow::{self, ArcTables};
+use crate::kit::cells::{Edge, Sense};
+use crate::kit::config::{Config, arc_key, arc_label, edge_name};
+use crate::runs::decks;
+use crate::model::fit;
+use crate::model::flow;
 use crate::kit;
-use crate::model::{EdgeEval, Point};
-use crate::pending::Pending;
-use crate::points::{self, FixedCase};
-use crate::study;
+use crate::model::EdgeEval;
+use crate::runs::session::{self, Point};
+use crate::kit::pending::Pending;
+use crate::model::points::{self, FixedCase};
+use crate::checks::lattice;
 use crate::tables::Table;
+use crate::tables::late::{self, ArcTables};
 use anyhow::{Context, Result, anyhow, bail};
 use std::collections::BTreeSet;
 use std::fmt::Write as _;
@@ -57,7 +59,7 @@ pub struct ArcEdge {
     pub states: Vec<(String, Worst)>,
     pub delay_table: Table,
     pub transition_table: Table,
-    pub departure: flow::Departure,
+    pub departure: late::Departure,
 }
 
 impl ArcEdge {
@@ -231,11 +233,11 @@ struct Plan {
 }
 
 pub fn run(cfg: &Config) -> Result<Report> {
-    flow::check_cells(cfg)?;
+    session::check_cells(cfg)?;
     let models = flow::read_models(cfg)?;
-    let ctx = flow::open(cfg)?;
+    let ctx = session::open(cfg)?;
     let fixed_cases = points::read_fixed(&cfg.project.join(points::FIXED_CASES))?;
-    let study_points = study::study_points(cfg)?;
+    let study_points = lattice::study_points(cfg)?;
     let mut edges = Vec::new();
     let mut fixed = Vec::new();
     let mut rows = Vec::new();
@@ -244,7 +246,7 @@ pub fn run(cfg: &Config) -> Result<Report> {
         let cell = flow::read_cell(cfg, &m.cell)?;
         let slews: Vec<f64> = m.slews_ps.iter().map(|s| s * 1e-12).collect();
         let loads: Vec<f64> = m.loads_ff.iter().map(|c| c * 1e-15).collect();
-        let tables = flow::cell_tables(m, cfg.tables)?;
+        let tables = late::cell_tables(m, cfg.tables)?;
         let arcs: Vec<(String, Sense)> = m.arcs.iter().map(|a| (a.pin.clone(), a.sense)).collect();
         points::check_cases(&fixed_cases, &m.cell, &arcs)?;
 
@@ -272,7 +274,7 @@ pub fn run(cfg: &Config) -> Result<Report> {
             }
             let fixed_here = points::fixed_points(&fixed_cases, &m.cell, &plan.pin, plan.sense);
             plan.points = points::validation_points(&label, &slews, &loads, &fit_points, &fixed_here)?;
-            study::check_off_study(&m.cell, &plan.pin, plan.sense, &plan.points, &study_points)?;
+            lattice::check_off_study(&m.cell, &plan.pin, plan.sense, &plan.points, &study_points)?;
             for &k in &plan.states {
                 let arc = &m.arcs[k];
                 for &(s, c) in &plan.points {
@@ -293,7 +295,7 @@ pub fn run(cfg: &Config) -> Result<Report> {
                     .iter()
                     .map(|&(s, c)| {
                         let r = next.next().ok_or_else(|| anyhow!("{}: fewer results than validation decks", m.cell))?;
-                        Ok(flow::derated(&ctx.corner, flow::point(s, c, r)))
+                        Ok(session::derated(&ctx.corner, session::point(s, c, r)))
                     })
                     .collect::<Result<_>>()?;
                 by_state.push(pts);
@@ -392,7 +394,7 @@ pub fn report_text(report: &Report) -> Result<String> {
     writeln!(
         text,
         "table-model: the written tables' greatest distance from the late model over {} log steps of every interval",
-        flow::DEPARTURE_STEPS
+        late::DEPARTURE_STEPS
     )?;
     writeln!(text)?;
     writeln!(text, "arc and edge                               side state            model/bound  worst model point")?;
@@ -524,8 +526,8 @@ pub fn gate(cfg: &Config, report: &Report, pending: &Pending) -> Result<()> {
         if pending.has(&cell_row) {
             faults.push(format!("{full} has a library but stands in signoff/pending as {cell_row}"));
         }
-        let present = crate::liberty_read::arc_edges(&path, &full)?;
-        let written_tables = crate::liberty_read::tables(&path, &full)?;
+        let present = crate::tables::liberty_read::arc_edges(&path, &full)?;
+        let written_tables = crate::tables::liberty_read::tables(&path, &full)?;
         for r in &mine {
             for (kind, judged) in [(format!("cell_{}", edge_name(r.edge)), &r.delay_table), (format!("{}_transition", edge_name(r.edge)), &r.transition_table)] {
                 let Some(found) = written_tables.iter().find(|t| t.related_pin == r.pin && t.sense == r.sense && t.kind == kind) else { continue };
@@ -583,7 +585,7 @@ mod tests {
             cells: vec!["nand3_2".into()],
             jobs: 1,
             batch_points: 1,
-            tables: crate::config::TABLE_RULE,
+            tables: crate::kit::config::TABLE_RULE,
         }
     }
 
@@ -604,7 +606,7 @@ mod tests {
             states: vec![("B=1,C=1".into(), worst(0.5))],
             delay_table: flat(),
             transition_table: flat(),
-            departure: flow::Departure { ratio: 0.1, table: "cell_fall".into(), slew: 1e-10, load: 1e-14 },
+            departure: late::Departure { ratio: 0.1, table: "cell_fall".into(), slew: 1e-10, load: 1e-14 },
         }
     }
 
@@ -658,17 +660,17 @@ mod tests {
     }
 
     // the writer's made-up inverter, renamed so that the gate finds it as nand3_2 with pin A
-    fn write_sample_library(cfg: &Config) -> crate::liberty::LibertyCell {
+    fn write_sample_library(cfg: &Config) -> crate::tables::liberty::LibertyCell {
         #[derive(serde::Deserialize)]
         struct Sample {
-            cell: Vec<crate::liberty::LibertyCell>,
+            cell: Vec<crate::tables::liberty::LibertyCell>,
         }
-        let corner: crate::kit::Corner = toml::from_str(include_str!("../tests/cases/liberty/corner.toml")).unwrap();
-        let mut cell = toml::from_str::<Sample>(include_str!("../tests/cases/liberty/cells.toml")).unwrap().cell.remove(0);
+        let corner: crate::kit::Corner = toml::from_str(include_str!("../../tests/cases/liberty/corner.toml")).unwrap();
+        let mut cell = toml::from_str::<Sample>(include_str!("../../tests/cases/liberty/cells.toml")).unwrap().cell.remove(0);
         cell.name = "sky130_fd_sc_hd__nand3_2".into();
         let path = cfg.late_lib("nand3_2");
         std::fs::create_dir_all(path.parent().unwrap()).unwrap();
-        std::fs::write(&path, crate::liberty::write_library(&corner, &[cell.clone()]).unwrap()).unwrap();
+        std::fs::write(&path, crate::tables::liberty::write_library(&corner, &[cell.clone()]).unwrap()).unwrap();
         cell
     }
 
@@ -758,7 +760,7 @@ mod tests {
     // corners 10, 20, 30, 60 ps on [10, 100] ps by [1, 10] fF
     fn arc_tables() -> ArcTables {
         let table = Table { index_1: vec![1e-11, 1e-10], index_2: vec![1e-15, 1e-14], values: vec![vec![1e-11, 2e-11], vec![3e-11, 6e-11]] };
-        let departure = flow::Departure { ratio: 0.0, table: "cell_rise".into(), slew: 1e-11, load: 1e-15 };
+        let departure = late::Departure { ratio: 0.0, table: "cell_rise".into(), slew: 1e-11, load: 1e-15 };
         ArcTables { pin: "A".into(), sense: Sense::Negative, edge: Edge::Rise, delay: table.clone(), transition: table, departure }
     }
 
@@ -785,7 +787,7 @@ mod tests {
 
     #[test]
     fn fixed_case_row_by_hand() {
-        let case = crate::points::parse_fixed(
+        let case = crate::model::points::parse_fixed(
             "[[case]]\ncell = \"nand3_2\"\npin = \"A\"\nsense = \"negative_unate\"\ntable = \"rise_transition\"\nslew_ps = 55.0\nload_ff = 3.25\nngspice_ps = 21.0\nsource = \"a hand case\"\n",
         )
         .unwrap()
@@ -856,11 +858,11 @@ mod tests {
         };
 
         let fit = [(SLEWS[0], LOADS[0]), (SLEWS[2], LOADS[0]), (SLEWS[2], LOADS[2]), (index_1[1], LOADS[0])];
-        let judged = crate::points::validation_points("nand3_2/A", &SLEWS, &LOADS, &fit, &[]).unwrap();
-        assert!(judged.iter().any(|&p| crate::points::same(p, centre)));
+        let judged = crate::model::points::validation_points("nand3_2/A", &SLEWS, &LOADS, &fit, &[]).unwrap();
+        assert!(judged.iter().any(|&p| crate::model::points::same(p, centre)));
         let written = worst_of(written_errors(&tables, &measure(&judged)).unwrap()).unwrap();
         assert!(written.ratio > 2.0, "{}", written.ratio);
-        assert!(crate::points::same((written.slew, written.load), centre) && written.table == "cell_fall");
+        assert!(crate::model::points::same((written.slew, written.load), centre) && written.table == "cell_fall");
         let mut edge = result(0.0);
         edge.written = written;
         edge.placement = placement(&judged, &[&table]).unwrap();
@@ -873,10 +875,10 @@ mod tests {
 
         // the 5 by 5 lattice less the fit, with the same draws, comes no nearer the bump than 0.35 in log
         let draws = &judged[32..];
-        assert_eq!(draws.len(), crate::points::OFF_GRID_POINTS);
-        let old: Vec<(f64, f64)> = crate::points::lattice(&SLEWS, &LOADS)
+        assert_eq!(draws.len(), crate::model::points::OFF_GRID_POINTS);
+        let old: Vec<(f64, f64)> = crate::model::points::lattice(&SLEWS, &LOADS)
             .into_iter()
-            .filter(|&p| !fit.iter().any(|&f| crate::points::same(f, p)))
+            .filter(|&p| !fit.iter().any(|&f| crate::model::points::same(f, p)))
             .chain(draws.iter().copied())
             .collect();
         assert!(old.iter().all(|&(s, c)| (s / centre.0).ln().hypot((c / centre.1).ln()) > 0.35));
@@ -890,8 +892,8 @@ mod tests {
         let delay = table_on(&[SLEWS[0], 2e-11, SLEWS[1], SLEWS[2]], &[LOADS[0], 4e-15, LOADS[1], LOADS[2]]);
         let transition = table_on(&[SLEWS[0], SLEWS[1], 3.2e-10, SLEWS[2]], &LOADS);
         let fixed = [(3.2e-10, LOADS[1])];
-        let judged = crate::points::validation_points("nand3_2/A", &SLEWS, &LOADS, &[], &fixed).unwrap();
-        assert_eq!(judged.len(), 16 + 16 + crate::points::OFF_GRID_POINTS + 1);
+        let judged = crate::model::points::validation_points("nand3_2/A", &SLEWS, &LOADS, &[], &fixed).unwrap();
+        assert_eq!(judged.len(), 16 + 16 + crate::model::points::OFF_GRID_POINTS + 1);
         // inside: nodes at 20 ps, 4 fF of the delay and the fixed case at 320 ps, 8 fF of the
         // transition; on a line 20 ps at 2, 16, 32 fF, 4 fF at 40, 160 ps, 320 ps at 2, 4, 16, 32 fF;
         // between 40 and 160 ps at 2, 16, 32 fF, and the three draws
@@ -940,11 +942,11 @@ mod tests {
         let slews = [1e-11, 2.3e-11, 5.31e-11, 1.233e-10, 2.83e-10, 6.497e-10, 1.5e-9];
         let loads = [5e-16, 1.2e-15, 2.9e-15, 7.1e-15, 1.72e-14, 4.16e-14, 1e-13];
         let model = |s: f64, c: f64| 1e-11 * ((s / 1e-11).powf(0.7) + (c / 5e-16).sqrt() + (s * c / 5e-27).sqrt().ln().powi(2));
-        let table = crate::tables::tabulate(&model, &slews, &loads, &|v: f64| crate::fit::bound(v) * 0.01, 256).unwrap();
+        let table = crate::tables::tabulate(&model, &slews, &loads, &|v: f64| crate::model::fit::bound(v) * 0.01, 256).unwrap();
         assert!(table.index_1.len() > 4 * slews.len() && table.index_2.len() > 4 * loads.len());
-        let judged = crate::points::thirds(&slews, &loads).unwrap();
+        let judged = crate::model::points::thirds(&slews, &loads).unwrap();
         assert_eq!(placement(&judged, &[&table]).unwrap(), Placement::default());
-        let old = crate::points::lattice(&slews, &loads);
+        let old = crate::model::points::lattice(&slews, &loads);
         assert_eq!(placement(&old, &[&table]).unwrap().nodes, 169);
     }
 

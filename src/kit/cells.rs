@@ -825,10 +825,10 @@ pub fn sample_inverter(name: &str) -> Cell {
 mod tests {
     use super::*;
 
-    const SMALL: &str = include_str!("../tests/cases/cells/small.spice");
-    const SMALL_LEF: &str = include_str!("../tests/cases/cells/small.lef");
-    const NOR12: &str = include_str!("../tests/cases/cells/nor12.spice");
-    const NOR13: &str = include_str!("../tests/cases/cells/nor13.spice");
+    const SMALL: &str = include_str!("../../tests/cases/cells/small.spice");
+    const SMALL_LEF: &str = include_str!("../../tests/cases/cells/small.lef");
+    const NOR12: &str = include_str!("../../tests/cases/cells/nor12.spice");
+    const NOR13: &str = include_str!("../../tests/cases/cells/nor13.spice");
 
     const TARGETS: &[&str] = &["inv_8", "nand3_2", "nor2_4", "a21oi_1", "o22ai_2", "mux2i_1"];
     // study cells of the AOI, OAI and mux kinds

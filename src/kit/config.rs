@@ -1,4 +1,4 @@
-use crate::cells::{Edge, Sense};
+use crate::kit::cells::{Edge, Sense};
 use crate::kit;
 use std::path::PathBuf;
 

@@ -1,3 +1,7 @@
+pub mod cells;
+pub mod config;
+pub mod pending;
+
 use anyhow::{Context, Result, anyhow, bail};
 use liberty_db::{DefaultCtx, Library};
 use serde::{Deserialize, Serialize};

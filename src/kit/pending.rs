@@ -1,4 +1,4 @@
-use crate::cells::{Edge, Sense};
+use crate::kit::cells::{Edge, Sense};
 use anyhow::{Context, Result, bail};
 use std::path::Path;
 
@@ -49,7 +49,7 @@ impl Pending {
     }
 
     pub fn lists_arc(&self, corner: &str, cell: &str, pin: &str, sense: Sense, edge: Edge) -> bool {
-        self.has(&crate::config::arc_key(corner, cell, pin, sense, edge))
+        self.has(&crate::kit::config::arc_key(corner, cell, pin, sense, edge))
     }
 
     pub fn arc_rows(&self) -> impl Iterator<Item = &Row> {

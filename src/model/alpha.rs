@@ -1,4 +1,4 @@
-use crate::fit::{Sample, bound};
+use crate::model::fit::{Sample, bound};
 use anyhow::{Result, bail};
 use levenberg_marquardt::{LeastSquaresProblem, LevenbergMarquardt};
 use nalgebra::{DMatrix, DVector, Dyn, Owned};

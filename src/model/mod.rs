@@ -1,37 +1,18 @@
-use crate::cells::{Edge, Sense, SideState};
-use crate::alpha::{self, AlphaPower, Line};
-use crate::fit::{ClosedForm, Sample, SlewTerm, line_fit};
-use crate::residual::{Node, Scale, Surface};
+pub mod alpha;
+pub mod fit;
+pub mod flow;
+pub mod points;
+pub mod residual;
+pub mod stop;
+
+use crate::kit::cells::{Edge, Sense, SideState};
+use crate::model::alpha::{AlphaPower, Line};
+use crate::model::fit::{ClosedForm, Sample, SlewTerm, line_fit};
+use crate::model::residual::{Node, Scale, Surface};
+use crate::runs::session::Point;
 use anyhow::{Context, Result, anyhow, bail};
 use serde::{Deserialize, Serialize};
 use std::path::Path;
-
-// one measured point of one arc and side state, both output edges
-#[derive(Debug, Clone, Copy, Serialize, Deserialize, PartialEq)]
-pub struct Point {
-    pub slew: f64,
-    pub load: f64,
-    pub cell_rise: f64,
-    pub cell_fall: f64,
-    pub rise_transition: f64,
-    pub fall_transition: f64,
-}
-
-impl Point {
-    pub fn delay(&self, edge: Edge) -> f64 {
-        match edge {
-            Edge::Rise => self.cell_rise,
-            Edge::Fall => self.cell_fall,
-        }
-    }
-
-    pub fn transition(&self, edge: Edge) -> f64 {
-        match edge {
-            Edge::Rise => self.rise_transition,
-            Edge::Fall => self.fall_transition,
-        }
-    }
-}
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct Process {
@@ -139,7 +120,7 @@ pub struct ArcModel {
     pub side_state: SideState,
     pub cin_ff: f64,
     pub vm_v: f64,
-    pub drive: crate::decks::DriveLines,
+    pub drive: crate::runs::decks::DriveLines,
     pub training_runs: usize,
     pub edges: Vec<EdgeModel>,
 }
@@ -354,7 +335,7 @@ pub fn fit_edge(
     } else {
         (th.input_fall_pct, th.slew_span_fall())
     };
-    let m_inf = crate::fit::slope_at_large_slew(vm, corner.voltage, input_pct, span, th.slew_derate, input_rising);
+    let m_inf = crate::model::fit::slope_at_large_slew(vm, corner.voltage, input_pct, span, th.slew_derate, input_rising);
     let mut model = match form {
         Form::Closed => {
             let off: Vec<&Point> = training.iter().filter(|p| (p.slew - s0).abs() > 1e-6 * s0).collect();
@@ -447,9 +428,9 @@ pub fn residual_through(
             .collect();
         let scored = scales
             .iter()
-            .map(|&scale| Ok((scale, crate::residual::leave_one_out(&pts, axes.0, axes.1, scale)?)))
+            .map(|&scale| Ok((scale, crate::model::residual::leave_one_out(&pts, axes.0, axes.1, scale)?)))
             .collect::<Result<Vec<_>>>()?;
-        crate::residual::lesser(&scored)
+        crate::model::residual::lesser(&scored)
     };
     model.delay_residual_scale = choose(|n| n.delay_ps, &|pt| pt.delay(edge))?;
     model.transition_residual_scale = choose(|n| n.transition_ps, &|pt| pt.transition(edge))?;
@@ -478,14 +459,14 @@ pub fn sample_edge(edge: Edge, g: f64, p: f64, g_s0: f64, p_s0: f64) -> EdgeMode
 
 // s0 lines of a middling drive, for the same tests
 #[cfg(test)]
-pub fn sample_drive() -> crate::decks::DriveLines {
-    let line = crate::decks::EdgeLine {
+pub fn sample_drive() -> crate::runs::decks::DriveLines {
+    let line = crate::runs::decks::EdgeLine {
         delay_intercept_ps: 20.0,
         delay_slope_ps_per_ff: 2.0,
         transition_intercept_ps: 15.0,
         transition_slope_ps_per_ff: 4.0,
     };
-    crate::decks::DriveLines { rise: line, fall: line }
+    crate::runs::decks::DriveLines { rise: line, fall: line }
 }
 
 // a cell model on a two-point grid holding the given arcs, for the same tests

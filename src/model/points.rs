@@ -1,4 +1,4 @@
-use crate::cells::{Edge, Sense};
+use crate::kit::cells::{Edge, Sense};
 use anyhow::{Context, Result, anyhow, bail};
 use serde::Deserialize;
 use std::path::Path;

@@ -148,7 +148,7 @@ pub fn leave_one_out(
         let (slew, load, residual, form) = points[i];
         let predicted = form + surface.value(slew, load) * 1e-12;
         let measured = form + residual * 1e-12;
-        let error = crate::fit::error_ratio(predicted, measured);
+        let error = crate::model::fit::error_ratio(predicted, measured);
         if !error.is_finite() {
             bail!("leave-one-out error at {:.2} ps, {:.3} fF is not a number", slew * 1e12, load * 1e15);
         }

@@ -1,6 +1,7 @@
-use crate::fit::error_ratio;
-use crate::model::{EdgeEval, Point};
-use crate::points::{self, ProbeOrder};
+use crate::model::fit::error_ratio;
+use crate::model::EdgeEval;
+use crate::runs::session::Point;
+use crate::model::points::{self, ProbeOrder};
 use anyhow::{Result, bail};
 
 // what a round is judged on: the error of its probes as predicted by the fit before their runs,

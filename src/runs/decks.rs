@@ -1,4 +1,4 @@
-use crate::cells::{Cell, Edge, Sense, SideState};
+use crate::kit::cells::{Cell, Edge, Sense, SideState};
 use serde::{Deserialize, Serialize};
 use crate::kit::Corner;
 use anyhow::{Context, Result, anyhow, bail};
@@ -8,6 +8,8 @@ use std::path::{Path, PathBuf};
 use std::sync::Arc;
 
 pub const SUBCKT_FILE: &str = "cell.sp";
+
+pub type Measures = BTreeMap<String, f64>;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
 pub enum Kind {
@@ -222,7 +224,7 @@ pub const REFINED_STEPS: f64 = 36.0;
 pub const REFINED_COUNT_UNIT: f64 = 100.0;
 
 // the largest step a run needs for its own output edges, when its deck's step is too coarse
-pub fn edge_step(deck: &Deck, m: &crate::runs::Measures) -> Result<Option<f64>> {
+pub fn edge_step(deck: &Deck, m: &Measures) -> Result<Option<f64>> {
     let Some(part) = deck.batch.as_ref().filter(|_| deck.kind == Kind::Arc) else { return Ok(None) };
     let mut sharpest = f64::INFINITY;
     for name in ["rise_transition", "fall_transition"] {
@@ -559,7 +561,7 @@ mod tests {
     #[test]
     fn arc_deck_names_its_rails() {
         let corner = corner();
-        let cell = crate::cells::load_cell(&crate::kit::pdk_root().unwrap(), "inv_8").unwrap();
+        let cell = crate::kit::cells::load_cell(&crate::kit::pdk_root().unwrap(), "inv_8").unwrap();
         let templates = Templates::load(&std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("templates")).unwrap();
         let arc = &cell.arcs[0];
         let d = arc_deck(&templates, &cell, &corner, &arc.pin, arc.sense, &arc.side_states[0], 10e-12, 1e-15, &Window::WeakDrive).unwrap();
@@ -576,7 +578,7 @@ mod tests {
     #[test]
     fn each_input_edge_drives_its_own_copy() {
         let corner = corner();
-        let cell = crate::cells::load_cell(&crate::kit::pdk_root().unwrap(), "nand3_2").unwrap();
+        let cell = crate::kit::cells::load_cell(&crate::kit::pdk_root().unwrap(), "nand3_2").unwrap();
         let templates = Templates::load(&std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("templates")).unwrap();
         let arc = cell.arcs.iter().find(|a| a.pin == "B").unwrap();
         let d = arc_deck(&templates, &cell, &corner, "B", arc.sense, &arc.side_states[0], 10e-12, 1e-15, &Window::WeakDrive).unwrap();
@@ -593,14 +595,14 @@ mod tests {
     }
 
     fn inv_8_deck(load: f64) -> (Templates, Deck) {
-        let cell = crate::cells::load_cell(&crate::kit::pdk_root().unwrap(), "inv_8").unwrap();
+        let cell = crate::kit::cells::load_cell(&crate::kit::pdk_root().unwrap(), "inv_8").unwrap();
         let templates = Templates::load(&std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("templates")).unwrap();
         let arc = &cell.arcs[0];
         let d = arc_deck(&templates, &cell, &corner(), &arc.pin, arc.sense, &arc.side_states[0], 1.5e-9, load, &Window::WeakDrive).unwrap();
         (templates, d)
     }
 
-    fn edges(rise: f64, fall: f64) -> crate::runs::Measures {
+    fn edges(rise: f64, fall: f64) -> Measures {
         [("rise_transition", rise), ("fall_transition", fall)].into_iter().map(|(k, v)| (k.to_string(), v)).collect()
     }
 
@@ -665,7 +667,7 @@ mod tests {
 
     #[test]
     fn only_arc_decks_follow_their_edge() {
-        let cell = crate::cells::load_cell(&crate::kit::pdk_root().unwrap(), "inv_8").unwrap();
+        let cell = crate::kit::cells::load_cell(&crate::kit::pdk_root().unwrap(), "inv_8").unwrap();
         let templates = Templates::load(&std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("templates")).unwrap();
         let arc = &cell.arcs[0];
         let d = pincap_deck(&templates, &cell, &corner(), &arc.pin, arc.sense, &arc.side_states[0], 50e-12, 1e-15).unwrap();

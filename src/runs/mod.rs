@@ -1,13 +1,14 @@
-use crate::decks::{Deck, Kind, SUBCKT_FILE, Templates};
+pub mod decks;
+pub mod session;
+
+use crate::runs::decks::{Deck, Kind, Measures, SUBCKT_FILE, Templates};
 use anyhow::{Context, Result, anyhow, bail};
 use sha2::{Digest, Sha256};
-use std::collections::{BTreeMap, HashMap};
+use std::collections::HashMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::{Arc, Mutex, mpsc};
-
-pub type Measures = BTreeMap<String, f64>;
 
 // points a process may carry: the start and model read cost about 0.5 core-s and a
 // transient about 0.13 core-s at tt, so a full table's 49 points share one start
@@ -499,7 +500,7 @@ mod tests {
         std::fs::write(&model, "* one\n").unwrap();
         let deck = Deck {
             title: "key".into(),
-            kind: crate::decks::Kind::Vm,
+            kind: crate::runs::decks::Kind::Vm,
             text: format!(".include {}\n.end\n", model.display()),
             subckt: String::new(),
             includes: vec![model.clone()],
@@ -517,7 +518,7 @@ mod tests {
     }
 
     fn railed(v: f64) -> (Deck, Measures) {
-        let rail = crate::decks::Rail { measure: "settled_rise", volts: 1.8, tolerance: 0.018 };
+        let rail = crate::runs::decks::Rail { measure: "settled_rise", volts: 1.8, tolerance: 0.018 };
         let deck = Deck {
             title: "arc inv_8 A negative - slew=10ps load=1fF".into(),
             kind: Kind::Arc,

@@ -1,7 +1,7 @@
-use crate::config::{Config, TABLE_RULE};
-use crate::flow;
-use crate::runs::{self, Measures};
-use crate::validate;
+use crate::kit::config::{Config, TABLE_RULE};
+use crate::model::flow;
+use crate::runs::{self, decks::Measures};
+use crate::checks::validate;
 use anyhow::{Context, Result, anyhow, bail};
 use std::collections::BTreeSet;
 use std::path::{Path, PathBuf};

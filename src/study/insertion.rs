@@ -1,15 +1,17 @@
-use crate::cells::{Cell, Edge, Sense};
-use crate::config::{Config, TableRule, arc_label, edge_name};
-use crate::flow::{self, ArcTables};
+use crate::kit::cells::Cell;
+use crate::kit::config::{Config, TableRule};
+use crate::model::flow;
 use crate::kit::Corner;
-use crate::liberty;
-use crate::model::{ArcModel, CellModel, Form, Point};
-use crate::points::ProbeOrder;
-use crate::stop::StopRule;
-use crate::pending::Pending;
-use crate::study::{self, Setting, StudyCell};
+use crate::tables::liberty;
+use crate::model::{ArcModel, CellModel, Form};
+use crate::model::points::ProbeOrder;
+use crate::model::stop::StopRule;
+use crate::kit::pending::Pending;
+use crate::checks::lattice::{self, StudyCell};
+use crate::study::{self, Setting};
+use crate::study::judge::{EdgeFigures, gather, judge_parts};
 use crate::tables::Table;
-use crate::validate;
+use crate::tables::late::{self, ArcTables};
 use anyhow::{Context, Result, anyhow, bail};
 use std::fmt::Write as _;
 use std::path::PathBuf;
@@ -48,7 +50,7 @@ pub fn check_share(share: f64) -> Result<()> {
 // study data, cell records and corner record, all written by the study
 pub fn read_inputs(cfg: &Config) -> Result<(Vec<StudyCell>, Vec<Cell>, Corner)> {
     let studies = study::read_study(cfg)?;
-    for (study, &name) in studies.iter().zip(study::STUDY_CELLS) {
+    for (study, &name) in studies.iter().zip(lattice::STUDY_CELLS) {
         if study.cell != name || study.corner != cfg.corner {
             bail!(
                 "study data of {name} at {} holds {} at {}; {STUDY_FIRST}",
@@ -102,115 +104,8 @@ pub fn fit_cells(studies: &[StudyCell], cells: Vec<Cell>, corner: &Corner, jobs:
     Ok(out)
 }
 
-// the next fits, one for each arc state of a study cell, as its cell model and the points each took
-pub fn gather(
-    study: &StudyCell,
-    fits: &mut impl Iterator<Item = Result<(ArcModel, Vec<(f64, f64)>)>>,
-) -> Result<(CellModel, Vec<Vec<(f64, f64)>>)> {
-    let mut arcs = Vec::new();
-    let mut taken = Vec::new();
-    for _ in &study.arcs {
-        let (arc, points) = fits.next().ok_or_else(|| anyhow!("{}: a fit is missing", study.cell))??;
-        arcs.push(arc);
-        taken.push(points);
-    }
-    Ok((cell_model(study, arcs)?, taken))
-}
-
-// a study cell's fitted arc states as a cell model; the study data holds no p_inv, and
-// tabulation does not read it
-pub fn cell_model(study: &StudyCell, arcs: Vec<ArcModel>) -> Result<CellModel> {
-    let model = CellModel {
-        cell: study.cell.clone(),
-        corner: study.corner.clone(),
-        tau_ps: study.tau_ps,
-        p_inv: f64::NAN,
-        s0_ps: study.s0_ps,
-        slews_ps: study.slews_ps.clone(),
-        loads_ff: study.loads_ff.clone(),
-        pins: study.pins.clone(),
-        arcs,
-    };
-    model.check().with_context(|| format!("model of {}", study.cell))?;
-    Ok(model)
-}
-
-// figures of one arc edge under one table rule, errors as multiples of the bound
-#[derive(Debug, Clone, PartialEq)]
-pub struct EdgeFigures {
-    pub label: String,
-    pub written: f64,
-    pub model: f64,
-    pub departure: f64,
-    // judged points of the edge's two tables, and how many of them are nodes of their table
-    pub judged: usize,
-    pub nodes: usize,
-}
-
-fn is_node(table: &Table, slew: f64, load: f64) -> bool {
-    let on = |axis: &[f64], v: f64| axis.iter().any(|&a| (a / v).ln().abs() < 1e-6);
-    on(&table.index_1, slew) && on(&table.index_2, load)
-}
-
-// the written tables against the late runs and each state's model against its own runs, at the
-// lattice points that no side state's fit took
 pub fn judge(fitted: &Fitted, tables: &[ArcTables]) -> Result<Vec<EdgeFigures>> {
     judge_parts(&fitted.study, &fitted.model, &fitted.taken, tables)
-}
-
-pub fn judge_parts(study: &StudyCell, m: &CellModel, taken: &[Vec<(f64, f64)>], tables: &[ArcTables]) -> Result<Vec<EdgeFigures>> {
-    if taken.len() != m.arcs.len() || study.arcs.len() != m.arcs.len() {
-        bail!("{}: {} arc states fitted against {} in the study", m.cell, m.arcs.len(), study.arcs.len());
-    }
-    let mut groups: Vec<(String, Sense, Vec<usize>)> = Vec::new();
-    for (k, arc) in m.arcs.iter().enumerate() {
-        match groups.iter_mut().find(|g| g.0 == arc.pin && g.1 == arc.sense) {
-            Some(group) => group.2.push(k),
-            None => groups.push((arc.pin.clone(), arc.sense, vec![k])),
-        }
-    }
-
-    let mut out = Vec::new();
-    for (pin, sense, states) in &groups {
-        let taken = |p: &Point| {
-            states.iter().any(|&k| taken[k].iter().any(|&t| crate::points::same(t, (p.slew, p.load))))
-        };
-        let by_state: Vec<Vec<Point>> = states
-            .iter()
-            .map(|&k| study.arcs[k].points.iter().filter(|p| !taken(p)).copied().collect())
-            .collect();
-        // every state holds the whole lattice in one order, so the rows line up
-        let late: Vec<Point> = (0..by_state[0].len())
-            .map(|i| validate::late_point(&by_state.iter().map(|v| v[i]).collect::<Vec<_>>()))
-            .collect::<Result<_>>()
-            .with_context(|| format!("late runs of {}", arc_label(&m.cell, pin, *sense)))?;
-        for edge in [Edge::Rise, Edge::Fall] {
-            let label = format!("{}/{}", arc_label(&m.cell, pin, *sense), edge_name(edge));
-            let found = tables
-                .iter()
-                .find(|t| &t.pin == pin && t.sense == *sense && t.edge == edge)
-                .ok_or_else(|| anyhow!("no late table for {label}"))?;
-            let written = validate::worst_of(validate::written_errors(found, &late)?).with_context(|| format!("judging {label}"))?;
-            let mut model = Vec::new();
-            for (&k, points) in states.iter().zip(&by_state) {
-                model.extend(validate::model_errors(&m.edge(&m.arcs[k], edge)?, points, edge));
-            }
-            let model = validate::worst_of(model).with_context(|| format!("judging the model of {label}"))?;
-            let nodes = late
-                .iter()
-                .map(|p| [&found.delay, &found.transition].into_iter().filter(|t| is_node(t, p.slew, p.load)).count())
-                .sum();
-            out.push(EdgeFigures {
-                label,
-                written: written.ratio,
-                model: model.ratio,
-                departure: found.departure.ratio,
-                judged: 2 * late.len(),
-                nodes,
-            });
-        }
-    }
-    Ok(out)
 }
 
 // the arc edge with the greatest figure; a tie keeps the first, and a figure that is not a number fails
@@ -266,8 +161,8 @@ pub fn share_row(fitted: &[Fitted], corner: &Corner, rule: TableRule) -> Result<
     let mut edges = Vec::new();
     let mut bytes = 0;
     for f in fitted {
-        let tables = flow::cell_tables(&f.model, rule)?;
-        let cell = flow::liberty_cell(&corner.name, &f.cell, &f.model, &tables, &Pending::default())?
+        let tables = late::cell_tables(&f.model, rule)?;
+        let cell = late::liberty_cell(&corner.name, &f.cell, &f.model, &tables, &Pending::default())?
             .ok_or_else(|| anyhow!("{}: no arc to write", f.cell.name))?;
         bytes += liberty::write_library(corner, &[cell])?.len();
         edges.extend(judge(f, &tables)?);
@@ -385,16 +280,17 @@ pub fn run(cfg: &Config) -> Result<(PathBuf, String)> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cells;
-    use crate::config::TABLE_RULE;
-    use crate::model::{self, Point};
-    use crate::study::StudyArc;
+    use crate::kit::cells::{self, Edge, Sense};
+    use crate::kit::config::TABLE_RULE;
+    use crate::model;
+    use crate::runs::session::Point;
+    use crate::checks::lattice::StudyArc;
 
     const SLEWS_PS: [f64; 4] = [10.0, 40.0, 160.0, 640.0];
     const LOADS_FF: [f64; 4] = [1.0, 4.0, 16.0, 64.0];
 
     fn corner() -> Corner {
-        toml::from_str(include_str!("../tests/cases/liberty/corner.toml")).unwrap()
+        toml::from_str(include_str!("../../tests/cases/liberty/corner.toml")).unwrap()
     }
 
     fn fitted() -> Vec<Fitted> {
@@ -436,7 +332,7 @@ mod tests {
             project: build.to_path_buf(),
             build: build.to_path_buf(),
             corner: "tt".into(),
-            cells: study::STUDY_CELLS.iter().map(|c| c.to_string()).collect(),
+            cells: lattice::STUDY_CELLS.iter().map(|c| c.to_string()).collect(),
             jobs: 2,
             batch_points: 1,
             tables: TABLE_RULE,
@@ -458,16 +354,16 @@ mod tests {
         let e = error_of(read_inputs(&cfg));
         assert!(e.contains("`evenswitch study`"), "{e}");
 
-        let study_dir = study::study_dir(&cfg);
+        let study_dir = lattice::study_dir(&cfg);
         std::fs::create_dir_all(&study_dir).unwrap();
         let write_study = |name: &str, holds: &str| {
             let text = toml::to_string(&study::sample_study(holds, &[10.0, 40.0, 640.0], &[1.0, 8.0, 64.0])).unwrap();
             std::fs::write(study_dir.join(format!("{name}.toml")), text).unwrap();
         };
-        for name in study::STUDY_CELLS {
+        for name in lattice::STUDY_CELLS {
             write_study(name, name);
         }
-        let (last, rest) = study::STUDY_CELLS.split_last().unwrap();
+        let (last, rest) = lattice::STUDY_CELLS.split_last().unwrap();
         std::fs::remove_file(study_dir.join(format!("{last}.toml"))).unwrap();
         let e = error_of(read_inputs(&cfg));
         assert!(e.contains("`evenswitch study`") && e.contains(last), "{e}");
@@ -480,7 +376,7 @@ mod tests {
         let e = error_of(read_inputs(&cfg));
         assert!(e.contains("`evenswitch study`") && e.contains("cell records"), "{e}");
         std::fs::create_dir_all(dir.join("cells")).unwrap();
-        for name in study::STUDY_CELLS {
+        for name in lattice::STUDY_CELLS {
             std::fs::write(dir.join("cells").join(format!("{name}.toml")), toml::to_string(&cells::sample_inverter(name)).unwrap()).unwrap();
         }
         let e = error_of(read_inputs(&cfg));
@@ -490,13 +386,13 @@ mod tests {
         assert!(error_of(read_inputs(&cfg)).contains("corner record"));
         std::fs::write(dir.join("kit/tt.toml"), toml::to_string(&corner()).unwrap()).unwrap();
         let (studies, cells, _) = read_inputs(&cfg).unwrap();
-        assert_eq!((studies.len(), cells.len()), (study::STUDY_CELLS.len(), study::STUDY_CELLS.len()));
+        assert_eq!((studies.len(), cells.len()), (lattice::STUDY_CELLS.len(), lattice::STUDY_CELLS.len()));
         let (path, text) = run(&cfg).unwrap();
         assert_eq!(path, dir.join("report/tt/insertion.txt"));
         assert_eq!(std::fs::read_to_string(&path).unwrap(), text);
         assert!(text.starts_with("written by `evenswitch insertion`\n"), "{text}");
         assert_eq!(text.matches("| one for the cell |").count(), 8, "{text}");
-        assert!(text.contains(&format!("judged: {} points over {} arc edges", 4 * study::STUDY_CELLS.len(), 2 * study::STUDY_CELLS.len())), "{text}");
+        assert!(text.contains(&format!("judged: {} points over {} arc edges", 4 * lattice::STUDY_CELLS.len(), 2 * lattice::STUDY_CELLS.len())), "{text}");
 
         std::fs::write(study_dir.join("nor2_1.toml"), "cell = [").unwrap();
         let e = error_of(read_inputs(&cfg));
@@ -572,7 +468,7 @@ mod tests {
         let slews: Vec<f64> = m.slews_ps.iter().map(|s| s * 1e-12).collect();
         let loads: Vec<f64> = m.loads_ff.iter().map(|c| c * 1e-15).collect();
         let (rise, fall) = (m.edge(&m.arcs[0], Edge::Rise).unwrap(), m.edge(&m.arcs[0], Edge::Fall).unwrap());
-        let exact: Vec<Point> = crate::points::lattice(&slews, &loads)
+        let exact: Vec<Point> = crate::model::points::lattice(&slews, &loads)
             .into_iter()
             .map(|(s, c)| Point {
                 slew: s,
@@ -615,7 +511,7 @@ mod tests {
     fn the_late_run_is_the_greatest_over_side_states() {
         for bumped_first in [true, false] {
             let f = two_states(bumped_first);
-            let tables = flow::cell_tables(&f.model, TABLE_RULE).unwrap();
+            let tables = late::cell_tables(&f.model, TABLE_RULE).unwrap();
             let edges = judge(&f, &tables).unwrap();
             assert_eq!(edges.len(), 2);
             let rise = edges.iter().find(|e| e.label.ends_with("/rise")).unwrap();

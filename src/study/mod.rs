@@ -1,108 +1,34 @@
-use crate::cells::{Edge, Sense, SideState};
-use crate::config::{Config, TABLE_RULE, arc_label};
-use crate::decks;
-use crate::fit::error_ratio;
-use crate::flow;
+pub mod bench;
+pub mod insertion;
+pub mod judge;
+pub mod share;
+pub mod steps;
+
+use crate::checks::lattice::{STUDY_CELLS, StudyArc, StudyCell, study_dir};
+use crate::kit::cells::Edge;
+use crate::kit::config::{Config, TABLE_RULE, arc_label};
+use crate::runs::decks;
+use crate::model::fit::error_ratio;
+use crate::model::flow;
 use crate::kit::Corner;
-use crate::model::{self, EdgeEval, Form, PinCap, Point};
-use crate::points::{self, ProbeOrder};
-use crate::residual::Scale;
-use crate::stop::{Predictor, StopRule, Test, worse};
+use crate::model::{self, EdgeEval, Form};
+use crate::model::points::{self, ProbeOrder};
+use crate::model::residual::Scale;
+use crate::model::stop::{Predictor, StopRule, Test, worse};
+use crate::runs::session::{self, Point};
+use crate::study::judge::{EdgeFigures, gather, judge_parts};
+use crate::tables::late;
 use crate::tables::{self, Table};
 use anyhow::{Context, Result, anyhow, bail};
-use serde::{Deserialize, Serialize};
-use std::path::{Path, PathBuf};
-
-// cells of the kinds of the validation cells that the validation never sees
-pub const STUDY_CELLS: &[&str] =
-    &["inv_2", "nand3_1", "nor2_2", "inv_4", "inv_12", "nand3_4", "nor2_1", "a21oi_2", "o22ai_1", "mux2i_2"];
 
 // cells of the inverter, NAND and NOR kinds in neither set; their lattice is run with the study's,
 // and they judge the chosen rule without taking part in any choice
 pub const CHECK_CELLS: &[&str] = &["inv_6", "nand2_4", "nor2_8", "nand4_1"];
 
-#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
-pub struct StudyArc {
-    pub pin: String,
-    pub sense: Sense,
-    pub side_state: SideState,
-    pub cin_ff: f64,
-    pub vm_v: f64,
-    pub drive: decks::DriveLines,
-    pub points: Vec<Point>,
-}
-
-// direct runs of every arc state of one cell on the 13 by 13 lattice
-#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
-pub struct StudyCell {
-    pub cell: String,
-    pub corner: String,
-    pub tau_ps: f64,
-    pub p_inv: f64,
-    pub s0_ps: f64,
-    pub slews_ps: Vec<f64>,
-    pub loads_ff: Vec<f64>,
-    pub pins: Vec<PinCap>,
-    pub arcs: Vec<StudyArc>,
-}
-
-impl StudyCell {
-    pub fn slews(&self) -> Vec<f64> {
-        self.slews_ps.iter().map(|s| s * 1e-12).collect()
-    }
-
-    pub fn loads(&self) -> Vec<f64> {
-        self.loads_ff.iter().map(|c| c * 1e-15).collect()
-    }
-
-    pub fn read(path: &Path) -> Result<Self> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("reading study data {}", path.display()))?;
-        let cell: StudyCell = toml::from_str(&text).map_err(|e| anyhow!("study data {}: {e}", path.display()))?;
-        cell.check().with_context(|| format!("study data {}", path.display()))?;
-        Ok(cell)
-    }
-
-    // every arc state holds the whole lattice once
-    pub fn check(&self) -> Result<()> {
-        let lattice = points::lattice(&self.slews(), &self.loads());
-        for arc in &self.arcs {
-            if arc.points.len() != lattice.len() {
-                bail!("{} {}: {} points where the lattice has {}", self.cell, arc.pin, arc.points.len(), lattice.len());
-            }
-            for (p, &(s, c)) in arc.points.iter().zip(&lattice) {
-                if !points::same((p.slew, p.load), (s, c)) {
-                    bail!(
-                        "{} {}: point {:.3} ps, {:.4} fF is not the lattice's",
-                        self.cell,
-                        arc.pin,
-                        p.slew * 1e12,
-                        p.load * 1e15
-                    );
-                }
-                let values = [p.cell_rise, p.cell_fall, p.rise_transition, p.fall_transition];
-                if values.iter().any(|v| !v.is_finite()) {
-                    bail!(
-                        "{} {}: a value at {:.3} ps, {:.4} fF is not a number",
-                        self.cell,
-                        arc.pin,
-                        p.slew * 1e12,
-                        p.load * 1e15
-                    );
-                }
-            }
-        }
-        Ok(())
-    }
-}
-
-pub fn study_dir(cfg: &Config) -> PathBuf {
-    cfg.build.join("study").join(&cfg.corner)
-}
-
 // the lattice runs of the study cells; every run is cached like any other
 pub fn measure(cfg: &Config) -> Result<Vec<StudyCell>> {
     let cells = flow::load_cells(cfg)?;
-    let ctx = flow::open(cfg)?;
+    let ctx = session::open(cfg)?;
     let process = flow::process(cfg, &ctx)?;
     let dir = study_dir(cfg);
     std::fs::create_dir_all(&dir)?;
@@ -136,7 +62,7 @@ pub fn measure(cfg: &Config) -> Result<Vec<StudyCell>> {
                 .zip(next.by_ref())
                 .map(|(&(s, c), m)| {
                     let at_s0 = first.iter().find(|p| (p.slew - s0).abs() <= 1e-6 * s0 && points::same((p.slew, p.load), (s, c)));
-                    at_s0.copied().unwrap_or_else(|| flow::derated(&ctx.corner, flow::point(s, c, m)))
+                    at_s0.copied().unwrap_or_else(|| session::derated(&ctx.corner, session::point(s, c, m)))
                 })
                 .collect();
             arcs.push(StudyArc {
@@ -174,59 +100,6 @@ pub fn measure(cfg: &Config) -> Result<Vec<StudyCell>> {
     }
     eprintln!("study ngspice: {}", ctx.tally());
     Ok(out)
-}
-
-// a study point: cell, pin, sense and place
-pub type StudyPoint = (String, String, Sense, (f64, f64));
-
-// the study data on disk
-pub fn study_points(cfg: &Config) -> Result<Vec<StudyPoint>> {
-    let mut out = Vec::new();
-    let dir = study_dir(cfg);
-    if dir.is_dir() {
-        let mut files: Vec<PathBuf> = std::fs::read_dir(&dir)?.filter_map(|e| e.ok().map(|e| e.path())).collect();
-        files.sort();
-        for path in files.iter().filter(|p| p.extension().is_some_and(|e| e == "toml")) {
-            let study = StudyCell::read(path)?;
-            for arc in &study.arcs {
-                for p in &arc.points {
-                    out.push((study.cell.clone(), arc.pin.clone(), arc.sense, (p.slew, p.load)));
-                }
-            }
-        }
-    }
-    Ok(out)
-}
-
-// the validation stage refuses a point that the study also holds; the study set's cells hold the
-// whole lattice whether or not their data is on disk
-pub fn check_off_study(
-    cell: &str,
-    pin: &str,
-    sense: Sense,
-    validation: &[(f64, f64)],
-    study: &[StudyPoint],
-) -> Result<()> {
-    if STUDY_CELLS.contains(&cell) && !validation.is_empty() {
-        bail!(
-            "{}: {cell} is a study cell, so every lattice point of it is a point of the study",
-            arc_label(cell, pin, sense)
-        );
-    }
-    for &p in validation {
-        if study
-            .iter()
-            .any(|(c, s_pin, s_sense, q)| c == cell && s_pin == pin && *s_sense == sense && points::same(p, *q))
-        {
-            bail!(
-                "{}: validation point {:.2} ps, {:.3} fF is also a point of the study",
-                arc_label(cell, pin, sense),
-                p.0 * 1e12,
-                p.1 * 1e15
-            );
-        }
-    }
-    Ok(())
 }
 
 // transients a table at which the curve is read
@@ -307,11 +180,11 @@ impl Setting<'_> {
     // the product's tables of both edges, delay and transition, on the kit grid with its index insertion
     pub fn tabulated(&self, evals: &[EdgeEval; 2]) -> Result<[(Table, Table); 2]> {
         let (slews, loads) = (self.study.slews(), self.study.loads());
-        let tolerance = |value: f64| TABLE_RULE.share * crate::fit::bound(value);
+        let tolerance = |value: f64| TABLE_RULE.share * crate::model::fit::bound(value);
         let one = |e: &EdgeEval| -> Result<(Table, Table)> {
-            let delay = tables::tabulate(&|s, c| e.delay(s, c), &slews, &loads, &tolerance, flow::MAX_INDEX_POINTS)?;
+            let delay = tables::tabulate(&|s, c| e.delay(s, c), &slews, &loads, &tolerance, late::MAX_INDEX_POINTS)?;
             let transition =
-                tables::tabulate(&|s, c| e.transition(s, c), &slews, &loads, &tolerance, flow::MAX_INDEX_POINTS)?;
+                tables::tabulate(&|s, c| e.transition(s, c), &slews, &loads, &tolerance, late::MAX_INDEX_POINTS)?;
             Ok((delay, transition))
         };
         Ok([one(&evals[0])?, one(&evals[1])?])
@@ -493,7 +366,7 @@ pub fn curve_text(points: &[CurvePoint], forms: &[Form], orders: &[ProbeOrder]) 
                             .map_or("-".into(), |p| cell_text(p.worst))
                     })
                     .collect();
-                out.push_str(&format!("| {arc} {} | {} |\n", crate::config::edge_name(*edge), cells.join(" | ")));
+                out.push_str(&format!("| {arc} {} | {} |\n", crate::kit::config::edge_name(*edge), cells.join(" | ")));
             }
         }
     }
@@ -569,7 +442,7 @@ fn point_error(evals: &[EdgeEval; 2], p: &Point) -> f64 {
         evals[0].transition(p.slew, p.load),
         evals[1].transition(p.slew, p.load),
     ];
-    crate::stop::predicted_error(predicted, p)
+    crate::model::stop::predicted_error(predicted, p)
 }
 
 pub fn trace(s: &Setting, form: Form, order: ProbeOrder) -> Result<Trace> {
@@ -618,9 +491,9 @@ fn trace_with(s: &Setting, form: Form, order: ProbeOrder, with_left_out: bool) -
         let fit = |rest: &[Point]| -> Result<Predictor> {
             let at: Vec<(f64, f64)> = rest.iter().map(|p| (p.slew, p.load)).collect();
             let [rise, fall] = s.fit(&at, form)?;
-            Ok(crate::stop::both_edges(rise, fall))
+            Ok(crate::model::stop::both_edges(rise, fall))
         };
-        left_out.push(crate::stop::leave_one_out(&points[..count], initial, &fit).ok());
+        left_out.push(crate::model::stop::leave_one_out(&points[..count], initial, &fit).ok());
     }
     Ok(Trace {
         cell: s.study.cell.clone(),
@@ -853,7 +726,7 @@ pub struct StateRow {
 // a written late table: the greatest over its side states, judged where no state's fit took a point
 #[derive(Debug, Clone)]
 pub struct WrittenRow {
-    pub figures: crate::insertion::EdgeFigures,
+    pub figures: EdgeFigures,
     pub states: usize,
     pub transients: usize,
 }
@@ -891,9 +764,9 @@ pub fn judge_rule(settings: &[Setting], traces: &[Trace], chosen: &Chosen, jobs:
     }
     let mut written = Vec::new();
     for study in cells {
-        let (m, taken) = crate::insertion::gather(study, &mut fits)?;
-        let tables = flow::cell_tables(&m, TABLE_RULE)?;
-        for figures in crate::insertion::judge_parts(study, &m, &taken, &tables)? {
+        let (m, taken) = gather(study, &mut fits)?;
+        let tables = late::cell_tables(&m, TABLE_RULE)?;
+        for figures in judge_parts(study, &m, &taken, &tables)? {
             let group: Vec<&model::ArcModel> =
                 m.arcs.iter().filter(|a| figures.label.starts_with(&format!("{}/", arc_label(&m.cell, &a.pin, a.sense)))).collect();
             let transients = group.iter().map(|a| a.training_runs).sum();
@@ -1304,7 +1177,9 @@ pub fn choice_text(choice: &Choice, settings: &[Setting], check: &[Setting]) -> 
 // tests that fit
 #[cfg(test)]
 pub fn sample_study(cell: &str, slews_ps: &[f64], loads_ff: &[f64]) -> StudyCell {
-    use crate::alpha::{AlphaPower, Line};
+    use crate::kit::cells::{Sense, SideState};
+    use crate::model::PinCap;
+    use crate::model::alpha::{AlphaPower, Line};
     let shape = |e: f64, c0_ff: f64, beta: f64, n: f64, m: f64, line: (f64, f64)| {
         move |s: f64, c: f64| AlphaPower { e, c0_ff, beta, n, m }.value(Line { a_ps: line.0, b_ps_per_ff: line.1 }, s, c)
     };
@@ -1378,15 +1253,15 @@ pub fn state_model(s: &Setting, form: Form, order: ProbeOrder, count: usize) -> 
 // the logical-effort table of the study cells, in the columns of the product's report
 pub fn study_effort_text(fits: &[(&Setting, [model::EdgeModel; 2])]) -> Result<String> {
     let corner = &fits.first().ok_or_else(|| anyhow!("no study arc state to report"))?.0.corner.name;
-    let mut cells: Vec<crate::report::EffortCell> = Vec::new();
+    let mut cells: Vec<crate::checks::report::EffortCell> = Vec::new();
     for (s, edges) in fits {
         if &s.study.corner != corner {
             bail!("{}: study data of corner {} beside {corner}", setting_label(s), s.study.corner);
         }
-        let state = crate::report::EffortState { pin: &s.arc.pin, sense: s.arc.sense, side: &s.arc.side_state, edges };
+        let state = crate::checks::report::EffortState { pin: &s.arc.pin, sense: s.arc.sense, side: &s.arc.side_state, edges };
         match cells.iter_mut().find(|c| c.cell == s.study.cell) {
             Some(cell) => cell.states.push(state),
-            None => cells.push(crate::report::EffortCell {
+            None => cells.push(crate::checks::report::EffortCell {
                 cell: &s.study.cell,
                 tau_ps: s.study.tau_ps,
                 p_inv: s.study.p_inv,
@@ -1394,7 +1269,7 @@ pub fn study_effort_text(fits: &[(&Setting, [model::EdgeModel; 2])]) -> Result<S
             }),
         }
     }
-    crate::report::effort_table(
+    crate::checks::report::effort_table(
         &format!(
             "logical effort of the study cells at {corner}, each arc state fitted at its stop count under the chosen rule, against the notes' tables; '-' where the notes give none"
         ),
@@ -1405,6 +1280,8 @@ pub fn study_effort_text(fits: &[(&Setting, [model::EdgeModel; 2])]) -> Result<S
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::kit::cells::{Sense, SideState};
+    use std::path::{Path, PathBuf};
 
     fn score(count: f64, worst_count: f64, worst_error: f64) -> Score {
         Score { count, worst_count, worst_error }
@@ -1632,7 +1509,7 @@ mod tests {
 
     #[test]
     fn a_trace_for_the_predicted_test_stops_where_the_whole_trace_does() {
-        let corner: Corner = toml::from_str(include_str!("../tests/cases/liberty/corner.toml")).unwrap();
+        let corner: Corner = toml::from_str(include_str!("../../tests/cases/liberty/corner.toml")).unwrap();
         let study = sample_study("inv_2", &[10.0, 40.0, 640.0], &[1.0, 8.0, 64.0]);
         let studies = [study];
         let setting = &settings(&studies, &corner).unwrap()[0];
@@ -1847,22 +1724,6 @@ mod tests {
     const LOADS: [f64; 2] = [1e-15, 1e-13];
 
     #[test]
-    fn a_validation_point_of_the_study_fails() {
-        let on = (1e-10, 1e-14);
-        let study = vec![("nand3_9".to_string(), "A".to_string(), Sense::Negative, on)];
-        let e = check_off_study("nand3_9", "A", Sense::Negative, &[on], &study).unwrap_err().to_string();
-        assert!(e.contains("also a point of the study"), "{e}");
-        // another pin, sense or cell, or another place, is off the study
-        check_off_study("nand3_9", "B", Sense::Negative, &[on], &study).unwrap();
-        check_off_study("nand3_9", "A", Sense::Positive, &[on], &study).unwrap();
-        check_off_study("inv_8", "A", Sense::Negative, &[on], &study).unwrap();
-        check_off_study("nand3_9", "A", Sense::Negative, &[(1.1e-10, 1e-14)], &study).unwrap();
-        // a study cell is refused whether or not its data is on disk
-        let e = check_off_study("nor2_2", "A", Sense::Negative, &[on], &[]).unwrap_err().to_string();
-        assert!(e.contains("study cell"), "{e}");
-    }
-
-    #[test]
     fn a_validation_point_that_a_probe_took_fails() {
         let fit = [(SLEWS[0], LOADS[0]), (SLEWS[1], (LOADS[0] * LOADS[1]).sqrt())];
         let e = points::validation_points("inv_8/A", &SLEWS, &LOADS, &fit, &[fit[1]]).unwrap_err().to_string();
@@ -1928,7 +1789,7 @@ mod tests {
         let eval =
             |edge| EdgeEval::new(1e-11, 2e-15, model::sample_edge(edge, 1.0, 1.0, 1.0, 1.0), axes.0, axes.1).unwrap();
         let evals = [eval(Edge::Rise), eval(Edge::Fall)];
-        let corner: Corner = toml::from_str(include_str!("../tests/cases/liberty/corner.toml")).unwrap();
+        let corner: Corner = toml::from_str(include_str!("../../tests/cases/liberty/corner.toml")).unwrap();
         let judge = |study: &StudyCell, taken: &[(f64, f64)]| {
             let setting = Setting { study, arc: &study.arcs[0], corner: &corner, training: Vec::new() };
             setting.unseen_worst(&evals, taken)
@@ -1973,14 +1834,14 @@ mod tests {
                 .unwrap()
         };
         let evals = [eval(Edge::Rise), eval(Edge::Fall)];
-        let corner: Corner = toml::from_str(include_str!("../tests/cases/liberty/corner.toml")).unwrap();
+        let corner: Corner = toml::from_str(include_str!("../../tests/cases/liberty/corner.toml")).unwrap();
         let study = exact_on(&evals, &slews, &loads);
         let setting = Setting { study: &study, arc: &study.arcs[0], corner: &corner, training: Vec::new() };
         let taken = [(slews[0], loads[0])];
         assert_eq!(setting.unseen_model_worst(&evals, &taken).map(|w| (w.0.0, w.1.0)), [(0.0, 0.0); 2]);
 
         // by hand: each unseen point read off tables built here with the product's share
-        let tolerance = |v: f64| TABLE_RULE.share * crate::fit::bound(v);
+        let tolerance = |v: f64| TABLE_RULE.share * crate::model::fit::bound(v);
         for (k, edge) in [(0, Edge::Rise), (1, Edge::Fall)] {
             let table = tables::tabulate(&|s, c| evals[k].transition(s, c), &slews, &loads, &tolerance, 256).unwrap();
             assert_eq!((table.index_1.len(), table.index_2.len()), (2, 2));
@@ -2020,7 +1881,7 @@ mod tests {
 
     #[test]
     fn study_effort_rows_by_hand() {
-        let corner: Corner = toml::from_str(include_str!("../tests/cases/liberty/corner.toml")).unwrap();
+        let corner: Corner = toml::from_str(include_str!("../../tests/cases/liberty/corner.toml")).unwrap();
         let side = |pairs: &[(&str, bool)]| -> SideState { pairs.iter().map(|(p, v)| (p.to_string(), *v)).collect() };
         let (slews, loads) = ([10.0, 40.0, 640.0], [1.0, 8.0, 64.0]);
         let mut a21oi = sample_study("a21oi_2", &slews, &loads);
@@ -2078,7 +1939,7 @@ mod tests {
 
     #[test]
     fn an_effort_fit_is_the_fit_at_its_count() {
-        let corner: Corner = toml::from_str(include_str!("../tests/cases/liberty/corner.toml")).unwrap();
+        let corner: Corner = toml::from_str(include_str!("../../tests/cases/liberty/corner.toml")).unwrap();
         let studies = [sample_study("inv_2", &[10.0, 40.0, 640.0], &[1.0, 8.0, 64.0])];
         let setting = &settings(&studies, &corner).unwrap()[0];
         let (form, order) = (Form::Alpha, ProbeOrder::LightColumn);
@@ -2091,5 +1952,65 @@ mod tests {
         let e = effort_fit(setting, form, order, length + 1).unwrap_err().to_string();
         let said = format!("inv_2/A/negative_unate/-: {} transients, more than the {length} of its order", length + 1);
         assert!(e.contains(&said), "{e}");
+    }
+
+    fn config(folder: &str, cells: &[&str]) -> Config {
+        let build = std::env::temp_dir().join(format!("evenswitch-cells-{}-{folder}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&build);
+        Config {
+            pdk_root: crate::kit::pdk_root().expect("PDK_ROOT must point at the kit"),
+            project: PathBuf::from(env!("CARGO_MANIFEST_DIR")),
+            build,
+            corner: "tt".into(),
+            cells: cells.iter().map(|c| c.to_string()).collect(),
+            jobs: 1,
+            batch_points: 1,
+            tables: TABLE_RULE,
+        }
+    }
+
+    #[test]
+    fn an_unknown_cell_fails_before_any_run() {
+        // a runner makes its cache and run folders before it asks ngspice for its version, so
+        // neither folder means that no ngspice process was started
+        type Stage = fn(&Config) -> Result<()>;
+        let stages: [(&str, Stage); 3] = [
+            ("characterise", |cfg| flow::characterise(cfg).map(|_| ())),
+            ("validate", |cfg| crate::checks::validate::run(cfg).map(|_| ())),
+            ("study", |cfg| measure(cfg).map(|_| ())),
+        ];
+        for (name, stage) in stages {
+            let cfg = config(name, &["inv_8", "inv_99"]);
+            let e = format!("{:#}", stage(&cfg).unwrap_err());
+            assert!(e.contains("unknown cell inv_99") && e.contains("sky130_fd_sc_hd__inv_99"), "{name}: {e}");
+            assert!(!cfg.build.join("runs").exists() && !cfg.build.join("cache").exists(), "{name}");
+        }
+    }
+
+    #[test]
+    fn a_cell_without_timing_fails_before_any_run() {
+        // fill_1 and tapvpwrvgnd_1 are subcircuits of the netlist without an output or kit tables
+        type Stage = fn(&Config) -> Result<()>;
+        let stages: [(&str, Stage); 2] = [
+            ("characterise", |cfg| flow::characterise(cfg).map(|_| ())),
+            ("study", |cfg| measure(cfg).map(|_| ())),
+        ];
+        for cell in ["fill_1", "tapvpwrvgnd_1"] {
+            for (name, stage) in stages {
+                let cfg = config(&format!("{name}-{cell}"), &["inv_8", cell]);
+                let e = format!("{:#}", stage(&cfg).unwrap_err());
+                assert!(e.contains(cell), "{name}: {e}");
+                assert!(!cfg.build.join("runs").exists() && !cfg.build.join("cache").exists(), "{name}");
+                std::fs::remove_dir_all(&cfg.build).unwrap();
+            }
+        }
+    }
+
+    #[test]
+    fn validation_without_model_files_fails_before_any_run() {
+        let cfg = config("validate-unmodelled", &["inv_8"]);
+        let e = format!("{:#}", crate::checks::validate::run(&cfg).map(|_| ()).unwrap_err());
+        assert!(e.contains("inv_8.toml"), "{e}");
+        assert!(!cfg.build.join("runs").exists() && !cfg.build.join("cache").exists());
     }
 }

@@ -1,14 +1,16 @@
-use crate::alpha::{AlphaPower, BETA_RANGE, Line, N_RANGE, squash, unsquash};
-use crate::cells::Edge;
-use crate::config::{Config, arc_label, edge_name};
-use crate::fit::{Sample, bound};
-use crate::flow;
+use crate::model::alpha::{AlphaPower, BETA_RANGE, Line, N_RANGE, squash, unsquash};
+use crate::kit::cells::Edge;
+use crate::kit::config::{Config, arc_label, edge_name};
+use crate::model::fit::{Sample, bound};
+use crate::model::flow;
 use crate::kit::Corner;
-use crate::model::{self, Base, Carried, EdgeEval, EdgeModel, Point};
-use crate::points;
-use crate::residual::Scale;
-use crate::stop::{StopRule, Test, predicted_error, worse};
-use crate::study::{self, Score, Setting, StudyCell};
+use crate::model::{self, Base, Carried, EdgeEval, EdgeModel};
+use crate::model::points;
+use crate::model::residual::Scale;
+use crate::model::stop::{StopRule, Test, predicted_error, worse};
+use crate::runs::session::Point;
+use crate::study::{self, Score, Setting};
+use crate::checks::lattice::{self, StudyCell};
 use anyhow::{Context, Result, anyhow, bail};
 use levenberg_marquardt::{LeastSquaresProblem, LevenbergMarquardt};
 use nalgebra::{DMatrix, DVector, Dyn, Owned};
@@ -201,7 +203,7 @@ impl LeastSquaresProblem<f64, Dyn, Dyn> for Problem<'_> {
     // central differences
     fn jacobian(&self) -> Option<DMatrix<f64>> {
         let rows = self.samples.len() + if self.prior > 0.0 { self.x.len() } else { 0 };
-        crate::alpha::central_jacobian(&self.x, rows, &|x| self.residual_at(x))
+        crate::model::alpha::central_jacobian(&self.x, rows, &|x| self.residual_at(x))
     }
 }
 
@@ -677,7 +679,7 @@ pub struct Sharing {
 pub fn read_cells(cfg: &Config) -> Result<Vec<StudyCell>> {
     SHARE_CELLS
         .iter()
-        .map(|c| StudyCell::read(&study::study_dir(cfg).join(format!("{c}.toml"))))
+        .map(|c| StudyCell::read(&lattice::study_dir(cfg).join(format!("{c}.toml"))))
         .collect::<Result<_>>()
         .context("the sharing study reads the lattice runs of the new study cells; run `evenswitch study` first")
 }
@@ -1007,8 +1009,8 @@ pub fn run(cfg: &Config) -> Result<(PathBuf, String)> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cells::{Sense, SideState};
-    use crate::study::StudyArc;
+    use crate::kit::cells::{Sense, SideState};
+    use crate::checks::lattice::StudyArc;
 
     const SLEWS_PS: [f64; 7] = [10.0, 23.0, 53.0, 122.0, 282.0, 650.0, 1500.0];
     const LOADS_FF: [f64; 7] = [0.5, 1.26, 3.18, 8.0, 20.2, 50.9, 128.2];
@@ -1112,7 +1114,7 @@ mod tests {
             .map(|&(s, c)| {
                 let p = point(truth, s * 1e-12, c * 1e-15);
                 let edge = eval.model.edge;
-                worse(crate::fit::error_ratio(eval.delay(p.slew, p.load), p.delay(edge)), crate::fit::error_ratio(eval.transition(p.slew, p.load), p.transition(edge)))
+                worse(crate::model::fit::error_ratio(eval.delay(p.slew, p.load), p.delay(edge)), crate::model::fit::error_ratio(eval.transition(p.slew, p.load), p.transition(edge)))
             })
             .fold(0.0, worse)
     }
@@ -1152,7 +1154,7 @@ mod tests {
         let mut model = first[0].model.clone();
         model.residual = points::lattice(&SLEWS_PS.map(|s| s * 1e-12), &LOADS_FF.map(|c| c * 1e-15))
             .into_iter()
-            .map(|(s, c)| crate::residual::Node { slew_ps: s * 1e12, load_ff: c * 1e15, delay_ps: bump(s * 1e12, c * 1e15), transition_ps: 0.0 })
+            .map(|(s, c)| crate::model::residual::Node { slew_ps: s * 1e12, load_ff: c * 1e15, delay_ps: bump(s * 1e12, c * 1e15), transition_ps: 0.0 })
             .collect();
         first[0] = EdgeEval::new(TAU, CIN, model, axes().0, axes().1).unwrap();
 
@@ -1166,7 +1168,7 @@ mod tests {
                 .iter()
                 .map(|&(s, c)| {
                     let p = shifted(point(&later, s * 1e-12, c * 1e-15));
-                    crate::fit::error_ratio(eval.delay(p.slew, p.load), p.cell_rise)
+                    crate::model::fit::error_ratio(eval.delay(p.slew, p.load), p.cell_rise)
                 })
                 .fold(0.0, worse)
         };
@@ -1196,7 +1198,7 @@ mod tests {
 
         // a first state on the closed form, or one that is itself shared, gives no start
         let mut closed = first[0].model.clone();
-        let term = crate::fit::ClosedForm { s0_ps: 53.0, m_inf: 0.1, m0: 0.4, ta_ps: 300.0, tb_ps_per_ff: 50.0, q: 1.3 };
+        let term = crate::model::fit::ClosedForm { s0_ps: 53.0, m_inf: 0.1, m0: 0.4, ta_ps: 300.0, tb_ps_per_ff: 50.0, q: 1.3 };
         closed.base = Base::Closed { delay_term: term, transition_term: term };
         let closed = EdgeEval::new(TAU, CIN, closed, axes().0, axes().1).unwrap();
         assert!(fit(&closed, &points, method).err().unwrap().to_string().contains("alpha-power"));
@@ -1319,7 +1321,7 @@ mod tests {
 
     #[test]
     fn a_later_state_of_another_shape_falls_back_to_its_own_fit() {
-        let corner: Corner = toml::from_str(include_str!("../tests/cases/liberty/corner.toml")).unwrap();
+        let corner: Corner = toml::from_str(include_str!("../../tests/cases/liberty/corner.toml")).unwrap();
         let start = Start { opening: Opening::FastLight, method: Method { free: Free::LineScale, carry: false, prior: 0.0 } };
         let rule = StopRule { least: 7, round: 3, margin: 0.5, cap: 13, test: Test::Predicted };
 
@@ -1438,7 +1440,7 @@ mod tests {
             cells: Vec::new(),
             jobs: 1,
             batch_points: 1,
-            tables: crate::config::TABLE_RULE,
+            tables: crate::kit::config::TABLE_RULE,
         };
         let e = read_cells(&cfg).err().expect("no study data").to_string();
         assert!(e.contains("evenswitch study"), "{e}");

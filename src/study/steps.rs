@@ -1,9 +1,10 @@
-use crate::config::{Config, arc_label};
-use crate::decks::{self, Timing, Window};
-use crate::flow;
+use crate::kit::config::{Config, arc_label};
+use crate::runs::decks::{self, Timing, Window};
+use crate::model::flow;
 use crate::model::CellModel;
-use crate::points;
-use crate::runs::Measures;
+use crate::model::points;
+use crate::runs::decks::Measures;
+use crate::runs::session;
 use anyhow::{Context, Result, anyhow, bail};
 use std::fmt::Write as _;
 
@@ -76,7 +77,7 @@ struct Planned {
 // the fixed cases, and every kit slew at the lightest and heaviest load with the windows of the
 // s0 lines; the s0 loads of the initial set with the weak-drive window, as the product runs them
 pub fn run(cfg: &Config) -> Result<Report> {
-    let ctx = flow::open(cfg)?;
+    let ctx = session::open(cfg)?;
     let fixed_cases = points::read_fixed(&cfg.project.join(points::FIXED_CASES))?;
     let mut decks_all = Vec::new();
     let mut plans = Vec::new();

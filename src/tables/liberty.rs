@@ -1,4 +1,4 @@
-use crate::cells::{PgPin, Sense};
+use crate::kit::cells::{PgPin, Sense};
 use crate::kit::Corner;
 use crate::tables::Table;
 use anyhow::{Context, Result, anyhow, bail};
@@ -525,9 +525,9 @@ mod tests {
     use super::*;
     use crate::tables::bilinear;
 
-    const CORNER: &str = include_str!("../tests/cases/liberty/corner.toml");
-    const CELLS: &str = include_str!("../tests/cases/liberty/cells.toml");
-    const MUX: &str = include_str!("../tests/cases/liberty/mux.toml");
+    const CORNER: &str = include_str!("../../tests/cases/liberty/corner.toml");
+    const CELLS: &str = include_str!("../../tests/cases/liberty/cells.toml");
+    const MUX: &str = include_str!("../../tests/cases/liberty/mux.toml");
 
     #[derive(Deserialize)]
     struct Sample {

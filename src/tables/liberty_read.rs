@@ -1,4 +1,4 @@
-use crate::cells::{Edge, Sense};
+use crate::kit::cells::{Edge, Sense};
 use crate::tables::Table;
 use anyhow::{Context, Result, anyhow, bail};
 use liberty_db::timing::{TimingSenseType, TimingTableLookUp};
@@ -146,7 +146,7 @@ pub fn tables(path: &Path, cell: &str) -> Result<Vec<WrittenTable>> {
 mod tests {
     use super::*;
     use crate::kit::Corner;
-    use crate::liberty::{LibertyCell, write_library};
+    use crate::tables::liberty::{LibertyCell, write_library};
     use std::path::PathBuf;
 
     #[derive(serde::Deserialize)]
@@ -155,8 +155,8 @@ mod tests {
     }
 
     fn sample() -> (Corner, Vec<LibertyCell>) {
-        let corner = toml::from_str(include_str!("../tests/cases/liberty/corner.toml")).unwrap();
-        let cells = toml::from_str::<Sample>(include_str!("../tests/cases/liberty/cells.toml"))
+        let corner = toml::from_str(include_str!("../../tests/cases/liberty/corner.toml")).unwrap();
+        let cells = toml::from_str::<Sample>(include_str!("../../tests/cases/liberty/cells.toml"))
             .unwrap()
             .cell;
         (corner, cells)
@@ -224,7 +224,7 @@ mod tests {
     #[test]
     fn both_senses_of_one_pin_read_back() {
         let (corner, _) = sample();
-        let mux = toml::from_str::<Sample>(include_str!("../tests/cases/liberty/mux.toml")).unwrap().cell;
+        let mux = toml::from_str::<Sample>(include_str!("../../tests/cases/liberty/mux.toml")).unwrap().cell;
         let path = write("mux", &write_library(&corner, &mux).unwrap());
         let read = tables(&path, "sample_mux2i").unwrap();
         assert_eq!(read.len(), 16);

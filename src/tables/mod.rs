@@ -1,3 +1,7 @@
+pub mod late;
+pub mod liberty;
+pub mod liberty_read;
+
 use anyhow::{Result, anyhow, bail};
 use serde::{Deserialize, Serialize};
 

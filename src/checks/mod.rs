@@ -1,0 +1,5 @@
+pub mod lattice;
+pub mod map;
+pub mod report;
+pub mod tau;
+pub mod validate;
