@@ -2,6 +2,7 @@ pub mod alpha;
 pub mod fit;
 pub mod flow;
 pub mod points;
+pub mod refine;
 pub mod residual;
 pub mod stop;
 
