@@ -237,13 +237,10 @@ pub enum ProbeOrder {
     Farthest,
     // the lightest column's slow half, then the farthest point
     ColumnFarthest,
-    // the lightest column from the third slew up, then the farthest point
-    LongColumnFarthest,
 }
 
 impl ProbeOrder {
-    pub const ALL: [ProbeOrder; 5] =
-        [ProbeOrder::SlowestRow, ProbeOrder::LightColumn, ProbeOrder::Farthest, ProbeOrder::ColumnFarthest, ProbeOrder::LongColumnFarthest];
+    pub const ALL: [ProbeOrder; 4] = [ProbeOrder::SlowestRow, ProbeOrder::LightColumn, ProbeOrder::Farthest, ProbeOrder::ColumnFarthest];
 
     pub fn name(self) -> &'static str {
         match self {
@@ -251,7 +248,6 @@ impl ProbeOrder {
             ProbeOrder::LightColumn => "light column",
             ProbeOrder::Farthest => "farthest",
             ProbeOrder::ColumnFarthest => "column, farthest",
-            ProbeOrder::LongColumnFarthest => "long column, farthest",
         }
     }
 }
@@ -286,15 +282,12 @@ pub fn next_probe_in(order: ProbeOrder, slews: &[f64], loads: &[f64], measured: 
     let row: Vec<(f64, f64)> = loads.windows(2).map(|w| (slowest, (w[0] * w[1]).sqrt())).collect();
     let half = slews.len() / 2;
     let column: Vec<(f64, f64)> = slews[half..].windows(2).map(|w| ((w[0] * w[1]).sqrt(), loads[0])).collect();
-    // a series stack's light-load transition bends just above s0, the third kit slew, where the slow half has no point
-    let long: Vec<(f64, f64)> = slews[half.saturating_sub(1)..].windows(2).map(|w| ((w[0] * w[1]).sqrt(), loads[0])).collect();
     let all: Vec<(f64, f64)> = lattice(slews, loads);
     match order {
         ProbeOrder::SlowestRow => farthest(&row).or_else(|| farthest(&all)),
         ProbeOrder::LightColumn => farthest(&column).or_else(|| farthest(&row)).or_else(|| farthest(&all)),
         ProbeOrder::Farthest => farthest(&all),
         ProbeOrder::ColumnFarthest => farthest(&column).or_else(|| farthest(&all)),
-        ProbeOrder::LongColumnFarthest => farthest(&long).or_else(|| farthest(&all)),
     }
 }
 
@@ -355,29 +348,6 @@ mod probe_tests {
         // a reserved column point is passed over
         let next = next_probe_in(ProbeOrder::LightColumn, &slews, &loads, &taken[..2], &column[..2]).unwrap();
         assert!(same(next, column[2]), "{next:?}");
-    }
-
-    #[test]
-    fn long_column_reaches_down_to_the_third_slew() {
-        let slews = [1e-11, 2e-11, 5e-11, 1e-10, 3e-10, 6e-10, 1.5e-9];
-        let loads = [5e-16, 1.4e-15, 4e-15, 1.1e-14, 3.2e-14, 9e-14, 2.6e-13];
-        let long: Vec<(f64, f64)> = slews[2..].windows(2).map(|w| (root(w[0], w[1]), loads[0])).collect();
-        let mut taken = vec![(slews[0], loads[0]), (slews[2], loads[0]), (slews[6], loads[0])];
-        for _ in 0..long.len() {
-            let p = next_probe_in(ProbeOrder::LongColumnFarthest, &slews, &loads, &taken, &[]).unwrap();
-            assert!(long.iter().any(|&q| same(p, q)), "{p:?} is not on the lightest column above the third slew");
-            taken.push(p);
-        }
-        assert!(taken.iter().any(|&p| same(p, (root(5e-11, 1e-10), loads[0]))));
-        // then the farthest point, as the other column order
-        let after = next_probe_in(ProbeOrder::LongColumnFarthest, &slews, &loads, &taken, &[]);
-        assert_eq!(after, next_probe_in(ProbeOrder::Farthest, &slews, &loads, &taken, &[]));
-        // the slow half alone never reaches the interval above the third slew
-        let mut short = taken[..3].to_vec();
-        for _ in 0..3 {
-            short.push(next_probe_in(ProbeOrder::ColumnFarthest, &slews, &loads, &short, &[]).unwrap());
-        }
-        assert!(!short.iter().any(|&p| same(p, (root(5e-11, 1e-10), loads[0]))));
     }
 
     #[test]
