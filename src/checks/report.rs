@@ -477,6 +477,7 @@ mod tests {
                 drive: crate::model::sample_drive(),
                 training_runs: 17,
                 edges: vec![edge(Edge::Rise)],
+                refinement: Default::default(),
             }],
         )
     }

@@ -56,7 +56,7 @@ pub struct ArcEdge {
     pub written: Worst,
     pub model: Worst,
     // each side state's model against its own runs, in the order of the model's states
-    pub states: Vec<(String, Worst)>,
+    pub states: Vec<StateVerdict>,
     pub delay_table: Table,
     pub transition_table: Table,
     pub departure: late::Departure,
@@ -71,9 +71,24 @@ impl ArcEdge {
         self.written.ratio.max(self.model.ratio)
     }
 
+    // the side state whose model is worst; ties keep the first
+    pub fn worst_state(&self) -> Option<&StateVerdict> {
+        let mut worst: Option<&StateVerdict> = None;
+        for state in &self.states {
+            if worst.is_none_or(|w| state.worst.ratio > w.worst.ratio) {
+                worst = Some(state);
+            }
+        }
+        worst
+    }
+
     pub fn describe(&self) -> String {
+        let state = match self.worst_state() {
+            Some(s) if self.states.len() > 1 => format!(" (side state {}, {:.2})", s.side, s.worst.ratio),
+            _ => String::new(),
+        };
         format!(
-            "written table {:.2} times the bound in {}; model {:.2} in {}; over {} unseen points",
+            "written table {:.2} times the bound in {}; model {:.2}{state} in {}; over {} unseen points",
             self.written.ratio,
             self.written.describe(),
             self.model.ratio,
@@ -81,6 +96,16 @@ impl ArcEdge {
             self.points
         )
     }
+}
+
+// one side state's model against its own runs, with the refinement it took after a miss
+#[derive(Debug, Clone)]
+pub struct StateVerdict {
+    pub side: String,
+    pub worst: Worst,
+    pub rounds: usize,
+    pub probes: usize,
+    pub transients: usize,
 }
 
 // judged points at an index point of a written table, and those on an index line of one axis only;
@@ -274,6 +299,16 @@ pub fn run(cfg: &Config) -> Result<Report> {
             }
             let fixed_here = points::fixed_points(&fixed_cases, &m.cell, &plan.pin, plan.sense);
             plan.points = points::validation_points(&label, &slews, &loads, &fit_points, &fixed_here)?;
+            // points seeded by refinement after a miss stay in the judgement
+            for &k in &plan.states {
+                for &[s, c] in &m.arcs[k].refinement.seeded_ps_ff {
+                    let p = (s * 1e-12, c * 1e-15);
+                    if !plan.points.iter().any(|&q| points::same(p, q)) {
+                        plan.points.push(p);
+                    }
+                }
+            }
+            points::check_unseen(&label, &plan.points, &fit_points)?;
             lattice::check_off_study(&m.cell, &plan.pin, plan.sense, &plan.points, &study_points)?;
             for &k in &plan.states {
                 let arc = &m.arcs[k];
@@ -331,7 +366,16 @@ pub fn run(cfg: &Config) -> Result<Report> {
                     .states
                     .iter()
                     .zip(&model)
-                    .map(|(&k, errors)| Ok((decks::side_label(&m.arcs[k].side_state), worst_of(errors.clone())?)))
+                    .map(|(&k, errors)| {
+                        let arc = &m.arcs[k];
+                        Ok(StateVerdict {
+                            side: decks::side_label(&arc.side_state),
+                            worst: worst_of(errors.clone())?,
+                            rounds: arc.refinement.rounds,
+                            probes: arc.refinement.probes,
+                            transients: arc.training_runs,
+                        })
+                    })
                     .collect::<Result<Vec<_>>>()?;
                 edges.push(ArcEdge {
                     cell: m.cell.clone(),
@@ -397,13 +441,24 @@ pub fn report_text(report: &Report) -> Result<String> {
         late::DEPARTURE_STEPS
     )?;
     writeln!(text)?;
-    writeln!(text, "arc and edge                               side state            model/bound  worst model point")?;
+    writeln!(text, "arc and edge                               side state            model/bound  rounds  probes  transients  worst model point")?;
     for r in &report.edges {
-        for (side, w) in &r.states {
-            writeln!(text, "{:<42} {:<20} {:>12.2}  {}", format!("{}/{}", arc_label(&r.cell, &r.pin, r.sense), edge_name(r.edge)), side, w.ratio, w.describe())?;
+        for state in &r.states {
+            writeln!(
+                text,
+                "{:<42} {:<20} {:>12.2}  {:>6}  {:>6}  {:>10}  {}",
+                format!("{}/{}", arc_label(&r.cell, &r.pin, r.sense), edge_name(r.edge)),
+                state.side,
+                state.worst.ratio,
+                state.rounds,
+                state.probes,
+                state.transients,
+                state.worst.describe()
+            )?;
         }
     }
     writeln!(text, "each side state's model against that state's own runs at the same points")?;
+    writeln!(text, "rounds and probes: refinement after a validation miss; transients: every fit run of the state, those probes included")?;
     writeln!(text)?;
     writeln!(text, "fixed case                                table             slew ps    load fF   written ps   ngspice ps   on record ps  written/bound")?;
     for f in &report.fixed {
@@ -560,6 +615,10 @@ mod tests {
         Worst { ratio, table: "cell_rise".into(), slew: 1e-11, load: 1e-15, value: 1e-11, measured: 1e-11 }
     }
 
+    fn state(side: &str, ratio: f64) -> StateVerdict {
+        StateVerdict { side: side.into(), worst: worst(ratio), rounds: 0, probes: 0, transients: 34 }
+    }
+
     #[test]
     fn worst_of_both_orders() {
         assert_eq!(worst_of(vec![worst(0.3), worst(1.2)]).unwrap().ratio, 1.2);
@@ -603,7 +662,7 @@ mod tests {
             placement: Placement::default(),
             written: worst(ratio),
             model: worst(0.5),
-            states: vec![("B=1,C=1".into(), worst(0.5))],
+            states: vec![state("B=1,C=1", 0.5)],
             delay_table: flat(),
             transition_table: flat(),
             departure: late::Departure { ratio: 0.1, table: "cell_fall".into(), slew: 1e-10, load: 1e-14 },
@@ -928,12 +987,39 @@ mod tests {
     #[test]
     fn every_side_state_gets_its_own_model_line() {
         let mut two = result(0.5);
-        two.states = vec![("A1=0,A2=0".into(), worst(0.31)), ("A1=1,A2=0".into(), worst(0.77))];
+        two.states = vec![state("A1=0,A2=0", 0.31), state("A1=1,A2=0", 0.77)];
+        two.states[1].rounds = 2;
+        two.states[1].probes = 6;
+        two.states[1].transients = 40;
         let text = report_text(&Report { edges: vec![two], fixed: Vec::new(), rows: Vec::new(), fixed_elsewhere: Vec::new() }).unwrap();
         let lines: Vec<&str> = text.lines().filter(|l| l.starts_with("nand3_2/A/negative_unate/fall ")).collect();
         assert_eq!(lines.len(), 3, "{text}");
         assert_eq!(lines[1].split_whitespace().take(3).collect::<Vec<_>>(), ["nand3_2/A/negative_unate/fall", "A1=0,A2=0", "0.31"], "{text}");
         assert_eq!(lines[2].split_whitespace().take(3).collect::<Vec<_>>(), ["nand3_2/A/negative_unate/fall", "A1=1,A2=0", "0.77"], "{text}");
+        assert_eq!(lines[2].split_whitespace().skip(3).take(3).collect::<Vec<_>>(), ["2", "6", "40"], "{text}");
+        assert_eq!(lines[1].split_whitespace().skip(3).take(3).collect::<Vec<_>>(), ["0", "0", "34"], "{text}");
+    }
+
+    #[test]
+    fn the_gate_names_the_worse_of_two_missing_states_in_either_order() {
+        let cfg = config("gate_two_states");
+        for order in [[0, 1], [1, 0]] {
+            let pair = [state("A1=0,A2=0", 1.08), state("A1=1,A2=0", 1.20)];
+            let mut two = result(0.9);
+            two.model = worst(1.20);
+            two.states = order.iter().map(|&k| pair[k].clone()).collect();
+            assert_eq!(two.worst_state().unwrap().side, "A1=1,A2=0");
+            let report = Report { edges: vec![two], fixed: Vec::new(), rows: Vec::new(), fixed_elsewhere: Vec::new() };
+            let e = gate(&cfg, &report, &Pending::default()).unwrap_err().to_string();
+            assert!(e.contains("model 1.20 (side state A1=1,A2=0, 1.20)"), "{e}");
+        }
+        // a state just past the bound fails, one at the bound passes
+        let mut edge = result(0.9);
+        edge.model = worst(1.001);
+        edge.states = vec![state("A1=0,A2=0", 1.001), state("A1=1,A2=0", 0.3)];
+        assert!(!edge.passes());
+        edge.model = worst(1.0);
+        assert!(edge.passes());
     }
 
     #[test]

@@ -5,6 +5,7 @@ use crate::kit::{self, Corner, Grid};
 use crate::model::{self, ArcModel, CellModel, PinCap, Process};
 use crate::kit::config::{Config, arc_label, edge_name};
 use crate::model::points;
+use crate::model::refine::{self, Judged, Refined};
 use crate::model::residual::Scale;
 use crate::model::stop;
 use crate::runs::session::{Point, Session, check_cells, derated, open, point};
@@ -20,6 +21,7 @@ pub const FORM: model::Form = model::Form::Alpha;
 pub const ORDER: points::ProbeOrder = points::ProbeOrder::ColumnFarthest;
 pub const STOP_RULE: stop::StopRule =
     stop::StopRule { least: 34, round: 3, margin: 1.0, cap: MAX_RUNS_PER_TABLE, test: stop::Test::Predicted };
+pub const AFTER_MISS: refine::AfterMiss = refine::AfterMiss { round: STOP_RULE.round, cap: MAX_RUNS_PER_TABLE };
 
 fn nearest_index(values: &[f64], target: f64) -> usize {
     let mut best = 0;
@@ -278,10 +280,8 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
             Ok(stop::both_edges(rise, fall))
         };
         let left_out = |k: usize, pts: &[Point]| -> Result<f64> { stop::leave_one_out(pts, training.len(), &|rest| predict(k, rest)) };
-        let mut round = 0;
-        let mut measure = |probes: &[(usize, f64, f64)]| -> Result<Vec<Point>> {
-            round += 1;
-            let decks: Vec<Deck> = probes
+        let run_states = |requests: &[(usize, f64, f64)], what: &str| -> Result<Vec<Point>> {
+            let decks: Vec<Deck> = requests
                 .iter()
                 .map(|&(k, slew, load)| {
                     let job = &jobs[k];
@@ -289,13 +289,81 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
                     decks::arc_deck(&ctx.templates, cell, &ctx.corner, &job.pin, job.sense, &job.side, slew, load, &window)
                 })
                 .collect::<Result<_>>()?;
-            let measured = ctx.run(&decks, &format!("{} probes, round {round}", cell.name))?;
-            Ok(probes.iter().zip(&measured).map(|(&(_, slew, load), m)| derated(&ctx.corner, point(slew, load, m))).collect())
+            let measured = ctx.run(&decks, &format!("{} {what}", cell.name))?;
+            Ok(requests.iter().zip(&measured).map(|(&(_, slew, load), m)| derated(&ctx.corner, point(slew, load, m))).collect())
+        };
+        let mut round = 0;
+        let mut measure = |probes: &[(usize, f64, f64)]| -> Result<Vec<Point>> {
+            round += 1;
+            run_states(probes, &format!("probes, round {round}"))
         };
         STOP_RULE.refine(ORDER, &grid.slews, &grid.loads, &mut refining, &predict, &left_out, &mut measure)?;
 
+        // every state at its arc's validation points, and a state whose model misses there refined again;
+        // the grid is taken as the model file gives it back, so validation later runs the same decks
+        let slews: Vec<f64> = grid.slews.iter().map(|s| s * 1e12 * 1e-12).collect();
+        let loads: Vec<f64> = grid.loads.iter().map(|c| c * 1e15 * 1e-15).collect();
+        let mut judged: Vec<Judged> = Vec::new();
+        for (k, job) in jobs.iter().enumerate() {
+            if let Some(arc) = judged.iter_mut().find(|a| jobs[a.states[0]].pin == job.pin && jobs[a.states[0]].sense == job.sense) {
+                arc.states.push(k);
+                continue;
+            }
+            judged.push(Judged { label: arc_label(&cell.name, &job.pin, job.sense), states: vec![k], points: Vec::new(), runs: Vec::new(), seeded: 0 });
+        }
+        let mut requests = Vec::new();
+        for arc in &mut judged {
+            let first = &jobs[arc.states[0]];
+            let mut fit_points: Vec<(f64, f64)> = Vec::new();
+            for &k in &arc.states {
+                for p in &refining[k].points {
+                    if !fit_points.iter().any(|&q| points::same((p.slew, p.load), q)) {
+                        fit_points.push((p.slew, p.load));
+                    }
+                }
+            }
+            let fixed = points::fixed_points(&fixed_cases, &cell.name, &first.pin, first.sense);
+            arc.points = points::validation_points(&arc.label, &slews, &loads, &fit_points, &fixed)?;
+            for &k in &arc.states {
+                requests.extend(arc.points.iter().map(|&(s, c)| (k, s, c)));
+            }
+        }
+        let mut measured = run_states(&requests, "validation")?.into_iter();
+        for arc in &mut judged {
+            arc.runs = arc.states.iter().map(|_| measured.by_ref().take(arc.points.len()).collect()).collect();
+        }
+        let mut after: Vec<Refined> = jobs
+            .iter()
+            .zip(&refining)
+            .map(|(job, st)| Refined::new(st.points.clone(), points::fixed_points(&fixed_cases, &cell.name, &job.pin, job.sense)))
+            .collect();
+        let mut judges: Vec<stop::Predictor> = after.iter().enumerate().map(|(k, st)| predict(k, &st.points)).collect::<Result<_>>()?;
+        let mut again = 0;
+        let mut measure_again = |requests: &[(usize, f64, f64)]| -> Result<Vec<Point>> {
+            again += 1;
+            run_states(requests, &format!("refinement after a validation miss, round {again}"))
+        };
+        refine::refine(AFTER_MISS, &slews, &loads, &mut judged, &mut after, &mut judges, &predict, &mut measure_again)?;
+        for (state, st) in states.iter().zip(&after) {
+            if st.rounds > 0 || st.misses() {
+                eprintln!(
+                    "{}: refined after a validation miss in {} rounds, {} probes, {} transients, model {:.2} of the bound at {:.1} ps, {:.2} fF{}",
+                    state.label,
+                    st.rounds,
+                    st.probes,
+                    st.points.len(),
+                    st.worst,
+                    st.at.0 * 1e12,
+                    st.at.1 * 1e15,
+                    if st.misses() { ", still beyond it at the cap" } else { "" }
+                );
+            }
+        }
+
         let mut arcs = Vec::new();
-        for ((job, st), refined) in jobs.iter().zip(&states).zip(&refining) {
+        for (k, ((job, st), refined)) in jobs.iter().zip(&states).zip(&after).enumerate() {
+            let arc = judged.iter().find(|a| a.states.contains(&k)).ok_or_else(|| anyhow!("{}: state {k} has no arc", cell.name))?;
+            let seeded_ps_ff = arc.points[arc.points.len() - arc.seeded..].iter().map(|&(s, c)| [s * 1e12, c * 1e15]).collect();
             arcs.push(ArcModel {
                 pin: job.pin.clone(),
                 sense: job.sense,
@@ -305,6 +373,7 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
                 drive: st.drive,
                 training_runs: refined.points.len(),
                 edges: fit_state(job, st, &refined.points)?,
+                refinement: model::Refinement { rounds: refined.rounds, probes: refined.probes, seeded_ps_ff },
             });
         }
         let model = CellModel {
@@ -429,6 +498,7 @@ mod tests {
             drive: model::sample_drive(),
             training_runs: runs,
             edges: vec![edge(Edge::Rise), edge(Edge::Fall)],
+            refinement: Default::default(),
         };
         let mut arcs = vec![
             state("A1", &[("A2", true), ("B1", false)], runs[0]),

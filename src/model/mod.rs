@@ -124,6 +124,16 @@ pub struct ArcModel {
     pub drive: crate::runs::decks::DriveLines,
     pub training_runs: usize,
     pub edges: Vec<EdgeModel>,
+    pub refinement: Refinement,
+}
+
+// refinement after a validation miss: rounds and probes of this state, and the seeded points
+// that its arc's judgement gained, which validation judges again
+#[derive(Debug, Clone, Default, Serialize, Deserialize, PartialEq)]
+pub struct Refinement {
+    pub rounds: usize,
+    pub probes: usize,
+    pub seeded_ps_ff: Vec<[f64; 2]>,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]

@@ -463,6 +463,7 @@ mod tests {
             drive: model::sample_drive(),
             training_runs: 7,
             edges: vec![edge(Edge::Rise), edge(Edge::Fall)],
+            refinement: Default::default(),
         };
         let m = model::sample_cell("nand2_1", vec![state(true), state(false)]);
         let slews: Vec<f64> = m.slews_ps.iter().map(|s| s * 1e-12).collect();

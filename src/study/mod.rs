@@ -1246,6 +1246,7 @@ pub fn state_model(s: &Setting, form: Form, order: ProbeOrder, count: usize) -> 
         drive: s.arc.drive,
         training_runs: count,
         edges: edges.to_vec(),
+        refinement: Default::default(),
     };
     Ok((arc, taken))
 }

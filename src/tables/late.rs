@@ -215,6 +215,7 @@ mod tests {
             drive: model::sample_drive(),
             training_runs: 7,
             edges: vec![edge(Edge::Rise), edge(Edge::Fall)],
+            refinement: Default::default(),
         };
         let m = model::sample_cell("inv_2", vec![arc]);
         let cell = cells::sample_inverter("inv_2");
@@ -260,6 +261,7 @@ mod tests {
             drive: model::sample_drive(),
             training_runs: 7,
             edges: vec![crossing_edge(Edge::Rise, p, g, e), crossing_edge(Edge::Fall, p, g, e)],
+            refinement: Default::default(),
         }
     }
 
@@ -328,6 +330,7 @@ mod tests {
                 drive: model::sample_drive(),
                 training_runs: 7,
                 edges: vec![edge(Edge::Rise), edge(Edge::Fall)],
+                refinement: Default::default(),
             })
             .collect();
         let caps = [(2.1, 1.9), (3.3, 3.5), (4.6, 4.2), (5.2, 5.6)];
