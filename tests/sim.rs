@@ -595,3 +595,34 @@ fn step_comparison_of_mux2i_1_s_at_a_slow_input() {
     }
     listed_miss("step_comparison_of_mux2i_1_s_at_a_slow_input", &misses);
 }
+
+// nor2_4 B rise through the series pull-up at the light-load bend, where the release before
+// this one left the arc edge out at 1.27 times the bound; the library is read back as written
+#[test]
+fn nor2_4_b_rise_at_the_light_load_bend() {
+    let cfg = Config { cells: vec!["nor2_4".into()], build: project().join("target/sim-tests-nor2_4"), ..config() };
+    let models = flow::characterise(&cfg).expect("characterise nor2_4");
+    let written = evenswitch::tables::late::write_late(&cfg, &models, &Pending::default()).unwrap();
+    assert_eq!(written.len(), 1);
+    let tables = evenswitch::tables::liberty_read::tables(&written[0], "sky130_fd_sc_hd__nor2_4").unwrap();
+    let table = |kind: &str| tables.iter().find(|t| t.related_pin == "B" && t.kind == kind).unwrap_or_else(|| panic!("no B {kind}")).table.clone();
+
+    // the second log third point of the kit interval from 53.1 to 122.5 ps, on the lightest load
+    let session = session::open(&cfg).unwrap();
+    let grid = kit::cell_grid(&cfg.pdk_root, &session.corner, "nor2_4").unwrap();
+    let slew = grid.slews[2] * (grid.slews[3] / grid.slews[2]).powf(2.0 / 3.0);
+    let load = grid.loads[0];
+    assert!((slew * 1e12 - 92.7).abs() < 0.05 && (load * 1e15 - 0.5).abs() < 1e-9, "{slew:e}, {load:e}");
+
+    let cell = flow::read_cell(&cfg, "nor2_4").unwrap();
+    let a = cell.arcs.iter().find(|a| a.pin == "B").unwrap();
+    assert_eq!(a.side_states.len(), 1);
+    let state = models[0].arcs.iter().find(|s| s.pin == "B").unwrap();
+    let deck = decks::arc_deck(&session.templates, &cell, &session.corner, "B", a.sense, &a.side_states[0], slew, load, &decks::Window::Lines(state.drive)).unwrap();
+    let run = session::derated(&session.corner, session::point(slew, load, &session.run(&[deck], "nor2_4 B at the bend").unwrap()[0]));
+    for (kind, measured) in [("cell_rise", run.cell_rise), ("rise_transition", run.rise_transition)] {
+        let value = table(kind).lookup(slew, load).unwrap();
+        let ratio = fit::error_ratio(value, measured);
+        assert!(ratio <= 1.0, "{kind}: {:.2} ps written against ngspice {:.2} ps, {ratio:.2} times the bound", value * 1e12, measured * 1e12);
+    }
+}
