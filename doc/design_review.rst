@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan, and their findings are DR-1 to DR-9 with figures from their own ngspice runs (Design review of the architecture). A second review of the plan later raised six cases, and every one held (DR-10 to DR-15), with figures from the decks in tests/cases/review run at tt, 25 °C and 1.8 V, where s0 is the 53.1 ps grid slew. A third review of the changed plan raised DR-38 to DR-41 (Design review of the architecture, Third round), and DR-42 to DR-45 were found while their fixes were built. A review of the built windows, step rule and validation points raised DR-46 and DR-47. A review of the two-copy decks and of the study of the AOI, OAI and mux kinds raised DR-48 to DR-55, and DR-56 and DR-57 were found while that work was built. DR-58 was found when the four cells and the mapping check were built, and a review of that work raised DR-59 to DR-64.
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan, and their findings are DR-1 to DR-9 with figures from their own ngspice runs (Design review of the architecture). A second review of the plan later raised six cases, and every one held (DR-10 to DR-15), with figures from the decks in tests/cases/review run at tt, 25 °C and 1.8 V, where s0 is the 53.1 ps grid slew. A third review of the changed plan raised DR-38 to DR-41 (Design review of the architecture, Third round), and DR-42 to DR-45 were found while their fixes were built. A review of the built windows, step rule and validation points raised DR-46 and DR-47. A review of the two-copy decks and of the study of the AOI, OAI and mux kinds raised DR-48 to DR-55, and DR-56 and DR-57 were found while that work was built. DR-58 was found when the four cells and the mapping check were built, and a review of that work raised DR-59 to DR-64. DR-65 to DR-70 were found in the repairs after the four cells, two of them R4-3 and R4-6 of the fourth round of the plan's review (Design review of the architecture, Fourth round).
 
 .. list-table::
    :header-rows: 1
@@ -435,7 +435,7 @@ The windows from s0 lines, the step cap of (ramp + window)/600 with chgtol = 1e-
    * - DR-60
      - nor2_4 B rise is left out of its library, so OpenSTA has no B to Y rise arc. In the mapped synth/decode_select.v the path address[1] falling, nor2_4 A, inv_8 and nor2_4 B to decoded[0] rising measured 212.3 ps in ngspice, while OpenSTA reported 185.5 ps through another path and printed no warning.
      - medium
-     - The map report names every arc edge listed in signoff/pending with the count of instances that OpenSTA times without it, and Mapping and Results say that such paths are not timed. nor2_4 stays among the cells offered to ABC, because without a 2-input NOR ABC stopped with "Could not match both phases of AIG node". The arc edge stays listed until its model passes.
+     - The map report names every arc edge listed in signoff/pending with the count of instances that OpenSTA times without it, and Mapping and Results say that such paths are not timed. nor2_4 stays among the cells offered to ABC, because without a 2-input NOR ABC stopped with "Could not match both phases of AIG node". nor2_4 B rise is now written (DR-65), so the report names no arc edge on the six cells.
      - integration test instances_of_a_cell_with_a_listed_arc_edge_are_named; unit test the_report_counts_every_library_cell
    * - DR-61
      - The map check passed with no instance of a21oi_1 or o22ai_2, so CI never mapped with those two libraries, and it gave the same netlist with the a21oi_1 library removed.
@@ -457,3 +457,33 @@ The windows from s0 lines, the step cap of (ramp + window)/600 with chgtol = 1e-
      - low
      - Both corrected.
      - signoff's faults check in CI
+   * - DR-65
+     - nor2_4 B rise_transition at 92.7 ps and 0.5 fF was written at 33.19 ps against 35.73 ps in ngspice, 1.27 times the bound, and the arc edge was left out (DR-60). Through a series pull-up the light-load rising transition stays near 24.5 ps up to a 40 ps input and climbs between the kit slews of 53.1 and 122.5 ps, where the column, farthest order takes no probe and the base has no term for the bend.
+     - high
+     - Refinement after a validation miss (DR-66) takes three probes beside the miss at 80.7 ps and 0.5 fF, 122.5 ps and 0.5 fF and 80.7 ps and 0.84 fF, and nor2_4 B rise is written at 0.54 of the bound (model 0.50) after 37 transients. A fixed probe rule was tried as well: the lightest column's midpoints from the third slew up, then the farthest point. It brought nor2_4 B rise to 0.48, but on the study its stop rule came out at least 28 in rounds of 4, which left nand3_1 at 1.07 of the bound when held out, so no study margin held and the order was not adopted.
+     - sim test nor2_4_b_rise_at_the_light_load_bend; the validation run in Results of the reference manual
+   * - DR-66
+     - R4-3. A state whose model misses at validation was left out at once, and a product run on six hd cells outside every set failed its gate on three side-state models (1.20, 1.08 and 1.08). Refinement that dropped the points that missed, or a fixed case that missed, would judge the state only where it already passed, and refinement after the tables were written would leave the library on the older model.
+     - high
+     - Characterise judges every state at its arc's validation points before anything is written. A state that misses gets three probes a round at lattice candidates beside its worst miss, never at a judged point or a fixed case, and one seeded point is added in each kit interval that missed and kept for every later round. Every point that no fit took stays judged. Only a state that still misses at the cap of 49 transients keeps its miss, and its arc edge must stand in signoff/pending with its error. The seeded points are kept in the model files, so validate judges the written tables at the same points.
+     - unit tests model::refine::tests (a miss refined beside itself, a fixed case kept, seeded points kept, a state at the cap, a garbled run), checks::validate::tests::the_gate_names_the_worse_of_two_missing_states_in_either_order, and the rounds per state in the validation report
+   * - DR-67
+     - R4-6. A clean clone took 2,824 s on two cores of a loaded machine at 795623f. tests/faults.rs built a second patched copy of the project inside cargo test to repeat what signoff's faults check does with tests/faults/tau-ns.patch (344 s of that run), and the tau_ns fault's build characterised the six cells although the tau check reads only inv_1's runs (374 s).
+     - medium
+     - tests/faults.rs is removed, and the tau_ns build characterises inv_8 alone. The tau check keeps its unit tests and its sim test.
+     - the CI time of a clean clone on two cores in the closing note
+   * - DR-68
+     - decks.rs and runs.rs imported each other, and validate.rs imported study.rs, which imported insertion.rs, which imported validate.rs, so no stage could be built or tested without the ones above it, and MIS and the path stage had no place below the checks.
+     - low
+     - src/ holds a folder a stage (kit, runs, model, tables, checks, study), each importing only its own and earlier stages, and no product stage imports the study folder. The libraries, model files and reports of one run were byte-identical before and after the move.
+     - integration test tests/stages.rs
+   * - DR-69
+     - Characterise computed the validation points from the kit grid as read, and validate from the grid as the model file gives it back in ps and fF. The loads of 2,288 of the 5,660 points of the six cells differed in their last digit, so their decks and cache keys differed and validate would have run them a second time.
+     - low
+     - Characterise takes the grid as the model file gives it back.
+     - the run in Results of the reference manual, whose validate step ran no ngspice
+   * - DR-70
+     - With nor2_4 B rise written, ABC mapped synth/decode_select.v to 7 inv_8, 4 nand3_2, 2 a21oi_1, 1 nor2_4 and 1 o22ai_2, with no mux2i_1, so CI no longer mapped with every library (DR-61). With the multiplexer's output inverted it took mux2i_1 but then no nor2_4.
+     - medium
+     - The design's multiplexer output is inverted and a NOR2 has inputs of its own, and ABC chooses all six cells again.
+     - the map run in Results and in CI

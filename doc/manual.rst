@@ -145,9 +145,9 @@ The tool is run from the repository root, because templates/ and signoff/pending
    * - command or option
      - effect
    * - characterise
-     - Measures the process constants and every arc of the cells, refines, fits, writes the model files and writes the late Liberty without judging it.
+     - Measures the process constants and every arc of the cells, refines, fits, runs every side state at its arc's validation points, refines again each state whose model misses there (Refinement after a validation miss), and then writes the model files and the late Liberty without judging the written tables.
    * - validate
-     - Runs ngspice at the unseen points of every cell, judges the late tables and the models, writes the validation report and applies the gate. It reads the model files, cell records and libraries of an earlier characterise in the same build folder, with the same --insertion and --shared-index.
+     - Runs ngspice at the unseen points of every cell, the seeded points that the model files record included, judges the late tables and the models, writes the validation report and applies the gate. Every point was run by characterise, so the cache answers it. It reads the model files, cell records and libraries of an earlier characterise in the same build folder, with the same --insertion and --shared-index.
    * - run
      - Characterises, validates, writes the late Liberty and applies the gate. The report is written before the libraries, so a miss is on record whatever the gate decides.
    * - report
@@ -199,11 +199,11 @@ Files written
    * - model/CORNER/process.toml
      - tau_ps, p_inv, s0_ps, inv_cin_ff and fo4_transition_ps from inv_1.
    * - model/CORNER/CELL.toml
-     - Arc model of every arc and side state, with the grid, pin capacitances, V_M, the s0 lines that size its windows (drive), run count, g, p, g_s0, p_s0, the transition line, the base (its form and the parameters of its delay and transition) and the residual nodes.
+     - Arc model of every arc and side state, with the grid, pin capacitances, V_M, the s0 lines that size its windows (drive), run count, g, p, g_s0, p_s0, the transition line, the base (its form and the parameters of its delay and transition), the residual nodes and the refinement after a validation miss (rounds, probes and the seeded points of its arc).
    * - lib/late/CORNER/sky130_fd_sc_hd\_\_CELL.lib
      - Late Liberty of one cell. It is absent when every arc edge of the cell is listed in signoff/pending.
    * - report/CORNER/validation.txt
-     - Worst error of the written tables and of the model for every arc and output edge over its unseen points and the table-model figure, as multiples of the bound, with the point, table and values of the written worst. Beside them are the counts of unseen points at an index point of the written tables and on one of their index lines. A row for each fixed case follows.
+     - Worst error of the written tables and of the model for every arc and output edge over its unseen points and the table-model figure, as multiples of the bound, with the point, table and values of the written worst. Beside them are the counts of unseen points at an index point of the written tables and on one of their index lines. Each side state's model follows against its own runs, with the rounds and probes of its refinement after a validation miss and its transients, and then a row for each fixed case.
    * - report/CORNER/validation_points.csv
      - One row for each arc edge, table and validation point: slew, load, the late ngspice value, the written value and both errors over the bound.
    * - report/CORNER/validation_error.svg and .txt
@@ -360,6 +360,28 @@ Probes run in rounds of three for each arc and side state, and every arc state o
 ::
 
    stop rule   predicted probes, least 34 transients, rounds of 3, margin 1.0 of the bound, cap 49
+
+Refinement after a validation miss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stop rule looks only at measured points, so a state can stop while its model misses between them. Characterise therefore runs every side state at its arc's validation points (Validation) once the stop rule has ended, and judges each state's model against its own runs there, the delay and transition of both output edges. A state whose model is beyond the bound at any of those points is refined again in rounds, up to the same cap of 49 transients.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - step of a round
+     - rule
+   * - probes
+     - three for each state that misses, at the lattice candidates (kit grid points and log midpoints) nearest its worst miss in normalised log measure. A candidate already measured, a judged point or a fixed case of the arc is never taken, and a round stops short at the cap.
+   * - seeded points
+     - one point inside each kit interval (a cell of the kit grid) that holds a miss of any state of the arc, drawn log-uniformly with a fixed seed for the arc and round, more than 5% in log from the interval's index lines. Every state of the arc is run there, and the point stays among the judged points for every later round and for validation.
+   * - fresh judgement
+     - the refined states are fitted again on all their points, and every state of the arc is judged at every judged point, the points that missed and the fixed cases included.
+
+Rounds end when no state misses, or when every state that misses has reached the cap. Such a state keeps its last fit, and the gate fails unless its arc edge stands in signoff/pending with its measured error, in which case the arc edge is left out of the library (Leave-out rule). The model files, tables and Liberty are written only after this, so nothing written comes from a model that was refined later, and `evenswitch validate` judges the written tables at the same points. The model file keeps each state's rounds and probes and its arc's seeded points. The characterise command prints every state that was refined, with its rounds, probes, transients and worst model error, and the validation report gives the rounds, probes and transients of every state.
+
+The validation points are computed from the kit grid as the model file gives it back (slews in ps and loads in fF), as validate computes them. From the grid as read, the loads of 2,288 of the 5,660 points of the six cells differed in their last digit (run 'evenswitch run -j 7, tt, 2026-12-21' on the cache of the release before), so their decks differed and validate would have run them a second time.
 
 Study
 -----
@@ -592,6 +614,8 @@ Validation judges what is written. Every arc of every characterised cell is run 
      - three points drawn log-uniformly inside the grid with a fixed seed for each arc, each more than 5% in log from every index line
    * - fixed cases
      - the rows of tests/cases/validation/fixed.toml for the arc that the third points do not already hold
+   * - seeded
+     - the points that refinement after a validation miss seeded in the kit intervals that missed, as the model files of the arc's states record them
 
 The stage reads the fit's points back from the residual nodes of the model file and fails when a validation point is one of them (within 1e-6 in log). It also fails when a validation point is a point of the study data under build/study, and it refuses a cell of the study set outright. The bound at a point is the larger of 5% of the ngspice value and 2 ps, for delay and for transition alike. An arc edge passes when the worst error of its written tables and the worst error of its models, over all points, side states, delays and transitions, are both at most the bound. The model is held to the bound as well because a coarse table can pass by chance where its model misses, as nand3_2 A rise did at a share of 0.2 (0.95 written against 1.04 for the model).
 
@@ -694,7 +718,7 @@ signoff/pending holds one row a line, a key followed by a reason of at least thr
 Mapping
 -------
 
-The map command checks that Yosys maps a small design with the written late libraries and that OpenSTA times the result. The design, synth/decode_select.v, is a 2:4 decoder with an enable beside a 2:1 multiplexer, an AOI21 and an OAI22 on inputs of their own, so that ABC can choose each of the six cell functions of the specification (inverter, 3-input NAND, 2-input NOR, AOI21, OAI22 and inverting multiplexer). The library of every cell named by --cells is read from build/lib/late/CORNER. A cell without a library fails the check, unless signoff/pending holds signoff's row late:liberty:CELL/CORNER/present for it, in which case the report names it as not mapped. The scripts, logs and mapped netlist are written to build/map/CORNER, and the cell counts and the timed path to report/CORNER/map.txt, which is also printed.
+The map command checks that Yosys maps a small design with the written late libraries and that OpenSTA times the result. The design, synth/decode_select.v, is a 2:4 decoder with an enable beside an inverted 2:1 multiplexer, a NOR2, an AOI21 and an OAI22 on inputs of their own, so that ABC can choose each of the six cell functions of the specification (inverter, 3-input NAND, 2-input NOR, AOI21, OAI22 and inverting multiplexer). With nor2_4 B rise written, ABC mapped the decoder with nand3_2 alone and the plain multiplexer with a21oi_1, so it chose no mux2i_1 until the multiplexer's output was inverted and no nor2_4 until the NOR2 had inputs of its own (DR-70). The library of every cell named by --cells is read from build/lib/late/CORNER. A cell without a library fails the check, unless signoff/pending holds signoff's row late:liberty:CELL/CORNER/present for it, in which case the report names it as not mapped. The scripts, logs and mapped netlist are written to build/map/CORNER, and the cell counts and the timed path to report/CORNER/map.txt, which is also printed.
 
 Yosys reads each library with read_liberty -lib, synthesises the design flat and maps it with abc. Yosys 0.69 hands ABC every -liberty file as a library of its own, and ABC refuses a library of fewer than three cell classes, so the one-cell files cannot be given to abc as they are. ABC is given build/map/CORNER/cells.lib instead, which holds the header of the first file, each table template once and the cell groups of every file unchanged. Yosys and OpenSTA read the written files themselves. The abc script runs the optimisation steps of Yosys's default script and then dch and map in place of &dch and &nf, because &nf stops with a segmentation fault on the six-cell library. Each Yosys run gets its own TMPDIR under build/map/CORNER, because Yosys caches ABC's reading of a library under TMPDIR by its path and its modification time in whole seconds.
 
