@@ -388,7 +388,7 @@ Study
 
 The base form, the probe order and the stop rule are chosen on a study set that the validation never sees. `evenswitch study` runs every arc state of the study cells at tt on the whole 13 by 13 lattice, and the runs are cached like any other. The study set holds inv_2, inv_4, inv_12, nand3_1, nand3_4, nor2_1 and nor2_2, and a21oi_2, o22ai_1 and mux2i_2 of the AOI, OAI and mux kinds, 36 arc states and 72 arc edges. The cells stage gives their side states and senses from the truth table. a21oi_2 B1 has three side states, every pin of o22ai_1 three, mux2i_2 A0 and A1 two each, and mux2i_2 S is a positive unate arc with A0 = 1 and A1 = 0 and a negative unate arc with A0 = 0 and A1 = 1. Four check cells of the inverter, NAND and NOR kinds, inv_6, nand2_4, nor2_8 and nand4_1 (9 arc states), are run on the same lattice and judged by the choice, and they take no part in it. nor3_1 was tried as a check cell and dropped, because its C input does not settle in the weak-drive window (Decks). The validation stage refuses a point that the study holds, and it refuses a study cell outright.
 
-doc/study_tt.txt is the report of run 'evenswitch study -j 6, tt, 2026-12-20, ten cells', with every table below in full. That run started from an empty cache on the present decks (Decks) and made 8,015 ngspice runs in 2,666 core-s, the 206 points run again at the step of their own edge included, and the fitting then took about 20 minutes on six threads. The product's base form, probe order and stop rule are constants in src/model/flow.rs, and a unit test holds them to the chosen line of doc/study_tt.txt and the report's study and check cells to those of the code. The test fails when one of them differs, or when the line is missing or does not read back exactly as `evenswitch study` writes it.
+doc/study_tt.txt is the report of run 'evenswitch study -j 6, tt, 2026-12-20, ten cells', with every table below in full. That run started from an empty cache on the present decks (Decks) and made 8,015 ngspice runs in 2,666 core-s, the 206 points run again at the step of their own edge included, and the fitting then took about 20 minutes on six threads. The lattice was measured again from an empty cache on 2026-12-21 (8,009 runs in 2,028 core-s, by the run with the long column order in Choices made after seeing the validation cells), and run 'evenswitch study -j 5, tt, 2026-12-21' of this release, with src/ in its stage folders and refinement after a validation miss, wrote doc/study_tt.txt again byte for byte from those runs. The product's base form, probe order and stop rule are constants in src/model/flow.rs, and a unit test holds them to the chosen line of doc/study_tt.txt and the report's study and check cells to those of the code. The test fails when one of them differs, or when the line is missing or does not read back exactly as `evenswitch study` writes it.
 
 Every error of the study is judged on what would be written. Each arc state is fitted on the first N points of a probe order, the fit is tabulated on the cell's kit grid with the product's index insertion (share 0.1), and the tables are read by bilinear interpolation at every lattice point that the fit did not take, against that point's run. The model's own error at the same points is printed beside it. Index insertion splits intervals at their log midpoints, which are lattice points, so most judged points are nodes of the tables (10,416 of 12,960 table points under the chosen rule), and the table and model figures agree to two decimals on nearly every arc state. The distance of a table from its model between nodes is the table-model figure of Validation and Index insertion.
 
@@ -581,6 +581,12 @@ Some choices of this and the first build were made with inv_8 or nand3_2 data in
    * - three earlier variants of probe order and transition residual
      - the whole-lattice validation of the first build, which judged all three
      - superseded by the study above
+   * - refinement after a validation miss
+     - nor2_4 B rise, left out at 1.27 on the validation set of run 'evenswitch run -j 6, tt, 2026-12-20, six cells'
+     - no study arc state is beyond 0.87 of the bound at its stop under the chosen rule, so no study state would be refined, but the study judges only lattice points, and validation refuses the study cells, so the third points of the study cells were not run. The four check cells were run through the product, run 'evenswitch run --cells inv_6,nand2_4,nor2_8,nand4_1 -j 3, tt, 2026-12-21': no state was refined, and the worst arc edge is nand2_4 B fall at 0.90 written and 0.94 model
+   * - the lightest column from the third slew up, then the farthest point (long column order)
+     - the same miss, which lies between the third and fourth kit slews
+     - not adopted: on nor2_4 alone it wrote B rise at 0.48 of the bound without refinement. On the study the curve picked it over the column, farthest order (worst 1.07 (71) at 25 transients, 0.87 (72) at 36 and 0.95 (72) at 49, worst over 72 arc edges and the count within the bound), but the stop rule chosen on it (predicted, least 28, rounds of 4, margin 1.0, median 31) left nand3_1 at 1.07 of the bound when held out, no study margin held, and the command failed its choice. The figures are from run 'evenswitch study -j 5, tt, 2026-12-21' on a build with the order added, which this release does not keep
 
 Not done: the choice is made at tt only, and the kit stage refuses any other corner. The study lattice was run with the edge rule of DR-47, but the step comparison holds the six cells of the specification alone, so the step error of mux2i_2 S at the slowest slews was not measured on the present decks.
 
@@ -753,7 +759,7 @@ Inside the program every time is in seconds, every capacitance in farads and eve
 Results
 -------
 
-The figures below are from run 'evenswitch run -j 6, tt, 2026-12-20, six cells' on the built-in default, with `evenswitch tau`, `evenswitch map`, `signoff run signoff/late.toml` and `evenswitch report` after it. Every point came from the cache of the runs of the same decks made earlier that day, so the run itself started no ngspice process. build/report/tt/validation.txt holds the same table after each run. The unseen points are the third points, the outer lines, the three draws and the fixed cases of the arc, and the nodes column counts those that are index points of the written tables (the fixed cases). The transients are those of the written table, 34 for each side state it covers. The model column is the worst side state, and validation.txt also lists each side state's model against that state's own runs (worst 0.79, o22ai_2 A2 fall with A1 = 0, B1 = 1, B2 = 1, apart from nor2_4 B rise).
+The figures below are from run 'evenswitch run -j 7, tt, 2026-12-21, six cells' on the built-in default, with `evenswitch tau`, `evenswitch map`, `signoff run signoff/late.toml` and `evenswitch report` after it. It ran on the cache of the runs of the release before, whose decks are the same, so ngspice ran only the three probes and the seeded point of the one state refined after a validation miss, and the validate step ran none. build/report/tt/validation.txt holds the same table after each run. The unseen points are the third points, the outer lines, the three draws, the fixed cases and the seeded points of the arc, and the nodes column counts those that are index points of the written tables (the fixed cases). The transients are those of the written table, the sum over the side states it covers. The model column is the worst side state, and validation.txt also lists each side state's model against that state's own runs (worst 0.79, o22ai_2 A2 fall with A1 = 0, B1 = 1, B2 = 1).
 
 .. list-table::
    :header-rows: 1
@@ -837,15 +843,15 @@ The figures below are from run 'evenswitch run -j 6, tt, 2026-12-20, six cells' 
      - 0.42
      - 0.17
    * - nor2_4 B rise
-     - 34
-     - 195
+     - 37
+     - 196
      - 0
-     - 1.27
-     - 1.26
+     - 0.54
+     - 0.50
      - 0.19
    * - nor2_4 B fall
-     - 34
-     - 195
+     - 37
+     - 196
      - 0
      - 0.61
      - 0.67
@@ -1005,11 +1011,11 @@ The figures below are from run 'evenswitch run -j 6, tt, 2026-12-20, six cells' 
      - 0.52
      - 0.15
 
-Every arc edge but one is within the bound and written. nor2_4 B rise misses at 1.27 times the bound, in rise_transition at 92.7 ps and 0.5 fF (33.19 ps written against 35.73 ps, −7.1%), and its model misses by 1.26. It is left out of the library and stands in signoff/pending with that error. Its light-load rise_transition stays near 24.5 ps up to a 40 ps input and then climbs to 35.7 ps at 92.7 ps and 42.9 ps at 161.8 ps, so it bends between the kit slews of 53.1 and 122.5 ps, where the column, farthest order takes no probe. The next worst arc edge is nor2_4 A rise at 0.87 (rise_transition at 1.5 ns and 44.7 fF, 389.8 ps against 407.5 ps). Every side state takes 34 transients, the least count of the rule, so a written table takes 34, 68 or 102 for one, two or three side states, against 49 for a full 7 by 7 table of one side state. The five fixed cases are within 0.17 to 0.54 of the bound. Of the 5,660 validation points, 159 were run a second time at the step of their own edge (5,819 runs), and 30 of the 1,037 characterisation points (1,067 runs).
+Every arc edge is within the bound and written. One side state was refined after a validation miss. At its stop, the model of nor2_4 B (A = 0) missed by 1.26 times the bound, in rise_transition at 92.7 ps and 0.5 fF. Its light-load rise_transition stays near 24.5 ps up to a 40 ps input and then climbs to 35.7 ps at 92.7 ps and 42.9 ps at 161.8 ps, so it bends between the kit slews of 53.1 and 122.5 ps, where the column, farthest order takes no probe. One round took probes at 80.7 ps and 0.5 fF, 122.5 ps and 0.5 fF and 80.7 ps and 0.84 fF, and seeded a judged point at 63.6 ps and 0.74 fF. The state then passed at 37 transients, and its written rise tables stand at 0.54 of the bound (34.65 ps against 35.73 ps at the same point). The release before left this arc edge out at 1.27. The worst arc edge is now nor2_4 A rise at 0.87 (rise_transition at 1.5 ns and 44.7 fF, 389.8 ps against 407.5 ps). Every other side state takes 34 transients, the least count of the rule, so a written table takes 34, 68 or 102 for one, two or three side states, against 49 for a full 7 by 7 table of one side state. The five fixed cases are within 0.17 to 0.54 of the bound. Of the 5,660 validation points, 159 were run a second time at the step of their own edge (5,819 runs), and 30 of the 1,037 characterisation points (1,067 runs).
 
-build/report/tt holds the error histograms. Against ngspice at the 6,640 unseen points, which hold 13,280 table values (a delay and a transition for each output edge), the signed error of the tables has a median of −0.009 of the bound and a median size of 0.038. Its greatest size is 1.27, at the arc edge left out, and 0.87 over the written ones. Against the kit's shipped tables, as signoff's reference check lists them at 18,303 index points, the median signed error is −7.69% and the median size 8.13%, so this project's ngspice runs are faster than the kit's tables at most points. The largest sizes are at near-zero kit values of falling delays at slow slews.
+build/report/tt holds the error histograms. Against ngspice at the 6,642 unseen points, which hold 13,284 table values (a delay and a transition for each output edge), the signed error of the tables has a median of −0.009 of the bound and a median size of 0.038, and its greatest size is 0.87. Against the kit's shipped tables, as signoff's reference check lists them at 18,942 index points, the median signed error is −7.94% and the median size 8.31%, so this project's ngspice runs are faster than the kit's tables at most points. The largest sizes are at near-zero kit values of falling delays at slow slews.
 
-The process constants from inv_1 were τ = 10.92 ps and p_inv = 2.47, with s0 = 53.13 ps (inv_1's fan-out-of-four transition was 65.6 ps). signoff's kit median error over the written tables was 8.12% and its last line was SIGNOFF PASS, with liberty noting the left-out arc of nor2_4. `evenswitch map` mapped synth/decode_select.v to 9 inv_8, 3 nand3_2, 2 nor2_4, 1 a21oi_1, 1 o22ai_2 and 1 mux2i_1, proved it equal to the design and timed address[1] to decoded[1] through 3 cells at 185.5 ps. That path is the longest that OpenSTA can time. The two nor2_4 instances have no B rise arc, and a review measured the path address[1] to decoded[0] through nor2_4 B rising at 212.3 ps in ngspice (DR-60).
+The process constants from inv_1 were τ = 10.92 ps and p_inv = 2.47, with s0 = 53.13 ps (inv_1's fan-out-of-four transition was 65.6 ps). signoff's kit median error over the written tables was 8.31% and its last line was SIGNOFF PASS. `evenswitch map` mapped synth/decode_select.v to 6 inv_8, 4 nand3_2, 1 nor2_4, 1 a21oi_1, 1 o22ai_2 and 1 mux2i_1, proved it equal to the design and timed address[0] to decoded[0] through 3 cells at 200.8 ps. No arc edge is left out, so OpenSTA times every path through the six cells.
 
 The logical-effort report (build/report/tt/logical_effort.txt) prints g and p per arc and edge beside the Logical Effort Module's values ("Logical Effort of Common Logic Gates", "Parasitic Delay of Common Logic Gates"). g_s0 and p_s0 are from the three loads at s0, on the same basis as τ and p_inv, and are the ones compared. The figures are not pass marks. The study report gives the same figures for the study cells, the AOI, OAI and mux kinds among them (Study).
 
@@ -1214,7 +1220,7 @@ The last column counts table points out of 12,960. At every share the worst writ
 
 The share is 0.1 with an index pair for each table. It gives the smallest files at which the written tables stay within a quarter of the bound of their model everywhere (0.20, greatest on nor2_2 B fall), which leaves three quarters of the bound to the model. The next share, 0.15, takes 358 KB but reaches 0.30. One index pair for the cell needs larger files for a like figure, 825 KB at 0.20 against 486 KB at 0.20 at a share of 0.1, and 457 KB at 0.36 against 284 KB at 0.39 at a share of 0.2. With an index pair for each table the table-model figure is 1.7 to 2 times the share from 0.05 to 0.3, because insertion compares the table with the model only halfway along the intervals on grid lines.
 
-On the six cells the written tables hold 8 to 23 points on the slew axis and 7 to 32 on the load axis, with a table-model figure of 0.09 to 0.19, and the libraries take 35 KB (inv_8) to 64 KB (nand3_2), 304 KB in all with nor2_4 B rise left out. These figures are from run 'evenswitch run -j 6, tt, 2026-12-20, six cells' (Results).
+On the six cells the written tables hold 8 to 23 points on the slew axis and 7 to 32 on the load axis, with a table-model figure of 0.09 to 0.19, and the libraries take 35 KB (inv_8) to 64 KB (nand3_2), 313 KB in all. These figures are from run 'evenswitch run -j 7, tt, 2026-12-21, six cells' (Results).
 
 Core time
 ~~~~~~~~~

@@ -2,7 +2,7 @@
 
 evenswitch predicts the NLDM delay and transition tables of sky130_fd_sc_hd cells from a few ngspice runs per timing arc. Each arc is fitted with the logical-effort delay d = τ(g·h + p) blended with an alpha-power input-slew term, refined by probes until a stop rule holds, tabulated on the kit's own index grid, and one Liberty file is written per cell.
 
-This release characterises the six cells of the specification (inv_8, nand3_2, nor2_4, a21oi_1, o22ai_2 and mux2i_1) at the tt corner from 34 transients a side state, against 49 for the full grid. Every side state's model is judged against direct ngspice runs at the log third points of every interval of the kit grid and along its four outer lines, where no written table has an index point, and at three seeded off-grid points and the fixed cases, before anything is written. A state whose model misses there gets probes beside its worst miss and a fresh judgement, with a seeded point added in each kit interval that missed, up to 49 transients. The written tables are then judged at the same points, and every arc edge of the six cells is within the bound there. nor2_4 B rise, which the release before left out at 1.27 times the bound, took one round of three probes at the light-load bend of its rising transition and is written at 0.54. The base form, probe order and stop rule were chosen on a study set of ten other cells (inv_2, inv_4, inv_12, nand3_1, nand3_4, nor2_1, nor2_2, a21oi_2, o22ai_1 and mux2i_2), after the alpha-power base and the light-column order had been prototyped on inv_8 A and nand3_2 A (reference manual, Choices made after seeing the validation cells). The choice was judged on four check cells that took no part in it (inv_6, nand2_4, nor2_8 and nand4_1), and a unit test holds the product to the chosen line of the study report. Each output edge is simulated from the DC state on its own copy of the cell, each transient is windowed by its arc state's own s0 lines, and a point whose output edge is sharp against the largest step is run again at a finer one (reference manual, Decks). Yosys maps a small design with the written libraries and OpenSTA times it in CI, and a planted g swap on a21oi_1 and a τ written in ns are caught by sign-off. samples/ holds the late library of a21oi_1, which sign-off compares with the one just built. Multiple-input switching, the early library and the decoder path are not built yet, and each of them stands as an open item in signoff/pending.
+This release characterises the six cells of the specification (inv_8, nand3_2, nor2_4, a21oi_1, o22ai_2 and mux2i_1) at the tt corner from 34 transients a side state (37 for the one state refined after a validation miss), against 49 for the full grid. Every side state's model is judged against direct ngspice runs at the log third points of every interval of the kit grid and along its four outer lines, where no written table has an index point, and at three seeded off-grid points and the fixed cases, before anything is written. A state whose model misses there gets probes beside its worst miss and a fresh judgement, with a seeded point added in each kit interval that missed, up to 49 transients. The written tables are then judged at the same points, and every arc edge of the six cells is within the bound there. nor2_4 B rise, which the release before left out at 1.27 times the bound, took one round of three probes at the light-load bend of its rising transition and is written at 0.54. The base form, probe order and stop rule were chosen on a study set of ten other cells (inv_2, inv_4, inv_12, nand3_1, nand3_4, nor2_1, nor2_2, a21oi_2, o22ai_1 and mux2i_2), after the alpha-power base and the light-column order had been prototyped on inv_8 A and nand3_2 A (reference manual, Choices made after seeing the validation cells). The choice was judged on four check cells that took no part in it (inv_6, nand2_4, nor2_8 and nand4_1), and a unit test holds the product to the chosen line of the study report. Each output edge is simulated from the DC state on its own copy of the cell, each transient is windowed by its arc state's own s0 lines, and a point whose output edge is sharp against the largest step is run again at a finer one (reference manual, Decks). Yosys maps a small design with the written libraries and OpenSTA times it in CI, and a planted g swap on a21oi_1 and a τ written in ns are caught by sign-off. samples/ holds the late library of a21oi_1, which sign-off compares with the one just built. Multiple-input switching, the early library and the decoder path are not built yet, and each of them stands as an open item in signoff/pending.
 
 ## Requirements
 
