@@ -23,9 +23,9 @@ evenswitch characterises sky130_fd_sc_hd cells at one corner of the sky130A PDK.
      - templates/\*.sp, corner and cell records
      - ngspice decks, and measurements cached by deck hash
    * - model
-     - model/: fit.rs, alpha.rs, residual.rs, mod.rs, points.rs, stop.rs, flow.rs
-     - measurements, tests/cases/validation/fixed.toml
-     - process constants and arc models
+     - model/: fit.rs, alpha.rs, residual.rs, mod.rs, points.rs, stop.rs, refine.rs, flow.rs
+     - measurements at the training, probe and validation points, tests/cases/validation/fixed.toml
+     - process constants and arc models, each judged at its validation points and refined after a miss
    * - tables
      - tables/: mod.rs, late.rs, liberty.rs, liberty_read.rs
      - arc models, cell and corner records, signoff/pending
