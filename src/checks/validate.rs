@@ -301,8 +301,8 @@ pub fn run(cfg: &Config) -> Result<Report> {
             plan.points = points::validation_points(&label, &slews, &loads, &fit_points, &fixed_here)?;
             // points seeded by refinement after a miss stay in the judgement
             for &k in &plan.states {
-                for &[s, c] in &m.arcs[k].refinement.seeded_ps_ff {
-                    let p = (s * 1e-12, c * 1e-15);
+                for &q in &m.arcs[k].refinement.seeded_ps_ff {
+                    let p = points::from_stored(q);
                     if !plan.points.iter().any(|&q| points::same(p, q)) {
                         plan.points.push(p);
                     }

@@ -347,8 +347,11 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
         for (state, st) in states.iter().zip(&after) {
             if st.rounds > 0 || st.misses() {
                 eprintln!(
-                    "{}: refined after a validation miss in {} rounds, {} probes, {} transients, model {:.2} of the bound at {:.1} ps, {:.2} fF{}",
+                    "{}: model {:.2} of the bound at {:.1} ps, {:.2} fF, refined after that validation miss in {} rounds, {} probes, {} transients, model {:.2} of the bound at {:.1} ps, {:.2} fF{}",
                     state.label,
+                    st.first,
+                    st.first_at.0 * 1e12,
+                    st.first_at.1 * 1e15,
                     st.rounds,
                     st.probes,
                     st.points.len(),
@@ -363,7 +366,7 @@ pub fn characterise(cfg: &Config) -> Result<Vec<CellModel>> {
         let mut arcs = Vec::new();
         for (k, ((job, st), refined)) in jobs.iter().zip(&states).zip(&after).enumerate() {
             let arc = judged.iter().find(|a| a.states.contains(&k)).ok_or_else(|| anyhow!("{}: state {k} has no arc", cell.name))?;
-            let seeded_ps_ff = arc.points[arc.points.len() - arc.seeded..].iter().map(|&(s, c)| [s * 1e12, c * 1e15]).collect();
+            let seeded_ps_ff = arc.points[arc.points.len() - arc.seeded..].iter().map(|&p| points::stored(p)).collect();
             arcs.push(ArcModel {
                 pin: job.pin.clone(),
                 sense: job.sense,

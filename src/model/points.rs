@@ -109,6 +109,16 @@ pub fn same(a: (f64, f64), b: (f64, f64)) -> bool {
     same_value(a.0, b.0) && same_value(a.1, b.1)
 }
 
+// a point as a model file keeps it, in ps to 1e-4 and fF to 1e-6, and back; a point taken
+// through both reads back from the file exactly
+pub fn stored(p: (f64, f64)) -> [f64; 2] {
+    [(p.0 * 1e16).round() / 1e4, (p.1 * 1e21).round() / 1e6]
+}
+
+pub fn from_stored(q: [f64; 2]) -> (f64, f64) {
+    (q[0] * 1e-12, q[1] * 1e-15)
+}
+
 // points the fit never takes: the kit grid outside the initial set, and the fixed cases
 pub fn reserved(slews: &[f64], loads: &[f64], training: &[(usize, usize)], fixed: &[(f64, f64)]) -> Vec<(f64, f64)> {
     let mut out = Vec::new();
@@ -348,6 +358,18 @@ mod probe_tests {
         // a reserved column point is passed over
         let next = next_probe_in(ProbeOrder::LightColumn, &slews, &loads, &taken[..2], &column[..2]).unwrap();
         assert!(same(next, column[2]), "{next:?}");
+    }
+
+    #[test]
+    fn a_stored_point_reads_back_exactly() {
+        let mut draw = Draw::new(SEED, "nokit");
+        for _ in 0..10_000 {
+            let p = from_stored(stored((draw.off_grid(&SLEWS), draw.off_grid(&LOADS))));
+            assert_eq!(from_stored(stored(p)), p);
+            assert_eq!(stored(from_stored(stored(p))), stored(p));
+        }
+        let p = from_stored(stored((9.27e-11, 5e-16)));
+        assert!((p.0 - 9.27e-11).abs() < 1e-16 && (p.1 - 5e-16).abs() < 1e-21, "{p:?}");
     }
 
     #[test]

@@ -30,11 +30,14 @@ pub struct Refined {
     pub probes: usize,
     pub worst: f64,
     pub at: (f64, f64),
+    // the worst error and its point at the first judgement, before any refinement
+    pub first: f64,
+    pub first_at: (f64, f64),
 }
 
 impl Refined {
     pub fn new(points: Vec<Point>, excluded: Vec<(f64, f64)>) -> Self {
-        Refined { points, excluded, rounds: 0, probes: 0, worst: f64::NAN, at: (f64::NAN, f64::NAN) }
+        Refined { points, excluded, rounds: 0, probes: 0, worst: f64::NAN, at: (f64::NAN, f64::NAN), first: f64::NAN, first_at: (f64::NAN, f64::NAN) }
     }
 
     pub fn misses(&self) -> bool {
@@ -88,7 +91,7 @@ pub fn seeded_in(draw: &mut Draw, slews: &[f64], loads: &[f64], cell: (usize, us
     };
     let s = one(slews, cell.0)?;
     let c = one(loads, cell.1)?;
-    Ok((s, c))
+    Ok(points::from_stored(points::stored((s, c))))
 }
 
 // judge every state's model on its arc's points, and refine the states that miss: each round
@@ -137,6 +140,10 @@ pub fn refine(
                     if ratio > 1.0 && !missed[a].iter().any(|&q| points::same(p, q)) {
                         missed[a].push(p);
                     }
+                }
+                if round == 0 {
+                    state.first = state.worst;
+                    state.first_at = state.at;
                 }
             }
         }
@@ -297,6 +304,7 @@ mod tests {
         let s = &states[0];
         assert_eq!((s.rounds, s.probes), (1, 3));
         assert!(s.worst <= 1.0, "{}", s.worst);
+        assert!((s.first - 2.0).abs() < 1e-9 && points::same(s.first_at, (9e-11, 5e-16)), "{} at {:?}", s.first, s.first_at);
 
         // the probes are lattice points beside the miss, never a judged point
         let probes: Vec<(f64, f64)> = s.points[4..].iter().map(|p| (p.slew, p.load)).collect();
