@@ -381,6 +381,38 @@ The stop rule looks only at measured points, so a state can stop while its model
 
 Rounds end when no state misses, or when every state that misses has reached the cap. Such a state keeps its last fit, and the gate fails unless its arc edge stands in signoff/pending with its measured error, in which case the arc edge is left out of the library (Leave-out rule). The model files, tables and Liberty are written only after this, so nothing written comes from a model that was refined later, and `evenswitch validate` judges the written tables at the same points. The model file keeps each state's rounds and probes and its arc's seeded points. The characterise command prints every state that was refined, with its rounds, probes, transients and worst model error, and the validation report gives the rounds, probes and transients of every state.
 
+Run 'evenswitch run --cells o22ai_4,o21ai_1,o21ai_2,a21oi_4,a22oi_1,nor2b_2 -j 6, tt, 2026-12-21', six cells in none of the study, check or specified sets (38 arc edges, 84 side-state edges), refined four states once each and wrote every arc edge within the bound (worst 0.96 written and 0.92 model, o21ai_1 A2 fall).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 34 10 10 10
+
+   * - side state
+     - miss at its stop
+     - rounds
+     - transients
+     - model after
+   * - a21oi_4 B1 (A1 = 0, A2 = 1)
+     - 1.20, rise_transition at 92.7 ps and 0.5 fF
+     - 1
+     - 37
+     - 0.59
+   * - o22ai_4 A1 (A2 = 0, B1 = 1, B2 = 1)
+     - 1.08, fall_transition at 372.9 ps and 110.5 fF
+     - 1
+     - 37
+     - 0.36
+   * - o22ai_4 A2 (A1 = 0, B1 = 1, B2 = 1)
+     - 1.08, fall_transition at 492.6 ps and 110.5 fF
+     - 1
+     - 37
+     - 0.54
+   * - nor2b_2 B_N (A = 0)
+     - 1.71 at 1.5 ns and 40.7 fF
+     - 1
+     - 37
+     - 0.75
+
 The validation points are computed from the kit grid as the model file gives it back (slews in ps and loads in fF), as validate computes them. From the grid as read, the loads of 2,288 of the 5,660 points of the six cells differed in their last digit (run 'evenswitch run -j 7, tt, 2026-12-21' on the cache of the release before), so their decks differed and validate would have run them a second time.
 
 Study
