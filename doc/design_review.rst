@@ -480,8 +480,8 @@ The windows from s0 lines, the step cap of (ramp + window)/600 with chgtol = 1e-
    * - DR-69
      - Characterise computed the validation points from the kit grid as read, and validate from the grid as the model file gives it back in ps and fF. The loads of 2,288 of the 5,660 points of the six cells differed in their last digit, so their decks and cache keys differed and validate would have run them a second time.
      - low
-     - Characterise takes the grid as the model file gives it back.
-     - the run in Results of the reference manual, whose validate step ran no ngspice
+     - Characterise takes the grid as the model file gives it back. A seeded point is kept to 1e-4 ps and 1e-6 fF, because a point written in ps and fF and read back can differ in its last digit as well, and validate of six cells outside every set ran six seeded points a second time before this.
+     - unit test model::points::probe_tests::a_stored_point_reads_back_exactly; the run in Results of the reference manual, whose validate step ran no ngspice
    * - DR-70
      - With nor2_4 B rise written, ABC mapped synth/decode_select.v to 7 inv_8, 4 nand3_2, 2 a21oi_1, 1 nor2_4 and 1 o22ai_2, with no mux2i_1, so CI no longer mapped with every library (DR-61). With the multiplexer's output inverted it took mux2i_1 but then no nor2_4.
      - medium

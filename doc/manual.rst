@@ -413,7 +413,7 @@ Run 'evenswitch run --cells o22ai_4,o21ai_1,o21ai_2,a21oi_4,a22oi_1,nor2b_2 -j 6
      - 37
      - 0.75
 
-The validation points are computed from the kit grid as the model file gives it back (slews in ps and loads in fF), as validate computes them. From the grid as read, the loads of 2,288 of the 5,660 points of the six cells differed in their last digit (run 'evenswitch run -j 7, tt, 2026-12-21' on the cache of the release before), so their decks differed and validate would have run them a second time.
+The validation points are computed from the kit grid as the model file gives it back (slews in ps and loads in fF), as validate computes them. From the grid as read, the loads of 2,288 of the 5,660 points of the six cells differed in their last digit (run 'evenswitch run -j 7, tt, 2026-12-21' on the cache of the release before), so their decks differed and validate would have run them a second time. A seeded point is kept to 1e-4 ps and 1e-6 fF for the same reason, so that it reads back from the model file exactly.
 
 Study
 -----
