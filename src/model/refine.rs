@@ -1,6 +1,6 @@
 use crate::runs::session::Point;
 use crate::model::points::{self, Draw};
-use crate::model::stop::{Predictor, predicted_error, values};
+use crate::model::stop::{Measure, Predictor, predicted_error, values};
 use anyhow::{Result, anyhow, bail};
 
 // probes a round for a state that misses at validation, and the transients it may reach
@@ -40,8 +40,9 @@ impl Refined {
         Refined { points, excluded, rounds: 0, probes: 0, worst: f64::NAN, at: (f64::NAN, f64::NAN), first: f64::NAN, first_at: (f64::NAN, f64::NAN) }
     }
 
+    // a figure that is not a number counts as a miss
     pub fn misses(&self) -> bool {
-        !(self.worst <= 1.0)
+        self.worst.is_nan() || self.worst > 1.0
     }
 }
 
@@ -94,6 +95,9 @@ pub fn seeded_in(draw: &mut Draw, slews: &[f64], loads: &[f64], cell: (usize, us
     Ok(points::from_stored(points::stored((s, c))))
 }
 
+// a fit of one state on its points, as the stop rule's rounds fit it
+pub type Fit<'a> = dyn Fn(usize, &[Point]) -> Result<Predictor> + Sync + 'a;
+
 // judge every state's model on its arc's points, and refine the states that miss: each round
 // takes probes beside a state's worst miss and seeds a judged point inside every kit interval
 // that missed, until no state misses or the misses are at the cap
@@ -105,8 +109,8 @@ pub fn refine(
     arcs: &mut [Judged],
     states: &mut [Refined],
     models: &mut [Predictor],
-    fit: &(dyn Fn(usize, &[Point]) -> Result<Predictor> + Sync),
-    measure: &mut dyn FnMut(&[(usize, f64, f64)]) -> Result<Vec<Point>>,
+    fit: &Fit<'_>,
+    measure: &mut Measure<'_>,
 ) -> Result<()> {
     if rule.round == 0 {
         bail!("a refinement round needs a probe");
