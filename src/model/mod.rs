@@ -179,6 +179,19 @@ impl CellModel {
             if !(arc.cin_ff.is_finite() && arc.cin_ff > 0.0) {
                 bail!("arc {} has input capacitance {} fF", arc.pin, arc.cin_ff);
             }
+            if arc.refinement.probes > arc.training_runs {
+                bail!("arc {} has {} refinement probes among {} runs", arc.pin, arc.refinement.probes, arc.training_runs);
+            }
+            let (slews, loads) = (&self.slews_ps, &self.loads_ff);
+            let inside = |v: f64, axis: &[f64]| match (axis.first(), axis.last()) {
+                (Some(&lo), Some(&hi)) => v.is_finite() && v > lo && v < hi,
+                _ => false,
+            };
+            for &[s, c] in &arc.refinement.seeded_ps_ff {
+                if !(inside(s, slews) && inside(c, loads)) {
+                    bail!("arc {} has a seeded point at {s} ps, {c} fF outside the grid", arc.pin);
+                }
+            }
         }
         Ok(())
     }
@@ -499,6 +512,30 @@ pub fn sample_cell(cell: &str, arcs: Vec<ArcModel>) -> CellModel {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_garbled_refinement_record_fails_the_check() {
+        let arc = ArcModel {
+            pin: "A".into(),
+            sense: Sense::Negative,
+            side_state: Default::default(),
+            cin_ff: 2.0,
+            vm_v: 0.8,
+            drive: sample_drive(),
+            training_runs: 37,
+            edges: vec![sample_edge(Edge::Rise, 1.0, 1.0, 1.0, 1.0), sample_edge(Edge::Fall, 1.0, 1.0, 1.0, 1.0)],
+            refinement: Refinement { rounds: 1, probes: 3, seeded_ps_ff: vec![[63.633, 0.740923]] },
+        };
+        sample_cell("nokit_cell", vec![arc.clone()]).check().unwrap();
+        for seeded in [[f64::NAN, 0.74], [63.6, f64::INFINITY], [1500.0, 0.74], [9.99, 0.74], [63.6, 260.01]] {
+            let mut bad = arc.clone();
+            bad.refinement.seeded_ps_ff = vec![seeded];
+            assert!(sample_cell("nokit_cell", vec![bad]).check().is_err(), "{seeded:?}");
+        }
+        let mut bad = arc.clone();
+        bad.refinement.probes = 38;
+        assert!(sample_cell("nokit_cell", vec![bad]).check().unwrap_err().to_string().contains("38 refinement probes"));
+    }
 
     #[test]
     fn training_set_of_the_plan() {

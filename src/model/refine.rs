@@ -420,6 +420,15 @@ mod tests {
     }
 
     #[test]
+    fn a_state_misses_just_past_the_bound() {
+        let mut st = state();
+        for (worst, misses) in [(1.0, false), (1.0001, true), (f64::NAN, true), (0.2, false)] {
+            st.worst = worst;
+            assert_eq!(st.misses(), misses, "{worst}");
+        }
+    }
+
+    #[test]
     fn intervals_and_seeded_points() {
         assert_eq!(interval(&SLEWS, 1e-11).unwrap(), 0);
         assert_eq!(interval(&SLEWS, 5e-11).unwrap(), 1);
