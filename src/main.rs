@@ -3,6 +3,7 @@ use clap::{Args, Parser, Subcommand};
 use evenswitch::checks::{lattice, map, report, tau, validate};
 use evenswitch::kit::config::{Config, TABLE_RULE, TableRule};
 use evenswitch::kit::pending::Pending;
+use evenswitch::mis;
 use evenswitch::model::flow;
 use evenswitch::study::{self, bench, insertion, share, steps};
 use evenswitch::tables::late;
@@ -26,6 +27,8 @@ struct Cli {
 enum Command {
     #[command(about = "runs, fit, model files and late Liberty of the cells")]
     Characterise(Selection),
+    #[command(about = "skew sweeps of the input pairs of the MIS cells, after characterise, and their report")]
+    Mis(Selection),
     #[command(about = "direct runs at unseen points, the report and the gate against signoff/pending")]
     Validate(Selection),
     #[command(about = "characterise, then validate (the built-in default: the six cells of the specification at tt)")]
@@ -226,13 +229,22 @@ fn validate(cfg: &Config) -> Result<()> {
     validate::gate(cfg, &report, &pending)
 }
 
+fn sweep(cfg: &Config) -> Result<()> {
+    let sweeps = mis::sweep(cfg)?;
+    for path in mis::report::write(cfg, &sweeps)? {
+        eprintln!("wrote {}", path.display());
+    }
+    Ok(())
+}
+
 // the report is written before the libraries, so a miss is on record whatever the gate says
 fn run(cfg: &Config) -> Result<()> {
     let pending = Pending::read(&cfg.pending_path())?;
     let models = flow::characterise(cfg)?;
     let report = validate::run(cfg)?;
     late::write_late(cfg, &models, &pending)?;
-    validate::gate(cfg, &report, &pending)
+    validate::gate(cfg, &report, &pending)?;
+    sweep(cfg)
 }
 
 fn execute(command: &Command) -> Result<()> {
@@ -241,6 +253,7 @@ fn execute(command: &Command) -> Result<()> {
     match command {
         Command::Characterise(selection) => characterise(&selection.config(pdk_root, &project)),
         Command::Validate(selection) => validate(&selection.config(pdk_root, &project)),
+        Command::Mis(selection) => sweep(&selection.config(pdk_root, &project)),
         Command::Run(selection) => run(&selection.config(pdk_root, &project)),
         Command::Map(selection) => {
             let cfg = selection.config(pdk_root, &project);
@@ -323,7 +336,7 @@ mod tests {
 
     fn selection(args: &[&str]) -> Selection {
         match parse(args).unwrap() {
-            Command::Characterise(s) | Command::Validate(s) | Command::Run(s) | Command::Report(s) | Command::Steps(s) => s,
+            Command::Characterise(s) | Command::Validate(s) | Command::Run(s) | Command::Report(s) | Command::Steps(s) | Command::Mis(s) => s,
             Command::Bench(_) | Command::Study(_) | Command::Insertion(_) | Command::Share(_) | Command::Map(_) | Command::Tau(_) => {
                 panic!("no cell selection")
             }

@@ -626,3 +626,91 @@ fn nor2_4_b_rise_at_the_light_load_bend() {
         assert!(ratio <= 1.0, "{kind}: {:.2} ps written against ngspice {:.2} ps, {ratio:.2} times the bound", value * 1e12, measured * 1e12);
     }
 }
+
+// MIS runs of nand3_2 windowed by the s0 lines of the characterised model
+fn mis_runs(sw: &evenswitch::mis::deck::Switching, slew: f64, load: f64, offsets: &[&[f64]]) -> (session::Session, Vec<decks::Deck>, Vec<evenswitch::mis::deck::Run>) {
+    let cfg = config();
+    let model = &nand3_2().0;
+    let session = session::open(&cfg).unwrap();
+    let cell = flow::read_cell(&cfg, "nand3_2").unwrap();
+    let window = evenswitch::mis::run_window(&session.corner, &cell, model, sw, load).unwrap();
+    let decks: Vec<decks::Deck> = offsets
+        .iter()
+        .map(|o| evenswitch::mis::deck::mis_deck(&session.templates, &cell, &session.corner, sw, slew, load, o, &window).unwrap())
+        .collect();
+    let measured = session.run(&decks, "mis test runs").unwrap();
+    let runs = offsets
+        .iter()
+        .zip(&measured)
+        .map(|(o, m)| evenswitch::mis::deck::read_run(&session.corner, sw, slew, load, o, m).unwrap())
+        .collect();
+    (session, decks, runs)
+}
+
+fn nand3_2_pair(related: &str, aggressor: &str, relation: evenswitch::kit::cells::Relation) -> evenswitch::mis::deck::Switching {
+    nand3_2();
+    let cell = flow::read_cell(&config(), "nand3_2").unwrap();
+    let pair = cell.pairs.iter().find(|p| p.related == related && p.aggressor == aggressor && p.relation == relation).unwrap();
+    evenswitch::mis::deck::Switching::pair(pair)
+}
+
+// shared architecture, MIS model: nand3_2 A with B at s0 and 4 fF, parallel rise, k near 0.78
+// at zero skew, and the output slower when B trails A by the slew than when both switch together
+#[test]
+fn mis_skew_sign_on_nand3_2_a_with_b() {
+    nand3_2();
+    let sw = nand3_2_pair("A", "B", evenswitch::kit::cells::Relation::Parallel);
+    let (slew, load) = (53.1329e-12, 4.02083e-15);
+    let (_, _, runs) = mis_runs(&sw, slew, load, &[&[0.0, 0.0], &[0.0, slew]]);
+    let k = runs[0].delays[0] / runs[0].single_delays[0];
+    assert!((k - 0.78).abs() < 0.03, "k {k:.3}: {:.2} ps with B against {:.2} ps alone", runs[0].delays[0] * 1e12, runs[0].single_delays[0] * 1e12);
+    assert!(runs[0].delays[0] < runs[1].delays[0], "{:.2} ps at zero skew, {:.2} ps with B a slew later", runs[0].delays[0] * 1e12, runs[1].delays[0] * 1e12);
+    // the crossing of B is the slew after A's, so its delay is A's less the slew
+    assert!((runs[1].delays[1] - (runs[1].delays[0] - slew)).abs() < 0.05e-12, "{:e} {:e}", runs[1].delays[1], runs[1].delays[0]);
+}
+
+// the same skew with the inputs listed the other way round in the deck: the delay from A must
+// not change, and a swapped pin would move it by the skew
+#[test]
+fn a_swept_mis_delay_against_the_inputs_swapped_in_the_deck() {
+    nand3_2();
+    let forward = nand3_2_pair("A", "B", evenswitch::kit::cells::Relation::Parallel);
+    let backward = evenswitch::mis::deck::Switching {
+        pins: vec!["B".into(), "A".into()],
+        edges: vec![forward.edges[1], forward.edges[0]],
+        ..forward.clone()
+    };
+    // a sweep point: the middle slew and load, half a unit of A's d_single + s
+    let (slew, load) = (122.474e-12, 11.4022e-15);
+    let (_, _, zero) = mis_runs(&forward, slew, load, &[&[0.0, 0.0]]);
+    let skew = 0.5 * (zero[0].single_delays[0] + slew);
+    let (_, _, a) = mis_runs(&forward, slew, load, &[&[0.0, skew]]);
+    let (_, _, b) = mis_runs(&backward, slew, load, &[&[0.0, -skew]]);
+    let tolerance = 0.05e-12;
+    assert!(skew > 50.0 * tolerance);
+    assert!((a[0].delays[0] - b[0].delays[1]).abs() < tolerance, "from A {:e} and {:e}", a[0].delays[0], b[0].delays[1]);
+    assert!((a[0].delays[1] - b[0].delays[0]).abs() < tolerance, "from B {:e} and {:e}", a[0].delays[1], b[0].delays[0]);
+    assert!((a[0].transition - b[0].transition).abs() < tolerance);
+    assert!((a[0].single_delays[0] - b[0].single_delays[1]).abs() < tolerance);
+}
+
+// DR-17's point, nand3_2 B with C at 1.5 ns and 0.5 fF, series fall at zero skew, where k is
+// near 10: halving the largest step of the rule moves k by less than 0.01
+#[test]
+fn mis_k_step_sensitivity_at_one_sweep_point() {
+    nand3_2();
+    let sw = nand3_2_pair("B", "C", evenswitch::kit::cells::Relation::Series);
+    let (slew, load) = (1.5e-9, 0.5e-15);
+    let (session, decks, runs) = mis_runs(&sw, slew, load, &[&[0.0, 0.0]]);
+    let measured = session.run(&decks, "mis step").unwrap().remove(0);
+    let step = decks::edge_step(&decks[0], &measured).unwrap().unwrap_or(decks[0].batch.as_ref().unwrap().timing.max_step);
+    let halved = session.templates.restep(&decks[0], 0.5 * step).unwrap();
+    let m = session.run(&[halved], "mis step halved").unwrap().remove(0);
+    let fine = evenswitch::mis::deck::read_run(&session.corner, &sw, slew, load, &[0.0, 0.0], &m).unwrap();
+    for k in 0..2 {
+        let coarse_k = runs[0].delays[k] / runs[0].single_delays[k];
+        let fine_k = fine.delays[k] / fine.single_delays[k];
+        assert!(coarse_k > 5.0, "k {coarse_k:.3} is not the steep case of DR-17");
+        assert!((coarse_k - fine_k).abs() < evenswitch::mis::K_STEP_LIMIT, "input {k}: k {coarse_k:.4} at {:.3} ps, {fine_k:.4} at half", step * 1e12);
+    }
+}

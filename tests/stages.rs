@@ -2,7 +2,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
 // lowest first: a stage may import itself and the stages before it
-const STAGES: [&str; 6] = ["kit", "runs", "model", "tables", "checks", "study"];
+const STAGES: [&str; 7] = ["kit", "runs", "model", "tables", "checks", "mis", "study"];
 // every stage but the study is a product stage, and none of them may import the study
 const STUDY: &str = "study";
 const ROOT_FILES: [&str; 2] = ["lib.rs", "main.rs"];

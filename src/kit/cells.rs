@@ -757,6 +757,46 @@ pub fn input_pairs(inputs: &[String], truth: &[bool]) -> Result<Vec<Pair>> {
     Ok(pairs)
 }
 
+// inputs that each switch the output alone and together, three or more of them, as the pull-up
+// of nand3_2; a group inside a larger one under the same side inputs is not listed
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct Group {
+    pub pins: Vec<String>,
+    pub edges: Vec<Edge>,
+    pub output_edge: Edge,
+    pub side_state: SideState,
+}
+
+pub fn parallel_groups(inputs: &[String], truth: &[bool]) -> Result<Vec<Group>> {
+    check_rows(inputs, truth)?;
+    let n = inputs.len();
+    let mut found: Vec<(usize, usize, Group)> = Vec::new();
+    for set in 1usize..(1 << n) {
+        if set.count_ones() < 3 {
+            continue;
+        }
+        let members: Vec<usize> = (0..n).filter(|i| set >> i & 1 == 1).collect();
+        for from in 0..truth.len() {
+            let to = from ^ set;
+            let alone = members.iter().all(|i| truth[from ^ (1 << i)] == truth[to]);
+            if truth[from] == truth[to] || !alone {
+                continue;
+            }
+            let group = Group {
+                pins: members.iter().map(|&i| inputs[i].clone()).collect(),
+                edges: members.iter().map(|&i| edge(from >> i & 1 == 0)).collect(),
+                output_edge: edge(truth[to]),
+                side_state: side_state(inputs, from, &members),
+            };
+            found.push((set, from, group));
+        }
+    }
+    let inside = |(set, from, _): &(usize, usize, Group)| {
+        found.iter().any(|(larger, other, _)| larger != set && larger & set == *set && (other & !larger) == (from & !larger) && (other & set) == (from & set))
+    };
+    Ok(found.iter().filter(|f| !inside(f)).map(|f| f.2.clone()).collect())
+}
+
 // area
 
 pub fn macro_area(lef: &str, full_name: &str) -> Result<f64> {
@@ -1635,6 +1675,27 @@ mod tests {
         };
         assert!(cell.pairs.contains(&case), "{:#?}", cell.pairs);
         assert!(!cell.pairs.iter().any(|p| p.related == "A0" && p.aggressor == "A1"));
+    }
+
+    #[test]
+    fn groups_of_three_or_more() {
+        let nand3 = kit_cell("nand3_2");
+        let groups = parallel_groups(&nand3.inputs, &nand3.truth).unwrap();
+        // A, B and C falling together pull Y up through three devices at once
+        assert_eq!(groups.len(), 1, "{groups:#?}");
+        assert_eq!(groups[0].pins, ["A", "B", "C"]);
+        assert_eq!(groups[0].edges, [Edge::Fall; 3]);
+        assert_eq!(groups[0].output_edge, Edge::Rise);
+        assert!(groups[0].side_state.is_empty());
+        let nor2 = kit_cell("nor2_4");
+        assert!(parallel_groups(&nor2.inputs, &nor2.truth).unwrap().is_empty());
+        // a four-input OR lists the four together, not its groups of three
+        let inputs = names(&["A", "B", "C", "D"]);
+        let truth: Vec<bool> = (0..16).map(|row| row != 0).collect();
+        let or4 = parallel_groups(&inputs, &truth).unwrap();
+        assert_eq!(or4.len(), 1, "{or4:#?}");
+        assert_eq!(or4[0].pins.len(), 4);
+        assert!(parallel_groups(&inputs, &truth[..8]).is_err());
     }
 
     // area

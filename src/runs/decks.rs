@@ -16,6 +16,7 @@ pub enum Kind {
     Arc,
     PinCap,
     Vm,
+    Mis,
 }
 
 impl Kind {
@@ -24,6 +25,7 @@ impl Kind {
             Kind::Arc => "arc.sp",
             Kind::PinCap => "pincap.sp",
             Kind::Vm => "vm.sp",
+            Kind::Mis => "mis.sp",
         }
     }
 
@@ -35,6 +37,8 @@ impl Kind {
             },
             Kind::PinCap => vec!["charge_rise", "charge_fall"],
             Kind::Vm => vec!["vm"],
+            // the mis stage names its measures by the inputs that switch
+            Kind::Mis => Vec::new(),
         }
     }
 }
@@ -70,6 +74,8 @@ pub struct BatchPart {
     pub timing: Timing,
     pub load: f64,
     pub label: String,
+    // stimulus of the point beyond its timing and load, kept when the point is run at another step
+    pub extra: Vec<(&'static str, Value)>,
 }
 
 pub struct Templates {
@@ -80,7 +86,7 @@ impl Templates {
     pub fn load(dir: &Path) -> Result<Self> {
         let mut env = Environment::new();
         env.set_undefined_behavior(minijinja::UndefinedBehavior::Strict);
-        for kind in [Kind::Arc, Kind::PinCap, Kind::Vm] {
+        for kind in [Kind::Arc, Kind::PinCap, Kind::Vm, Kind::Mis] {
             let path = dir.join(kind.template());
             let text = std::fs::read_to_string(&path)
                 .with_context(|| format!("reading template {}", path.display()))?;
@@ -96,7 +102,7 @@ impl Templates {
         template.render(ctx).map_err(|e| anyhow!("rendering {}: {e:#}", kind.template()))
     }
 
-    fn render_points(&self, kind: Kind, common: &BTreeMap<&'static str, Value>, points: Vec<Value>) -> Result<String> {
+    pub fn render_points(&self, kind: Kind, common: &BTreeMap<&'static str, Value>, points: Vec<Value>) -> Result<String> {
         let mut values: Vec<(&'static str, Value)> = common.iter().map(|(k, v)| (*k, v.clone())).collect();
         values.push(("points", Value::from(points)));
         self.render(kind, values)
@@ -124,7 +130,7 @@ impl Templates {
             bail!("deck '{}': a step of {max_step:e} s is not below its own {:e} s", deck.title, part.timing.max_step);
         }
         let timing = Timing { max_step, ..part.timing.clone() };
-        let point = timing.point(part.label.clone(), part.load);
+        let point = timing.point_with(part.label.clone(), part.load, &part.extra);
         let text = self.render_points(deck.kind, &part.common, vec![point.clone()])?;
         let batch = BatchPart { point, timing, ..part.clone() };
         Ok(Deck { title: format!("{} step={:.4}ps", deck.title, max_step * 1e12), text, batch: Some(batch), ..deck.clone() })
@@ -218,17 +224,17 @@ pub const LINE_STEPS: f64 = 1200.0;
 // through an internal inverter (mux2i_1 S) stays sharp under a slow input.
 pub const EDGE_STEPS: f64 = 30.0;
 pub const REFINED_STEPS: f64 = 36.0;
-// the finer step is ramp + window over whole hundreds, as the first is over LINE_STEPS. A finer
+// the finer step is ramp, lead and window over whole hundreds, as the first is over LINE_STEPS. A finer
 // step of 1.04 ps, not of that form, stopped one mux2i_1 S deck with "Timestep too small" at its
 // stop, and counts of whole hundreds ran that deck to the end; the cause was not found
 pub const REFINED_COUNT_UNIT: f64 = 100.0;
 
 // the largest step a run needs for its own output edges, when its deck's step is too coarse
 pub fn edge_step(deck: &Deck, m: &Measures) -> Result<Option<f64>> {
-    let Some(part) = deck.batch.as_ref().filter(|_| deck.kind == Kind::Arc) else { return Ok(None) };
+    let Some(part) = deck.batch.as_ref().filter(|_| matches!(deck.kind, Kind::Arc | Kind::Mis)) else { return Ok(None) };
     let mut sharpest = f64::INFINITY;
-    for name in ["rise_transition", "fall_transition"] {
-        match m.get(name) {
+    for name in deck.measures.iter().filter(|m| m.contains("transition")) {
+        match m.get(*name) {
             Some(&t) if t.is_finite() && t > 0.0 => sharpest = sharpest.min(t),
             Some(t) => bail!("deck '{}': {name} is {t}, so its edge gives no step", deck.title),
             None => bail!("deck '{}': {name} is missing, so its edge gives no step", deck.title),
@@ -238,7 +244,7 @@ pub fn edge_step(deck: &Deck, m: &Measures) -> Result<Option<f64>> {
         return Ok(None);
     }
     let t = &part.timing;
-    let span = t.ramp_rise.max(t.ramp_fall) + t.window;
+    let span = t.ramp_rise.max(t.ramp_fall) + t.lead + t.window;
     let count = (REFINED_STEPS * span / sharpest / REFINED_COUNT_UNIT).ceil() * REFINED_COUNT_UNIT;
     Ok(Some(span / count))
 }
@@ -280,12 +286,19 @@ pub struct Timing {
     pub window: f64,
     pub stop: f64,
     pub max_step: f64,
+    // time from the first input edge's start to the last one's, zero where one input switches
+    pub lead: f64,
 }
 
 impl Timing {
     fn point(&self, label: String, load: f64) -> Value {
+        self.point_with(label, load, &[])
+    }
+
+    pub fn point_with(&self, label: String, load: f64, extra: &[(&'static str, Value)]) -> Value {
         let mut values: BTreeMap<&'static str, Value> = self.values(load).into_iter().collect();
         values.insert("label", label.into());
+        values.extend(extra.iter().cloned());
         Value::from(values)
     }
 
@@ -307,6 +320,14 @@ impl Timing {
 }
 
 pub fn timing(corner: &Corner, slew: f64, load: f64, window: &Window) -> Result<Timing> {
+    skewed_timing(corner, slew, load, window, 0.0)
+}
+
+// input edges that start up to `lead` apart: the window and the step cover the lead as well
+pub fn skewed_timing(corner: &Corner, slew: f64, load: f64, window: &Window, lead: f64) -> Result<Timing> {
+    if !(lead.is_finite() && lead >= 0.0) {
+        bail!("a lead of {lead:e} s between input edges is not a time");
+    }
     let ramp_rise = corner.thresholds.ramp_time(slew, true);
     let ramp_fall = corner.thresholds.ramp_time(slew, false);
     let ramp = ramp_rise.max(ramp_fall);
@@ -315,22 +336,22 @@ pub fn timing(corner: &Corner, slew: f64, load: f64, window: &Window) -> Result<
         Window::WeakDrive => {
             let window = (ramp + (WEAK_WINDOW_PS + WEAK_WINDOW_PS_PER_FF * load * 1e15) * 1e-12) * 1e12;
             let window = window.ceil() * 1e-12;
-            (window, window / WEAK_STEPS)
+            (window, (lead + window) / WEAK_STEPS)
         }
         Window::Lines(lines) => {
             let settle = settle_time(corner, lines, load)?;
             let window = (WINDOW_MARGIN * settle * 1e12).ceil().max(1.0) * 1e-12;
             // ngspice holds the step at this cap through a slow input's ramp as well as the edge
-            (window, (ramp + window) / LINE_STEPS)
+            (window, (ramp + lead + window) / LINE_STEPS)
         }
     };
     let t0 = 20e-12;
     let t1 = 50e-12;
-    let stop = t1 + ramp + window;
-    Ok(Timing { t0, t1, ramp_rise, ramp_fall, window, stop, max_step })
+    let stop = t1 + lead + ramp + window;
+    Ok(Timing { t0, t1, ramp_rise, ramp_fall, window, stop, max_step, lead })
 }
 
-fn common(cell: &Cell, corner: &Corner, pin: &str, side: &SideState) -> Vec<(&'static str, minijinja::Value)> {
+pub fn common(cell: &Cell, corner: &Corner, pin: &str, side: &SideState) -> Vec<(&'static str, minijinja::Value)> {
     vec![
         ("cell", cell.name.clone().into()),
         ("full_name", cell.full_name.clone().into()),
@@ -345,7 +366,7 @@ fn common(cell: &Cell, corner: &Corner, pin: &str, side: &SideState) -> Vec<(&'s
     ]
 }
 
-fn deck(kind: Kind, title: String, text: String, cell: &Cell, corner: &Corner, sense: Sense) -> Deck {
+pub fn deck(kind: Kind, title: String, text: String, cell: &Cell, corner: &Corner, sense: Sense) -> Deck {
     Deck {
         title,
         kind,
@@ -440,7 +461,7 @@ pub fn arc_deck_timed(
         Rail { measure: first, volts: rail(first_dir), tolerance },
         Rail { measure: second, volts: rail(second_dir), tolerance },
     ];
-    d.batch = Some(BatchPart { group, common: Arc::new(values), point, timing: t.clone(), load, label });
+    d.batch = Some(BatchPart { group, common: Arc::new(values), point, timing: t.clone(), load, label, extra: Vec::new() });
     Ok(d)
 }
 

@@ -313,7 +313,7 @@ impl Runner {
         if !out.status.success() {
             bail!("ngspice failed ({}) on {what}; log in {}", out.status, log_path.display());
         }
-        let measured = if first.kind == Kind::Arc {
+        let measured = if matches!(first.kind, Kind::Arc | Kind::Mis) {
             parse_batch(&log, &first.measures, decks.len()).map_err(|f| {
                 let point = f.point.and_then(|p| decks.get(p)).map(|d| format!(", point '{}'", d.title)).unwrap_or_default();
                 anyhow!("{what}{point}: {f}; deck and log in {}", folder.display())

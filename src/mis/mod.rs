@@ -1,0 +1,709 @@
+pub mod deck;
+pub mod report;
+pub mod select;
+
+use crate::kit::cells::{self, Cell, Edge, Pair, Relation, SideState};
+use crate::kit::Corner;
+use crate::kit::config::Config;
+use crate::model::CellModel;
+use crate::model::flow;
+use crate::runs::decks::{self, Deck, DriveLines, Window};
+use crate::runs::session::{self, Session};
+use anyhow::{Context, Result, anyhow, bail};
+use deck::{Run, Switching};
+use select::{AtSkew, Half, Pick};
+use serde::{Deserialize, Serialize};
+use std::path::{Path, PathBuf};
+
+// the cells whose pairs are swept; every pair of theirs is a plain series or parallel pair
+pub const MIS_CELLS: &[&str] = &["nand3_2", "nor2_4"];
+// skews of each ordered pair, in units of its own d_single + s, on its own half of the axis
+pub const SKEW_UNITS: [f64; 5] = [0.0, 0.25, 0.5, 1.0, 2.0];
+// a skew is added halfway between neighbours whose shifts differ by more than the bound, in
+// up to EXTRA_ROUNDS rounds and up to MOST_SKEWS skews an ordered pair and line
+pub const EXTRA_ROUNDS: usize = 3;
+pub const MOST_SKEWS: usize = 17;
+pub const BOUND_SHARE: f64 = 0.05;
+pub const BOUND_FLOOR_PS: f64 = 2.0;
+// the bound on k, and the largest move of k when the largest step is halved
+pub const K_BOUND: f64 = 0.05;
+pub const K_STEP_LIMIT: f64 = 0.01;
+// below the floor k is not defined and the shift alone is used: a delay error of 2 ps, the
+// floor of the delay bound, moves k by 0.05 where d_single is 40 ps
+pub const FLOORS_PS: [(Relation, Edge, f64); 4] = [
+    (Relation::Parallel, Edge::Rise, 40.0),
+    (Relation::Parallel, Edge::Fall, 40.0),
+    (Relation::Series, Edge::Rise, 40.0),
+    (Relation::Series, Edge::Fall, 40.0),
+];
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Serialize, Deserialize)]
+pub struct Class {
+    pub relation: Relation,
+    pub output_edge: Edge,
+}
+
+impl Class {
+    pub fn name(self) -> String {
+        let relation = match self.relation {
+            Relation::Parallel => "parallel",
+            Relation::Series => "series",
+        };
+        format!("{relation} {}", crate::kit::config::edge_name(self.output_edge))
+    }
+
+    pub fn floor_ps(self) -> Result<f64> {
+        FLOORS_PS
+            .iter()
+            .find(|(r, e, _)| *r == self.relation && *e == self.output_edge)
+            .map(|f| f.2)
+            .ok_or_else(|| anyhow!("class {} has no floor", self.name()))
+    }
+}
+
+// k where d_single is positive and at or above its class's floor
+pub fn k_factor(single_ps: f64, mis_ps: f64, floor_ps: f64) -> Option<f64> {
+    (single_ps.is_finite() && mis_ps.is_finite() && single_ps > 0.0 && single_ps >= floor_ps).then(|| mis_ps / single_ps)
+}
+
+// from the truth table: either input alone switches the output, or both are needed
+pub fn half_window(cell: &Cell, pair: &Pair) -> Result<Half> {
+    let bit = |pin: &str| -> Result<usize> {
+        cell.inputs.iter().position(|p| p == pin).map(|i| 1 << i).ok_or_else(|| anyhow!("{} has no input {pin}", cell.name))
+    };
+    if cell.truth.len() != 1 << cell.inputs.len() {
+        bail!("{}: the truth table has {} rows for {} inputs", cell.name, cell.truth.len(), cell.inputs.len());
+    }
+    let (related, aggressor) = (bit(&pair.related)?, bit(&pair.aggressor)?);
+    let mut from = 0;
+    for (pin, high) in &pair.side_state {
+        if *high {
+            from |= bit(pin)?;
+        }
+    }
+    if pair.related_edge == Edge::Fall {
+        from |= related;
+    }
+    if pair.aggressor_edge == Edge::Fall {
+        from |= aggressor;
+    }
+    let to = from ^ related ^ aggressor;
+    let truth = &cell.truth;
+    if truth[from] == truth[to] {
+        bail!("{} {}+{}: the output does not switch when both inputs do", cell.name, pair.related, pair.aggressor);
+    }
+    match (truth[from ^ related] == truth[to], truth[from ^ aggressor] == truth[to]) {
+        (true, true) => Ok(Half::WithOrAfter),
+        (false, false) => Ok(Half::WithOrBefore),
+        _ => bail!("{} {}+{}: one input alone switches the output and the other does not", cell.name, pair.related, pair.aggressor),
+    }
+}
+
+// one measured skew of an ordered pair
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Sample {
+    pub skew_units: f64,
+    pub skew_ps: f64,
+    pub single_delay_ps: f64,
+    pub delay_ps: f64,
+    pub single_transition_ps: f64,
+    pub transition_ps: f64,
+}
+
+impl Sample {
+    pub fn delay_shift(&self) -> f64 {
+        self.delay_ps - self.single_delay_ps
+    }
+
+    pub fn transition_shift(&self) -> f64 {
+        self.transition_ps - self.single_transition_ps
+    }
+}
+
+fn bound(a: f64, b: f64) -> f64 {
+    (BOUND_SHARE * a.abs().min(b.abs())).max(BOUND_FLOOR_PS)
+}
+
+// an added skew halfway between two neighbours, with the shifts that straight lines between
+// them give there
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Split {
+    pub skew_ps: f64,
+    pub delay_shift: f64,
+    pub transition_shift: f64,
+}
+
+// skews halfway between neighbours whose delay or transition shifts differ by more than the
+// bound, largest differences first, as many as `room` allows; samples in skew order
+pub fn split_skews(samples: &[Sample], room: usize) -> (Vec<Split>, usize) {
+    let mut wide: Vec<(f64, Split)> = Vec::new();
+    for w in samples.windows(2) {
+        let (a, b) = (&w[0], &w[1]);
+        let over_delay = (a.delay_shift() - b.delay_shift()).abs() / bound(a.delay_ps, b.delay_ps);
+        let over_transition = (a.transition_shift() - b.transition_shift()).abs() / bound(a.transition_ps, b.transition_ps);
+        let over = over_delay.max(over_transition);
+        if over > 1.0 || over.is_nan() {
+            let split = Split {
+                skew_ps: 0.5 * (a.skew_ps + b.skew_ps),
+                delay_shift: 0.5 * (a.delay_shift() + b.delay_shift()),
+                transition_shift: 0.5 * (a.transition_shift() + b.transition_shift()),
+            };
+            wide.push((over, split));
+        }
+    }
+    let open = wide.len();
+    wide.sort_by(|a, b| b.0.total_cmp(&a.0));
+    (wide.into_iter().take(room).map(|w| w.1).collect(), open)
+}
+
+// how far a measured added skew lies from the straight line between its neighbours, over the bound
+pub fn split_error(split: &Split, measured: &Sample) -> f64 {
+    let delay = (measured.delay_shift() - split.delay_shift).abs() / bound(measured.delay_ps, measured.delay_ps);
+    let transition = (measured.transition_shift() - split.transition_shift).abs() / bound(measured.transition_ps, measured.transition_ps);
+    delay.max(transition)
+}
+
+// one slew and load of an ordered pair
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Line {
+    pub slew_ps: f64,
+    pub load_ff: f64,
+    // d_single + s of the zero-skew run, the skew unit
+    pub unit_ps: f64,
+    pub samples: Vec<Sample>,
+    pub least: Pick,
+    pub greatest: Pick,
+    // neighbouring skews whose shifts still differ by more than the bound
+    pub open_intervals: usize,
+    // the worst of the last round of added skews against straight lines between their
+    // neighbours, over the bound; none where no skew was added
+    pub split_error: Option<f64>,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Order {
+    pub related: String,
+    pub aggressor: String,
+    pub related_edge: Edge,
+    pub aggressor_edge: Edge,
+    pub output_edge: Edge,
+    pub relation: Relation,
+    pub side_state: SideState,
+    pub half: Half,
+    pub lines: Vec<Line>,
+}
+
+impl Order {
+    pub fn class(&self) -> Class {
+        Class { relation: self.relation, output_edge: self.output_edge }
+    }
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct GroupLine {
+    pub slew_ps: f64,
+    pub load_ff: f64,
+    pub single_delays_ps: Vec<f64>,
+    pub delays_ps: Vec<f64>,
+    pub single_transitions_ps: Vec<f64>,
+    pub transition_ps: f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct GroupSweep {
+    pub pins: Vec<String>,
+    pub edges: Vec<Edge>,
+    pub output_edge: Edge,
+    pub side_state: SideState,
+    pub lines: Vec<GroupLine>,
+}
+
+// halving the largest step of one zero-skew run
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Halving {
+    pub class: Class,
+    pub pins: String,
+    pub slew_ps: f64,
+    pub load_ff: f64,
+    pub step_ps: f64,
+    pub single_delay_ps: f64,
+    pub delay_ps: f64,
+    pub halved_single_delay_ps: f64,
+    pub halved_delay_ps: f64,
+}
+
+impl Halving {
+    // the move of k, where k is defined at both steps
+    pub fn k_move(&self, floor_ps: f64) -> Option<f64> {
+        let k = k_factor(self.single_delay_ps, self.delay_ps, floor_ps)?;
+        let halved = k_factor(self.halved_single_delay_ps, self.halved_delay_ps, floor_ps)?;
+        Some((k - halved).abs())
+    }
+
+    pub fn delay_move_ps(&self) -> f64 {
+        (self.delay_ps - self.halved_delay_ps).abs().max((self.single_delay_ps - self.halved_single_delay_ps).abs())
+    }
+}
+
+#[derive(Debug, Clone, Default, PartialEq, Serialize, Deserialize)]
+pub struct Cost {
+    pub runs: usize,
+    pub cached: usize,
+    pub processes: usize,
+    pub core_seconds: f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct CellSweep {
+    pub cell: String,
+    pub corner: String,
+    pub cost: Cost,
+    pub orders: Vec<Order>,
+    pub groups: Vec<GroupSweep>,
+    pub halvings: Vec<Halving>,
+}
+
+impl CellSweep {
+    pub fn write(&self, path: &Path) -> Result<()> {
+        if let Some(dir) = path.parent() {
+            std::fs::create_dir_all(dir)?;
+        }
+        std::fs::write(path, toml::to_string(self)?).with_context(|| format!("writing {}", path.display()))
+    }
+
+    pub fn read(path: &Path) -> Result<Self> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+        toml::from_str(&text).map_err(|e| anyhow!("{}: {e}", path.display()))
+    }
+}
+
+pub fn sweep_path(cfg: &Config, cell: &str) -> PathBuf {
+    cfg.model_dir().join("mis").join(format!("{cell}.toml"))
+}
+
+// one case of the sweep: what switches, and the window of its slower single-input state
+struct Case {
+    sw: Switching,
+    lines: Vec<DriveLines>,
+}
+
+fn window(corner: &Corner, case: &Case, load: f64) -> Result<Window> {
+    let mut slowest: Option<(f64, DriveLines)> = None;
+    for lines in &case.lines {
+        let t = decks::settle_time(corner, lines, load)?;
+        if slowest.is_none_or(|s| t > s.0) {
+            slowest = Some((t, *lines));
+        }
+    }
+    slowest.map(|s| Window::Lines(s.1)).ok_or_else(|| anyhow!("{}: no drive lines", case.sw.label()))
+}
+
+fn case(cell: &Cell, model: &CellModel, sw: Switching) -> Result<Case> {
+    let mut lines = Vec::new();
+    for (k, pin) in sw.pins.iter().enumerate() {
+        let state = sw.alone_state(k);
+        let arc = model
+            .arcs
+            .iter()
+            .find(|a| &a.pin == pin && a.side_state == state)
+            .ok_or_else(|| anyhow!("{}: the model has no state of {pin} at {}", cell.name, decks::side_label(&state)))?;
+        lines.push(arc.drive);
+    }
+    Ok(Case { sw, lines })
+}
+
+// the window of a run: the s0 lines of the input whose state alone settles last at this load
+pub fn run_window(corner: &Corner, cell: &Cell, model: &CellModel, sw: &Switching, load: f64) -> Result<Window> {
+    window(corner, &case(cell, model, sw.clone())?, load)
+}
+
+// a run to make: case, slew and load indices, the offset of the second input
+#[derive(Debug, Clone, Copy)]
+struct Want {
+    case: usize,
+    slew: usize,
+    load: usize,
+    skew: f64,
+}
+
+fn run_wants(ctx: &Session, cell: &Cell, cases: &[Case], slews: &[f64], loads: &[f64], wants: &[Want], what: &str) -> Result<Vec<Run>> {
+    let offsets = |w: &Want| -> Vec<f64> {
+        let mut o = vec![0.0; cases[w.case].sw.pins.len()];
+        o[1] = w.skew;
+        o
+    };
+    let decks: Vec<Deck> = wants
+        .iter()
+        .map(|w| {
+            let case = &cases[w.case];
+            deck::mis_deck(&ctx.templates, cell, &ctx.corner, &case.sw, slews[w.slew], loads[w.load], &offsets(w), &window(&ctx.corner, case, loads[w.load])?)
+        })
+        .collect::<Result<_>>()?;
+    let measured = ctx.run(&decks, &format!("{} {what}", cell.name))?;
+    wants
+        .iter()
+        .zip(&measured)
+        .zip(&decks)
+        .map(|((w, m), d)| {
+            deck::read_run(&ctx.corner, &cases[w.case].sw, slews[w.slew], loads[w.load], &offsets(w), m).with_context(|| d.title.clone())
+        })
+        .collect()
+}
+
+fn sample(run: &Run, order: usize, unit: f64) -> Sample {
+    let skew = if order == 0 { run.offsets[1] } else { -run.offsets[1] };
+    Sample {
+        skew_units: skew / unit,
+        skew_ps: skew * 1e12,
+        single_delay_ps: run.single_delays[order] * 1e12,
+        delay_ps: run.delays[order] * 1e12,
+        single_transition_ps: run.single_transitions[order] * 1e12,
+        transition_ps: run.transition * 1e12,
+    }
+}
+
+// the ordered pair's samples on its half, in skew order
+fn samples(runs: &[Run], order: usize, unit: f64, half: Half) -> Vec<Sample> {
+    let mut s: Vec<Sample> = runs.iter().map(|r| sample(r, order, unit)).filter(|s| half.holds(s.skew_ps)).collect();
+    s.sort_by(|a, b| a.skew_ps.total_cmp(&b.skew_ps));
+    s
+}
+
+// three slews and three loads of the grid: the first, the middle and the last
+pub fn sweep_indices(count: usize) -> Result<[usize; 3]> {
+    if count < 3 {
+        bail!("a sweep needs three or more index values, the grid has {count}");
+    }
+    Ok([0, count / 2, count - 1])
+}
+
+pub fn sweep_cell(ctx: &Session, cell: &Cell, model: &CellModel) -> Result<CellSweep> {
+    let start = (*ctx.runner.simulated.lock().unwrap(), *ctx.runner.cached.lock().unwrap(), *ctx.runner.processes.lock().unwrap(), *ctx.runner.core_seconds.lock().unwrap());
+    // the grid as the model file gives it back
+    let pick = |axis: &[f64], scale: f64| -> Result<Vec<f64>> { Ok(sweep_indices(axis.len())?.iter().map(|&i| axis[i] * scale).collect()) };
+    let slews = pick(&model.slews_ps, 1e-12)?;
+    let loads = pick(&model.loads_ff, 1e-15)?;
+    let mut cases = Vec::new();
+    let mut halves = Vec::new();
+    for pair in &cell.pairs {
+        halves.push(half_window(cell, pair)?);
+        cases.push(case(cell, model, Switching::pair(pair))?);
+    }
+    let pairs = cases.len();
+    for group in cells::parallel_groups(&cell.inputs, &cell.truth)? {
+        let sw = Switching { pins: group.pins, edges: group.edges, side: group.side_state, output_edge: group.output_edge, relation: Relation::Parallel };
+        cases.push(case(cell, model, sw)?);
+    }
+    let lines: Vec<(usize, usize, usize)> =
+        (0..cases.len()).flat_map(|c| (0..3).flat_map(move |i| (0..3).map(move |j| (c, i, j)))).collect();
+
+    // zero skew, which gives each line its unit
+    let zero: Vec<Want> = lines.iter().map(|&(case, slew, load)| Want { case, slew, load, skew: 0.0 }).collect();
+    let first = run_wants(ctx, cell, &cases, &slews, &loads, &zero, "MIS at zero skew")?;
+    let mut runs: Vec<Vec<Run>> = first.into_iter().map(|r| vec![r]).collect();
+    let units: Vec<[f64; 2]> = lines
+        .iter()
+        .zip(&runs)
+        .map(|(&(case, slew, _), r)| {
+            let unit = |k: usize| -> Result<f64> {
+                let u = r[0].single_delays[k] + slews[slew];
+                if !(u > 0.0) {
+                    bail!("{} {}: d_single + s is {:.2} ps, so it gives no skew unit", cell.name, cases[case].sw.label(), u * 1e12);
+                }
+                Ok(u)
+            };
+            Ok([unit(0)?, if cases[case].sw.pins.len() > 1 { unit(1)? } else { f64::NAN }])
+        })
+        .collect::<Result<_>>()?;
+
+    // the regular skews of both orders of every pair
+    let mut wants = Vec::new();
+    for (l, &(case, slew, load)) in lines.iter().enumerate() {
+        if case >= pairs {
+            continue;
+        }
+        let sign = halves[case].sign();
+        for x in &SKEW_UNITS[1..] {
+            wants.push((l, Want { case, slew, load, skew: sign * x * units[l][0] }, None));
+            wants.push((l, Want { case, slew, load, skew: -sign * x * units[l][1] }, None));
+        }
+    }
+    let mut round = 0;
+    let mut split_errors: std::collections::BTreeMap<(usize, usize), f64> = std::collections::BTreeMap::new();
+    while !wants.is_empty() {
+        let which: Vec<Want> = wants.iter().map(|w| w.1).collect();
+        let what = if round == 0 { "MIS skew sweep".to_string() } else { format!("MIS added skews, round {round}") };
+        let mut this_round: std::collections::BTreeMap<(usize, usize), f64> = std::collections::BTreeMap::new();
+        for ((l, _, split), run) in wants.iter().zip(run_wants(ctx, cell, &cases, &slews, &loads, &which, &what)?) {
+            if let Some((order, split)) = split {
+                let e = split_error(split, &sample(&run, *order, units[*l][*order]));
+                let worst = this_round.entry((*l, *order)).or_insert(0.0);
+                *worst = worst.max(e);
+            }
+            runs[*l].push(run);
+        }
+        split_errors.extend(this_round);
+        round += 1;
+        wants.clear();
+        if round > EXTRA_ROUNDS {
+            break;
+        }
+        for (l, &(case, slew, load)) in lines.iter().enumerate() {
+            if case >= pairs {
+                continue;
+            }
+            for order in 0..2 {
+                let s = samples(&runs[l], order, units[l][order], halves[case]);
+                let (split, _) = split_skews(&s, MOST_SKEWS.saturating_sub(s.len()));
+                for split in split {
+                    let skew = if order == 0 { split.skew_ps * 1e-12 } else { -split.skew_ps * 1e-12 };
+                    wants.push((l, Want { case, slew, load, skew }, Some((order, split))));
+                }
+            }
+        }
+    }
+
+    // tables of each ordered pair
+    let mut orders = Vec::new();
+    for (case, pair) in cell.pairs.iter().enumerate() {
+        for order in 0..2 {
+            let (related, aggressor, related_edge, aggressor_edge) = if order == 0 {
+                (&pair.related, &pair.aggressor, pair.related_edge, pair.aggressor_edge)
+            } else {
+                (&pair.aggressor, &pair.related, pair.aggressor_edge, pair.related_edge)
+            };
+            let mut out = Vec::new();
+            for (l, &(c, slew, load)) in lines.iter().enumerate() {
+                if c != case {
+                    continue;
+                }
+                let unit = units[l][order];
+                let s = samples(&runs[l], order, unit, halves[case]);
+                let (_, open) = split_skews(&s, 0);
+                let at: Vec<AtSkew> = s.iter().map(|x| AtSkew { skew: x.skew_units, delay: x.delay_ps, transition: x.transition_ps }).collect();
+                let half = halves[case];
+                let least = select::least(&at, half)?;
+                let greatest = select::greatest(&at, half)?;
+                let split_error = split_errors.get(&(l, order)).copied();
+                out.push(Line { slew_ps: slews[slew] * 1e12, load_ff: loads[load] * 1e15, unit_ps: unit * 1e12, samples: s, least, greatest, open_intervals: open, split_error });
+            }
+            orders.push(Order {
+                related: related.clone(),
+                aggressor: aggressor.clone(),
+                related_edge,
+                aggressor_edge,
+                output_edge: pair.output_edge,
+                relation: pair.relation,
+                side_state: pair.side_state.clone(),
+                half: halves[case],
+                lines: out,
+            });
+        }
+    }
+    let groups = cases[pairs..]
+        .iter()
+        .enumerate()
+        .map(|(g, case)| GroupSweep {
+            pins: case.sw.pins.clone(),
+            edges: case.sw.edges.clone(),
+            output_edge: case.sw.output_edge,
+            side_state: case.sw.side.clone(),
+            lines: lines
+                .iter()
+                .zip(&runs)
+                .filter(|((c, _, _), _)| *c == pairs + g)
+                .map(|(_, r)| GroupLine {
+                    slew_ps: r[0].slew * 1e12,
+                    load_ff: r[0].load * 1e15,
+                    single_delays_ps: r[0].single_delays.iter().map(|d| d * 1e12).collect(),
+                    delays_ps: r[0].delays.iter().map(|d| d * 1e12).collect(),
+                    single_transitions_ps: r[0].single_transitions.iter().map(|t| t * 1e12).collect(),
+                    transition_ps: r[0].transition * 1e12,
+                })
+                .collect(),
+        })
+        .collect();
+
+    // every zero-skew run again at half its largest step
+    let mut halvings = Vec::new();
+    let mut again = Vec::new();
+    for (l, &(case, slew, load)) in lines.iter().enumerate() {
+        let c = &cases[case];
+        let d = deck::mis_deck(&ctx.templates, cell, &ctx.corner, &c.sw, slews[slew], loads[load], &vec![0.0; c.sw.pins.len()], &window(&ctx.corner, c, loads[load])?)?;
+        let m = ctx.run(std::slice::from_ref(&d), &format!("{} zero-skew step", cell.name))?.remove(0);
+        let step = match decks::edge_step(&d, &m)? {
+            Some(step) => step,
+            None => d.batch.as_ref().map(|b| b.timing.max_step).unwrap_or(f64::NAN),
+        };
+        again.push((l, ctx.templates.restep(&d, 0.5 * step)?, step));
+    }
+    let halved_decks: Vec<Deck> = again.iter().map(|a| a.1.clone()).collect();
+    let halved = ctx.run(&halved_decks, &format!("{} zero-skew runs at half their step", cell.name))?;
+    for ((l, d, step), m) in again.iter().zip(&halved) {
+        let (case, slew, load) = lines[*l];
+        let c = &cases[case];
+        let h = deck::read_run(&ctx.corner, &c.sw, slews[slew], loads[load], &vec![0.0; c.sw.pins.len()], m).with_context(|| d.title.clone())?;
+        let r = &runs[*l][0];
+        for k in 0..c.sw.pins.len() {
+            halvings.push(Halving {
+                class: Class { relation: c.sw.relation, output_edge: c.sw.output_edge },
+                pins: if k == 0 { c.sw.label() } else { format!("{} ({} related)", c.sw.label(), c.sw.pins[k]) },
+                slew_ps: slews[slew] * 1e12,
+                load_ff: loads[load] * 1e15,
+                step_ps: step * 1e12,
+                single_delay_ps: r.single_delays[k] * 1e12,
+                delay_ps: r.delays[k] * 1e12,
+                halved_single_delay_ps: h.single_delays[k] * 1e12,
+                halved_delay_ps: h.delays[k] * 1e12,
+            });
+        }
+    }
+
+    let end = (*ctx.runner.simulated.lock().unwrap(), *ctx.runner.cached.lock().unwrap(), *ctx.runner.processes.lock().unwrap(), *ctx.runner.core_seconds.lock().unwrap());
+    let cost = Cost { runs: end.0 - start.0, cached: end.1 - start.1, processes: end.2 - start.2, core_seconds: end.3 - start.3 };
+    Ok(CellSweep { cell: cell.name.clone(), corner: ctx.corner.name.clone(), cost, orders, groups, halvings })
+}
+
+// the sweep of every MIS cell of the run, after characterise has written their models
+pub fn sweep(cfg: &Config) -> Result<Vec<CellSweep>> {
+    let names: Vec<&String> = cfg.cells.iter().filter(|c| MIS_CELLS.contains(&c.as_str())).collect();
+    if names.is_empty() {
+        return Ok(Vec::new());
+    }
+    let ctx = session::open(cfg)?;
+    let mut out = Vec::new();
+    for name in names {
+        let cell = flow::read_cell(cfg, name).with_context(|| format!("{name}: characterise writes the cell before its MIS sweep"))?;
+        let model = CellModel::read(&cfg.model_dir().join(format!("{name}.toml")))?;
+        let sweep = sweep_cell(&ctx, &cell, &model)?;
+        sweep.write(&sweep_path(cfg, name))?;
+        eprintln!("{name}: MIS sweep written to {}", sweep_path(cfg, name).display());
+        out.push(sweep);
+    }
+    eprintln!("MIS sweep: {}", ctx.tally());
+    Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn kit_cell(name: &str) -> Cell {
+        cells::load_cell(&crate::kit::pdk_root().unwrap(), name).unwrap()
+    }
+
+    #[test]
+    fn the_half_window_comes_from_the_truth_table_in_both_senses() {
+        for name in ["nand3_2", "nor2_4"] {
+            let cell = kit_cell(name);
+            for pair in &cell.pairs {
+                let expected = match pair.relation {
+                    Relation::Parallel => Half::WithOrAfter,
+                    Relation::Series => Half::WithOrBefore,
+                };
+                assert_eq!(half_window(&cell, pair).unwrap(), expected, "{name} {pair:?}");
+            }
+        }
+        // nand3_2 A and B rising need each other, falling either alone raises Y
+        let cell = kit_cell("nand3_2");
+        let rising = cell.pairs.iter().find(|p| p.related_edge == Edge::Rise).unwrap();
+        assert_eq!(half_window(&cell, rising).unwrap(), Half::WithOrBefore);
+        let falling = cell.pairs.iter().find(|p| p.related_edge == Edge::Fall).unwrap();
+        assert_eq!(half_window(&cell, falling).unwrap(), Half::WithOrAfter);
+    }
+
+    #[test]
+    fn a_pair_that_does_not_switch_or_acts_alone_fails() {
+        let mut cell = kit_cell("nand3_2");
+        let mut pair = cell.pairs[0].clone();
+        // with C low the output stays high whatever A and B do
+        pair.side_state.insert("C".into(), false);
+        assert!(half_window(&cell, &pair).unwrap_err().to_string().contains("does not switch"));
+        // Y = A: A alone switches the output, B alone does not
+        cell.inputs = vec!["A".into(), "B".into()];
+        cell.truth = vec![false, true, false, true];
+        let mixed = Pair {
+            related: "A".into(),
+            aggressor: "B".into(),
+            related_edge: Edge::Rise,
+            aggressor_edge: Edge::Rise,
+            output_edge: Edge::Rise,
+            side_state: SideState::new(),
+            relation: Relation::Parallel,
+        };
+        assert!(half_window(&cell, &mixed).unwrap_err().to_string().contains("alone"));
+        let unknown = Pair { related: "D".into(), ..mixed };
+        assert!(half_window(&cell, &unknown).is_err());
+    }
+
+    #[test]
+    fn k_is_undefined_just_below_the_floor_and_defined_at_it() {
+        let floor = Class { relation: Relation::Parallel, output_edge: Edge::Rise }.floor_ps().unwrap();
+        assert_eq!(floor, 40.0);
+        assert_eq!(k_factor(40.0, 30.0, floor), Some(0.75));
+        assert_eq!(k_factor(39.99, 30.0, floor), None);
+        assert_eq!(k_factor(-76.6, -149.0, floor), None);
+        assert_eq!(k_factor(f64::NAN, 30.0, floor), None);
+        assert_eq!(k_factor(50.0, f64::NAN, floor), None);
+        // a zero floor still needs a positive d_single
+        assert_eq!(k_factor(0.0, 1.0, 0.0), None);
+    }
+
+    fn at(skew_ps: f64, delay_shift: f64, delay_ps: f64, transition_shift: f64) -> Sample {
+        Sample {
+            skew_units: skew_ps / 100.0,
+            skew_ps,
+            single_delay_ps: delay_ps - delay_shift,
+            delay_ps,
+            single_transition_ps: 50.0 - transition_shift,
+            transition_ps: 50.0,
+        }
+    }
+
+    #[test]
+    fn a_skew_is_added_where_neighbouring_shifts_differ_past_the_bound() {
+        // 2 ps is the bound below 40 ps, 5% above it
+        let within = [at(0.0, -10.0, 30.0, 0.0), at(25.0, -8.0, 32.0, 0.0)];
+        assert_eq!(skews(split_skews(&within, 5)), (vec![], 0));
+        let past = [at(0.0, -10.0, 30.0, 0.0), at(25.0, -7.99, 32.0, 0.0)];
+        assert_eq!(skews(split_skews(&past, 5)), (vec![12.5], 1));
+        let heavy = [at(0.0, -100.0, 400.0, 0.0), at(50.0, -80.0, 420.0, 0.0)];
+        assert_eq!(skews(split_skews(&heavy, 5)), (vec![], 0));
+        let heavy_past = [at(0.0, -100.0, 400.0, 0.0), at(50.0, -79.9, 420.0, 0.0)];
+        assert_eq!(skews(split_skews(&heavy_past, 5)).0, vec![25.0]);
+        // a transition shift alone splits as well
+        let transition = [at(-50.0, 0.0, 30.0, -6.0), at(0.0, 0.0, 30.0, -3.0)];
+        assert_eq!(skews(split_skews(&transition, 5)).0, vec![-25.0]);
+    }
+
+    #[test]
+    fn added_skews_take_the_widest_first_and_stop_at_the_room() {
+        let s = [at(0.0, -20.0, 30.0, 0.0), at(10.0, -10.0, 30.0, 0.0), at(20.0, -7.0, 30.0, 0.0), at(40.0, 0.0, 30.0, 0.0)];
+        assert_eq!(skews(split_skews(&s, 5)), (vec![5.0, 30.0, 15.0], 3));
+        assert_eq!(skews(split_skews(&s, 1)), (vec![5.0], 3));
+        assert_eq!(skews(split_skews(&s, 0)), (vec![], 3));
+        let reversed = [at(0.0, -7.0, 30.0, 0.0), at(10.0, -10.0, 30.0, 0.0), at(20.0, -20.0, 30.0, 0.0)];
+        assert_eq!(skews(split_skews(&reversed, 1)), (vec![15.0], 2));
+    }
+
+    fn skews((splits, open): (Vec<Split>, usize)) -> (Vec<f64>, usize) {
+        (splits.iter().map(|s| s.skew_ps).collect(), open)
+    }
+
+    #[test]
+    fn an_added_skew_is_judged_against_the_line_between_its_neighbours() {
+        let (splits, _) = split_skews(&[at(0.0, -20.0, 30.0, -4.0), at(10.0, -10.0, 30.0, 0.0)], 1);
+        assert_eq!((splits[0].delay_shift, splits[0].transition_shift), (-15.0, -2.0));
+        // 2 ps off the line is the bound below 40 ps; 5% of 200 ps is 10 ps
+        assert!((split_error(&splits[0], &at(5.0, -13.0, 30.0, -2.0)) - 1.0).abs() < 1e-12);
+        assert!((split_error(&splits[0], &at(5.0, -15.0, 30.0, -5.0)) - 1.2).abs() < 1e-12);
+        assert!((split_error(&splits[0], &at(5.0, -20.0, 200.0, -2.0)) - 0.5).abs() < 1e-12);
+    }
+
+    #[test]
+    fn sweep_slews_and_loads_are_first_middle_and_last() {
+        assert_eq!(sweep_indices(7).unwrap(), [0, 3, 6]);
+        assert_eq!(sweep_indices(3).unwrap(), [0, 1, 2]);
+        assert!(sweep_indices(2).is_err());
+    }
+}
