@@ -253,7 +253,13 @@ fn execute(command: &Command) -> Result<()> {
     match command {
         Command::Characterise(selection) => characterise(&selection.config(pdk_root, &project)),
         Command::Validate(selection) => validate(&selection.config(pdk_root, &project)),
-        Command::Mis(selection) => sweep(&selection.config(pdk_root, &project)),
+        Command::Mis(selection) => {
+            let cfg = selection.config(pdk_root, &project);
+            if !cfg.cells.iter().any(|c| mis::MIS_CELLS.contains(&c.as_str())) {
+                anyhow::bail!("no cell named is swept for MIS; the MIS cells are {}", mis::MIS_CELLS.join(", "));
+            }
+            sweep(&cfg)
+        }
         Command::Run(selection) => run(&selection.config(pdk_root, &project)),
         Command::Map(selection) => {
             let cfg = selection.config(pdk_root, &project);

@@ -219,7 +219,7 @@ pub fn mis_deck(
         ("slew_from", (slew_from / 100.0 * vdd).into()),
         ("slew_to", (slew_to / 100.0 * vdd).into()),
     ]);
-    let skews: Vec<String> = offsets[1..].iter().map(|o| format!("{:.4}", o * 1e12)).collect();
+    let skews: Vec<String> = offsets[1..].iter().map(|o| format!("{:.4}", o * 1e12 + 0.0)).collect();
     let label = format!("slew={:.4}ps load={:.5}fF skew={}ps", slew * 1e12, load * 1e15, skews.join(","));
     let extra = vec![("waves", Value::from(waves))];
     let point = t.point_with(label.clone(), load, &extra);
@@ -389,6 +389,34 @@ mod tests {
         assert!(mis_deck(&templates(), &cell, &corner, &sw, 10e-12, 1e-15, &[0.0, 0.0], &Window::WeakDrive).unwrap_err().to_string().contains("named twice"));
         sw.pins[1] = "D".into();
         assert!(mis_deck(&templates(), &cell, &corner, &sw, 10e-12, 1e-15, &[0.0, 0.0], &Window::WeakDrive).unwrap_err().to_string().contains("no input D"));
+    }
+
+    // every output of the three copies counts, and the span holds the lead between the inputs
+    #[test]
+    fn the_step_follows_the_sharpest_copy() {
+        let corner = corner();
+        let cell = nand3_2();
+        let sw = parallel_ab(&cell);
+        let d = mis_deck(&templates(), &cell, &corner, &sw, 1.5e-9, 1e-15, &[0.0, 400e-12], &Window::WeakDrive).unwrap();
+        let t = d.batch.as_ref().unwrap().timing.clone();
+        assert!((t.lead - 400e-12).abs() < 1e-21);
+        let limit = decks::EDGE_STEPS * t.max_step;
+        let measures = |sharp: &str| -> Measures {
+            ["mis_transition", "single_transition_0", "single_transition_1"]
+                .iter()
+                .map(|n| (n.to_string(), if *n == sharp { 0.5 * limit } else { 3.0 * limit }))
+                .collect()
+        };
+        let span = t.ramp_rise.max(t.ramp_fall) + t.lead + t.window;
+        for sharp in ["mis_transition", "single_transition_0", "single_transition_1"] {
+            let step = decks::edge_step(&d, &measures(sharp)).unwrap().unwrap();
+            let count = (decks::REFINED_STEPS * span / (0.5 * limit) / decks::REFINED_COUNT_UNIT).ceil() * decks::REFINED_COUNT_UNIT;
+            assert_eq!(step, span / count, "{sharp}");
+        }
+        assert_eq!(decks::edge_step(&d, &measures("none")).unwrap(), None);
+        let mut missing = measures("none");
+        missing.remove("single_transition_1");
+        assert!(decks::edge_step(&d, &missing).is_err());
     }
 
     fn log(values: &[(&str, &str)]) -> String {

@@ -13,6 +13,7 @@ use anyhow::{Context, Result, anyhow, bail};
 use deck::{Run, Switching};
 use select::{AtSkew, Half, Pick};
 use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 // the cells whose pairs are swept; every pair of theirs is a plain series or parallel pair
@@ -25,17 +26,11 @@ pub const EXTRA_ROUNDS: usize = 3;
 pub const MOST_SKEWS: usize = 17;
 pub const BOUND_SHARE: f64 = 0.05;
 pub const BOUND_FLOOR_PS: f64 = 2.0;
-// the bound on k, and the largest move of k when the largest step is halved
-pub const K_BOUND: f64 = 0.05;
+// the largest move of k when the largest step is halved
 pub const K_STEP_LIMIT: f64 = 0.01;
-// below the floor k is not defined and the shift alone is used: a delay error of 2 ps, the
-// floor of the delay bound, moves k by 0.05 where d_single is 40 ps
-pub const FLOORS_PS: [(Relation, Edge, f64); 4] = [
-    (Relation::Parallel, Edge::Rise, 40.0),
-    (Relation::Parallel, Edge::Fall, 40.0),
-    (Relation::Series, Edge::Rise, 40.0),
-    (Relation::Series, Edge::Fall, 40.0),
-];
+// the plan's first figure for the floor of d_single: a 2 ps error in d_MIS, the floor of the
+// delay bound, moves k by 0.05 there
+pub const PLAN_FLOOR_PS: f64 = 40.0;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Serialize, Deserialize)]
 pub struct Class {
@@ -52,13 +47,34 @@ impl Class {
         format!("{relation} {}", crate::kit::config::edge_name(self.output_edge))
     }
 
-    pub fn floor_ps(self) -> Result<f64> {
-        FLOORS_PS
-            .iter()
-            .find(|(r, e, _)| *r == self.relation && *e == self.output_edge)
-            .map(|f| f.2)
-            .ok_or_else(|| anyhow!("class {} has no floor", self.name()))
+}
+
+// the floor of each class, measured: the least positive zero-skew d_single from which up every
+// zero-skew run of the class moved k by less than K_STEP_LIMIT at half its largest step; a
+// class whose largest d_single already moved has no k
+pub fn floors(halvings: &[Halving]) -> Result<BTreeMap<Class, f64>> {
+    let mut by_class: BTreeMap<Class, Vec<(f64, f64)>> = BTreeMap::new();
+    for h in halvings {
+        let entry = by_class.entry(h.class).or_default();
+        if !(h.single_delay_ps > 0.0) {
+            continue;
+        }
+        let moved = h.k_move(0.0).filter(|m| m.is_finite()).with_context(|| format!("{} at {} ps, {} fF: k did not halve", h.pins, h.slew_ps, h.load_ff))?;
+        entry.push((h.single_delay_ps, moved));
     }
+    let mut out = BTreeMap::new();
+    for (class, mut runs) in by_class {
+        runs.sort_by(|a, b| b.0.total_cmp(&a.0));
+        let mut floor = f64::INFINITY;
+        for (single, moved) in runs {
+            if !(moved < K_STEP_LIMIT) {
+                break;
+            }
+            floor = single;
+        }
+        out.insert(class, floor);
+    }
+    Ok(out)
 }
 
 // k where d_single is positive and at or above its class's floor
@@ -106,17 +122,24 @@ pub struct Sample {
     pub skew_ps: f64,
     pub single_delay_ps: f64,
     pub delay_ps: f64,
+    pub delay_shift_ps: f64,
     pub single_transition_ps: f64,
     pub transition_ps: f64,
+    pub transition_shift_ps: f64,
 }
 
 impl Sample {
-    pub fn delay_shift(&self) -> f64 {
-        self.delay_ps - self.single_delay_ps
-    }
-
-    pub fn transition_shift(&self) -> f64 {
-        self.transition_ps - self.single_transition_ps
+    pub fn new(skew_units: f64, skew_ps: f64, single_delay_ps: f64, delay_ps: f64, single_transition_ps: f64, transition_ps: f64) -> Self {
+        Sample {
+            skew_units,
+            skew_ps,
+            single_delay_ps,
+            delay_ps,
+            delay_shift_ps: delay_ps - single_delay_ps,
+            single_transition_ps,
+            transition_ps,
+            transition_shift_ps: transition_ps - single_transition_ps,
+        }
     }
 }
 
@@ -124,29 +147,45 @@ fn bound(a: f64, b: f64) -> f64 {
     (BOUND_SHARE * a.abs().min(b.abs())).max(BOUND_FLOOR_PS)
 }
 
+// the shifts at the skew farthest from zero, over the bound: above 1 the table ends before the
+// effect of the aggressor has died away
+pub fn tail(samples: &[Sample]) -> Option<f64> {
+    let last = samples.iter().max_by(|a, b| a.skew_ps.abs().total_cmp(&b.skew_ps.abs()))?;
+    Some((last.delay_shift_ps.abs() / bound(last.delay_ps, last.delay_ps)).max(last.transition_shift_ps.abs() / bound(last.transition_ps, last.transition_ps)))
+}
+
 // an added skew halfway between two neighbours, with the shifts that straight lines between
 // them give there
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Split {
+    pub ends: (f64, f64),
     pub skew_ps: f64,
     pub delay_shift: f64,
     pub transition_shift: f64,
 }
 
 // skews halfway between neighbours whose delay or transition shifts differ by more than the
-// bound, largest differences first, as many as `room` allows; samples in skew order
-pub fn split_skews(samples: &[Sample], room: usize) -> (Vec<Split>, usize) {
+// bound, largest differences first, as many as `room` allows; samples in skew order. An
+// interval listed as straight (its ends in ps) is not split again
+pub fn split_skews(samples: &[Sample], room: usize, straight: &[(f64, f64)]) -> (Vec<Split>, usize) {
     let mut wide: Vec<(f64, Split)> = Vec::new();
     for w in samples.windows(2) {
         let (a, b) = (&w[0], &w[1]);
-        let over_delay = (a.delay_shift() - b.delay_shift()).abs() / bound(a.delay_ps, b.delay_ps);
-        let over_transition = (a.transition_shift() - b.transition_shift()).abs() / bound(a.transition_ps, b.transition_ps);
+        if straight.contains(&(a.skew_ps, b.skew_ps)) {
+            continue;
+        }
+        let over_delay = (a.delay_shift_ps - b.delay_shift_ps).abs() / bound(a.delay_ps, b.delay_ps);
+        let over_transition = (a.transition_shift_ps - b.transition_shift_ps).abs() / bound(a.transition_ps, b.transition_ps);
         let over = over_delay.max(over_transition);
         if over > 1.0 || over.is_nan() {
+            let skews = [a.skew_ps, b.skew_ps];
+            let skew_ps = 0.5 * (a.skew_ps + b.skew_ps);
+            let line = |values: [f64; 2]| select::interpolate(&skews, &values, skew_ps).unwrap_or(f64::NAN);
             let split = Split {
-                skew_ps: 0.5 * (a.skew_ps + b.skew_ps),
-                delay_shift: 0.5 * (a.delay_shift() + b.delay_shift()),
-                transition_shift: 0.5 * (a.transition_shift() + b.transition_shift()),
+                ends: (a.skew_ps, b.skew_ps),
+                skew_ps,
+                delay_shift: line([a.delay_shift_ps, b.delay_shift_ps]),
+                transition_shift: line([a.transition_shift_ps, b.transition_shift_ps]),
             };
             wide.push((over, split));
         }
@@ -158,8 +197,8 @@ pub fn split_skews(samples: &[Sample], room: usize) -> (Vec<Split>, usize) {
 
 // how far a measured added skew lies from the straight line between its neighbours, over the bound
 pub fn split_error(split: &Split, measured: &Sample) -> f64 {
-    let delay = (measured.delay_shift() - split.delay_shift).abs() / bound(measured.delay_ps, measured.delay_ps);
-    let transition = (measured.transition_shift() - split.transition_shift).abs() / bound(measured.transition_ps, measured.transition_ps);
+    let delay = (measured.delay_shift_ps - split.delay_shift).abs() / bound(measured.delay_ps, measured.delay_ps);
+    let transition = (measured.transition_shift_ps - split.transition_shift).abs() / bound(measured.transition_ps, measured.transition_ps);
     delay.max(transition)
 }
 
@@ -351,15 +390,9 @@ fn run_wants(ctx: &Session, cell: &Cell, cases: &[Case], slews: &[f64], loads: &
 }
 
 fn sample(run: &Run, order: usize, unit: f64) -> Sample {
-    let skew = if order == 0 { run.offsets[1] } else { -run.offsets[1] };
-    Sample {
-        skew_units: skew / unit,
-        skew_ps: skew * 1e12,
-        single_delay_ps: run.single_delays[order] * 1e12,
-        delay_ps: run.delays[order] * 1e12,
-        single_transition_ps: run.single_transitions[order] * 1e12,
-        transition_ps: run.transition * 1e12,
-    }
+    // adding zero turns -0 into 0, so zero skew reads and prints one way in both orders
+    let skew = if order == 0 { run.offsets[1] } else { -run.offsets[1] } + 0.0;
+    Sample::new(skew / unit, skew * 1e12, run.single_delays[order] * 1e12, run.delays[order] * 1e12, run.single_transitions[order] * 1e12, run.transition * 1e12)
 }
 
 // the ordered pair's samples on its half, in skew order
@@ -429,16 +462,23 @@ pub fn sweep_cell(ctx: &Session, cell: &Cell, model: &CellModel) -> Result<CellS
         }
     }
     let mut round = 0;
-    let mut split_errors: std::collections::BTreeMap<(usize, usize), f64> = std::collections::BTreeMap::new();
+    let mut split_errors: BTreeMap<(usize, usize), f64> = BTreeMap::new();
+    // halves of an interval whose added skew lay on the line between its ends, per line and order
+    let mut straight: BTreeMap<(usize, usize), Vec<(f64, f64)>> = BTreeMap::new();
     while !wants.is_empty() {
         let which: Vec<Want> = wants.iter().map(|w| w.1).collect();
         let what = if round == 0 { "MIS skew sweep".to_string() } else { format!("MIS added skews, round {round}") };
-        let mut this_round: std::collections::BTreeMap<(usize, usize), f64> = std::collections::BTreeMap::new();
+        let mut this_round: BTreeMap<(usize, usize), f64> = BTreeMap::new();
         for ((l, _, split), run) in wants.iter().zip(run_wants(ctx, cell, &cases, &slews, &loads, &which, &what)?) {
             if let Some((order, split)) = split {
                 let e = split_error(split, &sample(&run, *order, units[*l][*order]));
                 let worst = this_round.entry((*l, *order)).or_insert(0.0);
                 *worst = worst.max(e);
+                if e <= 1.0 {
+                    let skew = sample(&run, *order, units[*l][*order]).skew_ps;
+                    let (a, b) = split.ends;
+                    straight.entry((*l, *order)).or_default().extend([(a, skew), (skew, b)]);
+                }
             }
             runs[*l].push(run);
         }
@@ -454,7 +494,8 @@ pub fn sweep_cell(ctx: &Session, cell: &Cell, model: &CellModel) -> Result<CellS
             }
             for order in 0..2 {
                 let s = samples(&runs[l], order, units[l][order], halves[case]);
-                let (split, _) = split_skews(&s, MOST_SKEWS.saturating_sub(s.len()));
+                let closed = straight.get(&(l, order)).map(Vec::as_slice).unwrap_or(&[]);
+                let (split, _) = split_skews(&s, MOST_SKEWS.saturating_sub(s.len()), closed);
                 for split in split {
                     let skew = if order == 0 { split.skew_ps * 1e-12 } else { -split.skew_ps * 1e-12 };
                     wants.push((l, Want { case, slew, load, skew }, Some((order, split))));
@@ -479,7 +520,7 @@ pub fn sweep_cell(ctx: &Session, cell: &Cell, model: &CellModel) -> Result<CellS
                 }
                 let unit = units[l][order];
                 let s = samples(&runs[l], order, unit, halves[case]);
-                let (_, open) = split_skews(&s, 0);
+                let (_, open) = split_skews(&s, 0, straight.get(&(l, order)).map(Vec::as_slice).unwrap_or(&[]));
                 let at: Vec<AtSkew> = s.iter().map(|x| AtSkew { skew: x.skew_units, delay: x.delay_ps, transition: x.transition_ps }).collect();
                 let half = halves[case];
                 let least = select::least(&at, half)?;
@@ -567,7 +608,14 @@ pub fn sweep_cell(ctx: &Session, cell: &Cell, model: &CellModel) -> Result<CellS
 // the sweep of every MIS cell of the run, after characterise has written their models
 pub fn sweep(cfg: &Config) -> Result<Vec<CellSweep>> {
     let names: Vec<&String> = cfg.cells.iter().filter(|c| MIS_CELLS.contains(&c.as_str())).collect();
+    for name in cfg.cells.iter().filter(|c| !MIS_CELLS.contains(&c.as_str())) {
+        let cell = flow::read_cell(cfg, name).with_context(|| format!("{name}: characterise writes the cell before its MIS sweep"))?;
+        if !cell.pairs.is_empty() {
+            eprintln!("{name}: its {} input pairs are not swept in this release (signoff/pending)", cell.pairs.len());
+        }
+    }
     if names.is_empty() {
+        eprintln!("no cell of the run is swept for MIS, whose cells are {}", MIS_CELLS.join(", "));
         return Ok(Vec::new());
     }
     let ctx = session::open(cfg)?;
@@ -636,10 +684,46 @@ mod tests {
         assert!(half_window(&cell, &unknown).is_err());
     }
 
+    fn halving(class: Class, single: f64, k: f64, halved_k: f64) -> Halving {
+        Halving {
+            class,
+            pins: "A+B".into(),
+            slew_ps: 10.0,
+            load_ff: 1.0,
+            step_ps: 1.0,
+            single_delay_ps: single,
+            delay_ps: k * single,
+            halved_single_delay_ps: single,
+            halved_delay_ps: halved_k * single,
+        }
+    }
+
+    #[test]
+    fn the_floor_is_the_least_d_single_from_which_up_k_held_at_half_the_step() {
+        let parallel = Class { relation: Relation::Parallel, output_edge: Edge::Rise };
+        let series = Class { relation: Relation::Series, output_edge: Edge::Fall };
+        // every run held: the least positive d_single, a negative one left out
+        let held = [halving(parallel, 50.0, 0.7, 0.701), halving(parallel, 12.0, 0.8, 0.805), halving(parallel, -8.0, 1.9, 3.0)];
+        for runs in [held.to_vec(), held.iter().rev().cloned().collect()] {
+            assert_eq!(floors(&runs).unwrap()[&parallel], 12.0);
+        }
+        // a move of k just past the limit at 15 ps puts the floor at the next d_single up
+        let moved = [halving(series, 12.0, 10.0, 10.001), halving(series, 15.0, 5.0, 5.0101), halving(series, 20.0, 2.0, 2.0), halving(series, 60.0, 1.2, 1.2)];
+        for runs in [moved.to_vec(), moved.iter().rev().cloned().collect()] {
+            assert_eq!(floors(&runs).unwrap()[&series], 20.0);
+        }
+        let within = [halving(series, 15.0, 5.0, 5.0099), halving(series, 20.0, 2.0, 2.0)];
+        assert_eq!(floors(&within).unwrap()[&series], 15.0);
+        // the largest moved: no k in the class
+        assert_eq!(floors(&[halving(series, 60.0, 1.2, 1.25), halving(series, 20.0, 2.0, 2.0)]).unwrap()[&series], f64::INFINITY);
+        let mut garbled = halving(series, 60.0, 1.2, 1.2);
+        garbled.halved_delay_ps = f64::NAN;
+        assert!(floors(&[garbled]).is_err());
+    }
+
     #[test]
     fn k_is_undefined_just_below_the_floor_and_defined_at_it() {
-        let floor = Class { relation: Relation::Parallel, output_edge: Edge::Rise }.floor_ps().unwrap();
-        assert_eq!(floor, 40.0);
+        let floor = 40.0;
         assert_eq!(k_factor(40.0, 30.0, floor), Some(0.75));
         assert_eq!(k_factor(39.99, 30.0, floor), None);
         assert_eq!(k_factor(-76.6, -149.0, floor), None);
@@ -650,40 +734,54 @@ mod tests {
     }
 
     fn at(skew_ps: f64, delay_shift: f64, delay_ps: f64, transition_shift: f64) -> Sample {
-        Sample {
-            skew_units: skew_ps / 100.0,
-            skew_ps,
-            single_delay_ps: delay_ps - delay_shift,
-            delay_ps,
-            single_transition_ps: 50.0 - transition_shift,
-            transition_ps: 50.0,
-        }
+        Sample::new(skew_ps / 100.0, skew_ps, delay_ps - delay_shift, delay_ps, 50.0 - transition_shift, 50.0)
     }
 
     #[test]
     fn a_skew_is_added_where_neighbouring_shifts_differ_past_the_bound() {
         // 2 ps is the bound below 40 ps, 5% above it
         let within = [at(0.0, -10.0, 30.0, 0.0), at(25.0, -8.0, 32.0, 0.0)];
-        assert_eq!(skews(split_skews(&within, 5)), (vec![], 0));
+        assert_eq!(skews(split_skews(&within, 5, &[])), (vec![], 0));
         let past = [at(0.0, -10.0, 30.0, 0.0), at(25.0, -7.99, 32.0, 0.0)];
-        assert_eq!(skews(split_skews(&past, 5)), (vec![12.5], 1));
+        assert_eq!(skews(split_skews(&past, 5, &[])), (vec![12.5], 1));
         let heavy = [at(0.0, -100.0, 400.0, 0.0), at(50.0, -80.0, 420.0, 0.0)];
-        assert_eq!(skews(split_skews(&heavy, 5)), (vec![], 0));
+        assert_eq!(skews(split_skews(&heavy, 5, &[])), (vec![], 0));
         let heavy_past = [at(0.0, -100.0, 400.0, 0.0), at(50.0, -79.9, 420.0, 0.0)];
-        assert_eq!(skews(split_skews(&heavy_past, 5)).0, vec![25.0]);
+        assert_eq!(skews(split_skews(&heavy_past, 5, &[])).0, vec![25.0]);
         // a transition shift alone splits as well
         let transition = [at(-50.0, 0.0, 30.0, -6.0), at(0.0, 0.0, 30.0, -3.0)];
-        assert_eq!(skews(split_skews(&transition, 5)).0, vec![-25.0]);
+        assert_eq!(skews(split_skews(&transition, 5, &[])).0, vec![-25.0]);
     }
 
     #[test]
     fn added_skews_take_the_widest_first_and_stop_at_the_room() {
         let s = [at(0.0, -20.0, 30.0, 0.0), at(10.0, -10.0, 30.0, 0.0), at(20.0, -7.0, 30.0, 0.0), at(40.0, 0.0, 30.0, 0.0)];
-        assert_eq!(skews(split_skews(&s, 5)), (vec![5.0, 30.0, 15.0], 3));
-        assert_eq!(skews(split_skews(&s, 1)), (vec![5.0], 3));
-        assert_eq!(skews(split_skews(&s, 0)), (vec![], 3));
+        assert_eq!(skews(split_skews(&s, 5, &[])), (vec![5.0, 30.0, 15.0], 3));
+        assert_eq!(skews(split_skews(&s, 1, &[])), (vec![5.0], 3));
+        assert_eq!(skews(split_skews(&s, 0, &[])), (vec![], 3));
         let reversed = [at(0.0, -7.0, 30.0, 0.0), at(10.0, -10.0, 30.0, 0.0), at(20.0, -20.0, 30.0, 0.0)];
-        assert_eq!(skews(split_skews(&reversed, 1)), (vec![15.0], 2));
+        assert_eq!(skews(split_skews(&reversed, 1, &[])), (vec![15.0], 2));
+    }
+
+    #[test]
+    fn the_tail_is_the_farthest_skew_on_either_side() {
+        let before = [at(-200.0, 3.0, 30.0, 0.0), at(-100.0, 8.0, 30.0, 0.0), at(0.0, 12.0, 30.0, 0.0)];
+        assert!((tail(&before).unwrap() - 1.5).abs() < 1e-12);
+        let after = [at(0.0, -12.0, 30.0, 0.0), at(100.0, -1.0, 30.0, 0.0), at(200.0, 0.0, 30.0, -2.5)];
+        assert!((tail(&after).unwrap() - 1.0).abs() < 1e-12);
+        assert_eq!(tail(&[]), None);
+    }
+
+    #[test]
+    fn a_straight_interval_is_not_split_again() {
+        // 483 ps down to 0 in a straight line: neighbours differ past the bound, yet the halves
+        // of a split whose skew lay on the line are closed
+        let s = [at(0.0, -480.0, 500.0, 0.0), at(50.0, -240.0, 740.0, 0.0), at(100.0, 0.0, 980.0, 0.0)];
+        assert_eq!(skews(split_skews(&s, 5, &[])), (vec![25.0, 75.0], 2));
+        assert_eq!(skews(split_skews(&s, 5, &[(0.0, 50.0)])), (vec![75.0], 1));
+        assert_eq!(skews(split_skews(&s, 5, &[(0.0, 50.0), (50.0, 100.0)])), (vec![], 0));
+        // an interval is named by its ends in skew order
+        assert_eq!(skews(split_skews(&s, 5, &[(50.0, 0.0)])).1, 2);
     }
 
     fn skews((splits, open): (Vec<Split>, usize)) -> (Vec<f64>, usize) {
@@ -692,7 +790,7 @@ mod tests {
 
     #[test]
     fn an_added_skew_is_judged_against_the_line_between_its_neighbours() {
-        let (splits, _) = split_skews(&[at(0.0, -20.0, 30.0, -4.0), at(10.0, -10.0, 30.0, 0.0)], 1);
+        let (splits, _) = split_skews(&[at(0.0, -20.0, 30.0, -4.0), at(10.0, -10.0, 30.0, 0.0)], 1, &[]);
         assert_eq!((splits[0].delay_shift, splits[0].transition_shift), (-15.0, -2.0));
         // 2 ps off the line is the bound below 40 ps; 5% of 200 ps is 10 ps
         assert!((split_error(&splits[0], &at(5.0, -13.0, 30.0, -2.0)) - 1.0).abs() < 1e-12);

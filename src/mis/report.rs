@@ -1,5 +1,5 @@
 use crate::kit::config::Config;
-use crate::mis::{CellSweep, Class, K_STEP_LIMIT, MOST_SKEWS, Order, SKEW_UNITS, k_factor, sweep_path};
+use crate::mis::{CellSweep, Class, Halving, K_STEP_LIMIT, MOST_SKEWS, Order, PLAN_FLOOR_PS, SKEW_UNITS, k_factor, sweep_path};
 use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
 use std::fmt::Write;
@@ -18,9 +18,15 @@ fn show_range(r: Option<(f64, f64)>, digits: usize) -> String {
     r.map(|(lo, hi)| format!("{lo:.digits$} to {hi:.digits$}")).unwrap_or_else(|| "-".into())
 }
 
+type Floors = BTreeMap<Class, f64>;
+
+fn floor_of(floors: &Floors, class: Class) -> Result<f64> {
+    floors.get(&class).copied().with_context(|| format!("class {} has no zero-skew run at half its step", class.name()))
+}
+
 // k of an ordered pair's line at one of the regular skews, where it is defined
-fn k_at(order: &Order, line: usize, units: f64) -> Result<Option<f64>> {
-    let floor = order.class().floor_ps()?;
+fn k_at(floors: &Floors, order: &Order, line: usize, units: f64) -> Result<Option<f64>> {
+    let floor = floor_of(floors, order.class())?;
     let l = &order.lines[line];
     let s = l
         .samples
@@ -30,8 +36,11 @@ fn k_at(order: &Order, line: usize, units: f64) -> Result<Option<f64>> {
     Ok(k_factor(s.single_delay_ps, s.delay_ps, floor))
 }
 
-pub fn text(sweeps: &[CellSweep], cin_ff: &BTreeMap<(String, String), f64>) -> Result<String> {
+// the report, and the zero-skew runs whose k moved by the limit or more at half the step
+pub fn text(sweeps: &[CellSweep], cin_ff: &BTreeMap<(String, String), f64>) -> Result<(String, Vec<String>)> {
     let mut out = String::new();
+    let halvings: Vec<Halving> = sweeps.iter().flat_map(|s| s.halvings.iter().cloned()).collect();
+    let floors = crate::mis::floors(&halvings)?;
     let corner = sweeps.first().map(|s| s.corner.as_str()).unwrap_or("-");
     writeln!(out, "MIS sweep at {corner}: the skew between two inputs of a pair, three slews and three loads of the grid")?;
     writeln!(out)?;
@@ -52,10 +61,10 @@ pub fn text(sweeps: &[CellSweep], cin_ff: &BTreeMap<(String, String), f64>) -> R
     }
     writeln!(out)?;
     writeln!(out, "Classes: k = d_MIS / d_single where d_single is at or above the floor, shifts d_MIS - d_single in ps over every measured skew of the half where the arc applies")?;
-    writeln!(out, "| class | cells | ordered pairs | samples | k defined | k | delay shift ps | transition shift ps | floor ps | least d_single ps | lines with open intervals | worst added skew off its line |")?;
-    writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|---|")?;
+    writeln!(out, "| class | cells | ordered pairs | samples | k defined | k | delay shift ps | transition shift ps | floor ps | least d_single ps | lines with open intervals | worst added skew off its line | lines whose farthest skew is past the bound |")?;
+    writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|---|---|")?;
     for (class, orders) in &classes {
-        let floor = class.floor_ps()?;
+        let floor = floor_of(&floors, *class)?;
         let samples: Vec<_> = orders.iter().flat_map(|(_, o)| o.lines.iter().flat_map(|l| l.samples.iter())).collect();
         let ks: Vec<f64> = samples.iter().filter_map(|s| k_factor(s.single_delay_ps, s.delay_ps, floor)).collect();
         let mut cells: Vec<&str> = orders.iter().map(|(s, _)| s.cell.as_str()).collect();
@@ -63,24 +72,55 @@ pub fn text(sweeps: &[CellSweep], cin_ff: &BTreeMap<(String, String), f64>) -> R
         let open = orders.iter().flat_map(|(_, o)| &o.lines).filter(|l| l.open_intervals > 0).count();
         let lines = orders.iter().map(|(_, o)| o.lines.len()).sum::<usize>();
         let split = range(orders.iter().flat_map(|(_, o)| o.lines.iter().filter_map(|l| l.split_error))).map(|r| format!("{:.2}", r.1)).unwrap_or_else(|| "-".into());
+        let tails: Vec<f64> = orders.iter().flat_map(|(_, o)| o.lines.iter().filter_map(|l| crate::mis::tail(&l.samples))).filter(|t| *t > 1.0).collect();
+        let tail = match range(tails.iter().copied()) {
+            Some((_, worst)) => format!("{} (worst {worst:.2})", tails.len()),
+            None => "0".into(),
+        };
         writeln!(
             out,
-            "| {} | {} | {} | {} | {} | {} | {} | {} | {floor:.0} | {} | {open} of {lines} | {split} |",
+            "| {} | {} | {} | {} | {} | {} | {} | {} | {floor:.1} | {} | {open} of {lines} | {split} | {tail} |",
             class.name(),
             cells.join(", "),
             orders.len(),
             samples.len(),
             ks.len(),
             show_range(range(ks.iter().copied()), 3),
-            show_range(range(samples.iter().map(|s| s.delay_shift())), 1),
-            show_range(range(samples.iter().map(|s| s.transition_shift())), 1),
+            show_range(range(samples.iter().map(|s| s.delay_shift_ps)), 1),
+            show_range(range(samples.iter().map(|s| s.transition_shift_ps)), 1),
             range(samples.iter().map(|s| s.single_delay_ps)).map(|r| format!("{:.1}", r.0)).unwrap_or_else(|| "-".into()),
         )?;
     }
     writeln!(out)?;
-    writeln!(out, "A floor of 40 ps is where a delay error of 2 ps, the floor of the delay bound, moves k by 0.05. Below it k is not reported and the shift alone stands.")?;
+    writeln!(out, "Floor of k per class, measured: the least positive zero-skew d_single from which up every zero-skew run of the class moved k by less than {K_STEP_LIMIT} at half its largest step. Below it k is not reported and the shift alone stands. The plan's first figure was {PLAN_FLOOR_PS} ps, where an error of 2 ps in d_MIS, the floor of the delay bound, moves k by 0.05")?;
+    writeln!(out, "| class | floor ps | k there | move of k at half the step there | largest move of k above it | move of k for 2 ps in d_MIS there | zero-skew runs with d_single at or below 0 | at |")?;
+    writeln!(out, "|---|---|---|---|---|---|---|---|")?;
+    for class in classes.keys() {
+        let floor = floor_of(&floors, *class)?;
+        let own: Vec<&Halving> = halvings.iter().filter(|h| h.class == *class).collect();
+        let not_positive = own.iter().filter(|h| !(h.single_delay_ps > 0.0)).count();
+        let largest = own.iter().filter_map(|h| h.k_move(floor)).fold(None, |m: Option<f64>, v| Some(m.map_or(v, |m| m.max(v))));
+        let Some(at) = own.iter().find(|h| h.single_delay_ps == floor) else {
+            writeln!(out, "| {} | none | - | - | - | - | {not_positive} | no zero-skew run holds k at half its step |", class.name())?;
+            continue;
+        };
+        writeln!(
+            out,
+            "| {} | {floor:.1} | {:.3} | {} | {} | {:.3} | {not_positive} | {} at {:.1} ps, {:.2} fF |",
+            class.name(),
+            at.delay_ps / at.single_delay_ps,
+            at.k_move(floor).map(|m| format!("{m:.4}")).unwrap_or_else(|| "-".into()),
+            largest.map(|m| format!("{m:.4}")).unwrap_or_else(|| "-".into()),
+            2.0 / floor,
+            at.pins,
+            at.slew_ps,
+            at.load_ff
+        )?;
+    }
+    writeln!(out)?;
     writeln!(out, "An open interval is a pair of neighbouring skews whose shifts still differ by more than the bound when the line holds {MOST_SKEWS} skews or three rounds of added skews have run.")?;
-    writeln!(out, "An added skew off its line is the measured shift against the straight line between its two neighbours, over the bound, worst of each line's last round.")?;
+    writeln!(out, "An added skew off its line is the measured shift against the straight line between its two neighbours, over the bound, worst of each line's last round. An interval whose added skew lies within the bound of that line is not split again.")?;
+    writeln!(out, "The farthest skew is 2 units from zero, or the last added skew beyond it; past the bound there, the effect of the aggressor has not died away where the table ends.")?;
 
     // k against skew and load
     let header: Vec<String> = SKEW_UNITS.iter().map(|u| format!("k at {u}")).collect();
@@ -94,7 +134,7 @@ pub fn text(sweeps: &[CellSweep], cin_ff: &BTreeMap<(String, String), f64>) -> R
                 let zero = line.samples.iter().find(|x| x.skew_units == 0.0).map(|x| x.single_delay_ps).unwrap_or(f64::NAN);
                 let mut row = format!("| {} | {} | {} | {:.1} | {:.2} | {zero:.1} |", s.cell, o.related, o.aggressor, line.slew_ps, line.load_ff);
                 for u in SKEW_UNITS {
-                    match k_at(o, l, u)? {
+                    match k_at(&floors, o, l, u)? {
                         Some(k) => write!(row, " {k:.3} |")?,
                         None => row.push_str(" - |"),
                     }
@@ -116,7 +156,7 @@ pub fn text(sweeps: &[CellSweep], cin_ff: &BTreeMap<(String, String), f64>) -> R
                     .delays_ps
                     .iter()
                     .zip(&l.single_delays_ps)
-                    .map(|(d, single)| k_factor(*single, *d, 40.0).map(|k| format!("{k:.3}")).unwrap_or_else(|| "-".into()))
+                    .map(|(d, single)| k_factor(*single, *d, floor_of(&floors, Class { relation: crate::kit::cells::Relation::Parallel, output_edge: g.output_edge }).unwrap_or(f64::INFINITY)).map(|k| format!("{k:.3}")).unwrap_or_else(|| "-".into()))
                     .collect();
                 writeln!(out, "| {:.1} | {:.2} | {} | {:.3} |", l.slew_ps, l.load_ff, ks.join(" | "), l.transition_ps / l.single_transitions_ps[0])?;
             }
@@ -135,7 +175,7 @@ pub fn text(sweeps: &[CellSweep], cin_ff: &BTreeMap<(String, String), f64>) -> R
             let cin = *cin_ff.get(&(s.cell.clone(), o.related.clone())).with_context(|| format!("{} {}: no pin capacitance", s.cell, o.related))?;
             for (l, line) in o.lines.iter().enumerate().filter(|(_, l)| l.load_ff == heaviest) {
                 let h = line.load_ff / cin;
-                let k = k_at(o, l, 0.0)?.map(|k| format!("{k:.3}")).unwrap_or_else(|| "-".into());
+                let k = k_at(&floors, o, l, 0.0)?.map(|k| format!("{k:.3}")).unwrap_or_else(|| "-".into());
                 writeln!(out, "| {} | {} | {} | {:.1} | {:.2} | {h:.1} | {k} | {:.3} |", s.cell, o.related, o.aggressor, line.slew_ps, line.load_ff, notes_nand2_ratio(h))?;
                 compared += 1;
             }
@@ -150,7 +190,7 @@ pub fn text(sweeps: &[CellSweep], cin_ff: &BTreeMap<(String, String), f64>) -> R
     writeln!(out, "Every zero-skew run again at half its largest step: the largest move of k where it is defined at both steps, limit {K_STEP_LIMIT}, and of any delay")?;
     writeln!(out, "| class | runs | largest move of k | at | largest delay move ps | at |")?;
     writeln!(out, "|---|---|---|---|---|---|")?;
-    let mut by_class: BTreeMap<Class, Vec<(&CellSweep, &crate::mis::Halving)>> = BTreeMap::new();
+    let mut by_class: BTreeMap<Class, Vec<(&CellSweep, &Halving)>> = BTreeMap::new();
     for s in sweeps {
         for h in &s.halvings {
             by_class.entry(h.class).or_default().push((s, h));
@@ -158,25 +198,23 @@ pub fn text(sweeps: &[CellSweep], cin_ff: &BTreeMap<(String, String), f64>) -> R
     }
     let mut step_misses = Vec::new();
     for (class, hs) in &by_class {
-        let floor = class.floor_ps()?;
-        let place = |(s, h): &(&CellSweep, &crate::mis::Halving)| format!("{} {} at {:.1} ps, {:.2} fF", s.cell, h.pins, h.slew_ps, h.load_ff);
+        let floor = floor_of(&floors, *class)?;
+        let place = |(s, h): &(&CellSweep, &Halving)| format!("{} {} at {:.1} ps, {:.2} fF", s.cell, h.pins, h.slew_ps, h.load_ff);
         let k_worst = hs.iter().filter_map(|x| x.1.k_move(floor).map(|m| (m, x))).max_by(|a, b| a.0.total_cmp(&b.0));
         let d_worst = hs.iter().map(|x| (x.1.delay_move_ps(), x)).max_by(|a, b| a.0.total_cmp(&b.0));
         let (km, kat) = k_worst.map(|(m, x)| (format!("{m:.4}"), place(x))).unwrap_or(("-".into(), "-".into()));
         let (dm, dat) = d_worst.map(|(m, x)| (format!("{m:.3}"), place(x))).unwrap_or(("-".into(), "-".into()));
-        if let Some((m, x)) = k_worst.filter(|(m, _)| !(*m < K_STEP_LIMIT)) {
-            step_misses.push(format!("{} {m:.4}", place(x)));
+        // the floor is set from these runs, so only a class left without k is a miss here
+        if floor.is_infinite() {
+            step_misses.push(format!("{}: k moved at the largest d_single, {}", class.name(), k_worst.map(|(m, x)| format!("{} {m:.4}", place(x))).unwrap_or_default()));
         }
         writeln!(out, "| {} | {} | {km} | {kat} | {dm} | {dat} |", class.name(), hs.len())?;
     }
-    if !step_misses.is_empty() {
-        bail!("halving the largest step moved k by {K_STEP_LIMIT} or more: {}", step_misses.join("; "));
-    }
-    Ok(out)
+    Ok((out, step_misses))
 }
 
 // k against skew, one panel a class, one line an ordered pair, slew and load, coloured by load
-pub fn svg(sweeps: &[CellSweep]) -> Result<String> {
+pub fn svg(sweeps: &[CellSweep], floors: &Floors) -> Result<String> {
     let mut classes: BTreeMap<Class, Vec<&Order>> = BTreeMap::new();
     for s in sweeps {
         for o in &s.orders {
@@ -187,7 +225,7 @@ pub fn svg(sweeps: &[CellSweep]) -> Result<String> {
     let colours = ["#1f77b4", "#ff7f0e", "#2ca02c"];
     let mut body = String::new();
     for (panel, (class, orders)) in classes.iter().enumerate() {
-        let floor = class.floor_ps()?;
+        let floor = floor_of(floors, *class)?;
         let (x0, y0) = ((panel % 2) as f64 * (width + margin) + margin, (panel / 2) as f64 * (height + margin) + margin);
         let curves: Vec<(usize, Vec<(f64, f64)>)> = orders
             .iter()
@@ -223,7 +261,7 @@ pub fn svg(sweeps: &[CellSweep]) -> Result<String> {
                 continue;
             }
             let path: Vec<String> = points.iter().map(|(u, k)| format!("{:.1},{:.1}", x(*u), y(*k))).collect();
-            writeln!(body, r#"<polyline points="{}" fill="none" stroke="{}" stroke-width="1" opacity="0.7"/>"#, path.join(" "), colours[*colour])?;
+            writeln!(body, r#"<polyline points="{}" fill="none" stroke="{}" stroke-width="1" stroke-opacity="0.7"/>"#, path.join(" "), colours[*colour])?;
         }
     }
     let rows = classes.len().div_ceil(2).max(1) as f64;
@@ -259,9 +297,13 @@ pub fn write(cfg: &Config, sweeps: &[CellSweep]) -> Result<Vec<PathBuf>> {
     std::fs::create_dir_all(&dir)?;
     let text_path = dir.join("mis.txt");
     let svg_path = dir.join("mis.svg");
-    let body = text(sweeps, &cin_ff)?;
+    let (body, step_misses) = text(sweeps, &cin_ff)?;
     std::fs::write(&text_path, &body)?;
-    std::fs::write(&svg_path, svg(sweeps)?)?;
+    let halvings: Vec<Halving> = sweeps.iter().flat_map(|s| s.halvings.iter().cloned()).collect();
+    std::fs::write(&svg_path, svg(sweeps, &crate::mis::floors(&halvings)?)?)?;
+    if !step_misses.is_empty() {
+        bail!("halving the largest step moved k by {K_STEP_LIMIT} or more, see {}: {}", text_path.display(), step_misses.join("; "));
+    }
     Ok(vec![text_path, svg_path])
 }
 

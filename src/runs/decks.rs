@@ -687,7 +687,7 @@ mod tests {
     }
 
     #[test]
-    fn only_arc_decks_follow_their_edge() {
+    fn pincap_decks_keep_their_step() {
         let cell = crate::kit::cells::load_cell(&crate::kit::pdk_root().unwrap(), "inv_8").unwrap();
         let templates = Templates::load(&std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("templates")).unwrap();
         let arc = &cell.arcs[0];
