@@ -360,6 +360,18 @@ mod tests {
         }
     }
 
+    // a zero skew reached as -0 must render the same deck, so that it shares its cache key
+    #[test]
+    fn zero_skew_has_no_sign() {
+        let corner = corner();
+        let cell = nand3_2();
+        let sw = parallel_ab(&cell);
+        let plus = mis_deck(&templates(), &cell, &corner, &sw, 10e-12, 1e-15, &[0.0, 0.0], &Window::WeakDrive).unwrap();
+        let minus = mis_deck(&templates(), &cell, &corner, &sw, 10e-12, 1e-15, &[0.0, -0.0], &Window::WeakDrive).unwrap();
+        assert_eq!(plus.text, minus.text);
+        assert!(plus.text.contains("skew=0.0000ps"), "{}", plus.text.lines().next().unwrap());
+    }
+
     #[test]
     fn copies_hold_the_other_input() {
         let corner = corner();
