@@ -4,7 +4,7 @@ evenswitch reference manual
 Design
 ------
 
-evenswitch characterises sky130_fd_sc_hd cells at one corner of the sky130A PDK. Every timing arc is simulated in ngspice at a few points of the kit's index grid, and the measurements are fitted with a logical-effort model that has an input-slew term and an exact residual surface. The model is then tabulated into NLDM delay and transition tables, which are written as a late Liberty file for each cell. Data moves in one direction through the stages below, and every stage writes its result under build/.
+evenswitch characterises sky130_fd_sc_hd cells at one corner of the sky130A PDK. Every timing arc is simulated in ngspice at a few points of the kit's index grid, and the measurements are fitted with a logical-effort model that has an input-slew term and an exact residual surface. The model is then tabulated into NLDM delay and transition tables, which are written as a late Liberty file for each cell. The input pairs of nand3_2 and nor2_4 are then swept in skew, and their delay and transition shifts are written as measured (MIS sweep). Data moves in one direction through the stages below, and every stage writes its result under build/.
 
 .. list-table::
    :header-rows: 1
@@ -34,6 +34,10 @@ evenswitch characterises sky130_fd_sc_hd cells at one corner of the sky130A PDK.
      - checks/: validate.rs, lattice.rs, tau.rs, report.rs, map.rs
      - arc models, late tables, direct runs at unseen points, fixed cases, study data, signoff/pending, written libraries, synth/decode_select.v
      - validation report, per-point table and the gate verdict, tau check, error histograms and logical-effort report, merged library for ABC, mapped netlist and map report
+   * - mis
+     - mis/: mod.rs, deck.rs, select.rs, report.rs
+     - model files and cell records of an earlier characterise, templates/mis.sp
+     - the sweep file of each swept cell, and the MIS report and plot
    * - study
      - study/: mod.rs, judge.rs, insertion.rs, share.rs, steps.rs, bench.rs
      - direct runs of the study and check cells on the whole lattice, cell and corner records, arc models
@@ -130,7 +134,7 @@ The tool is run from the repository root, because templates/ and signoff/pending
 
 ::
 
-   evenswitch characterise|validate|run|report|steps [--corner tt] [--cells inv_8,nand3_2] [--insertion 0.1] [--shared-index] [-j N] [--build build]
+   evenswitch characterise|validate|run|mis|report|steps [--corner tt] [--cells inv_8,nand3_2] [--insertion 0.1] [--shared-index] [-j N] [--build build]
    evenswitch study [--corner tt] [-j N] [--build build]
    evenswitch insertion [--corner tt] [-j N] [--build build]
    evenswitch share [--corner tt] [-j N] [--build build]
@@ -149,7 +153,9 @@ The tool is run from the repository root, because templates/ and signoff/pending
    * - validate
      - Runs ngspice at the unseen points of every cell, the seeded points that the model files record included, judges the late tables and the models, writes the validation report and applies the gate. Every point was run by characterise, so the cache answers it. It reads the model files, cell records and libraries of an earlier characterise in the same build folder, with the same --insertion and --shared-index.
    * - run
-     - Characterises, validates, writes the late Liberty and applies the gate. The report is written before the libraries, so a miss is on record whatever the gate decides.
+     - Characterises, validates, writes the late Liberty and applies the gate. The report is written before the libraries, so a miss is on record whatever the gate decides. When the gate passes, it ends with the MIS sweep of nand3_2 and nor2_4 among the cells and its report, as the mis command. It names each other cell whose input pairs are not swept and goes on, also when neither of the two is among the cells.
+   * - mis
+     - Sweeps the skew between the inputs of every pair of nand3_2 and nor2_4 among the cells, runs every zero-skew run again at half its step, and writes model/CORNER/mis/CELL.toml for each cell and report/CORNER/mis.txt and mis.svg for the cells of this invocation (MIS sweep). It reads the cell records and model files of an earlier characterise or run in the same build folder and fails when one is missing. Other cells are not swept, and those with input pairs are named. The command fails when none of the named cells is nand3_2 or nor2_4, and when a class of pairs has no k at half the step (Step), after the sweep files and the report are written.
    * - report
      - Writes the error histograms and the logical-effort report from the validation points, signoff's reference CSV (build/signoff/late/models/reference.CORNER.csv) and the model files. It fails when one of them is missing, so it runs after validate and `signoff run signoff/late.toml`.
    * - steps
@@ -210,6 +216,10 @@ Files written
      - Histogram of the signed error of the written tables against ngspice at the validation points, in multiples of the bound, in bins of 0.1, with its counts, median and greatest size.
    * - report/CORNER/reference_error.svg and .txt
      - Histogram of the signed error of the written library against the kit's tables, in percent of the kit's value, in bins of 2.5%, from signoff's reference CSV.
+   * - model/CORNER/mis/CELL.toml
+     - MIS sweep of one cell, with the runs and core time of the invocation that wrote it. For every ordered pair it holds the inputs, their edges, the class, the side state and the half of the skew axis, and for each of its nine lines the slew, load, skew unit d_single + s, every measured skew (in units and in ps) with d_MIS, d_single, the MIS and single-input transitions and the delay and transition shifts in ps, the least and greatest delay and transition with their skews, the open intervals and the worst added skew off its line. The zero-skew runs of each group and the runs at half their step follow.
+   * - report/CORNER/mis.txt and mis.svg
+     - The MIS report of the cells of one invocation: runs and core time, k, the shifts, the open intervals, the worst added skew off its line and the tails per class, the measured floor of k per class beside the plan's 40 ps, k at the regular skews for every line, the groups, the notes' best-case NAND2 beside the measured k, and the step halving per class. The plot shows k against the size of the skew in units of d_single + s, one panel a class and one curve a line, coloured by load.
    * - report/CORNER/logical_effort.txt
      - τ, p_inv, and g, p, g_s0 and p_s0 per arc and edge beside the Logical Effort Module's values.
    * - study/CORNER/CELL.toml
@@ -252,6 +262,9 @@ Deck templates
    * - vm.sp
      - vm, the input voltage at which the output crosses the output delay threshold, from a DC sweep of the related pin in steps of V_DD/1800.
      - every arc and side state
+   * - mis.sp
+     - For each switching input K, mis_delay_K to the output of the copy in which every listed input switches, and mis_transition of that output. single_delay_K and single_transition_K come from a copy of their own in which input K switches alone. mis_settled and single_settled_K are the outputs at the end of the window, and time_points the length of the transient.
+     - every skew of the MIS sweep, the zero-skew runs of each group and the zero-skew runs at half their step
 
 Measured transitions are divided by slew_derate_from_library before they are fitted or compared.
 
@@ -783,6 +796,242 @@ The mapped netlist is then proved equal to the design by a Yosys miter and sat, 
 
 CI runs the command after `evenswitch run` on the six cells, and ABC then chooses every one of them (Results gives the counts). ABC chooses cells by area and delay, so a cell the design could use may get no instance. A count of zero is reported and does not fail the check, because with the made-up tables of the integration tests ABC takes no nor2_4 or mux2i_1 for a correct mapping. An arc edge left out of its library is missing from OpenSTA's timing of every instance of that cell, so a path through it is timed without it and the reported path can be shorter than the longest one (DR-60). The report names each such arc edge with the count of instances that OpenSTA times without it. The 4:16 decoder of the specification is not mapped, because the path stage that sizes it is not built.
 
+MIS sweep
+---------
+
+The MIS sweep measures how the delay and output transition of an arc change when the other input of a pair switches near the related pin. It runs on nand3_2 and nor2_4 once their model files are written, and it keeps the measured values. The sweep of the pairs of a21oi_1, o22ai_2 and mux2i_1, the fit of the shifts against skew, slew and load, the factor table replay in ngspice and the early library are not built yet, and they stand in signoff/pending (spec:mis/sweep-aoi-oai-mux, spec:mis/fit, spec:mis/replay and spec:mis/early-library).
+
+Pairs and half-windows
+~~~~~~~~~~~~~~~~~~~~~~
+
+Every input pair of the cell record is swept in each of its side states and output edges, with each of its two inputs as the related pin in turn. Each of these is an ordered pair, and its other input is the aggressor. The skew σ is the aggressor's 50% crossing time minus the related pin's. The class of a pair is its stack relation and output edge as the cell stage finds them. The half of the skew axis on which the arc applies is derived again from the truth table (mis::half_window). It is σ ≥ 0 where either input alone switches the output and σ ≤ 0 where both are needed (R4-5), so both orders of a pair apply on the same half. A pair whose output does not switch when both inputs do, or of which one input alone switches the output and the other does not, is an error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 40 14 14
+
+   * - cell
+     - class
+     - pairs and side input
+     - input edges
+     - half
+   * - nand3_2
+     - parallel rise
+     - A+B (C = 1), A+C (B = 1), B+C (A = 1)
+     - fall
+     - σ ≥ 0
+   * - nand3_2
+     - series fall
+     - A+B (C = 1), A+C (B = 1), B+C (A = 1)
+     - rise
+     - σ ≤ 0
+   * - nor2_4
+     - parallel fall
+     - A+B
+     - rise
+     - σ ≥ 0
+   * - nor2_4
+     - series rise
+     - A+B
+     - fall
+     - σ ≤ 0
+
+Three or more inputs that each switch the output alone can also switch all at once, which is faster than any pair. The cell stage lists such parallel groups from the truth table and leaves out a group that lies inside a larger one under the same side inputs. nand3_2 has one, its pull-up with A, B and C falling, which is run at zero skew at the nine points of the sweep. nor2_4 has none.
+
+Deck
+~~~~
+
+mis.sp runs three copies of the cell in one transient, each from its own DC operating point and with its own load. In the first copy both inputs of the pair switch, the aggressor crossing 50% σ after the related pin. In each of the other two copies one input switches alone, at the same time as in the first copy, while the other input is held where it lets that input alone switch the output: a parallel input at its start level, a series input already at its end level. That is a side state of the input's own single-input arc. Every skew therefore has a d_single from the same run and step as its d_MIS (R4-2). Delay is measured from both inputs in the first copy, so the run at σ for (A, B) is also the run at −σ for (B, A). Both orders apply on the same half, so the zero-skew run serves both and every other skew of an order is a run of its own. A group run has one copy with every input of the group switching and one copy for each input alone.
+
+Delay is taken from the input threshold to the output threshold and transition between the slew thresholds, divided by slew_derate_from_library, as in the arc decks. Every output must end within 1% of the supply of its rail, and a missing or failed measure of any copy fails the run with its deck named. MIS decks are batched like arc decks. A batch carries points of one pair or group, every point sets the pwl of each source and every load through alter, and every point is cached under its own one-point deck.
+
+Skews
+~~~~~
+
+The sweep takes the first, middle and last slew and load of the cell's kit grid, 10, 122.5 and 1500 ps with 0.5, 11.4 and 260 fF for nand3_2 and 0.5, 11.22 and 251.78 fF for nor2_4, which gives nine lines for each ordered pair. The zero-skew runs come first and give each ordered pair's line its skew unit d_single + s, with s the slew. Each ordered pair is then run at 0.25, 0.5, 1 and 2 units on its own half. Up to three rounds of added skews follow. A round adds a skew halfway between neighbouring skews of a line whose delay shifts or transition shifts differ by more than the bound, widest excess first, until the line holds 17 skews. The bound is the larger of 2 ps and 5% of the smaller magnitude of d_MIS at the two neighbours, or of their MIS transitions for the transition shift. A difference that is not a number counts as past the bound.
+
+An added skew whose measured delay and transition shifts both lie within the bound of the straight line between its two neighbours (mis::select::interpolate) closes its interval, and the two halves are not split again, even where their ends still differ by more than the bound. A shift that falls steadily over a wide interval is then held by the straight line between its measured skews and does not fill the line (DR-73). Here the bound is that of the added skew's own d_MIS and transition.
+
+Three figures tell how well the measured skews resolve a line, and none of them fails the sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - figure
+     - definition
+   * - open intervals
+     - neighbouring skews whose shifts still differ by more than the bound and that no added skew has closed, once the rounds have run or the line holds 17 skews
+   * - added skew off its line
+     - the distance of an added skew's measured shifts from the straight line between its neighbours, over the bound, the worst of the line's last round
+   * - tail
+     - the larger of the delay shift and the transition shift at the farthest skew, 2 units from zero, each over the bound of that skew's own d_MIS or transition
+
+A tail above 1 means that the aggressor still moves the delay or transition where the line ends.
+
+Shifts, k and selectors
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The MIS effect is kept as shifts in ps, Δ = d_MIS − d_single, for the delay and for the output transition apart, at every measured skew of the line's half in units of d_single + s. The sweep file stores d_MIS, d_single, both transitions and both shifts at each skew, so every shift comes from one run. The least and the greatest delay of a line, and the least and the greatest transition, are picked apart, each with its skew (mis::select::least and greatest). The selectors read only the half on which the arc applies, work on delays and transitions and never on ratios, and fail on a value that is not a number or on a line without a sample on its half. The least is the hold value and the greatest the setup what-if value.
+
+k = d_MIS / d_single is given where d_single is positive and at least the floor of its class. The floor is measured from the zero-skew runs at half their step (Step). It is the least positive zero-skew d_single from which up every zero-skew run of the class moved k by less than 0.01 (mis::floors). Below the floor the shift alone stands, and a d_single that is negative or not a number gives no k. The plan's first figure for the floor was 40 ps in every class, the d_single at which a 2 ps error in d_MIS, the floor of the delay bound, moves k by 0.05. That figure was derived and not measured, and it left out the 5% branch of the bound (DR-75). The report prints it beside the measured floors.
+
+Step
+~~~~
+
+The MIS runs use the step rule of the arc decks (Decks). The window is that of the single-input state, among the copies where one input switches alone, that settles last at the run's load, from its s0 lines in the model file. The lead, the time from the start of the first input ramp to the start of the last, lengthens the transient to t1 + lead + ramp + window, and the largest step is (ramp + lead + window)/1200. The sharpest output edge of the three copies is checked against that step, and a run whose edge spans fewer than 30 steps is run again with 36 steps across it, at a count of whole hundreds.
+
+Every zero-skew run, of the pairs and of the group, is run again at half its largest step, which is the finer step where the edge rule ran it again. These runs set the floor of k of each class. The report gives for each class the largest move of k above the floor and the largest move of any delay. The command fails when a class has no k, which happens when k moved by 0.01 or more at the largest zero-skew d_single of the class, and when a run with a positive d_single gives no k at half its step. The sim test mis_k_step_sensitivity_at_one_sweep_point halves the step at DR-17's point, nand3_2 B with C at 1.5 ns and 0.5 fF, with either input related, and requires the ratio to move by less than 0.01.
+
+Measured sweep
+~~~~~~~~~~~~~~
+
+The figures are from run 'evenswitch mis --cells nand3_2,nor2_4 -j 6 --build build-mis24, tt, 2026-12-21' (build-mis24/report/tt/mis.txt and the sweep files beside it), which started from an empty cache with the model files of the main build copied in. Its cost is given in Core time. Shifts and k are over every measured skew of the applying half, and a sample counts once for each ordered pair it serves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 8 12 12 12 12 12 10
+
+   * - class
+     - cell
+     - ordered pairs
+     - samples, k defined
+     - k at zero skew
+     - k over the half
+     - delay shift ps
+     - transition shift ps
+     - least d_single ps
+   * - series rise
+     - nor2_4
+     - 2
+     - 116, 116
+     - 0.975 to 1.437
+     - 0.879 to 1.437
+     - −7.5 to 172.7
+     - −28.8 to 33.2
+     - 27.3
+   * - series fall
+     - nand3_2
+     - 6
+     - 398, 366
+     - 0.859 to 10.353
+     - 0.304 to 10.353
+     - −13.6 to 245.5
+     - −30.8 to 49.6
+     - −7.4
+   * - parallel rise
+     - nand3_2
+     - 6
+     - 534, 534
+     - 0.402 to 0.784
+     - 0.402 to 1.143
+     - −500.8 to 4.9
+     - −701.5 to 6.5
+     - 19.8
+   * - parallel fall
+     - nor2_4
+     - 2
+     - 164, 139
+     - −1.711 to 0.776
+     - −1.711 to 1.068
+     - −236.9 to 1.4
+     - −138.0 to 1.1
+     - −76.7
+
+Every parallel line speeds up at zero skew. Every series line slows down there except four at 10 ps, nand3_2 C with A at each load (shifts of −4.2 to −0.006 ps) and nor2_4 A with B at 0.5 fF (−1.0 ps). k of the series classes is largest at the slowest slew and lightest load, where d_single is smallest (10.353 for nand3_2 B with C at 1.5 ns and 0.5 fF), and reaches 1.802 at 11.4 fF (nand3_2 C with B at 1.5 ns). Away from zero skew k also crosses 1, up to 1.143 in parallel rise (nand3_2 C with B at 10 ps, 0.5 fF and 0.75 units) and 1.068 in parallel fall (nor2_4 B with A at 122.5 ps, 0.5 fF and 0.25 units), and down to 0.879 in series rise (nor2_4 A with B at 10 ps, 0.5 fF and −0.25 units) and 0.304 in series fall (nand3_2 C with A at 1.5 ns, 0.5 fF and −0.75 units). At 1.5 ns and 11.22 fF nor2_4 has a d_MIS of −54.6 ps at zero skew against a d_single of 73.1 ps with A related and 31.9 ps with B related, both above the floor, so k is −0.746 and −1.711 while the shifts of −127.7 and −86.5 ps are what the sweep keeps. At DR-3's point, nor2_4 at 1.5 ns and 0.5 fF, d_single is −8.0 ps with A related and −76.7 ps with B related, and d_MIS is −148.7 ps, so k is not given there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 26 10 14 14 14
+
+   * - class
+     - floor of k, ps
+     - at
+     - k there
+     - move of k at half the step there
+     - largest move of k in the class
+     - move of k for 2 ps in d_MIS there
+   * - series rise
+     - 27.3
+     - nor2_4 B with A at 10 ps and 0.5 fF
+     - 1.414
+     - 0.0000
+     - 0.0001
+     - 0.073
+   * - series fall
+     - 12.6
+     - nand3_2 B with A at 1.5 ns and 0.5 fF
+     - 9.364
+     - 0.0010
+     - 0.0083
+     - 0.159
+   * - parallel rise
+     - 19.8
+     - nand3_2 A with C at 10 ps and 0.5 fF
+     - 0.697
+     - 0.0000
+     - 0.0001
+     - 0.101
+   * - parallel fall
+     - 10.1
+     - nor2_4 B with A at 10 ps and 0.5 fF
+     - 0.776
+     - 0.0000
+     - 0.0002
+     - 0.198
+
+In every class each zero-skew run with a positive d_single moved k by less than 0.01 at half its step, so every floor is the least positive zero-skew d_single of its class, and the sweep has no zero-skew run with a positive d_single below it. Two zero-skew runs of series fall (nand3_2 A with B and A with C at 1.5 ns and 0.5 fF, −7.4 ps) and the two of DR-3's point in parallel fall have a d_single at or below 0. With these floors k is given at DR-17's point, nand3_2 series fall at 1.5 ns and 0.5 fF with B related (d_single 12.6 ps, k 9.364 with A and 10.353 with C). There 2 ps in d_MIS moves k by 0.16, and with C as aggressor 5% of d_MIS (6.5 ps) moves it by 0.52, so the delay bound alone does not hold k to 0.05, and the fit of the next issue must hold k at these points (spec:mis/fit and review:case-6/mis-factor in signoff/pending). The other runs of a line measure d_single again at their own step, up to 1.5 fs apart (nor2_4 B at 10 ps and 0.5 fF, 27.3 ps), so a d_single within 1e-4 of the floor below it counts as at the floor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 14 14 16 14 14
+
+   * - class
+     - lines
+     - lines with open intervals
+     - worst added skew off its line
+     - lines with a tail past the bound, worst
+     - zero-skew delays at half the step
+     - largest move of a delay, ps
+   * - series rise
+     - 18
+     - 0
+     - 0.90
+     - 1, 1.09
+     - 18
+     - 0.030
+   * - series fall
+     - 54
+     - 0
+     - 0.87
+     - 4, 2.94
+     - 54
+     - 0.130
+   * - parallel rise
+     - 54
+     - 2
+     - 1.83
+     - 0
+     - 81
+     - 0.120
+   * - parallel fall
+     - 18
+     - 0
+     - 0.96
+     - 0
+     - 18
+     - 0.036
+
+Of the 144 lines, 124 took added skews, 492 in all, and two reached 17 skews (nand3_2 B with A and C with B, parallel rise at 10 ps and 11.4 fF). In 122 of the 124 the last round's added skews lay within the bound of the straight line between their neighbours. The other two are the lines with open intervals, nand3_2 C with B, parallel rise at 10 ps, at 0.5 fF (two open intervals at 15 skews, 1.83 off the line) and at 11.4 fF (three at 17 skews, 1.04). nand3_2 A with B, parallel rise at 10 ps and 260 fF, the case of DR-73, holds 9 skews, and its delay shift falls nearly in a straight line from −483.3 ps at zero skew to 0 at 1 unit.
+
+Five series lines end with a tail past the bound: nor2_4 A with B at 10 ps and 0.5 fF (1.09), nand3_2 C with A at 0.5 fF and each slew (1.36, 1.63 and 2.94 at 10, 122.5 and 1500 ps) and nand3_2 C with B at 1.5 ns and 0.5 fF (1.17). In the worst, charge left on the internal node of the stack keeps d_MIS at 8.7 ps against 14.5 ps alone at −2 units, and a review run at −16 units measured 10.6 ps (DR-76). The open intervals and the tails stand as the listed miss review:mis/added-skews in signoff/pending. The factor table of the next issue must hold the last measured shift beyond its last skew rather than zero.
+
+Halving the step moved any delay by at most 0.130 ps (nand3_2 A+C with C related at 122.5 ps and 260 fF) and k by at most 0.0083 (nand3_2 B+C with C related at 1.5 ns and 0.5 fF, k 8.987). At DR-17's point with B related k moved by 0.0056. The count of zero-skew delays holds one for each related pin of a run, so the group of nand3_2 adds 27 to parallel rise. At DR-3's point, where no k is given, the ratio with A related moved by 0.029.
+
+With A, B and C falling together at zero skew, nand3_2's output rises 12.5 ps after the inputs at 10 ps and 0.5 fF, against 19.8 to 34.4 ps for one input alone, and 333.6 ps at 260 fF against 978.6 to 993.9 ps (k 0.336 to 0.341). At 1.5 ns and 260 fF the group gives 1,002.4 ps against 1,675.5 to 1,692.2 ps (k 0.592 to 0.598). Its output transition is 0.334 to 0.801 of that of A alone.
+
+The notes' best-case NAND2 (Logical Effort Module, "Logical Effort Technique Provides a Delay Upper Bound") gives (3 + 2h)RC with both inputs falling together against (6 + 4h)RC for one input, a ratio of exactly 0.5 for every h. The report sets it beside the measured zero-skew k of every parallel pair of nand3_2 at 260 fF, where h, the load over the related pin's mean of rise and fall capacitance, is 63.2 to 64.8. k is 0.497 to 0.531 at 10 and 122.5 ps and 0.704 to 0.711 at 1.5 ns. The ratio is a figure and not a pass mark, and the fitted zero-skew k that the specification compares with it waits for the fit.
+
 Units
 -----
 
@@ -1308,3 +1557,30 @@ The earlier rows cannot be repeated at HEAD, because the bench runs only the dec
 
 On the two cells the point counts differ because the release before judged the lattice less the fit where the later ones judge about 195 points an arc state, and because the characterisation takes 34 transients an arc state where the one-copy row took 25. Two copies run both edges in one window instead of two windows in turn, so a transient carried about half the time points of the one-copy decks. The count of 1200 and the edge rule of this release double the time points of a transient to 1,310 and raise its cost from 0.11 to 0.21 core-s (Decks). A start costs 0.42 core-s as before. Batches cut the core time by a factor of 2.61, against 3.50 on the two cells at the count of 600, since a transient is now a larger share of a point. All 6,886 points gave the same measures in both halves. In the batched half validation took 1,235.2 ngspice core-s for its 5,819 runs (the 159 run again included) in 133 processes, and characterisation 423.7 core-s for its 1,067 runs in 409 processes. Characterisation processes are many and small because each probe round of an arc state is a batch of its own.
 
+
+The cost of the MIS sweep was measured by run 'evenswitch mis --cells nand3_2,nor2_4 -j 6 --build build-mis24, tt, 2026-12-21' (MIS sweep) from an empty cache, with the model files of the main build copied in, on cores 2 to 7 of a loaded eight-core machine. The runs include those run again at the step of their own edge and the zero-skew runs at half their step, and decks that the cache answered within the invocation are not counted. An MIS run simulates three copies of the cell over a transient that also covers the lead, where an arc transient has two copies (0.21 core-s).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 12 12 12 12
+
+   * - cell
+     - pair states and groups
+     - runs
+     - processes
+     - core s
+     - core s a run
+   * - nand3_2
+     - 6 and 1
+     - 963
+     - 82
+     - 445.8
+     - 0.463
+   * - nor2_4
+     - 2
+     - 341
+     - 61
+     - 226.4
+     - 0.664
+
+The sweep of the two cells thus takes 1,304 runs and 672.1 core-s, where the plan gave the sweep of the 21 pair states of the six cells about 1,700 runs and 450 core-s (architecture, Budgets). The pairs of a21oi_1, o22ai_2 and mux2i_1 are not swept and not counted. CI runs the sweep from an empty cache as the last step of `evenswitch run`, and the CI time of a clean clone with the sweep is given under DR-74 of the design review.

@@ -25,6 +25,10 @@ pub const SKEW_UNITS: [f64; 5] = [0.0, 0.25, 0.5, 1.0, 2.0];
 pub const EXTRA_ROUNDS: usize = 3;
 pub const MOST_SKEWS: usize = 17;
 pub const BOUND_SHARE: f64 = 0.05;
+// on its own half of the axis the related pin switches the output, so two units from zero the
+// aggressor moves its delay by far less than a unit; an aggressor that leads moves it by about
+// two units
+pub const LEAD_SHARE: f64 = 0.5;
 pub const BOUND_FLOOR_PS: f64 = 2.0;
 // the largest move of k when the largest step is halved
 pub const K_STEP_LIMIT: f64 = 0.01;
@@ -77,9 +81,13 @@ pub fn floors(halvings: &[Halving]) -> Result<BTreeMap<Class, f64>> {
     Ok(out)
 }
 
-// k where d_single is positive and at or above its class's floor
+// k where d_single is positive and at or above its class's floor. The floor is one run's
+// d_single, and the other runs of its line measure it again at other steps, up to 1.5 fs apart
+// on nor2_4 at 27.3 ps, so the comparison allows FLOOR_TOLERANCE of the floor
+pub const FLOOR_TOLERANCE: f64 = 1e-4;
+
 pub fn k_factor(single_ps: f64, mis_ps: f64, floor_ps: f64) -> Option<f64> {
-    (single_ps.is_finite() && mis_ps.is_finite() && single_ps > 0.0 && single_ps >= floor_ps).then(|| mis_ps / single_ps)
+    (single_ps.is_finite() && mis_ps.is_finite() && single_ps > 0.0 && single_ps >= floor_ps * (1.0 - FLOOR_TOLERANCE)).then(|| mis_ps / single_ps)
 }
 
 // from the truth table: either input alone switches the output, or both are needed
@@ -145,6 +153,24 @@ impl Sample {
 
 fn bound(a: f64, b: f64) -> f64 {
     (BOUND_SHARE * a.abs().min(b.abs())).max(BOUND_FLOOR_PS)
+}
+
+// the related pin must lead on its own half: the delay shift at the skew farthest from zero
+// stays within LEAD_SHARE of the unit
+pub fn check_lead(samples: &[Sample], unit_ps: f64) -> Result<()> {
+    let last = samples
+        .iter()
+        .max_by(|a, b| a.skew_ps.abs().total_cmp(&b.skew_ps.abs()))
+        .ok_or_else(|| anyhow!("no sample on the half of the skew axis where the arc applies"))?;
+    let share = last.delay_shift_ps.abs() / unit_ps;
+    if !(share <= LEAD_SHARE) {
+        bail!(
+            "at {:.2} units the delay shift is {:.1} ps, {share:.2} of the unit d_single + s ({unit_ps:.1} ps), so the related pin does not switch the output and the skew has the wrong sign",
+            last.skew_units,
+            last.delay_shift_ps
+        );
+    }
+    Ok(())
 }
 
 // the shifts at the skew farthest from zero, over the bound: above 1 the table ends before the
@@ -483,6 +509,18 @@ pub fn sweep_cell(ctx: &Session, cell: &Cell, model: &CellModel) -> Result<CellS
             runs[*l].push(run);
         }
         split_errors.extend(this_round);
+        if round == 0 {
+            for (l, &(case, slew, load)) in lines.iter().enumerate().filter(|(_, c)| c.0 < pairs) {
+                for order in 0..2 {
+                    let s = samples(&runs[l], order, units[l][order], halves[case]);
+                    check_lead(&s, units[l][order] * 1e12).with_context(|| {
+                        let sw = &cases[case].sw;
+                        let (related, aggressor) = if order == 0 { (&sw.pins[0], &sw.pins[1]) } else { (&sw.pins[1], &sw.pins[0]) };
+                        format!("{} {related} with {aggressor} at {:.1} ps, {:.2} fF", cell.name, slews[slew] * 1e12, loads[load] * 1e15)
+                    })?;
+                }
+            }
+        }
         round += 1;
         wants.clear();
         if round > EXTRA_ROUNDS {
@@ -726,6 +764,10 @@ mod tests {
         let floor = 40.0;
         assert_eq!(k_factor(40.0, 30.0, floor), Some(0.75));
         assert_eq!(k_factor(39.99, 30.0, floor), None);
+        // the same d_single measured again at another step, 2 fs under the floor, and 5 fs
+        // under it, past the tolerance of 4 fs
+        assert_eq!(k_factor(39.998, 30.0, floor), Some(30.0 / 39.998));
+        assert_eq!(k_factor(39.995, 30.0, floor), None);
         assert_eq!(k_factor(-76.6, -149.0, floor), None);
         assert_eq!(k_factor(f64::NAN, 30.0, floor), None);
         assert_eq!(k_factor(50.0, f64::NAN, floor), None);
@@ -761,6 +803,21 @@ mod tests {
         assert_eq!(skews(split_skews(&s, 0, &[])), (vec![], 3));
         let reversed = [at(0.0, -7.0, 30.0, 0.0), at(10.0, -10.0, 30.0, 0.0), at(20.0, -20.0, 30.0, 0.0)];
         assert_eq!(skews(split_skews(&reversed, 1, &[])), (vec![15.0], 2));
+    }
+
+    #[test]
+    fn the_related_pin_leads_at_the_farthest_skew() {
+        // unit 100 ps: a shift of 50 ps at two units is the limit, just past it fails
+        let after = |shift: f64| [at(0.0, -30.0, 30.0, 0.0), at(200.0, shift, 80.0, 0.0)];
+        check_lead(&after(-50.0), 100.0).unwrap();
+        check_lead(&after(50.0), 100.0).unwrap();
+        assert!(check_lead(&after(-50.01), 100.0).unwrap_err().to_string().contains("wrong sign"));
+        // an aggressor leading by two units moves the delay by about two units
+        assert!(check_lead(&after(-200.0), 100.0).is_err());
+        let before = [at(-200.0, 201.0, 280.0, 0.0), at(0.0, 10.0, 90.0, 0.0)];
+        assert!(check_lead(&before, 100.0).is_err());
+        assert!(check_lead(&[at(0.0, f64::NAN, 30.0, 0.0)], 100.0).is_err());
+        assert!(check_lead(&[], 100.0).is_err());
     }
 
     #[test]
