@@ -883,6 +883,11 @@ The MIS runs use the step rule of the arc decks (Decks). The window is that of t
 
 Every zero-skew run, of the pairs and of the group, is run again at half its largest step, which is the finer step where the edge rule ran it again. These runs set the floor of k of each class. The report gives for each class the largest move of k above the floor and the largest move of any delay. The command fails when a class has no k, which happens when k moved by 0.01 or more at the largest zero-skew d_single of the class, and when a run with a positive d_single gives no k at half its step. The sim test mis_k_step_sensitivity_at_one_sweep_point halves the step at DR-17's point, nand3_2 B with C at 1.5 ns and 0.5 fF, with either input related, and requires the ratio to move by less than 0.01.
 
+Skew sign
+~~~~~~~~~
+
+On its own half of the skew axis the related pin switches the output, so two units from zero the aggressor moves its delay by a few picoseconds at most (5.9 ps in the measured sweep). With the skew sign inverted the aggressor leads there, and the delay from the related pin moves by about two units. After the regular skews the sweep therefore fails on any ordered pair and line whose delay shift at its farthest skew exceeds half a unit, and names the pair, slew and load. The sim test mis_skew_sign_on_nand3_2_a_with_b runs nand3_2 A with B at s0 and 4.02 fF, and requires k near 0.78 at zero skew and a later output when B trails A by the slew than when both switch together. The planted patch tests/faults/skew-sign.patch inverts the crossing times in mis.sp, and the [[fault]] entry skew_sign of signoff/late.toml expects that sim test to fail on it. The replay of the affected class, which the plan names for this fault, is not built yet.
+
 Measured sweep
 ~~~~~~~~~~~~~~
 
