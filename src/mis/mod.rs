@@ -25,11 +25,11 @@ pub const SKEW_UNITS: [f64; 5] = [0.0, 0.25, 0.5, 1.0, 2.0];
 pub const EXTRA_ROUNDS: usize = 3;
 pub const MOST_SKEWS: usize = 17;
 pub const BOUND_SHARE: f64 = 0.05;
+pub const BOUND_FLOOR_PS: f64 = 2.0;
 // on its own half of the axis the related pin switches the output, so two units from zero the
 // aggressor moves its delay by far less than a unit; an aggressor that leads moves it by about
 // two units
 pub const LEAD_SHARE: f64 = 0.5;
-pub const BOUND_FLOOR_PS: f64 = 2.0;
 // the largest move of k when the largest step is halved
 pub const K_STEP_LIMIT: f64 = 0.01;
 // the plan's first figure for the floor of d_single: a 2 ps error in d_MIS, the floor of the
@@ -50,7 +50,6 @@ impl Class {
         };
         format!("{relation} {}", crate::kit::config::edge_name(self.output_edge))
     }
-
 }
 
 // the floor of each class, measured: the least positive zero-skew d_single from which up every
