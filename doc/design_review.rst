@@ -30,7 +30,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - DR-4
      - nand3_2 A falling with B (series) at 4 fF and zero skew has k = 1.24 at 53 ps, 1.43 at 282 ps and 2.70 at 1.5 ns, so a fit at s0 misses the replay by 0.14 to 0.19 at 282 ps. The zero-skew k of nor2_4 goes from 0.50 up to 0.66 and back to 0.54 over the load grid, which no line in log C holds within 0.05, and the parallel k of nand3_2 at 92 fF is still 0.68 at a skew of twice the slew.
      - high
-     - The MIS sweep runs every pair at the first, middle and last slew and load of the grid (10, 122.5 and 1500 ps) with skews in units of d_single + s. There nand3_2 A with B, series fall at 11.4 fF and zero skew, has k = 1.183, 1.169 and 1.700 at the three slews. The fit of the zero-skew MIS delay with the arc model and of the shifts against d_single + s is not built yet, nor is the replay at 282 ps, at a load between fit loads (31.6 fF for nor2_4) and at 1.5 ns and 0.707 fF (R4-4), which is the next issue.
+     - The MIS sweep runs every pair at the first, middle and last slew and load of the grid (10, 122.5 and 1500 ps) with skews in units of d_single + s. There nand3_2 A with B, series fall at 11.4 fF and zero skew, has k = 1.183, 1.169 and 1.700 at the three slews. The fit of the zero-skew MIS delay with the arc model and of the shifts against d_single + s is not built yet, nor is the replay at 282 ps, at a load between fit loads (31.6 fF for nor2_4) and at 1.5 ns and 0.707 fF (R4-4), which is not built yet.
      - the sweep of nand3_2 and nor2_4 (reference manual, MIS sweep) and unit test mis::tests::sweep_slews_and_loads_are_first_middle_and_last; the fit and the replay are not built yet, rows spec:mis/fit and spec:mis/replay in signoff/pending
    * - DR-5
      - For nand3_2 with A and B falling together at zero skew, the delay and transition ratios are 0.776 and 0.605 at s0 and 4 fF, and 0.61 and 0.86 at 1.5 ns and 0.5 fF. An early transition scaled by the delay factor is then 28% high or 29% low, and neither signoff (pending for these arcs) nor a delay-only replay would see it.
@@ -540,12 +540,12 @@ A review of the built MIS sweep and its report raised DR-73 to DR-77.
    * - DR-75
      - The floor of 40 ps for k was derived and not measured, and k resolved well below it. At nand3_2 B with C, series fall at 1.5 ns and 0.5 fF, d_single is 12.6 ps and k = 10.35 moved by 0.0056 at half the step, and with C related d_single is 14.5 ps and k = 8.99 moved by 0.0083. The reason also left out the 5% branch of the delay bound. At nand3_2 B with C at 122.5 ps and 0.5 fF, d_single is 48.0 ps and k 1.357, and 5% of d_MIS is 3.26 ps, which moves k by 0.068.
      - medium
-     - The floor of each class is measured as the least positive zero-skew d_single from which up every zero-skew run of the class moved k by less than 0.01 when run again at half its largest step (mis::floors). The sweep measured 27.3 ps for series rise, 12.6 ps for series fall, 19.8 ps for parallel rise and 10.1 ps for parallel fall, and the report prints the plan's 40 ps beside them as its first figure. k is therefore given at DR-17's point (9.36 and 10.35 with B related), and the fit of the next issue must hold k there. The sweep command fails only when a class has no k at all.
+     - The floor of each class is measured as the least positive zero-skew d_single from which up every zero-skew run of the class moved k by less than 0.01 when run again at half its largest step (mis::floors). The sweep measured 27.3 ps for series rise, 12.6 ps for series fall, 19.8 ps for parallel rise and 10.1 ps for parallel fall, and the report prints the plan's 40 ps beside them as its first figure. k is therefore given at DR-17's point (9.36 and 10.35 with B related), and the fit, not built yet, must hold k there. The sweep command fails only when a class has no k at all.
      - unit test mis::tests::the_floor_is_the_least_d_single_from_which_up_k_held_at_half_the_step and the floor table of the MIS report; the fit is not built yet, rows spec:mis/fit and review:case-6/mis-factor in signoff/pending
    * - DR-76
      - On light series stacks the shift has not died away at −2 units, the farthest skew. For nand3_2 C with A, series fall at 1.5 ns and 0.5 fF, charge left on the internal node of the stack keeps d_MIS at 8.7 ps against 14.5 ps alone at −2 units (2.94 times the bound), and a review run at −16 units measured 10.6 ps.
      - low
-     - The report counts per class the lines whose shift at the farthest skew is still past the bound, 1 in series rise (worst 1.09) and 4 in series fall (worst 2.94), and they are listed with the open intervals. The factor table of the next issue must hold the last measured shift beyond the table rather than zero.
+     - The report counts per class the lines whose shift at the farthest skew is still past the bound, 1 in series rise (worst 1.09) and 4 in series fall (worst 2.94), and they are listed with the open intervals. The factor table, not built yet, must hold the last measured shift beyond the table rather than zero.
      - unit test mis::tests::the_tail_is_the_farthest_skew_on_either_side, the tail column of the MIS report and the listed miss review:mis/added-skews in signoff/pending
    * - DR-77
      - A zero skew stored as −0 printed "skew=-0.0000ps" into a deck title, so an identical deck got another cache key, and a replay deck built from it would pass the replay's guard against sweep keys.

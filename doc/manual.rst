@@ -985,7 +985,7 @@ Every parallel line speeds up at zero skew. Every series line slows down there e
      - 0.0002
      - 0.198
 
-In every class each zero-skew run with a positive d_single moved k by less than 0.01 at half its step, so every floor is the least positive zero-skew d_single of its class, and the sweep has no zero-skew run with a positive d_single below it. Two zero-skew runs of series fall (nand3_2 A with B and A with C at 1.5 ns and 0.5 fF, −7.4 ps) and the two of DR-3's point in parallel fall have a d_single at or below 0. With these floors k is given at DR-17's point, nand3_2 series fall at 1.5 ns and 0.5 fF with B related (d_single 12.6 ps, k 9.364 with A and 10.353 with C). There 2 ps in d_MIS moves k by 0.16, and with C as aggressor 5% of d_MIS (6.5 ps) moves it by 0.52, so the delay bound alone does not hold k to 0.05, and the fit of the next issue must hold k at these points (spec:mis/fit and review:case-6/mis-factor in signoff/pending). The other runs of a line measure d_single again at their own step, up to 1.5 fs apart (nor2_4 B at 10 ps and 0.5 fF, 27.3 ps), so a d_single within 1e-4 of the floor below it counts as at the floor.
+In every class each zero-skew run with a positive d_single moved k by less than 0.01 at half its step, so every floor is the least positive zero-skew d_single of its class, and the sweep has no zero-skew run with a positive d_single below it. Two zero-skew runs of series fall (nand3_2 A with B and A with C at 1.5 ns and 0.5 fF, −7.4 ps) and the two of DR-3's point in parallel fall have a d_single at or below 0. With these floors k is given at DR-17's point, nand3_2 series fall at 1.5 ns and 0.5 fF with B related (d_single 12.6 ps, k 9.364 with A and 10.353 with C). There 2 ps in d_MIS moves k by 0.16, and with C as aggressor 5% of d_MIS (6.5 ps) moves it by 0.52, so the delay bound alone does not hold k to 0.05, and the fit, not built yet, must hold k at these points (spec:mis/fit and review:case-6/mis-factor in signoff/pending). The other runs of a line measure d_single again at their own step, up to 1.5 fs apart (nor2_4 B at 10 ps and 0.5 fF, 27.3 ps), so a d_single within 1e-4 of the floor below it counts as at the floor.
 
 .. list-table::
    :header-rows: 1
@@ -1029,7 +1029,7 @@ In every class each zero-skew run with a positive d_single moved k by less than 
 
 Of the 144 lines, 124 took added skews, 492 in all, and two reached 17 skews (nand3_2 B with A and C with B, parallel rise at 10 ps and 11.4 fF). In 122 of the 124 the last round's added skews lay within the bound of the straight line between their neighbours. The other two are the lines with open intervals, nand3_2 C with B, parallel rise at 10 ps, at 0.5 fF (two open intervals at 15 skews, 1.83 off the line) and at 11.4 fF (three at 17 skews, 1.04). nand3_2 A with B, parallel rise at 10 ps and 260 fF, the case of DR-73, holds 9 skews, and its delay shift falls nearly in a straight line from −483.3 ps at zero skew to 0 at 1 unit.
 
-Five series lines end with a tail past the bound: nor2_4 A with B at 10 ps and 0.5 fF (1.09), nand3_2 C with A at 0.5 fF and each slew (1.36, 1.63 and 2.94 at 10, 122.5 and 1500 ps) and nand3_2 C with B at 1.5 ns and 0.5 fF (1.17). In the worst, charge left on the internal node of the stack keeps d_MIS at 8.7 ps against 14.5 ps alone at −2 units, and a review run at −16 units measured 10.6 ps (DR-76). The open intervals and the tails stand as the listed miss review:mis/added-skews in signoff/pending. The factor table of the next issue must hold the last measured shift beyond its last skew rather than zero.
+Five series lines end with a tail past the bound: nor2_4 A with B at 10 ps and 0.5 fF (1.09), nand3_2 C with A at 0.5 fF and each slew (1.36, 1.63 and 2.94 at 10, 122.5 and 1500 ps) and nand3_2 C with B at 1.5 ns and 0.5 fF (1.17). In the worst, charge left on the internal node of the stack keeps d_MIS at 8.7 ps against 14.5 ps alone at −2 units, and a review run at −16 units measured 10.6 ps (DR-76). The open intervals and the tails stand as the listed miss review:mis/added-skews in signoff/pending. The factor table, not built yet, must hold the last measured shift beyond its last skew rather than zero.
 
 Halving the step moved any delay by at most 0.130 ps (nand3_2 A+C with C related at 122.5 ps and 260 fF) and k by at most 0.0083 (nand3_2 B+C with C related at 1.5 ns and 0.5 fF, k 8.987). At DR-17's point with B related k moved by 0.0056. The count of zero-skew delays holds one for each related pin of a run, so the group of nand3_2 adds 27 to parallel rise. At DR-3's point, where no k is given, the ratio with A related moved by 0.029.
 
