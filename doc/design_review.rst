@@ -535,7 +535,7 @@ A review of the built MIS sweep and its report raised DR-73 to DR-77.
    * - DR-74
      - The CI time with the sweep was not measured, and the plan's budget of about 450 core-s for the sweeps of all six cells (architecture, Budgets) does not hold, since the sweeps of nand3_2 and nor2_4 alone take 672.1 core-s.
      - medium
-     - The CI time was measured on a clean clone on two cores, and with the sweep CI took XXCI. The pairs of a21oi_1, o22ai_2 and mux2i_1 are not swept yet and are not in that figure.
+     - The CI time was measured on a clean clone on two cores. At 1a76aea CI took 2,178 s (36.3 minutes), of which the sweep's ngspice was 485.8 core-s and signoff's faults check 299 s (reference manual, Core time). The pairs of a21oi_1, o22ai_2 and mux2i_1 are not swept yet and are not in that figure.
      - the CI time of a clean clone on two cores in the closing note
    * - DR-75
      - The floor of 40 ps for k was derived and not measured, and k resolved well below it. At nand3_2 B with C, series fall at 1.5 ns and 0.5 fF, d_single is 12.6 ps and k = 10.35 moved by 0.0056 at half the step, and with C related d_single is 14.5 ps and k = 8.99 moved by 0.0083. The reason also left out the 5% branch of the delay bound. At nand3_2 B with C at 122.5 ps and 0.5 fF, d_single is 48.0 ps and k 1.357, and 5% of d_MIS is 3.26 ps, which moves k by 0.068.

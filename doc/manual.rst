@@ -1588,4 +1588,29 @@ The cost of the MIS sweep was measured by run 'evenswitch mis --cells nand3_2,no
      - 226.4
      - 0.664
 
-The sweep of the two cells thus takes 1,304 runs and 672.1 core-s, where the plan gave the sweep of the 21 pair states of the six cells about 1,700 runs and 450 core-s (architecture, Budgets). The pairs of a21oi_1, o22ai_2 and mux2i_1 are not swept and not counted. CI runs the sweep from an empty cache as the last step of `evenswitch run`, and the CI time of a clean clone with the sweep is given under DR-74 of the design review.
+The sweep of the two cells thus takes 1,304 runs and 672.1 core-s on the loaded cores, where the plan gave the sweep of the 21 pair states of the six cells about 1,700 runs and 450 core-s (architecture, Budgets). The pairs of a21oi_1, o22ai_2 and mux2i_1 are not swept and not counted. CI runs the sweep from an empty cache as the last step of `evenswitch run`. In the CI run of a clean clone at 1a76aea on two cores (taskset -c 0,1, 2026-12-21) the same 1,304 runs took 485.8 core-s, 0.373 core-s a run, which is the figure the budget counts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 12 12 12 12
+
+   * - cell, CI run at 1a76aea
+     - pair states and groups
+     - runs
+     - processes
+     - core s
+     - core s a run
+   * - nand3_2
+     - 6 and 1
+     - 963
+     - 54
+     - 294.5
+     - 0.306
+   * - nor2_4
+     - 2
+     - 341
+     - 28
+     - 191.3
+     - 0.561
+
+That CI run took 2,178 s in all, against 1,670 s for the release before, and signoff's faults check took 299 s of it with the skew_sign fault, against 190 s. The sweep adds about 4 minutes of ngspice on two cores. A sweep of all six cells at 0.37 core-s a run and the run count of nand3_2 a pair state would add about 2,300 core-s, which the CI budget of 45 minutes on two cores does not hold without batching the added skews harder or fewer of them.
