@@ -1613,4 +1613,4 @@ The sweep of the two cells thus takes 1,304 runs and 672.1 core-s on the loaded 
      - 191.3
      - 0.561
 
-That CI run took 2,178 s in all, against 1,670 s for the release before, and signoff's faults check took 299 s of it with the skew_sign fault, against 190 s. The sweep adds about 4 minutes of ngspice on two cores. A sweep of all six cells at 0.37 core-s a run and the run count of nand3_2 a pair state would add about 2,300 core-s, which the CI budget of 45 minutes on two cores does not hold without batching the added skews harder or fewer of them.
+That CI run took 2,178 s in all, against 1,670 s for the release before, and signoff's faults check took 299 s of it with the skew_sign fault, against 190 s. The sweep adds about 4 minutes of ngspice on two cores. At that run's 485.8 core-s for 8 pair states and one group, the 21 pair states of the six cells would take about 1,100 core-s, some 9 minutes on two cores, and bring CI near 42 minutes, close to the plan's 45.
