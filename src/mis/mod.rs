@@ -7,7 +7,7 @@ use crate::kit::Corner;
 use crate::kit::config::Config;
 use crate::model::CellModel;
 use crate::model::flow;
-use crate::runs::decks::{self, Deck, DriveLines, Window};
+use crate::runs::decks::{self, Deck, DriveLines, Measures, Window};
 use crate::runs::session::{self, Session};
 use anyhow::{Context, Result, anyhow, bail};
 use deck::{Run, Switching};
@@ -220,6 +220,11 @@ pub fn split_skews(samples: &[Sample], room: usize, straight: &[(f64, f64)]) -> 
     (wide.into_iter().take(room).map(|w| w.1).collect(), open)
 }
 
+// an added skew within the bound of the line between its neighbours closes its interval
+pub fn closes(split_error: f64) -> bool {
+    split_error <= 1.0
+}
+
 // how far a measured added skew lies from the straight line between its neighbours, over the bound
 pub fn split_error(split: &Split, measured: &Sample) -> f64 {
     let delay = (measured.delay_shift_ps - split.delay_shift).abs() / bound(measured.delay_ps, measured.delay_ps);
@@ -390,7 +395,10 @@ struct Want {
     skew: f64,
 }
 
-fn run_wants(ctx: &Session, cell: &Cell, cases: &[Case], slews: &[f64], loads: &[f64], wants: &[Want], what: &str) -> Result<Vec<Run>> {
+// the runs of the wants, each with its deck and its measures
+type Made = (Vec<Deck>, Vec<Measures>, Vec<Run>);
+
+fn run_wants(ctx: &Session, cell: &Cell, cases: &[Case], slews: &[f64], loads: &[f64], wants: &[Want], what: &str) -> Result<Made> {
     let offsets = |w: &Want| -> Vec<f64> {
         let mut o = vec![0.0; cases[w.case].sw.pins.len()];
         o[1] = w.skew;
@@ -404,14 +412,15 @@ fn run_wants(ctx: &Session, cell: &Cell, cases: &[Case], slews: &[f64], loads: &
         })
         .collect::<Result<_>>()?;
     let measured = ctx.run(&decks, &format!("{} {what}", cell.name))?;
-    wants
+    let runs = wants
         .iter()
         .zip(&measured)
         .zip(&decks)
         .map(|((w, m), d)| {
             deck::read_run(&ctx.corner, &cases[w.case].sw, slews[w.slew], loads[w.load], &offsets(w), m).with_context(|| d.title.clone())
         })
-        .collect()
+        .collect::<Result<_>>()?;
+    Ok((decks, measured, runs))
 }
 
 fn sample(run: &Run, order: usize, unit: f64) -> Sample {
@@ -457,7 +466,7 @@ pub fn sweep_cell(ctx: &Session, cell: &Cell, model: &CellModel) -> Result<CellS
 
     // zero skew, which gives each line its unit
     let zero: Vec<Want> = lines.iter().map(|&(case, slew, load)| Want { case, slew, load, skew: 0.0 }).collect();
-    let first = run_wants(ctx, cell, &cases, &slews, &loads, &zero, "MIS at zero skew")?;
+    let (zero_decks, zero_measured, first) = run_wants(ctx, cell, &cases, &slews, &loads, &zero, "MIS at zero skew")?;
     let mut runs: Vec<Vec<Run>> = first.into_iter().map(|r| vec![r]).collect();
     let units: Vec<[f64; 2]> = lines
         .iter()
@@ -494,12 +503,12 @@ pub fn sweep_cell(ctx: &Session, cell: &Cell, model: &CellModel) -> Result<CellS
         let which: Vec<Want> = wants.iter().map(|w| w.1).collect();
         let what = if round == 0 { "MIS skew sweep".to_string() } else { format!("MIS added skews, round {round}") };
         let mut this_round: BTreeMap<(usize, usize), f64> = BTreeMap::new();
-        for ((l, _, split), run) in wants.iter().zip(run_wants(ctx, cell, &cases, &slews, &loads, &which, &what)?) {
+        for ((l, _, split), run) in wants.iter().zip(run_wants(ctx, cell, &cases, &slews, &loads, &which, &what)?.2) {
             if let Some((order, split)) = split {
                 let e = split_error(split, &sample(&run, *order, units[*l][*order]));
                 let worst = this_round.entry((*l, *order)).or_insert(0.0);
                 *worst = worst.max(e);
-                if e <= 1.0 {
+                if closes(e) {
                     let skew = sample(&run, *order, units[*l][*order]).skew_ps;
                     let (a, b) = split.ends;
                     straight.entry((*l, *order)).or_default().extend([(a, skew), (skew, b)]);
@@ -605,15 +614,12 @@ pub fn sweep_cell(ctx: &Session, cell: &Cell, model: &CellModel) -> Result<CellS
     // every zero-skew run again at half its largest step
     let mut halvings = Vec::new();
     let mut again = Vec::new();
-    for (l, &(case, slew, load)) in lines.iter().enumerate() {
-        let c = &cases[case];
-        let d = deck::mis_deck(&ctx.templates, cell, &ctx.corner, &c.sw, slews[slew], loads[load], &vec![0.0; c.sw.pins.len()], &window(&ctx.corner, c, loads[load])?)?;
-        let m = ctx.run(std::slice::from_ref(&d), &format!("{} zero-skew step", cell.name))?.remove(0);
-        let step = match decks::edge_step(&d, &m)? {
+    for (l, (d, m)) in zero_decks.iter().zip(&zero_measured).enumerate() {
+        let step = match decks::edge_step(d, m)? {
             Some(step) => step,
             None => d.batch.as_ref().map(|b| b.timing.max_step).unwrap_or(f64::NAN),
         };
-        again.push((l, ctx.templates.restep(&d, 0.5 * step)?, step));
+        again.push((l, ctx.templates.restep(d, 0.5 * step)?, step));
     }
     let halved_decks: Vec<Deck> = again.iter().map(|a| a.1.clone()).collect();
     let halved = ctx.run(&halved_decks, &format!("{} zero-skew runs at half their step", cell.name))?;
@@ -852,6 +858,10 @@ mod tests {
         assert!((split_error(&splits[0], &at(5.0, -13.0, 30.0, -2.0)) - 1.0).abs() < 1e-12);
         assert!((split_error(&splits[0], &at(5.0, -15.0, 30.0, -5.0)) - 1.2).abs() < 1e-12);
         assert!((split_error(&splits[0], &at(5.0, -20.0, 200.0, -2.0)) - 0.5).abs() < 1e-12);
+        // on the bound the interval closes, just past it the halves stay open
+        assert!(closes(split_error(&splits[0], &at(5.0, -13.0, 30.0, -2.0))));
+        assert!(!closes(split_error(&splits[0], &at(5.0, -12.99, 30.0, -2.0))));
+        assert!(!closes(f64::NAN));
     }
 
     #[test]

@@ -151,12 +151,13 @@ pub fn text(sweeps: &[CellSweep], cin_ff: &BTreeMap<(String, String), f64>) -> R
             writeln!(out, "{} {} switching together at zero skew, k from each input and the transition against the first input alone", s.cell, g.pins.join("+"))?;
             writeln!(out, "| slew ps | load fF | {} | transition ratio |", g.pins.iter().map(|p| format!("k from {p}")).collect::<Vec<_>>().join(" | "))?;
             writeln!(out, "|---|---|{}---|", "---|".repeat(g.pins.len()))?;
+            let floor = floor_of(&floors, Class { relation: crate::kit::cells::Relation::Parallel, output_edge: g.output_edge })?;
             for l in &g.lines {
                 let ks: Vec<String> = l
                     .delays_ps
                     .iter()
                     .zip(&l.single_delays_ps)
-                    .map(|(d, single)| k_factor(*single, *d, floor_of(&floors, Class { relation: crate::kit::cells::Relation::Parallel, output_edge: g.output_edge }).unwrap_or(f64::INFINITY)).map(|k| format!("{k:.3}")).unwrap_or_else(|| "-".into()))
+                    .map(|(d, single)| k_factor(*single, *d, floor).map(|k| format!("{k:.3}")).unwrap_or_else(|| "-".into()))
                     .collect();
                 writeln!(out, "| {:.1} | {:.2} | {} | {:.3} |", l.slew_ps, l.load_ff, ks.join(" | "), l.transition_ps / l.single_transitions_ps[0])?;
             }
