@@ -1,4 +1,5 @@
 use crate::kit::Corner;
+use crate::kit::config::edge_name;
 use crate::kit::cells::{Cell, Edge, Pair, Relation, SideState};
 use crate::runs::decks::{self, BatchPart, Deck, Kind, Measures, Rail, SETTLE_SHARE, Templates, Window};
 use anyhow::{Result, anyhow, bail};
@@ -105,13 +106,6 @@ fn wave(edge: Edge, start: f64, ramp: f64, vdd: f64) -> String {
     }
 }
 
-fn dir(edge: Edge) -> &'static str {
-    match edge {
-        Edge::Rise => "rise",
-        Edge::Fall => "fall",
-    }
-}
-
 // one run of mis.sp: the inputs of `sw` cross 50% at the given offsets in the first copy, and
 // each of them alone in a copy of its own, at the same times and step
 #[allow(clippy::too_many_arguments)]
@@ -152,16 +146,12 @@ pub fn mis_deck(
             })
             .collect()
     };
-    let input_threshold = |e: Edge| match e {
-        Edge::Rise => th.input_rise_pct,
-        Edge::Fall => th.input_fall_pct,
-    } / 100.0 * vdd;
     let delay = |name: &str, pin: &str, copy: &str, k: usize| {
         let mut d: BTreeMap<&str, Value> = BTreeMap::new();
         d.insert("name", name.into());
         d.insert("node", format!("{}_{copy}", lower(pin)).into());
-        d.insert("threshold", input_threshold(sw.edges[k]).into());
-        d.insert("dir", dir(sw.edges[k]).into());
+        d.insert("threshold", decks::input_level(th, vdd, sw.edges[k]).into());
+        d.insert("dir", edge_name(sw.edges[k]).into());
         Value::from(d)
     };
     let copy = |name: String, ports: Vec<String>, delays: Vec<Value>, transition: &str, settled: &str| {
@@ -199,14 +189,7 @@ pub fn mis_deck(
     for (k, pin) in sw.pins.iter().enumerate() {
         levels.push(Value::from(vec![Value::from(format!("{}_hold", lower(pin))), Value::from(level(sw.hold(k)))]));
     }
-    let (slew_from, slew_to) = match sw.output_edge {
-        Edge::Rise => (th.slew_lower_rise_pct, th.slew_upper_rise_pct),
-        Edge::Fall => (th.slew_upper_fall_pct, th.slew_lower_fall_pct),
-    };
-    let vout = match sw.output_edge {
-        Edge::Rise => th.output_rise_pct,
-        Edge::Fall => th.output_fall_pct,
-    } / 100.0 * vdd;
+    let (vout, slew_from, slew_to) = decks::output_levels(th, vdd, sw.output_edge);
 
     let mut values: BTreeMap<&'static str, Value> = decks::common(cell, corner, &sw.pins[0], &sw.side).into_iter().collect();
     values.extend([
@@ -214,10 +197,10 @@ pub fn mis_deck(
         ("levels", Value::from(levels)),
         ("sources", Value::from(sources)),
         ("copies", Value::from(copies)),
-        ("out_dir", dir(sw.output_edge).into()),
+        ("out_dir", edge_name(sw.output_edge).into()),
         ("vout", vout.into()),
-        ("slew_from", (slew_from / 100.0 * vdd).into()),
-        ("slew_to", (slew_to / 100.0 * vdd).into()),
+        ("slew_from", slew_from.into()),
+        ("slew_to", slew_to.into()),
     ]);
     let skews: Vec<String> = offsets[1..].iter().map(|o| format!("{:.4}", o * 1e12 + 0.0)).collect();
     let label = format!("slew={:.4}ps load={:.5}fF skew={}ps", slew * 1e12, load * 1e15, skews.join(","));

@@ -1,6 +1,6 @@
 use crate::kit::cells::{Cell, Edge, Sense, SideState};
 use serde::{Deserialize, Serialize};
-use crate::kit::Corner;
+use crate::kit::{Corner, Thresholds};
 use anyhow::{Context, Result, anyhow, bail};
 use minijinja::{Environment, Value};
 use std::collections::BTreeMap;
@@ -319,6 +319,23 @@ impl Timing {
     }
 }
 
+// an input's delay threshold, in volts
+pub fn input_level(th: &Thresholds, vdd: f64, edge: Edge) -> f64 {
+    let pct = match edge {
+        Edge::Rise => th.input_rise_pct,
+        Edge::Fall => th.input_fall_pct,
+    };
+    pct / 100.0 * vdd
+}
+
+// an output edge's delay threshold and its slew thresholds in the order it crosses them, in volts
+pub fn output_levels(th: &Thresholds, vdd: f64, edge: Edge) -> (f64, f64, f64) {
+    match edge {
+        Edge::Rise => (th.output_rise_pct / 100.0 * vdd, th.slew_lower_rise_pct / 100.0 * vdd, th.slew_upper_rise_pct / 100.0 * vdd),
+        Edge::Fall => (th.output_fall_pct / 100.0 * vdd, th.slew_upper_fall_pct / 100.0 * vdd, th.slew_lower_fall_pct / 100.0 * vdd),
+    }
+}
+
 pub fn timing(corner: &Corner, slew: f64, load: f64, window: &Window) -> Result<Timing> {
     skewed_timing(corner, slew, load, window, 0.0)
 }
@@ -415,13 +432,11 @@ pub fn arc_deck_timed(
         Sense::Negative => ("fall", "rise"),
         Sense::Positive => ("rise", "fall"),
     };
-    let out_threshold = |dir: &str| if dir == "rise" { th.output_rise_pct } else { th.output_fall_pct } / 100.0 * vdd;
+    let edge = |dir: &str| if dir == "rise" { Edge::Rise } else { Edge::Fall };
+    let out_threshold = |dir: &str| output_levels(th, vdd, edge(dir)).0;
     let slew_points = |dir: &str| {
-        if dir == "rise" {
-            (th.slew_lower_rise_pct / 100.0 * vdd, th.slew_upper_rise_pct / 100.0 * vdd)
-        } else {
-            (th.slew_upper_fall_pct / 100.0 * vdd, th.slew_lower_fall_pct / 100.0 * vdd)
-        }
+        let (_, from, to) = output_levels(th, vdd, edge(dir));
+        (from, to)
     };
     let (first_from, first_to) = slew_points(first_dir);
     let (second_from, second_to) = slew_points(second_dir);
@@ -430,8 +445,8 @@ pub fn arc_deck_timed(
         ("ports_rise", Value::from(copy_nodes(cell, pin, "rise"))),
         ("ports_fall", Value::from(copy_nodes(cell, pin, "fall"))),
         ("sense", format!("{sense:?}").to_lowercase().into()),
-        ("vin_rise", (th.input_rise_pct / 100.0 * vdd).into()),
-        ("vin_fall", (th.input_fall_pct / 100.0 * vdd).into()),
+        ("vin_rise", input_level(th, vdd, Edge::Rise).into()),
+        ("vin_fall", input_level(th, vdd, Edge::Fall).into()),
         ("first_dir", first_dir.into()),
         ("second_dir", second_dir.into()),
         ("vout_first", out_threshold(first_dir).into()),
