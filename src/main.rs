@@ -27,8 +27,8 @@ struct Cli {
 enum Command {
     #[command(about = "runs, fit, model files and late Liberty of the cells")]
     Characterise(Selection),
-    #[command(about = "skew sweeps of the input pairs of the MIS cells, after characterise, and their report")]
-    Mis(Selection),
+    #[command(about = "skew sweeps, zero-skew arcs, factor tables and their replay for the MIS cells, after characterise; `mis replay` replays the written fits again")]
+    Mis(MisSelection),
     #[command(about = "direct runs at unseen points, the report and the gate against signoff/pending")]
     Validate(Selection),
     #[command(about = "characterise, then validate (the built-in default: the six cells of the specification at tt)")]
@@ -82,6 +82,14 @@ struct Selection {
     shared_index: bool,
     #[command(flatten)]
     resources: Resources,
+}
+
+#[derive(Args, Debug)]
+struct MisSelection {
+    #[arg(value_parser = ["replay"], help = "replay: the factor tables and their replay alone, from the written sweep and zero-skew files")]
+    part: Option<String>,
+    #[command(flatten)]
+    selection: Selection,
 }
 
 #[derive(Args, Debug)]
@@ -229,12 +237,27 @@ fn validate(cfg: &Config) -> Result<()> {
     validate::gate(cfg, &report, &pending)
 }
 
+// the sweep, the zero-skew arcs, the factor tables and their replay, then the replay's gate
 fn sweep(cfg: &Config) -> Result<()> {
-    let sweeps = mis::sweep(cfg)?;
+    let pending = Pending::read(&cfg.pending_path())?;
+    let ctx = runs::session::open(cfg)?;
+    let sweeps = mis::sweep_with(&ctx, cfg)?;
+    if sweeps.is_empty() {
+        return Ok(());
+    }
     for path in mis::report::write(cfg, &sweeps)? {
         eprintln!("wrote {}", path.display());
     }
-    Ok(())
+    mis::run::fit_zero(&ctx, cfg, &sweeps)?;
+    replay(cfg, &ctx, &pending)
+}
+
+fn replay(cfg: &Config, ctx: &runs::session::Session, pending: &Pending) -> Result<()> {
+    let results = mis::run::replay_all(ctx, cfg, pending)?;
+    eprintln!("wrote {}", mis::report::write_replay(cfg, &results)?.display());
+    eprintln!("MIS zero-skew arcs and replay: {}", ctx.tally());
+    let replays: Vec<mis::replay::CellReplay> = results.into_iter().map(|r| r.2).collect();
+    mis::replay::gate(&cfg.corner, &replays, pending)
 }
 
 // the report is written before the libraries, so a miss is on record whatever the gate says
@@ -253,12 +276,19 @@ fn execute(command: &Command) -> Result<()> {
     match command {
         Command::Characterise(selection) => characterise(&selection.config(pdk_root, &project)),
         Command::Validate(selection) => validate(&selection.config(pdk_root, &project)),
-        Command::Mis(selection) => {
-            let cfg = selection.config(pdk_root, &project);
+        Command::Mis(mis_selection) => {
+            let cfg = mis_selection.selection.config(pdk_root, &project);
             if !cfg.cells.iter().any(|c| mis::MIS_CELLS.contains(&c.as_str())) {
                 anyhow::bail!("no cell named is swept for MIS; the MIS cells are {}", mis::MIS_CELLS.join(", "));
             }
-            sweep(&cfg)
+            match mis_selection.part.as_deref() {
+                Some("replay") => {
+                    let pending = Pending::read(&cfg.pending_path())?;
+                    let ctx = runs::session::open(&cfg)?;
+                    replay(&cfg, &ctx, &pending)
+                }
+                _ => sweep(&cfg),
+            }
         }
         Command::Run(selection) => run(&selection.config(pdk_root, &project)),
         Command::Map(selection) => {
@@ -342,7 +372,8 @@ mod tests {
 
     fn selection(args: &[&str]) -> Selection {
         match parse(args).unwrap() {
-            Command::Characterise(s) | Command::Validate(s) | Command::Run(s) | Command::Report(s) | Command::Steps(s) | Command::Mis(s) => s,
+            Command::Characterise(s) | Command::Validate(s) | Command::Run(s) | Command::Report(s) | Command::Steps(s) => s,
+            Command::Mis(m) => m.selection,
             Command::Bench(_) | Command::Study(_) | Command::Insertion(_) | Command::Share(_) | Command::Map(_) | Command::Tau(_) => {
                 panic!("no cell selection")
             }
@@ -351,6 +382,18 @@ mod tests {
 
     fn failure(args: &[&str]) -> clap::Error {
         parse(args).expect_err("the command line should be refused")
+    }
+
+    #[test]
+    fn mis_takes_replay_alone_as_its_part() {
+        let part = |args: &[&str]| match parse(args).unwrap() {
+            Command::Mis(m) => m.part,
+            _ => panic!("not the mis command"),
+        };
+        assert_eq!(part(&["mis", "--cells", "nor2_4"]), None);
+        assert_eq!(part(&["mis", "replay", "--cells", "nor2_4", "-j", "2"]).as_deref(), Some("replay"));
+        assert_eq!(selection(&["mis", "replay", "--cells", "nor2_4"]).choice.cells.0, ["nor2_4"]);
+        assert_eq!(failure(&["mis", "fit"]).kind(), ErrorKind::InvalidValue);
     }
 
     #[test]

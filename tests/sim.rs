@@ -714,3 +714,82 @@ fn mis_k_step_sensitivity_at_one_sweep_point() {
         assert!((coarse_k - fine_k).abs() < evenswitch::mis::K_STEP_LIMIT, "input {k}: k {coarse_k:.4} at {:.3} ps, {fine_k:.4} at half", step * 1e12);
     }
 }
+
+// nand3_2 A, B and C falling together at zero skew, listed C, A, B in the second deck: every
+// pin's delay and the transition must not move, and the group is faster than any pin alone
+#[test]
+fn mis_group_delay_with_the_inputs_permuted_in_the_deck() {
+    let (model, _) = nand3_2();
+    let cfg = config();
+    let session = session::open(&cfg).unwrap();
+    let cell = flow::read_cell(&cfg, "nand3_2").unwrap();
+    let groups = evenswitch::kit::cells::parallel_groups(&cell.inputs, &cell.truth).unwrap();
+    let group = groups.iter().find(|g| g.pins.len() == 3 && g.output_edge == Edge::Rise).unwrap();
+    assert_eq!(group.pins, ["A", "B", "C"]);
+    assert!(group.edges.iter().all(|&e| e == Edge::Fall) && group.side_state.is_empty());
+    let forward = evenswitch::mis::deck::Switching {
+        pins: group.pins.clone(),
+        edges: group.edges.clone(),
+        side: group.side_state.clone(),
+        output_edge: group.output_edge,
+        relation: evenswitch::kit::cells::Relation::Parallel,
+    };
+    let order = [2, 0, 1];
+    let permuted = evenswitch::mis::deck::Switching {
+        pins: order.iter().map(|&k| forward.pins[k].clone()).collect(),
+        edges: order.iter().map(|&k| forward.edges[k]).collect(),
+        ..forward.clone()
+    };
+
+    // off the sweep's slews and loads
+    let (slew, load) = (282.3e-12, 32.33e-15);
+    let offsets = [0.0; 3];
+    let decks: Vec<decks::Deck> = [&forward, &permuted]
+        .iter()
+        .map(|sw| {
+            let lines = evenswitch::mis::alone_lines(&cell, model, sw).unwrap();
+            let window = evenswitch::mis::lines_window(&session.corner, &lines, load).unwrap();
+            evenswitch::mis::deck::mis_deck(&session.templates, &cell, &session.corner, sw, slew, load, &offsets, &window).unwrap()
+        })
+        .collect();
+    let measured = session.run(&decks, "nand3_2 group permuted").unwrap();
+    let a = evenswitch::mis::deck::read_run(&session.corner, &forward, slew, load, &offsets, &measured[0]).unwrap();
+    let b = evenswitch::mis::deck::read_run(&session.corner, &permuted, slew, load, &offsets, &measured[1]).unwrap();
+
+    let close = |x: f64, y: f64| (x - y).abs() <= (0.2e-12f64).max(0.005 * y.abs());
+    for (k, pin) in forward.pins.iter().enumerate() {
+        let j = permuted.pins.iter().position(|p| p == pin).unwrap();
+        eprintln!(
+            "{pin}: {:.3} ps in A, B, C and {:.3} ps in C, A, B; alone {:.3} and {:.3} ps",
+            a.delays[k] * 1e12,
+            b.delays[j] * 1e12,
+            a.single_delays[k] * 1e12,
+            b.single_delays[j] * 1e12
+        );
+        assert!(close(a.delays[k], b.delays[j]), "{pin}: {:e} against {:e}", a.delays[k], b.delays[j]);
+        // the copies alone tell the pins apart, where the group's delays are all alike
+        assert!(close(a.single_delays[k], b.single_delays[j]), "{pin} alone: {:e} against {:e}", a.single_delays[k], b.single_delays[j]);
+        assert!(a.delays[k] < a.single_delays[k] && b.delays[j] < b.single_delays[j], "{pin}: the group is not faster than {pin} alone");
+    }
+    eprintln!("transition {:.3} ps in A, B, C and {:.3} ps in C, A, B", a.transition * 1e12, b.transition * 1e12);
+    assert!(close(a.transition, b.transition), "transition {:e} against {:e}", a.transition, b.transition);
+}
+
+// the written factor table of nor2_4's series rise, replayed in ngspice at its replay points;
+// each skew of the table is on the side where both inputs are needed, so a skew of the wrong
+// sign delays the output by about the skew
+#[test]
+fn mis_replay_of_the_committed_nor2_4_table() {
+    let cfg = Config { cells: vec!["nor2_4".into()], ..config() };
+    let session = session::open(&cfg).unwrap();
+    let cell = evenswitch::kit::cells::load_cell(&cfg.pdk_root, "nor2_4").unwrap();
+    let table = evenswitch::mis::table::FactorTable::read(&project().join("tests/cases/mis/nor2_4.factors.toml")).unwrap();
+    assert!(!table.factors.is_empty(), "the committed table holds no input");
+    let replay = evenswitch::mis::replay::replay_cell(&session, &cell, &table, &[], &[], &std::collections::BTreeSet::new()).unwrap();
+    for c in &replay.classes {
+        eprintln!("{} {}: {} runs, {}", c.cell, c.class.name(), c.runs, c.describe());
+    }
+    for c in &replay.classes {
+        assert!(c.passes(), "{} {} misses: {}", c.cell, c.class.name(), c.describe());
+    }
+}

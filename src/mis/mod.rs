@@ -1,6 +1,10 @@
 pub mod deck;
+pub mod run;
+pub mod replay;
 pub mod report;
 pub mod select;
+pub mod table;
+pub mod zero;
 
 use crate::kit::cells::{self, Cell, Edge, Pair, Relation, SideState};
 use crate::kit::Corner;
@@ -150,7 +154,7 @@ impl Sample {
     }
 }
 
-fn bound(a: f64, b: f64) -> f64 {
+pub fn bound(a: f64, b: f64) -> f64 {
     (BOUND_SHARE * a.abs().min(b.abs())).max(BOUND_FLOOR_PS)
 }
 
@@ -357,14 +361,25 @@ struct Case {
 }
 
 fn window(corner: &Corner, case: &Case, load: f64) -> Result<Window> {
+    lines_window(corner, &case.lines, load).with_context(|| case.sw.label())
+}
+
+// the window of a run from the s0 lines of its inputs' single-input states: the lines of the
+// state that settles last at this load
+pub fn lines_window(corner: &Corner, lines: &[DriveLines], load: f64) -> Result<Window> {
     let mut slowest: Option<(f64, DriveLines)> = None;
-    for lines in &case.lines {
+    for lines in lines {
         let t = decks::settle_time(corner, lines, load)?;
         if slowest.is_none_or(|s| t > s.0) {
             slowest = Some((t, *lines));
         }
     }
-    slowest.map(|s| Window::Lines(s.1)).ok_or_else(|| anyhow!("{}: no drive lines", case.sw.label()))
+    slowest.map(|s| Window::Lines(s.1)).ok_or_else(|| anyhow!("no drive lines"))
+}
+
+// the s0 lines of each input's single-input state, in the order of the switching inputs
+pub fn alone_lines(cell: &Cell, model: &CellModel, sw: &Switching) -> Result<Vec<DriveLines>> {
+    Ok(case(cell, model, sw.clone())?.lines)
 }
 
 fn case(cell: &Cell, model: &CellModel, sw: Switching) -> Result<Case> {
@@ -650,6 +665,11 @@ pub fn sweep_cell(ctx: &Session, cell: &Cell, model: &CellModel) -> Result<CellS
 
 // the sweep of every MIS cell of the run, after characterise has written their models
 pub fn sweep(cfg: &Config) -> Result<Vec<CellSweep>> {
+    let ctx = session::open(cfg)?;
+    sweep_with(&ctx, cfg)
+}
+
+pub fn sweep_with(ctx: &Session, cfg: &Config) -> Result<Vec<CellSweep>> {
     let names: Vec<&String> = cfg.cells.iter().filter(|c| MIS_CELLS.contains(&c.as_str())).collect();
     for name in cfg.cells.iter().filter(|c| !MIS_CELLS.contains(&c.as_str())) {
         let cell = flow::read_cell(cfg, name).with_context(|| format!("{name}: characterise writes the cell before its MIS sweep"))?;
@@ -661,18 +681,27 @@ pub fn sweep(cfg: &Config) -> Result<Vec<CellSweep>> {
         eprintln!("no cell of the run is swept for MIS, whose cells are {}", MIS_CELLS.join(", "));
         return Ok(Vec::new());
     }
-    let ctx = session::open(cfg)?;
+    let out = sweep_in(ctx, cfg, &names)?;
+    eprintln!("MIS sweep: {}", ctx.tally());
+    Ok(out)
+}
+
+pub fn sweep_in(ctx: &Session, cfg: &Config, names: &[&String]) -> Result<Vec<CellSweep>> {
     let mut out = Vec::new();
-    for name in names {
+    for &name in names {
         let cell = flow::read_cell(cfg, name).with_context(|| format!("{name}: characterise writes the cell before its MIS sweep"))?;
         let model = CellModel::read(&cfg.model_dir().join(format!("{name}.toml")))?;
-        let sweep = sweep_cell(&ctx, &cell, &model)?;
+        let sweep = sweep_cell(ctx, &cell, &model)?;
         sweep.write(&sweep_path(cfg, name))?;
         eprintln!("{name}: MIS sweep written to {}", sweep_path(cfg, name).display());
         out.push(sweep);
     }
-    eprintln!("MIS sweep: {}", ctx.tally());
     Ok(out)
+}
+
+// the MIS cells of a run, each once
+pub fn mis_cells(cfg: &Config) -> Vec<&String> {
+    cfg.cells.iter().filter(|c| MIS_CELLS.contains(&c.as_str())).collect()
 }
 
 #[cfg(test)]

@@ -3,6 +3,9 @@ use crate::mis::{CellSweep, Class, Halving, K_STEP_LIMIT, MOST_SKEWS, Order, PLA
 use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
 use std::fmt::Write;
+use crate::mis::replay::CellReplay;
+use crate::mis::table::FactorTable;
+use crate::mis::zero::CellZero;
 use std::path::PathBuf;
 
 // the notes' NAND2 with both inputs falling together, against one input: (3 + 2h) RC over (6 + 4h) RC
@@ -306,6 +309,105 @@ pub fn write(cfg: &Config, sweeps: &[CellSweep]) -> Result<Vec<PathBuf>> {
         bail!("halving the largest step moved k by {K_STEP_LIMIT} or more, see {}: {}", text_path.display(), step_misses.join("; "));
     }
     Ok(vec![text_path, svg_path])
+}
+
+// the replay report: the zero-skew arcs and their transients, the replay per class, and the
+// step halved at the replay points
+pub fn replay_text(results: &[(CellZero, FactorTable, CellReplay)]) -> Result<String> {
+    let mut out = String::new();
+    let corner = results.first().map(|r| r.0.corner.as_str()).unwrap_or("-");
+    writeln!(out, "MIS zero-skew arcs and factor table replay at {corner}")?;
+    writeln!(out)?;
+    writeln!(out, "Zero-skew arcs: transients of the fit (training and probes), refinement after a miss, the worst error at the judged points over the bound (delay and transition of both copies, k over 0.05), and the limit of k at large h, g of d_MIS over g of d_single")?;
+    writeln!(out, "| arc | class | transients | rounds | probes | judged points | first | worst | at (ps, fF) | g_MIS / g_single |")?;
+    writeln!(out, "|---|---|---|---|---|---|---|---|---|---|")?;
+    for (zero, _, _) in results {
+        for a in &zero.arcs {
+            writeln!(
+                out,
+                "| {} | {} | {} | {} | {} | {} | {:.2} | {:.2} | {:.1}, {:.3} | {:.3} |",
+                zero.label(a),
+                zero.cases[a.case].class().name(),
+                a.training_runs,
+                a.rounds,
+                a.probes,
+                a.judged_points,
+                a.first_error,
+                a.worst_error,
+                a.worst_at_ps_ff[0],
+                a.worst_at_ps_ff[1],
+                a.mis.g / a.single.g
+            )?;
+        }
+    }
+    writeln!(out)?;
+    writeln!(out, "The notes' best-case NAND2 gives k = (3 + 2h) / (6 + 4h), 0.5 at large h; the parallel arcs' g ratio above is the fitted figure beside it, not a pass mark.")?;
+    writeln!(out)?;
+    writeln!(out, "Runs (a run is one point of mis.sp)")?;
+    writeln!(out, "| cell | zero-skew runs | from cache | core-s | replay runs | replay core-s |")?;
+    writeln!(out, "|---|---|---|---|---|---|")?;
+    for (zero, _, r) in results {
+        writeln!(out, "| {} | {} | {} | {:.1} | {} | {:.1} |", zero.cell, zero.cost.runs, zero.cost.cached, zero.cost.core_seconds, r.runs, r.core_seconds)?;
+    }
+    writeln!(out)?;
+    writeln!(out, "Replay points (ps, fF): never a fit, probe, judged or sweep point; skews 0, 0.375, 0.5, 0.75 and 1 times d_single + s on each input's half")?;
+    for (_, _, r) in results {
+        let pts: Vec<String> = r.points_ps_ff.iter().map(|p| format!("{:.1}, {:.3}", p[0], p[1])).collect();
+        writeln!(out, "- {}: {}", r.cell, pts.join("; "))?;
+    }
+    writeln!(out)?;
+    writeln!(out, "Replay per class: worst |k - k_table| (bound 0.05), worst delay and transition error over 5% or 2 ps")?;
+    writeln!(out, "| cell | class | runs | k error | at | delay | at | transition | at | verdict |")?;
+    writeln!(out, "|---|---|---|---|---|---|---|---|---|---|")?;
+    for (_, _, r) in results {
+        for c in &r.classes {
+            let (k, k_at) = match &c.k {
+                Some(k) => (format!("{:.3}", k.error * crate::mis::zero::K_BOUND), k.at.clone()),
+                None => ("not defined".into(), "-".into()),
+            };
+            let verdict = if c.passes() { "within".to_string() } else { format!("misses ({:.2} of its bound)", c.ratio()) };
+            writeln!(
+                out,
+                "| {} | {} | {} | {k} | {k_at} | {:.2} | {} | {:.2} | {} | {verdict} |",
+                c.cell,
+                c.class.name(),
+                c.runs,
+                c.delay.error,
+                c.delay.at,
+                c.transition.error,
+                c.transition.at
+            )?;
+            for m in &c.zero_misses {
+                writeln!(out, "  zero-skew arc beyond its bound at its judged points: {m}")?;
+            }
+        }
+    }
+    writeln!(out)?;
+    writeln!(out, "Largest step halved at the replay points, zero skew (the step rule asks for a k move below {K_STEP_LIMIT})")?;
+    writeln!(out, "| cell | runs | largest k move | at | largest delay move (ps) |")?;
+    writeln!(out, "|---|---|---|---|---|")?;
+    for (_, _, r) in results {
+        let mut worst: Option<(f64, String)> = None;
+        for h in &r.halved {
+            if let Some(m) = h.k_move
+                && worst.as_ref().is_none_or(|w| m > w.0)
+            {
+                worst = Some((m, format!("{} at {:.1} ps, {:.3} fF", h.label, h.slew_ps, h.load_ff)));
+            }
+        }
+        let delay = r.halved.iter().map(|h| h.delay_move_ps).fold(0.0, f64::max);
+        let (m, at) = worst.map(|(m, a)| (format!("{m:.4}"), a)).unwrap_or(("-".into(), "-".into()));
+        writeln!(out, "| {} | {} | {m} | {at} | {delay:.3} |", r.cell, r.halved.len())?;
+    }
+    Ok(out)
+}
+
+pub fn write_replay(cfg: &Config, results: &[(CellZero, FactorTable, CellReplay)]) -> Result<PathBuf> {
+    let dir = cfg.report_dir();
+    std::fs::create_dir_all(&dir)?;
+    let path = dir.join("mis_replay.txt");
+    std::fs::write(&path, replay_text(results)?)?;
+    Ok(path)
 }
 
 #[cfg(test)]

@@ -1,6 +1,6 @@
 use crate::runs::session::Point;
 use crate::model::points::{self, Draw};
-use crate::model::stop::{Measure, Predictor, predicted_error, values};
+use crate::model::stop::{Error, Measure, Predictor, predicted_error, values};
 use anyhow::{Result, anyhow, bail};
 
 // probes a round for a state that misses at validation, and the transients it may reach
@@ -112,6 +112,22 @@ pub fn refine(
     fit: &Fit<'_>,
     measure: &mut Measure<'_>,
 ) -> Result<()> {
+    refine_by(rule, slews, loads, arcs, states, models, fit, measure, &|_, p, m| predicted_error(p, m))
+}
+
+// the same refinement, with the error of a prediction given
+#[allow(clippy::too_many_arguments)]
+pub fn refine_by(
+    rule: AfterMiss,
+    slews: &[f64],
+    loads: &[f64],
+    arcs: &mut [Judged],
+    states: &mut [Refined],
+    models: &mut [Predictor],
+    fit: &Fit<'_>,
+    measure: &mut Measure<'_>,
+    error: &Error<'_>,
+) -> Result<()> {
     if rule.round == 0 {
         bail!("a refinement round needs a probe");
     }
@@ -136,7 +152,7 @@ pub fn refine(
                     if !values(run).iter().chain(&predicted).all(|v| v.is_finite()) {
                         bail!("{}: a run or model value at {:.1} ps, {:.2} fF is not a number", arc.label, p.0 * 1e12, p.1 * 1e15);
                     }
-                    let ratio = predicted_error(predicted, run);
+                    let ratio = error(k, predicted, run);
                     if ratio > state.worst {
                         state.worst = ratio;
                         state.at = p;

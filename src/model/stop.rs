@@ -77,6 +77,9 @@ pub fn leave_one_out(points: &[Point], initial: usize, fit: &dyn Fn(&[Point]) ->
     Ok(worst)
 }
 
+// the error of a prediction for a state against its run, as a multiple of the bound
+pub type Error<'a> = dyn Fn(usize, [f64; 4], &Point) -> f64 + Sync + 'a;
+
 // runs a round's probes, given as (arc state, slew, load), and returns their points in order
 pub type Measure<'a> = dyn FnMut(&[(usize, f64, f64)]) -> Result<Vec<Point>> + 'a;
 
@@ -128,6 +131,22 @@ impl StopRule {
         left_out: &LeaveOut<'_>,
         measure: &mut Measure<'_>,
     ) -> Result<()> {
+        self.refine_by(order, slews, loads, states, fit, left_out, measure, &|_, p, m| predicted_error(p, m))
+    }
+
+    #[allow(clippy::too_many_arguments)]
+    // the same rounds, with the error of a prediction given
+    pub fn refine_by(
+        &self,
+        order: ProbeOrder,
+        slews: &[f64],
+        loads: &[f64],
+        states: &mut [State],
+        fit: &(dyn Fn(usize, &[Point]) -> Result<Predictor> + Sync),
+        left_out: &LeaveOut<'_>,
+        measure: &mut Measure<'_>,
+        error: &Error<'_>,
+    ) -> Result<()> {
         self.check()?;
         loop {
             let predictors: Vec<Option<Result<Predictor>>> = std::thread::scope(|scope| {
@@ -173,7 +192,7 @@ impl StopRule {
                 if !points::same((point.slew, point.load), (s, c)) {
                     bail!("a probe result at {:.3} ps is not the probe at {:.3} ps", point.slew * 1e12, s * 1e12);
                 }
-                let e = prediction.map_or(f64::INFINITY, |p| predicted_error(p, point));
+                let e = prediction.map_or(f64::INFINITY, |p| error(k, p, point));
                 worst[k] = worst[k].max(e);
                 states[k].points.push(*point);
             }
@@ -276,6 +295,19 @@ mod tests {
         rule.refine(ProbeOrder::LightColumn, &slews, &loads, &mut states, &off, &no_left_out, &mut measure).unwrap();
         assert_eq!(states[0].points.len(), 49);
         assert_eq!(states[0].rounds.len(), 24);
+    }
+
+    #[test]
+    fn the_given_error_decides_the_stop() {
+        // an exact fit judged by an error that always misses runs to the cap, and an off fit
+        // judged by one that never misses stops after its first round
+        let rule = StopRule { least: 0, round: 3, margin: 0.5, cap: 10, test: Test::Predicted };
+        for (fit, error, points) in [(&exact as &(dyn Fn(usize, &[Point]) -> Result<Predictor> + Sync), 2.0, 10), (&off, 0.1, 4)] {
+            let mut states = vec![State::new(start(), Vec::new())];
+            let mut measure = |probes: &[(usize, f64, f64)]| -> Result<Vec<Point>> { Ok(probes.iter().map(|&(_, s, c)| truth(s, c)).collect()) };
+            rule.refine_by(ProbeOrder::Farthest, &SLEWS, &LOADS, &mut states, &fit, &no_left_out, &mut measure, &|_, _, _| error).unwrap();
+            assert_eq!(states[0].points.len(), points);
+        }
     }
 
     #[test]

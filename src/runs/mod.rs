@@ -32,6 +32,8 @@ pub struct Runner {
     pub transients: Mutex<usize>,
     // points run again at the step of their own edge
     pub restepped: Mutex<usize>,
+    // the cache key of every deck asked for, in order
+    pub keys: Mutex<Vec<String>>,
 }
 
 // process-wide counts of every runner, for the benchmark
@@ -237,6 +239,7 @@ impl Runner {
             time_points: Mutex::new(0.0),
             transients: Mutex::new(0),
             restepped: Mutex::new(0),
+            keys: Mutex::new(Vec::new()),
         })
     }
 
@@ -354,6 +357,7 @@ impl Runner {
             }
             keys.push(key);
         }
+        self.keys.lock().unwrap().extend(keys.iter().cloned());
         // a batch writes one subcircuit and one include list, so they are part of its group
         let carriers: Vec<Option<String>> = todo
             .iter()

@@ -1,0 +1,524 @@
+use crate::kit::cells::Cell;
+use crate::kit::config::Config;
+use crate::kit::pending::Pending;
+use crate::mis::deck::{self, Run};
+use crate::mis::select;
+use crate::mis::table::{Factor, FactorTable, bilinear};
+use crate::mis::zero::{CellZero, K_BOUND};
+use crate::mis::{CellSweep, Class, K_STEP_LIMIT, k_factor, lines_window};
+use crate::model::fit::error_ratio;
+use crate::model::points;
+use crate::runs::decks::{self, Deck};
+use crate::runs::session::Session;
+use anyhow::{Context, Result, anyhow, bail};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+// skews of the replay in units of d_single + s on the arc's half: the table's and two between
+pub const REPLAY_SKEWS: [f64; 5] = [0.0, 0.375, 0.5, 0.75, 1.0];
+// the light load of the slowest slew's replay point, since the lightest grid load at the slowest
+// slew is a training point of every zero-skew arc, and the light load of the replay point
+// between grid slews
+pub const LIGHT_REPLAY_FF: f64 = 0.707;
+pub const OFF_GRID_REPLAY_FF: f64 = 0.6;
+
+// the replay points of a grid: the third-slowest grid slew and the third-heaviest grid load,
+// the slowest slew at LIGHT_REPLAY_FF, the third grid slew at the third-heaviest load, and the
+// first log third of the slowest slew interval at OFF_GRID_REPLAY_FF; grid points outside the
+// training set are never fit or probe points, the sweep takes the first, middle and last slew
+// and load only, and a log third is no lattice point
+pub fn replay_points(slews: &[f64], loads: &[f64]) -> Result<Vec<(f64, f64)>> {
+    let (ns, nc) = (slews.len(), loads.len());
+    if ns < 7 || nc < 7 {
+        bail!("the replay points need a grid of 7 by 7 or more, got {ns} by {nc}");
+    }
+    for light in [LIGHT_REPLAY_FF, OFF_GRID_REPLAY_FF] {
+        if !(light * 1e-15 > loads[0] && light * 1e-15 < loads[1]) {
+            bail!("the light replay load {light} fF is not between the first two grid loads");
+        }
+    }
+    let third = slews[ns - 2] * (slews[ns - 1] / slews[ns - 2]).cbrt();
+    Ok(vec![
+        (slews[ns - 3], loads[nc - 3]),
+        (slews[ns - 1], LIGHT_REPLAY_FF * 1e-15),
+        (slews[2], loads[nc - 3]),
+        (third, OFF_GRID_REPLAY_FF * 1e-15),
+    ])
+}
+
+// the replay's skews of one input in units on its half: 0.375, 0.5, 0.75 and 1, and where 0.375
+// or 0.75 is a skew of the table, the midpoint between it and the table's next skew below
+pub fn replay_skews(table_skews: &[f64]) -> Vec<f64> {
+    let mut knots: Vec<f64> = table_skews.iter().map(|u| u.abs()).collect();
+    knots.sort_by(f64::total_cmp);
+    let mut out = REPLAY_SKEWS[1..].to_vec();
+    for u in [0.375, 0.75] {
+        if let Some(p) = knots.iter().position(|&k| (k - u).abs() < 1e-9)
+            && p > 0
+        {
+            out.push(0.5 * (knots[p - 1] + knots[p]));
+        }
+    }
+    out.sort_by(f64::total_cmp);
+    out.dedup();
+    out
+}
+
+// no replay point may be a point of a fit, a probe or the sweep
+pub fn check_points(cell: &str, replay: &[(f64, f64)], taken: &[(f64, f64)]) -> Result<()> {
+    for &p in replay {
+        if taken.iter().any(|&q| points::same(p, q)) {
+            bail!("{cell}: replay point {:.2} ps, {:.3} fF is a point of a fit, probe or sweep", p.0 * 1e12, p.1 * 1e15);
+        }
+    }
+    Ok(())
+}
+
+// no replay deck may be a deck of a fit, a probe or the sweep
+pub fn check_keys(cell: &str, replay: &[(String, String)], taken: &std::collections::BTreeSet<String>) -> Result<()> {
+    for (title, key) in replay {
+        if taken.contains(key) {
+            bail!("{cell}: the replay deck '{title}' has the cache key of a fit, probe or sweep deck");
+        }
+    }
+    Ok(())
+}
+
+pub fn keys_path(cfg: &Config) -> PathBuf {
+    cfg.model_dir().join("mis").join("keys")
+}
+
+// the points a cell's fit, probes and sweep took
+pub fn taken_points(zero: &CellZero, sweep: &CellSweep) -> Vec<(f64, f64)> {
+    let mut out: Vec<(f64, f64)> = zero.arcs.iter().flat_map(|a| a.points_ps_ff.iter().map(|&q| points::from_stored(q))).collect();
+    for o in &sweep.orders {
+        out.extend(o.lines.iter().map(|l| (l.slew_ps * 1e-12, l.load_ff * 1e-15)));
+    }
+    for g in &sweep.groups {
+        out.extend(g.lines.iter().map(|l| (l.slew_ps * 1e-12, l.load_ff * 1e-15)));
+    }
+    out
+}
+
+// what the table gives for one input at a slew, load and skew in units (signed): d_MIS,
+// d_single, the MIS transition, k where the table's d_single defines it
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Predicted {
+    pub delay_ps: f64,
+    pub single_delay_ps: f64,
+    pub transition_ps: f64,
+    // the table's k interpolated, where it is defined at every point that the reading takes
+    pub k: Option<f64>,
+}
+
+pub fn predict(table: &FactorTable, f: &Factor, slew_ps: f64, load_ff: f64, units: f64) -> Result<Predicted> {
+    let at = |z: &[Vec<f64>]| bilinear(&f.slews_ps, &f.loads_ff, z, slew_ps, load_ff);
+    let single = at(&f.single_delay_ps)?;
+    let single_transition = at(&f.single_transition_ps)?;
+    let (delay_shift, transition_shift) = if f.skews_units.len() == 1 {
+        if units != f.skews_units[0] {
+            bail!("{}: the table holds skew {} only, not {units}", table.label(f), f.skews_units[0]);
+        }
+        (at(&f.delay_shift_ps[0])?, at(&f.transition_shift_ps[0])?)
+    } else {
+        // the table's skews in rising order
+        let mut order: Vec<usize> = (0..f.skews_units.len()).collect();
+        order.sort_by(|&a, &b| f.skews_units[a].total_cmp(&f.skews_units[b]));
+        let skews: Vec<f64> = order.iter().map(|&n| f.skews_units[n]).collect();
+        let delays: Vec<f64> = order.iter().map(|&n| at(&f.delay_shift_ps[n])).collect::<Result<_>>()?;
+        let transitions: Vec<f64> = order.iter().map(|&n| at(&f.transition_shift_ps[n])).collect::<Result<_>>()?;
+        (select::interpolate(&skews, &delays, units)?, select::interpolate(&skews, &transitions, units)?)
+    };
+    let mut order: Vec<usize> = (0..f.skews_units.len()).collect();
+    order.sort_by(|&a, &b| f.skews_units[a].total_cmp(&f.skews_units[b]));
+    let skews: Vec<f64> = order.iter().map(|&n| f.skews_units[n]).collect();
+    let ks: Option<Vec<f64>> = order.iter().map(|&n| at(&f.k[n]).ok()).collect();
+    let k = match ks {
+        Some(ks) if skews.len() == 1 => Some(ks[0]),
+        // only the two skews around this one are read
+        Some(ks) => select::interpolate(&skews, &ks, units).ok(),
+        None => {
+            let near: Vec<usize> = match skews.iter().position(|&u| u >= units) {
+                Some(0) => vec![0],
+                Some(p) if skews[p] == units => vec![p],
+                Some(p) => vec![p - 1, p],
+                None => vec![],
+            };
+            let values: Option<Vec<f64>> = near.iter().map(|&p| at(&f.k[order[p]]).ok()).collect();
+            match (near.as_slice(), values) {
+                ([_], Some(v)) => Some(v[0]),
+                ([a, b], Some(v)) => Some(v[0] + (units - skews[*a]) / (skews[*b] - skews[*a]) * (v[1] - v[0])),
+                _ => None,
+            }
+        }
+    };
+    Ok(Predicted { delay_ps: single + delay_shift, single_delay_ps: single, transition_ps: single_transition + transition_shift, k })
+}
+
+// one replayed run of one input against the table, errors over their bounds; k from the run's
+// own d_single, which the same deck measured
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Compared {
+    pub label: String,
+    pub class: Class,
+    pub slew_ps: f64,
+    pub load_ff: f64,
+    pub skew_units: f64,
+    pub single_delay_ps: f64,
+    pub delay_ps: f64,
+    pub transition_ps: f64,
+    pub predicted_delay_ps: f64,
+    pub predicted_single_ps: f64,
+    pub predicted_transition_ps: f64,
+    pub k: Option<f64>,
+    pub predicted_k: Option<f64>,
+    pub delay_error: f64,
+    pub transition_error: f64,
+    // |Δk| over K_BOUND where k is defined
+    pub k_error: Option<f64>,
+}
+
+pub fn compare(table: &FactorTable, f: &Factor, run: &Run, units: f64) -> Result<Compared> {
+    let k = f.index;
+    let (slew_ps, load_ff) = (run.slew * 1e12, run.load * 1e15);
+    let p = predict(table, f, slew_ps, load_ff, units)?;
+    let single = run.single_delays[k] * 1e12;
+    let delay = run.delays[k] * 1e12;
+    let transition = run.transition * 1e12;
+    let measured_k = k_factor(single, delay, f.floor_ps);
+    let predicted_k = (p.single_delay_ps > 0.0).then(|| p.delay_ps / p.single_delay_ps);
+    // both readings of k: the ratio of the interpolated delays, and the table's own k where its
+    // points define it
+    let k_error = measured_k.map(|m| {
+        let ratio = predicted_k.map_or(f64::INFINITY, |q| (q - m).abs() / K_BOUND);
+        let field = p.k.map_or(0.0, |q| (q - m).abs() / K_BOUND);
+        crate::model::stop::worse(ratio, field)
+    });
+    Ok(Compared {
+        label: table.label(f),
+        class: f.class,
+        slew_ps,
+        load_ff,
+        skew_units: units,
+        single_delay_ps: single,
+        delay_ps: delay,
+        transition_ps: transition,
+        predicted_delay_ps: p.delay_ps,
+        predicted_single_ps: p.single_delay_ps,
+        predicted_transition_ps: p.transition_ps,
+        k: measured_k,
+        predicted_k,
+        delay_error: error_ratio(p.delay_ps * 1e-12, delay * 1e-12),
+        transition_error: error_ratio(p.transition_ps * 1e-12, transition * 1e-12),
+        k_error,
+    })
+}
+
+// halving the largest step of a zero-skew replay run, for one input
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Halved {
+    pub label: String,
+    pub slew_ps: f64,
+    pub load_ff: f64,
+    pub step_ps: f64,
+    pub k_move: Option<f64>,
+    pub delay_move_ps: f64,
+}
+
+// the worst of one figure over a class, and where
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Worst {
+    pub error: f64,
+    pub at: String,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct ClassResult {
+    pub cell: String,
+    pub class: Class,
+    pub runs: usize,
+    pub k: Option<Worst>,
+    pub delay: Worst,
+    pub transition: Worst,
+    // zero-skew arcs of the class still beyond their bound at their judged points
+    pub zero_misses: Vec<String>,
+}
+
+impl ClassResult {
+    pub fn passes(&self) -> bool {
+        self.zero_misses.is_empty() && self.delay.error <= 1.0 && self.transition.error <= 1.0 && self.k.as_ref().is_none_or(|k| k.error <= 1.0)
+    }
+
+    // the worst of the three figures over its bound
+    pub fn ratio(&self) -> f64 {
+        let k = self.k.as_ref().map_or(0.0, |k| k.error);
+        [k, self.delay.error, self.transition.error].into_iter().fold(0.0, crate::model::stop::worse)
+    }
+
+    pub fn key(&self, corner: &str) -> String {
+        format!("mis:{corner}/{}/{}", self.cell, self.class.name().replace(' ', "_"))
+    }
+
+    pub fn describe(&self) -> String {
+        let k = match &self.k {
+            Some(k) => format!("k {:.3} ({:.2} of 0.05) at {}", k.error * K_BOUND, k.error, k.at),
+            None => "k nowhere defined".to_string(),
+        };
+        let mut text = format!(
+            "{}; delay {:.2} of the bound at {}; transition {:.2} of the bound at {}",
+            k, self.delay.error, self.delay.at, self.transition.error, self.transition.at
+        );
+        if !self.zero_misses.is_empty() {
+            text.push_str(&format!("; zero-skew arcs beyond their bound at their judged points: {}", self.zero_misses.join(", ")));
+        }
+        text
+    }
+}
+
+fn worse_of(slot: &mut Option<Worst>, error: f64, at: String) {
+    let e = if error.is_nan() { f64::INFINITY } else { error };
+    if slot.as_ref().is_none_or(|w| e > w.error) {
+        *slot = Some(Worst { error: e, at });
+    }
+}
+
+// the worst figures of each class over the compared runs; a class with no run fails
+pub fn classes(cell: &str, compared: &[Compared], zero_misses: &[(Class, String)]) -> Result<Vec<ClassResult>> {
+    let mut by: BTreeMap<Class, (usize, Option<Worst>, Option<Worst>, Option<Worst>)> = BTreeMap::new();
+    for c in compared {
+        let at = format!("{} at {:.1} ps, {:.3} fF, skew {} units", c.label, c.slew_ps, c.load_ff, c.skew_units);
+        let entry = by.entry(c.class).or_default();
+        entry.0 += 1;
+        if let Some(e) = c.k_error {
+            worse_of(&mut entry.1, e, at.clone());
+        }
+        worse_of(&mut entry.2, c.delay_error, at.clone());
+        worse_of(&mut entry.3, c.transition_error, at);
+    }
+    for (class, _) in zero_misses {
+        if !by.contains_key(class) {
+            bail!("{cell}: the {} class has a zero-skew arc but no replayed run", class.name());
+        }
+    }
+    by.into_iter()
+        .map(|(class, (runs, k, delay, transition))| {
+            Ok(ClassResult {
+                cell: cell.to_string(),
+                class,
+                runs,
+                k,
+                delay: delay.ok_or_else(|| anyhow!("{cell} {}: no delay replayed", class.name()))?,
+                transition: transition.ok_or_else(|| anyhow!("{cell} {}: no transition replayed", class.name()))?,
+                zero_misses: zero_misses.iter().filter(|(c, _)| *c == class).map(|(_, l)| l.clone()).collect(),
+            })
+        })
+        .collect()
+}
+
+// the worse of two class results by their ratio
+pub fn worst_class(results: &[ClassResult]) -> Option<&ClassResult> {
+    let mut out: Option<&ClassResult> = None;
+    for r in results {
+        if out.is_none_or(|w| r.ratio() > w.ratio()) {
+            out = Some(r);
+        }
+    }
+    out
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct CellReplay {
+    pub cell: String,
+    pub corner: String,
+    pub points_ps_ff: Vec<[f64; 2]>,
+    pub compared: Vec<Compared>,
+    pub halved: Vec<Halved>,
+    pub classes: Vec<ClassResult>,
+    pub runs: usize,
+    pub core_seconds: f64,
+}
+
+// the replay of one cell's table at its replay points
+// the zero-skew arcs of a cell still beyond their bound at their judged points, by class
+pub fn zero_misses(zero: &CellZero) -> Vec<(Class, String)> {
+    zero.arcs.iter().filter(|a| a.misses()).map(|a| (zero.cases[a.case].class(), format!("{} ({:.2})", zero.label(a), a.worst_error))).collect()
+}
+
+pub fn replay_cell(
+    ctx: &Session,
+    cell: &Cell,
+    table: &FactorTable,
+    zero_misses: &[(Class, String)],
+    taken: &[(f64, f64)],
+    taken_keys: &std::collections::BTreeSet<String>,
+) -> Result<CellReplay> {
+    let start = (*ctx.runner.simulated.lock().unwrap(), *ctx.runner.core_seconds.lock().unwrap());
+    let slews: Vec<f64> = table.slews_ps.iter().map(|s| s * 1e-12).collect();
+    let loads: Vec<f64> = table.loads_ff.iter().map(|c| c * 1e-15).collect();
+    let at = replay_points(&slews, &loads)?;
+    check_points(&cell.name, &at, taken)?;
+    let render = |case: usize, s: f64, c: f64, offsets: &[f64]| -> Result<Deck> {
+        let sw = &table.cases[case].switching;
+        let window = lines_window(&ctx.corner, &table.cases[case].lines, c).with_context(|| sw.label())?;
+        deck::mis_deck(&ctx.templates, cell, &ctx.corner, sw, s, c, offsets, &window)
+    };
+    // zero skew of every case at every point, which gives each input its unit
+    let mut zero_wants: Vec<(usize, f64, f64)> = Vec::new();
+    for &(s, c) in &at {
+        for case in 0..table.cases.len() {
+            if table.factors.iter().any(|f| f.case == case) {
+                zero_wants.push((case, s, c));
+            }
+        }
+    }
+    let zero_decks: Vec<Deck> = zero_wants.iter().map(|&(case, s, c)| render(case, s, c, &vec![0.0; table.cases[case].switching.pins.len()])).collect::<Result<_>>()?;
+    let keyed = |decks: &[Deck]| -> Result<Vec<(String, String)>> { decks.iter().map(|d| Ok((d.title.clone(), ctx.runner.key(d)?))).collect() };
+    check_keys(&cell.name, &keyed(&zero_decks)?, taken_keys)?;
+    let zero_measured = ctx.run(&zero_decks, &format!("{} replay at zero skew", cell.name))?;
+    let zero_runs: Vec<Run> = zero_wants
+        .iter()
+        .zip(&zero_measured)
+        .zip(&zero_decks)
+        .map(|((&(case, s, c), m), d)| {
+            let n = table.cases[case].switching.pins.len();
+            deck::read_run(&ctx.corner, &table.cases[case].switching, s, c, &vec![0.0; n], m).with_context(|| d.title.clone())
+        })
+        .collect::<Result<_>>()?;
+
+    // the other skews of every input of a pair, on its own half
+    let mut wants: Vec<(usize, f64, f64, Vec<f64>, usize, f64)> = Vec::new();
+    for (w, &(case, s, c)) in zero_wants.iter().enumerate() {
+        if table.cases[case].group {
+            continue;
+        }
+        for f in table.factors.iter().filter(|f| f.case == case) {
+            let unit = zero_runs[w].single_delays[f.index] + s;
+            if !(unit > 0.0) {
+                bail!("{}: d_single + s is {:.2} ps at {:.1} ps, {:.3} fF", table.label(f), unit * 1e12, s * 1e12, c * 1e15);
+            }
+            for u in replay_skews(&f.skews_units) {
+                let skew = f.half.sign() * u * unit;
+                // the offset is the second input's crossing after the first's
+                let offset = if f.index == 0 { skew } else { -skew };
+                wants.push((case, s, c, vec![0.0, offset], f.index, f.half.sign() * u));
+            }
+        }
+    }
+    let skew_decks: Vec<Deck> = wants.iter().map(|(case, s, c, o, _, _)| render(*case, *s, *c, o)).collect::<Result<_>>()?;
+    check_keys(&cell.name, &keyed(&skew_decks)?, taken_keys)?;
+    let skew_measured = ctx.run(&skew_decks, &format!("{} replay at the table's skews and between them", cell.name))?;
+
+    let mut compared = Vec::new();
+    for (w, (&(case, _, _), run)) in zero_wants.iter().zip(&zero_runs).enumerate() {
+        for f in table.factors.iter().filter(|f| f.case == case) {
+            compared.push(compare(table, f, run, 0.0).with_context(|| zero_decks[w].title.clone())?);
+        }
+    }
+    for ((want, m), d) in wants.iter().zip(&skew_measured).zip(&skew_decks) {
+        let (case, s, c, offsets, index, units) = want;
+        let run = deck::read_run(&ctx.corner, &table.cases[*case].switching, *s, *c, offsets, m).with_context(|| d.title.clone())?;
+        let f = table.factors.iter().find(|f| f.case == *case && f.index == *index).ok_or_else(|| anyhow!("no factor of case {case} input {index}"))?;
+        compared.push(compare(table, f, &run, *units).with_context(|| d.title.clone())?);
+    }
+
+    // every zero-skew replay run again at half its largest step
+    let mut again = Vec::new();
+    for (d, m) in zero_decks.iter().zip(&zero_measured) {
+        let step = match decks::edge_step(d, m)? {
+            Some(step) => step,
+            None => d.batch.as_ref().map(|b| b.timing.max_step).ok_or_else(|| anyhow!("deck '{}' has no step", d.title))?,
+        };
+        again.push((ctx.templates.restep(d, 0.5 * step)?, step));
+    }
+    let halved_decks: Vec<Deck> = again.iter().map(|a| a.0.clone()).collect();
+    let halved_measured = ctx.run(&halved_decks, &format!("{} zero-skew replay runs at half their step", cell.name))?;
+    let mut halved = Vec::new();
+    for (((&(case, s, c), run), (d, step)), m) in zero_wants.iter().zip(&zero_runs).zip(&again).zip(&halved_measured) {
+        let sw = &table.cases[case].switching;
+        let h = deck::read_run(&ctx.corner, sw, s, c, &vec![0.0; sw.pins.len()], m).with_context(|| d.title.clone())?;
+        for f in table.factors.iter().filter(|f| f.case == case) {
+            let k = f.index;
+            let before = k_factor(run.single_delays[k] * 1e12, run.delays[k] * 1e12, f.floor_ps);
+            let after = k_factor(h.single_delays[k] * 1e12, h.delays[k] * 1e12, f.floor_ps);
+            halved.push(Halved {
+                label: table.label(f),
+                slew_ps: s * 1e12,
+                load_ff: c * 1e15,
+                step_ps: step * 1e12,
+                k_move: before.zip(after).map(|(a, b)| (a - b).abs()),
+                delay_move_ps: ((run.delays[k] - h.delays[k]).abs().max((run.single_delays[k] - h.single_delays[k]).abs())) * 1e12,
+            });
+        }
+    }
+    for h in &halved {
+        if let Some(m) = h.k_move
+            && !(m < K_STEP_LIMIT)
+        {
+            bail!("{} at {:.1} ps, {:.3} fF: halving the largest step of {:.3} ps moves k by {m:.4}, the step rule asks for less than {K_STEP_LIMIT}", h.label, h.slew_ps, h.load_ff, h.step_ps);
+        }
+    }
+
+    let classes = classes(&cell.name, &compared, zero_misses)?;
+    let end = (*ctx.runner.simulated.lock().unwrap(), *ctx.runner.core_seconds.lock().unwrap());
+    Ok(CellReplay {
+        cell: cell.name.clone(),
+        corner: ctx.corner.name.clone(),
+        points_ps_ff: at.iter().map(|&p| points::stored(p)).collect(),
+        compared,
+        halved,
+        classes,
+        runs: end.0 - start.0,
+        core_seconds: end.1 - start.1,
+    })
+}
+
+// the gate: a class that misses must stand in signoff/pending, a class that passes must not,
+// and a row must name a class of a replayed cell
+pub fn gate(corner: &str, replays: &[CellReplay], pending: &Pending) -> Result<()> {
+    let mut faults = Vec::new();
+    let mut known = Vec::new();
+    for r in replays {
+        for c in &r.classes {
+            let key = c.key(corner);
+            match (c.passes(), pending.has(&key)) {
+                (false, false) => faults.push(format!("{key} misses and is not in signoff/pending: {}", c.describe())),
+                (true, true) => faults.push(format!("{key} passes ({:.2} of its bounds at worst) but stands in signoff/pending; remove its row", c.ratio())),
+                _ => {}
+            }
+            known.push(key);
+        }
+    }
+    for row in pending.rows.iter().filter(|r| r.key.starts_with("mis:")) {
+        let inside = row.key.strip_prefix("mis:").unwrap_or("");
+        let mut parts = inside.split('/');
+        let (c, cell) = (parts.next().unwrap_or(""), parts.next().unwrap_or(""));
+        if c == corner && replays.iter().any(|r| r.cell == cell) && !known.contains(&row.key) {
+            faults.push(format!("{} names no replayed class of {cell}", row.key));
+        }
+    }
+    if !faults.is_empty() {
+        bail!("MIS replay gate:\n  {}", faults.join("\n  "));
+    }
+    Ok(())
+}
+
+// the written table: the classes that stand in signoff/pending are left out
+pub fn written(table: &FactorTable, pending: &Pending) -> FactorTable {
+    let mut out = table.clone();
+    out.factors.retain(|f| !pending.has(&format!("mis:{}/{}/{}", table.corner, table.cell, f.class.name().replace(' ', "_"))));
+    out
+}
+
+pub fn replay_path(cfg: &Config, cell: &str) -> PathBuf {
+    cfg.model_dir().join("mis").join(format!("{cell}.replay.toml"))
+}
+
+impl CellReplay {
+    pub fn write(&self, path: &Path) -> Result<()> {
+        if let Some(dir) = path.parent() {
+            std::fs::create_dir_all(dir)?;
+        }
+        std::fs::write(path, toml::to_string(self)?).with_context(|| format!("writing {}", path.display()))
+    }
+}

@@ -1,0 +1,282 @@
+use evenswitch::kit::cells::{Edge, Relation};
+use evenswitch::kit::pending::Pending;
+use evenswitch::mis::Class;
+use evenswitch::mis::deck::{Run, Switching};
+use evenswitch::mis::replay::{CellReplay, ClassResult, Compared, Worst, check_keys, check_points, classes, compare, gate, predict, replay_points, replay_skews, worst_class, written};
+use evenswitch::mis::select::Half;
+use evenswitch::mis::table::{Factor, FactorTable, bilinear};
+use evenswitch::mis::zero::{Case, K_BOUND};
+use evenswitch::runs::decks::{DriveLines, EdgeLine};
+use std::collections::{BTreeMap, BTreeSet};
+
+const SLEWS: [f64; 7] = [10e-12, 23.05e-12, 53.13e-12, 122.5e-12, 282.3e-12, 650.7e-12, 1500e-12];
+const LOADS: [f64; 7] = [0.5e-15, 1.418e-15, 4.021e-15, 11.40e-15, 32.33e-15, 91.69e-15, 260.0e-15];
+
+const PARALLEL_RISE: Class = Class { relation: Relation::Parallel, output_edge: Edge::Rise };
+const SERIES_FALL: Class = Class { relation: Relation::Series, output_edge: Edge::Fall };
+
+fn near(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-9 * b.abs().max(1e-30)
+}
+
+#[test]
+fn replay_points_stay_off_every_fit_probe_and_sweep_point() {
+    let at = replay_points(&SLEWS, &LOADS).unwrap();
+    // the fourth lies between grid slews: 650.7 ps times the cube root of 1500 / 650.7
+    let third = 650.7e-12 * (1500.0f64 / 650.7).cbrt();
+    let expected = [(282.3e-12, 32.33e-15), (1500e-12, 0.707e-15), (53.13e-12, 32.33e-15), (third, 0.6e-15)];
+    assert_eq!(at.len(), 4);
+    assert!((third * 1e12 - 859.58).abs() < 0.01);
+    for (p, q) in at.iter().zip(expected) {
+        assert!(near(p.0, q.0) && near(p.1, q.1), "{p:?} against {q:?}");
+    }
+    let taken = vec![(SLEWS[0], LOADS[0]), (SLEWS[3], LOADS[3]), (SLEWS[6], LOADS[6])];
+    assert!(check_points("nand3_2", &at, &taken).is_ok());
+    for &p in &at {
+        let mut on = taken.clone();
+        on.push(p);
+        assert!(check_points("nand3_2", &at, &on).is_err(), "{p:?}");
+        // one percent off in either axis is another point
+        for off in [(p.0 * 1.01, p.1), (p.0, p.1 * 0.99)] {
+            let mut beside = taken.clone();
+            beside.push(off);
+            assert!(check_points("nand3_2", &at, &beside).is_ok(), "{off:?}");
+        }
+    }
+
+    // too small a grid, or a light load below the second grid load
+    assert!(replay_points(&SLEWS[..6], &LOADS[..6]).is_err());
+    assert!(replay_points(&SLEWS, &LOADS[..6]).is_err());
+    let mut light = LOADS;
+    light[1] = 0.65e-15;
+    assert!(replay_points(&SLEWS, &light).is_err());
+    light[1] = 0.7e-15;
+    assert!(replay_points(&SLEWS, &light).is_err());
+    light[1] = 0.71e-15;
+    assert!(replay_points(&SLEWS, &light).is_ok());
+}
+
+#[test]
+fn a_replay_deck_with_a_taken_key_fails_by_its_title() {
+    let taken: BTreeSet<String> = ["3f9a", "77c0"].map(String::from).into();
+    let decks = vec![
+        ("mis nand3_2 A+B slew=282.3000ps load=32.33000fF skew=0.0000ps".to_string(), "a41d".to_string()),
+        ("mis nand3_2 A+B slew=1500.0000ps load=0.70700fF skew=0.0000ps".to_string(), "77c0".to_string()),
+    ];
+    let e = check_keys("nand3_2", &decks, &taken).unwrap_err().to_string();
+    assert!(e.contains(&decks[1].0), "{e}");
+    assert!(!e.contains(&decks[0].0), "{e}");
+    assert!(check_keys("nand3_2", &decks[..1], &taken).is_ok());
+}
+
+fn lines() -> DriveLines {
+    let line = EdgeLine { delay_intercept_ps: 20.0, delay_slope_ps_per_ff: 4.0, transition_intercept_ps: 30.0, transition_slope_ps_per_ff: 8.0 };
+    DriveLines { rise: line, fall: line }
+}
+
+fn case(relation: Relation, input: Edge, output: Edge) -> Case {
+    Case {
+        switching: Switching { pins: vec!["A".into(), "B".into()], edges: vec![input, input], side: BTreeMap::new(), output_edge: output, relation },
+        group: false,
+        lines: vec![lines(), lines()],
+    }
+}
+
+// a 2 by 2 grid at 100 and 400 ps, 10 and 40 fF, zero skew only, every corner different
+fn factor(case: usize, index: usize, class: Class) -> Factor {
+    Factor {
+        case,
+        index,
+        related: ["A", "B"][index].into(),
+        class,
+        half: Half::WithOrAfter,
+        floor_ps: 20.0,
+        skews_units: vec![0.0],
+        slews_ps: vec![100.0, 400.0],
+        loads_ff: vec![10.0, 40.0],
+        capped: false,
+        single_delay_ps: vec![vec![50.0, 80.0], vec![70.0, 110.0]],
+        single_transition_ps: vec![vec![40.0, 60.0], vec![55.0, 90.0]],
+        delay_shift_ps: vec![vec![vec![-10.0, -14.0], vec![-12.0, -20.0]]],
+        transition_shift_ps: vec![vec![vec![-5.0, -7.0], vec![-6.0, -9.0]]],
+        k: vec![vec![vec![0.8, 0.825], vec![0.829, 0.818]]],
+    }
+}
+
+fn table() -> FactorTable {
+    FactorTable {
+        generator: "by hand".into(),
+        cell: "nand3_2".into(),
+        corner: "tt".into(),
+        slews_ps: vec![100.0, 400.0],
+        loads_ff: vec![10.0, 40.0],
+        cases: vec![case(Relation::Parallel, Edge::Fall, Edge::Rise), case(Relation::Series, Edge::Rise, Edge::Fall)],
+        factors: vec![factor(0, 1, PARALLEL_RISE), factor(1, 0, SERIES_FALL)],
+    }
+}
+
+fn run(single_delays: [f64; 2]) -> Run {
+    Run {
+        slew: 175e-12,
+        load: 32.5e-15,
+        offsets: vec![0.0, 0.0],
+        delays: vec![45e-12, 60e-12],
+        transition: 52e-12,
+        single_delays: single_delays.to_vec(),
+        single_transitions: vec![70e-12, 72e-12],
+    }
+}
+
+#[test]
+fn k_at_a_replay_point_comes_from_the_paired_run_of_its_own_input() {
+    let table = table();
+    table.check().unwrap();
+    let b = &table.factors[0];
+    assert_eq!(b.index, 1);
+    // the runs differ only in d_single of A, the other input
+    let (first, second) = (run([70e-12, 75e-12]), run([40e-12, 75e-12]));
+    let one = compare(&table, b, &first, 0.0).unwrap();
+    let two = compare(&table, b, &second, 0.0).unwrap();
+    assert_eq!(one, two);
+    let k = first.delays[1] / first.single_delays[1];
+    assert!(near(one.k.unwrap(), k), "k {:?} against {k}", one.k);
+    assert!(near(one.single_delay_ps, 75.0) && near(one.delay_ps, 60.0));
+
+    // at a quarter of the slew interval and three quarters of the load interval
+    assert!(near(one.predicted_single_ps, 79.375), "{}", one.predicted_single_ps);
+    assert!(near(one.predicted_delay_ps, 79.375 - 14.25), "{}", one.predicted_delay_ps);
+    assert!(near(one.predicted_transition_ps, 61.5625 - 6.9375), "{}", one.predicted_transition_ps);
+    let predicted_k = 65.125 / 79.375;
+    assert!(near(one.predicted_k.unwrap(), predicted_k));
+    assert!(near(one.k_error.unwrap(), (predicted_k - k).abs() / K_BOUND));
+    let p = predict(&table, b, 175.0, 32.5, 0.0).unwrap();
+    assert!(near(p.delay_ps, one.predicted_delay_ps) && near(p.single_delay_ps, one.predicted_single_ps));
+
+    // d_single of the factor's own input does move k
+    let three = compare(&table, b, &run([70e-12, 50e-12]), 0.0).unwrap();
+    assert!(near(three.k.unwrap(), 60.0 / 50.0));
+}
+
+fn result(class: Class, k: Option<f64>, delay: f64, transition: f64) -> ClassResult {
+    let worst = |error: f64| Worst { error, at: format!("{error} of the bound") };
+    ClassResult { cell: "nand3_2".into(), class, runs: 3, k: k.map(worst), delay: worst(delay), transition: worst(transition), zero_misses: Vec::new() }
+}
+
+fn compared(class: Class, k_error: Option<f64>, delay_error: f64) -> Compared {
+    Compared {
+        label: "nand3_2 A with B".into(),
+        class,
+        slew_ps: 282.3,
+        load_ff: 32.33,
+        skew_units: 0.0,
+        single_delay_ps: 100.0,
+        delay_ps: 80.0,
+        transition_ps: 60.0,
+        predicted_delay_ps: 80.0,
+        predicted_single_ps: 100.0,
+        predicted_transition_ps: 60.0,
+        k: Some(0.8),
+        predicted_k: Some(0.8),
+        delay_error,
+        transition_error: 0.1,
+        k_error,
+    }
+}
+
+fn replay(results: Vec<ClassResult>) -> CellReplay {
+    CellReplay {
+        cell: "nand3_2".into(),
+        corner: "tt".into(),
+        points_ps_ff: vec![[282.3, 32.33]],
+        compared: Vec::new(),
+        halved: Vec::new(),
+        classes: results,
+        runs: 12,
+        core_seconds: 6.0,
+    }
+}
+
+#[test]
+fn the_replay_gate_holds_each_class_to_its_bounds() {
+    // the worse class in either order
+    let (by_k, by_delay) = (result(PARALLEL_RISE, Some(1.3), 0.4, 0.2), result(SERIES_FALL, Some(0.2), 1.6, 0.3));
+    for pair in [[by_k.clone(), by_delay.clone()], [by_delay.clone(), by_k.clone()]] {
+        assert_eq!(worst_class(&pair).unwrap().class, SERIES_FALL);
+    }
+
+    // the worst k error of a class in either order
+    let runs = [compared(PARALLEL_RISE, Some(0.3), 0.2), compared(PARALLEL_RISE, Some(0.9), 0.1), compared(PARALLEL_RISE, None, 0.4)];
+    for order in [runs.to_vec(), runs.iter().rev().cloned().collect()] {
+        let out = classes("nand3_2", &order, &[]).unwrap();
+        assert_eq!(out.len(), 1);
+        assert_eq!((out[0].runs, out[0].k.as_ref().unwrap().error, out[0].delay.error), (3, 0.9, 0.4));
+    }
+
+    // just past 0.05 in k, and just inside
+    let past = classes("nand3_2", &[compared(SERIES_FALL, Some(0.0501 / K_BOUND), 0.2)], &[]).unwrap().remove(0);
+    let inside = classes("nand3_2", &[compared(PARALLEL_RISE, Some(0.0499 / K_BOUND), 0.2)], &[]).unwrap().remove(0);
+    assert!(near(past.ratio(), 1.002) && !past.passes(), "{}", past.describe());
+    assert!(inside.passes(), "{}", inside.describe());
+
+    // signoff/pending against the classes
+    let replays = [replay(vec![inside, past])];
+    let pending = |rows: &[&str]| Pending::parse(&rows.iter().map(|r| format!("{r} misses its k bound\n")).collect::<String>()).unwrap();
+    let e = gate("tt", &replays, &pending(&[])).unwrap_err().to_string();
+    assert!(e.contains("mis:tt/nand3_2/series_fall misses"), "{e}");
+    let e = gate("tt", &replays, &pending(&["mis:tt/nand3_2/series_fall", "mis:tt/nand3_2/parallel_rise"])).unwrap_err().to_string();
+    assert!(e.contains("mis:tt/nand3_2/parallel_rise passes"), "{e}");
+    let e = gate("tt", &replays, &pending(&["mis:tt/nand3_2/series_fall", "mis:tt/nand3_2/parallel_fall"])).unwrap_err().to_string();
+    assert!(e.contains("mis:tt/nand3_2/parallel_fall names no replayed class"), "{e}");
+    let listed = pending(&["mis:tt/nand3_2/series_fall"]);
+    gate("tt", &replays, &listed).unwrap();
+
+    // the listed class is left out of the written table
+    let table = table();
+    let out = written(&table, &listed);
+    assert_eq!(out.factors, vec![table.factors[0].clone()]);
+    assert_eq!(written(&table, &Pending::default()), table);
+}
+
+#[test]
+fn a_garbled_table_or_a_point_off_it_fails() {
+    let table = table();
+    let f = &table.factors[0];
+    let z = &f.single_delay_ps;
+    assert!(bilinear(&table.slews_ps, &table.loads_ff, z, 175.0, 32.5).is_ok());
+    for (s, c) in [(401.0, 20.0), (99.0, 20.0), (200.0, 41.0), (200.0, 9.0)] {
+        assert!(bilinear(&table.slews_ps, &table.loads_ff, z, s, c).is_err(), "{s} ps, {c} fF");
+    }
+    let off = Run { slew: 1.5e-9, ..run([70e-12, 75e-12]) };
+    assert!(compare(&table, f, &off, 0.0).is_err());
+    // a skew the table does not hold
+    assert!(compare(&table, f, &run([70e-12, 75e-12]), 0.5).is_err());
+
+    // a NaN in the cell of the point, also where it has no weight
+    let mut nan = table.clone();
+    nan.factors[0].single_delay_ps[1][0] = f64::NAN;
+    assert!(compare(&nan, &nan.factors[0], &run([70e-12, 75e-12]), 0.0).is_err());
+    let at_corner = Run { slew: 100e-12, load: 40e-15, ..run([70e-12, 75e-12]) };
+    assert!(compare(&nan, &nan.factors[0], &at_corner, 0.0).is_err());
+    let mut nan = table.clone();
+    nan.factors[0].delay_shift_ps[0][1][1] = f64::NAN;
+    assert!(compare(&nan, &nan.factors[0], &run([70e-12, 75e-12]), 0.0).is_err());
+
+    // a shift table of the wrong size or skew count
+    let mut short = table.clone();
+    short.factors[0].delay_shift_ps[0].pop();
+    assert!(short.check().is_err());
+    let mut narrow = table.clone();
+    narrow.factors[1].transition_shift_ps[0][1].pop();
+    assert!(narrow.check().is_err());
+    let mut extra = table.clone();
+    extra.factors[0].delay_shift_ps.push(table.factors[0].delay_shift_ps[0].clone());
+    assert!(extra.check().is_err());
+}
+
+#[test]
+fn replay_skews_fall_between_the_table_skews_where_the_table_gained_theirs() {
+    assert_eq!(replay_skews(&[0.0, 0.25, 0.5, 1.0]), [0.375, 0.5, 0.75, 1.0]);
+    // 0.375 and 0.75 gained by the table: the midpoints below them are replayed as well
+    assert_eq!(replay_skews(&[0.0, 0.25, 0.375, 0.5, 0.75, 1.0]), [0.3125, 0.375, 0.5, 0.625, 0.75, 1.0]);
+    assert_eq!(replay_skews(&[0.0, -0.125, -0.25, -0.375, -0.5, -1.0]), [0.3125, 0.375, 0.5, 0.75, 1.0]);
+}
