@@ -114,6 +114,19 @@ pub struct Grid {
     pub loads: Vec<f64>,
 }
 
+// a record written as TOML, its folder made first, and read back with the path in any error
+pub fn write_toml<T: serde::Serialize>(path: &Path, value: &T) -> Result<()> {
+    if let Some(dir) = path.parent() {
+        std::fs::create_dir_all(dir)?;
+    }
+    std::fs::write(path, toml::to_string(value)?).with_context(|| format!("writing {}", path.display()))
+}
+
+pub fn read_toml<T: serde::de::DeserializeOwned>(path: &Path) -> Result<T> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    toml::from_str(&text).map_err(|e| anyhow!("{}: {e}", path.display()))
+}
+
 pub fn pdk_root() -> Result<PathBuf> {
     let root = std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?;
     let root = PathBuf::from(root);
@@ -367,6 +380,22 @@ pub fn included_files(model_lines: &[String]) -> Vec<PathBuf> {
 
 #[cfg(test)]
 mod tests {
+
+    #[test]
+    fn a_toml_record_reads_back_and_a_garbled_one_names_its_file() {
+        let dir = std::env::temp_dir().join(format!("evenswitch-toml-{}", std::process::id()));
+        let path = dir.join("deeper").join("record.toml");
+        let value: std::collections::BTreeMap<String, f64> = [("a".to_string(), 1.5), ("b".to_string(), -2.0)].into();
+        write_toml(&path, &value).unwrap();
+        let back: std::collections::BTreeMap<String, f64> = read_toml(&path).unwrap();
+        assert_eq!(back, value);
+        std::fs::write(&path, "a = [1.5\n").unwrap();
+        let e = read_toml::<std::collections::BTreeMap<String, f64>>(&path).unwrap_err().to_string();
+        assert!(e.contains("record.toml"), "{e}");
+        assert!(read_toml::<std::collections::BTreeMap<String, f64>>(&dir.join("missing.toml")).is_err());
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
     use super::*;
 
     #[test]

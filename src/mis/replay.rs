@@ -339,12 +339,12 @@ pub struct CellReplay {
     pub core_seconds: f64,
 }
 
-// the replay of one cell's table at its replay points
 // the zero-skew arcs of a cell still beyond their bound at their judged points, by class
 pub fn zero_misses(zero: &CellZero) -> Vec<(Class, String)> {
     zero.arcs.iter().filter(|a| a.misses()).map(|a| (zero.cases[a.case].class(), format!("{} ({:.2})", zero.label(a), a.worst_error))).collect()
 }
 
+// the replay of one cell's table at its replay points
 pub fn replay_cell(
     ctx: &Session,
     cell: &Cell,
@@ -516,9 +516,6 @@ pub fn replay_path(cfg: &Config, cell: &str) -> PathBuf {
 
 impl CellReplay {
     pub fn write(&self, path: &Path) -> Result<()> {
-        if let Some(dir) = path.parent() {
-            std::fs::create_dir_all(dir)?;
-        }
-        std::fs::write(path, toml::to_string(self)?).with_context(|| format!("writing {}", path.display()))
+        crate::kit::write_toml(path, self)
     }
 }

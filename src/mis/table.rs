@@ -47,15 +47,11 @@ pub struct FactorTable {
 
 impl FactorTable {
     pub fn write(&self, path: &Path) -> Result<()> {
-        if let Some(dir) = path.parent() {
-            std::fs::create_dir_all(dir)?;
-        }
-        std::fs::write(path, toml::to_string(self)?).with_context(|| format!("writing {}", path.display()))
+        crate::kit::write_toml(path, self)
     }
 
     pub fn read(path: &Path) -> Result<Self> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-        let table: FactorTable = toml::from_str(&text).map_err(|e| anyhow!("{}: {e}", path.display()))?;
+        let table: FactorTable = crate::kit::read_toml(path)?;
         table.check().with_context(|| path.display().to_string())?;
         Ok(table)
     }
@@ -478,6 +474,13 @@ mod tests {
         assert_eq!(table_skews(&[within], Half::WithOrAfter, 1e9).unwrap().len(), 4);
         let past = line(&|u| if (u - 0.75).abs() < 1e-9 { 2.1 } else { 0.0 });
         assert_eq!(table_skews(&[past], Half::WithOrAfter, 1e9).unwrap().len(), 5);
+        // 1.5 ps off holds the 2 ps delay bound but moves k by 1.5 / 20 = 0.075 where a floor of
+        // 20 ps defines k, and 0.9 ps moves it by 0.045
+        let k_off = line(&|u| if (u - 0.75).abs() < 1e-9 { 1.5 } else { 0.0 });
+        assert_eq!(table_skews(&[k_off.clone()], Half::WithOrAfter, 1e9).unwrap().len(), 4);
+        assert_eq!(table_skews(&[k_off], Half::WithOrAfter, 20.0).unwrap(), vec![0.0, 0.25, 0.5, 0.75, 1.0]);
+        let k_within = line(&|u| if (u - 0.75).abs() < 1e-9 { 0.9 } else { 0.0 });
+        assert_eq!(table_skews(&[k_within], Half::WithOrAfter, 20.0).unwrap().len(), 4);
     }
 
     #[test]

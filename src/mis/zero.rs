@@ -80,15 +80,11 @@ pub struct CellZero {
 
 impl CellZero {
     pub fn write(&self, path: &Path) -> Result<()> {
-        if let Some(dir) = path.parent() {
-            std::fs::create_dir_all(dir)?;
-        }
-        std::fs::write(path, toml::to_string(self)?).with_context(|| format!("writing {}", path.display()))
+        crate::kit::write_toml(path, self)
     }
 
     pub fn read(path: &Path) -> Result<Self> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-        toml::from_str(&text).map_err(|e| anyhow!("{}: {e}", path.display()))
+        crate::kit::read_toml(path)
     }
 
     pub fn label(&self, arc: &ZeroArc) -> String {
