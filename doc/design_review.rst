@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan, and their findings are DR-1 to DR-9 with figures from their own ngspice runs (Design review of the architecture). A second review of the plan later raised six cases, and every one held (DR-10 to DR-15), with figures from the decks in tests/cases/review run at tt, 25 °C and 1.8 V, where s0 is the 53.1 ps grid slew. A third review of the changed plan raised DR-38 to DR-41 (Design review of the architecture, Third round), and DR-42 to DR-45 were found while their fixes were built. A review of the built windows, step rule and validation points raised DR-46 and DR-47. A review of the two-copy decks and of the study of the AOI, OAI and mux kinds raised DR-48 to DR-55, and DR-56 and DR-57 were found while that work was built. DR-58 was found when the four cells and the mapping check were built, and a review of that work raised DR-59 to DR-64. DR-65 to DR-70 were found in the repairs after the four cells, two of them R4-3 and R4-6 of the fourth round of the plan's review (Design review of the architecture, Fourth round). DR-71 and DR-72 are R4-2 and R4-5 of that round, built in part with the MIS sweep, which also changed the rows of DR-3 to DR-5, DR-15, DR-17, DR-41, DR-67 and R2-3. A review of the built MIS sweep raised DR-73 to DR-77.
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan, and their findings are DR-1 to DR-9 with figures from their own ngspice runs (Design review of the architecture). A second review of the plan later raised six cases, and every one held (DR-10 to DR-15), with figures from the decks in tests/cases/review run at tt, 25 °C and 1.8 V, where s0 is the 53.1 ps grid slew. A third review of the changed plan raised DR-38 to DR-41 (Design review of the architecture, Third round), and DR-42 to DR-45 were found while their fixes were built. A review of the built windows, step rule and validation points raised DR-46 and DR-47. A review of the two-copy decks and of the study of the AOI, OAI and mux kinds raised DR-48 to DR-55, and DR-56 and DR-57 were found while that work was built. DR-58 was found when the four cells and the mapping check were built, and a review of that work raised DR-59 to DR-64. DR-65 to DR-70 were found in the repairs after the four cells, two of them R4-3 and R4-6 of the fourth round of the plan's review (Design review of the architecture, Fourth round). DR-71 and DR-72 are R4-2 and R4-5 of that round, built in part with the MIS sweep, which also changed the rows of DR-3 to DR-5, DR-15, DR-17, DR-41, DR-67 and R2-3. A review of the built MIS sweep raised DR-73 to DR-77. The zero-skew arcs, the factor table and their replay were built next. They completed DR-20 and DR-71, built R4-4 of the fourth round as DR-86, and changed the rows of R2-3, DR-3 to DR-5, DR-12, DR-14, DR-15, DR-17, DR-41 and DR-75. A review of the built zero-skew arcs, factor table and replay raised DR-78 to DR-85.
 
 .. list-table::
    :header-rows: 1
@@ -25,18 +25,18 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - DR-3
      - nor2_4 B to Y falling with A rising (parallel) at 1.5 ns and 0.5 fF has a single-input delay of −76.6 ps (−8 ps in the other order) and −149 ps with both inputs at zero skew, so k is 1.95 or 18 for a speed-up, and −291 near 1.4 fF. The least k keeps the single-input delay, 73 to 141 ps late, which is optimistic for hold.
      - high
-     - The MIS effect is stored as a shift in ps and selected on delays, and k is given only where the single-input delay is positive and at least the measured floor of its class (DR-75). This is built in the MIS sweep, which measured this point at −8.0 ps (A related) and −76.7 ps (B related) alone and −148.7 ps at zero skew and gives no k there. The fit of the zero-skew MIS delay as an arc of its own is not built yet.
-     - unit test mis::select::tests::a_negative_delay_is_the_least, and the sweep files, which keep d_MIS and d_single in ps at every skew; the fit and the replay at the slowest slew and lightest load are not built yet, rows spec:mis/fit and spec:mis/replay in signoff/pending
+     - The MIS effect is stored as a shift in ps and selected on delays, and k is given only where the single-input delay is positive and at least the measured floor of its class (DR-75). The MIS sweep measured this point at −8.0 ps (A related) and −76.7 ps (B related) alone and −148.7 ps at zero skew and gives no k there. The zero-skew MIS delay is fitted as an arc of its own beside d_single from the same runs (DR-20, DR-71). Since 1.5 ns and 0.5 fF is a fit point, the replay runs at 1500 ps and 0.707 fF instead (DR-86). nor2_4 parallel fall misses the replay (transition 1.84 and delay 1.29 times the bound, k off by 0.087) and is left out of the written factor table.
+     - unit test mis::select::tests::a_negative_delay_is_the_least, the sweep files, which keep d_MIS and d_single in ps at every skew, and the replay run in CI (evenswitch mis replay); row mis:tt/nor2_4/parallel_fall in signoff/pending
    * - DR-4
      - nand3_2 A falling with B (series) at 4 fF and zero skew has k = 1.24 at 53 ps, 1.43 at 282 ps and 2.70 at 1.5 ns, so a fit at s0 misses the replay by 0.14 to 0.19 at 282 ps. The zero-skew k of nor2_4 goes from 0.50 up to 0.66 and back to 0.54 over the load grid, which no line in log C holds within 0.05, and the parallel k of nand3_2 at 92 fF is still 0.68 at a skew of twice the slew.
      - high
-     - The MIS sweep runs every pair at the first, middle and last slew and load of the grid (10, 122.5 and 1500 ps) with skews in units of d_single + s. There nand3_2 A with B, series fall at 11.4 fF and zero skew, has k = 1.183, 1.169 and 1.700 at the three slews. The fit of the zero-skew MIS delay with the arc model and of the shifts against d_single + s is not built yet, nor is the replay at 282 ps, at a load between fit loads (31.6 fF for nor2_4) and at 1.5 ns and 0.707 fF (R4-4), which is not built yet.
-     - the sweep of nand3_2 and nor2_4 (reference manual, MIS sweep) and unit test mis::tests::sweep_slews_and_loads_are_first_middle_and_last; the fit and the replay are not built yet, rows spec:mis/fit and spec:mis/replay in signoff/pending
+     - The MIS sweep runs every pair at the first, middle and last slew and load of the grid (10, 122.5 and 1500 ps) with skews in units of d_single + s. There nand3_2 A with B, series fall at 11.4 fF and zero skew, has k = 1.183, 1.169 and 1.700 at the three slews. The zero-skew MIS delay is fitted with the single-input form of the arcs (DR-20), and the factor table scales its shift at the other skews by the sweep's shape, interpolated on straight lines in log slew and log load between the sweep's 3 by 3 lines. The shape forms were chosen by predicting the sweep's middle lines from its outer lines, but the replay's results were seen while the forms were tried, so the replay points are not unseen by that choice. The replay runs at 282.3 ps on a grid load outside the training set (32.33 fF for nand3_2, 31.65 fF for nor2_4), at 1500 ps and 0.707 fF (DR-86), at 53.1 ps on the same loads and at 859.6 ps and 0.6 fF (DR-78). nor2_4 series rise is within its bounds there. nand3_2 series fall misses at 2.43 times the delay bound with k off by 0.116 and is left out of the written factor table.
+     - the sweep of nand3_2 and nor2_4 (reference manual, MIS sweep), unit tests mis::tests::sweep_slews_and_loads_are_first_middle_and_last, mis::table::tests::a_parallel_shape_scales_the_skew_by_its_time_scale and bilinear_off_the_grid_in_both_axes_and_in_the_last_interval, and the replay run in CI; row mis:tt/nand3_2/series_fall in signoff/pending
    * - DR-5
      - For nand3_2 with A and B falling together at zero skew, the delay and transition ratios are 0.776 and 0.605 at s0 and 4 fF, and 0.61 and 0.86 at 1.5 ns and 0.5 fF. An early transition scaled by the delay factor is then 28% high or 29% low, and neither signoff (pending for these arcs) nor a delay-only replay would see it.
      - high
-     - The MIS sweep keeps the MIS and single-input transitions at every skew, and the least and greatest transition are selected apart from the delay, each with its own skew. The fit of the transition shift and the replay, which holds early transitions to 5% or 2 ps, are not built yet.
-     - unit test mis::select::tests::delay_and_transition_are_picked_apart; the replay's transition rows are not built yet, row spec:mis/replay in signoff/pending
+     - The MIS sweep keeps the MIS and single-input transitions at every skew, and the least and greatest transition are selected apart from the delay, each with its own skew. The zero-skew fits hold the transitions of both copies to 5% or 2 ps, the factor table holds a transition shift at every skew, and the replay holds the MIS transition to 5% or 2 ps. nand3_2 parallel rise misses the replay at 1.76 times the transition bound and nor2_4 parallel fall at 1.84 times, and both are left out of the written factor tables. The early library, whose transitions these shifts would give, is not built yet.
+     - unit test mis::select::tests::delay_and_transition_are_picked_apart, replay test the_replay_gate_holds_each_class_to_its_bounds and the replay run in CI; rows mis:tt/nand3_2/parallel_rise, mis:tt/nor2_4/parallel_fall and spec:mis/early-library in signoff/pending
    * - DR-6
      - For the nand3_2 A rise arc at s0 and 4 fF the early delay is 41.0 ps, while replay runs at skews of 0.5 s0 and s0 measure 50.8 and 53.8 ps. A correct build fails that comparison by 19% and 24%.
      - medium
@@ -70,8 +70,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - DR-12
      - No candidate slew term meets 5% or 2 ps on falling delays with few points. The closed form reached 3.2 to 7 times the bound with seven to eleven points and the current-source model 9 times on nand3_2 at the slowest slew (architecture, Input-slew term), and the prototype still missed by a factor of two at 16 points (DR-9). The first build confirmed it: the closed form on the seven training points missed by 3.2 to 45.5 times the bound on inv_8 and nand3_2.
      - high
-     - Fixed for single-input arcs: a thin-plate residual through every measured point, its axis scale chosen by leave-one-out on the measured points, and refinement to 49 runs a table. Every arc of inv_8 and nand3_2 then met the bound (worst 0.98 times with the slowest-row probe order of R2-1). The zero-skew MIS arcs are not built yet and must use the same rule.
-     - validation run in CI (evenswitch run) and the residual unit tests; MIS part not built yet, row review:case-3/mis in signoff/pending
+     - Fixed for single-input arcs: a thin-plate residual through every measured point, its axis scale chosen by leave-one-out on the measured points, and refinement to 49 runs a table. Every arc of inv_8 and nand3_2 then met the bound (worst 0.98 times with the slowest-row probe order of R2-1). The zero-skew MIS arcs use the same form, training points, probe order, stop rule and refinement after a miss (DR-20). At the cap of 49 transients the nand3_2 series fall arcs A with B, B with A, A with C and B with C stay at 4.31, 1.15, 4.19 and 1.38 times their bound at their judged points, worst at 1135.5 to 1332.8 ps and 0.5 to 1.03 fF, and nor2_4 A with B, parallel fall, at 1.01. Their classes are left out of the written factor tables.
+     - validation run in CI (evenswitch run) and the residual unit tests; for the zero-skew arcs unit test model::stop::tests::the_given_error_decides_the_stop and the replay run in CI; rows mis:tt/nand3_2/series_fall, mis:tt/nor2_4/parallel_fall and review:mis/zero-judged in signoff/pending
    * - DR-13
      - nand4_1 at s0 and 10 fF, rising output, has a delay of 116 ps with A alone falling (137 ps with D alone) and 52.2 ps with all four inputs falling together, a ratio of 0.45 (0.38 against D). A path run that switches one address bit is then no reference for OpenSTA -min on the early library, since this stage alone differs by 64 ps between the two.
      - high
@@ -80,13 +80,13 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - DR-14
      - nand3_2 at s0 and 260 fF, rising output, has a delay of 999 ps with A alone falling, 515 ps with A and B (0.52) and 354 ps with A, B and C together (0.35). The replay switches pairs only, so at this point the early delay from the three-input run is 31% below the least delay a pair run gives, and a replay comparing the two fails a correct build.
      - high
-     - The replay also runs every input of a parallel group at zero skew at its points, and the early library is compared with the least delay over those runs and the pair runs.
-     - not built yet; row in signoff/pending
+     - The replay also runs every input of a parallel group at zero skew at its points, and the early library is compared with the least delay over those runs and the pair runs. nand3_2's group A+B+C is a zero-skew arc fitted like the pairs (DR-20), and the replay runs it with all three inputs at zero skew. The early library and its comparison with these runs are not built yet.
+     - sim test mis_group_delay_with_the_inputs_permuted_in_the_deck and the replay run in CI; the early library is not built yet, row spec:mis/early-library in signoff/pending
    * - DR-15
      - nand3_2 at 10 ps and 0.5 fF, rising output, has a delay of 19.8 ps with A alone falling and 14.6 ps with A and B together, so k = 0.735. A 2 ps error, which the delay bound allows, moves k by ±0.10 through the two-input delay and by −0.07 to +0.08 through the single-input delay, so k cannot be held to 0.05 there.
      - medium
-     - k is given where the single-input delay is positive and at least the floor of its class, measured from the zero-skew runs at half their step (DR-75), and below the floor only the shift is kept. The floor of parallel rise is 19.8 ps, so k is given at this point, where the MIS sweep measured 0.735 and 2 ps in d_MIS moves k by 0.10. The sweep report counts per class the samples at which k is given (111 of 116 series rise, 366 of 398 series fall, 525 of 534 parallel rise and 137 of 164 parallel fall). Holding k to 0.05 at such points is left to the fit and the replay.
-     - unit tests mis::tests::k_is_undefined_just_below_the_floor_and_defined_at_it and the_floor_is_the_least_d_single_from_which_up_k_held_at_half_the_step, and the class and floor tables of the MIS report; the fit and the replay are not built yet, rows review:case-6/mis-factor, spec:mis/fit and spec:mis/replay in signoff/pending
+     - k is given where the single-input delay is positive and at least the floor of its class, measured from the zero-skew runs at half their step (DR-75), and below the floor only the shift is kept. The floor of parallel rise is 19.8 ps, so k is given at this point, where the MIS sweep measured 0.735 and 2 ps in d_MIS moves k by 0.10. The sweep report counts per class the samples at which k is given (111 of 116 series rise, 366 of 398 series fall, 525 of 534 parallel rise and 137 of 164 parallel fall). The zero-skew fits drive their probes and refinement by the error in k over 0.05 wherever d_single reaches the floor, and the replay holds k to 0.05 in every class. The replay's worst k error is 0.049 for nand3_2 parallel rise, which misses on its transition and delay, and 0.116 for nand3_2 series fall (DR-79).
+     - unit tests mis::tests::k_is_undefined_just_below_the_floor_and_defined_at_it, the_floor_is_the_least_d_single_from_which_up_k_held_at_half_the_step and mis::zero::tests::k_error_is_held_to_its_bound_where_k_is_defined, the class and floor tables of the MIS report and the replay run in CI; rows mis:tt/nand3_2/parallel_rise and mis:tt/nand3_2/series_fall in signoff/pending
 
 Second review of the landed changes
 -----------------------------------
@@ -115,7 +115,7 @@ The first landing changed the plan in five ways: the leave-out rule, pairs from 
    * - R2-3
      - The step cap of 0.5 ps held over a window of 50 ps per fF made inv_8 at 10 ps into 1035 fF take 25.7 s. At 0.76 core-s a transient, the plan's MIS sweep, replay, path and refined MIS arcs come to about 53 minutes on two cores before tests and fault builds.
      - high
-     - The largest step is now 1/400 of the window, and ngspice resolves the edges. The first stage cost 0.71 core-s a transient with one process a point, most of it model parsing. With batch decks the built-in default costs 0.19 core-s a point (68.6 core-s for 356 points on run 'evenswitch bench -j 2 at 2457794, tt, 2026-12-20'). The MIS sweep is counted at its own measured cost over its slews and loads, 0.463 core-s a run on nand3_2 (445.8 core-s for 963 runs) and 0.664 on nor2_4 (226.4 core-s for 341 runs) on run 'evenswitch mis --cells nand3_2,nor2_4 -j 6 --build build-mis24, tt, 2026-12-21', against the plan's budget in DR-74. The fit, replay and early library are not counted, since they are not built.
+     - The largest step is now 1/400 of the window, and ngspice resolves the edges. The first stage cost 0.71 core-s a transient with one process a point, most of it model parsing. With batch decks the built-in default costs 0.19 core-s a point (68.6 core-s for 356 points on run 'evenswitch bench -j 2 at 2457794, tt, 2026-12-20'). The MIS sweep is counted at its own measured cost over its slews and loads, 0.463 core-s a run on nand3_2 (445.8 core-s for 963 runs) and 0.664 on nor2_4 (226.4 core-s for 341 runs) on run 'evenswitch mis --cells nand3_2,nor2_4 -j 6 --build build-mis24, tt, 2026-12-21', against the plan's budget in DR-74. The zero-skew fits and the replay of both cells took 1,121 runs and 489.6 core-s from an empty cache (DR-85). The early library is not counted, since it is not built.
      - Core time in the reference manual; CI wall time in each closing note
    * - R2-4
      - A patch writing τ in ns left the libraries byte-identical, because g = slope/τ and p = intercept/τ keep τg and τp as measured and the residual absorbs the rest. A fault entry expecting the arcs check to fail could never be met.
@@ -156,8 +156,8 @@ A fresh reviewer was given the specification and the changed plan (batch decks, 
    * - DR-17
      - For nand3_2's series fall at 1.5 ns and 0.5 fF and zero skew, d_single = 12.88 ps and d_MIS = 130.91 ps, so k = 10.16 and holding k to 0.05 needs d_MIS within 0.64 ps. The same run gave k = 10.164, 10.164, 10.136 and 10.057 with a largest step of 1, 2, 10 and 20 ps.
      - medium
-     - Every MIS run uses the one step rule of the arc decks, a largest step of (ramp + lead + window)/1200 with the window from the s0 lines of the single-input state that settles last, and a run whose sharpest output edge spans fewer than 30 steps is run again with 36 steps across it. Every zero-skew run of the sweep is run again at half its largest step, and these runs set the floor of k of each class (DR-75). At this point the sweep measured d_single = 12.6 ps and k = 10.35, which moved by 0.0056, and with C related 14.5 ps and k = 8.99, which moved by 0.0083, the largest move of k in the sweep. The 0.05 bound is not eased. The replay runs are not built yet.
-     - sim test mis_k_step_sensitivity_at_one_sweep_point (either input related, a move below 0.01) and the floor and halving tables of the MIS report on every zero-skew run; the replay is not built yet, row spec:mis/replay in signoff/pending
+     - Every MIS run uses the one step rule of the arc decks, a largest step of (ramp + lead + window)/1200 with the window from the s0 lines of the single-input state that settles last, and a run whose sharpest output edge spans fewer than 30 steps is run again with 36 steps across it. Every zero-skew run of the sweep is run again at half its largest step, and these runs set the floor of k of each class (DR-75). At this point the sweep measured d_single = 12.6 ps and k = 10.35, which moved by 0.0056, and with C related 14.5 ps and k = 8.99, which moved by 0.0083, the largest move of k in the sweep. The 0.05 bound is not eased. Every zero-skew replay run is run again at half its largest step as well, and k moved by 0.0028 at most (nand3_2 C with B at 1500 ps and 0.707 fF).
+     - sim test mis_k_step_sensitivity_at_one_sweep_point (either input related, a move below 0.01), the floor and halving tables of the MIS report on every zero-skew run and the halving table of the replay report
    * - DR-18
      - A 13 by 13 lattice of the grid and its log midpoints on inv_8 and nand3_2 holds every grid point, while nand3_2 is validated at every grid point off training and inv_8 on its slowest row and lightest column. The form and stop rule would be chosen on the points that judge them, and the cache would serve the study's runs as validation runs.
      - high
@@ -171,8 +171,8 @@ A fresh reviewer was given the specification and the changed plan (batch decks, 
    * - DR-20
      - The zero-skew MIS delay was to be fitted with the single-input form from the sweep's three slews by three loads, a form that missed by 1.4 to 7 times the bound at 7 to 11 points. The replay slew of 282 ps lies in the twelvefold gap between sweep slews of 122 ps and 1.5 ns.
      - high
-     - Not built yet. The zero-skew pair and group arcs go through the training, probes and stop rule of single-input arcs, and the other skews only shape the bump.
-     - not built yet; row review:dr-20 in signoff/pending
+     - Fixed. Every pair of nand3_2 and nor2_4, with each input related and each output edge, and nand3_2's parallel group A+B+C is a zero-skew arc. Each is fitted with the single-input form on the alpha-power base, with the same seven training points, probe order, stop rule (least 34, rounds of 3, cap 49) and refinement after a miss as single-input arcs. d_MIS and d_single come from the same mis.sp runs (DR-71), and the other skews only shape the shift in the factor table. The replay runs at 282.3 ps on a grid load outside the training set and fails on a replay point that is a fit, probe or sweep point (DR-86). The nand3_2 series fall arcs and nor2_4 A with B, parallel fall, stay beyond their bound at the cap (DR-12), and the arcs are judged on the grid's outer lines only (DR-80).
+     - unit tests mis::zero::tests::the_paired_slots_hold_one_copy_each and judged_points_refuse_a_fit_point, model::stop::tests::the_given_error_decides_the_stop, and the replay run in CI; rows mis:tt/nand3_2/series_fall, mis:tt/nor2_4/parallel_fall and review:mis/zero-judged in signoff/pending
 
 
 Review of the written tables
@@ -324,8 +324,8 @@ A fresh reviewer was given the specification, the plan and the changed code (the
    * - DR-41
      - A fixed 1 ps largest step on the MIS sweeps costs 0.07 to 3.9 core-s a run, about 62 core minutes for the sweeps and replay.
      - medium
-     - The MIS step follows the run's own edge by the rule of DR-17, and every zero-skew run of the sweep is checked at half its step in the product (largest move of k 0.0083). The cost of a run over the sweep's slews and loads is given under R2-3. The replay is not built yet.
-     - sim test mis_k_step_sensitivity_at_one_sweep_point, the halving table of the MIS report, and the CI time of a clean clone with the sweep (DR-74)
+     - The MIS step follows the run's own edge by the rule of DR-17, and every zero-skew run of the sweep is checked at half its step in the product (largest move of k 0.0083). The cost of a run over the sweep's slews and loads is given under R2-3. Every zero-skew replay run is checked at half its step as well (largest move of k 0.0028).
+     - sim test mis_k_step_sensitivity_at_one_sweep_point, the halving tables of the MIS and replay reports, and the CI time of a clean clone with the sweep (DR-74)
    * - DR-42
      - The validation lattice was the kit grid and its log midpoints, and insertion splits intervals at their log midpoint, so 120 to 134 of the 145 to 150 judged points of each arc edge were nodes of the written tables, where a table equals its model. A narrow error between two nodes could pass.
      - medium
@@ -505,8 +505,8 @@ R4-2 and R4-5 of the fourth round of the plan's review (Design review of the arc
    * - DR-71
      - R4-2. k = d_MIS / d_single, so k taken from two separate fits carries the single-input model's error times k. For nand3_2 B with C at zero skew, series fall at 1.5 ns and 0.707 fF (d_single 18.75 ps, d_MIS 136.97 ps, k 7.31), a late-model error of 0.5 ps, a quarter of its bound, moves k by 0.19. At 282.3 ps and 4.02 fF (k 1.345) both fits at half their bound move k by 0.060, and a parallel rise at 10 ps and 0.707 fF (k 0.649) by 0.053, so every class would miss 0.05.
      - high
-     - mis.sp runs the pair and each of its inputs alone as three copies of the cell in one transient, so every skew has a d_single from the same run and step as its d_MIS, and the sweep takes each shift and k from those paired values. k is given where d_single is positive and at least the floor of its class, measured from the zero-skew runs at half their step (DR-75). The fit of the paired values, with zero-skew probes driven by the error in k, is not built yet.
-     - unit tests mis::deck::tests::copies_hold_the_other_input and the_reader_takes_each_input_in_its_place; sim test mis_skew_sign_on_nand3_2_a_with_b, whose k comes from one run; the fit is not built yet, rows spec:mis/fit and review:case-3/mis in signoff/pending
+     - mis.sp runs the pair and each of its inputs alone as three copies of the cell in one transient, so every skew has a d_single from the same run and step as its d_MIS, and the sweep takes each shift and k from those paired values. k is given where d_single is positive and at least the floor of its class, measured from the zero-skew runs at half their step (DR-75). The zero-skew arcs fit d_MIS and d_single as two models on the same points. Their probes and refinement are driven by the worst of the delay and transition errors of both copies and the error in k (DR-20), and the replay takes k at each point from the run's own d_single in the same deck. The replay's worst k error is 0.020 for nor2_4 series rise and 0.049 for nand3_2 parallel rise. nand3_2 series fall (0.116) and nor2_4 parallel fall (0.087) miss and are listed.
+     - unit tests mis::deck::tests::copies_hold_the_other_input and the_reader_takes_each_input_in_its_place, mis::zero::tests::the_paired_slots_hold_one_copy_each and k_error_is_held_to_its_bound_where_k_is_defined; sim test mis_skew_sign_on_nand3_2_a_with_b, whose k comes from one run; replay test k_at_a_replay_point_comes_from_the_paired_run_of_its_own_input and the replay's k per class in CI; rows mis:tt/nand3_2/series_fall and mis:tt/nor2_4/parallel_fall in signoff/pending
    * - DR-72
      - R4-5. mux2i_1 A0 falling with S rising (A1 = 0) at 282.3 ps and 0.5 fF gives 123.9 ps for A0 alone, 103.4 ps at zero skew, 190.7 ps with S 101 ps after A0, 135.1 ps with S 203 ps after (transition doubled to 223.5 ps) and 123.9 ps again at 406 ps. Either input alone raises Y, so the arc applies for σ ≥ 0, while the device graph calls the pair series and would select σ ≤ 0, where the delay from A0 is d_S + σ and reaches −216 ps. A bump set by the zero-skew shift has the wrong shape, and the max over skews for setup would be 67 ps short.
      - high
@@ -540,15 +540,90 @@ A review of the built MIS sweep and its report raised DR-73 to DR-77.
    * - DR-75
      - The floor of 40 ps for k was derived and not measured, and k resolved well below it. At nand3_2 B with C, series fall at 1.5 ns and 0.5 fF, d_single is 12.6 ps and k = 10.35 moved by 0.0056 at half the step, and with C related d_single is 14.5 ps and k = 8.99 moved by 0.0083. The reason also left out the 5% branch of the delay bound. At nand3_2 B with C at 122.5 ps and 0.5 fF, d_single is 48.0 ps and k 1.357, and 5% of d_MIS is 3.26 ps, which moves k by 0.068.
      - medium
-     - The floor of each class is measured as the least positive zero-skew d_single from which up every zero-skew run of the class moved k by less than 0.01 when run again at half its largest step (mis::floors). The sweep measured 27.3 ps for series rise, 12.6 ps for series fall, 19.8 ps for parallel rise and 10.1 ps for parallel fall, and the report prints the plan's 40 ps beside them as its first figure. k is therefore given at DR-17's point (9.36 and 10.35 with B related), and the fit, not built yet, must hold k there. The sweep command fails only when a class has no k at all.
-     - unit test mis::tests::the_floor_is_the_least_d_single_from_which_up_k_held_at_half_the_step and the floor table of the MIS report; the fit is not built yet, rows spec:mis/fit and review:case-6/mis-factor in signoff/pending
+     - The floor of each class is measured as the least positive zero-skew d_single from which up every zero-skew run of the class moved k by less than 0.01 when run again at half its largest step (mis::floors). The sweep measured 27.3 ps for series rise, 12.6 ps for series fall, 19.8 ps for parallel rise and 10.1 ps for parallel fall, and the report prints the plan's 40 ps beside them as its first figure. k is therefore given at DR-17's point (9.36 and 10.35 with B related), and the zero-skew fits hold k to 0.05 wherever d_single reaches the floor (DR-71). Just above the floor k is out of reach of the model (DR-79). The sweep command fails only when a class has no k at all.
+     - unit tests mis::tests::the_floor_is_the_least_d_single_from_which_up_k_held_at_half_the_step and mis::zero::tests::k_error_is_held_to_its_bound_where_k_is_defined, and the floor table of the MIS report; row mis:tt/nand3_2/series_fall in signoff/pending
    * - DR-76
      - On light series stacks the shift has not died away at −2 units, the farthest skew. For nand3_2 C with A, series fall at 1.5 ns and 0.5 fF, charge left on the internal node of the stack keeps d_MIS at 8.7 ps against 14.5 ps alone at −2 units (2.94 times the bound), and a review run at −16 units measured 10.6 ps.
      - low
-     - The report counts per class the lines whose shift at the farthest skew is still past the bound, 1 in series rise (worst 1.09) and 4 in series fall (worst 2.94), and they are listed with the open intervals. The factor table, not built yet, must hold the last measured shift beyond the table rather than zero.
+     - The report counts per class the lines whose shift at the farthest skew is still past the bound, 1 in series rise (worst 1.09) and 4 in series fall (worst 2.94), and they are listed with the open intervals. The factor table ends at 1 unit of d_single + s, well inside the 2 units the sweep measures, and neither it nor the replay reads a skew beyond. Only the parallel shape reads a line past its last measured skew, where it holds that last shift.
      - unit test mis::tests::the_tail_is_the_farthest_skew_on_either_side, the tail column of the MIS report and the listed miss review:mis/added-skews in signoff/pending
    * - DR-77
      - A zero skew stored as −0 printed "skew=-0.0000ps" into a deck title, so an identical deck got another cache key, and a replay deck built from it would pass the replay's guard against sweep keys.
      - low
      - A zero skew reached as −0 renders the same deck as 0, and a sample at zero skew is stored without a sign.
      - unit test mis::deck::tests::zero_skew_has_no_sign
+
+Zero-skew arcs, factor table and replay
+---------------------------------------
+
+The zero-skew arcs, the factor table and their replay were built for nand3_2 and nor2_4, and the figures of the rows changed by this work come from run 'evenswitch mis --cells nand3_2,nor2_4 -j 6 --build build-z25, tt, 2026-12-21'. The work completed DR-20 and R4-2 (DR-71) and built R4-4 of the fourth round of the plan's review (Design review of the architecture, Fourth round) as DR-86. The skew_sign fault is now caught by the replay of the committed table tests/cases/mis/nor2_4.factors.toml, whose patched copy misses series rise with a k error of 6.437 at 1500 ps, 0.707 fF and 1 unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DR-86
+     - R4-4. 1.5 ns and 0.5 fF is a training point of every zero-skew arc, where the exact residual returns the measured value, and at 0.5 fF the sweep already runs 0.5 and 1 units of d_single + s there. The replay decks at that point would equal the sweep decks, and the cache would return the sweep's and the fit's own values, so the points of DR-17 (k 10.16) and DR-3 (negative delays) would pass by construction.
+     - high
+     - That replay point is 1500 ps and 0.707 fF, and the replay also runs 0.375 and 0.75 units of d_single + s. The replay points are kept out of the zero-skew probe candidates. check_points fails a replay point that is a fit, probe or sweep point, and check_keys fails a replay deck whose cache key is a key of the fit, probe or sweep decks (DR-84).
+     - replay tests replay_points_stay_off_every_fit_probe_and_sweep_point and a_replay_deck_with_a_taken_key_fails_by_its_title
+
+Review of the built zero-skew arcs, factor table and replay
+-----------------------------------------------------------
+
+A review of the built zero-skew arcs, factor table and replay raised DR-78 to DR-85. The failing cases give the review's own figures, and the figures after the fixes come from run 'evenswitch mis --cells nand3_2,nor2_4 -j 6 --build build-z25, tt, 2026-12-21'.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DR-78
+     - The factor table was on the bare kit grid, and every replay slew was a grid slew. At 987.985 ps and 0.5 fF, a fit point where the model is exact, the table's interpolation gave k = −4.230 against −3.491 in ngspice for nor2_4 A with B, parallel fall (14.8 times the bound), and 2.896 against 2.769 for nand3_2 B with A, series fall. The series fall miss then listed came from the table's load interpolation (d_single 18.204 against 18.512 ps at 1500 ps and 0.707 fF), not from the zero-skew model.
+     - high
+     - Each factor has its own grid, the kit grid with log midpoints inserted wherever straight-line interpolation leaves d_MIS, the MIS transition or k off by more than half of its bound (INSERTION_SHARE 0.5), up to 48 points an axis. The replay gained a fourth point at 859.6 ps and 0.6 fF, between grid slews.
+     - unit tests mis::table::tests::insertion_splits_where_the_figures_bend_and_stops_at_its_cap and interpolation_departs_just_past_each_share_of_a_bound, and the replay run in CI
+   * - DR-79
+     - The floor of k rests on the step alone, so just above it k is out of reach of any model. nand3_2 A with B, series fall at 1135.5 ps and 0.5 fF, has d_single 14.28 ps against a floor of 12.61 ps and k about 8, and a d_single error of 0.51 ps, a quarter of its bound, gives a k error of 0.216.
+     - medium
+     - None. The specification holds k to 0.05 wherever d_single is positive and resolvable by the measurement, and the floor is the measurement's resolution. Raising the floor to the model's reach would widen the bound until the class passes. nand3_2 series fall stays listed.
+     - the replay run in CI; row mis:tt/nand3_2/series_fall in signoff/pending
+   * - DR-80
+     - The zero-skew arcs are judged only at the grid's outer third points and three off-grid draws, which understates their misses. At 1211 ps and 0.6 fF nand3_2 A with B reaches 7.78 times its bound, B with A 1.70 and nor2_4 A with B 1.77, against 4.31, 1.15 and 1.01 listed. The interior third points of the arcs that pass were within their bound (0.45 to 0.80).
+     - medium
+     - Not fixed in this release, to hold the CI time. The judged points and these figures stand as a listed miss.
+     - row review:mis/zero-judged in signoff/pending
+   * - DR-81
+     - The table's k field was never judged. Interpolated at nand3_2 B with C, 1500 ps and 0.707 fF, it gave 8.96 against 7.39 measured.
+     - medium
+     - The replay judges both readings of k, the ratio of interpolated delays and the interpolated k field where its points define it, and index insertion holds both.
+     - unit test mis::table::tests::interpolation_departs_just_past_each_share_of_a_bound and the replay run in CI
+   * - DR-82
+     - table_skews checked only the delay and transition shifts. On nand3_2 B with C at 1500 ps and 0.5 fF, a shift 0.42 of the delay bound off at −0.031 units was a k error of 0.18.
+     - medium
+     - table_skews also adds a sweep skew where a line's straight lines through the table skews leave its k off by more than 0.05.
+     - unit test mis::table::tests::a_table_gains_the_sweep_skew_where_the_bound_needs_it, with a shift 1.5 ps off that holds the delay bound and is added where a floor of 20 ps defines k (0.075 off) and not at 0.9 ps (0.045), and the replay run in CI
+   * - DR-83
+     - On four factors every replay skew was a table skew, since their tables held knots at 0.375 and 0.75 units, so interpolation in skew was not replayed there.
+     - low
+     - Where a table holds 0.375 or 0.75 units, the replay also runs the midpoint below it (replay_skews).
+     - replay test replay_skews_fall_between_the_table_skews_where_the_table_gained_theirs
+   * - DR-84
+     - The keys file that the replay's cache-key guard reads held only the fit's session (908 keys) and not the sweep decks. The replay point at 0.707 fF lies 0.1% from a judged outer third point (0.7077 fF).
+     - low
+     - Fixed for the keys. The sweep, the fits and the replay share one session, which wrote 2,212 keys on build-z25. The 0.707 fF point is the one the plan names (R4-4) and is kept, and its closeness stands in the listed miss review:mis/zero-judged.
+     - replay test a_replay_deck_with_a_taken_key_fails_by_its_title and the keys file build/model/tt/mis/keys of the replay run; row review:mis/zero-judged in signoff/pending
+   * - DR-85
+     - The MIS stage took 11 min 38 s on two cores from an empty cache, 787.3 core-s for 1,304 sweep runs and 489.6 core-s for 1,121 zero-skew and replay runs in 183 processes. That puts CI at an estimated 39 minutes on an idle machine, and at 49 minutes idle and 63 loaded once the three other cells are swept.
+     - medium
+     - None in this release. The CI wall time of a clean clone on two cores is measured in the closing note of this work. The estimate for six cells stands until a21oi_1, o22ai_2 and mux2i_1 are swept, which is not built yet.
+     - the CI time of a clean clone on two cores in the closing note of this work; row spec:mis/sweep-aoi-oai-mux in signoff/pending

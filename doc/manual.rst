@@ -4,7 +4,7 @@ evenswitch reference manual
 Design
 ------
 
-evenswitch characterises sky130_fd_sc_hd cells at one corner of the sky130A PDK. Every timing arc is simulated in ngspice at a few points of the kit's index grid, and the measurements are fitted with a logical-effort model that has an input-slew term and an exact residual surface. The model is then tabulated into NLDM delay and transition tables, which are written as a late Liberty file for each cell. The input pairs of nand3_2 and nor2_4 are then swept in skew, and their delay and transition shifts are written as measured (MIS sweep). Data moves in one direction through the stages below, and every stage writes its result under build/.
+evenswitch characterises sky130_fd_sc_hd cells at one corner of the sky130A PDK. Every timing arc is simulated in ngspice at a few points of the kit's index grid, and the measurements are fitted with a logical-effort model that has an input-slew term and an exact residual surface. The model is then tabulated into NLDM delay and transition tables, which are written as a late Liberty file for each cell. The input pairs of nand3_2 and nor2_4 are then swept in skew (MIS sweep). Their zero-skew delays are fitted as arcs of their own, a factor table of delay and transition shifts at fixed skews is built from those fits and the sweep, and the table is replayed in ngspice at points that no fit or sweep took (Zero-skew arcs and replay). Data moves in one direction through the stages below, and every stage writes its result under build/.
 
 .. list-table::
    :header-rows: 1
@@ -135,6 +135,7 @@ The tool is run from the repository root, because templates/ and signoff/pending
 ::
 
    evenswitch characterise|validate|run|mis|report|steps [--corner tt] [--cells inv_8,nand3_2] [--insertion 0.1] [--shared-index] [-j N] [--build build]
+   evenswitch mis replay [--corner tt] [--cells nand3_2,nor2_4] [-j N] [--build build]
    evenswitch study [--corner tt] [-j N] [--build build]
    evenswitch insertion [--corner tt] [-j N] [--build build]
    evenswitch share [--corner tt] [-j N] [--build build]
@@ -153,9 +154,11 @@ The tool is run from the repository root, because templates/ and signoff/pending
    * - validate
      - Runs ngspice at the unseen points of every cell, the seeded points that the model files record included, judges the late tables and the models, writes the validation report and applies the gate. Every point was run by characterise, so the cache answers it. It reads the model files, cell records and libraries of an earlier characterise in the same build folder, with the same --insertion and --shared-index.
    * - run
-     - Characterises, validates, writes the late Liberty and applies the gate. The report is written before the libraries, so a miss is on record whatever the gate decides. When the gate passes, it ends with the MIS sweep of nand3_2 and nor2_4 among the cells and its report, as the mis command. It names each other cell whose input pairs are not swept and goes on, also when neither of the two is among the cells.
+     - Characterises, validates, writes the late Liberty and applies the gate. The report is written before the libraries, so a miss is on record whatever the gate decides. When the gate passes, it ends with the MIS sweep, the zero-skew arcs, the factor tables and their replay for nand3_2 and nor2_4 among the cells, as the mis command. It names each other cell whose input pairs are not swept and goes on, also when neither of the two is among the cells.
    * - mis
-     - Sweeps the skew between the inputs of every pair of nand3_2 and nor2_4 among the cells, runs every zero-skew run again at half its step, and writes model/CORNER/mis/CELL.toml for each cell and report/CORNER/mis.txt and mis.svg for the cells of this invocation (MIS sweep). It reads the cell records and model files of an earlier characterise or run in the same build folder and fails when one is missing. Other cells are not swept, and those with input pairs are named. The command fails when none of the named cells is nand3_2 or nor2_4, and when a class of pairs has no k at half the step (Step), after the sweep files and the report are written.
+     - Sweeps the skew between the inputs of every pair of nand3_2 and nor2_4 among the cells, runs every zero-skew run again at half its step, and writes model/CORNER/mis/CELL.toml for each cell and report/CORNER/mis.txt and mis.svg for the cells of this invocation (MIS sweep). It then fits the zero-skew arcs, builds the factor tables, replays them and applies the replay's gate (Zero-skew arcs and replay). It reads the cell records and model files of an earlier characterise or run in the same build folder and fails when one is missing. Other cells are not swept, and those with input pairs are named. The command fails when none of the named cells is nand3_2 or nor2_4, when a class of pairs has no k at half the step (Step), after the sweep files and the report are written, and when the replay's gate fails, after the replay report and the tables are written.
+   * - mis replay
+     - Builds the factor tables again from the sweep and zero-skew files of an earlier mis or run in the same build folder, replays them, writes the replay report and the tables and applies the gate. The replay runs are cached, so a second replay costs no ngspice time. It fails when a file of the earlier run, the keys file among them, is missing.
    * - report
      - Writes the error histograms and the logical-effort report from the validation points, signoff's reference CSV (build/signoff/late/models/reference.CORNER.csv) and the model files. It fails when one of them is missing, so it runs after validate and `signoff run signoff/late.toml`.
    * - steps
@@ -218,6 +221,16 @@ Files written
      - Histogram of the signed error of the written library against the kit's tables, in percent of the kit's value, in bins of 2.5%, from signoff's reference CSV.
    * - model/CORNER/mis/CELL.toml
      - MIS sweep of one cell, with the runs and core time of the invocation that wrote it. For every ordered pair it holds the inputs, their edges, the class, the side state and the half of the skew axis, and for each of its nine lines the slew, load, skew unit d_single + s, every measured skew (in units and in ps) with d_MIS, d_single, the MIS and single-input transitions and the delay and transition shifts in ps, the least and greatest delay and transition with their skews, the open intervals and the worst added skew off its line. The zero-skew runs of each group and the runs at half their step follow.
+   * - model/CORNER/mis/CELL.zero.toml
+     - The zero-skew arcs of one cell: every pair and group with the s0 lines of its inputs, and for every input the floor of its class, its fit and probe points, the fitted models of d_MIS and of d_single from the same runs, its rounds and probes, and its worst error at its judged points with the point.
+   * - model/CORNER/mis/keys
+     - The cache key of every deck of the sweep and the zero-skew fits of the last mis or run, one a line, which the replay's decks must not repeat.
+   * - model/CORNER/mis/CELL.replay.toml
+     - Every replayed run of one cell against its table, the runs at half their step, and the worst k, delay and transition of each class with the point.
+   * - lib/factors/CORNER/CELL.toml
+     - The factor table of one cell, written with the name of its generator. Every pair and group is listed with its inputs and s0 lines, and every input of a class that the replay passed has its own grid, skews, d_single, single transition, and delay shift, transition shift and k at each skew. A class listed in signoff/pending is left out.
+   * - report/CORNER/mis_replay.txt
+     - The zero-skew arcs with their transients, rounds, probes, judged points, worst error and fitted g ratio, the runs and core time, the replay points, the worst k, delay and transition of each class with its verdict, and the step halving at the replay points.
    * - report/CORNER/mis.txt and mis.svg
      - The MIS report of the cells of one invocation: runs and core time, k, the shifts, the open intervals, the worst added skew off its line and the tails per class, the measured floor of k per class beside the plan's 40 ps, k at the regular skews for every line, the groups, the notes' best-case NAND2 beside the measured k, and the step halving per class. The plot shows k against the size of the skew in units of d_single + s, one panel a class and one curve a line, coloured by load.
    * - report/CORNER/logical_effort.txt
@@ -264,7 +277,7 @@ Deck templates
      - every arc and side state
    * - mis.sp
      - For each switching input K, mis_delay_K to the output of the copy in which every listed input switches, and mis_transition of that output. single_delay_K and single_transition_K come from a copy of their own in which input K switches alone. mis_settled and single_settled_K are the outputs at the end of the window, and time_points the length of the transient.
-     - every skew of the MIS sweep, the zero-skew runs of each group and the zero-skew runs at half their step
+     - every skew of the MIS sweep, the zero-skew runs of each group and the zero-skew runs at half their step, every training, probe and judged point of the zero-skew arcs, and every replay run
 
 Measured transitions are divided by slew_derate_from_library before they are fitted or compared.
 
@@ -799,7 +812,7 @@ CI runs the command after `evenswitch run` on the six cells, and ABC then choose
 MIS sweep
 ---------
 
-The MIS sweep measures how the delay and output transition of an arc change when the other input of a pair switches near the related pin. It runs on nand3_2 and nor2_4 once their model files are written, and it keeps the measured values. The sweep of the pairs of a21oi_1, o22ai_2 and mux2i_1, the fit of the shifts against skew, slew and load, the factor table replay in ngspice and the early library are not built yet, and they stand in signoff/pending (spec:mis/sweep-aoi-oai-mux, spec:mis/fit, spec:mis/replay and spec:mis/early-library).
+The MIS sweep measures how the delay and output transition of an arc change when the other input of a pair switches near the related pin. It runs on nand3_2 and nor2_4 once their model files are written, and it keeps the measured values, from which the factor table takes the shape of each shift in skew (Zero-skew arcs and replay). The sweep of the pairs of a21oi_1, o22ai_2 and mux2i_1 and the early library are not built yet, and they stand in signoff/pending (spec:mis/sweep-aoi-oai-mux and spec:mis/early-library).
 
 Pairs and half-windows
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -886,7 +899,7 @@ Every zero-skew run, of the pairs and of the group, is run again at half its lar
 Skew sign
 ~~~~~~~~~
 
-On its own half of the skew axis the related pin switches the output, so two units from zero the aggressor moves its delay by a few picoseconds at most (5.9 ps in the measured sweep). With the skew sign inverted the aggressor leads there, and the delay from the related pin moves by about two units. After the regular skews the sweep therefore fails on any ordered pair and line whose delay shift at its farthest skew exceeds half a unit, and names the pair, slew and load. The sim test mis_skew_sign_on_nand3_2_a_with_b runs nand3_2 A with B at s0 and 4.02 fF, and requires k near 0.78 at zero skew and a later output when B trails A by the slew than when both switch together. The planted patch tests/faults/skew-sign.patch inverts the crossing times in mis.sp, and the [[fault]] entry skew_sign of signoff/late.toml expects that sim test to fail on it. The replay of the affected class, which the plan names for this fault, is not built yet.
+On its own half of the skew axis the related pin switches the output, so two units from zero the aggressor moves its delay by a few picoseconds at most (5.9 ps in the measured sweep). With the skew sign inverted the aggressor leads there, and the delay from the related pin moves by about two units. After the regular skews the sweep therefore fails on any ordered pair and line whose delay shift at its farthest skew exceeds half a unit, and names the pair, slew and load. The sim test mis_skew_sign_on_nand3_2_a_with_b runs nand3_2 A with B at s0 and 4.02 fF, and requires k near 0.78 at zero skew and a later output when B trails A by the slew than when both switch together. The planted patch tests/faults/skew-sign.patch inverts the crossing times in mis.sp. A build with it fails its own sweep, so the fault is caught on a table that a correct build wrote (Replay).
 
 Measured sweep
 ~~~~~~~~~~~~~~
@@ -1029,13 +1042,138 @@ In every class each zero-skew run with a positive d_single moved k by less than 
 
 Of the 144 lines, 124 took added skews, 492 in all, and two reached 17 skews (nand3_2 B with A and C with B, parallel rise at 10 ps and 11.4 fF). In 122 of the 124 the last round's added skews lay within the bound of the straight line between their neighbours. The other two are the lines with open intervals, nand3_2 C with B, parallel rise at 10 ps, at 0.5 fF (two open intervals at 15 skews, 1.83 off the line) and at 11.4 fF (three at 17 skews, 1.04). nand3_2 A with B, parallel rise at 10 ps and 260 fF, the case of DR-73, holds 9 skews, and its delay shift falls nearly in a straight line from −483.3 ps at zero skew to 0 at 1 unit.
 
-Five series lines end with a tail past the bound: nor2_4 A with B at 10 ps and 0.5 fF (1.09), nand3_2 C with A at 0.5 fF and each slew (1.36, 1.63 and 2.94 at 10, 122.5 and 1500 ps) and nand3_2 C with B at 1.5 ns and 0.5 fF (1.17). In the worst, charge left on the internal node of the stack keeps d_MIS at 8.7 ps against 14.5 ps alone at −2 units, and a review run at −16 units measured 10.6 ps (DR-76). The open intervals and the tails stand as the listed miss review:mis/added-skews in signoff/pending. The factor table, not built yet, must hold the last measured shift beyond its last skew rather than zero.
+Five series lines end with a tail past the bound: nor2_4 A with B at 10 ps and 0.5 fF (1.09), nand3_2 C with A at 0.5 fF and each slew (1.36, 1.63 and 2.94 at 10, 122.5 and 1500 ps) and nand3_2 C with B at 1.5 ns and 0.5 fF (1.17). In the worst, charge left on the internal node of the stack keeps d_MIS at 8.7 ps against 14.5 ps alone at −2 units, and a review run at −16 units measured 10.6 ps (DR-76). The open intervals and the tails stand as the listed miss review:mis/added-skews in signoff/pending. The factor table ends at 1 unit, and neither it nor the replay reads a skew beyond.
 
 Halving the step moved any delay by at most 0.130 ps (nand3_2 A+C with C related at 122.5 ps and 260 fF) and k by at most 0.0083 (nand3_2 B+C with C related at 1.5 ns and 0.5 fF, k 8.987). At DR-17's point with B related k moved by 0.0056. The count of zero-skew delays holds one for each related pin of a run, so the group of nand3_2 adds 27 to parallel rise. At DR-3's point, where no k is given, the ratio with A related moved by 0.029.
 
 With A, B and C falling together at zero skew, nand3_2's output rises 12.5 ps after the inputs at 10 ps and 0.5 fF, against 19.8 to 34.4 ps for one input alone, and 333.6 ps at 260 fF against 978.6 to 993.9 ps (k 0.336 to 0.341). At 1.5 ns and 260 fF the group gives 1,002.4 ps against 1,675.5 to 1,692.2 ps (k 0.592 to 0.598). Its output transition is 0.334 to 0.801 of that of A alone.
 
-The notes' best-case NAND2 (Logical Effort Module, "Logical Effort Technique Provides a Delay Upper Bound") gives (3 + 2h)RC with both inputs falling together against (6 + 4h)RC for one input, a ratio of exactly 0.5 for every h. The report sets it beside the measured zero-skew k of every parallel pair of nand3_2 at 260 fF, where h, the load over the related pin's mean of rise and fall capacitance, is 63.2 to 64.8. k is 0.497 to 0.531 at 10 and 122.5 ps and 0.704 to 0.711 at 1.5 ns. The ratio is a figure and not a pass mark, and the fitted zero-skew k that the specification compares with it waits for the fit.
+The notes' best-case NAND2 (Logical Effort Module, "Logical Effort Technique Provides a Delay Upper Bound") gives (3 + 2h)RC with both inputs falling together against (6 + 4h)RC for one input, a ratio of exactly 0.5 for every h. The report sets it beside the measured zero-skew k of every parallel pair of nand3_2 at 260 fF, where h, the load over the related pin's mean of rise and fall capacitance, is 63.2 to 64.8. k is 0.497 to 0.531 at 10 and 122.5 ps and 0.704 to 0.711 at 1.5 ns. The ratio is a figure and not a pass mark. The fitted figure beside it is in Measured replay.
+
+Zero-skew arcs and replay
+-------------------------
+
+The MIS model of a pair is a zero-skew arc, fitted like a single-input arc, and a factor table that carries its shifts to other skews with the shape the sweep measured. The table is judged against direct ngspice runs of mis.sp at replay points that no fit, probe, judged point or sweep took, and a class whose table misses is left out of it and listed. All of it runs after the sweep in the same session of `evenswitch mis` or `evenswitch run`, from mis/zero.rs, mis/table.rs, mis/replay.rs and mis/run.rs.
+
+Zero-skew arcs
+~~~~~~~~~~~~~~
+
+Every pair of the sweep gives two zero-skew arcs, one for each input as related pin, and nand3_2's pull-up group gives three. An arc is the delay from its related pin with every input of its pair or group crossing 50% at once, on the pair's own output edge. nand3_2 thus has 15 arcs (12 of pairs and 3 of the group) and nor2_4 has 4. Each arc is fitted twice on the same runs, once on d_MIS and once on d_single of the same input alone in the same deck (R4-2). Both fits use the single-input arc's form (the alpha-power base with the exact residual), cin and V_M of the related pin's single-input state, its seven training points, its probe order and its stop rule (least 34, rounds of 3, cap 49), so the pair gets a g and p of its own (DR-20).
+
+The error that drives the probes and the stop is the worst of four values and k. The four are the delay and the transition of both copies, each over 5% or 2 ps. k is the predicted d_MIS over the predicted d_single against the run's own ratio, over 0.05, where the run's d_single is at least the floor of its class (Shifts, k and selectors). After the stop rule every arc is judged at the grid's outer third points and three off-grid draws of its pair or group, and an arc beyond its bound there is refined with the single-input arcs' rule, up to the same cap. The interior third points, which single-input arcs also take, are not judged for zero-skew arcs, to keep their runs within the CI time (review:mis/zero-judged in signoff/pending). A zero-skew arc still beyond its bound at the cap counts as a miss of its class in the replay's gate. Both inputs of a pair share one deck at every point, so a run serves both arcs and the cache answers the second.
+
+Factor table
+~~~~~~~~~~~~
+
+The factor table of an input holds d_single, the single transition, and at each of its skews the delay shift, the transition shift and k, each a table on a slew and load grid of the input's own. k is NaN where d_single is below the floor of its class.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - part
+     - rule
+   * - skews
+     - 0, 0.25, 0.5 and 1 times d_single + s on the arc's half. A skew measured by the sweep is added, one at a time and worst first, where a sweep line's straight lines through the table's skews miss that line's own delay or transition shift by more than 5% or 2 ps, or its k by more than 0.05.
+   * - zero skew
+     - d_MIS − d_single and the transition shift from the two zero-skew fits.
+   * - parallel pair, other skews
+     - The zero-skew shift times the sweep's shift over its zero-skew shift, read on each sweep line at the same skew over sqrt((d_single + s) · t_single), with t_single the single transition. Past a line's last measured skew its last shift holds.
+   * - series pair, other skews
+     - The sweep's shift in units of d_single + s, times d_single + s of the grid point.
+   * - between sweep lines
+     - Straight lines in log slew and log load between the sweep's three slews and three loads.
+   * - grid
+     - The kit grid, with a log midpoint inserted wherever straight-line interpolation misses d_MIS or the MIS transition by more than half its bound, or k by more than 0.025, read both as the ratio of the interpolated delays and as the interpolated k. An axis holds 48 points at most, and a factor that reached that is marked capped.
+
+The shape forms were chosen by predicting the sweep's middle line and its four edge-middle lines from the outer ones, on the sweep's data alone. Over the two cells the worst delay error was 2.50 (nand3_2) and 1.61 (nor2_4) times the bound for the parallel ratio at the same skew in units of d_single + s, against 4.36 and 5.33 for the shift in units, and 1.77 and 0.54 for the series shift in units, against 445.8 and 7.30 for the ratio. Reading the parallel ratio at the same skew over sqrt((d_single + s) · t_single) brought the worst delay to 1.34 and 1.48 and the worst transition from 4.87 and 3.32 to 3.10 and 2.05. These figures came from a script over the sweep files that is not kept. The replay's results were looked at while the forms were tried, so the replay points are not unseen by that choice. The share of half the bound at the inserted midpoints leaves the other half to the fits and the shapes. At 0.1, the share of the late tables, nor2_4's table grew to 35 by 29 points, against 11 by 10 at 0.5.
+
+Replay
+~~~~~~
+
+`evenswitch mis replay` runs mis.sp at four points of each cell, at zero skew and at 0.375, 0.5, 0.75 and 1 times d_single + s on each input's half. Where the table holds 0.375 or 0.75 itself, the midpoint between it and the table's next skew below is run as well, so interpolation in skew is always replayed. The unit is d_single + s of the replay's own zero-skew run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - replay point (nand3_2, nor2_4)
+     - why no fit, probe or sweep took it
+   * - 282.3 ps, 32.33 or 31.65 fF
+     - A grid point outside the training set, which no probe takes, at a slew and load the sweep does not run.
+   * - 1500 ps, 0.707 fF
+     - 1500 ps and 0.5 fF is a training point of every zero-skew arc (R4-4), and 0.707 fF is no lattice point. It lies within 0.1% of the outer third point 0.7077 fF (nand3_2) or 0.7064 fF (nor2_4) at which the zero-skew arcs are judged.
+   * - 53.1 ps, 32.33 or 31.65 fF
+     - A grid point outside the training set at s0.
+   * - 859.6 ps, 0.6 fF
+     - The first log third of the slowest slew interval, which no lattice holds, so the table's interpolation between grid slews is judged.
+
+The replay fails when a replay point is a fit, probe or sweep point, and when a replay deck's cache key is in the keys file of the fits and the sweep. Every input is compared with its own table at its own skew. The table is read with straight lines in slew, load and skew, as OpenSTA reads a Liberty table. d_MIS is d_single plus the delay shift, and the MIS transition is the single transition plus the transition shift. k is judged where the run's own d_single, from the same deck, is at least the floor, both as the ratio of the interpolated delays and as the interpolated k where its points define it. nand3_2's group is replayed with A, B and C at zero skew. Every zero-skew replay run is run again at half its largest step, and the replay fails when k moves by 0.01 or more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - replayed figure
+     - bound
+     - fails the class when
+   * - k, where the run's d_single is at least the floor
+     - 0.05 absolute
+     - above the bound
+   * - d_MIS and the MIS transition
+     - 5% or 2 ps
+     - above the bound
+   * - zero-skew arcs of the class at their judged points
+     - their error figure
+     - above 1 at the cap
+
+The gate fails CI when a class misses and is not in signoff/pending as mis:CORNER/CELL/CLASS (mis:tt/nand3_2/series_fall, for example), when a listed class passes, and when a mis: row of a replayed cell names no class. A listed class is left out of the written table, lib/factors/CORNER/CELL.toml. No class gets a wider figure.
+
+The planted patch tests/faults/skew-sign.patch puts the aggressor's crossing the skew before the related pin's where the convention puts it after. A build with it fails its own sweep (Skew sign), so the fault is caught by replaying a table that a correct build wrote. tests/cases/mis/nor2_4.factors.toml is nor2_4's written table, which holds the series rise class alone, and .ci/run fails when it differs from the table the build writes. The sim test mis_replay_of_the_committed_nor2_4_table replays it at its four points and requires the class to pass. The [[fault]] entry skew_sign of signoff/late.toml runs that test on the patched copy and expects "series rise misses", which the patched build prints with a k error of 6.437 at 1500 ps, 0.707 fF and 1 unit.
+
+Measured replay
+~~~~~~~~~~~~~~~
+
+The figures are from run 'evenswitch mis --cells nand3_2,nor2_4 -j 6 --build build-z25, tt, 2026-12-21' (build-z25/report/tt/mis_replay.txt), whose model files and sweep came from run build-mis24 (MIS sweep). The replay is deterministic, and CI's run of a clean clone writes the same figures (Core time).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 8 22 22 24
+
+   * - cell
+     - class
+     - runs
+     - worst k error
+     - worst delay and transition, over the bound
+     - verdict
+   * - nor2_4
+     - series rise
+     - 40
+     - 0.020
+     - 0.36, 0.50
+     - within, written
+   * - nand3_2
+     - series fall
+     - 156
+     - 0.116 (C with A, 859.6 ps, 0.6 fF, 0.375 units)
+     - 2.43, 1.14
+     - misses, listed
+   * - nand3_2
+     - parallel rise
+     - 168
+     - 0.049
+     - 1.04 (53.1 ps, 32.33 fF), 1.76 (282.3 ps, 32.33 fF)
+     - misses, listed
+   * - nor2_4
+     - parallel fall
+     - 48
+     - 0.087 (A with B, 859.6 ps, 0.6 fF, 0.625 units)
+     - 1.29, 1.84 (53.1 ps, 31.65 fF)
+     - misses, listed
+
+Eleven zero-skew arcs stopped at 34 transients, the nine of nand3_2's parallel rise at 0.36 to 0.53 of their bound at their judged points, and nor2_4 B with A (parallel fall) and A with B (series rise) at 0.64 and 0.86. nand3_2 C with A and C with B (series fall) and nor2_4 B with A (series rise) took one round after a miss, to 37 transients and 0.70, 0.93 and 0.89. Four series fall arcs of nand3_2 and nor2_4 A with B (parallel fall) reached the cap of 49 still beyond their bound (4.31, 1.15, 4.19, 1.38 and 1.01), with their worst points at 1135.5 to 1332.8 ps and 0.5 to 1.03 fF. At the first of them, nand3_2 A with B at 1135.5 ps and 0.5 fF, a review run measured d_single 14.28 ps against a floor of 12.61 ps and k near 8, where a d_single error of 0.51 ps, a quarter of its bound, moves k by 0.216. The floor of k is the measurement's resolution (Step) and is not raised to the model's reach, so the class stays listed. The parallel classes miss on the shape between the sweep's lines at 11.4 and 260 fF, most of all on the transition. Halving the step at the replay points moved k by 0.0028 at most (nand3_2 C with B, series fall, 1500 ps and 0.707 fF).
+
+The fitted zero-skew k at large h is the ratio of the fitted g of d_MIS and of d_single. It is 0.498 to 0.502 for the six parallel arcs of nand3_2 and 0.333 to 0.335 for its three group arcs, against the notes' 0.5 for a NAND2 with both inputs together (Logical Effort Module), and 0.455 and 0.477 for nor2_4's parallel fall. The series arcs give 1.006 to 1.033.
 
 Units
 -----
@@ -1614,3 +1752,34 @@ The sweep of the two cells thus takes 1,304 runs and 672.1 core-s on the loaded 
      - 0.561
 
 That CI run took 2,178 s in all, against 1,670 s for the release before, and signoff's faults check took 299 s of it with the skew_sign fault, against 190 s. The sweep adds about 4 minutes of ngspice on two cores. At that run's 485.8 core-s for 8 pair states and one group, the 21 pair states of the six cells would take about 1,100 core-s, some 9 minutes on two cores, and bring CI near 42 minutes, close to the plan's 45.
+
+The zero-skew arcs and the replay come after the sweep in the same session. The figures below are from the CI run of a clean clone at 4bfa588 on two cores (taskset -c 0,1, 2026-12-21), from build/report/tt/mis_replay.txt of that run. The runs include those run again at the step of their own edge and the replay's runs at half their step, and the cache answered the zero-skew runs at the sweep's points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - cell, CI run at 4bfa588
+     - zero-skew runs
+     - from the sweep's cache
+     - zero-skew core s
+     - replay runs
+     - replay core s
+     - core s a run
+   * - nand3_2
+     - 636
+     - 32
+     - 285.1
+     - 320
+     - 148.8
+     - 0.454
+   * - nor2_4
+     - 230
+     - 10
+     - 152.0
+     - 99
+     - 69.4
+     - 0.673
+
+Together with the sweep (1,304 runs, 663.1 core-s) the MIS stage took 2,589 runs and 1,318.5 core-s. That CI run took 2,780 s, past the plan's 45 minutes, and signoff's faults check took 381 s of it. Other work loaded the machine's remaining cores during that run, and the same characterisation that took 1,571.9 core-s in the CI run at 4897de1 took 1,906.1 core-s here, 21% more, and the same sweep 663.1 core-s against 476.0. The plan counted about 200 core-s for the zero-skew arcs at 34 transients and 350 for the replay with the early library (architecture, Budgets). Here the zero-skew arcs cost 437.1 core-s, because five of the 19 reach the cap of 49 and every arc is judged at 51 to 58 points, and the replay without the early library 218.2 core-s.
+
