@@ -625,5 +625,5 @@ A review of the built zero-skew arcs, factor table and replay raised DR-78 to DR
    * - DR-85
      - The MIS stage took 11 min 38 s on two cores from an empty cache, 787.3 core-s for 1,304 sweep runs and 489.6 core-s for 1,121 zero-skew and replay runs in 183 processes. That puts CI at an estimated 39 minutes on an idle machine, and at 49 minutes idle and 63 loaded once the three other cells are swept.
      - medium
-     - None in this release. The CI wall time of a clean clone on two cores is measured in the closing note of this work. The estimate for six cells stands until a21oi_1, o22ai_2 and mux2i_1 are swept, which is not built yet.
-     - the CI time of a clean clone on two cores in the closing note of this work; row spec:mis/sweep-aoi-oai-mux in signoff/pending
+     - None in this release. Clean clones on two cores took 2,780 s at 4bfa588 with other work on the machine and 2,679 s at b751be7 without, 21 s inside the plan's 45 minutes, where the same characterisation took 1,884.3 core-s against 1,571.9 at 4897de1 (reference manual, Core time). The estimate for six cells stands until a21oi_1, o22ai_2 and mux2i_1 are swept, which is not built yet, and it would pass the plan's 45 minutes.
+     - the CI runs of clean clones at 4bfa588 and b751be7 (reference manual, Core time); row spec:mis/sweep-aoi-oai-mux in signoff/pending

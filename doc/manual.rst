@@ -1781,5 +1781,5 @@ The zero-skew arcs and the replay come after the sweep in the same session. The 
      - 69.4
      - 0.673
 
-Together with the sweep (1,304 runs, 663.1 core-s) the MIS stage took 2,589 runs and 1,318.5 core-s. That CI run took 2,780 s, past the plan's 45 minutes, and signoff's faults check took 381 s of it. Other work loaded the machine's remaining cores during that run, and the same characterisation that took 1,571.9 core-s in the CI run at 4897de1 took 1,906.1 core-s here, 21% more, and the same sweep 663.1 core-s against 476.0. The plan counted about 200 core-s for the zero-skew arcs at 34 transients and 350 for the replay with the early library (architecture, Budgets). Here the zero-skew arcs cost 437.1 core-s, because five of the 19 reach the cap of 49 and every arc is judged at 51 to 58 points, and the replay without the early library 218.2 core-s.
+Together with the sweep (1,304 runs, 663.1 core-s) the MIS stage took 2,589 runs and 1,318.5 core-s. That CI run took 2,780 s, past the plan's 45 minutes, and signoff's faults check took 381 s of it. Other work loaded the machine's remaining cores during that run, and the same characterisation that took 1,571.9 core-s in the CI run at 4897de1 took 1,906.1 core-s here, 21% more, and the same sweep 663.1 core-s against 476.0. A second clean clone, at b751be7 with nothing else running, took 2,679 s, 21 s inside the plan's 45 minutes, with 1,884.3 core-s of characterisation, 1,308.3 core-s of MIS (sweep 640.0) and 362 s of faults check. The same work thus cost about a fifth more core time than at 4897de1, and the margin to 45 minutes is small. The plan counted about 200 core-s for the zero-skew arcs at 34 transients and 350 for the replay with the early library (architecture, Budgets). Here the zero-skew arcs cost 437.1 core-s, because five of the 19 reach the cap of 49 and every arc is judged at 51 to 58 points, and the replay without the early library 218.2 core-s.
 
