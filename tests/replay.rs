@@ -280,3 +280,26 @@ fn replay_skews_fall_between_the_table_skews_where_the_table_gained_theirs() {
     assert_eq!(replay_skews(&[0.0, 0.25, 0.375, 0.5, 0.75, 1.0]), [0.3125, 0.375, 0.5, 0.625, 0.75, 1.0]);
     assert_eq!(replay_skews(&[0.0, -0.125, -0.25, -0.375, -0.5, -1.0]), [0.3125, 0.375, 0.5, 0.75, 1.0]);
 }
+
+fn halved(k: Option<f64>, halved_k: Option<f64>) -> evenswitch::mis::replay::Halved {
+    evenswitch::mis::replay::Halved { label: "nand3_2 B with C, output fall".into(), slew_ps: 1500.0, load_ff: 0.707, step_ps: 1.2, k, halved_k, delay_move_ps: 0.01 }
+}
+
+#[test]
+fn halving_the_step_holds_k_within_its_limit_in_either_direction() {
+    use evenswitch::mis::replay::check_halved;
+    // 0.0099 either way passes, 0.0101 either way fails and names the point
+    for (a, b) in [(7.3880, 7.3979), (7.3979, 7.3880)] {
+        assert!(check_halved(&[halved(Some(a), Some(b))]).is_ok(), "{a} {b}");
+    }
+    for (a, b) in [(7.3880, 7.3981), (7.3981, 7.3880)] {
+        let e = check_halved(&[halved(None, None), halved(Some(a), Some(b))]).unwrap_err().to_string();
+        assert!(e.contains("1500.0 ps, 0.707 fF"), "{e}");
+    }
+    // k on one side only decides nothing, and no k on either side is below the floor
+    assert!(check_halved(&[halved(Some(7.39), None)]).is_err());
+    assert!(check_halved(&[halved(None, Some(7.39))]).is_err());
+    assert!(check_halved(&[halved(None, None)]).is_ok());
+    assert!(check_halved(&[halved(Some(f64::NAN), Some(7.39))]).is_err());
+    assert_eq!(halved(Some(2.0), Some(2.004)).k_move().map(|m| (m * 1e3).round()), Some(4.0));
+}

@@ -222,8 +222,32 @@ pub struct Halved {
     pub slew_ps: f64,
     pub load_ff: f64,
     pub step_ps: f64,
-    pub k_move: Option<f64>,
+    // k at the step of the run and at half of it, where d_single defines it
+    pub k: Option<f64>,
+    pub halved_k: Option<f64>,
     pub delay_move_ps: f64,
+}
+
+impl Halved {
+    pub fn k_move(&self) -> Option<f64> {
+        self.k.zip(self.halved_k).map(|(a, b)| (a - b).abs())
+    }
+}
+
+// the step rule at the replay points: k moves by less than K_STEP_LIMIT when the largest step is
+// halved, and a k defined at one step and not at the other leaves the rule undecided
+pub fn check_halved(halved: &[Halved]) -> Result<()> {
+    for h in halved {
+        let at = || format!("{} at {:.1} ps, {:.3} fF", h.label, h.slew_ps, h.load_ff);
+        match (h.k, h.halved_k) {
+            (Some(a), Some(b)) if !((a - b).abs() < K_STEP_LIMIT) => {
+                bail!("{}: halving the largest step of {:.3} ps moves k from {a:.4} to {b:.4}, the step rule asks for less than {K_STEP_LIMIT}", at(), h.step_ps)
+            }
+            (Some(_), None) | (None, Some(_)) => bail!("{}: k is defined at one step and not at half of it, so halving decides nothing", at()),
+            _ => {}
+        }
+    }
+    Ok(())
 }
 
 // the worst of one figure over a class, and where
@@ -446,18 +470,13 @@ pub fn replay_cell(
                 slew_ps: s * 1e12,
                 load_ff: c * 1e15,
                 step_ps: step * 1e12,
-                k_move: before.zip(after).map(|(a, b)| (a - b).abs()),
+                k: before,
+                halved_k: after,
                 delay_move_ps: ((run.delays[k] - h.delays[k]).abs().max((run.single_delays[k] - h.single_delays[k]).abs())) * 1e12,
             });
         }
     }
-    for h in &halved {
-        if let Some(m) = h.k_move
-            && !(m < K_STEP_LIMIT)
-        {
-            bail!("{} at {:.1} ps, {:.3} fF: halving the largest step of {:.3} ps moves k by {m:.4}, the step rule asks for less than {K_STEP_LIMIT}", h.label, h.slew_ps, h.load_ff, h.step_ps);
-        }
-    }
+    check_halved(&halved)?;
 
     let classes = classes(&cell.name, &compared, zero_misses)?;
     let end = (*ctx.runner.simulated.lock().unwrap(), *ctx.runner.core_seconds.lock().unwrap());

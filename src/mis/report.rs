@@ -389,7 +389,7 @@ pub fn replay_text(results: &[(CellZero, FactorTable, CellReplay)]) -> Result<St
     for (_, _, r) in results {
         let mut worst: Option<(f64, String)> = None;
         for h in &r.halved {
-            if let Some(m) = h.k_move
+            if let Some(m) = h.k_move()
                 && worst.as_ref().is_none_or(|w| m > w.0)
             {
                 worst = Some((m, format!("{} at {:.1} ps, {:.3} fF", h.label, h.slew_ps, h.load_ff)));

@@ -428,6 +428,34 @@ mod tests {
     }
 
     #[test]
+    fn an_arc_misses_just_past_its_bound_and_on_a_figure_that_is_not_a_number() {
+        let edge = crate::model::sample_edge(Edge::Rise, 1.0, 2.0, 1.0, 2.0);
+        let mut arc = ZeroArc {
+            case: 0,
+            index: 0,
+            related: "A".into(),
+            sense: Sense::Negative,
+            cin_ff: 2.0,
+            vm_v: 0.9,
+            floor_ps: 10.0,
+            training_runs: 34,
+            points_ps_ff: Vec::new(),
+            mis: edge.clone(),
+            single: edge,
+            rounds: 0,
+            probes: 0,
+            judged_points: 51,
+            first_error: 0.5,
+            worst_error: 0.5,
+            worst_at_ps_ff: [10.0, 0.5],
+        };
+        for (worst, misses) in [(1.0, false), (0.999, false), (1.001, true), (f64::NAN, true), (f64::INFINITY, true)] {
+            arc.worst_error = worst;
+            assert_eq!(arc.misses(), misses, "{worst}");
+        }
+    }
+
+    #[test]
     fn judged_points_refuse_a_fit_point() {
         let slews = [1e-11, 1e-10, 1e-9];
         let loads = [1e-15, 1e-14, 1e-13];
