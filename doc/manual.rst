@@ -1108,7 +1108,7 @@ Replay
    * - 859.6 ps, 0.6 fF
      - The first log third of the slowest slew interval, which no lattice holds, so the table's interpolation between grid slews is judged.
 
-The replay fails when a replay point is a fit, probe or sweep point, and when a replay deck's cache key is in the keys file of the fits and the sweep. Every input is compared with its own table at its own skew. The table is read with straight lines in slew, load and skew, as OpenSTA reads a Liberty table. d_MIS is d_single plus the delay shift, and the MIS transition is the single transition plus the transition shift. k is judged where the run's own d_single, from the same deck, is at least the floor, both as the ratio of the interpolated delays and as the interpolated k where its points define it. nand3_2's group is replayed with A, B and C at zero skew. Every zero-skew replay run is run again at half its largest step, and the replay fails when k moves by 0.01 or more.
+The replay fails when a replay point is a fit, probe or sweep point, and when a replay deck's cache key is in the keys file of the fits and the sweep. Every input is compared with its own table at its own skew. The table is read with straight lines in slew, load and skew, as OpenSTA reads a Liberty table. d_MIS is d_single plus the delay shift, and the MIS transition is the single transition plus the transition shift. k is judged where the run's own d_single, from the same deck, is at least the floor, both as the ratio of the interpolated delays and as the interpolated k where its points define it. nand3_2's group is replayed with A, B and C at zero skew. Every zero-skew replay run is run again at half its largest step, and the replay fails when k moves by 0.01 or more, or is defined at one step and not at the other (mis::replay::check_halved).
 
 .. list-table::
    :header-rows: 1
