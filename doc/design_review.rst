@@ -30,7 +30,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - DR-4
      - nand3_2 A falling with B (series) at 4 fF and zero skew has k = 1.24 at 53 ps, 1.43 at 282 ps and 2.70 at 1.5 ns, so a fit at s0 misses the replay by 0.14 to 0.19 at 282 ps. The zero-skew k of nor2_4 goes from 0.50 up to 0.66 and back to 0.54 over the load grid, which no line in log C holds within 0.05, and the parallel k of nand3_2 at 92 fF is still 0.68 at a skew of twice the slew.
      - high
-     - The MIS sweep runs every pair at the first, middle and last slew and load of the grid (10, 122.5 and 1500 ps) with skews in units of d_single + s. There nand3_2 A with B, series fall at 11.4 fF and zero skew, has k = 1.183, 1.169 and 1.700 at the three slews. The zero-skew MIS delay is fitted with the single-input form of the arcs (DR-20), and the factor table scales its shift at the other skews by the sweep's shape, interpolated on straight lines in log slew and log load between the sweep's 3 by 3 lines. The shape forms were chosen by predicting the sweep's middle lines from its outer lines, but the replay's results were seen while the forms were tried, so the replay points are not unseen by that choice. The replay runs at 282.3 ps on a grid load outside the training set (32.33 fF for nand3_2, 31.65 fF for nor2_4), at 1500 ps and 0.707 fF (DR-86), at 53.1 ps on the same loads and at 859.6 ps and 0.6 fF (DR-78). nor2_4 series rise is within its bounds there. nand3_2 series fall misses at 2.43 times the delay bound with k off by 0.116 and is left out of the written factor table.
+     - The MIS sweep runs every pair at the first, middle and last slew and load of the grid (10, 122.5 and 1500 ps) with skews in units of d_single + s. There nand3_2 A with B, series fall at 11.4 fF and zero skew, has k = 1.183, 1.169 and 1.700 at the three slews. The zero-skew MIS delay is fitted with the single-input form of the arcs (DR-20), and the factor table scales its shift at the other skews by the sweep's shape, interpolated on straight lines in log slew and log load between the sweep's 3 by 3 lines. The shape forms were chosen by predicting the sweep's middle lines from its outer lines, but the replay's results were seen while the forms were tried, so the replay points are not unseen by that choice. The replay runs at 282.3 ps on a grid load outside the training set (32.33 fF for nand3_2, 31.65 fF for nor2_4), at 1500 ps and 0.707 fF (DR-86), at 53.1 ps on the same loads and at 859.6 ps and 0.6 fF (DR-78). nor2_4 series rise is within its bounds there. nand3_2 series fall misses at 2.44 times the delay bound with k off by 0.116 and is left out of the written factor table.
      - the sweep of nand3_2 and nor2_4 (reference manual, MIS sweep), unit tests mis::tests::sweep_slews_and_loads_are_first_middle_and_last, mis::table::tests::a_parallel_shape_scales_the_skew_by_its_time_scale and bilinear_off_the_grid_in_both_axes_and_in_the_last_interval, and the replay run in CI; row mis:tt/nand3_2/series_fall in signoff/pending
    * - DR-5
      - For nand3_2 with A and B falling together at zero skew, the delay and transition ratios are 0.776 and 0.605 at s0 and 4 fF, and 0.61 and 0.86 at 1.5 ns and 0.5 fF. An early transition scaled by the delay factor is then 28% high or 29% low, and neither signoff (pending for these arcs) nor a delay-only replay would see it.
@@ -627,3 +627,8 @@ A review of the built zero-skew arcs, factor table and replay raised DR-78 to DR
      - medium
      - None in this release. Clean clones on two cores took 2,780 s at 4bfa588 with other work on the machine and 2,679 s at b751be7 without, 21 s inside the plan's 45 minutes, where the same characterisation took 1,884.3 core-s against 1,571.9 at 4897de1 (reference manual, Core time). The estimate for six cells stands until a21oi_1, o22ai_2 and mux2i_1 are swept, which is not built yet, and it would pass the plan's 45 minutes.
      - the CI runs of clean clones at 4bfa588 and b751be7 (reference manual, Core time); row spec:mis/sweep-aoi-oai-mux in signoff/pending
+   * - DR-87
+     - nor2_4 series rise, B with A at 122.47 ps, 3.978 fF and −0.125 units: MIS transition 52.46 ps in the table, 48.47 ps measured.
+     - high
+     - Series shifts carry the fitted zero-skew part that the lines miss, in each line's kept share.
+     - replay cases, tests/cases/mis/replay.toml

@@ -2,7 +2,7 @@ use evenswitch::kit::cells::{Edge, Relation};
 use evenswitch::kit::pending::Pending;
 use evenswitch::mis::Class;
 use evenswitch::mis::deck::{Run, Switching};
-use evenswitch::mis::replay::{CellReplay, ClassResult, Compared, Worst, check_keys, check_points, classes, compare, gate, predict, replay_points, replay_skews, worst_class, written};
+use evenswitch::mis::replay::{CASES, CellReplay, ClassResult, Compared, Worst, check_keys, check_points, classes, compare, gate, parse_cases, predict, read_cases, replay_points, replay_skews, worst_class, written};
 use evenswitch::mis::select::Half;
 use evenswitch::mis::table::{Factor, FactorTable, bilinear};
 use evenswitch::mis::zero::{Case, K_BOUND};
@@ -189,6 +189,7 @@ fn replay(results: Vec<ClassResult>) -> CellReplay {
         corner: "tt".into(),
         points_ps_ff: vec![[282.3, 32.33]],
         compared: Vec::new(),
+        cases: Vec::new(),
         halved: Vec::new(),
         classes: results,
         runs: 12,
@@ -302,4 +303,80 @@ fn halving_the_step_holds_k_within_its_limit_in_either_direction() {
     assert!(check_halved(&[halved(None, None)]).is_ok());
     assert!(check_halved(&[halved(Some(f64::NAN), Some(7.39))]).is_err());
     assert_eq!(halved(Some(2.0), Some(2.004)).k_move().map(|m| (m * 1e3).round()), Some(4.0));
+}
+
+const CASE: &str = r#"
+[[case]]
+cell = "nand3_2"
+related = "A"
+aggressor = "B"
+output = "fall"
+slew_ps = 175.0
+load_ff = 32.5
+skew_units = -0.25
+note = "between grid points"
+"#;
+
+#[test]
+fn the_committed_replay_cases_hold_the_points_between_the_sweep_lines_of_nor2_4() {
+    let cases = read_cases(std::path::Path::new(CASES)).unwrap();
+    for (slew, load) in [(80.67, 1.410), (122.47, 3.978)] {
+        assert!(
+            cases.iter().any(|c| c.cell == "nor2_4" && c.related == "B" && c.aggressor == "A" && c.output == Edge::Rise && c.slew_ps == slew && c.load_ff == load && c.skew_units == -0.125),
+            "no case at {slew} ps, {load} fF"
+        );
+    }
+    assert!(read_cases(std::path::Path::new("tests/cases/mis/no_such_file.toml")).is_err());
+}
+
+#[test]
+fn a_garbled_replay_case_fails() {
+    let one = parse_cases(CASE).unwrap();
+    assert_eq!(one.len(), 1);
+    assert_eq!((one[0].point().0, one[0].point().1), (175e-12, 32.5e-15));
+    let with = |from: &str, to: &str| parse_cases(&CASE.replace(from, to));
+    // a skew of one unit is the table's last, just past it is outside
+    assert!(with("-0.25", "-1.0").is_ok() && with("-0.25", "1.0").is_ok());
+    assert!(with("-0.25", "-1.01").is_err() && with("-0.25", "1.01").is_err());
+    for (from, to) in [
+        ("nand3_2", "nokit"),
+        ("nand3_2", "sky130_fd_sc_hd__nand3_2"),
+        ("nand3_2", "inv_8"),
+        ("\"B\"", "\"A\""),
+        ("\"fall\"", "\"down\""),
+        ("175.0", "0.0"),
+        ("32.5", "-32.5"),
+        ("-0.25", "nan"),
+        ("note", "source"),
+        ("skew_units = -0.25\n", ""),
+        ("[[case]]", "[[cases]]"),
+        ("= 175.0", "175.0"),
+    ] {
+        assert!(with(from, to).is_err(), "{from} as {to} should fail");
+    }
+    // the same run twice, whatever its note
+    let twice = format!("{CASE}{}", CASE.replace("between grid points", "again"));
+    assert!(parse_cases(&twice).unwrap_err().to_string().contains("case 2 repeats case 1"));
+    assert!(parse_cases(&format!("{CASE}{}", CASE.replace("-0.25", "-0.5"))).is_ok());
+}
+
+#[test]
+fn a_replay_case_names_an_input_of_the_table_on_its_half_and_grid() {
+    let mut table = table();
+    table.factors[1].half = Half::WithOrBefore;
+    let case = |text: &str| parse_cases(text).unwrap().remove(0);
+    // nand3_2 A with B, output fall: the series factor, input 0
+    assert_eq!(case(CASE).factor(&table).unwrap(), 1);
+    // B with A has no series factor, nor has A with B a rising output, and 0.25 is off the half
+    let swapped = CASE.replace("related = \"A\"", "related = \"X\"").replace("aggressor = \"B\"", "aggressor = \"A\"").replace("\"X\"", "\"B\"");
+    for text in [swapped, CASE.replace("\"fall\"", "\"rise\""), CASE.replace("-0.25", "0.25")] {
+        assert!(case(&text).factor(&table).is_err(), "{text}");
+    }
+    // zero skew is on either half
+    assert!(case(&CASE.replace("-0.25", "0.0")).factor(&table).is_ok());
+    // the grid's ends hold, a hundredth past either end does not
+    for (slew, load, inside) in [(100.0, 10.0, true), (400.0, 40.0, true), (99.0, 32.5, false), (404.0, 32.5, false), (175.0, 9.9, false), (175.0, 40.4, false)] {
+        let c = case(&CASE.replace("175.0", &format!("{slew:?}")).replace("32.5", &format!("{load:?}")));
+        assert_eq!(c.factor(&table).is_ok(), inside, "{slew} ps, {load} fF");
+    }
 }

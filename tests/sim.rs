@@ -785,7 +785,8 @@ fn mis_replay_of_the_committed_nor2_4_table() {
     let cell = evenswitch::kit::cells::load_cell(&cfg.pdk_root, "nor2_4").unwrap();
     let table = evenswitch::mis::table::FactorTable::read(&project().join("tests/cases/mis/nor2_4.factors.toml")).unwrap();
     assert!(!table.factors.is_empty(), "the committed table holds no input");
-    let replay = evenswitch::mis::replay::replay_cell(&session, &cell, &table, &[], &[], &std::collections::BTreeSet::new()).unwrap();
+    let cases = evenswitch::mis::replay::read_cases(&project().join(evenswitch::mis::replay::CASES)).unwrap();
+    let replay = evenswitch::mis::replay::replay_cell(&session, &cell, &table, &cases, &[], &[], &std::collections::BTreeSet::new()).unwrap();
     for c in &replay.classes {
         eprintln!("{} {}: {} runs, {}", c.cell, c.class.name(), c.runs, c.describe());
     }

@@ -1,9 +1,9 @@
-use crate::kit::cells::Cell;
-use crate::kit::config::Config;
+use crate::kit::cells::{Cell, Edge};
+use crate::kit::config::{Config, edge_name};
 use crate::kit::pending::Pending;
 use crate::mis::deck::{self, Run};
 use crate::mis::select;
-use crate::mis::table::{Factor, FactorTable, bilinear};
+use crate::mis::table::{Factor, FactorTable, TABLE_SKEWS, bilinear};
 use crate::mis::zero::{CellZero, K_BOUND};
 use crate::mis::{CellSweep, Class, K_STEP_LIMIT, k_factor, lines_window};
 use crate::model::fit::error_ratio;
@@ -22,6 +22,7 @@ pub const REPLAY_SKEWS: [f64; 5] = [0.0, 0.375, 0.5, 0.75, 1.0];
 // between grid slews
 pub const LIGHT_REPLAY_FF: f64 = 0.707;
 pub const OFF_GRID_REPLAY_FF: f64 = 0.6;
+const TABLE_LAST_SKEW: f64 = TABLE_SKEWS[TABLE_SKEWS.len() - 1];
 
 // the replay points of a grid: the third-slowest grid slew and the third-heaviest grid load,
 // the slowest slew at LIGHT_REPLAY_FF, the third grid slew at the third-heaviest load, and the
@@ -63,6 +64,88 @@ pub fn replay_skews(table_skews: &[f64]) -> Vec<f64> {
     out.sort_by(f64::total_cmp);
     out.dedup();
     out
+}
+
+pub const CASES: &str = "tests/cases/mis/replay.toml";
+
+// a replay run kept for good: one input of a pair at a slew, load and skew in units (signed,
+// negative where the aggressor crosses first), beside the replay points of its cell
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct ReplayCase {
+    pub cell: String,
+    pub related: String,
+    pub aggressor: String,
+    pub output: Edge,
+    pub slew_ps: f64,
+    pub load_ff: f64,
+    pub skew_units: f64,
+    pub note: String,
+}
+
+impl ReplayCase {
+    pub fn point(&self) -> (f64, f64) {
+        (self.slew_ps * 1e-12, self.load_ff * 1e-15)
+    }
+
+    pub fn label(&self) -> String {
+        format!("{} {} with {}, output {}, at {} ps, {} fF, skew {} units", self.cell, self.related, self.aggressor, edge_name(self.output), self.slew_ps, self.load_ff, self.skew_units)
+    }
+
+    // the factor of the table that the case replays, with the case on its half and grid
+    pub fn factor(&self, table: &FactorTable) -> Result<usize> {
+        let n = table
+            .factors
+            .iter()
+            .position(|f| {
+                let sw = &table.cases[f.case].switching;
+                !table.cases[f.case].group && f.related == self.related && sw.pins.contains(&self.aggressor) && sw.output_edge == self.output
+            })
+            .ok_or_else(|| anyhow!("{}: the table has no input {} with {} on an output {}", self.label(), self.related, self.aggressor, edge_name(self.output)))?;
+        let f = &table.factors[n];
+        if !f.half.holds(self.skew_units) {
+            bail!("{}: the skew is not on the input's half, where the aggressor crosses {}", self.label(), if f.half.sign() > 0.0 { "with or after" } else { "with or before" });
+        }
+        let inside = |axis: &[f64], v: f64| v >= axis[0] * (1.0 - 1e-9) && v <= axis[axis.len() - 1] * (1.0 + 1e-9);
+        if !inside(&f.slews_ps, self.slew_ps) || !inside(&f.loads_ff, self.load_ff) {
+            bail!("{}: the point is outside the table's grid", self.label());
+        }
+        Ok(n)
+    }
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CaseFile {
+    case: Vec<ReplayCase>,
+}
+
+pub fn read_cases(path: &Path) -> Result<Vec<ReplayCase>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    parse_cases(&text).with_context(|| format!("in {}", path.display()))
+}
+
+pub fn parse_cases(text: &str) -> Result<Vec<ReplayCase>> {
+    let file: CaseFile = toml::from_str(text).map_err(|e| anyhow!("{e}"))?;
+    for (k, case) in file.case.iter().enumerate() {
+        if !crate::mis::MIS_CELLS.contains(&case.cell.as_str()) {
+            bail!("case {}: '{}' is not an MIS cell ({})", k + 1, case.cell, crate::mis::MIS_CELLS.join(", "));
+        }
+        if case.related.is_empty() || case.aggressor.is_empty() || case.related == case.aggressor {
+            bail!("case {}: the related pin and the aggressor must be two pins, not '{}' and '{}'", k + 1, case.related, case.aggressor);
+        }
+        if !(case.slew_ps > 0.0 && case.load_ff > 0.0 && case.slew_ps.is_finite() && case.load_ff.is_finite()) {
+            bail!("case {}: slew {} ps and load {} fF must be positive", k + 1, case.slew_ps, case.load_ff);
+        }
+        if !(case.skew_units.abs() <= TABLE_LAST_SKEW) {
+            bail!("case {}: skew {} units is outside the table's {TABLE_LAST_SKEW} units either side", k + 1, case.skew_units);
+        }
+        let same = |o: &ReplayCase| ReplayCase { note: String::new(), ..o.clone() } == ReplayCase { note: String::new(), ..case.clone() };
+        if let Some(j) = file.case[..k].iter().position(same) {
+            bail!("case {} repeats case {}", k + 1, j + 1);
+        }
+    }
+    Ok(file.case)
 }
 
 // no replay point may be a point of a fit, a probe or the sweep
@@ -357,6 +440,8 @@ pub struct CellReplay {
     pub corner: String,
     pub points_ps_ff: Vec<[f64; 2]>,
     pub compared: Vec<Compared>,
+    // the replay cases of the cell, at zero skew and at their own skew
+    pub cases: Vec<Compared>,
     pub halved: Vec<Halved>,
     pub classes: Vec<ClassResult>,
     pub runs: usize,
@@ -368,11 +453,12 @@ pub fn zero_misses(zero: &CellZero) -> Vec<(Class, String)> {
     zero.arcs.iter().filter(|a| a.misses()).map(|a| (zero.cases[a.case].class(), format!("{} ({:.2})", zero.label(a), a.worst_error))).collect()
 }
 
-// the replay of one cell's table at its replay points
+// the replay of one cell's table at its replay points and its replay cases
 pub fn replay_cell(
     ctx: &Session,
     cell: &Cell,
     table: &FactorTable,
+    cases: &[ReplayCase],
     zero_misses: &[(Class, String)],
     taken: &[(f64, f64)],
     taken_keys: &std::collections::BTreeSet<String>,
@@ -381,22 +467,45 @@ pub fn replay_cell(
     let slews: Vec<f64> = table.slews_ps.iter().map(|s| s * 1e-12).collect();
     let loads: Vec<f64> = table.loads_ff.iter().map(|c| c * 1e-15).collect();
     let at = replay_points(&slews, &loads)?;
-    check_points(&cell.name, &at, taken)?;
+    let cases: Vec<&ReplayCase> = cases.iter().filter(|c| c.cell == cell.name).collect();
+    let case_factors: Vec<usize> = cases.iter().map(|c| c.factor(table)).collect::<Result<_>>()?;
+    let mut all = at.clone();
+    all.extend(cases.iter().map(|c| c.point()));
+    check_points(&cell.name, &all, taken)?;
     let render = |case: usize, s: f64, c: f64, offsets: &[f64]| -> Result<Deck> {
         let sw = &table.cases[case].switching;
         let window = lines_window(&ctx.corner, &table.cases[case].lines, c).with_context(|| sw.label())?;
         deck::mis_deck(&ctx.templates, cell, &ctx.corner, sw, s, c, offsets, &window)
     };
-    // zero skew of every case at every point, which gives each input its unit
-    let mut zero_wants: Vec<(usize, f64, f64)> = Vec::new();
+    // zero skew of every case at every point, which gives each input its unit, and of each
+    // replay case's pair at its point, once for the replay cases that share it, which name
+    // their own inputs
+    let mut zero_wants: Vec<(usize, f64, f64, Vec<usize>)> = Vec::new();
     for &(s, c) in &at {
         for case in 0..table.cases.len() {
             if table.factors.iter().any(|f| f.case == case) {
-                zero_wants.push((case, s, c));
+                zero_wants.push((case, s, c, Vec::new()));
             }
         }
     }
-    let zero_decks: Vec<Deck> = zero_wants.iter().map(|&(case, s, c)| render(case, s, c, &vec![0.0; table.cases[case].switching.pins.len()])).collect::<Result<_>>()?;
+    for (i, (rc, &n)) in cases.iter().zip(&case_factors).enumerate() {
+        let (s, c) = rc.point();
+        let case = table.factors[n].case;
+        match zero_wants.iter_mut().find(|w| !w.3.is_empty() && w.0 == case && points::same((w.1, w.2), (s, c))) {
+            Some(want) => want.3.push(i),
+            None => zero_wants.push((case, s, c, vec![i])),
+        }
+    }
+    let inputs = |want: &(usize, f64, f64, Vec<usize>)| -> Vec<usize> {
+        if want.3.is_empty() {
+            return (0..table.factors.len()).filter(|&n| table.factors[n].case == want.0).collect();
+        }
+        let mut out: Vec<usize> = want.3.iter().map(|&i| case_factors[i]).collect();
+        out.sort();
+        out.dedup();
+        out
+    };
+    let zero_decks: Vec<Deck> = zero_wants.iter().map(|&(case, s, c, _)| render(case, s, c, &vec![0.0; table.cases[case].switching.pins.len()])).collect::<Result<_>>()?;
     let keyed = |decks: &[Deck]| -> Result<Vec<(String, String)>> { decks.iter().map(|d| Ok((d.title.clone(), ctx.runner.key(d)?))).collect() };
     check_keys(&cell.name, &keyed(&zero_decks)?, taken_keys)?;
     let zero_measured = ctx.run(&zero_decks, &format!("{} replay at zero skew", cell.name))?;
@@ -404,46 +513,56 @@ pub fn replay_cell(
         .iter()
         .zip(&zero_measured)
         .zip(&zero_decks)
-        .map(|((&(case, s, c), m), d)| {
+        .map(|((&(case, s, c, _), m), d)| {
             let n = table.cases[case].switching.pins.len();
             deck::read_run(&ctx.corner, &table.cases[case].switching, s, c, &vec![0.0; n], m).with_context(|| d.title.clone())
         })
         .collect::<Result<_>>()?;
 
-    // the other skews of every input of a pair, on its own half
-    let mut wants: Vec<(usize, f64, f64, Vec<f64>, usize, f64)> = Vec::new();
-    for (w, &(case, s, c)) in zero_wants.iter().enumerate() {
+    // the other skews of every input of a pair on its own half, and each replay case's skew;
+    // the last field tells a replay case
+    let mut wants: Vec<(usize, f64, f64, Vec<f64>, usize, f64, bool)> = Vec::new();
+    for (w, want) in zero_wants.iter().enumerate() {
+        let (case, s, c, ref named) = *want;
         if table.cases[case].group {
             continue;
         }
-        for f in table.factors.iter().filter(|f| f.case == case) {
+        for n in inputs(want) {
+            let f = &table.factors[n];
             let unit = zero_runs[w].single_delays[f.index] + s;
             if !(unit > 0.0) {
                 bail!("{}: d_single + s is {:.2} ps at {:.1} ps, {:.3} fF", table.label(f), unit * 1e12, s * 1e12, c * 1e15);
             }
-            for u in replay_skews(&f.skews_units) {
-                let skew = f.half.sign() * u * unit;
+            let skews: Vec<f64> = if named.is_empty() {
+                replay_skews(&f.skews_units).into_iter().map(|u| f.half.sign() * u).collect()
+            } else {
+                named.iter().filter(|&&i| case_factors[i] == n && cases[i].skew_units != 0.0).map(|&i| cases[i].skew_units).collect()
+            };
+            for units in skews {
+                let skew = units * unit;
                 // the offset is the second input's crossing after the first's
                 let offset = if f.index == 0 { skew } else { -skew };
-                wants.push((case, s, c, vec![0.0, offset], f.index, f.half.sign() * u));
+                wants.push((case, s, c, vec![0.0, offset], f.index, units, !named.is_empty()));
             }
         }
     }
-    let skew_decks: Vec<Deck> = wants.iter().map(|(case, s, c, o, _, _)| render(*case, *s, *c, o)).collect::<Result<_>>()?;
+    let skew_decks: Vec<Deck> = wants.iter().map(|(case, s, c, o, ..)| render(*case, *s, *c, o)).collect::<Result<_>>()?;
     check_keys(&cell.name, &keyed(&skew_decks)?, taken_keys)?;
-    let skew_measured = ctx.run(&skew_decks, &format!("{} replay at the table's skews and between them", cell.name))?;
+    let skew_measured = ctx.run(&skew_decks, &format!("{} replay at the table's skews and between them, and its cases", cell.name))?;
 
-    let mut compared = Vec::new();
-    for (w, (&(case, _, _), run)) in zero_wants.iter().zip(&zero_runs).enumerate() {
-        for f in table.factors.iter().filter(|f| f.case == case) {
-            compared.push(compare(table, f, run, 0.0).with_context(|| zero_decks[w].title.clone())?);
+    let (mut compared, mut case_compared) = (Vec::new(), Vec::new());
+    for (w, (want, run)) in zero_wants.iter().zip(&zero_runs).enumerate() {
+        for n in inputs(want) {
+            let out = if want.3.is_empty() { &mut compared } else { &mut case_compared };
+            out.push(compare(table, &table.factors[n], run, 0.0).with_context(|| zero_decks[w].title.clone())?);
         }
     }
     for ((want, m), d) in wants.iter().zip(&skew_measured).zip(&skew_decks) {
-        let (case, s, c, offsets, index, units) = want;
+        let (case, s, c, offsets, index, units, one) = want;
         let run = deck::read_run(&ctx.corner, &table.cases[*case].switching, *s, *c, offsets, m).with_context(|| d.title.clone())?;
         let f = table.factors.iter().find(|f| f.case == *case && f.index == *index).ok_or_else(|| anyhow!("no factor of case {case} input {index}"))?;
-        compared.push(compare(table, f, &run, *units).with_context(|| d.title.clone())?);
+        let out = if *one { &mut case_compared } else { &mut compared };
+        out.push(compare(table, f, &run, *units).with_context(|| d.title.clone())?);
     }
 
     // every zero-skew replay run again at half its largest step
@@ -458,10 +577,12 @@ pub fn replay_cell(
     let halved_decks: Vec<Deck> = again.iter().map(|a| a.0.clone()).collect();
     let halved_measured = ctx.run(&halved_decks, &format!("{} zero-skew replay runs at half their step", cell.name))?;
     let mut halved = Vec::new();
-    for (((&(case, s, c), run), (d, step)), m) in zero_wants.iter().zip(&zero_runs).zip(&again).zip(&halved_measured) {
+    for (((want, run), (d, step)), m) in zero_wants.iter().zip(&zero_runs).zip(&again).zip(&halved_measured) {
+        let &(case, s, c, _) = want;
         let sw = &table.cases[case].switching;
         let h = deck::read_run(&ctx.corner, sw, s, c, &vec![0.0; sw.pins.len()], m).with_context(|| d.title.clone())?;
-        for f in table.factors.iter().filter(|f| f.case == case) {
+        for n in inputs(want) {
+            let f = &table.factors[n];
             let k = f.index;
             let before = k_factor(run.single_delays[k] * 1e12, run.delays[k] * 1e12, f.floor_ps);
             let after = k_factor(h.single_delays[k] * 1e12, h.delays[k] * 1e12, f.floor_ps);
@@ -478,13 +599,15 @@ pub fn replay_cell(
     }
     check_halved(&halved)?;
 
-    let classes = classes(&cell.name, &compared, zero_misses)?;
+    let every: Vec<Compared> = compared.iter().chain(&case_compared).cloned().collect();
+    let classes = classes(&cell.name, &every, zero_misses)?;
     let end = (*ctx.runner.simulated.lock().unwrap(), *ctx.runner.core_seconds.lock().unwrap());
     Ok(CellReplay {
         cell: cell.name.clone(),
         corner: ctx.corner.name.clone(),
         points_ps_ff: at.iter().map(|&p| points::stored(p)).collect(),
         compared,
+        cases: case_compared,
         halved,
         classes,
         runs: end.0 - start.0,

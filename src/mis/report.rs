@@ -311,8 +311,8 @@ pub fn write(cfg: &Config, sweeps: &[CellSweep]) -> Result<Vec<PathBuf>> {
     Ok(vec![text_path, svg_path])
 }
 
-// the replay report: the zero-skew arcs and their transients, the replay per class, and the
-// step halved at the replay points
+// the replay report: the zero-skew arcs and their transients, the replay per class, the replay
+// cases, and the step halved at the replay points
 pub fn replay_text(results: &[(CellZero, FactorTable, CellReplay)]) -> Result<String> {
     let mut out = String::new();
     let corner = results.first().map(|r| r.0.corner.as_str()).unwrap_or("-");
@@ -380,6 +380,20 @@ pub fn replay_text(results: &[(CellZero, FactorTable, CellReplay)]) -> Result<St
             for m in &c.zero_misses {
                 writeln!(out, "  zero-skew arc beyond its bound at its judged points: {m}")?;
             }
+        }
+    }
+    writeln!(out)?;
+    writeln!(out, "Replay cases ({}): measured and table d_MIS and MIS transition (ps), errors over 5% or 2 ps, k error over 0.05", crate::mis::replay::CASES)?;
+    writeln!(out, "| input | slew (ps) | load (fF) | skew (units) | d_MIS | table | error | transition | table | error | k error |")?;
+    writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|")?;
+    for (_, _, r) in results {
+        for c in &r.cases {
+            let k = c.k_error.map_or("-".to_string(), |e| format!("{e:.2}"));
+            writeln!(
+                out,
+                "| {} | {:.2} | {:.3} | {} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} | {k} |",
+                c.label, c.slew_ps, c.load_ff, c.skew_units, c.delay_ps, c.predicted_delay_ps, c.delay_error, c.transition_ps, c.predicted_transition_ps, c.transition_error
+            )?;
         }
     }
     writeln!(out)?;

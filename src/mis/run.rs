@@ -6,9 +6,10 @@ use crate::model::flow;
 use crate::runs::session::Session;
 use anyhow::{Context, Result, bail};
 
-// the zero-skew arcs of every swept cell after its sweep, each written with the cache keys of
-// every fit, probe and sweep deck so far
+// the zero-skew arcs of every swept cell after its sweep, with no probe at a replay point or
+// case, each written with the cache keys of every fit, probe and sweep deck so far
 pub fn fit_zero(ctx: &Session, cfg: &Config, sweeps: &[CellSweep]) -> Result<Vec<zero::CellZero>> {
+    let cases = replay::read_cases(&cfg.project.join(replay::CASES))?;
     let mut out = Vec::new();
     for sweep in sweeps {
         let cell = flow::read_cell(cfg, &sweep.cell)?;
@@ -16,7 +17,8 @@ pub fn fit_zero(ctx: &Session, cfg: &Config, sweeps: &[CellSweep]) -> Result<Vec
         let floors = floors(&sweep.halvings)?;
         let slews: Vec<f64> = model.slews_ps.iter().map(|s| s * 1e-12).collect();
         let loads: Vec<f64> = model.loads_ff.iter().map(|c| c * 1e-15).collect();
-        let excluded = replay::replay_points(&slews, &loads)?;
+        let mut excluded = replay::replay_points(&slews, &loads)?;
+        excluded.extend(cases.iter().filter(|c| c.cell == sweep.cell).map(|c| c.point()));
         let fitted = zero::fit_cell(ctx, &cell, &model, &floors, &excluded)?;
         fitted.write(&zero::zero_path(cfg, &sweep.cell))?;
         eprintln!("{}: zero-skew arcs written to {}", sweep.cell, zero::zero_path(cfg, &sweep.cell).display());
@@ -28,7 +30,8 @@ pub fn fit_zero(ctx: &Session, cfg: &Config, sweeps: &[CellSweep]) -> Result<Vec
     Ok(out)
 }
 
-// the factor tables and their replay, from the written sweep and zero-skew files
+// the factor tables and their replay with the replay cases, from the written sweep and zero-skew
+// files
 pub fn replay_all(ctx: &Session, cfg: &Config, pending: &Pending) -> Result<Vec<(zero::CellZero, table::FactorTable, replay::CellReplay)>> {
     let path = replay::keys_path(cfg);
     let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}, which evenswitch mis writes before the replay", path.display()))?;
@@ -36,6 +39,7 @@ pub fn replay_all(ctx: &Session, cfg: &Config, pending: &Pending) -> Result<Vec<
     if keys.is_empty() {
         bail!("{} holds no key", path.display());
     }
+    let cases = replay::read_cases(&cfg.project.join(replay::CASES))?;
     let mut out = Vec::new();
     for name in mis_cells(cfg) {
         let cell = flow::read_cell(cfg, name)?;
@@ -43,7 +47,7 @@ pub fn replay_all(ctx: &Session, cfg: &Config, pending: &Pending) -> Result<Vec<
         let zero = zero::CellZero::read(&zero::zero_path(cfg, name))?;
         let table = table::build(&zero, &sweep)?;
         let taken = replay::taken_points(&zero, &sweep);
-        let r = replay::replay_cell(ctx, &cell, &table, &replay::zero_misses(&zero), &taken, &keys)?;
+        let r = replay::replay_cell(ctx, &cell, &table, &cases, &replay::zero_misses(&zero), &taken, &keys)?;
         r.write(&replay::replay_path(cfg, name))?;
         let written = replay::written(&table, pending);
         written.write(&table::table_path(cfg, name))?;

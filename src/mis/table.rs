@@ -157,8 +157,10 @@ fn shape(line: &Line, units: f64, relation: Relation, grid_unit_ps: f64, grid_sc
 // the factor table of a cell from its zero-skew arcs and its sweep: zero skew from the arcs'
 // paired fits; at the other skews the sweep's shape, interpolated on straight lines in log slew
 // and log load between the sweep's lines, scales the zero-skew shift of a parallel pair and
-// d_single + s of a series pair. The shapes were chosen by predicting the sweep's middle lines
-// from its outer ones (see the manual)
+// d_single + s of a series pair. A series pair also keeps the part of its zero-skew shift that
+// the lines miss between them, in the share that the lines keep of their own (carried), since
+// the fits follow bends in load and slew that three lines cannot. The shapes were chosen on
+// the sweep's data and direct runs (see the manual)
 pub fn build(zero: &CellZero, sweep: &CellSweep) -> Result<FactorTable> {
     let slews = &zero.slews_ps;
     let loads = &zero.loads_ff;
@@ -213,10 +215,15 @@ fn factor(zero: &CellZero, sweep: &CellSweep, arc: &ZeroArc) -> Result<Factor> {
         for &u in &skews {
             let (delay, transition) = match order {
                 Some(o) if u != 0.0 => {
-                    let (d, t) = shape_at(&o.lines, u, o.relation, (unit, parallel_scale(unit, ts)?), s, c)?;
+                    let grid = (unit, parallel_scale(unit, ts)?);
+                    let (d, t) = shape_at(&o.lines, u, o.relation, grid, s, c)?;
                     match o.relation {
                         Relation::Parallel => ((dm - ds) * d, (tm - ts) * t),
-                        Relation::Series => (d * unit, t * unit),
+                        Relation::Series => {
+                            let (d0, t0) = shape_at(&o.lines, 0.0, o.relation, grid, s, c)?;
+                            let (kept_delay, kept_transition) = carried_at(&o.lines, u, s, c)?;
+                            (series_shift(d, d0, dm - ds, unit, kept_delay), series_shift(t, t0, tm - ts, unit, kept_transition))
+                        }
                     }
                 }
                 _ => (dm - ds, tm - ts),
@@ -419,6 +426,41 @@ fn reorder(skews: &[f64], values: &[f64]) -> Vec<f64> {
 
 // the sweep's shape at a skew, at a slew and load, from its lines
 pub fn shape_at(lines: &[Line], units: f64, relation: Relation, grid: (f64, f64), slew_ps: f64, load_ff: f64) -> Result<(f64, f64)> {
+    between_lines(lines, slew_ps, load_ff, &|l| shape(l, units, relation, grid.0, grid.1))
+}
+
+// the share of a series pair's zero-skew shift that a sweep line keeps at a skew: its delay and
+// transition shifts there over the same shifts at zero skew, each held to 0 to 1. A line with
+// no shift at zero skew keeps none of it; at heavy loads the two transitions can agree to the
+// sweep file's last digit
+pub fn carried(line: &Line, units: f64) -> Result<(f64, f64)> {
+    let mut samples = line.samples.clone();
+    samples.sort_by(|a, b| a.skew_units.total_cmp(&b.skew_units));
+    let skews: Vec<f64> = samples.iter().map(|s| s.skew_units).collect();
+    let zero = samples.iter().find(|s| s.skew_units == 0.0).ok_or_else(|| anyhow!("a sweep line at {} ps, {} fF has no zero skew", line.slew_ps, line.load_ff))?;
+    let share = |values: Vec<f64>, at_zero: f64| -> Result<f64> {
+        let at = select::interpolate(&skews, &values, units)?;
+        Ok(if at_zero == 0.0 { 0.0 } else { (at / at_zero).clamp(0.0, 1.0) })
+    };
+    Ok((
+        share(samples.iter().map(|s| s.delay_shift_ps).collect(), zero.delay_shift_ps)?,
+        share(samples.iter().map(|s| s.transition_shift_ps).collect(), zero.transition_shift_ps)?,
+    ))
+}
+
+// a series pair's shift at a skew in ps: the lines' shape there in units of d_single + s, and
+// the part of the fitted zero-skew shift that the lines' shape at zero skew misses, in the share
+// that the lines keep
+pub fn series_shift(units_at_skew: f64, units_at_zero: f64, fitted_zero_ps: f64, unit_ps: f64, kept: f64) -> f64 {
+    units_at_skew * unit_ps + (fitted_zero_ps - units_at_zero * unit_ps) * kept
+}
+
+pub fn carried_at(lines: &[Line], units: f64, slew_ps: f64, load_ff: f64) -> Result<(f64, f64)> {
+    between_lines(lines, slew_ps, load_ff, &|l| carried(l, units))
+}
+
+// a figure pair of every sweep line, on straight lines in log slew and log load between them
+fn between_lines(lines: &[Line], slew_ps: f64, load_ff: f64, figure: &dyn Fn(&Line) -> Result<(f64, f64)>) -> Result<(f64, f64)> {
     let mut xs: Vec<f64> = lines.iter().map(|l| l.slew_ps).collect();
     let mut ys: Vec<f64> = lines.iter().map(|l| l.load_ff).collect();
     xs.sort_by(f64::total_cmp);
@@ -428,18 +470,16 @@ pub fn shape_at(lines: &[Line], units: f64, relation: Relation, grid: (f64, f64)
     if xs.len() * ys.len() != lines.len() {
         bail!("{} sweep lines are not a grid of {} slews by {} loads", lines.len(), xs.len(), ys.len());
     }
-    let mut delay = vec![vec![f64::NAN; ys.len()]; xs.len()];
-    let mut transition = delay.clone();
+    let mut first = vec![vec![f64::NAN; ys.len()]; xs.len()];
+    let mut second = first.clone();
     for l in lines {
         let i = xs.iter().position(|&x| x == l.slew_ps).unwrap();
         let j = ys.iter().position(|&y| y == l.load_ff).unwrap();
-        let (d, t) = shape(l, units, relation, grid.0, grid.1)?;
-        delay[i][j] = d;
-        transition[i][j] = t;
+        (first[i][j], second[i][j]) = figure(l)?;
     }
     let ln = |v: &[f64]| -> Vec<f64> { v.iter().map(|x| x.ln()).collect() };
     let (lx, ly) = (ln(&xs), ln(&ys));
-    Ok((bilinear(&lx, &ly, &delay, slew_ps.ln(), load_ff.ln())?, bilinear(&lx, &ly, &transition, slew_ps.ln(), load_ff.ln())?))
+    Ok((bilinear(&lx, &ly, &first, slew_ps.ln(), load_ff.ln())?, bilinear(&lx, &ly, &second, slew_ps.ln(), load_ff.ln())?))
 }
 
 #[cfg(test)]
@@ -503,6 +543,74 @@ mod tests {
         let (d, _) = shape(&l, 0.5, Relation::Series, 100.0, 2.0 * scale).unwrap();
         assert!((d + 0.2).abs() < 1e-12);
         assert!(parallel_scale(0.0, 150.0).is_err() && parallel_scale(100.0, -1.0).is_err());
+    }
+
+    #[test]
+    fn a_line_keeps_its_share_of_the_zero_skew_shift_held_to_0_to_1() {
+        // delay shift -40 (1 - u), transition shift half of it: 0.75 kept at 0.25 units
+        let l = line(&|u| -40.0 * (1.0 - u.min(1.0)));
+        let (d, t) = carried(&l, 0.25).unwrap();
+        assert!((d - 0.75).abs() < 1e-12 && (t - 0.75).abs() < 1e-12);
+        // between the line's skews 0.5 and 0.75: 0.375 kept at 0.625
+        assert!((carried(&l, 0.625).unwrap().0 - 0.375).abs() < 1e-12);
+        // a shift that grows past its zero-skew value keeps 1, just past and just within
+        let grows = line(&|u| if (u - 0.25).abs() < 1e-9 { -40.4 } else if (u - 0.5).abs() < 1e-9 { -39.6 } else { -40.0 });
+        assert_eq!(carried(&grows, 0.25).unwrap().0, 1.0);
+        assert!((carried(&grows, 0.5).unwrap().0 - 0.99).abs() < 1e-12);
+        // a shift of the other sign keeps none, and one just short of zero keeps a little
+        let turns = line(&|u| if (u - 0.25).abs() < 1e-9 { 0.4 } else if (u - 0.5).abs() < 1e-9 { -0.4 } else { -40.0 });
+        assert_eq!(carried(&turns, 0.25).unwrap().0, 0.0);
+        assert!((carried(&turns, 0.5).unwrap().0 - 0.01).abs() < 1e-12);
+        // no shift at zero skew keeps none, where the other figure still keeps its share
+        let mut flat = l.clone();
+        flat.samples[0].transition_shift_ps = 0.0;
+        let (d, t) = carried(&flat, 0.25).unwrap();
+        assert!((d - 0.75).abs() < 1e-12 && t == 0.0);
+        // a skew off the line, or a line without zero skew, fails
+        assert!(carried(&l, 2.5).is_err());
+        let mut no_zero = l.clone();
+        no_zero.samples.remove(0);
+        assert!(carried(&no_zero, 0.25).is_err());
+    }
+
+    #[test]
+    fn a_series_shift_carries_the_missed_part_of_the_zero_skew_fit_by_hand() {
+        // unit 100 ps; the lines give -0.03 units at the skew and 0.04 at zero, the fit -7 ps at
+        // zero: 11 ps missed, three quarters kept, so -3 - 8.25 ps
+        assert!((series_shift(-0.03, 0.04, -7.0, 100.0, 0.75) + 11.25).abs() < 1e-12);
+        // on a sweep line the fit and the line agree, and the shape in units stands alone
+        assert!((series_shift(-0.03, 0.04, 4.0, 100.0, 0.75) + 3.0).abs() < 1e-12);
+        assert!((series_shift(-0.03, 0.04, -7.0, 100.0, 0.0) + 3.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn the_kept_share_between_lines_off_the_grid_in_both_axes_and_in_the_last_interval() {
+        // nine lines at 10, 100 and 1000 ps and 1, 10 and 100 fF, each keeping a share of its own
+        // at 0.5 units: shift -40 at zero and -40 share at 0.5
+        let slews = [10.0, 100.0, 1000.0];
+        let loads = [1.0, 10.0, 100.0];
+        let share = |i: usize, j: usize| 0.1 + 0.2 * i as f64 + 0.05 * j as f64 + 0.01 * (i * j) as f64;
+        let mut lines = Vec::new();
+        for (i, &s) in slews.iter().enumerate() {
+            for (j, &c) in loads.iter().enumerate() {
+                let kept = share(i, j);
+                let mut l = line(&move |u| if u == 0.0 { -40.0 } else if (u - 0.5).abs() < 1e-9 { -40.0 * kept } else { 0.0 });
+                (l.slew_ps, l.load_ff) = (s, c);
+                lines.push(l);
+            }
+        }
+        // a log quarter into the first slew interval and three quarters into the last load one
+        let (x, y) = (10.0 * 10f64.powf(0.25), 10.0 * 10f64.powf(0.75));
+        let expected = 0.75 * 0.25 * share(0, 1) + 0.25 * 0.25 * share(1, 1) + 0.75 * 0.75 * share(0, 2) + 0.25 * 0.75 * share(1, 2);
+        let (d, t) = carried_at(&lines, 0.5, x, y).unwrap();
+        assert!((d - expected).abs() < 1e-12 && (t - expected).abs() < 1e-12, "{d} against {expected}");
+        // the last interval of both axes, at its far corner and inside it
+        assert!((carried_at(&lines, 0.5, 1000.0, 100.0).unwrap().0 - share(2, 2)).abs() < 1e-12);
+        let inside = 0.5 * 0.5 * (share(1, 1) + share(2, 1) + share(1, 2) + share(2, 2));
+        assert!((carried_at(&lines, 0.5, 100.0 * 10f64.sqrt(), 10.0 * 10f64.sqrt()).unwrap().0 - inside).abs() < 1e-12);
+        // outside the lines, or lines that are not a grid, fail
+        assert!(carried_at(&lines, 0.5, 1100.0, 10.0).is_err());
+        assert!(carried_at(&lines[..8], 0.5, 100.0, 10.0).is_err());
     }
 
     // d_single, the single transition, one delay shift and one transition shift
