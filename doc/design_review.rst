@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan, and their findings are DR-1 to DR-9 with figures from their own ngspice runs (Design review of the architecture). A second review of the plan later raised six cases, and every one held (DR-10 to DR-15), with figures from the decks in tests/cases/review run at tt, 25 °C and 1.8 V, where s0 is the 53.1 ps grid slew. A third review of the changed plan raised DR-38 to DR-41 (Design review of the architecture, Third round), and DR-42 to DR-45 were found while their fixes were built. A review of the built windows, step rule and validation points raised DR-46 and DR-47. A review of the two-copy decks and of the study of the AOI, OAI and mux kinds raised DR-48 to DR-55, and DR-56 and DR-57 were found while that work was built. DR-58 was found when the four cells and the mapping check were built, and a review of that work raised DR-59 to DR-64. DR-65 to DR-70 were found in the repairs after the four cells, two of them R4-3 and R4-6 of the fourth round of the plan's review (Design review of the architecture, Fourth round). DR-71 and DR-72 are R4-2 and R4-5 of that round, built in part with the MIS sweep, which also changed the rows of DR-3 to DR-5, DR-15, DR-17, DR-41, DR-67 and R2-3. A review of the built MIS sweep raised DR-73 to DR-77. The zero-skew arcs, the factor table and their replay were built next. They completed DR-20 and DR-71, built R4-4 of the fourth round as DR-86, and changed the rows of R2-3, DR-3 to DR-5, DR-12, DR-14, DR-15, DR-17, DR-41 and DR-75. A review of the built zero-skew arcs, factor table and replay raised DR-78 to DR-85.
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan, and their findings are DR-1 to DR-9 with figures from their own ngspice runs (Design review of the architecture). A second review of the plan later raised six cases, and every one held (DR-10 to DR-15), with figures from the decks in tests/cases/review run at tt, 25 °C and 1.8 V, where s0 is the 53.1 ps grid slew. A third review of the changed plan raised DR-38 to DR-41 (Design review of the architecture, Third round), and DR-42 to DR-45 were found while their fixes were built. A review of the built windows, step rule and validation points raised DR-46 and DR-47. A review of the two-copy decks and of the study of the AOI, OAI and mux kinds raised DR-48 to DR-55, and DR-56 and DR-57 were found while that work was built. DR-58 was found when the four cells and the mapping check were built, and a review of that work raised DR-59 to DR-64. DR-65 to DR-70 were found in the repairs after the four cells, two of them R4-3 and R4-6 of the fourth round of the plan's review (Design review of the architecture, Fourth round). DR-71 and DR-72 are R4-2 and R4-5 of that round, built in part with the MIS sweep, which also changed the rows of DR-3 to DR-5, DR-15, DR-17, DR-41, DR-67 and R2-3. A review of the built MIS sweep raised DR-73 to DR-77. The zero-skew arcs, the factor table and their replay were built next. They completed DR-20 and DR-71, built R4-4 of the fourth round as DR-86, and changed the rows of R2-3, DR-3 to DR-5, DR-12, DR-14, DR-15, DR-17, DR-41 and DR-75. A review of the built zero-skew arcs, factor table and replay raised DR-78 to DR-85, and replay cases between the sweep's lines later raised DR-87.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - DR-4
      - nand3_2 A falling with B (series) at 4 fF and zero skew has k = 1.24 at 53 ps, 1.43 at 282 ps and 2.70 at 1.5 ns, so a fit at s0 misses the replay by 0.14 to 0.19 at 282 ps. The zero-skew k of nor2_4 goes from 0.50 up to 0.66 and back to 0.54 over the load grid, which no line in log C holds within 0.05, and the parallel k of nand3_2 at 92 fF is still 0.68 at a skew of twice the slew.
      - high
-     - The MIS sweep runs every pair at the first, middle and last slew and load of the grid (10, 122.5 and 1500 ps) with skews in units of d_single + s. There nand3_2 A with B, series fall at 11.4 fF and zero skew, has k = 1.183, 1.169 and 1.700 at the three slews. The zero-skew MIS delay is fitted with the single-input form of the arcs (DR-20), and the factor table scales its shift at the other skews by the sweep's shape, interpolated on straight lines in log slew and log load between the sweep's 3 by 3 lines. The shape forms were chosen by predicting the sweep's middle lines from its outer lines, but the replay's results were seen while the forms were tried, so the replay points are not unseen by that choice. The replay runs at 282.3 ps on a grid load outside the training set (32.33 fF for nand3_2, 31.65 fF for nor2_4), at 1500 ps and 0.707 fF (DR-86), at 53.1 ps on the same loads and at 859.6 ps and 0.6 fF (DR-78). nor2_4 series rise is within its bounds there. nand3_2 series fall misses at 2.44 times the delay bound with k off by 0.116 and is left out of the written factor table.
+     - The MIS sweep runs every pair at the first, middle and last slew and load of the grid (10, 122.5 and 1500 ps) with skews in units of d_single + s. There nand3_2 A with B, series fall at 11.4 fF and zero skew, has k = 1.183, 1.169 and 1.700 at the three slews. The zero-skew MIS delay is fitted with the single-input form of the arcs (DR-20), and the factor table scales its shift at the other skews by the sweep's shape, interpolated on straight lines in log slew and log load between the sweep's 3 by 3 lines. The shape forms were chosen by predicting the sweep's middle lines from its outer lines, but the replay's results were seen while the forms were tried, so the replay points are not unseen by that choice. The replay runs at 282.3 ps on a grid load outside the training set (32.33 fF for nand3_2, 31.65 fF for nor2_4), at 1500 ps and 0.707 fF (DR-86), at 53.1 ps on the same loads and at 859.6 ps and 0.6 fF (DR-78). nor2_4 series rise is within its bounds there. nand3_2 series fall misses at 2.45 times the delay bound with k off by 0.117 and is left out of the written factor table.
      - the sweep of nand3_2 and nor2_4 (reference manual, MIS sweep), unit tests mis::tests::sweep_slews_and_loads_are_first_middle_and_last, mis::table::tests::a_parallel_shape_scales_the_skew_by_its_time_scale and bilinear_off_the_grid_in_both_axes_and_in_the_last_interval, and the replay run in CI; row mis:tt/nand3_2/series_fall in signoff/pending
    * - DR-5
      - For nand3_2 with A and B falling together at zero skew, the delay and transition ratios are 0.776 and 0.605 at s0 and 4 fF, and 0.61 and 0.86 at 1.5 ns and 0.5 fF. An early transition scaled by the delay factor is then 28% high or 29% low, and neither signoff (pending for these arcs) nor a delay-only replay would see it.
@@ -85,7 +85,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - DR-15
      - nand3_2 at 10 ps and 0.5 fF, rising output, has a delay of 19.8 ps with A alone falling and 14.6 ps with A and B together, so k = 0.735. A 2 ps error, which the delay bound allows, moves k by ±0.10 through the two-input delay and by −0.07 to +0.08 through the single-input delay, so k cannot be held to 0.05 there.
      - medium
-     - k is given where the single-input delay is positive and at least the floor of its class, measured from the zero-skew runs at half their step (DR-75), and below the floor only the shift is kept. The floor of parallel rise is 19.8 ps, so k is given at this point, where the MIS sweep measured 0.735 and 2 ps in d_MIS moves k by 0.10. The sweep report counts per class the samples at which k is given (111 of 116 series rise, 366 of 398 series fall, 525 of 534 parallel rise and 137 of 164 parallel fall). The zero-skew fits drive their probes and refinement by the error in k over 0.05 wherever d_single reaches the floor, and the replay holds k to 0.05 in every class. The replay's worst k error is 0.049 for nand3_2 parallel rise, which misses on its transition and delay, and 0.116 for nand3_2 series fall (DR-79).
+     - k is given where the single-input delay is positive and at least the floor of its class, measured from the zero-skew runs at half their step (DR-75), and below the floor only the shift is kept. The floor of parallel rise is 19.8 ps, so k is given at this point, where the MIS sweep measured 0.735 and 2 ps in d_MIS moves k by 0.10. The sweep report counts per class the samples at which k is given (111 of 116 series rise, 366 of 398 series fall, 525 of 534 parallel rise and 137 of 164 parallel fall). The zero-skew fits drive their probes and refinement by the error in k over 0.05 wherever d_single reaches the floor, and the replay holds k to 0.05 in every class. The replay's worst k error is 0.049 for nand3_2 parallel rise, which misses on its transition and delay, and 0.117 for nand3_2 series fall (DR-79).
      - unit tests mis::tests::k_is_undefined_just_below_the_floor_and_defined_at_it, the_floor_is_the_least_d_single_from_which_up_k_held_at_half_the_step and mis::zero::tests::k_error_is_held_to_its_bound_where_k_is_defined, the class and floor tables of the MIS report and the replay run in CI; rows mis:tt/nand3_2/parallel_rise and mis:tt/nand3_2/series_fall in signoff/pending
 
 Second review of the landed changes
@@ -505,7 +505,7 @@ R4-2 and R4-5 of the fourth round of the plan's review (Design review of the arc
    * - DR-71
      - R4-2. k = d_MIS / d_single, so k taken from two separate fits carries the single-input model's error times k. For nand3_2 B with C at zero skew, series fall at 1.5 ns and 0.707 fF (d_single 18.75 ps, d_MIS 136.97 ps, k 7.31), a late-model error of 0.5 ps, a quarter of its bound, moves k by 0.19. At 282.3 ps and 4.02 fF (k 1.345) both fits at half their bound move k by 0.060, and a parallel rise at 10 ps and 0.707 fF (k 0.649) by 0.053, so every class would miss 0.05.
      - high
-     - mis.sp runs the pair and each of its inputs alone as three copies of the cell in one transient, so every skew has a d_single from the same run and step as its d_MIS, and the sweep takes each shift and k from those paired values. k is given where d_single is positive and at least the floor of its class, measured from the zero-skew runs at half their step (DR-75). The zero-skew arcs fit d_MIS and d_single as two models on the same points. Their probes and refinement are driven by the worst of the delay and transition errors of both copies and the error in k (DR-20), and the replay takes k at each point from the run's own d_single in the same deck. The replay's worst k error is 0.020 for nor2_4 series rise and 0.049 for nand3_2 parallel rise. nand3_2 series fall (0.116) and nor2_4 parallel fall (0.087) miss and are listed.
+     - mis.sp runs the pair and each of its inputs alone as three copies of the cell in one transient, so every skew has a d_single from the same run and step as its d_MIS, and the sweep takes each shift and k from those paired values. k is given where d_single is positive and at least the floor of its class, measured from the zero-skew runs at half their step (DR-75). The zero-skew arcs fit d_MIS and d_single as two models on the same points. Their probes and refinement are driven by the worst of the delay and transition errors of both copies and the error in k (DR-20), and the replay takes k at each point from the run's own d_single in the same deck. The replay's worst k error is 0.020 for nor2_4 series rise and 0.049 for nand3_2 parallel rise. nand3_2 series fall (0.117) and nor2_4 parallel fall (0.087) miss and are listed.
      - unit tests mis::deck::tests::copies_hold_the_other_input and the_reader_takes_each_input_in_its_place, mis::zero::tests::the_paired_slots_hold_one_copy_each and k_error_is_held_to_its_bound_where_k_is_defined; sim test mis_skew_sign_on_nand3_2_a_with_b, whose k comes from one run; replay test k_at_a_replay_point_comes_from_the_paired_run_of_its_own_input and the replay's k per class in CI; rows mis:tt/nand3_2/series_fall and mis:tt/nor2_4/parallel_fall in signoff/pending
    * - DR-72
      - R4-5. mux2i_1 A0 falling with S rising (A1 = 0) at 282.3 ps and 0.5 fF gives 123.9 ps for A0 alone, 103.4 ps at zero skew, 190.7 ps with S 101 ps after A0, 135.1 ps with S 203 ps after (transition doubled to 223.5 ps) and 123.9 ps again at 406 ps. Either input alone raises Y, so the arc applies for σ ≥ 0, while the device graph calls the pair series and would select σ ≤ 0, where the delay from A0 is d_S + σ and reaches −216 ps. A bump set by the zero-skew shift has the wrong shape, and the max over skews for setup would be 67 ps short.
@@ -576,7 +576,7 @@ The zero-skew arcs, the factor table and their replay were built for nand3_2 and
 Review of the built zero-skew arcs, factor table and replay
 -----------------------------------------------------------
 
-A review of the built zero-skew arcs, factor table and replay raised DR-78 to DR-85. The failing cases give the review's own figures, and the figures after the fixes come from run 'evenswitch mis --cells nand3_2,nor2_4 -j 6 --build build-z25, tt, 2026-12-21'.
+A review of the built zero-skew arcs, factor table and replay raised DR-78 to DR-85, and replay cases between the sweep's lines later raised DR-87. The failing cases give the review's own figures, and the figures after the fixes come from run 'evenswitch mis --cells nand3_2,nor2_4 -j 6 --build build-z25, tt, 2026-12-21'.
 
 .. list-table::
    :header-rows: 1
@@ -628,7 +628,7 @@ A review of the built zero-skew arcs, factor table and replay raised DR-78 to DR
      - None in this release. Clean clones on two cores took 2,780 s at 4bfa588 with other work on the machine and 2,679 s at b751be7 without, 21 s inside the plan's 45 minutes, where the same characterisation took 1,884.3 core-s against 1,571.9 at 4897de1 (reference manual, Core time). The estimate for six cells stands until a21oi_1, o22ai_2 and mux2i_1 are swept, which is not built yet, and it would pass the plan's 45 minutes.
      - the CI runs of clean clones at 4bfa588 and b751be7 (reference manual, Core time); row spec:mis/sweep-aoi-oai-mux in signoff/pending
    * - DR-87
-     - nor2_4 series rise, B with A at 122.47 ps, 3.978 fF and −0.125 units: MIS transition 52.46 ps in the table, 48.47 ps measured.
+     - nor2_4 series rise, B with A, 122.47 ps, 3.978 fF, −0.125 units: 52.46 ps MIS transition in the table, 48.47 ps measured.
      - high
-     - Series shifts carry the fitted zero-skew part that the lines miss, in each line's kept share.
-     - replay cases, tests/cases/mis/replay.toml
+     - Series shifts carry the fit's zero-skew bend between lines, in the lines' kept share (48.40 ps after).
+     - replay cases; sim test mis_replay_of_the_committed_nor2_4_table

@@ -1080,18 +1080,18 @@ The factor table of an input holds d_single, the single transition, and at each 
    * - parallel pair, other skews
      - The zero-skew shift times the sweep's shift over its zero-skew shift, read on each sweep line at the same skew over sqrt((d_single + s) · t_single), with t_single the single transition. Past a line's last measured skew its last shift holds.
    * - series pair, other skews
-     - The sweep's shift in units of d_single + s, times d_single + s of the grid point, plus the part of the zero-skew shift that the lines miss there (the fitted shift less the lines' shift at zero skew) times the share the lines keep at that skew. A line keeps its shift at the skew over its shift at zero skew, held to 0 to 1, and none where its zero-skew shift is 0.
+     - The sweep's shift in units of d_single + s, times d_single + s of the grid point, plus the bend of the fitted zero-skew shift there times the share the lines keep at that skew. The bend is the fitted shift less the fit's own shifts on the lines in units, read between the lines and times d_single + s, so it is 0 on a line. A line keeps its shift at the skew over its shift at zero skew, held to 0 to 1, and none where its zero-skew shift is 0.
    * - between sweep lines
      - Straight lines in log slew and log load between the sweep's three slews and three loads.
    * - grid
      - The kit grid, with a log midpoint inserted wherever straight-line interpolation misses d_MIS or the MIS transition by more than half its bound, or k by more than 0.025, read both as the ratio of the interpolated delays and as the interpolated k. An axis holds 48 points at most, and a factor that reached that is marked capped.
 
-The shape forms were chosen by predicting the sweep's middle line and its four edge-middle lines from the outer ones, on the sweep's data alone. Over the two cells the worst delay error was 2.50 (nand3_2) and 1.61 (nor2_4) times the bound for the parallel ratio at the same skew in units of d_single + s, against 4.36 and 5.33 for the shift in units, and 1.77 and 0.54 for the series shift in units, against 445.8 and 7.30 for the ratio. Reading the parallel ratio at the same skew over sqrt((d_single + s) · t_single) brought the worst delay to 1.34 and 1.48 and the worst transition from 4.87 and 3.32 to 3.10 and 2.05. These figures came from a script over the sweep files that is not kept. The replay's results were looked at while the forms were tried, so the replay points are not unseen by that choice. The series pair's kept share was chosen on direct runs at the 58 grid points of both cells that no fit, sweep or replay point takes, at seven skews from −0.0625 to −0.75 units, with the faults of the replay cases below in view. There the worst error of the chosen form was 0.86 of the bound on nor2_4 and 1.51 on nand3_2. Those runs came from a cases file in a copy of the project and are not kept. The share of half the bound at the inserted midpoints leaves the other half to the fits and the shapes. At 0.1, the share of the late tables, nor2_4's table grew to 35 by 29 points, against 11 by 10 at 0.5.
+The shape forms were chosen by predicting the sweep's middle line and its four edge-middle lines from the outer ones, on the sweep's data alone. Over the two cells the worst delay error was 2.50 (nand3_2) and 1.61 (nor2_4) times the bound for the parallel ratio at the same skew in units of d_single + s, against 4.36 and 5.33 for the shift in units, and 1.77 and 0.54 for the series shift in units, against 445.8 and 7.30 for the ratio. Reading the parallel ratio at the same skew over sqrt((d_single + s) · t_single) brought the worst delay to 1.34 and 1.48 and the worst transition from 4.87 and 3.32 to 3.10 and 2.05. These figures came from a script over the sweep files that is not kept. The replay's results were looked at while the forms were tried, so the replay points are not unseen by that choice. The series pair's bend and kept share were chosen on direct runs at the 58 grid points of both cells that no fit, sweep or replay point takes, at zero skew and seven skews from −0.0625 to −0.75 units, with the faults of the replay cases below in view. There the worst error of the chosen form was 0.86 of the bound on nor2_4 and 1.51 on nand3_2. Those runs came from a cases file in a copy of the project and are not kept. The share of half the bound at the inserted midpoints leaves the other half to the fits and the shapes. At 0.1, the share of the late tables, nor2_4's table grew to 35 by 29 points, against 11 by 10 at 0.5.
 
 Replay
 ~~~~~~
 
-`evenswitch mis replay` runs mis.sp at four points of each cell and at the replay cases, at zero skew and at 0.375, 0.5, 0.75 and 1 times d_single + s on each input's half. Where the table holds 0.375 or 0.75 itself, the midpoint between it and the table's next skew below is run as well, so interpolation in skew is always replayed. The unit is d_single + s of the replay's own zero-skew run.
+`evenswitch mis replay` runs mis.sp at four points of each cell, at zero skew and at 0.375, 0.5, 0.75 and 1 times d_single + s on each input's half, and at the replay cases. Where the table holds 0.375 or 0.75 itself, the midpoint between it and the table's next skew below is run as well, so interpolation in skew is always replayed. The unit is d_single + s of the replay's own zero-skew run.
 
 .. list-table::
    :header-rows: 1
@@ -1108,7 +1108,7 @@ Replay
    * - 859.6 ps, 0.6 fF
      - The first log third of the slowest slew interval, which no lattice holds, so the table's interpolation between grid slews is judged.
 
-The replay cases of tests/cases/mis/replay.toml are runs kept for good between the sweep's lines, one input of a pair at a slew, load and skew each. A case runs its pair at zero skew at its point, which gives its unit, and then at its own skew. Its zero-skew run is compared and halved like those of the replay points, and both runs count in the case's class. The zero-skew probes are kept off the cases' points, as off the replay points. The file holds the nor2_4 series rise points 80.67 ps and 1.410 fF, 122.47 ps and 3.978 fF, 94.8 ps and 2.30 fF and 122.47 ps and 1.410 fF with B related at −0.125 units, the second with A related as well, and three points a quarter into grid intervals in log, each with both inputs related, at −0.375, −0.1875 and −0.75 units. The last three were written after the series form was chosen.
+The replay cases of tests/cases/mis/replay.toml are runs kept for good between the sweep's lines, one input of a pair at a slew, load and skew each. A case runs its pair at zero skew at its point, which gives its unit, and then at its own skew. Its zero-skew run is compared and halved like those of the replay points, and both runs count in the case's class. The zero-skew probes are kept off the cases' points, as off the replay points. The file holds the nor2_4 series rise points 80.67 ps and 1.410 fF, 122.47 ps and 3.978 fF, 94.8 ps and 2.30 fF and 122.47 ps and 1.410 fF with B related at −0.125 units, the second with A related as well, and three points a quarter into grid intervals in log, each with both inputs related, at −0.375, −0.1875 and −0.75 units. The last three points took no part in choosing the form, although their results were seen before its last change.
 
 .. list-table::
    :header-rows: 1
@@ -1129,7 +1129,7 @@ The replay cases of tests/cases/mis/replay.toml are runs kept for good between t
    * - note
      - why the point was chosen
 
-A case that names no input of the table, lies off its half or grid, repeats another case or has an unknown or missing key fails the replay. The replay fails when a replay point or case is a fit, probe or sweep point, and when a replay deck's cache key is in the keys file of the fits and the sweep. Every input is compared with its own table at its own skew. The table is read with straight lines in slew, load and skew, as OpenSTA reads a Liberty table. d_MIS is d_single plus the delay shift, and the MIS transition is the single transition plus the transition shift. k is judged where the run's own d_single, from the same deck, is at least the floor, both as the ratio of the interpolated delays and as the interpolated k where its points define it. nand3_2's group is replayed with A, B and C at zero skew. Every zero-skew replay run is run again at half its largest step, and the replay fails when k moves by 0.01 or more, or is defined at one step and not at the other (mis::replay::check_halved).
+A case that names no input of the table, lies off its half or grid, sits on a replay point, repeats another case or has an unknown or missing key fails the replay. Cases at one point and pair share one zero-skew run. Points within a thousandth in log of each other, in slew and in load, count as one, since the file keeps four or five figures, so the probes also keep off the lattice points beside a case. The replay fails when a replay point or case is a fit, probe or sweep point, and when a replay deck's cache key is in the keys file of the fits and the sweep. Every input is compared with its own table at its own skew. The table is read with straight lines in slew, load and skew, as OpenSTA reads a Liberty table. d_MIS is d_single plus the delay shift, and the MIS transition is the single transition plus the transition shift. k is judged where the run's own d_single, from the same deck, is at least the floor, both as the ratio of the interpolated delays and as the interpolated k where its points define it. nand3_2's group is replayed with A, B and C at zero skew. Every zero-skew replay run is run again at half its largest step, and the replay fails when k moves by 0.01 or more, or is defined at one step and not at the other (mis::replay::check_halved).
 
 .. list-table::
    :header-rows: 1
@@ -1170,14 +1170,14 @@ The figures are from the run 'evenswitch run -j 2' of .ci/run on a clean clone (
    * - nor2_4
      - series rise
      - 62
-     - 0.020 (A with B, 528.1 ps, 1.828 fF, 0.1875 units, a case)
-     - 0.46 (the same run), 0.70 (B with A, 94.8 ps, 2.30 fF, 0.125 units, a case)
+     - 0.020 (A with B, 528.1 ps, 1.828 fF, −0.1875 units, a case)
+     - 0.45 (the same run), 0.56 (B with A, the same point and skew)
      - within, written
    * - nand3_2
      - series fall
      - 156
-     - 0.116 (C with A, 859.6 ps, 0.6 fF, 0.375 units)
-     - 2.44, 1.26
+     - 0.117 (C with A, 859.6 ps, 0.6 fF, −0.375 units)
+     - 2.45, 1.15
      - misses, listed
    * - nand3_2
      - parallel rise
@@ -1192,7 +1192,7 @@ The figures are from the run 'evenswitch run -j 2' of .ci/run on a clean clone (
      - 1.29, 1.84 (53.1 ps, 31.65 fF)
      - misses, listed
 
-Eleven zero-skew arcs stopped at 34 transients, the nine of nand3_2's parallel rise at 0.36 to 0.53 of their bound at their judged points, and nor2_4 B with A (parallel fall) and A with B (series rise) at 0.64 and 0.86. nand3_2 C with A and C with B (series fall) and nor2_4 B with A (series rise) took one round after a miss, to 37 transients and 0.70, 0.93 and 0.89. Four series fall arcs of nand3_2 and nor2_4 A with B (parallel fall) reached the cap of 49 still beyond their bound (4.31, 1.15, 4.19, 1.38 and 1.01), with their worst points at 1135.5 to 1332.8 ps and 0.5 to 1.03 fF. At the first of them, nand3_2 A with B at 1135.5 ps and 0.5 fF, a review run measured d_single 14.28 ps against a floor of 12.61 ps and k near 8, where a d_single error of 0.51 ps, a quarter of its bound, moves k by 0.216. The floor of k is the measurement's resolution (Step) and is not raised to the model's reach, so the class stays listed. The parallel classes miss on the shape between the sweep's lines at 11.4 and 260 fF, most of all on the transition. nor2_4 series rise holds 0.33 of the delay bound, 0.31 of the transition bound and k to 0.019 at the four replay points, and its 22 case runs are within 0.70. Halving the step at the replay points moved k by 0.0028 at most (nand3_2 C with B, series fall, 1500 ps and 0.707 fF).
+Eleven zero-skew arcs stopped at 34 transients, the nine of nand3_2's parallel rise at 0.36 to 0.53 of their bound at their judged points, and nor2_4 B with A (parallel fall) and A with B (series rise) at 0.64 and 0.86. nand3_2 C with A and C with B (series fall) and nor2_4 B with A (series rise) took one round after a miss, to 37 transients and 0.70, 0.93 and 0.89. Four series fall arcs of nand3_2 and nor2_4 A with B (parallel fall) reached the cap of 49 still beyond their bound (4.31, 1.15, 4.19, 1.38 and 1.01), with their worst points at 1135.5 to 1332.8 ps and 0.5 to 1.03 fF. At the first of them, nand3_2 A with B at 1135.5 ps and 0.5 fF, a review run measured d_single 14.28 ps against a floor of 12.61 ps and k near 8, where a d_single error of 0.51 ps, a quarter of its bound, moves k by 0.216. The floor of k is the measurement's resolution (Step) and is not raised to the model's reach, so the class stays listed. The parallel classes miss on the shape between the sweep's lines at 11.4 and 260 fF, most of all on the transition. nor2_4 series rise holds 0.32 of the delay bound, 0.43 of the transition bound and k to 0.018 at the four replay points, and its 22 case runs are within 0.56. Halving the step at the replay points moved k by 0.0028 at most (nand3_2 C with B, series fall, 1500 ps and 0.707 fF).
 
 The fitted zero-skew k at large h is the ratio of the fitted g of d_MIS and of d_single. It is 0.498 to 0.502 for the six parallel arcs of nand3_2 and 0.333 to 0.335 for its three group arcs, against the notes' 0.5 for a NAND2 with both inputs together (Logical Effort Module), and 0.455 and 0.477 for nor2_4's parallel fall. The series arcs give 1.006 to 1.033.
 

@@ -2,7 +2,10 @@ use evenswitch::kit::cells::{Edge, Relation};
 use evenswitch::kit::pending::Pending;
 use evenswitch::mis::Class;
 use evenswitch::mis::deck::{Run, Switching};
-use evenswitch::mis::replay::{CASES, CellReplay, ClassResult, Compared, Worst, check_keys, check_points, classes, compare, gate, parse_cases, predict, read_cases, replay_points, replay_skews, worst_class, written};
+use evenswitch::mis::replay::{
+    CASES, CellReplay, ClassResult, Compared, SkewRun, Worst, case_exclusions, check_keys, check_points, classes, compare, gate, parse_cases, plan, predict, read_cases, replay_points,
+    replay_skews, same_point, worst_class, written,
+};
 use evenswitch::mis::select::Half;
 use evenswitch::mis::table::{Factor, FactorTable, bilinear};
 use evenswitch::mis::zero::{Case, K_BOUND};
@@ -372,11 +375,74 @@ fn a_replay_case_names_an_input_of_the_table_on_its_half_and_grid() {
     for text in [swapped, CASE.replace("\"fall\"", "\"rise\""), CASE.replace("-0.25", "0.25")] {
         assert!(case(&text).factor(&table).is_err(), "{text}");
     }
-    // zero skew is on either half
+    // zero skew is on either half, and just past it is off the half before
     assert!(case(&CASE.replace("-0.25", "0.0")).factor(&table).is_ok());
+    assert!(case(&CASE.replace("-0.25", "-0.001")).factor(&table).is_ok());
+    assert!(case(&CASE.replace("-0.25", "0.001")).factor(&table).is_err());
     // the grid's ends hold, a hundredth past either end does not
     for (slew, load, inside) in [(100.0, 10.0, true), (400.0, 40.0, true), (99.0, 32.5, false), (404.0, 32.5, false), (175.0, 9.9, false), (175.0, 40.4, false)] {
         let c = case(&CASE.replace("175.0", &format!("{slew:?}")).replace("32.5", &format!("{load:?}")));
         assert_eq!(c.factor(&table).is_ok(), inside, "{slew} ps, {load} fF");
     }
+}
+
+#[test]
+fn a_case_within_a_thousandth_in_log_of_a_taken_point_is_that_point() {
+    // 122.47 ps and 11.22 fF as the cases file writes the sweep point 122.474 ps, 11.2201 fF
+    let sweep = (122.474e-12, 11.2201e-15);
+    assert!(same_point((122.47e-12, 11.22e-15), sweep) && same_point(sweep, (122.47e-12, 11.22e-15)));
+    assert!(check_points("nor2_4", &[(122.47e-12, 11.22e-15)], &[sweep]).is_err());
+    // a thousandth and a half off in either axis is another point
+    for off in [(sweep.0 * 1.0015, sweep.1), (sweep.0, sweep.1 / 1.0015)] {
+        assert!(!same_point(off, sweep) && check_points("nor2_4", &[off], &[sweep]).is_ok(), "{off:?}");
+    }
+    for off in [(sweep.0 * 1.0009, sweep.1), (sweep.0, sweep.1 / 1.0009)] {
+        assert!(same_point(off, sweep), "{off:?}");
+    }
+}
+
+#[test]
+fn the_zero_skew_probes_keep_off_the_lattice_points_of_the_cases() {
+    let slews = [10.0, 23.0506, 53.1329, 122.474, 282.311, 650.743, 1500.0].map(|s| s * 1e-12);
+    let loads = [0.5, 1.4103, 3.9779, 11.2201, 31.6474, 89.2646, 251.78].map(|c| c * 1e-15);
+    let cases = parse_cases(&format!("{}{}", CASE.replace("nand3_2", "nor2_4").replace("175.0", "80.67").replace("32.5", "1.410"), CASE.replace("175.0", "94.8"))).unwrap();
+    let out = case_exclusions("nor2_4", &cases, &slews, &loads);
+    // the case itself and the lattice point 80.668 ps, 1.4103 fF beside it; nand3_2's case is not
+    // nor2_4's
+    let lattice = ((53.1329f64 * 122.474).sqrt() * 1e-12, 1.4103e-15);
+    assert_eq!(out.len(), 2, "{out:?}");
+    assert!(out.contains(&(80.67e-12, 1.41e-15)) && out.iter().any(|&p| same_point(p, lattice) && p != (80.67e-12, 1.41e-15)));
+    assert!(case_exclusions("nand3_2", &cases, &slews, &loads).len() == 1);
+}
+
+#[test]
+fn the_replay_plan_shares_a_zero_skew_run_among_the_cases_at_one_point() {
+    let mut table = table();
+    table.factors[1].half = Half::WithOrBefore;
+    table.factors[1].skews_units = vec![0.0, -0.25, -0.5, -1.0];
+    let at = [(150e-12, 20e-15)];
+    let text = format!("{CASE}{}{}", CASE.replace("-0.25", "0.0"), CASE.replace("175.0", "300.0").replace("-0.25", "-0.75"));
+    let cases = parse_cases(&text).unwrap();
+    let refs: Vec<_> = cases.iter().collect();
+    let factors: Vec<usize> = cases.iter().map(|c| c.factor(&table).unwrap()).collect();
+    let (zero, skews) = plan(&table, &at, &refs, &factors).unwrap();
+    // both cases of the table at the replay point, then one zero-skew run for the two cases at
+    // 175 ps and one for the case at 300 ps
+    assert_eq!(zero.len(), 4);
+    assert_eq!((zero[0].case, zero[0].inputs.clone(), zero[1].case, zero[1].inputs.clone()), (0, vec![0], 1, vec![1]));
+    assert!(zero[0].replay_cases.is_empty() && zero[1].replay_cases.is_empty());
+    assert_eq!((zero[2].replay_cases.clone(), zero[2].inputs.clone(), zero[2].slew), (vec![0, 1], vec![1], 175e-12));
+    assert_eq!((zero[3].replay_cases.clone(), zero[3].inputs.clone(), zero[3].slew), (vec![2], vec![1], 300e-12));
+    // the replay skews of each input on its half, then the cases' own skews and none for the
+    // case at zero skew
+    let after: Vec<SkewRun> = replay_skews(&[0.0]).into_iter().map(|u| SkewRun { zero: 0, factor: 0, units: u }).collect();
+    let before: Vec<SkewRun> = replay_skews(&[0.0, -0.25, -0.5, -1.0]).into_iter().map(|u| SkewRun { zero: 1, factor: 1, units: -u }).collect();
+    let mut expected = after;
+    expected.extend(before);
+    expected.push(SkewRun { zero: 2, factor: 1, units: -0.25 });
+    expected.push(SkewRun { zero: 3, factor: 1, units: -0.75 });
+    assert_eq!(skews, expected);
+    // a case at a replay point fails
+    let on = parse_cases(&CASE.replace("175.0", "150.0").replace("32.5", "20.0")).unwrap();
+    assert!(plan(&table, &at, &[&on[0]], &[1]).is_err());
 }

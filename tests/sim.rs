@@ -775,9 +775,9 @@ fn mis_group_delay_with_the_inputs_permuted_in_the_deck() {
     assert!(close(a.transition, b.transition), "transition {:e} against {:e}", a.transition, b.transition);
 }
 
-// the written factor table of nor2_4's series rise, replayed in ngspice at its replay points;
-// each skew of the table is on the side where both inputs are needed, so a skew of the wrong
-// sign delays the output by about the skew
+// the written factor table of nor2_4's series rise, replayed in ngspice at its replay points and
+// the replay cases of its classes; each skew of the table is on the side where both inputs are
+// needed, so a skew of the wrong sign delays the output by about the skew
 #[test]
 fn mis_replay_of_the_committed_nor2_4_table() {
     let cfg = Config { cells: vec!["nor2_4".into()], ..config() };
@@ -785,7 +785,10 @@ fn mis_replay_of_the_committed_nor2_4_table() {
     let cell = evenswitch::kit::cells::load_cell(&cfg.pdk_root, "nor2_4").unwrap();
     let table = evenswitch::mis::table::FactorTable::read(&project().join("tests/cases/mis/nor2_4.factors.toml")).unwrap();
     assert!(!table.factors.is_empty(), "the committed table holds no input");
-    let cases = evenswitch::mis::replay::read_cases(&project().join(evenswitch::mis::replay::CASES)).unwrap();
+    // the written table leaves the listed classes out, and with them their cases
+    let mut cases = evenswitch::mis::replay::read_cases(&project().join(evenswitch::mis::replay::CASES)).unwrap();
+    cases.retain(|c| c.cell == "nor2_4" && table.factors.iter().any(|f| f.related == c.related && table.cases[f.case].switching.output_edge == c.output));
+    assert!(cases.iter().filter(|c| c.skew_units != 0.0).count() >= 2, "the nor2_4 series rise cases are gone");
     let replay = evenswitch::mis::replay::replay_cell(&session, &cell, &table, &cases, &[], &[], &std::collections::BTreeSet::new()).unwrap();
     for c in &replay.classes {
         eprintln!("{} {}: {} runs, {}", c.cell, c.class.name(), c.runs, c.describe());

@@ -148,10 +148,30 @@ pub fn parse_cases(text: &str) -> Result<Vec<ReplayCase>> {
     Ok(file.case)
 }
 
+// a point within a thousandth in log of another, in slew and in load, is that point, since the
+// cases file keeps four or five figures
+pub const SAME_POINT_LOG: f64 = 1e-3;
+
+pub fn same_point(a: (f64, f64), b: (f64, f64)) -> bool {
+    (a.0 / b.0).ln().abs() < SAME_POINT_LOG && (a.1 / b.1).ln().abs() < SAME_POINT_LOG
+}
+
+// the points no zero-skew probe may take for the cases of a cell: each case's point and the
+// lattice points near it
+pub fn case_exclusions(cell: &str, cases: &[ReplayCase], slews: &[f64], loads: &[f64]) -> Vec<(f64, f64)> {
+    let lattice = points::lattice(slews, loads);
+    let mut out = Vec::new();
+    for c in cases.iter().filter(|c| c.cell == cell) {
+        out.push(c.point());
+        out.extend(lattice.iter().filter(|&&q| same_point(c.point(), q)));
+    }
+    out
+}
+
 // no replay point may be a point of a fit, a probe or the sweep
 pub fn check_points(cell: &str, replay: &[(f64, f64)], taken: &[(f64, f64)]) -> Result<()> {
     for &p in replay {
-        if taken.iter().any(|&q| points::same(p, q)) {
+        if taken.iter().any(|&q| same_point(p, q)) {
             bail!("{cell}: replay point {:.2} ps, {:.3} fF is a point of a fit, probe or sweep", p.0 * 1e12, p.1 * 1e15);
         }
     }
@@ -453,6 +473,74 @@ pub fn zero_misses(zero: &CellZero) -> Vec<(Class, String)> {
     zero.arcs.iter().filter(|a| a.misses()).map(|a| (zero.cases[a.case].class(), format!("{} ({:.2})", zero.label(a), a.worst_error))).collect()
 }
 
+// a zero-skew run of the replay: a case of the table at a point, compared for every input of
+// the case at a replay point, or for the inputs of the replay cases that share the point
+#[derive(Debug, Clone, PartialEq)]
+pub struct ZeroRun {
+    pub case: usize,
+    pub slew: f64,
+    pub load: f64,
+    pub replay_cases: Vec<usize>,
+    // factors compared at zero skew
+    pub inputs: Vec<usize>,
+}
+
+// a skewed run: one factor at a skew in units on its half, whose unit comes from a zero-skew run
+#[derive(Debug, Clone, PartialEq)]
+pub struct SkewRun {
+    pub zero: usize,
+    pub factor: usize,
+    pub units: f64,
+}
+
+// the runs of a cell's replay: every case of the table at every replay point, at zero skew and
+// at the replay skews of each input of a pair, and each replay case at its point at zero skew
+// and at its own skew, one zero-skew run for the cases that share a pair and a point
+pub fn plan(table: &FactorTable, at: &[(f64, f64)], cases: &[&ReplayCase], case_factors: &[usize]) -> Result<(Vec<ZeroRun>, Vec<SkewRun>)> {
+    let mut zero: Vec<ZeroRun> = Vec::new();
+    for &(slew, load) in at {
+        for case in 0..table.cases.len() {
+            let inputs: Vec<usize> = (0..table.factors.len()).filter(|&n| table.factors[n].case == case).collect();
+            if !inputs.is_empty() {
+                zero.push(ZeroRun { case, slew, load, replay_cases: Vec::new(), inputs });
+            }
+        }
+    }
+    for (i, (rc, &n)) in cases.iter().zip(case_factors).enumerate() {
+        let (slew, load) = rc.point();
+        if at.iter().any(|&p| same_point(p, (slew, load))) {
+            bail!("{}: the case is a replay point", rc.label());
+        }
+        let case = table.factors[n].case;
+        match zero.iter_mut().find(|z| !z.replay_cases.is_empty() && z.case == case && same_point((z.slew, z.load), (slew, load))) {
+            Some(z) => {
+                z.replay_cases.push(i);
+                if !z.inputs.contains(&n) {
+                    z.inputs.push(n);
+                }
+            }
+            None => zero.push(ZeroRun { case, slew, load, replay_cases: vec![i], inputs: vec![n] }),
+        }
+    }
+    let mut skews = Vec::new();
+    for (w, z) in zero.iter().enumerate() {
+        if table.cases[z.case].group {
+            continue;
+        }
+        if z.replay_cases.is_empty() {
+            for &n in &z.inputs {
+                let f = &table.factors[n];
+                skews.extend(replay_skews(&f.skews_units).into_iter().map(|u| SkewRun { zero: w, factor: n, units: f.half.sign() * u }));
+            }
+        } else {
+            for &i in z.replay_cases.iter().filter(|&&i| cases[i].skew_units != 0.0) {
+                skews.push(SkewRun { zero: w, factor: case_factors[i], units: cases[i].skew_units });
+            }
+        }
+    }
+    Ok((zero, skews))
+}
+
 // the replay of one cell's table at its replay points and its replay cases
 pub fn replay_cell(
     ctx: &Session,
@@ -472,40 +560,16 @@ pub fn replay_cell(
     let mut all = at.clone();
     all.extend(cases.iter().map(|c| c.point()));
     check_points(&cell.name, &all, taken)?;
+    let (zero_wants, skew_wants) = plan(table, &at, &cases, &case_factors)?;
     let render = |case: usize, s: f64, c: f64, offsets: &[f64]| -> Result<Deck> {
         let sw = &table.cases[case].switching;
         let window = lines_window(&ctx.corner, &table.cases[case].lines, c).with_context(|| sw.label())?;
         deck::mis_deck(&ctx.templates, cell, &ctx.corner, sw, s, c, offsets, &window)
     };
-    // zero skew of every case at every point, which gives each input its unit, and of each
-    // replay case's pair at its point, once for the replay cases that share it, which name
-    // their own inputs
-    let mut zero_wants: Vec<(usize, f64, f64, Vec<usize>)> = Vec::new();
-    for &(s, c) in &at {
-        for case in 0..table.cases.len() {
-            if table.factors.iter().any(|f| f.case == case) {
-                zero_wants.push((case, s, c, Vec::new()));
-            }
-        }
-    }
-    for (i, (rc, &n)) in cases.iter().zip(&case_factors).enumerate() {
-        let (s, c) = rc.point();
-        let case = table.factors[n].case;
-        match zero_wants.iter_mut().find(|w| !w.3.is_empty() && w.0 == case && points::same((w.1, w.2), (s, c))) {
-            Some(want) => want.3.push(i),
-            None => zero_wants.push((case, s, c, vec![i])),
-        }
-    }
-    let inputs = |want: &(usize, f64, f64, Vec<usize>)| -> Vec<usize> {
-        if want.3.is_empty() {
-            return (0..table.factors.len()).filter(|&n| table.factors[n].case == want.0).collect();
-        }
-        let mut out: Vec<usize> = want.3.iter().map(|&i| case_factors[i]).collect();
-        out.sort();
-        out.dedup();
-        out
-    };
-    let zero_decks: Vec<Deck> = zero_wants.iter().map(|&(case, s, c, _)| render(case, s, c, &vec![0.0; table.cases[case].switching.pins.len()])).collect::<Result<_>>()?;
+    let zeros = |z: &ZeroRun| vec![0.0; table.cases[z.case].switching.pins.len()];
+
+    // zero skew, which gives each input its unit
+    let zero_decks: Vec<Deck> = zero_wants.iter().map(|z| render(z.case, z.slew, z.load, &zeros(z))).collect::<Result<_>>()?;
     let keyed = |decks: &[Deck]| -> Result<Vec<(String, String)>> { decks.iter().map(|d| Ok((d.title.clone(), ctx.runner.key(d)?))).collect() };
     check_keys(&cell.name, &keyed(&zero_decks)?, taken_keys)?;
     let zero_measured = ctx.run(&zero_decks, &format!("{} replay at zero skew", cell.name))?;
@@ -513,56 +577,37 @@ pub fn replay_cell(
         .iter()
         .zip(&zero_measured)
         .zip(&zero_decks)
-        .map(|((&(case, s, c, _), m), d)| {
-            let n = table.cases[case].switching.pins.len();
-            deck::read_run(&ctx.corner, &table.cases[case].switching, s, c, &vec![0.0; n], m).with_context(|| d.title.clone())
-        })
+        .map(|((z, m), d)| deck::read_run(&ctx.corner, &table.cases[z.case].switching, z.slew, z.load, &zeros(z), m).with_context(|| d.title.clone()))
         .collect::<Result<_>>()?;
 
-    // the other skews of every input of a pair on its own half, and each replay case's skew;
-    // the last field tells a replay case
-    let mut wants: Vec<(usize, f64, f64, Vec<f64>, usize, f64, bool)> = Vec::new();
-    for (w, want) in zero_wants.iter().enumerate() {
-        let (case, s, c, ref named) = *want;
-        if table.cases[case].group {
-            continue;
+    // the skewed runs, each in units of its own zero-skew run
+    let mut offsets = Vec::with_capacity(skew_wants.len());
+    for sw in &skew_wants {
+        let (z, f) = (&zero_wants[sw.zero], &table.factors[sw.factor]);
+        let unit = zero_runs[sw.zero].single_delays[f.index] + z.slew;
+        if !(unit > 0.0) {
+            bail!("{}: d_single + s is {:.2} ps at {:.1} ps, {:.3} fF", table.label(f), unit * 1e12, z.slew * 1e12, z.load * 1e15);
         }
-        for n in inputs(want) {
-            let f = &table.factors[n];
-            let unit = zero_runs[w].single_delays[f.index] + s;
-            if !(unit > 0.0) {
-                bail!("{}: d_single + s is {:.2} ps at {:.1} ps, {:.3} fF", table.label(f), unit * 1e12, s * 1e12, c * 1e15);
-            }
-            let skews: Vec<f64> = if named.is_empty() {
-                replay_skews(&f.skews_units).into_iter().map(|u| f.half.sign() * u).collect()
-            } else {
-                named.iter().filter(|&&i| case_factors[i] == n && cases[i].skew_units != 0.0).map(|&i| cases[i].skew_units).collect()
-            };
-            for units in skews {
-                let skew = units * unit;
-                // the offset is the second input's crossing after the first's
-                let offset = if f.index == 0 { skew } else { -skew };
-                wants.push((case, s, c, vec![0.0, offset], f.index, units, !named.is_empty()));
-            }
-        }
+        // the offset is the second input's crossing after the first's
+        let skew = sw.units * unit;
+        offsets.push(vec![0.0, if f.index == 0 { skew } else { -skew }]);
     }
-    let skew_decks: Vec<Deck> = wants.iter().map(|(case, s, c, o, ..)| render(*case, *s, *c, o)).collect::<Result<_>>()?;
+    let skew_decks: Vec<Deck> = skew_wants.iter().zip(&offsets).map(|(sw, o)| render(zero_wants[sw.zero].case, zero_wants[sw.zero].slew, zero_wants[sw.zero].load, o)).collect::<Result<_>>()?;
     check_keys(&cell.name, &keyed(&skew_decks)?, taken_keys)?;
     let skew_measured = ctx.run(&skew_decks, &format!("{} replay at the table's skews and between them, and its cases", cell.name))?;
 
     let (mut compared, mut case_compared) = (Vec::new(), Vec::new());
-    for (w, (want, run)) in zero_wants.iter().zip(&zero_runs).enumerate() {
-        for n in inputs(want) {
-            let out = if want.3.is_empty() { &mut compared } else { &mut case_compared };
-            out.push(compare(table, &table.factors[n], run, 0.0).with_context(|| zero_decks[w].title.clone())?);
+    for ((z, run), d) in zero_wants.iter().zip(&zero_runs).zip(&zero_decks) {
+        let out = if z.replay_cases.is_empty() { &mut compared } else { &mut case_compared };
+        for &n in &z.inputs {
+            out.push(compare(table, &table.factors[n], run, 0.0).with_context(|| d.title.clone())?);
         }
     }
-    for ((want, m), d) in wants.iter().zip(&skew_measured).zip(&skew_decks) {
-        let (case, s, c, offsets, index, units, one) = want;
-        let run = deck::read_run(&ctx.corner, &table.cases[*case].switching, *s, *c, offsets, m).with_context(|| d.title.clone())?;
-        let f = table.factors.iter().find(|f| f.case == *case && f.index == *index).ok_or_else(|| anyhow!("no factor of case {case} input {index}"))?;
-        let out = if *one { &mut case_compared } else { &mut compared };
-        out.push(compare(table, f, &run, *units).with_context(|| d.title.clone())?);
+    for (((sw, o), m), d) in skew_wants.iter().zip(&offsets).zip(&skew_measured).zip(&skew_decks) {
+        let z = &zero_wants[sw.zero];
+        let run = deck::read_run(&ctx.corner, &table.cases[z.case].switching, z.slew, z.load, o, m).with_context(|| d.title.clone())?;
+        let out = if z.replay_cases.is_empty() { &mut compared } else { &mut case_compared };
+        out.push(compare(table, &table.factors[sw.factor], &run, sw.units).with_context(|| d.title.clone())?);
     }
 
     // every zero-skew replay run again at half its largest step
@@ -577,11 +622,10 @@ pub fn replay_cell(
     let halved_decks: Vec<Deck> = again.iter().map(|a| a.0.clone()).collect();
     let halved_measured = ctx.run(&halved_decks, &format!("{} zero-skew replay runs at half their step", cell.name))?;
     let mut halved = Vec::new();
-    for (((want, run), (d, step)), m) in zero_wants.iter().zip(&zero_runs).zip(&again).zip(&halved_measured) {
-        let &(case, s, c, _) = want;
-        let sw = &table.cases[case].switching;
-        let h = deck::read_run(&ctx.corner, sw, s, c, &vec![0.0; sw.pins.len()], m).with_context(|| d.title.clone())?;
-        for n in inputs(want) {
+    for (((z, run), (d, step)), m) in zero_wants.iter().zip(&zero_runs).zip(&again).zip(&halved_measured) {
+        let (s, c) = (z.slew, z.load);
+        let h = deck::read_run(&ctx.corner, &table.cases[z.case].switching, s, c, &zeros(z), m).with_context(|| d.title.clone())?;
+        for &n in &z.inputs {
             let f = &table.factors[n];
             let k = f.index;
             let before = k_factor(run.single_delays[k] * 1e12, run.delays[k] * 1e12, f.floor_ps);

@@ -383,12 +383,12 @@ pub fn replay_text(results: &[(CellZero, FactorTable, CellReplay)]) -> Result<St
         }
     }
     writeln!(out)?;
-    writeln!(out, "Replay cases ({}): measured and table d_MIS and MIS transition (ps), errors over 5% or 2 ps, k error over 0.05", crate::mis::replay::CASES)?;
+    writeln!(out, "Replay cases ({}): measured and table d_MIS and MIS transition (ps), errors over 5% or 2 ps, |k - k_table| (bound 0.05)", crate::mis::replay::CASES)?;
     writeln!(out, "| input | slew (ps) | load (fF) | skew (units) | d_MIS | table | error | transition | table | error | k error |")?;
     writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|")?;
     for (_, _, r) in results {
         for c in &r.cases {
-            let k = c.k_error.map_or("-".to_string(), |e| format!("{e:.2}"));
+            let k = c.k_error.map_or("not defined".to_string(), |e| format!("{:.3}", e * crate::mis::zero::K_BOUND));
             writeln!(
                 out,
                 "| {} | {:.2} | {:.3} | {} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} | {k} |",
@@ -397,7 +397,7 @@ pub fn replay_text(results: &[(CellZero, FactorTable, CellReplay)]) -> Result<St
         }
     }
     writeln!(out)?;
-    writeln!(out, "Largest step halved at the replay points, zero skew (the step rule asks for a k move below {K_STEP_LIMIT})")?;
+    writeln!(out, "Largest step halved at the replay points and cases, zero skew (the step rule asks for a k move below {K_STEP_LIMIT})")?;
     writeln!(out, "| cell | runs | largest k move | at | largest delay move (ps) |")?;
     writeln!(out, "|---|---|---|---|---|")?;
     for (_, _, r) in results {
@@ -427,6 +427,41 @@ pub fn write_replay(cfg: &Config, results: &[(CellZero, FactorTable, CellReplay)
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_replay_case_row_carries_its_figures_and_k_as_its_class_row_does() {
+        use crate::kit::cells::{Edge, Relation};
+        use crate::mis::replay::{ClassResult, Compared, Worst};
+        use crate::mis::{Class, Cost};
+        let class = Class { relation: Relation::Series, output_edge: Edge::Rise };
+        let zero = CellZero { cell: "nor2_4".into(), corner: "tt".into(), tau_ps: 10.9, s0_ps: 53.1, slews_ps: vec![], loads_ff: vec![], cost: Cost { runs: 0, cached: 0, processes: 0, core_seconds: 0.0 }, cases: vec![], arcs: vec![] };
+        let table = FactorTable { generator: "by hand".into(), cell: "nor2_4".into(), corner: "tt".into(), slews_ps: vec![], loads_ff: vec![], cases: vec![], factors: vec![] };
+        // 37.03 ps measured against 38.08 in the table, 1.05 ps over a 2 ps bound; k 0.005 off
+        let case = Compared {
+            label: "nor2_4 B with A, output rise".into(),
+            class,
+            slew_ps: 94.8,
+            load_ff: 2.3,
+            skew_units: -0.125,
+            single_delay_ps: 85.0,
+            delay_ps: 77.96,
+            transition_ps: 37.03,
+            predicted_delay_ps: 77.46,
+            predicted_single_ps: 85.2,
+            predicted_transition_ps: 38.08,
+            k: Some(0.9172),
+            predicted_k: Some(0.9122),
+            delay_error: 0.5 / 2.0,
+            transition_error: 1.05 / 2.0,
+            k_error: Some(0.005 / 0.05),
+        };
+        let worst = |error: f64| Worst { error, at: "the case".into() };
+        let classes = vec![ClassResult { cell: "nor2_4".into(), class, runs: 1, k: Some(worst(0.1)), delay: worst(0.25), transition: worst(0.525), zero_misses: vec![] }];
+        let replay = CellReplay { cell: "nor2_4".into(), corner: "tt".into(), points_ps_ff: vec![], compared: vec![], cases: vec![case], halved: vec![], classes, runs: 1, core_seconds: 1.0 };
+        let text = replay_text(&[(zero, table, replay)]).unwrap();
+        assert!(text.contains("| nor2_4 B with A, output rise | 94.80 | 2.300 | -0.125 | 77.96 | 77.46 | 0.25 | 37.03 | 38.08 | 0.53 | 0.005 |"), "{text}");
+        assert!(text.contains("| nor2_4 | series rise | 1 | 0.005 |"), "{text}");
+    }
 
     #[test]
     fn notes_ratio_by_hand() {

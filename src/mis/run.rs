@@ -18,7 +18,7 @@ pub fn fit_zero(ctx: &Session, cfg: &Config, sweeps: &[CellSweep]) -> Result<Vec
         let slews: Vec<f64> = model.slews_ps.iter().map(|s| s * 1e-12).collect();
         let loads: Vec<f64> = model.loads_ff.iter().map(|c| c * 1e-15).collect();
         let mut excluded = replay::replay_points(&slews, &loads)?;
-        excluded.extend(cases.iter().filter(|c| c.cell == sweep.cell).map(|c| c.point()));
+        excluded.extend(replay::case_exclusions(&sweep.cell, &cases, &slews, &loads));
         let fitted = zero::fit_cell(ctx, &cell, &model, &floors, &excluded)?;
         fitted.write(&zero::zero_path(cfg, &sweep.cell))?;
         eprintln!("{}: zero-skew arcs written to {}", sweep.cell, zero::zero_path(cfg, &sweep.cell).display());

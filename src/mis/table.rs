@@ -157,10 +157,10 @@ fn shape(line: &Line, units: f64, relation: Relation, grid_unit_ps: f64, grid_sc
 // the factor table of a cell from its zero-skew arcs and its sweep: zero skew from the arcs'
 // paired fits; at the other skews the sweep's shape, interpolated on straight lines in log slew
 // and log load between the sweep's lines, scales the zero-skew shift of a parallel pair and
-// d_single + s of a series pair. A series pair also keeps the part of its zero-skew shift that
-// the lines miss between them, in the share that the lines keep of their own (carried), since
-// the fits follow bends in load and slew that three lines cannot. The shapes were chosen on
-// the sweep's data and direct runs (see the manual)
+// d_single + s of a series pair. A series pair also keeps the bend of its fitted zero-skew shift
+// between the lines, in the share that the lines keep of their own (carried), since the fits
+// follow bends in load and slew that three lines cannot. The shapes were chosen on the sweep's
+// data and direct runs (see the manual)
 pub fn build(zero: &CellZero, sweep: &CellSweep) -> Result<FactorTable> {
     let slews = &zero.slews_ps;
     let loads = &zero.loads_ff;
@@ -216,13 +216,17 @@ fn factor(zero: &CellZero, sweep: &CellSweep, arc: &ZeroArc) -> Result<Factor> {
             let (delay, transition) = match order {
                 Some(o) if u != 0.0 => {
                     let grid = (unit, parallel_scale(unit, ts)?);
-                    let (d, t) = shape_at(&o.lines, u, o.relation, grid, s, c)?;
                     match o.relation {
-                        Relation::Parallel => ((dm - ds) * d, (tm - ts) * t),
+                        Relation::Parallel => {
+                            let (d, t) = shape_at(&o.lines, u, o.relation, grid, s, c)?;
+                            ((dm - ds) * d, (tm - ts) * t)
+                        }
                         Relation::Series => {
-                            let (d0, t0) = shape_at(&o.lines, 0.0, o.relation, grid, s, c)?;
-                            let (kept_delay, kept_transition) = carried_at(&o.lines, u, s, c)?;
-                            (series_shift(d, d0, dm - ds, unit, kept_delay), series_shift(t, t0, tm - ts, unit, kept_transition))
+                            let fitted_on_line = |l: &Line| -> Result<(f64, f64)> {
+                                let [dm, ds, tm, ts] = eval(l.slew_ps * 1e-12, l.load_ff * 1e-15).map(|v| v * 1e12);
+                                Ok(((dm - ds) / (ds + l.slew_ps), (tm - ts) / (ds + l.slew_ps)))
+                            };
+                            series_shifts(&o.lines, u, s, c, unit, (dm - ds, tm - ts), &fitted_on_line)?
                         }
                     }
                 }
@@ -449,10 +453,27 @@ pub fn carried(line: &Line, units: f64) -> Result<(f64, f64)> {
 }
 
 // a series pair's shift at a skew in ps: the lines' shape there in units of d_single + s, and
-// the part of the fitted zero-skew shift that the lines' shape at zero skew misses, in the share
-// that the lines keep
-pub fn series_shift(units_at_skew: f64, units_at_zero: f64, fitted_zero_ps: f64, unit_ps: f64, kept: f64) -> f64 {
-    units_at_skew * unit_ps + (fitted_zero_ps - units_at_zero * unit_ps) * kept
+// the bend of the fitted zero-skew shift away from the fit's own values on the lines, in the
+// share that the lines keep; on a line the bend is 0
+pub fn series_shift(units_at_skew: f64, fitted_units_on_lines: f64, fitted_zero_ps: f64, unit_ps: f64, kept: f64) -> f64 {
+    units_at_skew * unit_ps + (fitted_zero_ps - fitted_units_on_lines * unit_ps) * kept
+}
+
+// the delay and transition shifts of a series pair at a skew, a slew and a load, in ps, from the
+// lines, the fitted zero-skew shifts there and the fitted zero-skew shifts on each line in units
+pub fn series_shifts(
+    lines: &[Line],
+    units: f64,
+    slew_ps: f64,
+    load_ff: f64,
+    unit_ps: f64,
+    fitted_ps: (f64, f64),
+    fitted_on_line: &dyn Fn(&Line) -> Result<(f64, f64)>,
+) -> Result<(f64, f64)> {
+    let (delay, transition) = shape_at(lines, units, Relation::Series, (unit_ps, unit_ps), slew_ps, load_ff)?;
+    let (delay_on_lines, transition_on_lines) = between_lines(lines, slew_ps, load_ff, fitted_on_line)?;
+    let (kept_delay, kept_transition) = carried_at(lines, units, slew_ps, load_ff)?;
+    Ok((series_shift(delay, delay_on_lines, fitted_ps.0, unit_ps, kept_delay), series_shift(transition, transition_on_lines, fitted_ps.1, unit_ps, kept_transition)))
 }
 
 pub fn carried_at(lines: &[Line], units: f64, slew_ps: f64, load_ff: f64) -> Result<(f64, f64)> {
@@ -566,6 +587,14 @@ mod tests {
         flat.samples[0].transition_shift_ps = 0.0;
         let (d, t) = carried(&flat, 0.25).unwrap();
         assert!((d - 0.75).abs() < 1e-12 && t == 0.0);
+        // on the half before, with delay and transition keeping shares of their own, and in the
+        // last interval of the table's skews, between the line's -0.75 and -1 units
+        let before = series_line(10.0, 1.0, 10.0, 6.0);
+        let (d, t) = carried(&before, -0.25).unwrap();
+        assert!((d - 0.75).abs() < 1e-12 && (t - 0.5625).abs() < 1e-12, "{d} {t}");
+        let (d, t) = carried(&before, -0.875).unwrap();
+        assert!((d - 0.125).abs() < 1e-12 && (t - 0.03125).abs() < 1e-12, "{d} {t}");
+        assert!(carried(&before, 0.125).is_err());
         // a skew off the line, or a line without zero skew, fails
         assert!(carried(&l, 2.5).is_err());
         let mut no_zero = l.clone();
@@ -574,13 +603,59 @@ mod tests {
     }
 
     #[test]
-    fn a_series_shift_carries_the_missed_part_of_the_zero_skew_fit_by_hand() {
-        // unit 100 ps; the lines give -0.03 units at the skew and 0.04 at zero, the fit -7 ps at
-        // zero: 11 ps missed, three quarters kept, so -3 - 8.25 ps
+    fn a_series_shift_carries_the_bend_of_the_zero_skew_fit_by_hand() {
+        // unit 100 ps; the lines give -0.03 units at the skew, the fit 0.04 units on the lines and
+        // -7 ps at the point: a bend of 11 ps, three quarters kept, so -3 - 8.25 ps
         assert!((series_shift(-0.03, 0.04, -7.0, 100.0, 0.75) + 11.25).abs() < 1e-12);
-        // on a sweep line the fit and the line agree, and the shape in units stands alone
+        // no bend, or none kept, leaves the shape in units alone
         assert!((series_shift(-0.03, 0.04, 4.0, 100.0, 0.75) + 3.0).abs() < 1e-12);
         assert!((series_shift(-0.03, 0.04, -7.0, 100.0, 0.0) + 3.0).abs() < 1e-12);
+    }
+
+    // a series line at a slew and load whose delay shift is -a (1 - |u|) and transition shift
+    // b (1 - |u|)^2 on the half before, in ps, at skews 0 to -2 units of 100 ps
+    fn series_line(slew: f64, load: f64, a: f64, b: f64) -> Line {
+        let skews = [-2.0, -1.0, -0.75, -0.5, -0.25, -0.125, 0.0];
+        let fade = |u: f64| (1.0 - u.abs()).max(0.0);
+        let samples = skews.iter().map(|&u| Sample::new(u, 100.0 * u, 20.0, 20.0 - a * fade(u), 150.0, 150.0 + b * fade(u) * fade(u))).collect();
+        let pick = Pick { delay_ps: 0.0, delay_skew_units: 0.0, transition_ps: 0.0, transition_skew_units: 0.0 };
+        Line { slew_ps: slew, load_ff: load, unit_ps: 100.0, samples, least: pick, greatest: pick, open_intervals: 0, split_error: None }
+    }
+
+    #[test]
+    fn series_shifts_between_lines_and_on_a_line_by_hand() {
+        let slews = [10.0, 100.0, 1000.0];
+        let loads = [1.0, 10.0, 100.0];
+        let mut lines = Vec::new();
+        for (i, &s) in slews.iter().enumerate() {
+            for (j, &c) in loads.iter().enumerate() {
+                lines.push(series_line(s, c, 10.0 + 4.0 * i as f64 + j as f64, 6.0 + i as f64 + 3.0 * j as f64));
+            }
+        }
+        // the fit on each line in units: 0.1 + 0.01 i + 0.02 j (delay), -0.05 - 0.01 i j (transition)
+        let on_line = |l: &Line| -> Result<(f64, f64)> {
+            let i = slews.iter().position(|&s| s == l.slew_ps).unwrap() as f64;
+            let j = loads.iter().position(|&c| c == l.load_ff).unwrap() as f64;
+            Ok((0.1 + 0.01 * i + 0.02 * j, -0.05 - 0.01 * i * j))
+        };
+        // halfway in log between the first two slews and loads, at -0.25 units, unit 200 ps,
+        // fitted zero-skew shifts -30 and 12 ps
+        let (x, y) = (10f64.powf(1.5), 10f64.powf(0.5));
+        let (delay, transition) = series_shifts(&lines, -0.25, x, y, 200.0, (-30.0, 12.0), &on_line).unwrap();
+        // the four corner lines: a = 10, 11, 14, 15 and b = 6, 9, 7, 10, so a = 12.5 and b = 8
+        // between them; at -0.25 units the delay shift is -0.75 a, the transition 0.5625 b
+        let shape = (-0.75 * 12.5 / 100.0, 0.5625 * 8.0 / 100.0);
+        // the fit on the lines between them: 0.115 and -0.0525 units, the lines keep 0.75 and 0.5625
+        let expected_delay = shape.0 * 200.0 + (-30.0 - 0.115 * 200.0) * 0.75;
+        let expected_transition = shape.1 * 200.0 + (12.0 + 0.0525 * 200.0) * 0.5625;
+        assert!((delay - expected_delay).abs() < 1e-9, "{delay} against {expected_delay}");
+        assert!((transition - expected_transition).abs() < 1e-9, "{transition} against {expected_transition}");
+        // on the heaviest, slowest line in the last intervals, where the fit's own values give no
+        // bend, the lines' shape stands: -0.75 a and 0.5625 b of a = 20, b = 14
+        let (delay, transition) = series_shifts(&lines, -0.25, 1000.0, 100.0, 100.0, (0.16 * 100.0, -0.09 * 100.0), &on_line).unwrap();
+        assert!((delay + 0.75 * 20.0).abs() < 1e-9 && (transition - 0.5625 * 14.0).abs() < 1e-9, "{delay} {transition}");
+        // a point off the lines fails
+        assert!(series_shifts(&lines, -0.25, 5.0, 10.0, 100.0, (0.0, 0.0), &on_line).is_err());
     }
 
     #[test]
@@ -590,20 +665,27 @@ mod tests {
         let slews = [10.0, 100.0, 1000.0];
         let loads = [1.0, 10.0, 100.0];
         let share = |i: usize, j: usize| 0.1 + 0.2 * i as f64 + 0.05 * j as f64 + 0.01 * (i * j) as f64;
+        // the transition keeps a share of its own, rising in load faster than in slew
+        let transition_share = |i: usize, j: usize| 0.9 - 0.1 * i as f64 - 0.25 * j as f64 + 0.02 * (i * j) as f64;
         let mut lines = Vec::new();
         for (i, &s) in slews.iter().enumerate() {
             for (j, &c) in loads.iter().enumerate() {
                 let kept = share(i, j);
                 let mut l = line(&move |u| if u == 0.0 { -40.0 } else if (u - 0.5).abs() < 1e-9 { -40.0 * kept } else { 0.0 });
                 (l.slew_ps, l.load_ff) = (s, c);
+                for x in l.samples.iter_mut().filter(|x| x.skew_units == 0.5) {
+                    x.transition_shift_ps = -20.0 * transition_share(i, j);
+                }
                 lines.push(l);
             }
         }
         // a log quarter into the first slew interval and three quarters into the last load one
         let (x, y) = (10.0 * 10f64.powf(0.25), 10.0 * 10f64.powf(0.75));
-        let expected = 0.75 * 0.25 * share(0, 1) + 0.25 * 0.25 * share(1, 1) + 0.75 * 0.75 * share(0, 2) + 0.25 * 0.75 * share(1, 2);
+        let corners = |f: &dyn Fn(usize, usize) -> f64| 0.75 * 0.25 * f(0, 1) + 0.25 * 0.25 * f(1, 1) + 0.75 * 0.75 * f(0, 2) + 0.25 * 0.75 * f(1, 2);
+        let (expected, expected_transition) = (corners(&share), corners(&transition_share));
         let (d, t) = carried_at(&lines, 0.5, x, y).unwrap();
-        assert!((d - expected).abs() < 1e-12 && (t - expected).abs() < 1e-12, "{d} against {expected}");
+        assert!((d - expected).abs() < 1e-12, "{d} against {expected}");
+        assert!((t - expected_transition).abs() < 1e-12, "{t} against {expected_transition}");
         // the last interval of both axes, at its far corner and inside it
         assert!((carried_at(&lines, 0.5, 1000.0, 100.0).unwrap().0 - share(2, 2)).abs() < 1e-12);
         let inside = 0.5 * 0.5 * (share(1, 1) + share(2, 1) + share(1, 2) + share(2, 2));

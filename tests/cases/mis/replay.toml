@@ -1,6 +1,3 @@
-# replay runs kept beside the replay points, between the sweep's lines of nor2_4's series rise
-# (slews 10, 122.47 and 1500 ps, loads 0.5, 11.22 and 251.78 fF); skew in units of d_single + s
-# of the case's own zero-skew run, negative where the aggressor crosses first
 [[case]]
 cell = "nor2_4"
 related = "B"
@@ -59,7 +56,7 @@ output = "rise"
 slew_ps = 28.4
 load_ff = 68.88
 skew_units = -0.375
-note = "between the 10 and 122.47 ps lines and the 11.22 and 251.78 fF lines, a quarter into grid intervals in log, at a skew between the table's"
+note = "between the 10 and 122.47 ps lines and the 11.22 and 251.78 fF lines, a quarter or three quarters into kit grid intervals in log, at a skew between the table's"
 
 [[case]]
 cell = "nor2_4"
@@ -69,7 +66,7 @@ output = "rise"
 slew_ps = 28.4
 load_ff = 68.88
 skew_units = -0.375
-note = "between the 10 and 122.47 ps lines and the 11.22 and 251.78 fF lines, a quarter into grid intervals in log, at a skew between the table's"
+note = "between the 10 and 122.47 ps lines and the 11.22 and 251.78 fF lines, a quarter or three quarters into kit grid intervals in log, at a skew between the table's"
 
 [[case]]
 cell = "nor2_4"
@@ -79,7 +76,7 @@ output = "rise"
 slew_ps = 528.13
 load_ff = 1.828
 skew_units = -0.1875
-note = "between the 122.47 and 1500 ps lines and the 0.5 and 11.22 fF lines, a quarter into grid intervals in log, at a skew between the table's"
+note = "between the 122.47 and 1500 ps lines and the 0.5 and 11.22 fF lines, a quarter or three quarters into kit grid intervals in log, at a skew between the table's"
 
 [[case]]
 cell = "nor2_4"
@@ -89,7 +86,7 @@ output = "rise"
 slew_ps = 528.13
 load_ff = 1.828
 skew_units = -0.1875
-note = "between the 122.47 and 1500 ps lines and the 0.5 and 11.22 fF lines, a quarter into grid intervals in log, at a skew between the table's"
+note = "between the 122.47 and 1500 ps lines and the 0.5 and 11.22 fF lines, a quarter or three quarters into kit grid intervals in log, at a skew between the table's"
 
 [[case]]
 cell = "nor2_4"
@@ -99,7 +96,7 @@ output = "rise"
 slew_ps = 801.83
 load_ff = 14.54
 skew_units = -0.75
-note = "between the 122.47 and 1500 ps lines and the 11.22 and 251.78 fF lines, a quarter into grid intervals in log, at a skew between the table's"
+note = "between the 122.47 and 1500 ps lines and the 11.22 and 251.78 fF lines, a quarter or three quarters into kit grid intervals in log, at a skew between the table's"
 
 [[case]]
 cell = "nor2_4"
@@ -109,4 +106,4 @@ output = "rise"
 slew_ps = 801.83
 load_ff = 14.54
 skew_units = -0.75
-note = "between the 122.47 and 1500 ps lines and the 11.22 and 251.78 fF lines, a quarter into grid intervals in log, at a skew between the table's"
+note = "between the 122.47 and 1500 ps lines and the 11.22 and 251.78 fF lines, a quarter or three quarters into kit grid intervals in log, at a skew between the table's"
