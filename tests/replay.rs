@@ -379,8 +379,8 @@ fn a_replay_case_names_an_input_of_the_table_on_its_half_and_grid() {
     assert!(case(&CASE.replace("-0.25", "0.0")).factor(&table).is_ok());
     assert!(case(&CASE.replace("-0.25", "-0.001")).factor(&table).is_ok());
     assert!(case(&CASE.replace("-0.25", "0.001")).factor(&table).is_err());
-    // the grid's ends hold, a hundredth past either end does not
-    for (slew, load, inside) in [(100.0, 10.0, true), (400.0, 40.0, true), (99.0, 32.5, false), (404.0, 32.5, false), (175.0, 9.9, false), (175.0, 40.4, false)] {
+    // the grid's ends hold, a ten-thousandth past either end does not
+    for (slew, load, inside) in [(100.0, 10.0, true), (400.0, 40.0, true), (99.99, 32.5, false), (400.04, 32.5, false), (175.0, 9.999, false), (175.0, 40.004, false)] {
         let c = case(&CASE.replace("175.0", &format!("{slew:?}")).replace("32.5", &format!("{load:?}")));
         assert_eq!(c.factor(&table).is_ok(), inside, "{slew} ps, {load} fF");
     }
